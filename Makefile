@@ -1,0 +1,43 @@
+# kuntap: benches, tests and sign-off
+SHELL := /bin/bash
+PYTHON ?= python3
+CORNER ?= tt
+CONFIGS := $(wildcard signoff/*.toml)
+LIMITS := $(wildcard signoff/*.limits.toml)
+
+.PHONY: setup loop loop-behavioural line test signoff plots clean
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# closed loop on transistors at one corner, figures on stdout
+loop: setup
+	$(PYTHON) -m kuntap.loop --corner $(CORNER)
+
+loop-behavioural: setup
+	$(PYTHON) -m kuntap.loop --corner $(CORNER) --behavioural
+
+line: setup
+	$(PYTHON) -m kuntap.line --corner $(CORNER)
+
+# unit tests, then every sign-off configuration whole
+test: setup
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) signoff
+
+signoff:
+	mkdir -p build
+	@status=0; \
+	for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  code=$${PIPESTATUS[0]}; [ $$code -eq 0 ] || status=$$code; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q -E '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+plots: setup
+	$(PYTHON) -m kuntap.plots
+
+clean:
+	rm -rf build

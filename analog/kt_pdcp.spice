@@ -1,0 +1,303 @@
+* kt_pdcp: integrating phase comparator and current-steering charge pump
+
+.subckt kt_pdcp mon0 mon8 pwin pump_en t0 t1 t2 t3 ib_pd standby vctrl vdd vss
+
+* control inputs
+Xinv_standby standby standby_b vdd vss kt_pdcp_inv
+Xinv_pwin pwin pwin_b vdd vss kt_pdcp_inv
+Xinv_pump_en pump_en pump_en_b vdd vss kt_pdcp_inv
+Xnor_enable pwin_b standby enable vdd vss kt_pdcp_nor2
+Xinv_enable enable enable_b vdd vss kt_pdcp_inv
+Xinv_t0 t0 t0_b vdd vss kt_pdcp_inv
+Xinv_t1 t1 t1_b vdd vss kt_pdcp_inv
+Xinv_t2 t2 t2_b vdd vss kt_pdcp_inv
+Xinv_t3 t3 t3_b vdd vss kt_pdcp_inv
+
+* input stages, identical on mon0 and mon8
+Xin0 mon0 mon0_b vdd vss kt_pdcp_inv
+Xin0_buf mon0_b ref0 vdd vss kt_pdcp_inv
+Xin8 mon8 mon8_b vdd vss kt_pdcp_inv
+Xin8_buf mon8_b ref8 vdd vss kt_pdcp_inv
+
+* rising-edge set pulses, about five gate delays wide
+Xedge0_1 ref0 edge0_1 vdd vss kt_pdcp_inv
+Xedge0_2 edge0_1 edge0_2 vdd vss kt_pdcp_inv
+Xedge0_3 edge0_2 edge0_3 vdd vss kt_pdcp_inv
+Xedge0_4 edge0_3 ref0_late vdd vss kt_pdcp_inv
+Xset0 mon0_b ref0_late set0 vdd vss kt_pdcp_nor2
+Xedge8_1 ref8 edge8_1 vdd vss kt_pdcp_inv
+Xedge8_2 edge8_1 edge8_2 vdd vss kt_pdcp_inv
+Xedge8_3 edge8_2 edge8_3 vdd vss kt_pdcp_inv
+Xedge8_4 edge8_3 ref8_late vdd vss kt_pdcp_inv
+Xset8 mon8_b ref8_late set8 vdd vss kt_pdcp_nor2
+
+* pulse latches, pulse0_b is P0' and pulse8_b is P8'
+Xlatch0_b set0 hold0 pulse0_b vdd vss kt_pdcp_nor2
+Xlatch0 reset_pfd pulse0_b hold0 vdd vss kt_pdcp_nor2
+Xlatch8_b set8 hold8 pulse8_b vdd vss kt_pdcp_nor2
+Xlatch8 reset_pfd pulse8_b hold8 vdd vss kt_pdcp_nor2
+Xoverlap pulse0_b pulse8_b overlap vdd vss kt_pdcp_nor2
+
+* sequencer: reset delay, comparison window, integrator reset
+Xbusy_b overlap busy busy_b vdd vss kt_pdcp_nor2
+Xbusy busy_clear busy_b busy vdd vss kt_pdcp_nor2
+Xramp_reset busy ramp_bias reset_done reset_done_b vdd vss kt_pdcp_ramp
+Xramp_window reset_done window_bias window_done window_done_b vdd vss kt_pdcp_ramp
+Xramp_clear window_done ramp_bias clear_done clear_done_b vdd vss kt_pdcp_ramp
+* pwin low or standby holds everything cleared
+Xreset_pfd reset_done_b enable reset_pfd vdd vss kt_pdcp_nand2
+Xbusy_clear clear_done_b enable busy_clear vdd vss kt_pdcp_nand2
+* integrator reset follows the window's close by two gates
+Xreset_int window_done_b enable reset_int_early vdd vss kt_pdcp_nand2
+Xreset_int_1 reset_int_early reset_int_b vdd vss kt_pdcp_inv
+* drives the three reset switches
+Xreset_int_2 reset_int_b reset_int vdd vss kt_pdcp_inv wn=1 wp=2
+* route to the three integrators
+cwire_reset_int reset_int vss 3f
+Xwindow reset_done_b window_done window vdd vss kt_pdcp_nor2
+Xinv_window window window_b vdd vss kt_pdcp_inv
+Xwindow_pump window_b pump_en_b window_pump vdd vss kt_pdcp_nor2
+Xinv_window_pump window_pump window_pump_b vdd vss kt_pdcp_inv
+
+* bias input and standby pull-downs
+* long diode for the bias pin level
+Xbias_diode ib_pd ib_pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* minimum standby switches
+Xbias_off ib_pd standby vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* PMOS bias branch, same device as the pin diode
+Xbias_sink bias_p ib_pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbias_p bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbias_p_off bias_p standby_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ramp bias of its own at 15 uA a unit, so the switched ramp sources do not disturb the pin
+Xramp_src_1 ramp_bias bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xramp_src_2 ramp_bias bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xramp_src_3 ramp_bias bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xramp_diode_1 ramp_bias ramp_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xramp_diode_2 ramp_bias ramp_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* holds the bias through the ramp switching
+Xramp_cap ramp_bias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* window trim: I_window = 10 uA (37 - trim)/(17 + trim), so the window scales as (17 + trim)/(37 - trim)
+* one bias unit into the ratio mirror
+Xtrim_sink trim_diode ib_pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* long units, the ratio is a DC one; fixed diode side
+Xtrim_diode_0 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_diode_1 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_diode_2 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_diode_3 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_diode_4 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_diode_5 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_diode_6 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_diode_7 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_diode_8 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_diode_9 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_diode_10 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_diode_11 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_diode_12 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_diode_13 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_diode_14 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_diode_15 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_diode_16 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* fixed output side
+Xtrim_out_0 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_out_1 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_out_2 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_out_3 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_out_4 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_out_5 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_out_6 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_out_7 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_out_8 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_out_9 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_out_10 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_out_11 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_out_12 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_out_13 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_out_14 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_out_15 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_out_16 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_out_17 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_out_18 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_out_19 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_out_20 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim_out_21 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* trim bit 0, 1 unit
+Xtrim0_0 trim0 trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsel0_diode trim0 trim_diode t0 t0_b vdd vss kt_pdcp_tg
+Xsel0_out trim0 window_bias t0_b t0 vdd vss kt_pdcp_tg
+* trim bit 1, 2 units
+Xtrim1_0 trim1 trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim1_1 trim1 trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsel1_diode trim1 trim_diode t1 t1_b vdd vss kt_pdcp_tg
+Xsel1_out trim1 window_bias t1_b t1 vdd vss kt_pdcp_tg
+* trim bit 2, 4 units
+Xtrim2_0 trim2 trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim2_1 trim2 trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim2_2 trim2 trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim2_3 trim2 trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsel2_diode trim2 trim_diode t2 t2_b vdd vss kt_pdcp_tg
+Xsel2_out trim2 window_bias t2_b t2 vdd vss kt_pdcp_tg
+* trim bit 3, 8 units
+Xtrim3_0 trim3 trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim3_1 trim3 trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim3_2 trim3 trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim3_3 trim3 trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim3_4 trim3 trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim3_5 trim3 trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim3_6 trim3 trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtrim3_7 trim3 trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsel3_diode trim3 trim_diode t3 t3_b vdd vss kt_pdcp_tg
+Xsel3_out trim3 window_bias t3_b t3 vdd vss kt_pdcp_tg
+* window ramp bias, same device as the bias diode
+Xwindow_diode window_bias window_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* holds the bias through the ramp switching
+Xwindow_cap window_bias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* clamp reference: knee where a comparator device carries 4 I_set
+* five bias units, one of them through the follower
+Xknee_src_1 knee bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xknee_src_2 knee bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xknee_src_3 knee bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xknee_src_4 knee bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xknee_src_5 knee bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* comparator replica
+Xknee knee knee vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* follower, one PMOS drop below the knee
+Xclamp_ref clamp_gate clamp_gate knee vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* one bias unit
+Xclamp_sink clamp_gate ib_pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pulse-control feedback
+* set current, one bias unit, steered onto the feedback capacitor during the window
+Xset_src set_src bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* minimum steering pair
+Xset_on feedback window_b set_src vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xset_dump vss window set_src vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* replica comparator, steered against the set current; same device as IntU and IntD read
+Xcmp_replica cmp_replica int_replica vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum steering pair
+Xsteer_replica feedback window cmp_replica vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdump_replica vdd window_b cmp_replica vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* about 0.7 pF, settles in five cycles
+Xfeedback_cap feedback vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* restarts from the bias diode level while cleared
+Xpreset feedback ib_pd enable_b enable vdd vss kt_pdcp_tg
+* integrator current control, same device as the bias diode
+Xint_ctl int_bias feedback vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* integrator bias diode, half an integrator source
+Xint_bias int_bias int_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* minimum standby switch
+Xint_bias_off int_bias standby_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* integrators IntU, IntD and the replica, identical
+* the replica runs while both pulses are low, so it always integrates for the reset delay
+Xint_up int_up pulse0_b pulse0_b hold0 hold0 reset_int int_bias clamp_gate vdd vss kt_pdcp_integrator
+Xint_down int_down pulse8_b pulse8_b hold8 hold8 reset_int int_bias clamp_gate vdd vss kt_pdcp_integrator
+Xint_rep int_replica pulse0_b pulse8_b hold0 hold8 reset_int int_bias clamp_gate vdd vss kt_pdcp_integrator
+
+* comparator: grounded-source NMOS, steered into the pump mirrors during the window
+* about 0.2 V overdrive at I_set, l=0.5 for matching
+Xcmp_up cmp_up int_up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum steering pair
+Xsteer_up mirror_up window_pump cmp_up vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdump_up dump window_pump_b cmp_up vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* about 0.8 I_set fed into each comparator drain, so the pump mirrors carry little common-mode charge
+* it is switched at its source and flows only in the window, because outside it the dump cannot sink
+Xsub_up cmp_up bias_p sub_up vdd sky130_fd_pr__pfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xsub_down cmp_down bias_p sub_down vdd sky130_fd_pr__pfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* minimum source switches
+Xsub_up_on sub_up window_pump_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsub_down_on sub_down window_pump_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* same as the up comparator
+Xcmp_down cmp_down int_down vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum steering pair
+Xsteer_down mirror_down window_pump cmp_down vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdump_down dump window_pump_b cmp_down vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* shared dump: a mirror-input copy with a standing bias unit, so both comparator drains wait
+* at one fixed level whatever their comparators carry, and the window opens without a kick
+Xdump_1 dump dump vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdump_2 dump dump vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* one bias unit
+Xdump_sink dump ib_pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pump mirrors, 1:1 on identical units; l=0.5 keeps the idle leakage of both outputs alike
+Xup_diode_1 mirror_up mirror_up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xup_diode_2 mirror_up mirror_up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xup_out_1 vctrl mirror_up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xup_out_2 vctrl mirror_up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdown_diode_1 mirror_down mirror_down vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdown_diode_2 mirror_down mirror_down vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdown_out_1 sink_gate mirror_down vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdown_out_2 sink_gate mirror_down vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* down sink, 1:1; l=1 so its diode sits nearer to vctrl
+Xsink_diode_1 sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsink_diode_2 sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsink_1 vctrl sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsink_2 vctrl sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends kt_pdcp
+
+.subckt kt_pdcp_ramp start bias done done_b vdd vss
+* precharge, then a starved discharge to the inverter threshold
+* minimum precharge switch
+Xprecharge ramp start vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* four copies of the bias device
+Xsrc_1 ramp bias tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsrc_2 ramp bias tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsrc_3 ramp bias tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsrc_4 ramp bias tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wide tail switch for a clean start
+Xswitch tail start vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* smallest kit MIM, so the ramp capacitance is not all parasitic
+Xcap ramp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xsense ramp done vdd vss kt_pdcp_inv
+Xout done done_b vdd vss kt_pdcp_inv
+.ends kt_pdcp_ramp
+
+.subckt kt_pdcp_integrator out on1_b on2_b dump1_b dump2_b reset bias clamp vdd vss
+* current source, twice the bias branch
+Xsrc_1 src bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsrc_2 src bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* steering: series pair into the capacitor, doubled to keep its drop small; parallel pair to the dump
+Xon_1 on_mid on1_b src vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xon_2 out on2_b on_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdump_1 vss dump1_b src vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdump_2 vss dump2_b src vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* about 30 fF with the comparator gate
+Xcap out vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+* small reset switch, discharges in 50 ps
+Xreset out reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* peak clamp, half the reference follower, so it leaks little at the set point
+Xclamp vss clamp out vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends kt_pdcp_integrator
+
+.subckt kt_pdcp_inv in out vdd vss wn=0.5 wp=1 lenn=0.15 lenp=0.15
+* sizes from the instance, PMOS twice the NMOS by default
+Xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l={lenn} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lenp} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends kt_pdcp_inv
+
+.subckt kt_pdcp_nor2 a b out vdd vss
+* parallel pair, inverter width
+Xna out a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xnb out b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* series pair, twice the inverter width
+Xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpb out b mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends kt_pdcp_nor2
+
+.subckt kt_pdcp_nand2 a b out vdd vss
+* series pair, twice the inverter width
+Xna out a mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* parallel pair, inverter width
+Xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends kt_pdcp_nand2
+
+.subckt kt_pdcp_tg a b on on_b vdd vss
+* minimum-length pair
+Xn a on b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xp a on_b b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends kt_pdcp_tg

@@ -1,0 +1,1 @@
+"""kuntap measurement and bench code."""

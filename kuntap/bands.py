@@ -1,0 +1,109 @@
+"""Band coverage of the delay line from the line bench's band table."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+VCTRL_RANGE = (0.5, 1.2)
+REFERENCE_PERIOD = 1 / 75e6
+MULTIPLIER = 8
+
+
+def _delay_curve(vctrl, delay, vctrl_range):
+    vctrl = np.asarray(vctrl, dtype=float)
+    delay = np.asarray(delay, dtype=float)
+    if vctrl.ndim != 1 or vctrl.shape != delay.shape or len(vctrl) < 2:
+        raise ValueError("band table needs matching vctrl and delay arrays of two points or more")
+    if np.all(np.diff(vctrl) < 0):
+        vctrl, delay = vctrl[::-1], delay[::-1]
+    if not np.all(np.diff(vctrl) > 0):
+        raise ValueError("vctrl is not monotonic in the band table")
+    if not np.all(np.diff(delay) < 0):
+        raise ValueError("delay does not fall as vctrl rises in the band table")
+    low, high = vctrl_range
+    if vctrl[0] > low or vctrl[-1] < high:
+        raise ValueError(
+            f"band table spans {vctrl[0]:.3f} to {vctrl[-1]:.3f} V, not {low} to {high} V"
+        )
+    return vctrl, delay
+
+
+def acquirable_interval(vctrl, delay, v_preset, theta_under, theta_over, vctrl_range=VCTRL_RANGE):
+    """Reference periods one band can acquire, as (shortest, longest) in seconds.
+
+    The interval is empty (shortest >= longest) when the band can acquire none.
+    """
+    vctrl, delay = _delay_curve(vctrl, delay, vctrl_range)
+    if not vctrl[0] <= v_preset <= vctrl[-1]:
+        raise ValueError(f"v_preset {v_preset} V lies outside the band table")
+    if not 0 < theta_under < theta_over:
+        raise ValueError(f"window thresholds {theta_under}, {theta_over} out of order")
+
+    # accepted by band search
+    delay_preset = np.interp(v_preset, vctrl, delay)
+    accepted = (delay_preset / theta_over, delay_preset / theta_under)
+
+    # reachable within the vctrl range
+    reachable = (np.interp(vctrl_range[1], vctrl, delay), np.interp(vctrl_range[0], vctrl, delay))
+
+    return float(max(accepted[0], reachable[0])), float(min(accepted[1], reachable[1]))
+
+
+@dataclass(frozen=True)
+class BandCoverage:
+    intervals: list
+    fout_min_mhz: float
+    fout_max_mhz: float
+    band_overlap_min_pct: float
+
+
+def _fout_mhz(period):
+    return MULTIPLIER / period / 1e6
+
+
+def band_coverage(
+    table,
+    v_preset,
+    theta_under,
+    theta_over,
+    vctrl_range=VCTRL_RANGE,
+    reference_period=REFERENCE_PERIOD,
+):
+    """Output range the loop can acquire and the least overlap of adjacent bands.
+
+    table holds one (vctrl, delay) pair of arrays per band, in band code order.
+    """
+    if len(table) < 2:
+        raise ValueError("band coverage needs two bands or more")
+    intervals = [
+        acquirable_interval(vctrl, delay, v_preset, theta_under, theta_over, vctrl_range)
+        for vctrl, delay in table
+    ]
+    empty = [band for band, (shortest, longest) in enumerate(intervals) if shortest >= longest]
+    if empty:
+        raise ValueError(f"band {empty[0]} can acquire no reference period")
+
+    # span around the reference
+    span = None
+    for shortest, longest in sorted(intervals):
+        if span is not None and shortest <= span[1]:
+            span[1] = max(span[1], longest)
+        elif span is not None and span[0] <= reference_period <= span[1]:
+            break
+        else:
+            span = [shortest, longest]
+    if not span[0] <= reference_period <= span[1]:
+        raise ValueError(f"no band acquires the reference period {reference_period:.4e} s")
+
+    # adjacent band overlap
+    overlaps = []
+    for (low_a, high_a), (low_b, high_b) in zip(intervals, intervals[1:]):
+        narrower = min(high_a - low_a, high_b - low_b)
+        overlaps.append(100 * (min(high_a, high_b) - max(low_a, low_b)) / narrower)
+
+    return BandCoverage(
+        intervals=intervals,
+        fout_min_mhz=_fout_mhz(span[1]),
+        fout_max_mhz=_fout_mhz(span[0]),
+        band_overlap_min_pct=float(min(overlaps)),
+    )

@@ -1,0 +1,225 @@
+"""Closed-loop bench: the whole transistor loop from a preset start, then two period steps."""
+
+import argparse
+import sys
+import time
+
+import numpy as np
+
+from . import line, measure, spice
+from .waves import read_wrdata
+
+NOMINAL_PERIOD = 1 / 75e6
+STEP = 0.005
+
+# reference cycles of each segment: settle from the start error, +0.5 %, back by -0.5 %
+SEGMENTS = [(1.0, 56), (1.0 + STEP, 30), (1.0, 30)]
+LOCK_CYCLES = 16
+START_ERROR_TARGET = 650e-12
+EDGE = 100e-12
+
+BENCH_CELLS = ["sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2",
+               "sky130_fd_sc_hd__inv_2"]
+
+
+def reference_edges(segments, first=2e-9):
+    """Rising-edge times and periods of the stepped reference."""
+    rises, periods = [], []
+    t = first
+    for scale, cycles in segments:
+        period = NOMINAL_PERIOD * scale
+        for _ in range(cycles):
+            rises.append(t)
+            periods.append(period)
+            t += period
+    return np.array(rises), np.array(periods), t
+
+
+def reference_pwl(rises, periods, vdd):
+    points = ["0 0"]
+    for rise, period in zip(rises, periods):
+        fall = rise + period / 2
+        points += [
+            f"{rise:.6e} 0",
+            f"{rise + EDGE:.6e} {vdd}",
+            f"{fall:.6e} {vdd}",
+            f"{fall + EDGE:.6e} 0",
+        ]
+    return "\n+ ".join(points)
+
+
+def bench_top(corner, controls, vstart, pwl, stop, maxstep, kit):
+    """Deck around kt_top. A kit clock buffer drives the reference; the static control pins see 1 kOhm."""
+    drive = []
+    for pin, level in controls.items():
+        value = corner.vdd if level else 0
+        drive.append(f"vset_{pin} set_{pin} 0 {value}")
+        drive.append(f"rdrive_{pin} set_{pin} {pin} 1k")
+    lanes = []
+    for lane in range(4):
+        lanes.append(f"Xlane_load{lane} lane{lane} 0 0 vddb vddb lane_out{lane} sky130_fd_sc_hd__clkbuf_4")
+        lanes.append(f"cwire_lane{lane} lane{lane} 0 50f")
+        lanes.append(f"cload_lane_out{lane} lane_out{lane} 0 5f")
+    taps = [f"cload_tap{i} tap{i} 0 20f" for i in range(8)]
+    return f"""* kuntap closed loop, {corner.name}
+{spice.includes(corner, ["kt_delay_line.spice", "kt_top.spice"])}
+.include {kit}
+
+* supplies: the macro alone on vdd, bench drivers and lane loads on vddb
+vdd vdd 0 {corner.vdd}
+vddb vddb 0 {corner.vdd}
+
+* reference through a kit clock buffer
+vref ref_src 0 pwl(
++ {pwl} )
+Xref_buffer ref_src 0 0 vddb vddb ref_in sky130_fd_sc_hd__clkbuf_2
+
+* static control pins through their source resistance
+{chr(10).join(drive)}
+
+Xtop ref_in standby preset pump_en b0 b1 b2 t0 t1 t2 t3 lane0 lane1 lane2 lane3
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vunder vover vdd 0 kt_top
+
+* lane and tap loads
+{chr(10).join(lanes)}
+{chr(10).join(taps)}
+
+.ic v(xtop.vctrl)={vstart:.4f}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+tran {maxstep:.3e} {stop:.4e} 0 {maxstep:.3e}
+wrdata loop.dat v(xtop.mon0) v(xtop.mon8) v(lane0) v(lane1) v(lane2) v(lane3) v(xtop.vctrl) v(xtop.pwin) v(vunder) v(vover) i(vdd)
+quit
+.endc
+.end
+"""
+
+
+def choose_start(corner, band, kit, target_delay):
+    """Open-line delays at a few vctrl values, to place the start error before the loop runs."""
+    voltages = [0.8, 0.9, 1.0]
+    delays, measured = line.line_delays(corner, kit, band, voltages, name="probe")
+    if not measured.all():
+        raise spice.SimulationError("line probe: no edge through the line")
+    if not np.all(np.diff(delays) < 0):
+        raise spice.SimulationError(f"line probe: delay not falling with vctrl: {delays}")
+    if not delays[-1] <= target_delay <= delays[0]:
+        raise spice.SimulationError(
+            f"line probe: band {band} spans {delays[-1]*1e9:.3f} to {delays[0]*1e9:.3f} ns, "
+            f"start target {target_delay*1e9:.3f} ns out of reach"
+        )
+    vstart = float(np.interp(target_delay, delays[::-1], np.array(voltages)[::-1]))
+    return vstart, dict(zip(voltages, delays))
+
+
+def analyse(data, rises, periods, vdd):
+    t = data["time"]
+    p0 = measure.crossings(t, data["v(xtop.mon0)"], vdd / 2)
+    p8 = measure.crossings(t, data["v(xtop.mon8)"], vdd / 2)
+    pair_times, errors = measure.pair_errors(p0, p8, NOMINAL_PERIOD)
+
+    # the first pair that the comparator acts on: pwin is high over it
+    compared = np.interp(pair_times, t, data["v(xtop.pwin)"]) > vdd / 2
+    if not compared.any():
+        raise spice.SimulationError("pwin never rose: no pair was compared")
+    start_error = abs(errors[np.argmax(compared)])
+
+    vctrl = data["v(xtop.vctrl)"]
+    under = data["v(vunder)"] > vdd / 2
+    over = data["v(vover)"] > vdd / 2
+    lanes = [measure.crossings(t, data[f"v(lane{k})"], vdd / 2) for k in range(4)]
+
+    results = []
+    end = 0
+    for scale, cycles in SEGMENTS:
+        end += cycles
+        window = (rises[end - LOCK_CYCLES], rises[end - 1] + periods[end - 1])
+        inside = (pair_times >= window[0]) & (pair_times < window[1])
+        if inside.sum() < LOCK_CYCLES:
+            raise spice.SimulationError(f"only {inside.sum()} compared pairs in a lock window")
+        span = (t >= window[0]) & (t < window[1])
+        lanes_ok = measure.lane_edges_ok(lanes, window, 8 * LOCK_CYCLES)
+        decision = measure.lock_decision(
+            pair_times[inside],
+            errors[inside],
+            start_error,
+            bool(under[span].any()),
+            bool(over[span].any()),
+            lanes_ok,
+            cycles=LOCK_CYCLES,
+        )
+        jitter = max(measure.tie_pp(edges, window)[0] for edges in lanes)
+        power = float(np.mean(-data["i(vdd)"][span]) * vdd)
+        results.append(
+            dict(window=window, decision=decision, jitter=jitter, power=power,
+                 vctrl=float(np.mean(vctrl[span])))
+        )
+    return pair_times, errors, start_error, results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kuntap.loop")
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--band", type=int, default=None)
+    parser.add_argument("--trim", type=int, default=8)
+    parser.add_argument("--maxstep", type=float, default=33e-12)
+    parser.add_argument("--vstart", type=float, default=None,
+                        help="start vctrl, in place of the line probe")
+    parser.add_argument("--behavioural", action="store_true",
+                        help="close the loop on the stand-ins of benches/behavioural")
+    args = parser.parse_args(argv)
+
+    corner = spice.corner_from_environment("loop", args.corner, args.behavioural)
+    kit = spice.kit_cells(BENCH_CELLS, corner.workdir / "kit_cells.spice")
+    band = args.band if args.band is not None else 3
+    started = time.monotonic()
+
+    # start with P8 early: the line short by more than the 500 ps the row asks
+    if args.vstart is None:
+        vstart, probe = choose_start(corner, band, kit, NOMINAL_PERIOD - START_ERROR_TARGET)
+        for v, d in probe.items():
+            print(f"line probe: band {band} vctrl {v:.2f} V delay {d*1e9:.4f} ns")
+    else:
+        vstart = args.vstart
+
+    rises, periods, stop = reference_edges(SEGMENTS)
+    controls = {"standby": 0, "preset": 0, "pump_en": 1}
+    controls.update({f"b{k}": (band >> k) & 1 for k in range(3)})
+    controls.update({f"t{k}": (args.trim >> k) & 1 for k in range(4)})
+    deck = bench_top(corner, controls, vstart, reference_pwl(rises, periods, corner.vdd),
+                     stop, args.maxstep, kit)
+    spice.run(deck, corner.workdir, "loop")
+    data = read_wrdata(corner.workdir / "loop.dat")
+    pair_times, errors, start_error, results = analyse(data, rises, periods, corner.vdd)
+
+    np.savetxt(corner.workdir / "errors.csv", np.column_stack([pair_times, errors]),
+               delimiter=",", header="time_s,error_s", comments="")
+    for name, result in zip(["start", "plus", "minus"], results):
+        d = result["decision"]
+        print(f"segment {name}: locked {d.locked} mean error {d.static_error*1e12:.2f} ps "
+              f"wander {d.wander*1e12:.2f} ps dj {result['jitter']*1e12:.1f} ps "
+              f"power {result['power']*1e3:.3f} mW vctrl {result['vctrl']:.4f} V")
+
+    locked = int(all(r["decision"].locked for r in results))
+    print(f"band = {band}")
+    print(f"trim = {args.trim}")
+    print(f"vctrl_start_v = {vstart:.4f}")
+    print(f"locked = {locked}")
+    print(f"start_error_ps = {start_error*1e12:.2f}")
+    print(f"static_phase_error_ps = {max(r['decision'].static_error for r in results)*1e12:.2f}")
+    print(f"dj_pp_ps = {max(r['jitter'] for r in results)*1e12:.2f}")
+    print(f"power_mw = {results[0]['power']*1e3:.3f}")
+    print(f"run_minutes = {(time.monotonic() - started) / 60:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError) as failure:
+        print(f"loop bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,86 @@
+"""Datasheet plots from the runs left in build/run: tuning curves and the lock transient."""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from .spice import ROOT  # noqa: E402
+from .waves import read_wrdata  # noqa: E402
+
+CORNERS = ["tt", "ss_hot", "ff_cold"]
+STYLES = {"tt": "-", "ss_hot": "--", "ff_cold": ":"}
+
+
+def tuning_curves(out):
+    figure, axis = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    found = False
+    for corner in CORNERS:
+        path = ROOT / "build" / "run" / "line" / corner / "bands.csv"
+        if not path.exists():
+            continue
+        rows = list(csv.DictReader(path.open()))
+        for band in range(8):
+            points = [(float(r["vctrl_v"]), float(r["delay_ns"])) for r in rows if int(r["band"]) == band]
+            if not points:
+                continue
+            v, d = np.array(points).T
+            axis.plot(v, 8e3 / d, STYLES[corner], color=plt.cm.viridis(band / 7),
+                      label=f"band {band}" if corner == "tt" else None)
+        found = True
+    if not found:
+        raise SystemExit("no line runs in build/run/line; run make line CORNER=... with --curves first")
+    axis.axhspan(500, 700, color="0.9", zorder=0)
+    axis.set_xlabel("vctrl (V)")
+    axis.set_ylabel("lane frequency 8/D (MHz)")
+    axis.set_title("Tuning curves by band (transistors; tt solid, ss_hot dashed, ff_cold dotted)", fontsize=9)
+    axis.legend(fontsize=7, ncol=2)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def lock_transient(corner, out):
+    folder = ROOT / "build" / "run" / "loop" / corner
+    data = read_wrdata(folder / "loop.dat")
+    errors = np.loadtxt(folder / "errors.csv", delimiter=",", skiprows=1)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
+    top.plot(data["time"] * 1e6, data["v(xtop.vctrl)"], lw=0.8)
+    top.set_ylabel("vctrl (V)")
+    top.grid(alpha=0.3)
+    bottom.plot(errors[:, 0] * 1e6, errors[:, 1] * 1e12, ".-", ms=3, lw=0.6)
+    bottom.set_ylabel("P0-to-P8 error (ps)")
+    bottom.set_xlabel("time (us)")
+    bottom.grid(alpha=0.3)
+    top.set_title(f"Lock from P8 early, then +0.5 % and -0.5 % period steps ({corner}, transistors)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kuntap.plots")
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args(argv)
+    (ROOT / "doc").mkdir(exist_ok=True)
+    done = []
+    if (ROOT / "build" / "run" / "loop" / args.corner / "loop.dat").exists():
+        lock_transient(args.corner, ROOT / "doc" / "lock_transient.png")
+        done.append("doc/lock_transient.png")
+    if any((ROOT / "build" / "run" / "line" / c / "bands.csv").exists() for c in CORNERS):
+        tuning_curves(ROOT / "doc" / "tuning_curves.png")
+        done.append("doc/tuning_curves.png")
+    if not done:
+        print("no runs to plot", file=sys.stderr)
+        return 1
+    print("wrote " + ", ".join(done))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

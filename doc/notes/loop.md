@@ -1,0 +1,28 @@
+# Closed-loop bench: design failures met
+
+**Wrong edge pairing from an arbitrary start.** The first behavioural loop used a flip-flop phase
+detector that was armed all the time. From a start with P8 650 ps early, the first P0 edge set its
+flip-flop and waited for the P8 edge of the same launch, so the detector read the whole line
+delay D as the error instead of D - T, drove vctrl to its upper end and stayed there. The pairing
+persists once taken. The pulse generator must only arm in the middle of the cycle, after the
+window generator's pwin rises (which happens on a falling edge of mon0), and stay cleared while
+pwin is low. The stand-in now arms on the falling edge of mon0 and the behavioural loop locks.
+
+**Start delay taken from the first edge.** The first line probe took the delay of the first edge
+through a line that the operating point left empty. That edge is slower than the steady ones, so
+the start error came out a nanosecond off. The probe now takes the third edge. It still reads
+shorter errors than the loop itself sees at the same vctrl, because vbp settles over about 100 ns
+behind its decoupling capacitor, so the start error in the loop is larger than the probe's target.
+The start error is therefore measured in the loop run, at the first pair that the comparator acts
+on (pwin high).
+
+**Probe points where the line passes no edge.** The line is built for vctrl from about 0.75 V up,
+and at 0.45 to 0.7 V its starving devices are so weak that no edge leaves cell 8 within four
+periods. The probe now uses 0.8, 0.9 and 1.0 V, and the line bench takes a line that passes no
+edge at 0.5 V as longer than the time it was watched, a lower bound on D.
+
+**Run time.** A ten-cycle run of the whole loop at typical took 280 s of one core with other
+simulations on the machine (trap, 33 ps maximum step); a relative tolerance of 3e-3 cut it to
+240 s and a 100 ps maximum step did not help, because the local truncation error sets the step at
+the many edges of the line and the combiner. The full run of 100 reference cycles therefore takes
+about 45 minutes a corner.
