@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: setup loop loop-behavioural line test signoff plots clean
+.PHONY: setup loop loop-behavioural line pdcp test signoff plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -19,6 +19,10 @@ loop-behavioural: setup
 
 line: setup
 	$(PYTHON) -m kuntap.line --corner $(CORNER)
+
+# line bench with the phase comparator's transfer, outside CI
+pdcp: setup
+	$(PYTHON) -m kuntap.line --corner $(CORNER) --pdcp
 
 # unit tests, then every sign-off configuration whole
 test: setup

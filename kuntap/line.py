@@ -261,7 +261,8 @@ def pdcp_transfer(corner, kit):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kuntap.line")
     parser.add_argument("--corner", default=None)
-    parser.add_argument("--skip-pdcp", action="store_true")
+    parser.add_argument("--pdcp", action="store_true",
+                        help="also sweep the phase comparator's transfer (about half an hour a corner)")
     parser.add_argument("--curves", action="store_true", help="sweep vctrl finely for the tuning plot")
     args = parser.parse_args(argv)
     corner = spice.corner_from_environment("line", args.corner)
@@ -301,7 +302,7 @@ def main(argv=None):
     print(f"band_overlap_min_pct = {coverage.band_overlap_min_pct:.1f}")
 
     # phase comparator
-    if not args.skip_pdcp:
+    if args.pdcp:
         pd = pdcp_transfer(corner, kit)
         for error, charge in sorted(pd["points"].items()):
             print(f"pdcp: e {error:+6d} ps  Q {charge * 1e15:+8.3f} fC")

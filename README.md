@@ -31,22 +31,28 @@ grounded-source comparator devices turn the peaks into currents, and their diffe
 Every figure names its run. "Transistors" means the hand-written schematics of `analog/`,
 simulated with junction areas and estimated wire loads; no block is drawn yet.
 
-| figure | value | limit | run |
-|---|---|---|---|
-| lock at typical | 1 | 1 | loop bench, tt, transistors |
-| static phase error | 7.6 ps | 60 ps | loop bench, tt, transistors |
-| deterministic jitter | 17.8 ps pp | 120 ps | loop bench, tt, transistors |
-| power in lock | 3.34 mW | 20 mW | loop bench, tt, transistors |
-| start error | 1723 ps | at least 500 ps | loop bench, tt, transistors |
-| lowest acquirable output | 375 MHz | at most 500 MHz | line bench, tt, transistors |
-| highest acquirable output | 1257 MHz | at least 700 MHz | line bench, tt, transistors |
-| least band overlap | 20.2 % | at least 10 % | line bench, tt, transistors |
-| window thresholds | 0.891 T and 1.144 T | 7T/8 and 9T/8 within T/64 | line bench, tt, transistors |
-| v_preset | 0.849 V | | line bench, tt, transistors |
+| figure | tt | ss_hot | ff_cold | limit | run |
+|---|---|---|---|---|---|
+| locked | 1 | 0 | not finished | 1 | loop bench, transistors |
+| start error | 1723 ps | 1247 ps | not finished | at least 500 ps | loop bench, transistors |
+| static phase error | 7.4 ps | 29.2 ps | not finished | 60 ps | loop bench, transistors |
+| deterministic jitter | 16.7 ps pp | 60.5 ps pp | not finished | 120 ps pp | loop bench, transistors |
+| power in lock | 3.34 mW | 3.15 mW | not finished | 20 mW at tt | loop bench, transistors |
+| lowest acquirable output | 375 MHz | 269 MHz | 573 MHz (from the band table) | at most 500 MHz | line bench, transistors |
+| highest acquirable output | 1257 MHz | 938 MHz | not printed | at least 700 MHz | line bench, transistors |
+| least band overlap | 20.2 % | 14.4 % | not printed | at least 10 % | line bench, transistors |
+| window thresholds (D/T) | 0.891, 1.144 | 0.891, 1.144 | not printed | 7/8 and 9/8, within 1/64 | line bench, transistors |
+| v_preset | 0.849 V | 0.807 V | 0.892 V | | line bench, transistors |
 
-The loop figures are those of segments that locked in a run of 40, 30 and 30 reference cycles
-before the first segment was lengthened to 56 cycles. `signoff/pending` lists what is not met at
-the other corners.
+All figures come from one run of `.ci/run` on a clean clone, with the loop bench at band 3 and trim
+8 at every corner, started from a preset vctrl with P8 early, then stepped by +0.5 % and -0.5 % of
+the period (56, 30 and 30 reference cycles). At typical the loop locks in all three segments. At
+ss_hot it converges but too slowly for the lock definition, because the line's gain there is two
+thirds of typical's and the trim was left at 8. At ff_cold, v_preset follows the supply up to
+0.89 V, so even band 7 is too fast at the preset and the lowest acquirable output is 573 MHz.
+In that run signoff's time-out (then 40 minutes for the line bench and 60 for the loop) cut off
+the ff_cold line and loop runs, so their figures are missing here; the time-outs are now 100 and
+110 minutes, and the phase-comparator transfer left CI for `make pdcp`. `signoff/pending` lists every row not met, with its reason.
 
 ## Using it
 
@@ -70,8 +76,10 @@ verdict, and only `SIGNOFF PASS` is signed off: `SIGNOFF OPEN` means that everyt
 stands in `signoff/pending`, which lists every row not met yet, with its reason, and every part of
 the specification not built yet.
 
-The closed loop dominates the time of CI: a run of 100 reference cycles took 34 to 39 minutes a
-corner on one core of a loaded machine, and signoff runs the corners side by side.
+The closed loop dominates the time of CI. On eight cores, with signoff running the corners side by
+side, the loop bench took 49.5 minutes at ss_hot and 57.3 at tt (116 reference cycles, trap, 33 ps
+maximum step), so CI takes about an hour, over the 30 minutes it aims at. A ten-cycle run took
+about 4.7 minutes at typical on a loaded machine.
 
 ## Layout of the repository
 
@@ -83,3 +91,8 @@ corner on one core of a loaded machine, and signoff runs the corners side by sid
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code; `cases/`, `fixtures/` and `faults/` for inputs |
 | `doc/` | block ports and targets, design review, design notes, plots |
+
+![Lock transient at tt](doc/lock_transient.png)
+
+The lock transient above is the tt loop run of that same CI run (transistors): vctrl and the
+P0-to-P8 error of every compared pair.

@@ -26,3 +26,8 @@ simulations on the machine (trap, 33 ps maximum step); a relative tolerance of 3
 240 s and a 100 ps maximum step did not help, because the local truncation error sets the step at
 the many edges of the line and the combiner. The full run of 100 reference cycles therefore takes
 about 45 minutes a corner.
+
+**Time-outs in the first whole sign-off run.** With 40 minutes for the line bench and 60 for the
+loop, signoff stopped the ff_cold loop and all three line runs, the latter in the phase-comparator
+sweep, which steps at 10 ps over 122 cycles. The time-outs are now 100 and 110 minutes, and the
+sweep runs only with `make pdcp`.
