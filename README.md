@@ -28,21 +28,21 @@ grounded-source comparator devices turn the peaks into currents, and their diffe
 
 ## Results
 
-Every figure names its run. "Transistors" means the hand-written schematics of `analog/`,
+Every figure names its run. "Schematic" means the hand-written transistor netlists of `analog/`,
 simulated with junction areas and estimated wire loads; no block is drawn yet.
 
 | figure | tt | ss_hot | ff_cold | limit | run |
 |---|---|---|---|---|---|
-| locked | 1 | 0 | not finished | 1 | loop bench, transistors |
-| start error | 1723 ps | 1247 ps | not finished | at least 500 ps | loop bench, transistors |
-| static phase error | 7.4 ps | 29.2 ps | not finished | 60 ps | loop bench, transistors |
-| deterministic jitter | 16.7 ps pp | 60.5 ps pp | not finished | 120 ps pp | loop bench, transistors |
-| power in lock | 3.34 mW | 3.15 mW | not finished | 20 mW at tt | loop bench, transistors |
-| lowest acquirable output | 375 MHz | 269 MHz | 573 MHz (from the band table) | at most 500 MHz | line bench, transistors |
-| highest acquirable output | 1257 MHz | 938 MHz | not printed | at least 700 MHz | line bench, transistors |
-| least band overlap | 20.2 % | 14.4 % | not printed | at least 10 % | line bench, transistors |
-| window thresholds (D/T) | 0.891, 1.144 | 0.891, 1.144 | not printed | 7/8 and 9/8, within 1/64 | line bench, transistors |
-| v_preset | 0.849 V | 0.807 V | 0.892 V | | line bench, transistors |
+| locked | 1 | 0 | not finished | 1 | loop bench, schematic |
+| start error | 1723 ps | 1247 ps | not finished | at least 500 ps | loop bench, schematic |
+| static phase error | 7.4 ps | 29.2 ps | not finished | 60 ps | loop bench, schematic |
+| deterministic jitter | 16.7 ps pp | 60.5 ps pp | not finished | 120 ps pp | loop bench, schematic |
+| power in lock | 3.34 mW | 3.15 mW | not finished | 20 mW at tt | loop bench, schematic |
+| lowest acquirable output | 375 MHz | 269 MHz | 573 MHz (from the band table) | at most 500 MHz | line bench, schematic |
+| highest acquirable output | 1257 MHz | 938 MHz | not printed | at least 700 MHz | line bench, schematic |
+| least band overlap | 20.2 % | 14.4 % | not printed | at least 10 % | line bench, schematic |
+| window thresholds (D/T) | 0.891, 1.144 | 0.891, 1.144 | not printed | 7/8 and 9/8, within 1/64 | line bench, schematic |
+| v_preset | 0.849 V | 0.807 V | 0.892 V | | line bench, schematic |
 
 All figures come from one run of `.ci/run` on a clean clone, with the loop bench at band 3 and trim
 8 at every corner, started from a preset vctrl with P8 early, then stepped by +0.5 % and -0.5 % of
