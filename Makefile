@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: setup loop loop-behavioural line pdcp test signoff plots clean
+.PHONY: setup loop loop-behavioural loop-timing line curves test signoff plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -17,12 +17,18 @@ loop: setup
 loop-behavioural: setup
 	$(PYTHON) -m kuntap.loop --corner $(CORNER) --behavioural
 
+# ten reference cycles of the whole loop, timed
+loop-timing: setup
+	$(PYTHON) -m kuntap.loop --corner $(CORNER) --timing 10
+
 line: setup
 	$(PYTHON) -m kuntap.line --corner $(CORNER)
 
-# line bench with the phase comparator's transfer, outside CI
-pdcp: setup
-	$(PYTHON) -m kuntap.line --corner $(CORNER) --pdcp
+# tuning curves at the three corners for the plot; make -j3 curves runs them side by side
+curves: curves-tt curves-ss_hot curves-ff_cold
+
+curves-%: setup
+	$(PYTHON) -m kuntap.line --corner $* --curves
 
 # unit tests, then every sign-off configuration whole
 test: setup

@@ -17,15 +17,16 @@ REFERENCE_START = 1e-9
 CURVE_VOLTAGES = [0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3]
 KIT = ["sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_2"]
 
-# phase comparator sweep, ps: settle at zero first, then both signs
-PD_SETTLE_CYCLES = 20
+# Phase comparator sweep in ps, in two parts that run side by side. Each part first settles at
+# zero error: at ss_hot the comparator gives no charge for about 22 cycles after power-up.
+PD_SETTLE_CYCLES = 30
 PD_CYCLES = 6
-PD_ERRORS_PS = [0, 10, -10, 25, -25, 50, -50, 100, -100, 250, -250, 500, -500,
-                1000, -1000, 2000, -2000]
+PD_PARTS = [[0, 10, -10, 25, -25, 50, -50, 100, -100], [250, -250, 500, -500, 1000, -1000, 2000, -2000]]
 PD_TRIM = 8
+PD_STEP = "33p"
 
 
-def line_deck(corner, kit, band, voltages, periods=4):
+def line_deck(corner, kit, band, voltages, name, periods=4):
     """Open lines, one a vctrl value, all fed by one receiver from a kit clock buffer."""
     bits = [(band >> k) & 1 for k in range(3)]
     blocks = []
@@ -57,8 +58,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+save {saves}
 tran 33p {periods * PERIOD:.4e} 0 33p
-wrdata line.dat {saves}
+wrdata {name}.dat {saves}
 quit
 .endc
 .end
@@ -84,12 +86,16 @@ def steady_delay(data, index, vdd):
     return rise8[k] - rise0[k], True
 
 
-def line_delays(corner, kit, band, voltages, name="line"):
+def read_delays(corner, voltages, name):
     """Delays at each vctrl, and whether each is a measured value rather than a lower bound."""
-    spice.run(line_deck(corner, kit, band, voltages), corner.workdir, name)
-    data = read_wrdata(corner.workdir / "line.dat")
+    data = read_wrdata(corner.workdir / f"{name}.dat")
     results = [steady_delay(data, i, corner.vdd) for i in range(len(voltages))]
     return np.array([d for d, _ in results]), np.array([ok for _, ok in results])
+
+
+def line_delays(corner, kit, band, voltages, name="line"):
+    spice.run(line_deck(corner, kit, band, voltages, name), corner.workdir, name)
+    return read_delays(corner, voltages, name)
 
 
 def preset_voltage(corner):
@@ -115,7 +121,7 @@ quit
     raise spice.SimulationError("v_preset not printed")
 
 
-def window_deck(corner, kit, rises, delays):
+def window_deck(corner, kit, rises, delays, name):
     """kt_window_gen fed with monitor waveforms of a line whose delay ramps cycle by cycle."""
     clocks = []
     for tap in range(10):
@@ -141,39 +147,68 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+save v(vunder) v(vover) v(pwin)
 tran 33p {stop:.4e} 0 33p
-wrdata window.dat v(vunder) v(vover) v(pwin)
+wrdata {name}.dat v(vunder) v(vover) v(pwin)
 quit
 .endc
 .end
 """
 
 
-def window_thresholds(corner, kit):
-    """Ramp D from 0.8 T to 1.25 T, one step a cycle, and read where vunder falls and vover rises."""
-    cycles = 120
-    ratios = np.linspace(0.8, 1.25, cycles)
-    rises = 2e-9 + PERIOD * np.arange(cycles)
-    spice.run(window_deck(corner, kit, rises, ratios * PERIOD), corner.workdir, "window")
-    data = read_wrdata(corner.workdir / "window.dat")
+# window sweep: D from 0.8 T to 1.25 T, one step a cycle, in two overlapping parts that run
+# side by side, one across each threshold
+WINDOW_RATIOS = np.linspace(0.8, 1.25, 120)
+WINDOW_PARTS = [(0, 62), (54, 120)]
+
+
+def window_part(index):
+    first, stop = WINDOW_PARTS[index]
+    ratios = WINDOW_RATIOS[first:stop]
+    return ratios, 2e-9 + PERIOD * np.arange(len(ratios))
+
+
+def window_jobs(corner, kit):
+    jobs = []
+    for index in range(len(WINDOW_PARTS)):
+        ratios, rises = window_part(index)
+        jobs.append((window_deck(corner, kit, rises, ratios * PERIOD, f"window{index}"),
+                     corner.workdir, f"window{index}"))
+    return jobs
+
+
+def window_flags(corner, index):
+    """Ratios of D to T and the flags read for each, from one part of the sweep."""
+    ratios, rises = window_part(index)
+    data = read_wrdata(corner.workdir / f"window{index}.dat")
     t = data["time"]
-    # cycle k's snapshot is registered at the next launch; read it half a period later
-    sample_times = rises[1:] + PERIOD / 2
-    under = np.interp(sample_times, t, data["v(vunder)"]) > corner.vdd / 2
-    over = np.interp(sample_times, t, data["v(vover)"]) > corner.vdd / 2
-    window = np.interp(sample_times, t, data["v(pwin)"]) > corner.vdd / 2
-    ratios = ratios[:-1]
-    if not under[0] or under[-1] or over[0] or not over[-1]:
-        raise spice.SimulationError("window: flags do not switch within 0.8 T to 1.25 T")
+    # cycle k's snapshot is registered at the next launch, read half a period later; the
+    # first two samples after reset are not used
+    sample_times = rises[2:] + PERIOD / 2
+    flags = [np.interp(sample_times, t, data[f"v({name})"]) > corner.vdd / 2
+             for name in ("vunder", "vover", "pwin")]
+    return ratios[1:-1], *flags
+
+
+def window_thresholds(corner):
+    """Where vunder falls in the lower part of the sweep and vover rises in the upper."""
+    ratios, under, over, window = window_flags(corner, 0)
+    if not under[0] or under[-1] or over[0] or over[-1]:
+        raise spice.SimulationError("window: vunder does not fall, or vover is high, in 0.8 T to 1.03 T")
     theta_under = ratios[np.argmax(~under)]
+    if not window[ratios > theta_under + 0.01].all():
+        raise spice.SimulationError("window: pwin low above the lower threshold")
+
+    ratios, under, over, window = window_flags(corner, 1)
+    if under[0] or under[-1] or over[0] or not over[-1]:
+        raise spice.SimulationError("window: vover does not rise, or vunder is high, in 1.01 T to 1.25 T")
     theta_over = ratios[np.argmax(over)]
-    inside = (ratios > theta_under + 0.01) & (ratios < theta_over - 0.01)
-    if not window[inside].all():
-        raise spice.SimulationError("window: pwin low inside the window")
+    if not window[ratios < theta_over - 0.01].all():
+        raise spice.SimulationError("window: pwin low below the upper threshold")
     return float(theta_under), float(theta_over)
 
 
-def pdcp_deck(corner, kit, rises, errors):
+def pdcp_deck(corner, kit, rises, errors, name):
     mon0 = driven_clock("p0", "mon0", rises, PERIOD / 2, corner.vdd)
     mon8 = driven_clock("p8", "mon8", rises + errors, PERIOD / 2, corner.vdd)
     trim = {f"t{k}": (PD_TRIM >> k) & 1 for k in range(4)}
@@ -205,55 +240,69 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 10p {stop:.4e} 0 10p
-wrdata pdcp.dat i(vhold)
+save i(vhold)
+tran {PD_STEP} {stop:.4e} 0 {PD_STEP}
+wrdata {name}.dat i(vhold)
 quit
 .endc
 .end
 """
 
 
-def pdcp_transfer(corner, kit):
-    """Charge into vctrl a cycle against the P0-to-P8 error, on both signs."""
-    schedule = [0.0] * PD_SETTLE_CYCLES
-    for error in PD_ERRORS_PS:
-        schedule += [error * 1e-12] * PD_CYCLES
-    errors = np.array(schedule)
-    rises = 3e-9 + PERIOD * np.arange(len(errors))
-    spice.run(pdcp_deck(corner, kit, rises, errors), corner.workdir, "pdcp")
-    data = read_wrdata(corner.workdir / "pdcp.dat")
-    t, current = data["time"], data["i(vhold)"]
+def pdcp_schedule(errors_ps):
+    """P0 edge times and P8 errors of one part: settle at zero, then each error for PD_CYCLES."""
+    errors = [0.0] * PD_SETTLE_CYCLES
+    for error in errors_ps:
+        errors += [error * 1e-12] * PD_CYCLES
+    errors = np.array(errors)
+    return 3e-9 + PERIOD * np.arange(len(errors)), errors
 
-    # charge of each cycle, from half a period before its P0 edge
-    charges = []
-    for rise in rises:
-        span = (t >= rise - PERIOD / 2) & (t < rise + PERIOD / 2)
-        charges.append(np.trapezoid(current[span], t[span]))
-    charges = np.array(charges)
 
-    points = {}
-    for index, error in enumerate(PD_ERRORS_PS):
-        last = PD_SETTLE_CYCLES + (index + 1) * PD_CYCLES - 1
-        points[error] = charges[last]
+def pdcp_jobs(corner, kit):
+    jobs = []
+    for index, part in enumerate(PD_PARTS):
+        rises, errors = pdcp_schedule(part)
+        jobs.append((pdcp_deck(corner, kit, rises, errors, f"pdcp{index}"), corner.workdir, f"pdcp{index}"))
+    return jobs
+
+
+def cycle_charge(t, current, rise):
+    """Charge into vctrl over one cycle, from half a period before its P0 edge, and its running sum."""
+    span = (t >= rise - PERIOD / 2) & (t < rise + PERIOD / 2)
+    steps = np.diff(t[span]) * 0.5 * (current[span][1:] + current[span][:-1])
+    return t[span], np.concatenate([[0], np.cumsum(steps)])
+
+
+def pdcp_transfer(corner):
+    """Charge a cycle against the P0-to-P8 error, on both signs, from the parts of the sweep."""
+    points, latency = {}, None
+    for index, part in enumerate(PD_PARTS):
+        rises, _ = pdcp_schedule(part)
+        data = read_wrdata(corner.workdir / f"pdcp{index}.dat")
+        t, current = data["time"], data["i(vhold)"]
+        for k, error in enumerate(part):
+            # the last cycle of each error, once the feedback has followed it
+            last = PD_SETTLE_CYCLES + (k + 1) * PD_CYCLES - 1
+            times, running = cycle_charge(t, current, rises[last])
+            points[error] = running[-1]
+            if error == 100:
+                # latency: 90 % of the charge, counted from the later edge
+                zero = PD_SETTLE_CYCLES - 1
+                idle = cycle_charge(t, current, rises[zero])[1][-1]
+                reached = times[np.argmax(np.abs(running - idle) >= 0.9 * abs(running[-1] - idle))]
+                latency = reached - (rises[last] + 100e-12)
+    if sorted(points) != sorted(e for part in PD_PARTS for e in part) or latency is None:
+        raise spice.SimulationError("pdcp: sweep points missing")
     e = np.array(sorted(points)) * 1e-12
     q = np.array([points[k] for k in sorted(points)])
 
     small = np.abs(e) <= 50e-12
     kpd = np.polyfit(e[small], q[small], 1)[0]
     offset = -points[0] / kpd
-    linear = max(abs(x) for x, y in zip(e, q) if x != 0 and abs(y - kpd * x) <= 0.1 * abs(kpd * x))
+    linear = max((abs(x) for x, y in zip(e, q) if x != 0 and abs(y - kpd * x) <= 0.1 * abs(kpd * x)),
+                 default=0.0)
     qsat = min(abs(points[2000]), abs(points[-2000]))
     monotonic = bool(np.all(np.diff(q) > 0))
-
-    # latency: 90 % of the +100 ps charge, counted from the later edge
-    index = PD_ERRORS_PS.index(100)
-    cycle = PD_SETTLE_CYCLES + (index + 1) * PD_CYCLES - 1
-    rise = rises[cycle]
-    span = (t >= rise - PERIOD / 2) & (t < rise + PERIOD / 2)
-    cumulative = np.concatenate([[0], np.cumsum(np.diff(t[span]) * 0.5 * (current[span][1:] + current[span][:-1]))])
-    total = cumulative[-1]
-    reached = t[span][np.argmax(np.abs(cumulative - points[0]) >= 0.9 * abs(total - points[0]))]
-    latency = reached - (rise + 100e-12)
     return dict(kpd=kpd, offset=offset, linear=linear, qsat=qsat, monotonic=monotonic,
                 latency=latency, points=points)
 
@@ -261,58 +310,68 @@ def pdcp_transfer(corner, kit):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kuntap.line")
     parser.add_argument("--corner", default=None)
-    parser.add_argument("--pdcp", action="store_true",
-                        help="also sweep the phase comparator's transfer (about half an hour a corner)")
     parser.add_argument("--curves", action="store_true", help="sweep vctrl finely for the tuning plot")
     args = parser.parse_args(argv)
-    corner = spice.corner_from_environment("line", args.corner)
+    corner = spice.corner_from_environment("line_curves" if args.curves else "line", args.corner)
     kit = spice.kit_cells(KIT, corner.workdir / "kit_cells.spice")
     started = time.monotonic()
 
-    # band table: the row needs D at the ends of the vctrl range and at v_preset
-    v_preset = preset_voltage(corner)
-    voltages = CURVE_VOLTAGES if args.curves else [VCTRL_RANGE[0], round(v_preset, 4), VCTRL_RANGE[1]]
+    # the row needs D at the ends of the vctrl range and at v_preset
+    v_preset = round(preset_voltage(corner), 4)
+    voltages = [VCTRL_RANGE[0], v_preset, VCTRL_RANGE[1]]
+    if args.curves:
+        voltages = sorted(set(CURVE_VOLTAGES) | {v_preset})
+
+    # window sweep, phase comparator and band decks side by side, longest first
+    jobs = [] if args.curves else [*window_jobs(corner, kit), *pdcp_jobs(corner, kit)]
+    jobs += [(line_deck(corner, kit, band, voltages, f"line{band}"), corner.workdir, f"line{band}")
+             for band in range(8)]
+    spice.run_all(jobs)
+
+    # band table
     table = []
-    rows = ["band,vctrl_v,delay_ns"]
+    rows = ["band,vctrl_v,delay_ns,measured"]
     for band in range(8):
-        delays, measured = line_delays(corner, kit, band, voltages)
+        delays, measured = read_delays(corner, voltages, f"line{band}")
         for v, d, ok in zip(voltages, delays, measured):
             if not ok:
                 print(f"band {band}: no edge through the line at {v} V in {d * 1e9:.1f} ns; "
                       "that time stands as a lower bound on D")
-        if not measured[1:].all():
+        if not measured[np.array(voltages) >= v_preset].all():
             raise spice.SimulationError(f"band {band}: no edge through the line at v_preset or above")
         table.append((np.array(voltages), delays))
-        rows += [f"{band},{v},{d * 1e9:.5f}" for v, d in zip(voltages, delays)]
+        rows += [f"{band},{v},{d * 1e9:.5f},{int(ok)}" for v, d, ok in zip(voltages, delays, measured)]
         print(f"band {band}: D at 0.5 V {np.interp(0.5, voltages, delays)*1e9:.3f} ns, "
               f"at v_preset {np.interp(v_preset, voltages, delays)*1e9:.3f} ns, "
               f"at 1.2 V {np.interp(1.2, voltages, delays)*1e9:.3f} ns")
     (corner.workdir / "bands.csv").write_text("\n".join(rows) + "\n")
+    print(f"v_preset_v = {v_preset:.4f}")
+    if args.curves:
+        print(f"run_minutes = {(time.monotonic() - started) / 60:.1f}")
+        return 0
 
     # thresholds and the range the loop can acquire
-    theta_under, theta_over = window_thresholds(corner, kit)
+    theta_under, theta_over = window_thresholds(corner)
     coverage = bands.band_coverage(table, v_preset, theta_under, theta_over, VCTRL_RANGE)
     for band, (low, high) in enumerate(coverage.intervals):
         print(f"band {band}: acquires {8 / high / 1e6:.1f} to {8 / low / 1e6:.1f} MHz")
-    print(f"v_preset_v = {v_preset:.4f}")
     print(f"theta_under = {theta_under:.4f}")
     print(f"theta_over = {theta_over:.4f}")
     print(f"fout_min_mhz = {coverage.fout_min_mhz:.1f}")
     print(f"fout_max_mhz = {coverage.fout_max_mhz:.1f}")
     print(f"band_overlap_min_pct = {coverage.band_overlap_min_pct:.1f}")
 
-    # phase comparator
-    if args.pdcp:
-        pd = pdcp_transfer(corner, kit)
-        for error, charge in sorted(pd["points"].items()):
-            print(f"pdcp: e {error:+6d} ps  Q {charge * 1e15:+8.3f} fC")
-        print(f"pd_kpd_ua = {pd['kpd'] * 1e6:.2f}")
-        print(f"pd_offset_ps = {pd['offset'] * 1e12:.2f}")
-        print(f"pd_linear_ps = {pd['linear'] * 1e12:.0f}")
-        print(f"pd_qsat_fc = {pd['qsat'] * 1e15:.3f}")
-        print(f"pd_qsat_over_kpd_ps = {pd['qsat'] / pd['kpd'] * 1e12:.0f}")
-        print(f"pd_monotonic = {int(pd['monotonic'])}")
-        print(f"pd_latency_ns = {pd['latency'] * 1e9:.3f}")
+    # phase comparator at trim PD_TRIM
+    pd = pdcp_transfer(corner)
+    for error, charge in sorted(pd["points"].items()):
+        print(f"pdcp: e {error:+6d} ps  Q {charge * 1e15:+8.3f} fC")
+    print(f"pd_kpd_ua = {pd['kpd'] * 1e6:.2f}")
+    print(f"pd_offset_ps = {pd['offset'] * 1e12:.2f}")
+    print(f"pd_linear_ps = {pd['linear'] * 1e12:.0f}")
+    print(f"pd_qsat_fc = {pd['qsat'] * 1e15:.3f}")
+    print(f"pd_qsat_over_kpd_ps = {pd['qsat'] / pd['kpd'] * 1e12:.0f}")
+    print(f"pd_monotonic = {int(pd['monotonic'])}")
+    print(f"pd_latency_ns = {pd['latency'] * 1e9:.3f}")
     print(f"run_minutes = {(time.monotonic() - started) / 60:.1f}")
     return 0
 

@@ -1,6 +1,7 @@
 """Closed-loop bench: the whole transistor loop from a preset start, then two period steps."""
 
 import argparse
+import math
 import sys
 import time
 
@@ -12,11 +13,19 @@ from .waves import read_wrdata
 NOMINAL_PERIOD = 1 / 75e6
 STEP = 0.005
 
-# reference cycles of each segment: settle from the start error, +0.5 %, back by -0.5 %
+# reference cycles of each segment at most: settle from the start error, +0.5 %, back by -0.5 %
 SEGMENTS = [(1.0, 56), (1.0 + STEP, 30), (1.0, 30)]
 LOCK_CYCLES = 16
 START_ERROR_TARGET = 650e-12
 EDGE = 100e-12
+
+# Settle lengths come from the loop factor that the probe's line gain gives with the design
+# K_pd (40 uA) and C_loop (16 pF). The start error in the loop runs well above the probe's
+# target, because vbp is still settling when the first pair is compared; 1.2 to 1.7 ns were seen.
+KPD_OVER_CLOOP = 40e-6 / 16e-12
+SATURATION = 250e-12
+START_SETTLE_ERROR = 2e-9
+SETTLED = 1e-12
 
 BENCH_CELLS = ["sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2",
                "sky130_fd_sc_hd__inv_2"]
@@ -91,12 +100,39 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+save v(xtop.mon0) v(xtop.mon8) v(lane0) v(lane1) v(lane2) v(lane3) v(xtop.vctrl) v(xtop.pwin) v(vunder) v(vover) i(vdd)
 tran {maxstep:.3e} {stop:.4e} 0 {maxstep:.3e}
 wrdata loop.dat v(xtop.mon0) v(xtop.mon8) v(lane0) v(lane1) v(lane2) v(lane3) v(xtop.vctrl) v(xtop.pwin) v(vunder) v(vover) i(vdd)
 quit
 .endc
 .end
 """
+
+
+def settle_cycles(error, factor):
+    """Cycles for an error to fall to SETTLED: slewing at the saturated charge, then decaying."""
+    if not 0 < factor < 1:
+        raise ValueError(f"loop factor {factor} outside 0 to 1")
+    slew = max(0.0, error - SATURATION) / (factor * SATURATION)
+    decay = math.log(min(error, SATURATION) / SETTLED) / -math.log(1 - factor)
+    return math.ceil(slew + decay)
+
+
+def segment_plan(factor):
+    """Segments no longer than SEGMENTS, each long enough to settle before its lock window."""
+    errors = [START_SETTLE_ERROR, STEP * NOMINAL_PERIOD, STEP * NOMINAL_PERIOD]
+    return [(scale, min(cycles, settle_cycles(error, factor) + LOCK_CYCLES))
+            for (scale, cycles), error in zip(SEGMENTS, errors)]
+
+
+def line_gain(probe, delay):
+    """Line gain in s/V at the given delay, from the probe interpolated on a log scale."""
+    voltages = np.array(sorted(probe))
+    delays = np.array([probe[v] for v in voltages])
+    for k in range(len(voltages) - 1):
+        if delays[k + 1] <= delay <= delays[k]:
+            return delay * math.log(delays[k] / delays[k + 1]) / (voltages[k + 1] - voltages[k])
+    raise ValueError(f"delay {delay * 1e9:.3f} ns outside the probe")
 
 
 def choose_start(corner, band, kit, target_delay):
@@ -116,7 +152,7 @@ def choose_start(corner, band, kit, target_delay):
     return vstart, dict(zip(voltages, delays))
 
 
-def analyse(data, rises, periods, vdd):
+def analyse(data, rises, periods, vdd, segments):
     t = data["time"]
     p0 = measure.crossings(t, data["v(xtop.mon0)"], vdd / 2)
     p8 = measure.crossings(t, data["v(xtop.mon8)"], vdd / 2)
@@ -135,7 +171,7 @@ def analyse(data, rises, periods, vdd):
 
     results = []
     end = 0
-    for scale, cycles in SEGMENTS:
+    for scale, cycles in segments:
         end += cycles
         window = (rises[end - LOCK_CYCLES], rises[end - 1] + periods[end - 1])
         inside = (pair_times >= window[0]) & (pair_times < window[1])
@@ -171,30 +207,44 @@ def main(argv=None):
                         help="start vctrl, in place of the line probe")
     parser.add_argument("--behavioural", action="store_true",
                         help="close the loop on the stand-ins of benches/behavioural")
+    parser.add_argument("--timing", type=int, default=None, metavar="CYCLES",
+                        help="only time a run of this many reference cycles from the start")
     args = parser.parse_args(argv)
 
-    corner = spice.corner_from_environment("loop", args.corner, args.behavioural)
+    bench = "loop_timing" if args.timing else "loop"
+    corner = spice.corner_from_environment(bench, args.corner, args.behavioural)
     kit = spice.kit_cells(BENCH_CELLS, corner.workdir / "kit_cells.spice")
     band = args.band if args.band is not None else 3
     started = time.monotonic()
 
     # start with P8 early: the line short by more than the 500 ps the row asks
+    segments = SEGMENTS
     if args.vstart is None:
         vstart, probe = choose_start(corner, band, kit, NOMINAL_PERIOD - START_ERROR_TARGET)
         for v, d in probe.items():
             print(f"line probe: band {band} vctrl {v:.2f} V delay {d*1e9:.4f} ns")
+        factor = KPD_OVER_CLOOP * line_gain(probe, NOMINAL_PERIOD)
+        segments = segment_plan(factor)
+        print(f"loop factor from the probe: {factor:.3f}, segments of "
+              + ", ".join(str(cycles) for _, cycles in segments) + " cycles")
     else:
         vstart = args.vstart
-
-    rises, periods, stop = reference_edges(SEGMENTS)
+    if args.timing:
+        segments = [(1.0, args.timing)]
+    rises, periods, stop = reference_edges(segments)
     controls = {"standby": 0, "preset": 0, "pump_en": 1}
     controls.update({f"b{k}": (band >> k) & 1 for k in range(3)})
     controls.update({f"t{k}": (args.trim >> k) & 1 for k in range(4)})
     deck = bench_top(corner, controls, vstart, reference_pwl(rises, periods, corner.vdd),
                      stop, args.maxstep, kit)
+    simulated = time.monotonic()
     spice.run(deck, corner.workdir, "loop")
+    if args.timing:
+        seconds = time.monotonic() - simulated
+        print(f"timing: {args.timing} cycles in {seconds:.0f} s, {seconds / args.timing:.1f} s a cycle")
+        return 0
     data = read_wrdata(corner.workdir / "loop.dat")
-    pair_times, errors, start_error, results = analyse(data, rises, periods, corner.vdd)
+    pair_times, errors, start_error, results = analyse(data, rises, periods, corner.vdd, segments)
 
     np.savetxt(corner.workdir / "errors.csv", np.column_stack([pair_times, errors]),
                delimiter=",", header="time_s,error_s", comments="")

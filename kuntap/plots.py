@@ -22,12 +22,14 @@ def tuning_curves(out):
     figure, axis = plt.subplots(figsize=(6.4, 4.2), dpi=100)
     found = False
     for corner in CORNERS:
-        path = ROOT / "build" / "run" / "line" / corner / "bands.csv"
+        path = ROOT / "build" / "run" / "line_curves" / corner / "bands.csv"
         if not path.exists():
             continue
         rows = list(csv.DictReader(path.open()))
         for band in range(8):
-            points = [(float(r["vctrl_v"]), float(r["delay_ns"])) for r in rows if int(r["band"]) == band]
+            # a line that passed no edge gives only a lower bound on D, which is not plotted
+            points = [(float(r["vctrl_v"]), float(r["delay_ns"])) for r in rows
+                      if int(r["band"]) == band and int(r["measured"])]
             if not points:
                 continue
             v, d = np.array(points).T
@@ -35,7 +37,7 @@ def tuning_curves(out):
                       label=f"band {band}" if corner == "tt" else None)
         found = True
     if not found:
-        raise SystemExit("no line runs in build/run/line; run make line CORNER=... with --curves first")
+        raise SystemExit("no curve runs in build/run/line_curves; run make curves first")
     axis.axhspan(500, 700, color="0.9", zorder=0)
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("lane frequency 8/D (MHz)")
@@ -72,7 +74,7 @@ def main(argv=None):
     if (ROOT / "build" / "run" / "loop" / args.corner / "loop.dat").exists():
         lock_transient(args.corner, ROOT / "doc" / "lock_transient.png")
         done.append("doc/lock_transient.png")
-    if any((ROOT / "build" / "run" / "line" / c / "bands.csv").exists() for c in CORNERS):
+    if any((ROOT / "build" / "run" / "line_curves" / c / "bands.csv").exists() for c in CORNERS):
         tuning_curves(ROOT / "doc" / "tuning_curves.png")
         done.append("doc/tuning_curves.png")
     if not done:

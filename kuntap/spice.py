@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -29,6 +30,9 @@ CORNERS = {
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / (
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 )
+
+# signoff runs the three corners side by side, so a bench takes a third of the machine
+WORKERS = max(1, (os.cpu_count() or 1) // len(CORNERS))
 
 # ngspice prints these on a run that must not count
 FATAL = re.compile(
@@ -124,3 +128,10 @@ def run(deck_text, workdir, name):
             f"{name}: ngspice exit {result.returncode}; " + "; ".join(bad[:5])
         )
     return text
+
+
+def run_all(jobs, workers=WORKERS):
+    """Run (deck_text, workdir, name) jobs side by side, one ngspice each, and fail on the first error."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run, *job) for job in jobs]
+        return [future.result() for future in futures]

@@ -1,0 +1,72 @@
+import math
+
+import pytest
+
+from kuntap.loop import (
+    LOCK_CYCLES,
+    SEGMENTS,
+    line_gain,
+    segment_plan,
+    settle_cycles,
+)
+
+PS = 1e-12
+NS = 1e-9
+
+
+# settle length
+
+def test_decay_only_below_saturation():
+    # 250 ps halving each cycle is under 1 ps after eight cycles, not after seven
+    assert settle_cycles(250 * PS, 0.5) == 8
+
+
+def test_slew_then_decay():
+    # 750 ps at a = 0.5 slews 500 ps at 125 ps a cycle, then decays from 250 ps
+    assert settle_cycles(750 * PS, 0.5) == math.ceil(4 + math.log(250) / math.log(2))
+
+
+def test_slower_loop_needs_more_cycles():
+    assert settle_cycles(67 * PS, 0.1) > settle_cycles(67 * PS, 0.4)
+
+
+@pytest.mark.parametrize("factor", [0, 1, -0.2, 1.5])
+def test_refuses_factor_outside_unity(factor):
+    with pytest.raises(ValueError):
+        settle_cycles(100 * PS, factor)
+
+
+# segments
+
+def test_fast_loop_shortens_every_segment():
+    plan = segment_plan(0.6)
+    assert all(cycles < limit for (_, cycles), (_, limit) in zip(plan, SEGMENTS))
+    assert all(cycles > LOCK_CYCLES for _, cycles in plan)
+
+
+def test_slow_loop_keeps_the_full_segments():
+    assert segment_plan(0.1) == SEGMENTS
+
+
+def test_period_steps_kept():
+    assert [scale for scale, _ in segment_plan(0.3)] == [scale for scale, _ in SEGMENTS]
+
+
+# line gain
+
+def test_gain_of_an_exponential_curve():
+    # D = 10 ns exp(-(v - 0.8) / 0.05 V): dD/dv = -D / 0.05 V everywhere
+    probe = {v: 10 * NS * math.exp(-(v - 0.8) / 0.05) for v in (0.8, 0.9, 1.0)}
+    delay = 10 * NS * math.exp(-(0.93 - 0.8) / 0.05)
+    assert line_gain(probe, delay) == pytest.approx(delay / 0.05, rel=1e-9)
+
+
+def test_gain_read_in_either_bracket():
+    probe = {0.8: 20 * NS, 0.9: 10 * NS, 1.0: 8 * NS}
+    assert line_gain(probe, 15 * NS) == pytest.approx(15 * NS * math.log(2) / 0.1)
+    assert line_gain(probe, 9 * NS) == pytest.approx(9 * NS * math.log(10 / 8) / 0.1)
+
+
+def test_gain_outside_the_probe_fails():
+    with pytest.raises(ValueError):
+        line_gain({0.8: 20 * NS, 0.9: 10 * NS}, 25 * NS)

@@ -31,3 +31,14 @@ about 45 minutes a corner.
 loop, signoff stopped the ff_cold loop and all three line runs, the latter in the phase-comparator
 sweep, which steps at 10 ps over 122 cycles. The time-outs are now 100 and 110 minutes, and the
 sweep runs only with `make pdcp`.
+
+**Run time on a slower machine.** On a 2.0 GHz machine the loop costs 15, 19 and 24 s of one core
+a reference cycle at ss_hot, tt and ff_cold with three runs side by side, after about 40 s of
+subcircuit expansion (ngspice's `rusage`: 500 to 600 time points and about 4.6 Newton iterations
+a point, three quarters of the time in device evaluation). Ten-cycle runs with five to seven
+simulations on the machine took 326, 299 and 414 s at tt, ss_hot and ff_cold. At ff_cold, 116
+cycles would have set the time of the whole CI run, so each segment is now only as long as its
+error needs to settle to 1 ps at the loop factor that the probe's line gain gives with the design
+K_pd and C_loop, plus the 16-cycle lock window, and never longer than before (56, 30 and 30
+cycles). That keeps 56, 30 and 30 at tt and ss_hot and gives 40, 23 and 23 at ff_cold, where
+the gain near the lock point is about 186 ns/V.

@@ -69,3 +69,11 @@ shared into the pump mirrors depends on e but not on the window length. Switchin
 subtraction with the window and parking both drains on a shared diode restores the scaling
 (charge ratio 1.69 for a window ratio of 1.58). It also raises the common-mode charge in the
 pump mirrors, and the ss_hot offset goes to 16 ps, so that change is not in the netlist.
+
+**No charge for the first 22 cycles at ss_hot.** The transfer sweep was first split into four
+decks that run side by side, each settling for 12 cycles at zero error. At ss_hot the first two
+error points of every deck gave only the idle charge, and the comparator began to answer about 22
+to 25 cycles after power-up, whatever the sign or size of the error. The single deck of before
+had settled for 26 cycles, so it never showed this. Each part now settles for 30 cycles. The
+cause inside the block is not found yet; it may slow the loop's first cycles and relock from
+standby at that corner, so it stays listed in `signoff/pending`.
