@@ -131,7 +131,13 @@ def run(deck_text, workdir, name):
 
 
 def run_all(jobs, workers=WORKERS):
-    """Run (deck_text, workdir, name) jobs side by side, one ngspice each, and fail on the first error."""
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run, *job) for job in jobs]
+    """Run (deck_text, workdir, name) jobs side by side, one ngspice each, and fail on the first error.
+
+    After a failure the jobs still queued are dropped and the running ones finish.
+    """
+    pool = ThreadPoolExecutor(max_workers=workers)
+    futures = [pool.submit(run, *job) for job in jobs]
+    try:
         return [future.result() for future in futures]
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
