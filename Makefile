@@ -24,7 +24,8 @@ loop-timing: setup
 line: setup
 	$(PYTHON) -m kuntap.line --corner $(CORNER)
 
-# tuning curves at the three corners for the plot; make -j3 curves runs them side by side
+# tuning curves at the three corners for the plot, one corner at a time: each deck holds ten
+# lines and about 4 GB
 curves: curves-tt curves-ss_hot curves-ff_cold
 
 curves-%: setup

@@ -74,3 +74,9 @@ about 1.5 times the mismatch. Neither has been tried on the full set of corners.
 Below about 0.72 V (band 0) to 0.77 V (band 7) at tt the line is slower than three reference
 periods, and at 0.5 V no edge reaches P8 at all. The window generator must not pull vctrl into
 that region, or it will see no edges to judge.
+
+**Curve decks out of memory.** The tuning-curve decks hold ten lines of ten cells each, and one such
+ngspice run takes about 4 GB whether or not only the monitors are saved. With the three corners
+swept side by side, two decks each, beside other simulations, the kernel killed several runs for
+memory, and the bench reported them as "ngspice exit -9". `make curves` now sweeps one corner at a
+time, and a bench drops its queued decks once one has failed.
