@@ -101,12 +101,12 @@ specification not built yet.
 
 The closed loop sets the time of CI. signoff starts every bench at every corner at once, and the
 line bench runs its decks two at a time, so up to nine ngspice runs share the eight cores while the
-line bench lasts. On the 2.0 GHz machine of the run above, one loop costs 15 (ss_hot), 19 (tt) and
-24 (ff_cold) s of one core a reference cycle with three runs side by side, plus about 40 s of
-subcircuit expansion. Ten-cycle runs (`make loop-timing`) with five to seven other simulations on
-the machine took 326 s at tt, 299 s at ss_hot and 414 s at ff_cold. The loop's segments are only as
-long as the loop factor from its own line probe needs, at most 56, 30 and 30 cycles, which gives 116
-cycles at tt and ss_hot and 86 at ff_cold.
+line bench lasts. On the 2.0 GHz machine of the run above, four-cycle loop runs at the three corners
+side by side cost 15 (ss_hot), 19 (tt) and 24 (ff_cold) s of one core a reference cycle by ngspice's
+own count, after about 40 s of subcircuit expansion. Ten-cycle runs (`make loop-timing`) with five
+to seven other simulations on the machine took 326 s at tt, 299 s at ss_hot and 414 s at ff_cold.
+The loop's segments are only as long as the loop factor from its own line probe needs, at most 56,
+30 and 30 cycles, which gives 116 cycles at tt and ss_hot and 86 at ff_cold.
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
