@@ -5,14 +5,18 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: setup loop loop-behavioural loop-timing line curves test signoff plots clean
+.PHONY: setup loop loop-full loop-behavioural loop-timing line curves test signoff plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# closed loop on transistors at one corner, figures on stdout
+# closed loop at one corner in the two-run form: settling on the model, a short transistor run
 loop: setup
 	$(PYTHON) -m kuntap.loop --corner $(CORNER)
+
+# the whole transistor loop from a preset start and two period steps, about an hour a corner
+loop-full: setup
+	$(PYTHON) -m kuntap.loop --corner $(CORNER) --full
 
 loop-behavioural: setup
 	$(PYTHON) -m kuntap.loop --corner $(CORNER) --behavioural

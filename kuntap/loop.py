@@ -57,7 +57,7 @@ def reference_pwl(rises, periods, vdd):
     return "\n+ ".join(points)
 
 
-def bench_top(corner, controls, vstart, pwl, stop, maxstep, kit):
+def bench_top(corner, controls, vstart, pwl, stop, maxstep, kit, name="loop"):
     """Deck around kt_top. A kit clock buffer drives the reference; the static control pins see 1 kOhm."""
     drive = []
     for pin, level in controls.items():
@@ -102,7 +102,7 @@ set wr_vecnames
 option numdgt=9
 save v(xtop.mon0) v(xtop.mon8) v(lane0) v(lane1) v(lane2) v(lane3) v(xtop.vctrl) v(xtop.pwin) v(vunder) v(vover) i(vdd)
 tran {maxstep:.3e} {stop:.4e} 0 {maxstep:.3e}
-wrdata loop.dat v(xtop.mon0) v(xtop.mon8) v(lane0) v(lane1) v(lane2) v(lane3) v(xtop.vctrl) v(xtop.pwin) v(vunder) v(vover) i(vdd)
+wrdata {name}.dat v(xtop.mon0) v(xtop.mon8) v(lane0) v(lane1) v(lane2) v(lane3) v(xtop.vctrl) v(xtop.pwin) v(vunder) v(vover) i(vdd)
 quit
 .endc
 .end
@@ -197,23 +197,91 @@ def analyse(data, rises, periods, vdd, segments):
     return pair_times, errors, start_error, results
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m kuntap.loop")
-    parser.add_argument("--corner", default=None)
-    parser.add_argument("--band", type=int, default=None)
-    parser.add_argument("--trim", type=int, default=8)
-    parser.add_argument("--maxstep", type=float, default=33e-12)
-    parser.add_argument("--vstart", type=float, default=None,
-                        help="start vctrl, in place of the line probe")
-    parser.add_argument("--behavioural", action="store_true",
-                        help="close the loop on the stand-ins of benches/behavioural")
-    parser.add_argument("--timing", type=int, default=None, metavar="CYCLES",
-                        help="only time a run of this many reference cycles from the start")
-    args = parser.parse_args(argv)
+# Short transistor run of the two-run form: a few cycles from the probed lock point, then a
+# period step. The start is not clean (the blocks power up around the preset vctrl), so the
+# figures come from the step segment, where that start has mostly decayed.
+SHORT_SEGMENTS = [(1.0, 4), (1.0 + STEP, 14)]
+PROBE_OFFSETS = [-0.03, -0.015, 0.0, 0.015, 0.03]
+CORRECTION_FLOOR = 20e-12
+JITTER_CYCLES = 6
 
-    bench = "loop_timing" if args.timing else "loop"
-    corner = spice.corner_from_environment(bench, args.corner, args.behavioural)
-    kit = spice.kit_cells(BENCH_CELLS, corner.workdir / "kit_cells.spice")
+
+def lock_point(corner, kit, band, estimate, name="lock_probe"):
+    """vctrl where the open line's delay equals the nominal period, from a fine probe around estimate."""
+    voltages = [round(estimate + offset, 4) for offset in PROBE_OFFSETS]
+    delays, measured = line.line_delays(corner, kit, band, voltages, name=name)
+    if not measured.all():
+        raise spice.SimulationError(f"lock probe: no edge through the line at {voltages}")
+    if not np.all(np.diff(delays) < 0):
+        raise spice.SimulationError(f"lock probe: delay not falling with vctrl: {delays}")
+    if not delays[-1] <= NOMINAL_PERIOD <= delays[0]:
+        raise spice.SimulationError(
+            f"lock probe: band {band} spans {delays[-1] * 1e9:.3f} to {delays[0] * 1e9:.3f} ns "
+            f"around {estimate:.3f} V, not the period"
+        )
+    # log delay is close to linear in vctrl over 60 mV
+    vlock = float(np.interp(math.log(NOMINAL_PERIOD), np.log(delays[::-1]), np.array(voltages)[::-1]))
+    gain = line_gain(dict(zip(voltages, delays)), NOMINAL_PERIOD)
+    return vlock, gain
+
+
+def correction_signs(errors, vctrl_at_pairs, final):
+    """Share of cycles, among those away from the final error, whose vctrl move shrinks the error.
+
+    A late P8 (positive error) means the line is too slow, so vctrl must rise over that cycle.
+    """
+    errors = np.asarray(errors, dtype=float)
+    moves = np.diff(np.asarray(vctrl_at_pairs, dtype=float))
+    away = np.abs(errors[:-1] - final) > CORRECTION_FLOOR
+    if not away.any():
+        raise ValueError("no cycle far enough from the final error to judge the correction")
+    right = np.sign(moves[away]) == np.sign(errors[:-1][away])
+    return float(right.mean()), int(away.sum())
+
+
+def analyse_short(data, rises, periods, vdd, step_index):
+    """Figures of the short transistor run from the cycles after the period step."""
+    t = data["time"]
+    p0 = measure.crossings(t, data["v(xtop.mon0)"], vdd / 2)
+    p8 = measure.crossings(t, data["v(xtop.mon8)"], vdd / 2)
+    pair_times, errors = measure.pair_errors(p0, p8, NOMINAL_PERIOD)
+
+    t_step = rises[step_index]
+    end = rises[-1] + periods[-1]
+    window = (t_step, end)
+    cycles = len(rises) - step_index
+    after = (pair_times > t_step) & (pair_times < end)
+    if after.sum() < cycles - 1:
+        raise spice.SimulationError(f"only {after.sum()} edge pairs after the step in {cycles} cycles")
+    compared = np.interp(pair_times[after], t, data["v(xtop.pwin)"]) > vdd / 2
+    span = (t >= window[0]) & (t < window[1])
+    under = bool((data["v(vunder)"][span] > vdd / 2).any())
+    over = bool((data["v(vover)"][span] > vdd / 2).any())
+    lanes = [measure.crossings(t, data[f"v(lane{k})"], vdd / 2) for k in range(4)]
+    count_ok = measure.lane_edges_ok(lanes, window, 8 * cycles) and bool(compared.all())
+
+    step_errors = errors[after]
+    final, amplitude, ratio = measure.exponential_fit(step_errors)
+    vctrl_pairs = np.interp(pair_times[after], t, data["v(xtop.vctrl)"])
+    right_share, judged = correction_signs(step_errors, vctrl_pairs, final)
+
+    # power as the time integral of the supply current over the step segment
+    current = -data["i(vdd)"][span]
+    energy = float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(t[span]))) * vdd
+    # jitter over the last cycles, once the step has mostly decayed
+    settled = (rises[-JITTER_CYCLES], end)
+    jitter = max(measure.tie_pp(edges, settled)[0] for edges in lanes)
+    return dict(
+        pair_times=pair_times, errors=errors, step_errors=step_errors, final=final,
+        amplitude=amplitude, ratio=ratio, right_share=right_share, judged=judged,
+        count_ok=count_ok, under=under, over=over, jitter=jitter,
+        power=float(energy / (t[span][-1] - t[span][0])),
+        vctrl=float(np.mean(data["v(xtop.vctrl)"][span])),
+    )
+
+
+def full_run(args, corner, kit):
+    """The whole transistor loop from a preset start, then two period steps (make loop-full)."""
     band = args.band if args.band is not None else 3
     started = time.monotonic()
 
@@ -265,6 +333,155 @@ def main(argv=None):
     print(f"power_mw = {results[0]['power']*1e3:.3f}")
     print(f"run_minutes = {(time.monotonic() - started) / 60:.1f}")
     return 0
+
+
+
+def short_run(args, corner, kit):
+    """The transistor half of the two-run form: start at the probed lock point, step the period."""
+    band = args.band if args.band is not None else 3
+    vlock, gain = lock_point(corner, kit, band, args.vstart if args.vstart is not None else 0.85)
+    print(f"lock probe: band {band} vctrl {vlock:.4f} V, K_dl {gain * 1e9:.1f} ns/V")
+    segments = SHORT_SEGMENTS
+    rises, periods, stop = reference_edges(segments)
+    controls = {"standby": 0, "preset": 0, "pump_en": 1}
+    controls.update({f"b{k}": (band >> k) & 1 for k in range(3)})
+    controls.update({f"t{k}": (args.trim >> k) & 1 for k in range(4)})
+    deck = bench_top(corner, controls, vlock, reference_pwl(rises, periods, corner.vdd),
+                     stop, args.maxstep, kit, name="short")
+    spice.run(deck, corner.workdir, "short")
+    data = read_wrdata(corner.workdir / "short.dat")
+    return band, vlock, gain, analyse_short(data, rises, periods, corner.vdd, segments[0][1])
+
+
+# Settling run of the two-run form, on the reference-cycle model with this corner's block
+# measurements: P8 early by START_ERROR_TARGET, then +0.5 %; and P8 late, then -0.5 %.
+MODEL_SEGMENTS = [(1.0, 200), (None, 100)]
+
+
+def settling_run(model, parameters, band, trim, late):
+    """Errors (T - D) and flags of one model run, with the start and step segments' bounds."""
+    sign = -1 if late else 1
+    start = model.lock_vctrl(parameters, band, NOMINAL_PERIOD - sign * START_ERROR_TARGET)
+    loop_model = model.Loop(parameters, 1 / NOMINAL_PERIOD, vctrl=start)
+    errors, under, over, bounds = [], [], [], []
+    for scale, cycles in MODEL_SEGMENTS:
+        scale = scale if scale is not None else 1 + sign * STEP
+        loop_model.reference_hz = 1 / (NOMINAL_PERIOD * scale)
+        first = len(errors)
+        for _ in range(cycles):
+            flags = loop_model.cycle(band, trim, False, True, False)
+            under.append(flags[0])
+            over.append(flags[1])
+            errors.append(loop_model.error_s)
+        bounds.append((first, len(errors)))
+    return np.array(errors), np.array(under), np.array(over), bounds
+
+
+def judge_settling(errors, under, over, bounds, lanes_ok):
+    """Lock decision of each segment against its own starting error (the step's for a step segment)."""
+    decisions = []
+    for index, (first, last) in enumerate(bounds):
+        own_start = errors[first] if index == 0 else STEP * NOMINAL_PERIOD
+        window = slice(last - LOCK_CYCLES, last)
+        decisions.append(measure.lock_decision(
+            np.arange(first, last)[-LOCK_CYCLES:] * NOMINAL_PERIOD, errors[window], own_start,
+            under[window], over[window], lanes_ok, cycles=LOCK_CYCLES))
+    return decisions
+
+
+def model_step_ratio(model, parameters, band, trim, cycles):
+    """Per-cycle decay ratio of the model's error after a +0.5 % period step from lock."""
+    loop_model = model.Loop(parameters, 1 / NOMINAL_PERIOD,
+                            vctrl=model.lock_vctrl(parameters, band, NOMINAL_PERIOD))
+    loop_model.run(band, trim, np.full(MODEL_SEGMENTS[0][1], NOMINAL_PERIOD))
+    errors = loop_model.run(band, trim, np.full(cycles, NOMINAL_PERIOD * (1 + STEP)))
+    return measure.exponential_fit(np.asarray(errors))[2]
+
+
+def two_run(args, corner, kit):
+    """Settling on the model with this corner's block measurements, then the short transistor run."""
+    from . import blocks, model
+
+    started = time.monotonic()
+    table = model.read_trim_table()
+    measured = blocks.measure_parameters(corner, sorted(set(table)))
+    parameters = model.parameters_from_dict(measured, corner.name)
+    band = args.band if args.band is not None else model.band_search(parameters, 1 / NOMINAL_PERIOD)
+    trim = table[band]
+    args.band, args.trim = band, trim
+    estimate = model.lock_vctrl(parameters, band, NOMINAL_PERIOD)
+    measured_minutes = (time.monotonic() - started) / 60
+
+    # transistors: started at the probed lock point, one period step
+    args.vstart = estimate
+    band, vlock, gain, short = short_run(args, corner, kit)
+    step_cycles = SHORT_SEGMENTS[1][1]
+    transistor_ok = (short["count_ok"] and not short["under"] and not short["over"]
+                     and short["right_share"] == 1.0)
+
+    # model: the two settling runs, and the step response for the comparison
+    runs = [settling_run(model, parameters, band, trim, late) for late in (False, True)]
+    decisions = [judge_settling(*run, short["count_ok"]) for run in runs]
+    model_ratio = model_step_ratio(model, parameters, band, trim, step_cycles)
+    tau_model = measure.cycles_constant(model_ratio)
+    tau_transistor = measure.cycles_constant(short["ratio"])
+
+    for name, run_decisions in zip(["P8 early", "P8 late"], decisions):
+        for segment, d in zip(["start", "step"], run_decisions):
+            print(f"model {name} {segment}: locked {d.locked} mean error {d.static_error * 1e12:.2f} ps "
+                  f"wander {d.wander * 1e12:.3f} ps")
+    print(f"transistors: errors after the step "
+          + " ".join(f"{e * 1e12:.1f}" for e in short["step_errors"]) + " ps")
+    print(f"transistors: fitted final error {short['final'] * 1e12:.2f} ps, decay {short['ratio']:.3f} "
+          f"a cycle, correction of the right sign in {short['judged']} of {short['judged']} cycles"
+          if short["right_share"] == 1.0 else
+          f"transistors: correction of the right sign in {short['right_share'] * 100:.0f} % of "
+          f"{short['judged']} cycles")
+    print(f"transistors: lane edges and compared pairs complete {int(short['count_ok'])}, "
+          f"vunder {int(short['under'])}, vover {int(short['over'])}")
+    print(f"time constant after the step: model {tau_model:.2f}, transistors {tau_transistor:.2f} cycles")
+    print("runs: start_error_ps and the settling from the model run on this corner's block "
+          "measurements; static_phase_error_ps, dj_pp_ps, power_mw and the count from the "
+          "transistor run (schematic)")
+
+    locked = int(transistor_ok and all(d.locked for run in decisions for d in run))
+    start_error = min(abs(run[0][0]) for run in runs)
+    print(f"band = {band}")
+    print(f"trim = {trim}")
+    print(f"vctrl_lock_v = {vlock:.4f}")
+    print(f"locked = {locked}")
+    print(f"start_error_ps = {start_error * 1e12:.2f}")
+    print(f"static_phase_error_ps = {abs(short['final']) * 1e12:.2f}")
+    print(f"dj_pp_ps = {short['jitter'] * 1e12:.2f}")
+    print(f"power_mw = {short['power'] * 1e3:.3f}")
+    print(f"tau_error_pct = {abs(tau_model - tau_transistor) / tau_transistor * 100:.1f}")
+    print(f"measure_minutes = {measured_minutes:.1f}")
+    print(f"run_minutes = {(time.monotonic() - started) / 60:.1f}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kuntap.loop")
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--band", type=int, default=None)
+    parser.add_argument("--trim", type=int, default=8)
+    parser.add_argument("--maxstep", type=float, default=33e-12)
+    parser.add_argument("--vstart", type=float, default=None,
+                        help="start vctrl of the full run, or the lock estimate of the short run")
+    parser.add_argument("--full", action="store_true",
+                        help="the whole transistor loop from a preset start, in place of the two-run form")
+    parser.add_argument("--behavioural", action="store_true",
+                        help="close the loop on the stand-ins of benches/behavioural")
+    parser.add_argument("--timing", type=int, default=None, metavar="CYCLES",
+                        help="only time a run of this many reference cycles from the start")
+    args = parser.parse_args(argv)
+
+    bench = "loop_timing" if args.timing else ("loop_full" if args.full else "loop")
+    corner = spice.corner_from_environment(bench, args.corner, args.behavioural)
+    kit = spice.kit_cells(BENCH_CELLS, corner.workdir / "kit_cells.spice")
+    if args.full or args.timing or args.behavioural:
+        return full_run(args, corner, kit)
+    return two_run(args, corner, kit)
 
 
 if __name__ == "__main__":

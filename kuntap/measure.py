@@ -182,3 +182,34 @@ def lane_edges_ok(lane_edges_list, window, expected_per_lane):
     if len(lane_edges_list) == 0:
         raise ValueError("no lanes given")
     return all(len(_in_window(edges, window)) == expected_per_lane for edges in lane_edges_list)
+
+
+def exponential_fit(errors, skip=1):
+    """Fit e[k] = final + amplitude * ratio**k to a per-cycle error record after a step.
+
+    The first `skip` samples are left out, because the edge in flight at the step sees only
+    part of the first correction. The ratio is searched on a fine grid and the two linear terms
+    solved for each; returns (final, amplitude, ratio) in the units of errors.
+    """
+    errors = _vector(errors, "errors")[skip:]
+    if len(errors) < 2 * SETTLE_MIN_POINTS:
+        raise ValueError(f"{len(errors)} cycles to fit, at least {2 * SETTLE_MIN_POINTS} needed")
+    count = np.arange(len(errors), dtype=float)
+    best = None
+    for ratio in np.linspace(0.02, 0.995, 1947):
+        basis = np.column_stack([np.ones_like(count), ratio ** count])
+        coefficients, *_ = np.linalg.lstsq(basis, errors, rcond=None)
+        residual = float(np.sum((basis @ coefficients - errors) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, float(coefficients[0]), float(coefficients[1]), float(ratio))
+    _, final, amplitude, ratio = best
+    if ratio >= 0.99:
+        raise ValueError("the error does not decay within the record")
+    return final, amplitude, ratio
+
+
+def cycles_constant(ratio):
+    """Time constant in reference cycles of a per-cycle decay ratio."""
+    if not 0 < ratio < 1:
+        raise ValueError(f"decay ratio {ratio} outside 0 to 1")
+    return -1.0 / np.log(ratio)

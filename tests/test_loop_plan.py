@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from kuntap.loop import (
@@ -70,3 +71,52 @@ def test_gain_read_in_either_bracket():
 def test_gain_outside_the_probe_fails():
     with pytest.raises(ValueError):
         line_gain({0.8: 20 * NS, 0.9: 10 * NS}, 25 * NS)
+
+
+# short transistor run: correction sign and decay fit
+
+from kuntap.loop import correction_signs  # noqa: E402
+from kuntap.measure import cycles_constant, exponential_fit  # noqa: E402
+
+
+def decaying(final, start, ratio, cycles=14):
+    return final + (start - final) * ratio ** np.arange(cycles)
+
+
+def test_fit_finds_ratio_and_final():
+    final, _, ratio = exponential_fit(decaying(5 * PS, -67 * PS, 0.72))
+    assert final == pytest.approx(5 * PS, abs=0.05 * PS)
+    assert ratio == pytest.approx(0.72, abs=0.002)
+
+
+def test_fit_tells_a_loop_twice_as_slow():
+    fast = cycles_constant(exponential_fit(decaying(0, 100 * PS, 0.7))[2])
+    slow = cycles_constant(exponential_fit(decaying(0, 100 * PS, 0.7 ** 0.5))[2])
+    assert slow / fast == pytest.approx(2, rel=0.02)
+
+
+def test_fit_refuses_a_frozen_error():
+    with pytest.raises(ValueError):
+        exponential_fit(np.full(14, 300 * PS) + np.arange(14) * 0.01 * PS)
+
+
+def test_fit_refuses_a_short_record():
+    with pytest.raises(ValueError):
+        exponential_fit(decaying(0, 100 * PS, 0.7, cycles=5))
+
+
+def test_late_p8_needs_vctrl_to_rise():
+    errors = decaying(0, 200 * PS, 0.7)
+    rising = np.cumsum(errors)
+    assert correction_signs(errors, rising, 0.0)[0] == 1.0
+    assert correction_signs(errors, -rising, 0.0)[0] == 0.0
+
+
+def test_early_p8_needs_vctrl_to_fall():
+    errors = decaying(0, -200 * PS, 0.7)
+    assert correction_signs(errors, np.cumsum(errors), 0.0)[0] == 1.0
+
+
+def test_no_cycle_to_judge_fails():
+    with pytest.raises(ValueError):
+        correction_signs(np.full(10, 1 * PS), np.arange(10.0), 0.0)
