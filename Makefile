@@ -24,6 +24,11 @@ loop-timing: setup
 line: setup
 	$(PYTHON) -m kuntap.line --corner $(CORNER)
 
+# controller reset test and cocotb bench around the model, no corner
+.PHONY: logic
+logic: setup
+	$(PYTHON) -m kuntap.logic
+
 # tuning curves at the three corners for the plot, one corner at a time: each deck holds ten
 # lines and about 4 GB
 curves: curves-tt curves-ss_hot curves-ff_cold
