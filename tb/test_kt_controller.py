@@ -230,20 +230,11 @@ class Bench:
                    f"error {error * 1e12:.1f} ps, vctrl {self.loop.vctrl:.3f} V")
 
     def check_preset_time(self, label):
-        tau = preset_tau(self.loop.parameters)
+        tau = self.loop.parameters.preset_tau
         openings = self.preset_openings
         shortest = min(openings, default=(0, 0.0), key=lambda opening: opening[1])
         self.check(f"{label}_preset_five_tau", bool(openings) and shortest[1] >= 5 * tau,
                    f"shortest closed {shortest[1] * 1e9:.0f} ns ({shortest[0]} cycles), tau {tau * 1e9:.0f} ns")
-
-
-def preset_tau(parameters):
-    for name in ["preset_tau_s", "preset_time_constant_s", "tau_preset_s", "preset_tau"]:
-        if hasattr(parameters, name):
-            return float(getattr(parameters, name))
-        if isinstance(parameters, dict) and name in parameters:
-            return float(parameters[name])
-    raise AttributeError("the parameter set has no preset time constant")
 
 
 async def case(dut, name, body):
