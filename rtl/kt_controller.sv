@@ -305,7 +305,8 @@ module kt_controller #(
         if (standby_next && state != DRAIN && state != STANDBY) begin
             state_next = DRAIN;
             count_next = 8'd0;
-        end else if (restart && state != DRAIN && state != STANDBY) begin
+        end else if (restart && state != RESET && state != BIAS_WAIT && state != DRAIN &&
+                     state != STANDBY) begin
             state_next = PRESET;
             count_next = 8'd0;
             last_step_next = STEP_NONE;

@@ -237,8 +237,8 @@ class Bench:
                    f"shortest closed {shortest[1] * 1e9:.0f} ns ({shortest[0]} cycles), tau {tau * 1e9:.0f} ns")
 
 
-async def case(dut, name, body):
-    bench = Bench(dut, name)
+async def case(dut, name, body, corner="tt", reference_hz=75e6):
+    bench = Bench(dut, name, corner, reference_hz)
     try:
         await body(bench)
     except Exception as error:  # a case that breaks stays in as a failure
@@ -250,7 +250,6 @@ def register_cold_lock(corner, reference_hz):
     name = cold_case(corner, reference_hz)
 
     async def body(bench):
-        bench.loop = Loop(load_parameters(corner), reference_hz=reference_hz)
         await bench.start()
         state = bench.outputs()
         bench.check("reset_codes", state["band"] == 3 and state["preset"] == 1
@@ -263,7 +262,7 @@ def register_cold_lock(corner, reference_hz):
                     str(state))
 
     async def test(dut):
-        await case(dut, name, body)
+        await case(dut, name, body, corner, reference_hz)
 
     test.__name__ = f"test_{name}".replace(".", "_")
     test.__qualname__ = test.__name__
@@ -302,6 +301,11 @@ async def test_standby_keeps_codes(dut):
         state = bench.outputs()
         bench.check("standby_codes_kept", state["band"] == kept["band"] and state["trim"] == kept["trim"]
                     and state["standby"] and not state["locked"], f"{kept} then {state}")
+        codes = await bench.read(CODES)
+        status = await bench.read(STATUS)
+        bench.check("codes_register", codes == kept["trim"] << 4 | kept["band"], f"read {codes:#04x}")
+        bench.check("status_register", status == state["band_fail"] << 2 | state["lock_lost"] << 1 | state["locked"],
+                    f"read {status:#04x}")
         bench.check("standby_clocks_gated", bench.gated_edges == 0, f"{bench.gated_edges} gated edges")
 
         bench.preset_openings = []
@@ -341,7 +345,6 @@ async def test_wake_at_87_5mhz(dut):
 @cocotb.test()
 async def test_drift_out_of_band(dut):
     async def body(bench):
-        bench.loop.reference_hz = 62.5e6
         await bench.start()
         if not await bench.lock():
             return
@@ -364,7 +367,7 @@ async def test_drift_out_of_band(dut):
         await bench.write(STATUS, 0x02)
         bench.check("lock_lost_cleared", bench.outputs()["lock_lost"] == 0)
 
-    await case(dut, "drift_out_of_band", body)
+    await case(dut, "drift_out_of_band", body, "tt", 62.5e6)
 
 
 @cocotb.test()
@@ -418,7 +421,6 @@ def register_unreachable(corner, reference_hz):
     name = f"unreachable_{reference_hz / 1e6:g}mhz"
 
     async def body(bench):
-        bench.loop = Loop(load_parameters(corner), reference_hz=reference_hz)
         await bench.start()
         failed = await bench.run(LOCK_CYCLE_LIMIT, until=lambda state: state["band_fail"])
         bench.check("band_fail", failed, f"band {bench.outputs()['band']}")
@@ -433,8 +435,15 @@ def register_unreachable(corner, reference_hz):
                     f"{state}, {bench.gated_edges} gated edges")
         record(f"flag {name} band_fail_idle={int(failed and held and idle)}")
 
+        # a restart clears band_fail and searches again from the band it failed in
+        await bench.write(CONTROL, 0x02)
+        state = bench.outputs()
+        bench.check("restart_clears_band_fail", not state["band_fail"] and state["preset"], str(state))
+        again = await bench.run(LOCK_CYCLE_LIMIT, until=lambda state: state["band_fail"])
+        bench.check("fails_again", again)
+
     async def test(dut):
-        await case(dut, name, body)
+        await case(dut, name, body, corner, reference_hz)
 
     test.__name__ = f"test_{name}"
     test.__qualname__ = test.__name__
