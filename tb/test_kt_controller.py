@@ -64,12 +64,12 @@ if not LOG.exists() or LOG.stat().st_size == 0:
 class Bench:
     """The controller, its reference clock and the model, one reference cycle at a time."""
 
-    def __init__(self, dut, case, corner="tt", reference_hz=75e6):
+    def __init__(self, dut, case):
         self.dut = dut
         self.case = case
         self.checks = 0
         self.failed = 0
-        self.loop = Loop(load_parameters(corner), reference_hz=reference_hz)
+        self.loop = None
         self.cycle_count = 0
         self.forced_flags = None
         self.flag_history = []
@@ -98,7 +98,7 @@ class Bench:
 
     def finish(self):
         for name in ["trim_from_table", "outputs_consistent", "step_toward_flag"]:
-            if name not in self.invariant_failed:
+            if name not in self.invariant_failed and self.cycle_count > 0:
                 self.check(name, True)
         record(f"case {self.case} checks={self.checks} failed={self.failed}")
 
@@ -238,8 +238,9 @@ class Bench:
 
 
 async def case(dut, name, body, corner="tt", reference_hz=75e6):
-    bench = Bench(dut, name, corner, reference_hz)
+    bench = Bench(dut, name)
     try:
+        bench.loop = Loop(load_parameters(corner), reference_hz=reference_hz)
         await body(bench)
     except Exception as error:  # a case that breaks stays in as a failure
         bench.check("completes", False, f"{type(error).__name__}: {error}")
