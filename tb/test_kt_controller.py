@@ -358,7 +358,9 @@ async def test_drift_out_of_band(dut):
             period = 1 / 62.5e6 + (1 / 87.5e6 - 1 / 62.5e6) * (step + 1) / steps
             bench.loop.reference_hz = 1 / period
             await bench.run(1)
-        bench.check("lock_lost_raised", bench.outputs()["lock_lost"] == 1)
+        bench.check("lock_lost_raised", bench.outputs()["lock_lost"] == 1,
+                    f"band {bench.outputs()['band']} at 87.5 MHz, model error "
+                    f"{bench.loop.error_s * 1e12:.1f} ps, vctrl {bench.loop.vctrl:.3f} V")
         if await bench.lock():
             bench.check("new_band", bench.outputs()["band"] != first_band,
                         f"band {first_band} then {bench.outputs()['band']}")
@@ -424,7 +426,8 @@ def register_unreachable(corner, reference_hz):
     async def body(bench):
         await bench.start()
         failed = await bench.run(LOCK_CYCLE_LIMIT, until=lambda state: state["band_fail"])
-        bench.check("band_fail", failed, f"band {bench.outputs()['band']}")
+        bench.check("band_fail", failed, f"band {bench.outputs()['band']}, model error "
+                    f"{bench.loop.error_s * 1e12:.1f} ps, vctrl {bench.loop.vctrl:.3f} V")
         bench.watch_gates = True
         before = bench.outputs()
         await bench.run(100)
