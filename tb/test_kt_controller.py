@@ -310,11 +310,13 @@ async def test_standby_keeps_codes(dut):
         bench.check("standby_clocks_gated", bench.gated_edges == 0, f"{bench.gated_edges} gated edges")
 
         bench.preset_openings = []
+        steps_before_wake = len(bench.band_steps)
         await bench.write(CONTROL, 0x00)
         bench.check("wake_closes_preset", bench.outputs()["preset"] and not bench.outputs()["standby"],
                     str(bench.outputs()))
         if await bench.lock():
-            bench.check("wake_same_band", bench.outputs()["band"] == kept["band"] and not bench.band_steps[1:],
+            bench.check("wake_same_band", bench.outputs()["band"] == kept["band"]
+                        and len(bench.band_steps) == steps_before_wake,
                         f"band {bench.outputs()['band']} after {kept['band']}")
             await bench.settle_and_check("wake")
         bench.check_preset_time("wake")
