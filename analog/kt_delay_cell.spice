@@ -1,11 +1,11 @@
 * kt_delay_cell: two current-starved stages with band load, tap, monitor and half-delay pulse
-.subckt kt_delay_cell in out tap mon pulse_b vctrl vbp b0 b1 b2 vdd vss
+.subckt kt_delay_cell in out tap mon pulse_b vbn vbp b0 b1 b2 vdd vss
 
 * stage 1
 * starving pmos, wide for matching
 Xs1ps s1p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.3 ad=16.24 as=16.24 pd=112.58 ps=112.58
-* starving nmos, wide for matching
-Xs1ns s1n vctrl vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.3 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* starving nmos, wide for matching, gate from the bias mirror
+Xs1ns s1n vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.3 ad=4.06 as=4.06 pd=28.58 ps=28.58
 * pmos switch, wide for equal rise and fall
 Xs1pi s1 in s1p vdd sky130_fd_pr__pfet_01v8 w=23.3 l=0.3 ad=6.757 as=6.757 pd=47.18 ps=47.18
 * nmos switch, well above the starving current
@@ -28,8 +28,8 @@ Xs1wb2 s1b2 b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 * stage 2
 * starving pmos, wide for matching
 Xs2ps s2p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.3 ad=16.24 as=16.24 pd=112.58 ps=112.58
-* starving nmos, wide for matching
-Xs2ns s2n vctrl vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.3 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* starving nmos, wide for matching, gate from the bias mirror
+Xs2ns s2n vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.3 ad=4.06 as=4.06 pd=28.58 ps=28.58
 * pmos switch, wide for equal rise and fall
 Xs2pi s2 s1 s2p vdd sky130_fd_pr__pfet_01v8 w=23.3 l=0.3 ad=6.757 as=6.757 pd=47.18 ps=47.18
 * nmos switch, well above the starving current

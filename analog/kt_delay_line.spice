@@ -1,17 +1,17 @@
 * kt_delay_line: ten delay cells with load-balance dummies
-.subckt kt_delay_line ref_buf vctrl vbp b0 b1 b2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 mon8 mon9 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 vdd vss
+.subckt kt_delay_line ref_buf vbn vbp b0 b1 b2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 mon8 mon9 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 vdd vss
 
 * cell 0 gives P0, cells 1 to 8 give P1 to P8, cell 9 is the dummy
-Xc0 ref_buf p0 tap0 mon0 pb0_dummy vctrl vbp b0 b1 b2 vdd vss kt_delay_cell
-Xc1 p0 p1 tap1 mon1 pb1 vctrl vbp b0 b1 b2 vdd vss kt_delay_cell
-Xc2 p1 p2 tap2 mon2 pb2 vctrl vbp b0 b1 b2 vdd vss kt_delay_cell
-Xc3 p2 p3 tap3 mon3 pb3 vctrl vbp b0 b1 b2 vdd vss kt_delay_cell
-Xc4 p3 p4 tap4 mon4 pb4 vctrl vbp b0 b1 b2 vdd vss kt_delay_cell
-Xc5 p4 p5 tap5 mon5 pb5 vctrl vbp b0 b1 b2 vdd vss kt_delay_cell
-Xc6 p5 p6 tap6 mon6 pb6 vctrl vbp b0 b1 b2 vdd vss kt_delay_cell
-Xc7 p6 p7 tap7 mon7 pb7 vctrl vbp b0 b1 b2 vdd vss kt_delay_cell
-Xc8 p7 p8 tap8_dummy mon8 pb8 vctrl vbp b0 b1 b2 vdd vss kt_delay_cell
-Xc9 p8 p9 tap9_dummy mon9 pb9_dummy vctrl vbp b0 b1 b2 vdd vss kt_delay_cell
+Xc0 ref_buf p0 tap0 mon0 pb0_dummy vbn vbp b0 b1 b2 vdd vss kt_delay_cell
+Xc1 p0 p1 tap1 mon1 pb1 vbn vbp b0 b1 b2 vdd vss kt_delay_cell
+Xc2 p1 p2 tap2 mon2 pb2 vbn vbp b0 b1 b2 vdd vss kt_delay_cell
+Xc3 p2 p3 tap3 mon3 pb3 vbn vbp b0 b1 b2 vdd vss kt_delay_cell
+Xc4 p3 p4 tap4 mon4 pb4 vbn vbp b0 b1 b2 vdd vss kt_delay_cell
+Xc5 p4 p5 tap5 mon5 pb5 vbn vbp b0 b1 b2 vdd vss kt_delay_cell
+Xc6 p5 p6 tap6 mon6 pb6 vbn vbp b0 b1 b2 vdd vss kt_delay_cell
+Xc7 p6 p7 tap7 mon7 pb7 vbn vbp b0 b1 b2 vdd vss kt_delay_cell
+Xc8 p7 p8 tap8_dummy mon8 pb8 vbn vbp b0 b1 b2 vdd vss kt_delay_cell
+Xc9 p8 p9 tap9_dummy mon9 pb9_dummy vbn vbp b0 b1 b2 vdd vss kt_delay_cell
 
 * tap dummies, 20 fF as on the used taps
 Xtd8 tap8_dummy vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3

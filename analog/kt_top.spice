@@ -5,10 +5,10 @@
 * bias and receiver
 Xbias standby ib_pd ib_win v_preset vdd vss kt_bias
 Xreceiver ref_in standby ref_buf vdd vss kt_input_buffer
-Xvcdl_bias vctrl standby vbp vdd vss kt_vcdl_bias
+Xvcdl_bias vctrl standby vbp vbn vdd vss kt_vcdl_bias
 
 * line, combiner and lanes
-Xline ref_buf vctrl vbp b0 b1 b2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
+Xline ref_buf vbn vbp b0 b1 b2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 mon8 mon9 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 vdd vss kt_delay_line
 Xcombiner pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 clk600 vdd vss kt_edge_combiner
 Xlanes clk600 lane0 lane1 lane2 lane3 vdd vss kt_output_buffer

@@ -3,6 +3,7 @@
 import argparse
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -13,6 +14,22 @@ from .waves import read_wrdata
 PERIOD = 1 / 75e6
 VCTRL_RANGE = (0.5, 1.2)
 REFERENCE_START = 1e-9
+# The range rows need D at v_preset, at 1.2 V and at a vctrl low enough that the thresholds,
+# not the vctrl range, end each band's interval. 60 mV under v_preset gives 1.3 times the delay
+# or more, and passes every edge even in the slowest band. The gain at the lock point takes two
+# more points, run only for the bands that band search would accept.
+TABLE_VOLTAGES = [1.2]
+TABLE_OFFSETS = [-0.06]
+GAIN_OFFSETS = [-0.03, 0.03]
+
+
+def spaced(voltages, v_preset, least=0.015):
+    """Sorted voltages with v_preset, less any closer than least to v_preset or to a kept one."""
+    kept = []
+    for v in sorted(v for v in voltages if abs(v - v_preset) >= least):
+        if not kept or v - kept[-1] >= least:
+            kept.append(round(v, 4))
+    return sorted(kept + [v_preset])
 # the plotted tuning curves take more points than the row needs
 CURVE_VOLTAGES = [0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3]
 KIT = ["sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_2"]
@@ -37,9 +54,9 @@ def line_deck(corner, kit, band, voltages, name, periods=4):
         pulses = " ".join(f"pb{i}{n}" for i in range(1, 9))
         loads = "\n".join(f"cload_tap{i}{n} tap{i}{n} 0 20f" for i in range(8))
         blocks.append(f"""vctrl{n} vctrl{n} 0 {v}
-Xvcdl_bias{n} vctrl{n} 0 vbp{n} vdd 0 kt_vcdl_bias
+Xvcdl_bias{n} vctrl{n} 0 vbp{n} vbn{n} vdd 0 kt_vcdl_bias
 Xreceiver{n} ref_in 0 ref_buf{n} vdd 0 kt_input_buffer
-Xline{n} ref_buf{n} vctrl{n} vbp{n} band0 band1 band2 {taps} {mons} {pulses} vdd 0 kt_delay_line
+Xline{n} ref_buf{n} vbn{n} vbp{n} band0 band1 band2 {taps} {mons} {pulses} vdd 0 kt_delay_line
 {loads}""")
     saves = " ".join(f"v(mon0_{i}) v(mon8_{i})" for i in range(len(voltages)))
     return f"""* kuntap line, band {band}, {corner.name}
@@ -68,22 +85,26 @@ quit
 
 
 def steady_delay(data, index, vdd):
-    """P0-to-P8 delay of the third edge; the operating point leaves the line empty, so edges pair by count.
+    """P0-to-P8 delay of the third edge, and whether the line delivered every edge up to it.
 
-    A line too slow to pass any edge within the run gives the time it was watched, a lower bound on D.
+    The operating point leaves the line empty, so edges pair by count. Where the third edge has
+    not left cell 8 by the end of the run, the time it was watched stands as a lower bound on D
+    and the point is marked unmeasured. So is a point where a later pair disagrees with the third
+    by a quarter period or more, which means an edge was lost inside the line.
     """
     t = data["time"]
     rise0 = measure.crossings(t, data[f"v(mon0_{index})"], vdd / 2)
     rise8 = measure.crossings(t, data[f"v(mon8_{index})"], vdd / 2)
-    if len(rise0) < 1:
+    if len(rise0) < 3:
         # the cells are identical, so a cell 0 this slow bounds D from below as well
-        return t[-1] - REFERENCE_START, False
-    if len(rise8) < 1:
-        return t[-1] - rise0[0], False
+        return t[-1] - REFERENCE_START - 2 * PERIOD, False
+    if len(rise8) < 3:
+        return t[-1] - rise0[2], False
     if len(rise0) < len(rise8):
         raise spice.SimulationError(f"line {index}: more edges out of cell 8 than into the line")
-    k = min(2, len(rise8) - 1)
-    return rise8[k] - rise0[k], True
+    delays = rise8 - rise0[:len(rise8)]
+    delivered = bool(np.all(np.abs(delays[2:] - delays[2]) < PERIOD / 4) and np.all(delays > 0))
+    return delays[2], delivered
 
 
 def read_delays(corner, voltages, name):
@@ -156,15 +177,21 @@ quit
 """
 
 
-# window sweep: D from 0.8 T to 1.25 T, one step a cycle, in two overlapping parts that run
-# side by side, one across each threshold
-WINDOW_RATIOS = np.linspace(0.8, 1.25, 120)
-WINDOW_PARTS = [(0, 62), (54, 120)]
+# Window sweep, one ratio D/T a cycle, in two parts that run side by side, one across each
+# threshold. Fine steps of 0.0015 cover 8/9 and 8/7 with room for the corners; a few coarse
+# points on either side check that each flag is set and cleared well away from its threshold.
+# The first and last cycle of a part are not read.
+WINDOW_FINE_STEP = 0.0015
+WINDOW_PARTS = [
+    np.concatenate([[0.80, 0.80, 0.83, 0.86], np.arange(0.8665, 0.9115, WINDOW_FINE_STEP),
+                    [0.94, 0.98, 1.02, 1.02]]),
+    np.concatenate([[1.01, 1.01, 1.06, 1.10], np.arange(1.1205, 1.1655, WINDOW_FINE_STEP),
+                    [1.19, 1.22, 1.25, 1.25]]),
+]
 
 
 def window_part(index):
-    first, stop = WINDOW_PARTS[index]
-    ratios = WINDOW_RATIOS[first:stop]
+    ratios = WINDOW_PARTS[index]
     return ratios, 2e-9 + PERIOD * np.arange(len(ratios))
 
 
@@ -190,19 +217,29 @@ def window_flags(corner, index):
     return ratios[1:-1], *flags
 
 
+def _fine_crossing(ratios, flags, name):
+    """First ratio with the flag changed, which must lie inside the fine part of the sweep."""
+    first = int(np.argmax(flags))
+    steps = np.diff(ratios)
+    if not (0 < first < len(ratios) and flags[first:].all()
+            and abs(steps[first - 1] - WINDOW_FINE_STEP) < 1e-9):
+        raise spice.SimulationError(f"window: {name} does not change once inside the fine part of the sweep")
+    return ratios[first]
+
+
 def window_thresholds(corner):
     """Where vunder falls in the lower part of the sweep and vover rises in the upper."""
     ratios, under, over, window = window_flags(corner, 0)
-    if not under[0] or under[-1] or over[0] or over[-1]:
-        raise spice.SimulationError("window: vunder does not fall, or vover is high, in 0.8 T to 1.03 T")
-    theta_under = ratios[np.argmax(~under)]
+    if not under[0] or under[-1] or over.any():
+        raise spice.SimulationError("window: vunder does not fall, or vover is high, in 0.8 T to 1.02 T")
+    theta_under = _fine_crossing(ratios, ~under, "vunder")
     if not window[ratios > theta_under + 0.01].all():
         raise spice.SimulationError("window: pwin low above the lower threshold")
 
     ratios, under, over, window = window_flags(corner, 1)
-    if under[0] or under[-1] or over[0] or not over[-1]:
+    if under.any() or over[0] or not over[-1]:
         raise spice.SimulationError("window: vover does not rise, or vunder is high, in 1.01 T to 1.25 T")
-    theta_over = ratios[np.argmax(over)]
+    theta_over = _fine_crossing(ratios, over, "vover")
     if not window[ratios < theta_over - 0.01].all():
         raise spice.SimulationError("window: pwin low below the upper threshold")
     return float(theta_under), float(theta_over)
@@ -307,6 +344,19 @@ def pdcp_transfer(corner):
                 latency=latency, points=points)
 
 
+def band_table(corner, voltages, name):
+    """One band's (vctrl, delay, measured) arrays from its decks, sorted by vctrl."""
+    delays, measured = read_delays(corner, voltages, name)
+    order = np.argsort(voltages)
+    return np.array(voltages)[order], delays[order], measured[order]
+
+
+def accepted_bands(table, v_preset, theta_under, theta_over, period=PERIOD):
+    """Bands that band search accepts at v_preset for this reference period."""
+    return [band for band, (vctrl, delay, measured) in enumerate(table)
+            if theta_under < np.interp(v_preset, vctrl, delay) / period < theta_over]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kuntap.line")
     parser.add_argument("--corner", default=None)
@@ -316,34 +366,53 @@ def main(argv=None):
     kit = spice.kit_cells(KIT, corner.workdir / "kit_cells.spice")
     started = time.monotonic()
 
-    # the row needs D at the ends of the vctrl range and at v_preset
     v_preset = round(preset_voltage(corner), 4)
-    voltages = [VCTRL_RANGE[0], v_preset, VCTRL_RANGE[1]]
     if args.curves:
-        voltages = sorted(set(CURVE_VOLTAGES) | {v_preset})
+        voltages = spaced(CURVE_VOLTAGES, v_preset)
+    else:
+        voltages = spaced([v_preset + offset for offset in TABLE_OFFSETS] + TABLE_VOLTAGES, v_preset)
+    gain_voltages = [round(v_preset + offset, 4) for offset in GAIN_OFFSETS]
 
-    # window sweep, phase comparator and band decks side by side, longest first
-    jobs = [] if args.curves else [*window_jobs(corner, kit), *pdcp_jobs(corner, kit)]
-    jobs += [(line_deck(corner, kit, band, voltages, f"line{band}"), corner.workdir, f"line{band}")
-             for band in range(8)]
-    spice.run_all(jobs)
+    # Band decks go first, so that the gain decks of the bands near the reference can queue
+    # behind the window sweep and the phase comparator on the same workers.
+    pool = ThreadPoolExecutor(max_workers=spice.WORKERS)
+    try:
+        line_runs = [pool.submit(spice.run, line_deck(corner, kit, band, voltages, f"line{band}"),
+                                 corner.workdir, f"line{band}") for band in range(8)]
+        other_runs = [] if args.curves else [pool.submit(spice.run, *job)
+                                             for job in [*window_jobs(corner, kit), *pdcp_jobs(corner, kit)]]
+        for run in line_runs:
+            run.result()
+        table = [band_table(corner, voltages, f"line{band}") for band in range(8)]
+
+        # gain points for the bands whose D at v_preset lies well inside any likely window
+        near = [] if args.curves else accepted_bands(table, v_preset, 0.85, 1.2)
+        gain_runs = [pool.submit(spice.run, line_deck(corner, kit, band, gain_voltages, f"gain{band}"),
+                                 corner.workdir, f"gain{band}") for band in near]
+        for run in [*other_runs, *gain_runs]:
+            run.result()
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
 
     # band table
-    table = []
     rows = ["band,vctrl_v,delay_ns,measured"]
-    for band in range(8):
-        delays, measured = read_delays(corner, voltages, f"line{band}")
-        for v, d, ok in zip(voltages, delays, measured):
+    for band, (vctrl, delays, measured) in enumerate(table):
+        if band in near:
+            extra = band_table(corner, gain_voltages, f"gain{band}")
+            merged = np.concatenate([np.stack(table[band]), np.stack(extra)], axis=1)
+            merged = merged[:, np.argsort(merged[0])]
+            table[band] = (merged[0], merged[1], merged[2].astype(bool))
+            vctrl, delays, measured = table[band]
+        if not measured[vctrl >= v_preset].all():
+            raise spice.SimulationError(f"band {band}: the line loses edges at v_preset or above")
+        for v, d, ok in zip(vctrl, delays, measured):
             if not ok:
-                print(f"band {band}: no edge through the line at {v} V in {d * 1e9:.1f} ns; "
-                      "that time stands as a lower bound on D")
-        if not measured[np.array(voltages) >= v_preset].all():
-            raise spice.SimulationError(f"band {band}: no edge through the line at v_preset or above")
-        table.append((np.array(voltages), delays))
-        rows += [f"{band},{v},{d * 1e9:.5f},{int(ok)}" for v, d, ok in zip(voltages, delays, measured)]
-        print(f"band {band}: D at 0.5 V {np.interp(0.5, voltages, delays)*1e9:.3f} ns, "
-              f"at v_preset {np.interp(v_preset, voltages, delays)*1e9:.3f} ns, "
-              f"at 1.2 V {np.interp(1.2, voltages, delays)*1e9:.3f} ns")
+                print(f"band {band}: the line does not pass every edge at {v} V; the point is not counted")
+        rows += [f"{band},{v},{d * 1e9:.5f},{int(ok)}" for v, d, ok in zip(vctrl, delays, measured)]
+        lowest = vctrl[measured][0]
+        print(f"band {band}: D at {lowest:.4f} V {delays[measured][0]*1e9:.3f} ns, "
+              f"at v_preset {np.interp(v_preset, vctrl, delays)*1e9:.3f} ns, "
+              f"at 1.2 V {np.interp(1.2, vctrl, delays)*1e9:.3f} ns")
     (corner.workdir / "bands.csv").write_text("\n".join(rows) + "\n")
     print(f"v_preset_v = {v_preset:.4f}")
     if args.curves:
@@ -352,7 +421,16 @@ def main(argv=None):
 
     # thresholds and the range the loop can acquire
     theta_under, theta_over = window_thresholds(corner)
-    coverage = bands.band_coverage(table, v_preset, theta_under, theta_over, VCTRL_RANGE)
+    # the band table starts under v_preset, so the reach is read from its lowest point up
+    reach = (min(voltages), VCTRL_RANGE[1])
+    coverage = bands.band_coverage(table, v_preset, theta_under, theta_over, reach)
+    for band, (vctrl, delays, measured) in enumerate(table):
+        at_preset = np.interp(v_preset, vctrl, delays)
+        longest = delays[measured][0]
+        print(f"band {band}: reaches {np.interp(1.2, vctrl, delays) / at_preset:.3f} to "
+              f"{longest / at_preset:.3f} of D(v_preset) over {vctrl[measured][0]:.4f} to 1.2 V")
+        if longest < at_preset / theta_under:
+            print(f"band {band}: the table's lowest point, not the lower threshold, ends the interval")
     for band, (low, high) in enumerate(coverage.intervals):
         print(f"band {band}: acquires {8 / high / 1e6:.1f} to {8 / low / 1e6:.1f} MHz")
     print(f"theta_under = {theta_under:.4f}")
@@ -360,6 +438,18 @@ def main(argv=None):
     print(f"fout_min_mhz = {coverage.fout_min_mhz:.1f}")
     print(f"fout_max_mhz = {coverage.fout_max_mhz:.1f}")
     print(f"band_overlap_min_pct = {coverage.band_overlap_min_pct:.1f}")
+
+    # line gain at the 75 MHz lock point, for the pump trim table
+    accepted = accepted_bands(table, v_preset, theta_under, theta_over)
+    if not accepted:
+        raise spice.SimulationError("no band is accepted at v_preset for 75 MHz")
+    for band in accepted:
+        if band not in near:
+            raise spice.SimulationError(f"band {band}: accepted but its gain points were not run")
+        lock = bands.lock_gain(*table[band][:2], PERIOD, table[band][2])
+        if lock is None:
+            raise spice.SimulationError(f"band {band}: no lock point at 75 MHz in the vctrl range")
+        print(f"band {band}: lock at {lock[0]:.4f} V, K_dl at lock {lock[1] * 1e9:.1f} ns/V")
 
     # phase comparator at trim PD_TRIM
     pd = pdcp_transfer(corner)

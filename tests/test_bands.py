@@ -1,6 +1,7 @@
+import numpy as np
 import pytest
 
-from kuntap.bands import acquirable_interval, band_coverage
+from kuntap.bands import acquirable_interval, band_coverage, lock_gain
 
 NS = 1e-9
 
@@ -85,3 +86,50 @@ def test_refuses_bad_table(vctrl, delay_ns):
     table = [(vctrl, [d * NS for d in delay_ns]), linear_band(10, 14)]
     with pytest.raises(ValueError):
         band_coverage(table, **WIDE)
+
+
+def test_points_without_every_edge_do_not_count():
+    # At 0.5 and 0.6 V no edge passed, and the watched time (40 ns) stands in the table as a
+    # lower bound. The band must reach only as far as the lowest vctrl that passes every edge.
+    vctrl = [0.5, 0.6, 0.7, 0.85, 1.2]
+    delay = [v * NS for v in (40, 40, 15, 13, 10)]
+    measured = [False, False, True, True, True]
+    shortest, longest = acquirable_interval(vctrl, delay, 0.85, 0.5, 2.0, measured=measured)
+    assert (shortest, longest) == close((10 * NS, 15 * NS))
+
+    table = [(vctrl, delay, measured), linear_band(14, 18)]
+    coverage = band_coverage(table, **WIDE)
+    assert coverage.intervals[0] == close((13 * NS / 1.25, 15 * NS))
+
+
+def test_lost_edge_drops_every_point_below():
+    # an edge lost at 0.7 V leaves the 0.6 V point, measured or not, out of the band
+    vctrl = [0.5, 0.6, 0.7, 0.85, 1.2]
+    delay = [v * NS for v in (40, 17, 15, 13, 10)]
+    measured = [False, True, False, True, True]
+    _, longest = acquirable_interval(vctrl, delay, 0.85, 0.5, 2.0, measured=measured)
+    assert longest == close(13 * NS)
+
+
+def test_no_edge_at_v_preset_refused():
+    vctrl = [0.5, 0.85, 1.2]
+    delay = [v * NS for v in (40, 40, 10)]
+    with pytest.raises(ValueError):
+        acquirable_interval(vctrl, delay, 0.85, 0.5, 2.0, measured=[False, False, True])
+
+
+def test_lock_gain_on_exponential_curve():
+    # D = 20 ns * exp(-2 (v - 0.6)), so K_dl = 2 D at the lock point
+    vctrl = [0.5, 0.6, 0.7, 0.8, 0.9]
+    delay = [20 * NS * np.exp(-2 * (v - 0.6)) for v in vctrl]
+    v_lock, gain = lock_gain(vctrl, delay, 13 * NS, [True] * 5)
+    assert v_lock == pytest.approx(0.6 + np.log(20 / 13) / 2, rel=1e-9)
+    assert gain == pytest.approx(2 * 13 * NS, rel=1e-9)
+
+
+def test_lock_gain_skips_points_without_edges():
+    vctrl = [0.5, 0.6, 0.7, 0.8]
+    delay = [v * NS for v in (40, 16, 14, 12)]
+    assert lock_gain(vctrl, delay, 30 * NS, [False, True, True, True]) is None
+    v_lock, _ = lock_gain(vctrl, delay, 13 * NS, [False, True, True, True])
+    assert 0.7 < v_lock < 0.8

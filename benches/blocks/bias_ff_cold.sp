@@ -39,18 +39,18 @@ let ib_pd_ua = i(vipd)*1e6
 let ib_win_ua = i(viwn)*1e6
 let v_preset_v = v(v_preset)
 let i_total_ua = -i(vvdd)*1e6
-let i_divider_ua = @m.xb.xmdp.msky130_fd_pr__pfet_01v8[id]*1e6
-let i_core_ua = i_total_ua - i_divider_ua - ib_pd_ua - ib_win_ua
+let i_replica_ua = abs(@m.xb.xmpr1.msky130_fd_pr__pfet_01v8[id] + @m.xb.xmpr2.msky130_fd_pr__pfet_01v8[id])*1e6
+let i_core_ua = i_total_ua - i_replica_ua - ib_pd_ua - ib_win_ua
 let p_active_mw = -i(vvdd)*v(vdd)*1e3
-let p_divider_mw = i_divider_ua*v(vdd)*1e-3
+let p_replica_mw = i_replica_ua*v(vdd)*1e-3
 let v_pin_pd_v = v(dpd)
 echo "ib_pd_ua = $&ib_pd_ua"
 echo "ib_win_ua = $&ib_win_ua"
 echo "v_pin_pd_v = $&v_pin_pd_v"
 echo "v_preset_v = $&v_preset_v"
 echo "i_core_ua = $&i_core_ua"
-echo "i_divider_ua = $&i_divider_ua"
-echo "p_divider_mw = $&p_divider_mw"
+echo "i_replica_ua = $&i_replica_ua"
+echo "p_replica_mw = $&p_replica_mw"
 echo "p_active_mw = $&p_active_mw"
 tf v(v_preset) itst
 let rout_preset_ohm = output_impedance_at_v(v_preset)
