@@ -21,8 +21,8 @@ xd1p refb ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xd2n ref_buf refb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd2p ref_buf refb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-xbias vctrl standby vbp vdd 0 kt_vcdl_bias
-xline ref_buf vctrl vbp b0 b1 b2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
+xbias vctrl standby vbp vbn vdd 0 kt_vcdl_bias
+xline ref_buf vbn vbp b0 b1 b2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 mon8 mon9 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 vddl 0
 + kt_delay_line
 
