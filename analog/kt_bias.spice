@@ -50,23 +50,23 @@ xsus su standby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 * start-up injection into the PMOS diode node
 xsui vp su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- v_preset: replica of the line's V-to-I stage at 140 uA ----
+* ---- v_preset: replica of the line's V-to-I stage at 120 uA ----
 * Twice the stage of kt_vcdl_bias (four nmos units, two resistor units in parallel) at twice
-* its 70 uA lock current, so the line's starving current at v_preset is the band's nominal.
-* The source is then about R/2 + 1/gm, near 1 kOhm at tt.
-* reference, 140 uA, fourteen times xmp2 at half its length and trimmed in width
-* Fourteen full units loaded vp with 3.6 pF and slowed the restart to 290 ns, so the
-* replica's mirror runs at l=1 for a quarter of that gate.
-xmpr1 v_preset vp vdd vdd sky130_fd_pr__pfet_01v8 w=47 l=1 ad=13.63 as=13.63 pd=94.58 ps=94.58
-xmpr2 v_preset vp vdd vdd sky130_fd_pr__pfet_01v8 w=47 l=1 ad=13.63 as=13.63 pd=94.58 ps=94.58
+* its 60 uA nominal current, so the line's starving current at v_preset is the band's nominal.
+* The source is then about R/2 + 1/gm, near 1.5 kOhm at tt.
+* reference, 120 uA, twelve times xmp2 at half its length and trimmed in width
+* At l=2 this mirror would load vp with about 3 pF and slow the restart past 250 ns, so it runs
+* at l=1 for a quarter of that gate.
+xmpr1 v_preset vp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmpr2 v_preset vp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * replica nmos, the unit of the V-to-I stage
 xmrn1 v_preset v_preset nrp vss sky130_fd_pr__nfet_01v8 w=14 l=0.3 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xmrn2 v_preset v_preset nrp vss sky130_fd_pr__nfet_01v8 w=14 l=0.3 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xmrn3 v_preset v_preset nrp vss sky130_fd_pr__nfet_01v8 w=14 l=0.3 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xmrn4 v_preset v_preset nrp vss sky130_fd_pr__nfet_01v8 w=14 l=0.3 ad=4.06 as=4.06 pd=28.58 ps=28.58
 * replica degeneration, the unit of the V-to-I stage
-xrrp1 nrp vss vss sky130_fd_pr__res_high_po_1p41 l=2.6
-xrrp2 nrp vss vss sky130_fd_pr__res_high_po_1p41 l=2.6
+xrrp1 nrp vss vss sky130_fd_pr__res_high_po_1p41 l=6.5
+xrrp2 nrp vss vss sky130_fd_pr__res_high_po_1p41 l=6.5
 * pulls v_preset to vss in standby
 xmdn v_preset standby vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends kt_bias

@@ -15,12 +15,12 @@ PERIOD = 1 / 75e6
 VCTRL_RANGE = (0.5, 1.2)
 REFERENCE_START = 1e-9
 # The range rows need D at v_preset, at 1.2 V and at a vctrl low enough that the thresholds,
-# not the vctrl range, end each band's interval. 60 mV under v_preset gives 1.3 times the delay
+# not the vctrl range, end each band's interval. 80 mV under v_preset gives 1.2 times the delay
 # or more, and passes every edge even in the slowest band. The gain at the lock point takes two
 # more points, run only for the bands that band search would accept.
 TABLE_VOLTAGES = [1.2]
-TABLE_OFFSETS = [-0.06]
-GAIN_OFFSETS = [-0.03, 0.03]
+TABLE_OFFSETS = [-0.08]
+GAIN_OFFSETS = [-0.04, 0.04]
 
 
 def spaced(voltages, v_preset, least=0.015):
@@ -344,6 +344,14 @@ def pdcp_transfer(corner):
                 latency=latency, points=points)
 
 
+def timed_run(minutes, deck_text, workdir, name):
+    """spice.run, with the wall time of the deck kept in minutes[name]."""
+    started = time.monotonic()
+    text = spice.run(deck_text, workdir, name)
+    minutes[name] = (time.monotonic() - started) / 60
+    return text
+
+
 def band_table(corner, voltages, name):
     """One band's (vctrl, delay, measured) arrays from its decks, sorted by vctrl."""
     delays, measured = read_delays(corner, voltages, name)
@@ -376,10 +384,11 @@ def main(argv=None):
     # Band decks go first, so that the gain decks of the bands near the reference can queue
     # behind the window sweep and the phase comparator on the same workers.
     pool = ThreadPoolExecutor(max_workers=spice.WORKERS)
+    minutes = {}
     try:
-        line_runs = [pool.submit(spice.run, line_deck(corner, kit, band, voltages, f"line{band}"),
+        line_runs = [pool.submit(timed_run, minutes, line_deck(corner, kit, band, voltages, f"line{band}"),
                                  corner.workdir, f"line{band}") for band in range(8)]
-        other_runs = [] if args.curves else [pool.submit(spice.run, *job)
+        other_runs = [] if args.curves else [pool.submit(timed_run, minutes, *job)
                                              for job in [*window_jobs(corner, kit), *pdcp_jobs(corner, kit)]]
         for run in line_runs:
             run.result()
@@ -387,12 +396,13 @@ def main(argv=None):
 
         # gain points for the bands whose D at v_preset lies well inside any likely window
         near = [] if args.curves else accepted_bands(table, v_preset, 0.85, 1.2)
-        gain_runs = [pool.submit(spice.run, line_deck(corner, kit, band, gain_voltages, f"gain{band}"),
+        gain_runs = [pool.submit(timed_run, minutes, line_deck(corner, kit, band, gain_voltages, f"gain{band}"),
                                  corner.workdir, f"gain{band}") for band in near]
         for run in [*other_runs, *gain_runs]:
             run.result()
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
+    print("deck minutes: " + ", ".join(f"{name} {value:.1f}" for name, value in minutes.items()))
 
     # band table
     rows = ["band,vctrl_v,delay_ns,measured"]
