@@ -50,15 +50,15 @@ xsus su standby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 * start-up injection into the PMOS diode node
 xsui vp su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- v_preset: replica of the line's V-to-I stage at 120 uA ----
+* ---- v_preset: replica of the line's V-to-I stage at 108 uA ----
 * Twice the stage of kt_vcdl_bias (four nmos units, two resistor units in parallel) at twice
-* its 60 uA nominal current, so the line's starving current at v_preset is the band's nominal.
+* its 54 uA nominal current, so the line's starving current at v_preset is the band's nominal.
 * The source is then about R/2 + 1/gm, near 1.5 kOhm at tt.
-* reference, 120 uA, twelve times xmp2 at half its length and trimmed in width
+* reference, 108 uA, near eleven times xmp2 at half its length and trimmed in width
 * At l=2 this mirror would load vp with about 3 pF and slow the restart past 250 ns, so it runs
 * at l=1 for a quarter of that gate.
-xmpr1 v_preset vp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmpr2 v_preset vp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmpr1 v_preset vp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xmpr2 v_preset vp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
 * replica nmos, the unit of the V-to-I stage
 xmrn1 v_preset v_preset nrp vss sky130_fd_pr__nfet_01v8 w=14 l=0.3 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xmrn2 v_preset v_preset nrp vss sky130_fd_pr__nfet_01v8 w=14 l=0.3 ad=4.06 as=4.06 pd=28.58 ps=28.58
