@@ -20,6 +20,8 @@ REFERENCE_START = 1e-9
 # more points, run only for the bands that band search would accept.
 TABLE_VOLTAGES = [1.2]
 TABLE_OFFSETS = [-0.08]
+# five periods, so that the third edge of the slowest band can pass at 80 mV under v_preset
+TABLE_PERIODS = 5
 GAIN_OFFSETS = [-0.04, 0.04]
 
 
@@ -386,7 +388,8 @@ def main(argv=None):
     pool = ThreadPoolExecutor(max_workers=spice.WORKERS)
     minutes = {}
     try:
-        line_runs = [pool.submit(timed_run, minutes, line_deck(corner, kit, band, voltages, f"line{band}"),
+        line_runs = [pool.submit(timed_run, minutes,
+                                 line_deck(corner, kit, band, voltages, f"line{band}", TABLE_PERIODS),
                                  corner.workdir, f"line{band}") for band in range(8)]
         other_runs = [] if args.curves else [pool.submit(timed_run, minutes, *job)
                                              for job in [*window_jobs(corner, kit), *pdcp_jobs(corner, kit)]]

@@ -62,18 +62,65 @@ than three reference periods there, so the first point had no P8 edge in the win
 was dropped. The search now steps its starting point up by 40 mV, up to three times, when the
 first point has no edge.
 
+## Line starved straight from vctrl
+
+The first kt_vcdl_bias put vctrl on the gates of the cells' starving nmos and took vbp from an
+nmos replica at vctrl. At lock those devices ran close to threshold, so the gain followed the
+threshold and the subthreshold slope. For band 3 it was 66, 95 and 128 ns/V at ss_hot, tt and
+ff_cold, at ff_cold band 3 went from 31.5 ns at 0.80 V to 7.8 ns at 0.90 V, and below about
+0.75 V at tt no edge passed (DR-22). Because v_preset was a divider of vdd, the delay at v_preset
+moved with the corner as well, and at ff_cold the slowest band could not acquire below 573 MHz.
+
+vctrl now drives a V-to-I stage in kt_vcdl_bias. Two units of the starving nmos (14/0.3 um) sit
+over 1.8 kOhm of high_po poly, about 0.1 V at the nominal 54 uA. The stage current runs through a
+pmos diode that gives vbp (a mirror ratio of 5.33 into the cell's pmos), and a half copy runs
+through an nmos diode that gives vbn (a ratio of 8 into the cell's nmos). vbn is the new gate
+net of the cells' starving nmos. Rise and fall keep about the old ratio of pmos to nmos current:
+in line_vcdl_bias_tt (schematic, 21 Dec 2026) the mirrored pmos current is 0.91, 0.99 and 1.05
+times the nmos one at 0.7, 0.8 and 0.9 V, where the first bias gave 1.01 to 1.06. The bias branch
+draws 41, 83 and 133 uA at those three points, where the first one drew 9, 37 and 89 uA, so the
+starving current is now close to linear in vctrl. kt_bias sets v_preset with a replica of the stage at the same current density, fed from the
+beta multiplier, so the starving current at v_preset is nearly the same at every corner (see the
+bias notes). The bias branch draws about 80 uA at lock against 60 uA before.
+
+## Too little degeneration brought the spread back
+
+A second cut halved the resistor to 0.87 kOhm to raise the gain. In band 3 probe decks
+(schematic, 21 Dec 2026, secants around the lock point) the gain rose to about 55, 85 and
+above 100 ns/V at ss_hot, tt and ff_cold, the same spread as the first line, because the
+stage's own 1/gm then set the slope and it follows the temperature. We went back to 1.8 kOhm,
+which gives about 45, 65 and 80 ns/V in the same decks, and left the spread to the pump trim.
+The lock point of band 3 then sits near 0.79 V at every corner.
+
+## Range rows counted a line that passed no edge
+
+Where no edge left cell 8 within the run, the line bench took the time it had watched as the
+delay, and the range rows used that lower bound as if it were the delay at 0.5 V (DR-25). The
+bench now marks a point as measured only when the third edge has left cell 8 and every later
+edge pairs with its launch within a quarter period. kuntap.bands drops every point at or below
+the highest unmeasured vctrl, so a band reaches only as far as the lowest vctrl from which the
+line passes every edge. The band table now runs from 80 mV under v_preset (1.2 to 1.5 times the
+delay there) to 1.2 V, and the bench prints, for each band, the fraction of its delay at v_preset
+that it reaches at both ends.
+
+## Line bench too long
+
+In the CI run the line bench took 22 to 41 minutes a corner. The window-threshold sweep was the
+largest part: two decks of 62 and 66 reference cycles with steps of 0.0038 in D/T. Each part now
+holds 38 cycles: three coarse points on each side that check the flags away from the threshold,
+and 30 fine points in steps of 0.0015 across 8/9 or 8/7. The sweep fails when a flag changes
+outside its fine points, so a threshold is never read at the coarse step. The band decks hold three
+lines (80 mV under v_preset, v_preset and 1.2 V), and two more points 40 mV either side of
+v_preset run only for the bands that band search would accept at 75 MHz. They give the line gain
+at the lock point, which the bench prints for the pump trim table. The bench prints the wall time
+of every deck.
+
 ## Open points
 
-The gain at the lock point depends on the corner more than the plan assumed, because the starving
-nmos runs close to threshold at 0.8 V. For band 3 it is 66, 95 and 128 ns/V at ss_hot, tt and
-ff_cold. At ss_hot the slow bands also lose gain (20 ns/V at band 7), because at about 1 V the
-switching pair limits the current instead of the starving device. Wider switching devices would
-lift the high bands, and an lvt starving device would flatten the corner spread at the cost of
-about 1.5 times the mismatch. Neither has been tried on the full set of corners.
-
-Below about 0.72 V (band 0) to 0.77 V (band 7) at tt the line is slower than three reference
-periods, and at 0.5 V no edge reaches P8 at all. The window generator must not pull vctrl into
-that region, or it will see no edges to judge.
+At ss_hot the gain at lock is about half that at ff_cold. There the switching devices in series
+with the starving devices are slow, so a smaller part of the delay follows the starving current.
+Wider switching devices would lift the gain at ss_hot, at the cost of input load and power. They
+have not been tried.
 
 **Curve decks out of memory.** The tuning-curve decks hold ten lines of ten cells each, and one such
 ngspice run takes about 4 GB whether or not only the monitors are saved. With the three corners
