@@ -109,11 +109,19 @@ In the CI run the line bench took 22 to 41 minutes a corner. The window-threshol
 largest part: two decks of 62 and 66 reference cycles with steps of 0.0038 in D/T. Each part now
 holds 38 cycles: three coarse points on each side that check the flags away from the threshold,
 and 30 fine points in steps of 0.0015 across 8/9 or 8/7. The sweep fails when a flag changes
-outside its fine points, so a threshold is never read at the coarse step. The band decks hold three
-lines (80 mV under v_preset, v_preset and 1.2 V), and two more points 40 mV either side of
-v_preset run only for the bands that band search would accept at 75 MHz. They give the line gain
-at the lock point, which the bench prints for the pump trim table. The bench prints the wall time
-of every deck.
+outside its fine points, so a threshold is never read at the coarse step. At tt it reads 0.8905
+and 1.1430. The band decks hold three lines (80 mV under v_preset, v_preset and 1.2 V) over five
+periods, and two more points 40 mV either side of v_preset run only for the bands that band
+search would accept at 75 MHz. They give the line gain at the lock point, which the bench prints
+for the pump trim table. The bench prints the wall time of every deck.
+
+This is still far from 10 minutes a corner on this machine. At tt (21 Dec 2026, two decks side
+by side, a whole-loop run and other users' simulations beside it, a load of about 10 on 8 cores)
+the bench took 30.3 minutes. A band deck took 2.5 to 3.8 minutes, a window part 7.8 and 8.2, a
+phase-comparator part 8.6 and 8.9, and a gain deck 1.4 and 1.5. The two phase-comparator parts
+(84 and 78 cycles) now cost as much as the window sweep, and the eight band decks together cost
+more than either. The band decks of that run still used four periods, so bands 5 to 7 counted
+from v_preset only; the five-period decks came after it.
 
 ## Open points
 
