@@ -1,4 +1,4 @@
-* kt_bias: beta-multiplier current reference with start-up, two 10 uA sources and v_preset divider
+* kt_bias: beta-multiplier current reference with start-up, two 10 uA sources and the v_preset replica
 .subckt kt_bias standby ib_pd ib_win v_preset vdd vss
 
 * ---- standby inverter: stby_b high while active ----
@@ -50,16 +50,23 @@ xsus su standby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 * start-up injection into the PMOS diode node
 xsui vp su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- v_preset divider: v_preset = vdd * Rbot / (Rtop + Rbot) ----
-* v_preset is set by one ratio, lbot/(ltop+lbot) of the two lengths below:
-* 16 and 14.8 give 0.85 V at tt. Retune by moving length between them and
-* keeping the sum, so that the source stays near 1.95 kOhm at tt.
-* divider supply switch, off in standby; wide, about 170 Ohm on
-xmdp dtop standby vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* upper divider resistor (ltop)
-xrtop dtop v_preset vss sky130_fd_pr__res_high_po_1p41 l=16
-* lower divider resistor (lbot)
-xrbot v_preset vss vss sky130_fd_pr__res_high_po_1p41 l=14.8
+* ---- v_preset: replica of the line's V-to-I stage at 108 uA ----
+* Twice the stage of kt_vcdl_bias (four nmos units, two resistor units in parallel) at twice
+* its 54 uA nominal current, so the line's starving current at v_preset is the band's nominal.
+* The source is then about R/2 + 1/gm, near 1.5 kOhm at tt.
+* reference, 108 uA, near eleven times xmp2 at half its length and trimmed in width
+* At l=2 this mirror would load vp with about 3 pF and slow the restart past 250 ns, so it runs
+* at l=1 for a quarter of that gate.
+xmpr1 v_preset vp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xmpr2 v_preset vp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* replica nmos, the unit of the V-to-I stage
+xmrn1 v_preset v_preset nrp vss sky130_fd_pr__nfet_01v8 w=14 l=0.3 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xmrn2 v_preset v_preset nrp vss sky130_fd_pr__nfet_01v8 w=14 l=0.3 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xmrn3 v_preset v_preset nrp vss sky130_fd_pr__nfet_01v8 w=14 l=0.3 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xmrn4 v_preset v_preset nrp vss sky130_fd_pr__nfet_01v8 w=14 l=0.3 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* replica degeneration, the unit of the V-to-I stage
+xrrp1 nrp vss vss sky130_fd_pr__res_high_po_1p41 l=6.5
+xrrp2 nrp vss vss sky130_fd_pr__res_high_po_1p41 l=6.5
 * pulls v_preset to vss in standby
 xmdn v_preset standby vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends kt_bias
