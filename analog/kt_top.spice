@@ -14,7 +14,7 @@ Xcombiner pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 clk600 vdd vss kt_edge_combiner
 Xlanes clk600 lane0 lane1 lane2 lane3 vdd vss kt_output_buffer
 
 * lock detector and phase comparator
-Xwindow mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 mon8 mon9 vctrl v_preset preset ib_win standby
+Xwindow mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 mon8 mon9 ref_in vctrl v_preset preset ib_win standby
 + vunder vover pwin vdd vss kt_window_gen
 Xpdcp mon0 mon8 pwin pump_en t0 t1 t2 t3 ib_pd standby vctrl vdd vss kt_pdcp
 

@@ -6,6 +6,12 @@ Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 Xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends kt_window_gen_inv
 
+.subckt kt_window_gen_slow in out vdd vss
+* long channels, about three gates of delay each
+Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends kt_window_gen_slow
+
 .subckt kt_window_gen_buf in out vdd vss
 Xp mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xn mid in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -90,12 +96,16 @@ Xk2n2 s ckb k2n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 Xk2n1 k2n q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends kt_window_gen_dff
 
-.subckt kt_window_gen mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 mon8 mon9 vctrl v_preset preset
+.subckt kt_window_gen mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 mon8 mon9 ref vctrl v_preset preset
 + ib_win standby vunder vover pwin vdd vss
 
 * standby and preset controls
 Xsb1 standby awake vdd vss kt_window_gen_inv
 Xsb2 awake clear vdd vss kt_window_gen_inv
+* The reference-clocked flops leave reset two slow gates after the clock gate opens, so that
+* a reference already high at standby exit gives them no extra edge.
+Xsb3 clear awake_late vdd vss kt_window_gen_slow
+Xsb4 awake_late clear_late vdd vss kt_window_gen_slow
 Xpr1 preset preset_b vdd vss kt_window_gen_inv
 Xpr2 preset_b standby preset_on vdd vss kt_window_gen_nor2
 Xpr3 preset_on preset_off vdd vss kt_window_gen_inv
@@ -126,7 +136,8 @@ Xr9b p9b p9 vdd vss kt_window_gen_inv
 * dummy loads
 Xd0 p0b vss nc_d0 vdd vss kt_window_gen_nand2
 Xd1 p1b vss nc_d1 vdd vss kt_window_gen_nand2
-Xd9 p9 vss nc_d9 vdd vss kt_window_gen_nand2
+* p9 feeds the edge detector through the same gate as the dummy loads
+Xd9 p9 awake p9_n vdd vss kt_window_gen_nand2
 
 * edge in flight between P(i) and P(i+1)
 Xe1 p1 p2b e1b vdd vss kt_window_gen_nand2
@@ -147,34 +158,77 @@ Xs5 early_a early_b over_b vdd vss kt_window_gen_nor2
 
 * sample on the mon0 rising edge
 Xck p0 ck vdd vss kt_window_gen_buf
-* clock route to the six flops
+* clock route to the flops
 cwire_ck ck vss 10f
 Xfu under ck clear awake under_q vdd vss kt_window_gen_dff
 * over is sampled inverted, one gate earlier, so that both flags see four gates
 Xfo over_b ck clear awake over_n vdd vss kt_window_gen_dff
 Xfon over_n clear over_q vdd vss kt_window_gen_nor2
-Xfv vdd ck clear awake valid_q vdd vss kt_window_gen_dff
 
-* pwin, held low until the first sample
+* Two valid mon0 samples after standby or a dead line. Until then over_q may read high from
+* the cleared flop, so every flag and both recovery currents wait for valid_q.
+Xvr1 clear dead valid_rstb vdd vss kt_window_gen_nor2
+Xvr2 valid_rstb valid_rst vdd vss kt_window_gen_inv
+Xfv1 vdd ck valid_rst valid_rstb valid1 vdd vss kt_window_gen_dff
+Xfv2 valid1 ck valid_rst valid_rstb valid_q vdd vss kt_window_gen_dff
+
+* pwin, held low until two samples
 * It is retimed to the mon0 falling edge, so that it never changes next to the P0 and P8
 * rising edges that the pump compares.
 Xv1 valid_q invalid vdd vss kt_window_gen_inv
 Xpw under_q over_q invalid pwin_d vdd vss kt_window_gen_nor3
 Xckf ck ck_fall vdd vss kt_window_gen_inv
-Xfp pwin_d ck_fall clear awake pwin_q vdd vss kt_window_gen_dff
+Xfp pwin_d ck_fall valid_rst valid_rstb pwin_q vdd vss kt_window_gen_dff
 Xpwo pwin_q pwin vdd vss kt_window_gen_buf
 
-* flag outputs, window or range
-Xou1 under_q low_q vunder_n vdd vss kt_window_gen_nor2
-Xou2 vunder_n vunder vdd vss kt_window_gen_drv
-Xoo1 over_q high_q vover_n vdd vss kt_window_gen_nor2
-Xoo2 vover_n vover vdd vss kt_window_gen_drv
+* reference clock, stopped in standby
+Xckr1 ref awake ckr_n vdd vss kt_window_gen_nand2
+Xckr2 ckr_n ckr vdd vss kt_window_gen_drv
+* clock route to the reference flops
+cwire_ckr ckr vss 10f
 
-* recovery enables
-Xsk1 under_q sink_off vdd vss kt_window_gen_inv
-Xsk2 sink_off sink_on vdd vss kt_window_gen_inv
-Xsr1 over_q source_off vdd vss kt_window_gen_inv
-Xsr2 source_off source_on vdd vss kt_window_gen_inv
+* P9 edge detector, a pulse of three slow gates on each rising edge
+Xpg1 p9_n p9_d1 vdd vss kt_window_gen_inv
+Xpg2 p9_d1 p9_d2 vdd vss kt_window_gen_slow
+Xpg3 p9_d2 p9_d3 vdd vss kt_window_gen_slow
+Xpg4 p9_d3 p9_d4 vdd vss kt_window_gen_slow
+Xpg5 p9_d1 p9_d4 edge_n vdd vss kt_window_gen_nand2
+Xpg6 edge_n awake_late count_rst vdd vss kt_window_gen_nand2
+Xpg7 count_rst count_rstb vdd vss kt_window_gen_inv
+
+* Dead line: three reference edges with no P9 edge between them. A line that slips one cycle
+* leaves a gap of under two periods, so it never reads as dead.
+Xfc1 vdd ckr count_rst count_rstb count1 vdd vss kt_window_gen_dff
+Xfc2 count1 ckr count_rst count_rstb count2 vdd vss kt_window_gen_dff
+Xfc3 count2 ckr count_rst count_rstb dead vdd vss kt_window_gen_dff
+Xdb dead dead_b vdd vss kt_window_gen_inv
+
+* two valid reference samples for the range flags
+Xfr1 vdd ckr clear_late awake_late range1 vdd vss kt_window_gen_dff
+Xfr2 range1 ckr clear_late awake_late range_valid vdd vss kt_window_gen_dff
+
+* gated flags, slow means over or dead
+Xun under_q valid_q under_vn vdd vss kt_window_gen_nand2
+Xov over_q valid_q over_vn vdd vss kt_window_gen_nand2
+Xsl over_vn dead_b slow vdd vss kt_window_gen_nand2
+Xslb slow slow_b vdd vss kt_window_gen_inv
+
+* flag outputs, window or range
+* A dead line reads as slow only, whatever the low range flag says.
+Xou1 low_q low_qb vdd vss kt_window_gen_inv
+Xou2 under_vn low_qb under_any vdd vss kt_window_gen_nand2
+Xou3 under_any dead_b range_valid vunder_n vdd vss kt_window_gen_nand3
+Xou4 vunder_n vunder vdd vss kt_window_gen_drv
+Xoo1 slow high_q over_none vdd vss kt_window_gen_nor2
+Xoo2 over_none over_any vdd vss kt_window_gen_inv
+Xoo3 over_any range_valid vover_n vdd vss kt_window_gen_nand2
+Xoo4 vover_n vover vdd vss kt_window_gen_drv
+
+* recovery enables, off while the preset is closed
+Xsk1 under_vn dead preset_on sink_on vdd vss kt_window_gen_nor3
+Xsk2 sink_on sink_off vdd vss kt_window_gen_inv
+Xsr1 slow_b preset_on source_on vdd vss kt_window_gen_nor2
+Xsr2 source_on source_off vdd vss kt_window_gen_inv
 
 * ib_win termination, two long units
 Xbd1 ib_win ib_win vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -203,7 +257,7 @@ Xrn mirror_p gate_source vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58
 Xrpd mirror_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xrpo source_d mirror_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * idle clamp, minimum
-Xrpc mirror_p over_q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrpc mirror_p source_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * series switch, long for low leakage
 Xrps vctrl source_off source_d vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -253,9 +307,10 @@ Xh4 high_o high_m vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 * second stage, twice the mirror against 2.5 uA
 Xh5 high_s high_o vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xh6 high_s ib_win vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* standby clamps, minimum
-Xh7 high_o awake vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xh8 high_s standby vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Standby clamps, minimum. They park the comparator on the no-flag side, so that it stays
+* there while the bias restarts and moves only once its pair carries current.
+Xh7 high_o standby vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xh8 high_s awake vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xh9 high_s high vdd vss kt_window_gen_inv
 
 * vctrl below ref_low, pmos pair
@@ -270,15 +325,15 @@ Xl4 low_o low_m vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 * second stage, twice the mirror against 2.5 uA
 Xl5 low_s low_o vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xl6 low_s pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* standby clamps, minimum
-Xl7 low_o standby vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* standby clamps, minimum, on the no-flag side
+Xl7 low_o awake vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xl8 low_s standby vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xl9 low_s low_b vdd vss kt_window_gen_inv
 Xl10 low_b low vdd vss kt_window_gen_inv
 
-* range flags, sampled with the window flags
-Xfh high ck clear awake high_q vdd vss kt_window_gen_dff
-Xfl low ck clear awake low_q vdd vss kt_window_gen_dff
+* range flags, sampled on the reference so that a dead line still updates them
+Xfh high ckr clear_late awake_late high_q vdd vss kt_window_gen_dff
+Xfl low ckr clear_late awake_late low_q vdd vss kt_window_gen_dff
 
 * preset switch
 * 1.5 kOhm at ss_hot mid-rail

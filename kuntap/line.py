@@ -127,6 +127,7 @@ def window_deck(corner, kit, rises, delays, name):
     for tap in range(10):
         edges = rises + tap * delays / 8
         clocks.append(driven_clock(f"tap{tap}", f"mon{tap}", edges, PERIOD / 2, corner.vdd))
+    clocks.append(driven_clock("reference", "ref", rises, PERIOD / 2, corner.vdd))
     mons = " ".join(f"mon{i}" for i in range(10))
     stop = rises[-1] + 3 * PERIOD
     return f"""* kuntap window thresholds, {corner.name}
@@ -138,7 +139,7 @@ vddb vddb 0 {corner.vdd}
 Xbias 0 ib_pd ib_win v_preset vdd 0 kt_bias
 Xdiode_pd ib_pd ib_pd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vhold vctrl 0 0.85
-Xwindow {mons} vctrl v_preset 0 ib_win 0 vunder vover pwin vdd 0 kt_window_gen
+Xwindow {mons} ref vctrl v_preset 0 ib_win 0 vunder vover pwin vdd 0 kt_window_gen
 cload_under vunder 0 5f
 cload_over vover 0 5f
 .options method=trap

@@ -26,6 +26,8 @@ xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 .ends drv
 
 vs0 s0 0 pulse(0 {vdd} {t0+0*tref/8} {tedge} {tedge} {tref/2-tedge} {tref})
+* reference port, in step with tap 0
+vsref sref 0 pulse(0 {vdd} {t0+0*tref/8} {tedge} {tedge} {tref/2-tedge} {tref})
 vs1 s1 0 pulse(0 {vdd} {t0+1*tref/8} {tedge} {tedge} {tref/2-tedge} {tref})
 vs2 s2 0 pulse(0 {vdd} {t0+2*tref/8} {tedge} {tedge} {tref/2-tedge} {tref})
 vs3 s3 0 pulse(0 {vdd} {t0+3*tref/8} {tedge} {tedge} {tref/2-tedge} {tref})
@@ -45,8 +47,9 @@ xd6 s6 mon6 vdd_b drv
 xd7 s7 mon7 vdd_b drv
 xd8 s8 mon8 vdd_b drv
 xd9 s9 mon9 vdd_b drv
+xdref sref ref vdd_b drv
 
-xwin mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 mon8 mon9 vctrl v_preset preset
+xwin mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 mon8 mon9 ref vctrl v_preset preset
 + ib_win standby vunder vover pwin vdd 0 kt_window_gen
 
 * synchroniser and pump inputs with route
@@ -55,7 +58,8 @@ cload_o vover 0 20f
 cload_p pwin 0 20f
 
 * operating points start with the flags clear, not at a flop's balance point
-.nodeset v(xwin.under_q)=0 v(xwin.over_n)=1.8 v(xwin.over_q)=0
+.nodeset v(xwin.under_q)=0 v(xwin.over_n)=1.8 v(xwin.over_q)=0 v(xwin.dead)=0 v(xwin.count2)=0
++ v(xwin.count1)=0 v(xwin.valid_q)=1.8 v(xwin.range_valid)=1.8
 
 .control
 set num_threads=1
@@ -101,6 +105,7 @@ foreach state 1 2 3 4 5 6
   let d9 = x*tr*9/8
   let d9 = t0 + d9 - floor(d9/tr)*tr
   alter @vs0[pulse] = [ 0 $&vsup $&d0 $&tedge $&tedge $&pw $&tr ]
+  alter @vsref[pulse] = [ 0 $&vsup $&d0 $&tedge $&tedge $&pw $&tr ]
   alter @vs1[pulse] = [ 0 $&vsup $&d1 $&tedge $&tedge $&pw $&tr ]
   alter @vs2[pulse] = [ 0 $&vsup $&d2 $&tedge $&tedge $&pw $&tr ]
   alter @vs3[pulse] = [ 0 $&vsup $&d3 $&tedge $&tedge $&pw $&tr ]
@@ -145,7 +150,7 @@ foreach state 1 2 3 4 5 6
   * ramps: vctrl where the range flags change
   if st eq 5
     let vtrip = -1
-    meas tran vtrip find v(vctrl) when v(vunder)=$&vhalf fall=1
+    meas tran vtrip find v(vctrl) when v(vunder)=$&vhalf fall=last
     set vtrip = "$&vtrip"
     setplot const
     let failures = failures + ($vtrip lt 0) + ($vtrip gt 0.5)
@@ -153,7 +158,7 @@ foreach state 1 2 3 4 5 6
   end
   if st eq 6
     let vtrip = -1
-    meas tran vtrip find v(vctrl) when v(vover)=$&vhalf rise=1
+    meas tran vtrip find v(vctrl) when v(vover)=$&vhalf rise=last
     set vtrip = "$&vtrip"
     setplot const
     let failures = failures + ($vtrip lt 1.2)
@@ -252,6 +257,7 @@ end
 * vctrl leakage awake: bias on, clocks stopped with the flags clear, preset open
 setplot const
 alter @vs0[pulse] = [ 0 0 1e-9 $&tedge $&tedge $&pw $&tr ]
+alter @vsref[pulse] = [ 0 0 1e-9 $&tedge $&tedge $&pw $&tr ]
 alter @vs1[pulse] = [ 0 0 1e-9 $&tedge $&tedge $&pw $&tr ]
 alter @vs2[pulse] = [ 0 0 1e-9 $&tedge $&tedge $&pw $&tr ]
 alter @vs3[pulse] = [ 0 0 1e-9 $&tedge $&tedge $&pw $&tr ]

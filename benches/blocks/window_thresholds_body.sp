@@ -23,6 +23,8 @@ xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 .ends drv
 
 vs0 s0 0 pulse(0 {vdd} {t0+0*tref/8} {tedge} {tedge} {tref/2-tedge} {tref})
+* reference port, in step with tap 0
+vsref sref 0 pulse(0 {vdd} {t0+0*tref/8} {tedge} {tedge} {tref/2-tedge} {tref})
 vs1 s1 0 pulse(0 {vdd} {t0+1*tref/8} {tedge} {tedge} {tref/2-tedge} {tref})
 vs2 s2 0 pulse(0 {vdd} {t0+2*tref/8} {tedge} {tedge} {tref/2-tedge} {tref})
 vs3 s3 0 pulse(0 {vdd} {t0+3*tref/8} {tedge} {tedge} {tref/2-tedge} {tref})
@@ -42,8 +44,9 @@ xd6 s6 mon6 vdd_b drv
 xd7 s7 mon7 vdd_b drv
 xd8 s8 mon8 vdd_b drv
 xd9 s9 mon9 vdd_b drv
+xdref sref ref vdd_b drv
 
-xwin mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 mon8 mon9 vctrl v_preset preset
+xwin mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 mon8 mon9 ref vctrl v_preset preset
 + ib_win standby vunder vover pwin vdd 0 kt_window_gen
 
 * synchroniser and pump inputs with route
@@ -114,6 +117,7 @@ foreach duty 40 50 60
     let d9 = x*tr*9/8
     let d9 = t0 + d9 - floor(d9/tr)*tr
     alter @vs0[pulse] = [ 0 $&vsup $&d0 $&tedge $&tedge $&pw $&tr ]
+    alter @vsref[pulse] = [ 0 $&vsup $&d0 $&tedge $&tedge $&pw $&tr ]
     alter @vs1[pulse] = [ 0 $&vsup $&d1 $&tedge $&tedge $&pw $&tr ]
     alter @vs2[pulse] = [ 0 $&vsup $&d2 $&tedge $&tedge $&pw $&tr ]
     alter @vs3[pulse] = [ 0 $&vsup $&d3 $&tedge $&tedge $&pw $&tr ]
