@@ -83,7 +83,10 @@ def preset_recovery():
             failures += int(np.max(np.abs(error)) > 2e-3)
         else:
             # the control must show the current that the closed preset removes
-            failures += int(error[-1] > -20e-3)
+            times = t[settled]
+            slope = (error[-1] - error[0]) / (times[-1] - times[0]) * PERIOD
+            print(f"open_preset_slope_mv_per_cycle = {slope * 1e3:.3f}")
+            failures += int(error[-1] - error[0] > -20e-3)
         failures += int(not under[-1])
     print(f"failures = {failures}")
     return failures

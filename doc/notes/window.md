@@ -1,6 +1,34 @@
 # kt_window_gen design notes
 
-Failures met while designing the window generator and its benches, with their cause and fix.
+The window generator reads the line through its ten monitor outputs. On each mon0 rising edge it
+samples which cell holds the rising edge launched one period earlier. An edge past P9 means the
+line is shorter than 8T/9 (vunder), an edge short of P7 means it is longer than 8T/7 (vover), and
+an edge between P7 and P9 opens pwin for the pump. Out of the window a recovery current of half
+of ib_win (about 5 uA) moves vctrl toward it. Two range comparators flag vctrl below about 0.45 V
+or above about 1.26 V, and a transmission gate presets vctrl to v_preset.
+
+The reference (ref_in, ahead of the input gate) clocks the parts that must work when the line
+does not. It counts its own edges between P9 edges, and three reference edges with no P9 edge
+between them mark the line as dead. A dead line reads as slow (vover and the source current) at
+any vctrl, and its range-low flag is not reported, so the controller sees one flag only. The range
+flags are sampled on the reference as well. The window flags stay on mon0, so the thresholds are
+still counted from P0 exactly as before.
+
+| port | direction | use |
+|---|---|---|
+| mon0 to mon9 | in | monitor outputs of cells 0 to 9 |
+| ref | in | reference ahead of the line (ref_in in kt_top) |
+| vctrl, v_preset | inout, in | loop node and its preset level |
+| preset, standby | in | preset switch, power-down |
+| ib_win | in | 10 uA bias |
+| vunder, vover, pwin | out | flags to the controller, window to the pump |
+
+Every flag and both recovery currents wait for two valid samples: two mon0 samples after standby
+or after a dead line for the window flags, two reference samples after standby for the range
+flags. No recovery current flows while the preset is closed.
+
+The sections below are the failures met while designing the block and its benches, with their
+cause and fix.
 
 ## vover threshold sampled early
 
@@ -22,10 +50,72 @@ are valid.
 ## vover raised between standby and the first sample
 
 The over flop stores over_b, and a NOR2 with the clear gives over_q. With a clear-type flop the
-stored value after standby was 0, so over_q went high as soon as standby fell and stayed high,
+stored value after standby is 0, so over_q went high as soon as standby fell and stayed high,
 sourcing the recovery current, until the first mon0 edge, or for good if the clocks were still
-stopped. The static deck found it as 4.9 uA on vctrl with the clocks stopped. The over flop is
-now the set-type dual (kt_window_gen_dffs), so over_q stays low until a real sample.
+stopped. The static deck found it as 4.9 uA on vctrl with the clocks stopped. An earlier note here
+named a set-type flop as the fix, but the netlist never had one. The fix now in the netlist holds
+every flag and both recovery enables off until a two-flop chain (valid1, valid_q) has seen two
+mon0 edges, so over_q from the cleared flop never reaches a pin. pwin waits for the same chain.
+
+## Dead line read as a line in the window
+
+The first block was clocked by mon0 alone. A line that passed no edge out of cell 0, as at vctrl
+near 0 V, gave no clock, so vunder, vover and pwin stayed low and vctrl stayed where it was, and
+the range comparators, sampled on the same clock, could not help (the design review, DR-15). The
+reference now clocks a three-flop counter that every P9 rising edge clears through a short pulse
+(three long-channel inverters, taken from p9 through the gate that used to be its dummy load, so
+the tap loads are unchanged). The third reference edge with no P9 edge sets dead, which forces
+vover and the source current, hides vunder, and clears the valid chain and pwin. A line that slips
+by one cycle during recovery leaves a gap of under two periods and never reads as dead. The clock
+for the counter and the range flags is ref_in gated by standby, and those flops leave reset two
+slow gates later, so a reference already high at standby exit gives them no extra edge.
+
+The window flags were kept on mon0, not moved to the reference. Sampling on the reference
+would move the sampling instant by cell 0's delay and the monitor buffer, and the thresholds would
+then rest on a matched delay rather than on counting cells from P0.
+
+Whole kt_top runs with the loop closed (band 3, trim 8, pump enabled, preset open), 20 reference
+cycles from a fixed vctrl, from the schematic, run on 21 December 2026 with
+`python3 -m kuntap.window dead --corner C --vstart V --cycles 20`:
+
+| corner | vctrl at start | P8 edges | flags from cycle 3 on | vctrl slope |
+|---|---|---|---|---|
+| tt | 0 V | 0 | vover | +3.98 mV a cycle |
+| ss_hot | 0 V | 0 | vover | +3.86 mV a cycle |
+| tt | 1.8 V | 20 | vunder, and vover from the range comparator | -4.01 mV a cycle |
+| ss_hot | 1.71 V | 20 | vunder, and vover from the range comparator | -3.89 mV a cycle |
+
+At about 4 mV a cycle the recovery takes some 200 cycles from either rail to the window, which is
+more than these runs hold. The runs show the right flag and the right direction of the current at
+both rails. From vdd both flags are set until vctrl falls below the range trip (about 1.26 V),
+which the controller reads as still recovering.
+
+## Range flags at standby exit
+
+The first standby clamps pulled high_o to vdd and high_s, low_o and low_s to ground. At the exit
+the high comparator therefore read high until its pair had current, and the low comparator's
+second stage, pulled up as soon as pbias came back, read low before low_o rose. The standby deck
+saw vover from 1.8 T and vunder from 3.8 T after the exit with the line in the window. The clamps now park both
+comparators on the no-flag side (high_o to ground and high_s to vdd, low_o to vdd), so a
+comparator changes only once its pair carries current. In the same run the recovery current of
+the short line was 8.5 to 11 uA in the first periods after the exit against 5 uA settled, because
+kt_bias overshoots while it restarts.
+
+## Standby exit
+
+`python3 -m kuntap.window standby` runs window_standby_tt (three window generators, each with its
+own kt_bias, clocks running through the exit, no nodeset) and reads the flags over the six
+periods after standby falls. Standby falls while the reference is high. From the schematic, run
+on 21 December 2026:
+
+| line | vunder | vover | pwin | vctrl current by period after the exit (uA, out of vctrl) |
+|---|---|---|---|---|
+| in the window (D = T) | never | never | 2.30 T | +0.05 +0.04 +0.13 -0.08 -0.01 |
+| short (D = T/2) | 1.81 T | never | never | +0.05 +0.05 +8.53 +10.98 +7.26 |
+| dead | never | 2.81 T | never | +0.05 +0.04 -0.13 -6.31 -7.36 |
+
+The first reference and mon0 edges after the exit come at 0.75 T, so the flags rise on the second
+sample and dead on the third reference edge, as designed.
 
 ## Bench run time
 
