@@ -201,7 +201,17 @@ Xpg7 count_rst count_rstb vdd vss kt_window_gen_inv
 Xfc1 vdd ckr count_rst count_rstb count1 vdd vss kt_window_gen_dff
 Xfc2 count1 ckr count_rst count_rstb count2 vdd vss kt_window_gen_dff
 Xfc3 count2 ckr count_rst count_rstb dead vdd vss kt_window_gen_dff
-Xdb dead dead_b vdd vss kt_window_gen_inv
+
+* A line that comes back to life still reads as slow until the valid chain has two samples,
+* so the controller never sees a flag-free gap between dead and the first real sample.
+Xds1 valid_q clear slow_hold_b slow_hold vdd vss kt_window_gen_nor3
+Xds2 dead slow_hold slow_hold_b vdd vss kt_window_gen_nor2
+
+* P9 seen since standby or a dead line. The range-low flag waits for it, so that a line that
+* has not yet proved dead or alive shows no flag.
+Xal1 edge_n edge vdd vss kt_window_gen_inv
+Xal2 clear dead alive_b alive vdd vss kt_window_gen_nor3
+Xal3 edge alive alive_b vdd vss kt_window_gen_nor2
 
 * two valid reference samples for the range flags
 Xfr1 vdd ckr clear_late awake_late range1 vdd vss kt_window_gen_dff
@@ -210,14 +220,14 @@ Xfr2 range1 ckr clear_late awake_late range_valid vdd vss kt_window_gen_dff
 * gated flags, slow means over or dead
 Xun under_q valid_q under_vn vdd vss kt_window_gen_nand2
 Xov over_q valid_q over_vn vdd vss kt_window_gen_nand2
-Xsl over_vn dead_b slow vdd vss kt_window_gen_nand2
+Xsl over_vn slow_hold_b slow vdd vss kt_window_gen_nand2
 Xslb slow slow_b vdd vss kt_window_gen_inv
 
 * flag outputs, window or range
 * A dead line reads as slow only, whatever the low range flag says.
-Xou1 low_q low_qb vdd vss kt_window_gen_inv
+Xou1 low_q alive low_qb vdd vss kt_window_gen_nand2
 Xou2 under_vn low_qb under_any vdd vss kt_window_gen_nand2
-Xou3 under_any dead_b range_valid vunder_n vdd vss kt_window_gen_nand3
+Xou3 under_any slow_hold_b range_valid vunder_n vdd vss kt_window_gen_nand3
 Xou4 vunder_n vunder vdd vss kt_window_gen_drv
 Xoo1 slow high_q over_none vdd vss kt_window_gen_nor2
 Xoo2 over_none over_any vdd vss kt_window_gen_inv

@@ -65,7 +65,10 @@ the range comparators, sampled on the same clock, could not help (the design rev
 reference now clocks a three-flop counter that every P9 rising edge clears through a short pulse
 (three long-channel inverters, taken from p9 through the gate that used to be its dummy load, so
 the tap loads are unchanged). The third reference edge with no P9 edge sets dead, which forces
-vover and the source current, hides vunder, and clears the valid chain and pwin. A line that slips
+vover and the source current, hides vunder, and clears the valid chain and pwin. A latch
+(slow_hold) keeps vover and the source current on after the line comes back until the valid
+chain has two samples, and the range-low flag is shown only once a P9 edge has been seen since
+standby or the last dead reading. A line that slips
 by one cycle during recovery leaves a gap of under two periods and never reads as dead. The clock
 for the counter and the range flags is ref_in gated by standby, and those flops leave reset two
 slow gates later, so a reference already high at standby exit gives them no extra edge.
@@ -116,6 +119,54 @@ on 21 December 2026:
 
 The first reference and mon0 edges after the exit come at 0.75 T, so the flags rise on the second
 sample and dead on the third reference edge, as designed.
+
+## Recovery current under the preset
+
+sink_on and source_on followed the flags alone, so during band search the 5 uA recovery current
+ran through the preset switch and the v_preset divider and moved vctrl by 13 to 16 mV at ss_hot
+(the design review, DR-16). Both enables now include the inverse of preset_on, and the source
+mirror's idle clamp follows source_on rather than over_q. The flags are still reported under the
+preset, so band search reads them as before.
+
+`python3 -m kuntap.window preset-recovery` runs window_preset_ss_hot: two window generators, each
+with its own kt_bias and a loop capacitor of the kt_top size, the line at 0.85 T, 40 reference
+cycles, one with the preset closed and one with it open as the control. From the schematic, run
+on 21 December 2026 at ss_hot: with the preset closed vctrl stayed within 0.003 mV of v_preset
+(0.8068 V) while vunder was high in every cycle from the third on. With the preset open vctrl
+moved by -4.05 mV a cycle, the recovery current that the closed preset now removes.
+
+## Preset time
+
+Nothing holds vctrl in standby, so after a standby exit the preset must recharge the loop
+capacitor (about 17 pF with its wiring) through the switch and the v_preset divider (the design
+review, DR-18). `python3 -m kuntap.window preset-time --corner ss_hot --cycles 36` runs kt_top in
+the loop bench's deck (band 3, trim 8, pump disabled, preset closed) from vctrl at 0 V. From the
+schematic, run on 21 December 2026 at ss_hot, v_preset 0.8066 V:
+
+| figure | value |
+|---|---|
+| time constant, log fit from 63 % to 99 % of the step | 58.1 ns |
+| time to 63 % of the step | 47.9 ns |
+| within 10 mV of v_preset | 242 ns |
+| within 5 mV | 287 ns |
+| within 3 mV | 316 ns |
+| within 1 mV | 387 ns |
+
+The early part is faster than the fit because the nmos half of the switch is strong near 0 V.
+Five fitted time constants are 291 ns, and the error then is still 4.6 mV (4.1 mV at 0.3 us),
+about 0.35 ns of line delay at 80 ps a millivolt. The controller should hold the preset for 0.32 us (3 mV) and the relock budget's
+0.3 us for the preset should become 0.32 us, or 0.39 us for 1 mV. In the same run the line
+passed its first P8 edge at vctrl = 0.79 V, 217 ns after the start, and band 3 read vover at
+v_preset, so at ss_hot band search moves to a faster band.
+
+## Flag gaps at the edge of the dead region
+
+The first kt_top run through the preset (below) showed two gaps. vunder was high for one cycle
+at vctrl = 0.23 V, because the range-low flag was valid after two reference edges and dead only
+after three. And when the first P8 edge came at vctrl = 0.79 V, dead cleared at once and vover
+was low for two cycles (220 to 246 ns) until the valid chain had its two samples, long enough
+for the controller to read two flag-free samples. The slow_hold latch and the alive gate on the
+range-low flag described above close both gaps.
 
 ## Bench run time
 
