@@ -165,12 +165,12 @@ Xfu under ck clear awake under_q vdd vss kt_window_gen_dff
 Xfo over_b ck clear awake over_n vdd vss kt_window_gen_dff
 Xfon over_n clear over_q vdd vss kt_window_gen_nor2
 
-* Two valid mon0 samples after standby or a dead line. Until then over_q may read high from
-* the cleared flop, so every flag and both recovery currents wait for valid_q.
-Xvr1 clear dead valid_rstb vdd vss kt_window_gen_nor2
-Xvr2 valid_rstb valid_rst vdd vss kt_window_gen_inv
-Xfv1 vdd ck valid_rst valid_rstb valid1 vdd vss kt_window_gen_dff
-Xfv2 valid1 ck valid_rst valid_rstb valid_q vdd vss kt_window_gen_dff
+* Two valid mon0 samples after standby. Until then over_q may read high from the cleared
+* flop, so every flag and both recovery currents wait for valid_q.
+Xfv1 vdd ck clear awake valid1 vdd vss kt_window_gen_dff
+Xfv2 valid1 ck clear awake valid_q vdd vss kt_window_gen_dff
+Xvr1 clear dead pwin_rstb vdd vss kt_window_gen_nor2
+Xvr2 pwin_rstb pwin_rst vdd vss kt_window_gen_inv
 
 * pwin, held low until two samples
 * It is retimed to the mon0 falling edge, so that it never changes next to the P0 and P8
@@ -178,7 +178,7 @@ Xfv2 valid1 ck valid_rst valid_rstb valid_q vdd vss kt_window_gen_dff
 Xv1 valid_q invalid vdd vss kt_window_gen_inv
 Xpw under_q over_q invalid pwin_d vdd vss kt_window_gen_nor3
 Xckf ck ck_fall vdd vss kt_window_gen_inv
-Xfp pwin_d ck_fall valid_rst valid_rstb pwin_q vdd vss kt_window_gen_dff
+Xfp pwin_d ck_fall pwin_rst pwin_rstb pwin_q vdd vss kt_window_gen_dff
 Xpwo pwin_q pwin vdd vss kt_window_gen_buf
 
 * reference clock, stopped in standby
@@ -202,9 +202,12 @@ Xfc1 vdd ckr count_rst count_rstb count1 vdd vss kt_window_gen_dff
 Xfc2 count1 ckr count_rst count_rstb count2 vdd vss kt_window_gen_dff
 Xfc3 count2 ckr count_rst count_rstb dead vdd vss kt_window_gen_dff
 
-* A line that comes back to life still reads as slow until the valid chain has two samples,
-* so the controller never sees a flag-free gap between dead and the first real sample.
-Xds1 valid_q clear slow_hold_b slow_hold vdd vss kt_window_gen_nor3
+* A line that comes back to life still reads as slow until the first mon0 sample after its
+* first P9 edge, so the controller never sees a flag-free gap between dead and a real sample.
+* The window flops keep sampling while the line is dead, so that sample is a fresh one.
+Xdb dead dead_b vdd vss kt_window_gen_inv
+Xfr vdd ck dead dead_b revived vdd vss kt_window_gen_dff
+Xds1 revived clear slow_hold_b slow_hold vdd vss kt_window_gen_nor3
 Xds2 dead slow_hold slow_hold_b vdd vss kt_window_gen_nor2
 
 * P9 seen since standby or a dead line. The range-low flag waits for it, so that a line that
@@ -235,7 +238,7 @@ Xoo3 over_any range_valid vover_n vdd vss kt_window_gen_nand2
 Xoo4 vover_n vover vdd vss kt_window_gen_drv
 
 * recovery enables, off while the preset is closed
-Xsk1 under_vn dead preset_on sink_on vdd vss kt_window_gen_nor3
+Xsk1 under_vn slow_hold preset_on sink_on vdd vss kt_window_gen_nor3
 Xsk2 sink_on sink_off vdd vss kt_window_gen_inv
 Xsr1 slow_b preset_on source_on vdd vss kt_window_gen_nor2
 Xsr2 source_on source_off vdd vss kt_window_gen_inv

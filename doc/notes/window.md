@@ -23,9 +23,8 @@ still counted from P0 exactly as before.
 | ib_win | in | 10 uA bias |
 | vunder, vover, pwin | out | flags to the controller, window to the pump |
 
-Every flag and both recovery currents wait for two valid samples: two mon0 samples after standby
-or after a dead line for the window flags, two reference samples after standby for the range
-flags. No recovery current flows while the preset is closed.
+Every flag and both recovery currents wait for two valid samples after standby: two mon0 samples
+for the window flags, two reference samples for the range flags. No recovery current flows while the preset is closed.
 
 The sections below are the failures met while designing the block and its benches, with their
 cause and fix.
@@ -65,10 +64,11 @@ the range comparators, sampled on the same clock, could not help (the design rev
 reference now clocks a three-flop counter that every P9 rising edge clears through a short pulse
 (three long-channel inverters, taken from p9 through the gate that used to be its dummy load, so
 the tap loads are unchanged). The third reference edge with no P9 edge sets dead, which forces
-vover and the source current, hides vunder, and clears the valid chain and pwin. A latch
-(slow_hold) keeps vover and the source current on after the line comes back until the valid
-chain has two samples, and the range-low flag is shown only once a P9 edge has been seen since
-standby or the last dead reading. A line that slips
+vover and the source current, hides vunder and clears pwin. A latch (slow_hold) keeps vover and
+the source current on after the line comes back, until the first mon0 sample after the first P9
+edge. The window flops keep sampling while the line is dead, so that sample is a fresh one. The
+range-low flag is shown only once a P9 edge has been seen since standby or the last dead
+reading. A line that slips
 by one cycle during recovery leaves a gap of under two periods and never reads as dead. The clock
 for the counter and the range flags is ref_in gated by standby, and those flops leave reset two
 slow gates later, so a reference already high at standby exit gives them no extra edge.
@@ -88,8 +88,10 @@ cycles from a fixed vctrl, from the schematic, run on 21 December 2026 with
 | tt | 1.8 V | 20 | vunder, and vover from the range comparator | -4.01 mV a cycle |
 | ss_hot | 1.71 V | 20 | vunder, and vover from the range comparator | -3.89 mV a cycle |
 
-At about 4 mV a cycle the recovery takes some 200 cycles from either rail to the window, which is
-more than these runs hold. The runs show the right flag and the right direction of the current at
+These runs used the first version of the counter, before the slow_hold latch and the alive gate
+(below). Over each run the line stays dead or stays alive, where those additions do not change the
+flags. At about 4 mV a cycle the recovery takes some 200 cycles from either rail to the window,
+which is more than these runs hold. The runs show the right flag and the right direction of the current at
 both rails. From vdd both flags are set until vctrl falls below the range trip (about 1.26 V),
 which the controller reads as still recovering.
 
@@ -155,8 +157,8 @@ schematic, run on 21 December 2026 at ss_hot, v_preset 0.8066 V:
 The early part is faster than the fit because the nmos half of the switch is strong near 0 V.
 Five fitted time constants are 291 ns, and the error then is still 4.6 mV (4.1 mV at 0.3 us),
 about 0.35 ns of line delay at 80 ps a millivolt. The controller should hold the preset for 0.32 us (3 mV) and the relock budget's
-0.3 us for the preset should become 0.32 us, or 0.39 us for 1 mV. In the same run the line
-passed its first P8 edge at vctrl = 0.79 V, 217 ns after the start, and band 3 read vover at
+0.3 us for the preset should become 0.32 us, or 0.39 us for 1 mV. This run used the first version of the counter, and the preset path has not changed since. In the
+same run the line passed its first P8 edge at vctrl = 0.79 V, 217 ns after the start, and band 3 read vover at
 v_preset, so at ss_hot band search moves to a faster band.
 
 ## Flag gaps at the edge of the dead region
@@ -167,6 +169,13 @@ after three. And when the first P8 edge came at vctrl = 0.79 V, dead cleared at 
 was low for two cycles (220 to 246 ns) until the valid chain had its two samples, long enough
 for the controller to read two flag-free samples. The slow_hold latch and the alive gate on the
 range-low flag described above close both gaps.
+
+The first slow_hold was released by the two-sample valid chain, and dead cleared that chain. The
+line bench's window sweep then failed in its upper part: the operating point had left the counter
+at dead, the first P9 edge came 1.13 periods after the first reference edge, and vover was still
+held at the first sample that the sweep reads. A flop's state at the operating point is arbitrary,
+so the hold must not outlast what the benches and the controller can wait for. The valid chain
+now clears only in standby, and the hold ends at the first mon0 sample after the first P9 edge.
 
 ## Bench run time
 
@@ -208,3 +217,24 @@ settling of the comparator nodes after each vctrl step, not leakage. A DC sweep 
 source stepping and lost the nodesets. The leakage is now read in a transient with the clocks
 stopped, the flags cleared by a standby pulse, the preset open and v_preset at 0.85 V, with
 every vctrl level held 300 ns before the reading.
+
+With the dead-line counter the same DC sweep read 4.85 uA (leak_awake_max_na = 4853.64), yet
+the deck passed, because it checks only under_q and over_q. The operating point had left the
+counter flops at dead, which sources the recovery current. The deck now sets the counter clear and
+the valid chains set in its nodeset, and reads the range trips at the last flag crossing of each
+ramp, because an operating point with the valid chain half set gave an early vunder edge at 0.4 V.
+These two changes to the deck were not run again before this note was written.
+
+## Benches
+
+| bench | command | shows | time, CI |
+|---|---|---|---|
+| standby exit, tt | `python3 -m kuntap.window standby` | flags and recovery current over six periods after standby, line in the window, short and dead | 5 to 7 min, outside CI |
+| recovery under the preset, ss_hot | `python3 -m kuntap.window preset-recovery` | vctrl against v_preset over 40 cycles, preset closed and open | about 15 min, outside CI |
+| preset time, ss_hot | `python3 -m kuntap.window preset-time --corner ss_hot --cycles 36` | kt_top from vctrl at 0 V through the preset | about 15 min, outside CI |
+| dead line, loop closed | `python3 -m kuntap.window dead --corner tt --vstart 0 --cycles 20` | flag and vctrl slope of kt_top from a fixed vctrl | about 10 min a run, outside CI |
+| thresholds | `python3 -m kuntap.window thresholds --corner tt` | the line bench's window sweep alone, theta_under and theta_over | about 15 min, outside CI |
+| static, thresholds | `cd benches/blocks && ngspice -b window_static_tt.sp` | recovery currents, range trips, leakage, preset switch | about 20 min with the machine loaded |
+
+Times were taken with eight or more other ngspice runs on the machine. Every command prints
+failures = 0 when it passes and exits with 1 otherwise.
