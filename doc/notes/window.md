@@ -110,14 +110,14 @@ kt_bias overshoots while it restarts.
 
 `python3 -m kuntap.window standby` runs window_standby_tt (three window generators, each with its
 own kt_bias, clocks running through the exit, no nodeset) and reads the flags over the six
-periods after standby falls. Standby falls while the reference is high. From the schematic, run
-on 21 December 2026:
+periods after standby falls. Standby falls while the reference is high. From the schematic of
+the final netlist, run on 21 December 2026:
 
 | line | vunder | vover | pwin | vctrl current by period after the exit (uA, out of vctrl) |
 |---|---|---|---|---|
 | in the window (D = T) | never | never | 2.30 T | +0.05 +0.04 +0.13 -0.08 -0.01 |
-| short (D = T/2) | 1.81 T | never | never | +0.05 +0.05 +8.53 +10.98 +7.26 |
-| dead | never | 2.81 T | never | +0.05 +0.04 -0.13 -6.31 -7.36 |
+| short (D = T/2) | 1.81 T | never | never | +0.05 +0.06 +8.60 +10.97 +7.26 |
+| dead | never | 2.82 T | never | +0.05 +0.04 -0.04 -6.20 -7.36 |
 
 The first reference and mon0 edges after the exit come at 0.75 T, so the flags rise on the second
 sample and dead on the third reference edge, as designed.
@@ -236,5 +236,6 @@ These two changes to the deck were not run again before this note was written.
 | thresholds | `python3 -m kuntap.window thresholds --corner tt` | the line bench's window sweep alone, theta_under and theta_over | about 15 min, outside CI |
 | static, thresholds | `cd benches/blocks && ngspice -b window_static_tt.sp` | recovery currents, range trips, leakage, preset switch | about 20 min with the machine loaded |
 
-Times were taken with eight or more other ngspice runs on the machine. Every command prints
-failures = 0 when it passes and exits with 1 otherwise.
+Times were taken with eight or more other ngspice runs on the machine. The kuntap.window commands
+exit with 1 on a failure. All but thresholds print failures = 0 when they pass, and thresholds
+stops with the line bench's own error message when a flag is wrong.
