@@ -1,6 +1,33 @@
 # kt_window_gen design notes
 
-Failures met while designing the window generator and its benches, with their cause and fix.
+The window generator reads the line through its ten monitor outputs. On each mon0 rising edge it
+samples which cell holds the rising edge launched one period earlier. An edge past P9 means the
+line is shorter than 8T/9 (vunder), an edge short of P7 means it is longer than 8T/7 (vover), and
+an edge between P7 and P9 opens pwin for the pump. Out of the window a recovery current of half
+of ib_win (about 5 uA) moves vctrl toward it. Two range comparators flag vctrl below about 0.45 V
+or above about 1.26 V, and a transmission gate presets vctrl to v_preset.
+
+The reference (ref_in, ahead of the input gate) clocks the parts that must work when the line
+does not. It counts its own edges between P9 edges, and three reference edges with no P9 edge
+between them mark the line as dead. A dead line reads as slow (vover and the source current) at
+any vctrl, and its range-low flag is not reported, so the controller sees one flag only. The range
+flags are sampled on the reference as well. The window flags stay on mon0, so the thresholds are
+still counted from P0 exactly as before.
+
+| port | direction | use |
+|---|---|---|
+| mon0 to mon9 | in | monitor outputs of cells 0 to 9 |
+| ref | in | reference ahead of the line (ref_in in kt_top) |
+| vctrl, v_preset | inout, in | loop node and its preset level |
+| preset, standby | in | preset switch, power-down |
+| ib_win | in | 10 uA bias |
+| vunder, vover, pwin | out | flags to the controller, window to the pump |
+
+Every flag and both recovery currents wait for two valid samples after standby: two mon0 samples
+for the window flags, two reference samples for the range flags. No recovery current flows while the preset is closed.
+
+The sections below are the failures met while designing the block and its benches, with their
+cause and fix.
 
 ## vover threshold sampled early
 
@@ -22,10 +49,133 @@ are valid.
 ## vover raised between standby and the first sample
 
 The over flop stores over_b, and a NOR2 with the clear gives over_q. With a clear-type flop the
-stored value after standby was 0, so over_q went high as soon as standby fell and stayed high,
+stored value after standby is 0, so over_q went high as soon as standby fell and stayed high,
 sourcing the recovery current, until the first mon0 edge, or for good if the clocks were still
-stopped. The static deck found it as 4.9 uA on vctrl with the clocks stopped. The over flop is
-now the set-type dual (kt_window_gen_dffs), so over_q stays low until a real sample.
+stopped. The static deck found it as 4.9 uA on vctrl with the clocks stopped. An earlier note here
+named a set-type flop as the fix, but the netlist never had one. The fix now in the netlist holds
+every flag and both recovery enables off until a two-flop chain (valid1, valid_q) has seen two
+mon0 edges, so over_q from the cleared flop never reaches a pin. pwin waits for the same chain.
+
+## Dead line read as a line in the window
+
+The first block was clocked by mon0 alone. A line that passed no edge out of cell 0, as at vctrl
+near 0 V, gave no clock, so vunder, vover and pwin stayed low and vctrl stayed where it was, and
+the range comparators, sampled on the same clock, could not help (the design review, DR-15). The
+reference now clocks a three-flop counter that every P9 rising edge clears through a short pulse
+(three long-channel inverters, taken from p9 through the gate that used to be its dummy load, so
+the tap loads are unchanged). The third reference edge with no P9 edge sets dead, which forces
+vover and the source current, hides vunder and clears pwin. A latch (slow_hold) keeps vover and
+the source current on after the line comes back, until the first mon0 sample after the first P9
+edge. The window flops keep sampling while the line is dead, so that sample is a fresh one. The
+range-low flag is shown only once a P9 edge has been seen since standby or the last dead
+reading. A line that slips
+by one cycle during recovery leaves a gap of under two periods and never reads as dead. The clock
+for the counter and the range flags is ref_in gated by standby, and those flops leave reset two
+slow gates later, so a reference already high at standby exit gives them no extra edge.
+
+The window flags were kept on mon0, not moved to the reference. Sampling on the reference
+would move the sampling instant by cell 0's delay and the monitor buffer, and the thresholds would
+then rest on a matched delay rather than on counting cells from P0.
+
+Whole kt_top runs with the loop closed (band 3, trim 8, pump enabled, preset open), 20 reference
+cycles from a fixed vctrl, from the schematic, run on 21 December 2026 with
+`python3 -m kuntap.window dead --corner C --vstart V --cycles 20`:
+
+| corner | vctrl at start | P8 edges | flags from cycle 3 on | vctrl slope |
+|---|---|---|---|---|
+| tt | 0 V | 0 | vover | +3.98 mV a cycle |
+| ss_hot | 0 V | 0 | vover | +3.86 mV a cycle |
+| tt | 1.8 V | 20 | vunder, and vover from the range comparator | -4.01 mV a cycle |
+| ss_hot | 1.71 V | 20 | vunder, and vover from the range comparator | -3.89 mV a cycle |
+
+These runs used the first version of the counter, before the slow_hold latch and the alive gate
+(below). Over each run the line stays dead or stays alive, where those additions do not change the
+flags. At about 4 mV a cycle the recovery takes some 200 cycles from either rail to the window,
+which is more than these runs hold. The runs show the right flag and the right direction of the current at
+both rails. From vdd both flags are set until vctrl falls below the range trip (about 1.26 V),
+which the controller reads as still recovering.
+
+## Range flags at standby exit
+
+The first standby clamps pulled high_o to vdd and high_s, low_o and low_s to ground. At the exit
+the high comparator therefore read high until its pair had current, and the low comparator's
+second stage, pulled up as soon as pbias came back, read low before low_o rose. The standby deck
+saw vover from 1.8 T and vunder from 3.8 T after the exit with the line in the window. The clamps now park both
+comparators on the no-flag side (high_o to ground and high_s to vdd, low_o to vdd), so a
+comparator changes only once its pair carries current. In the same run the recovery current of
+the short line was 8.5 to 11 uA in the first periods after the exit against 5 uA settled, because
+kt_bias overshoots while it restarts.
+
+## Standby exit
+
+`python3 -m kuntap.window standby` runs window_standby_tt (three window generators, each with its
+own kt_bias, clocks running through the exit, no nodeset) and reads the flags over the six
+periods after standby falls. Standby falls while the reference is high. From the schematic of
+the final netlist, run on 21 December 2026:
+
+| line | vunder | vover | pwin | vctrl current by period after the exit (uA, out of vctrl) |
+|---|---|---|---|---|
+| in the window (D = T) | never | never | 2.30 T | +0.05 +0.04 +0.13 -0.08 -0.01 |
+| short (D = T/2) | 1.81 T | never | never | +0.05 +0.06 +8.60 +10.97 +7.26 |
+| dead | never | 2.82 T | never | +0.05 +0.04 -0.04 -6.20 -7.36 |
+
+The first reference and mon0 edges after the exit come at 0.75 T, so the flags rise on the second
+sample and dead on the third reference edge, as designed.
+
+## Recovery current under the preset
+
+sink_on and source_on followed the flags alone, so during band search the 5 uA recovery current
+ran through the preset switch and the v_preset divider and moved vctrl by 13 to 16 mV at ss_hot
+(the design review, DR-16). Both enables now include the inverse of preset_on, and the source
+mirror's idle clamp follows source_on rather than over_q. The flags are still reported under the
+preset, so band search reads them as before.
+
+`python3 -m kuntap.window preset-recovery` runs window_preset_ss_hot: two window generators, each
+with its own kt_bias and a loop capacitor of the kt_top size, the line at 0.85 T, 40 reference
+cycles, one with the preset closed and one with it open as the control. From the schematic, run
+on 21 December 2026 at ss_hot: with the preset closed vctrl stayed within 0.003 mV of v_preset
+(0.8068 V) while vunder was high in every cycle from the third on. With the preset open vctrl
+moved by -4.05 mV a cycle, the recovery current that the closed preset now removes.
+
+## Preset time
+
+Nothing holds vctrl in standby, so after a standby exit the preset must recharge the loop
+capacitor (about 17 pF with its wiring) through the switch and the v_preset divider (the design
+review, DR-18). `python3 -m kuntap.window preset-time --corner ss_hot --cycles 36` runs kt_top in
+the loop bench's deck (band 3, trim 8, pump disabled, preset closed) from vctrl at 0 V. From the
+schematic, run on 21 December 2026 at ss_hot, v_preset 0.8066 V:
+
+| figure | value |
+|---|---|
+| time constant, log fit from 63 % to 99 % of the step | 58.1 ns |
+| time to 63 % of the step | 47.9 ns |
+| within 10 mV of v_preset | 242 ns |
+| within 5 mV | 287 ns |
+| within 3 mV | 316 ns |
+| within 1 mV | 387 ns |
+
+The early part is faster than the fit because the nmos half of the switch is strong near 0 V.
+Five fitted time constants are 291 ns, and the error then is still 4.6 mV (4.1 mV at 0.3 us),
+about 0.35 ns of line delay at 80 ps a millivolt. The controller should hold the preset for 0.32 us (3 mV) and the relock budget's
+0.3 us for the preset should become 0.32 us, or 0.39 us for 1 mV. This run used the first version of the counter, and the preset path has not changed since. In the
+same run the line passed its first P8 edge at vctrl = 0.79 V, 217 ns after the start, and band 3 read vover at
+v_preset, so at ss_hot band search moves to a faster band.
+
+## Flag gaps at the edge of the dead region
+
+The first kt_top run through the preset (below) showed two gaps. vunder was high for one cycle
+at vctrl = 0.23 V, because the range-low flag was valid after two reference edges and dead only
+after three. And when the first P8 edge came at vctrl = 0.79 V, dead cleared at once and vover
+was low for two cycles (220 to 246 ns) until the valid chain had its two samples, long enough
+for the controller to read two flag-free samples. The slow_hold latch and the alive gate on the
+range-low flag described above close both gaps.
+
+The first slow_hold was released by the two-sample valid chain, and dead cleared that chain. The
+line bench's window sweep then failed in its upper part: the operating point had left the counter
+at dead, the first P9 edge came 1.13 periods after the first reference edge, and vover was still
+held at the first sample that the sweep reads. A flop's state at the operating point is arbitrary,
+so the hold must not outlast what the benches and the controller can wait for. The valid chain
+now clears only in standby, and the hold ends at the first mon0 sample after the first P9 edge.
 
 ## Bench run time
 
@@ -67,3 +217,25 @@ settling of the comparator nodes after each vctrl step, not leakage. A DC sweep 
 source stepping and lost the nodesets. The leakage is now read in a transient with the clocks
 stopped, the flags cleared by a standby pulse, the preset open and v_preset at 0.85 V, with
 every vctrl level held 300 ns before the reading.
+
+With the dead-line counter the same DC sweep read 4.85 uA (leak_awake_max_na = 4853.64), yet
+the deck passed, because it checks only under_q and over_q. The operating point had left the
+counter flops at dead, which sources the recovery current. The deck now sets the counter clear and
+the valid chains set in its nodeset, and reads the range trips at the last flag crossing of each
+ramp, because an operating point with the valid chain half set gave an early vunder edge at 0.4 V.
+These two changes to the deck were not run again before this note was written.
+
+## Benches
+
+| bench | command | shows | time, CI |
+|---|---|---|---|
+| standby exit, tt | `python3 -m kuntap.window standby` | flags and recovery current over six periods after standby, line in the window, short and dead | 5 to 7 min, outside CI |
+| recovery under the preset, ss_hot | `python3 -m kuntap.window preset-recovery` | vctrl against v_preset over 40 cycles, preset closed and open | about 15 min, outside CI |
+| preset time, ss_hot | `python3 -m kuntap.window preset-time --corner ss_hot --cycles 36` | kt_top from vctrl at 0 V through the preset | about 15 min, outside CI |
+| dead line, loop closed | `python3 -m kuntap.window dead --corner tt --vstart 0 --cycles 20` | flag and vctrl slope of kt_top from a fixed vctrl | about 10 min a run, outside CI |
+| thresholds | `python3 -m kuntap.window thresholds --corner tt` | the line bench's window sweep alone, theta_under and theta_over | about 15 min, outside CI |
+| static, thresholds | `cd benches/blocks && ngspice -b window_static_tt.sp` | recovery currents, range trips, leakage, preset switch | about 20 min with the machine loaded |
+
+Times were taken with eight or more other ngspice runs on the machine. The kuntap.window commands
+exit with 1 on a failure. All but thresholds print failures = 0 when they pass, and thresholds
+stops with the line bench's own error message when a flag is wrong.
