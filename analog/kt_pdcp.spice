@@ -19,16 +19,21 @@ Xin0_buf mon0_b ref0 vdd vss kt_pdcp_inv
 Xin8 mon8 mon8_b vdd vss kt_pdcp_inv
 Xin8_buf mon8_b ref8 vdd vss kt_pdcp_inv
 
-* rising-edge set pulses, about five gate delays wide
+* rising-edge set pulses, about seven gate delays wide
+* Five were too short to flip a latch at ss_hot once the stale-pair detector loaded it.
 Xedge0_1 ref0 edge0_1 vdd vss kt_pdcp_inv
 Xedge0_2 edge0_1 edge0_2 vdd vss kt_pdcp_inv
 Xedge0_3 edge0_2 edge0_3 vdd vss kt_pdcp_inv
-Xedge0_4 edge0_3 ref0_late vdd vss kt_pdcp_inv
+Xedge0_4 edge0_3 edge0_4 vdd vss kt_pdcp_inv
+Xedge0_5 edge0_4 edge0_5 vdd vss kt_pdcp_inv
+Xedge0_6 edge0_5 ref0_late vdd vss kt_pdcp_inv
 Xset0 mon0_b ref0_late set0 vdd vss kt_pdcp_nor2
 Xedge8_1 ref8 edge8_1 vdd vss kt_pdcp_inv
 Xedge8_2 edge8_1 edge8_2 vdd vss kt_pdcp_inv
 Xedge8_3 edge8_2 edge8_3 vdd vss kt_pdcp_inv
-Xedge8_4 edge8_3 ref8_late vdd vss kt_pdcp_inv
+Xedge8_4 edge8_3 edge8_4 vdd vss kt_pdcp_inv
+Xedge8_5 edge8_4 edge8_5 vdd vss kt_pdcp_inv
+Xedge8_6 edge8_5 ref8_late vdd vss kt_pdcp_inv
 Xset8 mon8_b ref8_late set8 vdd vss kt_pdcp_nor2
 
 * pulse latches, pulse0_b is P0' and pulse8_b is P8'
@@ -38,6 +43,12 @@ Xlatch8_b set8 hold8 pulse8_b vdd vss kt_pdcp_nor2
 Xlatch8 reset_pfd pulse8_b hold8 vdd vss kt_pdcp_nor2
 Xoverlap pulse0_b pulse8_b overlap vdd vss kt_pdcp_nor2
 
+* stale half-pair: one latch set alone for about T/4 clears both and resets the integrators
+Xidle hold0 hold8 idle vdd vss kt_pdcp_nor2
+Xsingle overlap idle single vdd vss kt_pdcp_nor2
+* 6.5 um square MIM on the ramp for about 3 ns at tt
+Xramp_stale single ramp_bias stale stale_b vdd vss kt_pdcp_ramp side=6.5
+
 * sequencer: reset delay, comparison window, integrator reset
 Xbusy_b overlap busy busy_b vdd vss kt_pdcp_nor2
 Xbusy busy_clear busy_b busy vdd vss kt_pdcp_nor2
@@ -45,10 +56,10 @@ Xramp_reset busy ramp_bias reset_done reset_done_b vdd vss kt_pdcp_ramp
 Xramp_window reset_done window_bias window_done window_done_b vdd vss kt_pdcp_ramp
 Xramp_clear window_done ramp_bias clear_done clear_done_b vdd vss kt_pdcp_ramp
 * pwin low or standby holds everything cleared
-Xreset_pfd reset_done_b enable reset_pfd vdd vss kt_pdcp_nand2
+Xreset_pfd reset_done_b enable stale_b reset_pfd vdd vss kt_pdcp_nand3
 Xbusy_clear clear_done_b enable busy_clear vdd vss kt_pdcp_nand2
-* integrator reset follows the window's close by two gates
-Xreset_int window_done_b enable reset_int_early vdd vss kt_pdcp_nand2
+* integrator reset follows the window's close, or a stale half-pair, by two gates
+Xreset_int window_done_b enable stale_b reset_int_early vdd vss kt_pdcp_nand3
 Xreset_int_1 reset_int_early reset_int_b vdd vss kt_pdcp_inv
 * drives the three reset switches
 Xreset_int_2 reset_int_b reset_int vdd vss kt_pdcp_inv wn=1 wp=2
@@ -178,14 +189,22 @@ Xcmp_replica cmp_replica int_replica vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 a
 * minimum steering pair
 Xsteer_replica feedback window cmp_replica vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdump_replica vdd window_b cmp_replica vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* about 0.7 pF, settles in five cycles
-Xfeedback_cap feedback vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* a quarter of the old 0.7 pF, because the feedback now steers a quarter of the integrator current
+Xfeedback_cap feedback vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * restarts from the bias diode level while cleared
 Xpreset feedback ib_pd enable_b enable vdd vss kt_pdcp_tg
-* integrator current control, same device as the bias diode
+* integrator current: three fixed bias units and one unit under the feedback
+* The feedback node has no DC path while enabled, so it can start anywhere. With the whole current
+* under the feedback it started at 0.2 V at ss_hot and slewed for 22 cycles with the integrators idle.
+Xint_fixed_1 int_bias ib_pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xint_fixed_2 int_bias ib_pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xint_fixed_3 int_bias ib_pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xint_ctl int_bias feedback vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* integrator bias diode, half an integrator source
-Xint_bias int_bias int_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* integrator bias diode, four units for four bias units, so each integrator source still mirrors 1:2
+Xint_bias_1 int_bias int_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xint_bias_2 int_bias int_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xint_bias_3 int_bias int_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xint_bias_4 int_bias int_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * minimum standby switch
 Xint_bias_off int_bias standby_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -238,7 +257,7 @@ Xsink_2 vctrl sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 
 
 .ends kt_pdcp
 
-.subckt kt_pdcp_ramp start bias done done_b vdd vss
+.subckt kt_pdcp_ramp start bias done done_b vdd vss side=1
 * precharge, then a starved discharge to the inverter threshold
 * minimum precharge switch
 Xprecharge ramp start vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -249,8 +268,8 @@ Xsrc_3 ramp bias tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 Xsrc_4 ramp bias tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * wide tail switch for a clean start
 Xswitch tail start vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* smallest kit MIM, so the ramp capacitance is not all parasitic
-Xcap ramp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* smallest kit MIM by default, so the ramp capacitance is not all parasitic
+Xcap ramp vss sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 Xsense ramp done vdd vss kt_pdcp_inv
 Xout done done_b vdd vss kt_pdcp_inv
 .ends kt_pdcp_ramp
@@ -295,6 +314,17 @@ Xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 Xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends kt_pdcp_nand2
+
+.subckt kt_pdcp_nand3 a b c out vdd vss
+* series triple, three times the inverter width
+Xna out a mid1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* parallel triple, inverter width
+Xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpc out c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends kt_pdcp_nand3
 
 .subckt kt_pdcp_tg a b on on_b vdd vss
 * minimum-length pair

@@ -18,11 +18,13 @@ CURVE_VOLTAGES = [0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3]
 KIT = ["sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_2"]
 
 # Phase comparator sweep in ps, in two parts that run side by side. Each part first settles at
-# zero error: at ss_hot the comparator gives no charge for about 22 cycles after power-up.
-PD_SETTLE_CYCLES = 30
+# zero error, long enough for the pulse-control feedback to come up from 0 V at ss_hot.
+PD_SETTLE_CYCLES = 16
 PD_CYCLES = 6
 PD_PARTS = [[0, 10, -10, 25, -25, 50, -50, 100, -100], [250, -250, 500, -500, 1000, -1000, 2000, -2000]]
-PD_TRIM = 8
+# trim code and held vctrl of each corner, until the band-indexed trim table gives them
+PD_TRIM = {"tt": 8, "ss_hot": 8, "ff_cold": 8}
+PD_VCTRL = {"tt": 0.85, "ss_hot": 0.85, "ff_cold": 0.85}
 PD_STEP = "33p"
 
 
@@ -208,18 +210,29 @@ def window_thresholds(corner):
     return float(theta_under), float(theta_over)
 
 
-def pdcp_deck(corner, kit, rises, errors, name):
-    mon0 = driven_clock("p0", "mon0", rises, PERIOD / 2, corner.vdd)
-    mon8 = driven_clock("p8", "mon8", rises + errors, PERIOD / 2, corner.vdd)
-    trim = {f"t{k}": (PD_TRIM >> k) & 1 for k in range(4)}
-    controls = {"pwin": 1, "pump_en": 1, **trim}
+def pdcp_settings(corner, trim=None, vctrl=None):
+    """Trim code and held vctrl of the transfer: the arguments, else the corner's table entries."""
+    trim = PD_TRIM.get(corner.name, 8) if trim is None else trim
+    vctrl = PD_VCTRL.get(corner.name, 0.85) if vctrl is None else vctrl
+    if not 0 <= trim <= 15:
+        raise ValueError(f"trim code {trim} outside 0 to 15")
+    return trim, vctrl
+
+
+def pdcp_deck(corner, kit, p0_rises, p8_rises, name, trim, vctrl, probes=()):
+    """kt_pdcp driven on mon0 and mon8 by kit inverters, its vctrl held by a source."""
+    mon0 = driven_clock("p0", "mon0", p0_rises, PERIOD / 2, corner.vdd)
+    mon8 = driven_clock("p8", "mon8", p8_rises, PERIOD / 2, corner.vdd)
+    bits = {f"t{k}": (trim >> k) & 1 for k in range(4)}
+    controls = {"pwin": 1, "pump_en": 1, **bits}
     drive = "\n".join(
         f"vset_{pin} set_{pin} 0 {corner.vdd * level}\n"
         f"Xdrive_{pin} set_{pin} 0 0 vddb vddb {pin} sky130_fd_sc_hd__buf_2"
         for pin, level in controls.items()
     )
-    stop = rises[-1] + 1.5 * PERIOD
-    return f"""* kuntap phase comparator transfer, {corner.name}
+    saved = " ".join(["i(vhold)", "v(mon0)", "v(mon8)", *probes])
+    stop = max(p0_rises[-1], p8_rises[-1]) + 1.5 * PERIOD
+    return f"""* kuntap phase comparator transfer, {corner.name}, trim {trim}, vctrl {vctrl} V
 {spice.includes(corner)}
 .include {kit}
 vdd vdd 0 {corner.vdd}
@@ -232,7 +245,7 @@ Xdiode_win ib_win ib_win 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=
 * the window generator's input load on both monitors
 cload_mon0 mon0 0 3f
 cload_mon8 mon8 0 3f
-vhold vctrl 0 0.85
+vhold vctrl 0 {vctrl}
 Xpdcp mon0 mon8 pwin pump_en t0 t1 t2 t3 ib_pd 0 vctrl vdd 0 kt_pdcp
 .options method=trap
 .control
@@ -240,9 +253,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save i(vhold)
+save {saved}
 tran {PD_STEP} {stop:.4e} 0 {PD_STEP}
-wrdata {name}.dat i(vhold)
+wrdata {name}.dat {saved}
 quit
 .endc
 .end
@@ -258,11 +271,17 @@ def pdcp_schedule(errors_ps):
     return 3e-9 + PERIOD * np.arange(len(errors)), errors
 
 
-def pdcp_jobs(corner, kit):
+def pdcp_name(index, trim, vctrl):
+    return f"pdcp{index}_t{trim}_v{round(vctrl * 1000)}"
+
+
+def pdcp_jobs(corner, kit, trim=None, vctrl=None):
+    trim, vctrl = pdcp_settings(corner, trim, vctrl)
     jobs = []
     for index, part in enumerate(PD_PARTS):
         rises, errors = pdcp_schedule(part)
-        jobs.append((pdcp_deck(corner, kit, rises, errors, f"pdcp{index}"), corner.workdir, f"pdcp{index}"))
+        name = pdcp_name(index, trim, vctrl)
+        jobs.append((pdcp_deck(corner, kit, rises, rises + errors, name, trim, vctrl), corner.workdir, name))
     return jobs
 
 
@@ -273,12 +292,13 @@ def cycle_charge(t, current, rise):
     return t[span], np.concatenate([[0], np.cumsum(steps)])
 
 
-def pdcp_transfer(corner):
+def pdcp_transfer(corner, trim=None, vctrl=None):
     """Charge a cycle against the P0-to-P8 error, on both signs, from the parts of the sweep."""
+    trim, vctrl = pdcp_settings(corner, trim, vctrl)
     points, latency = {}, None
     for index, part in enumerate(PD_PARTS):
         rises, _ = pdcp_schedule(part)
-        data = read_wrdata(corner.workdir / f"pdcp{index}.dat")
+        data = read_wrdata(corner.workdir / f"{pdcp_name(index, trim, vctrl)}.dat")
         t, current = data["time"], data["i(vhold)"]
         for k, error in enumerate(part):
             # the last cycle of each error, once the feedback has followed it
@@ -286,11 +306,13 @@ def pdcp_transfer(corner):
             times, running = cycle_charge(t, current, rises[last])
             points[error] = running[-1]
             if error == 100:
-                # latency: 90 % of the charge, counted from the later edge
+                # latency: 90 % of the charge, counted from the later edge at the block's mon8 pin
                 zero = PD_SETTLE_CYCLES - 1
                 idle = cycle_charge(t, current, rises[zero])[1][-1]
                 reached = times[np.argmax(np.abs(running - idle) >= 0.9 * abs(running[-1] - idle))]
-                latency = reached - (rises[last] + 100e-12)
+                edges = measure.crossings(t, data["v(mon8)"], corner.vdd / 2)
+                later = edges[np.argmin(np.abs(edges - rises[last] - 100e-12))]
+                latency = reached - later
     if sorted(points) != sorted(e for part in PD_PARTS for e in part) or latency is None:
         raise spice.SimulationError("pdcp: sweep points missing")
     e = np.array(sorted(points)) * 1e-12
@@ -304,13 +326,15 @@ def pdcp_transfer(corner):
     qsat = min(abs(points[2000]), abs(points[-2000]))
     monotonic = bool(np.all(np.diff(q) > 0))
     return dict(kpd=kpd, offset=offset, linear=linear, qsat=qsat, monotonic=monotonic,
-                latency=latency, points=points)
+                latency=latency, points=points, trim=trim, vctrl=vctrl)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kuntap.line")
     parser.add_argument("--corner", default=None)
     parser.add_argument("--curves", action="store_true", help="sweep vctrl finely for the tuning plot")
+    parser.add_argument("--pd-trim", type=int, default=None, help="trim code of the comparator transfer")
+    parser.add_argument("--pd-vctrl", type=float, default=None, help="held vctrl of the comparator transfer")
     args = parser.parse_args(argv)
     corner = spice.corner_from_environment("line_curves" if args.curves else "line", args.corner)
     kit = spice.kit_cells(KIT, corner.workdir / "kit_cells.spice")
@@ -323,7 +347,7 @@ def main(argv=None):
         voltages = sorted(set(CURVE_VOLTAGES) | {v_preset})
 
     # window sweep, phase comparator and band decks side by side, longest first
-    jobs = [] if args.curves else [*window_jobs(corner, kit), *pdcp_jobs(corner, kit)]
+    jobs = [] if args.curves else [*window_jobs(corner, kit), *pdcp_jobs(corner, kit, args.pd_trim, args.pd_vctrl)]
     jobs += [(line_deck(corner, kit, band, voltages, f"line{band}"), corner.workdir, f"line{band}")
              for band in range(8)]
     spice.run_all(jobs)
@@ -361,8 +385,10 @@ def main(argv=None):
     print(f"fout_max_mhz = {coverage.fout_max_mhz:.1f}")
     print(f"band_overlap_min_pct = {coverage.band_overlap_min_pct:.1f}")
 
-    # phase comparator at trim PD_TRIM
-    pd = pdcp_transfer(corner)
+    # phase comparator at the corner's trim and vctrl
+    pd = pdcp_transfer(corner, args.pd_trim, args.pd_vctrl)
+    print(f"pd_trim = {pd['trim']}")
+    print(f"pd_vctrl_v = {pd['vctrl']:.3f}")
     for error, charge in sorted(pd["points"].items()):
         print(f"pdcp: e {error:+6d} ps  Q {charge * 1e15:+8.3f} fC")
     print(f"pd_kpd_ua = {pd['kpd'] * 1e6:.2f}")
