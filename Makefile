@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: setup loop loop-behavioural loop-timing line curves test signoff plots clean
+.PHONY: setup loop loop-behavioural loop-timing line curves model parameters test signoff plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -23,6 +23,14 @@ loop-timing: setup
 
 line: setup
 	$(PYTHON) -m kuntap.line --corner $(CORNER)
+
+# block measurements at one corner, then the reference-cycle model's figures
+model: setup
+	$(PYTHON) -m kuntap.model --corner $(CORNER)
+
+# measure the model's parameter sets at the three corners, one after another, into kuntap/parameters
+parameters: setup
+	$(PYTHON) -m kuntap.model --write-parameters
 
 # tuning curves at the three corners for the plot, one corner at a time: each deck holds ten
 # lines and about 4 GB

@@ -1,0 +1,437 @@
+"""Block measurements that the reference-cycle model reads, one corner at a time."""
+
+import re
+import time
+
+import numpy as np
+
+from . import line, spice
+from .stimulus import driven_clock
+from .waves import read_wrdata
+
+PERIOD = line.PERIOD
+TOP = spice.ROOT / "analog" / "kt_top.spice"
+
+# Delay curve of one band across the vctrl range. Every other band is read at v_preset only
+# and scaled by this curve, because a whole band table costs four times the bench's time.
+SHAPE_BAND = 3
+# offsets from v_preset: the lock point at any reference lies within about 0.03 V of v_preset
+SHAPE_OFFSETS = (-0.08, -0.03, 0.03, 0.08)
+
+# phase comparator: errors in ps, each held for line.PD_CYCLES after line.PD_SETTLE_CYCLES
+PD_ERRORS = [0, 25, -25, 100, -100, 250, -250, 1000, -1000]
+# the small-signal fit takes the points within this error
+PD_LINEAR = 30e-12
+
+# preset and leakage deck
+PRESET_START = 80e-9
+PRESET_STOP = 600e-9
+LEAK_AWAKE = (350e-9, 450e-9)
+LEAK_STANDBY = (750e-9, 850e-9)
+LEAK_STOP = 860e-9
+CAP_CURRENT = 1e-6
+CAP_WINDOW = (10e-9, 30e-9)
+
+# window deck: short for some cycles, a slow sweep across each threshold, then long
+RECOVERY_CYCLES = 6
+RECOVERY_RATIOS = (0.8, 1.25)
+THRESHOLD_SWEEPS = ((0.86, 0.92), (1.11, 1.17))
+THRESHOLD_CYCLES = 21
+
+# in-window burst that leaves the flags valid and clear before the clocks stop
+BURST_START = 10e-9
+BURST_CYCLES = 4
+# a line of exactly T puts P8 on the sampling edge, so the burst runs a little long
+BURST_RATIO = 1.05
+
+# the window generators' own flags, apart from the range comparators
+FLAG_NODES = ["v(xwindow_p.under_q)", "v(xwindow_p.over_q)", "v(xwindow_l.under_q)", "v(xwindow_l.over_q)"]
+
+WORKERS = 2
+
+
+def design_cap():
+    """w and l of the loop capacitor and the wire capacitance on vctrl, from kt_top."""
+    text = TOP.read_text()
+    cap = re.search(r"^X\S*\s+vctrl\s+vss\s+sky130_fd_pr__cap_mim_m3_1\s+w=([\d.]+)\s+l=([\d.]+)",
+                    text, flags=re.MULTILINE | re.IGNORECASE)
+    if not cap:
+        raise spice.SimulationError("kt_top: no cap_mim_m3_1 from vctrl to vss")
+    wires = re.findall(r"^c\S*\s+vctrl\s+vss\s+([\d.]+)f\s*$", text, flags=re.MULTILINE | re.IGNORECASE)
+    return float(cap.group(1)), float(cap.group(2)), sum(float(w) for w in wires) * 1e-15
+
+
+def points_deck(corner, kit, points, name, periods=4):
+    """Open lines as in the line bench, each on its own band pins and vctrl.
+
+    A point is (band, vctrl): a number in volts, or a string such as "+0.08" for an offset from
+    the v_preset of a kt_bias in the same deck, which spares a run to find v_preset first.
+    """
+    blocks = []
+    for index, (band, v) in enumerate(points):
+        n = f"_{index}"
+        taps = " ".join(f"tap{i}{n}" for i in range(8))
+        mons = " ".join(f"mon{i}{n}" for i in range(10))
+        pulses = " ".join(f"pb{i}{n}" for i in range(1, 9))
+        loads = "\n".join(f"cload_tap{i}{n} tap{i}{n} 0 20f" for i in range(8))
+        pins = "\n".join(f"vband{k}{n} band{k}{n} 0 {corner.vdd * ((band >> k) & 1)}" for k in range(3))
+        if isinstance(v, str):
+            source = f"evctrl{n} vctrl{n} offset{n} v_preset 0 1\nvoffset{n} offset{n} 0 {float(v)}"
+        else:
+            source = f"vctrl{n} vctrl{n} 0 {v:.4f}"
+        blocks.append(f"""{source}
+{pins}
+Xvcdl_bias{n} vctrl{n} 0 vbp{n} vdd 0 kt_vcdl_bias
+Xreceiver{n} ref_in 0 ref_buf{n} vdd 0 kt_input_buffer
+Xline{n} ref_buf{n} vctrl{n} vbp{n} band0{n} band1{n} band2{n} {taps} {mons} {pulses} vdd 0 kt_delay_line
+{loads}""")
+    saves = " ".join(f"v(mon0_{i}) v(mon8_{i}) v(vctrl_{i})" for i in range(len(points)))
+    return f"""* kuntap line points, {corner.name}
+{spice.includes(corner, ["kt_delay_line.spice"])}
+.include {kit}
+vdd vdd 0 {corner.vdd}
+vref ref_src 0 pulse(0 {corner.vdd} {line.REFERENCE_START:.3e} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})
+Xref_buffer ref_src 0 0 vdd vdd ref_in sky130_fd_sc_hd__clkbuf_2
+
+* v_preset with its receiving diodes, as in the line bench
+Xbias 0 ib_pd ib_win v_preset vdd 0 kt_bias
+Xdiode_pd ib_pd ib_pd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdiode_win ib_win ib_win 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+{chr(10).join(blocks)}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save {saves} v(v_preset)
+tran 33p {periods * PERIOD:.4e} 0 33p
+wrdata {name}.dat {saves} v(v_preset)
+quit
+.endc
+.end
+"""
+
+
+def read_points(corner, points, name):
+    """(vctrl, delay, measured) of each point, and v_preset."""
+    data = read_wrdata(corner.workdir / f"{name}.dat")
+    rows = []
+    for i in range(len(points)):
+        delay, ok = line.steady_delay(data, i, corner.vdd)
+        rows.append((float(np.mean(data[f"v(vctrl_{i})"])), delay, ok))
+    return rows, float(np.mean(data["v(v_preset)"]))
+
+
+def pdcp_deck(corner, kit, trim, name):
+    """The line bench's comparator deck at another trim code and with the model's error list."""
+    rises, errors = line.pdcp_schedule(PD_ERRORS)
+    text = line.pdcp_deck(corner, kit, rises, errors, name)
+    count = 0
+
+    def level(match):
+        nonlocal count
+        count += 1
+        bit = int(match.group(1))
+        return f"vset_t{bit} set_t{bit} 0 {corner.vdd * ((trim >> bit) & 1)}"
+
+    text = re.sub(r"^vset_t(\d) set_t\1 0 \S+$", level, text, flags=re.MULTILINE)
+    if count != 4:
+        raise spice.SimulationError(f"pdcp deck: {count} trim sources found, 4 expected")
+    return text
+
+
+def pdcp_charges(corner, name):
+    """Charge of the last cycle at each error, in PD_ERRORS order."""
+    rises, _ = line.pdcp_schedule(PD_ERRORS)
+    data = read_wrdata(corner.workdir / f"{name}.dat")
+    t, current = data["time"], data["i(vhold)"]
+    charges = []
+    for k in range(len(PD_ERRORS)):
+        last = line.PD_SETTLE_CYCLES + (k + 1) * line.PD_CYCLES - 1
+        charges.append(float(line.cycle_charge(t, current, rises[last])[1][-1]))
+    return charges
+
+
+def kpd(errors, charges):
+    errors, charges = np.asarray(errors), np.asarray(charges)
+    small = np.abs(errors) <= PD_LINEAR
+    return float(np.polyfit(errors[small], charges[small], 1)[0])
+
+
+def vctrl_deck(corner, kit, name):
+    """Preset settling from 0 V, vctrl leakage awake and in standby, range trips and the loop capacitor.
+
+    A short burst of in-window monitor edges leaves the flags of the presetting and leaking window
+    generators valid and clear. Their clocks then stop, as they do during a preset.
+    """
+    w, l, wire = design_cap()
+    vdd = corner.vdd
+    rises = BURST_START + PERIOD * np.arange(BURST_CYCLES)
+    burst = "\n".join(driven_clock(f"burst{tap}", f"burst_mon{tap}", rises + tap * BURST_RATIO * PERIOD / 8,
+                                   PERIOD / 2, vdd)
+                      for tap in range(10))
+    mons = " ".join(f"burst_mon{i}" for i in range(10))
+    zeros = " ".join(f"zero_{i}" for i in range(10))
+    standby_end = LEAK_AWAKE[1] + 50e-9
+    flags = " ".join(FLAG_NODES)
+    return f"""* kuntap vctrl parameters, {corner.name}
+{spice.includes(corner)}
+.include {kit}
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+{chr(10).join(f"vzero{i} zero_{i} 0 0" for i in range(10))}
+{burst}
+
+* v_preset as a reference for the held vctrl
+Xbias_ref 0 ib_pd_ref ib_win_ref v_preset_ref vdd 0 kt_bias
+Xdiode_pd_ref ib_pd_ref ib_pd_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdiode_win_ref ib_win_ref ib_win_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* preset from 0 V onto the loop capacitor
+vstandby_p standby_p 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+vpreset_p preset_p 0 pwl(0 0 {PRESET_START:.4e} 0 {PRESET_START + 0.1e-9:.4e} {vdd})
+Xbias_p 0 ib_pd_p ib_win_p v_preset_p vdd 0 kt_bias
+Xdiode_p ib_pd_p ib_pd_p 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xwindow_p {mons} vctrl_p v_preset_p preset_p ib_win_p standby_p under_p over_p pwin_p vdd 0 kt_window_gen
+Xcloop_p vctrl_p 0 sky130_fd_pr__cap_mim_m3_1 w={w} l={l}
+cwire_p vctrl_p 0 {wire:.4e}
+
+* leakage: awake with the preset open and the pump idle, then all in standby
+vstandby_l standby_l 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 {standby_end:.4e} 0 {standby_end + 0.1e-9:.4e} {vdd})
+vstandby_lb standby_lb 0 pwl(0 0 {standby_end:.4e} 0 {standby_end + 0.1e-9:.4e} {vdd})
+vpreset_l preset_l 0 0
+Xbias_l standby_lb ib_pd_l ib_win_l v_preset_l vdd 0 kt_bias
+Xwindow_l {mons} vctrl_w v_preset_l preset_l ib_win_l standby_l under_l over_l pwin_l vdd 0 kt_window_gen
+Xpdcp_l zero_0 zero_8 pwin_l vdd zero_1 zero_2 zero_3 vdd ib_pd_l standby_l vctrl_c vdd 0 kt_pdcp
+ehold_w vctrl_w 0 v_preset_ref 0 1
+ehold_c vctrl_c 0 v_preset_ref 0 1
+
+* range comparators, swept at DC
+vrange vctrl_r 0 0
+Xbias_r 0 ib_pd_r ib_win_r v_preset_r vdd 0 kt_bias
+Xdiode_r ib_pd_r ib_pd_r 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xwindow_r {zeros} vctrl_r v_preset_r 0 ib_win_r 0 under_r over_r pwin_r vdd 0 kt_window_gen
+
+* the loop capacitor alone, charged by a fixed current
+icap 0 cap_n pulse(0 {CAP_CURRENT} 5n 10p 10p 1 2)
+Xcap cap_n 0 sky130_fd_pr__cap_mim_m3_1 w={w} l={l}
+ccap_wire cap_n 0 {wire:.4e}
+* keeps the operating point defined, 1 pA at 1 V
+rcap cap_n 0 1e12
+
+* Gear: with trap the current into a held node rings from step to step after every edge,
+* by microamps, and the leakage reading is lost in it.
+.options method=gear
+.ic v(vctrl_p)=0 v(cap_n)=0
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+dc vrange 0 {vdd} 0.01
+wrdata {name}_range.dat v(xwindow_r.high) v(xwindow_r.low)
+destroy all
+save v(vctrl_p) v(v_preset_p) i(ehold_w) i(ehold_c) v(cap_n) {flags}
+tran 1n {LEAK_STOP:.4e} 0 1n
+wrdata {name}.dat v(vctrl_p) v(v_preset_p) i(ehold_w) i(ehold_c) v(cap_n) {flags}
+quit
+.endc
+.end
+"""
+
+
+def window_average(t, values, window):
+    span = (t >= window[0]) & (t <= window[1])
+    if span.sum() < 3:
+        raise spice.SimulationError(f"too few points in {window}")
+    return float(np.trapezoid(values[span], t[span]) / (t[span][-1] - t[span][0]))
+
+
+def vctrl_parameters(corner, name):
+    values = {}
+
+    # range trips from the DC sweep
+    sweep = np.loadtxt(corner.workdir / f"{name}_range.dat", skiprows=1)
+    v = sweep[:, 0]
+    high = sweep[:, 1] > corner.vdd / 2
+    low = sweep[:, 2] > corner.vdd / 2
+    if not (low[0] and not low[-1] and high[-1] and not high[0]):
+        raise spice.SimulationError("range comparators do not trip inside 0 V to vdd")
+    values["range_low_v"] = float(v[np.argmax(~low)])
+    values["range_high_v"] = float(v[np.argmax(high)])
+
+    data = read_wrdata(corner.workdir / f"{name}.dat")
+    t = data["time"]
+    after_burst = t > BURST_START + BURST_CYCLES * PERIOD
+    for flag in FLAG_NODES:
+        if (data[flag][after_burst & (t < LEAK_AWAKE[1])] > corner.vdd / 2).any():
+            raise spice.SimulationError(f"vctrl deck: {flag} set after the in-window burst")
+
+    # loop capacitor from the slope under a fixed current
+    cap = data["v(cap_n)"]
+    span = (t >= CAP_WINDOW[0]) & (t <= CAP_WINDOW[1])
+    slope = np.polyfit(t[span], cap[span], 1)[0]
+    if not slope > 0:
+        raise spice.SimulationError("loop capacitor does not charge")
+    values["c_loop_f"] = float(CAP_CURRENT / slope)
+
+    # preset: log-linear fit of the excursion from a half to a hundredth of the start
+    span = (t >= PRESET_START) & (t <= PRESET_STOP)
+    target = data["v(v_preset_p)"][span][-1]
+    excursion = np.abs(data["v(vctrl_p)"][span] - target)
+    initial = excursion[0]
+    fit = (excursion < 0.5 * initial) & (excursion > 0.01 * initial)
+    if fit.sum() < 10 or initial < 0.1:
+        raise spice.SimulationError("preset: vctrl does not settle toward v_preset")
+    slope = np.polyfit(t[span][fit], np.log(excursion[fit]), 1)[0]
+    if not slope < 0:
+        raise spice.SimulationError("preset: vctrl does not settle toward v_preset")
+    values["preset_tau_s"] = float(-1 / slope)
+    outside = np.flatnonzero(excursion > 1e-3)
+    if len(outside) and outside[-1] == len(excursion) - 1:
+        raise spice.SimulationError("preset: vctrl still 1 mV or more from v_preset at the end")
+    values["preset_settle_1mv_s"] = float(t[span][outside[-1]] - PRESET_START) if len(outside) else 0.0
+
+    # Leakage into vctrl. Current that a block pushes into vctrl leaves through the holding
+    # source's positive pin. The pump's own idle current is part of its charge a cycle, so it is kept apart.
+    values["leak_awake_a"] = window_average(t, data["i(ehold_w)"], LEAK_AWAKE)
+    values["leak_pump_idle_a"] = window_average(t, data["i(ehold_c)"], LEAK_AWAKE)
+    values["leak_standby_a"] = (window_average(t, data["i(ehold_w)"], LEAK_STANDBY)
+                                + window_average(t, data["i(ehold_c)"], LEAK_STANDBY))
+    return values
+
+
+def window_schedule():
+    """D/T of each cycle: short, across the lower threshold, across the upper, long."""
+    ratios = np.concatenate([np.full(RECOVERY_CYCLES, RECOVERY_RATIOS[0]),
+                             np.linspace(*THRESHOLD_SWEEPS[0], THRESHOLD_CYCLES),
+                             np.linspace(*THRESHOLD_SWEEPS[1], THRESHOLD_CYCLES),
+                             np.full(RECOVERY_CYCLES, RECOVERY_RATIOS[1])])
+    return ratios, 2e-9 + PERIOD * np.arange(len(ratios))
+
+
+def window_deck(corner, kit, name):
+    """The line bench's window deck on the model's schedule, with the current into vctrl saved."""
+    ratios, rises = window_schedule()
+    text = line.window_deck(corner, kit, rises, ratios * PERIOD, name)
+    old = "v(vunder) v(vover) v(pwin)"
+    if text.count(old) != 2 or "vhold vctrl 0" not in text:
+        raise spice.SimulationError("window deck: save list or vctrl source not as expected")
+    return text.replace(old, old + " i(vhold)")
+
+
+def window_parameters(corner, name):
+    """Thresholds as D/T and the recovery currents, from the window deck."""
+    ratios, rises = window_schedule()
+    data = read_wrdata(corner.workdir / f"{name}.dat")
+    t = data["time"]
+
+    # cycle k's snapshot is registered at the next launch, read half a period later
+    samples = rises[1:] + PERIOD / 2
+    under = np.interp(samples, t, data["v(vunder)"]) > corner.vdd / 2
+    over = np.interp(samples, t, data["v(vover)"]) > corner.vdd / 2
+    ratios = ratios[:-1]
+    lower = slice(RECOVERY_CYCLES, RECOVERY_CYCLES + THRESHOLD_CYCLES)
+    upper = slice(RECOVERY_CYCLES + THRESHOLD_CYCLES, RECOVERY_CYCLES + 2 * THRESHOLD_CYCLES)
+    if not under[lower][0] or under[lower][-1] or over[lower].any():
+        raise spice.SimulationError("window: vunder does not fall across the lower sweep")
+    if under[upper].any() or over[upper][0] or not over[upper][-1]:
+        raise spice.SimulationError("window: vover does not rise across the upper sweep")
+    values = {"theta_under": float(ratios[lower][np.argmax(~under[lower])]),
+              "theta_over": float(ratios[upper][np.argmax(over[upper])])}
+
+    # recovery current over the last cycle of the short and the long state
+    for last, flag, key, sign in [(RECOVERY_CYCLES - 1, "v(vunder)", "recovery_sink_a", -1),
+                                  (len(rises) - 2, "v(vover)", "recovery_source_a", 1)]:
+        window = (rises[last] + 0.1 * PERIOD, rises[last] + 0.9 * PERIOD)
+        span = (t >= window[0]) & (t <= window[1])
+        if not (data[flag][span] > corner.vdd / 2).all():
+            raise spice.SimulationError(f"window: {flag} not set in the last cycle of its state")
+        # the sink draws current out of vhold's positive pin, the source pushes it in
+        values[key] = sign * window_average(t, data["i(vhold)"], window)
+    values["window_vctrl_v"] = float(re.search(r"^vhold vctrl 0 (\S+)$", line.window_deck(
+        corner, "kit", rises[:2], ratios[:2] * PERIOD, "probe"), flags=re.MULTILINE).group(1))
+    return values
+
+
+def measure_parameters(corner, trims, log=print, simulate=True):
+    """Every parameter of the model at this corner, as a dict ready for JSON.
+
+    With simulate False the decks' results already in the run folder are read again.
+    """
+    started = time.monotonic()
+    kit = spice.kit_cells(line.KIT, corner.workdir / "kit_cells.spice")
+    trims = sorted(set(trims))
+
+    # line points: the shape band across the range, every band at v_preset
+    shape = ([(SHAPE_BAND, line.VCTRL_RANGE[0])] + [(SHAPE_BAND, f"{v:+.3f}") for v in SHAPE_OFFSETS]
+             + [(SHAPE_BAND, line.VCTRL_RANGE[1])])
+    at_preset = [(band, "+0") for band in range(8)]
+    line_decks = [shape + at_preset[:1], at_preset[1:]]
+
+    # longest first, two side by side
+    jobs = [(points_deck(corner, kit, points, f"lines{k}"), corner.workdir, f"lines{k}")
+            for k, points in enumerate(line_decks)]
+    jobs += [(pdcp_deck(corner, kit, trim, f"pdcp_trim{trim}"), corner.workdir, f"pdcp_trim{trim}")
+             for trim in trims]
+    jobs += [(window_deck(corner, kit, "window"), corner.workdir, "window"),
+             (vctrl_deck(corner, kit, "vctrl"), corner.workdir, "vctrl")]
+    if simulate:
+        spice.run_all(jobs, workers=WORKERS)
+
+    # line
+    rows, presets = [], []
+    for k, points in enumerate(line_decks):
+        read, v_preset = read_points(corner, points, f"lines{k}")
+        rows += read
+        presets.append(v_preset)
+    v_preset = presets[0]
+    if abs(presets[1] - v_preset) > 1e-4:
+        raise spice.SimulationError(f"v_preset differs between the line decks: {presets}")
+    shape_rows = rows[:len(shape)] + [rows[len(shape) + SHAPE_BAND]]
+    shape_rows.sort()
+    delay_at_preset = []
+    for band, (_, delay, ok) in enumerate(rows[len(shape):]):
+        if not ok:
+            raise spice.SimulationError(f"band {band}: no edge through the line at v_preset")
+        delay_at_preset.append(delay)
+    log(f"v_preset {v_preset:.4f} V")
+    log("line at v_preset: " + ", ".join(f"band {b} {d * 1e9:.3f} ns" for b, d in enumerate(delay_at_preset)))
+    log(f"line band {SHAPE_BAND}: " + ", ".join(
+        f"{v:.3f} V {d * 1e9:.3f} ns" + ("" if ok else " (no edge, lower bound)") for v, d, ok in shape_rows))
+
+    # phase comparator
+    errors = np.array(PD_ERRORS) * 1e-12
+    charges = {trim: pdcp_charges(corner, f"pdcp_trim{trim}") for trim in trims}
+    for trim in trims:
+        log(f"pdcp trim {trim}: K_pd {kpd(errors, charges[trim]) * 1e6:.2f} uA, "
+            f"Q at 0 ps {charges[trim][0] * 1e15:+.3f} fC")
+    held = re.search(r"^vhold vctrl 0 (\S+)$", pdcp_deck(corner, "kit", trims[0], "probe"), flags=re.MULTILINE)
+
+    parameters = {
+        "generated": "by python3 -m kuntap.model --write-parameters; measured on the schematic, do not edit",
+        "corner": corner.name,
+        "vdd_v": corner.vdd,
+        "temp_c": corner.temp,
+        "measured_reference_hz": 1 / PERIOD,
+        "v_preset_v": v_preset,
+        "line": {
+            "shape_band": SHAPE_BAND,
+            "vctrl_v": [v for v, _, _ in shape_rows],
+            "delay_s": [d for _, d, _ in shape_rows],
+            "measured": [bool(ok) for _, _, ok in shape_rows],
+            "delay_at_preset_s": delay_at_preset,
+        },
+        "pdcp": {
+            "vctrl_v": float(held.group(1)),
+            "p8_late_s": [float(e) for e in errors],
+            "trims": trims,
+            "charge_c": [charges[trim] for trim in trims],
+        },
+    }
+    parameters.update(window_parameters(corner, "window"))
+    parameters.update(vctrl_parameters(corner, "vctrl"))
+    parameters["measure_minutes"] = round((time.monotonic() - started) / 60, 2)
+    return parameters

@@ -1,0 +1,770 @@
+"""Reference-cycle model of the kuntap loop, built from block measurements at one corner."""
+
+import argparse
+import dataclasses
+import datetime
+import json
+import math
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+from numba import njit
+
+from . import measure, spice
+
+PARAMETERS = spice.ROOT / "kuntap" / "parameters"
+TRIM_TABLE = spice.ROOT / "rtl" / "kt_trim_table.memh"
+CORNERS = ["tt", "ss_hot", "ff_cold"]
+NOMINAL_HZ = 75e6
+
+# Cell 0 shares vctrl, so the edge in flight sees about six eighths of a correction.
+CELL0_SHARE = 6 / 8
+VALID_SAMPLES = 2
+PD_SMALL = 30e-12
+STEP = 0.005
+LOCK_ERROR = 100e-12
+
+# Controller sequence, from the architecture's relock and cold-lock budgets. These are the
+# controller's counts, not measurements; they follow the RTL once it lands.
+BIAS_WAIT_S = 0.4e-6
+COLD_BIAS_WAIT_S = 1.0e-6
+PRESET_TIME_CONSTANTS = 5
+SYNC_STAGES = 2
+FLAG_FREE_SAMPLES = 2
+TRACK_CYCLES = 3000
+
+DRIFT_SKIP = {"generated", "measured_on", "corner", "measure_minutes", "measured_reference_hz",
+              "vdd_v", "temp_c", "shape_band", "measured", "trims", "p8_late_s", "vctrl_v",
+              "window_vctrl_v", "leak_pump_idle_a"}
+
+
+# parameter sets
+
+@dataclasses.dataclass(frozen=True)
+class Parameters:
+    corner: str
+    v_preset: float
+    theta_under: float
+    theta_over: float
+    c_loop: float
+    preset_tau: float
+    leak_awake: float
+    leak_standby: float
+    recovery_sink: float
+    recovery_source: float
+    range_low: float
+    range_high: float
+    line_vctrl: tuple
+    line_delay: tuple
+    line_measured: tuple
+    delay_at_preset: tuple
+    shape_band: int
+    pd_p8_late: tuple
+    pd_trims: tuple
+    pd_charge: tuple
+    raw: dict = dataclasses.field(default=None, compare=False, repr=False)
+
+    def delay(self, vctrl, band):
+        """P0-to-P8 delay of the open line, in seconds; inf where the line passes no edge."""
+        curve = _curve(self)
+        return float(_delay(float(vctrl), curve[0], curve[1], curve[2], curve[3], _band_scale(self, band)))
+
+    def charge(self, error, trim):
+        """Pump charge into vctrl in one cycle for an error T - D, in coulombs."""
+        errors, charges = _charge_curve(self, trim)
+        return float(np.interp(error, errors, charges))
+
+    def kpd(self, trim):
+        """Small-signal gain: charge into vctrl per second of P8 lateness."""
+        errors, charges = _charge_curve(self, trim)
+        small = np.abs(errors) <= PD_SMALL
+        return float(-np.polyfit(errors[small], charges[small], 1)[0])
+
+
+def _number(value, name, positive=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"parameter {name} is not a finite number: {value!r}")
+    if positive and not value > 0:
+        raise ValueError(f"parameter {name} must be positive: {value!r}")
+    return float(value)
+
+
+def _numbers(values, name, length=None, positive=False):
+    if not isinstance(values, list) or not values:
+        raise ValueError(f"parameter {name} is not a list of numbers")
+    if length is not None and len(values) != length:
+        raise ValueError(f"parameter {name} has {len(values)} values, {length} expected")
+    return tuple(_number(v, f"{name}[{i}]", positive) for i, v in enumerate(values))
+
+
+def parameters_from_dict(data, corner=None):
+    """Check a measured set and turn it into Parameters; ValueError on any missing or garbled entry."""
+    if not isinstance(data, dict):
+        raise ValueError("parameter set is not a JSON object")
+    try:
+        line, pdcp = data["line"], data["pdcp"]
+        if not isinstance(line, dict) or not isinstance(pdcp, dict):
+            raise ValueError("line and pdcp must be objects")
+        vctrl = _numbers(line["vctrl_v"], "line.vctrl_v")
+        delay = _numbers(line["delay_s"], "line.delay_s", len(vctrl), positive=True)
+        measured = line["measured"]
+        if (not isinstance(measured, list) or len(measured) != len(vctrl)
+                or not all(isinstance(m, bool) for m in measured)):
+            raise ValueError("parameter line.measured is not a list of booleans matching line.vctrl_v")
+        if any(b <= a for a, b in zip(vctrl, vctrl[1:])):
+            raise ValueError("parameter line.vctrl_v is not increasing")
+        if sum(measured) < 2:
+            raise ValueError("line curve holds fewer than two measured points")
+        shape_band = line["shape_band"]
+        if not isinstance(shape_band, int) or not 0 <= shape_band < 8:
+            raise ValueError(f"parameter line.shape_band is not a band code: {shape_band!r}")
+        at_preset = _numbers(line["delay_at_preset_s"], "line.delay_at_preset_s", 8, positive=True)
+        late = _numbers(pdcp["p8_late_s"], "pdcp.p8_late_s")
+        trims = pdcp["trims"]
+        if (not isinstance(trims, list) or not trims
+                or not all(isinstance(t, int) and not isinstance(t, bool) and 0 <= t <= 15 for t in trims)
+                or len(set(trims)) != len(trims)):
+            raise ValueError(f"parameter pdcp.trims is not a list of distinct trim codes: {trims!r}")
+        charges = pdcp["charge_c"]
+        if not isinstance(charges, list) or len(charges) != len(trims):
+            raise ValueError("parameter pdcp.charge_c needs one list a trim code")
+        charge = tuple(_numbers(c, f"pdcp.charge_c[{i}]", len(late)) for i, c in enumerate(charges))
+        if len(set(late)) != len(late):
+            raise ValueError("parameter pdcp.p8_late_s repeats an error")
+        parameters = Parameters(
+            corner=str(data["corner"]),
+            v_preset=_number(data["v_preset_v"], "v_preset_v", positive=True),
+            theta_under=_number(data["theta_under"], "theta_under", positive=True),
+            theta_over=_number(data["theta_over"], "theta_over", positive=True),
+            c_loop=_number(data["c_loop_f"], "c_loop_f", positive=True),
+            preset_tau=_number(data["preset_tau_s"], "preset_tau_s", positive=True),
+            leak_awake=_number(data["leak_awake_a"], "leak_awake_a"),
+            leak_standby=_number(data["leak_standby_a"], "leak_standby_a"),
+            recovery_sink=_number(data["recovery_sink_a"], "recovery_sink_a", positive=True),
+            recovery_source=_number(data["recovery_source_a"], "recovery_source_a", positive=True),
+            range_low=_number(data["range_low_v"], "range_low_v"),
+            range_high=_number(data["range_high_v"], "range_high_v"),
+            line_vctrl=vctrl,
+            line_delay=delay,
+            line_measured=tuple(measured),
+            delay_at_preset=at_preset,
+            shape_band=shape_band,
+            pd_p8_late=late,
+            pd_trims=tuple(trims),
+            pd_charge=charge,
+            raw=data,
+        )
+    except KeyError as missing:
+        raise ValueError(f"parameter set lacks {missing}") from None
+    except TypeError as garbled:
+        raise ValueError(f"parameter set is garbled: {garbled}") from None
+    if not parameters.theta_under < 1 < parameters.theta_over:
+        raise ValueError(f"window thresholds {parameters.theta_under}, {parameters.theta_over} "
+                         "do not bracket 1")
+    if not parameters.range_low < parameters.range_high:
+        raise ValueError("range trips out of order")
+    if corner is not None and parameters.corner != corner:
+        raise ValueError(f"parameter set is for corner {parameters.corner}, not {corner}")
+    return parameters
+
+
+def load_parameters(corner):
+    """The committed parameter set of a corner."""
+    if not isinstance(corner, str) or not re.fullmatch(r"[a-z0-9_]+", corner):
+        raise ValueError(f"not a corner name: {corner!r}")
+    path = PARAMETERS / f"{corner}.json"
+    if not path.is_file():
+        raise ValueError(f"no parameter set for corner {corner} ({path} missing)")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as garbled:
+        raise ValueError(f"{path}: not JSON: {garbled}") from None
+    return parameters_from_dict(data, corner)
+
+
+def read_trim_table(path=None):
+    """Trim codes of bands 0 to 7 from the table that the controller also reads."""
+    path = Path(path) if path else TRIM_TABLE
+    if not path.is_file():
+        raise ValueError(f"trim table {path} missing")
+    codes = []
+    for number, text in enumerate(path.read_text().splitlines(), start=1):
+        text = text.split("//")[0].strip()
+        if not text:
+            continue
+        if not re.fullmatch(r"[0-9a-fA-F]", text):
+            raise ValueError(f"{path}:{number}: not one hex digit: {text!r}")
+        codes.append(int(text, 16))
+    if len(codes) != 8:
+        raise ValueError(f"{path}: {len(codes)} trim codes, 8 expected")
+    return codes
+
+
+# line and comparator curves
+
+def _pchip_slopes(x, y):
+    """Monotone cubic slopes (Fritsch and Carlson) at the knots."""
+    h = np.diff(x)
+    delta = np.diff(y) / h
+    slopes = np.zeros_like(y)
+    if len(x) == 2:
+        return np.full_like(y, delta[0])
+    for k in range(1, len(x) - 1):
+        if delta[k - 1] * delta[k] > 0:
+            w1, w2 = 2 * h[k] + h[k - 1], h[k] + 2 * h[k - 1]
+            slopes[k] = (w1 + w2) / (w1 / delta[k - 1] + w2 / delta[k])
+    slopes[0], slopes[-1] = delta[0], delta[-1]
+    return slopes
+
+
+_CURVES = {}
+
+
+def _curve(parameters):
+    key = id(parameters)
+    cached = _CURVES.get(key)
+    if cached is not None and cached[0] is parameters:
+        return cached[1]
+    vctrl = np.array(parameters.line_vctrl)
+    delay = np.array(parameters.line_delay)
+    measured = np.array(parameters.line_measured)
+    dead = vctrl[~measured]
+    dead_below = float(dead.max()) if len(dead) else -np.inf
+    keep = measured & (vctrl > dead_below)
+    x, y = vctrl[keep], np.log(delay[keep])
+    if len(x) < 2:
+        raise ValueError("line curve holds fewer than two measured points above the dead region")
+    curve = (x, y, _pchip_slopes(x, y), dead_below)
+    _CURVES[key] = (parameters, curve)
+    return curve
+
+
+def _band_scale(parameters, band):
+    if not 0 <= band < 8:
+        raise ValueError(f"band {band} out of range")
+    # the shape band's curve holds its own point at the measured v_preset
+    return parameters.delay_at_preset[band] / parameters.delay_at_preset[parameters.shape_band]
+
+
+def _window_ratio(trim):
+    return (17 + trim) / (37 - trim)
+
+
+def _trim_exponent(parameters):
+    """Exponent p of K_pd against the trim's window ratio, from the measured trim codes."""
+    if len(parameters.pd_trims) < 2:
+        raise ValueError("the trim scaling needs the comparator at two trim codes or more")
+    ratios = np.log([_window_ratio(t) for t in parameters.pd_trims])
+    gains = np.log([_measured_kpd(parameters, k) for k in range(len(parameters.pd_trims))])
+    return float(np.polyfit(ratios, gains, 1)[0])
+
+
+def _measured_kpd(parameters, index):
+    late = np.array(parameters.pd_p8_late)
+    charge = np.array(parameters.pd_charge[index])
+    small = np.abs(late) <= PD_SMALL
+    gain = float(np.polyfit(late[small], charge[small], 1)[0])
+    if not gain > 0:
+        raise ValueError(f"comparator gain at trim {parameters.pd_trims[index]} is not positive")
+    return gain
+
+
+def _charge_curve(parameters, trim):
+    """(errors T - D ascending, charge into vctrl) at a trim code.
+
+    An unmeasured code takes the nearest measured curve scaled by the power law that the measured
+    codes give against the window ratio (17 + trim)/(37 - trim).
+    """
+    if not 0 <= trim <= 15:
+        raise ValueError(f"trim {trim} out of range")
+    trims = list(parameters.pd_trims)
+    nearest = min(range(len(trims)), key=lambda k: (abs(trims[k] - trim), trims[k]))
+    charge = np.array(parameters.pd_charge[nearest])
+    if trims[nearest] != trim:
+        charge = charge * (_window_ratio(trim) / _window_ratio(trims[nearest])) ** _trim_exponent(parameters)
+    errors = -np.array(parameters.pd_p8_late)
+    order = np.argsort(errors)
+    return errors[order], charge[order]
+
+
+# per-cycle loop
+
+# state: vctrl, vctrl of the previous cycle, under_q, over_q, valid samples, error
+V, V_PREVIOUS, UNDER, OVER, VALID, ERROR = range(6)
+# constants of one parameter set
+(C_DEAD, C_LOOP, C_LEAK, C_LEAK_STANDBY, C_SINK, C_SOURCE, C_PRESET, C_TAU, C_UNDER, C_OVER,
+ C_RANGE_LOW, C_RANGE_HIGH, C_SHARE) = range(13)
+
+
+@njit(cache=True)
+def _delay(v, xs, ys, ms, dead_below, scale):
+    if v <= dead_below:
+        return np.inf
+    n = len(xs)
+    if v <= xs[0]:
+        y = ys[0] + ms[0] * (v - xs[0])
+    elif v >= xs[n - 1]:
+        y = ys[n - 1] + ms[n - 1] * (v - xs[n - 1])
+    else:
+        i = 0
+        while v > xs[i + 1]:
+            i += 1
+        h = xs[i + 1] - xs[i]
+        t = (v - xs[i]) / h
+        y = ((1 + 2 * t) * (1 - t) ** 2 * ys[i] + t * (1 - t) ** 2 * h * ms[i]
+             + t * t * (3 - 2 * t) * ys[i + 1] + t * t * (t - 1) * h * ms[i + 1])
+    return scale * np.exp(y)
+
+
+@njit(cache=True)
+def _cycle(state, constants, xs, ys, ms, scale, errors, charges, period, preset, pump_en, standby):
+    """Advance one reference cycle; returns the flags sampled in it."""
+    c = constants
+    if standby:
+        # no edges, no bias: vctrl drifts by leakage and the flags are cleared
+        state[V] += c[C_LEAK_STANDBY] * period / c[C_LOOP]
+        state[V_PREVIOUS] = state[V]
+        state[UNDER] = 0.0
+        state[OVER] = 0.0
+        state[VALID] = 0.0
+        state[ERROR] = np.nan
+        return False, False
+
+    # edge compared in this cycle
+    now = _delay(state[V], xs, ys, ms, c[C_DEAD], scale)
+    before = _delay(state[V_PREVIOUS], xs, ys, ms, c[C_DEAD], scale)
+    if np.isinf(now) or np.isinf(before):
+        delay = np.inf
+    else:
+        delay = c[C_SHARE] * now + (1 - c[C_SHARE]) * before
+    error = period - delay
+    state[ERROR] = error
+
+    # pump and recovery follow the flags registered at the start of the cycle
+    valid = state[VALID] >= 2
+    charge = c[C_LEAK] * period
+    if valid and pump_en and state[UNDER] == 0 and state[OVER] == 0 and not np.isinf(delay):
+        charge += np.interp(error, errors, charges)
+    if valid and not preset:
+        if state[UNDER] != 0:
+            charge -= c[C_SINK] * period
+        if state[OVER] != 0:
+            charge += c[C_SOURCE] * period
+    state[V_PREVIOUS] = state[V]
+    v = state[V] + charge / c[C_LOOP]
+    if preset:
+        v = c[C_PRESET] + (v - c[C_PRESET]) * np.exp(-period / c[C_TAU])
+    state[V] = v
+
+    # window sample of this cycle's edge, and the range comparators
+    under = delay < c[C_UNDER] * period
+    over = delay > c[C_OVER] * period
+    state[UNDER] = 1.0 if under else 0.0
+    state[OVER] = 1.0 if over else 0.0
+    state[VALID] += 1
+    if state[VALID] < 2:
+        return False, False
+    return under or v < c[C_RANGE_LOW], over or v > c[C_RANGE_HIGH]
+
+
+@njit(cache=True)
+def _run(state, constants, xs, ys, ms, scale, errors, charges, periods, preset, pump_en):
+    out = np.empty(len(periods))
+    for k in range(len(periods)):
+        _cycle(state, constants, xs, ys, ms, scale, errors, charges, periods[k], preset, pump_en, False)
+        out[k] = state[ERROR]
+    return out
+
+
+def _constants(parameters, share):
+    x, y, m, dead = _curve(parameters)
+    p = parameters
+    return np.array([dead, p.c_loop, p.leak_awake, p.leak_standby, p.recovery_sink, p.recovery_source,
+                     p.v_preset, p.preset_tau, p.theta_under, p.theta_over, p.range_low, p.range_high,
+                     share])
+
+
+class Loop:
+    """The loop cycle by cycle, driven by the controller's pins."""
+
+    def __init__(self, parameters, reference_hz=NOMINAL_HZ, vctrl=None, share=CELL0_SHARE):
+        self.parameters = parameters
+        self.reference_hz = reference_hz
+        self.share = share
+        start = 0.0 if vctrl is None else float(vctrl)
+        self._state = np.array([start, start, 0.0, 0.0, 0.0, np.nan])
+        self._trim_curves = {}
+
+    @property
+    def vctrl(self):
+        return float(self._state[V])
+
+    @property
+    def error_s(self):
+        """T - D of the last cycle's compared edge, positive when P8 arrives early; nan in standby."""
+        return float(self._state[ERROR])
+
+    def _tables(self, band, trim):
+        p = self.parameters
+        key = (id(p), band, trim)
+        if key not in self._trim_curves or self._trim_curves[key][0] is not p:
+            x, y, m, _ = _curve(p)
+            errors, charges = _charge_curve(p, trim)
+            self._trim_curves[key] = (p, _constants(p, self.share), x, y, m, _band_scale(p, band),
+                                      errors, charges)
+        return self._trim_curves[key][1:]
+
+    def cycle(self, band, trim, preset, pump_en, standby):
+        constants, x, y, m, scale, errors, charges = self._tables(int(band), int(trim))
+        under, over = _cycle(self._state, constants, x, y, m, scale, errors, charges,
+                             1.0 / self.reference_hz, bool(preset), bool(pump_en), bool(standby))
+        return bool(under), bool(over)
+
+    def run(self, band, trim, periods, preset=False, pump_en=True):
+        """Many cycles at fixed pins; returns the error of each."""
+        constants, x, y, m, scale, errors, charges = self._tables(int(band), int(trim))
+        return _run(self._state, constants, x, y, m, scale, errors, charges,
+                    np.asarray(periods, dtype=float), bool(preset), bool(pump_en))
+
+
+# figures
+
+def lock_vctrl(parameters, band, period=1 / NOMINAL_HZ):
+    """vctrl at which the open line's delay equals the period, by bisection."""
+    low, high = 0.0, 2.0
+    if not parameters.delay(high, band) < period < parameters.delay(low, band):
+        raise ValueError(f"band {band}: no vctrl from {low} to {high} V gives D = T")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if parameters.delay(middle, band) > period:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def line_gain(parameters, band, vctrl, step=1e-3):
+    """-dD/dvctrl in s/V."""
+    return (parameters.delay(vctrl - step, band) - parameters.delay(vctrl + step, band)) / (2 * step)
+
+
+def band_search(parameters, reference_hz=NOMINAL_HZ, start=3):
+    """The band the controller accepts, from the delays at v_preset; an end band when none fits."""
+    period = 1 / reference_hz
+    band, seen = start, set()
+    order = np.array(parameters.delay_at_preset)
+    if not np.all(np.diff(order) > 0):
+        raise ValueError("delay at v_preset does not rise with the band code")
+    while True:
+        seen.add(band)
+        delay = parameters.delay_at_preset[band]
+        step = 1 if delay < parameters.theta_under * period else -1 if delay > parameters.theta_over * period else 0
+        if step == 0 or not 0 <= band + step < 8:
+            return band
+        if band + step in seen:
+            raise ValueError(f"band search alternates between bands {band} and {band + step}")
+        band += step
+
+
+def loop_factor(parameters, band, trim, reference_hz=NOMINAL_HZ):
+    vctrl = lock_vctrl(parameters, band, 1 / reference_hz)
+    return parameters.kpd(trim) * line_gain(parameters, band, vctrl) / parameters.c_loop
+
+
+def bandwidth_hz(a, reference_hz=NOMINAL_HZ):
+    """-3 dB frequency of the sampled closed loop a/(z - 1 + a), found on the unit circle."""
+    if not 0 < a < 1:
+        raise ValueError(f"loop factor {a} outside 0 to 1")
+
+    def gain(f):
+        z = np.exp(2j * np.pi * f / reference_hz)
+        return abs(a / (z - 1 + a)) ** 2
+
+    low, high = 0.0, reference_hz / 2
+    if gain(high) >= 0.5:
+        raise ValueError(f"loop factor {a}: no -3 dB point below half the reference")
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        if gain(middle) > 0.5:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def settle(parameters, band, trim, start_vctrl, periods, share=CELL0_SHARE):
+    """Per-cycle errors T - D of the loop in track from start_vctrl, one reference period a cycle."""
+    periods = np.asarray(periods, dtype=float)
+    loop = Loop(parameters, 1 / periods[0], start_vctrl, share=share)
+    return loop.run(band, trim, periods)
+
+
+def step_response(parameters, band, trim, share=CELL0_SHARE, before=400, after=400, step=STEP):
+    """Errors after a reference period step from lock; the step falls at cycle `before`."""
+    period = 1 / NOMINAL_HZ
+    periods = np.concatenate([np.full(before, period), np.full(after, period * (1 + step))])
+    return settle(parameters, band, trim, lock_vctrl(parameters, band, period), periods, share)
+
+
+def step_time_constant(parameters, band, trim, share=CELL0_SHARE):
+    """Settling time constant in reference cycles after a +0.5 % period step, fitted as the transistor trace is."""
+    before = 400
+    errors = step_response(parameters, band, trim, share, before=before)
+    cycles = np.arange(len(errors), dtype=float)
+    return measure.settle_tau(cycles, errors, before - 0.5)
+
+
+def overshoot_pct(errors, before):
+    """Largest swing past the final value after the step, as a percentage of the initial excursion."""
+    after = errors[before:]
+    final = after[-len(after) // 4:].mean()
+    excursion = after[0] - final
+    if excursion == 0:
+        raise ValueError("the step moved nothing")
+    past = float((-(after - final) / excursion).max())
+    # rounding in the final value alone is no overshoot
+    return past * 100 if past > 1e-9 else 0.0
+
+
+class Controller:
+    """The controller's sequence in cycles, as the architecture gives it, around a Loop."""
+
+    def __init__(self, loop, trims, band=3):
+        self.loop = loop
+        self.trims = trims
+        self.band = band
+        self.flags = [(False, False)] * SYNC_STAGES
+        self.cycles = 0
+        self.errors = []
+
+    def step(self, preset, pump_en, standby=False):
+        flags = self.loop.cycle(self.band, self.trims[self.band], preset, pump_en, standby)
+        self.flags.append(flags)
+        self.cycles += 1
+        self.errors.append(self.loop.error_s)
+        return self.flags[-1 - SYNC_STAGES]
+
+    def wait(self, seconds, **pins):
+        for _ in range(math.ceil(seconds * self.loop.reference_hz)):
+            self.step(**pins)
+
+    def preset(self):
+        self.wait(PRESET_TIME_CONSTANTS * self.loop.parameters.preset_tau, preset=True, pump_en=False)
+
+    def band_search(self):
+        """With the preset held, step toward the set flag until two flag-free samples in a row.
+
+        Returns False when the end band still flags outward; the controller then tries to lock there.
+        """
+        seen = {self.band}
+        clear, settle, limit = 0, SYNC_STAGES + 1, self.cycles + 100000
+        while self.cycles < limit:
+            under, over = self.step(preset=True, pump_en=False)
+            if settle:
+                settle -= 1
+                continue
+            if under and over:
+                clear = 0
+                continue
+            if not (under or over):
+                clear += 1
+                if clear >= FLAG_FREE_SAMPLES:
+                    return True
+                continue
+            clear = 0
+            step = 1 if under else -1
+            if not 0 <= self.band + step < 8:
+                return False
+            if self.band + step in seen:
+                raise ValueError(f"band search alternates between bands {self.band} and {self.band + step}")
+            self.band += step
+            seen.add(self.band)
+            settle = SYNC_STAGES + 1
+        raise ValueError("band search: both flags never clear")
+
+    def lock_time(self, start):
+        """Seconds from cycle `start` until the error stays within LOCK_ERROR, tracking TRACK_CYCLES."""
+        first = self.cycles
+        for _ in range(TRACK_CYCLES):
+            self.step(preset=False, pump_en=True)
+        errors = np.abs(np.array(self.errors[first:]))
+        outside = np.flatnonzero(~(errors < LOCK_ERROR))
+        if len(outside) and outside[-1] >= len(errors) - TRACK_CYCLES // 4:
+            raise ValueError(f"no lock within {TRACK_CYCLES} cycles of track")
+        settled = first + (outside[-1] + 1 if len(outside) else 0)
+        return float(settled + 1 - start) / self.loop.reference_hz
+
+
+def relock_seconds(parameters, band, trim):
+    """Standby exit to lock, from the largest preset error that band search lets through."""
+    period = 1 / NOMINAL_HZ
+    # the retained band's delay at v_preset sits just inside the threshold further from T
+    if parameters.theta_over - 1 >= 1 - parameters.theta_under:
+        edge = parameters.theta_over * 0.999
+    else:
+        edge = parameters.theta_under * 1.001
+    preset = lock_vctrl(parameters, band, edge * period)
+    shifted = dataclasses.replace(parameters, v_preset=preset)
+    loop = Loop(shifted, NOMINAL_HZ, lock_vctrl(parameters, band, period))
+    trims = [trim] * 8
+    controller = Controller(loop, trims, band)
+    controller.step(preset=False, pump_en=False, standby=True)
+    start = controller.cycles
+    controller.wait(BIAS_WAIT_S, preset=False, pump_en=False)
+    controller.preset()
+    controller.band_search()
+    return controller.lock_time(start)
+
+
+def cold_lock_seconds(parameters, trims):
+    """Power-up with vctrl at 0 V: bias wait, preset, band search from the mid code, lock."""
+    loop = Loop(parameters, NOMINAL_HZ, None)
+    controller = Controller(loop, trims, band=3)
+    controller.wait(COLD_BIAS_WAIT_S, preset=False, pump_en=False)
+    controller.preset()
+    controller.band_search()
+    return controller.lock_time(0), controller.band
+
+
+def figures(parameters, trims):
+    """The model bench's figures at 75 MHz, with the band and trim that the controller picks."""
+    band = band_search(parameters)
+    trim = trims[band]
+    a = loop_factor(parameters, band, trim)
+    before = 400
+    errors = step_response(parameters, band, trim, before=before)
+    cold, cold_band = cold_lock_seconds(parameters, trims)
+    return {
+        "band": band,
+        "trim": trim,
+        "loop_factor": a,
+        "kpd_ua": parameters.kpd(trim) * 1e6,
+        "kdl_ns_per_v": line_gain(parameters, band, lock_vctrl(parameters, band)) * 1e9,
+        "step_tau_cycles": step_time_constant(parameters, band, trim),
+        "static_error_ps": float(np.mean(errors[before - 16:before])) * 1e12,
+        "cold_band": cold_band,
+        "bandwidth_mhz": bandwidth_hz(a) / 1e6,
+        "overshoot_pct": overshoot_pct(errors, before),
+        "relock_us": relock_seconds(parameters, band, trim) * 1e6,
+        "cold_lock_us": cold * 1e6,
+    }
+
+
+def drift_pct(fresh, committed):
+    """Largest relative difference between two parameter sets, and where it is.
+
+    Scalars are compared with their committed value, lists with the largest magnitude in them.
+    """
+    worst = (0.0, None)
+
+    def walk(a, b, name):
+        nonlocal worst
+        key = name.split(".")[-1]
+        if key in DRIFT_SKIP:
+            return
+        if isinstance(b, dict):
+            if not isinstance(a, dict):
+                raise ValueError(f"{name}: not an object in the fresh set")
+            for k in b:
+                if k not in a:
+                    raise ValueError(f"{name}.{k}: missing from the fresh set")
+                walk(a[k], b[k], f"{name}.{k}" if name else k)
+            return
+        if isinstance(b, list):
+            a_arr, b_arr = np.array(a, dtype=float), np.array(b, dtype=float)
+            if a_arr.shape != b_arr.shape:
+                raise ValueError(f"{name}: {a_arr.shape} values against {b_arr.shape} committed")
+            scale = np.abs(b_arr).max()
+            value = float(np.abs(a_arr - b_arr).max() / scale * 100) if scale > 0 else math.inf
+        else:
+            value = abs(float(a) - float(b)) / abs(float(b)) * 100 if b != 0 else (0.0 if a == b else math.inf)
+        if value > worst[0] or worst[1] is None:
+            worst = (value, name)
+
+    common = dict(committed)
+    # only the trim codes that both sets measured
+    trims = [t for t in committed["pdcp"]["trims"] if t in fresh["pdcp"]["trims"]]
+    if not trims:
+        raise ValueError("no trim code in common with the committed set")
+    pick = lambda data: [data["pdcp"]["charge_c"][data["pdcp"]["trims"].index(t)] for t in trims]
+    common["pdcp"] = dict(committed["pdcp"], charge_c=pick(committed))
+    fresh = dict(fresh, pdcp=dict(fresh["pdcp"], charge_c=pick(fresh)))
+    walk(fresh, common, "")
+    return worst
+
+
+def measured_trims(table):
+    """Trim codes to measure: 8, the table's codes, and 15 when that leaves only one."""
+    trims = {8, *table}
+    if len(trims) < 2:
+        trims.add(15)
+    return sorted(trims)
+
+
+def measure_corner(corner_name, log, simulate=True):
+    from . import blocks
+
+    corner = spice.corner_from_environment("model", corner_name)
+    table = read_trim_table()
+    data = blocks.measure_parameters(corner, measured_trims(table), log=log, simulate=simulate)
+    stamped = {"generated": f"by python3 -m kuntap.model --write-parameters --corner {corner.name}; "
+                            "measured on the schematic, do not edit",
+               "measured_on": datetime.date.today().isoformat()}
+    stamped.update({k: v for k, v in data.items() if k != "generated"})
+    (corner.workdir / "parameters.json").write_text(json.dumps(stamped, indent=1) + "\n")
+    return corner, stamped, table
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kuntap.model")
+    parser.add_argument("--corner", action="append", default=None,
+                        help="corner to measure; repeat for several (--write-parameters takes all three by default)")
+    parser.add_argument("--write-parameters", action="store_true",
+                        help="measure and write kuntap/parameters/<corner>.json")
+    parser.add_argument("--reuse-runs", action="store_true",
+                        help="read the decks' results already in the run folder instead of simulating")
+    args = parser.parse_args(argv)
+    log = lambda text: print(text, file=sys.stderr, flush=True)
+
+    if args.write_parameters:
+        for name in args.corner or CORNERS:
+            started = time.monotonic()
+            corner, data, _ = measure_corner(name, log, not args.reuse_runs)
+            parameters_from_dict(data, corner.name)
+            PARAMETERS.mkdir(parents=True, exist_ok=True)
+            (PARAMETERS / f"{corner.name}.json").write_text(json.dumps(data, indent=1) + "\n")
+            log(f"{corner.name}: written in {(time.monotonic() - started) / 60:.1f} min")
+        return 0
+
+    names = args.corner or [None]
+    if len(names) != 1:
+        parser.error("the bench takes one corner")
+    started = time.monotonic()
+    corner, data, table = measure_corner(names[0], log, not args.reuse_runs)
+    parameters = parameters_from_dict(data, corner.name)
+    measured = time.monotonic()
+    result = figures(parameters, table)
+    log(f"band {result['band']} trim {result['trim']}: a = {result['loop_factor']:.3f}, "
+        f"K_pd {result['kpd_ua']:.1f} uA, K_dl {result['kdl_ns_per_v']:.1f} ns/V, "
+        f"step tau {result['step_tau_cycles']:.2f} cycles, static error {result['static_error_ps']:.1f} ps, "
+        f"cold start accepted band {result['cold_band']}")
+    for name in ["bandwidth_mhz", "overshoot_pct", "relock_us", "cold_lock_us"]:
+        print(f"{name} = {result[name]:.3f}")
+    log(f"model {time.monotonic() - measured:.1f} s, bench {(time.monotonic() - started) / 60:.1f} min")
+
+    committed = load_parameters(corner.name)
+    drift, where = drift_pct(data, committed.raw)
+    log(f"largest drift from the committed set: {where}")
+    print(f"parameter_drift_pct = {drift:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError) as failure:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,202 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from kuntap import model
+
+T = 1 / 75e6
+KDL = 80e-9
+KPD = 40e-6
+CLOOP = 16e-12
+V_PRESET = 0.85
+
+
+def synthetic(**changes):
+    """A set with an exponential line (K_dl = 80 ns/V at D = T) and a linear comparator: a = 0.2."""
+    beta = KDL / T
+    vctrl = [0.5, 0.77, V_PRESET, 0.93, 1.2]
+    late = [-1e-9, -250e-12, -25e-12, 0.0, 25e-12, 250e-12, 1e-9]
+    data = {
+        "generated": "test",
+        "corner": "tt",
+        "v_preset_v": V_PRESET,
+        "theta_under": 0.889,
+        "theta_over": 1.143,
+        "c_loop_f": CLOOP,
+        "preset_tau_s": 30e-9,
+        "leak_awake_a": 0.0,
+        "leak_standby_a": 0.0,
+        "recovery_sink_a": 5e-6,
+        "recovery_source_a": 5e-6,
+        "range_low_v": 0.45,
+        "range_high_v": 1.26,
+        "line": {
+            "shape_band": 3,
+            "vctrl_v": vctrl,
+            "delay_s": [T * math.exp(-beta * (v - V_PRESET)) for v in vctrl],
+            "measured": [True] * len(vctrl),
+            "delay_at_preset_s": [T * (0.7 + 0.1 * band) for band in range(8)],
+        },
+        "pdcp": {
+            "vctrl_v": 0.85,
+            "p8_late_s": late,
+            "trims": [8, 15],
+            "charge_c": [[KPD * e for e in late], [1.3 * KPD * e for e in late]],
+        },
+    }
+    data.update(changes)
+    return data
+
+
+@pytest.fixture
+def parameters():
+    return model.parameters_from_dict(synthetic())
+
+
+# bandwidth
+
+def closed_form_mhz(a, reference_hz):
+    return math.acos(1 - a * a / (2 * (1 - a))) * reference_hz / (2 * math.pi) / 1e6
+
+
+@pytest.mark.parametrize("a", [0.1, 0.15, 0.2, 0.25, 0.4])
+def test_bandwidth_matches_closed_form(a):
+    assert model.bandwidth_hz(a, 75e6) / 1e6 == pytest.approx(closed_form_mhz(a, 75e6), rel=1e-6)
+
+
+def test_bandwidth_at_design_point():
+    assert model.bandwidth_hz(0.2, 75e6) / 1e6 == pytest.approx(2.7, abs=0.05)
+
+
+def test_loop_factor_of_synthetic_set(parameters):
+    assert model.loop_factor(parameters, 3, 8) == pytest.approx(0.2, rel=1e-3)
+
+
+# step response
+
+def test_linear_loop_decays_geometrically(parameters):
+    start = model.lock_vctrl(parameters, 3) + 1e-5
+    errors = model.settle(parameters, 3, 8, start, np.full(40, T), share=1.0)
+    # the flags hold the pump off for the first two samples
+    ratios = errors[3:20] / errors[2:19]
+    assert ratios == pytest.approx(np.full(17, 0.8), rel=1e-3)
+
+
+def test_cell0_share_gives_second_order_recursion(parameters):
+    start = model.lock_vctrl(parameters, 3) + 1e-5
+    share, a = model.CELL0_SHARE, 0.2
+    e = model.settle(parameters, 3, 8, start, np.full(40, T))
+    predicted = (1 - a * share) * e[3:20] - a * (1 - share) * e[2:19]
+    assert e[4:21] == pytest.approx(predicted, rel=2e-3)
+
+
+def test_step_time_constant_of_linear_loop(parameters):
+    tau = model.step_time_constant(parameters, 3, 8, share=1.0)
+    assert tau == pytest.approx(-1 / math.log(0.8), rel=0.05)
+
+
+# parameter sets
+
+def test_made_up_corner_fails():
+    with pytest.raises(ValueError):
+        model.load_parameters("nokit")
+
+
+def test_missing_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "PARAMETERS", tmp_path)
+    with pytest.raises(ValueError):
+        model.load_parameters("tt")
+
+
+def test_garbled_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "PARAMETERS", tmp_path)
+    (tmp_path / "tt.json").write_text('{"corner": "tt", "v_preset_v": ')
+    with pytest.raises(ValueError):
+        model.load_parameters("tt")
+
+
+def test_file_round_trip(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "PARAMETERS", tmp_path)
+    (tmp_path / "tt.json").write_text(json.dumps(synthetic()))
+    assert model.load_parameters("tt").c_loop == CLOOP
+
+
+@pytest.mark.parametrize("key", ["c_loop_f", "theta_over", "line", "pdcp"])
+def test_missing_key_fails(key):
+    data = synthetic()
+    del data[key]
+    with pytest.raises(ValueError):
+        model.parameters_from_dict(data)
+
+
+@pytest.mark.parametrize("changes", [
+    {"c_loop_f": "16p"},
+    {"preset_tau_s": -1e-9},
+    {"theta_under": 1.1},
+    {"recovery_sink_a": None},
+    {"line": {"shape_band": 3, "vctrl_v": [0.5, 1.2], "delay_s": [1e-8], "measured": [True, True],
+              "delay_at_preset_s": [1e-8] * 8}},
+])
+def test_garbled_value_fails(changes):
+    with pytest.raises(ValueError):
+        model.parameters_from_dict(synthetic(**changes))
+
+
+def test_trim_table(tmp_path):
+    path = tmp_path / "table.memh"
+    path.write_text("// band 0 first\n" + "\n".join("8 // code" if k else "f" for k in range(8)) + "\n")
+    assert model.read_trim_table(path) == [15, 8, 8, 8, 8, 8, 8, 8]
+    path.write_text("8\n" * 7)
+    with pytest.raises(ValueError):
+        model.read_trim_table(path)
+    path.write_text("8\n" * 7 + "10\n")
+    with pytest.raises(ValueError):
+        model.read_trim_table(path)
+
+
+# cycles
+
+def flags_after(parameters, vctrl, band, cycles=4):
+    loop = model.Loop(parameters, 75e6, vctrl)
+    flags = [loop.cycle(band, 8, preset=False, pump_en=False, standby=False) for _ in range(cycles)]
+    return flags
+
+
+def test_slow_line_reads_vover(parameters):
+    # band 7 at 0.6 V is far longer than a period
+    flags = flags_after(parameters, 0.6, 7)
+    assert flags[0] == (False, False)
+    assert flags[-1] == (False, True)
+
+
+def test_fast_line_reads_vunder(parameters):
+    flags = flags_after(parameters, 1.1, 0)
+    assert flags[-1] == (True, False)
+
+
+def test_flags_clear_in_window(parameters):
+    assert flags_after(parameters, V_PRESET, 3)[-1] == (False, False)
+
+
+def test_preset_time_constant(parameters):
+    loop = model.Loop(parameters, 75e6)
+    k = 10
+    for _ in range(k):
+        loop.cycle(3, 8, preset=True, pump_en=False, standby=False)
+    expected = V_PRESET * (1 - math.exp(-k * T / parameters.preset_tau))
+    assert loop.vctrl == pytest.approx(expected, rel=1e-9)
+
+
+def test_standby_drifts_by_leakage_only():
+    parameters = model.parameters_from_dict(synthetic(leak_standby_a=1e-9))
+    loop = model.Loop(parameters, 75e6, 0.9)
+    for _ in range(100):
+        assert loop.cycle(3, 8, preset=True, pump_en=True, standby=True) == (False, False)
+    assert loop.vctrl == pytest.approx(0.9 + 1e-9 * 100 * T / CLOOP, rel=1e-12)
+
+
+def test_band_search_picks_the_window(parameters):
+    assert model.band_search(parameters) == 3
+    assert model.band_search(parameters, reference_hz=1 / (1.25 * T)) in (5, 6)
