@@ -200,3 +200,17 @@ def test_standby_drifts_by_leakage_only():
 def test_band_search_picks_the_window(parameters):
     assert model.band_search(parameters) == 3
     assert model.band_search(parameters, reference_hz=1 / (1.25 * T)) in (5, 6)
+
+
+# drift from the committed set
+
+def test_drift_of_a_set_against_itself_is_zero():
+    assert model.drift_pct(synthetic(), synthetic())[0] == 0
+
+
+def test_drift_finds_the_largest_change():
+    fresh = synthetic(c_loop_f=CLOOP * 1.05)
+    fresh["line"]["delay_at_preset_s"][2] *= 1.02
+    drift, where = model.drift_pct(fresh, synthetic())
+    assert drift == pytest.approx(5.0)
+    assert where == "c_loop_f"
