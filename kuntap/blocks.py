@@ -65,33 +65,29 @@ def points_deck(corner, kit, points, name, periods=4):
     """Open lines as in the line bench, each on its own band pins and vctrl.
 
     A point is (band, vctrl): a number in volts, or a string such as "+0.08" for an offset from
-    the v_preset of a kt_bias in the same deck, which spares a run to find v_preset first.
+    the v_preset of a kt_bias in the same deck, which spares a run to find v_preset first. The
+    lines and their stimulus are cut from the line bench's own deck, so they follow its changes.
     """
+    text = line.line_deck(corner, kit, 0, [0.5], name, periods)
+    head, rest = text.split("\nvband0 ", 1)
+    body = rest.split("\n", 3)[3].split("\n.options")[0]
+    if not body.startswith("vctrl_0 vctrl_0 0 ") or "Xline_0 " not in body:
+        raise spice.SimulationError("line bench deck not as expected: no vctrl_0 source or Xline_0")
+    template = body.split("\n", 1)[1]
+
     blocks = []
     for index, (band, v) in enumerate(points):
         n = f"_{index}"
-        taps = " ".join(f"tap{i}{n}" for i in range(8))
-        mons = " ".join(f"mon{i}{n}" for i in range(10))
-        pulses = " ".join(f"pb{i}{n}" for i in range(1, 9))
-        loads = "\n".join(f"cload_tap{i}{n} tap{i}{n} 0 20f" for i in range(8))
-        pins = "\n".join(f"vband{k}{n} band{k}{n} 0 {corner.vdd * ((band >> k) & 1)}" for k in range(3))
         if isinstance(v, str):
             source = f"evctrl{n} vctrl{n} offset{n} v_preset 0 1\nvoffset{n} offset{n} 0 {float(v)}"
         else:
             source = f"vctrl{n} vctrl{n} 0 {v:.4f}"
-        blocks.append(f"""{source}
-{pins}
-Xvcdl_bias{n} vctrl{n} 0 vbp{n} vdd 0 kt_vcdl_bias
-Xreceiver{n} ref_in 0 ref_buf{n} vdd 0 kt_input_buffer
-Xline{n} ref_buf{n} vctrl{n} vbp{n} band0{n} band1{n} band2{n} {taps} {mons} {pulses} vdd 0 kt_delay_line
-{loads}""")
+        pins = "\n".join(f"vband{k}{n} band{k}{n} 0 {corner.vdd * ((band >> k) & 1)}" for k in range(3))
+        block = re.sub(r"\bband(\d)\b", r"band\1_0", template)
+        block = re.sub(r"\b(\w+)_0\b", rf"\1{n}", block)
+        blocks.append(f"{source}\n{pins}\n{block}")
     saves = " ".join(f"v(mon0_{i}) v(mon8_{i}) v(vctrl_{i})" for i in range(len(points)))
-    return f"""* kuntap line points, {corner.name}
-{spice.includes(corner, ["kt_delay_line.spice"])}
-.include {kit}
-vdd vdd 0 {corner.vdd}
-vref ref_src 0 pulse(0 {corner.vdd} {line.REFERENCE_START:.3e} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})
-Xref_buffer ref_src 0 0 vdd vdd ref_in sky130_fd_sc_hd__clkbuf_2
+    return f"""{head}
 
 * v_preset with its receiving diodes, as in the line bench
 Xbias 0 ib_pd ib_win v_preset vdd 0 kt_bias
@@ -106,7 +102,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save {saves} v(v_preset)
-tran 33p {periods * PERIOD:.4e} 0 33p
+tran 33p {periods * line.PERIOD:.4e} 0 33p
 wrdata {name}.dat {saves} v(v_preset)
 quit
 .endc
