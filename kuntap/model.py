@@ -344,7 +344,7 @@ def _cycle(state, constants, xs, ys, ms, scale, errors, charges, period, preset,
     state[ERROR] = error
 
     # pump and recovery follow the flags registered at the start of the cycle
-    valid = state[VALID] >= 2
+    valid = state[VALID] >= VALID_SAMPLES
     charge = c[C_LEAK] * period
     if valid and pump_en and state[UNDER] == 0 and state[OVER] == 0 and not np.isinf(delay):
         charge += np.interp(error, errors, charges)
@@ -365,7 +365,7 @@ def _cycle(state, constants, xs, ys, ms, scale, errors, charges, period, preset,
     state[UNDER] = 1.0 if under else 0.0
     state[OVER] = 1.0 if over else 0.0
     state[VALID] += 1
-    if state[VALID] < 2:
+    if state[VALID] < VALID_SAMPLES:
         return False, False
     return under or v < c[C_RANGE_LOW], over or v > c[C_RANGE_HIGH]
 
@@ -404,7 +404,10 @@ class Loop:
 
     @property
     def error_s(self):
-        """T - D of the last cycle's compared edge, positive when P8 arrives early; nan in standby."""
+        """T - D of the last cycle's compared edge, positive when P8 arrives early.
+
+        nan in standby, minus infinity where the line passes no edge.
+        """
         return float(self._state[ERROR])
 
     def _tables(self, band, trim):
