@@ -214,3 +214,16 @@ def test_drift_finds_the_largest_change():
     drift, where = model.drift_pct(fresh, synthetic())
     assert drift == pytest.approx(5.0)
     assert where == "c_loop_f"
+
+
+# controller sequences
+
+def test_cold_lock_searches_to_the_window(parameters):
+    seconds, band = model.cold_lock_seconds(parameters, [8] * 8)
+    assert band == 3
+    assert model.COLD_BIAS_WAIT_S + 5 * parameters.preset_tau < seconds < 5e-6
+
+
+def test_relock_counts_bias_wait_and_preset(parameters):
+    seconds = model.relock_seconds(parameters, 3, 8)
+    assert model.BIAS_WAIT_S + 5 * parameters.preset_tau < seconds < 2e-6

@@ -1,0 +1,204 @@
+# Reference-cycle model
+
+The model steps the loop once a reference cycle, with every block reduced to the few numbers that
+its own bench measures at the corner. It is what the controller's cocotb bench closes around, and
+it gives the loop figures that would take hours of transistor simulation: bandwidth, overshoot,
+relock and cold lock. `python3 -m kuntap.model` measures the blocks at one corner, runs the model
+and prints the figures; `python3 -m kuntap.model --write-parameters` writes the committed sets in
+`kuntap/parameters/`.
+
+## Equations
+
+Cycle k compares the edge launched at P0 with its arrival at P8. We write its error as
+
+    e[k] = T[k] - D_eff[k],    D_eff[k] = s·D(v[k], band) + (1 - s)·D(v[k-1], band)
+
+so e is positive when P8 arrives early, the opposite sign to `measure.pair_errors`. Cell 0 shares
+vctrl, so the edge in flight sees about six eighths of a correction and the next edge the rest
+(s = 6/8). With a linear line and comparator this gives
+
+    e[k+1] = (1 - a·s)·e[k] - a·(1 - s)·e[k-1],    a = K_pd·K_dl/C_loop
+
+whose poles stay real up to a = 0.44. The charge of the cycle then moves vctrl:
+
+    v[k+1] = v[k] + (Q_pd(e[k]) + Q_window + I_leak·T[k]) / C_loop
+
+Q_pd is the measured charge a cycle, which acts only while pump_en is high and pwin marks the pair
+as true, that is, while both window flags registered at the start of the cycle are low. Q_window is
+the recovery current of the window generator times T: a sink while vunder is registered, a source
+while vover is registered, and nothing while the preset is closed. With the preset closed, vctrl
+then relaxes toward v_preset as
+
+    v ← v_preset + (v - v_preset)·exp(-T/τ_preset)
+
+At the end of the cycle the window generator samples the edge: vunder when D_eff < θ_under·T,
+vover when D_eff > θ_over·T or when the line passes no edge at that vctrl. The range comparators
+add vunder below their low trip and vover above their high trip. The flags drive the recovery and
+pwin from the next cycle on, and they are held low until two samples after power-up or standby.
+
+In standby there is no bias, so no pump, no recovery and no preset. vctrl drifts by the standby
+leakage, the flags are cleared and no edge passes, so error_s reads nan. Where the line passes no
+edge at all (vctrl below the dead point), error_s reads minus infinity and the flags read vover.
+
+## Interface
+
+| name | use |
+|---|---|
+| `load_parameters(corner)` | reads `kuntap/parameters/<corner>.json`; ValueError on a missing file, a missing key or a garbled value |
+| `Loop(parameters, reference_hz=75e6, vctrl=None)` | vctrl None starts at 0 V, the macro just powered up |
+| `Loop.cycle(band, trim, preset, pump_en, standby)` | advances one reference cycle and returns (vunder, vover) as sampled in it |
+| `Loop.reference_hz`, `Loop.parameters` | settable between cycles |
+| `Loop.error_s`, `Loop.vctrl` | the last cycle's error T − D and vctrl |
+| `read_trim_table()` | trim codes of bands 0 to 7 from `rtl/kt_trim_table.memh` |
+| `settle(parameters, band, trim, start_vctrl, periods)` | errors of a run in track from start_vctrl, one entry of periods a cycle |
+| `step_time_constant(parameters, band, trim)` | time constant in reference cycles after a +0.5 % period step from lock, fitted by `measure.settle_tau` |
+
+## Parameters
+
+Every number below is measured at the corner of the run, through `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST` under signoff or `benches/corners/<corner>.spice` locally, in six decks that
+run two at a time (`kuntap/blocks.py`). The line, comparator and window decks are cut from the
+line bench's own builders, so they follow its changes; the vctrl deck is the model's own.
+
+| symbol | key in the set | meaning | how it is measured |
+|---|---|---|---|
+| v_preset | `v_preset_v` | preset voltage of kt_bias | kt_bias with its receiving diodes, in each line deck; the lines at v_preset follow it through a bench buffer |
+| D(v, band) | `line` | P0-to-P8 delay of the open line | open lines as in the line bench, third edge, four periods: band 3 at 0.5 V, v_preset ± 0.03 V, v_preset ± 0.08 V and 1.2 V, and every band at v_preset, in two decks of seven lines |
+| Q_pd(e) | `pdcp` | charge into vctrl in one cycle against the P8 lateness −e | the line bench's comparator deck with vctrl held at 0.85 V: 30 cycles at zero error, then 0, ±25, ±100, ±250 and ±1000 ps for six cycles each, charge of the last; trim 8, the trim table's codes, and 15 when that leaves one code |
+| θ_under, θ_over | `theta_under`, `theta_over` | window thresholds as D/T | the line bench's window deck: 6 cycles at 0.8 T, 21 from 0.86 to 0.92 T, 21 from 1.11 to 1.17 T, 6 at 1.25 T (steps of 0.003 T) |
+| I_sink, I_source | `recovery_sink_a`, `recovery_source_a` | recovery current of the window generator | the same deck, current into the held vctrl over the last cycle at 0.8 T and at 1.25 T |
+| τ_preset | `preset_tau_s` | time constant of vctrl through the preset | kt_bias, kt_window_gen and the loop capacitor of kt_top, vctrl from 0 V, preset closed with the clocks stopped; fit of log excursion from a half to a hundredth |
+| I_leak | `leak_awake_a` | leakage into vctrl, awake | kt_window_gen with vctrl held at v_preset and the preset open, flags valid and clear, clocks stopped; mean over 350 to 450 ns |
+| I_leak, standby | `leak_standby_a` | leakage into vctrl in standby | kt_window_gen and kt_pdcp with the bias, all in standby; mean over 750 to 850 ns |
+| range trips | `range_low_v`, `range_high_v` | vctrl where the range comparators add vunder and vover | DC sweep of vctrl in 10 mV steps |
+| C_loop | `c_loop_f` | loop capacitance | the cap_mim_m3_1 on vctrl in kt_top, with its wire capacitance, charged by 1 µA |
+
+The pump's idle current in the awake leakage deck (`leak_pump_idle_a`) is recorded but not used,
+because the charge of the comparator at zero error already holds it. The awake reading is a few
+tenths of a nanoampere and reads larger at tt than at ss_hot, so it is more likely the tail of the
+window generator's settling than junction leakage. At 0.33 ps of static error a nanoampere it
+does not matter to any figure.
+
+The delay of every band is its delay at v_preset times the shape of band 3 across vctrl,
+interpolated as a monotone cubic in log D and extended in log D beyond the end points. Below a
+point where no edge reached P8 within four periods, the line is taken as dead. The scaling of one
+band's shape to the others is an assumption of the bench, which reads the other bands at v_preset
+only to keep its time; it has not been checked against a full band table. The charge at an
+unmeasured trim code is the nearest measured curve scaled by (r/r_measured)^p, where r = (17 +
+trim)/(37 − trim) is the window ratio of the trim and p is fitted to the measured codes.
+
+## Figures
+
+The band and trim are those the controller would pick at 75 MHz: band search from the mid code 3
+on the delays at v_preset, then the trim table. The bandwidth is that of a/(z − 1 + a), with a
+from K_pd at that trim, K_dl at the lock vctrl and C_loop. The overshoot comes from the model's
+response to a +0.5 % period step after 400 cycles of lock. Relock starts at a standby exit with
+the retained band's delay at v_preset just inside the threshold further from T (θ_over at every
+corner so far) and counts the bias wait, the preset, two flag-free samples and the acquisition
+until the error stays within 100 ps. Cold lock starts at 0 V with the bias wait, the preset, band
+search from code 3 and the lock wait.
+
+The controller's waits in these sequences are not measured. We take them from the architecture's
+budgets until the RTL gives its counts: a bias wait of 0.4 µs on standby exit (bias 0.3 and
+feedback 0.1) and 1 µs from power-up, a preset of five measured time constants, two-flop
+synchronisers on the flags, and acceptance after two flag-free samples in a row.
+
+| figure | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| band and trim picked at 75 MHz | 3, 8 | 2, 8 | 7, 8 | |
+| loop factor a | 0.215 | 0.107 | 0.368 | 0.15 to 0.25 (architecture) |
+| K_pd at that trim | 39.7 µA | 23.9 µA | 59.4 µA | |
+| K_dl at the lock vctrl | 87.0 ns/V | 80.6 ns/V | 88.6 ns/V | |
+| bandwidth_mhz | 2.90 | 1.36 | 5.57 | 1.5 to 4.5 (specification) |
+| overshoot_pct | 0 | 0 | 0 | no overshoot (specification) |
+| relock_us | 0.95 | 1.31 | 0.85 | at most 2 (specification) |
+| cold_lock_us | 1.49 | 1.83 | 1.57 | at most 40 (specification) |
+| step time constant | 3.80 cycles | 8.53 cycles | 2.01 cycles | |
+| static error T − D in lock | −10.0 ps | −20.6 ps | −5.8 ps | |
+
+These come from the model bench on the schematic, 21 December 2026. The parameter sets were
+measured by `python3 -m kuntap.model --write-parameters` at each corner, and the figures were then
+computed from those same runs by `python3 -m kuntap.model --corner <corner> --reuse-runs`, which
+reads the decks' results instead of simulating them again. TT_FRESH
+
+The bandwidth misses the specification's range at ss_hot and ff_cold, because the trim table still
+holds code 8 for every band. With the measured scaling, band 2 at ss_hot needs a trim of 10 or more
+for 1.5 MHz (15 gives 1.95 MHz), and band 7 at ff_cold needs 5 or less for 4.5 MHz (0 gives 3.1
+MHz). The codes below 8 are extrapolated from the two measured codes, 8 and 15, so the charge
+scales as the window ratio to the power 0.61 (tt), 0.65 (ss_hot) and 0.76 (ff_cold). Band 3 at tt
+stays between 1.9 and 4.2 MHz at every code. The static error is the comparator's offset at 0.85 V
+(−0.39, −0.48 and −0.33 fC at zero error, trim 8) and agrees in size with the 17 to 21 ps that the
+transistor loop settled toward at ss_hot.
+
+| value | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| v_preset | 0.8491 V | 0.8068 V | 0.8915 V |
+| θ_under, θ_over | 0.890, 1.143 | 0.893, 1.143 | 0.890, 1.143 |
+| τ_preset (settled to 1 mV) | 39.7 ns (270 ns) | 56.1 ns (374 ns) | 27.0 ns (185 ns) |
+| recovery sink, source | 5.06, 4.91 µA | 5.46, 5.31 µA | 4.98, 4.81 µA |
+| leakage awake, standby | −0.32, −0.10 nA | −0.17, +0.02 nA | −0.28, −0.10 nA |
+| range trips | 0.45, 1.26 V | 0.43, 1.20 V | 0.48, 1.32 V |
+| C_loop | 16.10 pF | 17.98 pF | 14.30 pF |
+| K_pd at trims 8 and 15 | 39.7, 54.7 µA | 23.9, 33.5 µA | 59.4, 88.3 µA |
+
+At ss_hot the high range trip sits at 1.20 V, the end of the vctrl range, as DR-25 of the design
+review found. At ff_cold the comparator's charge at zero error changes sign at trim 15 (+0.88 fC),
+so the offset there would be about −10 ps in the transistor bench's sign.
+
+## Run time
+
+The bench is over its budget of 10 minutes a corner. Generating the three sets took 20.2 (tt),
+19.2 (ss_hot) and 34.4 (ff_cold) minutes with two ngspice side by side, on a machine that ran
+eight to ten other simulations at the time (load average about 10 on 8 cores). The two line decks
+took 7.5 to 8.5 minutes, the two comparator decks about 5, the window deck about 6 and the vctrl
+deck about 4, each including about a minute of model loading. An earlier timing run with the
+machine almost idle took 5.1 minutes for a deck of six lines and 3.5 minutes for a comparator deck,
+which puts the whole bench near 11 minutes even then. The model itself takes under a second once
+numba has compiled it (about 10 s the first time, cached after).
+
+## Failures met
+
+**Leakage lost in trapezoidal ringing.** The first leakage deck held vctrl with an ideal source
+and used trap. After every edge in the deck the current into the held node rang from one time
+step to the next by several microamps, and the mean over 100 ns read 3.6 µA in standby, where an
+operating point gives 0.4 pA. The vctrl deck now uses Gear integration.
+
+**An in-window burst that was not in the window.** The flags of the leaking and presetting window
+generators are made valid by a short burst of monitor edges. With the burst's line at exactly T,
+P8 rises on the sampling edge and the window generator read vunder. The burst now runs at 1.05 T.
+Note that the vunder pin also carries the range comparator, which is set with vctrl at 0 V, so the
+deck checks the window generator's own flag flops instead of its pins.
+
+**A stale vover after standby.** Before the burst, a standby pulse alone was used to clear the
+flags with the clocks stopped. The over flop is a clear-type flop behind a NOR with the clear
+(see below), so over_q rose as standby fell and the source current, 4.9 µA at tt, flowed into the
+held vctrl. The burst of valid samples fixed the reading.
+
+**Line gain from points too far apart.** With band 3 read at v_preset ± 0.08 V only, the monotone
+cubic put K_dl at the tt lock point at 138 ns/V, because the line's delay triples from 0.85 to
+0.77 V. Points at ± 0.03 V bring it to 87 ns/V, close to the 95 ns/V of band 3 at tt in the
+Design review of the kuntap plan (DR-22). The lock point at any reference the band search lets through lies within about
+0.03 V of v_preset on this line.
+
+**A minute to load the models.** Every ngspice run here spends about a minute loading the
+kit's models before it simulates, even for an operating point. The bench therefore takes v_preset
+from a kt_bias inside the line decks instead of a run of its own, and reads the thresholds and
+both recovery currents from one window deck.
+
+## Differences from the circuits
+
+These were found while building the decks. The netlists are left as they are, and the model
+follows the architecture.
+
+- kt_window_gen drives sink_on and source_on from under_q and over_q alone, so the recovery
+  current also flows while the preset is closed, the fault of DR-16 in the Design review of the
+  kuntap plan. The model has no recovery while the preset is closed.
+- kt_window_gen's over flop is a clear-type flop, so over_q is high from standby exit until the
+  first sample, and the source current flows meanwhile. The window generator's design notes
+  describe a set-type flop there, which is not in the netlist.
+- kt_window_gen holds the flags and pwin off for one sample after standby (one valid flop); the
+  architecture asks for two, and the model holds them off for two.
+- The comparator's charge is measured with vctrl held at 0.85 V at every corner, as the line bench
+  holds it, not at the lock vctrl of the corner.
+- The bias and the comparator's feedback start at once in the model. The silence of the comparator
+  for about 22 cycles after power-up at ss_hot is not in the model.
