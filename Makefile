@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: setup loop loop-full loop-behavioural loop-timing line curves test signoff plots clean
+.PHONY: setup loop loop-full loop-behavioural loop-timing line curves model parameters logic test signoff plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -29,9 +29,16 @@ line: setup
 	$(PYTHON) -m kuntap.line --corner $(CORNER)
 
 # controller reset test and cocotb bench around the model, no corner
-.PHONY: logic
 logic: setup
 	$(PYTHON) -m kuntap.logic
+
+# block measurements at one corner, then the reference-cycle model's figures
+model: setup
+	$(PYTHON) -m kuntap.model --corner $(CORNER)
+
+# measure the model's parameter sets at the three corners, one after another, into kuntap/parameters
+parameters: setup
+	$(PYTHON) -m kuntap.model --write-parameters
 
 # tuning curves at the three corners for the plot, one corner at a time: each deck holds ten
 # lines and about 4 GB
