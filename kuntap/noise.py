@@ -44,7 +44,8 @@ WARM_CYCLES = 3
 STEP = 33e-12
 
 PUMP_TRIM = 8
-PUMP_CYCLES = 12
+# the comparator gives no charge for about 22 cycles after power-up at ss_hot
+PUMP_CYCLES = 32
 PUMP_STEP = 20e-12
 NOISE_SWEEP = "dec 10 1e3 2e10"
 
@@ -460,7 +461,7 @@ quit
 
 # pump
 
-PUMP_NODES = ["window_pump", "int_up", "int_down", "feedback", "pulse0_b"]
+PUMP_NODES = ["window_pump", "int_up", "int_down", "feedback", "int_bias", "pulse0_b"]
 
 
 def pump_controls(corner, drive):
@@ -512,9 +513,13 @@ def read_pump_transient(corner, period, name):
     low_at, high_at = pulse("pulse0_b", False)
     middle = 0.5 * (open_at + close_at)
     peaks = [float(np.interp(middle, t, data[f"v(xpdcp.{node})"])) for node in ("int_up", "int_down")]
+    if min(peaks) < 0.25 or abs(peaks[0] - peaks[1]) > 0.05:
+        raise spice.SimulationError(f"pump: integrator peaks {peaks[0]:.3f} and {peaks[1]:.3f} V "
+                                    "at zero error, not settled")
     return dict(window=close_at - open_at, integration=high_at - low_at, peak=float(np.mean(peaks)),
                 peak_split=peaks[0] - peaks[1],
-                feedback=float(np.interp(open_at, t, data["v(xpdcp.feedback)"])))
+                feedback=float(np.interp(open_at, t, data["v(xpdcp.feedback)"])),
+                integrator_bias=float(np.interp(low_at, t, data["v(xpdcp.int_bias)"])))
 
 
 def loop_capacitor():
@@ -530,12 +535,14 @@ def pump_noise_deck(corner, vctrl, pump, name):
     """.noise of kt_pdcp held in its comparison window at lock, then idle.
 
     The window state is forced on the internal nodes that the sequencer drives, with both
-    integrators at the measured peak and the pulse-control feedback at its measured level.
+    integrators at the measured peak and the pulse-control feedback at its measured level. The
+    integrators' bias is held too, because its noise reaches IntU and IntD alike and cancels in
+    the comparison.
     """
     vdd = corner.vdd
     held = {"window_pump": vdd, "window_pump_b": 0, "int_down": pump["peak"],
-            "feedback": pump["feedback"], "pulse0_b": 0, "pulse8_b": 0, "hold0": vdd, "hold8": vdd,
-            "reset_int": 0}
+            "feedback": pump["feedback"], "int_bias": pump["integrator_bias"], "pulse0_b": 0,
+            "pulse8_b": 0, "hold0": vdd, "hold8": vdd, "reset_int": 0}
     holds = "\n".join(f"vheld_{node} xpdcp.{node} 0 {level}" for node, level in held.items())
     return f"""* kuntap pump noise, {corner.name}
 {spice.includes(corner)}
@@ -822,8 +829,12 @@ def estimate(sources, loop_factor, reference_hz=None):
     peak += fold(f, reference_hz, spectra["pump_integrator"],
                  lambda x: rectangle_transform(integration, x)) / pump["integrator_c"] ** 2
     charge += 2 * (pump["gain"] * window) ** 2 * peak
+    # the charge becomes a phase error through K_pd; of the loop's value and the pump's own
+    # estimate the smaller is taken, which gives the larger error
     line_gain = abs(sources["probe"]["gain"])
-    pump_part = np.abs(share * loop * line_gain / (loop_factor * pump["loop_c"])) ** 2 * charge
+    kpd_loop = loop_factor * pump["loop_c"] / line_gain
+    kpd_pump = pump["gain"] * window * pump["integrator_i"] / pump["integrator_c"]
+    pump_part = np.abs(share * loop / min(kpd_loop, kpd_pump)) ** 2 * charge
 
     # combiner and output buffer, with the pulse NAND of each cell
     gates = sum(copies * fold(f, reference_hz, spectra[name], kernel("lane", node, edges))
@@ -839,8 +850,8 @@ def estimate(sources, loop_factor, reference_hz=None):
         cell_ps=jitter_rms(f, cell) * 1e12,
         line_gain_ns_per_v=line_gain * 1e9,
         loop_c_pf=pump["loop_c"] * 1e12,
-        kpd_from_loop_ua=loop_factor * pump["loop_c"] / line_gain * 1e6,
-        kpd_from_pump_ua=pump["gain"] * window * pump["integrator_i"] / pump["integrator_c"] * 1e6,
+        kpd_from_loop_ua=kpd_loop * 1e6,
+        kpd_from_pump_ua=kpd_pump * 1e6,
         frequency=f, densities=densities, total=total, loop_factor=loop_factor,
         isf_ends={key: max(abs(h[0]), abs(h[-1])) / np.max(np.abs(h)) for key, (phases, h) in isf.items()},
     )
@@ -855,7 +866,7 @@ def random_jitter(corner, loop_factor, band, vctrl, reference_hz=75e6, probe=Non
     return result
 
 
-def lock_vctrl(corner, band, reference_hz=75e6, start=0.85, tries=4):
+def lock_vctrl(corner, band, reference_hz=75e6, start=0.85, tries=6):
     """vctrl at which the open line's delay is one reference period, by Newton steps on probes."""
     period = 1 / reference_hz
     kit = spice.kit_cells(KIT, corner.workdir / "kit_cells.spice")
@@ -940,14 +951,18 @@ def main(argv=None):
     for (group, node), end in result["isf_ends"].items():
         if end > 0.2:
             print(f"note: the {node} sensitivity ends at {end:.0%} of its peak inside the kicked span")
+    for other in (0.15, 0.25):
+        if other != args.loop_factor:
+            print(f"at loop factor {other}: {estimate(result['sources'], other)['rj_rms_ps']:.3f} ps rms")
     for key in SOURCES:
         print(f"rj_{key}_ps = {result[f'{key}_ps']:.3f}")
     print(f"rj_rms_ps = {result['rj_rms_ps']:.3f}")
     print(f"run_minutes = {(time.monotonic() - started) / 60:.1f}")
     if args.plot:
         out = spice.ROOT / "doc" / "phase_noise.png"
-        plot(result, out, f"lane clock phase noise by source, {corner.name}, band {args.band}, "
-                          f"vctrl {vctrl:.3f} V, a = {args.loop_factor} (model estimate, schematic)")
+        plot(result, out, f"600 MHz lane clock by source, {corner.name}, band {args.band}, "
+                          f"vctrl {vctrl:.3f} V, a = {args.loop_factor}\n"
+                          f"model estimate from the schematic, {time.strftime('%d %B %Y')}")
         print(f"wrote {out}")
     return 0
 
