@@ -44,8 +44,11 @@ WARM_CYCLES = 3
 STEP = 33e-12
 
 PUMP_TRIM = 8
-# the comparator gives no charge for about 22 cycles after power-up at ss_hot
+# the comparator gives no charge for about 22 cycles after power-up at ss_hot; K_pd is read from
+# the last cycle at zero error and the last of a few at a small error
 PUMP_CYCLES = 32
+PUMP_ERROR = 50e-12
+PUMP_ERROR_CYCLES = 5
 PUMP_STEP = 20e-12
 NOISE_SWEEP = "dec 10 1e3 2e10"
 
@@ -59,8 +62,6 @@ def line_nodes(tag):
         "mons": [f"mon{i}{tag}" for i in range(10)],
         "pulses": [f"pb{i}{tag}" for i in range(1, 9)],
         "bias": {name: f"{name}{tag}" for name in BIAS_NODES},
-        "line": f"xline{tag}",
-        "vcdl_bias": f"xvcdl_bias{tag}",
     }
 
 
@@ -477,16 +478,17 @@ def pump_controls(corner, drive):
 
 
 def pump_transient_deck(corner, kit, vctrl, period, name):
-    """kt_pdcp at zero error with vctrl held at the lock level, to find its window and peaks."""
-    rises = 3e-9 + period * np.arange(PUMP_CYCLES)
-    saves = " ".join(f"v(xpdcp.{node})" for node in PUMP_NODES)
+    """kt_pdcp with vctrl held at the lock level, at zero error and then at a small one."""
+    rises = 3e-9 + period * np.arange(PUMP_CYCLES + PUMP_ERROR_CYCLES)
+    errors = np.where(np.arange(len(rises)) >= PUMP_CYCLES, PUMP_ERROR, 0.0)
+    saves = " ".join([f"v(xpdcp.{node})" for node in PUMP_NODES] + ["i(vhold)"])
     return f"""* kuntap pump at lock, {corner.name}
 {spice.includes(corner)}
 .include {kit}
 vdd vdd 0 {corner.vdd}
 vddb vddb 0 {corner.vdd}
 {driven_clock("p0", "mon0", rises, period / 2, corner.vdd)}
-{driven_clock("p8", "mon8", rises, period / 2, corner.vdd)}
+{driven_clock("p8", "mon8", rises + errors, period / 2, corner.vdd)}
 {pump_controls(corner, drive=True)}
 Xbias 0 ib_pd ib_win v_preset vdd 0 kt_bias
 Xdiode_win ib_win ib_win 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -516,7 +518,18 @@ def read_pump_transient(corner, period, name):
     if min(peaks) < 0.25 or abs(peaks[0] - peaks[1]) > 0.05:
         raise spice.SimulationError(f"pump: integrator peaks {peaks[0]:.3f} and {peaks[1]:.3f} V "
                                     "at zero error, not settled")
+
+    # charge into vctrl over a cycle, from half a period before its P0 edge
+    def charge(cycle):
+        rise = 3e-9 + period * cycle
+        span = (t >= rise - period / 2) & (t < rise + period / 2)
+        return integrate(data["i(vhold)"][span], t[span])
+
+    kpd = abs(charge(PUMP_CYCLES + PUMP_ERROR_CYCLES - 1) - charge(PUMP_CYCLES - 1)) / PUMP_ERROR
+    if kpd < 1e-6:
+        raise spice.SimulationError(f"pump: K_pd {kpd * 1e6:.2f} uA, the comparator gives no charge")
     return dict(window=close_at - open_at, integration=high_at - low_at, peak=float(np.mean(peaks)),
+                kpd=kpd,
                 peak_split=peaks[0] - peaks[1],
                 feedback=float(np.interp(open_at, t, data["v(xpdcp.feedback)"])),
                 integrator_bias=float(np.interp(low_at, t, data["v(xpdcp.int_bias)"])))
@@ -751,9 +764,8 @@ def measure_sources(corner, band, vctrl, reference_hz=75e6, probe=None):
         probe, isf = line_future.result()
 
     pump.update(gain=printed(pump_text, "gain"), integrator_c=printed(pump_text, "integrator"),
-                loop_c=printed(pump_text, "meter"),
-                integrator_i=abs(printed(pump_text, "i(vsense_up)")))
-    for name in ("window", "integration", "gain", "integrator_c", "loop_c", "integrator_i"):
+                loop_c=printed(pump_text, "meter"))
+    for name in ("window", "integration", "gain", "integrator_c", "loop_c", "kpd"):
         if not pump[name] > 0:
             raise spice.SimulationError(f"pump: {name} is {pump[name]}")
 
@@ -829,12 +841,10 @@ def estimate(sources, loop_factor, reference_hz=None):
     peak += fold(f, reference_hz, spectra["pump_integrator"],
                  lambda x: rectangle_transform(integration, x)) / pump["integrator_c"] ** 2
     charge += 2 * (pump["gain"] * window) ** 2 * peak
-    # the charge becomes a phase error through K_pd; of the loop's value and the pump's own
-    # estimate the smaller is taken, which gives the larger error
+    # The charge becomes a phase error through the K_pd of the same trim. A trim that lengthens
+    # the window scales the charge noise and K_pd alike, so the error does not depend on it.
     line_gain = abs(sources["probe"]["gain"])
-    kpd_loop = loop_factor * pump["loop_c"] / line_gain
-    kpd_pump = pump["gain"] * window * pump["integrator_i"] / pump["integrator_c"]
-    pump_part = np.abs(share * loop / min(kpd_loop, kpd_pump)) ** 2 * charge
+    pump_part = np.abs(share * loop / pump["kpd"]) ** 2 * charge
 
     # combiner and output buffer, with the pulse NAND of each cell
     gates = sum(copies * fold(f, reference_hz, spectra[name], kernel("lane", node, edges))
@@ -850,8 +860,8 @@ def estimate(sources, loop_factor, reference_hz=None):
         cell_ps=jitter_rms(f, cell) * 1e12,
         line_gain_ns_per_v=line_gain * 1e9,
         loop_c_pf=pump["loop_c"] * 1e12,
-        kpd_from_loop_ua=kpd_loop * 1e6,
-        kpd_from_pump_ua=kpd_pump * 1e6,
+        kpd_from_loop_ua=loop_factor * pump["loop_c"] / line_gain * 1e6,
+        kpd_ua=pump["kpd"] * 1e6,
         frequency=f, densities=densities, total=total, loop_factor=loop_factor,
         isf_ends={key: max(abs(h[0]), abs(h[-1])) / np.max(np.abs(h)) for key, (phases, h) in isf.items()},
     )
@@ -942,8 +952,8 @@ def main(argv=None):
     pump = result["sources"]["pump"]
     print(f"band {args.band}, vctrl {vctrl:.4f} V, loop factor {args.loop_factor}")
     print(f"line gain {result['line_gain_ns_per_v']:.1f} ns/V, C_loop {result['loop_c_pf']:.2f} pF, "
-          f"K_pd from the loop factor {result['kpd_from_loop_ua']:.1f} uA, "
-          f"from the pump's parts {result['kpd_from_pump_ua']:.1f} uA")
+          f"K_pd at trim {PUMP_TRIM} {result['kpd_ua']:.1f} uA "
+          f"(the loop factor with this line gain needs {result['kpd_from_loop_ua']:.1f} uA)")
     print(f"pump window {pump['window'] * 1e9:.3f} ns, integration {pump['integration'] * 1e9:.3f} ns, "
           f"peak {pump['peak']:.3f} V, C_int {pump['integrator_c'] * 1e15:.1f} fF")
     print(f"one cell's own delay noise in the band {result['cell_ps']:.3f} ps; "
@@ -951,9 +961,11 @@ def main(argv=None):
     for (group, node), end in result["isf_ends"].items():
         if end > 0.2:
             print(f"note: the {node} sensitivity ends at {end:.0%} of its peak inside the kicked span")
-    for other in (0.15, 0.25):
+    trimmed = pump["kpd"] * result["line_gain_ns_per_v"] * 1e-9 / pump["loop_c"]
+    for other in (0.15, 0.25, round(trimmed, 3)):
         if other != args.loop_factor:
             print(f"at loop factor {other}: {estimate(result['sources'], other)['rj_rms_ps']:.3f} ps rms")
+    print(f"(trim {PUMP_TRIM} gives a loop factor of {trimmed:.3f} here)")
     for key in SOURCES:
         print(f"rj_{key}_ps = {result[f'{key}_ps']:.3f}")
     print(f"rj_rms_ps = {result['rj_rms_ps']:.3f}")
