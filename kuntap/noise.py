@@ -227,17 +227,16 @@ def read_probe(corner, period, step_v, name):
     windows = {}
     for cell in KICKED_CELLS:
         for node in CELL_NODES:
-            leave, middle, arrive = transition(
+            leave, _, arrive = transition(
                 t, data[f"v({cell_node('_a', node, cell)})"], vdd, RISING[node], inputs[cell - 1])
             windows[("cell", node, cell)] = (inputs[cell - 1], leave, arrive)
     for edge in [*GATE_EDGES, *SHARED_EDGES]:
         names = GATE_NODES if edge in GATE_EDGES else SHARED_NODES
         for node in names:
-            leave, middle, arrive = transition(
+            leave, _, arrive = transition(
                 t, data[f"v({lane_node('_a', node, edge)})"], vdd, RISING[node], inputs[edge - 1])
             windows[("lane", node, edge)] = (inputs[edge - 1], leave, arrive)
-    lane = first_crossing(t, data["v(lane0_a)"], vdd / 2, True, inputs[0])
-    return dict(delay=delay, gain=gain, windows=windows, cycle=cycle, lane_first=lane - start)
+    return dict(delay=delay, gain=gain, windows=windows)
 
 
 # kicks
