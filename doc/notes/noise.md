@@ -126,17 +126,18 @@ bench at every corner. The band that the controller would choose at ff_cold (DR-
 All rms figures are integrated from 10 kHz to 37.5 MHz. Every corner meets the specification's
 8 ps. The worst is ff_cold at 4.04 ps, or 4.24 ps at the loop factor of 0.48 that trim 8 gives
 there. The pump and vctrl share is over its 2 ps budget at every corner, and almost all of it is
-kt_vcdl_bias. That stage sets vbp for twenty starving PMOS devices from
-small devices (a 3.5 by 0.3 um replica and a 10.5 by 0.3 um diode) through a mirror ratio of 5.3,
-so its flicker reaches every cell at once. The loop removes it below its bandwidth, but from about
-0.4 MHz up it is the largest term on the lane clock at tt, with its peak near 3 MHz (see
-`doc/phase_noise.png`). The V-to-I stage that replaces this bias will need a run of its own. The
-cells' own noise falls as flicker up to about 1 MHz and is flat above, and the pump's own share
-stays near 1 ps.
+kt_vcdl_bias. That stage sets vbp for twenty starving PMOS devices from small devices (a 3.5 by
+0.3 um replica and a 10.5 by 0.3 um diode) through a mirror ratio of 5.3, so its flicker reaches
+every cell at once. The loop removes it below its bandwidth, but from about 0.4 MHz up it is the
+largest term on the lane clock at tt, with its peak near 3 MHz (below). The V-to-I stage that
+replaces this bias will need a run of its own. The cells' own noise falls as flicker up to about
+1 MHz and is flat above, and the pump's own share stays near 1 ps.
+
+![Phase noise of the lane clock by source at tt](../phase_noise.png)
 
 The runs took 8.5, 8.2 and 9.6 minutes with two ngspice side by side and six to nine other
 simulations on the machine, over the 5 minutes a corner that the estimate was meant to fit. The
-kick transient (13 cycles of two lines with their combiners) takes most of it. The lock search adds
+kick transient (14 cycles of two lines with their combiners) takes most of it. The lock search adds
 one minute a probe, one probe at ss_hot and three at tt and ff_cold.
 
 ## Faults met while building the estimate
