@@ -1,27 +1,27 @@
 # Random jitter and phase noise of the lane clock
 
 ngspice has no periodic noise analysis, and its devices make no noise in a transient. The random
-jitter of the lane clock is therefore a model estimate, put together from three kinds of
-simulation of the schematic: charge kicks that give each node's impulse sensitivity, `.noise` runs
-that give each node's current noise at the bias point of the lane's rising edge, and the sampled
-loop that shapes both. The jitter of a noiseless transient is never reported as random jitter.
-`python3 -m kuntap.noise --corner X` runs the whole estimate at one corner and prints
-`rj_rms_ps`; `--plot` also writes `doc/phase_noise.png`.
+jitter of the lane clock is therefore a model estimate, put together from three kinds of simulation
+of the schematic: charge kicks that give each node's impulse sensitivity, `.noise` runs that give
+each node's current noise at the bias point of the lane's rising edge, and the sampled loop that
+shapes both. The jitter of a noiseless transient is never reported as random jitter.
+`python3 -m kuntap.noise --corner X` runs the whole estimate at one corner and prints `rj_rms_ps`,
+and with `--plot` it also draws the phase noise by source into `doc/phase_noise.png`.
 
 ## How the estimate is formed
 
 **Impulse sensitivity.** One transient holds two identical open lines at the lock vctrl, each with
 its receiver, kt_vcdl_bias, combiner and output buffer. The first line takes small charge kicks
-(triangles of 20 ps or 10 ps), each on one node at its own phase of the cycle, and the second
-stays quiet. Cells 4 to 7 take 36 kicks of 2 fC between them, each cell one kick a cycle, on the
-starved stage nodes s1 and s2 (14 each) and on the restore nodes s2b and out (4 each). The shift of
-each cell is its own tap's shift less that of the tap before it. The taps and lane 0 drive bench RC
-meters (300 ps and 100 ps), so that each crossing is read on a smooth ramp. The lane path takes 29 kicks of
-1 fC on lane edges that start at P0 to P2, ahead of every kicked cell: the pulse NAND, first-level
-gate and NOR of pulse 2 (3 each) and the output NAND and the four buffer stages (4 each), read on
-lane 0. The sensitivity h(t) of a node is the shift over the
-charge, and between kicks it is taken as piecewise linear, closed to zero one kick spacing beyond
-the first and last kick.
+(triangles of 20 ps or 10 ps), each on one node at its own phase of the cycle, and the second stays
+quiet. Cells 4 to 7 take 36 kicks of 2 fC between them, each cell one kick a cycle, on the starved
+stage nodes s1 and s2 (14 each) and on the restore nodes s2b and out (4 each). The shift of each
+cell is its own tap's shift less that of the tap before it. The taps and lane 0 drive bench RC
+meters (300 ps and 100 ps), so that each crossing is read on a smooth ramp. The lane path takes 29
+kicks of 1 fC on lane edges that start at P0 to P2, ahead of every kicked cell: the pulse NAND,
+first-level gate and NOR of pulse 2 (3 each) and the output NAND and the four buffer stages (4
+each), read on lane 0. The sensitivity h(t) of a node is the shift over the charge, and between
+kicks it is taken as piecewise linear, closed to zero one kick spacing beyond the first and last
+kick.
 
 **Device noise.** In a `.noise` deck each kicked node is held at half supply by a sensing source,
 with its neighbours held so that the devices that drive it are in the state of the lane's rising
@@ -29,11 +29,11 @@ edge (the starving NMOS and its switch for s1, the starving PMOS and its switch 
 The current in the sensing source gives the node's noise current density from 1 kHz to 20 GHz,
 flicker included. The deck holds two lines. In the first, vbp comes from kt_vcdl_bias. In the
 second, vbp is held by an ideal source at the first line's operating point, so its noise is the
-cells' own, and the difference is the bias stage's noise, which is common to every cell. The
-default sparse solver is used, because KLU breaks `.noise`.
+cells' own, and the difference is the bias stage's noise, which is common to every cell. The default
+sparse solver is used, because KLU breaks `.noise`.
 
-**Pump.** A transient of kt_pdcp at trim 8 with vctrl held at the lock level runs 32 cycles at
-zero error and then 5 at +50 ps. The last cycle at zero error gives the comparison window, the
+**Pump.** A transient of kt_pdcp at trim 8 with vctrl held at the lock level runs 32 cycles at zero
+error and then 5 at +50 ps. The last cycle at zero error gives the comparison window, the
 integration time, the integrators' peak level and the pulse-control feedback level, and the change
 of charge between the last cycles of the two parts gives K_pd. A `.noise` deck then forces the
 sequencer's nodes into the window state, with both integrators at the peak and the feedback at its
@@ -41,8 +41,8 @@ level, and reads three densities: the pump's output current into vctrl during th
 output while idle, and the integrating current of IntU. The integrators' shared bias is held by an
 ideal source in that deck, because its noise reaches IntU and IntD alike and cancels in the
 comparison. An AC run of the same deck gives the comparator's transconductance onto vctrl (G) and
-the integrator capacitance C_int. It also measures C_loop on a kit MIM of kt_top's size, so the
-run can print the K_pd that the given loop factor would need.
+the integrator capacitance C_int. It also measures C_loop on a kit MIM of kt_top's size, so the run
+can print the K_pd that the given loop factor would need.
 
 **Once a cycle.** Each source becomes a sequence with one value a reference cycle, the delay shift
 of one edge or the charge of one cycle. Its one-sided density is
@@ -58,9 +58,9 @@ noise, times G and the window length.
 edges, cell j moves 8 - j of them, and cell 8 moves none. Below f_ref/2 we take the lane clock's
 density as that of the mean of the eight edges of one reference cycle. This is exact for noise that
 is independent from edge to edge and for noise common to all eight. The loop compares P8 with the
-next P0 and corrects the delay from P0 to P8 by x each cycle, x/8 in each of cells 0 to 8, with
-H = a/(z - 1 + a) and z = exp(j 2 pi f / f_ref). The mean edge takes c = 36/64 of x, and the
-densities on the lane clock are these.
+next P0 and corrects the delay from P0 to P8 by x each cycle, x/8 in each of cells 0 to 8, with H =
+a/(z - 1 + a) and z = exp(j 2 pi f / f_ref). The mean edge takes c = 36/64 of x, and the densities
+on the lane clock are these.
 
 | source | density on the lane clock |
 |---|---|
@@ -71,10 +71,10 @@ densities on the lane clock are these.
 
 The bias stage's term falls to zero at low offsets, which is the loop's high-pass on the line's
 whole delay. The line cells' term does not, because the loop corrects only the sum of the
-independent cells between P0 and P8, not how it is shared among the edges. The rms jitter is the square root of the density integrated from 10 kHz to
-37.5 MHz, and the phase noise of the 600 MHz clock is L(f) = 10 log10((2 pi 600 MHz)^2 S(f) / 2).
-The tests check this integral on a flat phase noise and the loop's high-pass on a flat input
-against their closed forms.
+independent cells between P0 and P8, not how it is shared among the edges. The rms jitter is the
+square root of the density integrated from 10 kHz to 37.5 MHz, and the phase noise of the 600 MHz
+clock is L(f) = 10 log10((2 pi 600 MHz)^2 S(f) / 2). The tests check this integral on a flat phase
+noise and the loop's high-pass on a flat input against their closed forms.
 
 ## Assumptions
 
@@ -83,30 +83,30 @@ against their closed forms.
 - Every cell has the sensitivity measured on cells 4 to 7, and every edge of a shared gate has the
   sensitivity measured on pulses 1 and 3. The first-level gates, NOR gates and pulse NANDs of the
   other pulses are taken to match those of pulse 2.
-- A node's noise density is taken at half supply with its driving devices fully on, and applied
-  over the whole kicked span. Before and after the slew the real devices carry less current, so
-  this errs high.
-- The bias stage's noise reaches every cell at the same moment, and its shares through s1 and s2
-  are added in amplitude. Both err high.
+- A node's noise density is taken at half supply with its driving devices fully on, and applied over
+  the whole kicked span. Before and after the slew the real devices carry less current, so this errs
+  high.
+- The bias stage's noise reaches every cell at the same moment, and its shares through s1 and s2 are
+  added in amplitude. Both err high.
 - The pump's window density comes from a DC state with the sequencer's nodes forced, and the pump
   mirrors' settling after the window is ignored. The integrators' own current sources are
   independent of each other.
 - The loop is the first-order sampled loop at the given loop factor. The comparator's latency and
   the edge in flight are ignored.
-- The pump's charge becomes a phase error through the K_pd measured at trim 8. A trim that
-  lengthens the window scales the charge noise and K_pd alike, so the trim that sets the loop
-  factor is not modelled.
+- The pump's charge becomes a phase error through the K_pd measured at trim 8. A trim that lengthens
+  the window scales the charge noise and K_pd alike, so the trim that sets the loop factor is not
+  modelled.
 - vctrl takes no noise other than the pump's. The window generator and its preset switch are not in
   the deck.
 - The kit's noise models are taken as given. Its BSIM flicker parameters set most of the result.
 
 ## Figures
 
-All figures are model estimates from the schematic, made on 21 December 2026 by
-`python3 -m kuntap.noise --corner X --vctrl V` with band 3 and a loop factor of 0.2 (the
-trimmed target). V is the lock point that the module's open-line search (the same command
-without `--vctrl`) found that day, where the line's delay is within 1 % of 13.33 ns. Band 3 is the band of the loop
-bench at every corner. The band that the controller would choose at ff_cold (DR-23) was not run.
+All figures are model estimates from the schematic, made on 21 December 2026 by `python3 -m
+kuntap.noise --corner X --vctrl V` with band 3 and a loop factor of 0.2 (the trimmed target). V is
+the lock point that the module's open-line search (the same command without `--vctrl`) found that
+day, where the line's delay is within 1 % of 13.33 ns. Band 3 is the band of the loop bench at every
+corner. The band that the controller would choose at ff_cold (DR-23) was not run.
 
 | figure | tt | ss_hot | ff_cold | budget |
 |---|---|---|---|---|
@@ -123,22 +123,22 @@ bench at every corner. The band that the controller would choose at ff_cold (DR-
 | random jitter, a = 0.15 and 0.25 | 3.98, 3.99 ps | 3.59, 3.65 ps | 4.04, 4.06 ps | |
 | random jitter at trim 8's loop factor | 0.22: between the two above | 0.086: 3.59 ps | 0.477: 4.24 ps | |
 
-All rms figures are integrated from 10 kHz to 37.5 MHz. Every corner meets the specification's
-8 ps. The worst is ff_cold at 4.04 ps, or 4.24 ps at the loop factor of 0.48 that trim 8 gives
-there. The pump and vctrl share is over its 2 ps budget at every corner, and almost all of it is
-kt_vcdl_bias. That stage sets vbp for twenty starving PMOS devices from small devices (a 3.5 by
-0.3 um replica and a 10.5 by 0.3 um diode) through a mirror ratio of 5.3, so its flicker reaches
-every cell at once. The loop removes it below its bandwidth, but from about 0.4 MHz up it is the
-largest term on the lane clock at tt, with its peak near 3 MHz (below). The V-to-I stage that
-replaces this bias will need a run of its own. The cells' own noise falls as flicker up to about
-1 MHz and is flat above, and the pump's own share stays near 1 ps.
+All rms figures are integrated from 10 kHz to 37.5 MHz. Every corner meets the specification's 8 ps.
+The worst is ff_cold at 4.04 ps, or 4.24 ps at the loop factor of 0.48 that trim 8 gives there. The
+pump and vctrl share is over its 2 ps budget at every corner, and almost all of it is kt_vcdl_bias.
+That stage sets vbp for twenty starving PMOS devices from small devices (a 3.5 by 0.3 um replica and
+a 10.5 by 0.3 um diode) through a mirror ratio of 5.3, so its flicker reaches every cell at once.
+The loop removes it below its bandwidth, but from about 0.4 MHz up it is the largest term on the
+lane clock at tt, with its peak near 3 MHz (below). The V-to-I stage that replaces this bias will
+need a run of its own. The cells' own noise falls as flicker up to about 1 MHz and is flat above,
+and the pump's own share stays near 1 ps.
 
 ![Phase noise of the lane clock by source at tt](../phase_noise.png)
 
 The runs took 8.5, 8.2 and 9.6 minutes with two ngspice side by side and six to nine other
-simulations on the machine, over the 5 minutes a corner that the estimate was meant to fit. The
-kick transient (14 cycles of two lines with their combiners) takes most of it. The lock search adds
-one minute a probe, one probe at ss_hot and three at tt and ff_cold.
+simulations on the machine, over the 5 minutes a corner that the estimate was meant to fit. The kick
+transient (14 cycles of two lines with their combiners) takes most of it. The lock search adds one
+minute a probe, one probe at ss_hot and three at tt and ff_cold.
 
 ## Faults met while building the estimate
 
@@ -149,16 +149,15 @@ sensitivities scattered by up to 40 %. The shifts are now read on bench RC meter
 lane 0, with a cubic through the four points around each crossing.
 
 **Pump read before it had settled.** The first pump transient ran 12 cycles. At ss_hot the
-comparator gives no charge for about 22 cycles after power-up, so the integrators' peak read
--0.02 V, the pump's gain came out as zero and so did its noise, without any error. The transient
-now runs 32 cycles, and the run fails when either peak is below 0.25 V or the two differ by more
-than 50 mV.
+comparator gives no charge for about 22 cycles after power-up, so the integrators' peak read -0.02
+V, the pump's gain came out as zero and so did its noise, without any error. The transient now runs
+32 cycles, and the run fails when either peak is below 0.25 V or the two differ by more than 50 mV.
 
 **Lane kicks moved a kicked cell.** With the kicks on the gates of pulse 4, which cell 4's pulse
 NAND drives, the sensitivities of cells 4 and 5 read up to 30 % apart. A kick there reaches cell 4
-through the NAND's gate capacitance while cell 4 switches. The lane path is now kicked only on
-edges that start at P0 to P2. A run at tt with the cell kicks alone agreed with it within about
-10 % at each kick.
+through the NAND's gate capacitance while cell 4 switches. The lane path is now kicked only on edges
+that start at P0 to P2. A run at tt with the cell kicks alone agreed with it within about 10 % at
+each kick.
 
 **Neighbouring cells share a kick.** Even with the cells kicked alone, the sensitivities of
 neighbouring cells kicked in the same cycle still differ by up to about 40 % at some phases, one
