@@ -791,6 +791,17 @@ GATE_PATH = {
 SOURCES = {"line": "line cells", "pump_vctrl": "pump and vctrl", "combiner_buffer": "combiner and output buffer"}
 
 
+def edge_kernel(phases, sensitivity, edges, period):
+    """A lane-path node's share of the mean of the eight lane edges, for the edges it carries (in T)."""
+    offsets_t = np.array(edges) * period
+
+    def transform(x):
+        comb = np.exp(-2j * np.pi * np.asarray(x)[..., None] * offsets_t).sum(-1) / MULTIPLY
+        return isf_transform(phases, sensitivity, x) * comb
+
+    return transform
+
+
 def common_spectrum(biased, ideal):
     """The part of a node's noise that comes through the bias stage."""
     frequency, values = biased
@@ -811,12 +822,11 @@ def estimate(sources, loop_factor, reference_hz=None):
     loop = loop_transfer(f, loop_factor, reference_hz)
     z = np.exp(2j * np.pi * f / reference_hz)
 
-    def kernel(group, node, offsets_t=(0.0,)):
+    def kernel(group, node, edges=None):
         phases, sensitivity = isf[(group, node)]
-        comb = lambda x: np.exp(-2j * np.pi * x[..., None] * np.array(offsets_t) * period).sum(-1)
-        if len(offsets_t) == 1:
+        if edges is None:
             return lambda x: isf_transform(phases, sensitivity, x)
-        return lambda x: isf_transform(phases, sensitivity, x) * comb(x) / MULTIPLY
+        return edge_kernel(phases, sensitivity, edges, period)
 
     # line: each cell's own noise, weighted by how many lane edges it moves, less the loop's share
     cell = sum(fold(f, reference_hz, spectra[OWN_SPECTRA[node]], kernel("cell", node)) for node in CELL_NODES)

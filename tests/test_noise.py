@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from kuntap.noise import (
+    edge_kernel,
     BAND_EDGES,
     fold,
     jitter_rms,
@@ -128,3 +129,18 @@ def with_value(value, row=5):
 def test_garbled_noise_output_fails(tmp_path, text):
     with pytest.raises(SimulationError):
         read_spectrum(write(tmp_path, text))
+
+
+# lane-path nodes
+
+def test_edges_of_one_node_and_of_eight_nodes_give_the_same_white_jitter():
+    # eight pulse NANDs with one edge each, or one output stage with all eight: both carry eight
+    # independent white-noise edges a cycle into the mean edge
+    phases = np.linspace(0, 100e-12, 6)
+    sensitivity = np.array([0.0, 1.0, 2.0, 2.0, 1.0, 0.0]) * 1e12
+    white = (np.array([1e2, 1e11]), np.array([1e-23, 1e-23]))
+    f = np.array([1e5, 1e7])
+    period = 1 / F_REF
+    single = 8 * fold(f, F_REF, white, edge_kernel(phases, sensitivity, [0], period))
+    shared = fold(f, F_REF, white, edge_kernel(phases, sensitivity, list(np.arange(8) / 8), period))
+    np.testing.assert_allclose(single, shared, rtol=0.03)
