@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from kuntap.noise import (
-    edge_kernel,
     BAND_EDGES,
+    edge_kernel,
     fold,
     jitter_rms,
     line_shaping,
