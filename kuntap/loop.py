@@ -378,24 +378,28 @@ def settling_run(model, parameters, band, trim, late):
 
 
 def judge_settling(errors, under, over, bounds, lanes_ok):
-    """Lock decision of each segment against its own starting error (the step's for a step segment)."""
+    """Lock decision of each segment against its own starting error.
+
+    A step segment is judged by the change of its error from the mean that the segment before it
+    locked to, against the 67 ps of the step, so that a static offset counts once.
+    """
     decisions = []
+    reference = 0.0
     for index, (first, last) in enumerate(bounds):
         own_start = errors[first] if index == 0 else STEP * NOMINAL_PERIOD
         window = slice(last - LOCK_CYCLES, last)
         decisions.append(measure.lock_decision(
-            np.arange(first, last)[-LOCK_CYCLES:] * NOMINAL_PERIOD, errors[window], own_start,
-            under[window], over[window], lanes_ok, cycles=LOCK_CYCLES))
+            np.arange(first, last)[-LOCK_CYCLES:] * NOMINAL_PERIOD, errors[window] - reference,
+            own_start, under[window], over[window], lanes_ok, cycles=LOCK_CYCLES))
+        reference = float(np.mean(errors[window]))
     return decisions
 
 
 def model_step_ratio(model, parameters, band, trim, cycles):
     """Per-cycle decay ratio of the model's error after a +0.5 % period step from lock."""
-    loop_model = model.Loop(parameters, 1 / NOMINAL_PERIOD,
-                            vctrl=model.lock_vctrl(parameters, band, NOMINAL_PERIOD))
-    loop_model.run(band, trim, np.full(MODEL_SEGMENTS[0][1], NOMINAL_PERIOD))
-    errors = loop_model.run(band, trim, np.full(cycles, NOMINAL_PERIOD * (1 + STEP)))
-    return measure.exponential_fit(np.asarray(errors))[2]
+    before = MODEL_SEGMENTS[0][1]
+    errors = model.step_response(parameters, band, trim, before=before, after=cycles)
+    return measure.exponential_fit(np.asarray(errors)[before:])[2]
 
 
 def two_run(args, corner, kit):
@@ -404,7 +408,7 @@ def two_run(args, corner, kit):
 
     started = time.monotonic()
     table = model.read_trim_table()
-    measured = blocks.measure_parameters(corner, sorted(set(table)))
+    measured = blocks.measure_parameters(corner, model.measured_trims(table))
     parameters = model.parameters_from_dict(measured, corner.name)
     band = args.band if args.band is not None else model.band_search(parameters, 1 / NOMINAL_PERIOD)
     trim = table[band]
@@ -415,14 +419,13 @@ def two_run(args, corner, kit):
     # transistors: started at the probed lock point, one period step
     args.vstart = estimate
     band, vlock, gain, short = short_run(args, corner, kit)
-    step_cycles = SHORT_SEGMENTS[1][1]
     transistor_ok = (short["count_ok"] and not short["under"] and not short["over"]
                      and short["right_share"] == 1.0)
 
     # model: the two settling runs, and the step response for the comparison
     runs = [settling_run(model, parameters, band, trim, late) for late in (False, True)]
     decisions = [judge_settling(*run, short["count_ok"]) for run in runs]
-    model_ratio = model_step_ratio(model, parameters, band, trim, step_cycles)
+    model_ratio = model_step_ratio(model, parameters, band, trim, len(short["step_errors"]))
     tau_model = measure.cycles_constant(model_ratio)
     tau_transistor = measure.cycles_constant(short["ratio"])
 

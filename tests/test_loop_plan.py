@@ -120,3 +120,28 @@ def test_early_p8_needs_vctrl_to_fall():
 def test_no_cycle_to_judge_fails():
     with pytest.raises(ValueError):
         correction_signs(np.full(10, 1 * PS), np.arange(10.0), 0.0)
+
+
+# settling run judged segment by segment
+
+from kuntap.loop import judge_settling  # noqa: E402
+
+
+def settling_trace(step_response):
+    start = decaying(10 * PS, 650 * PS, 0.8, cycles=200)
+    step = 10 * PS + step_response
+    errors = np.concatenate([start, step])
+    flags = np.zeros(len(errors), dtype=bool)
+    return errors, flags, flags, [(0, 200), (200, 300)]
+
+
+def test_step_ignored_reads_unlocked():
+    errors, under, over, bounds = settling_trace(np.full(100, 67 * PS))
+    decisions = judge_settling(errors, under, over, bounds, True)
+    assert decisions[0].locked == 1
+    assert decisions[1].locked == 0
+
+
+def test_step_followed_reads_locked_with_offset():
+    errors, under, over, bounds = settling_trace(decaying(0, 67 * PS, 0.8, cycles=100))
+    assert [d.locked for d in judge_settling(errors, under, over, bounds, True)] == [1, 1]
