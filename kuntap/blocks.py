@@ -123,19 +123,8 @@ def read_points(corner, points, name):
 def pdcp_deck(corner, kit, trim, name):
     """The line bench's comparator deck at another trim code and with the model's error list."""
     rises, errors = line.pdcp_schedule(PD_ERRORS)
-    text = line.pdcp_deck(corner, kit, rises, errors, name)
-    count = 0
-
-    def level(match):
-        nonlocal count
-        count += 1
-        bit = int(match.group(1))
-        return f"vset_t{bit} set_t{bit} 0 {corner.vdd * ((trim >> bit) & 1)}"
-
-    text = re.sub(r"^vset_t(\d) set_t\1 0 \S+$", level, text, flags=re.MULTILINE)
-    if count != 4:
-        raise spice.SimulationError(f"pdcp deck: {count} trim sources found, 4 expected")
-    return text
+    _, vctrl = line.pdcp_settings(corner, trim, None)
+    return line.pdcp_deck(corner, kit, rises, rises + errors, name, trim, vctrl)
 
 
 def pdcp_charges(corner, name):
