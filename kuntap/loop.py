@@ -353,8 +353,8 @@ def short_run(args, corner, kit):
     return band, vlock, gain, analyse_short(data, rises, periods, corner.vdd, segments[0][1])
 
 
-# Settling run of the two-run form, on the reference-cycle model with this corner's block
-# measurements: P8 early by START_ERROR_TARGET, then +0.5 %; and P8 late, then -0.5 %.
+# Settling run of the two-run form, on the reference-cycle model with this corner's parameter
+# set: P8 early by START_ERROR_TARGET, then +0.5 %; and P8 late, then -0.5 %.
 MODEL_SEGMENTS = [(1.0, 200), (None, 100)]
 
 
@@ -403,18 +403,19 @@ def model_step_ratio(model, parameters, band, trim, cycles):
 
 
 def two_run(args, corner, kit):
-    """Settling on the model with this corner's block measurements, then the short transistor run."""
-    from . import blocks, model
+    """Settling on the model with this corner's parameter set, then the short transistor run."""
+    from . import model
 
+    # The model runs on this corner's committed parameter set: the model bench of the same run
+    # measures the blocks afresh and holds that set to 10 %, and measuring them twice would
+    # double the bench's time.
     started = time.monotonic()
     table = model.read_trim_table()
-    measured = blocks.measure_parameters(corner, model.measured_trims(table))
-    parameters = model.parameters_from_dict(measured, corner.name)
+    parameters = model.load_parameters(corner.name)
     band = args.band if args.band is not None else model.band_search(parameters, 1 / NOMINAL_PERIOD)
     trim = table[band]
     args.band, args.trim = band, trim
     estimate = model.lock_vctrl(parameters, band, NOMINAL_PERIOD)
-    measured_minutes = (time.monotonic() - started) / 60
 
     # transistors: started at the probed lock point, one period step
     args.vstart = estimate
@@ -443,9 +444,9 @@ def two_run(args, corner, kit):
     print(f"transistors: lane edges and compared pairs complete {int(short['count_ok'])}, "
           f"vunder {int(short['under'])}, vover {int(short['over'])}")
     print(f"time constant after the step: model {tau_model:.2f}, transistors {tau_transistor:.2f} cycles")
-    print("runs: start_error_ps and the settling from the model run on this corner's block "
-          "measurements; static_phase_error_ps, dj_pp_ps, power_mw and the count from the "
-          "transistor run (schematic)")
+    print("runs: start_error_ps and the settling from the model on this corner's committed "
+          "parameter set; static_phase_error_ps, dj_pp_ps, power_mw, the count and the "
+          "correction from the transistor run (schematic)")
 
     locked = int(transistor_ok and all(d.locked for run in decisions for d in run))
     start_error = min(abs(run[0][0]) for run in runs)
@@ -458,7 +459,6 @@ def two_run(args, corner, kit):
     print(f"dj_pp_ps = {short['jitter'] * 1e12:.2f}")
     print(f"power_mw = {short['power'] * 1e3:.3f}")
     print(f"tau_error_pct = {abs(tau_model - tau_transistor) / tau_transistor * 100:.1f}")
-    print(f"measure_minutes = {measured_minutes:.1f}")
     print(f"run_minutes = {(time.monotonic() - started) / 60:.1f}")
     return 0
 
