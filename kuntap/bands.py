@@ -150,3 +150,19 @@ def _solve_lock(fit, target, points):
     if not real:
         raise ValueError("lock point outside the fitted points")
     return float(min(real, key=lambda r: abs(r - np.mean(points))))
+
+
+def unpaired_points(vctrl, delay, measured, period=REFERENCE_PERIOD):
+    """measured, less the points whose delay exceeds that of the next higher vctrl by a period.
+
+    The line bench pairs edges by count, so a first edge lost inside the line at start-up makes a
+    point read one period long. Such a point cannot be told from a true delay, and no vctrl step
+    of the band table moves the delay by a whole period, so it is not counted.
+    """
+    vctrl, delay = np.asarray(vctrl, dtype=float), np.asarray(delay, dtype=float)
+    measured = np.array(measured, dtype=bool)
+    order = np.argsort(vctrl)
+    for low, high in zip(order[:-1], order[1:]):
+        if measured[high] and delay[low] > delay[high] + period:
+            measured[low] = False
+    return measured

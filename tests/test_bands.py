@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kuntap.bands import acquirable_interval, band_coverage, lock_gain
+from kuntap.bands import acquirable_interval, band_coverage, lock_gain, unpaired_points
 
 NS = 1e-9
 
@@ -133,3 +133,12 @@ def test_lock_gain_skips_points_without_edges():
     assert lock_gain(vctrl, delay, 30 * NS, [False, True, True, True]) is None
     v_lock, _ = lock_gain(vctrl, delay, 13 * NS, [False, True, True, True])
     assert 0.7 < v_lock < 0.8
+
+
+def test_point_a_period_long_not_counted():
+    # at 0.72 V the first edge was lost, so the pairs read 11.8 ns + 13.3 ns
+    vctrl = [0.72, 0.80, 1.2]
+    delay = [25.1 * NS, 7.1 * NS, 3.2 * NS]
+    assert list(unpaired_points(vctrl, delay, [True] * 3, 13.3 * NS)) == [False, True, True]
+    delay = [11.8 * NS, 7.1 * NS, 3.2 * NS]
+    assert list(unpaired_points(vctrl, delay, [True] * 3, 13.3 * NS)) == [True, True, True]
