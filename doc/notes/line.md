@@ -103,6 +103,17 @@ line passes every edge. The band table now runs from 80 mV under v_preset (1.2 t
 delay there) to 1.2 V, and the bench prints, for each band, the fraction of its delay at v_preset
 that it reaches at both ends.
 
+## A lost first edge read as one period more
+
+At ff_cold, 80 mV under v_preset (0.7248 V), bands 0 to 3 read 25.1, 28.0, 31.0 and 33.7 ns while
+band 4 read 23.4 ns. Less one period the four readings (11.8 to 20.4 ns) continue the steps of the
+bands above them. The first edge after DC had vanished inside the line (see "First edges after DC
+are slow"), and the bench, which pairs P0 and P8 edges by count, paired every later edge with the
+launch before it. The later pairs agree with each other, so the quarter-period check did not catch
+it. A point whose delay exceeds that of the next higher vctrl by more than a period is now not
+counted (kuntap.bands.unpaired_points). A lost edge at a point that does not jump by a period is
+still not caught; saving one monitor mid-line would settle it.
+
 ## Line bench too long
 
 In the CI run the line bench took 22 to 41 minutes a corner. The window-threshold sweep was the
