@@ -136,10 +136,24 @@ from v_preset only; the five-period decks came after it.
 
 ## Open points
 
-At ss_hot the gain at lock is about half that at ff_cold. There the switching devices in series
-with the starving devices are slow, so a smaller part of the delay follows the starving current.
-Wider switching devices would lift the gain at ss_hot, at the cost of input load and power. They
-have not been tried.
+At ss_hot the gain at lock is lower than at the other corners. There the switching devices in
+series with the starving devices are slow, so a smaller part of the delay follows the starving
+current. Wider switching devices would lift it, at the cost of input load and power. They have not
+been tried.
+
+The whole loop at tt with the new line (loop bench, band 3, trim 8, started at 0.7968 V with
+--vstart, schematic, 21 Dec 2026) settled from -575 ps to about +6 ps in the start segment and
+read locked there, with a static error of 6.2 ps and 3.1 ps of wander. In both step segments it
+reached the step within about 12 cycles and then crept by 5 to 10 ps over the next ten, so the
+wander (6.0 and 10.7 ps) failed the 5 ps of the lock definition and the run reads unlocked. The
+error fell by about 0.81 a cycle after the start slew and 0.85 after the +0.5 % step, a loop factor
+of 0.15 to 0.19 at trim 8. Power in lock was 3.15 mW against 3.34 mW with the first line. The
+slow creep has not been traced. The bias mirrors settle within about a cycle by hand estimate, so
+they are a suspect only once measured.
+
+The loop bench's own line probe reads the line at 0.8, 0.9 and 1.0 V and asks for the start
+delay (T - 650 ps) between them. With the new line band 3 locks at about 0.786 V at tt, so the
+probe refuses it. The run above therefore took its start vctrl from the line bench's band table.
 
 **Curve decks out of memory.** The tuning-curve decks hold ten lines of ten cells each, and one such
 ngspice run takes about 4 GB whether or not only the monitors are saved. With the three corners
