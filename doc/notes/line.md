@@ -88,9 +88,34 @@ bias notes). The bias branch draws about 80 uA at lock against 60 uA before.
 A second cut halved the resistor to 0.87 kOhm to raise the gain. In band 3 probe decks
 (schematic, 21 Dec 2026, secants around the lock point) the gain rose to about 55, 85 and
 above 100 ns/V at ss_hot, tt and ff_cold, the same spread as the first line, because the
-stage's own 1/gm then set the slope and it follows the temperature. We went back to 1.8 kOhm,
-which gives about 45, 65 and 80 ns/V in the same decks, and left the spread to the pump trim.
-The lock point of band 3 then sits near 0.79 V at every corner.
+stage's own 1/gm then set the slope and it follows the temperature. We went back to 1.8 kOhm and
+left the spread to the pump trim. The results are in the next section.
+
+## Line bench with the new bias
+
+Line bench decks, schematic, 21 Dec 2026. At tt the whole bench ran. At ss_hot and ff_cold the
+same band, gain and window decks were run by a script on the bench's own functions, without the
+phase comparator's transfer, and their window decks did not finish in time, so the rows there
+use the thresholds read at tt (0.8905 and 1.1430; the first CI run read the same at every corner).
+
+| figure | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| v_preset | 0.7936 V | 0.7832 V | 0.8048 V | |
+| lowest acquirable output | 401.1 MHz | 343.0 MHz | 425.7 MHz | at most 500 MHz |
+| highest acquirable output | 1208.0 MHz | 1150.0 MHz | 772.3 MHz | at least 700 MHz |
+| least band overlap | 19.1 % | 19.4 % | -54.8 % | at least 10 % |
+| bands accepted at 75 MHz | 3, 4 | 3 | 4, 5 | |
+| lock vctrl, K_dl | 0.786 V, 56.5 ns/V (band 3) | 0.788 V, 38.8 ns/V (band 3) | 0.808 V, 70.2 ns/V (band 4) | |
+| other accepted band | 0.817 V, 48.8 ns/V (band 4) | | 0.825 V, 76.9 ns/V (band 5) | |
+
+The gain at lock now spreads 38.8 to 76.9 ns/V over the corners (2.0 to 1), where the first line
+spread 66 to 128 ns/V for band 3. Every band reaches 0.38 to 0.68 of its delay at v_preset at
+1.2 V. Where the low point was counted, every band reaches 1.26 to 1.74 of its delay at v_preset
+40 to 80 mV under it. At ff_cold the overlap row fails on the reading, not on the line. Bands 0 to 3
+lost their first edge at 0.7248 V (next section), those points are not counted, and bands 0 to 2
+then reach no further than v_preset, which leaves gaps between them. Read one period shorter, as
+the steps of bands 4 to 6 suggest, those points give 389.6 MHz, 1293.3 MHz and 21.9 %. A band deck
+with warm-up edges or a mid-line monitor would settle it.
 
 ## Range rows counted a line that passed no edge
 
@@ -99,7 +124,7 @@ delay, and the range rows used that lower bound as if it were the delay at 0.5 V
 bench now marks a point as measured only when the third edge has left cell 8 and every later
 edge pairs with its launch within a quarter period. kuntap.bands drops every point at or below
 the highest unmeasured vctrl, so a band reaches only as far as the lowest vctrl from which the
-line passes every edge. The band table now runs from 80 mV under v_preset (1.2 to 1.5 times the
+line passes every edge. The band table now runs from 80 mV under v_preset (1.3 to 1.7 times the
 delay there) to 1.2 V, and the bench prints, for each band, the fraction of its delay at v_preset
 that it reaches at both ends.
 
@@ -111,8 +136,11 @@ bands above them. The first edge after DC had vanished inside the line (see "Fir
 are slow"), and the bench, which pairs P0 and P8 edges by count, paired every later edge with the
 launch before it. The later pairs agree with each other, so the quarter-period check did not catch
 it. A point whose delay exceeds that of the next higher vctrl by more than a period is now not
-counted (kuntap.bands.unpaired_points). A lost edge at a point that does not jump by a period is
-still not caught; saving one monitor mid-line would settle it.
+counted (kuntap.bands.unpaired_points). The rule is coarse both ways. A lost edge at a point that
+does not jump by a period is still not caught, and at ff_cold it also dropped band 7 at 0.7248 V
+(31.9 ns against 18.3 ns at v_preset), which follows the steps of bands 4 to 6 and is most likely
+true. A dropped point only shortens the band's reach, so the rows err on the safe side. Saving one
+monitor mid-line would settle it.
 
 ## Line bench too long
 
