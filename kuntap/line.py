@@ -464,7 +464,8 @@ def main(argv=None):
         lock = bands.lock_gain(*table[band][:2], PERIOD, table[band][2])
         if lock is None:
             raise spice.SimulationError(f"band {band}: no lock point at 75 MHz in the vctrl range")
-        print(f"band {band}: lock at {lock[0]:.4f} V, K_dl at lock {lock[1] * 1e9:.1f} ns/V")
+        print(f"band {band}: lock vctrl {lock[0]:.4f} V")
+        print(f"band {band}: K_dl at lock {lock[1] * 1e9:.1f} ns/V")
 
     # phase comparator at trim PD_TRIM
     pd = pdcp_transfer(corner)
