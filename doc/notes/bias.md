@@ -26,17 +26,19 @@ pull-down is cut off while ref_in keeps running.
 0.892 V at ss_hot, tt and ff_cold), while the line's starving current at a fixed vctrl moved
 with the corner, so at ff_cold the slowest band could not acquire below 573 MHz (DR-22). The
 line's vctrl now drives a V-to-I stage in kt_vcdl_bias, and kt_bias sets v_preset with a replica
-of that stage: four units of its nmos and two of its resistor, fed with 120 uA from the beta
-multiplier, twice the 60 uA nominal of the stage. The beta multiplier's output hardly moves over
+of that stage: four units of its nmos and two of its resistor, fed with 108 uA from the beta
+multiplier, twice the 54 uA nominal of the stage. The beta multiplier's output hardly moves over
 the corners (9.9, 10.1 and 10.9 uA at ff_cold, tt and ss_hot), so the line's starving current at
 v_preset is nearly the same at every corner. In bias_* (schematic, 21 Dec 2026) v_preset reads
-0.805, 0.812 and 0.820 V at ss_hot, tt and ff_cold, from 1.79, 1.51 and 1.27 kOhm, and the block
-draws 0.29 to 0.31 mW against 0.39 to 0.62 mW with the divider.
+0.783, 0.794 and 0.805 V at ss_hot, tt and ff_cold, from 1.84, 1.55 and 1.31 kOhm, and the block
+draws 0.27 to 0.28 mW against 0.39 to 0.62 mW with the divider. The nominal current was first
+120 uA and was lowered by a tenth so that band 3 at v_preset sits near one reference period at tt
+(0.967 T in the line bench).
 
 **The replica's mirror slowed the restart.** The first replica took its 140 uA from fourteen
 mirror units equal to the core's (w=16, l=2). That put about 3.6 pF of gate on vp, and the
 restart after standby went from about 100 ns to 260 to 296 ns, against the 300 ns limit. The
-replica's mirror now runs at l=1 (two devices of w=40), a quarter of that gate area, and the
-restart reads 116 to 149 ns over the corners. The shorter devices carry about a fifth more current
-than the same W/L at l=2, so their width was trimmed to give 120 uA (119.6 uA at tt, within 3 %
+replica's mirror now runs at l=1 (two devices of w=36), a quarter of that gate area, and the
+restart reads 113 to 146 ns over the corners. The shorter devices carry about a fifth more current
+than the same W/L at l=2, so their width was trimmed to give 108 uA (107.8 uA at tt, within 3 %
 at every corner).
