@@ -24,7 +24,8 @@ still counted from P0 exactly as before.
 | vunder, vover, pwin | out | flags to the controller, window to the pump |
 
 Every flag and both recovery currents wait for two valid samples after standby: two mon0 samples
-for the window flags, two reference samples for the range flags. No recovery current flows while the preset is closed.
+for the window flags, two reference samples for the range flags. No recovery current flows while
+the preset is closed.
 
 The sections below are the failures met while designing the block and its benches, with their
 cause and fix.
@@ -43,8 +44,7 @@ With pwin decoded straight from the flag flops it changed one clock-to-output de
 mon0 rising edge, which is exactly where the pump compares P0 with P8. A pump enabled between
 the two edges would see only one of them. pwin now goes through a flop clocked on the mon0
 falling edge, so it changes half a period away from the compared edges and is steady over the
-whole comparison. A flop set on the first sample holds pwin low after standby until the flags
-are valid.
+whole comparison. The valid chain holds pwin low after standby until the flags are valid.
 
 ## vover raised between standby and the first sample
 
