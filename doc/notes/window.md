@@ -225,6 +225,13 @@ the valid chains set in its nodeset, and reads the range trips at the last flag 
 ramp, because an operating point with the valid chain half set gave an early vunder edge at 0.4 V.
 These two changes to the deck were not run again before this note was written.
 
+## Thresholds after the changes
+
+The line bench's window sweep (`python3 -m kuntap.window thresholds --corner tt`, the same decks
+as `python3 -m kuntap.line`) gave theta_under = 0.8908 and theta_over = 1.1441 with the final
+netlist, from the schematic, run on 21 December 2026 at tt, against 0.891 and 1.144 before. The
+sweep was not run at ss_hot or ff_cold, and the window_thresholds block decks were not run again.
+
 ## Benches
 
 | bench | command | shows | time, CI |
