@@ -1,6 +1,6 @@
 * pdcp_compliance: kt_pdcp saturated charge and offset against the vctrl level, run at ss_hot for 1.71 V
-.include /work/main/benches/corners/tt.spice
-.include /work/main/analog/kt_pdcp.spice
+.include ../corners/tt.spice
+.include ../../analog/kt_pdcp.spice
 .options method=trap reltol=1e-3 abstol=1e-12
 
 .param period=13.333n first=8n tr=100p eps=0 vhold=0.85

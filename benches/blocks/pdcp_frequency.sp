@@ -1,6 +1,6 @@
 * pdcp_frequency: kt_pdcp gain, offset and saturated charge at 62.5 MHz (duty 40%) and 87.5 MHz (duty 60%)
-.include /work/main/benches/corners/tt.spice
-.include /work/main/analog/kt_pdcp.spice
+.include ../corners/tt.spice
+.include ../../analog/kt_pdcp.spice
 .options method=trap reltol=1e-3 abstol=1e-12
 
 .param period=16n duty=0.4 first=8n tr=100p eps=0

@@ -1,6 +1,6 @@
 * pdcp_idle: kt_pdcp standby supply current and the leakage into vctrl with the pump off
-.include /work/main/benches/corners/tt.spice
-.include /work/main/analog/kt_pdcp.spice
+.include ../corners/tt.spice
+.include ../../analog/kt_pdcp.spice
 .options method=trap reltol=1e-3 abstol=1e-13
 
 .param period=13.333n first=8n tr=100p vhold=0.85 ibias=10u

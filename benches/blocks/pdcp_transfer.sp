@@ -1,6 +1,6 @@
 * pdcp_transfer: kt_pdcp charge per cycle against the P0-to-P8 error, vctrl held at 0.85 V
-.include /work/main/benches/corners/tt.spice
-.include /work/main/analog/kt_pdcp.spice
+.include ../corners/tt.spice
+.include ../../analog/kt_pdcp.spice
 .options method=trap reltol=1e-3 abstol=1e-12
 
 .param period=13.333n duty=0.5 first=8n eps=0 tr=100p vhold=0.85

@@ -1,6 +1,6 @@
 * pdcp_trim: kt_pdcp gain K_pd for every pump trim code, from errors of +-50 ps
-.include /work/main/benches/corners/tt.spice
-.include /work/main/analog/kt_pdcp.spice
+.include ../corners/tt.spice
+.include ../../analog/kt_pdcp.spice
 .options method=trap reltol=1e-3 abstol=1e-12
 
 .param period=13.333n first=8n tr=100p eps=50 code3=1 code2=0 code1=0 code0=0
