@@ -189,7 +189,7 @@ Xcmp_replica cmp_replica int_replica vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 a
 * minimum steering pair
 Xsteer_replica feedback window cmp_replica vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdump_replica vdd window_b cmp_replica vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* a quarter of the old 0.7 pF, because the feedback now steers a quarter of the integrator current
+* about 0.18 pF; the feedback steers a quarter of the integrator current, so its loop settles in about five cycles
 Xfeedback_cap feedback vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * restarts from the bias diode level while cleared
 Xpreset feedback ib_pd enable_b enable vdd vss kt_pdcp_tg

@@ -219,8 +219,11 @@ def pdcp_settings(corner, trim=None, vctrl=None):
     return trim, vctrl
 
 
-def pdcp_deck(corner, kit, p0_rises, p8_rises, name, trim, vctrl, probes=()):
-    """kt_pdcp driven on mon0 and mon8 by kit inverters, its vctrl held by a source."""
+def pdcp_deck(corner, kit, p0_rises, p8_rises, name, trim, vctrl, probes=(), standby_until=None):
+    """kt_pdcp driven on mon0 and mon8 by kit inverters, its vctrl held by a source.
+
+    With standby_until, the block and its bias start in standby and leave it at that time.
+    """
     mon0 = driven_clock("p0", "mon0", p0_rises, PERIOD / 2, corner.vdd)
     mon8 = driven_clock("p8", "mon8", p8_rises, PERIOD / 2, corner.vdd)
     bits = {f"t{k}": (trim >> k) & 1 for k in range(4)}
@@ -231,6 +234,12 @@ def pdcp_deck(corner, kit, p0_rises, p8_rises, name, trim, vctrl, probes=()):
         for pin, level in controls.items()
     )
     saved = " ".join(["i(vhold)", "v(mon0)", "v(mon8)", *probes])
+    standby = "0"
+    if standby_until is not None:
+        standby = "standby"
+        drive += (f"\nvset_standby set_standby 0 pwl(0 {corner.vdd} {standby_until:.4e} {corner.vdd} "
+                  f"{standby_until + 100e-12:.4e} 0)\n"
+                  "Xdrive_standby set_standby 0 0 vddb vddb standby sky130_fd_sc_hd__buf_2")
     stop = max(p0_rises[-1], p8_rises[-1]) + 1.5 * PERIOD
     return f"""* kuntap phase comparator transfer, {corner.name}, trim {trim}, vctrl {vctrl} V
 {spice.includes(corner)}
@@ -240,13 +249,13 @@ vddb vddb 0 {corner.vdd}
 {mon0}
 {mon8}
 {drive}
-Xbias 0 ib_pd ib_win v_preset vdd 0 kt_bias
+Xbias {standby} ib_pd ib_win v_preset vdd 0 kt_bias
 Xdiode_win ib_win ib_win 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the window generator's input load on both monitors
 cload_mon0 mon0 0 3f
 cload_mon8 mon8 0 3f
 vhold vctrl 0 {vctrl}
-Xpdcp mon0 mon8 pwin pump_en t0 t1 t2 t3 ib_pd 0 vctrl vdd 0 kt_pdcp
+Xpdcp mon0 mon8 pwin pump_en t0 t1 t2 t3 ib_pd {standby} vctrl vdd 0 kt_pdcp
 .options method=trap
 .control
 set num_threads=1
@@ -347,7 +356,9 @@ def main(argv=None):
         voltages = sorted(set(CURVE_VOLTAGES) | {v_preset})
 
     # window sweep, phase comparator and band decks side by side, longest first
-    jobs = [] if args.curves else [*window_jobs(corner, kit), *pdcp_jobs(corner, kit, args.pd_trim, args.pd_vctrl)]
+    jobs = []
+    if not args.curves:
+        jobs = [*window_jobs(corner, kit), *pdcp_jobs(corner, kit, args.pd_trim, args.pd_vctrl)]
     jobs += [(line_deck(corner, kit, band, voltages, f"line{band}"), corner.workdir, f"line{band}")
              for band in range(8)]
     spice.run_all(jobs)

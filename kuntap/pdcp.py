@@ -1,4 +1,4 @@
-"""Phase comparator benches: the transfer over trim codes, and a dropped reference pulse."""
+"""Phase comparator benches: the transfer over trim codes, start-up, and a dropped reference pulse."""
 
 import argparse
 import sys
@@ -11,15 +11,17 @@ from .waves import read_wrdata
 TRIMS = [4, 8, 12]
 DROP_CYCLES = 24
 DROP_AT = 10
+START_CYCLES = 24
 PROBES = ["v(xpdcp.pulse0_b)", "v(xpdcp.pulse8_b)", "v(xpdcp.stale)", "v(xpdcp.int_up)",
           "v(xpdcp.int_down)", "v(xpdcp.feedback)"]
 
 
-def transfer(corner, trims, vctrl):
+def transfer(corner, trims, vctrl, workers, run=True):
     """The line bench's comparator transfer at each trim code, both parts of every code side by side."""
     kit = spice.kit_cells(line.KIT, corner.workdir / "kit_cells.spice")
     jobs = [job for trim in trims for job in line.pdcp_jobs(corner, kit, trim, vctrl)]
-    spice.run_all(jobs, workers=2)
+    if run:
+        spice.run_all(jobs, workers=workers)
     for trim in trims:
         pd = line.pdcp_transfer(corner, trim, vctrl)
         print(f"{corner.name} trim {trim:2d} vctrl {pd['vctrl']:.3f} V: K_pd {pd['kpd'] * 1e6:.2f} uA, "
@@ -60,6 +62,29 @@ def block_drop(corner, trim, vctrl, error_ps):
     print(f"drop_stale_clears = {len(stale)}")
 
 
+def start(corner, trim, vctrl, error_ps, standby_cycles):
+    """Charge a cycle at a steady error from power-up, or from standby exit after standby_cycles."""
+    kit = spice.kit_cells(line.KIT, corner.workdir / "kit_cells.spice")
+    rises = 3e-9 + line.PERIOD * np.arange(START_CYCLES + standby_cycles)
+    until = rises[standby_cycles] - line.PERIOD / 2 if standby_cycles else None
+    name = f"start_t{trim}_s{standby_cycles}"
+    deck = line.pdcp_deck(corner, kit, rises, rises + error_ps * 1e-12, name, trim, vctrl,
+                          ["v(xpdcp.feedback)", "v(ib_pd)"], standby_until=until)
+    spice.run(deck, corner.workdir, name)
+    data = read_wrdata(corner.workdir / f"{name}.dat")
+    t, current = data["time"], data["i(vhold)"]
+    charges = np.array([line.cycle_charge(t, current, rise)[1][-1] for rise in rises[standby_cycles:]])
+    final = np.median(charges[-4:])
+    for k, (rise, q) in enumerate(zip(rises[standby_cycles:], charges)):
+        feedback = np.interp(rise, t, data["v(xpdcp.feedback)"])
+        print(f"cycle {k:2d} after {'standby exit' if standby_cycles else 'power-up'}: "
+              f"Q {q * 1e15:+7.3f} fC ({q / final * 100:5.1f} %), feedback {feedback:.3f} V")
+    within = np.abs(charges / final - 1) <= 0.1
+    settled = next((k for k in range(len(within)) if within[k:].all()), None)
+    print(f"start_final_fc = {final * 1e15:.3f}")
+    print(f"start_cycles_to_10pct = {settled if settled is not None else -1}")
+
+
 def loop_drop(corner, band, trim, vstart, cycles, drop):
     """The whole loop from vstart near lock, with reference pulse number drop left out."""
     kit = spice.kit_cells(loop.BENCH_CELLS, corner.workdir / "kit_cells.spice")
@@ -69,11 +94,22 @@ def loop_drop(corner, band, trim, vstart, cycles, drop):
     controls = {"standby": 0, "preset": 0, "pump_en": 1}
     controls.update({f"b{k}": (band >> k) & 1 for k in range(3)})
     controls.update({f"t{k}": (trim >> k) & 1 for k in range(4)})
-    deck = loop.bench_top(corner, controls, vstart, loop.reference_pwl(rises[kept], periods[kept], corner.vdd),
-                          stop, 33e-12, kit)
+    pwl = loop.reference_pwl(rises[kept], periods[kept], corner.vdd)
+    deck = loop.bench_top(corner, controls, vstart, pwl, stop, 33e-12, kit)
+    # the comparator's window and stale clear, to tell its action from the window generator's
+    extra = " v(xtop.xpdcp.window) v(xtop.xpdcp.stale)"
+    deck = deck.replace("save v(xtop.mon0)", "save" + extra + " v(xtop.mon0)")
+    deck = deck.replace("wrdata loop.dat v(xtop.mon0)", "wrdata loop.dat" + extra + " v(xtop.mon0)")
     spice.run(deck, corner.workdir, "loop")
     data = read_wrdata(corner.workdir / "loop.dat")
     t = data["time"]
+    half = corner.vdd / 2
+    windows = measure.crossings(t, data["v(xtop.xpdcp.window)"], half)
+    clears = measure.crossings(t, data["v(xtop.xpdcp.stale)"], half)
+    flags = measure.crossings(t, data["v(vunder)"], half)
+    for name, edges in [("comparator window", windows), ("stale clear", clears), ("vunder", flags)]:
+        cycles = [int(np.searchsorted(rises, edge) - 1) for edge in edges]
+        print(f"{name} in cycles: " + " ".join(str(c) for c in cycles))
     p0 = measure.crossings(t, data["v(xtop.mon0)"], corner.vdd / 2)
     p8 = measure.crossings(t, data["v(xtop.mon8)"], corner.vdd / 2)
     # the P8 edge of the lost pulse has no P0 partner, so pair by hand and skip it
@@ -87,7 +123,8 @@ def loop_drop(corner, band, trim, vstart, cycles, drop):
     for when, error in zip(pair_times, errors):
         cycle = int(np.argmin(np.abs(rises - when + loop.NOMINAL_PERIOD)))
         vctrl = np.interp(when, t, data["v(xtop.vctrl)"])
-        print(f"pair at {when * 1e9:8.2f} ns (cycle {cycle:2d}): error {error * 1e12:+8.2f} ps  vctrl {vctrl:.4f} V")
+        print(f"pair at {when * 1e9:8.2f} ns (cycle {cycle:2d}): "
+              f"error {error * 1e12:+8.2f} ps  vctrl {vctrl:.4f} V")
     lost = rises[drop]
     before = errors[(pair_times < lost) & (pair_times > lost - 4 * loop.NOMINAL_PERIOD)]
     after = errors[pair_times > lost]
@@ -100,7 +137,7 @@ def loop_drop(corner, band, trim, vstart, cycles, drop):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kuntap.pdcp")
-    parser.add_argument("bench", choices=["transfer", "drop", "loop_drop"])
+    parser.add_argument("bench", choices=["transfer", "start", "drop", "loop_drop"])
     parser.add_argument("--corner", default=None)
     parser.add_argument("--trim", type=int, action="append", default=None)
     parser.add_argument("--vctrl", type=float, default=None)
@@ -109,12 +146,18 @@ def main(argv=None):
     parser.add_argument("--vstart", type=float, default=0.85)
     parser.add_argument("--cycles", type=int, default=DROP_CYCLES)
     parser.add_argument("--drop", type=int, default=DROP_AT)
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--report", action="store_true", help="transfer: read the last runs only")
+    parser.add_argument("--standby", type=int, default=0, metavar="CYCLES",
+                        help="start bench: cycles in standby before the exit; 0 starts from power-up")
     args = parser.parse_args(argv)
     trims = args.trim or TRIMS
     trim = args.trim[0] if args.trim else line.PD_TRIM.get(args.corner or "tt", 8)
     corner = spice.corner_from_environment(f"pdcp_{args.bench}", args.corner)
     if args.bench == "transfer":
-        transfer(corner, trims, args.vctrl)
+        transfer(corner, trims, args.vctrl, args.workers, not args.report)
+    elif args.bench == "start":
+        start(corner, trim, args.vctrl or line.PD_VCTRL.get(corner.name, 0.85), args.error, args.standby)
     elif args.bench == "drop":
         block_drop(corner, trim, args.vctrl or line.PD_VCTRL.get(corner.name, 0.85), args.error)
     else:
