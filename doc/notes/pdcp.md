@@ -73,7 +73,127 @@ pump mirrors, and the ss_hot offset goes to 16 ps, so that change is not in the 
 **No charge for the first 22 cycles at ss_hot.** The transfer sweep was first split into four
 decks that run side by side, each settling for 12 cycles at zero error. At ss_hot the first two
 error points of every deck gave only the idle charge, and the comparator began to answer about 22
-to 25 cycles after power-up, whatever the sign or size of the error. The single deck of before
-had settled for 26 cycles, so it never showed this. Each part now settles for 30 cycles. The
-cause inside the block is not found yet; it may slow the loop's first cycles and relock from
-standby at that corner, so it stays listed in `signoff/pending`.
+to 25 cycles after power-up, whatever the sign or size of the error. The cause is the
+pulse-control feedback node. While the block is enabled it has no DC path, so its starting level
+is whatever the operating point or the last standby left there. At ss_hot the operating point put
+it at 0.19 V (0.9 V at tt), where the single integrator control device is off, so all three
+integrators stayed near 0 V and neither the comparator nor the replica carried current. The set
+current then raised the node by about 22 mV a cycle until the replica began to answer in cycle
+23. A standby exit has the same start, because the preset ties the node to the bias pin, which
+standby pulls to ground. The integrator current now comes from four bias units, three on the bias
+pin and one under the feedback, into a bias diode of four units, so each integrator still mirrors
+1:2. From any feedback level the integrators carry at least three quarters of their current, and
+the comparator answers from the first cycle. The feedback capacitor went from 12 um to 6 um square
+so that the feedback loop keeps its gain. The feedback still has to slew from where it starts, at
+about 50 mV a cycle on the set current. At ss_hot the charge is 58 % of its final value in the
+first cycle after power-up and within 10 % from the eleventh. After a standby exit the bias pin
+is back in four cycles, the charge is 74 % to 90 % of its final value from then on, and within
+10 % from the fifteenth cycle (start bench below). So the comparator now answers at once, but it
+reaches its full gain later than the few cycles asked for.
+
+**Set pulses too short for a loaded latch.** The rising-edge set pulses were five gate delays
+wide. Once the stale half-pair detector also loaded the latch outputs, the pulse at ss_hot pulled
+P0' only to 0.75 V, the latch never flipped, and no pair was ever compared. The delay chains now
+have six inverters, so the pulses are seven gate delays wide, and the detector reads the hold
+nodes rather than P0' and P8'.
+
+**Stale half-pair after a lost reference pulse (DR-20).** The pulse latches used to wait for the
+second edge however late it came. A lost pulse left P8 latched, and the next P0 paired with it a
+whole period late. A NOR of the two hold nodes and of the overlap now marks one latch set alone.
+That signal starts a starved ramp (the 6.5 um square MIM on the sequencer's ramp bias), and when
+the ramp trips it clears both latches through the latch reset and resets the three integrators,
+so no window opens for the stale pair and the integrators start the next pair from zero. The
+ramp trips at about 3 ns at tt, above T/7 at 62.5 MHz (2.3 ns), the largest error that pwin
+passes as a pair.
+
+**A faster window that did not shorten the latency.** To bring the latency under 1.5 ns we tried
+a window ramp with eight sources in place of four and a 2:3 pump mirror, so that a shorter window
+would keep K_pd. K_pd rose to 52.5 uA at tt, but the window fell only from about 0.56 ns to
+0.53 ns and the latency rose from 1.78 to 1.84 ns. Two effects set the timing. The ramp node is
+kicked about 0.3 V above vdd when its start edge arrives, and recovering from that costs about
+0.2 ns whatever the ramp current. The pump mirror gates also move slowly (mirror_up falls from
+1.02 V to 0.55 V across the window and takes about 0.4 ns to return), so about half of the
+charge at +100 ps reaches vctrl after the window has closed. That change is not in the netlist. A shorter latency
+needs a pump mirror with a standing current, or a window that opens before the reset delay ends,
+and both move the offset, so they were left for a later pass.
+
+## Figures
+
+All figures below are from the schematic, simulated with ngspice on this machine on 21 December
+2026 from the netlist of this commit. The transfer is the line bench's own (pdcp_jobs and
+pdcp_transfer in kuntap/line.py), run for several trim codes by `python3 -m kuntap.pdcp transfer
+--corner CORNER --trim 4 --trim 8 --trim 12`. The latency is now counted from the later edge at
+the block's mon8 pin rather than from the start of the bench source's ramp, which is 16 ps
+earlier at tt and 31 ps earlier at ss_hot. The vctrl of the tt rows is the lock vctrl of the tt
+loop run below. The lock vctrl of ss_hot and ff_cold was not measured in this pass, so those rows
+hold vctrl at 0.85 V, and none of the rows uses a trim code from the band-indexed table, which is
+not written yet.
+
+| corner | trim | vctrl (V) | K_pd (uA) | offset (ps) | linear (ps) | Qsat / K_pd (ps) | latency (ns) | monotonic |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 0.837 | 30.3 | +10.8 | 250 | 444 | 1.68 | yes |
+| tt | 8 | 0.837 | 36.5 | +8.9 | 250 | 462 | 1.78 | yes |
+| tt | 12 | 0.837 | 44.4 | +7.3 | 250 | 460 | 1.88 | yes |
+| ss_hot | 4 | 0.85 | 21.1 | +20.4 | 250 | 473 | 1.93 | yes |
+| ss_hot | 8 | 0.85 | 25.9 | +16.7 | 250 | 493 | 2.00 | yes |
+| ss_hot | 12 | 0.85 | 31.2 | +13.9 | 250 | 512 | 2.10 | yes |
+| ff_cold | 4 | 0.85 | 52.1 | +5.8 | 100 | 299 | 1.46 | no |
+| ff_cold | 8 | 0.85 | 59.9 | +4.9 | 100 | 322 | 1.53 | yes |
+| ff_cold | 12 | 0.85 | 74.2 | +3.9 | 100 | 292 | 1.63 | no |
+
+Against the last CI run at trim 8 (K_pd 40.2, 26.4 and 67.9 uA, offset 9.7, 17.8 and 5.2 ps), the
+offset moved little, K_pd fell by about a tenth at tt and ff_cold, and the saturated charge over
+K_pd at ff_cold rose from 269 to 322 ps. The zero-error charge is -0.32 fC at tt, -0.43 fC at
+ss_hot and -0.30 fC at ff_cold at every trim code, so the offset falls as the trim raises K_pd.
+At ss_hot only trim 12 brings it under its 18 ps budget with margin, and trim 4 is over it at
+20.4 ps. At tt every code is near the 10 ps budget and trim 4 is over it. The ff_cold transfer at
+trims 4 and 12 is not monotonic at its end, because the charge at +2000 ps is 0.4 % and 2.6 %
+below that at +1000 ps. Qsat / K_pd stays above 250 ps everywhere. The latency is met only at
+ff_cold trim 4 (1.46 ns). It is 1.53 to 1.63 ns at the other ff_cold codes, 1.68 to 1.88 ns at tt
+and 1.93 to 2.10 ns at ss_hot, against 1.5 ns, so that item is still open (see the note on the
+faster window above). Each part of
+the transfer took 4 to 6 minutes with up to eleven other simulations on the machine, against the
+3 minutes asked at tt. Each part now settles for 16 cycles at zero error instead of 30, enough for the ss_hot start below.
+
+The start bench (`python3 -m kuntap.pdcp start --corner CORNER --error 100`, with `--standby 8`
+for a standby exit after eight cycles with the block and kt_bias in standby) gives the charge of
+every cycle at +100 ps, trim 8 and vctrl 0.85 V.
+
+| run | first cycle with charge | charge then, of final | within 10 % from cycle |
+|---|---|---|---|
+| ss_hot, power-up | 1 | 58 % | 11 |
+| ss_hot, standby exit | 4 (bias restarting) | 74 % to 90 % | 15 |
+| tt, power-up | 1 | 37 % | 3 |
+| tt, standby exit | 2 (bias restarting) | 40 % to 95 % | 12 |
+| ff_cold, power-up | 1 | 24 % | 4 |
+
+At power-up the first cycle also carries the settling of the operating point, and at a standby
+exit the cycle in which the bias returns gives a kick (+10.1 fC and then -2.6 fC at tt, +8.6 fC at
+ss_hot) that is not an error signal. The ff_cold run starts with the feedback at 0.95 V, above
+its set point, and undershoots to 0.49 V before settling. A standby exit at ff_cold was not run.
+The requirement that the comparator give its full charge within a few cycles is met at tt and
+ff_cold after power-up, and not at ss_hot or after a standby exit, where it takes 11 to 15 cycles.
+
+The stale half-pair clear was taken on the block alone by `python3 -m kuntap.pdcp drop --corner
+CORNER --error 100`, which removes P0 at cycle 10 and P8 at cycle 11 from a steady +100 ps error.
+The clear fired once for each half-pair at every corner, 2.9 to 3.0 ns after the lone edge at tt,
+3.1 to 3.2 ns at ss_hot and 2.6 to 2.7 ns at ff_cold. No window opened for either lone edge. The
+two cycles gave -1.5 and -0.5 fC at tt (steady +4.0 fC), and the next pair gave +6.0 fC, half a
+steady charge more than usual, before the block returned to its steady charge. At ff_cold the
+clear comes only 0.6 ns after the +2000 ps point of the transfer, which may be why the charge
+there falls slightly below that at +1000 ps.
+
+The whole loop at tt (`python3 -m kuntap.loop --corner tt`, band 3, trim 8, 56.5 minutes) locked in
+all three segments with this comparator: locked 1, start_error_ps 1701.19, static_phase_error_ps
+7.65, dj_pp_ps 16.75, power 3.40 mW, lock vctrl 0.8365 to 0.8371 V.
+
+The lost pulse in the loop was run by `python3 -m kuntap.pdcp loop_drop --corner tt --trim 8
+--vstart 0.8373 --cycles 28 --drop 14`, the whole loop at band 3 with reference pulse 14 left out.
+The error fell from +121 ps to +34 ps over cycles 8 to 12. No comparator window opened in cycles
+14 to 16, and the stale clear fired in cycles 14 and 15, so the comparator pushed no charge for
+the stale pairs. The window generator still raised vunder in cycle 15, on the sample that follows
+the long period, and its recovery current pulled vctrl from 0.8370 to 0.8334 V. The error then
+rose to +337 ps in cycle 17 and fell back to +30 ps by cycle 26, about what DR-20 first saw
+(+407 ps and one cycle of vunder). The remaining part of that fix, taking no flag from a sample
+that follows a long period, belongs to kt_window_gen and is not in this change. The same run also
+showed a 4.7 mV fall of vctrl in its first cycle, before the comparator's first window in cycle 3.
