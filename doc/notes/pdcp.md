@@ -113,9 +113,9 @@ would keep K_pd. K_pd rose to 52.5 uA at tt, but the window fell only from about
 kicked about 0.3 V above vdd when its start edge arrives, and recovering from that costs about
 0.2 ns whatever the ramp current. The pump mirror gates also move slowly (mirror_up falls from
 1.02 V to 0.55 V across the window and takes about 0.4 ns to return), so about half of the
-charge at +100 ps reaches vctrl after the window has closed. That change is not in the netlist. A shorter latency
-needs a pump mirror with a standing current, or a window that opens before the reset delay ends,
-and both move the offset, so they were left for a later pass.
+charge at +100 ps reaches vctrl after the window has closed. That change is not in the netlist.
+A shorter latency needs a pump mirror with a standing current, or a window that opens before the
+reset delay ends, and both move the offset, so they were left for a later pass.
 
 ## Figures
 
@@ -151,9 +151,9 @@ trims 4 and 12 is not monotonic at its end, because the charge at +2000 ps is 0.
 below that at +1000 ps. Qsat / K_pd stays above 250 ps everywhere. The latency is met only at
 ff_cold trim 4 (1.46 ns). It is 1.53 to 1.63 ns at the other ff_cold codes, 1.68 to 1.88 ns at tt
 and 1.93 to 2.10 ns at ss_hot, against 1.5 ns, so that item is still open (see the note on the
-faster window above). Each part of
-the transfer took 4 to 6 minutes with up to eleven other simulations on the machine, against the
-3 minutes asked at tt. Each part now settles for 16 cycles at zero error instead of 30, enough for the ss_hot start below.
+faster window above). Each part of the transfer took 4 to 6 minutes with up to eleven other
+simulations on the machine, against the 3 minutes asked at tt. Each part now settles for 16
+cycles at zero error instead of 30, which covers the ss_hot start below.
 
 The start bench (`python3 -m kuntap.pdcp start --corner CORNER --error 100`, with `--standby 8`
 for a standby exit after eight cycles with the block and kt_bias in standby) gives the charge of
@@ -163,9 +163,9 @@ every cycle at +100 ps, trim 8 and vctrl 0.85 V.
 |---|---|---|---|
 | ss_hot, power-up | 1 | 58 % | 11 |
 | ss_hot, standby exit | 4 (bias restarting) | 74 % to 90 % | 15 |
-| tt, power-up | 1 | 37 % | 3 |
+| tt, power-up | 1 | 37 % | 4 |
 | tt, standby exit | 2 (bias restarting) | 40 % to 95 % | 12 |
-| ff_cold, power-up | 1 | 24 % | 4 |
+| ff_cold, power-up | 1 | 24 % | 5 |
 
 At power-up the first cycle also carries the settling of the operating point, and at a standby
 exit the cycle in which the bias returns gives a kick (+10.1 fC and then -2.6 fC at tt, +8.6 fC at
@@ -192,7 +192,9 @@ The lost pulse in the loop was run by `python3 -m kuntap.pdcp loop_drop --corner
 The error fell from +121 ps to +34 ps over cycles 8 to 12. No comparator window opened in cycles
 14 to 16, and the stale clear fired in cycles 14 and 15, so the comparator pushed no charge for
 the stale pairs. The window generator still raised vunder in cycle 15, on the sample that follows
-the long period, and its recovery current pulled vctrl from 0.8370 to 0.8334 V. The error then
+the long period, and vctrl fell from 0.8370 to 0.8334 V. That is about 58 fC on 16 pF, more than
+three times the pump's saturated charge, so we take it to be the window generator's recovery
+current. The error then
 rose to +337 ps in cycle 17 and fell back to +30 ps by cycle 26, about what DR-20 first saw
 (+407 ps and one cycle of vunder). The remaining part of that fix, taking no flag from a sample
 that follows a long period, belongs to kt_window_gen and is not in this change. The same run also
