@@ -41,9 +41,10 @@ KIT = ["sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__
 PD_SETTLE_CYCLES = 16
 PD_CYCLES = 6
 PD_PARTS = [[0, 10, -10, 25, -25, 50, -50, 100, -100], [250, -250, 500, -500, 1000, -1000, 2000, -2000]]
-# trim code and held vctrl of each corner, until the band-indexed trim table gives them
+# trim code and held vctrl of each corner, until the band-indexed trim table gives them; the tt
+# vctrl is the lock vctrl of the tt loop run at band 3 and trim 8
 PD_TRIM = {"tt": 8, "ss_hot": 8, "ff_cold": 8}
-PD_VCTRL = {"tt": 0.85, "ss_hot": 0.85, "ff_cold": 0.85}
+PD_VCTRL = {"tt": 0.837, "ss_hot": 0.85, "ff_cold": 0.85}
 PD_STEP = "33p"
 
 
@@ -259,8 +260,11 @@ def pdcp_settings(corner, trim=None, vctrl=None):
     return trim, vctrl
 
 
-def pdcp_deck(corner, kit, p0_rises, p8_rises, name, trim, vctrl, probes=()):
-    """kt_pdcp driven on mon0 and mon8 by kit inverters, its vctrl held by a source."""
+def pdcp_deck(corner, kit, p0_rises, p8_rises, name, trim, vctrl, probes=(), standby_until=None):
+    """kt_pdcp driven on mon0 and mon8 by kit inverters, its vctrl held by a source.
+
+    With standby_until, the block and its bias start in standby and leave it at that time.
+    """
     mon0 = driven_clock("p0", "mon0", p0_rises, PERIOD / 2, corner.vdd)
     mon8 = driven_clock("p8", "mon8", p8_rises, PERIOD / 2, corner.vdd)
     bits = {f"t{k}": (trim >> k) & 1 for k in range(4)}
@@ -271,6 +275,12 @@ def pdcp_deck(corner, kit, p0_rises, p8_rises, name, trim, vctrl, probes=()):
         for pin, level in controls.items()
     )
     saved = " ".join(["i(vhold)", "v(mon0)", "v(mon8)", *probes])
+    standby = "0"
+    if standby_until is not None:
+        standby = "standby"
+        drive += (f"\nvset_standby set_standby 0 pwl(0 {corner.vdd} {standby_until:.4e} {corner.vdd} "
+                  f"{standby_until + 100e-12:.4e} 0)\n"
+                  "Xdrive_standby set_standby 0 0 vddb vddb standby sky130_fd_sc_hd__buf_2")
     stop = max(p0_rises[-1], p8_rises[-1]) + 1.5 * PERIOD
     return f"""* kuntap phase comparator transfer, {corner.name}, trim {trim}, vctrl {vctrl} V
 {spice.includes(corner)}
@@ -280,13 +290,13 @@ vddb vddb 0 {corner.vdd}
 {mon0}
 {mon8}
 {drive}
-Xbias 0 ib_pd ib_win v_preset vdd 0 kt_bias
+Xbias {standby} ib_pd ib_win v_preset vdd 0 kt_bias
 Xdiode_win ib_win ib_win 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the window generator's input load on both monitors
 cload_mon0 mon0 0 3f
 cload_mon8 mon8 0 3f
 vhold vctrl 0 {vctrl}
-Xpdcp mon0 mon8 pwin pump_en t0 t1 t2 t3 ib_pd 0 vctrl vdd 0 kt_pdcp
+Xpdcp mon0 mon8 pwin pump_en t0 t1 t2 t3 ib_pd {standby} vctrl vdd 0 kt_pdcp
 .options method=trap
 .control
 set num_threads=1
