@@ -119,7 +119,8 @@ synchronisers on the flags, and acceptance after two flag-free samples in a row.
 These come from the model bench on the schematic, 21 December 2026. The parameter sets were
 measured by `python3 -m kuntap.model --write-parameters` at each corner, and the figures were then
 computed from those same runs by `python3 -m kuntap.model --corner <corner> --reuse-runs`, which
-reads the decks' results instead of simulating them again. TT_FRESH
+reads the decks' results instead of simulating them again. A fresh `python3 -m kuntap.model --corner tt`
+afterwards gave the same four figures and parameter_drift_pct = 0.00 in 23.8 minutes.
 
 The bandwidth misses the specification's range at ss_hot and ff_cold, because the trim table still
 holds code 8 for every band. With the measured scaling, band 2 at ss_hot needs a trim of 10 or more
@@ -149,7 +150,8 @@ so the offset there would be about −10 ps in the transistor bench's sign.
 
 The bench is over its budget of 10 minutes a corner. Generating the three sets took 20.2 (tt),
 19.2 (ss_hot) and 34.4 (ff_cold) minutes with two ngspice side by side, on a machine that ran
-eight to ten other simulations at the time (load average about 10 on 8 cores). The two line decks
+eight to ten other simulations at the time (load average about 10 on 8 cores). The fresh tt
+run took 23.8 minutes at a load average of 12 to 13. The two line decks
 took 7.5 to 8.5 minutes, the two comparator decks about 5, the window deck about 6 and the vctrl
 deck about 4, each including about a minute of model loading. An earlier timing run with the
 machine almost idle took 5.1 minutes for a deck of six lines and 3.5 minutes for a comparator deck,
