@@ -83,7 +83,11 @@ The delay of every band is its delay at v_preset times the shape of band 3 acros
 interpolated as a monotone cubic in log D and extended in log D beyond the end points. Below a
 point where no edge reached P8 within four periods, the line is taken as dead. The scaling of one
 band's shape to the others is an assumption of the bench, which reads the other bands at v_preset
-only to keep its time; it has not been checked against a full band table. The charge at an
+only to keep its time. A check outside the bench (schematic, 21 December 2026) read bands 0 and 7
+at tt and band 7 at ff_cold at v_preset ± 0.03 V. The model's delays there were within 2.1 % of
+the simulated ones, and its gain, taken as the secant between the two points, was 11 % high for
+band 0 at tt, 4 % low for band 7 at tt and 5 % low for band 7 at ff_cold. The loop factor of a
+band other than 3 carries that error. The charge at an
 unmeasured trim code is the nearest measured curve scaled by (r/r_measured)^p, where r = (17 +
 trim)/(37 − trim) is the window ratio of the trim and p is fitted to the measured codes.
 
