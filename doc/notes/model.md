@@ -83,7 +83,11 @@ The delay of every band is its delay at v_preset times the shape of band 3 acros
 interpolated as a monotone cubic in log D and extended in log D beyond the end points. Below a
 point where no edge reached P8 within four periods, the line is taken as dead. The scaling of one
 band's shape to the others is an assumption of the bench, which reads the other bands at v_preset
-only to keep its time; it has not been checked against a full band table. The charge at an
+only to keep its time. A check outside the bench (schematic, 21 December 2026) read bands 0 and 7
+at tt and band 7 at ff_cold at v_preset ± 0.03 V. The model's delays there were within 2.1 % of
+the simulated ones, and its gain, taken as the secant between the two points, was 11 % high for
+band 0 at tt, 4 % low for band 7 at tt and 5 % low for band 7 at ff_cold. The loop factor of a
+band other than 3 carries that error. The charge at an
 unmeasured trim code is the nearest measured curve scaled by (r/r_measured)^p, where r = (17 +
 trim)/(37 − trim) is the window ratio of the trim and p is fitted to the measured codes.
 
@@ -119,7 +123,8 @@ synchronisers on the flags, and acceptance after two flag-free samples in a row.
 These come from the model bench on the schematic, 21 December 2026. The parameter sets were
 measured by `python3 -m kuntap.model --write-parameters` at each corner, and the figures were then
 computed from those same runs by `python3 -m kuntap.model --corner <corner> --reuse-runs`, which
-reads the decks' results instead of simulating them again. TT_FRESH
+reads the decks' results instead of simulating them again. A fresh `python3 -m kuntap.model --corner tt`
+afterwards gave the same four figures and parameter_drift_pct = 0.00 in 23.8 minutes.
 
 The bandwidth misses the specification's range at ss_hot and ff_cold, because the trim table still
 holds code 8 for every band. With the measured scaling, band 2 at ss_hot needs a trim of 10 or more
@@ -149,7 +154,8 @@ so the offset there would be about −10 ps in the transistor bench's sign.
 
 The bench is over its budget of 10 minutes a corner. Generating the three sets took 20.2 (tt),
 19.2 (ss_hot) and 34.4 (ff_cold) minutes with two ngspice side by side, on a machine that ran
-eight to ten other simulations at the time (load average about 10 on 8 cores). The two line decks
+eight to ten other simulations at the time (load average about 10 on 8 cores). The fresh tt
+run took 23.8 minutes at a load average of 12 to 13. The two line decks
 took 7.5 to 8.5 minutes, the two comparator decks about 5, the window deck about 6 and the vctrl
 deck about 4, each including about a minute of model loading. An earlier timing run with the
 machine almost idle took 5.1 minutes for a deck of six lines and 3.5 minutes for a comparator deck,
