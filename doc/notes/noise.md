@@ -102,11 +102,11 @@ noise and the loop's high-pass on a flat input against their closed forms.
 
 ## Figures
 
-All figures are model estimates from the schematic, made on 21 December 2026 by `python3 -m
-kuntap.noise --corner X --vctrl V` with band 3 and a loop factor of 0.2 (the trimmed target). V is
-the lock point that the module's open-line search (the same command without `--vctrl`) found that
-day, where the line's delay is within 1 % of 13.33 ns. Band 3 is the band of the loop bench at every
-corner. The band that the controller would choose at ff_cold (DR-23) was not run.
+All figures are model estimates from the schematic, made on 21 December 2026 by
+`python3 -m kuntap.noise --corner X --vctrl V` with band 3 and a loop factor of 0.2 (the trimmed
+target). V is the lock point that the module's open-line search (the same command without `--vctrl`)
+found that day, where the line's delay is within 1 % of 13.33 ns. Band 3 is the band of the loop
+bench at every corner. The band that the controller would choose at ff_cold (DR-23) was not run.
 
 | figure | tt | ss_hot | ff_cold | budget |
 |---|---|---|---|---|
@@ -114,29 +114,29 @@ corner. The band that the controller would choose at ff_cold (DR-23) was not run
 | line gain K_dl at lock | 88.9 ns/V | 62.4 ns/V | 116.8 ns/V | |
 | K_pd at trim 8 | 39.1 uA | 24.8 uA | 58.2 uA | |
 | one cell's own delay noise | 1.18 ps | 1.05 ps | 1.39 ps | |
-| line cells | 2.20 ps | 1.97 ps | 2.55 ps | 5 ps |
-| pump and vctrl | 3.31 ps | 3.00 ps | 3.13 ps | 2 ps |
+| line cells | 2.19 ps | 1.97 ps | 2.55 ps | 5 ps |
+| pump and vctrl | 3.30 ps | 3.00 ps | 3.13 ps | 2 ps |
 | of which the pump | 0.77 ps | 1.05 ps | 0.60 ps | |
 | of which kt_vcdl_bias | 3.21 ps | 2.81 ps | 3.07 ps | |
-| combiner and output buffer | 0.27 ps | 0.40 ps | 0.17 ps | 2 ps |
-| random jitter, a = 0.2 | 3.98 ps | 3.61 ps | 4.04 ps | 8 ps (limit), 5.7 ps (budget) |
-| random jitter, a = 0.15 and 0.25 | 3.98, 3.99 ps | 3.59, 3.65 ps | 4.04, 4.06 ps | |
-| random jitter at trim 8's loop factor | 0.22: between the two above | 0.086: 3.59 ps | 0.477: 4.24 ps | |
+| combiner and output buffer | 0.068 ps | 0.095 ps | 0.057 ps | 2 ps |
+| random jitter, a = 0.2 | 3.968 ps | 3.594 ps | 4.035 ps | 8 ps (limit), 5.7 ps (budget) |
+| random jitter, a = 0.15 and 0.25 | 3.967, 3.985 ps | 3.569, 3.632 ps | 4.032, 4.052 ps | |
+| random jitter at trim 8's loop factor | 0.217: 3.972 ps | 0.086: 3.574 ps | 0.477: 4.241 ps | |
 
 All rms figures are integrated from 10 kHz to 37.5 MHz. Every corner meets the specification's 8 ps.
-The worst is ff_cold at 4.04 ps, or 4.24 ps at the loop factor of 0.48 that trim 8 gives there. The
-pump and vctrl share is over its 2 ps budget at every corner, and almost all of it is kt_vcdl_bias.
-That stage sets vbp for twenty starving PMOS devices from small devices (a 3.5 by 0.3 um replica and
-a 10.5 by 0.3 um diode) through a mirror ratio of 5.3, so its flicker reaches every cell at once.
-The loop removes it below its bandwidth, but from about 0.4 MHz up it is the largest term on the
-lane clock at tt, with its peak near 3 MHz (below). The V-to-I stage that replaces this bias will
-need a run of its own. The cells' own noise falls as flicker up to about 1 MHz and is flat above,
-and the pump's own share stays near 1 ps.
+The worst is ff_cold at 4.035 ps, or 4.241 ps at the loop factor of 0.48 that trim 8 gives there.
+The pump and vctrl share is over its 2 ps budget at every corner, and almost all of it is
+kt_vcdl_bias. That stage sets vbp for twenty starving PMOS devices from small devices (a 3.5 by
+0.3 um replica and a 10.5 by 0.3 um diode) through a mirror ratio of 5.3, so its flicker reaches
+every cell at once. The loop removes it below its bandwidth, but from about 0.4 MHz up it is the
+largest term on the lane clock at tt, with its peak near 3 MHz (below). The V-to-I stage that
+replaces this bias will need a run of its own. The cells' own noise falls as flicker up to about
+1 MHz and is flat above, and the pump's own share stays near 1 ps.
 
 ![Phase noise of the lane clock by source at tt](../phase_noise.png)
 
-The runs took 8.5, 8.2 and 9.6 minutes with two ngspice side by side and six to nine other
-simulations on the machine, over the 5 minutes a corner that the estimate was meant to fit. The kick
+The runs took 7.7, 7.5 and 10.5 minutes with two ngspice side by side and six to ten other ngspice
+runs on the machine, over the 5 minutes a corner that the estimate was meant to fit. The kick
 transient (14 cycles of two lines with their combiners) takes most of it. The lock search adds one
 minute a probe, one probe at ss_hot and three at tt and ff_cold.
 
@@ -149,9 +149,10 @@ sensitivities scattered by up to 40 %. The shifts are now read on bench RC meter
 lane 0, with a cubic through the four points around each crossing.
 
 **Pump read before it had settled.** The first pump transient ran 12 cycles. At ss_hot the
-comparator gives no charge for about 22 cycles after power-up, so the integrators' peak read -0.02
-V, the pump's gain came out as zero and so did its noise, without any error. The transient now runs
-32 cycles, and the run fails when either peak is below 0.25 V or the two differ by more than 50 mV.
+comparator gives no charge for about 22 cycles after power-up, so the integrators' peak read
+-0.02 V, the pump's gain came out as zero and so did its noise, without any error. The transient now
+runs 32 cycles, and the run fails when either peak is below 0.25 V or the two differ by more than
+50 mV.
 
 **Lane kicks moved a kicked cell.** With the kicks on the gates of pulse 4, which cell 4's pulse
 NAND drives, the sensitivities of cells 4 and 5 read up to 30 % apart. A kick there reaches cell 4
@@ -165,3 +166,8 @@ high and the other low, while their sum stays smooth. We take this to be a kick 
 next cell through the shared bias node, which was not checked on its own. The sum over a cycle is
 kept, and the scatter can only raise the integral of h^2. At tt a three-point smoothing of the
 samples lowers that integral by 10 % on s1 and 13 % on s2, which bounds the effect.
+
+**Pulse NANDs counted 64 times.** The first figures folded a node that carries one lane edge a cycle
+without the 1/8 of its share in the mean edge, so the eight pulse NANDs counted 64 times over and
+the combiner and output buffer read 0.17 to 0.40 ps. The lane-path kernel is now one function, and a
+test checks that eight one-edge nodes and one eight-edge node give the same white jitter.
