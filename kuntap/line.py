@@ -41,10 +41,10 @@ KIT = ["sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__
 PD_SETTLE_CYCLES = 16
 PD_CYCLES = 6
 PD_PARTS = [[0, 10, -10, 25, -25, 50, -50, 100, -100], [250, -250, 500, -500, 1000, -1000, 2000, -2000]]
-# trim code and held vctrl of each corner, until the band-indexed trim table gives them; the tt
-# vctrl is the lock vctrl of the tt loop run at band 3 and trim 8
+# trim code and held vctrl of each corner, until the band-indexed trim table gives them; the
+# vctrl is near the lock point that the V-to-I line gives its accepted band at every corner
 PD_TRIM = {"tt": 8, "ss_hot": 8, "ff_cold": 8}
-PD_VCTRL = {"tt": 0.837, "ss_hot": 0.85, "ff_cold": 0.85}
+PD_VCTRL = {"tt": 0.79, "ss_hot": 0.79, "ff_cold": 0.79}
 PD_STEP = "33p"
 
 
