@@ -756,6 +756,18 @@ def main(argv=None):
         f"cold start accepted band {result['cold_band']}")
     for name in ["bandwidth_mhz", "overshoot_pct", "relock_us", "cold_lock_us"]:
         print(f"{name} = {result[name]:.3f}")
+
+    # random jitter, an estimate from kick sensitivities and .noise at the lock point
+    from . import noise
+
+    folder = corner.workdir / "noise"
+    folder.mkdir(exist_ok=True)
+    vlock = lock_vctrl(parameters, result["band"])
+    jitter = noise.random_jitter(dataclasses.replace(corner, workdir=folder), result["loop_factor"],
+                                 result["band"], vlock)
+    log("random jitter by source (model estimate): "
+        + ", ".join(f"{key} {jitter[key]:.2f} ps" for key in ["line_ps", "pump_vctrl_ps", "combiner_buffer_ps"]))
+    print(f"rj_rms_ps = {jitter['rj_rms_ps']:.3f}")
     log(f"model {time.monotonic() - measured:.1f} s, bench {(time.monotonic() - started) / 60:.1f} min")
 
     committed = load_parameters(corner.name)
