@@ -126,8 +126,8 @@ def band_coverage(
 def lock_gain(vctrl, delay, period=REFERENCE_PERIOD, measured=None):
     """vctrl where the band's delay equals period, and the line gain -dD/dv there in s/V.
 
-    ln D is fitted through the three measured points nearest the lock point, which follows the
-    curve far better than a straight line in D. None when the band does not reach the period.
+    ln D is fitted through the two measured points around the lock point and the nearer of their
+    neighbours, which follows the curve far better than a straight line in D. None when the band does not reach the period.
     """
     vctrl, delay = np.asarray(vctrl, dtype=float), np.asarray(delay, dtype=float)
     keep = np.ones(len(vctrl), bool) if measured is None else np.asarray(measured, dtype=bool)
@@ -137,7 +137,14 @@ def lock_gain(vctrl, delay, period=REFERENCE_PERIOD, measured=None):
     if len(vctrl) < 2 or not delay[-1] <= period <= delay[0]:
         return None
     v_lock = float(np.interp(np.log(period), np.log(delay[::-1]), vctrl[::-1]))
-    nearest = np.sort(np.argsort(np.abs(vctrl - v_lock))[:3])
+
+    # the two points around the lock point and the nearer of their neighbours
+    upper = min(int(np.searchsorted(vctrl, v_lock, side="right")), len(vctrl) - 1)
+    nearest = [upper - 1, upper]
+    neighbours = [k for k in (upper - 2, upper + 1) if 0 <= k < len(vctrl)]
+    if neighbours:
+        nearest.append(min(neighbours, key=lambda k: abs(vctrl[k] - v_lock)))
+    nearest = np.sort(nearest)
     fit = np.polyfit(vctrl[nearest], np.log(delay[nearest]), len(nearest) - 1)
     v_lock = _solve_lock(fit, np.log(period), vctrl[nearest])
     slope = np.polyval(np.polyder(fit), v_lock)

@@ -142,3 +142,12 @@ def test_point_a_period_long_not_counted():
     assert list(unpaired_points(vctrl, delay, [True] * 3, 13.3 * NS)) == [False, True, True]
     delay = [11.8 * NS, 7.1 * NS, 3.2 * NS]
     assert list(unpaired_points(vctrl, delay, [True] * 3, 13.3 * NS)) == [True, True, True]
+
+
+def test_lock_gain_between_distant_points():
+    # the lock point lies between the last gain point and 1.2 V, away from the three nearest
+    vctrl = [0.70, 0.74, 0.78, 0.82, 1.2]
+    delay = [v * NS for v in (20.6, 17.5, 15.3, 13.7, 9.5)]
+    v_lock, gain = lock_gain(vctrl, delay, 13.3 * NS, [True] * 5)
+    assert 0.82 < v_lock < 1.2
+    assert gain > 0
