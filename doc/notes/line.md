@@ -161,6 +161,8 @@ phase-comparator part 8.6 and 8.9, and a gain deck 1.4 and 1.5. The two phase-co
 (84 and 78 cycles) now cost as much as the window sweep, and the eight band decks together cost
 more than either. The band decks of that run still used four periods, so bands 5 to 7 counted
 from v_preset only; the five-period decks came after it.
+At ss_hot and ff_cold, with the five-period band decks and the same load, a band deck took about
+4.3 and 5 to 8 minutes.
 
 ## Open points
 
