@@ -392,7 +392,7 @@ def band_table(corner, voltages, name):
     delays, measured = read_delays(corner, voltages, name)
     order = np.argsort(voltages)
     vctrl, delays, measured = np.array(voltages)[order], delays[order], measured[order]
-    return vctrl, delays, bands.unpaired_points(vctrl, delays, measured, PERIOD)
+    return vctrl, bands.unwrap_lost_edges(vctrl, delays, PERIOD), measured
 
 
 def accepted_bands(table, v_preset, theta_under, theta_over, period=PERIOD):
@@ -450,8 +450,8 @@ def main(argv=None):
             extra = band_table(corner, gain_voltages, f"gain{band}")
             merged = np.concatenate([np.stack(table[band]), np.stack(extra)], axis=1)
             merged = merged[:, np.argsort(merged[0])]
-            table[band] = (merged[0], merged[1],
-                           bands.unpaired_points(merged[0], merged[1], merged[2].astype(bool), PERIOD))
+            table[band] = (merged[0], bands.unwrap_lost_edges(merged[0], merged[1], PERIOD),
+                           merged[2].astype(bool))
             vctrl, delays, measured = table[band]
         if not measured[vctrl >= v_preset].all():
             raise spice.SimulationError(f"band {band}: the line loses edges at v_preset or above")

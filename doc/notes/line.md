@@ -135,12 +135,15 @@ band 4 read 23.4 ns. Less one period the four readings (11.8 to 20.4 ns) continu
 bands above them. The first edge after DC had vanished inside the line (see "First edges after DC
 are slow"), and the bench, which pairs P0 and P8 edges by count, paired every later edge with the
 launch before it. The later pairs agree with each other, so the quarter-period check did not catch
-it. A point whose delay exceeds that of the next higher vctrl by more than a period is now not
-counted (kuntap.bands.unpaired_points). The rule is coarse both ways. A lost edge at a point that
-does not jump by a period is still not caught, and at ff_cold it also dropped band 7 at 0.7248 V
-(31.9 ns against 18.3 ns at v_preset), which follows the steps of bands 4 to 6 and is most likely
-true. A dropped point only shortens the band's reach, so the rows err on the safe side. Saving one
-monitor mid-line would settle it.
+it. A point whose delay exceeds that of the next higher vctrl by more than a period was first dropped,
+which left gaps between bands 0 to 2 at ff_cold and an overlap of -54.8 %. Such a point now has
+whole periods taken off until it lies within a period of its higher neighbour
+(kuntap.bands.unwrap_lost_edges). The rule is coarse both ways. A lost edge at a point that does
+not jump by a period is still not caught, and at ff_cold band 7 at 0.7248 V (31.9 ns against
+18.3 ns at v_preset), which follows the steps of bands 4 to 6 and is most likely true, is cut to
+18.6 ns. A point cut too far only shortens the band's reach, so the rows err on the safe side.
+Pairing each P8 edge through mon2, mon4 and mon6, one quarter of the line at a time, would settle
+it.
 
 ## Line bench too long
 
