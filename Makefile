@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: setup loop loop-full loop-behavioural loop-timing line curves model parameters logic test signoff plots clean
+.PHONY: setup loop loop-full loop-timing line curves model parameters logic test signoff plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -17,9 +17,6 @@ loop: setup
 # the whole transistor loop from a preset start and two period steps, about an hour a corner
 loop-full: setup
 	$(PYTHON) -m kuntap.loop --corner $(CORNER) --full
-
-loop-behavioural: setup
-	$(PYTHON) -m kuntap.loop --corner $(CORNER) --behavioural
 
 # ten reference cycles of the whole loop, timed
 loop-timing: setup

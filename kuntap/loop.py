@@ -473,16 +473,14 @@ def main(argv=None):
                         help="start vctrl of the full run, or the lock estimate of the short run")
     parser.add_argument("--full", action="store_true",
                         help="the whole transistor loop from a preset start, in place of the two-run form")
-    parser.add_argument("--behavioural", action="store_true",
-                        help="close the loop on the stand-ins of benches/behavioural")
     parser.add_argument("--timing", type=int, default=None, metavar="CYCLES",
                         help="only time a run of this many reference cycles from the start")
     args = parser.parse_args(argv)
 
     bench = "loop_timing" if args.timing else ("loop_full" if args.full else "loop")
-    corner = spice.corner_from_environment(bench, args.corner, args.behavioural)
+    corner = spice.corner_from_environment(bench, args.corner)
     kit = spice.kit_cells(BENCH_CELLS, corner.workdir / "kit_cells.spice")
-    if args.full or args.timing or args.behavioural:
+    if args.full or args.timing:
         return full_run(args, corner, kit)
     return two_run(args, corner, kit)
 

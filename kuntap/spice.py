@@ -57,7 +57,7 @@ class Corner:
     seed: int
 
 
-def corner_from_environment(bench, corner_name=None, behavioural=False):
+def corner_from_environment(bench, corner_name=None):
     """Corner of a signoff run, or of a local run when signoff is not around."""
     name = os.environ.get("SIGNOFF_CORNER") or corner_name or "tt"
     if os.environ.get("SIGNOFF_HEADER"):
@@ -71,10 +71,8 @@ def corner_from_environment(bench, corner_name=None, behavioural=False):
         if name not in CORNERS:
             raise SystemExit(f"unknown corner {name}")
         header = ROOT / "benches" / "corners" / f"{name}.spice"
-        folder = ROOT / ("benches/behavioural" if behavioural else "analog")
-        cells = [folder / f"{leaf}.spice" for leaf in LEAVES]
-        suffix = "_behavioural" if behavioural else ""
-        workdir = ROOT / "build" / "run" / f"{bench}{suffix}" / name
+        cells = [ROOT / "analog" / f"{leaf}.spice" for leaf in LEAVES]
+        workdir = ROOT / "build" / "run" / bench / name
         vdd = CORNERS[name]["vdd"]
         temp = CORNERS[name]["temp"]
         seed = 1
