@@ -232,6 +232,14 @@ as `python3 -m kuntap.line`) gave theta_under = 0.8908 and theta_over = 1.1441 w
 netlist, from the schematic, run on 21 December 2026 at tt, against 0.891 and 1.144 before. The
 sweep was not run at ss_hot or ff_cold, and the window_thresholds block decks were not run again.
 
+## Whole loop at tt
+
+`python3 -m kuntap.loop --corner tt` was started at 06:25 on 21 December 2026 with the final
+netlist (band 3, trim 8, loop factor 0.222 from the probe, segments of 56, 30 and 30 cycles).
+It had not finished after 57 minutes, when this note was committed, so locked, start_error_ps,
+static_phase_error_ps and dj_pp_ps are not known yet for the changed window generator and input
+buffer.
+
 ## Benches
 
 | bench | command | shows | time, CI |
