@@ -234,11 +234,11 @@ sweep was not run at ss_hot or ff_cold, and the window_thresholds block decks we
 
 ## Whole loop at tt
 
-`python3 -m kuntap.loop --corner tt` was started at 06:25 on 21 December 2026 with the final
-netlist (band 3, trim 8, loop factor 0.222 from the probe, segments of 56, 30 and 30 cycles).
-It had not finished after 57 minutes, when this note was committed, so locked, start_error_ps,
-static_phase_error_ps and dj_pp_ps are not known yet for the changed window generator and input
-buffer.
+`python3 -m kuntap.loop --corner tt --full` was started on 21 December 2026 with this window
+generator and input buffer, but with the first line bias (band 3, trim 8, loop factor 0.222 from
+the probe, segments of 56, 30 and 30 cycles). It was stopped after about an hour, before its end,
+once the V-to-I line had replaced that bias, so its figures are not known. The loop bench's short
+transistor run covers the merged blocks.
 
 ## Benches
 
