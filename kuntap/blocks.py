@@ -157,8 +157,10 @@ def vctrl_deck(corner, kit, name):
     burst = "\n".join(driven_clock(f"burst{tap}", f"burst_mon{tap}", rises + tap * BURST_RATIO * PERIOD / 8,
                                    PERIOD / 2, vdd)
                       for tap in range(10))
-    mons = " ".join(f"burst_mon{i}" for i in range(10))
-    zeros = " ".join(f"zero_{i}" for i in range(10))
+    # the reference stops with the burst, so the dead-line counter stays quiet while vctrl is read
+    burst += "\n" + driven_clock("burstref", "burst_ref", rises, PERIOD / 2, vdd)
+    mons = " ".join(f"burst_mon{i}" for i in range(10)) + " burst_ref"
+    zeros = " ".join(f"zero_{i}" for i in range(10)) + " zero_0"
     standby_end = LEAK_AWAKE[1] + 50e-9
     flags = " ".join(FLAG_NODES)
     return f"""* kuntap vctrl parameters, {corner.name}
