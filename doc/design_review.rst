@@ -139,3 +139,114 @@ Second review
      - A fixed-seed mismatch bench of ``kt_pdcp`` printing its input-referred time offset, and a
        row of our own holding that offset plus the nominal static error to 60 ps.
      - Not built yet; listed in ``signoff/pending``.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first transistor loop was read as netlists and waveforms, run through CI on a clean clone, and
+run again at tt with other stimuli (a start below the line's working range, 87.5 and 62.5 MHz at
+40 and 60 % duty, one reference pulse dropped in lock, a 1 us reference stop).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-15
+     - vctrl below the line's working range at tt: no edge leaves cell 0, mon0 never clocks the
+       window generator, and vunder, vover and pwin all stay low, so the controller sees
+       neither flag.
+     - serious
+     - The window generator is clocked from the reference ahead of the line, and a line that
+       delivers no P8 edge in time reads as too slow (vover, source current) at any vctrl.
+     - Loop runs from vctrl at 0 V and at vdd at tt and ss_hot (``python3 -m kuntap.window
+       dead``), recorded in ``doc/notes/window.md``: the right flag and a vctrl slope of about
+       4 mV a cycle toward the window at both rails.
+   * - DR-16
+     - During band search the 5 uA recovery current flows through the preset switch and moves
+       vctrl by 13 to 16 mV at ss_hot, so a band near a threshold toggles its flag.
+     - serious
+     - No recovery current while the preset is closed.
+     - Window generator, bias and loop capacitor at ss_hot with the preset closed and the line at
+       0.85 T, 40 cycles (``python3 -m kuntap.window preset-recovery``): vctrl within 0.003 mV of
+       v_preset.
+   * - DR-17
+     - At every standby exit a cleared flop raises vover with its source current until the first
+       mon0 edge, and the first sample then reads vunder.
+     - serious
+     - Flags and recovery held off until two valid samples after reset or standby.
+     - Window generator at tt through a standby exit, six periods, no .nodeset
+       (``python3 -m kuntap.window standby``): no false flag with the line in the window.
+   * - DR-18
+     - The preset recharges about 17 pF through about 2.7 kOhm (45 ns at tt, 62 ns at ss_hot),
+       so 0.1 us leaves vctrl 0.1 to 0.2 V short.
+     - serious
+     - The controller holds the preset for at least five time constants and releases it after
+       two flag-free samples; the model takes the measured preset time.
+     - kt_top at ss_hot from vctrl at 0 V through the preset (``python3 -m kuntap.window
+       preset-time``): 58 ns, within 3 mV after 316 ns. The model's relock figure uses the
+       time constant that its own bench measures.
+   * - DR-19
+     - Standby entry can leave a starved node floating mid-rail with crowbar current (inferred).
+     - serious
+     - The controller gates the reference first, lets the line drain for three periods, then cuts
+       the bias.
+     - Not covered yet. The controller drops pump_en and waits three periods before it raises
+       standby, but the macro has one standby pin, so the order of reference and bias must be
+       built inside ``kt_bias`` and ``kt_input_buffer``. The standby bench entering at four
+       phases of the reference is not built yet.
+   * - DR-20
+     - One reference pulse lost in lock pairs P8(k) with P0(k+2); the loop run at tt gave +407 ps
+       and about 20 cycles to recover.
+     - serious
+     - The pulse latches clear when the second edge of a pair is more than T/4 late.
+     - Loop run at tt in lock with one reference pulse dropped, recorded in
+       ``doc/notes/pdcp.md``: the comparator gives no charge for the stale pairs, but the window
+       generator still flags the sample after the long period, so the error still reaches
+       +337 ps. The second half of the fix is open.
+   * - DR-21
+     - The step segments were judged against the first start error, so a loop that ignored the
+       period steps still read locked.
+     - moderate
+     - Each step segment is judged against its own step.
+     - The loop bench's settling run judges each segment against its own starting error.
+   * - DR-22
+     - The line worked near threshold: band 3 gain 66, 95 and 128 ns/V over the corners, and
+       v_preset followed vdd, so at ff_cold no band acquired below 573 MHz.
+     - serious
+     - A V-to-I stage in ``kt_vcdl_bias`` and v_preset from its replica in ``kt_bias``.
+     - Line bench at every corner (range rows, gain at the lock point): 39 to 70 ns/V at lock
+       over the corners, against 66 to 128 before.
+   * - DR-23
+     - The loop ran band 3 at every corner, at a loop factor near 0.6 at ff_cold.
+     - serious
+     - The loop bench picks the band by the controller's rule from its own block measurements and
+       the trim from the trim table.
+     - The loop bench prints the band and trim it used at each corner.
+   * - DR-24
+     - The transistor loop costs 15 to 24 s of one core a reference cycle here, so CI ran 70
+       minutes.
+     - serious
+     - The specification's two-run form: settling on the model with the corner's block
+       measurements, and a short transistor run started at the probed lock point with one
+       period step. The whole transistor run stays as ``make loop-full``.
+     - CI's time per bench, recorded in the README.
+   * - DR-25
+     - The upper threshold is 8T/7, the range rows counted vctrl where no edge passed, power was
+       averaged over time points, and the comparator offset was measured at trim 8 only.
+     - lesser
+     - Measured thresholds; range counted only where the line delivers every edge; power
+       integrated over time; offset measured at the corner's trim.
+     - Line bench, loop bench, and ``tests/test_bands.py``.
+   * - DR-26
+     - At ss_hot the loop factor was near 0.1 at trim 8 and the error settled toward +18 ps.
+     - moderate
+     - The trim table brings the loop factor to 0.15 to 0.25; the offset is measured at the
+       corner's trim code.
+     - Open: at ss_hot the V-to-I line gives 39 ns/V and the comparator 25 uA at trim 8, a loop
+       factor near 0.05, which even trim 15 (35 uA) leaves far below 0.15, so the bandwidth row
+       stays pending. The transfer runs at the lock level of the new line (0.79 V).
