@@ -200,7 +200,7 @@ def analyse(data, rises, periods, vdd, segments):
 # Short transistor run of the two-run form: a few cycles from the probed lock point, then a
 # period step. The start is not clean (the blocks power up around the preset vctrl), so the
 # figures come from the step segment, where that start has mostly decayed.
-SHORT_SEGMENTS = [(1.0, 4), (1.0 + STEP, 14)]
+SHORT_SEGMENTS = [(1.0, 8), (1.0 + STEP, 14)]
 PROBE_OFFSETS = [-0.03, -0.015, 0.0, 0.015, 0.03]
 CORRECTION_FLOOR = 20e-12
 JITTER_CYCLES = 6

@@ -18,7 +18,7 @@ KIT = ["sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_h
        "sky130_fd_sc_hd__buf_2"]
 
 # the line's nodes that kt_vcdl_bias drives; an ideal-bias line holds these at their DC level
-BIAS_NODES = ["vbp"]
+BIAS_NODES = ["vbp", "vbn"]
 
 # kicks: charge, triangle width, and how many per node
 CELL_KICK = 2e-15
@@ -74,12 +74,12 @@ def bias_and_line(tag, bias_levels=None):
     n = line_nodes(tag)
     bias = n["bias"]
     if bias_levels is None:
-        stage = f"Xvcdl_bias{tag} {n['vctrl']} 0 {bias['vbp']} vdd 0 kt_vcdl_bias"
+        stage = f"Xvcdl_bias{tag} {n['vctrl']} 0 {bias['vbp']} {bias['vbn']} vdd 0 kt_vcdl_bias"
     else:
         stage = "\n".join(f"vhold_{name}{tag} {node} 0 {bias_levels[name]}"
                           for name, node in bias.items())
     loads = "\n".join(f"cload_tap{i}{tag} {node} 0 20f" for i, node in enumerate(n["taps"]))
-    line = (f"Xline{tag} {n['ref_buf']} {n['vctrl']} {bias['vbp']} band0 band1 band2 "
+    line = (f"Xline{tag} {n['ref_buf']} {bias['vbn']} {bias['vbp']} band0 band1 band2 "
             f"{' '.join(n['taps'])} {' '.join(n['mons'])} {' '.join(n['pulses'])} vdd 0 kt_delay_line")
     return f"{stage}\n{line}\n{loads}"
 
