@@ -12,7 +12,7 @@ Port order is the order in the `.subckt` line. Every digital control is 1.8 V CM
 | delay of one cell, P(i) to P(i+1) | T/8 = 1.67 ns (1.43 to 2.0 ns over the reference range) |
 | line delay D, P0 to P8 | T in lock |
 | vctrl usable range | 0.5 to 1.2 V; raising vctrl shortens the line |
-| line gain K_dl, P0 to P8 | about 80 ns/V at the lock point |
+| line gain K_dl, P0 to P8 | 40 to 70 ns/V at the lock point over the corners (V-to-I stage) |
 | phase comparator gain K_pd | about 40 uA (charge per cycle = K_pd times the P0-to-P8 error) |
 | pump saturated charge | at least K_pd times 250 ps |
 | loop capacitor C_loop | about 16 pF, one sky130_fd_pr__cap_mim_m3_1 in kt_top |
@@ -27,28 +27,30 @@ P0 rising edge. e > 0 means P8 is late, the line is too long, and the pump must 
 |---|---|
 | kt_bias | `standby ib_pd ib_win v_preset vdd vss` |
 | kt_input_buffer | `ref_in standby ref_buf vdd vss` |
-| kt_vcdl_bias | `vctrl standby vbp vdd vss` |
-| kt_delay_cell | `in out tap mon pulse_b vctrl vbp b0 b1 b2 vdd vss` |
+| kt_vcdl_bias | `vctrl standby vbp vbn vdd vss` |
+| kt_delay_cell | `in out tap mon pulse_b vbn vbp b0 b1 b2 vdd vss` |
 | kt_edge_combiner | `pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 clk600 vdd vss` |
 | kt_output_buffer | `clk600 lane0 lane1 lane2 lane3 vdd vss` |
-| kt_window_gen | `mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 mon8 mon9 vctrl v_preset preset ib_win standby vunder vover pwin vdd vss` |
+| kt_window_gen | `mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 mon8 mon9 ref vctrl v_preset preset ib_win standby vunder vover pwin vdd vss` |
 | kt_pdcp | `mon0 mon8 pwin pump_en t0 t1 t2 t3 ib_pd standby vctrl vdd vss` |
-| kt_delay_line | `ref_buf vctrl vbp b0 b1 b2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 mon8 mon9 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 vdd vss` |
+| kt_delay_line | `ref_buf vbn vbp b0 b1 b2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 mon8 mon9 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 vdd vss` |
 | kt_top | `ref_in standby preset pump_en b0 b1 b2 t0 t1 t2 t3 lane0 lane1 lane2 lane3 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vunder vover vdd vss` |
 
 ## Block targets
 
 kt_bias is a beta multiplier with start-up. It sources 10 uA into ib_pd and into ib_win, each
 into the receiving block's own diode-connected NMOS (about 0.6 to 0.8 V at the pin). v_preset is a
-voltage from a source of 2 kOhm or less, chosen so that the middle band's line delay at v_preset is
-T at typical. In standby every current is off and v_preset is pulled to vss, and the block
+voltage from a source of 2 kOhm or less, taken from a replica of the V-to-I stage at the band's
+nominal current, so that it tracks the stage over the corners rather than the supply. In standby every current is off and v_preset is pulled to vss, and the block
 restarts in under 300 ns.
 
 kt_input_buffer is two inverters from ref_in, gated off in standby (output held low). It drives
 cell 0, which acts as the last stage of the receiver, so P0 and P8 come from identical cells.
 
-kt_vcdl_bias mirrors the current that vctrl sets in an NMOS replica of the starving device into a
-diode-connected PMOS, so vbp starves the rise as vctrl starves the fall. In standby vbp goes to vdd.
+kt_vcdl_bias is a V-to-I stage: vctrl drives a degenerated NMOS over a kit poly resistor, and its
+current is mirrored through a diode-connected PMOS to vbp and through a diode-connected NMOS to
+vbn, so the rise and the fall of every cell are starved alike and the starving current is nearly
+linear in vctrl. In standby vbp goes to vdd and vbn to vss.
 
 kt_delay_cell is two current-starved inverter stages at twice minimum length, lightly starved,
 each with a 3-bit binary MIM band load through NMOS switches (b0 least significant; a higher code
