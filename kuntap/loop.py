@@ -201,6 +201,9 @@ def analyse(data, rises, periods, vdd, segments):
 # period step. The start is not clean (the blocks power up around the preset vctrl), so the
 # figures come from the step segment, where that start has mostly decayed.
 SHORT_SEGMENTS = [(1.0, 8), (1.0 + STEP, 14)]
+# The step segment lasts at least this many of the model's time constants, so that the start-up
+# kick and the step have both decayed where the static error and the jitter are read.
+STEP_TIME_CONSTANTS = 3
 PROBE_OFFSETS = [-0.03, -0.015, 0.0, 0.015, 0.03]
 CORRECTION_FLOOR = 20e-12
 JITTER_CYCLES = 6
@@ -336,12 +339,17 @@ def full_run(args, corner, kit):
 
 
 
-def short_run(args, corner, kit):
+def short_segments(tau_cycles):
+    """Hold and step segments of the short run, the step long enough for the loop's time constant."""
+    (hold_scale, hold), (step_scale, step) = SHORT_SEGMENTS
+    return [(hold_scale, hold), (step_scale, max(step, math.ceil(STEP_TIME_CONSTANTS * tau_cycles)))]
+
+
+def short_run(args, corner, kit, segments=SHORT_SEGMENTS):
     """The transistor half of the two-run form: start at the probed lock point, step the period."""
     band = args.band if args.band is not None else 3
     vlock, gain = lock_point(corner, kit, band, args.vstart if args.vstart is not None else 0.85)
     print(f"lock probe: band {band} vctrl {vlock:.4f} V, K_dl {gain * 1e9:.1f} ns/V")
-    segments = SHORT_SEGMENTS
     rises, periods, stop = reference_edges(segments)
     controls = {"standby": 0, "preset": 0, "pump_en": 1}
     controls.update({f"b{k}": (band >> k) & 1 for k in range(3)})
@@ -419,9 +427,11 @@ def two_run(args, corner, kit):
 
     # transistors: started at the probed lock point, one period step
     args.vstart = estimate
-    band, vlock, gain, short = short_run(args, corner, kit)
+    segments = short_segments(model.step_time_constant(parameters, band, trim))
+    print(f"short transistor run: {segments[0][1]} cycles, then {segments[1][1]} after the step")
+    band, vlock, gain, short = short_run(args, corner, kit, segments)
     transistor_ok = (short["count_ok"] and not short["under"] and not short["over"]
-                     and short["right_share"] == 1.0)
+                     and short["right_share"] == 1.0 and abs(short["final"]) < measure.LOCK_ERROR_MAX)
 
     # model: the two settling runs, and the step response for the comparison
     runs = [settling_run(model, parameters, band, trim, late) for late in (False, True)]

@@ -29,109 +29,86 @@ grounded-source comparator devices turn the peaks into currents, and their diffe
 ## Results
 
 Every figure names its run. "Schematic" means the hand-written transistor netlists of `analog/`,
-simulated with junction areas and estimated wire loads; no block is drawn yet.
+simulated with junction areas and estimated wire loads; no block is drawn yet. "Model" means the
+reference-cycle model of `kuntap/model.py` on parameters measured from those netlists.
 
-| figure | tt | ss_hot | ff_cold | limit | run |
-|---|---|---|---|---|---|
-| locked | 1 | 0 | 0 | 1 | loop bench, schematic |
-| start error | 1723 ps | 1247 ps | 664 ps | at least 500 ps | loop bench, schematic |
-| static phase error | 7.4 ps | 29.2 ps | 9.2 ps | 60 ps | loop bench, schematic |
-| deterministic jitter | 16.7 ps pp | 60.5 ps pp | 26.8 ps pp | 120 ps pp | loop bench, schematic |
-| power in lock | 3.34 mW | 3.15 mW | 3.63 mW | 20 mW at tt | loop bench, schematic |
-| lock wander, worst segment | 3.2 ps | 74.5 ps | 9.9 ps | under 5 ps | loop bench, schematic |
-| lowest acquirable output | 375.4 MHz | 269.2 MHz | 572.7 MHz | at most 500 MHz | line bench, schematic |
-| highest acquirable output | 1256.8 MHz | 938.3 MHz | 1797.4 MHz | at least 700 MHz | line bench, schematic |
-| least band overlap | 20.2 % | 14.4 % | 29.1 % | at least 10 % | line bench, schematic |
-| window thresholds (D/T) | 0.891, 1.144 | 0.891, 1.144 | 0.891, 1.144 | 8/9 and 8/7 by design | line bench, schematic |
-| v_preset | 0.849 V | 0.807 V | 0.892 V | | line bench, schematic |
-| K_pd at trim 8 | 40.2 uA | 26.4 uA | 67.9 uA | about 40 uA (design) | line bench, schematic |
-| comparator offset at trim 8 | 9.7 ps | 17.8 ps | 5.2 ps | 10 ps (budget) | line bench, schematic |
-| linear range (within 10 % of K_pd e) | 250 ps | 250 ps | 50 ps | about 100 ps (design) | line bench, schematic |
-| saturated charge over K_pd | 419 ps | 498 ps | 269 ps | at least 250 ps | line bench, schematic |
-| charge latency (90 % after the later edge) | 1.86 ns | 2.16 ns | 1.60 ns | 1.5 ns (design) | line bench, schematic |
+RESULTS_TABLE
 
-All figures come from one run of `.ci/run` on a clean clone on 21 December 2026. The loop bench runs
-band 3 and trim 8 at every corner, starts from a preset vctrl with P8 early, and then steps the
-period by +0.5 % and -0.5 %, settling after each. At typical the loop locks in all three segments.
-At ss_hot it converges but too slowly for the lock definition, because the line's gain there is
-three quarters of typical's, K_pd two thirds, and the trim was left at 8; the start segment's window
-still holds the tail of the slew. At ff_cold band 3 sits at a loop factor near 0.5 on the steep part
-of the line's curve, where the error settles within 18 cycles and then wanders 6 to 10 ps from cycle
-to cycle, over the 5 ps of the lock definition.
-
-The phase comparator's transfer is taken with vctrl held at 0.85 V and the monitors driven by kit
-inverters, sweeping the P8 error from -2 to +2 ns over both signs, and the charge is that of the
-last of six cycles at each error. Its offset at ss_hot, 18 ps, is close to the +17 and +21 ps that
-the ss_hot loop settled toward after the two steps. At ff_cold, v_preset follows the supply up to
-0.89 V, so even band 7 is too fast at the preset and the lowest acquirable output is 573 MHz.
-`signoff/pending` lists every row not met, with its reason.
+The loop bench uses the specification's two-run form, because the whole transistor loop costs
+15 to 35 s of one core a reference cycle on this machine and needs about 116 cycles to settle and
+follow two period steps, over an hour a corner. The settling run is the reference-cycle model on
+the corner's committed parameter set: it starts with P8 650 ps early and 650 ps late, settles for
+200 cycles, steps the period by +0.5 % and -0.5 %, and judges each segment by the lock definition,
+the step segments by their change from the mean they settled to. The model bench of the same CI
+run measures every parameter afresh and holds the committed set to 10 % (`parameter_drift_pct`).
+The transistor run then starts the whole macro at the vctrl where a probe of the open line gives
+D = T, holds for eight cycles, steps the period by +0.5 % and follows 14 cycles. It must show
+every lane edge and compared pair, no flag, and a vctrl move of the right sign in every cycle
+away from the final error. Its static error is the final value of an exponential fitted to the
+error after the step, its jitter is taken over the last six cycles, and its power is the time
+integral of the supply current over the step segment. `make loop-full` still runs the whole
+transistor loop from a preset start and two steps, outside CI.
 
 ![Tuning curves by band](doc/tuning_curves.png)
 
-The tuning curves above come from `make curves` (schematic, outside CI): each band's open line at
-vctrl from 0.5 to 1.3 V and at v_preset, with the delay of the third edge. Points where no edge
-reached P8 within four periods are left out. Near threshold the ss_hot line is the faster one. We
-take this to be the threshold voltage falling with temperature, which was not checked on its own.
+The tuning curves above come from `make curves` on the first line bias, before the V-to-I stage
+(schematic, outside CI, 21 December 2026). They have not been redrawn for the present line; its
+band table is printed by the line bench.
 
 ## Using it
 
-Two commands do all the set-up and the work. The first runs the closed loop on transistors at
-typical and prints its figures; the second runs the unit tests and then the whole sign-off, and is
-what `.ci/run` calls.
+Two commands do all the set-up and the work. The first runs the loop bench at typical (settling
+on the model, then the short transistor run) and prints its figures; the second runs the unit
+tests and then the whole sign-off, and is what `.ci/run` calls.
 
 ```
 make loop
 make test
 ```
 
-`make loop CORNER=ss_hot` and `CORNER=ff_cold` run the other corners, `make loop-timing` times ten
-reference cycles of the loop, `make line` runs the line bench with the phase comparator's transfer,
-`make curves` sweeps vctrl finely at the three corners for the tuning plot, and `make plots`
-draws the plots from those runs. `make loop-behavioural` closes the same loop around the behavioural
-stand-ins in `benches/behavioural/`.
+`make loop CORNER=ss_hot` and `CORNER=ff_cold` run the other corners. `make line`, `make model`
+and `make logic` run the line bench, the model bench and the controller's bench. `make loop-full`
+runs the whole transistor loop, `make loop-timing` times ten reference cycles of it, `make
+parameters` measures the model's parameter sets at the three corners into `kuntap/parameters/`,
+`make curves` sweeps vctrl finely for the tuning plot, and `make plots` draws the plots from those
+runs. The block benches of the window generator and the comparator are `python3 -m kuntap.window`
+and `python3 -m kuntap.pdcp` (see `doc/notes/`), and `python3 -m kuntap.noise --plot` draws the
+phase noise by source.
 
-The project needs these tools on the machine: ngspice 45, the sky130A kit under `$PDK_ROOT`, Python
-3.11 with the packages of `requirements.txt`, and `signoff`, the project's sign-off command. `make
-test` runs `signoff run` on each configuration in `signoff/`. Its last line is the verdict, and only
-`SIGNOFF PASS` is signed off: `SIGNOFF OPEN` means that everything that failed stands in
-`signoff/pending`, which lists every row not met yet, with its reason, and every part of the
-specification not built yet.
+The project needs these tools on the machine: ngspice 45, Icarus Verilog, the sky130A kit under
+`$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt` (numba, cocotb among them), and
+`signoff`, the project's sign-off command. `make test` runs `signoff run` on each configuration in
+`signoff/`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off: `SIGNOFF OPEN`
+means that everything that failed stands in `signoff/pending`, which lists every row not met yet,
+with its reason, and every part of the specification not built yet.
 
 ### Run time
 
-The closed loop sets the time of CI. signoff starts every bench at every corner at once, and the
-line bench runs its decks two at a time, so up to nine ngspice runs share the eight cores while the
-line bench lasts. On the 2.0 GHz machine of the run above, four-cycle loop runs at the three corners
-side by side cost 15 (ss_hot), 19 (tt) and 24 (ff_cold) s of one core a reference cycle by ngspice's
-own count, after about 40 s of subcircuit expansion. Ten-cycle runs (`make loop-timing`) with five
-to seven other simulations on the machine took 326 s at tt, 299 s at ss_hot and 414 s at ff_cold.
-The loop's segments are only as long as the loop factor from its own line probe needs, at most 56,
-30 and 30 cycles, which gives 116 cycles at tt and ss_hot and 86 at ff_cold.
+signoff starts every bench at every corner at once, and each bench runs two ngspice at a time, so
+up to fourteen simulations share the eight cores.
 
-| bench | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| line (with the phase comparator's transfer) | 23.9 min | 22.1 min | 32.0 min |
-| loop | 70.1 min | 61.7 min | 70.6 min |
-
-The whole `.ci/run` of the results above took 70 minutes, over the 60 that CI must stay under and
-the 30 it aims at, and its simulations took about 360 minutes of one core, over the 200 planned. For
-the last 36 minutes of that run three curve sweeps for the tuning plot ran on the machine as well.
-Below a loop factor of about 0.2 the segments cannot be shortened without losing the lock window, so
-the loop's time waits for the trim of each corner and, where that is not enough, the specification's
-two-run form; `signoff/pending` carries the item.
+RUNTIME_TABLE
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `analog/` | one block a file, hand-written SPICE; `kt_delay_line` and `kt_top` only instantiate |
-| `benches/` | corner headers, block decks in `blocks/`, behavioural stand-ins in `behavioural/` |
-| `kuntap/` | the bench scripts and the measurement code (Python) |
+| `benches/` | corner headers and block decks in `blocks/` |
+| `kuntap/` | the bench scripts, the measurement code and the reference-cycle model (Python); `kuntap/parameters/` holds the model's generated parameter sets |
+| `rtl/`, `tb/` | the controller in SystemVerilog, its Icarus reset test and its cocotb bench |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measurement code and of the loop bench's settle lengths |
+| `tests/` | unit tests of the measurement code, the model and the logic bench's reading; `tests/faults/` holds the planted faults |
 | `doc/` | block ports and targets, design review, design notes, plots |
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The lock transient above is the tt loop run of that same CI run (transistors): vctrl and the
-P0-to-P8 error of every compared pair.
+The lock transient above is the whole transistor loop at tt on the first line bias, before the
+V-to-I stage, from the CI run of 21 December 2026 that ran it (schematic): vctrl and the P0-to-P8
+error of every compared pair from a preset start and two period steps.
+
+![Phase noise by source at tt](doc/phase_noise.png)
+
+The phase noise above is the random-jitter estimate at tt on the first line bias (model estimate
+from the schematic, `python3 -m kuntap.noise --plot`). It has not been redrawn for the V-to-I
+stage, whose flicker now sets the pump and vctrl part (see the results table).
