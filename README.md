@@ -32,7 +32,36 @@ Every figure names its run. "Schematic" means the hand-written transistor netlis
 simulated with junction areas and estimated wire loads; no block is drawn yet. "Model" means the
 reference-cycle model of `kuntap/model.py` on parameters measured from those netlists.
 
-RESULTS_TABLE
+The figures below come from single bench runs of 21 December 2026 on the merged design (loop
+bench at ss_hot, model bench at every corner, line bench at ff_cold); the line figures at tt and
+ss_hot come from the line bench on the V-to-I line before the window generator's and input
+buffer's changes were merged with it.
+
+| figure | tt | ss_hot | ff_cold | limit | run |
+|---|---|---|---|---|---|
+| lowest acquirable output | 401.1 MHz | 343.0 MHz | 425.9 MHz | at most 500 MHz | line bench, schematic |
+| highest acquirable output | 1208.0 MHz | 1150.0 MHz | 1293.7 MHz | at least 700 MHz | line bench, schematic |
+| least band overlap | 19.1 % | 19.4 % | 21.6 % | at least 10 % | line bench, schematic |
+| K_dl at the lock point | 56.5 ns/V (band 3) | 38.8 ns/V (band 3) | 70.2 ns/V (band 4) | | line bench, schematic |
+| K_pd at trim 8 | 37.9 uA | 24.8 uA | 47.9 uA | about 40 uA (design) | model bench, schematic |
+| loop factor at trim 8 | 0.130 | 0.053 | 0.230 | 0.15 to 0.25 (design) | model bench, model |
+| bandwidth | 1.66 MHz | 0.66 MHz | 3.13 MHz | 1.5 to 4.5 MHz | model bench, model |
+| overshoot | 0 % | 0 % | 0 % | none | model bench, model |
+| relock from standby | 1.12 us | 1.80 us | 0.89 us | at most 2 us | model bench, model |
+| cold lock | 1.41 us | 1.51 us | 1.39 us | at most 40 us (stretch) | model bench, model |
+| random jitter | 8.48 ps | 7.53 ps | 10.61 ps | at most 8 ps rms | model bench, model estimate |
+| locked (two-run form) | | 1 | | 1 | loop bench, model and schematic |
+| static phase error | | 297.7 ps | | at most 60 ps | loop bench, schematic (8 + 14 cycles) |
+| deterministic jitter | | 203.0 ps pp | | at most 120 ps pp | loop bench, schematic (8 + 14 cycles) |
+| power in lock | 3.25 mW | 3.18 mW | | at most 20 mW at tt | loop bench, schematic |
+
+The ss_hot loop figures above are of the first short run, 8 cycles and 14 after the step: from
+its operating point the window generator flags a dead line before the first edge has passed the
+line, its source current kicks vctrl by about 10 mV, and at a loop factor of 0.053 the error is
+still near -200 ps when the run ends. The step segment now lasts three of the model's time
+constants (54 cycles at ss_hot) so that the kick has decayed where the static error and the jitter
+are read; that version runs in CI. The tt power is from a short run at band 3 on the merged design.
+`signoff/pending` lists every row not met, with its reason.
 
 The loop bench uses the specification's two-run form, because the whole transistor loop costs
 15 to 35 s of one core a reference cycle on this machine and needs about 116 cycles to settle and
@@ -87,7 +116,15 @@ with its reason, and every part of the specification not built yet.
 signoff starts every bench at every corner at once, and each bench runs two ngspice at a time, so
 up to fourteen simulations share the eight cores.
 
-RUNTIME_TABLE
+| bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| line (with the phase comparator's transfer) | 30.3 min | | 34.3 min |
+| model (block measurements, model, noise) | about 20 min of measurement and 7 min of noise | | |
+
+These times were taken with eight to eleven other simulations on the machine. The line bench's
+band decks, window sweep and transfer and the model bench's block decks measure much the same
+things, so CI's simulations stay over the 200 core-minutes planned; `signoff/pending` carries the
+item.
 
 ## Layout of the repository
 
