@@ -263,10 +263,20 @@ def analyse_short(data, rises, periods, vdd, step_index):
     lanes = [measure.crossings(t, data[f"v(lane{k})"], vdd / 2) for k in range(4)]
     count_ok = measure.lane_edges_ok(lanes, window, 8 * cycles) and bool(compared.all())
 
+    # static error as in lock: the mean over the last cycles of the run
     step_errors = errors[after]
-    final, amplitude, ratio = measure.exponential_fit(step_errors)
+    final = float(np.mean(step_errors[-JITTER_CYCLES:]))
     vctrl_pairs = np.interp(pair_times[after], t, data["v(xtop.vctrl)"])
     right_share, judged = correction_signs(step_errors, vctrl_pairs, final)
+
+    # The time constant is fitted from the largest excursion after the step: before it, the tail
+    # of the start-up kick and the step can pull the error apart for a cycle or two.
+    peak = int(np.argmax(np.abs(step_errors - final)))
+    try:
+        _, amplitude, ratio = measure.exponential_fit(step_errors[peak:], skip=0)
+    except ValueError as failure:
+        print(f"transistors: no time constant fitted after the step ({failure})")
+        amplitude, ratio = float("nan"), float("nan")
 
     # power as the time integral of the supply current over the step segment
     current = -data["i(vdd)"][span]
@@ -438,7 +448,7 @@ def two_run(args, corner, kit):
     decisions = [judge_settling(*run, short["count_ok"]) for run in runs]
     model_ratio = model_step_ratio(model, parameters, band, trim, len(short["step_errors"]))
     tau_model = measure.cycles_constant(model_ratio)
-    tau_transistor = measure.cycles_constant(short["ratio"])
+    tau_transistor = measure.cycles_constant(short["ratio"]) if np.isfinite(short["ratio"]) else None
 
     for name, run_decisions in zip(["P8 early", "P8 late"], decisions):
         for segment, d in zip(["start", "step"], run_decisions):
@@ -446,14 +456,15 @@ def two_run(args, corner, kit):
                   f"wander {d.wander * 1e12:.3f} ps")
     print(f"transistors: errors after the step "
           + " ".join(f"{e * 1e12:.1f}" for e in short["step_errors"]) + " ps")
-    print(f"transistors: fitted final error {short['final'] * 1e12:.2f} ps, decay {short['ratio']:.3f} "
+    print(f"transistors: final error {short['final'] * 1e12:.2f} ps, decay {short['ratio']:.3f} "
           f"a cycle, correction of the right sign in {short['judged']} of {short['judged']} cycles"
           if short["right_share"] == 1.0 else
           f"transistors: correction of the right sign in {short['right_share'] * 100:.0f} % of "
           f"{short['judged']} cycles")
     print(f"transistors: lane edges and compared pairs complete {int(short['count_ok'])}, "
           f"vunder {int(short['under'])}, vover {int(short['over'])}")
-    print(f"time constant after the step: model {tau_model:.2f}, transistors {tau_transistor:.2f} cycles")
+    print(f"time constant after the step: model {tau_model:.2f}, transistors "
+          + (f"{tau_transistor:.2f} cycles" if tau_transistor else "not fitted"))
     print("runs: start_error_ps and the settling from the model on this corner's committed "
           "parameter set; static_phase_error_ps, dj_pp_ps, power_mw, the count and the "
           "correction from the transistor run (schematic)")
@@ -468,7 +479,8 @@ def two_run(args, corner, kit):
     print(f"static_phase_error_ps = {abs(short['final']) * 1e12:.2f}")
     print(f"dj_pp_ps = {short['jitter'] * 1e12:.2f}")
     print(f"power_mw = {short['power'] * 1e3:.3f}")
-    print(f"tau_error_pct = {abs(tau_model - tau_transistor) / tau_transistor * 100:.1f}")
+    if tau_transistor:
+        print(f"tau_error_pct = {abs(tau_model - tau_transistor) / tau_transistor * 100:.1f}")
     print(f"run_minutes = {(time.monotonic() - started) / 60:.1f}")
     return 0
 
