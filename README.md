@@ -118,13 +118,16 @@ up to fourteen simulations share the eight cores.
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| line (with the phase comparator's transfer) | 30.3 min | | 34.3 min |
-| model (block measurements, model, noise) | about 20 min of measurement and 7 min of noise | | |
+| line (with the phase comparator's transfer), alone with other work on the machine | 30.3 min | | 34.3 min |
+| model (block measurements, model, noise), the same | about 27 min | about 26 min | about 28 min |
 
-These times were taken with eight to eleven other simulations on the machine. The line bench's
-band decks, window sweep and transfer and the model bench's block decks measure much the same
-things, so CI's simulations stay over the 200 core-minutes planned; `signoff/pending` carries the
-item.
+These times were taken with eight to eleven other simulations on the machine. In the clean-clone
+CI run of 21 December 2026 thirteen ngspice shared the eight cores: after 38 minutes the line
+bench at ff_cold was still in its band decks, and the loop bench's short transistor runs (29, 62
+and 22 cycles at tt, ss_hot and ff_cold) were still running, so the time-outs of the line, model
+and loop benches are 90 minutes. The line bench's band decks, window sweep and transfer and the
+model bench's block decks measure much the same things, so CI runs over the 60 minutes and the
+200 core-minutes planned; `signoff/pending` carries the item.
 
 ## Layout of the repository
 
