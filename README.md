@@ -119,7 +119,8 @@ up to fourteen simulations share the eight cores.
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | line (with the phase comparator's transfer), alone with other work on the machine | 30.3 min | | 34.3 min |
-| model (block measurements, model, noise), the same | about 27 min | about 26 min | about 28 min |
+| model: block measurements on the first line bias, the same | 20.2 min | 19.2 min | 34.4 min |
+| model: model and noise estimate on the merged design, the same | 6.9 min | 6.1 min | 7.8 min |
 
 These times were taken with eight to eleven other simulations on the machine. In the clean-clone
 CI run of 21 December 2026 thirteen ngspice shared the eight cores: after 38 minutes the line
