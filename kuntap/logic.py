@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .model import read_trim_table
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = [ROOT / "rtl" / name for name in ["kt_controller.sv", "kt_controller_regs.sv", "kt_trim_rom.sv"]]
 TRIM_TABLE = ROOT / "rtl" / "kt_trim_table.memh"
@@ -30,21 +32,6 @@ def kit_models():
         if not model.is_file():
             raise BenchError(f"missing kit model {model}")
     return models
-
-
-def read_trim_table(path=TRIM_TABLE):
-    """Trim codes of bands 0 to 7: eight lines of one hex digit, '//' comments allowed."""
-    codes = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        text = line.split("//", 1)[0].strip()
-        if not text:
-            continue
-        if not re.fullmatch(r"[0-9a-fA-F]", text):
-            raise ValueError(f"{path}:{number}: not one hex digit: {line!r}")
-        codes.append(int(text, 16))
-    if len(codes) != 8:
-        raise ValueError(f"{path}: {len(codes)} trim codes, eight expected")
-    return codes
 
 
 def parse_reset_log(text):
