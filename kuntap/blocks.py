@@ -47,7 +47,7 @@ BURST_RATIO = 1.05
 # the window generators' own flags, apart from the range comparators
 FLAG_NODES = ["v(xwindow_p.under_q)", "v(xwindow_p.over_q)", "v(xwindow_l.under_q)", "v(xwindow_l.over_q)"]
 
-WORKERS = 2
+WORKERS = spice.WORKERS
 
 
 def design_cap():

@@ -31,8 +31,12 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / (
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 )
 
-# signoff runs the three corners side by side, so a bench takes a third of the machine
-WORKERS = max(1, (os.cpu_count() or 1) // len(CORNERS))
+# Under signoff every bench and corner already runs side by side, one to a core, so a bench
+# starts one ngspice at a time there. Alone, a bench takes a third of the machine.
+if os.environ.get("SIGNOFF_DIR"):
+    WORKERS = 1
+else:
+    WORKERS = int(os.environ.get("KUNTAP_WORKERS") or max(1, (os.cpu_count() or 1) // len(CORNERS)))
 
 # ngspice prints these on a run that must not count
 FATAL = re.compile(
