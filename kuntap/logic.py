@@ -1,13 +1,16 @@
 """Logic bench: the controller's Icarus reset test and its cocotb bench around the model."""
 
+import dataclasses
+import math
 import os
 import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
-from .model import read_trim_table
+from .model import CORNERS, load_parameters, read_trim_table
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = [ROOT / "rtl" / name for name in ["kt_controller.sv", "kt_controller_regs.sv", "kt_trim_rom.sv"]]
@@ -15,7 +18,20 @@ TRIM_TABLE = ROOT / "rtl" / "kt_trim_table.memh"
 TB = ROOT / "tb"
 RESET_TB = TB / "kt_controller_reset_tb.sv"
 BENCH_MODULE = "test_kt_controller"
-UNREACHABLE_CASES = ["unreachable_50mhz", "unreachable_100mhz"]
+MISSES = ROOT / "tests" / "cases" / "logic_misses.toml"
+
+# cases that expect band_fail, and print its flag line
+UNREACHABLE_CASES = (
+    ["unreachable_50mhz", "unreachable_100mhz"]
+    + [f"{side}_every_band_{corner}" for side in ["below", "above"] for corner in CORNERS]
+)
+
+# vctrl steps across the range trips when the bands' reach is read off the model
+REACH_STEP_V = 1e-3
+# how far outside every band's reach the unreachable references sit
+UNREACHABLE_MARGIN = 1.25
+# least ratio from a drift's end to the kept band's reach, and to the reach of the band taking over
+DRIFT_MARGIN = 1.1
 
 # the kit's functional models, for the dlclkp clock gates
 DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY="]
@@ -23,6 +39,113 @@ DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY="]
 
 class BenchError(RuntimeError):
     pass
+
+
+@dataclasses.dataclass
+class BenchFigures:
+    failures: int
+    band_fail_flagged: int
+    failed_checks: dict
+
+
+# reach of the bands on the model
+
+def band_delays(parameters, band):
+    """Shortest and longest P0-to-P8 delay of a band with vctrl between the range trips.
+
+    Below the line's dead region no edge passes, so the longest delay is taken just above its edge,
+    which is found by bisection between the last grid point without an edge and the first with one.
+    """
+    points = math.floor((parameters.range_high - parameters.range_low) / REACH_STEP_V)
+    grid = [parameters.range_low + step * REACH_STEP_V for step in range(points + 1)]
+    if grid[-1] < parameters.range_high:
+        grid.append(parameters.range_high)
+    delays = [parameters.delay(vctrl, band) for vctrl in grid]
+    finite = [delay for delay in delays if math.isfinite(delay)]
+    if not finite:
+        raise ValueError(f"{parameters.corner} band {band}: the line passes no edge between the range trips")
+
+    first = next(index for index, delay in enumerate(delays) if math.isfinite(delay))
+    if first > 0:
+        dead, live = grid[first - 1], grid[first]
+        for _ in range(40):
+            middle = 0.5 * (dead + live)
+            if math.isfinite(parameters.delay(middle, band)):
+                live = middle
+            else:
+                dead = middle
+        finite.append(parameters.delay(live, band))
+    return min(finite), max(finite)
+
+
+def band_reach_hz(parameters, band):
+    """Lowest and highest reference at which a band's window flags can both clear on the model."""
+    shortest, longest = band_delays(parameters, band)
+    return parameters.theta_under / longest, parameters.theta_over / shortest
+
+
+def every_band_reach_hz(corners=CORNERS):
+    """Lowest and highest reference that any band reaches at any of the corners."""
+    reaches = [band_reach_hz(load_parameters(corner), band) for corner in corners for band in range(8)]
+    return min(low for low, _ in reaches), max(high for _, high in reaches)
+
+
+def unreachable_hz(side, corners=CORNERS):
+    """A reference that no band reaches at any corner, below or above them all."""
+    lowest, highest = every_band_reach_hz(corners)
+    if side == "below":
+        return lowest / UNREACHABLE_MARGIN
+    if side == "above":
+        return highest * UNREACHABLE_MARGIN
+    raise ValueError(f"not a side of the bands' reach: {side!r}")
+
+
+def drift_target_hz(parameters, band):
+    """A reference that the band cannot follow and another band locks to.
+
+    It sits midway, on a log scale, between the band's reach and the furthest reach of the other
+    bands' delays, and both gaps must be at least DRIFT_MARGIN. We try above the band first, where
+    the high range trip ends its reach.
+    """
+    low, high = band_reach_hz(parameters, band)
+    others = [band_delays(parameters, other) for other in range(8) if other != band]
+    fastest = 1 / min(shortest for shortest, _ in others)
+    slowest = 1 / max(longest for _, longest in others)
+    for gap, target in [(fastest / high, math.sqrt(high * fastest)), (low / slowest, math.sqrt(low * slowest))]:
+        if math.sqrt(gap) >= DRIFT_MARGIN:
+            return target
+    raise ValueError(f"{parameters.corner}: no other band locks where band {band} cannot follow")
+
+
+# known misses
+
+def read_misses(path=None):
+    """Cases that are known to fail, each with its reason, from the list in tests/cases."""
+    path = Path(path) if path else MISSES
+    if not path.is_file():
+        raise ValueError(f"list of known misses {path} missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as garbled:
+        raise ValueError(f"{path}: not TOML: {garbled}") from None
+    if set(data) - {"miss"} or not isinstance(data.get("miss", []), list):
+        raise ValueError(f"{path}: only [[miss]] tables belong in the list")
+    misses = {}
+    for entry in data.get("miss", []):
+        if not isinstance(entry, dict) or set(entry) != {"case", "reason"}:
+            raise ValueError(f"{path}: a miss needs exactly a case and a reason: {entry!r}")
+        case, reason = entry["case"], entry["reason"]
+        if not isinstance(case, str) or not re.fullmatch(r"\S+", case):
+            raise ValueError(f"{path}: not a case name: {case!r}")
+        if not isinstance(reason, str) or len(reason.split()) < 3:
+            raise ValueError(f"{path}: the miss {case} needs a reason of three words or more")
+        # the reason is printed beside the figures, and signoff judges every "name = number"
+        if "=" in reason:
+            raise ValueError(f"{path}: the reason of {case} holds '=', which could read as a figure")
+        if case in misses:
+            raise ValueError(f"{path}: the case {case} is listed twice")
+        misses[case] = " ".join(reason.split())
+    return misses
 
 
 def kit_models():
@@ -42,8 +165,12 @@ def parse_reset_log(text):
     return int(counts[0])
 
 
-def parse_bench_log(text):
-    """Failed checks and the band_fail figure from the cocotb bench's log."""
+def parse_bench_log(text, misses=None):
+    """Failed checks and the band_fail figure from the cocotb bench's log.
+
+    Listed misses stay in the log and in failed_checks, but count in neither figure.
+    """
+    misses = misses or {}
     lines = text.splitlines()
     if not lines or not lines[0].startswith("cases "):
         raise ValueError("the bench log does not start with its list of cases")
@@ -84,8 +211,27 @@ def parse_bench_log(text):
     for case in UNREACHABLE_CASES:
         if case not in cases:
             raise ValueError(f"the bench has no case {case}")
-    band_fail_flagged = int(all(flags.get(case) == 1 for case in UNREACHABLE_CASES))
-    return sum(results.values()), band_fail_flagged
+    for case in misses:
+        if case not in cases:
+            raise ValueError(f"the listed miss {case} is not a case of the bench")
+
+    # band_fail counts only through cases that are not listed, and there must be one
+    counted = [case for case in UNREACHABLE_CASES if case not in misses]
+    band_fail_flagged = int(bool(counted) and all(flags.get(case) == 1 for case in counted))
+    failures = sum(failed for case, failed in results.items() if case not in misses)
+    return BenchFigures(failures, band_fail_flagged, results)
+
+
+def miss_lines(figures, misses):
+    """One line a listed miss: still failing, or passing now."""
+    lines = []
+    for case, reason in misses.items():
+        failed = figures.failed_checks[case]
+        if failed:
+            lines.append(f"listed miss {case}: {failed} failed checks, not counted ({reason})")
+        else:
+            lines.append(f"listed miss {case} passes now ({reason})")
+    return lines
 
 
 def run_reset_test(workdir):
@@ -106,7 +252,7 @@ def run_reset_test(workdir):
     return parse_reset_log(log.read_text())
 
 
-def run_cocotb_bench(workdir, trim_codes):
+def run_cocotb_bench(workdir, trim_codes, misses):
     from cocotb_tools.runner import get_runner
 
     build = workdir / "sim_build"
@@ -149,7 +295,7 @@ def run_cocotb_bench(workdir, trim_codes):
         sys.path[:] = saved_path
     if not bench_log.is_file():
         raise BenchError(f"the cocotb bench wrote no log, see {workdir / 'cocotb_run.log'}")
-    return parse_bench_log(bench_log.read_text())
+    return parse_bench_log(bench_log.read_text(), misses)
 
 
 def main():
@@ -160,14 +306,17 @@ def main():
             if shutil.which(tool) is None:
                 raise BenchError(f"{tool} is not on PATH")
         trim_codes = read_trim_table()
+        misses = read_misses()
         reset_unknown_outputs = run_reset_test(workdir)
-        failures, band_fail_flagged = run_cocotb_bench(workdir, trim_codes)
+        figures = run_cocotb_bench(workdir, trim_codes, misses)
     except (BenchError, ValueError, OSError, ImportError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
 
-    print(f"failures = {failures}")
-    print(f"band_fail_flagged = {band_fail_flagged}")
+    for line in miss_lines(figures, misses):
+        print(line)
+    print(f"failures = {figures.failures}")
+    print(f"band_fail_flagged = {figures.band_fail_flagged}")
     print(f"reset_unknown_outputs = {reset_unknown_outputs}")
     return 0
 

@@ -6,6 +6,7 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import RisingEdge, Timer
 
+from kuntap.logic import UNREACHABLE_CASES, drift_target_hz, unreachable_hz
 from kuntap.model import Loop, load_parameters
 
 # addresses of the register block
@@ -44,11 +45,11 @@ CASES = (
         "standby_keeps_codes",
         "wake_at_87.5mhz",
         "drift_out_of_band",
+        "drift_past_kept_band",
         "lock_loss_count",
         "both_flags_wait",
-        "unreachable_50mhz",
-        "unreachable_100mhz",
     ]
+    + UNREACHABLE_CASES
 )
 
 
@@ -240,6 +241,8 @@ class Bench:
 async def case(dut, name, body, corner="tt", reference_hz=75e6):
     bench = Bench(dut, name)
     try:
+        if callable(reference_hz):
+            reference_hz = reference_hz()
         bench.loop = Loop(load_parameters(corner), reference_hz=reference_hz)
         await body(bench)
     except Exception as error:  # a case that breaks stays in as a failure
@@ -345,23 +348,28 @@ async def test_wake_at_87_5mhz(dut):
     await case(dut, "wake_at_87.5mhz", body)
 
 
-@cocotb.test()
-async def test_drift_out_of_band(dut):
+def drift(target_hz):
+    """Lock, slew the reference to target_hz(band) over 3000 cycles, and expect a new band."""
+
     async def body(bench):
         await bench.start()
         if not await bench.lock():
             return
         await bench.run(100)
         first_band = bench.outputs()["band"]
+        start_hz = bench.loop.reference_hz
+        end_hz = target_hz(bench.loop.parameters, first_band)
 
-        # the reference slews to 87.5 MHz, further than one band reaches
         steps = 3000
+        lost_at = "never"
         for step in range(steps):
-            period = 1 / 62.5e6 + (1 / 87.5e6 - 1 / 62.5e6) * (step + 1) / steps
+            period = 1 / start_hz + (1 / end_hz - 1 / start_hz) * (step + 1) / steps
             bench.loop.reference_hz = 1 / period
             await bench.run(1)
+            if bench.outputs()["lock_lost"] and lost_at == "never":
+                lost_at = f"at {bench.loop.reference_hz / 1e6:.2f} MHz"
         bench.check("lock_lost_raised", bench.outputs()["lock_lost"] == 1,
-                    f"band {bench.outputs()['band']} at 87.5 MHz, model error "
+                    f"lost {lost_at}, band {bench.outputs()['band']} at {end_hz / 1e6:.2f} MHz, model error "
                     f"{bench.loop.error_s * 1e12:.1f} ps, vctrl {bench.loop.vctrl:.3f} V")
         if await bench.lock():
             bench.check("new_band", bench.outputs()["band"] != first_band,
@@ -372,7 +380,18 @@ async def test_drift_out_of_band(dut):
         await bench.write(STATUS, 0x02)
         bench.check("lock_lost_cleared", bench.outputs()["lock_lost"] == 0)
 
-    await case(dut, "drift_out_of_band", body, "tt", 62.5e6)
+    return body
+
+
+@cocotb.test()
+async def test_drift_out_of_band(dut):
+    await case(dut, "drift_out_of_band", drift(lambda parameters, band: 87.5e6), "tt", 62.5e6)
+
+
+@cocotb.test()
+async def test_drift_past_kept_band(dut):
+    # past the kept band's reach on the model, and within another band's
+    await case(dut, "drift_past_kept_band", drift(drift_target_hz), "tt", 62.5e6)
 
 
 @cocotb.test()
@@ -422,14 +441,12 @@ async def test_both_flags_wait(dut):
     await case(dut, "both_flags_wait", body)
 
 
-def register_unreachable(corner, reference_hz):
-    name = f"unreachable_{reference_hz / 1e6:g}mhz"
-
+def register_unreachable(name, corner, reference_hz):
     async def body(bench):
         await bench.start()
         failed = await bench.run(LOCK_CYCLE_LIMIT, until=lambda state: state["band_fail"])
-        bench.check("band_fail", failed, f"band {bench.outputs()['band']}, model error "
-                    f"{bench.loop.error_s * 1e12:.1f} ps, vctrl {bench.loop.vctrl:.3f} V")
+        bench.check("band_fail", failed, f"{bench.loop.reference_hz / 1e6:.2f} MHz, band {bench.outputs()['band']}, "
+                    f"model error {bench.loop.error_s * 1e12:.1f} ps, vctrl {bench.loop.vctrl:.3f} V")
         bench.watch_gates = True
         before = bench.outputs()
         await bench.run(100)
@@ -457,5 +474,10 @@ def register_unreachable(corner, reference_hz):
 
 
 # each at the corner that puts it furthest out of reach: the fast line for the long period
-register_unreachable("ff_cold", 50e6)
-register_unreachable("ss_hot", 100e6)
+register_unreachable("unreachable_50mhz", "ff_cold", 50e6)
+register_unreachable("unreachable_100mhz", "ss_hot", 100e6)
+
+# outside every band at every corner, read off the committed parameter sets
+for side in ["below", "above"]:
+    for corner in CORNERS:
+        register_unreachable(f"{side}_every_band_{corner}", corner, lambda side=side: unreachable_hz(side))
