@@ -11,4 +11,4 @@ reason = "with the V-to-I line every corner's bands reach 100 MHz, so band searc
 
 [[miss]]
 case = "drift_out_of_band"
-reason = "each band of the V-to-I line spans about 3:1 in delay, so the band kept at 62.5 MHz still locks at 87.5 MHz and no lock_lost or new search follows"
+reason = "each band of the V-to-I line reaches far enough that band 4, kept at 62.5 MHz, still locks at 87.5 MHz (vctrl 0.861 V at tt), so no lock_lost or new search follows"

@@ -116,45 +116,90 @@ is kept as a failed check.
 | standby keeps codes | tt, 75 MHz | register defaults, drain of exactly three cycles with the pump off, band and trim held, no gated clock edge in 200 cycles of standby, codes and status registers, relock in the kept band |
 | wake at 87.5 MHz | tt, lock at 75 MHz | relock after standby at the new reference |
 | drift out of band | tt, 62.5 MHz slewed to 87.5 MHz over 3000 cycles | lock_lost, a new band, relock, lock_lost cleared by a write |
+| drift past kept band | tt, 62.5 MHz slewed over 3000 cycles to a reference the kept band cannot follow | as for drift out of band |
 | lock loss count | tt, 75 MHz | a 3-cycle vunder in track keeps lock, a vover held for longer sets lock_lost and restarts at the preset, then relock |
 | both flags wait | tt, 75 MHz | both flags for 150 cycles in band search hold band and preset |
 | unreachable 50 MHz | ff_cold | band_fail with the sequencer idle (no gated clock edge in 100 cycles), restart clears it, fails again |
 | unreachable 100 MHz | ss_hot | as for 50 MHz |
+| below every band | each corner, below every band's reach | as for 50 MHz |
+| above every band | each corner, above every band's reach | as for 50 MHz |
 
-The unreachable cases run at the corner that moves each reference furthest from the bands, the
-fast line for the long period and the slow line for the short one.
+The 50 and 100 MHz cases were placed at the corner that moves each reference furthest from the
+bands, the fast line for the long period and the slow line for the short one. With the V-to-I line
+both references are within reach, so we added the below and above cases, whose references come
+from the parameter sets themselves.
+
+### Reach of the bands
+
+kuntap.logic reads the reach of each band off the model's line curve at each corner. vctrl may sit
+anywhere between the two range trips, and below the line's dead region no edge passes, so a band's
+longest delay is the one just above that region and its shortest is at the high trip. The window
+flags clear for delays from theta_under to theta_over of the period, so a band reaches references
+from theta_under over its longest delay to theta_over over its shortest. The below and above
+references lie 1.25 times outside the lowest and highest reach of any band at any corner.
+
+The drift past the kept band aims midway, on a log scale, between the kept band's reach and the
+furthest reach of the other bands' delays, above the band where there is room for a gap of 1.1 on
+each side and below it otherwise. A drift upward ends the kept band at the high range trip, which
+raises vover in track.
+
+Note that the model's curve continues past the measured vctrl points, with the end slopes, up to
+the dead region and the high trip. At tt this gives band 7 a longest delay of 103 ns, where the
+line was measured only down to 0.714 V, so the references these cases use are further out than the
+measured points alone would call for.
+
+### Known misses
+
+A case that fails for a known reason stays in the bench and is listed in
+tests/cases/logic_misses.toml with that reason. kuntap.logic prints each listed case, with its
+count of failed checks or as passing now, and leaves it out of both `failures` and
+`band_fail_flagged`. band_fail_flagged needs every unlisted band_fail case to end in band_fail
+with the sequencer idle, and at least one such case, so the figure cannot be met by listing. A
+listed name that is not a case of the bench, or a miss without a reason of three words or more,
+stops the bench with an error. A case leaves the list once it passes.
+
+| listed case | reason |
+|---|---|
+| unreachable 50 MHz | every corner's bands reach 50 MHz, and band 7 locks at ff_cold |
+| unreachable 100 MHz | every corner's bands reach 100 MHz, and band 1 locks at ss_hot |
+| drift out of band | band 4, kept at 62.5 MHz, still locks at 87.5 MHz (vctrl 0.861 V), so no lock_lost or new search follows |
 
 ## Results
 
-From one run of `python3 -m kuntap.logic` on 21 December 2026 (about 14 s), with the model's
-parameter sets for tt, ss_hot and ff_cold measured on the schematic of the line as it was before
-the V-to-I stage, and every trim at 8. The figures were failures = 8, band_fail_flagged = 0 and
-reset_unknown_outputs = 0.
+From one run of `python3 -m kuntap.logic` on 21 December 2026 (about 22 s), with the model's
+committed parameter sets for tt, ss_hot and ff_cold, measured on the schematic of the V-to-I line,
+and every trim at 8. The figures were failures = 0, band_fail_flagged = 1 and
+reset_unknown_outputs = 0. The three listed misses failed 3, 3 and 2 checks, which count in neither
+figure.
 
 | case | band at lock | failed checks |
 |---|---|---|
-| cold lock tt 62.5 / 75 / 87.5 MHz | 5 / 3 / 3 | 0 |
-| cold lock ss_hot 62.5 / 75 / 87.5 MHz | 3 / 2 / 1 | 0 |
-| cold lock ff_cold 62.5 / 75 / 87.5 MHz | 7 / 7 / 5 | 0 |
+| cold lock tt 62.5 / 75 / 87.5 MHz | 4 / 3 / 3 | 0 |
+| cold lock ss_hot 62.5 / 75 / 87.5 MHz | 4 / 3 / 2 | 0 |
+| cold lock ff_cold 62.5 / 75 / 87.5 MHz | 5 / 4 / 3 | 0 |
 | standby keeps codes | 3, and 3 after the wake | 0 |
 | wake at 87.5 MHz | 3, and 3 after the wake | 0 |
-| drift out of band | 5, and 5 after the slew | 2 (no lock_lost, no new band) |
+| drift out of band (listed) | 4, and 4 after the slew | 2 (no lock_lost, no new band) |
+| drift past kept band | 4, lock lost at 154.63 MHz, then 0 at 222.65 MHz | 0 |
 | lock loss count | 3 | 0 |
 | both flags wait | 3 | 0 |
-| unreachable 50 MHz | 7 (locked) | 3 (no band_fail) |
-| unreachable 100 MHz | 0 (locked) | 3 (no band_fail) |
+| unreachable 50 MHz (listed) | 7 (locked) | 3 (no band_fail) |
+| unreachable 100 MHz (listed) | 1 (locked) | 3 (no band_fail) |
+| below every band, 6.90 MHz, each corner | band_fail at band 7 | 0 |
+| above every band, 612.88 MHz, each corner | band_fail at band 0 | 0 |
 
-The eight failures are misses of the cases' premise, not of the sequence. With these parameter
-sets one band reaches far more than 0.87 to 1.17 of its delay at v_preset. Band 5 followed the
-reference from 62.5 to 87.5 MHz with vctrl moving only to 0.904 V and a model error of 21 ps, so
-the drift never took it out of reach. At ss_hot, band 0 is accepted at 100 MHz by band search
-itself, and at ff_cold every band reads vunder at 50 MHz, so the end-band attempt at band 7 was
-made and the loop locked with 6 ps of error. These cases are expected to pass once the line's
-reach is narrowed as the architecture plans, and they stay in until then.
+The reach read off these parameter sets runs from 8.62 MHz (band 7 at tt) to 490.3 MHz (band 0 at
+ff_cold). At tt, band 4 reaches 11.76 to 171.2 MHz by its window flags, and its lock ends near
+150 MHz, where vctrl meets the high range trip at 1.26 V.
 
 ## Planted fault
 
 tests/faults/logic_swapped_flags.patch takes the synchronised flags in swapped order, so band
-search steps away from the flag that is set. On the same parameter sets it raised the failures
-from 8 to 18, through the step direction check in nine cases and through a 131 ps lock error at
-ss_hot 75 MHz and a lost lock at ss_hot 87.5 MHz.
+search steps away from the flag that is set. We applied it with git apply to a copy of the tree
+and ran `python3 -m kuntap.logic` there on 21 December 2026 with the same parameter sets. The
+figures were failures = 20, band_fail_flagged = 1 and reset_unknown_outputs = 0, all 20 from
+unlisted cases. The step direction check failed in every cold lock at 62.5 MHz, in cold lock
+ss_hot 87.5 MHz and ff_cold 75 MHz, in drift past kept band and in all six below and above cases. Cold lock ss_hot
+87.5 MHz and ff_cold 62.5 and 75 MHz ended in band_fail instead of lock, and drift past kept band
+ended in band_fail at band 0 with no relock. band_fail_flagged stays 1 under the fault, because a
+search that steps away from the flag also ends in band_fail.
