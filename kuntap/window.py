@@ -14,14 +14,23 @@ FIRST_EDGE = 2e-9
 BLOCKS = spice.ROOT / "benches" / "blocks"
 
 
-def block_deck(name, workdir):
-    """Run a deck of benches/blocks from the run folder, its relative includes made absolute."""
-    text = (BLOCKS / f"{name}.sp").read_text()
-    text = text.replace("../../analog/", f"{spice.ROOT}/analog/")
-    text = text.replace("../corners/", f"{spice.ROOT}/benches/corners/")
+def block_deck(name, corner_name, workdir):
+    """Run a deck of benches/blocks at a corner, from a run folder that holds its header.spice.
+
+    The deck goes into the run folder with its other relative includes made absolute.
+    """
+    corner = spice.corner_from_environment(name, corner_name)
     workdir.mkdir(parents=True, exist_ok=True)
-    spice.run(text, workdir, name)
-    return read_wrdata(workdir / f"{name}.dat")
+    (workdir / "header.spice").write_text(f".include {corner.header}\n")
+    lines = []
+    for text in (BLOCKS / f"{name}.sp").read_text().splitlines():
+        fields = text.split()
+        if (len(fields) == 2 and fields[0].lower() == ".include" and fields[1] != "header.spice"
+                and not fields[1].startswith(("/", "$"))):
+            text = f".include {(BLOCKS / fields[1]).resolve()}"
+        lines.append(text)
+    spice.run("\n".join(lines) + "\n", workdir, name)
+    return workdir
 
 
 def first_rise(t, v, level, after):
@@ -32,7 +41,8 @@ def first_rise(t, v, level, after):
 def standby():
     """Three window generators through a standby exit: line in the window, short, and dead."""
     vdd = spice.CORNERS["tt"]["vdd"]
-    data = block_deck("window_standby_tt", spice.ROOT / "build" / "run" / "window_standby" / "tt")
+    workdir = block_deck("window_standby", "tt", spice.ROOT / "build" / "run" / "window_standby" / "tt")
+    data = read_wrdata(workdir / "window_standby.dat")
     t = data["time"]
     exit_time = FIRST_EDGE + 1.25 * PERIOD
     # expected flag, or None for none
@@ -69,7 +79,8 @@ def standby():
 def preset_recovery():
     """vctrl under the closed preset with the line short, against the open preset."""
     vdd = spice.CORNERS["ss_hot"]["vdd"]
-    data = block_deck("window_preset_ss_hot", spice.ROOT / "build" / "run" / "window_preset" / "ss_hot")
+    workdir = block_deck("window_preset", "ss_hot", spice.ROOT / "build" / "run" / "window_preset" / "ss_hot")
+    data = read_wrdata(workdir / "window_preset.dat")
     t = data["time"]
     settled = t > FIRST_EDGE + 3 * PERIOD
     failures = 0
@@ -165,10 +176,13 @@ def preset_time(corner_name, cycles):
 
 
 def thresholds(corner_name):
-    """The window part of the line bench alone, one deck at a time."""
+    """The window part of the line bench alone."""
     corner = spice.corner_from_environment("line", corner_name)
     kit = spice.kit_cells(line.KIT, corner.workdir / "kit_cells.spice")
-    spice.run_all(line.window_jobs(corner, kit), workers=1)
+    jobs = line.window_jobs(corner, kit)
+    while jobs:
+        spice.run_all(jobs, workers=1)
+        jobs = line.window_refine_jobs(corner, kit)
     theta_under, theta_over = line.window_thresholds(corner)
     print(f"theta_under = {theta_under:.4f}")
     print(f"theta_over = {theta_over:.4f}")
@@ -189,10 +203,17 @@ def main(argv=None):
     settle.add_argument("--cycles", type=int, default=36)
     limits = sub.add_parser("thresholds", help="the line bench's window sweep alone")
     limits.add_argument("--corner", default="tt")
+    deck = sub.add_parser("deck", help="any deck of benches/blocks at a corner, in build/run/blocks")
+    deck.add_argument("name", help="deck name without .sp, such as window_static")
+    deck.add_argument("--corner", default="tt")
     args = parser.parse_args(argv)
 
     if args.bench == "thresholds":
         return thresholds(args.corner)
+    if args.bench == "deck":
+        workdir = block_deck(args.name, args.corner, spice.ROOT / "build" / "run" / "blocks" / args.name / args.corner)
+        print(f"results in {workdir}")
+        return 0
 
     if args.bench == "standby":
         return int(standby() > 0)

@@ -1,5 +1,5 @@
 * pdcp_compliance: kt_pdcp saturated charge and offset against the vctrl level, run at ss_hot for 1.71 V
-.include ../corners/tt.spice
+.include header.spice
 .include ../../analog/kt_pdcp.spice
 .options method=trap reltol=1e-3 abstol=1e-12
 

@@ -1,5 +1,5 @@
 * pdcp_frequency: kt_pdcp gain, offset and saturated charge at 62.5 MHz (duty 40%) and 87.5 MHz (duty 60%)
-.include ../corners/tt.spice
+.include header.spice
 .include ../../analog/kt_pdcp.spice
 .options method=trap reltol=1e-3 abstol=1e-12
 

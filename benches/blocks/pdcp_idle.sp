@@ -1,5 +1,5 @@
 * pdcp_idle: kt_pdcp standby supply current and the leakage into vctrl with the pump off
-.include ../corners/tt.spice
+.include header.spice
 .include ../../analog/kt_pdcp.spice
 .options method=trap reltol=1e-3 abstol=1e-13
 

@@ -1,5 +1,5 @@
 * pdcp_transfer: kt_pdcp charge per cycle against the P0-to-P8 error, vctrl held at 0.85 V
-.include ../corners/tt.spice
+.include header.spice
 .include ../../analog/kt_pdcp.spice
 .options method=trap reltol=1e-3 abstol=1e-12
 

@@ -1,5 +1,5 @@
 * pdcp_trim: kt_pdcp gain K_pd for every pump trim code, from errors of +-50 ps
-.include ../corners/tt.spice
+.include header.spice
 .include ../../analog/kt_pdcp.spice
 .options method=trap reltol=1e-3 abstol=1e-12
 

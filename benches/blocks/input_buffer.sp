@@ -1,5 +1,5 @@
-* input_buffer_ss_hot: kt_input_buffer at ss_hot, delay, edges, duty-cycle distortion, standby current
-.include ../corners/ss_hot.spice
+* input_buffer: kt_input_buffer, delay, edges, duty-cycle distortion, standby current
+.include header.spice
 .include ../../analog/kt_input_buffer.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .options method=trap

@@ -1,5 +1,5 @@
-* bias_ff_cold: kt_bias at ff_cold, currents, v_preset, standby current, restart and power-up
-.include ../corners/ff_cold.spice
+* bias: kt_bias, currents, v_preset, standby current, restart and power-up
+.include header.spice
 .include ../../analog/kt_bias.spice
 .options method=trap
 .csparam vdd_v={vdd}

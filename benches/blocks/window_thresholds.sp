@@ -1,4 +1,5 @@
-* window thresholds bench body, included by the window_thresholds_*.sp decks after the corner
+* window_thresholds: kt_window_gen flag thresholds in D/T, 62.5 to 87.5 MHz, duty 40 to 60 %
+.include header.spice
 .include ../../analog/kt_window_gen.spice
 .options method=trap
 
@@ -214,3 +215,4 @@ echo "over_dt_max = $&over_max"
 echo "runs = $&runs"
 echo "failures = $&failures"
 .endc
+.end

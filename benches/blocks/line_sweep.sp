@@ -1,4 +1,6 @@
-* line_bands body, included by the line_bands_*.sp decks after the corner
+* kt_delay_line P0-to-P8 delay, pulse width and power over vctrl and band
+.include header.spice
+.include line_bench.sp
 .options method=trap abstol=1e-10 vntol=1e-5
 
 .control
@@ -17,7 +19,7 @@ destroy all
 
 * two warm-up cycles, then up to 3T of line delay
 set tstop = 70n
-set vlist = ( 500 850 1200 )
+set vlist = ( 500 600 700 750 800 850 900 1000 1200 )
 
 foreach b2 0 1
 foreach b1 0 1
@@ -90,29 +92,22 @@ foreach b0 0 1
     if ok > 0
       let dline = (tprev - t0)*1e9
       let pwns = pw*1e9
-      echo "band{$code}_d_{$vc}mv_ns = $&dline"
-      echo "band{$code}_pw_{$vc}mv_ns = $&pwns"
+      echo "d_code{$code}_mv{$vc}_ns = $&dline"
+      echo "pw_code{$code}_mv{$vc}_ns = $&pwns"
+      echo "power_code{$code}_mv{$vc}_mw = $&pmw"
     else
-      let dline = 0
-      echo "band{$code}_no_edge_{$vc}mv = 1"
+      echo "no edge at P8 for code $code, vctrl $vc mV"
     end
-    set dv = "$&dline"
     set okv = "$&ok"
     setplot const
     if $okv < 1
       let nfail = nfail + 1
-    end
-    if $vc = 850
-      let d850_$code = $dv
     end
     destroy all
   end
 end
 end
 end
-let step01 = d850_1/d850_0
-let span70 = d850_7/d850_0
-echo "band_step_0_1_ratio = $&step01"
-echo "band_span_7_0_ratio = $&span70"
-echo "band_points_without_edge = $&nfail"
+echo "sweep_failures = $&nfail"
 .endc
+.end

@@ -1,4 +1,5 @@
-* input_buffer_line body, included by the input_buffer_line_*.sp decks after the corner
+* input_buffer_line: kt_input_buffer into a band 2 line, input edge and cell 0 delay against cell 1
+.include header.spice
 .include ../../analog/kt_input_buffer.spice
 .include ../../analog/kt_delay_cell.spice
 .include ../../analog/kt_vcdl_bias.spice
@@ -87,3 +88,4 @@ echo "tpd_rise_ps = $&tpd_ps"
 echo "meas_failures = $&nfail"
 quit
 .endc
+.end

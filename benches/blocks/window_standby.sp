@@ -1,14 +1,17 @@
-* window_preset_ss_hot: kt_window_gen, kt_bias and the loop capacitor at ss_hot, preset closed, line at 0.85 T
-.include ../corners/ss_hot.spice
+* window_standby: kt_window_gen through a standby exit with the clocks running, no nodeset
+.include header.spice
 .include ../../analog/kt_bias.spice
 .include ../../analog/kt_window_gen.spice
 .options method=trap
 
 .param tref=13.333n t0=2n tedge=100p
+* standby falls while the reference is high
+.param texit={t0+1.25*tref}
 
 vdd vdd 0 {vdd}
 vbench vdd_b 0 {vdd}
-vstb standby 0 0
+vstb standby 0 pwl(0 {vdd} {texit} {vdd} {texit+tedge} 0)
+vpre preset 0 0
 
 .subckt drv in out vdd
 xn1 mid in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -45,38 +48,38 @@ xd8 s8 mon8 vdd drv
 xd9 s9 mon9 vdd drv
 .ends line
 
-* One window generator with its own bias and the loop capacitor of kt_top. The operating
-* point starts vctrl at v_preset, and vctrl is then left to the block.
-.subckt case vdd vdd_b standby preset_level=1 x=0.85
+* one window generator with its own bias, vctrl held at 0.85 V to read the recovery current
+.subckt case vdd vdd_b standby preset x=1
 xline ref m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 vdd_b line x={x}
 xbias standby ib_pd ib_win v_preset vdd 0 kt_bias
 xdiode ib_pd ib_pd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vpre preset 0 {preset_level*vdd}
+vvc vctrl 0 0.85
 xwin m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 ref vctrl v_preset preset ib_win standby vunder vover pwin vdd 0
 + kt_window_gen
-* 89.4 um square, as in kt_top
-xcloop vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=89.4 l=89.4
-cwire_vctrl vctrl 0 60f
 cload_u vunder 0 20f
 cload_o vover 0 20f
+cload_p pwin 0 20f
 .ends case
 
-* preset closed, and open as the control that shows the recovery current
-xclosed vdd vdd_b standby case preset_level=1
-xopen vdd vdd_b standby case preset_level=0
+* line in the window, line at half a period, dead line
+xwindow vdd vdd_b standby preset case x=1
+xshort vdd vdd_b standby preset case x=0.5
+xdead vdd vdd_b standby preset case x=0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(xclosed.vctrl) v(xclosed.v_preset) v(xclosed.vunder) v(xclosed.vover)
-+ v(xopen.vctrl) v(xopen.v_preset) v(xopen.vunder) v(xopen.vover)
-let tstop = 2e-9 + 40*13.333e-9
-let tstep = 13.333e-9/50
+save v(standby) v(xwindow.ref) v(xwindow.vunder) v(xwindow.vover) v(xwindow.pwin) i(v.xwindow.vvc)
++ v(xshort.vunder) v(xshort.vover) v(xshort.pwin) i(v.xshort.vvc)
++ v(xdead.vunder) v(xdead.vover) v(xdead.pwin) i(v.xdead.vvc)
+let tstop = 2e-9 + 7.25*13.333e-9
+let tstep = 13.333e-9/100
 tran $&tstep $&tstop
-wrdata window_preset_ss_hot.dat v(xclosed.vctrl) v(xclosed.v_preset) v(xclosed.vunder) v(xclosed.vover)
-+ v(xopen.vctrl) v(xopen.v_preset) v(xopen.vunder) v(xopen.vover)
+wrdata window_standby.dat v(standby) v(xwindow.ref) v(xwindow.vunder) v(xwindow.vover) v(xwindow.pwin)
++ i(v.xwindow.vvc) v(xshort.vunder) v(xshort.vover) v(xshort.pwin) i(v.xshort.vvc)
++ v(xdead.vunder) v(xdead.vover) v(xdead.pwin) i(v.xdead.vvc)
 quit
 .endc
 .end

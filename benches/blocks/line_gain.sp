@@ -1,4 +1,6 @@
-* line_gain body, included by the line_gain_*.sp decks after the corner
+* kt_delay_line lock vctrl, gain, pulse width and power per band
+.include header.spice
+.include line_bench.sp
 .options method=trap abstol=1e-10 vntol=1e-5
 
 .control
@@ -170,3 +172,4 @@ end
 end
 echo "gain_failures = $&nfail"
 .endc
+.end

@@ -1,4 +1,5 @@
-* window static bench body, included by the window_static_*.sp decks after the corner
+* window_static: kt_window_gen recovery current, vctrl leakage, preset switch, range flags and power, 75 MHz
+.include header.spice
 .include ../../analog/kt_window_gen.spice
 .options method=trap
 
@@ -306,3 +307,4 @@ let tmp = source_max*1e6
 echo "recovery_source_max_ua = $&tmp"
 echo "failures = $&failures"
 .endc
+.end

@@ -1,5 +1,5 @@
-* kt_vcdl_bias vbp, vbn and supply current against vctrl, running and in standby, at tt
-.include ../corners/tt.spice
+* kt_vcdl_bias vbp, vbn and supply current against vctrl, running and in standby
+.include header.spice
 .include ../../analog/kt_vcdl_bias.spice
 .options method=trap
 

@@ -1,5 +1,0 @@
-* kt_delay_line band table, P0-to-P8 delay at 0.5, 0.85 and 1.2 V, at ff_cold
-.include ../corners/ff_cold.spice
-.include line_bench.sp
-.include line_bands_body.sp
-.end
