@@ -157,20 +157,3 @@ def _solve_lock(fit, target, points):
     if not real:
         raise ValueError("lock point outside the fitted points")
     return float(min(real, key=lambda r: abs(r - np.mean(points))))
-
-
-def unwrap_lost_edges(vctrl, delay, period=REFERENCE_PERIOD):
-    """Delays with a lost start-up edge taken out, walking down from the highest vctrl.
-
-    The line bench pairs edges by count, so a first edge lost inside the line at start-up makes a
-    point read one period long. A point that reads more than a period over its higher neighbour
-    is taken to be such a point, and whole periods are taken off. Where the line truly slows by
-    more than a period in one step, this understates the band's reach, which errs on the safe
-    side for the range rows.
-    """
-    vctrl, delay = np.asarray(vctrl, dtype=float), np.array(delay, dtype=float)
-    order = np.argsort(vctrl)[::-1]
-    for high, low in zip(order[:-1], order[1:]):
-        while delay[low] > delay[high] + period:
-            delay[low] -= period
-    return delay

@@ -62,62 +62,24 @@ def design_cap():
 
 
 def points_deck(corner, kit, points, name, periods=4):
-    """Open lines as in the line bench, each on its own band pins and vctrl.
+    """The line bench's one-line deck, stepped through points in the order given.
 
     A point is (band, vctrl): a number in volts, or a string such as "+0.08" for an offset from
-    the v_preset of a kt_bias in the same deck, which spares a run to find v_preset first. The
-    lines and their stimulus are cut from the line bench's own deck, so they follow its changes.
+    the v_preset of the kt_bias in the same deck, which spares a run to find v_preset first.
+    periods is no longer used: each point gets the time that its delay bound asks for.
     """
-    text = line.line_deck(corner, kit, 0, [0.5], name, periods)
-    head, rest = text.split("\nvband0 ", 1)
-    body = rest.split("\n", 3)[3].split("\n.options")[0]
-    if not body.startswith("vctrl_0 vctrl_0 0 ") or "Xline_0 " not in body:
-        raise spice.SimulationError("line bench deck not as expected: no vctrl_0 source or Xline_0")
-    template = body.split("\n", 1)[1]
-
-    blocks = []
-    for index, (band, v) in enumerate(points):
-        n = f"_{index}"
-        if isinstance(v, str):
-            source = f"evctrl{n} vctrl{n} offset{n} v_preset 0 1\nvoffset{n} offset{n} 0 {float(v)}"
-        else:
-            source = f"vctrl{n} vctrl{n} 0 {v:.4f}"
-        pins = "\n".join(f"vband{k}{n} band{k}{n} 0 {corner.vdd * ((band >> k) & 1)}" for k in range(3))
-        block = re.sub(r"\bband(\d)\b", r"band\1_0", template)
-        block = re.sub(r"\b(\w+)_0\b", rf"\1{n}", block)
-        blocks.append(f"{source}\n{pins}\n{block}")
-    saves = " ".join(f"v(mon0_{i}) v(mon8_{i}) v(vctrl_{i})" for i in range(len(points)))
-    return f"""{head}
-
-* v_preset with its receiving diodes, as in the line bench
-Xbias 0 ib_pd ib_win v_preset vdd 0 kt_bias
-Xdiode_pd ib_pd ib_pd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdiode_win ib_win ib_win 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-{chr(10).join(blocks)}
-.options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-save {saves} v(v_preset)
-tran 33p {periods * line.PERIOD:.4e} 0 33p
-wrdata {name}.dat {saves} v(v_preset)
-quit
-.endc
-.end
-"""
+    return line.points_text(corner, kit, points, name)
 
 
 def read_points(corner, points, name):
-    """(vctrl, delay, measured) of each point, and v_preset."""
-    data = read_wrdata(corner.workdir / f"{name}.dat")
-    rows = []
-    for i in range(len(points)):
-        delay, ok = line.steady_delay(data, i, corner.vdd)
-        rows.append((float(np.mean(data[f"v(vctrl_{i})"])), delay, ok))
-    return rows, float(np.mean(data["v(v_preset)"]))
+    """(vctrl, delay, measured) of each point, and v_preset.
+
+    A point whose edge left the line after the next point's settings came in counts as unmeasured.
+    """
+    results, v_preset = line.read_schedule(corner, name)
+    if len(results) != len(points):
+        raise spice.SimulationError(f"{name}: {len(results)} points read, {len(points)} asked for")
+    return [(vctrl, delay, ok and not late) for vctrl, delay, ok, late in results], v_preset
 
 
 def pdcp_deck(corner, kit, trim, name):

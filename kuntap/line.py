@@ -3,12 +3,11 @@
 import argparse
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from . import bands, measure, spice
-from .stimulus import clock_pwl, driven_clock
+from .stimulus import clock_pwl
 from .waves import read_wrdata
 
 PERIOD = 1 / 75e6
@@ -16,239 +15,413 @@ VCTRL_RANGE = (0.5, 1.2)
 REFERENCE_START = 1e-9
 # The range rows need D at v_preset, at 1.2 V and at a vctrl low enough that the thresholds,
 # not the vctrl range, end each band's interval. 80 mV under v_preset gives 1.2 times the delay
-# or more, and passes every edge even in the slowest band. The gain at the lock point takes two
-# more points, run only for the bands that band search would accept.
-TABLE_VOLTAGES = [1.2]
-TABLE_OFFSETS = [-0.08]
-# five periods, so that the third edge of the slowest band can pass at 80 mV under v_preset
-TABLE_PERIODS = 5
-GAIN_OFFSETS = [-0.04, 0.04]
-
-
-def spaced(voltages, v_preset, least=0.015):
-    """Sorted voltages with v_preset, less any closer than least to v_preset or to a kept one."""
-    kept = []
-    for v in sorted(v for v in voltages if abs(v - v_preset) >= least):
-        if not kept or v - kept[-1] >= least:
-            kept.append(round(v, 4))
-    return sorted(kept + [v_preset])
+# or more. The gain at the lock point takes two more points, run only for the bands that band
+# search would accept. A level is a vctrl (a string is an offset from v_preset) read in every band,
+# with the schedule's bound on D in periods for band 7.
+TABLE_LEVELS = [("+0", 2.0), ("-0.08", 3.2), (1.2, 1.1)]
+GAIN_LEVELS = [("-0.04", 2.6), ("+0.04", 1.6)]
 # the plotted tuning curves take more points than the row needs
 CURVE_VOLTAGES = [0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3]
+CURVE_BOUND = 3.0
 KIT = ["sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_2"]
 
-# Phase comparator sweep in ps, in two parts that run side by side. Each part first settles at
-# zero error, long enough for the pulse-control feedback to come up from 0 V at ss_hot.
-PD_SETTLE_CYCLES = 16
-PD_CYCLES = 6
-PD_PARTS = [[0, 10, -10, 25, -25, 50, -50, 100, -100], [250, -250, 500, -500, 1000, -1000, 2000, -2000]]
+# Phase comparator sweep in ps, in one run. It first settles at zero error, long enough for the
+# pulse-control feedback to come up from where the operating point leaves it. Each error is then
+# held for three cycles and its last cycle read: the first cycle after a step reads up to 5 % off,
+# the second within 0.5 % and the third within 0.1 % of the sixth. 50 ps steps: at 100 ps the
+# charges move by up to 13 %.
+PD_SETTLE_CYCLES = 10
+PD_CYCLES = 3
+PD_PARTS = [[0, 10, -10, 25, -25, 50, -50, 100, -100, 250, -250, 500, -500, 1000, -1000, 2000, -2000]]
 # trim code and held vctrl of each corner, until the band-indexed trim table gives them; the
 # vctrl is near the lock point that the V-to-I line gives its accepted band at every corner
 PD_TRIM = {"tt": 8, "ss_hot": 8, "ff_cold": 8}
 PD_VCTRL = {"tt": 0.79, "ss_hot": 0.79, "ff_cold": 0.79}
-PD_STEP = "33p"
+PD_STEP = 50e-12
+# the model's window deck keeps the step it was first measured with
+WINDOW_STEP = 33e-12
+
+BENCH = spice.ROOT / "benches" / "line"
+
+# One line a run, stepped through its points by the schedule table. The band pins and vctrl
+# change between read edges; the edge read for a point is launched a settling time after the
+# change and leaves cell 8 before the next one.
+WARM_LAUNCHES = 2
+BAND_SETTLE = PERIOD / 4
+# the V-to-I stage's filter takes a few periods to follow a vctrl step
+LEVEL_SETTLE = 3 * PERIOD
+EXIT_MARGIN = 0.3e-9
+# reference source to mon0, the kit buffer, receiver and cell 0 included
+LAUNCH_LAG = 1.5e-9
+BAND_RAMP = 0.2e-9
+LEVEL_RAMP = 1e-9
+# Delay bounds for the schedule, as multiples of T for the slowest band, scaled down for the
+# faster codes. The binary band loads make D close to linear in the code, 2.6 times from 0 to 7.
+BAND_SPAN = 2.64
+BOUND_ABSOLUTE = 2.0
+# A point that outruns its bound is run again with the bound doubled, up to this many times.
+RETRIES = 2
 
 
-def line_deck(corner, kit, band, voltages, name, periods=4):
-    """Open lines, one a vctrl value, all fed by one receiver from a kit clock buffer."""
-    bits = [(band >> k) & 1 for k in range(3)]
-    blocks = []
-    for index, v in enumerate(voltages):
-        n = f"_{index}"
-        taps = " ".join(f"tap{i}{n}" for i in range(8))
-        mons = " ".join(f"mon{i}{n}" for i in range(10))
-        pulses = " ".join(f"pb{i}{n}" for i in range(1, 9))
-        loads = "\n".join(f"cload_tap{i}{n} tap{i}{n} 0 20f" for i in range(8))
-        blocks.append(f"""vctrl{n} vctrl{n} 0 {v}
-Xvcdl_bias{n} vctrl{n} 0 vbp{n} vbn{n} vdd 0 kt_vcdl_bias
-Xreceiver{n} ref_in 0 ref_buf{n} vdd 0 kt_input_buffer
-Xline{n} ref_buf{n} vbn{n} vbp{n} band0 band1 band2 {taps} {mons} {pulses} vdd 0 kt_delay_line
-{loads}""")
-    saves = " ".join(f"v(mon0_{i}) v(mon8_{i})" for i in range(len(voltages)))
-    return f"""* kuntap line, band {band}, {corner.name}
-{spice.includes(corner, ["kt_delay_line.spice"])}
-.include {kit}
-vdd vdd 0 {corner.vdd}
-vref ref_src 0 pulse(0 {corner.vdd} {REFERENCE_START:.3e} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})
-Xref_buffer ref_src 0 0 vdd vdd ref_in sky130_fd_sc_hd__clkbuf_2
-vband0 band0 0 {corner.vdd * bits[0]}
-vband1 band1 0 {corner.vdd * bits[1]}
-vband2 band2 0 {corner.vdd * bits[2]}
-{chr(10).join(blocks)}
-.options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-save {saves}
-tran 33p {periods * PERIOD:.4e} 0 33p
-wrdata {name}.dat {saves}
-quit
-.endc
-.end
-"""
+def band_scale(band):
+    return (1 + (BAND_SPAN - 1) / 7 * band) / BAND_SPAN
 
 
-def steady_delay(data, index, vdd):
-    """P0-to-P8 delay of the third edge, and whether the line delivered every edge up to it.
+def plain_deck(corner, deck, name, tables, kit=None, extra_cells=()):
+    """A deck of benches/line with its includes resolved and its stimulus tables written in.
 
-    The operating point leaves the line empty, so edges pair by count. Where the third edge has
-    not left cell 8 by the end of the run, the time it was watched stands as a lower bound on D
-    and the point is marked unmeasured. So is a point where a later pair disagrees with the third
-    by a quarter period or more, which means an edge was lost inside the line.
+    The deck itself runs from a folder that holds header.spice, cells.spice, kit_cells.spice and
+    its tables; here those includes point at the corner's files instead, so that the text runs
+    from any folder and writes {name}.dat.
+    """
+    text = (BENCH / f"{deck}.sp").read_text()
+    cells = [*corner.cells, *(spice.ROOT / "analog" / cell for cell in extra_cells)]
+    files = {"header.spice": f".include {corner.header}",
+             "cells.spice": "\n".join(f".include {cell}" for cell in cells)}
+    if kit is not None:
+        files["kit_cells.spice"] = f".include {kit}"
+    files.update(tables)
+    for file, replacement in files.items():
+        old = f".include {file}\n"
+        if text.count(old) != 1:
+            raise spice.SimulationError(f"{deck}.sp: no single include of {file}")
+        text = text.replace(old, replacement.rstrip("\n") + "\n")
+    if text.count(f"{deck}.dat") != 1:
+        raise spice.SimulationError(f"{deck}.sp: no single wrdata to {deck}.dat")
+    return text.replace(f"{deck}.dat", f"{name}.dat")
+
+
+def pwl(name, node, points):
+    return f"v{name} {node} 0 pwl(\n+ " + "\n+ ".join(f"{t:.6e} {v:.6g}" for t, v in points) + " )"
+
+
+def point_level(point):
+    """(rel, abs) of a point's vctrl: a number is absolute, a string an offset from v_preset."""
+    value = point[1]
+    if isinstance(value, str):
+        return 1, float(value)
+    return 0, float(value)
+
+
+def point_bound(point):
+    """Upper bound on D at a point for the schedule, in seconds."""
+    if len(point) > 2:
+        return point[2]
+    band = point[0]
+    return BOUND_ABSOLUTE * PERIOD * band_scale(band)
+
+
+def launch(k):
+    return REFERENCE_START + k * PERIOD
+
+
+def line_schedule(points):
+    """Read launch, change time and latest exit of each point, and the stop time.
+
+    A point is (band, vctrl) or (band, vctrl, bound), vctrl as in point_level.
+    """
+    rows = []
+    k = WARM_LAUNCHES
+    previous = None
+    for point in points:
+        level = point_level(point)
+        if previous is None:
+            change = 0.0
+        else:
+            change = previous["exit"] + EXIT_MARGIN
+            if level == previous["level"]:
+                ready = change + BAND_RAMP + BAND_SETTLE
+            else:
+                ready = change + LEVEL_RAMP + LEVEL_SETTLE
+            k = max(previous["launch_index"] + 1, int(np.ceil((ready - REFERENCE_START) / PERIOD - 1e-9)))
+        exit = launch(k) + LAUNCH_LAG + 9 / 8 * point_bound(point)
+        previous = dict(point=point, level=level, band=point[0], launch_index=k, launch=launch(k),
+                        change=change, exit=exit)
+        rows.append(previous)
+    for row, following in zip(rows, rows[1:]):
+        row["next_change"] = following["change"]
+    rows[-1]["next_change"] = rows[-1]["exit"] + EXIT_MARGIN
+    return rows, rows[-1]["next_change"]
+
+
+def schedule_table(corner, rows, stop):
+    """Stimulus table of the one-line deck: stop time, vctrl as rel * v_preset + abs, band pins."""
+    first = rows[0]
+    rel, absolute = [(0, first["level"][0])], [(0, first["level"][1])]
+    bands = [[(0, corner.vdd * ((first["band"] >> bit) & 1))] for bit in range(3)]
+    for before, row in zip(rows, rows[1:]):
+        start = row["change"]
+        if row["level"] != before["level"]:
+            for series, index in ((rel, 0), (absolute, 1)):
+                series += [(start, before["level"][index]), (start + LEVEL_RAMP, row["level"][index])]
+        if row["band"] != before["band"]:
+            for bit in range(3):
+                old, new = ((before["band"] >> bit) & 1), ((row["band"] >> bit) & 1)
+                bands[bit] += [(start, corner.vdd * old), (start + BAND_RAMP, corner.vdd * new)]
+    lines = [f".param supply={corner.vdd}", f".csparam tstop={stop:.6e}",
+             pwl("rel", "rel", rel), pwl("abs", "abs", absolute)]
+    lines += [pwl(f"band{bit}", f"band{bit}", bands[bit]) for bit in range(3)]
+    # the reader takes the read edges from these lines
+    lines += [f"* read band {row['band']} rel {row['level'][0]} abs {row['level'][1]:.6g} "
+              f"launch {row['launch']:.6e} next_change {row['next_change']:.6e}" for row in rows]
+    return "\n".join(lines) + "\n"
+
+
+def read_rows(corner, name):
+    """The read lines of a run's schedule, from the deck as run."""
+    rows = []
+    for text in (corner.workdir / f"{name}.sp").read_text().splitlines():
+        fields = text.split()
+        if fields[:2] == ["*", "read"]:
+            values = dict(zip(fields[2::2], fields[3::2]))
+            rows.append(dict(band=int(values["band"]), level=(int(values["rel"]), float(values["abs"])),
+                             launch=float(values["launch"]), next_change=float(values["next_change"])))
+    if not rows:
+        raise spice.SimulationError(f"{name}: no read lines in the schedule")
+    return rows
+
+
+def line_deck(corner, kit, band, voltages, name, periods=None):
+    """The one-line deck stepped through voltages in one band, lowest first.
+
+    periods is no longer used: every point gets the time its delay bound asks for.
+    """
+    return points_text(corner, kit, [(band, v) for v in sorted(voltages)], name)
+
+
+def points_text(corner, kit, points, name):
+    rows, stop = line_schedule(points)
+    return plain_deck(corner, "line", name, {"schedule.spice": schedule_table(corner, rows, stop)},
+                      kit, ["kt_delay_line.spice"])
+
+
+def edge_through(data, start, vdd, stop):
+    """Times at mon0 and mon8 of the first edge at mon0 after start, and whether it passed whole.
+
+    The edge is followed through mon2, mon4 and mon6. Each quarter of the line must take less than
+    a period, or the rise found further on belongs to a later edge and one was lost.
     """
     t = data["time"]
-    rise0 = measure.crossings(t, data[f"v(mon0_{index})"], vdd / 2)
-    rise8 = measure.crossings(t, data[f"v(mon8_{index})"], vdd / 2)
-    if len(rise0) < 3:
-        # the cells are identical, so a cell 0 this slow bounds D from below as well
-        return t[-1] - REFERENCE_START - 2 * PERIOD, False
-    if len(rise8) < 3:
-        return t[-1] - rise0[2], False
-    if len(rise0) < len(rise8):
-        raise spice.SimulationError(f"line {index}: more edges out of cell 8 than into the line")
-    delays = rise8 - rise0[:len(rise8)]
-    delivered = bool(np.all(np.abs(delays[2:] - delays[2]) < PERIOD / 4) and np.all(delays > 0))
-    return delays[2], delivered
+    times = []
+    after = start
+    for tap in (0, 2, 4, 6, 8):
+        rises = measure.crossings(t, data[f"v(mon{tap})"], vdd / 2)
+        later = rises[rises > after]
+        if not len(later) or later[0] > stop or (times and later[0] - times[-1] > PERIOD):
+            return (times[0] if times else None), None
+        times.append(later[0])
+        after = later[0]
+    return times[0], times[-1]
+
+
+def read_schedule(corner, name):
+    """(vctrl, delay, measured, late) of each point, and v_preset, from one run of the line deck.
+
+    late marks a point whose edge left the line after the next change, so that its bound was short.
+    A point whose edge did not pass whole is unmeasured, with the time it was watched as a lower
+    bound on D.
+    """
+    rows = read_rows(corner, name)
+    data = read_wrdata(corner.workdir / f"{name}.dat")
+    t = data["time"]
+    results = []
+    for row in rows:
+        p0, p8 = edge_through(data, row["launch"], corner.vdd, t[-1])
+        vctrl = float(np.interp(row["launch"], t, data["v(vctrl)"]))
+        if p0 is None:
+            raise spice.SimulationError(f"{name}: no edge at mon0 after {row['launch']:.4e} s")
+        if p8 is None:
+            results.append((vctrl, row["next_change"] - p0, False, False))
+        else:
+            results.append((vctrl, p8 - p0, True, p8 > row["next_change"]))
+    return results, float(np.mean(data["v(v_preset)"]))
+
+
+def line_points(corner, kit, points, name):
+    """Run points through the one-line deck, again with longer bounds where an edge was late."""
+    points = list(points)
+    run_timed(points_text(corner, kit, points, name), corner.workdir, name)
+    results, v_preset = read_schedule(corner, name)
+    for attempt in range(1, RETRIES + 1):
+        outrun = [index for index, row in enumerate(results) if row[3]]
+        if not outrun:
+            break
+        again = [(points[i][0], points[i][1], 2 ** attempt * point_bound(points[i])) for i in outrun]
+        retry = f"{name}_retry{attempt}"
+        run_timed(points_text(corner, kit, again, retry), corner.workdir, retry)
+        for index, row in zip(outrun, read_schedule(corner, retry)[0]):
+            results[index] = row
+    # still late: the edge saw the next point's settings, so only a lower bound is known
+    return [(v, d, ok and not late, False) for v, d, ok, late in results], v_preset
 
 
 def read_delays(corner, voltages, name):
     """Delays at each vctrl, and whether each is a measured value rather than a lower bound."""
-    data = read_wrdata(corner.workdir / f"{name}.dat")
-    results = [steady_delay(data, i, corner.vdd) for i in range(len(voltages))]
-    return np.array([d for d, _ in results]), np.array([ok for _, ok in results])
+    results, _ = read_schedule(corner, name)
+    order = np.argsort(np.argsort(voltages))
+    delays = np.array([results[i][1] for i in order])
+    measured = np.array([results[i][2] and not results[i][3] for i in order])
+    return delays, measured
 
 
 def line_delays(corner, kit, band, voltages, name="line"):
-    spice.run(line_deck(corner, kit, band, voltages, name), corner.workdir, name)
-    return read_delays(corner, voltages, name)
+    """D at each vctrl in one band, from one run, and whether each was measured."""
+    results, _ = line_points(corner, kit, [(band, v) for v in sorted(voltages)], name)
+    order = np.argsort(np.argsort(voltages))
+    return (np.array([results[i][1] for i in order]), np.array([results[i][2] for i in order]))
 
 
-def preset_voltage(corner):
-    """v_preset of kt_bias at this corner, with its receiving diodes."""
-    deck = f"""* kuntap v_preset, {corner.name}
-{spice.includes(corner)}
-vdd vdd 0 {corner.vdd}
-Xbias 0 ib_pd ib_win v_preset vdd 0 kt_bias
-Xdiode_pd ib_pd ib_pd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdiode_win ib_win ib_win 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.control
-set num_threads=1
-op
-print v(v_preset)
-quit
-.endc
-.end
-"""
-    text = spice.run(deck, corner.workdir, "preset")
-    for line in text.splitlines():
-        if line.strip().startswith("v(v_preset)"):
-            return float(line.split("=")[1])
-    raise spice.SimulationError("v_preset not printed")
+def clock_source(name, rises, high_times, vdd):
+    return f"v{name} {name}_src 0 pwl(\n+ {clock_pwl(rises, high_times, vdd)} )"
 
 
-def window_deck(corner, kit, rises, delays, name):
-    """kt_window_gen fed with monitor waveforms of a line whose delay ramps cycle by cycle."""
-    clocks = []
-    for tap in range(10):
-        edges = rises + tap * delays / 8
-        clocks.append(driven_clock(f"tap{tap}", f"mon{tap}", edges, PERIOD / 2, corner.vdd))
-    clocks.append(driven_clock("reference", "ref", rises, PERIOD / 2, corner.vdd))
-    mons = " ".join(f"mon{i}" for i in range(10))
-    stop = rises[-1] + 3 * PERIOD
-    return f"""* kuntap window thresholds, {corner.name}
-{spice.includes(corner)}
-.include {kit}
-vdd vdd 0 {corner.vdd}
-vddb vddb 0 {corner.vdd}
-{chr(10).join(clocks)}
-Xbias 0 ib_pd ib_win v_preset vdd 0 kt_bias
-Xdiode_pd ib_pd ib_pd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vhold vctrl 0 0.85
-Xwindow {mons} ref vctrl v_preset 0 ib_win 0 vunder vover pwin vdd 0 kt_window_gen
-cload_under vunder 0 5f
-cload_over vover 0 5f
-.options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-save v(vunder) v(vover) v(pwin)
-tran 33p {stop:.4e} 0 33p
-wrdata {name}.dat v(vunder) v(vover) v(pwin)
-quit
-.endc
-.end
-"""
+def window_deck(corner, kit, rises, delays, name, step=WINDOW_STEP):
+    """kt_window_gen fed with monitor waveforms of a line whose delay steps cycle by cycle."""
+    clocks = [f".param supply={corner.vdd}", f".csparam tstep={step:.4e}",
+              f".csparam tstop={rises[-1] + 0.75 * PERIOD:.6e}"]
+    clocks += [clock_source(f"tap{tap}", rises + tap * delays / 8, PERIOD / 2, corner.vdd)
+               for tap in range(10)]
+    clocks.append(clock_source("reference", rises, PERIOD / 2, corner.vdd))
+    return plain_deck(corner, "window", name, {"clocks.spice": "\n".join(clocks)}, kit)
 
 
-# Window sweep, one ratio D/T a cycle, in two parts that run side by side, one across each
-# threshold. Fine steps of 0.0015 cover 8/9 and 8/7 with room for the corners; a few coarse
-# points on either side check that each flag is set and cleared well away from its threshold.
-# The first and last cycle of a part are not read.
+# Window thresholds, found by a search over a few runs. Each threshold lies on a fine grid of
+# ratios D/T, 0.0015 apart, that covers 8/9 or 8/7 with room for the corners. The first run reads
+# three grid ratios around each threshold's usual place, and 0.8, 1.02 and 1.25 T, which check that
+# each flag is set and cleared well away from its threshold. Every later run reads grid ratios
+# inside the bracket left around each change, until the change lies between neighbours on the
+# grid. One ratio a cycle, ascending, so that no monitor clock overlaps its next edge. The first
+# and last cycle of a run are not read.
 WINDOW_FINE_STEP = 0.0015
-WINDOW_PARTS = [
-    np.concatenate([[0.80, 0.80, 0.83, 0.86], np.arange(0.8665, 0.9115, WINDOW_FINE_STEP),
-                    [0.94, 0.98, 1.02, 1.02]]),
-    np.concatenate([[1.01, 1.01, 1.06, 1.10], np.arange(1.1205, 1.1655, WINDOW_FINE_STEP),
-                    [1.19, 1.22, 1.25, 1.25]]),
-]
+WINDOW_GRIDS = [0.8665 + WINDOW_FINE_STEP * np.arange(30), 1.1205 + WINDOW_FINE_STEP * np.arange(30)]
+WINDOW_FIRST = [12, 15, 18]
+WINDOW_OUTSIDE = [0.80, 1.02, 1.25]
+WINDOW_SEARCH_STEP = 100e-12
+WINDOW_RUNS = 5
 
 
-def window_part(index):
-    ratios = WINDOW_PARTS[index]
-    return ratios, 2e-9 + PERIOD * np.arange(len(ratios))
+def window_ratios(stage, tests=None):
+    """Ratios of run stage of the search, unread first and last cycles included."""
+    if stage == 0:
+        inside = np.concatenate([[WINDOW_OUTSIDE[0]], WINDOW_GRIDS[0][WINDOW_FIRST], [WINDOW_OUTSIDE[1]],
+                                 WINDOW_GRIDS[1][WINDOW_FIRST], [WINDOW_OUTSIDE[2]]])
+    else:
+        inside = np.concatenate([WINDOW_GRIDS[0][tests[0]], WINDOW_GRIDS[1][tests[1]]])
+    return np.concatenate([[inside[0]], inside, [inside[-1]]])
+
+
+def window_run(corner, kit, stage, tests=None):
+    ratios = window_ratios(stage, tests)
+    rises = 2e-9 + PERIOD * np.arange(len(ratios))
+    name = f"window{stage}"
+    text = window_deck(corner, kit, rises, ratios * PERIOD, name, WINDOW_SEARCH_STEP)
+    # the reader takes the ratios from this line
+    text += "* ratios " + " ".join(f"{r:.4f}" for r in ratios) + "\n"
+    return text, corner.workdir, name
 
 
 def window_jobs(corner, kit):
-    jobs = []
-    for index in range(len(WINDOW_PARTS)):
-        ratios, rises = window_part(index)
-        jobs.append((window_deck(corner, kit, rises, ratios * PERIOD, f"window{index}"),
-                     corner.workdir, f"window{index}"))
-    return jobs
+    """The first run of the threshold search. Results of an earlier search are removed first."""
+    for stage in range(WINDOW_RUNS):
+        (corner.workdir / f"window{stage}.dat").unlink(missing_ok=True)
+    return [window_run(corner, kit, 0)]
 
 
-def window_flags(corner, index):
-    """Ratios of D to T and the flags read for each, from one part of the sweep."""
-    ratios, rises = window_part(index)
-    data = read_wrdata(corner.workdir / f"window{index}.dat")
+def window_flags(corner, stage):
+    """Ratios of D to T read in one run of the search, and the flags read for each."""
+    text = (corner.workdir / f"window{stage}.sp").read_text().splitlines()
+    ratios = np.array([float(r) for r in next(t for t in text if t.startswith("* ratios ")).split()[2:]])
+    rises = 2e-9 + PERIOD * np.arange(len(ratios))
+    data = read_wrdata(corner.workdir / f"window{stage}.dat")
     t = data["time"]
-    # cycle k's snapshot is registered at the next launch, read half a period later; the
-    # first two samples after reset are not used
+    # cycle k's snapshot is registered at the next launch, read half a period later
     sample_times = rises[2:] + PERIOD / 2
     flags = [np.interp(sample_times, t, data[f"v({name})"]) > corner.vdd / 2
              for name in ("vunder", "vover", "pwin")]
     return ratios[1:-1], *flags
 
 
-def _fine_crossing(ratios, flags, name):
-    """First ratio with the flag changed, which must lie inside the fine part of the sweep."""
-    first = int(np.argmax(flags))
-    steps = np.diff(ratios)
-    if not (0 < first < len(ratios) and flags[first:].all()
-            and abs(steps[first - 1] - WINDOW_FINE_STEP) < 1e-9):
-        raise spice.SimulationError(f"window: {name} does not change once inside the fine part of the sweep")
-    return ratios[first]
+def window_reads(corner):
+    """Every ratio read so far with its flags, sorted by ratio."""
+    stages = []
+    while (corner.workdir / f"window{len(stages)}.dat").is_file() and len(stages) < WINDOW_RUNS:
+        stages.append(window_flags(corner, len(stages)))
+    if not stages:
+        raise spice.SimulationError("window: no run of the threshold search")
+    ratios, under, over, window = (np.concatenate(column) for column in zip(*stages))
+    order = np.argsort(ratios, kind="stable")
+    return ratios[order], under[order], over[order], window[order], len(stages)
+
+
+def _bracket(ratios, changed, grid, name):
+    """Grid indices around the first change of a flag: last unchanged and first changed, -1 and
+    len(grid) where no such grid ratio was read."""
+    on_grid = {}
+    for r, c in zip(ratios, changed):
+        j = int(np.argmin(np.abs(grid - r)))
+        if abs(grid[j] - r) < 1e-6:
+            on_grid[j] = bool(c)
+    changed_at = [j for j in sorted(on_grid) if on_grid[j]]
+    first = changed_at[0] if changed_at else len(grid)
+    if not all(on_grid[j] for j in on_grid if j > first):
+        raise spice.SimulationError(f"window: {name} changes back inside the fine part of the sweep")
+    last = max([j for j in on_grid if j < first], default=-1)
+    if first == 0:
+        raise spice.SimulationError(f"window: {name} has changed at the lowest grid ratio {grid[0]:.4f}")
+    return last, first
+
+
+def _next_tests(low, high, size):
+    """Grid indices to read inside the bracket (low, high), up to three spread across it."""
+    low, high = max(low, -1), min(high, size)
+    if high - low <= 1:
+        return []
+    inside = np.arange(low + 1, high)
+    if low == -1:
+        inside = inside[inside >= 0]
+    if len(inside) <= 3:
+        return [int(j) for j in inside]
+    picks = np.unique(np.round(np.linspace(low, high, 5)[1:-1]).astype(int))
+    if high == size:
+        picks = np.unique(np.append(picks, size - 1))
+    if low == -1:
+        picks = np.unique(np.append(picks, 0))
+    return [int(j) for j in picks]
+
+
+def _window_brackets(corner):
+    ratios, under, over, _, stages = window_reads(corner)
+    return [_bracket(ratios, ~under, WINDOW_GRIDS[0], "vunder"),
+            _bracket(ratios, over, WINDOW_GRIDS[1], "vover")], stages
+
+
+def window_refine_jobs(corner, kit):
+    """The next run of the search, or none once both changes lie between grid neighbours."""
+    brackets, stages = _window_brackets(corner)
+    tests = [_next_tests(low, high, len(WINDOW_GRIDS[0])) for low, high in brackets]
+    if not any(tests):
+        return []
+    if stages >= WINDOW_RUNS:
+        raise spice.SimulationError(f"window: threshold search not closed in {WINDOW_RUNS} runs")
+    return [window_run(corner, kit, stages, tests)]
 
 
 def window_thresholds(corner):
-    """Where vunder falls in the lower part of the sweep and vover rises in the upper."""
-    ratios, under, over, window = window_flags(corner, 0)
-    if not under[0] or under[-1] or over.any():
-        raise spice.SimulationError("window: vunder does not fall, or vover is high, in 0.8 T to 1.02 T")
-    theta_under = _fine_crossing(ratios, ~under, "vunder")
-    if not window[ratios > theta_under + 0.01].all():
-        raise spice.SimulationError("window: pwin low above the lower threshold")
-
-    ratios, under, over, window = window_flags(corner, 1)
-    if under.any() or over[0] or not over[-1]:
-        raise spice.SimulationError("window: vover does not rise, or vunder is high, in 1.01 T to 1.25 T")
-    theta_over = _fine_crossing(ratios, over, "vover")
-    if not window[ratios < theta_over - 0.01].all():
-        raise spice.SimulationError("window: pwin low below the upper threshold")
-    return float(theta_under), float(theta_over)
+    """First grid ratio where vunder has fallen and where vover has risen, from every run."""
+    ratios, under, over, window, _ = window_reads(corner)
+    if not under[ratios <= 0.80].all() or under[ratios >= 1.02].any():
+        raise spice.SimulationError("window: vunder is not high at 0.8 T and low from 1.02 T up")
+    if over[ratios <= 1.02].any() or not over[ratios >= 1.25].all():
+        raise spice.SimulationError("window: vover is not low up to 1.02 T and high at 1.25 T")
+    thresholds = []
+    for (low, high), grid, name in zip(_window_brackets(corner)[0], WINDOW_GRIDS, ("vunder", "vover")):
+        if low < 0 or high >= len(grid) or high - low != 1:
+            raise spice.SimulationError(f"window: {name} does not change once inside the fine grid")
+        thresholds.append(float(grid[high]))
+    inside = (ratios > thresholds[0] + 0.01) & (ratios < thresholds[1] - 0.01)
+    if not window[inside].all():
+        raise spice.SimulationError("window: pwin low between the thresholds")
+    return tuple(thresholds)
 
 
 def pdcp_settings(corner, trim=None, vctrl=None):
@@ -265,51 +438,24 @@ def pdcp_deck(corner, kit, p0_rises, p8_rises, name, trim, vctrl, probes=(), sta
 
     With standby_until, the block and its bias start in standby and leave it at that time.
     """
-    mon0 = driven_clock("p0", "mon0", p0_rises, PERIOD / 2, corner.vdd)
-    mon8 = driven_clock("p8", "mon8", p8_rises, PERIOD / 2, corner.vdd)
-    bits = {f"t{k}": (trim >> k) & 1 for k in range(4)}
-    controls = {"pwin": 1, "pump_en": 1, **bits}
-    drive = "\n".join(
-        f"vset_{pin} set_{pin} 0 {corner.vdd * level}\n"
-        f"Xdrive_{pin} set_{pin} 0 0 vddb vddb {pin} sky130_fd_sc_hd__buf_2"
-        for pin, level in controls.items()
-    )
-    saved = " ".join(["i(vhold)", "v(mon0)", "v(mon8)", *probes])
-    standby = "0"
-    if standby_until is not None:
-        standby = "standby"
-        drive += (f"\nvset_standby set_standby 0 pwl(0 {corner.vdd} {standby_until:.4e} {corner.vdd} "
-                  f"{standby_until + 100e-12:.4e} 0)\n"
-                  "Xdrive_standby set_standby 0 0 vddb vddb standby sky130_fd_sc_hd__buf_2")
     stop = max(p0_rises[-1], p8_rises[-1]) + 1.5 * PERIOD
-    return f"""* kuntap phase comparator transfer, {corner.name}, trim {trim}, vctrl {vctrl} V
-{spice.includes(corner)}
-.include {kit}
-vdd vdd 0 {corner.vdd}
-vddb vddb 0 {corner.vdd}
-{mon0}
-{mon8}
-{drive}
-Xbias {standby} ib_pd ib_win v_preset vdd 0 kt_bias
-Xdiode_win ib_win ib_win 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* the window generator's input load on both monitors
-cload_mon0 mon0 0 3f
-cload_mon8 mon8 0 3f
-vhold vctrl 0 {vctrl}
-Xpdcp mon0 mon8 pwin pump_en t0 t1 t2 t3 ib_pd {standby} vctrl vdd 0 kt_pdcp
-.options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-save {saved}
-tran {PD_STEP} {stop:.4e} 0 {PD_STEP}
-wrdata {name}.dat {saved}
-quit
-.endc
-.end
-"""
+    clocks = [f".param supply={corner.vdd}", f".csparam tstep={PD_STEP:.4e}", f".csparam tstop={stop:.6e}",
+              f"vhold vctrl 0 {vctrl}"]
+    clocks += [f"vset_t{bit} set_t{bit} 0 {corner.vdd * ((trim >> bit) & 1)}" for bit in range(4)]
+    if standby_until is None:
+        clocks.append("vset_standby set_standby 0 0")
+    else:
+        clocks.append(f"vset_standby set_standby 0 pwl(0 {corner.vdd} {standby_until:.4e} {corner.vdd} "
+                      f"{standby_until + 100e-12:.4e} 0)")
+    clocks += [clock_source("p0", p0_rises, PERIOD / 2, corner.vdd),
+               clock_source("p8", p8_rises, PERIOD / 2, corner.vdd)]
+    text = plain_deck(corner, "pdcp", name, {"clocks.spice": "\n".join(clocks)}, kit)
+    if probes:
+        saved = "i(vhold) v(mon0) v(mon8)"
+        if text.count(saved) != 2:
+            raise spice.SimulationError("pdcp deck: save list not as expected")
+        text = text.replace(saved, " ".join([saved, *probes]))
+    return f"* kuntap phase comparator transfer, {corner.name}, trim {trim}, vctrl {vctrl} V\n" + text
 
 
 def pdcp_schedule(errors_ps):
@@ -379,20 +525,34 @@ def pdcp_transfer(corner, trim=None, vctrl=None):
                 latency=latency, points=points, trim=trim, vctrl=vctrl)
 
 
-def timed_run(minutes, deck_text, workdir, name):
-    """spice.run, with the wall time of the deck kept in minutes[name]."""
+# wall time of every ngspice run of this process, in minutes
+MINUTES = {}
+
+
+def run_timed(deck_text, workdir, name):
     started = time.monotonic()
     text = spice.run(deck_text, workdir, name)
-    minutes[name] = (time.monotonic() - started) / 60
+    MINUTES[name] = (time.monotonic() - started) / 60
     return text
 
 
-def band_table(corner, voltages, name):
-    """One band's (vctrl, delay, measured) arrays from its decks, sorted by vctrl."""
-    delays, measured = read_delays(corner, voltages, name)
-    order = np.argsort(voltages)
-    vctrl, delays, measured = np.array(voltages)[order], delays[order], measured[order]
-    return vctrl, bands.unwrap_lost_edges(vctrl, delays, PERIOD), measured
+def level_points(bands, levels):
+    return [(band, value, bound * PERIOD * band_scale(band)) for value, bound in levels for band in bands]
+
+
+def band_tables(results, points):
+    """One (vctrl, delay, measured) tuple of arrays a band, sorted by vctrl, from line_points.
+
+    Every edge is followed through the line, so no delay needs a lost edge taken out.
+    """
+    table = []
+    for band in sorted({point[0] for point in points}):
+        # vctrl to 0.1 mV, so that the points of one level agree across the bands
+        rows = sorted((round(row[0], 4), *row[1:3])
+                      for row, point in zip(results, points) if point[0] == band)
+        vctrl, delays, measured = (np.array(column) for column in zip(*rows))
+        table.append((vctrl, delays, measured.astype(bool)))
+    return table
 
 
 def accepted_bands(table, v_preset, theta_under, theta_over, period=PERIOD):
@@ -412,67 +572,53 @@ def main(argv=None):
     kit = spice.kit_cells(KIT, corner.workdir / "kit_cells.spice")
     started = time.monotonic()
 
-    v_preset = round(preset_voltage(corner), 4)
+    # band table, one line stepped through every band at each level
     if args.curves:
-        voltages = spaced(CURVE_VOLTAGES, v_preset)
+        levels = [(v, CURVE_BOUND) for v in CURVE_VOLTAGES]
     else:
-        voltages = spaced([v_preset + offset for offset in TABLE_OFFSETS] + TABLE_VOLTAGES, v_preset)
-    gain_voltages = [round(v_preset + offset, 4) for offset in GAIN_OFFSETS]
+        levels = TABLE_LEVELS
+    points = level_points(range(8), levels)
+    results, v_preset = line_points(corner, kit, points, "bands")
+    v_preset = round(v_preset, 4)
+    table = band_tables(results, points)
+    print(f"v_preset_v = {v_preset:.4f}")
+    near = [] if args.curves else accepted_bands(table, v_preset, 0.85, 1.2)
 
-    # Band decks go first, so that the gain decks of the bands near the reference can queue
-    # behind the window sweep and the phase comparator on the same workers.
-    pool = ThreadPoolExecutor(max_workers=spice.WORKERS)
-    minutes = {}
-    try:
-        line_runs = [pool.submit(timed_run, minutes,
-                                 line_deck(corner, kit, band, voltages, f"line{band}", TABLE_PERIODS),
-                                 corner.workdir, f"line{band}") for band in range(8)]
-        other_runs = [] if args.curves else [pool.submit(timed_run, minutes, *job)
-                                             for job in [*window_jobs(corner, kit), *pdcp_jobs(corner, kit, args.pd_trim, args.pd_vctrl)]]
-        for run in line_runs:
-            run.result()
-        table = [band_table(corner, voltages, f"line{band}") for band in range(8)]
+    # gain points for the bands whose D at v_preset lies well inside any likely window
+    if near:
+        gain_points = level_points(near, GAIN_LEVELS)
+        gain_results, _ = line_points(corner, kit, gain_points, "gain")
+        points += gain_points
+        results += gain_results
+        table = band_tables(results, points)
 
-        # gain points for the bands whose D at v_preset lies well inside any likely window
-        near = [] if args.curves else accepted_bands(table, v_preset, 0.85, 1.2)
-        gain_runs = [pool.submit(timed_run, minutes, line_deck(corner, kit, band, gain_voltages, f"gain{band}"),
-                                 corner.workdir, f"gain{band}") for band in near]
-        for run in [*other_runs, *gain_runs]:
-            run.result()
-    finally:
-        pool.shutdown(wait=True, cancel_futures=True)
-    print("deck minutes: " + ", ".join(f"{name} {value:.1f}" for name, value in minutes.items()))
-
-    # band table
     rows = ["band,vctrl_v,delay_ns,measured"]
     for band, (vctrl, delays, measured) in enumerate(table):
-        if band in near:
-            extra = band_table(corner, gain_voltages, f"gain{band}")
-            merged = np.concatenate([np.stack(table[band]), np.stack(extra)], axis=1)
-            merged = merged[:, np.argsort(merged[0])]
-            table[band] = (merged[0], bands.unwrap_lost_edges(merged[0], merged[1], PERIOD),
-                           merged[2].astype(bool))
-            vctrl, delays, measured = table[band]
-        if not measured[vctrl >= v_preset].all():
+        if not measured[vctrl >= v_preset - 1e-4].all():
             raise spice.SimulationError(f"band {band}: the line loses edges at v_preset or above")
-        for v, d, ok in zip(vctrl, delays, measured):
+        for v, ok in zip(vctrl, measured):
             if not ok:
-                print(f"band {band}: the line does not pass every edge at {v} V; the point is not counted")
-        rows += [f"{band},{v},{d * 1e9:.5f},{int(ok)}" for v, d, ok in zip(vctrl, delays, measured)]
-        lowest = vctrl[measured][0]
-        print(f"band {band}: D at {lowest:.4f} V {delays[measured][0]*1e9:.3f} ns, "
-              f"at v_preset {np.interp(v_preset, vctrl, delays)*1e9:.3f} ns, "
-              f"at 1.2 V {np.interp(1.2, vctrl, delays)*1e9:.3f} ns")
+                print(f"band {band}: the line does not pass every edge at {v:.4f} V; "
+                      "the point is not counted")
+        rows += [f"{band},{v:.4f},{d * 1e9:.5f},{int(ok)}" for v, d, ok in zip(vctrl, delays, measured)]
+        print(f"band {band}: D at {vctrl[measured][0]:.4f} V {delays[measured][0] * 1e9:.3f} ns, "
+              f"at v_preset {np.interp(v_preset, vctrl, delays) * 1e9:.3f} ns, "
+              f"at 1.2 V {np.interp(1.2, vctrl, delays) * 1e9:.3f} ns")
     (corner.workdir / "bands.csv").write_text("\n".join(rows) + "\n")
-    print(f"v_preset_v = {v_preset:.4f}")
     if args.curves:
+        print(f"ngspice_minutes = {sum(MINUTES.values()):.2f}")
         print(f"run_minutes = {(time.monotonic() - started) / 60:.1f}")
         return 0
 
     # thresholds and the range the loop can acquire
+    jobs = window_jobs(corner, kit)
+    while jobs:
+        for job in jobs:
+            run_timed(*job)
+        jobs = window_refine_jobs(corner, kit)
     theta_under, theta_over = window_thresholds(corner)
     # the band table starts under v_preset, so the reach is read from its lowest point up
-    reach = (min(voltages), VCTRL_RANGE[1])
+    reach = (min(float(vctrl[0]) for vctrl, _, _ in table), VCTRL_RANGE[1])
     coverage = bands.band_coverage(table, v_preset, theta_under, theta_over, reach)
     for band, (vctrl, delays, measured) in enumerate(table):
         at_preset = np.interp(v_preset, vctrl, delays)
@@ -503,6 +649,8 @@ def main(argv=None):
         print(f"band {band}: K_dl at lock {lock[1] * 1e9:.1f} ns/V")
 
     # phase comparator at the corner's trim and vctrl
+    for job in pdcp_jobs(corner, kit, args.pd_trim, args.pd_vctrl):
+        run_timed(*job)
     pd = pdcp_transfer(corner, args.pd_trim, args.pd_vctrl)
     print(f"pd_trim = {pd['trim']}")
     print(f"pd_vctrl_v = {pd['vctrl']:.3f}")
@@ -515,6 +663,8 @@ def main(argv=None):
     print(f"pd_qsat_over_kpd_ps = {pd['qsat'] / pd['kpd'] * 1e12:.0f}")
     print(f"pd_monotonic = {int(pd['monotonic'])}")
     print(f"pd_latency_ns = {pd['latency'] * 1e9:.3f}")
+    print("deck minutes: " + ", ".join(f"{name} {value:.2f}" for name, value in MINUTES.items()))
+    print(f"ngspice_minutes = {sum(MINUTES.values()):.2f}")
     print(f"run_minutes = {(time.monotonic() - started) / 60:.1f}")
     return 0
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kuntap.bands import acquirable_interval, band_coverage, lock_gain, unwrap_lost_edges
+from kuntap.bands import acquirable_interval, band_coverage, lock_gain
 
 NS = 1e-9
 
@@ -133,21 +133,6 @@ def test_lock_gain_skips_points_without_edges():
     assert lock_gain(vctrl, delay, 30 * NS, [False, True, True, True]) is None
     v_lock, _ = lock_gain(vctrl, delay, 13 * NS, [False, True, True, True])
     assert 0.7 < v_lock < 0.8
-
-
-def test_point_a_period_long_unwrapped():
-    # at 0.72 V the first edge was lost, so the pairs read 11.8 ns + 13.3 ns
-    vctrl = [0.72, 0.80, 1.2]
-    delay = [25.1 * NS, 7.1 * NS, 3.2 * NS]
-    assert unwrap_lost_edges(vctrl, delay, 13.3 * NS) == pytest.approx([11.8 * NS, 7.1 * NS, 3.2 * NS])
-    delay = [11.8 * NS, 7.1 * NS, 3.2 * NS]
-    assert unwrap_lost_edges(vctrl, delay, 13.3 * NS) == pytest.approx(delay)
-
-
-def test_unwrap_in_any_order_and_two_periods():
-    vctrl = [1.2, 0.72, 0.80]
-    delay = [3.2 * NS, 11.8 * NS + 2 * 13.3 * NS, 7.1 * NS + 13.3 * NS]
-    assert unwrap_lost_edges(vctrl, delay, 13.3 * NS) == pytest.approx([3.2 * NS, 11.8 * NS, 7.1 * NS])
 
 
 def test_lock_gain_between_distant_points():

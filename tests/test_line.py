@@ -1,0 +1,203 @@
+import numpy as np
+import pytest
+
+from kuntap import line, spice
+
+T = line.PERIOD
+
+
+@pytest.fixture
+def corner(tmp_path):
+    header = tmp_path / "corner.spice"
+    header.write_text(".param vdd=1.8\n")
+    cells = [tmp_path / "cells.spice"]
+    cells[0].write_text("* cells\n")
+    return spice.Corner("tt", 1.8, 27, header, cells, tmp_path, 1)
+
+
+# schedule
+
+def table_points():
+    return line.level_points(range(8), line.TABLE_LEVELS)
+
+
+def test_every_read_edge_leaves_before_the_next_change():
+    rows, stop = line.line_schedule(table_points())
+    for row, following in zip(rows, rows[1:]):
+        assert row["exit"] + line.EXIT_MARGIN <= following["change"] + 1e-15
+        assert following["launch"] > row["launch"]
+    assert stop >= rows[-1]["exit"]
+
+
+def test_a_vctrl_step_gets_the_longer_settling_time():
+    rows, _ = line.line_schedule(table_points())
+    for before, row in zip(rows, rows[1:]):
+        settle = line.LEVEL_SETTLE if row["level"] != before["level"] else line.BAND_SETTLE
+        assert row["launch"] - row["change"] >= settle
+
+
+def test_the_first_point_reads_a_warm_line():
+    rows, _ = line.line_schedule([(3, "+0")])
+    assert rows[0]["launch_index"] == line.WARM_LAUNCHES
+
+
+def test_faster_bands_get_shorter_bounds():
+    bounds = [line.point_bound(point) for point in line.level_points(range(8), [("+0", 2.0)])]
+    assert np.all(np.diff(bounds) > 0)
+    assert bounds[-1] == pytest.approx(2.0 * T)
+
+
+def test_point_levels():
+    assert line.point_level((0, "-0.08")) == (1, -0.08)
+    assert line.point_level((0, 1.2)) == (0, 1.2)
+
+
+def test_the_deck_carries_its_read_lines(corner):
+    points = line.level_points([2, 5], line.GAIN_LEVELS)
+    text = line.points_text(corner, corner.workdir / "kit.spice", points, "gain")
+    (corner.workdir / "gain.sp").write_text(text)
+    rows = line.read_rows(corner, "gain")
+    expected, _ = line.line_schedule(points)
+    assert [row["band"] for row in rows] == [2, 5, 2, 5]
+    assert [row["launch"] for row in rows] == pytest.approx([row["launch"] for row in expected])
+    assert "gain.dat" in text and "line.dat" not in text
+
+
+def test_band_pins_step_at_the_change(corner):
+    rows, stop = line.line_schedule([(0, "+0"), (7, "+0")])
+    table = line.schedule_table(corner, rows, stop)
+    band2 = next(text for text in table.split("\nv") if text.startswith("band2"))
+    assert f"{rows[1]['change']:.6e} 0" in band2
+    assert f"{rows[1]['change'] + line.BAND_RAMP:.6e} 1.8" in band2
+
+
+# plain decks
+
+@pytest.mark.parametrize("deck, tables", [("line", ["schedule.spice"]), ("window", ["clocks.spice"]),
+                                          ("pdcp", ["clocks.spice"])])
+def test_plain_decks_resolve_every_include(corner, deck, tables):
+    text = line.plain_deck(corner, deck, "run7", {table: "* table\n" for table in tables}, "kit.spice")
+    includes = [text.split()[1] for text in text.splitlines() if text.lower().startswith(".include")]
+    assert str(corner.header) in includes and "kit.spice" in includes
+    assert not any(name.endswith(("header.spice", "cells.spice", "schedule.spice", "clocks.spice"))
+                   and "/" not in name for name in includes)
+    assert f"wrdata run7.dat" in text
+
+
+def test_a_missing_include_fails(corner):
+    with pytest.raises(spice.SimulationError):
+        line.plain_deck(corner, "line", "x", {"nothing.spice": ""}, "kit.spice")
+
+
+def test_window_deck_keeps_what_the_model_edits(corner):
+    rises = 2e-9 + T * np.arange(4)
+    text = line.window_deck(corner, "kit.spice", rises, np.full(4, T), "window")
+    assert text.count("v(vunder) v(vover) v(pwin)") == 2
+    assert "\nvhold vctrl 0 0.85\n" in text
+
+
+def test_pdcp_deck_names_its_held_vctrl(corner):
+    rises, errors = line.pdcp_schedule([0, 100])
+    text = line.pdcp_deck(corner, "kit.spice", rises, rises + errors, "p", 8, 0.79, ["v(xpdcp.feedback)"])
+    assert "\nvhold vctrl 0 0.79\n" in text
+    assert text.count("i(vhold) v(mon0) v(mon8) v(xpdcp.feedback)") == 2
+
+
+# reading edges
+
+def square(t, rises, vdd=1.8):
+    high = np.zeros_like(t)
+    for rise in rises:
+        high[(t >= rise) & (t < rise + T / 2)] = vdd
+    return high
+
+
+def line_data(delay, launches, lost=()):
+    t = np.arange(0, 12 * T, 10e-12)
+    data = {"time": t}
+    for tap in (0, 2, 4, 6, 8):
+        rises = [launch + 1e-9 + tap * delay / 8 for k, launch in enumerate(launches)
+                 if not (tap > 4 and k in lost)]
+        data[f"v(mon{tap})"] = square(t, rises)
+    return data
+
+
+def test_an_edge_is_followed_through_the_line():
+    launches = line.REFERENCE_START + T * np.arange(6)
+    data = line_data(1.4 * T, launches)
+    p0, p8 = line.edge_through(data, launches[2], 1.8, data["time"][-1])
+    assert p8 - p0 == pytest.approx(1.4 * T, abs=20e-12)
+
+
+def test_a_lost_edge_is_not_counted():
+    launches = line.REFERENCE_START + T * np.arange(6)
+    data = line_data(1.4 * T, launches, lost=[2])
+    p0, p8 = line.edge_through(data, launches[2], 1.8, data["time"][-1])
+    assert p0 is not None and p8 is None
+
+
+# window thresholds
+
+def search(corner, monkeypatch, theta_under, theta_over, pwin_gap=False):
+    """The line bench's search loop on flags made from given thresholds, and the runs it took."""
+    def flags(corner, stage):
+        text = (corner.workdir / f"window{stage}.sp").read_text().splitlines()
+        listed = next(t for t in text if t.startswith("* ratios ")).split()[2:]
+        ratios = np.array([float(r) for r in listed])[1:-1]
+        under = ratios < theta_under
+        over = ratios >= theta_over
+        window = ~under & ~over
+        if pwin_gap:
+            window &= np.abs(ratios - 1.02) > 1e-9
+        return ratios, under, over, window
+
+    monkeypatch.setattr(line, "window_flags", flags)
+    jobs = line.window_jobs(corner, "kit.spice")
+    runs = []
+    while jobs:
+        for text, workdir, name in jobs:
+            (workdir / f"{name}.sp").write_text(text)
+            (workdir / f"{name}.dat").write_text("")
+            runs.append(name)
+        jobs = line.window_refine_jobs(corner, "kit.spice")
+    return line.window_thresholds(corner), len(runs)
+
+
+def test_thresholds_land_on_the_grid(corner, monkeypatch):
+    thresholds, runs = search(corner, monkeypatch, 0.8901, 1.1426)
+    assert thresholds == pytest.approx((0.8905, 1.1430))
+    assert runs == 2
+
+
+@pytest.mark.parametrize("index", [1, 7, 13, 16, 22, 29])
+def test_every_grid_point_can_be_found(corner, monkeypatch, index):
+    theta = line.WINDOW_GRIDS[0][index]
+    thresholds, runs = search(corner, monkeypatch, theta - 1e-4, 1.1430 - 1e-4)
+    assert thresholds[0] == pytest.approx(theta)
+    assert runs <= line.WINDOW_RUNS
+
+
+@pytest.mark.parametrize("theta_under", [0.86, 0.92])
+def test_a_threshold_outside_the_grid_fails(corner, monkeypatch, theta_under):
+    with pytest.raises(spice.SimulationError):
+        search(corner, monkeypatch, theta_under, 1.1430)
+
+
+def test_pwin_low_between_the_thresholds_fails(corner, monkeypatch):
+    with pytest.raises(spice.SimulationError):
+        search(corner, monkeypatch, 0.8905, 1.1430, pwin_gap=True)
+
+
+def test_a_stale_search_is_not_read(corner, monkeypatch):
+    (corner.workdir / "window3.dat").write_text("stale")
+    search(corner, monkeypatch, 0.8901, 1.1426)
+    assert not (corner.workdir / "window3.dat").exists()
+
+
+# phase comparator schedule
+
+def test_pdcp_schedule_holds_each_error():
+    rises, errors = line.pdcp_schedule([10, -10])
+    assert len(rises) == line.PD_SETTLE_CYCLES + 2 * line.PD_CYCLES
+    assert np.all(errors[:line.PD_SETTLE_CYCLES] == 0)
+    assert errors[-1] == pytest.approx(-10e-12)
