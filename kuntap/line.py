@@ -1,6 +1,7 @@
 """Line bench: band table, window thresholds, acquirable range, and the phase comparator's transfer."""
 
 import argparse
+import resource
 import sys
 import time
 
@@ -525,14 +526,18 @@ def pdcp_transfer(corner, trim=None, vctrl=None):
                 latency=latency, points=points, trim=trim, vctrl=vctrl)
 
 
-# wall time of every ngspice run of this process, in minutes
+# wall time and processor time of every ngspice run of this process, in minutes
 MINUTES = {}
+CPU_MINUTES = {}
 
 
 def run_timed(deck_text, workdir, name):
     started = time.monotonic()
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = spice.run(deck_text, workdir, name)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     MINUTES[name] = (time.monotonic() - started) / 60
+    CPU_MINUTES[name] = (after.ru_utime + after.ru_stime - used.ru_utime - used.ru_stime) / 60
     return text
 
 
@@ -607,6 +612,7 @@ def main(argv=None):
     (corner.workdir / "bands.csv").write_text("\n".join(rows) + "\n")
     if args.curves:
         print(f"ngspice_minutes = {sum(MINUTES.values()):.2f}")
+        print(f"ngspice_cpu_minutes = {sum(CPU_MINUTES.values()):.2f}")
         print(f"run_minutes = {(time.monotonic() - started) / 60:.1f}")
         return 0
 
@@ -663,8 +669,10 @@ def main(argv=None):
     print(f"pd_qsat_over_kpd_ps = {pd['qsat'] / pd['kpd'] * 1e12:.0f}")
     print(f"pd_monotonic = {int(pd['monotonic'])}")
     print(f"pd_latency_ns = {pd['latency'] * 1e9:.3f}")
-    print("deck minutes: " + ", ".join(f"{name} {value:.2f}" for name, value in MINUTES.items()))
+    print("deck minutes, wall and processor: " + ", ".join(
+        f"{name} {value:.2f} {CPU_MINUTES[name]:.2f}" for name, value in MINUTES.items()))
     print(f"ngspice_minutes = {sum(MINUTES.values()):.2f}")
+    print(f"ngspice_cpu_minutes = {sum(CPU_MINUTES.values()):.2f}")
     print(f"run_minutes = {(time.monotonic() - started) / 60:.1f}")
     return 0
 

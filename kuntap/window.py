@@ -211,7 +211,8 @@ def main(argv=None):
     if args.bench == "thresholds":
         return thresholds(args.corner)
     if args.bench == "deck":
-        workdir = block_deck(args.name, args.corner, spice.ROOT / "build" / "run" / "blocks" / args.name / args.corner)
+        folder = spice.ROOT / "build" / "run" / "blocks" / args.name / args.corner
+        workdir = block_deck(args.name, args.corner, folder)
         print(f"results in {workdir}")
         return 0
 
