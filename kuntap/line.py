@@ -229,9 +229,10 @@ def read_schedule(corner, name):
     for row in rows:
         p0, p8 = edge_through(data, row["launch"], corner.vdd, t[-1])
         vctrl = float(np.interp(row["launch"], t, data["v(vctrl)"]))
-        if p0 is None:
-            raise spice.SimulationError(f"{name}: no edge at mon0 after {row['launch']:.4e} s")
-        if p8 is None:
+        if p0 is None or p0 > row["next_change"]:
+            # the cells are identical, so a cell 0 this slow bounds D from below as well
+            results.append((vctrl, row["next_change"] - row["launch"], False, False))
+        elif p8 is None:
             results.append((vctrl, row["next_change"] - p0, False, False))
         else:
             results.append((vctrl, p8 - p0, True, p8 > row["next_change"]))

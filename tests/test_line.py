@@ -136,6 +136,23 @@ def test_a_lost_edge_is_not_counted():
     assert p0 is not None and p8 is None
 
 
+def test_a_line_too_slow_for_cell_0_reads_a_lower_bound(corner):
+    points = [(7, 0.5)]
+    text = line.points_text(corner, "kit.spice", points, "slow")
+    (corner.workdir / "slow.sp").write_text(text)
+    t = np.arange(0, 6 * T, 10e-12)
+    flat = np.zeros_like(t)
+    columns = {"time": t, **{f"v(mon{tap})": flat for tap in (0, 2, 4, 6, 8)},
+               "v(vctrl)": flat + 0.5, "v(v_preset)": flat + 0.8}
+    (corner.workdir / "slow.dat").write_text(
+        " ".join(columns) + "\n" + "\n".join(" ".join(f"{column[i]:.12e}" for column in columns.values())
+                                             for i in range(len(t))) + "\n")
+    results, v_preset = line.read_schedule(corner, "slow")
+    vctrl, delay, measured, late = results[0]
+    assert not measured and not late and delay > 0
+    assert v_preset == pytest.approx(0.8)
+
+
 # window thresholds
 
 def search(corner, monkeypatch, theta_under, theta_over, pwin_gap=False):
