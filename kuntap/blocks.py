@@ -94,11 +94,7 @@ def pdcp_charges(corner, name):
     rises, _ = line.pdcp_schedule(PD_ERRORS)
     data = read_wrdata(corner.workdir / f"{name}.dat")
     t, current = data["time"], data["i(vhold)"]
-    charges = []
-    for k in range(len(PD_ERRORS)):
-        last = line.PD_SETTLE_CYCLES + (k + 1) * line.PD_CYCLES - 1
-        charges.append(float(line.cycle_charge(t, current, rises[last])[1][-1]))
-    return charges
+    return [float(line.cycle_charge(t, current, rises[last])[1][-1]) for last in line.pdcp_reads(PD_ERRORS)]
 
 
 def kpd(errors, charges):

@@ -28,11 +28,14 @@ KIT = ["sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__
 
 # Phase comparator sweep in ps, in one run. It first settles at zero error, long enough for the
 # pulse-control feedback to come up from where the operating point leaves it. Each error is then
-# held for three cycles and its last cycle read: the first cycle after a step reads up to 5 % off,
-# the second within 0.5 % and the third within 0.1 % of the sixth. 50 ps steps: at 100 ps the
-# charges move by up to 13 %.
+# held and its last cycle read. Up to 50 ps three cycles do: the first cycle after a step reads up
+# to 5 % off, the second within 0.5 % and the third within 0.1 % of the sixth. From 100 ps up the
+# charge still moves by up to 15 % from the second to the third cycle at ff_cold, so those errors
+# keep six. 50 ps steps: at 100 ps the charges move by up to 13 %.
 PD_SETTLE_CYCLES = 10
 PD_CYCLES = 3
+PD_LARGE_CYCLES = 6
+PD_LARGE_ERROR = 100
 PD_PARTS = [[0, 10, -10, 25, -25, 50, -50, 100, -100, 250, -250, 500, -500, 1000, -1000, 2000, -2000]]
 # trim code and held vctrl of each corner, until the band-indexed trim table gives them; the
 # vctrl is near the lock point that the V-to-I line gives its accepted band at every corner
@@ -289,14 +292,14 @@ def window_deck(corner, kit, rises, delays, name, step=WINDOW_STEP):
 
 # Window thresholds, found by a search over a few runs. Each threshold lies on a fine grid of
 # ratios D/T, 0.0015 apart, that covers 8/9 or 8/7 with room for the corners. The first run reads
-# three grid ratios around each threshold's usual place, and 0.8, 1.02 and 1.25 T, which check that
-# each flag is set and cleared well away from its threshold. Every later run reads grid ratios
-# inside the bracket left around each change, until the change lies between neighbours on the
-# grid. One ratio a cycle, ascending, so that no monitor clock overlaps its next edge. The first
+# the two grid ratios on either side of where each threshold has sat so far (0.8905 and 1.1430 at
+# every corner), and 0.8, 1.02 and 1.25 T, which check that each flag is set and cleared well away
+# from its threshold. Where a change is not found between those two, every later run reads grid
+# ratios inside the bracket left around it, until it lies between neighbours on the grid. One ratio a cycle, ascending, so that no monitor clock overlaps its next edge. The first
 # and last cycle of a run are not read.
 WINDOW_FINE_STEP = 0.0015
 WINDOW_GRIDS = [0.8665 + WINDOW_FINE_STEP * np.arange(30), 1.1205 + WINDOW_FINE_STEP * np.arange(30)]
-WINDOW_FIRST = [12, 15, 18]
+WINDOW_FIRST = [[15, 16], [14, 15]]
 WINDOW_OUTSIDE = [0.80, 1.02, 1.25]
 WINDOW_SEARCH_STEP = 100e-12
 WINDOW_RUNS = 5
@@ -305,8 +308,8 @@ WINDOW_RUNS = 5
 def window_ratios(stage, tests=None):
     """Ratios of run stage of the search, unread first and last cycles included."""
     if stage == 0:
-        inside = np.concatenate([[WINDOW_OUTSIDE[0]], WINDOW_GRIDS[0][WINDOW_FIRST], [WINDOW_OUTSIDE[1]],
-                                 WINDOW_GRIDS[1][WINDOW_FIRST], [WINDOW_OUTSIDE[2]]])
+        inside = np.concatenate([[WINDOW_OUTSIDE[0]], WINDOW_GRIDS[0][WINDOW_FIRST[0]], [WINDOW_OUTSIDE[1]],
+                                 WINDOW_GRIDS[1][WINDOW_FIRST[1]], [WINDOW_OUTSIDE[2]]])
     else:
         inside = np.concatenate([WINDOW_GRIDS[0][tests[0]], WINDOW_GRIDS[1][tests[1]]])
     return np.concatenate([[inside[0]], inside, [inside[-1]]])
@@ -374,21 +377,22 @@ def _bracket(ratios, changed, grid, name):
 
 
 def _next_tests(low, high, size):
-    """Grid indices to read inside the bracket (low, high), up to three spread across it."""
-    low, high = max(low, -1), min(high, size)
+    """Grid indices to read inside the bracket (low, high), -1 or size for an open end.
+
+    A closed bracket gets up to three ratios spread across it. An open one is read at 1, 2, 4
+    and 8 steps from its known end and at the end of the grid, since a threshold that has moved
+    has most likely moved a little.
+    """
     if high - low <= 1:
         return []
-    inside = np.arange(low + 1, high)
+    if high == size:
+        return sorted({min(low + step, size - 1) for step in (1, 2, 4, 8)} | {size - 1})
     if low == -1:
-        inside = inside[inside >= 0]
+        return sorted({max(high - step, 0) for step in (1, 2, 4, 8)} | {0})
+    inside = np.arange(low + 1, high)
     if len(inside) <= 3:
         return [int(j) for j in inside]
-    picks = np.unique(np.round(np.linspace(low, high, 5)[1:-1]).astype(int))
-    if high == size:
-        picks = np.unique(np.append(picks, size - 1))
-    if low == -1:
-        picks = np.unique(np.append(picks, 0))
-    return [int(j) for j in picks]
+    return [int(j) for j in np.unique(np.round(np.linspace(low, high, 5)[1:-1]).astype(int))]
 
 
 def _window_brackets(corner):
@@ -460,11 +464,21 @@ def pdcp_deck(corner, kit, p0_rises, p8_rises, name, trim, vctrl, probes=(), sta
     return f"* kuntap phase comparator transfer, {corner.name}, trim {trim}, vctrl {vctrl} V\n" + text
 
 
+def pdcp_holds(errors_ps):
+    """Cycles each error is held for."""
+    return [PD_LARGE_CYCLES if abs(error) >= PD_LARGE_ERROR else PD_CYCLES for error in errors_ps]
+
+
+def pdcp_reads(errors_ps):
+    """Index of the cycle read for each error: the last it is held for."""
+    return [int(index) for index in PD_SETTLE_CYCLES + np.cumsum(pdcp_holds(errors_ps)) - 1]
+
+
 def pdcp_schedule(errors_ps):
-    """P0 edge times and P8 errors of one part: settle at zero, then each error for PD_CYCLES."""
+    """P0 edge times and P8 errors of one part: settle at zero, then hold each error."""
     errors = [0.0] * PD_SETTLE_CYCLES
-    for error in errors_ps:
-        errors += [error * 1e-12] * PD_CYCLES
+    for error, hold in zip(errors_ps, pdcp_holds(errors_ps)):
+        errors += [error * 1e-12] * hold
     errors = np.array(errors)
     return 3e-9 + PERIOD * np.arange(len(errors)), errors
 
@@ -498,9 +512,8 @@ def pdcp_transfer(corner, trim=None, vctrl=None):
         rises, _ = pdcp_schedule(part)
         data = read_wrdata(corner.workdir / f"{pdcp_name(index, trim, vctrl)}.dat")
         t, current = data["time"], data["i(vhold)"]
-        for k, error in enumerate(part):
-            # the last cycle of each error, once the feedback has followed it
-            last = PD_SETTLE_CYCLES + (k + 1) * PD_CYCLES - 1
+        # the last cycle of each error, once the feedback has followed it
+        for error, last in zip(part, pdcp_reads(part)):
             times, running = cycle_charge(t, current, rises[last])
             points[error] = running[-1]
             if error == 100:

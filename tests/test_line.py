@@ -183,10 +183,13 @@ def search(corner, monkeypatch, theta_under, theta_over, pwin_gap=False):
 def test_thresholds_land_on_the_grid(corner, monkeypatch):
     thresholds, runs = search(corner, monkeypatch, 0.8901, 1.1426)
     assert thresholds == pytest.approx((0.8905, 1.1430))
+    assert runs == 1
+    thresholds, runs = search(corner, monkeypatch, 0.8931, 1.1396)
+    assert thresholds == pytest.approx((0.8935, 1.1400))
     assert runs == 2
 
 
-@pytest.mark.parametrize("index", [1, 7, 13, 16, 22, 29])
+@pytest.mark.parametrize("index", [0 + 1, 7, 13, 15, 16, 17, 22, 29])
 def test_every_grid_point_can_be_found(corner, monkeypatch, index):
     theta = line.WINDOW_GRIDS[0][index]
     thresholds, runs = search(corner, monkeypatch, theta - 1e-4, 1.1430 - 1e-4)
@@ -214,7 +217,10 @@ def test_a_stale_search_is_not_read(corner, monkeypatch):
 # phase comparator schedule
 
 def test_pdcp_schedule_holds_each_error():
-    rises, errors = line.pdcp_schedule([10, -10])
-    assert len(rises) == line.PD_SETTLE_CYCLES + 2 * line.PD_CYCLES
+    rises, errors = line.pdcp_schedule([10, -10, 250])
+    assert len(rises) == line.PD_SETTLE_CYCLES + 2 * line.PD_CYCLES + line.PD_LARGE_CYCLES
     assert np.all(errors[:line.PD_SETTLE_CYCLES] == 0)
-    assert errors[-1] == pytest.approx(-10e-12)
+    reads = line.pdcp_reads([10, -10, 250])
+    assert errors[reads] == pytest.approx([10e-12, -10e-12, 250e-12])
+    assert reads[-1] == len(rises) - 1
+    assert errors[reads[0] + 1] != errors[reads[0]]
