@@ -28,14 +28,12 @@ KIT = ["sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__
 
 # Phase comparator sweep in ps, in one run. It first settles at zero error, long enough for the
 # pulse-control feedback to come up from where the operating point leaves it. Each error is then
-# held and its last cycle read. Up to 50 ps three cycles do: the first cycle after a step reads up
-# to 5 % off, the second within 0.5 % and the third within 0.1 % of the sixth. From 100 ps up the
-# charge still moves by up to 15 % from the second to the third cycle at ff_cold, so those errors
-# keep six. 50 ps steps: at 100 ps the charges move by up to 13 %.
+# held for three cycles and the third read. Up to 50 ps the first cycle after a step reads up to
+# 5 % off, the second within 0.5 % and the third within 0.1 % of the sixth. From 100 ps up the
+# charge swings by a few percent from cycle to cycle at ff_cold, and the third cycle reads within
+# 2 % of the sixth. 50 ps steps: at 100 ps the charges move by up to 13 %.
 PD_SETTLE_CYCLES = 10
 PD_CYCLES = 3
-PD_LARGE_CYCLES = 6
-PD_LARGE_ERROR = 100
 PD_PARTS = [[0, 10, -10, 25, -25, 50, -50, 100, -100, 250, -250, 500, -500, 1000, -1000, 2000, -2000]]
 # trim code and held vctrl of each corner, until the band-indexed trim table gives them; the
 # vctrl is near the lock point that the V-to-I line gives its accepted band at every corner
@@ -464,21 +462,16 @@ def pdcp_deck(corner, kit, p0_rises, p8_rises, name, trim, vctrl, probes=(), sta
     return f"* kuntap phase comparator transfer, {corner.name}, trim {trim}, vctrl {vctrl} V\n" + text
 
 
-def pdcp_holds(errors_ps):
-    """Cycles each error is held for."""
-    return [PD_LARGE_CYCLES if abs(error) >= PD_LARGE_ERROR else PD_CYCLES for error in errors_ps]
-
-
 def pdcp_reads(errors_ps):
     """Index of the cycle read for each error: the last it is held for."""
-    return [int(index) for index in PD_SETTLE_CYCLES + np.cumsum(pdcp_holds(errors_ps)) - 1]
+    return [PD_SETTLE_CYCLES + (k + 1) * PD_CYCLES - 1 for k in range(len(errors_ps))]
 
 
 def pdcp_schedule(errors_ps):
-    """P0 edge times and P8 errors of one part: settle at zero, then hold each error."""
+    """P0 edge times and P8 errors of one part: settle at zero, then each error for PD_CYCLES."""
     errors = [0.0] * PD_SETTLE_CYCLES
-    for error, hold in zip(errors_ps, pdcp_holds(errors_ps)):
-        errors += [error * 1e-12] * hold
+    for error in errors_ps:
+        errors += [error * 1e-12] * PD_CYCLES
     errors = np.array(errors)
     return 3e-9 + PERIOD * np.arange(len(errors)), errors
 

@@ -218,7 +218,7 @@ def test_a_stale_search_is_not_read(corner, monkeypatch):
 
 def test_pdcp_schedule_holds_each_error():
     rises, errors = line.pdcp_schedule([10, -10, 250])
-    assert len(rises) == line.PD_SETTLE_CYCLES + 2 * line.PD_CYCLES + line.PD_LARGE_CYCLES
+    assert len(rises) == line.PD_SETTLE_CYCLES + 3 * line.PD_CYCLES
     assert np.all(errors[:line.PD_SETTLE_CYCLES] == 0)
     reads = line.pdcp_reads([10, -10, 250])
     assert errors[reads] == pytest.approx([10e-12, -10e-12, 250e-12])
