@@ -293,8 +293,9 @@ def window_deck(corner, kit, rises, delays, name, step=WINDOW_STEP):
 # the two grid ratios on either side of where each threshold has sat so far (0.8905 and 1.1430 at
 # every corner), and 0.8, 1.02 and 1.25 T, which check that each flag is set and cleared well away
 # from its threshold. Where a change is not found between those two, every later run reads grid
-# ratios inside the bracket left around it, until it lies between neighbours on the grid. One ratio a cycle, ascending, so that no monitor clock overlaps its next edge. The first
-# and last cycle of a run are not read.
+# ratios inside the bracket left around it, until it lies between neighbours on the grid. One
+# ratio a cycle, ascending, so that no monitor clock overlaps its next edge. The first and last
+# cycle of a run are not read.
 WINDOW_FINE_STEP = 0.0015
 WINDOW_GRIDS = [0.8665 + WINDOW_FINE_STEP * np.arange(30), 1.1205 + WINDOW_FINE_STEP * np.arange(30)]
 WINDOW_FIRST = [[15, 16], [14, 15]]
@@ -306,8 +307,9 @@ WINDOW_RUNS = 5
 def window_ratios(stage, tests=None):
     """Ratios of run stage of the search, unread first and last cycles included."""
     if stage == 0:
-        inside = np.concatenate([[WINDOW_OUTSIDE[0]], WINDOW_GRIDS[0][WINDOW_FIRST[0]], [WINDOW_OUTSIDE[1]],
-                                 WINDOW_GRIDS[1][WINDOW_FIRST[1]], [WINDOW_OUTSIDE[2]]])
+        inside = np.concatenate([[WINDOW_OUTSIDE[0]], WINDOW_GRIDS[0][WINDOW_FIRST[0]],
+                                 [WINDOW_OUTSIDE[1]], WINDOW_GRIDS[1][WINDOW_FIRST[1]],
+                                 [WINDOW_OUTSIDE[2]]])
     else:
         inside = np.concatenate([WINDOW_GRIDS[0][tests[0]], WINDOW_GRIDS[1][tests[1]]])
     return np.concatenate([[inside[0]], inside, [inside[-1]]])
@@ -333,7 +335,8 @@ def window_jobs(corner, kit):
 def window_flags(corner, stage):
     """Ratios of D to T read in one run of the search, and the flags read for each."""
     text = (corner.workdir / f"window{stage}.sp").read_text().splitlines()
-    ratios = np.array([float(r) for r in next(t for t in text if t.startswith("* ratios ")).split()[2:]])
+    listed = next(t for t in text if t.startswith("* ratios ")).split()[2:]
+    ratios = np.array([float(r) for r in listed])
     rises = 2e-9 + PERIOD * np.arange(len(ratios))
     data = read_wrdata(corner.workdir / f"window{stage}.dat")
     t = data["time"]
@@ -357,8 +360,10 @@ def window_reads(corner):
 
 
 def _bracket(ratios, changed, grid, name):
-    """Grid indices around the first change of a flag: last unchanged and first changed, -1 and
-    len(grid) where no such grid ratio was read."""
+    """Grid indices around the first change of a flag, last unchanged and first changed.
+
+    -1 and len(grid) stand for an end where no such grid ratio was read.
+    """
     on_grid = {}
     for r, c in zip(ratios, changed):
         j = int(np.argmin(np.abs(grid - r)))
@@ -367,7 +372,7 @@ def _bracket(ratios, changed, grid, name):
     changed_at = [j for j in sorted(on_grid) if on_grid[j]]
     first = changed_at[0] if changed_at else len(grid)
     if not all(on_grid[j] for j in on_grid if j > first):
-        raise spice.SimulationError(f"window: {name} changes back inside the fine part of the sweep")
+        raise spice.SimulationError(f"window: {name} changes back inside the fine grid")
     last = max([j for j in on_grid if j < first], default=-1)
     if first == 0:
         raise spice.SimulationError(f"window: {name} has changed at the lowest grid ratio {grid[0]:.4f}")

@@ -167,6 +167,63 @@ from v_preset only; the five-period decks came after it.
 At ss_hot and ff_cold, with the five-period band decks and the same load, a band deck took about
 4.3 and 5 to 8 minutes.
 
+## Line bench in plain decks
+
+The line bench now runs three plain decks of benches/line (line, window and pdcp), one ngspice at
+a time, and Python only writes their stimulus tables and reads the results.
+
+**One line, stepped.** Lines in one deck cost the sum of their time points (three lines took 116 s
+against 20 s for one), so the band table is one run of one line. The schedule table steps the band
+pins between read edges and steps vctrl as rel times v_preset plus abs, so that points can sit at
+offsets from the v_preset of the kt_bias in the same deck. The first point reads the third edge
+after the operating point, as before. A band change comes at least T/4 before the launch of the
+edge that is read, and a vctrl change three periods before it, because the V-to-I stage's filter
+needs that long: after a step from 1.2 V to 0.79 V in band 7 the edges read 15.0, 18.6, 19.68,
+19.93 and 20.03 ns. The read edge must leave cell 8 before the next change. The schedule places the
+changes from a bound on D for each point (a multiple of T for band 7, scaled down for the faster
+codes), and a point whose edge outruns its bound is run again with the bound doubled. The maximum
+step is 100 ps, which moves D by 16 to 35 ps of 21 ns against 33 ps and halves the time points.
+
+**Edges followed through the line.** Each read edge is followed from mon0 through mon2, mon4 and
+mon6 to mon8, and every quarter must take less than a period. A lost edge can no longer be paired
+with a later launch, so the period unwrapping of kuntap.bands is gone. At ff_cold band 7 at 0.7248
+V reads 32.4 ns with every quarter whole, where the old bench cut it to 18.6 ns (see "A lost first
+edge read as one period more"). Band 7 then reaches 18.3/0.8905 = 20.6 ns, and the lowest output
+falls from 425.9 to 389.1 MHz.
+
+**History of the band pins.** D after a band change depends on the bands run before it, by up to
+about 1 %, and reading later edges does not remove it (band 1 after band 0 read 9.284, 9.279 and
+9.283 ns on three edges). This is longer than the bias filter, so we take it to be the floating
+bottom plates of the unselected band capacitors (see "First edges after DC are slow"), whose level
+follows the earlier swing. Against a line started from DC in the same band (third edge), band 1
+read 0.4 % short after band 0 in ascending order, and band 0 read 0.9 % long after band 1 in
+descending order, while band 7 agreed within 0.1 %. The bench steps the bands in ascending order.
+The least overlap at tt, set by bands 0 and 1, reads 20.8 % against 19.1 % from DC decks.
+
+**Window thresholds by search.** A threshold is still the first ratio on a grid 0.0015 apart
+(0.8665 to 0.91 and 1.1205 to 1.165) at which its flag has changed. The first run reads the grid
+ratios on either side of where the thresholds have sat at every corner so far (0.889 and 0.8905,
+1.1415 and 1.1430), and 0.8, 1.02 and 1.25 T to check each flag well away from its threshold. If
+a change is not found between its two ratios, later runs read the grid 1, 2, 4 and 8 steps further
+out and then inside the bracket, until the change lies between grid neighbours. In the usual case
+the search is one run of nine cycles, where the sweep took two decks of 38. kt_window_gen holds
+616 transistors, so one of its cycles costs about three line periods. A step of 100 ps or 400 ps
+gave the same thresholds as 33 ps at tt (0.8905 and 1.1430).
+
+**Comparator in one run.** After a step in the error the pulse-control feedback needs a few
+cycles. Up to 50 ps the charge of the first cycle is up to 5 % off, the second within 0.5 % and the
+third within 0.1 % of the sixth (tt). From 100 ps up the charge swings by a few percent from cycle
+to cycle at ff_cold, and a run that held those errors for six cycles read them within 2 % of the
+third cycle, so every error is held for three cycles and the third read. After ten settling cycles
+from the operating point the run holds 61 cycles, against two parts of 70. The step is 50 ps. At
+100 ps the charges moved by up to 13 % (K_pd 36.1 uA and offset 10.2 ps at tt), and gear at 100 ps
+gave K_pd 12 % high, while at 50 ps K_pd, offset and latency at tt (36.43 uA, 6.00 ps, 1.795 ns)
+stay within 0.2 %, 0.7 ps and 0.015 ns of the 33 ps sweep in the last CI run.
+
+**Block decks.** benches/blocks holds one deck a block that includes header.spice. `python3 -m
+kuntap.window deck NAME --corner C` places the corner's header in build/run/blocks/NAME/C and runs
+the deck there, in place of `cd benches/blocks && ngspice -b NAME_tt.sp`.
+
 ## Open points
 
 At ss_hot the gain at lock is lower than at the other corners. There the switching devices in
