@@ -220,6 +220,35 @@ from the operating point the run holds 61 cycles, against two parts of 70. The s
 gave K_pd 12 % high, while at 50 ps K_pd, offset and latency at tt (36.43 uA, 6.00 ps, 1.795 ns)
 stay within 0.2 %, 0.7 ps and 0.015 ns of the 33 ps sweep in the last CI run.
 
+**Figures and cost.** Line bench (`python3 -m kuntap.line`, KUNTAP_WORKERS=1), schematic,
+21 Dec 2026, tt and ff_cold side by side with other users' simulations on the machine (a load of
+7 to 9 on 8 cores). The last CI run is given for comparison.
+
+| figure | tt | tt, last CI | ff_cold | ff_cold, last CI |
+|---|---|---|---|---|
+| theta_under, theta_over | 0.8905, 1.1430 | 0.8905, 1.1430 | 0.8905, 1.1430 | |
+| lowest acquirable output | 356.8 MHz | 357.1 MHz | 389.1 MHz | 425.9 MHz |
+| highest acquirable output | 1208.3 MHz | 1207.6 MHz | 1302.5 MHz | 1293.7 MHz |
+| least band overlap | 20.8 % | 19.1 % | 21.3 % | 21.6 % |
+| K_pd, offset | 36.43 uA, 6.00 ps | 36.5 uA, 6.7 ps | 75.37 uA, 4.29 ps | |
+| latency | 1.795 ns | 1.78 ns | 1.553 ns | |
+| lock vctrl, K_dl | 0.7854 V, 55.2 ns/V (band 3) | | 0.8075 V, 70.6 ns/V (band 4) | |
+
+| run | tt, processor minutes | ff_cold, processor minutes |
+|---|---|---|
+| band table (68 periods) | 3.74 | 7.35 |
+| gain points (15 periods) | 0.63 | 2.28 |
+| window search (one run of 9 cycles) | 1.27 | 2.02 |
+| comparator (61 cycles) | 2.47 | 3.58 |
+| all | 8.11 | 15.23 |
+
+The old bench took 45 to 110 core-minutes a corner. These figures are still above the 5 minutes
+that CI asks for, most of all at ff_cold, where every run takes about 1.5 to 3.5 times its tt time
+(18106 time points in the band table against 15120, and more work a point). Under this load the
+processor time of one run moved by 10 to 20 % between repeats. The loop bench's lock probe (five
+vctrl values in band 3 at tt through line_delays) is now one run of 24 periods, 1.35 processor
+minutes, and read 0.7859 V where the band table gives 0.7854 V.
+
 **Block decks.** benches/blocks holds one deck a block that includes header.spice. `python3 -m
 kuntap.window deck NAME --corner C` places the corner's header in build/run/blocks/NAME/C and runs
 the deck there, in place of `cd benches/blocks && ngspice -b NAME_tt.sp`.
