@@ -242,6 +242,11 @@ stay within 0.2 %, 0.7 ps and 0.015 ns of the 33 ps sweep in the last CI run.
 | comparator (61 cycles) | 2.47 | 3.58 |
 | all | 8.11 | 15.23 |
 
+Under `signoff sim signoff/kuntap.toml line --corner tt` (same day, schematic, the sign-off's own
+header and netlist) the bench read 357.2 MHz, 1208.3 MHz and 19.9 %, the same thresholds and
+comparator figures, and took 11.81 processor minutes (band table 5.29, comparator 4.21) at a
+lower load, so the processor time of these runs is a rough figure only.
+
 The old bench took 45 to 110 core-minutes a corner. These figures are still above the 5 minutes
 that CI asks for, most of all at ff_cold, where every run takes about 1.5 to 3.5 times its tt time
 (18106 time points in the band table against 15120, and more work a point). Under this load the
