@@ -2,6 +2,8 @@
 
 import argparse
 import math
+import resource
+import shutil
 import sys
 import time
 
@@ -197,16 +199,20 @@ def analyse(data, rises, periods, vdd, segments):
     return pair_times, errors, start_error, results
 
 
-# Short transistor run of the two-run form: a few cycles from the probed lock point, then a
-# period step. The start is not clean (the blocks power up around the preset vctrl), so the
-# figures come from the step segment, where that start has mostly decayed.
-SHORT_SEGMENTS = [(1.0, 8), (1.0 + STEP, 14)]
-# The step segment lasts at least this many of the model's time constants, so that the start-up
-# kick and the step have both decayed where the static error and the jitter are read.
+# Short transistor run of the two-run form: the whole macro from the probed lock point. The
+# pump stays off for the first cycles of the hold while the line bias, the window generator and
+# the comparator's feedback come up, as they do under the controller before lock wait. It then
+# runs closed for the rest of the hold, so that its turn-on transient is over before the step.
+HOLD_OPEN = 4
+HOLD_CLOSED = 3
+SHORT_SEGMENTS = [(1.0, HOLD_OPEN + HOLD_CLOSED), (1.0 + STEP, 14)]
+# The step segment lasts at least this many of the model's time constants, so that the step
+# has decayed where the static error and the jitter are read.
 STEP_TIME_CONSTANTS = 3
 PROBE_OFFSETS = [-0.03, -0.015, 0.0, 0.015, 0.03]
 CORRECTION_FLOOR = 20e-12
 JITTER_CYCLES = 6
+BENCH = spice.ROOT / "benches" / "loop"
 
 
 def lock_point(corner, kit, band, estimate, name="lock_probe"):
@@ -242,19 +248,21 @@ def correction_signs(errors, vctrl_at_pairs, final):
     return float(right.mean()), int(away.sum())
 
 
-def analyse_short(data, rises, periods, vdd, step_index):
-    """Figures of the short transistor run from the cycles after the period step."""
+def analyse_short(data, rises, periods, vdd, step_index, closed):
+    """Figures of the short transistor run from the pairs that see the stepped period."""
     t = data["time"]
     p0 = measure.crossings(t, data["v(xtop.mon0)"], vdd / 2)
     p8 = measure.crossings(t, data["v(xtop.mon8)"], vdd / 2)
     pair_times, errors = measure.pair_errors(p0, p8, NOMINAL_PERIOD)
 
+    # The pair at the first stepped reference edge still closes an unstepped period, so the
+    # stepped pairs start half a period later.
     t_step = rises[step_index]
     end = rises[-1] + periods[-1]
     window = (t_step, end)
     cycles = len(rises) - step_index
-    after = (pair_times > t_step) & (pair_times < end)
-    if after.sum() < cycles - 1:
+    after = (pair_times > t_step + periods[step_index] / 2) & (pair_times < end)
+    if after.sum() < cycles - 2:
         raise spice.SimulationError(f"only {after.sum()} edge pairs after the step in {cycles} cycles")
     compared = np.interp(pair_times[after], t, data["v(xtop.pwin)"]) > vdd / 2
     span = (t >= window[0]) & (t < window[1])
@@ -263,17 +271,23 @@ def analyse_short(data, rises, periods, vdd, step_index):
     lanes = [measure.crossings(t, data[f"v(lane{k})"], vdd / 2) for k in range(4)]
     count_ok = measure.lane_edges_ok(lanes, window, 8 * cycles) and bool(compared.all())
 
+    # the open loop before the pump comes on
+    held = (pair_times > closed - 2 * NOMINAL_PERIOD) & (pair_times < closed)
+    hold_error = float(np.mean(errors[held])) if held.any() else float("nan")
+    hold_under = bool((data["v(vunder)"][t < t_step] > vdd / 2).any())
+    hold_over = bool((data["v(vover)"][t < t_step] > vdd / 2).any())
+    feedback = data["v(xtop.xpdcp.feedback)"]
+    feedback_levels = (float(np.interp(closed, t, feedback)), float(np.mean(feedback[span])))
+
     # static error as in lock: the mean over the last cycles of the run
     step_errors = errors[after]
     final = float(np.mean(step_errors[-JITTER_CYCLES:]))
     vctrl_pairs = np.interp(pair_times[after], t, data["v(xtop.vctrl)"])
     right_share, judged = correction_signs(step_errors, vctrl_pairs, final)
 
-    # The time constant is fitted from the largest excursion after the step: before it, the tail
-    # of the start-up kick and the step can pull the error apart for a cycle or two.
-    peak = int(np.argmax(np.abs(step_errors - final)))
+    # fitted as the model's step response is, the first stepped cycle left out
     try:
-        _, amplitude, ratio = measure.exponential_fit(step_errors[peak:], skip=0)
+        _, amplitude, ratio = measure.exponential_fit(step_errors)
     except ValueError as failure:
         print(f"transistors: no time constant fitted after the step ({failure})")
         amplitude, ratio = float("nan"), float("nan")
@@ -287,7 +301,8 @@ def analyse_short(data, rises, periods, vdd, step_index):
     return dict(
         pair_times=pair_times, errors=errors, step_errors=step_errors, final=final,
         amplitude=amplitude, ratio=ratio, right_share=right_share, judged=judged,
-        count_ok=count_ok, under=under, over=over, jitter=jitter,
+        count_ok=count_ok, under=under, over=over, jitter=jitter, hold_error=hold_error,
+        hold_under=hold_under, hold_over=hold_over, feedback_levels=feedback_levels,
         power=float(energy / (t[span][-1] - t[span][0])),
         vctrl=float(np.mean(data["v(xtop.vctrl)"][span])),
     )
@@ -355,20 +370,72 @@ def short_segments(tau_cycles):
     return [(hold_scale, hold), (step_scale, max(step, math.ceil(STEP_TIME_CONSTANTS * tau_cycles)))]
 
 
+def short_stimulus(corner, controls, vstart, rises, periods, closed, stop, maxstep):
+    """Stimulus table of the short run: supply, pin levels, reference, pump enable and start."""
+    levels = [f"vset_{pin} set_{pin} 0 {corner.vdd if level else 0}" for pin, level in controls.items()]
+    return f"""* short run stimulus, {corner.name}
+.param vsupply={corner.vdd}
+.csparam tstop={stop:.6e}
+.csparam tmax={maxstep:.3e}
+
+{chr(10).join(levels)}
+vset_pump_en set_pump_en 0 pwl(0 0 {closed:.6e} 0 {closed + EDGE:.6e} {corner.vdd})
+
+vref ref_src 0 pwl(
++ {reference_pwl(rises, periods, corner.vdd)} )
+
+.ic v(xtop.vctrl)={vstart:.4f}
+"""
+
+
+def place(source, destination):
+    """Copy a file into the run folder unless it is already the file there."""
+    if destination.exists() and destination.resolve() == source.resolve():
+        return
+    shutil.copyfile(source, destination)
+
+
+def place_bench(corner):
+    """Header, leaf cells and the macro's own levels beside the deck in the run folder."""
+    place(corner.header, corner.workdir / "header.spice")
+    if [cell.resolve() for cell in corner.cells] != [(corner.workdir / "cells.spice").resolve()]:
+        text = "".join(cell.read_text() + "\n" for cell in corner.cells)
+        (corner.workdir / "cells.spice").write_text(text)
+    macro = "".join((spice.ROOT / "analog" / name).read_text() + "\n"
+                    for name in ["kt_delay_line.spice", "kt_top.spice"])
+    (corner.workdir / "macro.spice").write_text(macro)
+
+
+def core_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def short_run(args, corner, kit, segments=SHORT_SEGMENTS):
     """The transistor half of the two-run form: start at the probed lock point, step the period."""
     band = args.band if args.band is not None else 3
+    spent = core_seconds()
     vlock, gain = lock_point(corner, kit, band, args.vstart if args.vstart is not None else 0.85)
+    probe_seconds = core_seconds() - spent
     print(f"lock probe: band {band} vctrl {vlock:.4f} V, K_dl {gain * 1e9:.1f} ns/V")
+
+    # pump on in the middle of a cycle, away from the compared edges
     rises, periods, stop = reference_edges(segments)
-    controls = {"standby": 0, "preset": 0, "pump_en": 1}
+    step_index = segments[0][1]
+    closed = rises[HOLD_OPEN] + periods[HOLD_OPEN] / 2
+    controls = {"standby": 0, "preset": 0}
     controls.update({f"b{k}": (band >> k) & 1 for k in range(3)})
     controls.update({f"t{k}": (args.trim >> k) & 1 for k in range(4)})
-    deck = bench_top(corner, controls, vlock, reference_pwl(rises, periods, corner.vdd),
-                     stop, args.maxstep, kit, name="short")
-    spice.run(deck, corner.workdir, "short")
+    place_bench(corner)
+    (corner.workdir / "stimulus.spice").write_text(
+        short_stimulus(corner, controls, vlock, rises, periods, closed, stop, args.maxstep))
+    spent = core_seconds()
+    spice.run((BENCH / "short.sp").read_text(), corner.workdir, "short")
+    short_seconds = core_seconds() - spent
+    print(f"core time: lock probe {probe_seconds:.0f} s, short run {short_seconds:.0f} s "
+          f"for {len(rises)} cycles")
     data = read_wrdata(corner.workdir / "short.dat")
-    return band, vlock, gain, analyse_short(data, rises, periods, corner.vdd, segments[0][1])
+    return band, vlock, gain, analyse_short(data, rises, periods, corner.vdd, step_index, closed)
 
 
 # Settling run of the two-run form, on the reference-cycle model with this corner's parameter
@@ -454,6 +521,10 @@ def two_run(args, corner, kit):
         for segment, d in zip(["start", "step"], run_decisions):
             print(f"model {name} {segment}: locked {d.locked} mean error {d.static_error * 1e12:.2f} ps "
                   f"wander {d.wander * 1e12:.3f} ps")
+    print(f"transistors: open-loop error before the pump comes on {short['hold_error'] * 1e12:.1f} ps, "
+          f"vunder {int(short['hold_under'])}, vover {int(short['hold_over'])} in the hold; comparator "
+          f"feedback {short['feedback_levels'][0]:.4f} V at pump on, "
+          f"{short['feedback_levels'][1]:.4f} V over the step segment")
     print(f"transistors: errors after the step "
           + " ".join(f"{e * 1e12:.1f}" for e in short["step_errors"]) + " ps")
     print(f"transistors: final error {short['final'] * 1e12:.2f} ps, decay {short['ratio']:.3f} "

@@ -145,3 +145,65 @@ def test_step_ignored_reads_unlocked():
 def test_step_followed_reads_locked_with_offset():
     errors, under, over, bounds = settling_trace(decaying(0, 67 * PS, 0.8, cycles=100))
     assert [d.locked for d in judge_settling(errors, under, over, bounds, True)] == [1, 1]
+
+
+# short run stimulus and run folder
+
+from pathlib import Path  # noqa: E402
+from types import SimpleNamespace  # noqa: E402
+
+from kuntap.loop import place_bench, reference_edges, short_stimulus  # noqa: E402
+
+
+def stimulus_of(closed):
+    corner = SimpleNamespace(name="tt", vdd=1.8)
+    rises, periods, stop = reference_edges([(1.0, 3), (1.005, 4)])
+    text = short_stimulus(corner, {"standby": 0, "b0": 1}, 0.8123, rises, periods, closed, stop, 33e-12)
+    return text, rises, stop
+
+
+def test_pump_held_off_until_closed():
+    text, rises, _ = stimulus_of(42e-9)
+    line = next(line for line in text.splitlines() if line.startswith("vset_pump_en"))
+    assert "pwl(0 0 4.200000e-08 0 4.210000e-08 1.8)" in line
+
+
+def test_stimulus_levels_start_and_times():
+    text, rises, stop = stimulus_of(42e-9)
+    assert "vset_standby set_standby 0 0" in text
+    assert "vset_b0 set_b0 0 1.8" in text
+    assert ".ic v(xtop.vctrl)=0.8123" in text
+    assert f".csparam tstop={stop:.6e}" in text
+    assert ".param vsupply=1.8" in text
+    # four points an edge pair, one pair a reference cycle
+    assert text.count(f" {1.8}\n") >= len(rises)
+
+
+def test_run_folder_gets_header_cells_and_macro(tmp_path):
+    header = tmp_path / "corner.spice"
+    header.write_text("* corner\n")
+    cells = [tmp_path / "a.spice", tmp_path / "b.spice"]
+    for cell in cells:
+        cell.write_text(f"* {cell.stem}\n")
+    workdir = tmp_path / "run"
+    workdir.mkdir()
+    place_bench(SimpleNamespace(header=header, cells=cells, workdir=workdir))
+    assert (workdir / "header.spice").read_text() == "* corner\n"
+    assert (workdir / "cells.spice").read_text() == "* a\n\n* b\n\n"
+    assert ".subckt kt_top" in (workdir / "macro.spice").read_text()
+
+
+def test_run_folder_keeps_the_files_already_there(tmp_path):
+    header = tmp_path / "header.spice"
+    cells = tmp_path / "cells.spice"
+    header.write_text("* signoff header\n")
+    cells.write_text("* signoff netlist\n")
+    place_bench(SimpleNamespace(header=header, cells=[cells], workdir=tmp_path))
+    assert header.read_text() == "* signoff header\n"
+    assert cells.read_text() == "* signoff netlist\n"
+
+
+def test_deck_reads_only_files_of_the_run_folder():
+    deck = (Path(__file__).resolve().parent.parent / "benches" / "loop" / "short.sp").read_text()
+    includes = [line.split()[1] for line in deck.splitlines() if line.startswith(".include")]
+    assert includes == ["header.spice", "cells.spice", "macro.spice", "kit_cells.spice", "stimulus.spice"]
