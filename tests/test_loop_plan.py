@@ -207,3 +207,52 @@ def test_deck_reads_only_files_of_the_run_folder():
     deck = (Path(__file__).resolve().parent.parent / "benches" / "loop" / "short.sp").read_text()
     includes = [line.split()[1] for line in deck.splitlines() if line.startswith(".include")]
     assert includes == ["header.spice", "cells.spice", "macro.spice", "kit_cells.spice", "stimulus.spice"]
+
+
+# short run analysis on made-up waveforms
+
+from kuntap.loop import NOMINAL_PERIOD, analyse_short  # noqa: E402
+
+
+def square(t, edges, width, vdd):
+    """A waveform high for `width` after each rising edge, with 20 ps ramps."""
+    v = np.zeros_like(t)
+    for edge in edges:
+        v = np.maximum(v, vdd * np.clip((t - edge) / 20e-12, 0, 1) * np.clip((edge + width - t) / 20e-12, 0, 1))
+    return v
+
+
+def short_trace(hold_error, step_errors, hold=7, vdd=1.8):
+    rises, periods, stop = reference_edges([(1.0, hold), (1.005, len(step_errors))])
+    t = np.arange(0, stop, 10e-12)
+    p0 = rises + 2e-9
+    # the pair at P0 k closes period k - 1; stepped pairs follow the first stepped edge
+    errors = np.concatenate([[hold_error] * hold, step_errors])[:len(p0) - 1]
+    p8 = p0[1:] + errors
+    lanes = np.concatenate([rise + np.arange(8) * period / 8 for rise, period in zip(rises, periods)]) + 3e-9
+    data = {
+        "time": t,
+        "v(xtop.mon0)": square(t, p0, 5e-9, vdd),
+        "v(xtop.mon8)": square(t, p8, 5e-9, vdd),
+        "v(xtop.pwin)": np.full_like(t, vdd),
+        "v(vunder)": np.zeros_like(t),
+        "v(vover)": np.zeros_like(t),
+        "i(vdd)": np.full_like(t, -2e-3),
+        "v(xtop.xpdcp.feedback)": np.full_like(t, 0.75),
+        "v(xtop.vctrl)": 0.8 + 1e-3 * np.interp(t, p8, np.cumsum(errors) / 1e-10),
+    }
+    for k in range(4):
+        data[f"v(lane{k})"] = square(t, lanes, 0.5e-9, vdd)
+    return data, rises, periods
+
+
+def test_short_analysis_starts_at_the_first_stepped_pair():
+    steps = decaying(3 * PS, -60 * PS, 0.75, cycles=14)
+    data, rises, periods = short_trace(20 * PS, steps)
+    result = analyse_short(data, rises, periods, 1.8, 7, rises[4] + NOMINAL_PERIOD / 2)
+    assert result["step_errors"][0] == pytest.approx(-60 * PS, abs=0.5 * PS)
+    assert result["hold_error"] == pytest.approx(20 * PS, abs=0.5 * PS)
+    assert result["ratio"] == pytest.approx(0.75, abs=0.01)
+    assert result["right_share"] == 1.0
+    assert result["count_ok"]
+    assert result["power"] == pytest.approx(3.6e-3)

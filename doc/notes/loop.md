@@ -42,3 +42,33 @@ error needs to settle to 1 ps at the loop factor that the probe's line gain give
 K_pd and C_loop, plus the 16-cycle lock window, and never longer than before (56, 30 and 30
 cycles). That keeps 56, 30 and 30 at tt and ss_hot and gives 40, 23 and 23 at ff_cold, where
 the gain near the lock point is about 186 ns/V.
+
+**Dirty start of the short transistor run.** From the operating point the window generator's
+flops sit in whatever state the solver finds. In the last CI run at ff_cold vover rose in the first
+cycle, before any edge had left the line, and the recovery source moved vctrl from 0.8077 V to
+0.8178 V over the first two cycles. The error at the step was then -354 ps, well past the comparator's linear range of
+100 ps at ff_cold, so the loop slewed and the fitted time constant came out at 5.19 cycles against
+the model's 3.12. At tt the error was still falling from +161 ps when the period stepped, and no
+decay could be fitted. The comparator's feedback node adds a third transient, because pwin is low
+at the operating point, which presets the node to the bias pin, and it then has to slew to its
+working level. None of these is in the model, which starts from lock.
+
+The deck now sets the window generator's flops as a clear leaves them (valid and window flops low),
+with the dead-line counter empty and the line taken as alive (revived high, slow_hold low), by
+`.ic` lines in benches/loop/short.sp. The bench also holds pump_en low for the first four cycles,
+as the controller does before lock wait. The comparator runs through that hold, because pwin rises
+in the second cycle, so its feedback has settled before the pump acts. The circuit is unchanged.
+
+We tried this first at ff_cold with the CI run's lock point (band 4, vctrl 0.8077 V), the pump off
+for eight cycles and switched on at the step, on 21 December (schematic, run folder
+build/run/loop_diag/ff_cold). No flag rose in the hold and vctrl stayed at 0.80770 V. The
+comparator feedback went from 0.784 V (the bias pin) to between 0.750 and 0.761 V from the fourth
+cycle on, and the open-loop error was +19 to +29 ps over cycles 4 to 7.
+
+**Pump switched on at the step.** In that run the pump's first window moved vctrl up by 0.25 mV
+for an early P8, about 4 fC of the wrong sign, and the error went from -41 ps to -53 ps over two
+cycles before it decayed. The fitted time constant was 6.96 cycles against the model's 3.1. The
+pump now comes on in the middle of the fifth cycle and runs closed for three cycles before the
+step, so that its turn-on transient has decayed when the period steps. The fit now starts at the
+first pair that closes a stepped period (the pair at the step's own edge still closes an
+unstepped one) and leaves out that first pair, as the model's fit does.
