@@ -73,10 +73,10 @@ step, so that its turn-on transient has decayed when the period steps. The fit n
 first pair that closes a stepped period (the pair at the step's own edge still closes an
 unstepped one) and leaves out that first pair, as the model's fit does.
 
-**Vover for one cycle in the hold at tt.** The first edge through the empty line is about 1.9 ns
-slow, so the first valid sample at tt finds it between P6 and P7 and raises vover for one cycle
-(18.2 to 31.5 ns). vctrl moved by 0.04 mV over the open hold, about 2 ps of error, so we left it.
-At ff_cold no flag rose in the hold.
+**Vover for one cycle in the hold.** The first edge through the empty line is about 1.9 ns slow
+(the first pair reads +1874 ps at tt), so the first valid sample at tt still finds it early in the
+line and raises vover for one cycle (18.2 to 31.5 ns). vctrl moved by 0.04 mV over the open hold,
+about 2 ps of error, so we left it. At ff_cold no flag rose in the hold.
 
 ### Bench runs with the clean start
 
@@ -84,26 +84,31 @@ At ff_cold no flag rose in the hold.
 the model on the committed parameter set for the settling), with six to eight other simulations
 on the 8-core machine (load average about 8).
 
-| figure | tt | ff_cold |
-|---|---|---|
-| band, trim, probed lock vctrl | 3, 8, 0.7858 V | 4, 8, 0.8077 V |
-| cycles: hold (open, closed), after the step | 4 + 3, 21 | 4 + 3, 14 |
-| open-loop error before the pump comes on | +1.1 ps | +12.9 ps |
-| comparator feedback at pump on, over the step | 0.7472 V, 0.7467 V | 0.7611 V, 0.7548 V |
-| first errors after the step | -69.8, -68.3, -63.2, -55.4 ps | -73.1, -73.2, -57.3, -39.7 ps |
-| time constant, transistors against model | 7.32 against 6.44 cycles | 3.45 against 3.11 cycles |
-| tau_error_pct | 12.0 | 9.9 |
-| static_phase_error_ps | 3.51 | 6.94 |
-| dj_pp_ps | 33.84 | 47.26 |
-| power_mw | 3.254 | 3.551 |
-| locked | 1 | 1 |
-| core time: lock probe, short run | 244 s, 887 s | 499 s, 837 s |
-| short run: time points, Newton iterations | 12 316, 64 618 | 10 299, 68 819 |
-| short run: parsing and subcircuit expansion | 95 s | 89 s |
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, trim, probed lock vctrl | 3, 8, 0.7858 V | 3, 8, 0.7875 V | 4, 8, 0.8077 V |
+| cycles: hold (open, closed), after the step | 4 + 3, 21 | 4 + 3, 54 | 4 + 3, 14 |
+| open-loop error before the pump comes on | +1.1 ps | +2.4 ps | +12.9 ps |
+| comparator feedback at pump on, over the step | 0.7472 V, 0.7467 V | 0.7137 V, 0.7019 V | 0.7611 V, 0.7548 V |
+| first errors after the step | -69.8, -68.3, -63.2, -55.4 ps | -59.9, -61.0, -59.4, -56.0 ps | -73.1, -73.2, -57.3, -39.7 ps |
+| time constant, transistors against model | 7.32 against 6.44 cycles | 16.13 against 17.32 cycles | 3.45 against 3.11 cycles |
+| tau_error_pct | 12.0 | 7.4 | 9.9 |
+| static_phase_error_ps | 3.51 | 7.44 | 6.94 |
+| dj_pp_ps | 33.84 | 24.82 | 47.26 |
+| power_mw | 3.254 | 3.168 | 3.551 |
+| locked | 1 | 1 | 1 |
+| core time: lock probe, short run | 244 s, 887 s | 218 s, 1603 s | 499 s, 837 s |
+| short run: time points, Newton iterations | 12 316, 64 618 | 25 644, 118 284 | 10 299, 68 819 |
+| short run: parsing and subcircuit expansion | 95 s | 90 s | 89 s |
 
-In the last CI run the time constants were 0.26 (no decay fitted) against 6.44 cycles at tt and
-5.19 against 3.12 at ff_cold. The short run now costs 30 s (tt) and 39 s (ff_cold) of one core a
-reference cycle on this loaded machine, two to three times the 10 to 17 s seen earlier with four
-to eight runs side by side, so the core times above are well over the 8-minute target a corner.
-At 12 s a cycle and 25 s to load, 28 cycles at tt would take 6.1 minutes and 21 at ff_cold 4.6
-minutes, before the lock probe.
+At ss_hot the comparator feedback was still 12 mV above its working level when the pump came on
+and reached it two cycles later. vover rose for one cycle in the hold there too (18.6 to 31.9 ns),
+and vctrl moved by 0.09 mV before the pump came on.
+
+In the last CI run the time constants were 0.26 (no decay fitted) against 6.44 cycles at tt,
+18.3 against 17.3 at ss_hot and 5.19 against 3.12 at ff_cold. The short run now costs 30 s (tt),
+26 s (ss_hot) and 39 s (ff_cold) of one core a reference cycle on this loaded machine, two to
+three times the 10 to 17 s seen earlier with four to eight runs side by side, so the core times
+above are well over the targets of 8 minutes at tt and ff_cold and 15 at ss_hot. At 12 s a cycle
+and 25 s to load, the 28 cycles at tt would take 6.0 minutes, the 61 at ss_hot 12.6 and the 21 at
+ff_cold 4.6, before the lock probe. We did not measure the bench on an idle machine.
