@@ -53,7 +53,7 @@ Xramp_stale single ramp_bias stale stale_b vdd vss kt_pdcp_ramp side=6.5
 Xbusy_b overlap busy busy_b vdd vss kt_pdcp_nor2
 Xbusy busy_clear busy_b busy vdd vss kt_pdcp_nor2
 Xramp_reset busy ramp_bias reset_done reset_done_b vdd vss kt_pdcp_ramp
-Xramp_window reset_done window_bias window_done window_done_b vdd vss kt_pdcp_ramp
+Xramp_window reset_done window_done window_done_b t0 t0_b t1 t1_b t2 t2_b t3 t3_b vdd vss kt_pdcp_window_ramp
 Xramp_clear window_done ramp_bias clear_done clear_done_b vdd vss kt_pdcp_ramp
 * pwin low or standby holds everything cleared
 Xreset_pfd reset_done_b enable stale_b reset_pfd vdd vss kt_pdcp_nand3
@@ -87,82 +87,6 @@ Xramp_diode_1 ramp_bias ramp_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.5
 Xramp_diode_2 ramp_bias ramp_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * holds the bias through the ramp switching
 Xramp_cap ramp_bias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
-* window trim: I_window = 10 uA (37 - trim)/(17 + trim), so the window scales as (17 + trim)/(37 - trim)
-* one bias unit into the ratio mirror
-Xtrim_sink trim_diode ib_pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* long units, the ratio is a DC one; fixed diode side
-Xtrim_diode_0 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_diode_1 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_diode_2 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_diode_3 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_diode_4 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_diode_5 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_diode_6 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_diode_7 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_diode_8 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_diode_9 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_diode_10 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_diode_11 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_diode_12 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_diode_13 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_diode_14 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_diode_15 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_diode_16 trim_diode trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* fixed output side
-Xtrim_out_0 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_out_1 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_out_2 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_out_3 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_out_4 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_out_5 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_out_6 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_out_7 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_out_8 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_out_9 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_out_10 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_out_11 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_out_12 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_out_13 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_out_14 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_out_15 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_out_16 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_out_17 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_out_18 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_out_19 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_out_20 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim_out_21 window_bias trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* trim bit 0, 1 unit
-Xtrim0_0 trim0 trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsel0_diode trim0 trim_diode t0 t0_b vdd vss kt_pdcp_tg
-Xsel0_out trim0 window_bias t0_b t0 vdd vss kt_pdcp_tg
-* trim bit 1, 2 units
-Xtrim1_0 trim1 trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim1_1 trim1 trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsel1_diode trim1 trim_diode t1 t1_b vdd vss kt_pdcp_tg
-Xsel1_out trim1 window_bias t1_b t1 vdd vss kt_pdcp_tg
-* trim bit 2, 4 units
-Xtrim2_0 trim2 trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim2_1 trim2 trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim2_2 trim2 trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim2_3 trim2 trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsel2_diode trim2 trim_diode t2 t2_b vdd vss kt_pdcp_tg
-Xsel2_out trim2 window_bias t2_b t2 vdd vss kt_pdcp_tg
-* trim bit 3, 8 units
-Xtrim3_0 trim3 trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim3_1 trim3 trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim3_2 trim3 trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim3_3 trim3 trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim3_4 trim3 trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim3_5 trim3 trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim3_6 trim3 trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtrim3_7 trim3 trim_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsel3_diode trim3 trim_diode t3 t3_b vdd vss kt_pdcp_tg
-Xsel3_out trim3 window_bias t3_b t3 vdd vss kt_pdcp_tg
-* window ramp bias, same device as the bias diode
-Xwindow_diode window_bias window_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* holds the bias through the ramp switching
-Xwindow_cap window_bias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * clamp reference: knee where a comparator device carries 4 I_set
 * five bias units, one of them through the follower
@@ -240,20 +164,24 @@ Xdump_2 dump dump vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 * one bias unit
 Xdump_sink dump ib_pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* pump mirrors, 1:1 on identical units; l=0.5 keeps the idle leakage of both outputs alike
+* pump mirrors, 1:2 on identical units; l=0.5 keeps the idle leakage of both outputs alike
 Xup_diode_1 mirror_up mirror_up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xup_diode_2 mirror_up mirror_up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xup_out_1 vctrl mirror_up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xup_out_2 vctrl mirror_up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xup_out_3 vctrl mirror_up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xup_out_4 vctrl mirror_up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdown_diode_1 mirror_down mirror_down vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdown_diode_2 mirror_down mirror_down vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdown_out_1 sink_gate mirror_down vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdown_out_2 sink_gate mirror_down vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* down sink, 1:1; l=1 so its diode sits nearer to vctrl
+* down sink, 1:2; l=1 so its diode sits nearer to vctrl
 Xsink_diode_1 sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsink_diode_2 sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsink_1 vctrl sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsink_2 vctrl sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsink_3 vctrl sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsink_4 vctrl sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends kt_pdcp
 
@@ -273,6 +201,53 @@ Xcap ramp vss sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 Xsense ramp done vdd vss kt_pdcp_inv
 Xout done done_b vdd vss kt_pdcp_inv
 .ends kt_pdcp_ramp
+
+.subckt kt_pdcp_window_ramp start done done_b t0 t0_b t1 t1_b t2 t2_b t3 t3_b vdd vss
+* precharge, then a discharge through a poly resistor to the inverter threshold
+* The window is an RC time of high_po and the smallest MIMs, so it lengthens at ss_hot (about 1.4
+* times tt) where the comparator's gain per unit of bias falls. The trim adds capacitance, seven
+* units fixed and 1, 2, 4 and 8 switched, so the window goes as 7 + trim plus the fixed delays.
+* minimum precharge switch
+Xprecharge ramp start vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the switch's own resistance is part of the RC, and adds to its spread
+Xswitch ramp start tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* about 2.3 kOhm
+Xres tail vss vss sky130_fd_pr__res_high_po_1p41 l=8
+* fixed units
+Xfixed_1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xfixed_2 ramp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xfixed_3 ramp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xfixed_4 ramp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xfixed_5 ramp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xfixed_6 ramp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xfixed_7 ramp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* trim bits, one gate for up to two units so every unit follows the ramp
+Xsel0_1 ramp trim0 t0 t0_b vdd vss kt_pdcp_tg
+Xunit0_1 trim0 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xsel1_1 ramp trim1 t1 t1_b vdd vss kt_pdcp_tg
+Xunit1_1 trim1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xunit1_2 trim1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xsel2_1 ramp trim2 t2 t2_b vdd vss kt_pdcp_tg
+Xsel2_2 ramp trim2 t2 t2_b vdd vss kt_pdcp_tg
+Xunit2_1 trim2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xunit2_2 trim2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xunit2_3 trim2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xunit2_4 trim2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xsel3_1 ramp trim3 t3 t3_b vdd vss kt_pdcp_tg
+Xsel3_2 ramp trim3 t3 t3_b vdd vss kt_pdcp_tg
+Xsel3_3 ramp trim3 t3 t3_b vdd vss kt_pdcp_tg
+Xsel3_4 ramp trim3 t3 t3_b vdd vss kt_pdcp_tg
+Xunit3_1 trim3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xunit3_2 trim3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xunit3_3 trim3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xunit3_4 trim3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xunit3_5 trim3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xunit3_6 trim3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xunit3_7 trim3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xunit3_8 trim3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xsense ramp done vdd vss kt_pdcp_inv
+Xout done done_b vdd vss kt_pdcp_inv
+.ends kt_pdcp_window_ramp
 
 .subckt kt_pdcp_integrator out on1_b on2_b dump1_b dump2_b reset bias clamp vdd vss
 * current source, twice the bias branch
