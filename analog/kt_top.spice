@@ -21,7 +21,7 @@ Xpdcp mon0 mon8 pwin pump_en t0 t1 t2 t3 ib_pd standby vctrl vdd vss kt_pdcp
 * loop capacitor
 * The loop capacitor is a thin-oxide varactor rather than a MIM. Its capacitance falls where the
 * oxide is thick (ss) and rises where it is thin (ff), as K_pd and K_dl do, where a MIM does the
-* opposite. Twenty 10 um squares in accumulation give 16.2 pF at tt at the lock vctrl.
+* opposite. Seventeen 10 um squares in accumulation give 13.8 pF at tt at the lock vctrl.
 Xcloop_1 vctrl vss vss sky130_fd_pr__cap_var_lvt w=10 l=10
 Xcloop_2 vctrl vss vss sky130_fd_pr__cap_var_lvt w=10 l=10
 Xcloop_3 vctrl vss vss sky130_fd_pr__cap_var_lvt w=10 l=10
@@ -39,9 +39,6 @@ Xcloop_14 vctrl vss vss sky130_fd_pr__cap_var_lvt w=10 l=10
 Xcloop_15 vctrl vss vss sky130_fd_pr__cap_var_lvt w=10 l=10
 Xcloop_16 vctrl vss vss sky130_fd_pr__cap_var_lvt w=10 l=10
 Xcloop_17 vctrl vss vss sky130_fd_pr__cap_var_lvt w=10 l=10
-Xcloop_18 vctrl vss vss sky130_fd_pr__cap_var_lvt w=10 l=10
-Xcloop_19 vctrl vss vss sky130_fd_pr__cap_var_lvt w=10 l=10
-Xcloop_20 vctrl vss vss sky130_fd_pr__cap_var_lvt w=10 l=10
 
 * estimated routes
 * vctrl runs past ten cells, the window generator and the pump
