@@ -117,10 +117,29 @@ charge at +100 ps reaches vctrl after the window has closed. That change is not 
 A shorter latency needs a pump mirror with a standing current, or a window that opens before the
 reset delay ends, and both move the offset, so they were left for a later pass.
 
+**Comparator gain that fell at ss_hot.** At trim 8 K_pd was 36.5 uA at tt and 25.8 uA at ss_hot,
+although the bias unit is 8 % larger at ss_hot. Three things move the wrong way there. The reset
+delay, a ramp and about eight gates, is 22 % longer, so the integrator slope that the replica sets
+falls by 14 %. The comparator's g_m at its set current falls by 15 %, because the mobility drops
+at 125 C and the beta multiplier's current follows 1/R. The window, a ramp on a mirror of that
+same current, grew by only 6 %. With the line's gain also low at ss_hot, no single trim code
+could serve tt and ss_hot in band 3. The window ramp now discharges small MIMs through a high_po
+resistor and its switch, and the trim switches capacitance in steps of one 1 um square MIM (seven fixed,
+up to fifteen switched). That RC time is 1.43 times longer at ss_hot than at tt, so K_pd at trim 8
+is 0.83 of its old value at tt and 1.11 at ss_hot. The window is no longer (17 + trim)/(37 - trim)
+of a nominal; its ramp goes as 7 + trim, 262 to 548 ps at tt. The loop-factor notes have the
+figures.
+
+**A 2:4 pump mirror added latency.** To raise K_pd we first doubled the pump mirror outputs on
+two diode units. The four output gates slowed mirror_up and mirror_down, and the latency at
+ss_hot went from 2.00 to 2.16 ns. One diode unit into two outputs gives the same gain on three
+gate units, and the latency is 2.00 ns at ss_hot and 1.65 ns at tt.
+
 ## Figures
 
 All figures below are from the schematic, simulated with ngspice on this machine on 21 December
-2026 from the netlist of this commit. The transfer is the line bench's own (pdcp_jobs and
+2026 from the netlist before the RC window and the 1:2 pump mirrors, whose figures are in the
+loop-factor notes. The transfer is the line bench's own (pdcp_jobs and
 pdcp_transfer in kuntap/line.py), run for several trim codes by `python3 -m kuntap.pdcp transfer
 --corner CORNER --trim 4 --trim 8 --trim 12`. The latency is now counted from the later edge at
 the block's mon8 pin rather than from the start of the bench source's ramp, which is 16 ps
