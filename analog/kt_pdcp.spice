@@ -206,7 +206,7 @@ Xout done done_b vdd vss kt_pdcp_inv
 Xprecharge ramp start vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the switch's own resistance is part of the RC, and adds to its spread
 Xswitch ramp start tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* about 2.3 kOhm
+* about 2.1 kOhm at tt
 Xres tail vss vss sky130_fd_pr__res_high_po_1p41 l=8
 * fixed units
 Xfixed_1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
