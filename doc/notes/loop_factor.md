@@ -1,21 +1,22 @@
 # Loop factor over the corners
 
 The loop factor is a = K_pd K_dl / C_loop at the lock point, and the architecture asks for 0.15 to
-0.25 at every corner at 75 MHz, with the pump trim taken from a table indexed by band only. At
-75 MHz the line locks in band 3 at tt and at ss_hot and in band 4 at ff_cold, so tt and ss_hot
-share one trim code and a must not move by more than 0.25/0.15 = 1.67 between them. With the
-first comparator and a MIM loop capacitor it moved by 2.3, so no table could serve both.
+0.25 at every corner at 75 MHz, with the pump trim taken from a table indexed by band only. At 75
+MHz the line locks in band 3 at tt and at ss_hot and in band 4 at ff_cold, so tt and ss_hot share
+one trim code and a must not move by more than 0.25/0.15 = 1.67 between them. With the first
+comparator and a MIM loop capacitor it moved by 2.3, so no table could serve both.
 
-We now take the corner spread out in two places. The loop capacitor is a thin-oxide varactor
-instead of a MIM, and the comparator's window is an RC time of poly and small MIMs instead of a
-ramp on the beta multiplier's current. Both grow or shrink with the corner in the direction that
-makes up for the line and the comparator, and together they bring the tt to ss_hot ratio to
-1.47, with both corners inside the range at trim 8.
+We now take the corner spread out in two places. The loop capacitor is a thin-oxide varactor instead
+of a MIM, and the comparator's window is an RC time of poly and small MIMs instead of a ramp on the
+beta multiplier's current. Both grow or shrink with the corner in the direction that makes up for
+the line and the comparator, and together they bring the tt to ss_hot ratio to 1.47, with both
+corners inside the range at trim 8.
 
 ## Where the spread came from
 
-All figures in this section are from the schematic, simulated on 21 December 2026 at the lock
-vctrl of each corner, trim 8, before the changes below.
+All figures in this section are from the schematic, simulated on 21 December 2026 before the changes
+below, at trim 8, with K_pd at 0.79 V (0.808 V at ff_cold) and K_dl and C_loop at the lock vctrl of
+each corner.
 
 | figure | tt | ss_hot | ff_cold | ratio tt / ss_hot |
 |---|---|---|---|---|
@@ -24,16 +25,16 @@ vctrl of each corner, trim 8, before the changes below.
 | C_loop (MIM and wire) | 16.1 pF | 18.0 pF | 14.3 pF | 0.90 |
 | a | 0.130 | 0.056 | 0.288 | 2.34 |
 
-K_dl is about D_s (g_m / I) of the V-to-I stage, where D_s is the part of the delay that follows
-the starving current and g_m is the stage's slope, 1/(R + 1/g_m) with R the degeneration. At
-ss_hot the high_po resistor is 19 % higher and the line's fixed delay is a larger part of the
-period, so both factors fall. The starving current at lock hardly moves: the stage draws 51 uA
-at tt and 57 uA at ss_hot (two thirds of kt_vcdl_bias's supply current at the lock vctrl), while the beta
-multiplier that biases the comparator gives 10.1 and 10.9 uA. A pump current mirrored from the
-stage would therefore have changed the ratio by about 3 %, so we did not build it.
+K_dl is about D_s G / I, where D_s is the part of the delay that follows the starving current I and
+G = 1/(R + 1/g_m) is the slope of the V-to-I stage with R its degeneration. At ss_hot the high_po
+resistor is 19 % higher and the line's fixed delay is a larger part of the period, so both D_s and G
+fall. The starving current at lock hardly moves: the stage draws 51 uA at tt and 57 uA at ss_hot
+(two thirds of kt_vcdl_bias's supply current at the lock vctrl), while the beta multiplier that
+biases the comparator gives 10.1 and 10.9 uA. A pump current mirrored from the stage would therefore
+have changed the ratio by about 3 %, so we did not build it.
 
-K_pd per unit of bias falls by 1.53 from tt to ss_hot. A run of kt_pdcp at a steady +50 ps
-(trim 8, the line bench's comparator deck) shows three causes.
+K_pd per unit of bias falls by 1.53 from tt to ss_hot. A run of kt_pdcp at a steady +50 ps (trim 8,
+the line bench's comparator deck) shows three causes.
 
 | at +50 ps, trim 8 | tt | ss_hot |
 |---|---|---|
@@ -43,21 +44,20 @@ K_pd per unit of bias falls by 1.53 from tt to ss_hot. A run of kt_pdcp at a ste
 | window | 561 ps | 594 ps |
 | mirror_up before the window, lowest in it | 1.04 V, 0.60 V | 1.13 V, 0.62 V |
 
-The reset delay stretches by 22 % at ss_hot (18 % from the later edge to the end of its ramp,
-32 % in the gates after it), so the
-integrator slope that the replica sets, V_peak / T_rd, falls by 14 % even though V_peak is
-higher. The comparator's g_m falls by 15 % although its bias rises by 8 %, because the mobility
-falls at 125 C and the beta multiplier's current follows 1/R. The window was a ramp on a mirror of
-the same beta multiplier and grew by only 6 %. The mirror headroom is not the cause: the pump
-mirror gates stay above 0.6 V and the comparator drains at about 0.39 V or more, and the transfer stays
-linear to +-50 ps.
+The reset delay stretches by 22 % at ss_hot (18 % from the later edge to the end of its ramp, 32 %
+in the gates after it), so the integrator slope that the replica sets, V_peak / T_rd, falls by 14 %
+even though V_peak is higher. The comparator's g_m falls by 15 % although its bias rises by 8 %,
+because the mobility falls at 125 C and the beta multiplier's current follows 1/R. The window was a
+ramp on a mirror of the same beta multiplier and grew by only 6 %. The mirror headroom is not the
+cause: the pump mirror gates stay above 0.6 V and the comparator drains at about 0.39 V or more, and
+the transfer stays linear to +-50 ps.
 
 ## Attempts
 
 Each row below is a change to the schematic, measured with the line bench's comparator deck
-(kuntap.line.pdcp_deck, the first part of its sweep: 0, +-10, +-25, +-50 and +-100 ps) at the
-vctrl of the table, the line gain from kuntap.line.line_delays at the lock vctrl +-20 mV, and
-C_loop as the small-signal capacitance at the lock vctrl from an AC run, with the 60 fF wire.
+(kuntap.line.pdcp_deck, the first part of its sweep: 0, +-10, +-25, +-50 and +-100 ps) at the vctrl
+of the table, the line gain from kuntap.line.line_delays at the lock vctrl +-20 mV, and C_loop as
+the small-signal capacitance at the lock vctrl from an AC run, with the 60 fF wire.
 
 | attempt | change | a at tt | a at ss_hot | a at ff_cold | note |
 |---|---|---|---|---|---|
@@ -66,11 +66,11 @@ C_loop as the small-signal capacitance at the lock vctrl from an AC run, with th
 | 2 | as 1, RC window, mirrors 2:4 | 0.213 | 0.147 | | trim 8; latency at ss_hot 2.16 ns |
 | 3 | as 2, mirrors 1:2, 17 varactor units | 0.237 | 0.161 | 0.229 | trim 8, 8, 1 |
 
-**Varactor loop capacitor.** A MIM is 12 % larger at ss_hot and 11 % smaller at ff_cold, which
-is the wrong way, because K_pd and K_dl are both low at ss_hot. The kit's thin-oxide varactor
+**Varactor loop capacitor.** A MIM is 12 % larger at ss_hot and 11 % smaller at ff_cold, which is
+the wrong way, because K_pd and K_dl are both low at ss_hot. The kit's thin-oxide varactor
 (cap_var_lvt) follows the gate oxide instead, 7 % smaller at ss and 6 % larger at ff, and it is
-within 3 % from 0.7 to 1.2 V in accumulation. It also takes a fifth of the MIM's area. This
-alone changed the ratio from 2.34 to 1.94.
+within 3 % from 0.7 to 1.2 V in accumulation. It also takes a fifth of the MIM's area. This alone
+changed the ratio from 2.34 to 1.94.
 
 | C_loop at the lock vctrl, 17 units of w=l=10 and the wire | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -78,32 +78,31 @@ alone changed the ratio from 2.34 to 1.94.
 | lock vctrl | 13.86 pF | 12.84 pF | 14.71 pF |
 | 1.2 V | 14.0 pF | 13.1 pF | 14.7 pF |
 
-Below 0.6 V the varactor leaves accumulation at ss_hot and loses up to a fifth of its
-capacitance, so a band that locks there sees a larger loop factor. At 75 MHz every corner
-locks near 0.79 V.
+Below 0.6 V the varactor leaves accumulation at ss_hot and loses up to a fifth of its capacitance,
+so a band that locks there sees a larger loop factor. At 75 MHz every corner locks near 0.79 V.
 
 **RC window.** The window ramp now discharges seven fixed and up to fifteen switched 1 um MIMs
 through a high_po resistor (2.1 kOhm at tt, 2.5 kOhm at ss_hot) and its switch. At ss_hot the
-resistor is 19 % higher, the small MIMs are 31 % larger and the switch is weaker, so the ramp takes 1.43 times
-as long as at tt (581 against 406 ps at trim 8, on the ramp alone), where the old window was
-1.06 times as long. The trim switches capacitance instead of current, one transmission gate per
-two units so that every unit follows the ramp, and the ramp goes as 7 + trim (262 to 548 ps at
-tt over the codes). K_pd at trim 8 became 0.83 of its old value at tt and 1.11 of it at
-ss_hot (the 2:4 runs halved, and at ss_hot also a run with the old 2:2 mirrors, 28.5 uA). With
-the pump mirrors at 2:4 the level rose to 60.4 and 57.4 uA, but the four output gates
-slowed the mirror and the latency at ss_hot went from 2.00 to 2.16 ns.
+resistor is 19 % higher, the small MIMs are 31 % larger and the switch is weaker, so the ramp takes
+1.43 times as long as at tt (581 against 406 ps at trim 8, on the ramp alone), where the old window
+was 1.06 times as long. The trim switches capacitance instead of current, one transmission gate per
+two units so that every unit follows the ramp, and the ramp goes as 7 + trim (262 to 548 ps at tt
+over the codes). K_pd at trim 8 became 0.83 of its old value at tt and 1.11 of it at ss_hot (the 2:4
+runs halved, and at ss_hot also a run with the old 2:2 mirrors, 28.5 uA). With the pump mirrors at
+2:4 the level rose to 60.4 and 57.4 uA, but the four output gates slowed the mirror and the latency
+at ss_hot went from 2.00 to 2.16 ns.
 
-**Mirrors 1:2.** One diode unit into two outputs gives the same gain on three gate units
-instead of four. The latency went back to 2.00 ns at ss_hot and fell to 1.65 ns at tt. The ratio
-of a between tt and ss_hot is then 1.47, inside the 1.67 that one code allows. The level was
-set by the number of varactor units, 17 (13.9 pF at tt), so that trim 8 lands inside the range
-at both corners, rather than by a longer window, which would have cost latency at ss_hot.
+**Mirrors 1:2.** One diode unit into two outputs gives the same gain on three gate units instead of
+four. The latency went back to 2.00 ns at ss_hot and fell to 1.65 ns at tt. The ratio of a between
+tt and ss_hot is then 1.47, inside the 1.67 that one code allows. The level was set by the number of
+varactor units, 17 (13.9 pF at tt), so that trim 8 lands inside the range at both corners, rather
+than by a longer window, which would have cost latency at ss_hot.
 
 ## Loop factor at the table's trim
 
 Band 3 takes trim 8 and band 4 trim 1. K_pd at the vctrl of the table (0.79 V for tt and ss_hot,
-0.808 V for ff_cold), K_dl at the lock vctrl +-20 mV, C_loop at the lock vctrl; schematic,
-21 December 2026. The bandwidth is the -3 dB point of a/(z - 1 + a) at 75 MHz.
+0.808 V for ff_cold), K_dl at the lock vctrl +-20 mV, C_loop at the lock vctrl; schematic, 21
+December 2026. The bandwidth is the -3 dB point of a/(z - 1 + a) at 75 MHz.
 
 | corner | band, trim | K_pd | K_dl | C_loop | a before | a now | bandwidth now |
 |---|---|---|---|---|---|---|---|
@@ -111,21 +110,21 @@ Band 3 takes trim 8 and band 4 trim 1. K_pd at the vctrl of the table (0.79 V fo
 | ss_hot | 3, 8 | 53.4 uA | 38.8 ns/V | 12.84 pF | 0.056 | 0.161 | 2.11 MHz |
 | ff_cold | 4, 1 | 49.0 uA | 68.9 ns/V | 14.71 pF | 0.288 | 0.229 | 3.13 MHz |
 
-The "before" column uses the old comparator at trim 8 and the MIM (16.1, 18.0 and 14.3 pF with
-the wire). Our ff_cold figure of 0.288 is higher than the 0.230 of the model bench, because the
-comparator deck here gives 59.8 uA at trim 8 and 0.808 V where the model bench read 47.9 uA. We
-did not trace the difference.
+The "before" column uses the old comparator at trim 8 and the MIM (16.1, 18.0 and 14.3 pF with the
+wire). Our ff_cold figure of 0.288 is higher than the 0.230 of the model bench, because the
+comparator deck here gives 59.8 uA at trim 8 and 0.808 V where the model bench read 47.9 uA. We did
+not trace the difference.
 
-Both band-3 corners sit inside 0.15 to 0.25 with one code, tt 0.013 under the top and ss_hot
-0.011 over the bottom. By the steps measured at ff_cold (about 4.5 % a code near trim 8), trim 7
-or 9 would keep both inside with less margin on one side; those codes were not run at tt or
-ss_hot. At ff_cold trim 0 gives 0.193 and trim 3 gives 0.256.
+Both band-3 corners sit inside 0.15 to 0.25 with one code, tt 0.013 under the top and ss_hot 0.011
+over the bottom. By the steps measured at ff_cold (about 4.5 % a code near trim 8), trim 7 or 9
+would keep both inside with less margin on one side; those codes were not run at tt or ss_hot. At
+ff_cold trim 0 gives 0.193 and trim 3 gives 0.256.
 
 ## Comparator after the changes
 
 kt_pdcp at the netlist of this branch, line bench comparator deck, schematic, 21 December 2026.
-Deviation is the larger of the two errors of +-100 ps from the line fitted through the errors up
-to +-50 ps. Qsat is the smaller charge at +-2000 ps.
+Deviation is the larger of the two errors of +-100 ps from the line fitted through the errors up to
++-50 ps. Qsat is the smaller charge at +-2000 ps.
 
 | corner | trim | vctrl | K_pd | offset | deviation at +-100 ps | latency | Qsat / K_pd | monotonic |
 |---|---|---|---|---|---|---|---|---|
@@ -139,20 +138,19 @@ to +-50 ps. Qsat is the smaller charge at +-2000 ps.
 | ff_cold | 1 | 0.808 V | 49.0 uA | +6.8 ps | 11.0 % | 1.23 ns | | |
 | ff_cold | 0 | 0.808 V | 41.2 uA | +8.2 ps | 5.1 % | 1.23 ns | | |
 
-The offset is lower than before at tt and ss_hot and the transfer is closer to linear at
-+-100 ps. The latency is 0.13 ns shorter at tt and unchanged at ss_hot, still over the 1.5 ns of
-the design. At ff_cold the offset grows as the trim falls, because the zero-error charge stays
-near -0.33 fC at every code. Two results are misses. At tt the charge at +2000 ps is 0.4 % under
-that at +1000 ps (17.88 against 17.96 fC), so the transfer is not monotonic there, as the old
-comparator already was at ff_cold. At ff_cold the step from trim 0 to trim 1 raises K_pd by 19 %,
-over the 10 % allowed for a trim step. The steps from 1 to 3 and from 3 to 8 average 5.6 and 4.5 %
-a code.
+The offset is lower than before at tt and ss_hot and the transfer is closer to linear at +-100 ps.
+The latency is 0.13 ns shorter at tt and unchanged at ss_hot, still over the 1.5 ns of the design.
+At ff_cold the offset grows as the trim falls, because the zero-error charge stays near -0.33 fC at
+every code. Two results are misses. At tt the charge at +2000 ps is 0.4 % under that at +1000 ps
+(17.88 against 17.96 fC), so the transfer is not monotonic there, as the old comparator already was
+at ff_cold. At ff_cold the step from trim 0 to trim 1 raises K_pd by 19 %, over the 10 % allowed for
+a trim step. The steps from 1 to 3 and from 3 to 8 average 5.6 and 4.5 % a code.
 
 The standby supply current of kt_pdcp (operating point, standby high, trim 8) is 6.0 nA at tt and
-114.8 nA at ss_hot, against 6.1 and 115.7 nA before, and its leakage into vctrl is -3.8 and
--18.9 pA. The kit's varactor model carries no leakage. The window trim mirror is gone, which by
-its design currents (one bias unit and the window current) saves about 22 uA while the block is
-awake. That figure was not simulated.
+114.8 nA at ss_hot, against 6.1 and 115.7 nA before, and its leakage into vctrl is -3.8 and -18.9
+pA. The kit's varactor model carries no leakage. The window trim mirror is gone, which by its design
+currents (one bias unit and the window current) saves about 22 uA while the block is awake. That
+figure was not simulated.
 
 ## What the benches must follow
 
@@ -169,5 +167,5 @@ The ports of kt_pdcp and kt_top are unchanged. These readers of the netlist are 
 ## Not run
 
 The whole line bench, the model bench, the loop bench and the comparator's start, drop and noise
-benches were not run on this netlist. The comparator's transfer at ff_cold was run only for
-errors up to +-100 ps, and no corner was run with mismatch.
+benches were not run on this netlist. The comparator's transfer at ff_cold was run only for errors
+up to +-100 ps, and no corner was run with mismatch.
