@@ -164,8 +164,29 @@ The ports of kt_pdcp and kt_top are unchanged. These readers of the netlist are 
 | kuntap/line.py, PD_TRIM | tt and ss_hot 8, ff_cold 1, from the table |
 | benches/blocks/window_preset_ss_hot.sp | holds its own copy of the old MIM loop capacitor |
 
+## The whole loop at tt and ss_hot
+
+We closed the transistor loop at band 3 and trim 8 from near lock (`python3 -m kuntap.pdcp loop_drop
+--band 3 --trim 8 --cycles 30 --drop 29`, with --vstart 0.791 V at tt and 0.795 V at ss_hot,
+schematic, 21 December 2026; the pulse left out is the last, after every pair read). Both runs
+locked. At tt the error went from -273 ps in cycle 3 to +3 ps in cycle 12 and then held +5.7 ps (0.9
+ps standard deviation over cycles 14 to 27) at vctrl 0.7860 V. At ss_hot the start kicked vctrl up
+to 0.809 V, the comparator slewed the error from -673 ps at about 43 ps a cycle, and it decayed from
+-151 ps in cycle 17 to -5 ps in cycle 27 at vctrl 0.7880 V.
+
+Fitting the sampled loop with cell 0's share (e[k+1] = (1 - 3a/4) e[k] - (a/4) e[k-1] about the
+static error) gives a of about 0.26 at tt, over cycles 3 to 12 with the static error held at +5.7
+ps, and 0.18 at ss_hot, over cycles 17 to 27 with the static error free (it had not settled). Both
+are above the block figures of 0.237 and 0.161, by about the amount that the comparator's gain at
+100 ps exceeds its small-error K_pd (16 % at tt, 11 % at ss_hot), and the tt reading sits at the top
+of the range. The fits are rough: the tt run has 2 to 3 ps of cycle-to-cycle jitter on errors under
+100 ps, and the ss_hot run ended before it settled. The line's earlier notes saw the same excess on
+the first comparator (0.15 to 0.19 from the decay against 0.130 from the blocks). One varactor unit
+more (18, 14.7 pF at tt) would put the block figures at 0.224 and 0.152 and move the loop readings
+down by the same 6 %; we kept 17 because the block figures are what the model and the rows use.
+
 ## Not run
 
 The whole line bench, the model bench, the loop bench and the comparator's start, drop and noise
-benches were not run on this netlist. The comparator's transfer at ff_cold was run only for errors
-up to +-100 ps, and no corner was run with mismatch.
+benches were not run on this netlist, nor the loop at ff_cold. The comparator's transfer at ff_cold
+was run only for errors up to +-100 ps, and no corner was run with mismatch.
