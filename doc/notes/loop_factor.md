@@ -116,9 +116,9 @@ comparator deck here gives 59.8 uA at trim 8 and 0.808 V where the model bench r
 not trace the difference.
 
 Both band-3 corners sit inside 0.15 to 0.25 with one code, tt 0.013 under the top and ss_hot 0.011
-over the bottom. By the steps measured at ff_cold (about 4.5 % a code near trim 8), trim 7 or 9
-would keep both inside with less margin on one side; those codes were not run at tt or ss_hot. At
-ff_cold trim 0 gives 0.193 and trim 3 gives 0.256.
+over the bottom. Trim 9 gives 0.251 at tt (K_pd 60.6 uA, 6.1 % over trim 8) and trim 7 gives 0.155
+at ss_hot (51.4 uA, 3.9 % under), so trim 8 is the code with margin on both sides. At ff_cold trim 0
+gives 0.193 and trim 3 gives 0.256.
 
 ## Comparator after the changes
 
@@ -133,6 +133,8 @@ Deviation is the larger of the two errors of +-100 ps from the line fitted throu
 | ff_cold, before | 8 | 0.808 V | 59.8 uA | +3.7 ps | 5.2 % | 1.53 ns | | |
 | tt | 8 | 0.79 V | 57.1 uA | +5.1 ps | 16.0 % | 1.65 ns | 313 ps | no |
 | ss_hot | 8 | 0.79 V | 53.4 uA | +6.6 ps | 10.6 % | 2.00 ns | 361 ps | yes |
+| tt | 9 | 0.79 V | 60.6 uA | +4.7 ps | 16.7 % | 1.65 ns | | |
+| ss_hot | 7 | 0.79 V | 51.4 uA | +6.9 ps | 11.9 % | 1.97 ns | | |
 | ff_cold | 8 | 0.808 V | 68.1 uA | +4.8 ps | 4.4 % | 1.33 ns | | |
 | ff_cold | 3 | 0.808 V | 54.6 uA | +6.1 ps | 9.3 % | 1.26 ns | | |
 | ff_cold | 1 | 0.808 V | 49.0 uA | +6.8 ps | 11.0 % | 1.23 ns | | |
@@ -144,7 +146,8 @@ At ff_cold the offset grows as the trim falls, because the zero-error charge sta
 every code. Two results are misses. At tt the charge at +2000 ps is 0.4 % under that at +1000 ps
 (17.88 against 17.96 fC), so the transfer is not monotonic there, as the old comparator already was
 at ff_cold. At ff_cold the step from trim 0 to trim 1 raises K_pd by 19 %, over the 10 % allowed for
-a trim step. The steps from 1 to 3 and from 3 to 8 average 5.6 and 4.5 % a code.
+a trim step. The steps from 1 to 3 and from 3 to 8 at ff_cold average 5.6 and 4.5 % a code, and the
+steps next to trim 8 are 6.1 % at tt and 3.9 % at ss_hot.
 
 The standby supply current of kt_pdcp (operating point, standby high, trim 8) is 6.0 nA at tt and
 114.8 nA at ss_hot, against 6.1 and 115.7 nA before, and its leakage into vctrl is -3.8 and -18.9
