@@ -81,8 +81,8 @@ changed the ratio from 2.34 to 1.94.
 Below 0.6 V the varactor leaves accumulation at ss_hot and loses up to a fifth of its capacitance,
 so a band that locks there sees a larger loop factor. At 75 MHz every corner locks near 0.79 V.
 
-**RC window.** The window ramp now discharges seven fixed and up to fifteen switched 1 um MIMs
-through a high_po resistor (2.1 kOhm at tt, 2.5 kOhm at ss_hot) and its switch. At ss_hot the
+**RC window.** The window ramp now discharges seven fixed and up to fifteen switched 1 um square
+MIMs through a high_po resistor (2.1 kOhm at tt, 2.5 kOhm at ss_hot) and its switch. At ss_hot the
 resistor is 19 % higher, the small MIMs are 31 % larger and the switch is weaker, so the ramp takes
 1.43 times as long as at tt (581 against 406 ps at trim 8, on the ramp alone), where the old window
 was 1.06 times as long. The trim switches capacitance instead of current, one transmission gate per
@@ -135,19 +135,25 @@ Deviation is the larger of the two errors of +-100 ps from the line fitted throu
 | ss_hot | 8 | 0.79 V | 53.4 uA | +6.6 ps | 10.6 % | 2.00 ns | 361 ps | yes |
 | tt | 9 | 0.79 V | 60.6 uA | +4.7 ps | 16.7 % | 1.65 ns | | |
 | ss_hot | 7 | 0.79 V | 51.4 uA | +6.9 ps | 11.9 % | 1.97 ns | | |
-| ff_cold | 8 | 0.808 V | 68.1 uA | +4.8 ps | 4.4 % | 1.33 ns | | |
-| ff_cold | 3 | 0.808 V | 54.6 uA | +6.1 ps | 9.3 % | 1.26 ns | | |
-| ff_cold | 1 | 0.808 V | 49.0 uA | +6.8 ps | 11.0 % | 1.23 ns | | |
+| ff_cold | 8 | 0.808 V | 68.1 uA | +4.8 ps | 4.4 % | 1.33 ns | 249 ps | no |
+| ff_cold | 3 | 0.808 V | 54.6 uA | +6.1 ps | 9.3 % | 1.26 ns | 228 ps | no |
+| ff_cold | 1 | 0.808 V | 49.0 uA | +6.8 ps | 11.0 % | 1.23 ns | 218 ps | no |
 | ff_cold | 0 | 0.808 V | 41.2 uA | +8.2 ps | 5.1 % | 1.23 ns | | |
 
 The offset is lower than before at tt and ss_hot and the transfer is closer to linear at +-100 ps.
 The latency is 0.13 ns shorter at tt and unchanged at ss_hot, still over the 1.5 ns of the design.
 At ff_cold the offset grows as the trim falls, because the zero-error charge stays near -0.33 fC at
-every code. Two results are misses. At tt the charge at +2000 ps is 0.4 % under that at +1000 ps
-(17.88 against 17.96 fC), so the transfer is not monotonic there, as the old comparator already was
-at ff_cold. At ff_cold the step from trim 0 to trim 1 raises K_pd by 19 %, over the 10 % allowed for
-a trim step. The steps from 1 to 3 and from 3 to 8 at ff_cold average 5.6 and 4.5 % a code, and the
-steps next to trim 8 are 6.1 % at tt and 3.9 % at ss_hot.
+every code. Three results are misses. At ff_cold the saturated charge is 249 ps of K_pd at trim 8
+and 218 ps at trim 1, the table's code, under the 250 ps that the architecture asks for, where the
+old comparator gave 322 ps at trim 8 (at 0.85 V, in the comparator notes). It falls with the trim,
+so the short window at ff_cold costs saturated charge faster than gain, and the single diode unit of
+the pump mirror, which carries about 30 uA at saturation by design, may add to it; we did not
+separate the two. The transfer is not monotonic at ff_cold, where the charge at +1000 ps is under
+that at +500 ps (15.41 against 15.66 fC at trim 8, 9.40 against 9.92 fC at trim 1), nor at tt, where
+the charge at +2000 ps is 0.4 % under that at +1000 ps (17.88 against 17.96 fC). At ff_cold the step
+from trim 0 to trim 1 raises K_pd by 19 %, over the 10 % allowed for a trim step. The steps from 1
+to 3 and from 3 to 8 at ff_cold average 5.6 and 4.5 % a code, and the steps next to trim 8 are 6.1 %
+at tt and 3.9 % at ss_hot.
 
 The standby supply current of kt_pdcp (operating point, standby high, trim 8) is 6.0 nA at tt and
 114.8 nA at ss_hot, against 6.1 and 115.7 nA before, and its leakage into vctrl is -3.8 and -18.9
