@@ -35,9 +35,9 @@ KIT = ["sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__
 PD_SETTLE_CYCLES = 10
 PD_CYCLES = 3
 PD_PARTS = [[0, 10, -10, 25, -25, 50, -50, 100, -100, 250, -250, 500, -500, 1000, -1000, 2000, -2000]]
-# trim code and held vctrl of each corner, until the band-indexed trim table gives them; the
-# vctrl is near the lock point that the V-to-I line gives its accepted band at every corner
-PD_TRIM = {"tt": 8, "ss_hot": 8, "ff_cold": 8}
+# Block benches' defaults: the trim table's code at each corner's 75 MHz band, and a vctrl near
+# its lock point. The line bench itself takes both from its own band table.
+PD_TRIM = {"tt": 8, "ss_hot": 8, "ff_cold": 1}
 PD_VCTRL = {"tt": 0.79, "ss_hot": 0.79, "ff_cold": 0.79}
 PD_STEP = 50e-12
 # the model's window deck keeps the step it was first measured with
@@ -572,6 +572,18 @@ def band_tables(results, points):
     return table
 
 
+def search_band(table, v_preset, theta_under, theta_over, period=PERIOD, start=3):
+    """The band the controller's search settles on: from the mid code toward the flag that is set."""
+    band, seen = start, set()
+    while True:
+        seen.add(band)
+        ratio = np.interp(v_preset, *table[band][:2]) / period
+        step = 1 if ratio < theta_under else -1 if ratio > theta_over else 0
+        if step == 0 or not 0 <= band + step < 8 or band + step in seen:
+            return band
+        band += step
+
+
 def accepted_bands(table, v_preset, theta_under, theta_over, period=PERIOD):
     """Bands that band search accepts at v_preset for this reference period."""
     return [band for band, (vctrl, delay, measured) in enumerate(table)
@@ -657,19 +669,26 @@ def main(argv=None):
     accepted = accepted_bands(table, v_preset, theta_under, theta_over)
     if not accepted:
         raise spice.SimulationError("no band is accepted at v_preset for 75 MHz")
+    locks = {}
     for band in accepted:
         if band not in near:
             raise spice.SimulationError(f"band {band}: accepted but its gain points were not run")
         lock = bands.lock_gain(*table[band][:2], PERIOD, table[band][2])
         if lock is None:
             raise spice.SimulationError(f"band {band}: no lock point at 75 MHz in the vctrl range")
+        locks[band] = lock[0]
         print(f"band {band}: lock vctrl {lock[0]:.4f} V")
         print(f"band {band}: K_dl at lock {lock[1] * 1e9:.1f} ns/V")
 
-    # phase comparator at the corner's trim and vctrl
-    for job in pdcp_jobs(corner, kit, args.pd_trim, args.pd_vctrl):
+    # phase comparator at the trim code and lock vctrl of the band that band search takes
+    band = search_band(table, v_preset, theta_under, theta_over)
+    from .model import read_trim_table
+    trim = read_trim_table()[band] if args.pd_trim is None else args.pd_trim
+    vctrl = round(locks[band], 3) if args.pd_vctrl is None else args.pd_vctrl
+    print(f"pd_band = {band}")
+    for job in pdcp_jobs(corner, kit, trim, vctrl):
         run_timed(*job)
-    pd = pdcp_transfer(corner, args.pd_trim, args.pd_vctrl)
+    pd = pdcp_transfer(corner, trim, vctrl)
     print(f"pd_trim = {pd['trim']}")
     print(f"pd_vctrl_v = {pd['vctrl']:.3f}")
     for error, charge in sorted(pd["points"].items()):

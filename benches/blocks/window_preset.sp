@@ -54,8 +54,24 @@ xdiode ib_pd ib_pd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 vpre preset 0 {preset_level*vdd}
 xwin m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 ref vctrl v_preset preset ib_win standby vunder vover pwin vdd 0
 + kt_window_gen
-* 89.4 um square, as in kt_top
-xcloop vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=89.4 l=89.4
+* loop capacitor as in kt_top
+xcloop_1 vctrl 0 0 sky130_fd_pr__cap_var_lvt w=10 l=10
+xcloop_2 vctrl 0 0 sky130_fd_pr__cap_var_lvt w=10 l=10
+xcloop_3 vctrl 0 0 sky130_fd_pr__cap_var_lvt w=10 l=10
+xcloop_4 vctrl 0 0 sky130_fd_pr__cap_var_lvt w=10 l=10
+xcloop_5 vctrl 0 0 sky130_fd_pr__cap_var_lvt w=10 l=10
+xcloop_6 vctrl 0 0 sky130_fd_pr__cap_var_lvt w=10 l=10
+xcloop_7 vctrl 0 0 sky130_fd_pr__cap_var_lvt w=10 l=10
+xcloop_8 vctrl 0 0 sky130_fd_pr__cap_var_lvt w=10 l=10
+xcloop_9 vctrl 0 0 sky130_fd_pr__cap_var_lvt w=10 l=10
+xcloop_10 vctrl 0 0 sky130_fd_pr__cap_var_lvt w=10 l=10
+xcloop_11 vctrl 0 0 sky130_fd_pr__cap_var_lvt w=10 l=10
+xcloop_12 vctrl 0 0 sky130_fd_pr__cap_var_lvt w=10 l=10
+xcloop_13 vctrl 0 0 sky130_fd_pr__cap_var_lvt w=10 l=10
+xcloop_14 vctrl 0 0 sky130_fd_pr__cap_var_lvt w=10 l=10
+xcloop_15 vctrl 0 0 sky130_fd_pr__cap_var_lvt w=10 l=10
+xcloop_16 vctrl 0 0 sky130_fd_pr__cap_var_lvt w=10 l=10
+xcloop_17 vctrl 0 0 sky130_fd_pr__cap_var_lvt w=10 l=10
 cwire_vctrl vctrl 0 60f
 cload_u vunder 0 20f
 cload_o vover 0 20f
