@@ -1,0 +1,64 @@
+import dataclasses
+import re
+
+import pytest
+
+from kuntap import blocks, noise, spice
+
+
+@pytest.fixture
+def corner(tmp_path):
+    header = tmp_path / "corner.spice"
+    header.write_text(".param vdd=1.8\n")
+    cell = tmp_path / "kt_cell.spice"
+    cell.write_text(".subckt kt_cell a\n.ends\n")
+    work = tmp_path / "run"
+    work.mkdir()
+    return spice.Corner("tt", 1.8, 27, header, [cell], work, 1)
+
+
+def included(text):
+    return re.findall(r"^\.include (\S+)", text, flags=re.MULTILINE)
+
+
+def test_stage_points_header_and_cells_at_the_corner(corner):
+    blocks.stage(corner, "model/range")
+    assert (corner.workdir / "header.spice").read_text() == f".include {corner.header.resolve()}\n"
+    assert (corner.workdir / "cells.spice").read_text() == f".include {corner.cells[0].resolve()}\n"
+
+
+def test_stage_leaves_signoff_files_in_place(corner):
+    own = corner.workdir / "header.spice"
+    own.write_text("* signoff's header\n")
+    netlist = corner.workdir / "cells.spice"
+    netlist.write_text("* signoff's netlist\n")
+    signoff = dataclasses.replace(corner, header=own, cells=[netlist])
+    blocks.stage(signoff, "model/range")
+    assert own.read_text() == "* signoff's header\n"
+    assert netlist.read_text() == "* signoff's netlist\n"
+
+
+def test_stage_refuses_extra_cells_over_signoff_netlist(corner):
+    netlist = corner.workdir / "cells.spice"
+    netlist.write_text("* signoff's netlist\n")
+    signoff = dataclasses.replace(corner, cells=[netlist])
+    with pytest.raises(spice.SimulationError):
+        blocks.stage(signoff, "noise/probe", extra=noise.LINE_CELLS)
+
+
+@pytest.mark.parametrize("bench, tables", [
+    ("model/preset", blocks.vctrl_tables),
+    ("model/leak", blocks.vctrl_tables),
+    ("model/window", blocks.window_tables),
+])
+def test_every_include_of_a_model_deck_is_written(corner, bench, tables):
+    (corner.workdir / "kit_cells.spice").write_text("")
+    text = blocks.stage(corner, bench, tables(corner))
+    for name in included(text):
+        assert (corner.workdir / name).is_file(), name
+
+
+def test_window_schedule_crosses_both_thresholds():
+    ratios, rises = blocks.window_schedule()
+    assert ratios.min() < 8 / 9 < 8 / 7 < ratios.max()
+    assert len(ratios) == len(rises)
