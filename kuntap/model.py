@@ -764,10 +764,13 @@ def main(argv=None):
     folder.mkdir(exist_ok=True)
     vlock = lock_vctrl(parameters, result["band"])
     jitter = noise.random_jitter(dataclasses.replace(corner, workdir=folder), result["loop_factor"],
-                                 result["band"], vlock)
+                                 result["band"], vlock, line_gain(parameters, result["band"], vlock))
     log("random jitter by source (model estimate): "
         + ", ".join(f"{key} {jitter[key]:.2f} ps" for key in ["line_ps", "pump_vctrl_ps", "combiner_buffer_ps"]))
     print(f"rj_rms_ps = {jitter['rj_rms_ps']:.3f}")
+    noise.write_densities(jitter, folder / "timing_density.csv",
+                          f"python3 -m kuntap.model, {corner.name}, band {result['band']}, vctrl {vlock:.3f} V, "
+                          f"a = {result['loop_factor']:.3f}, {datetime.date.today().isoformat()}")
     log(f"model {time.monotonic() - measured:.1f} s, bench {(time.monotonic() - started) / 60:.1f} min")
 
     committed = load_parameters(corner.name)

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import measure, spice
+from . import blocks, measure, spice
 from .stimulus import driven_clock
 from .waves import read_wrdata
 
@@ -17,6 +17,8 @@ MULTIPLY = 8
 KIT = ["sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_2",
        "sky130_fd_sc_hd__buf_2"]
 
+LINE_CELLS = ["kt_delay_line.spice"]
+
 # the line's nodes that kt_vcdl_bias drives; an ideal-bias line holds these at their DC level
 BIAS_NODES = ["vbp", "vbn"]
 
@@ -25,14 +27,11 @@ CELL_KICK = 2e-15
 GATE_KICK = 1e-15
 KICK_WIDTH = 20e-12
 GATE_KICK_WIDTH = 10e-12
-CELL_NODES = {"s1": 14, "s2": 14, "s2b": 4, "out": 4}
-GATE_NODES = {"pb": 3, "or": 3, "nor": 3}
-SHARED_NODES = {"clk600": 4, "stage1_b": 4, "stage2": 4, "drive_b": 4, "lane0": 4}
+CELL_NODES = {"s1": 8, "s2": 8, "s2b": 4, "out": 4}
+GATE_NODES = {"pb": 2, "or": 2, "nor": 2}
+SHARED_NODES = {"clk600": 3, "stage1_b": 3, "stage2": 2, "drive_b": 2, "lane0": 2}
 # starved nodes slew for about a nanosecond; the others are kicked from well before they move
 SLOW_NODES = ["s1", "s2"]
-# bench RC meters on the taps and lane 0, so the edges are read on smooth ramps
-TAP_METER = ("10k", "30f")
-LANE_METER = ("5k", "20f")
 # Cells 4 to 7 take one kick each a cycle, told apart at their taps. The lane edge of pulse 2
 # takes the kicks on its own gates and those of pulses 1 and 3 the kicks on the shared stages.
 # These edges start at P0 to P2, ahead of every kicked cell. A kick on the gates of pulse 4 would
@@ -44,11 +43,11 @@ WARM_CYCLES = 3
 STEP = 33e-12
 
 PUMP_TRIM = 8
-# the comparator gives no charge for about 22 cycles after power-up at ss_hot; K_pd is read from
-# the last cycle at zero error and the last of a few at a small error
-PUMP_CYCLES = 32
+# The pulse-control feedback comes up from 0 V within 16 cycles at ss_hot, as in the line bench's
+# comparator sweep. K_pd is read from the last cycle at zero error and the last at a small error.
+PUMP_CYCLES = 16
 PUMP_ERROR = 50e-12
-PUMP_ERROR_CYCLES = 5
+PUMP_ERROR_CYCLES = 3
 PUMP_STEP = 20e-12
 NOISE_SWEEP = "dec 10 1e3 2e10"
 
@@ -160,28 +159,18 @@ quit
 
 # probe
 
-def probe_deck(corner, kit, band, vctrl, period, step_v, name):
-    """The open line at vctrl and at vctrl + step_v, the first with its combiner and lanes."""
-    nodes = [cell_node("_a", k, c) for c in KICKED_CELLS for k in CELL_NODES]
-    nodes += [lane_node("_a", k, e) for e in GATE_EDGES for k in GATE_NODES]
-    nodes += [lane_node("_a", k) for k in SHARED_NODES]
-    nodes += [f"xline_a.p{k}" for k in range(max(KICKED_CELLS))]
-    mons = [f"mon{k}_a" for k in (0, 8)] + [f"mon{k}_b" for k in (0, 8)]
-    saves = " ".join(f"v({node})" for node in dict.fromkeys([*mons, *nodes]))
-    return f"""* kuntap noise probe, band {band}, {corner.name}
-{spice.includes(corner, ["kt_delay_line.spice"])}
-.include {kit}
-vdd vdd 0 {corner.vdd}
-{reference_clock(corner, period)}
-{band_sources(corner, band)}
-vctrl_a vctrl_a 0 {vctrl}
-vctrl_b vctrl_b 0 {vctrl + step_v}
-{receiver("_a")}
-{receiver("_b")}
-{bias_and_line("_a")}
-{bias_and_line("_b")}
-{combiner_and_lanes("_a")}
-{control(saves, (WARM_CYCLES + 0.9) * period + 1e-9, name)}"""
+def setup_table(corner, band, vctrl, period, stop, step=STEP):
+    """vctrl, the period, the band pins and the run length of a line deck."""
+    return "\n".join([f".param vctrl={vctrl:.6f} period={period:.6e}", band_sources(corner, band),
+                      f".csparam tstep={step:.4e}", f".csparam tstop={stop:.4e}", ""])
+
+
+def probe_deck(corner, band, vctrl, period):
+    """The open line at vctrl with its combiner and lanes, warmed for WARM_CYCLES."""
+    spice.kit_cells(KIT, corner.workdir / "kit_cells.spice")
+    stop = (WARM_CYCLES + 0.9) * period + 1e-9
+    return blocks.stage(corner, "noise/probe", [("probe_setup.spice", setup_table(corner, band, vctrl, period, stop))],
+                        LINE_CELLS)
 
 
 def first_crossing(t, v, level, rising, after):
@@ -212,12 +201,11 @@ def line_delay(data, tag, vdd, cycle):
     return rise8[cycle] - rise0[cycle]
 
 
-def read_probe(corner, period, step_v, name):
-    """Delay, line gain and the kick windows of every kicked node, from one probe run."""
+def read_probe(corner, period, name="probe"):
+    """Delay and the kick windows of every kicked node, from one probe run."""
     data = read_wrdata(corner.workdir / f"{name}.dat")
     t, vdd, cycle = data["time"], corner.vdd, WARM_CYCLES - 1
     delay = line_delay(data, "_a", vdd, cycle)
-    gain = (line_delay(data, "_b", vdd, cycle) - delay) / step_v
 
     # rising edges of P0 to P6 in the measured cycle
     start = 1e-9 + cycle * period
@@ -236,7 +224,7 @@ def read_probe(corner, period, step_v, name):
             leave, _, arrive = transition(
                 t, data[f"v({lane_node('_a', node, edge)})"], vdd, RISING[node], inputs[edge - 1])
             windows[("lane", node, edge)] = (inputs[edge - 1], leave, arrive)
-    return dict(delay=delay, gain=gain, windows=windows)
+    return dict(delay=delay, windows=windows)
 
 
 # kicks
@@ -289,29 +277,13 @@ def kick_sources(kicks):
     return "\n".join(lines)
 
 
-def kick_deck(corner, kit, band, vctrl, period, kicks, name):
+def kick_deck(corner, band, vctrl, period, kicks):
     """The kicked line and an identical quiet one, each with its combiner and lanes."""
+    spice.kit_cells(KIT, corner.workdir / "kit_cells.spice")
     cycles = max(kick[3] for kick in kicks) + 1
-    taps = sorted({c for c in KICKED_CELLS} | {c - 1 for c in KICKED_CELLS})
-    saves = " ".join([f"v(meter_tap{c}{tag})" for tag in ("_k", "_r") for c in taps]
-                     + ["v(meter_lane0_k)", "v(meter_lane0_r)"])
-    blocks = []
-    for tag in ("_k", "_r"):
-        blocks += [f"vctrl{tag} vctrl{tag} 0 {vctrl}", receiver(tag), bias_and_line(tag),
-                   combiner_and_lanes(tag)]
-        meters = [(f"tap{c}{tag}", TAP_METER) for c in taps] + [(f"lane0{tag}", LANE_METER)]
-        blocks += [f"rmeter_{node} {node} meter_{node} {r}\ncmeter_{node} meter_{node} 0 {c}"
-                   for node, (r, c) in meters]
-    body = "\n".join(blocks)
-    return f"""* kuntap noise kicks, band {band}, {corner.name}
-{spice.includes(corner, ["kt_delay_line.spice"])}
-.include {kit}
-vdd vdd 0 {corner.vdd}
-{reference_clock(corner, period)}
-{band_sources(corner, band)}
-{body}
-{kick_sources(kicks)}
-{control(saves, 1e-9 + (cycles + 1) * period, name)}"""
+    setup = setup_table(corner, band, vctrl, period, 1e-9 + (cycles + 1) * period)
+    return blocks.stage(corner, "noise/kicks", [("kicks_setup.spice", setup),
+                                                ("kicks_table.spice", kick_sources(kicks) + "\n")], LINE_CELLS)
 
 
 def smooth_crossings(t, v, level):
@@ -476,26 +448,16 @@ def pump_controls(corner, drive):
         for pin, level in levels.items())
 
 
-def pump_transient_deck(corner, kit, vctrl, period, name):
+def pump_transient_deck(corner, vctrl, period):
     """kt_pdcp with vctrl held at the lock level, at zero error and then at a small one."""
+    spice.kit_cells(KIT, corner.workdir / "kit_cells.spice")
     rises = 3e-9 + period * np.arange(PUMP_CYCLES + PUMP_ERROR_CYCLES)
     errors = np.where(np.arange(len(rises)) >= PUMP_CYCLES, PUMP_ERROR, 0.0)
-    saves = " ".join([f"v(xpdcp.{node})" for node in PUMP_NODES] + ["i(vhold)"])
-    return f"""* kuntap pump at lock, {corner.name}
-{spice.includes(corner)}
-.include {kit}
-vdd vdd 0 {corner.vdd}
-vddb vddb 0 {corner.vdd}
-{driven_clock("p0", "mon0", rises, period / 2, corner.vdd)}
-{driven_clock("p8", "mon8", rises + errors, period / 2, corner.vdd)}
-{pump_controls(corner, drive=True)}
-Xbias 0 ib_pd ib_win v_preset vdd 0 kt_bias
-Xdiode_win ib_win ib_win 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cload_mon0 mon0 0 3f
-cload_mon8 mon8 0 3f
-vhold vctrl 0 {vctrl}
-Xpdcp mon0 mon8 pwin pump_en t0 t1 t2 t3 ib_pd 0 vctrl vdd 0 kt_pdcp
-{control(saves, rises[-1] + 0.9 * period, name, PUMP_STEP)}"""
+    setup = "\n".join([driven_clock("p0", "mon0", rises, period / 2, corner.vdd),
+                       driven_clock("p8", "mon8", rises + errors, period / 2, corner.vdd),
+                       f".param vctrl={vctrl:.6f}", f".csparam tstep={PUMP_STEP:.4e}",
+                       f".csparam tstop={rises[-1] + 0.9 * period:.4e}", ""])
+    return blocks.stage(corner, "noise/pump", [("pump_setup.spice", setup)])
 
 
 def read_pump_transient(corner, period, name):
@@ -726,8 +688,11 @@ def printed(text, name):
     raise spice.SimulationError(f"{name} not printed")
 
 
-def measure_sources(corner, band, vctrl, reference_hz=75e6, probe=None):
-    """Every simulation of the estimate at one corner: sensitivities, .noise spectra, loop parts."""
+def measure_sources(corner, band, vctrl, line_gain, reference_hz=75e6, probe=None):
+    """Every simulation of the estimate at one corner: sensitivities, .noise spectra, loop parts.
+
+    line_gain is -dD/dvctrl of the open line at vctrl (s/V), from the model or from the probes.
+    """
     period = 1 / reference_hz
     kit = spice.kit_cells(KIT, corner.workdir / "kit_cells.spice")
     work = corner.workdir
@@ -742,22 +707,22 @@ def measure_sources(corner, band, vctrl, reference_hz=75e6, probe=None):
     def line_side():
         found = probe
         if found is None:
-            spice.run(probe_deck(corner, kit, band, vctrl, period, PROBE_STEP_V, "probe"), work, "probe")
-            found = read_probe(corner, period, PROBE_STEP_V, "probe")
+            spice.run(probe_deck(corner, band, vctrl, period), work, "probe")
+            found = read_probe(corner, period)
         kicks = kick_schedule(found, period)
-        spice.run(kick_deck(corner, kit, band, vctrl, period, kicks, "kicks"), work, "kicks")
+        spice.run(kick_deck(corner, band, vctrl, period, kicks), work, "kicks")
         return found, read_kicks(corner, kicks, "kicks")
 
     def noise_side():
-        spice.run(pump_transient_deck(corner, kit, vctrl, period, "pump"), work, "pump")
+        spice.run(pump_transient_deck(corner, vctrl, period), work, "pump")
         pump = read_pump_transient(corner, period, "pump")
         text = spice.run(pump_noise_deck(corner, vctrl, pump, "pump_noise"), work, "pump_noise")
         deck, outputs = line_noise_deck(corner, kit, band, vctrl, "source")
         spice.run(deck, work, "sources")
         return pump, text, outputs
 
-    # two ngspice at a time: the line's transients on one side, the .noise runs on the other
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # the line's transients on one side, the pump and the .noise runs on the other
+    with ThreadPoolExecutor(max_workers=min(2, spice.WORKERS)) as pool:
         line_future, noise_future = pool.submit(line_side), pool.submit(noise_side)
         pump, pump_text, outputs = noise_future.result()
         probe, isf = line_future.result()
@@ -767,12 +732,14 @@ def measure_sources(corner, band, vctrl, reference_hz=75e6, probe=None):
     for name in ("window", "integration", "gain", "integrator_c", "loop_c", "kpd"):
         if not pump[name] > 0:
             raise spice.SimulationError(f"pump: {name} is {pump[name]}")
+    if not line_gain > 0:
+        raise ValueError(f"line gain {line_gain} s/V is not positive")
 
     spectra = {key: read_spectrum(work / f"source_{key}.dat") for key in outputs}
     for part in ("window", "integrator", "idle"):
         spectra[f"pump_{part}"] = read_spectrum(work / f"pump_noise_{part}.dat")
     return dict(corner=corner.name, temp=corner.temp, band=band, vctrl=vctrl,
-                reference_hz=reference_hz, probe=probe, isf=isf,
+                reference_hz=reference_hz, probe=probe, isf=isf, line_gain=line_gain,
                 spectra=spectra, pump=pump)
 
 
@@ -852,7 +819,7 @@ def estimate(sources, loop_factor, reference_hz=None):
     charge += 2 * (pump["gain"] * window) ** 2 * peak
     # The charge becomes a phase error through the K_pd of the same trim. A trim that lengthens
     # the window scales the charge noise and K_pd alike, so the error does not depend on it.
-    line_gain = abs(sources["probe"]["gain"])
+    line_gain = sources["line_gain"]
     pump_part = np.abs(share * loop / pump["kpd"]) ** 2 * charge
 
     # combiner and output buffer, with the pulse NAND of each cell
@@ -877,35 +844,54 @@ def estimate(sources, loop_factor, reference_hz=None):
     return result
 
 
-def random_jitter(corner, loop_factor, band, vctrl, reference_hz=75e6, probe=None):
+def random_jitter(corner, loop_factor, band, vctrl, line_gain, reference_hz=75e6, probe=None):
     """Random jitter of the lane clock (model estimate from the schematic), rms by source."""
-    sources = measure_sources(corner, band, vctrl, reference_hz, probe)
+    sources = measure_sources(corner, band, vctrl, line_gain, reference_hz, probe)
     result = estimate(sources, loop_factor, reference_hz)
     result["sources"] = sources
     return result
 
 
-def lock_vctrl(corner, band, reference_hz=75e6, start=0.85, tries=6):
-    """vctrl at which the open line's delay is one reference period, by Newton steps on probes."""
+def lock_vctrl(corner, band, reference_hz=75e6, start=0.85, tries=6, guess=60e-9):
+    """vctrl at which the open line's delay is one reference period, by secant steps on probes.
+
+    Returns vctrl, the probe there and the line gain -dD/dvctrl in s/V.
+    """
     period = 1 / reference_hz
-    kit = spice.kit_cells(KIT, corner.workdir / "kit_cells.spice")
-    vctrl = start
+    vctrl, gain, previous = start, None, None
+
+    def delay_at(v, name):
+        spice.run(probe_deck(corner, band, v, period), corner.workdir, name)
+        return read_probe(corner, period, name)
+
     for attempt in range(tries):
         name = f"probe{attempt}"
-        spice.run(probe_deck(corner, kit, band, vctrl, period, PROBE_STEP_V, name), corner.workdir, name)
         try:
-            probe = read_probe(corner, period, PROBE_STEP_V, name)
+            probe = delay_at(vctrl, name)
         except spice.SimulationError:
             # no edge through the line in time: a faster line is needed
             vctrl += 0.05
             continue
+        if previous is not None and previous[0] != vctrl:
+            gain = (previous[1] - probe["delay"]) / (vctrl - previous[0])
         error = probe["delay"] - period
-        print(f"probe at {vctrl:.4f} V: D {probe['delay'] * 1e9:.3f} ns, "
-              f"gain {probe['gain'] * 1e9:.1f} ns/V")
+        print(f"probe at {vctrl:.4f} V: D {probe['delay'] * 1e9:.3f} ns")
         if abs(error) <= 0.01 * period:
-            return vctrl, probe
-        vctrl = round(vctrl + float(np.clip(-error / probe["gain"], -0.1, 0.1)), 4)
+            if gain is None:
+                gain = (probe["delay"] - delay_at(vctrl + PROBE_STEP_V, "probe_step")["delay"]) / PROBE_STEP_V
+            return vctrl, probe, gain
+        previous = (vctrl, probe["delay"])
+        vctrl = round(vctrl + float(np.clip(error / (gain or guess), -0.1, 0.1)), 4)
     raise spice.SimulationError(f"line delay not within 1 % of T after {tries} probes")
+
+
+def write_densities(result, path, run):
+    """Timing-error densities by source (s^2/Hz) against offset, the run named on the first line."""
+    rows = [f"# {run}", "offset_hz," + ",".join(SOURCES) + ",total"]
+    for i, f in enumerate(result["frequency"]):
+        values = [result["densities"][key][i] for key in SOURCES] + [result["total"][i]]
+        rows.append(f"{f:.6e}," + ",".join(f"{v:.6e}" for v in values))
+    path.write_text("\n".join(rows) + "\n")
 
 
 def plot(result, out, title):
@@ -946,17 +932,21 @@ def main(argv=None):
     reference_hz = args.reference_mhz * 1e6
     started = time.monotonic()
 
-    probe = None
-    vctrl = args.vctrl
-    if vctrl is None:
-        vctrl, probe = lock_vctrl(corner, args.band, reference_hz)
-    result = random_jitter(corner, args.loop_factor, args.band, vctrl, reference_hz, probe)
+    if args.vctrl is None:
+        vctrl, probe, gain = lock_vctrl(corner, args.band, reference_hz)
+    else:
+        vctrl, probe = args.vctrl, None
+        period = 1 / reference_hz
+        spice.run(probe_deck(corner, args.band, vctrl + PROBE_STEP_V, period), corner.workdir, "probe_step")
+        stepped = read_probe(corner, period, "probe_step")["delay"]
+        spice.run(probe_deck(corner, args.band, vctrl, period), corner.workdir, "probe")
+        probe = read_probe(corner, period)
+        gain = (probe["delay"] - stepped) / PROBE_STEP_V
+    result = random_jitter(corner, args.loop_factor, args.band, vctrl, gain, reference_hz, probe)
 
-    rows = ["offset_hz," + ",".join(SOURCES) + ",total"]
-    for i, f in enumerate(result["frequency"]):
-        values = [result["densities"][key][i] for key in SOURCES] + [result["total"][i]]
-        rows.append(f"{f:.6e}," + ",".join(f"{v:.6e}" for v in values))
-    (corner.workdir / "timing_density.csv").write_text("\n".join(rows) + "\n")
+    write_densities(result, corner.workdir / "timing_density.csv",
+                    f"python3 -m kuntap.noise, {corner.name}, band {args.band}, vctrl {vctrl:.3f} V, "
+                    f"a = {args.loop_factor}, {time.strftime('%d %B %Y')}")
 
     pump = result["sources"]["pump"]
     print(f"band {args.band}, vctrl {vctrl:.4f} V, loop factor {args.loop_factor}")

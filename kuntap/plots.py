@@ -1,4 +1,4 @@
-"""Datasheet plots from the runs left in build/run: tuning curves and the lock transient."""
+"""Datasheet plots from the runs left in build/run: tuning curves, lock transient and phase noise."""
 
 import argparse
 import csv
@@ -65,6 +65,34 @@ def lock_transient(corner, out):
     figure.savefig(out)
 
 
+def phase_noise(corner, out):
+    """Phase noise of the 600 MHz lane clock by source, from the model bench's noise estimate."""
+    path = ROOT / "build" / "run" / "model" / corner / "noise" / "timing_density.csv"
+    with path.open() as source:
+        run = source.readline().lstrip("# ").strip()
+        rows = list(csv.DictReader(source))
+    offset = np.array([float(r["offset_hz"]) for r in rows])
+    labels = {"line": "line cells", "pump_vctrl": "pump and vctrl", "combiner_buffer": "combiner and output buffer",
+              "total": "total"}
+    carrier = 600e6
+    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=80)
+    for key, label in labels.items():
+        density = np.array([float(r[key]) for r in rows])
+        inside = (offset >= 10e3) & (offset <= 37.5e6)
+        rms = np.sqrt(np.sum(np.diff(offset[inside]) * 0.5 * (density[inside][1:] + density[inside][:-1])))
+        # single-sideband phase noise of a carrier with this timing-error density
+        dbc = 10 * np.log10((2 * np.pi * carrier) ** 2 * density / 2)
+        axis.semilogx(offset, dbc, "k" if key == "total" else "-", label=f"{label}, {rms * 1e12:.2f} ps rms")
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("phase noise (dBc/Hz)")
+    axis.set_title(f"600 MHz lane clock by source, model estimate from the schematic\n{run}", fontsize=8)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kuntap.plots")
     parser.add_argument("--corner", default="tt")
@@ -77,6 +105,9 @@ def main(argv=None):
     if any((ROOT / "build" / "run" / "line_curves" / c / "bands.csv").exists() for c in CORNERS):
         tuning_curves(ROOT / "doc" / "tuning_curves.png")
         done.append("doc/tuning_curves.png")
+    if (ROOT / "build" / "run" / "model" / args.corner / "noise" / "timing_density.csv").exists():
+        phase_noise(args.corner, ROOT / "doc" / "phase_noise.png")
+        done.append("doc/phase_noise.png")
     if not done:
         print("no runs to plot", file=sys.stderr)
         return 1

@@ -13,6 +13,7 @@ from kuntap.noise import (
     rectangle_transform,
     timing_density,
 )
+from kuntap import noise
 from kuntap.spice import SimulationError
 
 F_REF = 75e6
@@ -144,3 +145,19 @@ def test_edges_of_one_node_and_of_eight_nodes_give_the_same_white_jitter():
     single = 8 * fold(f, F_REF, white, edge_kernel(phases, sensitivity, [0], period))
     shared = fold(f, F_REF, white, edge_kernel(phases, sensitivity, list(np.arange(8) / 8), period))
     np.testing.assert_allclose(single, shared, rtol=0.03)
+
+
+def test_kick_count_and_cycles():
+    # 20 to 50 kicks, and the lane edges and cells never take two in one cycle
+    windows = {}
+    for cell in noise.KICKED_CELLS:
+        for node in noise.CELL_NODES:
+            windows[("cell", node, cell)] = (1e-9, 1.1e-9, 1.5e-9)
+    for edge in [*noise.GATE_EDGES, *noise.SHARED_EDGES]:
+        for node in [*noise.GATE_NODES, *noise.SHARED_NODES]:
+            windows[("lane", node, edge)] = (1e-9, 1.1e-9, 1.2e-9)
+    kicks = noise.kick_schedule({"windows": windows}, 1 / 75e6)
+    assert 20 <= len(kicks) <= 50
+    slots = [(group, place, cycle) for group, node, place, cycle, *_ in kicks]
+    assert len(slots) == len(set(slots))
+    assert max(kick[3] for kick in kicks) < noise.WARM_CYCLES + 6
