@@ -33,19 +33,20 @@ LEAK_STANDBY = (750e-9, 850e-9)
 LEAK_STOP = 860e-9
 CAP_CURRENT = 1e-6
 CAP_WINDOW = (10e-9, 30e-9)
+VCTRL_STEP = 2e-9
 
 # Window deck: short for some cycles, a slow sweep across each threshold, then long. The
-# recovery current is flat from the second cycle of a state on, and each sweep starts 0.015
+# recovery current is flat from the second cycle of a state on, and each sweep starts 0.012
 # below the threshold at every corner.
-RECOVERY_CYCLES = 3
+RECOVERY_CYCLES = 2
 RECOVERY_RATIOS = (0.8, 1.25)
-THRESHOLD_SWEEPS = ((0.875, 0.905), (1.128, 1.158))
-THRESHOLD_CYCLES = 11
-WINDOW_STEP = 100e-12
+THRESHOLD_SWEEPS = ((0.878, 0.902), (1.131, 1.155))
+THRESHOLD_CYCLES = 9
+WINDOW_STEP = 200e-12
 
 # in-window burst that leaves the flags valid and clear before the clocks stop
 BURST_START = 10e-9
-BURST_CYCLES = 4
+BURST_CYCLES = 3
 # a line of exactly T puts P8 on the sampling edge, so the burst runs a little long
 BURST_RATIO = 1.05
 
@@ -182,7 +183,8 @@ def vctrl_tables(corner):
     schedule = "\n".join([
         f".param cap_w={w} cap_l={l} cap_wire={wire:.4e} cap_current={CAP_CURRENT:.4e}",
         f".param preset_start={PRESET_START:.4e} standby_start={LEAK_AWAKE[1] + 50e-9:.4e}",
-        f".csparam preset_stop={PRESET_STOP:.4e} leak_stop={LEAK_STOP:.4e}", ""])
+        f".csparam tstep={VCTRL_STEP:.4e}", f".csparam preset_stop={PRESET_STOP:.4e}",
+        f".csparam leak_stop={LEAK_STOP:.4e}", ""])
     rises = BURST_START + PERIOD * np.arange(BURST_CYCLES)
     burst = [driven_clock(f"burst{tap}", f"burst_mon{tap}", rises + tap * BURST_RATIO * PERIOD / 8,
                           PERIOD / 2, vdd)
@@ -200,7 +202,7 @@ def window_average(t, values, window):
 
 
 def vctrl_parameters(corner):
-    """Range trips, loop capacitor, preset time constant and leakage, from the range, preset and leak decks."""
+    """Range trips, loop capacitor, preset time constant and leakage, from the window, preset and leak decks."""
     values = {}
 
     # range trips from the DC sweep
@@ -340,8 +342,7 @@ def measure_parameters(corner, trims, log=print, simulate=True):
     vctrl = vctrl_tables(corner)
     jobs += [(stage(corner, "model/window", window_tables(corner)), corner.workdir, "window"),
              (stage(corner, "model/leak", vctrl), corner.workdir, "leak"),
-             (stage(corner, "model/preset", vctrl), corner.workdir, "preset"),
-             (stage(corner, "model/range"), corner.workdir, "range")]
+             (stage(corner, "model/preset", vctrl), corner.workdir, "preset")]
     if simulate:
         spice.run_all(jobs, workers=WORKERS)
 

@@ -43,9 +43,11 @@ WARM_CYCLES = 3
 STEP = 33e-12
 
 PUMP_TRIM = 8
-# The pulse-control feedback comes up from 0 V within 16 cycles at ss_hot, as in the line bench's
-# comparator sweep. K_pd is read from the last cycle at zero error and the last at a small error.
-PUMP_CYCLES = 16
+# The pulse-control feedback comes up from 0 V and settles within 20 cycles at ss_hot. K_pd is
+# read from the last cycle at zero error and the last at a small error. The 20 ps step stays,
+# because K_pd read 2.5 % low at 50 ps and 8 % low at 33 ps at tt: the held vctrl's current
+# rings under trap and the charge difference is small.
+PUMP_CYCLES = 22
 PUMP_ERROR = 50e-12
 PUMP_ERROR_CYCLES = 3
 PUMP_STEP = 20e-12

@@ -22,7 +22,7 @@ def included(text):
 
 
 def test_stage_points_header_and_cells_at_the_corner(corner):
-    blocks.stage(corner, "model/range")
+    blocks.stage(corner, "model/window")
     assert (corner.workdir / "header.spice").read_text() == f".include {corner.header.resolve()}\n"
     assert (corner.workdir / "cells.spice").read_text() == f".include {corner.cells[0].resolve()}\n"
 
@@ -33,7 +33,7 @@ def test_stage_leaves_signoff_files_in_place(corner):
     netlist = corner.workdir / "cells.spice"
     netlist.write_text("* signoff's netlist\n")
     signoff = dataclasses.replace(corner, header=own, cells=[netlist])
-    blocks.stage(signoff, "model/range")
+    blocks.stage(signoff, "model/window")
     assert own.read_text() == "* signoff's header\n"
     assert netlist.read_text() == "* signoff's netlist\n"
 

@@ -38,7 +38,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save i(ehold_w) i(ehold_c) v(xwindow_l.under_q) v(xwindow_l.over_q)
-tran 1n $&leak_stop 0 1n
+tran $&tstep $&leak_stop 0 $&tstep
 wrdata leak.dat i(ehold_w) i(ehold_c) v(xwindow_l.under_q) v(xwindow_l.over_q)
 quit
 .endc

@@ -39,7 +39,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(vctrl_p) v(v_preset_p) v(cap_n) v(xwindow_p.under_q) v(xwindow_p.over_q)
-tran 1n $&preset_stop 0 1n
+tran $&tstep $&preset_stop 0 $&tstep
 wrdata preset.dat v(vctrl_p) v(v_preset_p) v(cap_n) v(xwindow_p.under_q) v(xwindow_p.over_q)
 quit
 .endc

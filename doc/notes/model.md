@@ -56,22 +56,25 @@ edge at all (vctrl below the dead point), error_s reads minus infinity and the f
 ## Parameters
 
 Every number below is measured at the corner of the run, through `$SIGNOFF_HEADER` and
-`$SIGNOFF_NETLIST` under signoff or `benches/corners/<corner>.spice` locally, in six decks that
-run two at a time (`kuntap/blocks.py`). The line, comparator and window decks are cut from the
-line bench's own builders, so they follow its changes; the vctrl deck is the model's own.
+`$SIGNOFF_NETLIST` under signoff or `benches/corners/<corner>.spice` locally (`kuntap/blocks.py`).
+The line and comparator decks are cut from the line bench's own builders, so they follow its
+changes. The window, preset and leakage decks are plain ngspice decks in `benches/model/`.
+Each includes `header.spice`, `cells.spice` and `kit_cells.spice` from its run folder, and the
+script writes only the stimulus tables beside it (the monitor clocks, the schedule and the loop
+capacitor's size).
 
 | symbol | key in the set | meaning | how it is measured |
 |---|---|---|---|
 | v_preset | `v_preset_v` | preset voltage of kt_bias | kt_bias with its receiving diodes, in each line deck; the lines at v_preset follow it through a bench buffer |
 | D(v, band) | `line` | P0-to-P8 delay of the open line | open lines as in the line bench, third edge, four periods: band 3 at 0.5 V, v_preset ± 0.03 V, v_preset ± 0.08 V and 1.2 V, and every band at v_preset, in two decks of seven lines |
 | Q_pd(e) | `pdcp` | charge into vctrl in one cycle against the P8 lateness −e | the line bench's comparator deck with vctrl held at 0.85 V: 30 cycles at zero error, then 0, ±25, ±100, ±250 and ±1000 ps for six cycles each, charge of the last; trim 8, the trim table's codes, and 15 when that leaves one code |
-| θ_under, θ_over | `theta_under`, `theta_over` | window thresholds as D/T | the line bench's window deck: 6 cycles at 0.8 T, 21 from 0.86 to 0.92 T, 21 from 1.11 to 1.17 T, 6 at 1.25 T (steps of 0.003 T) |
+| θ_under, θ_over | `theta_under`, `theta_over` | window thresholds as D/T | window deck: 2 cycles at 0.8 T, 9 from 0.878 to 0.902 T, 9 from 1.131 to 1.155 T, 2 at 1.25 T (steps of 0.003 T), 200 ps maximum step |
 | I_sink, I_source | `recovery_sink_a`, `recovery_source_a` | recovery current of the window generator | the same deck, current into the held vctrl over the last cycle at 0.8 T and at 1.25 T |
-| τ_preset | `preset_tau_s` | time constant of vctrl through the preset | kt_bias, kt_window_gen and the loop capacitor of kt_top, vctrl from 0 V, preset closed with the clocks stopped; fit of log excursion from a half to a hundredth |
-| I_leak | `leak_awake_a` | leakage into vctrl, awake | kt_window_gen with vctrl held at v_preset and the preset open, flags valid and clear, clocks stopped; mean over 350 to 450 ns |
-| I_leak, standby | `leak_standby_a` | leakage into vctrl in standby | kt_window_gen and kt_pdcp with the bias, all in standby; mean over 750 to 850 ns |
-| range trips | `range_low_v`, `range_high_v` | vctrl where the range comparators add vunder and vover | DC sweep of vctrl in 10 mV steps |
-| C_loop | `c_loop_f` | loop capacitance | the cap_mim_m3_1 on vctrl in kt_top, with its wire capacitance, charged by 1 µA |
+| τ_preset | `preset_tau_s` | time constant of vctrl through the preset | preset deck: kt_bias, kt_window_gen and the loop capacitor of kt_top, vctrl from 0 V, preset closed with the clocks stopped; fit of log excursion from a half to a hundredth |
+| I_leak | `leak_awake_a` | leakage into vctrl, awake | leakage deck: kt_window_gen with vctrl held at v_preset and the preset open, flags valid and clear, clocks stopped; mean over 350 to 450 ns |
+| I_leak, standby | `leak_standby_a` | leakage into vctrl in standby | the same deck, kt_window_gen and kt_pdcp with the bias, all in standby; mean over 750 to 850 ns |
+| range trips | `range_low_v`, `range_high_v` | vctrl where the range comparators add vunder and vover | window deck, before its transient: DC sweep of the held vctrl in 10 mV steps with every clock low |
+| C_loop | `c_loop_f` | loop capacitance | preset deck: the cap_mim_m3_1 on vctrl in kt_top, with its wire capacitance, charged by 1 µA |
 
 The pump's idle current in the awake leakage deck (`leak_pump_idle_a`) is recorded but not used,
 because the charge of the comparator at zero error already holds it. The awake reading is a few

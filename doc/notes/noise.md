@@ -13,13 +13,13 @@ and with `--plot` it also draws the phase noise by source into `doc/phase_noise.
 **Impulse sensitivity.** One transient holds two identical open lines at the lock vctrl, each with
 its receiver, kt_vcdl_bias, combiner and output buffer. The first line takes small charge kicks
 (triangles of 20 ps or 10 ps), each on one node at its own phase of the cycle, and the second stays
-quiet. Cells 4 to 7 take 36 kicks of 2 fC between them, each cell one kick a cycle, on the starved
-stage nodes s1 and s2 (14 each) and on the restore nodes s2b and out (4 each). The shift of each
+quiet. Cells 4 to 7 take 24 kicks of 2 fC between them, each cell one kick a cycle, on the starved
+stage nodes s1 and s2 (8 each) and on the restore nodes s2b and out (4 each). The shift of each
 cell is its own tap's shift less that of the tap before it. The taps and lane 0 drive bench RC
-meters (300 ps and 100 ps), so that each crossing is read on a smooth ramp. The lane path takes 29
+meters (300 ps and 100 ps), so that each crossing is read on a smooth ramp. The lane path takes 18
 kicks of 1 fC on lane edges that start at P0 to P2, ahead of every kicked cell: the pulse NAND,
-first-level gate and NOR of pulse 2 (3 each) and the output NAND and the four buffer stages (4
-each), read on lane 0. The sensitivity h(t) of a node is the shift over the charge, and between
+first-level gate and NOR of pulse 2 (2 each) and the output NAND and the four buffer stages (3, 3,
+2, 2 and 2), read on lane 0. The 42 kicks fall in six cycles after three warm ones. The sensitivity h(t) of a node is the shift over the charge, and between
 kicks it is taken as piecewise linear, closed to zero one kick spacing beyond the first and last
 kick.
 
