@@ -35,10 +35,10 @@ CAP_CURRENT = 1e-6
 CAP_WINDOW = (10e-9, 30e-9)
 VCTRL_STEP = 2e-9
 
-# Window deck: short for some cycles, a slow sweep across each threshold, then long. The
-# recovery current is flat from the second cycle of a state on, and each sweep starts 0.012
+# Window deck: short for some cycles, a slow sweep across each threshold, then long. At ss_hot
+# the sink current settles only in the third cycle after reset, and each sweep starts 0.012
 # below the threshold at every corner.
-RECOVERY_CYCLES = 2
+RECOVERY_CYCLES = 3
 RECOVERY_RATIOS = (0.8, 1.25)
 THRESHOLD_SWEEPS = ((0.878, 0.902), (1.131, 1.155))
 THRESHOLD_CYCLES = 9

@@ -68,7 +68,7 @@ capacitor's size).
 | v_preset | `v_preset_v` | preset voltage of kt_bias | kt_bias with its receiving diodes, in each line deck; the lines at v_preset follow it through a bench buffer |
 | D(v, band) | `line` | P0-to-P8 delay of the open line | open lines as in the line bench, third edge, four periods: band 3 at 0.5 V, v_preset ± 0.03 V, v_preset ± 0.08 V and 1.2 V, and every band at v_preset, in two decks of seven lines |
 | Q_pd(e) | `pdcp` | charge into vctrl in one cycle against the P8 lateness −e | the line bench's comparator deck with vctrl held at 0.85 V: 30 cycles at zero error, then 0, ±25, ±100, ±250 and ±1000 ps for six cycles each, charge of the last; trim 8, the trim table's codes, and 15 when that leaves one code |
-| θ_under, θ_over | `theta_under`, `theta_over` | window thresholds as D/T | window deck: 2 cycles at 0.8 T, 9 from 0.878 to 0.902 T, 9 from 1.131 to 1.155 T, 2 at 1.25 T (steps of 0.003 T), 200 ps maximum step |
+| θ_under, θ_over | `theta_under`, `theta_over` | window thresholds as D/T | window deck: 3 cycles at 0.8 T, 9 from 0.878 to 0.902 T, 9 from 1.131 to 1.155 T, 3 at 1.25 T (steps of 0.003 T), 200 ps maximum step |
 | I_sink, I_source | `recovery_sink_a`, `recovery_source_a` | recovery current of the window generator | the same deck, current into the held vctrl over the last cycle at 0.8 T and at 1.25 T |
 | τ_preset | `preset_tau_s` | time constant of vctrl through the preset | preset deck: kt_bias, kt_window_gen and the loop capacitor of kt_top, vctrl from 0 V, preset closed with the clocks stopped; fit of log excursion from a half to a hundredth |
 | I_leak | `leak_awake_a` | leakage into vctrl, awake | leakage deck: kt_window_gen with vctrl held at v_preset and the preset open, flags valid and clear, clocks stopped; mean over 350 to 450 ns |
@@ -193,6 +193,24 @@ Design review of the kuntap plan (DR-22). The lock point at any reference the ba
 kit's models before it simulates, even for an operating point. The bench therefore takes v_preset
 from a kt_bias inside the line decks instead of a run of its own, and reads the thresholds and
 both recovery currents from one window deck.
+
+**A DC sweep of the whole vctrl deck.** The range trips were first swept at DC inside the vctrl
+deck, which held three window generators, the pump and four biases. Every DC point solved all of
+them, and the sweep took 190 s against 20 s for the range comparator's window generator alone
+(tt, 21 December 2026, load average 7 on 8 cores). The sweep now runs on the window deck's own
+window generator before its transient, with every clock low as the old deck had them.
+
+**Large decks cost more than their parts.** The vctrl deck spent 120 s in subcircuit expansion
+and 196 s in its transient (2333 time points). Split into a preset deck and a leakage deck, the
+same circuit took 18 s and 34 s of expansion and 51 s and 74 s of transient, at about the same
+machine load. The expansion of the kit's transistors is paid in every run, about 20 ms a
+transistor on an idle machine, so the window generator (616 transistors) now appears in three
+decks instead of four, and the range comparator's deck is gone.
+
+**K_pd of the noise estimate's pump run depends on the time step.** At tt the pump transient gave
+K_pd = 37.6 µA at a 20 ps step, 36.7 µA at 50 ps and 34.6 µA at 33 ps. The current into the held
+vctrl rings under trap, and K_pd comes from the difference of two cycle charges of a few
+femtocoulombs. The run keeps its 20 ps step.
 
 ## Differences from the circuits
 

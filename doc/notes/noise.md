@@ -6,7 +6,10 @@ of the schematic: charge kicks that give each node's impulse sensitivity, `.nois
 each node's current noise at the bias point of the lane's rising edge, and the sampled loop that
 shapes both. The jitter of a noiseless transient is never reported as random jitter.
 `python3 -m kuntap.noise --corner X` runs the whole estimate at one corner and prints `rj_rms_ps`,
-and with `--plot` it also draws the phase noise by source into `doc/phase_noise.png`.
+and with `--plot` it also draws the phase noise by source into `doc/phase_noise.png`. The model
+bench runs the same estimate at its own lock point, loop factor and line gain, and
+`python3 -m kuntap.plots` draws its densities. The probe, kick and pump decks are plain decks in
+`benches/noise/`, with the kicks, the clocks and the operating point written beside them as tables.
 
 ## How the estimate is formed
 
@@ -32,8 +35,8 @@ second, vbp is held by an ideal source at the first line's operating point, so i
 cells' own, and the difference is the bias stage's noise, which is common to every cell. The default
 sparse solver is used, because KLU breaks `.noise`.
 
-**Pump.** A transient of kt_pdcp at trim 8 with vctrl held at the lock level runs 32 cycles at zero
-error and then 5 at +50 ps. The last cycle at zero error gives the comparison window, the
+**Pump.** A transient of kt_pdcp at trim 8 with vctrl held at the lock level runs 22 cycles at zero
+error and then 3 at +50 ps. The last cycle at zero error gives the comparison window, the
 integration time, the integrators' peak level and the pulse-control feedback level, and the change
 of charge between the last cycles of the two parts gives K_pd. A `.noise` deck then forces the
 sequencer's nodes into the window state, with both integrators at the peak and the feedback at its
@@ -150,9 +153,10 @@ lane 0, with a cubic through the four points around each crossing.
 
 **Pump read before it had settled.** The first pump transient ran 12 cycles. At ss_hot the
 comparator gives no charge for about 22 cycles after power-up, so the integrators' peak read
--0.02 V, the pump's gain came out as zero and so did its noise, without any error. The transient now
-runs 32 cycles, and the run fails when either peak is below 0.25 V or the two differ by more than
-50 mV.
+-0.02 V, the pump's gain came out as zero and so did its noise, without any error. The run now
+fails when either peak is below 0.25 V or the two differ by more than 50 mV. The transient ran 32
+cycles until the bench had to fit its time; with the comparator as it is now, the feedback at
+ss_hot settles to 1 mV by cycle 20, so it runs 22.
 
 **Lane kicks moved a kicked cell.** With the kicks on the gates of pulse 4, which cell 4's pulse
 NAND drives, the sensitivities of cells 4 and 5 read up to 30 % apart. A kick there reaches cell 4
