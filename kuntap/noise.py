@@ -27,7 +27,7 @@ CELL_KICK = 2e-15
 GATE_KICK = 1e-15
 KICK_WIDTH = 20e-12
 GATE_KICK_WIDTH = 10e-12
-CELL_NODES = {"s1": 8, "s2": 8, "s2b": 4, "out": 4}
+CELL_NODES = {"s1": 10, "s2": 10, "s2b": 4, "out": 4}
 GATE_NODES = {"pb": 2, "or": 2, "nor": 2}
 SHARED_NODES = {"clk600": 3, "stage1_b": 3, "stage2": 2, "drive_b": 2, "lane0": 2}
 # starved nodes slew for about a nanosecond; the others are kicked from well before they move

@@ -160,4 +160,4 @@ def test_kick_count_and_cycles():
     assert 20 <= len(kicks) <= 50
     slots = [(group, place, cycle) for group, node, place, cycle, *_ in kicks]
     assert len(slots) == len(set(slots))
-    assert max(kick[3] for kick in kicks) < noise.WARM_CYCLES + 6
+    assert max(kick[3] for kick in kicks) < noise.WARM_CYCLES + 7
