@@ -155,15 +155,34 @@ so the offset there would be about −10 ps in the transistor bench's sign.
 
 ## Run time
 
-The bench is over its budget of 10 minutes a corner. Generating the three sets took 20.2 (tt),
-19.2 (ss_hot) and 34.4 (ff_cold) minutes with two ngspice side by side, on a machine that ran
-eight to ten other simulations at the time (load average about 10 on 8 cores). The fresh tt
-run took 23.8 minutes at a load average of 12 to 13. The two line decks
-took 7.5 to 8.5 minutes, the two comparator decks about 5, the window deck about 6 and the vctrl
-deck about 4, each including about a minute of model loading. An earlier timing run with the
-machine almost idle took 5.1 minutes for a deck of six lines and 3.5 minutes for a comparator deck,
-which puts the whole bench near 11 minutes even then. The model itself takes under a second once
-numba has compiled it (about 10 s the first time, cached after).
+Under signoff the bench runs one ngspice at a time, and `KUNTAP_WORKERS=1` does the same locally.
+The seconds of each deck below come from `python3 -m kuntap.model --corner tt` and `--corner
+ss_hot` with `KUNTAP_WORKERS=1` on 21 December 2026 (schematic), on a machine that ran six to eight
+other simulations at the time (load average 8 to 9 on 8 cores). The window deck and the noise
+estimate were run again after the last changes to them (three recovery cycles, 46 kicks), on the
+other decks' results (`--reuse-runs`), and their seconds are from that run.
+
+| deck | time points (tt) | tt | ss_hot |
+|---|---|---|---|
+| lines0, lines1 (line bench's builder) | | 510, 532 s | 429, 453 s |
+| pdcp_trim8, pdcp_trim15 (line bench's builder) | | 309, 164 s | 299, 247 s |
+| window (range sweep, then 23 cycles) | 181 and 7139 | 201 s | 178 s |
+| leak | 1580 | 93 s | 77 s |
+| preset | 1439 | 52 s | 56 s |
+| noise probe | 1721 | 47 s | 37 s |
+| noise kicks | 5414 | 262 s | 246 s |
+| noise pump | 17071 | 118 s | 153 s |
+| noise pump_noise, sources | | 10, 101 s | 12, 92 s |
+
+In the last CI run at tt the vctrl deck took 23 minutes, the window deck 25 and the noise
+estimate about 10, with 2333, 29435 and 25227 (pump) time points. The model's own decks now take
+14.7 minutes at tt and 14.2 at ss_hot at this load. The bench's budget is 6 core-minutes a
+corner on an idle machine, of which the line and comparator decks are to take about 2, so the
+model's own decks are over the 4 left to them at this load. The load slowed every deck by an
+amount that was not measured, and no idle machine was at hand to run them on. The kicks, the pump
+transient and the window deck take most of the time. They hold 380 to 940 transistors, which
+cost 7 ms (pump) to 48 ms (kicks) a time point here, and the window generator alone has 616. The model
+itself takes under a second once numba has compiled it (about 10 s the first time, cached after).
 
 ## Failures met
 
@@ -204,7 +223,7 @@ window generator before its transient, with every clock low as the old deck had 
 and 196 s in its transient (2333 time points). Split into a preset deck and a leakage deck, the
 same circuit took 18 s and 34 s of expansion and 51 s and 74 s of transient, at about the same
 machine load. The expansion of the kit's transistors is paid in every run, about 20 ms a
-transistor on an idle machine, so the window generator (616 transistors) now appears in three
+transistor on an idle machine (7.6 s for the 372 of a line deck), so the window generator (616 transistors) now appears in three
 decks instead of four, and the range comparator's deck is gone.
 
 **K_pd of the noise estimate's pump run depends on the time step.** At tt the pump transient gave

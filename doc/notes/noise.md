@@ -136,12 +136,32 @@ largest term on the lane clock at tt, with its peak near 3 MHz (below). The V-to
 replaces this bias will need a run of its own. The cells' own noise falls as flicker up to about
 1 MHz and is flat above, and the pump's own share stays near 1 ps.
 
-![Phase noise of the lane clock by source at tt](../phase_noise.png)
-
 The runs took 7.7, 7.5 and 10.5 minutes with two ngspice side by side and six to ten other ngspice
 runs on the machine, over the 5 minutes a corner that the estimate was meant to fit. The kick
 transient (14 cycles of two lines with their combiners) takes most of it. The lock search adds one
 minute a probe, one probe at ss_hot and three at tt and ff_cold.
+
+## Estimate in the model bench
+
+The model bench runs the estimate at the band, lock vctrl and loop factor that its own figures
+give, with the line gain of its line curve. From the schematic, `python3 -m kuntap.model` with
+`KUNTAP_WORKERS=1` on 21 December 2026 (46 kicks):
+
+| figure | tt | ss_hot |
+|---|---|---|
+| band, loop factor a | 3, 0.130 | 3, 0.053 |
+| lock vctrl | 0.786 V | 0.788 V |
+| line cells | 2.09 ps | 1.87 ps |
+| pump and vctrl | 8.55 ps | 7.32 ps |
+| combiner and output buffer | 0.08 ps | 0.09 ps |
+| rj_rms_ps | 8.805 ps | 7.557 ps |
+
+tt is over the 8 ps limit and ss_hot under it, and the pump and vctrl term sets nearly all of both.
+The figure moves by several percent with how finely the sensitivity is sampled. At tt the last CI
+run gave 8.48 ps with 65 kicks (14 on s1 and s2), a run with 42 kicks (8 on s1 and s2) gave 9.28
+ps, and the 46 kicks that the bench now uses give 8.81 ps.
+
+![Phase noise of the lane clock by source at tt, model bench on the schematic, 21 December 2026](../phase_noise.png)
 
 ## Faults met while building the estimate
 
