@@ -56,22 +56,25 @@ edge at all (vctrl below the dead point), error_s reads minus infinity and the f
 ## Parameters
 
 Every number below is measured at the corner of the run, through `$SIGNOFF_HEADER` and
-`$SIGNOFF_NETLIST` under signoff or `benches/corners/<corner>.spice` locally, in six decks that
-run two at a time (`kuntap/blocks.py`). The line, comparator and window decks are cut from the
-line bench's own builders, so they follow its changes; the vctrl deck is the model's own.
+`$SIGNOFF_NETLIST` under signoff or `benches/corners/<corner>.spice` locally (`kuntap/blocks.py`).
+The line and comparator decks are cut from the line bench's own builders, so they follow its
+changes. The window, preset and leakage decks are plain ngspice decks in `benches/model/`.
+Each includes `header.spice`, `cells.spice` and `kit_cells.spice` from its run folder, and the
+script writes only the stimulus tables beside it (the monitor clocks, the schedule and the loop
+capacitor's size).
 
 | symbol | key in the set | meaning | how it is measured |
 |---|---|---|---|
 | v_preset | `v_preset_v` | preset voltage of kt_bias | kt_bias with its receiving diodes, in each line deck; the lines at v_preset follow it through a bench buffer |
 | D(v, band) | `line` | P0-to-P8 delay of the open line | open lines as in the line bench, third edge, four periods: band 3 at 0.5 V, v_preset ± 0.03 V, v_preset ± 0.08 V and 1.2 V, and every band at v_preset, in two decks of seven lines |
 | Q_pd(e) | `pdcp` | charge into vctrl in one cycle against the P8 lateness −e | the line bench's comparator deck with vctrl held at 0.85 V: 30 cycles at zero error, then 0, ±25, ±100, ±250 and ±1000 ps for six cycles each, charge of the last; trim 8, the trim table's codes, and 15 when that leaves one code |
-| θ_under, θ_over | `theta_under`, `theta_over` | window thresholds as D/T | the line bench's window deck: 6 cycles at 0.8 T, 21 from 0.86 to 0.92 T, 21 from 1.11 to 1.17 T, 6 at 1.25 T (steps of 0.003 T) |
+| θ_under, θ_over | `theta_under`, `theta_over` | window thresholds as D/T | window deck: 3 cycles at 0.8 T, 9 from 0.878 to 0.902 T, 9 from 1.131 to 1.155 T, 3 at 1.25 T (steps of 0.003 T), 200 ps maximum step |
 | I_sink, I_source | `recovery_sink_a`, `recovery_source_a` | recovery current of the window generator | the same deck, current into the held vctrl over the last cycle at 0.8 T and at 1.25 T |
-| τ_preset | `preset_tau_s` | time constant of vctrl through the preset | kt_bias, kt_window_gen and the loop capacitor of kt_top, vctrl from 0 V, preset closed with the clocks stopped; fit of log excursion from a half to a hundredth |
-| I_leak | `leak_awake_a` | leakage into vctrl, awake | kt_window_gen with vctrl held at v_preset and the preset open, flags valid and clear, clocks stopped; mean over 350 to 450 ns |
-| I_leak, standby | `leak_standby_a` | leakage into vctrl in standby | kt_window_gen and kt_pdcp with the bias, all in standby; mean over 750 to 850 ns |
-| range trips | `range_low_v`, `range_high_v` | vctrl where the range comparators add vunder and vover | DC sweep of vctrl in 10 mV steps |
-| C_loop | `c_loop_f` | loop capacitance | the cap_mim_m3_1 on vctrl in kt_top, with its wire capacitance, charged by 1 µA |
+| τ_preset | `preset_tau_s` | time constant of vctrl through the preset | preset deck: kt_bias, kt_window_gen and the loop capacitor of kt_top, vctrl from 0 V, preset closed with the clocks stopped; fit of log excursion from a half to a hundredth |
+| I_leak | `leak_awake_a` | leakage into vctrl, awake | leakage deck: kt_window_gen with vctrl held at v_preset and the preset open, flags valid and clear, clocks stopped; mean over 350 to 450 ns |
+| I_leak, standby | `leak_standby_a` | leakage into vctrl in standby | the same deck, kt_window_gen and kt_pdcp with the bias, all in standby; mean over 750 to 850 ns |
+| range trips | `range_low_v`, `range_high_v` | vctrl where the range comparators add vunder and vover | window deck, before its transient: DC sweep of the held vctrl in 10 mV steps with every clock low |
+| C_loop | `c_loop_f` | loop capacitance | preset deck: the cap_mim_m3_1 on vctrl in kt_top, with its wire capacitance, charged by 1 µA |
 
 The pump's idle current in the awake leakage deck (`leak_pump_idle_a`) is recorded but not used,
 because the charge of the comparator at zero error already holds it. The awake reading is a few
@@ -152,15 +155,34 @@ so the offset there would be about −10 ps in the transistor bench's sign.
 
 ## Run time
 
-The bench is over its budget of 10 minutes a corner. Generating the three sets took 20.2 (tt),
-19.2 (ss_hot) and 34.4 (ff_cold) minutes with two ngspice side by side, on a machine that ran
-eight to ten other simulations at the time (load average about 10 on 8 cores). The fresh tt
-run took 23.8 minutes at a load average of 12 to 13. The two line decks
-took 7.5 to 8.5 minutes, the two comparator decks about 5, the window deck about 6 and the vctrl
-deck about 4, each including about a minute of model loading. An earlier timing run with the
-machine almost idle took 5.1 minutes for a deck of six lines and 3.5 minutes for a comparator deck,
-which puts the whole bench near 11 minutes even then. The model itself takes under a second once
-numba has compiled it (about 10 s the first time, cached after).
+Under signoff the bench runs one ngspice at a time, and `KUNTAP_WORKERS=1` does the same locally.
+The seconds of each deck below come from `python3 -m kuntap.model --corner tt` and `--corner
+ss_hot` with `KUNTAP_WORKERS=1` on 21 December 2026 (schematic), on a machine that ran six to eight
+other simulations at the time (load average 8 to 9 on 8 cores). The window deck and the noise
+estimate were run again after the last changes to them (three recovery cycles, 46 kicks), on the
+other decks' results (`--reuse-runs`), and their seconds are from that run.
+
+| deck | time points (tt) | tt | ss_hot |
+|---|---|---|---|
+| lines0, lines1 (line bench's builder) | | 510, 532 s | 429, 453 s |
+| pdcp_trim8, pdcp_trim15 (line bench's builder) | | 309, 164 s | 299, 247 s |
+| window (range sweep, then 23 cycles) | 181 and 7139 | 201 s | 178 s |
+| leak | 1580 | 93 s | 77 s |
+| preset | 1439 | 52 s | 56 s |
+| noise probe | 1721 | 47 s | 37 s |
+| noise kicks | 5414 | 262 s | 246 s |
+| noise pump | 17071 | 118 s | 153 s |
+| noise pump_noise, sources | | 10, 101 s | 12, 92 s |
+
+In the last CI run at tt the vctrl deck took 23 minutes, the window deck 25 and the noise
+estimate about 10, with 2333, 29435 and 25227 (pump) time points. The model's own decks now take
+14.7 minutes at tt and 14.2 at ss_hot at this load. The bench's budget is 6 core-minutes a
+corner on an idle machine, of which the line and comparator decks are to take about 2, so the
+model's own decks are over the 4 left to them at this load. The load slowed every deck by an
+amount that was not measured, and no idle machine was at hand to run them on. The kicks, the pump
+transient and the window deck take most of the time. They hold 380 to 940 transistors, which
+cost 7 ms (pump) to 48 ms (kicks) a time point here, and the window generator alone has 616. The model
+itself takes under a second once numba has compiled it (about 10 s the first time, cached after).
 
 ## Failures met
 
@@ -190,6 +212,24 @@ Design review of the kuntap plan (DR-22). The lock point at any reference the ba
 kit's models before it simulates, even for an operating point. The bench therefore takes v_preset
 from a kt_bias inside the line decks instead of a run of its own, and reads the thresholds and
 both recovery currents from one window deck.
+
+**A DC sweep of the whole vctrl deck.** The range trips were first swept at DC inside the vctrl
+deck, which held three window generators, the pump and four biases. Every DC point solved all of
+them, and the sweep took 190 s against 20 s for the range comparator's window generator alone
+(tt, 21 December 2026, load average 7 on 8 cores). The sweep now runs on the window deck's own
+window generator before its transient, with every clock low as the old deck had them.
+
+**Large decks cost more than their parts.** The vctrl deck spent 120 s in subcircuit expansion
+and 196 s in its transient (2333 time points). Split into a preset deck and a leakage deck, the
+same circuit took 18 s and 34 s of expansion and 51 s and 74 s of transient, at about the same
+machine load. The expansion of the kit's transistors is paid in every run, about 20 ms a
+transistor on an idle machine (7.6 s for the 372 of a line deck), so the window generator (616 transistors) now appears in three
+decks instead of four, and the range comparator's deck is gone.
+
+**K_pd of the noise estimate's pump run depends on the time step.** At tt the pump transient gave
+K_pd = 37.6 µA at a 20 ps step, 36.7 µA at 50 ps and 34.6 µA at 33 ps. The current into the held
+vctrl rings under trap, and K_pd comes from the difference of two cycle charges of a few
+femtocoulombs. The run keeps its 20 ps step.
 
 ## Differences from the circuits
 

@@ -6,20 +6,23 @@ of the schematic: charge kicks that give each node's impulse sensitivity, `.nois
 each node's current noise at the bias point of the lane's rising edge, and the sampled loop that
 shapes both. The jitter of a noiseless transient is never reported as random jitter.
 `python3 -m kuntap.noise --corner X` runs the whole estimate at one corner and prints `rj_rms_ps`,
-and with `--plot` it also draws the phase noise by source into `doc/phase_noise.png`.
+and with `--plot` it also draws the phase noise by source into `doc/phase_noise.png`. The model
+bench runs the same estimate at its own lock point, loop factor and line gain, and
+`python3 -m kuntap.plots` draws its densities. The probe, kick and pump decks are plain decks in
+`benches/noise/`, with the kicks, the clocks and the operating point written beside them as tables.
 
 ## How the estimate is formed
 
 **Impulse sensitivity.** One transient holds two identical open lines at the lock vctrl, each with
 its receiver, kt_vcdl_bias, combiner and output buffer. The first line takes small charge kicks
 (triangles of 20 ps or 10 ps), each on one node at its own phase of the cycle, and the second stays
-quiet. Cells 4 to 7 take 36 kicks of 2 fC between them, each cell one kick a cycle, on the starved
-stage nodes s1 and s2 (14 each) and on the restore nodes s2b and out (4 each). The shift of each
+quiet. Cells 4 to 7 take 24 kicks of 2 fC between them, each cell one kick a cycle, on the starved
+stage nodes s1 and s2 (8 each) and on the restore nodes s2b and out (4 each). The shift of each
 cell is its own tap's shift less that of the tap before it. The taps and lane 0 drive bench RC
-meters (300 ps and 100 ps), so that each crossing is read on a smooth ramp. The lane path takes 29
+meters (300 ps and 100 ps), so that each crossing is read on a smooth ramp. The lane path takes 18
 kicks of 1 fC on lane edges that start at P0 to P2, ahead of every kicked cell: the pulse NAND,
-first-level gate and NOR of pulse 2 (3 each) and the output NAND and the four buffer stages (4
-each), read on lane 0. The sensitivity h(t) of a node is the shift over the charge, and between
+first-level gate and NOR of pulse 2 (2 each) and the output NAND and the four buffer stages (3, 3,
+2, 2 and 2), read on lane 0. The 42 kicks fall in six cycles after three warm ones. The sensitivity h(t) of a node is the shift over the charge, and between
 kicks it is taken as piecewise linear, closed to zero one kick spacing beyond the first and last
 kick.
 
@@ -32,8 +35,8 @@ second, vbp is held by an ideal source at the first line's operating point, so i
 cells' own, and the difference is the bias stage's noise, which is common to every cell. The default
 sparse solver is used, because KLU breaks `.noise`.
 
-**Pump.** A transient of kt_pdcp at trim 8 with vctrl held at the lock level runs 32 cycles at zero
-error and then 5 at +50 ps. The last cycle at zero error gives the comparison window, the
+**Pump.** A transient of kt_pdcp at trim 8 with vctrl held at the lock level runs 22 cycles at zero
+error and then 3 at +50 ps. The last cycle at zero error gives the comparison window, the
 integration time, the integrators' peak level and the pulse-control feedback level, and the change
 of charge between the last cycles of the two parts gives K_pd. A `.noise` deck then forces the
 sequencer's nodes into the window state, with both integrators at the peak and the feedback at its
@@ -133,12 +136,32 @@ largest term on the lane clock at tt, with its peak near 3 MHz (below). The V-to
 replaces this bias will need a run of its own. The cells' own noise falls as flicker up to about
 1 MHz and is flat above, and the pump's own share stays near 1 ps.
 
-![Phase noise of the lane clock by source at tt](../phase_noise.png)
-
 The runs took 7.7, 7.5 and 10.5 minutes with two ngspice side by side and six to ten other ngspice
 runs on the machine, over the 5 minutes a corner that the estimate was meant to fit. The kick
 transient (14 cycles of two lines with their combiners) takes most of it. The lock search adds one
 minute a probe, one probe at ss_hot and three at tt and ff_cold.
+
+## Estimate in the model bench
+
+The model bench runs the estimate at the band, lock vctrl and loop factor that its own figures
+give, with the line gain of its line curve. From the schematic, `python3 -m kuntap.model` with
+`KUNTAP_WORKERS=1` on 21 December 2026 (46 kicks):
+
+| figure | tt | ss_hot |
+|---|---|---|
+| band, loop factor a | 3, 0.130 | 3, 0.053 |
+| lock vctrl | 0.786 V | 0.788 V |
+| line cells | 2.09 ps | 1.87 ps |
+| pump and vctrl | 8.55 ps | 7.32 ps |
+| combiner and output buffer | 0.08 ps | 0.09 ps |
+| rj_rms_ps | 8.805 ps | 7.557 ps |
+
+tt is over the 8 ps limit and ss_hot under it, and the pump and vctrl term sets nearly all of both.
+The figure moves by several percent with how finely the sensitivity is sampled. At tt the last CI
+run gave 8.48 ps with 65 kicks (14 on s1 and s2), a run with 42 kicks (8 on s1 and s2) gave 9.28
+ps, and the 46 kicks that the bench now uses give 8.81 ps.
+
+![Phase noise of the lane clock by source at tt, model bench on the schematic, 21 December 2026](../phase_noise.png)
 
 ## Faults met while building the estimate
 
@@ -150,9 +173,10 @@ lane 0, with a cubic through the four points around each crossing.
 
 **Pump read before it had settled.** The first pump transient ran 12 cycles. At ss_hot the
 comparator gives no charge for about 22 cycles after power-up, so the integrators' peak read
--0.02 V, the pump's gain came out as zero and so did its noise, without any error. The transient now
-runs 32 cycles, and the run fails when either peak is below 0.25 V or the two differ by more than
-50 mV.
+-0.02 V, the pump's gain came out as zero and so did its noise, without any error. The run now
+fails when either peak is below 0.25 V or the two differ by more than 50 mV. The transient ran 32
+cycles until the bench had to fit its time; with the comparator as it is now, the feedback at
+ss_hot settles to 1 mV by cycle 20, so it runs 22.
 
 **Lane kicks moved a kicked cell.** With the kicks on the gates of pulse 4, which cell 4's pulse
 NAND drives, the sensitivities of cells 4 and 5 read up to 30 % apart. A kick there reaches cell 4
