@@ -109,7 +109,7 @@ resistors at -40 C and 15.47 uA with low resistors at 125 C, and at 27 C the res
 alone moves it to 7.78 and 14.13 uA. The replica in kt_bias is fed from the same current, so
 v_preset still tracks the V-to-I stage, but at a current that has moved with ib_pd. The starving
 current at v_preset therefore spreads from 193 to 368 uA (0.72 to 1.37 of tt), where the sign-off
-corners hold it within 5 %.
+corners hold it within 7 % of tt.
 
 The line follows. Band 3 at v_preset reads from 0.65 T (ff_hot) to 1.55 T (ss_cold), against
 about 0.97 T at tt, so band search must reach further along the band code. At ff_hot only band 7,
@@ -136,11 +136,11 @@ beyond about -1.5 ns and +1.9 ns at 75 MHz, but where between 1000 and 2000 ps t
 was not run, so a dead zone inside the window is not ruled out. At ss_cold the transfer is flat in
 saturation (0.05 fC between -1000 and -2000 ps), which the bench counts as not monotonic. The
 latency is over 1.5 ns at three of the four corners, as it is at the sign-off corners (the
-comparator note keeps that item open). The ff_hot offset of +16.9 ps is the largest seen at trim 8.
+comparator note keeps that item open). The ff_hot offset of +16.9 ps is a little over the +16.7 ps of ss_hot at trim 8.
 
 ### What works everywhere
 
-kt_bias restarts in 122 to 145 ns and holds v_preset from 1.3 to 1.8 kOhm. Band 3 passes every
+kt_bias restarts in 122 to 145 ns, and v_preset comes from 1.3 to 1.8 kOhm. Band 3 passes every
 edge at v_preset and at 1.2 V. The window thresholds read 0.8905 and 1.1415 to 1.1430, the same
 as at the sign-off corners. From vctrl at 0 V with no edge through the line, kt_top raises vover
 from the third cycle and vctrl rises by 2.4 to 6.9 mV a cycle, faster where ib_win is larger.
