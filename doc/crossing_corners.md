@@ -43,6 +43,7 @@ arguments, because the command line refuses a corner that is not in the table.
 | ss_cold | kt_bias | v_preset, source resistance | 0.8117 V, 1.74 kOhm | yes | bias |
 | ss_cold | kt_bias | restart after standby (ib_pd within 5 %) | 145 ns | yes, under 300 ns | bias |
 | ss_cold | kt_vcdl_bias | starving nmos current at v_preset | 193 uA | yes, off the sign-off corners | V-to-I at v_preset |
+| ss_cold | kt_vcdl_bias | starving nmos current at vctrl 0.7, 0.8, 0.9 V | 66, 180, 313 uA | yes | V-to-I sweep |
 | ss_cold | kt_delay_line | band 3 D at v_preset | 20.66 ns (1.549 T) | yes, every edge passed | line |
 | ss_cold | kt_delay_line | band 3 D at 1.2 V | 8.89 ns (0.667 T) | yes, every edge passed | line |
 | ss_cold | kt_delay_line | band 0 D at v_preset | 24.75 ns (1.856 T) | doubtful reading (below) | line |
@@ -57,6 +58,7 @@ arguments, because the command line refuses a corner that is not in the table.
 | ff_hot | kt_bias | v_preset, source resistance | 0.7845 V, 1.39 kOhm | yes | bias |
 | ff_hot | kt_bias | restart after standby (ib_pd within 5 %) | 122 ns | yes, under 300 ns | bias |
 | ff_hot | kt_vcdl_bias | starving nmos current at v_preset | 368 uA | yes, off the sign-off corners | V-to-I at v_preset |
+| ff_hot | kt_vcdl_bias | starving nmos current at vctrl 0.7, 0.8, 0.9 V | 254, 393, 536 uA | yes | V-to-I sweep |
 | ff_hot | kt_delay_line | band 3 D at v_preset | 8.61 ns (0.646 T) | yes, every edge passed | line |
 | ff_hot | kt_delay_line | band 3 D at 1.2 V | 5.92 ns (0.444 T) | yes, every edge passed | line |
 | ff_hot | kt_delay_line | band 6 D at v_preset | 11.80 ns (0.885 T) | not accepted | line |
@@ -71,6 +73,7 @@ arguments, because the command line refuses a corner that is not in the table.
 | ss_rc_low | kt_bias | v_preset, source resistance | 0.8432 V, 1.28 kOhm | yes | bias |
 | ss_rc_low | kt_bias | restart after standby (ib_pd within 5 %) | 123 ns | yes, under 300 ns | bias |
 | ss_rc_low | kt_vcdl_bias | starving nmos current at v_preset | 360 uA | yes, off the sign-off corners | V-to-I at v_preset |
+| ss_rc_low | kt_vcdl_bias | starving nmos current at vctrl 0.7, 0.8, 0.9 V | 142, 290, 453 uA | yes | V-to-I sweep |
 | ss_rc_low | kt_delay_line | band 3 D at v_preset | 9.80 ns (0.735 T) | yes, every edge passed | line |
 | ss_rc_low | kt_delay_line | band 3 D at 1.2 V | 6.19 ns (0.464 T) | yes, every edge passed | line |
 | ss_rc_low | kt_delay_line | band 5 D at v_preset | 12.26 ns (0.919 T) | accepted | line |
@@ -85,6 +88,7 @@ arguments, because the command line refuses a corner that is not in the table.
 | ff_rc_high | kt_bias | v_preset, source resistance | 0.7557 V, 1.81 kOhm | yes | bias |
 | ff_rc_high | kt_bias | restart after standby (ib_pd within 5 %) | 137 ns | yes, under 300 ns | bias |
 | ff_rc_high | kt_vcdl_bias | starving nmos current at v_preset | 212 uA | yes, off the sign-off corners | V-to-I at v_preset |
+| ff_rc_high | kt_vcdl_bias | starving nmos current at vctrl 0.7, 0.8, 0.9 V | 147, 266, 393 uA | yes | V-to-I sweep |
 | ff_rc_high | kt_delay_line | band 3 D at v_preset | 16.64 ns (1.248 T) | yes, every edge passed | line |
 | ff_rc_high | kt_delay_line | band 3 D at 1.2 V | 6.67 ns (0.501 T) | yes, every edge passed | line |
 | ff_rc_high | kt_delay_line | band 1 D at v_preset | 11.64 ns (0.873 T) | not accepted | line |
@@ -136,7 +140,7 @@ beyond about -1.5 ns and +1.9 ns at 75 MHz, but where between 1000 and 2000 ps t
 was not run, so a dead zone inside the window is not ruled out. At ss_cold the transfer is flat in
 saturation (0.05 fC between -1000 and -2000 ps), which the bench counts as not monotonic. The
 latency is over 1.5 ns at three of the four corners, as it is at the sign-off corners (the
-comparator note keeps that item open). The ff_hot offset of +16.9 ps is a little over the +16.7 ps of ss_hot at trim 8.
+comparator note keeps that item open). The ff_hot offset of +16.9 ps is close to the +16.7 ps that the comparator note gives at ss_hot and trim 8.
 
 ### What works everywhere
 
