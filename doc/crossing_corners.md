@@ -106,7 +106,7 @@ v_preset of 269, 287 and 259 uA at tt, ss_hot and ff_cold, with v_preset at 0.79
 
 ### The bias current follows the resistors
 
-The beta multiplier's current goes as the inverse of its resistor and rises with temperature. At
+The beta multiplier's current falls as its resistor rises and rises with temperature. At
 ss_hot and ff_cold the two effects cancel, which is why ib_pd and the starving current at v_preset
 hardly move over the sign-off corners. At the crossings they add: ib_pd reads 6.96 uA with high
 resistors at -40 C and 15.47 uA with low resistors at 125 C, and at 27 C the resistor corner
@@ -124,7 +124,7 @@ bands 5 and 6 are accepted, and at ff_rc_high band 2. K_pd at trim 8 moves from 
 ### Band 0 and 1 at ss_cold
 
 The line bench's reader pairs edges by count. At ss_cold the band 0 and band 1 decks at v_preset
-let only three edges out of cell 8, the first at 28.35 ns, and the reader gives D = 24.75 and
+let only three edges out of cell 8, the first at 28.35 and 31.21 ns, and the reader gives D = 24.75 and
 27.89 ns, longer than band 3 (20.66 ns) although those bands carry less load. If the first edge
 was lost in the empty line, as the line note describes at ff_cold, the same edges give 11.4 ns
 (0.86 T) for band 0 and 14.6 ns (1.09 T) for band 1, and band 1 would be accepted. The decks
@@ -146,8 +146,8 @@ comparator note keeps that item open). The ff_hot offset of +16.9 ps is close to
 
 kt_bias restarts in 122 to 145 ns, and v_preset comes from 1.3 to 1.8 kOhm. Band 3 passes every
 edge at v_preset and at 1.2 V. The window thresholds read 0.8905 and 1.1415 to 1.1430, the same
-as at the sign-off corners. From vctrl at 0 V with no edge through the line, kt_top raises vover
-from the third cycle and vctrl rises by 2.4 to 6.9 mV a cycle, faster where ib_win is larger.
+as at the sign-off corners. From vctrl at 0 V with no edge through the line, kt_top shows vover
+in every cycle read (the third on), and vctrl rises by 2.4 to 6.9 mV a cycle, faster where ib_win is larger.
 
 ## Not run
 
