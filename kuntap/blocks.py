@@ -32,6 +32,8 @@ LEAK_AWAKE = (350e-9, 450e-9)
 LEAK_STANDBY = (750e-9, 850e-9)
 LEAK_STOP = 860e-9
 CAP_CURRENT = 1e-6
+# the varactor's capacitance follows its bias, so it is read from near the lock vctrl
+CAP_START = 0.79
 CAP_WINDOW = (10e-9, 30e-9)
 VCTRL_STEP = 2e-9
 
@@ -57,14 +59,16 @@ WORKERS = spice.WORKERS
 
 
 def design_cap():
-    """w and l of the loop capacitor and the wire capacitance on vctrl, from kt_top."""
+    """The loop capacitor as kt_top draws it, as a subcircuit kt_loop_cap (vctrl vss), and the wire
+    capacitance on vctrl."""
     text = TOP.read_text()
-    cap = re.search(r"^X\S*\s+vctrl\s+vss\s+sky130_fd_pr__cap_mim_m3_1\s+w=([\d.]+)\s+l=([\d.]+)",
-                    text, flags=re.MULTILINE | re.IGNORECASE)
-    if not cap:
-        raise spice.SimulationError("kt_top: no cap_mim_m3_1 from vctrl to vss")
+    units = re.findall(r"^X\S*\s+vctrl\s+vss\s.*sky130_fd_pr__cap_(?:mim_m3_1|var_lvt|var_hvt)\s.*$",
+                       text, flags=re.MULTILINE | re.IGNORECASE)
+    if not units:
+        raise spice.SimulationError("kt_top: no capacitor from vctrl to vss")
     wires = re.findall(r"^c\S*\s+vctrl\s+vss\s+([\d.]+)f\s*$", text, flags=re.MULTILINE | re.IGNORECASE)
-    return float(cap.group(1)), float(cap.group(2)), sum(float(w) for w in wires) * 1e-15
+    subckt = "\n".join([".subckt kt_loop_cap vctrl vss", *units, ".ends kt_loop_cap", ""])
+    return subckt, sum(float(w) for w in wires) * 1e-15
 
 
 def points_deck(corner, kit, points, name, periods=4):
@@ -136,10 +140,10 @@ def vctrl_tables(corner):
     A short burst of in-window monitor edges leaves the flags of the presetting and leaking window
     generators valid and clear. Their clocks then stop, as they do during a preset.
     """
-    w, l, wire = design_cap()
+    loop_cap, wire = design_cap()
     vdd = corner.vdd
     schedule = "\n".join([
-        f".param cap_w={w} cap_l={l} cap_wire={wire:.4e} cap_current={CAP_CURRENT:.4e}",
+        f".param cap_wire={wire:.4e} cap_current={CAP_CURRENT:.4e} cap_start={CAP_START}",
         f".param preset_start={PRESET_START:.4e} standby_start={LEAK_AWAKE[1] + 50e-9:.4e}",
         f".csparam tstep={VCTRL_STEP:.4e}", f".csparam preset_stop={PRESET_STOP:.4e}",
         f".csparam leak_stop={LEAK_STOP:.4e}", ""])
@@ -149,7 +153,8 @@ def vctrl_tables(corner):
              for tap in range(10)]
     # the reference stops with the burst, so the dead-line counter stays quiet while vctrl is read
     burst.append(driven_clock("burstref", "burst_ref", rises, PERIOD / 2, vdd))
-    return [("vctrl_schedule.spice", schedule), ("vctrl_burst.spice", "\n".join(burst) + "\n")]
+    return [("vctrl_schedule.spice", schedule), ("vctrl_burst.spice", "\n".join(burst) + "\n"),
+            ("loop_cap.spice", loop_cap)]
 
 
 def window_average(t, values, window):

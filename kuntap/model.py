@@ -250,7 +250,8 @@ def _band_scale(parameters, band):
 
 
 def _window_ratio(trim):
-    return (17 + trim) / (37 - trim)
+    # the comparison window's capacitance: seven fixed units and the trim's switched ones
+    return 7 + trim
 
 
 def _trim_exponent(parameters):
@@ -276,7 +277,7 @@ def _charge_curve(parameters, trim):
     """(errors T - D ascending, charge into vctrl) at a trim code.
 
     An unmeasured code takes the nearest measured curve scaled by the power law that the measured
-    codes give against the window ratio (17 + trim)/(37 - trim).
+    codes give against the window's capacitance, 7 + trim units.
     """
     if not 0 <= trim <= 15:
         raise ValueError(f"trim {trim} out of range")

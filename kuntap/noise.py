@@ -499,12 +499,8 @@ def read_pump_transient(corner, period, name):
 
 
 def loop_capacitor():
-    """The size of C_loop as kt_top draws it."""
-    text = (spice.ROOT / "analog" / "kt_top.spice").read_text()
-    for line in text.splitlines():
-        if line.lower().startswith("xcloop"):
-            return " ".join(field for field in line.split()[3:])
-    raise spice.SimulationError("no Xcloop in kt_top")
+    """C_loop as kt_top draws it, as the subcircuit kt_loop_cap (vctrl vss)."""
+    return blocks.design_cap()[0]
 
 
 def pump_noise_deck(corner, vctrl, pump, name):
@@ -532,8 +528,10 @@ Xdiode_win ib_win ib_win 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=
 Xpdcp mon0 mon8 pwin pump_en t0 t1 t2 t3 ib_pd 0 vctrl vdd 0 kt_pdcp
 {holds}
 {force("up", "xpdcp.int_up", pump["peak"], "ac 1")}
-vmeter meter 0 dc 0 ac 1
-Xcloop meter 0 {loop_capacitor()}
+{loop_capacitor()}
+* the varactor's capacitance follows its bias, so the meter sits at vctrl
+vmeter meter 0 dc {vctrl} ac 1
+Xcloop meter 0 kt_loop_cap
 .options sparse
 .control
 set num_threads=1
