@@ -220,7 +220,9 @@ run again at tt with other stimuli (a start below the line's working range, 87.5
      - serious
      - A V-to-I stage in ``kt_vcdl_bias`` and v_preset from its replica in ``kt_bias``.
      - Line bench at every corner (range rows, gain at the lock point): 39 to 70 ns/V at lock
-       over the corners, against 66 to 128 before.
+       over the corners, against 66 to 128 before. The short transistor run at ff_cold once at
+       reltol=1e-3 and once at 1e-4 (``doc/notes/reltol.md``): static error 4.54 and 4.97 ps,
+       dj 44.8 and 46.1 ps pp, so the tolerance is not what set the wander.
    * - DR-23
      - The loop ran band 3 at every corner, at a loop factor near 0.6 at ff_cold.
      - serious
@@ -245,8 +247,13 @@ run again at tt with other stimuli (a start below the line's working range, 87.5
    * - DR-26
      - At ss_hot the loop factor was near 0.1 at trim 8 and the error settled toward +18 ps.
      - moderate
-     - The trim table brings the loop factor to 0.15 to 0.25; the offset is measured at the
-       corner's trim code.
-     - Open: at ss_hot the V-to-I line gives 39 ns/V and the comparator 25 uA at trim 8, a loop
-       factor near 0.05, which even trim 15 (35 uA) leaves far below 0.15, so the bandwidth row
-       stays pending. The transfer runs at the lock level of the new line (0.79 V).
+     - The band-indexed trim cannot tell tt from ss_hot, since both lock in band 3, so the corner
+       spread is taken out in the loop itself: the loop capacitor is a thin-oxide varactor, whose
+       capacitance falls at ss and rises at ff with K_pd and K_dl, and the comparator's window is
+       an RC time of high_po and small MIMs with a capacitor trim in place of a ramp on the bias
+       current. The trim table holds 8 for band 3 and 1 for band 4. The offset is measured at the
+       trim code and lock vctrl of the band that band search takes.
+     - Block runs recorded in ``doc/notes/loop_factor.md`` (three attempts), the line bench's
+       transfer at each corner's trim, and the model bench: loop factor 0.219, 0.140 and 0.177 and
+       bandwidth 2.96, 1.81 and 2.34 MHz at tt, ss_hot and ff_cold (model on the parameter sets
+       of 21 December).

@@ -15,6 +15,10 @@ figure here is from the schematic, simulated with ngspice on this machine on 21 
 The headers sit beside the sign-off ones in `benches/corners/` and load the same combined models
 of the kit.
 
+These runs were made on the comparator with the current-trim window ramp and the MIM loop
+capacitor. The RC window and the varactor loop capacitor came later the same day, so the
+comparator's figures below describe the earlier block and have not been run again.
+
 ## How the runs were made
 
 The benches know only the three sign-off corners (`kuntap.spice.CORNERS`), so a scratch script
