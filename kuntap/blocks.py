@@ -20,8 +20,10 @@ SHAPE_BAND = 3
 # offsets from v_preset: the lock point at any reference lies within about 0.03 V of v_preset
 SHAPE_OFFSETS = (-0.08, -0.03, 0.03, 0.08)
 
-# phase comparator: errors in ps, each held for line.PD_CYCLES after line.PD_SETTLE_CYCLES
-PD_ERRORS = [0, 25, -25, 100, -100, 250, -250, 1000, -1000]
+# Phase comparator: errors in ps, each held for line.PD_CYCLES after line.PD_SETTLE_CYCLES. The
+# RC window's transfer bends between 25 and 100 ps (at ff_cold it is 37 uA up to 25 ps and 68 uA
+# from 25 to 50), and a period step starts the error near 67 ps, so 50 ps is read too.
+PD_ERRORS = [0, 25, -25, 50, -50, 100, -100, 250, -250, 1000, -1000]
 # the small-signal fit takes the points within this error
 PD_LINEAR = 30e-12
 
