@@ -32,58 +32,62 @@ Every figure names its run. "Schematic" means the hand-written transistor netlis
 simulated with junction areas and estimated wire loads; no block is drawn yet. "Model" means the
 reference-cycle model of `kuntap/model.py` on parameters measured from those netlists.
 
-The figures below come from the clean-clone CI run of 21 December 2026 where it had printed them
-before this commit (line bench at tt and ss_hot, loop bench at tt and ff_cold, model bench at
-tt), and otherwise from single bench runs of the same day on the merged design (line bench at
-ff_cold, model bench at ss_hot and ff_cold).
+The figures below come from single bench runs of 21 December 2026 on the present design (the
+RC-window comparator and the varactor loop capacitor), each bench alone at one corner with
+KUNTAP_WORKERS=1 and other runs on the machine: the line bench at ss_hot and ff_cold, the model
+bench and the loop bench at all three corners. The tt line figures come from the line bench of
+the same day before the comparator changed, since the line itself did not, and the tt comparator
+figures from a block run of its transfer at trim 8.
 
 | figure | tt | ss_hot | ff_cold | limit | run |
 |---|---|---|---|---|---|
-| lowest acquirable output | 357.1 MHz | 343.2 MHz | 425.9 MHz | at most 500 MHz | line bench, schematic |
-| highest acquirable output | 1207.6 MHz | 1150.6 MHz | 1293.7 MHz | at least 700 MHz | line bench, schematic |
-| least band overlap | 19.1 % | 19.4 % | 21.6 % | at least 10 % | line bench, schematic |
-| K_dl at the lock point | 56.5 ns/V (band 3) | 38.8 ns/V (band 3) | 70.2 ns/V (band 4) | | line bench, schematic |
-| K_pd at trim 8 | 37.9 uA | 24.8 uA | 47.9 uA | about 40 uA (design) | model bench, schematic |
-| loop factor at trim 8 | 0.130 | 0.053 | 0.230 | 0.15 to 0.25 (design) | model bench, model |
-| bandwidth | 1.66 MHz | 0.66 MHz | 3.13 MHz | 1.5 to 4.5 MHz | model bench, model |
+| lowest acquirable output | 356.8 MHz | 341.8 MHz | 389.1 MHz | at most 500 MHz | line bench, schematic |
+| highest acquirable output | 1208.3 MHz | 1148.6 MHz | 1302.5 MHz | at least 700 MHz | line bench, schematic |
+| least band overlap | 20.8 % | 18.9 % | 21.3 % | at least 10 % | line bench, schematic |
+| band and trim at 75 MHz | 3, 8 | 3, 8 | 4, 1 | | loop bench |
+| K_dl at the lock point | 56.2 ns/V | 37.9 ns/V | 73.6 ns/V | | loop bench's lock probe, schematic |
+| K_pd at the band's trim | 57.1 uA | 53.6 uA | 50.3 uA | about 40 uA (design) | line bench (tt: block run), schematic |
+| comparator offset | 5.1 ps | 5.8 ps | 5.8 ps | | line bench (tt: block run), schematic |
+| comparator latency | 1.65 ns | 2.02 ns | 1.23 ns | 1.5 ns (design) | line bench (tt: block run), schematic |
+| loop factor | 0.219 | 0.140 | 0.177 | 0.15 to 0.25 (design) | model bench, model |
+| bandwidth | 2.96 MHz | 1.81 MHz | 2.34 MHz | 1.5 to 4.5 MHz | model bench, model |
 | overshoot | 0 % | 0 % | 0 % | none | model bench, model |
-| relock from standby | 1.12 us | 1.80 us | 0.89 us | at most 2 us | model bench, model |
-| cold lock | 1.41 us | 1.51 us | 1.39 us | at most 40 us (stretch) | model bench, model |
-| random jitter | 8.48 ps | 7.53 ps | 10.61 ps | at most 8 ps rms | model bench, model estimate |
+| relock from standby | 0.99 us | 1.09 us | 1.11 us | at most 2 us | model bench, model |
+| cold lock | 1.35 us | 1.35 us | 1.35 us | at most 40 us (stretch) | model bench, model |
+| random jitter | 8.86 ps | 6.78 ps | 9.86 ps | at most 8 ps rms | model bench, model estimate |
 | locked (two-run form) | 1 | 1 | 1 | 1 | loop bench, model and schematic |
-| static phase error | 5.1 ps | 5.0 ps | 3.8 ps | at most 60 ps | loop bench, schematic |
-| deterministic jitter | 35.1 ps pp | 18.3 ps pp | 45.8 ps pp | at most 120 ps pp | loop bench, schematic |
-| power in lock | 3.25 mW | 3.17 mW | 3.55 mW | at most 20 mW at tt | loop bench, schematic |
-| time constant after the step, transistors against model | 0.26 against 6.44 cycles (no decay fits) | 18.3 against 17.3 cycles | 5.19 against 3.12 cycles | within 20 % | loop bench, schematic and model |
+| static phase error | 3.6 ps | 2.4 ps | 2.7 ps | at most 60 ps | loop bench, schematic |
+| deterministic jitter | 35.3 ps pp | 22.0 ps pp | 40.8 ps pp | at most 120 ps pp | loop bench, schematic |
+| power in lock | 3.23 mW | 3.14 mW | 3.54 mW | at most 20 mW at tt | loop bench, schematic |
+| time constant after the step, transistors against model | 4.06 against 3.44 cycles (15.3 %) | 5.19 against 5.61 cycles (8.1 %) | 3.78 against 3.46 cycles (8.5 %) | within 20 % | loop bench, schematic and model |
 
-A first version of the short run held 8 cycles and followed 14 after the step: at ss_hot the
-window generator flags a dead line from the operating point before the first edge has passed the
-line, its source current kicks vctrl by about 10 mV, and at a loop factor of 0.053 the error was
-still near -200 ps at the end (static error 297.7 ps). The step segment now lasts three of the
-model's time constants (54 cycles at ss_hot), and in the CI run the error fell from -346 ps to
--2 ps within it. The tt power is from the loop bench at band 3.
+The model's K_pd is its own block run's fit within 30 ps (51.7, 49.4 and 37.9 uA), lower than the
+line bench's fit within 50 ps at ff_cold, because the RC window's transfer bends between 25 and
+100 ps there. The model reads the transfer at 50 ps too, where a period step starts the error.
 `signoff/pending` lists every row not met, with its reason.
 
 The loop bench uses the specification's two-run form, because the whole transistor loop costs
-15 to 35 s of one core a reference cycle on this machine and needs about 116 cycles to settle and
+10 to 35 s of one core a reference cycle on this machine and needs about 116 cycles to settle and
 follow two period steps, over an hour a corner. The settling run is the reference-cycle model on
 the corner's committed parameter set: it starts with P8 650 ps early and 650 ps late, settles for
 200 cycles, steps the period by +0.5 % and -0.5 %, and judges each segment by the lock definition,
-the step segments by their change from the mean they settled to. The model bench of the same CI
-run measures every parameter afresh and holds the committed set to 10 % (`parameter_drift_pct`).
-The transistor run then starts the whole macro at the vctrl where a probe of the open line gives
-D = T, holds for eight cycles, steps the period by +0.5 % and follows 14 cycles. It must show
-every lane edge and compared pair, no flag, and a vctrl move of the right sign in every cycle
-away from the final error. Its static error is the final value of an exponential fitted to the
-error after the step, its jitter is taken over the last six cycles, and its power is the time
-integral of the supply current over the step segment. `make loop-full` still runs the whole
-transistor loop from a preset start and two steps, outside CI.
+the step segments by their change from the mean they settled to. The model bench measures every
+parameter afresh and holds the committed set to 10 % (`parameter_drift_pct`). The transistor run
+then starts the whole macro at the vctrl where a probe of the open line gives D = T, with the
+window generator's flops as a clear leaves them. The pump stays off for four cycles while the
+bias and the comparator's feedback come up, runs closed for three, and the period then steps by
++0.5 % for the longer of 14 cycles and three of the model's time constants. The run must show every
+lane edge and compared pair, no flag after the hold, and a vctrl move of the right sign in every
+cycle away from the final error. Its static error is the mean of the last six errors, its jitter
+is taken over the same six cycles, its time constant is fitted to the step segment alone, and its
+power is the time integral of the supply current over the step segment. `make loop-full` still
+runs the whole transistor loop from a preset start and two steps, outside CI.
 
 ![Tuning curves by band](doc/tuning_curves.png)
 
-The tuning curves above come from `make curves` on the first line bias, before the V-to-I stage
-(schematic, outside CI, 21 December 2026). They have not been redrawn for the present line; its
-band table is printed by the line bench.
+The tuning curves above come from `make curves` and `make plots` on the present line (schematic,
+outside CI, 21 December 2026): the lane frequency 8/D of each band against vctrl, only where the
+line passes every edge, with the 500 to 700 MHz output range shaded.
 
 ## Using it
 
@@ -114,33 +118,33 @@ with its reason, and every part of the specification not built yet.
 
 ### Run time
 
-signoff starts every bench at every corner at once, and each bench runs two ngspice at a time, so
-up to fourteen simulations share the eight cores.
+signoff runs the benches and corners side by side, one to a core, and under signoff each bench
+starts one ngspice at a time. Each deck holds one copy of its circuit and steps it through its
+operating points in one run, because a run of the kit's models spends 7 to 90 s on parsing before
+its first time point. The minutes below are the benches' own wall times on 21 December 2026,
+alone at one corner each with five to nine other simulations on the eight cores.
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| line (with the phase comparator's transfer), alone with other work on the machine | 30.3 min | | 34.3 min |
-| model: block measurements on the first line bias, the same | 20.2 min | 19.2 min | 34.4 min |
-| model: model and noise estimate on the merged design, the same | 6.9 min | 6.1 min | 7.8 min |
+| line (band table, thresholds, comparator transfer) | 8.1 min | 7.0 min | 13.8 min |
+| model: block measurements (`make parameters`) | 9.2 min | 8.9 min | 12.6 min |
+| model: model and noise estimate | 7.4 min | 7.2 min | 9.6 min |
+| loop: lock probe and short transistor run (7 + 14, 7 + 19, 7 + 14 cycles) | 11.9 min | 12.0 min | 15.3 min |
 
-These times were taken with eight to eleven other simulations on the machine. In the clean-clone
-CI run of 21 December 2026 thirteen ngspice shared the eight cores: after 38 minutes the line
-bench at ff_cold was still in its band decks, and the loop bench's short transistor runs (29, 62
-and 22 cycles at tt, ss_hot and ff_cold) were still running, so the time-outs of the line, model
-and loop benches are 90 minutes. The line bench's band decks, window sweep and transfer and the
-model bench's block decks measure much the same things, so CI runs over the 60 minutes and the
-200 core-minutes planned; `signoff/pending` carries the item.
+The line bench's decks run a little longer on a fast corner, which takes more time points. The
+controller's bench takes under half a minute. The planted loop-capacitor fault reruns the model
+bench at each corner.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `analog/` | one block a file, hand-written SPICE; `kt_delay_line` and `kt_top` only instantiate |
-| `benches/` | corner headers and block decks in `blocks/` |
+| `benches/` | corner headers, and the plain ngspice decks of each bench (`line/`, `model/`, `noise/`, `loop/`) and of the block benches (`blocks/`) |
 | `kuntap/` | the bench scripts, the measurement code and the reference-cycle model (Python); `kuntap/parameters/` holds the model's generated parameter sets |
 | `rtl/`, `tb/` | the controller in SystemVerilog, its Icarus reset test and its cocotb bench |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measurement code, the model and the logic bench's reading; `tests/faults/` holds the planted faults |
+| `tests/` | unit tests of the measurement code, the model and the logic bench's reading; `tests/cases/` holds the logic bench's list of known misses, `tests/faults/` the planted faults |
 | `doc/` | block ports and targets, design review, design notes, plots |
 
 ![Lock transient at tt](doc/lock_transient.png)
@@ -151,6 +155,7 @@ error of every compared pair from a preset start and two period steps.
 
 ![Phase noise by source at tt](doc/phase_noise.png)
 
-The phase noise above is the random-jitter estimate at tt on the first line bias (model estimate
-from the schematic, `python3 -m kuntap.noise --plot`). It has not been redrawn for the V-to-I
-stage, whose flicker now sets the pump and vctrl part (see the results table).
+The phase noise above is the random-jitter estimate at tt (model estimate from the schematic, the
+model bench of 21 December 2026 on the present design, drawn by `make plots`): the 600 MHz lane
+clock's phase noise from each source through the loop's transfer, whose integral from 10 kHz to
+37.5 MHz gives each rms figure in the legend.
