@@ -47,5 +47,5 @@ ps at tt (first buffer 181 ps).
 the reference from a kit clock buffer as in the loop bench, and compares the edge on ref_buf with
 the edges between cells, and cell 0's delay with cells 1 and 2. It prints meas_failures, which
 must be 0. It takes one to two minutes a corner and runs outside CI:
-`cd benches/blocks && ngspice -b input_buffer_line_tt.sp`. The older input_buffer_<corner> decks
-still load ref_buf with 10 fF and were not run again.
+`python3 -m kuntap.window deck input_buffer_line --corner tt`. The older input_buffer deck
+still loads ref_buf with 10 fF and was not run again.

@@ -161,17 +161,14 @@ pA. The kit's varactor model carries no leakage. The window trim mirror is gone,
 currents (one bias unit and the window current) saves about 22 uA while the block is awake. That
 figure was not simulated.
 
-## What the benches must follow
+## What the benches follow
 
-The ports of kt_pdcp and kt_top are unchanged. These readers of the netlist are not:
-
-| reader | change needed |
-|---|---|
-| kuntap/blocks.py, design_cap and the vctrl deck | kt_top has no cap_mim_m3_1 on vctrl now, so design_cap stops with "no cap_mim_m3_1 from vctrl to vss". It must instantiate the 17 lines `Xcloop_N vctrl vss vss sky130_fd_pr__cap_var_lvt w=10 l=10` (gate, well, substrate) for C_loop and the preset deck |
-| kuntap/noise.py, loop_capacitor | it copies the fields after the nodes of the first Xcloop line; the varactor has a third terminal and there are 17 units, so the noise deck must place all 17 between its meter and ground |
-| kuntap/model.py, _window_ratio | the window now goes as the ramp's 7 + trim plus fixed gate delays, no longer (17 + trim)/(37 - trim), so the law that scales unmeasured codes must change, and the comparator should be measured at trim 1 for band 4 |
-| kuntap/line.py, PD_TRIM | tt and ss_hot 8, ff_cold 1, from the table |
-| benches/blocks/window_preset_ss_hot.sp | holds its own copy of the old MIM loop capacitor |
+The ports of kt_pdcp and kt_top are unchanged. The readers of the netlist now follow the new
+blocks: the model bench and the noise estimate take the loop capacitor from kt_top as drawn
+(every varactor unit, as a subcircuit) and read its capacitance from near the lock vctrl, the
+model scales unmeasured trim codes by the window's capacitance (7 + trim units) and measures the
+comparator at the table's codes 1 and 8, the line bench takes the trim and the held vctrl of the
+band that band search takes, and the window generator's preset deck carries the varactor units.
 
 ## The whole loop at tt and ss_hot
 

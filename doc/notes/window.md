@@ -130,7 +130,7 @@ ran through the preset switch and the v_preset divider and moved vctrl by 13 to 
 mirror's idle clamp follows source_on rather than over_q. The flags are still reported under the
 preset, so band search reads them as before.
 
-`python3 -m kuntap.window preset-recovery` runs window_preset_ss_hot: two window generators, each
+`python3 -m kuntap.window preset-recovery` runs the window_preset deck at ss_hot: two window generators, each
 with its own kt_bias and a loop capacitor of the kt_top size, the line at 0.85 T, 40 reference
 cycles, one with the preset closed and one with it open as the control. From the schematic, run
 on 21 December 2026 at ss_hot: with the preset closed vctrl stayed within 0.003 mV of v_preset
@@ -249,7 +249,7 @@ transistor run covers the merged blocks.
 | preset time, ss_hot | `python3 -m kuntap.window preset-time --corner ss_hot --cycles 36` | kt_top from vctrl at 0 V through the preset | about 15 min, outside CI |
 | dead line, loop closed | `python3 -m kuntap.window dead --corner tt --vstart 0 --cycles 20` | flag and vctrl slope of kt_top from a fixed vctrl | about 10 min a run, outside CI |
 | thresholds | `python3 -m kuntap.window thresholds --corner tt` | the line bench's window sweep alone, theta_under and theta_over | about 15 min, outside CI |
-| static, thresholds | `cd benches/blocks && ngspice -b window_static_tt.sp` | recovery currents, range trips, leakage, preset switch | about 20 min with the machine loaded |
+| static, thresholds | `python3 -m kuntap.window deck window_static --corner tt` | recovery currents, range trips, leakage, preset switch | about 20 min with the machine loaded |
 
 Times were taken with eight or more other ngspice runs on the machine. The kuntap.window commands
 exit with 1 on a failure. All but thresholds print failures = 0 when they pass, and thresholds
