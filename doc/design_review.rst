@@ -254,6 +254,6 @@ run again at tt with other stimuli (a start below the line's working range, 87.5
        current. The trim table holds 8 for band 3 and 1 for band 4. The offset is measured at the
        trim code and lock vctrl of the band that band search takes.
      - Block runs recorded in ``doc/notes/loop_factor.md`` (three attempts), the line bench's
-       transfer at each corner's trim, and the model bench: loop factor 0.219, 0.140 and 0.177 and
-       bandwidth 2.96, 1.81 and 2.34 MHz at tt, ss_hot and ff_cold (model on the parameter sets
-       of 21 December).
+       transfer at each corner's trim, and the model bench in the clean-clone CI run of 21
+       December: loop factor 0.219, 0.140 and 0.190 and bandwidth 2.97, 1.81 and 2.52 MHz at tt,
+       ss_hot and ff_cold (model).

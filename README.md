@@ -32,36 +32,35 @@ Every figure names its run. "Schematic" means the hand-written transistor netlis
 simulated with junction areas and estimated wire loads; no block is drawn yet. "Model" means the
 reference-cycle model of `kuntap/model.py` on parameters measured from those netlists.
 
-The figures below come from single bench runs of 21 December 2026 on the present design (the
-RC-window comparator and the varactor loop capacitor), each bench alone at one corner with
-KUNTAP_WORKERS=1 and other runs on the machine: the line bench at ss_hot and ff_cold, the model
-bench and the loop bench at all three corners. The tt line figures come from the line bench of
-the same day before the comparator changed, since the line itself did not, and the tt comparator
-figures from a block run of its transfer at trim 8.
+The figures below come from the clean-clone CI run of 21 December 2026 (commit 2c90201, the
+present design with the RC-window comparator and the varactor loop capacitor), under signoff's own
+header, netlist and simulator settings. The same benches run outside signoff on the same day read
+the transistor time constants as 15.3, 8.1 and 8.5 % off the model, and the other figures within a
+few percent of these.
 
 | figure | tt | ss_hot | ff_cold | limit | run |
 |---|---|---|---|---|---|
-| lowest acquirable output | 356.8 MHz | 341.8 MHz | 389.1 MHz | at most 500 MHz | line bench, schematic |
-| highest acquirable output | 1208.3 MHz | 1148.6 MHz | 1302.5 MHz | at least 700 MHz | line bench, schematic |
-| least band overlap | 20.8 % | 18.9 % | 21.3 % | at least 10 % | line bench, schematic |
-| band and trim at 75 MHz | 3, 8 | 3, 8 | 4, 1 | | loop bench |
-| K_dl at the lock point | 56.2 ns/V | 37.9 ns/V | 73.6 ns/V | | loop bench's lock probe, schematic |
-| K_pd at the band's trim | 57.1 uA | 53.6 uA | 50.3 uA | about 40 uA (design) | line bench (tt: block run), schematic |
-| comparator offset | 5.1 ps | 5.8 ps | 5.8 ps | | line bench (tt: block run), schematic |
-| comparator latency | 1.65 ns | 2.02 ns | 1.23 ns | 1.5 ns (design) | line bench (tt: block run), schematic |
-| loop factor | 0.219 | 0.140 | 0.177 | 0.15 to 0.25 (design) | model bench, model |
-| bandwidth | 2.96 MHz | 1.81 MHz | 2.34 MHz | 1.5 to 4.5 MHz | model bench, model |
+| lowest acquirable output | 357.2 MHz | 342.0 MHz | 390.2 MHz | at most 500 MHz | line bench, schematic |
+| highest acquirable output | 1208.3 MHz | 1146.7 MHz | 1297.5 MHz | at least 700 MHz | line bench, schematic |
+| least band overlap | 19.9 % | 20.0 % | 22.3 % | at least 10 % | line bench, schematic |
+| band and trim at 75 MHz | 3, 8 | 3, 8 | 4, 1 | | line and loop benches |
+| K_dl at the lock point | 54.4 ns/V | 38.7 ns/V | 70.6 ns/V | | line bench, schematic |
+| K_pd at the band's trim | 56.0 uA | 53.7 uA | 51.4 uA | about 40 uA (design) | line bench, schematic |
+| comparator offset | 5.5 ps | 5.6 ps | 5.6 ps | | line bench, schematic |
+| comparator latency | 1.65 ns | 2.02 ns | 1.25 ns | 1.5 ns (design) | line bench, schematic |
+| loop factor | 0.219 | 0.140 | 0.190 | 0.15 to 0.25 (design) | model bench, model |
+| bandwidth | 2.97 MHz | 1.81 MHz | 2.52 MHz | 1.5 to 4.5 MHz | model bench, model |
 | overshoot | 0 % | 0 % | 0 % | none | model bench, model |
-| relock from standby | 0.99 us | 1.09 us | 1.11 us | at most 2 us | model bench, model |
-| cold lock | 1.35 us | 1.35 us | 1.35 us | at most 40 us (stretch) | model bench, model |
-| random jitter | 8.86 ps | 6.78 ps | 9.86 ps | at most 8 ps rms | model bench, model estimate |
+| relock from standby | 0.99 us | 1.09 us | 1.09 us | at most 2 us | model bench, model |
+| cold lock | 1.33 us | 1.35 us | 1.31 us | at most 40 us (stretch) | model bench, model |
+| random jitter | 9.13 ps | 7.01 ps | 10.79 ps | at most 8 ps rms | model bench, model estimate |
 | locked (two-run form) | 1 | 1 | 1 | 1 | loop bench, model and schematic |
-| static phase error | 3.6 ps | 2.4 ps | 2.7 ps | at most 60 ps | loop bench, schematic |
-| deterministic jitter | 35.3 ps pp | 22.0 ps pp | 40.8 ps pp | at most 120 ps pp | loop bench, schematic |
+| static phase error | 4.7 ps | 2.4 ps | 3.6 ps | at most 60 ps | loop bench, schematic |
+| deterministic jitter | 35.9 ps pp | 21.9 ps pp | 45.0 ps pp | at most 120 ps pp | loop bench, schematic |
 | power in lock | 3.23 mW | 3.14 mW | 3.54 mW | at most 20 mW at tt | loop bench, schematic |
-| time constant after the step, transistors against model | 4.06 against 3.44 cycles (15.3 %) | 5.19 against 5.61 cycles (8.1 %) | 3.78 against 3.46 cycles (8.5 %) | within 20 % | loop bench, schematic and model |
+| time constant after the step, transistors against model | 3.60 against 3.44 cycles (4.6 %) | 5.29 against 5.61 cycles (6.1 %) | 4.34 against 3.46 cycles (20.2 %) | within 20 % | loop bench, schematic and model |
 
-The model's K_pd is its own block run's fit within 30 ps (51.7, 49.4 and 37.9 uA), lower than the
+The model's K_pd is its own block run's fit within 30 ps (51.7, 48.9 and 39.3 uA), lower than the
 line bench's fit within 50 ps at ff_cold, because the RC window's transfer bends between 25 and
 100 ps there. The model reads the transfer at 50 ps too, where a period step starts the error.
 `signoff/pending` lists every row not met, with its reason.
@@ -121,19 +120,22 @@ with its reason, and every part of the specification not built yet.
 signoff runs the benches and corners side by side, one to a core, and under signoff each bench
 starts one ngspice at a time. Each deck holds one copy of its circuit and steps it through its
 operating points in one run, because a run of the kit's models spends 7 to 90 s on parsing before
-its first time point. The minutes below are the benches' own wall times on 21 December 2026,
-alone at one corner each with five to nine other simulations on the eight cores.
+its first time point. The minutes below are each bench's own wall time in the clean-clone CI run
+of 21 December 2026 on the eight cores, with up to eight benches side by side.
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| line (band table, thresholds, comparator transfer) | 8.1 min | 7.0 min | 13.8 min |
-| model: block measurements (`make parameters`) | 9.2 min | 8.9 min | 12.6 min |
-| model: model and noise estimate | 7.4 min | 7.2 min | 9.6 min |
-| loop: lock probe and short transistor run (7 + 14, 7 + 19, 7 + 14 cycles) | 11.9 min | 12.0 min | 15.3 min |
+| line (band table, thresholds, comparator transfer) | 10.2 min | 10.0 min | 18.0 min |
+| model (block measurements, model, noise estimate) | 22.7 min | 26.0 min | 43.8 min |
+| loop (lock probe, short transistor run of 7 + 14, 7 + 19 and 7 + 14 cycles) | 19.0 min | 22.6 min | 30.9 min |
+| logic (reset test and cocotb bench, no corner) | under 1 min | | |
 
-The line bench's decks run a little longer on a fast corner, which takes more time points. The
-controller's bench takes under half a minute. The planted loop-capacitor fault reruns the model
-bench at each corner.
+In that run the benches took 54 minutes, and the planted loop-capacitor fault then reran the model
+bench at each corner; its ff_cold rerun was still running when the whole run had taken 80 minutes,
+over the 60 that CI must stay under. That fault is therefore kept out of CI until the model bench
+is short (`signoff/pending` carries both items). The model bench's block decks repeat much of the line bench's band table
+and comparator transfer, and its noise estimate takes 8 to 11 minutes a corner; both are the next
+cuts.
 
 ## Layout of the repository
 
