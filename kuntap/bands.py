@@ -157,3 +157,22 @@ def _solve_lock(fit, target, points):
     if not real:
         raise ValueError("lock point outside the fitted points")
     return float(min(real, key=lambda r: abs(r - np.mean(points))))
+
+
+def search_band(delays, period, theta_under, theta_over, start=3):
+    """The band that the controller's search takes from the open line's delays at v_preset.
+
+    It steps from the start band toward the flag that is set and stays where neither is set, or
+    at an end band that still flags outward. A step back into a band already left is the
+    controller's band_fail, so it raises ValueError.
+    """
+    band, seen = start, {start}
+    while True:
+        ratio = delays[band] / period
+        step = 1 if ratio < theta_under else -1 if ratio > theta_over else 0
+        if step == 0 or not 0 <= band + step < len(delays):
+            return band
+        if band + step in seen:
+            raise ValueError(f"band search alternates between bands {band} and {band + step}")
+        band += step
+        seen.add(band)

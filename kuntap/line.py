@@ -572,18 +572,6 @@ def band_tables(results, points):
     return table
 
 
-def search_band(table, v_preset, theta_under, theta_over, period=PERIOD, start=3):
-    """The band the controller's search settles on: from the mid code toward the flag that is set."""
-    band, seen = start, set()
-    while True:
-        seen.add(band)
-        ratio = np.interp(v_preset, *table[band][:2]) / period
-        step = 1 if ratio < theta_under else -1 if ratio > theta_over else 0
-        if step == 0 or not 0 <= band + step < 8 or band + step in seen:
-            return band
-        band += step
-
-
 def accepted_bands(table, v_preset, theta_under, theta_over, period=PERIOD):
     """Bands that band search accepts at v_preset for this reference period."""
     return [band for band, (vctrl, delay, measured) in enumerate(table)
@@ -681,7 +669,11 @@ def main(argv=None):
         print(f"band {band}: K_dl at lock {lock[1] * 1e9:.1f} ns/V")
 
     # phase comparator at the trim code and lock vctrl of the band that band search takes
-    band = search_band(table, v_preset, theta_under, theta_over)
+    try:
+        band = bands.search_band([np.interp(v_preset, *table[b][:2]) for b in range(8)], PERIOD,
+                                 theta_under, theta_over)
+    except ValueError as failure:
+        raise spice.SimulationError(f"band search at v_preset: {failure}") from failure
     from .model import read_trim_table
     trim = read_trim_table()[band] if args.pd_trim is None else args.pd_trim
     vctrl = round(locks[band], 3) if args.pd_vctrl is None else args.pd_vctrl

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 from numba import njit
 
-from . import measure, spice
+from . import bands, measure, spice
 
 PARAMETERS = spice.ROOT / "kuntap" / "parameters"
 TRIM_TABLE = spice.ROOT / "rtl" / "kt_trim_table.memh"
@@ -457,20 +457,10 @@ def line_gain(parameters, band, vctrl, step=1e-3):
 
 def band_search(parameters, reference_hz=NOMINAL_HZ, start=3):
     """The band the controller accepts, from the delays at v_preset; an end band when none fits."""
-    period = 1 / reference_hz
-    band, seen = start, set()
-    order = np.array(parameters.delay_at_preset)
-    if not np.all(np.diff(order) > 0):
+    if not np.all(np.diff(parameters.delay_at_preset) > 0):
         raise ValueError("delay at v_preset does not rise with the band code")
-    while True:
-        seen.add(band)
-        delay = parameters.delay_at_preset[band]
-        step = 1 if delay < parameters.theta_under * period else -1 if delay > parameters.theta_over * period else 0
-        if step == 0 or not 0 <= band + step < 8:
-            return band
-        if band + step in seen:
-            raise ValueError(f"band search alternates between bands {band} and {band + step}")
-        band += step
+    return bands.search_band(parameters.delay_at_preset, 1 / reference_hz,
+                             parameters.theta_under, parameters.theta_over, start)
 
 
 def loop_factor(parameters, band, trim, reference_hz=NOMINAL_HZ):

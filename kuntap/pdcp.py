@@ -87,6 +87,9 @@ def start(corner, trim, vctrl, error_ps, standby_cycles):
 
 def loop_drop(corner, band, trim, vstart, cycles, drop):
     """The whole loop from vstart near lock, with reference pulse number drop left out."""
+    # the errors after the lost pulse are the result, so a few cycles must follow it
+    if not 0 < drop < cycles - 3:
+        raise ValueError(f"pulse {drop} leaves too few of the {cycles} cycles on either side")
     kit = spice.kit_cells(loop.BENCH_CELLS, corner.workdir / "kit_cells.spice")
     rises, periods, stop = loop.reference_edges([(1.0, cycles)])
     kept = np.ones(len(rises), dtype=bool)

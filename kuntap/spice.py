@@ -109,6 +109,13 @@ def includes(corner, extra=()):
     return "\n".join(lines)
 
 
+def fatal_lines(text):
+    """Lines of an ngspice log that report a failure. ngspice echoes the deck's title after
+    "Circuit:", and a title may well say "error", so that line is not read."""
+    return [line for line in text.splitlines()
+            if FATAL.search(line) and not line.lstrip().startswith("Circuit:")]
+
+
 def run(deck_text, workdir, name):
     """Run one deck in batch mode and fail on any ngspice error."""
     deck = workdir / f"{name}.sp"
@@ -124,7 +131,7 @@ def run(deck_text, workdir, name):
     )
     text = log.read_text(errors="replace") if log.exists() else ""
     text += result.stdout
-    bad = [line for line in text.splitlines() if FATAL.search(line)]
+    bad = fatal_lines(text)
     if result.returncode != 0 or bad:
         raise SimulationError(
             f"{name}: ngspice exit {result.returncode}; " + "; ".join(bad[:5])

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from kuntap import bands
 from kuntap.bands import acquirable_interval, band_coverage, lock_gain
 
 NS = 1e-9
@@ -142,3 +143,22 @@ def test_lock_gain_between_distant_points():
     v_lock, gain = lock_gain(vctrl, delay, 13.3 * NS, [True] * 5)
     assert 0.82 < v_lock < 1.2
     assert gain > 0
+
+
+# band search on delays at v_preset, in units of the period
+def test_search_steps_toward_the_set_flag():
+    delays = [0.5, 0.6, 0.7, 0.8, 0.95, 1.1, 1.25, 1.4]
+    assert bands.search_band(delays, 1.0, 0.9, 1.15) == 4
+    assert bands.search_band(delays, 0.6, 0.9, 1.15) == 1
+
+
+def test_search_stops_at_an_end_band():
+    delays = [0.1 * (k + 1) for k in range(8)]
+    assert bands.search_band(delays, 10.0, 0.9, 1.15) == 7
+    assert bands.search_band(delays, 0.01, 0.9, 1.15) == 0
+
+
+def test_search_fails_across_a_gap():
+    delays = [0.5, 0.6, 0.7, 0.85, 1.2, 1.3, 1.4, 1.5]
+    with pytest.raises(ValueError, match="alternates"):
+        bands.search_band(delays, 1.0, 0.9, 1.15)
