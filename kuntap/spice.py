@@ -31,6 +31,11 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / (
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 )
 
+# The kit's models are written for ngspice's HSPICE-compatible reading (ngbehavior=hsa), which
+# signoff's own start-up file sets. Alone, a bench puts the kit's start-up file in its run folder,
+# so that its figures and the committed parameter sets come from the same reading as signoff's.
+KIT_SPINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/ngspice/spinit"
+
 # Under signoff every bench and corner already runs side by side, one to a core, so a bench
 # starts one ngspice at a time there. Alone, a bench takes a third of the machine.
 if os.environ.get("SIGNOFF_DIR"):
@@ -121,6 +126,10 @@ def run(deck_text, workdir, name):
     deck = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"
     deck.write_text(deck_text)
+    if not os.environ.get("SIGNOFF_DIR"):
+        if not KIT_SPINIT.is_file():
+            raise SimulationError(f"missing {KIT_SPINIT}")
+        (workdir / ".spiceinit").write_text(KIT_SPINIT.read_text())
     result = subprocess.run(
         ["ngspice", "-b", "-o", str(log), str(deck)],
         cwd=workdir,
