@@ -209,7 +209,11 @@ SHORT_SEGMENTS = [(1.0, HOLD_OPEN + HOLD_CLOSED), (1.0 + STEP, 14)]
 # The step segment lasts at least this many of the model's time constants, so that the step
 # has decayed where the static error and the jitter are read.
 STEP_TIME_CONSTANTS = 3
-PROBE_OFFSETS = [-0.03, -0.015, 0.0, 0.015, 0.03]
+# The lock point and the gain come from the two points either side of the period, the middle
+# point and one neighbour at every corner so far. The first point is there only to bring the line
+# bias up from the operating point, because the delay read there sits 60 to 180 ps off the curve
+# of the others.
+PROBE_OFFSETS = [-0.03, -0.015, 0.0, 0.015]
 CORRECTION_FLOOR = 20e-12
 JITTER_CYCLES = 6
 BENCH = spice.ROOT / "benches" / "loop"
@@ -480,11 +484,24 @@ def judge_settling(errors, under, over, bounds, lanes_ok):
     return decisions
 
 
-def model_step_ratio(model, parameters, band, trim, cycles):
-    """Per-cycle decay ratio of the model's error after a +0.5 % period step from lock."""
-    before = MODEL_SEGMENTS[0][1]
-    errors = model.step_response(parameters, band, trim, before=before, after=cycles)
-    return measure.exponential_fit(np.asarray(errors)[before:])[2]
+def model_short_errors(model, parameters, band, trim, segments):
+    """Errors of the model on the short run's own stimulus, in the transistors' sign (P8 late positive).
+
+    The model starts at its own lock point, holds the pump off for HOLD_OPEN cycles, runs closed
+    for the rest of the hold and then sees the stepped period. Returns the errors of the stepped
+    cycles, which pair one for one with the transistors' stepped pairs.
+    """
+    loop_model = model.Loop(parameters, 1 / NOMINAL_PERIOD,
+                            vctrl=model.lock_vctrl(parameters, band, NOMINAL_PERIOD))
+    errors = []
+    cycle = 0
+    for scale, cycles in segments:
+        loop_model.reference_hz = 1 / (NOMINAL_PERIOD * scale)
+        for _ in range(cycles):
+            loop_model.cycle(band, trim, False, cycle >= HOLD_OPEN, False)
+            errors.append(-loop_model.error_s)
+            cycle += 1
+    return np.array(errors[segments[0][1]:])
 
 
 def two_run(args, corner, kit):
@@ -513,8 +530,9 @@ def two_run(args, corner, kit):
     # model: the two settling runs, and the step response for the comparison
     runs = [settling_run(model, parameters, band, trim, late) for late in (False, True)]
     decisions = [judge_settling(*run, short["count_ok"]) for run in runs]
-    model_ratio = model_step_ratio(model, parameters, band, trim, len(short["step_errors"]))
-    tau_model = measure.cycles_constant(model_ratio)
+    # the model on the same stimulus, its errors at the same pairs, with the same fit
+    model_errors = model_short_errors(model, parameters, band, trim, segments)[:len(short["step_errors"])]
+    tau_model = measure.cycles_constant(measure.exponential_fit(model_errors)[2])
     tau_transistor = measure.cycles_constant(short["ratio"]) if np.isfinite(short["ratio"]) else None
 
     for name, run_decisions in zip(["P8 early", "P8 late"], decisions):
@@ -527,6 +545,8 @@ def two_run(args, corner, kit):
           f"{short['feedback_levels'][1]:.4f} V over the step segment")
     print(f"transistors: errors after the step "
           + " ".join(f"{e * 1e12:.1f}" for e in short["step_errors"]) + " ps")
+    print(f"model: errors after the step, same stimulus "
+          + " ".join(f"{e * 1e12:.1f}" for e in model_errors) + " ps")
     print(f"transistors: final error {short['final'] * 1e12:.2f} ps, decay {short['ratio']:.3f} "
           f"a cycle, correction of the right sign in {short['judged']} of {short['judged']} cycles"
           if short["right_share"] == 1.0 else

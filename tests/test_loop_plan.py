@@ -256,3 +256,27 @@ def test_short_analysis_starts_at_the_first_stepped_pair():
     assert result["right_share"] == 1.0
     assert result["count_ok"]
     assert result["power"] == pytest.approx(3.6e-3)
+
+
+# the model on the short run's stimulus
+
+from kuntap import model  # noqa: E402
+from kuntap.loop import HOLD_OPEN, STEP, model_short_errors  # noqa: E402
+from tests.test_model import synthetic  # noqa: E402
+
+
+def test_model_errors_start_at_the_first_stepped_cycle():
+    parameters = model.parameters_from_dict(synthetic())
+    errors = model_short_errors(model, parameters, 3, 8, [(1.0, HOLD_OPEN + 3), (1.0 + STEP, 14)])
+    assert len(errors) == 14
+    # P8 early by the step, in the transistors' sign, before any correction
+    assert errors[0] == pytest.approx(-STEP * NOMINAL_PERIOD, abs=2e-12)
+    assert abs(errors[-1]) < 0.1 * abs(errors[0])
+
+
+def test_model_errors_decay_as_from_lock():
+    parameters = model.parameters_from_dict(synthetic())
+    segments = [(1.0, HOLD_OPEN + 3), (1.0 + STEP, 20)]
+    errors = model_short_errors(model, parameters, 3, 8, segments)
+    locked = -np.asarray(model.step_response(parameters, 3, 8, before=200, after=20))[200:]
+    assert errors == pytest.approx(locked, abs=0.5e-12)
