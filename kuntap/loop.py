@@ -332,13 +332,14 @@ def full_run(args, corner, kit):
     if args.timing:
         segments = [(1.0, args.timing)]
     rises, periods, stop = reference_edges(segments)
-    controls = {"standby": 0, "preset": 0, "pump_en": 1}
+    controls = {"standby": 0, "preset": 0}
     controls.update({f"b{k}": (band >> k) & 1 for k in range(3)})
     controls.update({f"t{k}": (args.trim >> k) & 1 for k in range(4)})
-    deck = bench_top(corner, controls, vstart, reference_pwl(rises, periods, corner.vdd),
-                     stop, args.maxstep, kit)
+    place_bench(corner)
+    (corner.workdir / "stimulus.spice").write_text(
+        loop_stimulus(corner, controls, vstart, rises, periods, None, stop, args.maxstep))
     simulated = time.monotonic()
-    spice.run(deck, corner.workdir, "loop")
+    spice.run((BENCH / "full.sp").read_text(), corner.workdir, "loop")
     if args.timing:
         seconds = time.monotonic() - simulated
         print(f"timing: {args.timing} cycles in {seconds:.0f} s, {seconds / args.timing:.1f} s a cycle")
@@ -374,16 +375,23 @@ def short_segments(tau_cycles):
     return [(hold_scale, hold), (step_scale, max(step, math.ceil(STEP_TIME_CONSTANTS * tau_cycles)))]
 
 
-def short_stimulus(corner, controls, vstart, rises, periods, closed, stop, maxstep):
-    """Stimulus table of the short run: supply, pin levels, reference, pump enable and start."""
+def loop_stimulus(corner, controls, vstart, rises, periods, closed, stop, maxstep):
+    """Stimulus table of a loop run: supply, pin levels, reference, pump enable and start.
+
+    The pump enable rises at closed, or is held high from the start where closed is None.
+    """
     levels = [f"vset_{pin} set_{pin} 0 {corner.vdd if level else 0}" for pin, level in controls.items()]
-    return f"""* short run stimulus, {corner.name}
+    if closed is None:
+        pump = f"vset_pump_en set_pump_en 0 {corner.vdd}"
+    else:
+        pump = f"vset_pump_en set_pump_en 0 pwl(0 0 {closed:.6e} 0 {closed + EDGE:.6e} {corner.vdd})"
+    return f"""* loop run stimulus, {corner.name}
 .param vsupply={corner.vdd}
 .csparam tstop={stop:.6e}
 .csparam tmax={maxstep:.3e}
 
 {chr(10).join(levels)}
-vset_pump_en set_pump_en 0 pwl(0 0 {closed:.6e} 0 {closed + EDGE:.6e} {corner.vdd})
+{pump}
 
 vref ref_src 0 pwl(
 + {reference_pwl(rises, periods, corner.vdd)} )
@@ -432,7 +440,7 @@ def short_run(args, corner, kit, segments=SHORT_SEGMENTS):
     controls.update({f"t{k}": (args.trim >> k) & 1 for k in range(4)})
     place_bench(corner)
     (corner.workdir / "stimulus.spice").write_text(
-        short_stimulus(corner, controls, vlock, rises, periods, closed, stop, args.maxstep))
+        loop_stimulus(corner, controls, vlock, rises, periods, closed, stop, args.maxstep))
     spent = core_seconds()
     spice.run((BENCH / "short.sp").read_text(), corner.workdir, "short")
     short_seconds = core_seconds() - spent

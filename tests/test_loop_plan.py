@@ -152,13 +152,13 @@ def test_step_followed_reads_locked_with_offset():
 from pathlib import Path  # noqa: E402
 from types import SimpleNamespace  # noqa: E402
 
-from kuntap.loop import place_bench, reference_edges, short_stimulus  # noqa: E402
+from kuntap.loop import place_bench, reference_edges, loop_stimulus  # noqa: E402
 
 
 def stimulus_of(closed):
     corner = SimpleNamespace(name="tt", vdd=1.8)
     rises, periods, stop = reference_edges([(1.0, 3), (1.005, 4)])
-    text = short_stimulus(corner, {"standby": 0, "b0": 1}, 0.8123, rises, periods, closed, stop, 33e-12)
+    text = loop_stimulus(corner, {"standby": 0, "b0": 1}, 0.8123, rises, periods, closed, stop, 33e-12)
     return text, rises, stop
 
 
@@ -280,3 +280,17 @@ def test_model_errors_decay_as_from_lock():
     errors = model_short_errors(model, parameters, 3, 8, segments)
     locked = -np.asarray(model.step_response(parameters, 3, 8, before=200, after=20))[200:]
     assert errors == pytest.approx(locked, abs=0.5e-12)
+
+
+def test_pump_enabled_from_the_start_without_a_hold():
+    corner = SimpleNamespace(name="tt", vdd=1.8)
+    rises, periods, stop = reference_edges([(1.0, 3)])
+    text = loop_stimulus(corner, {"standby": 0}, 0.8, rises, periods, None, stop, 33e-12)
+    assert "vset_pump_en set_pump_en 0 1.8\n" in text
+
+
+def test_full_deck_reads_only_files_of_the_run_folder():
+    deck = (Path(__file__).resolve().parent.parent / "benches" / "loop" / "full.sp").read_text()
+    includes = [line.split()[1] for line in deck.splitlines() if line.startswith(".include")]
+    assert includes == ["header.spice", "cells.spice", "macro.spice", "kit_cells.spice", "stimulus.spice"]
+    assert "wrdata loop.dat" in deck
