@@ -112,3 +112,77 @@ three times the 10 to 17 s seen earlier with four to eight runs side by side, so
 above are well over the targets of 8 minutes at tt and ff_cold and 15 at ss_hot. At 12 s a cycle
 and 25 s to load, the 28 cycles at tt would take 6.0 minutes, the 61 at ss_hot 12.6 and the 21 at
 ff_cold 4.6, before the lock probe. We did not measure the bench on an idle machine.
+
+## Time constant after the step
+
+The model_agreement row compares the time constant of the error's decay after the +0.5 % period
+step. On the transistor side it is fitted to the pair errors of the stepped cycles with the
+three-term least-squares fit e[k] = final + amplitude * r^k, leaving out the first stepped pair,
+whose edge was already in the line when the charge for it arrived.
+
+**Model run on a different stimulus.** The model's figure used to come from a run of its own,
+settled for 200 cycles at its lock point and then stepped, with the same fit over the same number
+of pairs. The transistor run instead holds the pump off for four cycles and runs closed for three
+before the step. The model now runs exactly the short run's segments from its own lock point
+(pump off, closed, stepped), and its errors at the stepped cycles go through the same fit. We
+chose this because it leaves nothing to argue about. The quantity is the same on both sides (the
+model's T - D is the transistors' pair error with the sign turned), and so are the cycles and the
+fit. On the data of the last clean-clone CI run (signoff, 21 December, schematic) the change moves
+the model by 0.05 cycles at most:
+
+| corner | transistors | model from a settled lock (old) | model on the short run's stimulus (new) |
+|---|---|---|---|
+| tt | 3.60 cycles | 3.44 cycles, 4.6 % | 3.40 cycles, 5.4 % |
+| ss_hot | 5.29 cycles | 5.61 cycles, 6.1 % | 5.57 cycles, 5.4 % |
+| ff_cold | 4.34 cycles | 3.46 cycles, 20.2 % | 3.41 cycles, 21.3 % |
+
+**The fit stays as it was.** We also tried other fits on both sides of the same CI data. These
+were leaving out two or three stepped pairs, and a log-linear fit with the final value fixed at
+the mean of the last six cycles. Leaving out three pairs moves the transistors' time constant down by 15 to
+22 % and the model's up by 4 to 27 % (at ff_cold, leaving out two pairs gives 3.69
+against 3.75 cycles and leaving out three gives 3.69 against 4.33). The reason is that the two
+responses do not have the same shape, so where a single exponential is laid over them decides the
+figure. Choosing the start of the fit from these traces would tune the figure rather than measure
+the loop, so both sides keep the fit and the start they had. The fit is also sensitive to the
+few picoseconds of ripple on the tail. With 2 ps rms of noise added to the CI run's ff_cold
+errors, the transistors' time constant spreads over 3.89 to 4.79 cycles (5 % to 95 %, 200 draws
+with a fixed seed). The 4.34 and 3.78 cycles read at ff_cold under signoff and outside it differ
+by about that much.
+
+**The transistor loop has a dead cycle.** In the CI run at ff_cold the charge for the first
+stepped pair moved vctrl by -0.25 mV, about 17 ps of delay at 70 ns/V, but the next pair
+changed only from -78.5 to -74.5 ps, and most of the correction (13 ps) showed one pair later. The same
+happens when the pump comes on. Its turn-on charge steps vctrl by +0.33 mV at ff_cold and
++0.41 mV at tt, about six times what the hold error asks for, and that step reaches the errors over two
+pairs (-13 and -11 ps at ff_cold). Once the decay has started, the transistors' error falls to
+0.71 to 0.73 of itself a cycle at ff_cold (about 3 cycles). The model's starts to fall at once
+but more slowly, by 0.83 in the first cycle, 0.74 over the next two and 0.81 once it is within
+about 30 ps of its final value. That slowdown is the measured comparator curve, which
+is about half as steep within 25 ps of zero (0.038 fC/ps at trim 1) as from 25 to 50 ps. The
+first-cycle dead time lengthens the transistors' fitted time constant and the faster decay
+after it shortens it, so the balance between the two depends on the corner and the fit window.
+
+To follow the transistors, the model would need the delay between a vctrl change and the
+delay of the edges that see it. The likely cause is the bias generator's vbp and vbn settling
+behind the ten cells that load them, plus where in the cycle the pump pulse falls. The model's
+cell-0 share is a fixed 6/8 and no block bench measures this lag, so we left the model as it is.
+A bench that steps vctrl on kt_vcdl_bias with the line as its load and reads the delay of
+successive edges would give the number. The pump's turn-on charge only matters for the bench's
+hold.
+
+**Signoff's simulator settings.** signoff's .spiceinit sets ngbehavior=hsa, and the line then
+reads differently. The lock probe at ff_cold gave K_dl = 70.1 ns/V under signoff and 73.6 ns/V
+outside it, on the same commit and the same bracket (21 December, schematic). The committed
+parameter sets were measured outside signoff, so under signoff the model and the transistors are
+simulated with different ngspice settings. The model bench holds a set measured afresh under
+signoff to 10 % of the committed one, but the loop bench uses the committed set.
+
+**Lock probe.** The lock point and the line gain are read from the two probe points either side of
+the period. At every corner of the CI run these were the middle point and one neighbour, and the
+point at +30 mV was never used, so it is gone. The first point, 30 mV below the estimate, stays.
+Its delay is read while the line bias is still coming up from the operating point and sits 60 to
+180 ps off a quadratic through the other four, so it must not be one of the two points read. The hold (four
+cycles open, three closed) and the step segment (at least 14 cycles) keep their lengths. The
+comparator's feedback is still 8 mV from its working level at the end of the open hold at ss_hot, the pump's turn-on
+transient has not died out when the period steps, and the static error and the jitter are read
+over the last six cycles of the step segment.
