@@ -121,14 +121,14 @@ three-term least-squares fit e[k] = final + amplitude * r^k, leaving out the fir
 whose edge was already in the line when the charge for it arrived.
 
 **Model run on a different stimulus.** The model's figure used to come from a run of its own,
-settled for 200 cycles at its lock point and then stepped, with the same fit over the same number
-of pairs. The transistor run instead holds the pump off for four cycles and runs closed for three
-before the step. The model now runs exactly the short run's segments from its own lock point
-(pump off, closed, stepped), and its errors at the stepped cycles go through the same fit. We
-chose this because it leaves nothing to argue about. The quantity is the same on both sides (the
-model's T - D is the transistors' pair error with the sign turned), and so are the cycles and the
-fit. On the data of the last clean-clone CI run (signoff, 21 December, schematic) the change moves
-the model by 0.05 cycles at most:
+settled for 200 cycles at its lock point and then stepped, with the same fit over the same number of
+pairs. The transistor run instead holds the pump off for four cycles and runs closed for three
+before the step. The model now runs exactly the short run's segments from its own lock point (pump
+off, closed, stepped), and its errors at the stepped cycles go through the same fit. We chose this
+because it leaves nothing to argue about. The quantity is the same on both sides (the model's T - D
+is the transistors' pair error with the sign turned), and so are the cycles and the fit. On the data
+of the last clean-clone CI run (signoff, 21 December, schematic) the change moves the model by 0.05
+cycles at most:
 
 | corner | transistors | model from a settled lock (old) | model on the short run's stimulus (new) |
 |---|---|---|---|
@@ -136,53 +136,76 @@ the model by 0.05 cycles at most:
 | ss_hot | 5.29 cycles | 5.61 cycles, 6.1 % | 5.57 cycles, 5.4 % |
 | ff_cold | 4.34 cycles | 3.46 cycles, 20.2 % | 3.41 cycles, 21.3 % |
 
-**The fit stays as it was.** We also tried other fits on both sides of the same CI data. These
-were leaving out two or three stepped pairs, and a log-linear fit with the final value fixed at
-the mean of the last six cycles. Leaving out three pairs moves the transistors' time constant down by 15 to
-22 % and the model's up by 4 to 27 % (at ff_cold, leaving out two pairs gives 3.69
-against 3.75 cycles and leaving out three gives 3.69 against 4.33). The reason is that the two
-responses do not have the same shape, so where a single exponential is laid over them decides the
-figure. Choosing the start of the fit from these traces would tune the figure rather than measure
-the loop, so both sides keep the fit and the start they had. The fit is also sensitive to the
-few picoseconds of ripple on the tail. With 2 ps rms of noise added to the CI run's ff_cold
-errors, the transistors' time constant spreads over 3.89 to 4.79 cycles (5 % to 95 %, 200 draws
-with a fixed seed). The 4.34 and 3.78 cycles read at ff_cold under signoff and outside it differ
-by about that much.
+**The fit stays as it was.** We also tried other fits on both sides of the same CI data. These were
+leaving out two or three stepped pairs, and a log-linear fit with the final value fixed at the mean
+of the last six cycles. Leaving out three pairs moves the transistors' time constant down by 15 to
+22 % and the model's up by 4 to 27 % (at ff_cold, leaving out two pairs gives 3.69 against 3.75
+cycles and leaving out three gives 3.69 against 4.33). The reason is that the two responses do not
+have the same shape, so where a single exponential is laid over them decides the figure. Choosing
+the start of the fit from these traces would tune the figure rather than measure the loop, so both
+sides keep the fit and the start they had. The fit is also sensitive to the few picoseconds of
+ripple on the tail. With 2 ps rms of noise added to the CI run's ff_cold errors, the transistors'
+time constant spreads over 3.89 to 4.79 cycles (5 % to 95 %, 200 draws with a fixed seed).
 
-**The transistor loop has a dead cycle.** In the CI run at ff_cold the charge for the first
-stepped pair moved vctrl by -0.25 mV, about 17 ps of delay at 70 ns/V, but the next pair
-changed only from -78.5 to -74.5 ps, and most of the correction (13 ps) showed one pair later. The same
-happens when the pump comes on. Its turn-on charge steps vctrl by +0.33 mV at ff_cold and
-+0.41 mV at tt, about six times what the hold error asks for, and that step reaches the errors over two
-pairs (-13 and -11 ps at ff_cold). Once the decay has started, the transistors' error falls to
-0.71 to 0.73 of itself a cycle at ff_cold (about 3 cycles). The model's starts to fall at once
-but more slowly, by 0.83 in the first cycle, 0.74 over the next two and 0.81 once it is within
-about 30 ps of its final value. That slowdown is the measured comparator curve, which
-is about half as steep within 25 ps of zero (0.038 fC/ps at trim 1) as from 25 to 50 ps. The
-first-cycle dead time lengthens the transistors' fitted time constant and the faster decay
-after it shortens it, so the balance between the two depends on the corner and the fit window.
+**The transistor loop has a dead cycle.** In the CI run at ff_cold the charge for the first stepped
+pair moved vctrl by -0.25 mV, about 17 ps of delay at 70 ns/V, but the next pair changed only from
+-78.5 to -74.5 ps, and most of the correction (13 ps) showed one pair later. The same happens when
+the pump comes on. Its turn-on charge steps vctrl by +0.33 mV at ff_cold and +0.41 mV at tt, about
+six times what the hold error asks for, and that step reaches the errors over two pairs (-13 and -11
+ps at ff_cold). Once the decay has started, the transistors' error falls to 0.71 to 0.73 of itself a
+cycle at ff_cold (about 3 cycles). The model's starts to fall at once, by 0.83 in the first cycle
+and 0.74 over the next two, and then more slowly, by 0.81 once it is within about 30 ps of its final
+value. That slowdown follows the measured comparator curve, which is about half as steep within 25
+ps of zero (0.038 fC/ps at trim 1) as from 25 to 50 ps. The first-cycle dead time lengthens the
+transistors' fitted time constant and the faster decay after it shortens it, so the balance between
+the two depends on the corner and the fit window.
 
-To follow the transistors, the model would need the delay between a vctrl change and the
-delay of the edges that see it. The likely cause is the bias generator's vbp and vbn settling
-behind the ten cells that load them, plus where in the cycle the pump pulse falls. The model's
-cell-0 share is a fixed 6/8 and no block bench measures this lag, so we left the model as it is.
-A bench that steps vctrl on kt_vcdl_bias with the line as its load and reads the delay of
-successive edges would give the number. The pump's turn-on charge only matters for the bench's
-hold.
+To follow the transistors, the model would need the delay between a vctrl change and the delay of
+the edges that see it. The likely cause is the bias generator's vbp and vbn settling behind the ten
+cells that load them, plus where in the cycle the pump pulse falls. The model's cell-0 share is a
+fixed 6/8 and no block bench measures this lag, so we left the model as it is. A bench that steps
+vctrl on kt_vcdl_bias with the line as its load and reads the delay of successive edges would give
+the number. The pump's turn-on charge only matters for the bench's hold.
 
-**Signoff's simulator settings.** signoff's .spiceinit sets ngbehavior=hsa, and the line then
-reads differently. The lock probe at ff_cold gave K_dl = 70.1 ns/V under signoff and 73.6 ns/V
-outside it, on the same commit and the same bracket (21 December, schematic). The committed
-parameter sets were measured outside signoff, so under signoff the model and the transistors are
-simulated with different ngspice settings. The model bench holds a set measured afresh under
-signoff to 10 % of the committed one, but the loop bench uses the committed set.
+**Signoff's simulator settings.** signoff's .spiceinit sets ngbehavior=hsa (and ng_nomodcheck), and
+under it the kit's option scale is applied to model parameters as well as instances (ngspice says so
+in the log). The line then reads differently. We ran the present bench at ff_cold on 21 December,
+once as `signoff sim signoff/kuntap.toml loop --corner ff_cold` and once as `python3 -m kuntap.loop
+--corner ff_cold`, side by side on the same commit (schematic, with two to four other simulations on
+the machine).
+
+| figure | under signoff | outside signoff |
+|---|---|---|
+| band, trim, probed lock vctrl | 4, 1, 0.8078 V | 4, 1, 0.8079 V |
+| K_dl from the probe | 70.1 ns/V | 73.6 ns/V |
+| open-loop error before the pump comes on | +3.0 ps | -2.5 ps |
+| comparator feedback at pump on, over the step | 0.8017 V, 0.8034 V | 0.7997 V, 0.8022 V |
+| errors after the step (ps) | -78.5 -74.5 -61.2 -43.0 -29.2 -19.9 -15.5 -4.3 2.0 3.2 6.7 7.3 6.4 | -79.1 -76.2 -61.9 -46.2 -27.0 -20.7 -11.1 -2.0 2.6 1.7 3.5 7.4 2.8 |
+| time constant, transistors against model | 4.34 against 3.41 cycles | 3.78 against 3.41 cycles |
+| tau_error_pct | 21.3 | 9.7 |
+| static_phase_error_ps | 3.55 | 2.65 |
+| dj_pp_ps | 44.95 | 40.77 |
+| power_mw | 3.539 | 3.538 |
+| locked, start_error_ps | 1, 650.00 | 1, 650.00 |
+| core time: lock probe, short run | 186 s, 1349 s | 125 s, 962 s |
+| short run: Newton iterations, rejected points, device load time | 69 049, 2073, 810 s | 68 459, 2070, 609 s |
+| run_minutes | 25.7 | 18.2 |
+
+The run under signoff repeats the CI run's transistor figures to the last digit. The two settings
+give a line gain 5 % apart, which alone moves the loop's time constant by about 5 %, and errors up
+to 4.4 ps apart a pair, most of it on the tail. The fit turns these into 4.34 against 3.78 cycles
+(15 %). The model is the same in both, because it runs on the committed parameter set. That set was
+measured outside signoff, so under signoff the model and the transistors are simulated with
+different ngspice settings. The model bench holds a set measured afresh under signoff to 10 % of the
+committed one, but the loop bench uses the committed set. The hsa run also spends a third more time
+loading devices for the same number of iterations.
 
 **Lock probe.** The lock point and the line gain are read from the two probe points either side of
 the period. At every corner of the CI run these were the middle point and one neighbour, and the
-point at +30 mV was never used, so it is gone. The first point, 30 mV below the estimate, stays.
-Its delay is read while the line bias is still coming up from the operating point and sits 60 to
-180 ps off a quadratic through the other four, so it must not be one of the two points read. The hold (four
+point at +30 mV was never used, so it is gone. The first point, 30 mV below the estimate, stays. Its
+delay is read while the line bias is still coming up from the operating point and sits 60 to 180 ps
+off a quadratic through the other four, so it must not be one of the two points read. The hold (four
 cycles open, three closed) and the step segment (at least 14 cycles) keep their lengths. The
-comparator's feedback is still 8 mV from its working level at the end of the open hold at ss_hot, the pump's turn-on
-transient has not died out when the period steps, and the static error and the jitter are read
-over the last six cycles of the step segment.
+comparator's feedback is still 8 mV from its working level at the end of the open hold at ss_hot,
+the pump's turn-on transient has not died out when the period steps, and the static error and the
+jitter are read over the last six cycles of the step segment.
