@@ -535,7 +535,7 @@ def two_run(args, corner, kit):
     transistor_ok = (short["count_ok"] and not short["under"] and not short["over"]
                      and short["right_share"] == 1.0 and abs(short["final"]) < measure.LOCK_ERROR_MAX)
 
-    # model: the two settling runs, and the step response for the comparison
+    # model: the two settling runs
     runs = [settling_run(model, parameters, band, trim, late) for late in (False, True)]
     decisions = [judge_settling(*run, short["count_ok"]) for run in runs]
     # the model on the same stimulus, its errors at the same pairs, with the same fit

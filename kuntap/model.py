@@ -514,7 +514,12 @@ def step_response(parameters, band, trim, share=CELL0_SHARE, before=400, after=4
 
 
 def step_time_constant(parameters, band, trim, share=CELL0_SHARE):
-    """Settling time constant in reference cycles after a +0.5 % period step, fitted as the transistor trace is."""
+    """Settling time constant in reference cycles after a +0.5 % period step from lock.
+
+    A log-linear fit from the peak of the decay down to its floor, over 400 cycles. The loop bench
+    sizes its step segment from it, and compares the transistors with the model's own errors on
+    the short run's stimulus instead.
+    """
     before = 400
     errors = step_response(parameters, band, trim, share, before=before)
     cycles = np.arange(len(errors), dtype=float)
