@@ -200,7 +200,7 @@ different ngspice settings. The model bench holds a set measured afresh under si
 committed one, but the loop bench uses the committed set. The hsa run also spends a third more time
 loading devices for the same number of iterations.
 
-**Lock probe.** The lock point and the line gain are read from the two probe points either side of
+**Bench time.** The lock point and the line gain are read from the two probe points either side of
 the period. At every corner of the CI run these were the middle point and one neighbour, and the
 point at +30 mV was never used, so it is gone. The first point, 30 mV below the estimate, stays. Its
 delay is read while the line bias is still coming up from the operating point and sits 60 to 180 ps
@@ -208,4 +208,13 @@ off a quadratic through the other four, so it must not be one of the two points 
 cycles open, three closed) and the step segment (at least 14 cycles) keep their lengths. The
 comparator's feedback is still 8 mV from its working level at the end of the open hold at ss_hot,
 the pump's turn-on transient has not died out when the period steps, and the static error and the
-jitter are read over the last six cycles of the step segment.
+jitter are read over the last six cycles of the step segment, so a shorter run would move those
+figures.
+
+With no other loop run beside it, `signoff sim signoff/kuntap.toml loop --corner tt` took 17.8
+minutes on 21 December (schematic, three or four other simulations on the machine). Of that, the
+lock probe took 81 s of core time and the short run 973 s for 21 cycles. Every figure matched the CI
+run's (band 3, trim 8, lock vctrl 0.7858 V, locked 1, start_error_ps 650.00, static_phase_error_ps
+4.66, dj_pp_ps 35.89, power_mw 3.234), and tau_error_pct read 5.4 (3.60 against 3.40 cycles). The
+ff_cold run above took 25.7 minutes with the outside run beside it. Most of the time is the short
+run's device evaluation, which the number of cycles and the simulator settings set.
