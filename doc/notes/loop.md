@@ -160,12 +160,23 @@ ps of zero (0.038 fC/ps at trim 1) as from 25 to 50 ps. The first-cycle dead tim
 transistors' fitted time constant and the faster decay after it shortens it, so the balance between
 the two depends on the corner and the fit window.
 
+To see where the lag sits, we repeated the outside-signoff ff_cold run below with v(xtop.vbp) and
+v(xtop.vbn) added to the saves (a copy of its run folder, outside the tree, 21 December, schematic).
+Its pair errors repeat that run's to 0.1 ps. Averaged over each reference cycle, vbp and vbn follow
+vctrl with gains of -0.64 and +0.52 once settled. While vctrl falls after the step, vbp trails its
+settled value by about 0.8 of a cycle (10 ns) and vbn by about 1.3 cycles (17 ns), read as the gap
+over the slope of vctrl in cycles 9 to 12. In the first stepped cycle vctrl had fallen by 0.27 mV
+but vbp had moved by only a third of what it settles to. We tried the effect on a linear stand-in of
+the loop (a = 0.177, share 6/8, a first-order lag between vctrl and the line bias). A lag of 0.8
+cycles lengthens the fitted time constant by 6 % and one of 1.3 cycles by 25 %, and both give the
+slow first cycle seen on the transistors.
+
 To follow the transistors, the model would need the delay between a vctrl change and the delay of
-the edges that see it. The likely cause is the bias generator's vbp and vbn settling behind the ten
-cells that load them, plus where in the cycle the pump pulse falls. The model's cell-0 share is a
-fixed 6/8 and no block bench measures this lag, so we left the model as it is. A bench that steps
-vctrl on kt_vcdl_bias with the line as its load and reads the delay of successive edges would give
-the number. The pump's turn-on charge only matters for the bench's hold.
+the edges that see it. In the run above that is the bias generator's vbp and vbn settling behind the
+ten cells that load them, and perhaps where in the cycle the pump pulse falls. The model's cell-0
+share is a fixed 6/8 and no block bench measures this lag, so we left the model as it is. A bench
+that steps vctrl on kt_vcdl_bias with the line as its load and reads the delay of successive edges
+would give the number. The pump's turn-on charge only matters for the bench's hold.
 
 **Signoff's simulator settings.** signoff's .spiceinit sets ngbehavior=hsa (and ng_nomodcheck), and
 under it the kit's option scale is applied to model parameters as well as instances (ngspice says so
