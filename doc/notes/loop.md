@@ -125,10 +125,10 @@ settled for 200 cycles at its lock point and then stepped, with the same fit ove
 pairs. The transistor run instead holds the pump off for four cycles and runs closed for three
 before the step. The model now runs exactly the short run's segments from its own lock point (pump
 off, closed, stepped), and its errors at the stepped cycles go through the same fit. We chose this
-because it leaves nothing to argue about. The quantity is the same on both sides (the model's T - D
-is the transistors' pair error with the sign turned), and so are the cycles and the fit. On the data
-of the last clean-clone CI run (signoff, 21 December, schematic) the change moves the model by 0.05
-cycles at most:
+because it needs no argument that two different runs are alike. The quantity is the same on both
+sides (the model's T - D is the transistors' pair error with the sign turned), and so are the cycles
+and the fit. On the data of the last clean-clone CI run (signoff, 21 December, schematic) the change
+moves the model by 0.05 cycles at most:
 
 | corner | transistors | model from a settled lock (old) | model on the short run's stimulus (new) |
 |---|---|---|---|
@@ -151,14 +151,14 @@ time constant spreads over 3.89 to 4.79 cycles (5 % to 95 %, 200 draws with a fi
 pair moved vctrl by -0.25 mV, about 17 ps of delay at 70 ns/V, but the next pair changed only from
 -78.5 to -74.5 ps, and most of the correction (13 ps) showed one pair later. The same happens when
 the pump comes on. Its turn-on charge steps vctrl by +0.33 mV at ff_cold and +0.41 mV at tt, about
-six times what the hold error asks for, and that step reaches the errors over two pairs (-13 and -11
-ps at ff_cold). Once the decay has started, the transistors' error falls to 0.71 to 0.73 of itself a
-cycle at ff_cold (about 3 cycles). The model's starts to fall at once, by 0.83 in the first cycle
-and 0.74 over the next two, and then more slowly, by 0.81 once it is within about 30 ps of its final
-value. That slowdown follows the measured comparator curve, which is about half as steep within 25
-ps of zero (0.038 fC/ps at trim 1) as from 25 to 50 ps. The first-cycle dead time lengthens the
-transistors' fitted time constant and the faster decay after it shortens it, so the balance between
-the two depends on the corner and the fit window.
+six times the move that the same error gives after the step, and that step reaches the errors over
+two pairs (-13 and -11 ps at ff_cold). Once the decay has started, the transistors' error falls to
+0.71 to 0.73 of itself a cycle at ff_cold (about 3 cycles). The model's starts to fall at once, by
+0.83 in the first cycle and 0.74 over the next two, and then more slowly, by 0.81 once it is within
+about 30 ps of its final value. That slowdown follows the measured comparator curve, which is about
+half as steep within 25 ps of zero (0.038 fC/ps at trim 1) as from 25 to 50 ps. The first-cycle dead
+time lengthens the transistors' fitted time constant and the faster decay after it shortens it, so
+the balance between the two depends on the corner and the fit window.
 
 To see where the lag sits, we repeated the outside-signoff ff_cold run below with v(xtop.vbp) and
 v(xtop.vbn) added to the saves (a copy of its run folder, outside the tree, 21 December, schematic).
