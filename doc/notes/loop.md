@@ -226,6 +226,11 @@ With no other loop run beside it, `signoff sim signoff/kuntap.toml loop --corner
 minutes on 21 December (schematic, three or four other simulations on the machine). Of that, the
 lock probe took 81 s of core time and the short run 973 s for 21 cycles. Every figure matched the CI
 run's (band 3, trim 8, lock vctrl 0.7858 V, locked 1, start_error_ps 650.00, static_phase_error_ps
-4.66, dj_pp_ps 35.89, power_mw 3.234), and tau_error_pct read 5.4 (3.60 against 3.40 cycles). The
-ff_cold run above took 25.7 minutes with the outside run beside it. Most of the time is the short
-run's device evaluation, which the number of cycles and the simulator settings set.
+4.66, dj_pp_ps 35.89, power_mw 3.234), and tau_error_pct read 5.4 (3.60 against 3.40 cycles).
+`signoff sim signoff/kuntap.toml loop --corner ss_hot` took 18.3 minutes the same day (lock probe 62
+s, short run 1031 s for 26 cycles, with one of our own diagnostic runs beside it for most of the
+time). Its figures also matched the CI run's (band 3, trim 8, lock vctrl 0.7887 V, locked 1,
+start_error_ps 650.00, static_phase_error_ps 2.36, dj_pp_ps 21.88, power_mw 3.144), and
+tau_error_pct read 5.4 (5.29 against 5.57 cycles). The ff_cold run above took 25.7 minutes with the
+outside run beside it, so we have not seen it run alone. Most of the time is the short run's device
+evaluation, which the number of cycles and the simulator settings set.
