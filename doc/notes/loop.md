@@ -231,6 +231,10 @@ run's (band 3, trim 8, lock vctrl 0.7858 V, locked 1, start_error_ps 650.00, sta
 s, short run 1031 s for 26 cycles, with one of our own diagnostic runs beside it for most of the
 time). Its figures also matched the CI run's (band 3, trim 8, lock vctrl 0.7887 V, locked 1,
 start_error_ps 650.00, static_phase_error_ps 2.36, dj_pp_ps 21.88, power_mw 3.144), and
-tau_error_pct read 5.4 (5.29 against 5.57 cycles). The ff_cold run above took 25.7 minutes with the
-outside run beside it, so we have not seen it run alone. Most of the time is the short run's device
-evaluation, which the number of cycles and the simulator settings set.
+tau_error_pct read 5.4 (5.29 against 5.57 cycles). Run again alone that evening, `signoff sim
+signoff/kuntap.toml loop --corner ff_cold` took 25.6 minutes (lock probe 164 s, short run 1364 s for
+21 cycles, two or three other simulations on the machine) and printed the same figures as the run
+above, so ff_cold is still over the 20 minutes we aim for. Under signoff's settings the ff_cold
+short run costs about 65 s of core time a reference cycle, against 46 s for the same run outside
+signoff. Most of the time is the short run's device evaluation, which the number of cycles and the
+simulator settings set.
