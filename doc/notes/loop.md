@@ -235,6 +235,6 @@ tau_error_pct read 5.4 (5.29 against 5.57 cycles). Run again alone that evening,
 signoff/kuntap.toml loop --corner ff_cold` took 25.6 minutes (lock probe 164 s, short run 1364 s for
 21 cycles, two or three other simulations on the machine) and printed the same figures as the run
 above, so ff_cold is still over the 20 minutes we aim for. Under signoff's settings the ff_cold
-short run costs about 65 s of core time a reference cycle, against 46 s for the same run outside
-signoff. Most of the time is the short run's device evaluation, which the number of cycles and the
-simulator settings set.
+short run costs about 65 s of core time a reference cycle, and in the side-by-side pair above it
+cost 64 s under signoff against 46 s outside. Most of the time is the short run's device evaluation,
+which the number of cycles and the simulator settings set.
