@@ -152,13 +152,13 @@ def test_step_followed_reads_locked_with_offset():
 from pathlib import Path  # noqa: E402
 from types import SimpleNamespace  # noqa: E402
 
-from kuntap.loop import place_bench, reference_edges, short_stimulus  # noqa: E402
+from kuntap.loop import place_bench, reference_edges, loop_stimulus  # noqa: E402
 
 
 def stimulus_of(closed):
     corner = SimpleNamespace(name="tt", vdd=1.8)
     rises, periods, stop = reference_edges([(1.0, 3), (1.005, 4)])
-    text = short_stimulus(corner, {"standby": 0, "b0": 1}, 0.8123, rises, periods, closed, stop, 33e-12)
+    text = loop_stimulus(corner, {"standby": 0, "b0": 1}, 0.8123, rises, periods, closed, stop, 33e-12)
     return text, rises, stop
 
 
@@ -256,3 +256,41 @@ def test_short_analysis_starts_at_the_first_stepped_pair():
     assert result["right_share"] == 1.0
     assert result["count_ok"]
     assert result["power"] == pytest.approx(3.6e-3)
+
+
+# the model on the short run's stimulus
+
+from kuntap import model  # noqa: E402
+from kuntap.loop import HOLD_OPEN, STEP, model_short_errors  # noqa: E402
+from tests.test_model import synthetic  # noqa: E402
+
+
+def test_model_errors_start_at_the_first_stepped_cycle():
+    parameters = model.parameters_from_dict(synthetic())
+    errors = model_short_errors(model, parameters, 3, 8, [(1.0, HOLD_OPEN + 3), (1.0 + STEP, 14)])
+    assert len(errors) == 14
+    # P8 early by the step, in the transistors' sign, before any correction
+    assert errors[0] == pytest.approx(-STEP * NOMINAL_PERIOD, abs=2e-12)
+    assert abs(errors[-1]) < 0.1 * abs(errors[0])
+
+
+def test_model_errors_decay_as_from_lock():
+    parameters = model.parameters_from_dict(synthetic())
+    segments = [(1.0, HOLD_OPEN + 3), (1.0 + STEP, 20)]
+    errors = model_short_errors(model, parameters, 3, 8, segments)
+    locked = -np.asarray(model.step_response(parameters, 3, 8, before=200, after=20))[200:]
+    assert errors == pytest.approx(locked, abs=0.5e-12)
+
+
+def test_pump_enabled_from_the_start_without_a_hold():
+    corner = SimpleNamespace(name="tt", vdd=1.8)
+    rises, periods, stop = reference_edges([(1.0, 3)])
+    text = loop_stimulus(corner, {"standby": 0}, 0.8, rises, periods, None, stop, 33e-12)
+    assert "vset_pump_en set_pump_en 0 1.8\n" in text
+
+
+def test_full_deck_reads_only_files_of_the_run_folder():
+    deck = (Path(__file__).resolve().parent.parent / "benches" / "loop" / "full.sp").read_text()
+    includes = [line.split()[1] for line in deck.splitlines() if line.startswith(".include")]
+    assert includes == ["header.spice", "cells.spice", "macro.spice", "kit_cells.spice", "stimulus.spice"]
+    assert "wrdata loop.dat" in deck
