@@ -31,8 +31,7 @@ PD_LINEAR = 30e-12
 PRESET_START = 80e-9
 PRESET_STOP = 600e-9
 LEAK_AWAKE = (350e-9, 450e-9)
-LEAK_STANDBY = (750e-9, 850e-9)
-LEAK_STOP = 860e-9
+LEAK_STOP = 460e-9
 CAP_CURRENT = 1e-6
 # the varactor's capacitance follows its bias, so it is read from near the lock vctrl
 CAP_START = 0.79
@@ -40,13 +39,16 @@ CAP_WINDOW = (10e-9, 30e-9)
 VCTRL_STEP = 2e-9
 
 # Window deck: short for some cycles, a slow sweep across each threshold, then long. At ss_hot
-# the sink current settles only in the third cycle after reset, and each sweep starts 0.012
-# below the threshold at every corner.
+# the sink current settles only in the third cycle after reset. The thresholds are the taps'
+# ratios 8/9 and 8/7 and read 0.890 to 0.893 and 1.143 at every corner so far, so each sweep
+# keeps the 0.003 steps with two of them either side.
 RECOVERY_CYCLES = 3
 RECOVERY_RATIOS = (0.8, 1.25)
-THRESHOLD_SWEEPS = ((0.878, 0.902), (1.131, 1.155))
-THRESHOLD_CYCLES = 9
+THRESHOLD_SWEEPS = ((0.884, 0.896), (1.137, 1.149))
+THRESHOLD_CYCLES = 5
 WINDOW_STEP = 200e-12
+# grid of the range trips' bisection, as the window deck steps it
+RANGE_GRID = 0.01
 
 # in-window burst that leaves the flags valid and clear before the clocks stop
 BURST_START = 10e-9
@@ -146,7 +148,7 @@ def vctrl_tables(corner):
     vdd = corner.vdd
     schedule = "\n".join([
         f".param cap_wire={wire:.4e} cap_current={CAP_CURRENT:.4e} cap_start={CAP_START}",
-        f".param preset_start={PRESET_START:.4e} standby_start={LEAK_AWAKE[1] + 50e-9:.4e}",
+        f".param preset_start={PRESET_START:.4e}",
         f".csparam tstep={VCTRL_STEP:.4e}", f".csparam preset_stop={PRESET_STOP:.4e}",
         f".csparam leak_stop={LEAK_STOP:.4e}", ""])
     rises = BURST_START + PERIOD * np.arange(BURST_CYCLES)
@@ -166,19 +168,34 @@ def window_average(t, values, window):
     return float(np.trapezoid(values[span], t[span]) / (t[span][-1] - t[span][0]))
 
 
+def range_trips(corner):
+    """Range trips from the window deck's bisection: the lowest grid point where each flag has turned.
+
+    Each trip must sit one grid step above a point that has not turned, and the points either side
+    must agree with a single trip, or the search did not close on it.
+    """
+    points = np.loadtxt(corner.workdir / "range.dat", skiprows=1, ndmin=2)
+    if points.shape[1] != 3 or len(points) < 3:
+        raise spice.SimulationError("range.dat: no bisection points")
+    grid = np.round(points[:, 0] / RANGE_GRID).astype(int)
+    order = np.unique(grid, return_index=True)[1]
+    grid, high, low = grid[order], points[order, 1] > corner.vdd / 2, points[order, 2] > corner.vdd / 2
+    if not (low[0] and not low[-1] and high[-1] and not high[0]):
+        raise spice.SimulationError("range comparators do not trip inside 0 V to vdd")
+    trips = {}
+    for key, turned in [("range_low_v", ~low), ("range_high_v", high)]:
+        first = int(np.argmax(turned))
+        if not turned[first:].all() or grid[first] - grid[first - 1] != 1:
+            raise spice.SimulationError(f"range comparators: {key} not bracketed on the grid")
+        trips[key] = float(grid[first] * RANGE_GRID)
+    return trips
+
+
 def vctrl_parameters(corner):
     """Range trips, loop capacitor, preset time constant and leakage, from the window, preset and leak decks."""
     values = {}
 
-    # range trips from the DC sweep
-    sweep = np.loadtxt(corner.workdir / "range.dat", skiprows=1)
-    v = sweep[:, 0]
-    high = sweep[:, 1] > corner.vdd / 2
-    low = sweep[:, 2] > corner.vdd / 2
-    if not (low[0] and not low[-1] and high[-1] and not high[0]):
-        raise spice.SimulationError("range comparators do not trip inside 0 V to vdd")
-    values["range_low_v"] = float(v[np.argmax(~low)])
-    values["range_high_v"] = float(v[np.argmax(high)])
+    values.update(range_trips(corner))
 
     leak = read_wrdata(corner.workdir / "leak.dat")
     data = read_wrdata(corner.workdir / "preset.dat")
@@ -224,8 +241,10 @@ def vctrl_parameters(corner):
     t = leak["time"]
     values["leak_awake_a"] = window_average(t, leak["i(ehold_w)"], LEAK_AWAKE)
     values["leak_pump_idle_a"] = window_average(t, leak["i(ehold_c)"], LEAK_AWAKE)
-    values["leak_standby_a"] = (window_average(t, leak["i(ehold_w)"], LEAK_STANDBY)
-                                + window_average(t, leak["i(ehold_c)"], LEAK_STANDBY))
+    standby = np.loadtxt(corner.workdir / "leak_standby.dat", skiprows=1, ndmin=1)
+    if standby.shape != (2,) or not np.isfinite(standby).all():
+        raise spice.SimulationError("leak_standby.dat: no operating point in standby")
+    values["leak_standby_a"] = float(standby.sum())
     return values
 
 
@@ -245,8 +264,10 @@ def window_tables(corner):
     clocks = [driven_clock(f"tap{tap}", f"mon{tap}", rises + tap * delays / 8, PERIOD / 2, corner.vdd)
               for tap in range(10)]
     clocks.append(driven_clock("reference", "ref", rises, PERIOD / 2, corner.vdd))
-    clocks.append(f".csparam tstop={rises[-1] + 3 * PERIOD:.4e}")
+    # the last cycle read is registered half a period after the last launch
+    clocks.append(f".csparam tstop={rises[-1] + PERIOD:.4e}")
     clocks.append(f".csparam tstep={WINDOW_STEP:.4e}")
+    clocks.append(f".csparam range_grid={RANGE_GRID}")
     return [("window_clocks.spice", "\n".join(clocks) + "\n")]
 
 
@@ -309,6 +330,9 @@ def measure_parameters(corner, trims, log=print, simulate=True):
              (stage(corner, "model/leak", vctrl), corner.workdir, "leak"),
              (stage(corner, "model/preset", vctrl), corner.workdir, "preset")]
     if simulate:
+        # tables that a deck writes from its control block must not survive from an earlier run
+        for name in ["range.dat", "leak_standby.dat"]:
+            (corner.workdir / name).unlink(missing_ok=True)
         spice.run_all(jobs, workers=WORKERS)
 
     # line

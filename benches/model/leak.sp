@@ -1,4 +1,4 @@
-* kuntap leakage into a held vctrl, awake with the preset open and the pump idle, then in standby
+* kuntap leakage into a held vctrl, in standby and awake with the preset open and the pump idle
 .include header.spice
 .include cells.spice
 .include kit_cells.spice
@@ -18,9 +18,11 @@ Xbias_ref 0 ib_pd_ref ib_win_ref v_preset_ref vdd 0 kt_bias
 Xdiode_pd_ref ib_pd_ref ib_pd_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xdiode_win_ref ib_win_ref ib_win_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* leakage: awake with the preset open and the pump idle, then all in standby
-vstandby_l standby_l 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 {standby_start} 0 {standby_start + 0.1n} {vdd})
-vstandby_lb standby_lb 0 pwl(0 0 {standby_start} 0 {standby_start + 0.1n} {vdd})
+* Leakage: all in standby at the operating point, then awake through the transient with the
+* preset open and the pump idle. A standby entered in the transient leaves a discharge into
+* vctrl that still falls as 1/t after 4 us, so standby is read at DC, where it has settled.
+vstandby_l standby_l 0 dc {vdd} pwl(0 {vdd} 5n {vdd} 5.1n 0)
+vstandby_lb standby_lb 0 dc {vdd} pwl(0 0 1 0)
 Xbias_l standby_lb ib_pd_l ib_win_l v_preset_l vdd 0 kt_bias
 Xwindow_l burst_mon0 burst_mon1 burst_mon2 burst_mon3 burst_mon4 burst_mon5 burst_mon6 burst_mon7
 + burst_mon8 burst_mon9 burst_ref vctrl_w v_preset_l zero ib_win_l standby_l under_l over_l pwin_l
@@ -37,6 +39,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+op
+echo i(ehold_w) i(ehold_c) > leak_standby.dat
+echo $&i(ehold_w) $&i(ehold_c) >> leak_standby.dat
+destroy
 save i(ehold_w) i(ehold_c) v(xwindow_l.under_q) v(xwindow_l.over_q)
 tran $&tstep $&leak_stop 0 $&tstep
 wrdata leak.dat i(ehold_w) i(ehold_c) v(xwindow_l.under_q) v(xwindow_l.over_q)

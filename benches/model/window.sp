@@ -3,7 +3,7 @@
 .include cells.spice
 .include kit_cells.spice
 
-* monitor clocks mon0 to mon9 and the reference ref, one D/T a cycle, and tstop
+* monitor clocks mon0 to mon9 and the reference ref, one D/T a cycle, tstop and the range grid
 .include window_clocks.spice
 
 vdd vdd 0 {vdd}
@@ -23,10 +23,55 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-* range trips first, vctrl swept at DC with every clock low
-dc vhold 0 $&vdd_v 0.01
-wrdata range.dat v(xwindow.high) v(xwindow.low)
-destroy all
+* Range trips first, with every clock low, by bisection on a 10 mV grid of the held vctrl. At
+* ff_cold every point of a DC sweep took gmin stepping, so we solve 18 points instead of 190.
+let held = @vhold[dc]
+let grid = range_grid
+let top = floor(vdd_v / grid + 0.5)
+echo vctrl high low > range.dat
+
+* both ends
+alter vhold dc = 0
+op
+echo $&v(vctrl) $&v(xwindow.high) $&v(xwindow.low) >> range.dat
+destroy
+alter vhold dc = top * grid
+op
+echo $&v(vctrl) $&v(xwindow.high) $&v(xwindow.low) >> range.dat
+destroy
+
+* low trip, the lowest point where low has fallen
+set below = 0
+set above = "$&top"
+while $above - $below > 1
+  let middle = floor(($below + $above) / 2)
+  alter vhold dc = middle * grid
+  op
+  echo $&v(vctrl) $&v(xwindow.high) $&v(xwindow.low) >> range.dat
+  if v(xwindow.low) > vdd_v / 2
+    set below = "$&middle"
+  else
+    set above = "$&middle"
+  end
+  destroy
+end
+
+* high trip, the lowest point where high has risen
+set below = 0
+set above = "$&top"
+while $above - $below > 1
+  let middle = floor(($below + $above) / 2)
+  alter vhold dc = middle * grid
+  op
+  echo $&v(vctrl) $&v(xwindow.high) $&v(xwindow.low) >> range.dat
+  if v(xwindow.high) > vdd_v / 2
+    set above = "$&middle"
+  else
+    set below = "$&middle"
+  end
+  destroy
+end
+alter vhold dc = held
 save v(vunder) v(vover) v(pwin) i(vhold)
 tran $&tstep $&tstop 0 $&tstep
 wrdata window.dat v(vunder) v(vover) v(pwin) i(vhold)
