@@ -232,11 +232,14 @@ def _curve(parameters):
     delay = np.array(parameters.line_delay)
     measured = np.array(parameters.line_measured)
     dead = vctrl[~measured]
-    dead_below = float(dead.max()) if len(dead) else -np.inf
-    keep = measured & (vctrl > dead_below)
+    highest_dead = float(dead.max()) if len(dead) else -np.inf
+    keep = measured & (vctrl > highest_dead)
     x, y = vctrl[keep], np.log(delay[keep])
     if len(x) < 2:
         raise ValueError("line curve holds fewer than two measured points above the dead region")
+    # Below the lowest measured point nothing was measured. Where a point further down passed no
+    # edge the line is taken as dead from there, otherwise its delay is held at that point.
+    dead_below = float(x[0]) if len(dead) else -np.inf
     curve = (x, y, _pchip_slopes(x, y), dead_below)
     _CURVES[key] = (parameters, curve)
     return curve
@@ -302,11 +305,11 @@ V, V_PREVIOUS, UNDER, OVER, VALID, ERROR = range(6)
 
 @njit(cache=True)
 def _delay(v, xs, ys, ms, dead_below, scale):
-    if v <= dead_below:
+    if v < dead_below:
         return np.inf
     n = len(xs)
     if v <= xs[0]:
-        y = ys[0] + ms[0] * (v - xs[0])
+        y = ys[0]
     elif v >= xs[n - 1]:
         y = ys[n - 1] + ms[n - 1] * (v - xs[n - 1])
     else:
