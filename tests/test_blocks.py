@@ -62,3 +62,25 @@ def test_window_schedule_crosses_both_thresholds():
     ratios, rises = blocks.window_schedule()
     assert ratios.min() < 8 / 9 < 8 / 7 < ratios.max()
     assert len(ratios) == len(rises)
+
+
+def write_range(corner, rows):
+    text = "vctrl high low\n" + "".join(f"{v} {h} {l}\n" for v, h, l in rows)
+    (corner.workdir / "range.dat").write_text(text)
+
+
+def bisection_rows(low_trip, high_trip, points):
+    return [(v, 1.8 if v >= high_trip else 0.0, 0.0 if v >= low_trip else 1.8) for v in points]
+
+
+def test_range_trips_from_bisection_points(corner):
+    points = [0, 1.8, 0.9, 0.45, 0.22, 0.33, 0.39, 0.42, 0.43, 0.44, 0.9, 1.35, 1.12, 1.23, 1.29, 1.26, 1.24,
+              1.25]
+    write_range(corner, bisection_rows(0.45, 1.26, points))
+    assert blocks.range_trips(corner) == {"range_low_v": 0.45, "range_high_v": 1.26}
+
+
+def test_range_trips_fail_when_the_search_did_not_close(corner):
+    write_range(corner, bisection_rows(0.45, 1.26, [0, 1.8, 0.9, 0.45, 0.22, 1.35, 1.12, 1.26]))
+    with pytest.raises(spice.SimulationError):
+        blocks.range_trips(corner)

@@ -158,6 +158,25 @@ def test_trim_table(tmp_path):
 
 # cycles
 
+def dead_below(parameters_data, lowest):
+    """The synthetic set with every point below `lowest` marked as passing no edge."""
+    line = dict(parameters_data["line"])
+    line["measured"] = [v >= lowest for v in line["vctrl_v"]]
+    return dict(parameters_data, line=line)
+
+
+def test_line_is_dead_below_its_lowest_measured_point():
+    parameters = model.parameters_from_dict(dead_below(synthetic(), 0.77))
+    assert math.isfinite(parameters.delay(0.77, 3))
+    assert parameters.delay(0.769, 3) == math.inf
+    assert parameters.delay(0.6, 3) == math.inf
+
+
+def test_line_delay_is_held_below_the_table():
+    parameters = model.parameters_from_dict(synthetic())
+    assert parameters.delay(0.3, 3) == pytest.approx(parameters.delay(0.5, 3), rel=1e-12)
+
+
 def flags_after(parameters, vctrl, band, cycles=4):
     loop = model.Loop(parameters, 75e6, vctrl)
     flags = [loop.cycle(band, 8, preset=False, pump_en=False, standby=False) for _ in range(cycles)]
