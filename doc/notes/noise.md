@@ -16,13 +16,14 @@ bench runs the same estimate at its own lock point, loop factor and line gain, a
 **Impulse sensitivity.** One transient holds two identical open lines at the lock vctrl, each with
 its receiver, kt_vcdl_bias, combiner and output buffer. The first line takes small charge kicks
 (triangles of 20 ps or 10 ps), each on one node at its own phase of the cycle, and the second stays
-quiet. Cells 4 to 7 take 24 kicks of 2 fC between them, each cell one kick a cycle, on the starved
-stage nodes s1 and s2 (8 each) and on the restore nodes s2b and out (4 each). The shift of each
+quiet. Cells 4 to 7 take 28 kicks of 2 fC between them, each cell one kick a cycle, on the starved
+stage nodes s1 and s2 (10 each) and on the restore nodes s2b and out (4 each). The shift of each
 cell is its own tap's shift less that of the tap before it. The taps and lane 0 drive bench RC
 meters (300 ps and 100 ps), so that each crossing is read on a smooth ramp. The lane path takes 18
 kicks of 1 fC on lane edges that start at P0 to P2, ahead of every kicked cell: the pulse NAND,
 first-level gate and NOR of pulse 2 (2 each) and the output NAND and the four buffer stages (3, 3,
-2, 2 and 2), read on lane 0. The 42 kicks fall in six cycles after three warm ones. The sensitivity h(t) of a node is the shift over the charge, and between
+2, 2 and 2), read on lane 0. The 46 kicks fall in seven cycles after three warm ones. The
+sensitivity h(t) of a node is the shift over the charge, and between
 kicks it is taken as piecewise linear, closed to zero one kick spacing beyond the first and last
 kick.
 
@@ -195,3 +196,15 @@ samples lowers that integral by 10 % on s1 and 13 % on s2, which bounds the effe
 without the 1/8 of its share in the mean edge, so the eight pulse NANDs counted 64 times over and
 the combiner and output buffer read 0.17 to 0.40 ps. The lane-path kernel is now one function, and a
 test checks that eight one-edge nodes and one eight-edge node give the same white jitter.
+
+**An estimate that moves with a fraction of a millivolt.** At ff_cold two model bench runs whose
+lock vctrl differed by 0.17 mV (0.807010 and 0.807181 V, from a 0.09 % change in band 4's delay at
+v_preset) gave 10.79 and 10.15 ps. The pump transient and the `.noise` spectra agreed to four
+digits, and the whole difference came from the kick transient: with the sensitivities of one run
+and the spectra of the other the figure follows the sensitivities. The line's own part moved from
+1.24 to 1.15 ps and the bias stage, which is folded with the s1 and s2 sensitivities and weighted
+by 4.5 in amplitude, from 10.53 to 9.90 ps. So the kick transient's result scatters by about 6 %
+with the place of the edges on its time grid, which is as large as the 5 % that a change to the
+bench may move the figure. We kept the kick deck's step, warm cycles and kick count as they are
+for that reason. With two warm cycles in place of three the probe's delay moved by 87 ps from the
+second cycle to the third (13.224 and 13.311 ns at tt), so the line is not settled by the second.
