@@ -38,7 +38,8 @@ pwin from the next cycle on, and they are held low until two samples after power
 
 In standby there is no bias, so no pump, no recovery and no preset. vctrl drifts by the standby
 leakage, the flags are cleared and no edge passes, so error_s reads nan. Where the line passes no
-edge at all (vctrl below the dead point), error_s reads minus infinity and the flags read vover.
+edge at all (vctrl below the line curve's dead edge, see Parameters), error_s reads minus infinity
+and the flags read vover.
 
 ## Interface
 
@@ -68,12 +69,12 @@ capacitor's size).
 | v_preset | `v_preset_v` | preset voltage of kt_bias | kt_bias with its receiving diodes, in each line deck; the lines at v_preset follow it through a bench buffer |
 | D(v, band) | `line` | P0-to-P8 delay of the open line | open lines as in the line bench, third edge, four periods: band 3 at 0.5 V, v_preset ± 0.03 V, v_preset ± 0.08 V and 1.2 V, and every band at v_preset, in two decks of seven lines |
 | Q_pd(e) | `pdcp` | charge into vctrl in one cycle against the P8 lateness −e | the line bench's comparator deck with vctrl held at 0.85 V: 30 cycles at zero error, then 0, ±25, ±100, ±250 and ±1000 ps for six cycles each, charge of the last; trim 8, the trim table's codes, and 15 when that leaves one code |
-| θ_under, θ_over | `theta_under`, `theta_over` | window thresholds as D/T | window deck: 3 cycles at 0.8 T, 9 from 0.878 to 0.902 T, 9 from 1.131 to 1.155 T, 3 at 1.25 T (steps of 0.003 T), 200 ps maximum step |
+| θ_under, θ_over | `theta_under`, `theta_over` | window thresholds as D/T | window deck: 3 cycles at 0.8 T, 5 from 0.884 to 0.896 T, 5 from 1.137 to 1.149 T, 3 at 1.25 T (steps of 0.003 T), 200 ps maximum step |
 | I_sink, I_source | `recovery_sink_a`, `recovery_source_a` | recovery current of the window generator | the same deck, current into the held vctrl over the last cycle at 0.8 T and at 1.25 T |
 | τ_preset | `preset_tau_s` | time constant of vctrl through the preset | preset deck: kt_bias, kt_window_gen and the loop capacitor of kt_top, vctrl from 0 V, preset closed with the clocks stopped; fit of log excursion from a half to a hundredth |
 | I_leak | `leak_awake_a` | leakage into vctrl, awake | leakage deck: kt_window_gen with vctrl held at v_preset and the preset open, flags valid and clear, clocks stopped; mean over 350 to 450 ns |
-| I_leak, standby | `leak_standby_a` | leakage into vctrl in standby | the same deck, kt_window_gen and kt_pdcp with the bias, all in standby; mean over 750 to 850 ns |
-| range trips | `range_low_v`, `range_high_v` | vctrl where the range comparators add vunder and vover | window deck, before its transient: DC sweep of the held vctrl in 10 mV steps with every clock low |
+| I_leak, standby | `leak_standby_a` | leakage into vctrl in standby | the same deck, kt_window_gen and kt_pdcp with the bias, all in standby, at its operating point before the transient |
+| range trips | `range_low_v`, `range_high_v` | vctrl where the range comparators add vunder and vover | window deck, before its transient: operating points of the held vctrl with every clock low, bisected on a 10 mV grid from 0 V and vdd, the lowest grid point where each flag has turned |
 | C_loop | `c_loop_f` | loop capacitance | preset deck: the cap_mim_m3_1 on vctrl in kt_top, with its wire capacitance, charged by 1 µA |
 
 The pump's idle current in the awake leakage deck (`leak_pump_idle_a`) is recorded but not used,
@@ -83,8 +84,10 @@ window generator's settling than junction leakage. At 0.33 ps of static error a 
 does not matter to any figure.
 
 The delay of every band is its delay at v_preset times the shape of band 3 across vctrl,
-interpolated as a monotone cubic in log D and extended in log D beyond the end points. Below a
-point where no edge reached P8 within four periods, the line is taken as dead. The scaling of one
+interpolated as a monotone cubic in log D and extended in log D above the highest point. Below the
+lowest measured point the model does not extrapolate. Where a point further down passed no edge
+to P8 within its bound, as at every corner so far, the line is dead from the lowest measured point
+down. Where the table has no such point, the delay is held at the lowest measured point. The scaling of one
 band's shape to the others is an assumption of the bench, which reads the other bands at v_preset
 only to keep its time. A check outside the bench (schematic, 21 December 2026) read bands 0 and 7
 at tt and band 7 at ff_cold at v_preset ± 0.03 V. The model's delays there were within 2.1 % of
@@ -156,32 +159,37 @@ so the offset there would be about −10 ps in the transistor bench's sign.
 ## Run time
 
 Under signoff the bench runs one ngspice at a time, and `KUNTAP_WORKERS=1` does the same locally.
-The seconds of each deck below come from `python3 -m kuntap.model --corner tt` and `--corner
-ss_hot` with `KUNTAP_WORKERS=1` on 21 December 2026 (schematic), on a machine that ran six to eight
-other simulations at the time (load average 8 to 9 on 8 cores). The window deck and the noise
-estimate were run again after the last changes to them (three recovery cycles, 46 kicks), on the
-other decks' results (`--reuse-runs`), and their seconds are from that run.
+The minutes of each deck below come from `signoff sim signoff/kuntap.toml model --corner ff_cold`
+on 21 December 2026 (schematic), on a machine that ran four to six other simulations at the time,
+next to the clean-clone CI run of the same day, in which eight benches ran side by side. The
+decks that did not change took about as long in both, so the two loads were alike.
 
-| deck | time points (tt) | tt | ss_hot |
-|---|---|---|---|
-| lines0, lines1 (line bench's builder) | | 510, 532 s | 429, 453 s |
-| pdcp_trim8, pdcp_trim15 (line bench's builder) | | 309, 164 s | 299, 247 s |
-| window (range sweep, then 23 cycles) | 181 and 7139 | 201 s | 178 s |
-| leak | 1580 | 93 s | 77 s |
-| preset | 1439 | 52 s | 56 s |
-| noise probe | 1721 | 47 s | 37 s |
-| noise kicks | 5414 | 262 s | 246 s |
-| noise pump | 17071 | 118 s | 153 s |
-| noise pump_noise, sources | | 10, 101 s | 12, 92 s |
+| deck | CI run, ff_cold | this bench, ff_cold |
+|---|---|---|
+| lines0, lines1 (line bench's builder) | 4.2, 2.1 min | 4.0, 2.3 min |
+| pdcp_trim1, pdcp_trim8 (line bench's builder) | 2.5, 2.3 min | 2.3, 1.9 min |
+| window (range trips, then the transient) | 14 and 6 min | 4.7 min in all |
+| leak | 1.3 min | 1.7 min |
+| preset | 0.8 min | 1.2 min |
+| noise probe, kicks, pump | 0.4, 5.4, 2.5 min | 0.7, 6.4, 2.4 min |
+| noise pump_noise, sources | 0.2, 2.1 min | 0.3, 2.5 min |
+| bench as signoff reports it | 43.8 min | 30.5 min |
 
-In the last CI run at tt the vctrl deck took 23 minutes, the window deck 25 and the noise
-estimate about 10, with 2333, 29435 and 25227 (pump) time points. The model's own decks now take
-14.7 minutes at tt and 14.2 at ss_hot at this load. The bench's budget is 6 core-minutes a
-corner on an idle machine, of which the line and comparator decks are to take about 2, so the
-model's own decks are over the 4 left to them at this load. The load slowed every deck by an
-amount that was not measured, and no idle machine was at hand to run them on. The kicks, the pump
-transient and the window deck take most of the time. They hold 380 to 940 transistors, which
-cost 7 ms (pump) to 48 ms (kicks) a time point here, and the window generator alone has 616. The model
+The range trips now take about a minute at ff_cold, and the window transient 17 cycles in place of
+27 (4679 time points). The leak deck's transient stops at 460 ns instead of 860 ns, but its
+minutes are mostly the kit's model load and the operating points. The bench is still over the 12
+minutes a corner that CI can give it. The line and comparator decks, built by the line bench's
+own code, take 10 minutes, and the noise estimate 12. Two cuts of the kick transient were
+dropped before a full run. With two warm cycles in place of three the line is not yet settled
+(its delay moves by 87 ps from the second cycle to the third at tt), and 8 kicks in place of 10 on
+s1 and s2 moved the estimate by 5 % at tt in an earlier run (see the noise notes). The line points
+in one deck of fourteen in place of two of seven saved a model load, but moved the lock vctrl by
+0.17 mV and the jitter estimate by 6 % at ff_cold, so they stay in two decks. The fourteen
+`.noise` runs are already one ngspice run. Each one repeats the operating point, which needs gmin
+stepping at ff_cold, and that takes most of their 2.5 minutes.
+
+The kicks, the pump transient and the window deck hold 380 to 940 transistors, which cost 7 ms
+(pump) to 48 ms (kicks) a time point here, and the window generator alone has 616. The model
 itself takes under a second once numba has compiled it (about 10 s the first time, cached after).
 
 ## Failures met
@@ -230,6 +238,35 @@ decks instead of four, and the range comparator's deck is gone.
 K_pd = 37.6 µA at a 20 ps step, 36.7 µA at 50 ps and 34.6 µA at 33 ps. The current into the held
 vctrl rings under trap, and K_pd comes from the difference of two cycle charges of a few
 femtocoulombs. The run keeps its 20 ps step.
+
+**A DC sweep that stepped gmin at every point.** The range trips came from a DC sweep of the held
+vctrl in 190 steps of 10 mV. At ff_cold every point needed dynamic gmin stepping (190 notes in
+the log against 9 at tt), and the sweep took 14 minutes of the 20 that the window deck took in
+the clean-clone CI run. The deck now solves both ends and bisects each trip on the same grid,
+18 operating points in all, which gave the same trips at tt (0.45, 1.26 V) and ff_cold (0.48,
+1.32 V) in 27 s and 62 s of the whole run. A trip that is not bracketed by a point one grid step
+below fails the bench.
+
+**Standby leakage read in a discharge.** The standby leakage was the mean over 750 to 850 ns, 250
+ns after standby began. The current into the held vctrl was still falling there, roughly as 1/t:
+at tt it read 0.42 nA at 750 ns, 0.16 nA at 1 µs and 0.014 nA at 4.5 µs in a run held to 4.5 µs.
+It is the discharge of the window generator's nodes after the standby edge, about 0.1 fC in all,
+not a leakage. The deck now reads standby at its operating point, with the window generator,
+the pump and their bias all in standby, and the transient stops after the awake read. At tt the
+reading moved from +0.353 nA to −0.004 nA (the pump's −3.8 pA and −0.15 pA of the window
+generator).
+
+**Delay extrapolated below the measured table.** Between the lowest measured point of the shape
+band (v_preset − 0.03 V) and the dead point below it (v_preset − 0.08 V), the model extended the
+curve in log D with the slope of its lowest interval, so the bands' reach and the relock start
+leaned on delays that no run had read. The line is now dead below the lowest measured point. On
+the committed sets this raised the lowest reference that some band reaches from 30.1 MHz (band 7
+at ff_cold) to 38.6 MHz (band 7 at ss_hot), so the logic bench's unreachable reference below every
+band moves from 24.1 to 30.9 MHz. The drift targets of bands 0 and 1, which lie below their reach,
+move too (band 0 at tt from 53.8 to 67.1 MHz), while the drift case's band 4 keeps 220.4 MHz. The
+relock figure fell from 0.99 to 0.91 µs at tt and from 1.09 to 1.05 µs at ss_hot, because a
+delay of θ_over·T is now met at the lowest measured point of band 3. ff_cold, on band 4, does
+not move.
 
 ## Differences from the circuits
 
