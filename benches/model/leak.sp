@@ -20,7 +20,7 @@ Xdiode_win_ref ib_win_ref ib_win_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58
 
 * Leakage: all in standby at the operating point, then awake through the transient with the
 * preset open and the pump idle. A standby entered in the transient leaves a discharge into
-* vctrl that still falls as 1/t after 4 us, so standby is read at DC, where it has settled.
+* vctrl that still falls roughly as 1/t after 4 us, so standby is read at DC, where it has settled.
 vstandby_l standby_l 0 dc {vdd} pwl(0 {vdd} 5n {vdd} 5.1n 0)
 vstandby_lb standby_lb 0 dc {vdd} pwl(0 0 1 0)
 Xbias_l standby_lb ib_pd_l ib_win_l v_preset_l vdd 0 kt_bias
