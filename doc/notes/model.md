@@ -266,7 +266,10 @@ band moves from 24.1 to 30.9 MHz. The drift targets of bands 0 and 1, which lie 
 move too (band 0 at tt from 53.8 to 67.1 MHz), while the drift case's band 4 keeps 220.4 MHz. The
 relock figure fell from 0.99 to 0.91 µs at tt and from 1.09 to 1.05 µs at ss_hot, because a
 delay of θ_over·T is now met at the lowest measured point of band 3. ff_cold, on band 4, does
-not move.
+not move. The logic bench (`python3 -m kuntap.logic`, 21 December 2026) gave the same result
+before and after the change: no failures, band_fail flagged once, and the same three listed misses
+(unreachable_50mhz, unreachable_100mhz and drift_out_of_band). The cases below every band still
+end in band_fail at their new reference.
 
 ## Differences from the circuits
 
