@@ -175,6 +175,14 @@ decks that did not change took about as long in both, so the two loads were alik
 | noise pump_noise, sources | 0.2, 2.1 min | 0.3, 2.5 min |
 | bench as signoff reports it | 43.8 min | 30.5 min |
 
+At tt the same bench took 21.0 minutes (lines 2.0 and 1.4, comparator 1.9 and 1.7, window 3.2,
+leak 1.4, preset 1.2 and the noise estimate 8.1). The figures of both runs agree with the CI run
+apart from relock at tt (0.92 µs against 0.99, from the line held dead below its table) and
+parameter_drift_pct, which reads 101 % at both corners because the committed sets still hold the
+standby leakage read in the discharge. Without that key the largest drift is 0.31 % at tt and
+4.1 % at ff_cold, in the comparator's charge at trim 8, as in the CI run. rj_rms_ps read 9.133 and
+10.789 ps, as in the CI run.
+
 The range trips now take about a minute at ff_cold, and the window transient 17 cycles in place of
 27 (4679 time points). The leak deck's transient stops at 460 ns instead of 860 ns, but its
 minutes are mostly the kit's model load and the operating points. The bench is still over the 12
