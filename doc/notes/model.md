@@ -180,7 +180,7 @@ leak 1.4, preset 1.2 and the noise estimate 8.1). The figures of both runs agree
 apart from relock at tt (0.92 µs against 0.99, from the line held dead below its table) and
 parameter_drift_pct, which reads 101 % at both corners because the committed sets still hold the
 standby leakage read in the discharge. Without that key the largest drift is 0.31 % at tt and
-4.1 % at ff_cold, in the comparator's charge at trim 8, as in the CI run. rj_rms_ps read 9.133 and
+4.1 % at ff_cold, in the comparator's charges, as in the CI run. rj_rms_ps read 9.133 and
 10.789 ps, as in the CI run.
 
 The range trips now take about a minute at ff_cold, and the window transient 17 cycles in place of
