@@ -51,8 +51,9 @@ xsus su standby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xsui vp su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- v_preset: replica of the line's V-to-I stage at 108 uA ----
-* Twice the stage of kt_vcdl_bias (four nmos units, two resistor units in parallel) at twice
-* its 54 uA nominal current, so the line's starving current at v_preset is the band's nominal.
+* A quarter of the stage of kt_vcdl_bias (four of its sixteen nmos units, two of its eight
+* resistor units) at a quarter of its 432 uA nominal current, so the line's starving current at
+* v_preset is the band's nominal.
 * The source is then about R/2 + 1/gm, near 1.5 kOhm at tt.
 * reference, 108 uA, near eleven times xmp2 at half its length and trimmed in width
 * At l=2 this mirror would load vp with about 3 pF and slow the restart past 250 ns, so it runs
