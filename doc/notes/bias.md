@@ -42,3 +42,12 @@ replica's mirror now runs at l=1 (two devices of w=36), a quarter of that gate a
 restart reads 113 to 146 ns over the corners. The shorter devices carry about a fifth more current
 than the same W/L at l=2, so their width was trimmed to give 108 uA (107.8 uA at tt, within 3 %
 at every corner).
+
+**The replica after the V-to-I stage grew.** kt_vcdl_bias is now eight times its first size at
+the same current density (see the line notes), so the replica, whose devices did not change, is
+a quarter of the stage at a quarter of its 432 uA nominal rather than twice the stage at twice its
+current. v_preset therefore stays where it was. The line bench under `signoff sim` (schematic,
+21 Dec 2026) read 0.7936, 0.7834 and 0.8051 V at tt, ss_hot and ff_cold, and band search
+accepted band 3 at tt and ss_hot and band 4 at ff_cold, as before. A replica at the stage's full
+size would draw about 0.6 mW more for nothing, and the mirror that feeds it would load vp with
+four times the gate and slow the restart again.

@@ -258,6 +258,107 @@ minutes, and read 0.7859 V where the band table gives 0.7854 V.
 kuntap.window deck NAME --corner C` places the corner's header in build/run/blocks/NAME/C and runs
 the deck there, in place of `cd benches/blocks && ngspice -b NAME_tt.sp`.
 
+## Bias stage noise set the random jitter
+
+The first V-to-I stage ran about 51 uA at lock through one pmos diode of 10.5 um, and half of that
+current through one nmos diode of 1.75 um, so the twenty starving devices of each kind hung from
+mirror ratios of 5.33 and 8. The flicker of those small devices reached every cell at once. The
+model bench of the last clean-clone CI run estimated 9.13, 7.01 and 10.79 ps of random jitter at
+tt, ss_hot and ff_cold, over the 8 ps limit, and nearly all of it came through vbp and vbn. We ran
+`.noise` on the stage alone, with one cell's starving pmos and nmos as its load, and read each
+device's share of the cell current's noise from 10 kHz to 40 MHz, weighted by a high-pass at
+2.5 MHz in place of the loop. The nmos diode gave by far the most,
+then the copy pmos, the pmos diode, the resistor and the input devices.
+
+**Fix.** Flicker falls with gate area, and at a fixed current density the transfer to the cells
+stays where it was. Every device of the stage is therefore repeated. The input side is eight times
+the first stage (sixteen 14 um input units over eight resistor units, eight 10.5 um diode units),
+and the vbn branch sixteen times (sixteen 5.25 um copy units into sixteen 1.75 um nmos diode
+units), so that branch now carries the whole stage current. The nmos diode keeps its narrow units
+because a 1.75 um device carries about a quarter more current per width than a 14 um one: two
+14 um diodes in place of the sixteen narrow ones cut the cells' nmos current by 22 %. In DC sweeps
+of the stage with one cell's starving pair as load (schematic, 21 Dec 2026) the starving currents
+from 0.7 to 0.9 V agree with the first stage within 0.1 uA at tt, ss_hot and ff_cold. The stage
+draws 893 uA at 0.8 V at tt against 83 uA, about 1.5 mW more.
+
+**Wide diodes passed the white noise.** With the first rail capacitors (attempt A below) the bias
+share fell only from 9.5 to 5.1 ps at tt. The diodes' larger transconductance had moved the rails'
+pole up by about eight times, and the white noise of the stage, which the first stage's slow rails
+had cut off, now reached the cells well above 100 MHz (at 1 GHz the bias part of the noise at s1 read
+about fifty times that of the first stage) and was folded into the band at every reference
+harmonic. Of the 5.1 ps, 4.5 ps lay between 10 and 37.5 MHz. Six 1.8 pF MIM units on
+vbp and eight on vbn (attempt B, the design now in kt_vcdl_bias) bring the settling back to about
+half that of the first stage. A smaller stage with more capacitance would cut the white share
+alike, but not the flicker.
+
+| attempt | rj at tt (bias stage) | rj at ff_cold (bias stage) | rj at ss_hot (bias stage) | K_dl tt, ff_cold, ss_hot |
+|---|---|---|---|---|
+| first stage | 9.77 ps (9.46 ps) | 9.86 ps (9.60 ps) | 6.82 ps (6.49 ps) | 56.2, 68.4, 36.6 ns/V |
+| A: eight and sixteen times, first capacitors | 5.57 ps (5.07 ps) | 5.43 ps (4.96 ps) | | 56.2, 66.8 ns/V |
+| B: as A, six and eight capacitor units | 3.75 ps (3.01 ps) | 4.06 ps (3.38 ps) | 3.15 ps (2.38 ps) | 56.2, 67.0, 37.8 ns/V |
+
+These are model estimates from the schematic (21 Dec 2026), made with the functions of
+kuntap.noise at a loop factor of 0.2, in band 3 at 0.7854 V (tt) and 0.788 V (ss_hot) and in band
+4 at 0.8075 V (ff_cold), the lock points of the line bench. K_dl is the module's probe secant over
+10 mV. The line cells' share stays at 2.1 to 2.2 ps at tt and ff_cold and 1.85 ps at ss_hot, and
+the pump's at 0.66 to 0.93 ps. The loop factors 0.15 and 0.25 move every figure by less than
+0.1 ps. The runs went through a script of our own because `python3 -m kuntap.noise` cannot
+finish as written (see the noise notes).
+
+The bias must not add a slow pole to the loop. We stepped vctrl by 10 mV from the lock point in a
+one-line deck with the idle line in band 3 as the load and read the time to 90 % and 98 % of the
+final change of each rail (schematic, 21 Dec 2026).
+
+| rail, to 90 % and 98 % | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vbp, first stage | 20.8, 34.6 ns | 23.7, 38.6 ns | 16.8, 28.4 ns |
+| vbn, first stage | 28.7, 41.9 ns | 32.8, 45.9 ns | 23.1, 34.8 ns |
+| vbp, attempt A | 2.9, 5.0 ns | | |
+| vbn, attempt A | 3.4, 5.4 ns | | |
+| vbp, attempt B | 8.4, 14.3 ns | 10.2, 17.3 ns | 6.3, 10.8 ns |
+| vbn, attempt B | 14.3, 21.4 ns | 17.7, 26.4 ns | 10.6, 15.8 ns |
+
+The first stage needed two to three reference periods to settle, which is the three-period wait
+before a read edge that the band table of the line bench keeps. Attempt B settles in about half
+that time at every corner.
+
+In the line bench under `signoff sim` (schematic, 21 Dec 2026) the new stage reads these.
+
+| figure | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| v_preset | 0.7936 V | 0.7834 V | 0.8051 V | |
+| lowest acquirable output | 355.0 MHz | 339.7 MHz | 389.3 MHz | at most 500 MHz |
+| highest acquirable output | 1198.4 MHz | 1143.2 MHz | 1294.2 MHz | at least 700 MHz |
+| least band overlap | 21.5 % | 18.8 % | 22.7 % | at least 10 % |
+| lock vctrl, K_dl | 0.7866 V, 57.2 ns/V (band 3) | 0.7889 V, 38.6 ns/V (band 3) | 0.8079 V, 71.7 ns/V (band 4) | |
+
+Against the earlier runs of the bench (0.7854 V and 55.2 ns/V at tt, 0.788 V and 38.8 ns/V at
+ss_hot, 0.8075 V and 70.6 ns/V at ff_cold) the gain at lock moved by +3.6, -0.5 and +1.6 %, so the
+committed trim table still holds. Every row stays met.
+
+The loop bench under `signoff sim` (schematic for the transistor figures, the model on the
+committed parameter sets, 21 Dec 2026) read these. The lock probe gave K_dl at lock of 62.1 ns/V
+at tt against 63 ns/V with the first stage.
+
+| figure | tt | ff_cold |
+|---|---|---|
+| band, trim, lock vctrl | 3, 8, 0.7861 V | LOOPFF_BAND |
+| locked | 1 | LOOPFF_LOCKED |
+| static_phase_error_ps | 0.24 | LOOPFF_SPE |
+| dj_pp_ps | 7.49 | LOOPFF_DJ |
+| power_mw | 4.579 | LOOPFF_POWER |
+| time constant after the step, transistors against model | 2.85 against 3.44 cycles | LOOPFF_TAU |
+| tau_error_pct | 20.4 | LOOPFF_TAUERR |
+
+**The transistor loop now settles faster than the model.** At tt the error after the +0.5 % step
+fell by about 0.70 a cycle (-78.7, -71.9, -52.4, -37.0, -23.1 and -10.5 ps), where the clean-clone
+CI run with the first stage fitted 3.60 cycles against the model's 3.44. The model's sampled loop
+has no pole between vctrl and the cells. A decay of 0.70 a cycle is a loop factor near 0.30, over
+the 0.25 that the trim table aims at. Our reading is that the transistor loop's own factor was
+this high before as well, and that the first stage's slow rails held its settling near the
+model's. This has not been traced further, and the parameter sets have not been measured again
+with the new stage.
+
 ## Open points
 
 At ss_hot the gain at lock is lower than at the other corners. There the switching devices in
@@ -272,8 +373,9 @@ reached the step within about 12 cycles and then crept by 5 to 10 ps over the ne
 wander (6.0 and 10.7 ps) failed the 5 ps of the lock definition and the run reads unlocked. The
 error fell by about 0.81 a cycle after the start slew and 0.85 after the +0.5 % step, a loop factor
 of 0.15 to 0.19 at trim 8. Power in lock was 3.15 mW against 3.34 mW with the first line. The
-slow creep has not been traced. The bias mirrors settle within about a cycle by hand estimate, so
-they are a suspect only once measured.
+slow creep has not been traced. The bias mirrors were first thought to settle within about a
+cycle, but the step deck in "Bias stage noise set the random jitter" shows that the first stage's
+rails took two to three periods, so they remain a suspect for that run.
 
 The loop bench's own line probe reads the line at 0.8, 0.9 and 1.0 V and asks for the start
 delay (T - 650 ps) between them. With the new line band 3 locks at about 0.786 V at tt, so the

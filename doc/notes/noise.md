@@ -195,3 +195,37 @@ samples lowers that integral by 10 % on s1 and 13 % on s2, which bounds the effe
 without the 1/8 of its share in the mean edge, so the eight pulse NANDs counted 64 times over and
 the combiner and output buffer read 0.17 to 0.40 ps. The lane-path kernel is now one function, and a
 test checks that eight one-edge nodes and one eight-edge node give the same white jitter.
+
+## Estimate with the wider V-to-I stage
+
+kt_vcdl_bias is now eight times its first size on the input side and sixteen times on the vbn
+branch, with six and eight MIM units on its rails (the line notes give the design, its attempts
+and its settling). These figures are model estimates from the schematic, made on 21 December 2026
+with the functions of kuntap.noise at a loop factor of 0.2, in band 3 at 0.7854 V (tt) and
+0.788 V (ss_hot) and in band 4 at 0.8075 V (ff_cold), the lock points of the line bench. The
+first stage was run the same way for comparison.
+
+| figure | tt, first stage | tt | ss_hot, first stage | ss_hot | ff_cold, first stage | ff_cold |
+|---|---|---|---|---|---|---|
+| line gain K_dl at lock | 56.2 ns/V | 56.2 ns/V | 36.6 ns/V | 37.8 ns/V | 68.4 ns/V | 67.0 ns/V |
+| line cells | 2.29 ps | 2.08 ps | 1.89 ps | 1.85 ps | 2.15 ps | 2.15 ps |
+| pump and vctrl | 9.49 ps | 3.12 ps | 6.56 ps | 2.55 ps | 9.62 ps | 3.44 ps |
+| of which kt_vcdl_bias | 9.46 ps | 3.01 ps | 6.49 ps | 2.38 ps | 9.60 ps | 3.38 ps |
+| of which the pump | 0.79 ps | 0.79 ps | 0.93 ps | 0.93 ps | 0.66 ps | 0.66 ps |
+| combiner and output buffer | 0.08 ps | 0.06 ps | 0.09 ps | 0.08 ps | 0.06 ps | 0.06 ps |
+| random jitter, a = 0.2 | 9.77 ps | 3.75 ps | 6.82 ps | 3.15 ps | 9.86 ps | 4.06 ps |
+| random jitter, a = 0.15 and 0.25 | 9.78, 9.78 ps | 3.69, 3.81 ps | 6.82, 6.85 ps | 3.09, 3.23 ps | 9.86, 9.89 ps | 4.01, 4.12 ps |
+
+The worst corner is now ff_cold at 4.12 ps with a = 0.25, against the 8 ps limit. The bias stage
+is still the largest source at every corner, and most of what is left of it lies between 10 and
+37.5 MHz, well above the loop's bandwidth (2.52 of the 3.12 ps of pump and vctrl at tt, 2.84 of
+3.44 ps at ff_cold). The model bench has not been run with the new stage, so
+its own estimate (9.13, 7.01 and 10.79 ps in the last clean-clone CI run) is still that of the
+first stage.
+
+The probe deck always writes probe.dat, while the module's main reads probe_step.dat after the
+step probe of `--vctrl` (and probe0.dat and so on in its lock search), so `python3 -m kuntap.noise`
+cannot finish as written. A script of ours that took the same steps stopped there on the missing
+file. These runs therefore went through a short script that calls probe_deck, read_probe and
+random_jitter of the module in the same order and reads probe.dat after each probe. The module
+itself was not run.
