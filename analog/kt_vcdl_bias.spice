@@ -5,7 +5,7 @@
 Xin run standby vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 Xip run standby vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
-* V-to-I stage, about 430 uA at the lock point
+* V-to-I stage, about 410 uA at the lock point and 432 uA at v_preset
 * The stage is eight times the first one, with the same current density, so the transfer to the
 * cells is unchanged while the flicker of every device falls with its gate area. The replica in
 * kt_bias that sets v_preset repeats these units, so keep the two alike.
