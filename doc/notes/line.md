@@ -337,26 +337,28 @@ ss_hot, 0.8075 V and 70.6 ns/V at ff_cold) the gain at lock moved by +3.6, -0.5 
 committed trim table still holds. Every row stays met.
 
 The loop bench under `signoff sim` (schematic for the transistor figures, the model on the
-committed parameter sets, 21 Dec 2026) read these. The lock probe gave K_dl at lock of 62.1 ns/V
-at tt against 63 ns/V with the first stage.
+committed parameter sets, 21 Dec 2026) read these. The lock probe gave K_dl at lock of 62.1 and
+68.1 ns/V at tt and ff_cold, against about 63 and 70 ns/V with the first stage.
 
 | figure | tt | ff_cold |
 |---|---|---|
-| band, trim, lock vctrl | 3, 8, 0.7861 V | LOOPFF_BAND |
-| locked | 1 | LOOPFF_LOCKED |
-| static_phase_error_ps | 0.24 | LOOPFF_SPE |
-| dj_pp_ps | 7.49 | LOOPFF_DJ |
-| power_mw | 4.579 | LOOPFF_POWER |
-| time constant after the step, transistors against model | 2.85 against 3.44 cycles | LOOPFF_TAU |
-| tau_error_pct | 20.4 | LOOPFF_TAUERR |
+| band, trim, lock vctrl | 3, 8, 0.7861 V | 4, 1, 0.8080 V |
+| locked | 1 | 1 |
+| static_phase_error_ps | 0.24 | 0.92 |
+| dj_pp_ps | 7.49 | 9.96 |
+| power_mw | 4.579 | 5.063 |
+| time constant after the step, transistors against model | 2.85 against 3.44 cycles | 4.45 against 3.46 cycles |
+| tau_error_pct | 20.4 | 22.2 |
 
-**The transistor loop now settles faster than the model.** At tt the error after the +0.5 % step
-fell by about 0.70 a cycle (-78.7, -71.9, -52.4, -37.0, -23.1 and -10.5 ps), where the clean-clone
-CI run with the first stage fitted 3.60 cycles against the model's 3.44. The model's sampled loop
-has no pole between vctrl and the cells. A decay of 0.70 a cycle is a loop factor near 0.30, over
-the 0.25 that the trim table aims at. Our reading is that the transistor loop's own factor was
-this high before as well, and that the first stage's slow rails held its settling near the
-model's. This has not been traced further, and the parameter sets have not been measured again
+**Model agreement missed at tt and ff_cold.** At tt the error after the +0.5 % step fell by
+about 0.70 a cycle (-78.7, -71.9, -52.4, -37.0, -23.1 and -10.5 ps) and the fit gave 2.85 cycles,
+where the clean-clone CI run with the first stage fitted 3.60 against the model's 3.44. A decay of
+0.70 a cycle is a loop factor near 0.30, over the 0.25 that the trim table aims at. At ff_cold the
+fit gave 4.45 cycles against 4.34 in that CI run, so the faster rails did not speed the loop there.
+Each fit rests on 13 errors with a few picoseconds of scatter (-31.0 and -30.9 ps in two
+successive cycles at ff_cold). The model's sampled loop has no pole between vctrl and the cells,
+so the first stage's rails, which took two to three periods, are the change that the model cannot
+follow, but the cause has not been traced, and the parameter sets have not been measured again
 with the new stage.
 
 ## Open points
