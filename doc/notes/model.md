@@ -183,6 +183,10 @@ standby leakage read in the discharge. Without that key the largest drift is 0.3
 4.1 % at ff_cold, in the comparator's charges, as in the CI run. rj_rms_ps read 9.133 and
 10.789 ps, as in the CI run.
 
+With the planted loop-capacitor fault applied to a copy of the tree, `signoff sim` of the model
+bench at tt read bandwidth_mhz = 0.678 (a = 0.055) against at least 1.5, and relock_us = 2.120
+against at most 2, 12.4 minutes into the run, before the noise estimate.
+
 The range trips now take about a minute at ff_cold, and the window transient 17 cycles in place of
 27 (4679 time points). The leak deck's transient stops at 460 ns instead of 860 ns, but its
 minutes are mostly the kit's model load and the operating points. The bench is still over the 12
