@@ -361,6 +361,16 @@ so the first stage's rails, which took two to three periods, are the change that
 follow, but the cause has not been traced, and the parameter sets have not been measured again
 with the new stage.
 
+One more loop run at tt tried sixteen MIM units on each rail in place of six and eight, which
+brings the settling back to that of the first stage (vbp 19.3 and 32.3 ns, vbn 29.8 and 42.8 ns to
+90 % and 98 %, the vbn figures 2 to 4 % slower). Under `signoff sim` (schematic, 21 Dec 2026, run
+from a copy of the tree) it read 3.12 against 3.44 cycles (tau_error_pct 10), locked, a static
+error of 3.51 ps, dj_pp_ps 5.82 and 4.579 mW, with K_dl 56.8 ns/V in the lock probe. The noise
+estimate with its `.noise` deck and the sensitivities of attempt B gave 3.19 ps at tt (bias stage
+2.29 ps). So the rails' settling does move the loop's time constant at tt. This variant was not
+taken, because its vbn rail is a little slower than the first stage's, and neither the line bench
+nor ff_cold has been run with it.
+
 ## Open points
 
 At ss_hot the gain at lock is lower than at the other corners. There the switching devices in
