@@ -238,3 +238,15 @@ above, so ff_cold is still over the 20 minutes we aim for. Under signoff's setti
 short run costs about 65 s of core time a reference cycle, and in the side-by-side pair above it
 cost 64 s under signoff against 46 s outside. Most of the time is the short run's device evaluation,
 which the number of cycles and the simulator settings set.
+
+**How much of a vctrl change the next edge sees.** The model splits each cycle's delay between the
+vctrl before and after the pump's charge with a fixed share of 6/8. On 21 December 2026 the open
+line of the line bench (one line with kt_vcdl_bias of the wider stage, band 4, ff_cold, 100 ps step)
+was held at 0.808 V and vctrl stepped by -2 mV over 1 ns, centred 1.25 ns after the launch of one
+edge, which is where the comparator delivers its charge at that corner. That edge saw 0.61 of the
+final delay change (158 ps), the next one 0.93, and the third all of it. So the share is nearer 0.6
+than 0.75 at ff_cold, and a small part of the change reaches only the second edge. In the model on
+the present parameter sets, a share of 0.6 shortens the fitted time constant from 3.23 to 3.06
+cycles at ff_cold, away from the transistors' 4.04, so the share alone does not explain the miss
+there. The comparator transfer's dependence on the time step (pdcp notes) is the larger effect.
+This measurement is not part of any bench yet.

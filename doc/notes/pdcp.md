@@ -218,3 +218,31 @@ rose to +337 ps in cycle 17 and fell back to +30 ps by cycle 26, about what DR-2
 (+407 ps and one cycle of vunder). The remaining part of that fix, taking no flag from a sample
 that follows a long period, belongs to kt_window_gen and is not in this change. The same run also
 showed a 4.7 mV fall of vctrl in its first cycle, before the comparator's first window in cycle 3.
+
+## Fault: the transfer moves with the simulator's time step
+
+At ff_cold, trim 1 and vctrl 0.808 V, the block deck of the line bench (`line.pdcp_deck`) was run
+three times on 21 December 2026 (schematic, kit start-up settings) with the errors that the
+transistor loop saw after its period step in that day's clean-clone CI run, first each for one
+cycle as in the loop, then each held for three cycles as the model's block run does. Only the
+largest time step changed between the runs. Charge a cycle, one cycle and held:
+
+| error | 50 ps step | 33 ps step | 10 ps step | in the loop (33 ps), from vctrl |
+|---|---|---|---|---|
+| -70.4 ps | -3.00, -3.10 fC | -3.89, -4.01 fC | -3.45, -3.56 fC | -3.26 fC |
+| -47.4 ps | -2.30, -2.42 fC | -2.63, -2.62 fC | -2.50, -2.48 fC | -2.19 fC |
+| -31.0 ps | -1.41, -1.30 fC | -1.57, -1.50 fC | -1.76, -1.74 fC | -1.69 fC |
+| -17.5 ps | -0.54, -0.60 fC | -0.78, -0.81 fC | -1.11, -1.09 fC | -0.90 fC |
+| -12.8 ps | -0.98, -0.93 fC | -0.90, -0.86 fC | -0.92, -0.91 fC | |
+| -6.3 ps | -0.48, -0.47 fC | -0.44, -0.43 fC | -0.61, -0.60 fC | |
+
+The one-cycle and held charges agree within a few percent, so the comparator carries no memory
+from one cycle to the next that matters to the model. The transfer itself does move with the step.
+At 50 and 33 ps it is not even monotonic (-12.8 ps gives more charge than -17.5 ps), while at 10 ps
+it is smooth at about 44 uA. The comparator turns the time between two edges into charge, and with
+edges of 50 to 100 ps and a step of 33 to 50 ps the place of each edge on the time grid sets a
+part of the result. Both the model's block run (50 ps) and the transistor loop (33 ps) carry this
+error, so the model agreement row compares two numerically different comparators. A convergence
+run at 10 and 5 ps, and a cheaper block run (one cycle an error, a short settle, since the memory
+is small), are the next steps. The 10 ps run took about 14 minutes for 56 cycles with the CI run
+beside it.
