@@ -255,5 +255,5 @@ run again at tt with other stimuli (a start below the line's working range, 87.5
        trim code and lock vctrl of the band that band search takes.
      - Block runs recorded in ``doc/notes/loop_factor.md`` (three attempts), the line bench's
        transfer at each corner's trim, and the model bench in the clean-clone CI run of 21
-       December: loop factor 0.219, 0.140 and 0.190 and bandwidth 2.97, 1.81 and 2.52 MHz at tt,
-       ss_hot and ff_cold (model).
+       December (commit 9ccf6a2, with the wider V-to-I stage): loop factor 0.218, 0.144 and 0.186
+       and bandwidth 2.95, 1.86 and 2.47 MHz at tt, ss_hot and ff_cold (model).

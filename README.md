@@ -32,33 +32,38 @@ Every figure names its run. "Schematic" means the hand-written transistor netlis
 simulated with junction areas and estimated wire loads; no block is drawn yet. "Model" means the
 reference-cycle model of `kuntap/model.py` on parameters measured from those netlists.
 
-The figures below come from the clean-clone CI run of 21 December 2026 (commit 2c90201, the
-present design with the RC-window comparator and the varactor loop capacitor), under signoff's own
-header, netlist and simulator settings. The same benches run outside signoff on the same day read
-the transistor time constants as 15.3, 8.1 and 8.5 % off the model, and the other figures within a
-few percent of these.
+The figures below come from the clean-clone CI run of 21 December 2026 (commit 9ccf6a2, the
+present design with the wider V-to-I stage, the RC-window comparator and the varactor loop
+capacitor), under signoff's own header, netlist and simulator settings.
 
 | figure | tt | ss_hot | ff_cold | limit | run |
 |---|---|---|---|---|---|
-| lowest acquirable output | 357.2 MHz | 342.0 MHz | 390.2 MHz | at most 500 MHz | line bench, schematic |
-| highest acquirable output | 1208.3 MHz | 1146.7 MHz | 1297.5 MHz | at least 700 MHz | line bench, schematic |
-| least band overlap | 19.9 % | 20.0 % | 22.3 % | at least 10 % | line bench, schematic |
+| lowest acquirable output | 355.0 MHz | 339.7 MHz | 389.3 MHz | at most 500 MHz | line bench, schematic |
+| highest acquirable output | 1198.4 MHz | 1143.2 MHz | 1294.2 MHz | at least 700 MHz | line bench, schematic |
+| least band overlap | 21.5 % | 18.8 % | 22.7 % | at least 10 % | line bench, schematic |
 | band and trim at 75 MHz | 3, 8 | 3, 8 | 4, 1 | | line and loop benches |
-| K_dl at the lock point | 54.4 ns/V | 38.7 ns/V | 70.6 ns/V | | line bench, schematic |
+| K_dl at the lock point | 57.2 ns/V | 38.6 ns/V | 71.7 ns/V | | line bench, schematic |
 | K_pd at the band's trim | 56.0 uA | 53.7 uA | 51.4 uA | about 40 uA (design) | line bench, schematic |
-| comparator offset | 5.5 ps | 5.6 ps | 5.6 ps | | line bench, schematic |
+| comparator offset | 5.6 ps | 5.6 ps | 5.7 ps | | line bench, schematic |
 | comparator latency | 1.65 ns | 2.02 ns | 1.25 ns | 1.5 ns (design) | line bench, schematic |
-| loop factor | 0.219 | 0.140 | 0.190 | 0.15 to 0.25 (design) | model bench, model |
-| bandwidth | 2.97 MHz | 1.81 MHz | 2.52 MHz | 1.5 to 4.5 MHz | model bench, model |
+| loop factor | 0.218 | 0.144 | 0.186 | 0.15 to 0.25 (design) | model bench, model |
+| bandwidth | 2.95 MHz | 1.86 MHz | 2.47 MHz | 1.5 to 4.5 MHz | model bench, model |
 | overshoot | 0 % | 0 % | 0 % | none | model bench, model |
-| relock from standby | 0.99 us | 1.09 us | 1.09 us | at most 2 us | model bench, model |
-| cold lock | 1.33 us | 1.35 us | 1.31 us | at most 40 us (stretch) | model bench, model |
-| random jitter | 9.13 ps | 7.01 ps | 10.79 ps | at most 8 ps rms | model bench, model estimate |
+| relock from standby | 0.92 us | 1.11 us | 1.12 us | at most 2 us | model bench, model |
+| cold lock | 1.33 us | 1.36 us | 1.41 us | at most 40 us (stretch) | model bench, model |
+| random jitter | 3.73 ps | 3.07 ps | 4.00 ps | at most 8 ps rms | model bench, model estimate |
 | locked (two-run form) | 1 | 1 | 1 | 1 | loop bench, model and schematic |
-| static phase error | 4.7 ps | 2.4 ps | 3.6 ps | at most 60 ps | loop bench, schematic |
-| deterministic jitter | 35.9 ps pp | 21.9 ps pp | 45.0 ps pp | at most 120 ps pp | loop bench, schematic |
-| power in lock | 3.23 mW | 3.14 mW | 3.54 mW | at most 20 mW at tt | loop bench, schematic |
-| time constant after the step, transistors against model | 3.60 against 3.44 cycles (4.6 %) | 5.29 against 5.61 cycles (6.1 %) | 4.34 against 3.46 cycles (20.2 %) | within 20 % | loop bench, schematic and model |
+| static phase error | 0.4 ps | 2.6 ps | 0.3 ps | at most 60 ps | loop bench, schematic |
+| deterministic jitter | 8.3 ps pp | 5.7 ps pp | 11.1 ps pp | at most 120 ps pp | loop bench, schematic |
+| power in lock | 4.58 mW | 4.56 mW | 5.07 mW | at most 20 mW at tt | loop bench, schematic |
+| time constant after the step, transistors against model | 2.74 against 3.41 cycles (24.5 %) | 5.19 against 5.32 cycles (2.6 %) | 4.04 against 3.23 cycles (20.1 %) | within 20 % | loop bench, schematic and model |
+| committed parameter sets against this run | 0.00 % | 0.00 % | 0.00 % | within 10 % (project row) | model bench |
+
+The wider V-to-I stage in `kt_vcdl_bias` took the random jitter from 9.13, 7.01 and 10.79 ps to
+the figures above and the deterministic jitter from 36 to 45 ps pp down to 6 to 11, for about
+1.4 mW more. The time constants still miss at tt and ff_cold. The loop notes and the comparator
+notes trace two causes, the share of a vctrl change that the next edge sees and a comparator
+transfer that moves with the simulator's time step, and `signoff/pending` carries the row.
 
 The model's K_pd is its own block run's fit within 30 ps (51.7, 48.9 and 39.3 uA), lower than the
 line bench's fit within 50 ps at ff_cold, because the RC window's transfer bends between 25 and
@@ -84,9 +89,11 @@ runs the whole transistor loop from a preset start and two steps, outside CI.
 
 ![Tuning curves by band](doc/tuning_curves.png)
 
-The tuning curves above come from `make curves` and `make plots` on the present line (schematic,
-outside CI, 21 December 2026): the lane frequency 8/D of each band against vctrl, only where the
-line passes every edge, with the 500 to 700 MHz output range shaded.
+The tuning curves above come from `make curves` and `make plots` on the line with the first V-to-I
+stage (schematic, outside CI, 21 December 2026): the lane frequency 8/D of each band against
+vctrl, only where the line passes every edge, with the 500 to 700 MHz output range shaded. The
+wider stage keeps the first one's transfer to the cells within 0.1 uA from 0.7 to 0.9 V, and the
+line bench's range figures above are its own.
 
 ## Using it
 
@@ -120,22 +127,20 @@ with its reason, and every part of the specification not built yet.
 signoff runs the benches and corners side by side, one to a core, and under signoff each bench
 starts one ngspice at a time. Each deck holds one copy of its circuit and steps it through its
 operating points in one run, because a run of the kit's models spends 7 to 90 s on parsing before
-its first time point. The minutes below are each bench's own wall time in the clean-clone CI run
-of 21 December 2026 on the eight cores, with up to eight benches side by side.
+its first time point. The minutes below are each bench's own wall time in the clean-clone CI run of 21 December 2026
+(commit 9ccf6a2) on the eight cores, with up to eight benches side by side and, for part of the run,
+three one-line or comparator decks of a study beside them. The whole `.ci/run` took 44 minutes.
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| line (band table, thresholds, comparator transfer) | 10.2 min | 10.0 min | 18.0 min |
-| model (block measurements, model, noise estimate) | 22.7 min | 26.0 min | 43.8 min |
-| loop (lock probe, short transistor run of 7 + 14, 7 + 19 and 7 + 14 cycles) | 19.0 min | 22.6 min | 30.9 min |
+| line (band table, thresholds, comparator transfer) | 11.7 min | 11.3 min | 21.0 min |
+| model (block measurements, model, noise estimate) | 23.2 min | 21.2 min | 32.2 min |
+| loop (lock probe, short transistor run of 7 + 14, 7 + 19 and 7 + 14 cycles) | 19.8 min | 20.7 min | 27.1 min |
 | logic (reset test and cocotb bench, no corner) | under 1 min | | |
 
-In that run the benches took 54 minutes, and the planted loop-capacitor fault then reran the model
-bench at each corner; its ff_cold rerun was still running when the whole run had taken 80 minutes,
-over the 60 that CI must stay under. That fault is therefore kept out of CI until the model bench
-is short (`signoff/pending` carries both items). The model bench's block decks repeat much of the line bench's band table
-and comparator transfer, and its noise estimate takes 8 to 11 minutes a corner; both are the next
-cuts.
+The planted loop-capacitor fault is kept out of CI (`signoff/pending`): signoff reruns the model
+bench at every corner after all other benches, which would add about 32 minutes. The model bench's
+line and comparator decks take about 10 minutes a corner and its noise estimate 9 to 12.
 
 ## Layout of the repository
 
@@ -158,6 +163,7 @@ error of every compared pair from a preset start and two period steps.
 ![Phase noise by source at tt](doc/phase_noise.png)
 
 The phase noise above is the random-jitter estimate at tt (model estimate from the schematic, the
-model bench of 21 December 2026 on the present design, drawn by `make plots`): the 600 MHz lane
-clock's phase noise from each source through the loop's transfer, whose integral from 10 kHz to
-37.5 MHz gives each rms figure in the legend.
+model bench of the clean-clone CI run of 21 December 2026, commit 9ccf6a2, drawn by
+`kuntap.plots` from that run's noise folder): the 600 MHz lane clock's phase noise from each
+source through the loop's transfer, whose integral from 10 kHz to 37.5 MHz gives each rms figure
+in the legend.
