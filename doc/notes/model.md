@@ -68,14 +68,14 @@ capacitor's size).
 |---|---|---|---|
 | v_preset | `v_preset_v` | preset voltage of kt_bias | kt_bias with its receiving diodes, in each line deck; the lines at v_preset follow it through a bench buffer |
 | D(v, band) | `line` | P0-to-P8 delay of the open line | open lines as in the line bench, third edge, four periods: band 3 at 0.5 V, v_preset ± 0.03 V, v_preset ± 0.08 V and 1.2 V, and every band at v_preset, in two decks of seven lines |
-| Q_pd(e) | `pdcp` | charge into vctrl in one cycle against the P8 lateness −e | the line bench's comparator deck with vctrl held at 0.85 V: 30 cycles at zero error, then 0, ±25, ±100, ±250 and ±1000 ps for six cycles each, charge of the last; trim 8, the trim table's codes, and 15 when that leaves one code |
+| Q_pd(e) | `pdcp` | charge into vctrl in one cycle against the P8 lateness −e | the line bench's comparator deck with vctrl held at 0.79 V and a 50 ps maximum step: 10 cycles at zero error, then 0, ±25, ±50, ±100, ±250 and ±1000 ps for three cycles each, charge of the last; trim 8 and the trim table's codes |
 | θ_under, θ_over | `theta_under`, `theta_over` | window thresholds as D/T | window deck: 3 cycles at 0.8 T, 5 from 0.884 to 0.896 T, 5 from 1.137 to 1.149 T, 3 at 1.25 T (steps of 0.003 T), 200 ps maximum step |
 | I_sink, I_source | `recovery_sink_a`, `recovery_source_a` | recovery current of the window generator | the same deck, current into the held vctrl over the last cycle at 0.8 T and at 1.25 T |
 | τ_preset | `preset_tau_s` | time constant of vctrl through the preset | preset deck: kt_bias, kt_window_gen and the loop capacitor of kt_top, vctrl from 0 V, preset closed with the clocks stopped; fit of log excursion from a half to a hundredth |
 | I_leak | `leak_awake_a` | leakage into vctrl, awake | leakage deck: kt_window_gen with vctrl held at v_preset and the preset open, flags valid and clear, clocks stopped; mean over 350 to 450 ns |
 | I_leak, standby | `leak_standby_a` | leakage into vctrl in standby | the same deck, kt_window_gen and kt_pdcp with the bias, all in standby, at its operating point before the transient |
 | range trips | `range_low_v`, `range_high_v` | vctrl where the range comparators add vunder and vover | window deck, before its transient: operating points of the held vctrl with every clock low, bisected on a 10 mV grid from 0 V and vdd, the lowest grid point where each flag has turned |
-| C_loop | `c_loop_f` | loop capacitance | preset deck: the cap_mim_m3_1 on vctrl in kt_top, with its wire capacitance, charged by 1 µA |
+| C_loop | `c_loop_f` | loop capacitance | preset deck: the varactor units on vctrl in kt_top, with their wire capacitance, charged by 1 µA from 0.79 V |
 
 The pump's idle current in the awake leakage deck (`leak_pump_idle_a`) is recorded but not used,
 because the charge of the comparator at zero error already holds it. The awake reading is a few
@@ -115,46 +115,38 @@ synchronisers on the flags, and acceptance after two flag-free samples in a row.
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| band and trim picked at 75 MHz | 3, 8 | 2, 8 | 7, 8 | |
-| loop factor a | 0.215 | 0.107 | 0.368 | 0.15 to 0.25 (architecture) |
-| K_pd at that trim | 39.7 µA | 23.9 µA | 59.4 µA | |
-| K_dl at the lock vctrl | 87.0 ns/V | 80.6 ns/V | 88.6 ns/V | |
-| bandwidth_mhz | 2.90 | 1.36 | 5.57 | 1.5 to 4.5 (specification) |
+| band and trim picked at 75 MHz | 3, 8 | 3, 8 | 4, 1 | |
+| loop factor a | 0.218 | 0.144 | 0.186 | 0.15 to 0.25 (architecture) |
+| K_pd at that trim | 51.7 µA | 48.9 µA | 39.3 µA | |
+| K_dl at the lock vctrl | 58.5 ns/V | 37.9 ns/V | 69.5 ns/V | |
+| bandwidth_mhz | 2.95 | 1.86 | 2.47 | 1.5 to 4.5 (specification) |
 | overshoot_pct | 0 | 0 | 0 | no overshoot (specification) |
-| relock_us | 0.95 | 1.31 | 0.85 | at most 2 (specification) |
-| cold_lock_us | 1.49 | 1.83 | 1.57 | at most 40 (specification) |
-| step time constant | 3.80 cycles | 8.53 cycles | 2.01 cycles | |
-| static error T − D in lock | −10.0 ps | −20.6 ps | −5.8 ps | |
+| relock_us | 0.92 | 1.11 | 1.12 | at most 2 (specification) |
+| cold_lock_us | 1.33 | 1.36 | 1.41 | at most 40 (specification) |
+| rj_rms_ps | 3.73 | 3.07 | 4.00 | at most 8 (specification) |
+| step time constant | 3.69 cycles | 5.86 cycles | 4.09 cycles | |
+| static error T − D in lock | −5.8 ps | −6.4 ps | −6.3 ps | |
 
-These come from the model bench on the schematic, 21 December 2026. The parameter sets were
-measured by `python3 -m kuntap.model --write-parameters` at each corner, and the figures were then
-computed from those same runs by `python3 -m kuntap.model --corner <corner> --reuse-runs`, which
-reads the decks' results instead of simulating them again. A fresh `python3 -m kuntap.model --corner tt`
-afterwards gave the same four figures and parameter_drift_pct = 0.00 in 23.8 minutes.
-
-The bandwidth misses the specification's range at ss_hot and ff_cold, because the trim table still
-holds code 8 for every band. With the measured scaling, band 2 at ss_hot needs a trim of 10 or more
-for 1.5 MHz (15 gives 1.95 MHz), and band 7 at ff_cold needs 5 or less for 4.5 MHz (0 gives 3.1
-MHz). The codes below 8 are extrapolated from the two measured codes, 8 and 15, so the charge
-scales as the window ratio to the power 0.61 (tt), 0.65 (ss_hot) and 0.76 (ff_cold). Band 3 at tt
-stays between 1.9 and 4.2 MHz at every code. The static error is the comparator's offset at 0.85 V
-(−0.39, −0.48 and −0.33 fC at zero error, trim 8) and agrees in size with the 17 to 21 ps that the
-transistor loop settled toward at ss_hot.
+These come from the model bench in the clean-clone CI run of 21 December 2026 (commit 9ccf6a2,
+schematic, with the wider V-to-I stage), on parameter sets measured by `python3 -m kuntap.model
+--write-parameters` on the same commit's circuits with the kit's start-up settings; that run read
+parameter_drift_pct = 0.00 at every corner. The step time constant here is the model's own, after
+400 cycles of lock, which the loop bench uses only to size its step segment. The static error is
+the comparator's offset at zero error, about −0.3 fC at every corner.
 
 | value | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| v_preset | 0.8491 V | 0.8068 V | 0.8915 V |
-| θ_under, θ_over | 0.890, 1.143 | 0.893, 1.143 | 0.890, 1.143 |
-| τ_preset (settled to 1 mV) | 39.7 ns (270 ns) | 56.1 ns (374 ns) | 27.0 ns (185 ns) |
-| recovery sink, source | 5.06, 4.91 µA | 5.46, 5.31 µA | 4.98, 4.81 µA |
-| leakage awake, standby | −0.32, −0.10 nA | −0.17, +0.02 nA | −0.28, −0.10 nA |
+| v_preset | 0.7936 V | 0.7834 V | 0.8051 V |
+| θ_under, θ_over | 0.890, 1.143 | 0.890, 1.143 | 0.890, 1.143 |
+| τ_preset | 31.9 ns | 39.3 ns | 26.8 ns |
+| recovery sink, source | 5.06, 4.90 µA | 5.46, 5.31 µA | 4.95, 4.81 µA |
+| leakage awake, standby | +0.36, −3.97 pA | +24.6, −77.9 pA | +0.56, −2.67 pA |
 | range trips | 0.45, 1.26 V | 0.43, 1.20 V | 0.48, 1.32 V |
-| C_loop | 16.10 pF | 17.98 pF | 14.30 pF |
-| K_pd at trims 8 and 15 | 39.7, 54.7 µA | 23.9, 33.5 µA | 59.4, 88.3 µA |
+| C_loop (varactor units from 0.79 V) | 13.87 pF | 12.86 pF | 14.71 pF |
+| K_pd at trims 1 and 8 | 36.0, 51.7 µA | 32.9, 48.9 µA | 39.3, 60.4 µA |
 
 At ss_hot the high range trip sits at 1.20 V, the end of the vctrl range, as DR-25 of the design
-review found. At ff_cold the comparator's charge at zero error changes sign at trim 15 (+0.88 fC),
-so the offset there would be about −10 ps in the transistor bench's sign.
+review found.
 
 ## Run time
 
