@@ -250,3 +250,35 @@ the present parameter sets, a share of 0.6 shortens the fitted time constant fro
 cycles at ff_cold, away from the transistors' 4.04, so the share alone does not explain the miss
 there. The comparator transfer's dependence on the time step (pdcp notes) is the larger effect.
 This measurement is not part of any bench yet.
+
+**Time step of the short run.** The short run was repeated at ff_cold on 21 December 2026 with
+`python3 -m kuntap.loop --corner ff_cold --maxstep 20e-12` (commit 968ae9a, schematic, outside
+signoff with the kit's start-up settings, a CI run on the machine beside it). The option reaches
+the short run, where it sets the largest step of its transient through the stimulus file. The lock
+probe keeps its own step and read the same lock point as before (band 4, trim 1, 0.8082 V, K_dl
+67.8 ns/V). The 33 ps column is the ff_cold loop bench of that day's CI run, under signoff, whose
+transistor figures an earlier run above showed to match a run outside signoff.
+
+| | 33 ps (CI) | 20 ps |
+|---|---|---|
+| errors after the step (ps) | -73.6 -68.8 -52.8 -41.3 -24.4 -23.9 -11.3 -6.2 0.0 1.8 -1.8 2.5 5.4 | -74.3 -66.4 -50.6 -39.0 -27.1 -17.0 -11.7 -5.9 -3.1 -0.5 1.3 2.3 3.4 |
+| time constant, transistors against model | 4.04 against 3.23 cycles | 3.86 against 3.23 cycles |
+| tau_error_pct | 20.1 | 16.3 |
+| static_phase_error_ps | 0.29 | 0.41 |
+| dj_pp_ps | 11.10 | 7.93 |
+| power_mw | 5.065 | 5.062 |
+| accepted and rejected time points | 10 282, 2031 | 14 501, 218 |
+| Newton iterations | 68 687 | 68 442 |
+| core time: lock probe, short run | 199 s, 1361 s | 186 s, 1435 s |
+
+At 33 ps the errors stall for a cycle (-24.4, -23.9 ps) and change sign twice on the tail, while at
+20 ps they fall smoothly. This is the comparator's charge moving with the time grid (pdcp notes,
+last section). The transistors' time constant moves by 4.5 %, so the loop's own step explains only
+a small part of the ff_cold miss, and 3.86 against 3.23 cycles is still 16 % apart. The jitter
+falls from 11.1 to 7.9 ps, so part of the peak-to-peak figure at 33 ps is numerical.
+
+At 20 ps ngspice keeps about 690 points a cycle, which is set by the largest step, but it rejects
+a tenth as many points, and the Newton iterations are the same. So the finer step costs the same
+core time, about 24 core-minutes for the short run of 21 cycles at ff_cold plus 3 for the lock
+probe. We recommend 20 ps for the loop bench. A run at 10 ps, which would tell whether 20 ps has
+settled, was not made.
