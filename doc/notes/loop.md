@@ -256,8 +256,9 @@ This measurement is not part of any bench yet.
 signoff with the kit's start-up settings, a CI run on the machine beside it). The option reaches
 the short run, where it sets the largest step of its transient through the stimulus file. The lock
 probe keeps its own step and read the same lock point as before (band 4, trim 1, 0.8082 V, K_dl
-67.8 ns/V). The 33 ps column is the ff_cold loop bench of that day's CI run, under signoff, whose
-transistor figures an earlier run above showed to match a run outside signoff.
+67.8 ns/V). The 33 ps column is the ff_cold loop bench of that day's CI run, under signoff. Both runs use
+the kit's start-up settings, and their lock probes agree, so we take the step as the only
+difference.
 
 | | 33 ps (CI) | 20 ps |
 |---|---|---|
