@@ -246,3 +246,81 @@ error, so the model agreement row compares two numerically different comparators
 run at 10 and 5 ps, and a cheaper block run (one cycle an error, a short settle, since the memory
 is small), are the next steps. The 10 ps run took about 14 minutes for 56 cycles with the CI run
 beside it.
+
+## Time step for the comparator's block run
+
+The convergence run asked for above was made on 21 December 2026 (commit 968ae9a, schematic, kit
+start-up settings, a CI run on the machine beside it). A script outside the tree ran
+`line.pdcp_deck` with the same schedule as before (ten cycles at zero error, the loop's errors one
+cycle each, six at zero, then each error held for three cycles, 56 cycles in all) and changed only
+the largest time step. At ff_cold (trim 1, vctrl 0.808 V) the errors were those of the earlier
+runs. At tt (trim 8, vctrl 0.786 V) they were -81.2, -73.6, -52.2, -38.0, -18.8, -10.1, -8.0, -4.3,
+-1.1 and +0.4 ps. The 50, 33 and 10 ps columns at ff_cold are the runs of the section above,
+whose core time was not recorded. Held charge a cycle, in fC:
+
+| error at ff_cold | 50 ps | 33 ps | 20 ps | 10 ps | 5 ps |
+|---|---|---|---|---|---|
+| -70.4 ps | -3.09 | -4.01 | -3.42 | -3.56 | -3.57 |
+| -58.5 ps | -3.28 | -3.64 | -3.10 | -2.99 | -3.02 |
+| -47.4 ps | -2.42 | -2.62 | -2.40 | -2.48 | -2.50 |
+| -31.0 ps | -1.30 | -1.50 | -1.68 | -1.74 | -1.74 |
+| -17.5 ps | -0.60 | -0.81 | -1.05 | -1.09 | -1.12 |
+| -12.8 ps | -0.93 | -0.86 | -0.93 | -0.91 | -0.91 |
+| -6.3 ps | -0.47 | -0.43 | -0.70 | -0.60 | -0.61 |
+| -2.9 ps | -0.38 | -0.37 | -0.42 | -0.47 | -0.46 |
+| -0.7 ps | -0.32 | -0.33 | -0.35 | -0.36 | -0.36 |
+
+| error at tt | 50 ps | 20 ps | 10 ps | 5 ps |
+|---|---|---|---|---|
+| -81.2 ps | -5.50 | -5.48 | -5.29 | -5.27 |
+| -73.6 ps | -4.80 | -4.85 | -4.81 | -4.79 |
+| -52.2 ps | -3.44 | -3.44 | -3.46 | -3.44 |
+| -38.0 ps | -2.37 | -2.61 | -2.54 | -2.56 |
+| -18.8 ps | -1.63 | -1.25 | -1.39 | -1.40 |
+| -10.1 ps | -0.75 | -0.72 | -0.85 | -0.87 |
+| -8.0 ps | -0.92 | -0.88 | -0.75 | -0.75 |
+| -4.3 ps | -0.46 | -0.65 | -0.55 | -0.53 |
+| -1.1 ps | -0.31 | -0.39 | -0.34 | -0.34 |
+| +0.4 ps | -0.20 | -0.26 | -0.25 | -0.25 |
+
+The deviation below is taken from the 5 ps run over all twenty charges (one-cycle and held). The
+slope is a straight line through the held charges within 31.5 ps of zero error, on the one side
+that the sequence covers, so it stands in for K_pd but is not the model's fit.
+
+| figure | ff_cold 50 ps | 33 ps | 20 ps | 10 ps | 5 ps | tt 50 ps | 20 ps | 10 ps | 5 ps |
+|---|---|---|---|---|---|---|---|---|---|
+| worst deviation | 52 % | 32 % | 15 % | 3.2 % | | 23 % | 23 % | 2.7 % | |
+| rms deviation | 22 % | 18 % | 6.3 % | 1.5 % | | 11 % | 12 % | 1.2 % | |
+| slope (uA) | 31.3 | 39.8 | 42.3 | 45.1 | 45.6 | 72.9 | 48.5 | 58.8 | 59.4 |
+| charge falls with error everywhere | no | no | yes | yes | yes | no | no | yes | yes |
+| time points | 17 248 | 24 644 | 39 279 | 76 964 | 152 502 | 16 936 | 39 296 | 77 007 | 152 572 |
+| core minutes | | | 5.3 | | 14.1 | 2.3 | 5.0 | 9.1 | 14.4 |
+
+To check the 5 ps reference, the one-cycle part alone (27 cycles) was run at ff_cold with a 2.5 ps
+step. Its charges lie within 0.3 % of the 5 ps ones (slope 45.9 uA, 12.1 core minutes). So the
+charge settles to within 2 % at every point at 5 ps, and in rms and in the slope (1 %) at 10 ps,
+where the worst single points are 2.7 % and 3.2 % off. At 20 ps and above the transfer is off by
+6 to 22 % rms and by up to half at single points, and the 50 ps slope is 31 % low at ff_cold and
+23 % high at tt. The number of time points is set by the largest step in every run, so the cost
+goes as its inverse.
+
+Three runs at ff_cold tried to get the same accuracy from ngspice's own controls at a 50 ps step.
+
+| option at 50 ps | worst deviation | rms deviation | slope (uA) | time points | core minutes |
+|---|---|---|---|---|---|
+| none (trap) | 52 % | 22 % | 31.3 | 17 248 | |
+| reltol=1e-4 | 10 % | 4.4 % | 45.2 | 23 577 | 3.9 |
+| trtol=1 | 6.7 % | 3.3 % | 44.3 | 21 944 | 3.6 |
+| method=gear | 41 % | 20 % | 51.5 | 18 430 | 2.9 |
+
+A tighter reltol or trtol lets the truncation-error control place more points on the edges, and
+both bring the transfer back in order at about 1.5 times the cost of the plain run, but neither
+reaches 2 %. Gear gives a smooth transfer with 13 % more slope and 20 % rms more charge, so it
+converges to a different answer at this step and must not be used here. trtol=1 at 20 ps was not
+run.
+
+We recommend a 10 ps step for the model's block run (`line.PD_STEP`), or 5 ps where every point
+must be within 2 %. The model bench runs two comparator decks of 43 cycles a corner. From the
+times above (taken with the CI run beside them, so on the high side) that is about 14
+core-minutes a corner at 10 ps and 22 at 5 ps, against 3.5 at 50 ps, and half of each in wall time
+with the two decks side by side. The loop bench's own step is in the loop notes.
