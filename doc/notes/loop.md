@@ -273,8 +273,7 @@ difference.
 | core time: lock probe, short run | 199 s, 1361 s | 186 s, 1435 s |
 
 At 33 ps the errors stall for a cycle (-24.4, -23.9 ps) and change sign twice on the tail, while at
-20 ps they fall smoothly. This is the comparator's charge moving with the time grid (pdcp notes,
-last section). The transistors' time constant moves by 4.5 %, so the loop's own step explains only
+20 ps they fall smoothly. This fits the comparator's charge moving with the time grid (pdcp notes). The transistors' time constant moves by 4.5 %, so the loop's own step explains only
 a small part of the ff_cold miss, and 3.86 against 3.23 cycles is still 16 % apart. The jitter
 falls from 11.1 to 7.9 ps, so part of the peak-to-peak figure at 33 ps is numerical.
 

@@ -296,13 +296,13 @@ that the sequence covers, so it stands in for K_pd but is not the model's fit.
 | time points | 17 248 | 24 644 | 39 279 | 76 964 | 152 502 | 16 936 | 39 296 | 77 007 | 152 572 |
 | core minutes | | | 5.3 | | 14.1 | 2.3 | 5.0 | 9.1 | 14.4 |
 
-To check the 5 ps reference, the one-cycle part alone (27 cycles) was run at ff_cold with a 2.5 ps
+To check the 5 ps reference, the one-cycle part alone (22 cycles) was run at ff_cold with a 2.5 ps
 step. Its charges lie within 0.3 % of the 5 ps ones (slope 45.9 uA, 12.1 core minutes). So the
 charge settles to within 2 % at every point at 5 ps, and in rms and in the slope (1 %) at 10 ps,
 where the worst single points are 2.7 % and 3.2 % off. At 20 ps and above the transfer is off by
 6 to 22 % rms and by up to half at single points, and the 50 ps slope is 31 % low at ff_cold and
-23 % high at tt. The number of time points is set by the largest step in every run, so the cost
-goes as its inverse.
+23 % high at tt. The number of time points goes as the inverse of the largest step in every run, and
+the core time grows a little more slowly.
 
 Three runs at ff_cold tried to get the same accuracy from ngspice's own controls at a 50 ps step.
 
@@ -314,9 +314,9 @@ Three runs at ff_cold tried to get the same accuracy from ngspice's own controls
 | method=gear | 41 % | 20 % | 51.5 | 18 430 | 2.9 |
 
 A tighter reltol or trtol lets the truncation-error control place more points on the edges, and
-both bring the transfer back in order at about 1.5 times the cost of the plain run, but neither
-reaches 2 %. Gear gives a smooth transfer with 13 % more slope and 20 % rms more charge, so it
-converges to a different answer at this step and must not be used here. trtol=1 at 20 ps was not
+both bring the transfer back in order with 27 to 37 % more time points than the plain run, but
+neither reaches 2 %. Gear gives a smooth transfer, but it is 20 % rms off with 13 % more slope, so
+it does not help at this step. trtol=1 at 20 ps was not
 run.
 
 We recommend a 10 ps step for the model's block run (`line.PD_STEP`), or 5 ps where every point
