@@ -280,5 +280,6 @@ falls from 11.1 to 7.9 ps, so part of the peak-to-peak figure at 33 ps is numeri
 At 20 ps ngspice keeps about 690 points a cycle, which is set by the largest step, but it rejects
 a tenth as many points, and the Newton iterations are the same. So the finer step costs the same
 core time, about 24 core-minutes for the short run of 21 cycles at ff_cold plus 3 for the lock
-probe. We recommend 20 ps for the loop bench. A run at 10 ps, which would tell whether 20 ps has
-settled, was not made.
+probe. We recommend 20 ps for the loop bench, because it costs nothing. It is not the end point,
+because the comparator's block run is still 6 to 12 % rms off at 20 ps (pdcp notes), so the loop
+should be run at 10 ps next. That run was not made, and its cost is not known.

@@ -304,7 +304,7 @@ where the worst single points are 2.7 % and 3.2 % off. At 20 ps and above the tr
 23 % high at tt. The number of time points goes as the inverse of the largest step in every run, and
 the core time grows a little more slowly.
 
-Three runs at ff_cold tried to get the same accuracy from ngspice's own controls at a 50 ps step.
+Runs at ff_cold tried to get the same accuracy from ngspice's own controls at a coarse step.
 
 | option at 50 ps | worst deviation | rms deviation | slope (uA) | time points | core minutes |
 |---|---|---|---|---|---|
@@ -316,9 +316,9 @@ Three runs at ff_cold tried to get the same accuracy from ngspice's own controls
 A tighter reltol or trtol lets the truncation-error control place more points on the edges, and
 both bring the transfer back in order with 27 to 37 % more time points than the plain run, but
 neither reaches 2 %. Gear gives a smooth transfer, but it is 20 % rms off with 13 % more slope, so
-it does not help at this step. With trtol=1 at a 20 ps step the
-transfer was 5.7 % rms and 17 % at worst off (-0.72 against -0.61 fC at -6.3 ps), at 4.4 core
-minutes, no better than the plain 20 ps run.
+it does not help at this step. With trtol=1 at a 20 ps step the transfer was 5.7 % rms and 17 %
+at worst off (-0.72 against -0.61 fC at -6.3 ps), at 4.4 core minutes, about as far off as the
+plain 20 ps run.
 
 We recommend a 10 ps step for the model's block run (`line.PD_STEP`), or 5 ps where every point
 must be within 2 %. The model bench runs two comparator decks of 43 cycles a corner. From the
