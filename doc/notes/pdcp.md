@@ -223,11 +223,12 @@ showed a 4.7 mV fall of vctrl in its first cycle, before the comparator's first 
 
 At ff_cold, trim 1 and vctrl 0.808 V, the block deck of the line bench (`line.pdcp_deck`) was run
 three times on 21 December 2026 (schematic, kit start-up settings) with the errors that the
-transistor loop saw after its period step in that day's clean-clone CI run, first each for one
+transistor loop saw after its period step in a loop bench run at ff_cold under `signoff sim` on the
+wider V-to-I stage, the same day, before the parameter sets were measured again, first each for one
 cycle as in the loop, then each held for three cycles as the model's block run does. Only the
 largest time step changed between the runs. Charge a cycle, one cycle and held:
 
-| error | 50 ps step | 33 ps step | 10 ps step | in the loop (33 ps), from vctrl |
+| error | 50 ps step | 33 ps step | 10 ps step | in that loop run (33 ps), from vctrl |
 |---|---|---|---|---|
 | -70.4 ps | -3.00, -3.10 fC | -3.89, -4.01 fC | -3.45, -3.56 fC | -3.26 fC |
 | -47.4 ps | -2.30, -2.42 fC | -2.63, -2.62 fC | -2.50, -2.48 fC | -2.19 fC |
