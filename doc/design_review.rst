@@ -32,28 +32,31 @@ First review
        2.15 us.
      - serious
      - Saturated charge at least K_pd times 250 ps; window thresholds within T/64.
-     - ``pd_qsat_over_kpd_ps`` of the line bench at every corner. The relock case of the model is
-       not built yet.
+     - ``pd_qsat_over_kpd_ps`` of the line bench at every corner, and ``relock_us`` of the model
+       bench, which starts from the largest preset error that band search lets through.
    * - DR-3
      - Free-running clocks on about 40 controller flops draw 76 uA, over the 50 uA standby row.
      - serious
      - Every flop behind a kit clock gate; the controller's standby share is 5 uA.
-     - Standby bench, not built yet (controller not built).
+     - Structure of ``rtl/kt_controller.sv`` and ``rtl/kt_controller_regs.sv`` (kit clock gates
+       on the sequencer, the reset logic and the register block). The standby bench, which
+       simulates the synthesised controller with ``kt_top``, is not built yet.
    * - DR-4
      - The range rows counted range that band search cannot reach (ss_hot, band 0 at 87.5 MHz).
      - serious
      - Range rows count only what the loop can acquire from the measured thresholds; end bands
        try to lock before band_fail; the code 0 to 1 step stays under the window ratio.
      - ``fout_min_mhz``, ``fout_max_mhz`` and ``band_overlap_min_pct`` of the line bench, from
-       measured thresholds. Logic bench cases at 62.5 and 87.5 MHz are not built yet.
+       measured thresholds, and the logic bench's cold locks at 62.5 and 87.5 MHz with every
+       corner's parameters.
    * - DR-5
      - A comparator pair with a tail device has no headroom at ff_cold, where the integrator
        peaks sit near 0.62 V.
      - serious
      - Comparator devices with grounded sources; current difference scaled by the trim; set
        point from a replica device.
-     - Phase-comparator part of the line bench at every corner. The bandwidth row waits for the
-       model.
+     - Phase-comparator part of the line bench at every corner, and the bandwidth row of the
+       model bench.
    * - DR-6
      - The lock figure passed a dead loop frozen at 500 ps of error.
      - moderate
@@ -75,7 +78,7 @@ First review
      - Bandwidth was quoted as a·f_ref/2π instead of the -3 dB point of the sampled loop.
      - lesser
      - The exact -3 dB point of a/(z - 1 + a).
-     - Model, not built yet.
+     - ``tests/test_model.py``, the bandwidth against its closed form.
    * - DR-10
      - Net leakage on vctrl costs I·T/K_pd of static error.
      - lesser
@@ -85,22 +88,24 @@ First review
      - v_preset needs a source of 2 kOhm or less, off in standby.
      - lesser
      - Divider of kit poly resistors behind a supply switch in ``kt_bias``.
-     - Block bench ``benches/blocks/bias_*.sp``; relock row waits for the model.
+     - Block bench ``benches/blocks/bias.sp``, and the relock row of the model bench with the
+       preset time constant that its own deck measures.
    * - DR-12
      - The controller's clock behind the standby gate could never wake it.
      - lesser
      - The controller is clocked from ref_in ahead of the receiver's gate.
-     - Structure of ``kt_top``; logic bench standby case not built yet.
+     - Structure of ``kt_top``, and the logic bench's standby and wake cases.
    * - DR-13
      - Cold lock can take five search trials.
      - lesser
      - Budget updated.
-     - Model, not built yet.
+     - ``cold_lock_us`` of the model bench, whose cold start runs the controller's band search.
    * - DR-14
      - Committed parameter sets can drift from the circuits.
      - lesser
      - A row of the project's own fails CI past 10 %.
-     - Model, not built yet.
+     - ``parameter_drift_pct`` of the model bench, held by ``model_parameters`` in
+       ``signoff/kuntap.toml``.
 
 Second review
 -------------
@@ -121,8 +126,10 @@ Second review
      - serious
      - The window generator also flags vover while vctrl stays above its usable range and vunder
        while it stays below.
-     - See ``signoff/pending``; the retune and drift cases belong to the logic bench, not built
-       yet.
+     - The window generator's range comparators (``window_static`` block deck), and the logic
+       bench's drift cases. One of them, a drift out of the kept band, is a listed miss in
+       ``tests/cases/logic_misses.toml``, because every band of the present line reaches far
+       enough that no new search follows.
    * - R2-2
      - A flip-flop pulse generator that is armed at an arbitrary time pairs P0 with the P8 edge
        of the same launch, so it reads D instead of D - T, and the pairing persists. The
