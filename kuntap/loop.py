@@ -217,6 +217,7 @@ PROBE_OFFSETS = [-0.03, -0.015, 0.0, 0.015]
 CORRECTION_FLOOR = 20e-12
 JITTER_CYCLES = 6
 BENCH = spice.ROOT / "benches" / "loop"
+START_PROBE = [0.8, 0.9, 1.0]
 
 
 def lock_point(corner, kit, band, estimate, name="lock_probe"):
@@ -250,6 +251,36 @@ def correction_signs(errors, vctrl_at_pairs, final):
         raise ValueError("no cycle far enough from the final error to judge the correction")
     right = np.sign(moves[away]) == np.sign(errors[:-1][away])
     return float(right.mean()), int(away.sum())
+
+
+def probe_vctrl(probe, delay):
+    """vctrl at which the probed open line gives delay, interpolated on log delay between neighbours."""
+    voltages = np.array(sorted(probe), dtype=float)
+    delays = np.array([probe[v] for v in sorted(probe)], dtype=float)
+    if len(voltages) < 2 or not np.all(delays > 0) or not np.all(np.diff(delays) < 0):
+        raise ValueError(f"probe delays not falling with vctrl: {delays}")
+    for k in range(len(voltages) - 1):
+        if delays[k + 1] <= delay <= delays[k]:
+            share = math.log(delays[k] / delay) / math.log(delays[k] / delays[k + 1])
+            return float(voltages[k] + share * (voltages[k + 1] - voltages[k]))
+    raise ValueError(f"delay {delay * 1e9:.3f} ns outside the probe")
+
+
+def start_point(corner, kit, band, ratio):
+    """vctrl where the open line's delay is ratio times the period: a coarse probe, then a fine one."""
+    target = ratio * NOMINAL_PERIOD
+    coarse, measured = line.line_delays(corner, kit, band, START_PROBE, name="start_probe")
+    if not measured.all():
+        raise spice.SimulationError(f"start probe: no edge through the line at {START_PROBE}")
+    estimate = probe_vctrl(dict(zip(START_PROBE, coarse)), target)
+
+    # the first fine point only brings the line bias up
+    voltages = [round(estimate + offset, 4) for offset in PROBE_OFFSETS]
+    fine, measured = line.line_delays(corner, kit, band, voltages, name="start_probe_fine")
+    if not measured.all():
+        raise spice.SimulationError(f"start probe: no edge through the line at {voltages}")
+    vstart = probe_vctrl(dict(zip(voltages[1:], fine[1:])), target)
+    return vstart, dict(zip(START_PROBE, coarse)), dict(zip(voltages, fine))
 
 
 def analyse_short(data, rises, periods, vdd, step_index, closed):
@@ -584,6 +615,246 @@ def two_run(args, corner, kit):
     return 0
 
 
+# Single run from a chosen start, the line emptied as after standby (benches/loop/empty.sp). The
+# P0 and P8 latches of the pulse generator show which edges were compared.
+SETTLE_BAND = 10e-12
+FINAL_CYCLES = 8
+LATCH_DELAY_MAX = 1e-9
+RAIL_MARGIN = 0.1
+START_CYCLES_MAX = 70
+EDGE_NODES = ([f"v(xtop.xline.p{k})" for k in range(10)] + [f"v(xtop.mon{k})" for k in range(10)]
+              + [f"v(tap{k})" for k in range(8)] + [f"v(xtop.pb{k})" for k in range(1, 9)]
+              + ["v(ref_in)", "v(xtop.ref_buf)"])
+QUIET_NODES = ["v(xtop.pwin)", "v(vunder)", "v(vover)"]
+
+
+def read_start(text):
+    """Values of the first time point from the deck's print lines ("v(node)[0] = value")."""
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or not name.endswith("[0]"):
+            raise ValueError(f"start values, line {number}: not a first-point value: {line!r}")
+        try:
+            values[name[:-3]] = float(value)
+        except ValueError:
+            raise ValueError(f"start values, line {number}: not a number: {line!r}") from None
+    if not values:
+        raise ValueError("start values: none")
+    return values
+
+
+def mid_rail(values, nodes, vdd):
+    """Nodes whose start value is neither within RAIL_MARGIN of ground nor of vdd."""
+    missing = [node for node in nodes if node not in values]
+    if missing:
+        raise ValueError(f"no start value for {', '.join(missing)}")
+    return [node for node in nodes if RAIL_MARGIN * vdd < values[node] < (1 - RAIL_MARGIN) * vdd]
+
+
+def latch_intervals(t, hold, level):
+    """(set, clear) times of a pulse latch; one still set at the end clears at the last time point."""
+    hold = np.asarray(hold, dtype=float)
+    if hold[0] > level:
+        raise ValueError("latch set at the start of the run")
+    sets = measure.crossings(t, hold, level)
+    clears = measure.crossings(t, hold, level, rising=False)
+    intervals = []
+    for set_time in sets:
+        later = clears[clears > set_time]
+        intervals.append((set_time, later[0] if len(later) else float(t[-1])))
+    return np.array(intervals, dtype=float).reshape(-1, 2)
+
+
+def edge_before(edges, time):
+    """The last edge before time, which must be under LATCH_DELAY_MAX before it."""
+    index = int(np.searchsorted(edges, time)) - 1
+    if index < 0 or time - edges[index] > LATCH_DELAY_MAX:
+        raise ValueError(f"latch set at {time:.6e} s with no monitor edge before it")
+    return edges[index]
+
+
+def compared_pairs(up, down, p0, p8, period):
+    """Edge pairs that the pulse generator compared, from its latch intervals.
+
+    A pair is a P0 latch interval that overlaps a P8 latch interval; a latch set alone and cleared
+    as a stale half-pair compares nothing. Each latch is traced back to the monitor edge that set
+    it. Returns the later edge's time, the error (P8 edge less P0 edge, positive when P8 is late)
+    and whether the pair is a wrong one. The right pair is P8 of the launch before P0's, and while
+    the line's delay stays within half a period of the period, it is exactly the pair whose error
+    lies within half a period: P8 of P0's own launch reads +D and two launches back D - 2T.
+    """
+    p0 = np.sort(np.asarray(p0, dtype=float))
+    p8 = np.sort(np.asarray(p8, dtype=float))
+    times, errors = [], []
+    for up_set, up_clear in up:
+        overlapping = [(s, c) for s, c in down if s < up_clear and c > up_set]
+        if not overlapping:
+            continue
+        if len(overlapping) > 1:
+            raise ValueError(f"P0 latch set at {up_set:.6e} s overlaps {len(overlapping)} P8 latches")
+        edge0 = edge_before(p0, up_set)
+        edge8 = edge_before(p8, overlapping[0][0])
+        times.append(max(edge0, edge8))
+        errors.append(edge8 - edge0)
+    times, errors = np.array(times), np.array(errors)
+    return times, errors, np.abs(errors) > period / 2
+
+
+def cycle_index(times, rises):
+    """Reference cycle of each time: the number of the last rise at or before it."""
+    return np.searchsorted(np.asarray(rises, dtype=float), np.asarray(times, dtype=float), side="right") - 1
+
+
+def flags_per_cycle(t, flag, rises, periods, level):
+    """Whether flag is high at any time point of each reference cycle."""
+    t = np.asarray(t, dtype=float)
+    high = np.asarray(flag, dtype=float) > level
+    cycles = cycle_index(t, rises)
+    inside = (cycles >= 0) & (t < rises[-1] + periods[-1])
+    result = np.zeros(len(rises), dtype=bool)
+    np.logical_or.at(result, cycles[inside], high[inside])
+    return result
+
+
+def settle_cycle(cycles, errors, count, band=SETTLE_BAND):
+    """First cycle from which every cycle to the last of count has one compared pair within band.
+
+    None where the last cycle does not.
+    """
+    cycles = np.asarray(cycles, dtype=int)
+    errors = np.asarray(errors, dtype=float)
+    if len(cycles) != len(errors):
+        raise ValueError(f"{len(cycles)} cycles against {len(errors)} errors")
+    if np.any(np.diff(cycles) < 0) or np.any(cycles >= count):
+        raise ValueError("pair cycles out of order or past the run")
+    settled = None
+    for cycle in range(count - 1, -1, -1):
+        found = errors[cycles == cycle]
+        if len(found) != 1 or abs(found[0]) > band:
+            break
+        settled = cycle
+    return settled
+
+
+def final_figures(errors, count=FINAL_CYCLES):
+    """Mean and wander (peak to peak) of the last count errors."""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < count:
+        raise ValueError(f"{len(errors)} compared pairs, {count} needed")
+    last = errors[-count:]
+    return float(last.mean()), float(last.max() - last.min())
+
+
+def analyse_start(data, start, rises, periods, vdd, vstart):
+    """Start checks, compared pairs and flags of a run from an empty line."""
+    t = data["time"]
+    level = vdd / 2
+
+    # empty line and quiet reference at the operating point
+    moving = mid_rail(start, EDGE_NODES, vdd)
+    if moving:
+        raise spice.SimulationError(f"start: mid-edge at t = 0 on {', '.join(moving)}")
+    raised = [node for node in QUIET_NODES if start[node] > RAIL_MARGIN * vdd]
+    if raised:
+        raise spice.SimulationError(f"start: {', '.join(raised)} high at t = 0")
+    if abs(start["v(xtop.vctrl)"] - vstart) > 1e-3:
+        raise spice.SimulationError(f"start: vctrl {start['v(xtop.vctrl)']:.4f} V, not {vstart:.4f} V")
+    before = t < rises[0]
+    for node in ["v(ref_in)", "v(xtop.ref_buf)"]:
+        if np.any(data[node][before] > RAIL_MARGIN * vdd):
+            raise spice.SimulationError(f"start: {node} rises before the first reference edge")
+
+    p0 = measure.crossings(t, data["v(xtop.mon0)"], level)
+    p8 = measure.crossings(t, data["v(xtop.mon8)"], level)
+    up = latch_intervals(t, data["v(xtop.xpdcp.hold0)"], level)
+    down = latch_intervals(t, data["v(xtop.xpdcp.hold8)"], level)
+    times, errors, wrong = compared_pairs(up, down, p0, p8, NOMINAL_PERIOD)
+    cycles = cycle_index(times, rises)
+    flags = {name: flags_per_cycle(t, data[node], rises, periods, level)
+             for name, node in [("vunder", "v(vunder)"), ("vover", "v(vover)"), ("pwin", "v(xtop.pwin)")]}
+    ends = np.minimum(rises + periods, t[-1])
+    lanes = [measure.crossings(t, data[f"v(lane{k})"], level) for k in range(4)]
+    tail = (rises[-FINAL_CYCLES], rises[-1] + periods[-1])
+    return dict(
+        times=times, errors=errors, wrong=wrong, cycles=cycles, flags=flags,
+        vctrl=np.interp(ends, t, data["v(xtop.vctrl)"]),
+        first_p8=float(p8[0]) if len(p8) else float("nan"),
+        lanes_ok=measure.lane_edges_ok(lanes, tail, 8 * FINAL_CYCLES),
+        singles=(len(up) + len(down) - 2 * len(times)),
+    )
+
+
+def start_run(args, corner, kit):
+    """One segment of N reference cycles from a start delay ratio or vctrl, from an empty line."""
+    band = args.band if args.band is not None else 3
+    cycles = args.timing or args.cycles
+    if not 0 < cycles <= START_CYCLES_MAX:
+        raise ValueError(f"{cycles} cycles: a start run takes 1 to {START_CYCLES_MAX}")
+    started = time.monotonic()
+    if args.vstart is None:
+        vstart, coarse, fine = start_point(corner, kit, band, args.start_ratio)
+        for name, probe in [("coarse", coarse), ("fine", fine)]:
+            print(f"start probe, {name}: " + ", ".join(f"{v:.4f} V {d * 1e9:.4f} ns" for v, d in probe.items()))
+        print(f"start: D = {args.start_ratio:.4f} T at vctrl {vstart:.4f} V (band {band})")
+    else:
+        vstart = args.vstart
+
+    rises, periods, stop = reference_edges([(1.0, cycles)])
+    controls = {"standby": 0, "preset": 0}
+    controls.update({f"b{k}": (band >> k) & 1 for k in range(3)})
+    controls.update({f"t{k}": (args.trim >> k) & 1 for k in range(4)})
+    place_bench(corner)
+    (corner.workdir / "stimulus.spice").write_text(
+        loop_stimulus(corner, controls, vstart, rises, periods, None, stop, args.maxstep))
+    spent = core_seconds()
+    simulated = time.monotonic()
+    spice.run((BENCH / "empty.sp").read_text(), corner.workdir, "empty")
+    seconds = time.monotonic() - simulated
+    print(f"run: {cycles} cycles in {seconds:.0f} s wall, {core_seconds() - spent:.0f} s core, "
+          f"{seconds / cycles:.1f} s a cycle")
+
+    data = read_wrdata(corner.workdir / "empty.dat")
+    start = read_start((corner.workdir / "start.txt").read_text())
+    result = analyse_start(data, start, rises, periods, corner.vdd, vstart)
+    np.savetxt(corner.workdir / "pairs.csv",
+               np.column_stack([result["cycles"], result["times"], result["errors"], result["wrong"]]),
+               delimiter=",", header="cycle,time_s,error_s,wrong", comments="", fmt=["%d", "%.6e", "%.6e", "%d"])
+
+    print("start: no cell output mid-edge at t = 0, reference low until its first edge, "
+          "no flag and pwin low")
+    print(f"first P8 edge at {result['first_p8'] * 1e9:.3f} ns")
+    print("cycle  error/ps  vunder vover pwin  vctrl/V")
+    for cycle in range(cycles):
+        found = result["errors"][result["cycles"] == cycle]
+        wrong = result["wrong"][result["cycles"] == cycle]
+        error = " ".join(f"{e * 1e12:8.1f}" + (" wrong" if w else "") for e, w in zip(found, wrong)) or "       -"
+        flags = "".join(f"{int(result['flags'][name][cycle]):>6}" for name in ["vunder", "vover", "pwin"])
+        print(f"{cycle:5d}  {error}{flags}  {result['vctrl'][cycle]:.4f}")
+
+    settled = settle_cycle(result["cycles"], result["errors"], cycles)
+    print(f"band = {band}")
+    print(f"trim = {args.trim}")
+    print(f"vctrl_start_v = {vstart:.4f}")
+    print(f"compared_pairs = {len(result['errors'])}")
+    print(f"wrong_pairs = {int(result['wrong'].sum())}")
+    print(f"stale_half_pairs = {result['singles']}")
+    print(f"settled_cycle = {settled if settled is not None else 'none'}")
+    if len(result["errors"]) >= FINAL_CYCLES:
+        mean, wander = final_figures(result["errors"])
+        print(f"final_error_ps = {mean * 1e12:.2f}")
+        print(f"final_wander_ps = {wander * 1e12:.2f}")
+    else:
+        print(f"final error: only {len(result['errors'])} compared pairs")
+    print(f"lane_edges_ok = {int(result['lanes_ok'])}")
+    print(f"vctrl_final_v = {result['vctrl'][-1]:.4f}")
+    print(f"run_minutes = {(time.monotonic() - started) / 60:.1f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kuntap.loop")
     parser.add_argument("--corner", default=None)
@@ -596,11 +867,25 @@ def main(argv=None):
                         help="the whole transistor loop from a preset start, in place of the two-run form")
     parser.add_argument("--timing", type=int, default=None, metavar="CYCLES",
                         help="only time a run of this many reference cycles from the start")
+    parser.add_argument("--start-ratio", type=float, default=None, metavar="D_OVER_T",
+                        help="one segment from an empty line at this D/T, vctrl from the line probe")
+    parser.add_argument("--cycles", type=int, default=None,
+                        help="one segment of this many reference cycles from an empty line (--timing times one)")
     args = parser.parse_args(argv)
 
-    bench = "loop_timing" if args.timing else ("loop_full" if args.full else "loop")
+    start = args.start_ratio is not None or args.cycles is not None
+    if start:
+        if args.start_ratio is None and args.vstart is None:
+            parser.error("a run from an empty line needs --start-ratio or --vstart")
+        if args.cycles is None and args.timing is None:
+            parser.error("a run from an empty line needs --cycles or --timing")
+        bench = "loop_start_timing" if args.timing else "loop_start"
+    else:
+        bench = "loop_timing" if args.timing else ("loop_full" if args.full else "loop")
     corner = spice.corner_from_environment(bench, args.corner)
     kit = spice.kit_cells(BENCH_CELLS, corner.workdir / "kit_cells.spice")
+    if start:
+        return start_run(args, corner, kit)
     if args.full or args.timing:
         return full_run(args, corner, kit)
     return two_run(args, corner, kit)
