@@ -764,7 +764,7 @@ def analyse_start(data, start, rises, periods, vdd, vstart):
     if abs(start["v(xtop.vctrl)"] - vstart) > 1e-3:
         raise spice.SimulationError(f"start: vctrl {start['v(xtop.vctrl)']:.4f} V, not {vstart:.4f} V")
     before = t < rises[0]
-    for node in ["v(ref_in)", "v(xtop.ref_buf)"]:
+    for node in ["v(ref_in)", "v(xtop.ref_buf)", *QUIET_NODES]:
         if np.any(data[node][before] > RAIL_MARGIN * vdd):
             raise spice.SimulationError(f"start: {node} rises before the first reference edge")
 
@@ -824,8 +824,8 @@ def start_run(args, corner, kit):
                np.column_stack([result["cycles"], result["times"], result["errors"], result["wrong"]]),
                delimiter=",", header="cycle,time_s,error_s,wrong", comments="", fmt=["%d", "%.6e", "%.6e", "%d"])
 
-    print("start: no cell output mid-edge at t = 0, reference low until its first edge, "
-          "no flag and pwin low")
+    print("start: no cell output mid-edge at t = 0; reference, flags and pwin low until the "
+          "first reference edge")
     print(f"first P8 edge at {result['first_p8'] * 1e9:.3f} ns")
     print("cycle  error/ps  vunder vover pwin  vctrl/V")
     for cycle in range(cycles):
@@ -880,6 +880,9 @@ def main(argv=None):
         if args.cycles is None and args.timing is None:
             parser.error("a run from an empty line needs --cycles or --timing")
         bench = "loop_start_timing" if args.timing else "loop_start"
+        # a run at another step gets its own folder, so that the two can run side by side
+        if args.maxstep != parser.get_default("maxstep"):
+            bench += f"_{args.maxstep * 1e12:g}ps"
     else:
         bench = "loop_timing" if args.timing else ("loop_full" if args.full else "loop")
     corner = spice.corner_from_environment(bench, args.corner)

@@ -54,12 +54,19 @@ cload_tap7 tap7 0 20f
 * Window generator flops as a standby clear leaves them: both valid samples, pwin, the flags and
 * the dead-line counter low, the slow hold and the alive latch cleared. The operating point alone
 * found valid_q and over_q high at 0.82 V, which ran the recovery source into vctrl from t = 0.
+* Each cleared flop also gets its master and slave nodes high, as the clear leaves them. With q
+* alone set, the pwin flop, whose slave is open while mon0 is low, took its master's stale one
+* and raised pwin 0.13 ns into the run.
 .ic v(xtop.xwindow.count1)=0 v(xtop.xwindow.count2)=0 v(xtop.xwindow.dead)=0
 .ic v(xtop.xwindow.slow_hold)=0 v(xtop.xwindow.alive)=0
 .ic v(xtop.xwindow.valid1)=0 v(xtop.xwindow.valid_q)=0 v(xtop.xwindow.pwin_q)=0
 .ic v(xtop.xwindow.under_q)=0 v(xtop.xwindow.over_n)=0
 .ic v(xtop.xwindow.range1)=0 v(xtop.xwindow.range_valid)=0
 .ic v(xtop.xwindow.high_q)=0 v(xtop.xwindow.low_q)=0
+.ic v(xtop.xwindow.xfu.mb)={vsupply} v(xtop.xwindow.xfu.s)={vsupply} v(xtop.xwindow.xfo.mb)={vsupply} v(xtop.xwindow.xfo.s)={vsupply} v(xtop.xwindow.xfv1.mb)={vsupply} v(xtop.xwindow.xfv1.s)={vsupply}
+.ic v(xtop.xwindow.xfv2.mb)={vsupply} v(xtop.xwindow.xfv2.s)={vsupply} v(xtop.xwindow.xfp.mb)={vsupply} v(xtop.xwindow.xfp.s)={vsupply} v(xtop.xwindow.xfc1.mb)={vsupply} v(xtop.xwindow.xfc1.s)={vsupply}
+.ic v(xtop.xwindow.xfc2.mb)={vsupply} v(xtop.xwindow.xfc2.s)={vsupply} v(xtop.xwindow.xfc3.mb)={vsupply} v(xtop.xwindow.xfc3.s)={vsupply} v(xtop.xwindow.xfr1.mb)={vsupply} v(xtop.xwindow.xfr1.s)={vsupply}
+.ic v(xtop.xwindow.xfr2.mb)={vsupply} v(xtop.xwindow.xfr2.s)={vsupply} v(xtop.xwindow.xfh.mb)={vsupply} v(xtop.xwindow.xfh.s)={vsupply} v(xtop.xwindow.xfl.mb)={vsupply} v(xtop.xwindow.xfl.s)={vsupply}
 
 .options method=trap
 .control
