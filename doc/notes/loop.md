@@ -2,11 +2,38 @@
 
 **Wrong edge pairing from an arbitrary start.** The first behavioural loop used a flip-flop phase
 detector that was armed all the time. From a start with P8 650 ps early, the first P0 edge set its
-flip-flop and waited for the P8 edge of the same launch, so the detector read the whole line
-delay D as the error instead of D - T, drove vctrl to its upper end and stayed there. The pairing
-persists once taken. The pulse generator must only arm in the middle of the cycle, after the
-window generator's pwin rises (which happens on a falling edge of mon0), and stay cleared while
-pwin is low. The stand-in now arms on the falling edge of mon0 and the behavioural loop locks.
+flip-flop and waited for the P8 edge of the same launch, so the detector read the whole line delay D
+as the error instead of D - T, drove vctrl to its upper end and stayed there. The pairing persists
+once taken. The pulse generator is now armed only while pwin is high (pwin rises on a falling edge
+of mon0) and is held cleared while pwin is low, so P8 of launch k-1 pairs with P0 of launch k. The
+start named in the design review (Second review, R2-2) was run on the whole transistor loop with
+`python3 -m kuntap.loop --corner tt --full --start-ratio 0.859 --cycles 68` on the night of 21 to 22
+December 2026 (schematic of commit 25d7362, whose window generator is that of 0834de0). It starts
+from an empty line 9T/64 short, with the preset open, the pump enabled, band 3 and trim 8, at vctrl
+0.8252 V, which is the line probe's 11.880 ns at 0.8151 V and 11.252 ns at 0.8301 V interpolated on
+log D. The first compared pair (cycle 2) read -1888 ps. vunder was then high in cycles 2 to 5, the
+recovery current took vctrl down by 4.7 mV a cycle over cycles 2 to 4, and from cycle 6 the
+comparator pulled the error in at about 60 ps a cycle from -1295 ps. vover never rose. All 63
+compared pairs were of the right edges, no latch was cleared as a stale half-pair, and the error
+stayed within 10 ps from cycle 33 to the end of the run (cycle 67). Over the last eight cycles the
+mean error was +4.51 ps and the wander 5.60 ps. The run took 18.4 minutes (15.5 s of one core a
+cycle, with the half-step run and three or four other simulations on the machine). Repeated with
+`--maxstep 16.5e-12` (25.3 minutes), the run again paired every one of its 62 compared pairs right,
+but vunder stayed high for one more cycle, the comparator started from -1070 ps at the same 60 ps a
+cycle, and the error settled from cycle 29. The mean error moved by 1.5 % to +4.58 ps and is
+converged. The wander fell to 0.11 ps, so most of the 5.6 ps at 33 ps is numerical. Neither the
+wander nor the settling cycle, which moved by four cycles with the extra cycle of vunder, is
+converged.
+
+**Operating point of the empty-line deck.** From the operating point alone, at 0.82 V, the window
+generator came up with valid_q and over_q high, so vover and the recovery source ran from t = 0 and
+pushed vctrl the wrong way. With only the flops' outputs set by `.ic`, the pwin flop, whose slave is
+open while mon0 is low, took its master's stale one and raised pwin 0.13 ns into the run. The first
+P0 edge then set its latch alone, and the stale half-pair detector cleared it after 2.9 ns, so even
+that start paired right. benches/loop/empty.sp now sets every cleared flop's master and slave as a
+standby clear leaves them, and the bench fails unless every line output sits within 10 % of a rail
+at t = 0 and the reference, both flags and pwin stay low until the first reference edge. These `.ic`
+lines name the window generator's internal nodes, so they must follow it when it changes.
 
 **Start delay taken from the first edge.** The first line probe took the delay of the first edge
 through a line that the operating point left empty. That edge is slower than the steady ones, so
