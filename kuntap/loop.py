@@ -631,17 +631,17 @@ QUIET_NODES = ["v(xtop.pwin)", "v(vunder)", "v(vover)"]
 def read_start(text):
     """Values of the first time point from the deck's print lines ("v(node)[0] = value")."""
     values = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not line.strip():
+    for number, row in enumerate(text.splitlines(), start=1):
+        if not row.strip():
             continue
-        name, equals, value = line.partition("=")
+        name, equals, value = row.partition("=")
         name = name.strip()
         if not equals or not name.endswith("[0]"):
-            raise ValueError(f"start values, line {number}: not a first-point value: {line!r}")
+            raise ValueError(f"start values, line {number}: not a first-point value: {row!r}")
         try:
             values[name[:-3]] = float(value)
         except ValueError:
-            raise ValueError(f"start values, line {number}: not a number: {line!r}") from None
+            raise ValueError(f"start values, line {number}: not a number: {row!r}") from None
     if not values:
         raise ValueError("start values: none")
     return values
