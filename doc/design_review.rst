@@ -137,8 +137,10 @@ Second review
      - serious
      - The pulse generator is armed only in the middle of the cycle and held cleared while pwin
        is low, so P8 of launch k-1 always pairs with P0 of launch k.
-     - Loop bench from a start with P8 early; a start from an empty line 9T/64 short is not in
-       CI yet.
+     - Loop bench from a start with P8 early, and the whole transistor loop at tt from an empty
+       line 9T/64 short (``python3 -m kuntap.loop --corner tt --full --start-ratio 0.859
+       --cycles 68``, outside CI, recorded in ``doc/notes/loop.md``): every compared pair was
+       P8 of the launch before P0's, and the error settled within 10 ps.
    * - R2-3
      - Static phase error is never simulated with mismatch. With a 1 ns reset delay, 5 % of
        integrator mismatch alone gives 50 ps.
