@@ -296,8 +296,9 @@ def _charge_curve(parameters, trim):
 
 # per-cycle loop
 
-# state: vctrl, vctrl of the previous cycle, under_q, over_q, valid samples, error
-V, V_PREVIOUS, UNDER, OVER, VALID, ERROR = range(6)
+# state: vctrl, vctrl of the previous cycle, under_q, over_q, valid samples, error, and the
+# under sample before under_q
+V, V_PREVIOUS, UNDER, OVER, VALID, ERROR, UNDER_BEFORE = range(7)
 # constants of one parameter set
 (C_DEAD, C_LOOP, C_LEAK, C_LEAK_STANDBY, C_SINK, C_SOURCE, C_PRESET, C_TAU, C_UNDER, C_OVER,
  C_RANGE_LOW, C_RANGE_HIGH, C_SHARE) = range(13)
@@ -332,6 +333,7 @@ def _cycle(state, constants, xs, ys, ms, scale, errors, charges, period, preset,
         state[V] += c[C_LEAK_STANDBY] * period / c[C_LOOP]
         state[V_PREVIOUS] = state[V]
         state[UNDER] = 0.0
+        state[UNDER_BEFORE] = 0.0
         state[OVER] = 0.0
         state[VALID] = 0.0
         state[ERROR] = np.nan
@@ -347,13 +349,14 @@ def _cycle(state, constants, xs, ys, ms, scale, errors, charges, period, preset,
     error = period - delay
     state[ERROR] = error
 
-    # pump and recovery follow the flags registered at the start of the cycle
+    # Pump and recovery follow the samples registered at the start of the cycle. pwin closes on
+    # one sample out of the window, and the sink waits for two under samples in a row.
     valid = state[VALID] >= VALID_SAMPLES
     charge = c[C_LEAK] * period
     if valid and pump_en and state[UNDER] == 0 and state[OVER] == 0 and not np.isinf(delay):
         charge += np.interp(error, errors, charges)
     if valid and not preset:
-        if state[UNDER] != 0:
+        if state[UNDER] != 0 and state[UNDER_BEFORE] != 0:
             charge -= c[C_SINK] * period
         if state[OVER] != 0:
             charge += c[C_SOURCE] * period
@@ -366,12 +369,14 @@ def _cycle(state, constants, xs, ys, ms, scale, errors, charges, period, preset,
     # window sample of this cycle's edge, and the range comparators
     under = delay < c[C_UNDER] * period
     over = delay > c[C_OVER] * period
+    under_flag = under and state[UNDER] != 0
+    state[UNDER_BEFORE] = state[UNDER]
     state[UNDER] = 1.0 if under else 0.0
     state[OVER] = 1.0 if over else 0.0
     state[VALID] += 1
     if state[VALID] < VALID_SAMPLES:
         return False, False
-    return under or v < c[C_RANGE_LOW], over or v > c[C_RANGE_HIGH]
+    return under_flag or v < c[C_RANGE_LOW], over or v > c[C_RANGE_HIGH]
 
 
 @njit(cache=True)
@@ -399,7 +404,7 @@ class Loop:
         self.reference_hz = reference_hz
         self.share = share
         start = 0.0 if vctrl is None else float(vctrl)
-        self._state = np.array([start, start, 0.0, 0.0, 0.0, np.nan])
+        self._state = np.array([start, start, 0.0, 0.0, 0.0, np.nan, 0.0])
         self._trim_curves = {}
 
     @property

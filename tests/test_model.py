@@ -199,6 +199,29 @@ def test_flags_clear_in_window(parameters):
     assert flags_after(parameters, V_PRESET, 3)[-1] == (False, False)
 
 
+def long_periods(parameters, count):
+    """Flags and vctrl move from lock, pump off, with `count` periods of 2T from cycle 3 on."""
+    start = model.lock_vctrl(parameters, 3)
+    loop = model.Loop(parameters, 75e6, start)
+    flags = []
+    for cycle in range(8):
+        loop.reference_hz = 75e6 / 2 if 3 <= cycle < 3 + count else 75e6
+        flags.append(loop.cycle(3, 8, preset=False, pump_en=False, standby=False))
+    return flags, loop.vctrl - start
+
+
+def test_lone_long_period_raises_no_flag(parameters):
+    flags, moved = long_periods(parameters, 1)
+    assert flags == [(False, False)] * 8
+    assert moved == 0
+
+
+def test_two_long_periods_raise_vunder_and_sink(parameters):
+    flags, moved = long_periods(parameters, 2)
+    assert flags == [(False, False)] * 4 + [(True, False)] + [(False, False)] * 3
+    assert moved == pytest.approx(-5e-6 * T / CLOOP, rel=1e-9)
+
+
 def test_preset_time_constant(parameters):
     loop = model.Loop(parameters, 75e6)
     k = 10
