@@ -161,6 +161,10 @@ Xck p0 ck vdd vss kt_window_gen_buf
 * clock route to the flops
 cwire_ck ck vss 10f
 Xfu under ck clear awake under_q vdd vss kt_window_gen_dff
+* A lost reference pulse empties the line, and the sample after the long period reads under.
+* vunder and the sink therefore need the sample before to agree, while pwin still closes on
+* the lone sample. A long period never makes a sample read over, so vover keeps one sample.
+Xfu2 under_q ck clear awake under_before vdd vss kt_window_gen_dff
 * over is sampled inverted, one gate earlier, so that both flags see four gates
 Xfo over_b ck clear awake over_n vdd vss kt_window_gen_dff
 Xfon over_n clear over_q vdd vss kt_window_gen_nor2
@@ -221,7 +225,7 @@ Xfr1 vdd ckr clear_late awake_late range1 vdd vss kt_window_gen_dff
 Xfr2 range1 ckr clear_late awake_late range_valid vdd vss kt_window_gen_dff
 
 * gated flags, slow means over or dead
-Xun under_q valid_q under_vn vdd vss kt_window_gen_nand2
+Xun under_q under_before valid_q under_vn vdd vss kt_window_gen_nand3
 Xov over_q valid_q over_vn vdd vss kt_window_gen_nand2
 Xsl over_vn slow_hold_b slow vdd vss kt_window_gen_nand2
 Xslb slow slow_b vdd vss kt_window_gen_inv
