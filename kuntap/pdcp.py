@@ -11,6 +11,8 @@ from .waves import read_wrdata
 TRIMS = [4, 8, 12]
 DROP_CYCLES = 24
 DROP_AT = 10
+DROP_MAXSTEP = 33e-12
+SETTLED_ERROR = 10e-12
 START_CYCLES = 24
 PROBES = ["v(xpdcp.pulse0_b)", "v(xpdcp.pulse8_b)", "v(xpdcp.stale)", "v(xpdcp.int_up)",
           "v(xpdcp.int_down)", "v(xpdcp.feedback)"]
@@ -85,12 +87,15 @@ def start(corner, trim, vctrl, error_ps, standby_cycles):
     print(f"start_cycles_to_10pct = {settled if settled is not None else -1}")
 
 
-def loop_drop(corner, band, trim, vstart, cycles, drop):
+def loop_drop(corner, band, trim, vstart, cycles, drop, maxstep=DROP_MAXSTEP):
     """The whole loop from vstart near lock, with reference pulse number drop left out."""
     # the errors after the lost pulse are the result, so a few cycles must follow it
     if not 0 < drop < cycles - 3:
         raise ValueError(f"pulse {drop} leaves too few of the {cycles} cycles on either side")
-    kit = spice.kit_cells(loop.BENCH_CELLS, corner.workdir / "kit_cells.spice")
+    # one folder for each largest step, so that a convergence pair can run side by side
+    workdir = corner.workdir / f"step_{maxstep * 1e12:g}ps"
+    workdir.mkdir(parents=True, exist_ok=True)
+    kit = spice.kit_cells(loop.BENCH_CELLS, workdir / "kit_cells.spice")
     rises, periods, stop = loop.reference_edges([(1.0, cycles)])
     kept = np.ones(len(rises), dtype=bool)
     kept[drop] = False
@@ -98,13 +103,13 @@ def loop_drop(corner, band, trim, vstart, cycles, drop):
     controls.update({f"b{k}": (band >> k) & 1 for k in range(3)})
     controls.update({f"t{k}": (trim >> k) & 1 for k in range(4)})
     pwl = loop.reference_pwl(rises[kept], periods[kept], corner.vdd)
-    deck = loop.bench_top(corner, controls, vstart, pwl, stop, 33e-12, kit)
+    deck = loop.bench_top(corner, controls, vstart, pwl, stop, maxstep, kit)
     # the comparator's window and stale clear, to tell its action from the window generator's
     extra = " v(xtop.xpdcp.window) v(xtop.xpdcp.stale)"
     deck = deck.replace("save v(xtop.mon0)", "save" + extra + " v(xtop.mon0)")
     deck = deck.replace("wrdata loop.dat v(xtop.mon0)", "wrdata loop.dat" + extra + " v(xtop.mon0)")
-    spice.run(deck, corner.workdir, "loop")
-    data = read_wrdata(corner.workdir / "loop.dat")
+    spice.run(deck, workdir, "loop")
+    data = read_wrdata(workdir / "loop.dat")
     t = data["time"]
     half = corner.vdd / 2
     windows = measure.crossings(t, data["v(xtop.xpdcp.window)"], half)
@@ -121,7 +126,7 @@ def loop_drop(corner, band, trim, vstart, cycles, drop):
     pair_times, errors = p8[paired], (p8 - nearest)[paired]
     under = data["v(vunder)"] > corner.vdd / 2
     over = data["v(vover)"] > corner.vdd / 2
-    np.savetxt(corner.workdir / "errors.csv", np.column_stack([pair_times, errors]),
+    np.savetxt(workdir / "errors.csv", np.column_stack([pair_times, errors]),
                delimiter=",", header="time_s,error_s", comments="")
     for when, error in zip(pair_times, errors):
         cycle = int(np.argmin(np.abs(rises - when + loop.NOMINAL_PERIOD)))
@@ -133,6 +138,12 @@ def loop_drop(corner, band, trim, vstart, cycles, drop):
     after = errors[pair_times > lost]
     print(f"error_before_ps = {np.mean(before) * 1e12:.2f}")
     print(f"error_after_max_ps = {np.max(np.abs(after)) * 1e12:.2f}")
+    print(f"error_after_largest_ps = {after[np.argmax(np.abs(after))] * 1e12:+.2f}")
+    # pairs after the lost pulse until the error stays within SETTLED_ERROR
+    outside = np.flatnonzero(np.abs(after) > SETTLED_ERROR)
+    if len(outside) and outside[-1] == len(after) - 1:
+        raise spice.SimulationError(f"the error is still over {SETTLED_ERROR * 1e12:.0f} ps at the end")
+    print(f"pairs_to_10ps = {outside[-1] + 1 if len(outside) else 0}")
     print(f"error_last_ps = {errors[-1] * 1e12:.2f}")
     print(f"vunder_cycles_after = {int(under[t > lost].any())}")
     print(f"vover_cycles_after = {int(over[t > lost].any())}")
@@ -149,6 +160,7 @@ def main(argv=None):
     parser.add_argument("--vstart", type=float, default=0.85)
     parser.add_argument("--cycles", type=int, default=DROP_CYCLES)
     parser.add_argument("--drop", type=int, default=DROP_AT)
+    parser.add_argument("--maxstep", type=float, default=DROP_MAXSTEP * 1e12, help="loop_drop: largest step in ps")
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--report", action="store_true", help="transfer: read the last runs only")
     parser.add_argument("--standby", type=int, default=0, metavar="CYCLES",
@@ -164,7 +176,7 @@ def main(argv=None):
     elif args.bench == "drop":
         block_drop(corner, trim, args.vctrl or line.PD_VCTRL.get(corner.name, 0.85), args.error)
     else:
-        loop_drop(corner, args.band, trim, args.vstart, args.cycles, args.drop)
+        loop_drop(corner, args.band, trim, args.vstart, args.cycles, args.drop, args.maxstep * 1e-12)
     return 0
 
 
