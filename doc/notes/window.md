@@ -23,6 +23,11 @@ still counted from P0 exactly as before.
 | ib_win | in | 10 uA bias |
 | vunder, vover, pwin | out | flags to the controller, window to the pump |
 
+vunder and the sink current need two under samples in a row. A second flop (under_before) on the
+same mon0 clock holds the sample before, and vunder rises only where both read under. vover and
+the source current follow one sample, and pwin closes on the first sample out of the window
+either way, so after a lone sample the pump still sits out one comparison.
+
 Every flag and both recovery currents wait for two valid samples after standby: two mon0 samples
 for the window flags, two reference samples for the range flags. No recovery current flows while
 the preset is closed.
@@ -110,17 +115,21 @@ kt_bias overshoots while it restarts.
 
 `python3 -m kuntap.window standby` runs window_standby_tt (three window generators, each with its
 own kt_bias, clocks running through the exit, no nodeset) and reads the flags over the six
-periods after standby falls. Standby falls while the reference is high. From the schematic of
-the final netlist, run on 21 December 2026:
+periods after standby falls. Standby falls while the reference is high. From the schematic with
+the second under flop, run on 21 December 2026:
 
 | line | vunder | vover | pwin | vctrl current by period after the exit (uA, out of vctrl) |
 |---|---|---|---|---|
-| in the window (D = T) | never | never | 2.30 T | +0.05 +0.04 +0.13 -0.08 -0.01 |
-| short (D = T/2) | 1.81 T | never | never | +0.05 +0.06 +8.60 +10.97 +7.26 |
-| dead | never | 2.82 T | never | +0.05 +0.04 -0.04 -6.20 -7.36 |
+| in the window (D = T) | never | never | 2.30 T | +0.06 +0.04 +0.15 -0.07 -0.02 |
+| short (D = T/2) | 1.81 T | never | never | +0.06 +0.07 +4.84 +14.94 +9.47 |
+| dead | never | 2.82 T | never | +0.06 +0.04 -0.01 -9.78 -9.56 |
 
 The first reference and mon0 edges after the exit come at 0.75 T, so the flags rise on the second
-sample and dead on the third reference edge, as designed.
+sample and dead on the third reference edge, as designed. Both samples of the short line read
+under, so the second under flop does not delay vunder here. The netlist without that flop gave
+the same flag times and currents within 0.05 uA in the same hour, so the currents that differ
+from the first run of this deck (8.60, 10.97 and 7.26 uA short, -6.20 and -7.36 uA dead) come from
+changes outside this block.
 
 ## Recovery current under the preset
 
@@ -177,6 +186,26 @@ held at the first sample that the sweep reads. A flop's state at the operating p
 so the hold must not outlast what the benches and the controller can wait for. The valid chain
 now clears only in standby, and the hold ends at the first mon0 sample after the first P9 edge.
 
+## Flag from the sample after a lost reference pulse
+
+When one reference pulse is lost in lock, no edge is launched for a period and the falling edge
+of the last pulse leaves the line as well, so the mon0 edge after the long period finds every tap
+low. No rising edge lies between P1 and P9, and that decodes as under. With one flop a flag,
+vunder and the sink current followed this lone sample for a whole period, about 58 fC on the loop
+capacitor, and the loop took some 20 cycles to come back (the design review, DR-20). vunder and
+the sink now need the sample before to agree, as described at the top of this note. The loop run
+with one pulse dropped, before and after the change, is in the phase comparator notes (Figures).
+
+Only the under flag got the second flop. A long period lets the sampled edge travel further than
+usual, never less, so it cannot make a sample read over. A reference that stops high reads under
+as well, since every tap is then high and no edge is in flight. A second flop on vover would buy
+nothing against a lost pulse and would hold back the source current of a line that has really
+slipped long by one period. It would also blind the benches that find the upper threshold by
+stepping D/T up one ratio a cycle (the line bench and the model bench's window deck), because at
+the threshold each of their over readings is a single sample. A lone over sample needs a period
+shorter than usual, such as an extra reference edge, which no bench here covers, and pwin still
+closes on it. A short line is flagged at any delay from its second sample.
+
 ## Bench run time
 
 The first threshold deck used `tran 10p`, which also caps the internal step at 10 ps, and took
@@ -223,14 +252,38 @@ the deck passed, because it checks only under_q and over_q. The operating point 
 counter flops at dead, which sources the recovery current. The deck now sets the counter clear and
 the valid chains set in its nodeset, and reads the range trips at the last flag crossing of each
 ramp, because an operating point with the valid chain half set gave an early vunder edge at 0.4 V.
-These two changes to the deck were not run again before this note was written.
+With both changes the deck still fails on this reading, for the reason given in the next section.
 
-## Thresholds after the changes
+## Thresholds and static figures with the second under flop
 
-The line bench's window sweep (`python3 -m kuntap.window thresholds --corner tt`, the same decks
-as `python3 -m kuntap.line`) gave theta_under = 0.8908 and theta_over = 1.1441 with the final
-netlist, from the schematic, run on 21 December 2026 at tt, against 0.891 and 1.144 before. The
-sweep was not run at ss_hot or ff_cold, and the window_thresholds block decks were not run again.
+All runs below are from the schematic at tt on 21 December 2026, each also run on the netlist
+without the second under flop where a figure is compared.
+
+| run | command | with the flop | without |
+|---|---|---|---|
+| line bench's window sweep | `python3 -m kuntap.window thresholds --corner tt` | theta_under 0.8905, theta_over 1.1430 | 0.8905 and 1.1430 (the grid ratios they have always read) |
+| the same deck, D/T in steps of 0.0002 | `line.window_deck` from a script outside the tree | vunder clear from 0.8900, vover set from 1.1418 | the same |
+| model bench's window deck alone | `blocks.window_tables` and `window_parameters` from a script | theta_under 0.893, theta_over 1.143, sink 5.056 uA, source 4.905 uA | 0.890, 1.143, 5.057 uA, 4.905 uA |
+
+The extra flop loads the mon0 clock by one more gate, and the fine sweep shows that this moves
+neither threshold by 0.0002 of a period. The model deck's theta_under moved by one of its 0.003
+steps because its 0.890 point lies 0.0001 above the threshold, inside what the deck's 200 ps time
+step resolves. Every ascending sweep reads the second under flop as settled, because a ratio under
+the threshold always follows another one under it.
+
+`python3 -m kuntap.window deck window_static --corner tt` ends with failures = 1, and it did the
+same on the netlist without the flop (leak_awake_max_na = 4853.36 and 4853.64). A shortened copy
+of the deck, which read the same figure, shows why. The awake leakage sweep (`dc vvc 0.3 1.4
+0.05`) lands at 0.55 V and 0.80 V in an operating point with under_q, slow_hold and source_on
+high, so those two points carry the 4.85 uA source current and the flag check fails. At the other
+21 points the current is 2.5 pA or less and every flag is clear. ngspice fell back to gmin
+stepping at exactly those two points and lost the nodesets there, so that reading needs latch
+states that the solver cannot drop. The deck was left as it is. Its other checks
+pass, and the recovery currents (sink 4.91 to 5.03 uA, source 4.84 to 4.85 uA), range trips
+(0.469 V and 1.277 V) and preset resistance (759 Ohm at most) are the same on both netlists. The
+block's supply power in the window rose from 142.2 to 144.5 uW, the clocking of the extra flop.
+
+The sweeps were not run at ss_hot or ff_cold.
 
 ## Whole loop at tt
 
@@ -250,6 +303,7 @@ transistor run covers the merged blocks.
 | dead line, loop closed | `python3 -m kuntap.window dead --corner tt --vstart 0 --cycles 20` | flag and vctrl slope of kt_top from a fixed vctrl | about 10 min a run, outside CI |
 | thresholds | `python3 -m kuntap.window thresholds --corner tt` | the line bench's window sweep alone, theta_under and theta_over | about 15 min, outside CI |
 | static, thresholds | `python3 -m kuntap.window deck window_static --corner tt` | recovery currents, range trips, leakage, preset switch | about 20 min with the machine loaded |
+| lost reference pulse, loop at tt | `python3 -m kuntap.pdcp loop_drop --corner tt --band 3 --trim 8 --vstart 0.7865 --cycles 28 --drop 14` | errors, flags and comparator windows of kt_top with pulse 14 left out | about 7 min at the 33 ps step, outside CI |
 
 Times were taken with eight or more other ngspice runs on the machine. The kuntap.window commands
 exit with 1 on a failure. All but thresholds print failures = 0 when they pass, and thresholds
