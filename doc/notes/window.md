@@ -191,8 +191,8 @@ now clears only in standby, and the hold ends at the first mon0 sample after the
 When one reference pulse is lost in lock, no edge is launched for a period and the falling edge
 of the last pulse leaves the line as well, so the mon0 edge after the long period finds every tap
 low. No rising edge lies between P1 and P9, and that decodes as under. With one flop a flag,
-vunder and the sink current followed this lone sample for a whole period, about 58 fC on the loop
-capacitor, and the loop took some 20 cycles to come back (the design review, DR-20). vunder and
+vunder and the sink current followed this lone sample for a whole period, vctrl fell by 4.6 mV
+at tt, and the loop took more than twelve cycles to come back (the design review, DR-20). vunder and
 the sink now need the sample before to agree, as described at the top of this note. The loop run
 with one pulse dropped, before and after the change, is in the phase comparator notes (Figures).
 
