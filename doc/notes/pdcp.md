@@ -207,26 +207,26 @@ all three segments with this comparator: locked 1, start_error_ps 1701.19, stati
 7.65, dj_pp_ps 16.75, power 3.40 mW, lock vctrl 0.8365 to 0.8371 V.
 
 The lost pulse in the whole loop is run by `python3 -m kuntap.pdcp loop_drop --corner tt --band 3
---trim 8 --vstart 0.7865 --cycles 28 --drop 14`, with reference pulse 14 left out. vctrl starts
-at the lock point of band 3 that the loop bench's probe gives on the V-to-I line (0.7865 V, K_dl
-60.2 ns/V). With both halves of the DR-20 fix in (schematic, 21 December 2026), the stale clear
-fired in cycles 14 and 15, no comparator window opened in cycles 14 to 16, because pwin closes on
-the lone under sample after the long period, and the window generator raised no flag. vctrl moved
-by 0.1 mV at most. The error was -1.7 ps over the four pairs before the drop and +7.2 ps at most
-after it (cycle 17), so it never left 10 ps, and it settled near +4 ps.
+--trim 8 --vstart 0.7865 --cycles 28 --drop 14 --maxstep 16.5`, with reference pulse 14 left out
+and a largest step of 16.5 ps (the bench's default is 33 ps). vctrl starts at the lock point of
+band 3 that the loop bench's probe gives on the V-to-I line (0.7865 V, K_dl 60.2 ns/V). With both
+halves of the DR-20 fix in (schematic, 21 December 2026), the stale clear fired in cycles 14 and 15
+(and once in cycle 0, at start-up), no comparator window opened in cycles 14 to 16, because pwin
+closes on the lone under sample after the long period, and the window generator raised no flag.
+vctrl moved by 0.1 mV at most. The error was -1.7 ps over the four pairs before the drop and +7.2
+ps at most after it (cycle 17), so it never left 10 ps, and it settled near +4 ps.
 
 The same command on the netlist before the window generator's second under flop, the same day,
-raised vunder in cycle 15 and vctrl fell 4.6 mV. The error then reached +234 ps in cycle 17 and
-was still +12 ps at the last pair (cycle 26), so it had not come back within 10 ps after twelve
-cycles. On the first line bias (K_dl near 95 ns/V) the same fault had given +337 ps. That run also
-raised vunder in cycle 0, from the flops' operating point, and so was still 10 ps from lock when
-the pulse was dropped.
+raised vunder in cycle 15 and vctrl fell 4.6 mV. The error then reached +234 ps in cycle 17 and was
+still +12 ps at the last pair (cycle 26), so it had not come back within 10 ps after twelve cycles.
+On the first line bias (K_dl near 95 ns/V) the same fault had given +337 ps. The run without the
+flop also raised vunder in cycle 0, from the flops' operating point, and so was still 10 ps from
+lock when the pulse was dropped.
 
-The figures above are at a 16.5 ps largest step (`--maxstep`). At 8.25 ps the run with the fix
-gave the same flags and windows and +7.0 ps at most after the drop (1.8 % less), and at the
-bench's default of 33 ps +7.5 ps (4 % more). The run before the fix gave +236 ps at 33 ps (1 %
-more). The runs with the fix took about 7, 10 and 18 minutes at 33, 16.5 and 8.25 ps, with other
-simulations on the machine.
+At 8.25 ps the run with the fix gave the same flags and windows and +7.0 ps at most after the drop
+(1.8 % less), and at the bench's default of 33 ps +7.5 ps (4 % more). The run before the fix gave
++236 ps at 33 ps (1 % more). The runs with the fix took about 7, 10 and 18 minutes at 33, 16.5 and
+8.25 ps, with other simulations on the machine.
 
 ## Fault: the transfer moves with the simulator's time step
 
