@@ -188,13 +188,13 @@ now clears only in standby, and the hold ends at the first mon0 sample after the
 
 ## Flag from the sample after a lost reference pulse
 
-When one reference pulse is lost in lock, no edge is launched for a period and the falling edge
-of the last pulse leaves the line as well, so the mon0 edge after the long period finds every tap
-low. No rising edge lies between P1 and P9, and that decodes as under. With one flop a flag,
-vunder and the sink current followed this lone sample for a whole period, vctrl fell by 4.6 mV
-at tt, and the loop took more than twelve cycles to come back (the design review, DR-20). vunder and
-the sink now need the sample before to agree, as described at the top of this note. The loop run
-with one pulse dropped, before and after the change, is in the phase comparator notes (Figures).
+When one reference pulse is lost in lock, no edge is launched for a period and the falling edge of
+the last pulse leaves the line as well, so the mon0 edge after the long period finds every tap low.
+No rising edge lies between P1 and P9, and that decodes as under. With one flop a flag, vunder and
+the sink current followed this lone sample for a whole period, vctrl fell by 4.6 mV at tt, and the
+loop took more than twelve cycles to come back (the design review, DR-20). vunder and the sink now
+need the sample before to agree, as described at the top of this note. The loop run with one pulse
+dropped, before and after the change, is in the phase comparator notes (Figures).
 
 Only the under flag got the second flop. A long period lets the sampled edge travel further than
 usual, never less, so it cannot make a sample read over. A reference that stops high reads under
@@ -266,22 +266,22 @@ without the second under flop where a figure is compared.
 | model bench's window deck alone | `blocks.window_tables` and `window_parameters` from a script | theta_under 0.893, theta_over 1.143, sink 5.056 uA, source 4.905 uA | 0.890, 1.143, 5.057 uA, 4.905 uA |
 
 The extra flop loads the mon0 clock by one more gate, and the fine sweep shows that this moves
-neither threshold by 0.0002 of a period. The model deck's theta_under moved by one of its 0.003
-steps because its 0.890 point lies 0.0001 above the threshold, inside what the deck's 200 ps time
-step resolves. Every ascending sweep reads the second under flop as settled, because a ratio under
-the threshold always follows another one under it.
+neither threshold by as much as 0.0002 of a period. The model deck's theta_under moved by one of
+its 0.003 steps because its 0.890 point lies within 0.0002 of the threshold, inside what the deck's
+200 ps time step resolves. Every ascending sweep reads the second under flop as settled, because a
+ratio under the threshold always follows another one under it.
 
 `python3 -m kuntap.window deck window_static --corner tt` ends with failures = 1, and it did the
-same on the netlist without the flop (leak_awake_max_na = 4853.36 and 4853.64). A shortened copy
-of the deck, which read the same figure, shows why. The awake leakage sweep (`dc vvc 0.3 1.4
-0.05`) lands at 0.55 V and 0.80 V in an operating point with under_q, slow_hold and source_on
-high, so those two points carry the 4.85 uA source current and the flag check fails. At the other
-21 points the current is 2.5 pA or less and every flag is clear. ngspice fell back to gmin
-stepping at exactly those two points and lost the nodesets there, so that reading needs latch
-states that the solver cannot drop. The deck was left as it is. Its other checks
-pass, and the recovery currents (sink 4.91 to 5.03 uA, source 4.84 to 4.85 uA), range trips
-(0.469 V and 1.277 V) and preset resistance (759 Ohm at most) are the same on both netlists. The
-block's supply power in the window rose from 142.2 to 144.5 uW, the clocking of the extra flop.
+same on the netlist without the flop (leak_awake_max_na = 4853.36 and 4853.64). A shortened copy of
+the deck, which read the same figure, shows why. The awake leakage sweep (`dc vvc 0.3 1.4 0.05`)
+lands at 0.55 V and 0.80 V in an operating point with under_q, slow_hold and source_on high, so
+those two points carry the 4.85 uA source current and the flag check fails. At the other 21 points
+the current is 2.5 pA or less and every flag is clear. ngspice fell back to gmin stepping at
+exactly those two points and lost the nodesets there, so that reading needs latch states that the
+solver cannot drop. The deck was left as it is. Its other checks pass, and the recovery currents
+(sink 4.91 to 5.03 uA, source 4.84 to 4.85 uA), range trips (0.469 V and 1.277 V) and preset
+resistance (759 Ohm at most) are the same on both netlists. The block's supply power in the window
+rose from 142.2 to 144.5 uW, the clocking of the extra flop.
 
 The sweeps were not run at ss_hot or ff_cold.
 
