@@ -263,6 +263,7 @@ without the second under flop where a figure is compared.
 |---|---|---|---|
 | line bench's window sweep | `python3 -m kuntap.window thresholds --corner tt` | theta_under 0.8905, theta_over 1.1430 | 0.8905 and 1.1430 (the grid ratios they have always read) |
 | the same deck, D/T in steps of 0.0002 | `line.window_deck` from a script outside the tree | vunder clear from 0.8900, vover set from 1.1418 | the same |
+| block deck, 62.5 to 87.5 MHz, duty 40 to 60 % | `python3 -m kuntap.window deck window_thresholds --corner tt` | failures 0 in 180 runs, every spot from D/T 0.25 to 3.0 flagged as expected after mon0 edges 1 and 2, theta_under 0.8892 to 0.8908, theta_over 1.1409 to 1.1428 | not run |
 | model bench's window deck alone | `blocks.window_tables` and `window_parameters` from a script | theta_under 0.893, theta_over 1.143, sink 5.056 uA, source 4.905 uA | 0.890, 1.143, 5.057 uA, 4.905 uA |
 
 The extra flop loads the mon0 clock by one more gate, and the fine sweep shows that this moves
@@ -283,7 +284,7 @@ solver cannot drop. The deck was left as it is. Its other checks pass, and the r
 resistance (759 Ohm at most) are the same on both netlists. The block's supply power in the window
 rose from 142.2 to 144.5 uW, the clocking of the extra flop.
 
-The sweeps were not run at ss_hot or ff_cold.
+The block deck took 31 minutes. None of these decks was run at ss_hot or ff_cold.
 
 ## Whole loop at tt
 
