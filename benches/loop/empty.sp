@@ -60,10 +60,10 @@ cload_tap7 tap7 0 20f
 .ic v(xtop.xwindow.count1)=0 v(xtop.xwindow.count2)=0 v(xtop.xwindow.dead)=0
 .ic v(xtop.xwindow.slow_hold)=0 v(xtop.xwindow.alive)=0
 .ic v(xtop.xwindow.valid1)=0 v(xtop.xwindow.valid_q)=0 v(xtop.xwindow.pwin_q)=0
-.ic v(xtop.xwindow.under_q)=0 v(xtop.xwindow.over_n)=0
+.ic v(xtop.xwindow.under_q)=0 v(xtop.xwindow.under_before)=0 v(xtop.xwindow.over_n)=0
 .ic v(xtop.xwindow.range1)=0 v(xtop.xwindow.range_valid)=0
 .ic v(xtop.xwindow.high_q)=0 v(xtop.xwindow.low_q)=0
-.ic v(xtop.xwindow.xfu.mb)={vsupply} v(xtop.xwindow.xfu.s)={vsupply} v(xtop.xwindow.xfo.mb)={vsupply} v(xtop.xwindow.xfo.s)={vsupply} v(xtop.xwindow.xfv1.mb)={vsupply} v(xtop.xwindow.xfv1.s)={vsupply}
+.ic v(xtop.xwindow.xfu.mb)={vsupply} v(xtop.xwindow.xfu.s)={vsupply} v(xtop.xwindow.xfu2.mb)={vsupply} v(xtop.xwindow.xfu2.s)={vsupply} v(xtop.xwindow.xfo.mb)={vsupply} v(xtop.xwindow.xfo.s)={vsupply} v(xtop.xwindow.xfv1.mb)={vsupply} v(xtop.xwindow.xfv1.s)={vsupply}
 .ic v(xtop.xwindow.xfv2.mb)={vsupply} v(xtop.xwindow.xfv2.s)={vsupply} v(xtop.xwindow.xfp.mb)={vsupply} v(xtop.xwindow.xfp.s)={vsupply} v(xtop.xwindow.xfc1.mb)={vsupply} v(xtop.xwindow.xfc1.s)={vsupply}
 .ic v(xtop.xwindow.xfc2.mb)={vsupply} v(xtop.xwindow.xfc2.s)={vsupply} v(xtop.xwindow.xfc3.mb)={vsupply} v(xtop.xwindow.xfc3.s)={vsupply} v(xtop.xwindow.xfr1.mb)={vsupply} v(xtop.xwindow.xfr1.s)={vsupply}
 .ic v(xtop.xwindow.xfr2.mb)={vsupply} v(xtop.xwindow.xfr2.s)={vsupply} v(xtop.xwindow.xfh.mb)={vsupply} v(xtop.xwindow.xfh.s)={vsupply} v(xtop.xwindow.xfl.mb)={vsupply} v(xtop.xwindow.xfl.s)={vsupply}

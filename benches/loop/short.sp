@@ -57,7 +57,7 @@ cload_tap7 tap7 0 20f
 .ic v(xtop.xwindow.count1)=0 v(xtop.xwindow.count2)=0 v(xtop.xwindow.dead)=0
 .ic v(xtop.xwindow.revived)={vsupply} v(xtop.xwindow.slow_hold)=0 v(xtop.xwindow.alive)={vsupply}
 .ic v(xtop.xwindow.valid1)=0 v(xtop.xwindow.valid_q)=0 v(xtop.xwindow.pwin_q)=0
-.ic v(xtop.xwindow.under_q)=0 v(xtop.xwindow.over_n)={vsupply}
+.ic v(xtop.xwindow.under_q)=0 v(xtop.xwindow.under_before)=0 v(xtop.xwindow.over_n)={vsupply}
 .ic v(xtop.xwindow.range1)=0 v(xtop.xwindow.range_valid)=0
 .ic v(xtop.xwindow.high_q)=0 v(xtop.xwindow.low_q)=0
 

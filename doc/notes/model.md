@@ -277,18 +277,12 @@ end in band_fail at their new reference.
 
 ## Differences from the circuits
 
-These were found while building the decks. The netlists are left as they are, and the model
-follows the architecture.
+The model's flags follow kt_window_gen as it now stands: no recovery current while the preset is
+closed, flags held off for two valid samples after standby, vunder and the sink only after two
+under samples in a row, and pwin and vover on a single sample. What the model still leaves out:
 
-- kt_window_gen drives sink_on and source_on from under_q and over_q alone, so the recovery
-  current also flows while the preset is closed, the fault of DR-16 in the Design review of the
-  kuntap plan. The model has no recovery while the preset is closed.
-- kt_window_gen's over flop is a clear-type flop, so over_q is high from standby exit until the
-  first sample, and the source current flows meanwhile. The window generator's design notes
-  describe a set-type flop there, which is not in the netlist.
-- kt_window_gen holds the flags and pwin off for one sample after standby (one valid flop); the
-  architecture asks for two, and the model holds them off for two.
-- The comparator's charge is measured with vctrl held at 0.85 V at every corner, as the line bench
-  holds it, not at the lock vctrl of the corner.
-- The bias and the comparator's feedback start at once in the model. The silence of the comparator
-  for about 22 cycles after power-up at ss_hot is not in the model.
+- The comparator's charge is measured with vctrl held at 0.79 V at every corner, close to the
+  lock vctrl at tt (0.7865 V), not at each corner's own lock vctrl (0.8075 V at ff_cold in the
+  line notes).
+- The bias and the comparator's feedback start at once in the model. The comparator's slow start
+  after power-up and after a standby exit (doc/notes/pdcp.md) is not in the model.
