@@ -212,11 +212,14 @@ run again at tt with other stimuli (a start below the line's working range, 87.5
      - One reference pulse lost in lock pairs P8(k) with P0(k+2); the loop run at tt gave +407 ps
        and about 20 cycles to recover.
      - serious
-     - The pulse latches clear when the second edge of a pair is more than T/4 late.
-     - Loop run at tt in lock with one reference pulse dropped, recorded in
-       ``doc/notes/pdcp.md``: the comparator gives no charge for the stale pairs, but the window
-       generator still flags the sample after the long period, so the error still reaches
-       +337 ps. The second half of the fix is open.
+     - The pulse latches clear when the second edge of a pair is more than T/4 late, and the
+       window generator raises vunder and its sink current only after two under samples in a
+       row, while pwin still closes on the lone sample after a long period.
+     - Whole loop at tt in lock with reference pulse 14 dropped (``python3 -m kuntap.pdcp
+       loop_drop --corner tt --band 3 --trim 8 --vstart 0.7865 --cycles 28 --drop 14``),
+       recorded in ``doc/notes/pdcp.md``: no flag, vctrl moved by 0.1 mV at most, and the error
+       stayed within +7.2 ps, where the netlist without the second under flop reached +234 ps;
+       ``tests/test_model.py`` for the model's flag rule.
    * - DR-21
      - The step segments were judged against the first start error, so a loop that ignored the
        period steps still read locked.
