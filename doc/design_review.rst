@@ -216,7 +216,8 @@ run again at tt with other stimuli (a start below the line's working range, 87.5
        window generator raises vunder and its sink current only after two under samples in a
        row, while pwin still closes on the lone sample after a long period.
      - Whole loop at tt in lock with reference pulse 14 dropped (``python3 -m kuntap.pdcp
-       loop_drop --corner tt --band 3 --trim 8 --vstart 0.7865 --cycles 28 --drop 14``),
+       loop_drop --corner tt --band 3 --trim 8 --vstart 0.7865 --cycles 28 --drop 14
+       --maxstep 16.5``),
        recorded in ``doc/notes/pdcp.md``: no flag, vctrl moved by 0.1 mV at most, and the error
        stayed within +7.2 ps, where the netlist without the second under flop reached +234 ps;
        ``tests/test_model.py`` for the model's flag rule.
