@@ -142,7 +142,34 @@ def dead_line(corner_name, vstart, cycles):
         ("U" if u else "-") + ("O" if o else "-") + ("W" if w else "-")
         for u, o, w in zip(under, over, window)))
     print(f"vctrl_slope_mv_per_cycle = {slope * PERIOD * 1e3:.3f}")
-    return corner, under, over, slope
+    return corner, under, over, window, v_reads
+
+
+def judge_recovery(under, over, window, vctrl, slow):
+    """Whether a run from outside the window shows the right flag and moves toward the window.
+
+    Until pwin first opens, a slow line must read vover alone and vctrl must rise; a fast one must
+    read vunder and vctrl must fall. Once pwin has opened, the last quarter of the run must hold
+    pwin with no flag. Returns (right, first window cycle or None, vctrl slope a cycle before it).
+    """
+    under, over, window = (np.asarray(x, dtype=bool) for x in (under, over, window))
+    vctrl = np.asarray(vctrl, dtype=float)
+    if not len(vctrl) == len(under) == len(over) == len(window) or len(vctrl) < 4:
+        raise ValueError("recovery: flag and vctrl reads of unequal or too short length")
+    opened = np.flatnonzero(window)
+    first = int(opened[0]) if len(opened) else None
+    before = slice(0, first if first is not None else len(vctrl))
+    if before.stop < 2:
+        raise ValueError("recovery: pwin open from the first read, so the run started in the window")
+    slope = (vctrl[before.stop - 1] - vctrl[0]) / (before.stop - 1)
+    if slow:
+        right = bool(over[before].all() and not under[before].any() and slope > 0)
+    else:
+        right = bool(under[before].all() and slope < 0)
+    if first is not None:
+        tail = slice(len(vctrl) - len(vctrl) // 4, len(vctrl))
+        right = right and bool(window[tail].all() and not (under[tail] | over[tail]).any())
+    return right, first, float(slope)
 
 
 def preset_time(corner_name, cycles):
@@ -222,10 +249,12 @@ def main(argv=None):
         return int(preset_recovery() > 0)
     if args.bench == "preset-time":
         return int(preset_time(args.corner, args.cycles) > 0)
-    corner, under, over, slope = dead_line(args.corner, args.vstart, args.cycles)
+    corner, under, over, window, vctrl = dead_line(args.corner, args.vstart, args.cycles)
     # below the window the line is slow: vover and a rising vctrl; above it, vunder and falling
-    slow = args.vstart < 0.7
-    right = over[-1] and not under[-1] and slope > 0 if slow else under[-1] and slope < 0
+    right, first, slope = judge_recovery(under, over, window, vctrl, slow=args.vstart < 0.7)
+    # reads start at cycle 3
+    print(f"pwin first open at cycle {first + 3}" if first is not None else "pwin never open")
+    print(f"vctrl_slope_before_window_mv = {slope * 1e3:.3f}")
     print(f"failures = {int(not right)}")
     return int(not right)
 
