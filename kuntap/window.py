@@ -149,8 +149,9 @@ def judge_recovery(under, over, window, vctrl, slow):
     """Whether a run from outside the window shows the right flag and moves toward the window.
 
     Until pwin first opens, a slow line must read vover alone and vctrl must rise; a fast one must
-    read vunder and vctrl must fall. Once pwin has opened, the last quarter of the run must hold
-    pwin with no flag. Returns (right, first window cycle or None, vctrl slope a cycle before it).
+    read vunder and vctrl must fall. Once pwin has opened, the last quarter of the reads from
+    there on must hold pwin with no flag. Returns (right, index of the first read with pwin open
+    or None, vctrl slope a read before it).
     """
     under, over, window = (np.asarray(x, dtype=bool) for x in (under, over, window))
     vctrl = np.asarray(vctrl, dtype=float)
@@ -167,7 +168,7 @@ def judge_recovery(under, over, window, vctrl, slow):
     else:
         right = bool(under[before].all() and slope < 0)
     if first is not None:
-        tail = slice(len(vctrl) - len(vctrl) // 4, len(vctrl))
+        tail = slice(len(vctrl) - max(1, (len(vctrl) - first) // 4), len(vctrl))
         right = right and bool(window[tail].all() and not (under[tail] | over[tail]).any())
     return right, first, float(slope)
 

@@ -53,3 +53,11 @@ def test_unequal_reads_fail():
 def test_window_from_the_first_read_fails():
     with pytest.raises(ValueError):
         judge_recovery([False] * 6, [False] * 6, [True] * 6, np.zeros(6), slow=True)
+
+
+def test_late_window_is_judged_on_its_own_tail():
+    flags = ["U"] * 18 + ["-"] * 4
+    window = [False] * 18 + [True] * 4
+    under, over, window, vctrl = reads(flags, window, 1.8, -4e-3)
+    right, first, _ = judge_recovery(under, over, window, vctrl, slow=False)
+    assert right and first == 18

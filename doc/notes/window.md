@@ -82,23 +82,26 @@ The window flags were kept on mon0, not moved to the reference. Sampling on the 
 would move the sampling instant by cell 0's delay and the monitor buffer, and the thresholds would
 then rest on a matched delay rather than on counting cells from P0.
 
-Whole kt_top runs with the loop closed (band 3, trim 8, pump enabled, preset open), 20 reference
-cycles from a fixed vctrl, from the schematic, run on 21 December 2026 with
-`python3 -m kuntap.window dead --corner C --vstart V --cycles 20`:
+Whole kt_top runs with the loop closed (band 3, trim 8, pump enabled, preset open) from either
+rail to lock, from the schematic with the second under flop (commit a91129e), run on 22 December
+2026 with `python3 -m kuntap.window dead --corner C --vstart V --cycles N`. Flags are read late in
+each cycle from cycle 3 on:
 
-| corner | vctrl at start | P8 edges | flags from cycle 3 on | vctrl slope |
-|---|---|---|---|---|
-| tt | 0 V | 0 | vover | +3.98 mV a cycle |
-| ss_hot | 0 V | 0 | vover | +3.86 mV a cycle |
-| tt | 1.8 V | 20 | vunder, and vover from the range comparator | -4.01 mV a cycle |
-| ss_hot | 1.71 V | 20 | vunder, and vover from the range comparator | -3.89 mV a cycle |
+| corner | vctrl at start | cycles | flags until pwin opens | vctrl slope until then | pwin first open | vctrl there | after that |
+|---|---|---|---|---|---|---|---|
+| tt | 0 V | 230 | vover alone | +6.10 mV a cycle | cycle 111 | 0.7644 V | pwin in every cycle, no flag, lock at 0.7863 V |
+| ss_hot | 0 V | 230 | vover alone | +8.20 mV a cycle | cycle 77 | 0.7587 V | pwin in every cycle, no flag, lock at 0.7883 V |
+| tt | 1.8 V | 260 | vunder, with vover from the range comparator to cycle 122 | -4.69 mV a cycle | cycle 213 | 0.8059 V | pwin in every cycle, no flag, lock at 0.7863 V |
+| ss_hot | 1.71 V | 260 | vunder, with vover from the range comparator | -5.39 mV a cycle | cycle 166 | 0.8232 V | pwin in every cycle, no flag, lock at 0.7883 V |
 
-These runs used the first version of the counter, before the slow_hold latch and the alive gate
-(below). Over each run the line stays dead or stays alive, where those additions do not change the
-flags. At about 4 mV a cycle the recovery takes some 200 cycles from either rail to the window,
-which is more than these runs hold. The runs show the right flag and the right direction of the current at
-both rails. From vdd both flags are set until vctrl falls below the range trip (about 1.26 V),
-which the controller reads as still recovering.
+The runs printed failures = 1, because the bench's check then asked for the flag in the last
+cycle, as if no run reached the window. The check now judges the flag until pwin first opens and
+pwin with no flag over the last quarter of the run after that (`judge_recovery`), and the four
+runs were judged again from their saved waveforms with it: all four pass. From 0 V the first P8
+edge came at vctrl 0.666 V in cycle 90 at tt and at 0.621 V in cycle 52 at ss_hot, and the
+recovery current alone brought the loop to the window in 77 to 111 cycles. From vdd both flags are set until vctrl falls below the
+range trip (about 1.26 V), which the controller reads as still recovering. Each run took 60 to
+75 minutes with seven other simulations on the machine.
 
 ## Range flags at standby exit
 
