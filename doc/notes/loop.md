@@ -23,7 +23,11 @@ but vunder stayed high for one more cycle, the comparator started from -1070 ps 
 cycle, and the error settled from cycle 29. The mean error moved by 1.5 % to +4.58 ps and is
 converged. The wander fell to 0.11 ps, so most of the 5.6 ps at 33 ps is numerical. Neither the
 wander nor the settling cycle, which moved by four cycles with the extra cycle of vunder, is
-converged.
+converged. The same command on 22 December 2026, on the window generator with its second under
+flop (commit b44e62b, the flop started cleared), again compared 62 pairs with none wrong and no
+stale half-pair. vunder rose one cycle later (cycles 3 to 6), the comparator started from
+-1293 ps, and the error stayed within 10 ps from cycle 34. Over the last eight cycles the mean
+error was +4.87 ps and the wander 1.22 ps. It took 23.1 minutes (19.7 s of one core a cycle).
 
 **Operating point of the empty-line deck.** From the operating point alone, at 0.82 V, the window
 generator came up with valid_q and over_q high, so vover and the recovery source ran from t = 0 and
