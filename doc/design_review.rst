@@ -173,8 +173,8 @@ run again at tt with other stimuli (a start below the line's working range, 87.5
      - The window generator is clocked from the reference ahead of the line, and a line that
        delivers no P8 edge in time reads as too slow (vover, source current) at any vctrl.
      - Loop runs from vctrl at 0 V and at vdd at tt and ss_hot (``python3 -m kuntap.window
-       dead``), recorded in ``doc/notes/window.md``: the right flag and a vctrl slope of about
-       4 mV a cycle toward the window at both rails.
+       dead``, 230 and 260 cycles), recorded in ``doc/notes/window.md``: the right flag at both
+       rails until pwin opens, in cycle 77 to 213, and then lock with no flag.
    * - DR-16
      - During band search the 5 uA recovery current flows through the preset switch and moves
        vctrl by 13 to 16 mV at ss_hot, so a band near a threshold toggles its flag.
