@@ -67,10 +67,18 @@ def corner_setup(name, label):
     temp = re.search(r"^\.temp\s+(-?[0-9.]+)", text, re.MULTILINE | re.IGNORECASE)
     if not vdd or not temp:
         raise BenchError(f"{header}: no vdd or temperature")
-    cells = [spice.ROOT / "analog" / f"{leaf}.spice" for leaf in spice.LEAVES]
     workdir = spice.ROOT / "build" / "run" / DECK / name / label
-    workdir.mkdir(parents=True, exist_ok=True)
+    snapshot(workdir)
+    cells = [workdir / "analog" / f"{leaf}.spice" for leaf in spice.LEAVES]
     return spice.Corner(name, float(vdd.group(1)), float(temp.group(1)), header, cells, workdir, 1)
+
+
+def snapshot(workdir):
+    """Copy the netlists into the run folder, so that the run keeps the design it started with."""
+    folder = workdir / "analog"
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in (spice.ROOT / "analog").glob("*.spice"):
+        (folder / path.name).write_text(path.read_text())
 
 
 def lock_point(corner):
@@ -129,16 +137,21 @@ def stimulus(corner, band, trim, vlock, maxstep):
 
 
 def run_deck(corner, text):
-    """The deck from a run folder holding header.spice and stimulus.spice, other includes made absolute."""
+    """The deck from a run folder holding header.spice and stimulus.spice. The netlists come from
+    the folder of the corner's cells, and any other relative include is made absolute."""
     (corner.workdir / "header.spice").write_text(f".include {corner.header}\n")
     (corner.workdir / "stimulus.spice").write_text(text)
+    cells = corner.cells[0].parent
     lines = []
     for row in (BLOCKS / f"{DECK}.sp").read_text().splitlines():
         fields = row.split()
         if (len(fields) == 2 and fields[0].lower() == ".include"
                 and fields[1] not in ("header.spice", "stimulus.spice")
                 and not fields[1].startswith(("/", "$"))):
-            row = f".include {(BLOCKS / fields[1]).resolve()}"
+            path = (BLOCKS / fields[1]).resolve()
+            if path.parent == spice.ROOT / "analog" and (cells / path.name).is_file():
+                path = cells / path.name
+            row = f".include {path}"
         lines.append(row)
     return spice.run("\n".join(lines) + "\n", corner.workdir, DECK)
 
@@ -162,9 +175,7 @@ def read_scan(text, cases=PHASE_NAMES, cells=10):
         if not all(np.isfinite(values)) or NO_READ in values:
             raise BenchError(f"{case} {node}: not read")
         scan[case][node] = values
-    expected = 0
-    for cell in range(cells):
-        expected += len(SCAN_NODES)
+    expected = cells * len(SCAN_NODES)
     for case, nodes in scan.items():
         if len(nodes) != expected:
             raise BenchError(f"{case}: {len(nodes)} nodes read, {expected} expected")
@@ -265,7 +276,7 @@ def report(corner, data, scan):
     t = data["time"]
     vdd = corner.vdd
     failures = 0
-    idle_starts = None
+    idle = None
     for index, case in enumerate(PHASE_NAMES):
         standby = data[f"v(stb{index})"]
         start, cut = bias_cut_delay(t, standby, data[f"v({case}.xtop.vbn)"], vdd, start_before(t, standby, vdd))
@@ -294,8 +305,7 @@ def report(corner, data, scan):
             failures += 1
         if cut is None or cut < LEAST_CUT_DELAY:
             failures += 1
-        idle_starts = idle
-    print(f"standby_current_ua = {idle_starts[-1] * 1e6:.2f}")
+    print(f"standby_current_ua = {idle[-1] * 1e6:.2f}")
 
     standby = data["v(stbrestart)"]
     vbp = data["v(xrestart.xtop.vbp)"]
@@ -320,7 +330,7 @@ def start_before(t, standby, vdd):
 
 
 def thin(starts, means):
-    """The period means at about 0, 0.1, 0.2, 0.5, 1 and 2 us after entry."""
+    """The period means at about 0, 25, 50, 100, 200 and 500 ns, 1 and 2 us after entry."""
     marks = [0, 25e-9, 50e-9, 100e-9, 200e-9, 500e-9, 1e-6, 2e-6]
     picks = sorted({int(np.argmin(np.abs(starts - starts[0] - mark))) for mark in marks})
     return [(starts[i], means[i]) for i in picks]
