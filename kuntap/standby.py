@@ -132,7 +132,7 @@ def stimulus(corner, band, trim, vlock, maxstep):
     lines.append(f".csparam tread_early={READS[0]:.3e}")
     lines.append(f".csparam tread_late={READS[1]:.3e}")
     lines += [f".csparam tentry{k}={t:.6e}" for k, t in enumerate(entries)]
-    lines += [f".ic v({case}.xtop.vctrl)={vlock:.5f}" for case in (*PHASE_NAMES, "xidle", "xrestart")]
+    lines += [f".ic v({case}.xtop.vctrl)={vlock:.5f}" for case in (*PHASE_NAMES, "xrestart")]
     return "\n".join(lines) + "\n"
 
 
@@ -276,13 +276,13 @@ def report(corner, data, scan):
     t = data["time"]
     vdd = corner.vdd
     failures = 0
-    idle = None
+    settled = quiet_standby_current(t, data["i(vddrestart)"], data["v(stbrestart)"], vdd)
+    print(f"standby_current_ua = {settled * 1e6:.2f}")
     for index, case in enumerate(PHASE_NAMES):
         standby = data[f"v(stb{index})"]
         start, cut = bias_cut_delay(t, standby, data[f"v({case}.xtop.vbn)"], vdd, start_before(t, standby, vdd))
         starts, means = period_means(t, -data[f"i(vdd{index})"], start, start + STANDBY_SPAN)
-        _, idle = period_means(t, -data["i(vddidle)"], start, start + STANDBY_SPAN)
-        settle = settle_time(starts, means, idle)
+        settle = settle_time(starts, means, settled)
         name = f"phase{index}"
         print(f"{name}: standby {PHASES[index]:.2f} T after a reference rise")
         print(f"{name}_bias_cut_ns = {fmt(cut, 1e9)}")
@@ -305,7 +305,6 @@ def report(corner, data, scan):
             failures += 1
         if cut is None or cut < LEAST_CUT_DELAY:
             failures += 1
-    print(f"standby_current_ua = {idle[-1] * 1e6:.2f}")
 
     standby = data["v(stbrestart)"]
     vbp = data["v(xrestart.xtop.vbp)"]
@@ -319,6 +318,19 @@ def report(corner, data, scan):
     failures += restart is None or restart > MOST_RESTART_DELAY
     print(f"failures = {failures}")
     return failures
+
+
+def quiet_standby_current(t, current, standby, vdd):
+    """Mean supply current of the macro that entered standby with its line idle, over the last
+    half of its standby."""
+    entry = crossing(t, standby, vdd / 2, 0.0, True)
+    release = None if entry is None else crossing(t, standby, vdd / 2, entry, False)
+    if entry is None or release is None:
+        raise BenchError("the idle-line macro did not enter and leave standby")
+    span = (t >= (entry + release) / 2) & (t <= release - EDGE)
+    if np.count_nonzero(span) < 2:
+        raise BenchError("no points in the idle-line macro's standby")
+    return float(-np.trapezoid(current[span], t[span]) / (t[span][-1] - t[span][0]))
 
 
 def start_before(t, standby, vdd):

@@ -84,12 +84,10 @@ xp1 ref_src stb1 vdd1 vddb case
 xp2 ref_src stb2 vdd2 vddb case
 xp3 ref_src stb3 vdd3 vddb case
 
-* the settled standby current: a macro in standby from the start, the reference running
-vddidle vddidle 0 {vdd}
-vstbidle stbidle 0 {vdd}
-xidle ref_src stbidle vddidle vddb case
-
-* bias entry and restart with the line idle: no reference, standby for texit - tentry0
+* Bias entry and restart with the line idle: no reference, standby for texit - tentry0. Its
+* current in standby is the settled value, because nothing was in flight at its entry. A macro
+* started in standby does not serve: the operating point leaves floating nodes where their
+* leakage balances, and that drew 6.4 uA against 1.0 uA at tt.
 vddrestart vddrestart 0 {vdd}
 vstbrestart stbrestart 0 pwl(0 0 {tentry0} 0 {tentry0+tedge} {vdd} {texit} {vdd} {texit+tedge} 0)
 xrestart quiet stbrestart vddrestart vddb case
@@ -108,18 +106,18 @@ foreach inst xp0 xp1 xp2 xp3
     save v({$inst}.xtop.xline.p{$cell}) v({$inst}.xtop.mon{$cell})
   end
 end
-save i(vdd0) i(vdd1) i(vdd2) i(vdd3) i(vddidle) i(vddrestart)
+save i(vdd0) i(vdd1) i(vdd2) i(vdd3) i(vddrestart)
 save v(stb0) v(stb1) v(stb2) v(stb3) v(stbrestart) v(ref_src)
 save v(xp0.xtop.vbp) v(xp0.xtop.vbn) v(xp1.xtop.vbp) v(xp1.xtop.vbn)
 save v(xp2.xtop.vbp) v(xp2.xtop.vbn) v(xp3.xtop.vbp) v(xp3.xtop.vbn)
-save v(xrestart.xtop.vbp) v(xrestart.xtop.vbn) v(xidle.xtop.vbp) v(xidle.xtop.vbn)
+save v(xrestart.xtop.vbp) v(xrestart.xtop.vbn)
 tran $&tstep $&tstop 0 $&tmax
 
-wrdata standby_entry.dat i(vdd0) i(vdd1) i(vdd2) i(vdd3) i(vddidle) i(vddrestart)
+wrdata standby_entry.dat i(vdd0) i(vdd1) i(vdd2) i(vdd3) i(vddrestart)
 + v(stb0) v(stb1) v(stb2) v(stb3) v(stbrestart) v(ref_src)
 + v(xp0.xtop.vbp) v(xp0.xtop.vbn) v(xp1.xtop.vbp) v(xp1.xtop.vbn)
 + v(xp2.xtop.vbp) v(xp2.xtop.vbn) v(xp3.xtop.vbp) v(xp3.xtop.vbn)
-+ v(xrestart.xtop.vbp) v(xrestart.xtop.vbn) v(xidle.xtop.vbp) v(xidle.xtop.vbn)
++ v(xrestart.xtop.vbp) v(xrestart.xtop.vbn)
 
 * A failed meas keeps its old value, so each read starts from a value no node can reach.
 foreach k 0 1 2 3
