@@ -1,9 +1,29 @@
 * kt_vcdl_bias: degenerated V-to-I stage on vctrl, mirrored to vbp and vbn for the starving devices
 .subckt kt_vcdl_bias vctrl standby vbp vbn vdd vss
 
-* standby inverter, small
-Xin run standby vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-Xip run standby vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* standby entry order
+* The bias is cut only once standby has been high for the RC time of hold (69 ns at ff_cold,
+* 130 ns at ss_cold), so that the edges already in the line leave it before their starving
+* devices turn off. Leaving standby is not delayed, because run follows standby through the nand.
+* fast recharge of hold on exit
+Xhp hold standby vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* discharge switch, wide enough that the resistor sets the time
+Xhn hold standby hr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* about 50 kOhm of high_po
+Xhr hr vss vss sky130_fd_pr__res_high_po_0p35 l=55
+* about 1.25 pF
+Xhc hold vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* long devices, small crowbar current on the slow ramp of hold
+Xlp late hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xln late hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* run = nand(standby, late), low only once both are high
+Xrp1 run standby vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+Xrp2 run late vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+Xrn1 run standby rx vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+Xrn2 rx late vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* cut, high while the bias is off, for the vbn pull-down
+Xcn cut run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcp cut run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * V-to-I stage, about 410 uA at the lock point and 432 uA at v_preset
 * The stage is eight times the first one, with the same current density, so the transfer to the
@@ -90,7 +110,7 @@ Xnd14 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.3 ad=0.5075 as=0.5075 p
 Xnd15 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.3 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
 Xnd16 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.3 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
 * standby pull-down, small
-Xnp vbn standby vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnp vbn cut vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * rail capacitors, 1.8 pF units
 * The wide diodes alone would pass the stage's white noise up to about 150 MHz, and the cells fold
