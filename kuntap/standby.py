@@ -52,7 +52,7 @@ class BenchError(ValueError):
 
 # corner and lock point
 
-def corner_setup(name, label):
+def corner_setup(name, label, fresh=True):
     """Corner of a signoff run, or the header of benches/corners for any corner there."""
     if os.environ.get("SIGNOFF_HEADER"):
         corner = spice.corner_from_environment(DECK, name)
@@ -68,7 +68,8 @@ def corner_setup(name, label):
     if not vdd or not temp:
         raise BenchError(f"{header}: no vdd or temperature")
     workdir = spice.ROOT / "build" / "run" / DECK / name / label
-    snapshot(workdir)
+    if fresh:
+        snapshot(workdir)
     cells = [workdir / "analog" / f"{leaf}.spice" for leaf in spice.LEAVES]
     return spice.Corner(name, float(vdd.group(1)), float(temp.group(1)), header, cells, workdir, 1)
 
@@ -255,7 +256,7 @@ def restart_delay(t, standby, vbp, vbn, vdd, running_at):
 # bench
 
 def entry(corner_name, maxstep, label, reread=False):
-    corner = corner_setup(corner_name, label)
+    corner = corner_setup(corner_name, label, fresh=not reread)
     if reread:
         log = (corner.workdir / f"{DECK}.log").read_text()
         if spice.fatal_lines(log) or "scan " not in log:
