@@ -16,7 +16,7 @@ EDGE = 100e-12
 BLOCKS = spice.ROOT / "benches" / "blocks"
 DECK = "standby_entry"
 
-# standby rises this many reference rises into the run, the lines having run from their operating point
+# reference rises ahead of the first entry, the lines running from their operating point
 ENTRY_RISE = 4
 PHASES = (0.0, 0.25, 0.5, 0.75)
 PHASE_NAMES = ("xp0", "xp1", "xp2", "xp3")
@@ -100,8 +100,9 @@ def lock_point(corner):
     for attempt in range(LOCK_PROBES):
         voltages = [round(estimate + offset, 4) for offset in loop.PROBE_OFFSETS]
         delays, measured = line.line_delays(corner, kit, band, voltages, name=f"lock_probe{attempt}")
-        if measured.all() and delays[-1] <= PERIOD <= delays[0]:
-            vlock, _ = loop.lock_point(corner, kit, band, estimate, name=f"lock_probe{attempt}")
+        if measured.all() and np.all(np.diff(delays) < 0) and delays[-1] <= PERIOD <= delays[0]:
+            # as in the loop bench's probe, log delay is close to linear in vctrl over 45 mV
+            vlock = float(np.interp(np.log(PERIOD), np.log(delays[::-1]), np.array(voltages)[::-1]))
             return band, vlock, "line probe"
         # the line is slow where its delays exceed the period: raise vctrl
         slow = (not measured.all()) or delays[-1] > PERIOD
