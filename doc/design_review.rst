@@ -202,12 +202,15 @@ run again at tt with other stimuli (a start below the line's working range, 87.5
    * - DR-19
      - Standby entry can leave a starved node floating mid-rail with crowbar current (inferred).
      - serious
-     - The controller gates the reference first, lets the line drain for three periods, then cuts
-       the bias.
-     - Not covered yet. The controller drops pump_en and waits three periods before it raises
-       standby, but the macro has one standby pin, so the order of reference and bias must be
-       built inside ``kt_bias`` and ``kt_input_buffer``. The standby bench entering at four
-       phases of the reference is not built yet.
+     - The controller drops pump_en and waits three periods before it raises the one standby
+       pin. The receiver gates the reference on that edge, and ``kt_vcdl_bias`` cuts the line's
+       bias only after the RC time of a delay node (69 ns at ff_cold to 130 ns at ss_cold), so
+       the edges in flight leave the line first; the exit is not delayed.
+     - Four-phase block bench of ``kt_top`` (``python3 -m kuntap.standby entry --corner C``,
+       outside CI), recorded in ``doc/notes/standby.md``: before the change every phase left
+       starved nodes mid-rail at tt, ff_cold and ss_cold (up to 56 uA more at ff_cold); after it
+       none, and every phase settles within 2 uA of the idle-line current. The standby bench with
+       the synthesised controller is not built yet.
    * - DR-20
      - One reference pulse lost in lock pairs P8(k) with P0(k+2); the loop run at tt gave +407 ps
        and about 20 cycles to recover.
