@@ -112,8 +112,10 @@ runs the whole transistor loop, `make loop-timing` times ten reference cycles of
 parameters` measures the model's parameter sets at the three corners into `kuntap/parameters/`,
 `make curves` sweeps vctrl finely for the tuning plot, and `make plots` draws the plots from those
 runs. The block benches of the window generator and the comparator are `python3 -m kuntap.window`
-and `python3 -m kuntap.pdcp` (see `doc/notes/`), and `python3 -m kuntap.noise --plot` draws the
-phase noise by source.
+and `python3 -m kuntap.pdcp`, the four-phase standby entry of the macro is `python3 -m
+kuntap.standby entry`, and `python3 -m kuntap.loop --full --start-ratio 0.859 --cycles 68` starts
+the whole loop from an empty line 9T/64 short (see `doc/notes/`). `python3 -m kuntap.noise --plot`
+draws the phase noise by source.
 
 The project needs these tools on the machine: ngspice 45, Icarus Verilog, the sky130A kit under
 `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt` (numba, cocotb among them), and
