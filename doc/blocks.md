@@ -50,7 +50,9 @@ cell 0, which acts as the last stage of the receiver, so P0 and P8 come from ide
 kt_vcdl_bias is a V-to-I stage: vctrl drives a degenerated NMOS over a kit poly resistor, and its
 current is mirrored through a diode-connected PMOS to vbp and through a diode-connected NMOS to
 vbn, so the rise and the fall of every cell are starved alike and the starving current is nearly
-linear in vctrl. In standby vbp goes to vdd and vbn to vss.
+linear in vctrl. In standby vbp goes to vdd and vbn to vss, but only after an RC delay of 69 to
+130 ns over the corners, so that the edges already in the line leave it first. Leaving standby
+is not delayed.
 
 kt_delay_cell is two current-starved inverter stages at twice minimum length, lightly starved,
 each with a 3-bit binary MIM band load through NMOS switches (b0 least significant; a higher code
@@ -74,8 +76,10 @@ kt_window_gen reads monitors only. At each rising edge of mon0 it looks at the s
 line: a rising edge in flight sits where P(i) is high and P(i+1) low. With the edge launched one
 period earlier already past P9 the line is short (vunder, D below 8T/9), and with it still ahead of
 P7 the line is long (vover, D above 8T/7). This holds for line delays from the shortest the line can make to 3T and a reference duty cycle of 40 to 60 %. While out of the window it drives vctrl toward the window
-(sinks current from vctrl for vunder, sources into it for vover). pwin is high while the edges the
-pump compares are a true pair. preset closes a switch from vctrl to v_preset. mon0 and mon8 see
+(sinks current from vctrl for vunder, sources into it for vover). vunder and its sink need two
+under samples in a row, because a lost reference pulse makes one sample read under; vover follows a
+single sample. pwin is high while the edges the pump compares are a true pair, and it closes on a
+single out-of-window sample. preset closes a switch from vctrl to v_preset. mon0 and mon8 see
 identical input loads.
 
 kt_pdcp is the integrating phase comparator and charge pump. A pulse generator drives two matched
