@@ -124,7 +124,11 @@ python3 -m kuntap.standby entry --corner tt --label before --reread
 
 It runs outside CI. A run takes about 30 minutes at tt and ss_cold and 45 at ff_cold on one core,
 and ngspice holds 6 to 7 GB. The largest time step is 500 ps (`--maxstep`), and the steps are
-otherwise set by ngspice's truncation-error control, as in the loop bench. No run at half that
-step has been made, so the figures above are not yet shown converged. The mid-rail findings and
-their absence after the change differ by far more than a step could move them, but the currents
-and delays carry no such margin.
+otherwise set by ngspice's truncation-error control, as in the loop bench. At tt the merged
+netlist (commit 85a180c, with the window generator's second under flop) was run on 22 December
+2026 at 500 ps and at half that, 250 ps (`--label full_step` and `--maxstep 250e-12 --label
+half_step`). Both read no mid-rail node at any phase, the same settled current (1.31 uA), the same
+current 1.2 us after entry (1.22 uA at every phase), bias cut (135.1 ns), settling (133.3 ns) and
+peak period current within 0.2 % (2166.1 against 2168.9 uA at T/4), and a restart of 68.8 against
+68.7 ns, so the figures at tt are converged. The half-step run was not made at ff_cold or
+ss_cold.
