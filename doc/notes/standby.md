@@ -125,7 +125,7 @@ python3 -m kuntap.standby entry --corner tt --label before --reread
 It runs outside CI. A run takes about 30 minutes at tt and ss_cold and 45 at ff_cold on one core,
 and ngspice holds 6 to 7 GB. The largest time step is 500 ps (`--maxstep`), and the steps are
 otherwise set by ngspice's truncation-error control, as in the loop bench. At tt the merged
-netlist (commit 85a180c, with the window generator's second under flop) was run on 22 December
+netlist (commit 2f9b614, with the window generator's second under flop) was run on 22 December
 2026 at 500 ps and at half that, 250 ps (`--label full_step` and `--maxstep 250e-12 --label
 half_step`). Both read no mid-rail node at any phase, the same settled current (1.31 uA), the same
 current 1.2 us after entry (1.22 uA at every phase), bias cut (135.1 ns), settling (133.3 ns) and
