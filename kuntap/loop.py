@@ -59,6 +59,14 @@ def reference_pwl(rises, periods, vdd):
     return "\n+ ".join(points)
 
 
+def control_pins(band, trim, **levels):
+    """Static pins of kt_top: standby and preset low unless given, then the band and trim codes."""
+    pins = {"standby": 0, "preset": 0, **levels}
+    pins.update({f"b{k}": (band >> k) & 1 for k in range(3)})
+    pins.update({f"t{k}": (trim >> k) & 1 for k in range(4)})
+    return pins
+
+
 def bench_top(corner, controls, vstart, pwl, stop, maxstep, kit, name="loop"):
     """Deck around kt_top. A kit clock buffer drives the reference; the static control pins see 1 kOhm."""
     drive = []
@@ -363,9 +371,7 @@ def full_run(args, corner, kit):
     if args.timing:
         segments = [(1.0, args.timing)]
     rises, periods, stop = reference_edges(segments)
-    controls = {"standby": 0, "preset": 0}
-    controls.update({f"b{k}": (band >> k) & 1 for k in range(3)})
-    controls.update({f"t{k}": (args.trim >> k) & 1 for k in range(4)})
+    controls = control_pins(band, args.trim)
     place_bench(corner)
     (corner.workdir / "stimulus.spice").write_text(
         loop_stimulus(corner, controls, vstart, rises, periods, None, stop, args.maxstep))
@@ -466,9 +472,7 @@ def short_run(args, corner, kit, segments=SHORT_SEGMENTS):
     rises, periods, stop = reference_edges(segments)
     step_index = segments[0][1]
     closed = rises[HOLD_OPEN] + periods[HOLD_OPEN] / 2
-    controls = {"standby": 0, "preset": 0}
-    controls.update({f"b{k}": (band >> k) & 1 for k in range(3)})
-    controls.update({f"t{k}": (args.trim >> k) & 1 for k in range(4)})
+    controls = control_pins(band, args.trim)
     place_bench(corner)
     (corner.workdir / "stimulus.spice").write_text(
         loop_stimulus(corner, controls, vlock, rises, periods, closed, stop, args.maxstep))
@@ -804,9 +808,7 @@ def start_run(args, corner, kit):
         vstart = args.vstart
 
     rises, periods, stop = reference_edges([(1.0, cycles)])
-    controls = {"standby": 0, "preset": 0}
-    controls.update({f"b{k}": (band >> k) & 1 for k in range(3)})
-    controls.update({f"t{k}": (args.trim >> k) & 1 for k in range(4)})
+    controls = control_pins(band, args.trim)
     place_bench(corner)
     (corner.workdir / "stimulus.spice").write_text(
         loop_stimulus(corner, controls, vstart, rises, periods, None, stop, args.maxstep))

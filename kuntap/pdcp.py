@@ -99,9 +99,7 @@ def loop_drop(corner, band, trim, vstart, cycles, drop, maxstep=DROP_MAXSTEP):
     rises, periods, stop = loop.reference_edges([(1.0, cycles)])
     kept = np.ones(len(rises), dtype=bool)
     kept[drop] = False
-    controls = {"standby": 0, "preset": 0, "pump_en": 1}
-    controls.update({f"b{k}": (band >> k) & 1 for k in range(3)})
-    controls.update({f"t{k}": (trim >> k) & 1 for k in range(4)})
+    controls = loop.control_pins(band, trim, pump_en=1)
     pwl = loop.reference_pwl(rises[kept], periods[kept], corner.vdd)
     deck = loop.bench_top(corner, controls, vstart, pwl, stop, maxstep, kit)
     # the comparator's window and stale clear, to tell its action from the window generator's

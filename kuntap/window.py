@@ -110,9 +110,7 @@ def top_run(corner_name, bench, vstart, cycles, preset, label):
     workdir.mkdir(parents=True, exist_ok=True)
     kit = spice.kit_cells(loop.BENCH_CELLS, workdir / "kit_cells.spice")
     rises, periods, stop = loop.reference_edges([(1.0, cycles)])
-    controls = {"standby": 0, "preset": preset, "pump_en": 0 if preset else 1}
-    controls.update({f"b{k}": (3 >> k) & 1 for k in range(3)})
-    controls.update({f"t{k}": (8 >> k) & 1 for k in range(4)})
+    controls = loop.control_pins(3, 8, preset=preset, pump_en=0 if preset else 1)
     deck = loop.bench_top(corner, controls, vstart, loop.reference_pwl(rises, periods, corner.vdd),
                           stop, 33e-12, kit)
     deck = deck.replace("v(vunder) v(vover) i(vdd)", "v(vunder) v(vover) v(xtop.v_preset) i(vdd)")

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from kuntap import loop
 from kuntap.loop import (
     LOCK_CYCLES,
     SEGMENTS,
@@ -294,3 +295,10 @@ def test_full_deck_reads_only_files_of_the_run_folder():
     includes = [line.split()[1] for line in deck.splitlines() if line.startswith(".include")]
     assert includes == ["header.spice", "cells.spice", "macro.spice", "kit_cells.spice", "stimulus.spice"]
     assert "wrdata loop.dat" in deck
+
+
+def test_control_pins_spell_band_and_trim_lsb_first():
+    pins = loop.control_pins(5, 10, pump_en=1)
+    assert [pins[f"b{k}"] for k in range(3)] == [1, 0, 1]
+    assert [pins[f"t{k}"] for k in range(4)] == [0, 1, 0, 1]
+    assert pins["standby"] == 0 and pins["preset"] == 0 and pins["pump_en"] == 1
