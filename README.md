@@ -32,36 +32,40 @@ Every figure names its run. "Schematic" means the hand-written transistor netlis
 simulated with junction areas and estimated wire loads; no block is drawn yet. "Model" means the
 reference-cycle model of `kuntap/model.py` on parameters measured from those netlists.
 
-The figures below come from the clean-clone CI run of 21 December 2026 (commit 9ccf6a2, the
-present design with the wider V-to-I stage, the RC-window comparator and the varactor loop
-capacitor), under signoff's own header, netlist and simulator settings.
+The figures below come from the clean-clone CI run of 22 December 2026 (commit 85a180c, the
+present design with the wider V-to-I stage, the RC-window comparator, the varactor loop
+capacitor, the window generator's two-sample vunder and the delayed bias cut at standby entry),
+under signoff's own header, netlist and simulator settings.
 
 | figure | tt | ss_hot | ff_cold | limit | run |
 |---|---|---|---|---|---|
-| lowest acquirable output | 355.0 MHz | 339.7 MHz | 389.3 MHz | at most 500 MHz | line bench, schematic |
-| highest acquirable output | 1198.4 MHz | 1143.2 MHz | 1294.2 MHz | at least 700 MHz | line bench, schematic |
-| least band overlap | 21.5 % | 18.8 % | 22.7 % | at least 10 % | line bench, schematic |
+| lowest acquirable output | 355.5 MHz | 339.5 MHz | 389.6 MHz | at most 500 MHz | line bench, schematic |
+| highest acquirable output | 1198.9 MHz | 1142.9 MHz | 1287.6 MHz | at least 700 MHz | line bench, schematic |
+| least band overlap | 18.2 % | 20.0 % | 24.9 % | at least 10 % | line bench, schematic |
 | band and trim at 75 MHz | 3, 8 | 3, 8 | 4, 1 | | line and loop benches |
-| K_dl at the lock point | 57.2 ns/V | 38.6 ns/V | 71.7 ns/V | | line bench, schematic |
+| K_dl at the lock point | 57.2 ns/V | 38.7 ns/V | 71.0 ns/V | | line bench, schematic |
 | K_pd at the band's trim | 56.0 uA | 53.7 uA | 51.4 uA | about 40 uA (design) | line bench, schematic |
 | comparator offset | 5.6 ps | 5.6 ps | 5.7 ps | | line bench, schematic |
 | comparator latency | 1.65 ns | 2.02 ns | 1.25 ns | 1.5 ns (design) | line bench, schematic |
-| loop factor | 0.218 | 0.144 | 0.186 | 0.15 to 0.25 (design) | model bench, model |
-| bandwidth | 2.95 MHz | 1.86 MHz | 2.47 MHz | 1.5 to 4.5 MHz | model bench, model |
+| loop factor | 0.218 | 0.144 | 0.183 | 0.15 to 0.25 (design) | model bench, model |
+| bandwidth | 2.95 MHz | 1.87 MHz | 2.42 MHz | 1.5 to 4.5 MHz | model bench, model |
 | overshoot | 0 % | 0 % | 0 % | none | model bench, model |
 | relock from standby | 0.92 us | 1.11 us | 1.12 us | at most 2 us | model bench, model |
 | cold lock | 1.33 us | 1.36 us | 1.41 us | at most 40 us (stretch) | model bench, model |
-| random jitter | 3.73 ps | 3.07 ps | 4.00 ps | at most 8 ps rms | model bench, model estimate |
+| random jitter | 3.65 ps | 3.09 ps | 3.62 ps | at most 8 ps rms | model bench, model estimate |
 | locked (two-run form) | 1 | 1 | 1 | 1 | loop bench, model and schematic |
-| static phase error | 0.4 ps | 2.6 ps | 0.3 ps | at most 60 ps | loop bench, schematic |
-| deterministic jitter | 8.3 ps pp | 5.7 ps pp | 11.1 ps pp | at most 120 ps pp | loop bench, schematic |
-| power in lock | 4.58 mW | 4.56 mW | 5.07 mW | at most 20 mW at tt | loop bench, schematic |
-| time constant after the step, transistors against model | 2.74 against 3.41 cycles (24.5 %) | 5.19 against 5.32 cycles (2.6 %) | 4.04 against 3.23 cycles (20.1 %) | within 20 % | loop bench, schematic and model |
-| committed parameter sets against this run | 0.00 % | 0.00 % | 0.00 % | within 10 % (project row) | model bench |
+| static phase error | 0.4 ps | 2.6 ps | 0.9 ps | at most 60 ps | loop bench, schematic |
+| deterministic jitter | 7.5 ps pp | 5.7 ps pp | 9.0 ps pp | at most 120 ps pp | loop bench, schematic |
+| power in lock | 4.58 mW | 4.57 mW | 5.07 mW | at most 20 mW at tt | loop bench, schematic |
+| time constant after the step, transistors against model | 2.74 against 3.41 cycles (24.5 %) | 5.19 against 5.32 cycles (2.6 %) | 4.59 against 3.23 cycles (29.7 %) | within 20 % | loop bench, schematic and model |
+| committed parameter sets against this run | 0.40 % | 0.34 % | 0.18 % | within 10 % (project row) | model bench |
 
 The wider V-to-I stage in `kt_vcdl_bias` took the random jitter from 9.13, 7.01 and 10.79 ps to
-the figures above and the deterministic jitter from 36 to 45 ps pp down to 6 to 11, for about
-1.4 mW more. The time constants still miss at tt and ff_cold. The loop notes and the comparator
+the figures above (9.13, 7.01 and 10.79 ps before, in the run of commit 2c90201) and the
+deterministic jitter from 36 to 45 ps pp down to 6 to 11, for about 1.4 mW more. The time
+constants still miss at tt and ff_cold. At ff_cold the transistor figure moved from 4.04 cycles in
+the run of commit 9ccf6a2 to 4.59 here, while the only changes in the loop were the window
+generator's second under flop and the standby delay of `kt_vcdl_bias`, which is idle in lock. The loop notes and the comparator
 notes trace two causes, the share of a vctrl change that the next edge sees and a comparator
 transfer that moves with the simulator's time step, and `signoff/pending` carries the row.
 
@@ -129,20 +133,23 @@ with its reason, and every part of the specification not built yet.
 signoff runs the benches and corners side by side, one to a core, and under signoff each bench
 starts one ngspice at a time. Each deck holds one copy of its circuit and steps it through its
 operating points in one run, because a run of the kit's models spends 7 to 90 s on parsing before
-its first time point. The minutes below are each bench's own wall time in the clean-clone CI run of 21 December 2026
-(commit 9ccf6a2) on the eight cores, with up to eight benches side by side and, for part of the run,
-three one-line or comparator decks of a study beside them. The whole `.ci/run` took 44 minutes.
+its first time point. The minutes below are each bench's own wall time in the clean-clone CI run of
+22 December 2026 (commit 85a180c) on eight cores, with up to eight benches side by side and, for
+its first ten minutes, one standby block run beside them. The whole `.ci/run` took 18 minutes. The
+clean-clone runs of 21 December (commits 9ccf6a2 to 0834de0) took 38 to 47 minutes for the same
+benches, the last with nothing else running, and up to 32 minutes for one bench. Machines of this
+kind differ in speed, so CI is planned on the slower figures.
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| line (band table, thresholds, comparator transfer) | 11.7 min | 11.3 min | 21.0 min |
-| model (block measurements, model, noise estimate) | 23.2 min | 21.2 min | 32.2 min |
-| loop (lock probe, short transistor run of 7 + 14, 7 + 19 and 7 + 14 cycles) | 19.8 min | 20.7 min | 27.1 min |
+| line (band table, thresholds, comparator transfer) | 4.8 min | 4.5 min | 8.7 min |
+| model (block measurements, model, noise estimate) | 10.9 min | 9.9 min | 13.1 min |
+| loop (lock probe, short transistor run of 7 + 14, 7 + 19 and 7 + 14 cycles) | 9.4 min | 9.7 min | 13.5 min |
 | logic (reset test and cocotb bench, no corner) | under 1 min | | |
 
 The planted loop-capacitor fault is kept out of CI (`signoff/pending`): signoff reruns the model
-bench at every corner after all other benches, which would add about 32 minutes. The model bench's
-line and comparator decks take about 10 minutes a corner and its noise estimate 9 to 12.
+bench at every corner after all other benches, which would add about 13 minutes in this run and
+32 on the slower machine.
 
 ## Layout of the repository
 
