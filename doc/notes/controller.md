@@ -47,10 +47,10 @@ In the failed state the sequencer's clock gate is closed and only a register wri
 ## Standby
 
 A write of 1 to the standby bit stops the pump and opens the preset for three reference periods,
-then raises standby. The analog has a single standby pin, which gates the reference and cuts the
-bias together. Stopping the pump three periods ahead is all the controller can do toward the
-reference-first order of the design review's DR-19, and the order inside the macro is the analog's
-own. Band and trim are held through standby. A write of 0 goes through bias wait and preset, and
+then raises standby. The analog has a single standby pin. The receiver gates the reference on that
+edge, and kt_vcdl_bias cuts the line's bias only after an RC delay of 69 to 130 ns, so the edges
+in flight leave the line first (doc/notes/standby.md). Stopping the pump three periods ahead is the
+controller's part of the reference-first order of the design review's DR-19. Band and trim are held through standby. A write of 0 goes through bias wait and preset, and
 band search then starts from the kept band, so it accepts that band at once when it still fits and
 the loop goes straight to lock wait.
 
