@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from . import line, loop, model, spice
+from . import line, loop, measure, model, spice
 from .waves import read_wrdata
 
 PERIOD = loop.NOMINAL_PERIOD
@@ -216,13 +216,9 @@ def settle_time(starts, means, reference, band=SETTLE_BAND):
 
 def crossing(t, v, level, after, rising):
     """First time after `after` at which v crosses level in the given direction, interpolated."""
-    above = v > level
-    step = (~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:])
-    index = np.flatnonzero(step & (t[1:] > after))
-    if not len(index):
-        return None
-    i = index[0]
-    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+    times = measure.crossings(t, v, level, rising)
+    later = times[times > after]
+    return float(later[0]) if len(later) else None
 
 
 def bias_cut_delay(t, standby, vbn, vdd, before):
