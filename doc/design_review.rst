@@ -273,3 +273,41 @@ run again at tt with other stimuli (a start below the line's working range, 87.5
        transfer at each corner's trim, and the model bench in the clean-clone CI run of 21
        December (commit 9ccf6a2, with the wider V-to-I stage): loop factor 0.218, 0.144 and 0.186
        and bandwidth 2.95, 1.86 and 2.47 MHz at tt, ss_hot and ff_cold (model).
+
+Review of the converged comparator
+----------------------------------
+
+The comparator's transfer and the loop bench's readings were checked against the simulator's time
+step and against a whole-loop run from a preset start.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-29
+     - The comparator's block runs stepped at 50 ps and the loop at 33 ps, where the transfer is
+       off by up to half at single errors and not monotonic at small errors, so K_pd, the loop
+       factors and the model agreement rested on a numerical error.
+     - serious
+     - Every comparator run that gives a figure (the model's sweep, the line bench's transfer,
+       and the start and drop benches on the same deck) steps at 5 ps, where every charge of the
+       model's sweep lies within
+       0.8 % of a 2.5 ps run at every corner and both trim codes; the parameter sets were
+       measured again at that step.
+     - The convergence table in ``doc/notes/pdcp.md``; the loop's own step in
+       ``doc/notes/loop.md``.
+   * - DR-30
+     - The charge at ff_cold and trim 1 fell from +500 to +1000 ps, and at two crossing
+       corners the earlier comparator gave almost no charge at 2000 ps.
+     - serious
+     - At the converged step the charge grows with the error out to 2000 ps at every sign-off
+       corner and both codes of the trim table, so the fall at ff_cold was numerical. The line
+       bench sweeps out to 2 ns with 750 and 1500 ps added, at every code of the trim table.
+     - The rows ``pdcp_saturation_hold`` (least charge beyond saturation, at least 80 % of the
+       saturated charge) and ``pdcp_grows_to_saturation`` in ``signoff/kuntap.toml``; the
+       crossing corners in ``doc/crossing_corners.md``.

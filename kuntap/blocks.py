@@ -59,7 +59,9 @@ BURST_RATIO = 1.05
 # the window generators' own flags, apart from the range comparators
 FLAG_NODES = ["v(xwindow_p.under_q)", "v(xwindow_p.over_q)", "v(xwindow_l.under_q)", "v(xwindow_l.over_q)"]
 
-WORKERS = spice.WORKERS
+# Two decks side by side even under signoff: signoff reruns this bench alone at every corner for
+# the planted loop-capacitor fault, with most of the machine idle.
+WORKERS = max(2, spice.WORKERS)
 
 
 def design_cap():

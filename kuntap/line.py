@@ -31,15 +31,23 @@ KIT = ["sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__
 # held for three cycles and the third read. Up to 50 ps the first cycle after a step reads up to
 # 5 % off, the second within 0.5 % and the third within 0.1 % of the sixth. From 100 ps up the
 # charge swings by a few percent from cycle to cycle at ff_cold, and the third cycle reads within
-# 2 % of the sixth. 50 ps steps: at 100 ps the charges move by up to 13 %.
+# 2 % of the sixth.
 PD_SETTLE_CYCLES = 10
 PD_CYCLES = 3
-PD_PARTS = [[0, 10, -10, 25, -25, 50, -50, 100, -100, 250, -250, 500, -500, 1000, -1000, 2000, -2000]]
+# 750 and 1500 ps check that the charge holds between the saturation points and out to 2 ns,
+# where the window generator takes over.
+PD_PARTS = [[0, 10, -10, 25, -25, 50, -50, 100, -100, 250, -250, 500, -500, 750, -750, 1000, -1000,
+             1500, -1500, 2000, -2000]]
 # Block benches' defaults: the trim table's code at each corner's 75 MHz band, and a vctrl near
 # its lock point. The line bench itself takes both from its own band table.
 PD_TRIM = {"tt": 8, "ss_hot": 8, "ff_cold": 1}
 PD_VCTRL = {"tt": 0.79, "ss_hot": 0.79, "ff_cold": 0.79}
-PD_STEP = 50e-12
+# At 5 ps every charge of the model's sweep lies within 0.8 % of a 2.5 ps run at every corner; at
+# 10 ps the small errors at ff_cold are up to 4.6 % off, at 50 ps up to half (comparator notes).
+PD_STEP = 5e-12
+# The transfers of the trim codes run side by side even under signoff, because at the comparator's
+# converged step each one takes longer than the rest of the bench.
+PD_WORKERS = 2
 # the model's window deck keeps the step it was first measured with
 WINDOW_STEP = 33e-12
 
@@ -534,8 +542,32 @@ def pdcp_transfer(corner, trim=None, vctrl=None):
                  default=0.0)
     qsat = min(abs(points[2000]), abs(points[-2000]))
     monotonic = bool(np.all(np.diff(q) > 0))
+    hold, grows = saturation_hold(points)
     return dict(kpd=kpd, offset=offset, linear=linear, qsat=qsat, monotonic=monotonic,
-                latency=latency, points=points, trim=trim, vctrl=vctrl)
+                hold=hold, grows=grows, latency=latency, points=points, trim=trim, vctrl=vctrl)
+
+
+def saturation_hold(points):
+    """Least charge beyond saturation as a share of the saturated charge, and whether the charge
+    grows with the error up to it, on the worse side.
+
+    The saturated charge of a side is its largest charge of that sign; the zero-error point starts
+    both sides.
+    """
+    if 0 not in points:
+        raise ValueError("the sweep has no zero-error point")
+    hold, grows = 1.0, True
+    for sign in (1, -1):
+        errors = sorted((e for e in points if sign * e >= 0), key=abs)
+        if len(errors) < 3:
+            raise ValueError(f"too few points with sign {sign:+d} to judge saturation")
+        charge = np.array([sign * points[e] for e in errors])
+        peak = int(np.argmax(charge))
+        if charge[peak] <= 0:
+            return 0.0, False
+        grows = grows and peak > 0 and bool(np.all(np.diff(charge[:peak + 1]) > 0))
+        hold = min(hold, float(charge[peak:].min() / charge[peak]))
+    return hold, grows
 
 
 # wall time and processor time of every ngspice run of this process, in minutes
@@ -551,6 +583,16 @@ def run_timed(deck_text, workdir, name):
     MINUTES[name] = (time.monotonic() - started) / 60
     CPU_MINUTES[name] = (after.ru_utime + after.ru_stime - used.ru_utime - used.ru_stime) / 60
     return text
+
+
+def run_group_timed(jobs, name, workers):
+    """Jobs side by side, timed together under one name."""
+    started = time.monotonic()
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.run_all(jobs, workers=workers)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    MINUTES[name] = (time.monotonic() - started) / 60
+    CPU_MINUTES[name] = (after.ru_utime + after.ru_stime - used.ru_utime - used.ru_stime) / 60
 
 
 def level_points(bands, levels):
@@ -675,12 +717,21 @@ def main(argv=None):
     except ValueError as failure:
         raise spice.SimulationError(f"band search at v_preset: {failure}") from failure
     from .model import read_trim_table
-    trim = read_trim_table()[band] if args.pd_trim is None else args.pd_trim
+    table = read_trim_table()
+    trim = table[band] if args.pd_trim is None else args.pd_trim
     vctrl = round(locks[band], 3) if args.pd_vctrl is None else args.pd_vctrl
     print(f"pd_band = {band}")
-    for job in pdcp_jobs(corner, kit, trim, vctrl):
-        run_timed(*job)
-    pd = pdcp_transfer(corner, trim, vctrl)
+    # every code the trim table can give, each at this band's lock vctrl
+    trims = sorted({trim, *table}) if args.pd_trim is None else [trim]
+    jobs = [job for code in trims for job in pdcp_jobs(corner, kit, code, vctrl)]
+    run_group_timed(jobs, "pdcp_trims_" + "_".join(map(str, trims)), PD_WORKERS)
+    transfers = {code: pdcp_transfer(corner, code, vctrl) for code in trims}
+    for code, other in transfers.items():
+        print(f"pdcp trim {code}: K_pd {other['kpd'] * 1e6:.2f} uA, offset {other['offset'] * 1e12:+.2f} ps, "
+              f"least charge beyond saturation {other['hold'] * 100:.1f} %, grows to saturation "
+              f"{int(other['grows'])}, charge at -2000/-1500/+1500/+2000 ps " + "/".join(
+                  f"{other['points'][e] * 1e15:+.2f}" for e in (-2000, -1500, 1500, 2000)) + " fC")
+    pd = transfers[trim]
     print(f"pd_trim = {pd['trim']}")
     print(f"pd_vctrl_v = {pd['vctrl']:.3f}")
     for error, charge in sorted(pd["points"].items()):
@@ -691,6 +742,8 @@ def main(argv=None):
     print(f"pd_qsat_fc = {pd['qsat'] * 1e15:.3f}")
     print(f"pd_qsat_over_kpd_ps = {pd['qsat'] / pd['kpd'] * 1e12:.0f}")
     print(f"pd_monotonic = {int(pd['monotonic'])}")
+    print(f"pd_saturation_hold_pct = {min(t['hold'] for t in transfers.values()) * 100:.1f}")
+    print(f"pd_grows_to_saturation = {int(all(t['grows'] for t in transfers.values()))}")
     print(f"pd_latency_ns = {pd['latency'] * 1e9:.3f}")
     print("deck minutes, wall and processor: " + ", ".join(
         f"{name} {value:.2f} {CPU_MINUTES[name]:.2f}" for name, value in MINUTES.items()))

@@ -224,3 +224,33 @@ def test_pdcp_schedule_holds_each_error():
     assert errors[reads] == pytest.approx([10e-12, -10e-12, 250e-12])
     assert reads[-1] == len(rises) - 1
     assert errors[reads[0] + 1] != errors[reads[0]]
+
+
+def test_saturation_hold_of_a_transfer_that_grows_to_the_end():
+    points = {0: -0.3e-15, 100: 5e-15, -100: -5e-15, 1000: 10e-15, -1000: -9e-15, 2000: 11e-15, -2000: -9.5e-15}
+    hold, grows = line.saturation_hold(points)
+    assert hold == 1.0
+    assert grows
+
+
+def test_saturation_hold_reads_the_charge_that_falls_back():
+    points = {0: 0.0, 100: 5e-15, -100: -5e-15, 1000: 10e-15, -1000: -10e-15, 2000: 7e-15, -2000: -9e-15}
+    hold, grows = line.saturation_hold(points)
+    assert hold == pytest.approx(0.7)
+    assert grows
+
+
+def test_saturation_hold_sees_a_dip_before_saturation():
+    points = {0: 0.0, 100: 5e-15, 250: 4e-15, 1000: 10e-15, -100: -5e-15, -1000: -10e-15}
+    _, grows = line.saturation_hold(points)
+    assert not grows
+
+
+def test_saturation_hold_of_a_side_without_charge_of_its_sign():
+    points = {0: 0.0, 100: -1e-15, 1000: -2e-15, -100: -5e-15, -1000: -10e-15}
+    assert line.saturation_hold(points) == (0.0, False)
+
+
+def test_saturation_hold_needs_the_zero_point():
+    with pytest.raises(ValueError):
+        line.saturation_hold({100: 5e-15, -100: -5e-15, 1000: 1e-14, -1000: -1e-14})

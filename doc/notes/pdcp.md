@@ -85,10 +85,10 @@ pin and one under the feedback, into a bias diode of four units, so each integra
 1:2. From any feedback level the integrators carry at least three quarters of their current, and
 the comparator answers from the first cycle. The feedback capacitor went from 12 um to 6 um square
 so that the feedback loop keeps its gain. The feedback still has to slew from where it starts, at
-about 50 mV a cycle on the set current. At ss_hot the charge is 58 % of its final value in the
-first cycle after power-up and within 10 % from the eleventh. After a standby exit the bias pin
-is back in four cycles, the charge is 74 % to 90 % of its final value from then on, and within
-10 % from the fifteenth cycle (start bench below). So the comparator now answers at once, but it
+about 50 mV a cycle on the set current. At ss_hot the charge is 65 % of its final value in the
+first cycle after power-up and within 10 % from the tenth. After a standby exit the bias pin is
+back in four cycles, the charge is 70 % to 110 % of its final value from then on, and within
+10 % from the sixteenth cycle (start bench below). So the comparator now answers at once, but it
 reaches its full gain later than the few cycles asked for.
 
 **Set pulses too short for a loaded latch.** The rising-edge set pulses were five gate delays
@@ -137,61 +137,51 @@ gate units, and the latency is 2.00 ns at ss_hot and 1.65 ns at tt.
 
 ## Figures
 
-All figures below are from the schematic, simulated with ngspice on this machine on 21 December
-2026 from the netlist before the RC window and the 1:2 pump mirrors, whose figures are in the
-loop-factor notes. The transfer is the line bench's own (pdcp_jobs and
-pdcp_transfer in kuntap/line.py), run for several trim codes by `python3 -m kuntap.pdcp transfer
---corner CORNER --trim 4 --trim 8 --trim 12`. The latency is now counted from the later edge at
-the block's mon8 pin rather than from the start of the bench source's ramp, which is 16 ps
-earlier at tt and 31 ps earlier at ss_hot. The vctrl of the tt rows is the lock vctrl of the tt
-loop run below. The lock vctrl of ss_hot and ff_cold was not measured in this pass, so those rows
-hold vctrl at 0.85 V, and none of the rows uses a trim code from the band-indexed table, which is
-not written yet.
+The converged transfers below come from the line bench's sweep at 5 ps, run on 22 December 2026
+from the schematic at the lock vctrl of the last CI run's line bench (the 10 ps and 5 ps runs
+above). The latency is counted from the later edge at the block's mon8 pin to 90 % of the
+cycle's charge.
 
-| corner | trim | vctrl (V) | K_pd (uA) | offset (ps) | linear (ps) | Qsat / K_pd (ps) | latency (ns) | monotonic |
-|---|---|---|---|---|---|---|---|---|
-| tt | 4 | 0.837 | 30.3 | +10.8 | 250 | 444 | 1.68 | yes |
-| tt | 8 | 0.837 | 36.5 | +8.9 | 250 | 462 | 1.78 | yes |
-| tt | 12 | 0.837 | 44.4 | +7.3 | 250 | 460 | 1.88 | yes |
-| ss_hot | 4 | 0.85 | 21.1 | +20.4 | 250 | 473 | 1.93 | yes |
-| ss_hot | 8 | 0.85 | 25.9 | +16.7 | 250 | 493 | 2.00 | yes |
-| ss_hot | 12 | 0.85 | 31.2 | +13.9 | 250 | 512 | 2.10 | yes |
-| ff_cold | 4 | 0.85 | 52.1 | +5.8 | 100 | 299 | 1.46 | no |
-| ff_cold | 8 | 0.85 | 59.9 | +4.9 | 100 | 322 | 1.53 | yes |
-| ff_cold | 12 | 0.85 | 74.2 | +3.9 | 100 | 292 | 1.63 | no |
+| corner | trim | vctrl (V) | K_pd (uA) | offset (ps) | Qsat (fC) | Qsat / K_pd (ps) | latency (ns) | least charge beyond saturation | grows to saturation |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 0.787 | 40.6 | +7.4 | 11.49 | 283 | 1.48 | 100 % | yes |
+| tt | 8 | 0.787 | 59.8 | +4.7 | 18.38 | 307 | 1.60 | 100 % | yes |
+| ss_hot | 1 | 0.789 | 36.2 | +9.8 | 12.06 | 333 | 1.82 | 100 % | yes |
+| ss_hot | 8 | 0.789 | 54.2 | +6.4 | 19.35 | 357 | 1.97 | 100 % | yes |
+| ff_cold | 1 | 0.808 | 45.7 | +7.1 | 10.73 | 235 | 1.20 | 100 % | yes |
+| ff_cold | 8 | 0.808 | 65.2 | +4.8 | 17.00 | 261 | 1.29 | 100 % | yes |
 
-Against the last CI run at trim 8 (K_pd 40.2, 26.4 and 67.9 uA, offset 9.7, 17.8 and 5.2 ps), the
-offset moved little, K_pd fell by about a tenth at tt and ff_cold, and the saturated charge over
-K_pd at ff_cold rose from 269 to 322 ps. The zero-error charge is -0.32 fC at tt, -0.43 fC at
-ss_hot and -0.30 fC at ff_cold at every trim code, so the offset falls as the trim raises K_pd.
-At ss_hot only trim 12 brings it under its 18 ps budget with margin, and trim 4 is over it at
-20.4 ps. At tt every code is near the 10 ps budget and trim 4 is over it. The ff_cold transfer at
-trims 4 and 12 is not monotonic at its end, because the charge at +2000 ps is 0.4 % and 2.6 %
-below that at +1000 ps. Qsat / K_pd stays above 250 ps everywhere. The latency is met only at
-ff_cold trim 4 (1.46 ns). It is 1.53 to 1.63 ns at the other ff_cold codes, 1.68 to 1.88 ns at tt
-and 1.93 to 2.10 ns at ss_hot, against 1.5 ns, so that item is still open (see the note on the
-faster window above). Each part of the transfer took 4 to 6 minutes with up to eleven other
-simulations on the machine, against the 3 minutes asked at tt. Each part now settles for 16
-cycles at zero error instead of 30, which covers the ss_hot start below.
+Against the last CI run at 50 ps, K_pd at the corners' own codes moved from 56.0 to 59.8 uA at tt,
+from 53.7 to 54.2 uA at ss_hot and from 51.4 to 45.7 uA at ff_cold. At every corner and both codes
+of the trim table the charge now grows with the error all the way to 2000 ps, where the window
+generator takes over, so the largest charge of each side is the one at 2000 ps. The fall-back
+beyond saturation seen before (at ff_cold and trim 1 the charge at +1000 ps below that at +500 ps)
+was the coarse step, not the circuit. The latency is met only at ff_cold and at tt with trim 1;
+at tt trim 8 it is 1.60 ns and at ss_hot 1.82 to 1.97 ns, against 1.5 ns (see the note on the
+faster window above). At ff_cold and trim 1 the charge saturates at 235 ps of K_pd, under the
+250 ps of the design.
 
 The start bench (`python3 -m kuntap.pdcp start --corner CORNER --error 100`, with `--standby 8`
 for a standby exit after eight cycles with the block and kt_bias in standby) gives the charge of
-every cycle at +100 ps, trim 8 and vctrl 0.85 V.
+every cycle at +100 ps and trim 8. The ss_hot rows were run again on 22 December 2026 at the
+converged 5 ps step and vctrl 0.79 V; the tt and ff_cold rows are from 21 December at 50 ps and
+vctrl 0.85 V, on the window ramp before the RC window.
 
 | run | first cycle with charge | charge then, of final | within 10 % from cycle |
 |---|---|---|---|
-| ss_hot, power-up | 1 | 58 % | 11 |
-| ss_hot, standby exit | 4 (bias restarting) | 74 % to 90 % | 15 |
+| ss_hot, power-up (5 ps) | 1 | 65 % | 10 |
+| ss_hot, standby exit (5 ps) | 4 (bias restarting) | 70 % to 110 % | 16 |
 | tt, power-up | 1 | 37 % | 4 |
 | tt, standby exit | 2 (bias restarting) | 40 % to 95 % | 12 |
 | ff_cold, power-up | 1 | 24 % | 5 |
 
 At power-up the first cycle also carries the settling of the operating point, and at a standby
-exit the cycle in which the bias returns gives a kick (+10.1 fC and then -2.6 fC at tt, +8.6 fC at
-ss_hot) that is not an error signal. The ff_cold run starts with the feedback at 0.95 V, above
+exit the cycle in which the bias returns gives a kick (+10.1 fC and then -2.6 fC at tt, +9.9 fC at
+ss_hot) that is not an error signal. At ss_hot the charge after a standby exit dips to 76 % nine
+cycles after the bias returns, while the feedback slews up at about 50 mV a cycle. The ff_cold run starts with the feedback at 0.95 V, above
 its set point, and undershoots to 0.49 V before settling. A standby exit at ff_cold was not run.
 The requirement that the comparator give its full charge within a few cycles is met at tt and
-ff_cold after power-up, and not at ss_hot or after a standby exit, where it takes 11 to 15 cycles.
+ff_cold after power-up, and not at ss_hot or after a standby exit, where it takes 10 to 16 cycles.
 
 The stale half-pair clear was taken on the block alone by `python3 -m kuntap.pdcp drop --corner
 CORNER --error 100`, which removes P0 at cycle 10 and P8 at cycle 11 from a steady +100 ps error.
@@ -199,12 +189,7 @@ The clear fired once for each half-pair at every corner, 2.9 to 3.0 ns after the
 3.1 to 3.2 ns at ss_hot and 2.6 to 2.7 ns at ff_cold. No window opened for either lone edge. The
 two cycles gave -1.5 and -0.5 fC at tt (steady +4.0 fC), and the next pair gave +6.0 fC, half a
 steady charge more than usual, before the block returned to its steady charge. At ff_cold the
-clear comes only 0.6 ns after the +2000 ps point of the transfer, which may be why the charge
-there falls slightly below that at +1000 ps.
-
-The whole loop at tt (`python3 -m kuntap.loop --corner tt`, band 3, trim 8, 56.5 minutes) locked in
-all three segments with this comparator: locked 1, start_error_ps 1701.19, static_phase_error_ps
-7.65, dj_pp_ps 16.75, power 3.40 mW, lock vctrl 0.8365 to 0.8371 V.
+clear comes 0.6 ns after the later edge of a +2000 ps pair, so it does not cut that pair's window.
 
 The lost pulse in the whole loop is run by `python3 -m kuntap.pdcp loop_drop --corner tt --band 3
 --trim 8 --vstart 0.7865 --cycles 28 --drop 14 --maxstep 16.5`, with reference pulse 14 left out
@@ -228,110 +213,38 @@ At 8.25 ps the run with the fix gave the same flags and windows and +7.0 ps at m
 +236 ps at 33 ps (1 % more). The runs with the fix took about 7, 10 and 18 minutes at 33, 16.5 and
 8.25 ps, with other simulations on the machine.
 
-## Fault: the transfer moves with the simulator's time step
+## Fault: a transfer that moved with the time step
 
-At ff_cold, trim 1 and vctrl 0.808 V, the block deck of the line bench (`line.pdcp_deck`) was run
-three times on 21 December 2026 (schematic, kit start-up settings) with the errors that the
-transistor loop saw after its period step in a loop bench run at ff_cold under `signoff sim` on the
-wider V-to-I stage, the same day, before the parameter sets were measured again, first each for one
-cycle as in the loop, then each held for three cycles as the model's block run does. Only the
-largest time step changed between the runs. Charge a cycle, one cycle and held:
+The comparator turns the time between two edges of 50 to 100 ps into charge, and at a largest
+step of 33 or 50 ps the place of each edge on the time grid set part of the result. Until 22
+December the block runs of the model and the line bench stepped at 50 ps and the loop at 33 ps.
+Against 5 ps runs the 50 ps transfer was off by 22 % rms at ff_cold and 11 % at tt, with single
+errors off by up to half, its slope was 31 % low at ff_cold and 23 % high at tt, and at 33 and
+50 ps the charge did not even fall monotonically with the error at small errors (-12.8 ps gave
+more charge than -17.5 ps at ff_cold). A tighter reltol or trtol at 50 ps brought the transfer
+back in order but left it 3 to 4 % rms off, and gear was smooth but 20 % off. The one-cycle and
+held charges agreed within a few percent, so the block carries little memory from one cycle to
+the next at small errors.
 
-| error | 50 ps step | 33 ps step | 10 ps step | in that loop run (33 ps), from vctrl |
-|---|---|---|---|---|
-| -70.4 ps | -3.00, -3.10 fC | -3.89, -4.01 fC | -3.45, -3.56 fC | -3.26 fC |
-| -47.4 ps | -2.30, -2.42 fC | -2.63, -2.62 fC | -2.50, -2.48 fC | -2.19 fC |
-| -31.0 ps | -1.41, -1.30 fC | -1.57, -1.50 fC | -1.76, -1.74 fC | -1.69 fC |
-| -17.5 ps | -0.54, -0.60 fC | -0.78, -0.81 fC | -1.11, -1.09 fC | -0.90 fC |
-| -12.8 ps | -0.98, -0.93 fC | -0.90, -0.86 fC | -0.92, -0.91 fC | |
-| -6.3 ps | -0.48, -0.47 fC | -0.44, -0.43 fC | -0.61, -0.60 fC | |
+The comparator's block runs now step at 5 ps (`line.PD_STEP`). To show that step converged, the
+model's block run (`blocks.pdcp_deck`, errors 0, 25, 50, 100, 250 and 1000 ps of both signs, each
+held for three cycles after ten at zero, vctrl 0.79 V) was run on 22 December 2026 from the
+schematic at 10 ps with trtol=1, at 5 ps with and without trtol=1, and at 2.5 ps. The table gives
+the largest difference of any of the eleven charges from the run at half the step.
 
-The one-cycle and held charges agree within a few percent, so the comparator carries no memory
-from one cycle to the next that matters to the model. The transfer itself does move with the step.
-At 50 and 33 ps it is not even monotonic (-12.8 ps gives more charge than -17.5 ps), while at 10 ps
-it is smooth at about 44 uA. The comparator turns the time between two edges into charge, and with
-edges of 50 to 100 ps and a step of 33 to 50 ps the place of each edge on the time grid sets a
-part of the result. Both the model's block run (50 ps) and the transistor loop (33 ps) carry this
-error, so the model agreement row compares two numerically different comparators. A convergence
-run at 10 and 5 ps, and a cheaper block run (one cycle an error, a short settle, since the memory
-is small), are the next steps. The 10 ps run took about 14 minutes for 56 cycles with the CI run
-beside it.
-
-## Time step for the comparator's block run
-
-The convergence run asked for above was made on 21 December 2026 (commit 968ae9a, schematic, kit
-start-up settings, a CI run on the machine beside it). A script outside the tree ran
-`line.pdcp_deck` with the same schedule as before (ten cycles at zero error, the loop's errors one
-cycle each, six at zero, then each error held for three cycles, 56 cycles in all) and changed only
-the largest time step. At ff_cold (trim 1, vctrl 0.808 V) the errors were those of the earlier
-runs. At tt (trim 8, vctrl 0.786 V) they were -81.2, -73.6, -52.2, -38.0, -18.8, -10.1, -8.0, -4.3,
--1.1 and +0.4 ps. The 50, 33 and 10 ps columns at ff_cold are the runs of the section above,
-whose core time was not recorded. Held charge a cycle, in fC:
-
-| error at ff_cold | 50 ps | 33 ps | 20 ps | 10 ps | 5 ps |
+| corner | trim | 5 ps against 2.5 ps | 10 ps (trtol=1) against 5 ps | time points at 5 ps | core minutes at 5 ps |
 |---|---|---|---|---|---|
-| -70.4 ps | -3.09 | -4.01 | -3.42 | -3.56 | -3.57 |
-| -58.5 ps | -3.28 | -3.64 | -3.10 | -2.99 | -3.02 |
-| -47.4 ps | -2.42 | -2.62 | -2.40 | -2.48 | -2.50 |
-| -31.0 ps | -1.30 | -1.50 | -1.68 | -1.74 | -1.74 |
-| -17.5 ps | -0.60 | -0.81 | -1.05 | -1.09 | -1.12 |
-| -12.8 ps | -0.93 | -0.86 | -0.93 | -0.91 | -0.91 |
-| -6.3 ps | -0.47 | -0.43 | -0.70 | -0.60 | -0.61 |
-| -2.9 ps | -0.38 | -0.37 | -0.42 | -0.47 | -0.46 |
-| -0.7 ps | -0.32 | -0.33 | -0.35 | -0.36 | -0.36 |
+| tt | 1 | 0.49 % (0 ps) | 0.34 % | 117 420 | 4.4 |
+| tt | 8 | 0.40 % (0 ps) | 0.32 % | 117 420 | 4.4 |
+| ss_hot | 1 | 0.37 % (0 ps) | 0.50 % | 117 420 | 4.1 |
+| ss_hot | 8 | 0.43 % (0 ps) | 0.44 % | 117 420 | 4.1 |
+| ff_cold | 1 | 0.58 % (0 ps) | 4.08 % (+25 ps) | 117 420 | 4.2 |
+| ff_cold | 8 | 0.77 % (0 ps) | 3.40 % (+25 ps) | 117 420 | 4.2 |
 
-| error at tt | 50 ps | 20 ps | 10 ps | 5 ps |
-|---|---|---|---|---|
-| -81.2 ps | -5.50 | -5.48 | -5.29 | -5.27 |
-| -73.6 ps | -4.80 | -4.85 | -4.81 | -4.79 |
-| -52.2 ps | -3.44 | -3.44 | -3.46 | -3.44 |
-| -38.0 ps | -2.37 | -2.61 | -2.54 | -2.56 |
-| -18.8 ps | -1.63 | -1.25 | -1.39 | -1.40 |
-| -10.1 ps | -0.75 | -0.72 | -0.85 | -0.87 |
-| -8.0 ps | -0.92 | -0.88 | -0.75 | -0.75 |
-| -4.3 ps | -0.46 | -0.65 | -0.55 | -0.53 |
-| -1.1 ps | -0.31 | -0.39 | -0.34 | -0.34 |
-| +0.4 ps | -0.20 | -0.26 | -0.25 | -0.25 |
-
-The deviation below is taken from the 5 ps run over all twenty charges (one-cycle and held). The
-slope is a straight line through the held charges within 31.5 ps of zero error, on the one side
-that the sequence covers, so it stands in for K_pd but is not the model's fit.
-
-| figure | ff_cold 50 ps | 33 ps | 20 ps | 10 ps | 5 ps | tt 50 ps | 20 ps | 10 ps | 5 ps |
-|---|---|---|---|---|---|---|---|---|---|
-| worst deviation | 52 % | 32 % | 15 % | 3.2 % | | 23 % | 23 % | 2.7 % | |
-| rms deviation | 22 % | 18 % | 6.3 % | 1.5 % | | 11 % | 12 % | 1.2 % | |
-| slope (uA) | 31.3 | 39.8 | 42.3 | 45.1 | 45.6 | 72.9 | 48.5 | 58.8 | 59.4 |
-| charge falls with error everywhere | no | no | yes | yes | yes | no | no | yes | yes |
-| time points | 17 248 | 24 644 | 39 279 | 76 964 | 152 502 | 16 936 | 39 296 | 77 007 | 152 572 |
-| core minutes | | | 5.3 | | 14.1 | 2.3 | 5.0 | 9.1 | 14.4 |
-
-To check the 5 ps reference, the one-cycle part alone (22 cycles) was run at ff_cold with a 2.5 ps
-step. Its charges lie within 0.3 % of the 5 ps ones (slope 45.9 uA, 12.1 core minutes). So the
-charge settles to within 2 % at every point at 5 ps, and in rms and in the slope (1 %) at 10 ps,
-where the worst single points are 2.7 % and 3.2 % off. At 20 ps and above the transfer is off by
-6 to 22 % rms and by up to half at single points, and the 50 ps slope is 31 % low at ff_cold and
-23 % high at tt. The number of time points goes as the inverse of the largest step in every run, and
-the core time grows a little more slowly.
-
-Runs at ff_cold tried to get the same accuracy from ngspice's own controls at a coarse step.
-
-| option at 50 ps | worst deviation | rms deviation | slope (uA) | time points | core minutes |
-|---|---|---|---|---|---|
-| none (trap) | 52 % | 22 % | 31.3 | 17 248 | |
-| reltol=1e-4 | 10 % | 4.4 % | 45.2 | 23 577 | 3.9 |
-| trtol=1 | 6.7 % | 3.3 % | 44.3 | 21 944 | 3.6 |
-| method=gear | 41 % | 20 % | 51.5 | 18 430 | 2.9 |
-
-A tighter reltol or trtol lets the truncation-error control place more points on the edges, and
-both bring the transfer back in order with 27 to 37 % more time points than the plain run, but
-neither reaches 2 %. Gear gives a smooth transfer, but it is 20 % rms off with 13 % more slope, so
-it does not help at this step. With trtol=1 at a 20 ps step the transfer was 5.7 % rms and 17 %
-at worst off (-0.72 against -0.61 fC at -6.3 ps), at 4.4 core minutes, about as far off as the
-plain 20 ps run.
-
-We recommend a 10 ps step for the model's block run (`line.PD_STEP`), or 5 ps where every point
-must be within 2 %. The model bench runs two comparator decks of 43 cycles a corner. From the
-times above (taken with the CI run beside them, so on the high side) that is about 14
-core-minutes a corner at 10 ps and 22 at 5 ps, against 3.5 at 50 ps, and half of each in wall time
-with the two decks side by side. The loop bench's own step is in the loop notes.
+At 5 ps every charge lies within 0.8 % of the 2.5 ps run, and trtol=1 changes nothing there. At
+10 ps the small errors at ff_cold, where the edges are fastest, are 3.4 to 4.6 % off, so 10 ps
+does not meet the 3 % that we ask of a converged figure. The runs took 2.5, 4.2 and 7.3 core
+minutes at 10, 5 and 2.5 ps, with up to ten simulations on the machine. The line bench's longer
+sweep (the same errors and 10, 500, 750, 1500 and 2000 ps) was run at 10 and 5 ps at the lock
+vctrl of the last CI run. Beyond 250 ps its charges agree within 1.1 %, and the two ±10 ps points,
+at 0.1 fC, differ by up to 14 %.
