@@ -9,7 +9,7 @@ import time
 
 import numpy as np
 
-from . import line, measure, spice
+from . import bands, line, measure, spice
 from .waves import read_wrdata
 
 NOMINAL_PERIOD = 1 / 75e6
@@ -213,9 +213,9 @@ def analyse(data, rises, periods, vdd, segments):
 # runs closed for the rest of the hold, so that its turn-on transient is over before the step.
 HOLD_OPEN = 4
 HOLD_CLOSED = 3
-SHORT_SEGMENTS = [(1.0, HOLD_OPEN + HOLD_CLOSED), (1.0 + STEP, 14)]
-# The step segment lasts at least this many of the model's time constants, so that the step
-# has decayed where the static error and the jitter are read.
+SHORT_SEGMENTS = [(1.0, HOLD_OPEN + HOLD_CLOSED), (1.0 + STEP, 14), (1.0, 14)]
+# Each step segment lasts at least this many of the model's time constants. The static error is
+# read on the two steps' records averaged, where what is left of either step cancels.
 STEP_TIME_CONSTANTS = 3
 # The lock point and the gain come from the two points either side of the period, the middle
 # point and one neighbour at every corner so far. The first point is there only to bring the line
@@ -291,59 +291,107 @@ def start_point(corner, kit, band, ratio):
     return vstart, dict(zip(START_PROBE, coarse)), dict(zip(voltages, fine))
 
 
-def analyse_short(data, rises, periods, vdd, step_index, closed):
-    """Figures of the short transistor run from the pairs that see the stepped period."""
+def segment_pairs(pair_times, rises, periods, first, last):
+    """Pairs that close the periods of reference edges first to last - 1.
+
+    The pair at a segment's first edge still closes the period before it, so the segment's pairs
+    start half a period after that edge and end half a period after the next segment's first edge.
+    """
+    start = rises[first] + periods[first] / 2
+    stop = rises[last] + periods[last] / 2 if last < len(rises) else rises[-1] + periods[-1]
+    return (pair_times > start) & (pair_times < stop)
+
+
+def settled_error(up, down, cycles=JITTER_CYCLES):
+    """Mean and wander over the last cycles of the step and step-back records averaged cycle by cycle.
+
+    The two steps are equal and opposite, so their decaying tails cancel in the average and what
+    is left is the loop's static error.
+    """
+    up = np.asarray(up, dtype=float)
+    down = np.asarray(down, dtype=float)
+    if up.ndim != 1 or down.ndim != 1:
+        raise ValueError("step records must be one-dimensional")
+    count = min(len(up), len(down))
+    if count < cycles:
+        raise ValueError(f"{count} matching cycles in the step records, {cycles} needed")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise ValueError("step records hold a value that is not a number")
+    tail = ((up[:count] + down[:count]) / 2)[-cycles:]
+    return float(tail.mean()), float(tail.max() - tail.min())
+
+
+def step_figures(errors):
+    """Tail mean, fitted asymptote and decay ratio of one step record; nan where no decay fits."""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < JITTER_CYCLES:
+        raise ValueError(f"{len(errors)} errors after the step, {JITTER_CYCLES} needed")
+    try:
+        final, _, ratio = measure.exponential_fit(errors)
+    except ValueError:
+        final, ratio = float("nan"), float("nan")
+    return dict(tail=float(np.mean(errors[-JITTER_CYCLES:])), final=final, ratio=ratio)
+
+
+def analyse_short(data, rises, periods, vdd, segments, closed):
+    """Figures of the short transistor run from the pairs of its step and step-back segments."""
     t = data["time"]
     p0 = measure.crossings(t, data["v(xtop.mon0)"], vdd / 2)
     p8 = measure.crossings(t, data["v(xtop.mon8)"], vdd / 2)
     pair_times, errors = measure.pair_errors(p0, p8, NOMINAL_PERIOD)
 
-    # The pair at the first stepped reference edge still closes an unstepped period, so the
-    # stepped pairs start half a period later.
-    t_step = rises[step_index]
+    # segment bounds by reference edge
+    up_index = segments[0][1]
+    down_index = up_index + segments[1][1]
     end = rises[-1] + periods[-1]
-    window = (t_step, end)
-    cycles = len(rises) - step_index
-    after = (pair_times > t_step + periods[step_index] / 2) & (pair_times < end)
-    if after.sum() < cycles - 2:
-        raise spice.SimulationError(f"only {after.sum()} edge pairs after the step in {cycles} cycles")
-    compared = np.interp(pair_times[after], t, data["v(xtop.pwin)"]) > vdd / 2
+    window = (rises[up_index], end)
+    up = segment_pairs(pair_times, rises, periods, up_index, down_index)
+    down = segment_pairs(pair_times, rises, periods, down_index, len(rises))
+    for name, chosen, cycles in [("step", up, segments[1][1]), ("step back", down, segments[2][1])]:
+        if chosen.sum() < cycles - 2:
+            raise spice.SimulationError(f"only {chosen.sum()} edge pairs in the {name} segment of {cycles} cycles")
+
+    # counts and flags over both step segments
+    stepped = up | down
+    compared = np.interp(pair_times[stepped], t, data["v(xtop.pwin)"]) > vdd / 2
     span = (t >= window[0]) & (t < window[1])
     under = bool((data["v(vunder)"][span] > vdd / 2).any())
     over = bool((data["v(vover)"][span] > vdd / 2).any())
     lanes = [measure.crossings(t, data[f"v(lane{k})"], vdd / 2) for k in range(4)]
-    count_ok = measure.lane_edges_ok(lanes, window, 8 * cycles) and bool(compared.all())
+    count_ok = measure.lane_edges_ok(lanes, window, 8 * (len(rises) - up_index)) and bool(compared.all())
 
     # the open loop before the pump comes on
     held = (pair_times > closed - 2 * NOMINAL_PERIOD) & (pair_times < closed)
     hold_error = float(np.mean(errors[held])) if held.any() else float("nan")
-    hold_under = bool((data["v(vunder)"][t < t_step] > vdd / 2).any())
-    hold_over = bool((data["v(vover)"][t < t_step] > vdd / 2).any())
+    hold_under = bool((data["v(vunder)"][t < window[0]] > vdd / 2).any())
+    hold_over = bool((data["v(vover)"][t < window[0]] > vdd / 2).any())
     feedback = data["v(xtop.xpdcp.feedback)"]
     feedback_levels = (float(np.interp(closed, t, feedback)), float(np.mean(feedback[span])))
 
-    # static error as in lock: the mean over the last cycles of the run
-    step_errors = errors[after]
-    final = float(np.mean(step_errors[-JITTER_CYCLES:]))
-    vctrl_pairs = np.interp(pair_times[after], t, data["v(xtop.vctrl)"])
-    right_share, judged = correction_signs(step_errors, vctrl_pairs, final)
+    # static error where the step and the step back cancel
+    up_errors, down_errors = errors[up], errors[down]
+    final, wander = settled_error(up_errors, down_errors)
+    records = [step_figures(up_errors), step_figures(down_errors)]
 
-    # fitted as the model's step response is, the first stepped cycle left out
-    try:
-        _, amplitude, ratio = measure.exponential_fit(step_errors)
-    except ValueError as failure:
-        print(f"transistors: no time constant fitted after the step ({failure})")
-        amplitude, ratio = float("nan"), float("nan")
+    # each step's correction judged against its own tail
+    right, judged = 0.0, 0
+    for chosen, record in zip([up, down], records):
+        vctrl_pairs = np.interp(pair_times[chosen], t, data["v(xtop.vctrl)"])
+        share, count = correction_signs(errors[chosen], vctrl_pairs, record["tail"])
+        right += share * count
+        judged += count
 
-    # power as the time integral of the supply current over the step segment
+    # power as the time integral of the supply current over both step segments
     current = -data["i(vdd)"][span]
     energy = float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(t[span]))) * vdd
-    # jitter over the last cycles, once the step has mostly decayed
-    settled = (rises[-JITTER_CYCLES], end)
-    jitter = max(measure.tie_pp(edges, settled)[0] for edges in lanes)
+
+    # jitter over the last cycles of each step segment, the larger of the two
+    tails = [(rises[down_index - JITTER_CYCLES], rises[down_index]), (rises[-JITTER_CYCLES], end)]
+    jitter = max(measure.tie_pp(edges, tail)[0] for edges in lanes for tail in tails)
     return dict(
-        pair_times=pair_times, errors=errors, step_errors=step_errors, final=final,
-        amplitude=amplitude, ratio=ratio, right_share=right_share, judged=judged,
+        pair_times=pair_times, errors=errors, step_errors=up_errors, back_errors=down_errors,
+        final=final, wander=wander, records=records, ratio=records[0]["ratio"],
+        right_share=right / judged, judged=judged,
         count_ok=count_ok, under=under, over=over, jitter=jitter, hold_error=hold_error,
         hold_under=hold_under, hold_over=hold_over, feedback_levels=feedback_levels,
         power=float(energy / (t[span][-1] - t[span][0])),
@@ -407,17 +455,27 @@ def full_run(args, corner, kit):
 
 
 def short_segments(tau_cycles):
-    """Hold and step segments of the short run, the step long enough for the loop's time constant."""
-    (hold_scale, hold), (step_scale, step) = SHORT_SEGMENTS
-    return [(hold_scale, hold), (step_scale, max(step, math.ceil(STEP_TIME_CONSTANTS * tau_cycles)))]
+    """Hold, step and step-back segments of the short run, each step long enough for the loop's time constant."""
+    (hold_scale, hold), (up_scale, up), (down_scale, down) = SHORT_SEGMENTS
+    length = max(up, down, math.ceil(STEP_TIME_CONSTANTS * tau_cycles))
+    return [(hold_scale, hold), (up_scale, length), (down_scale, length)]
 
 
-def loop_stimulus(corner, controls, vstart, rises, periods, closed, stop, maxstep):
+def loop_stimulus(corner, controls, vstart, rises, periods, closed, stop, maxstep, released=None):
     """Stimulus table of a loop run: supply, pin levels, reference, pump enable and start.
 
-    The pump enable rises at closed, or is held high from the start where closed is None.
+    The pump enable rises at closed, or is held high from the start where closed is None. Where
+    released is given, the preset pin is high until then and the pump enable rises an edge later.
     """
+    if released is not None:
+        if closed is not None:
+            raise ValueError("a preset start sets the pump enable itself")
+        controls = {pin: level for pin, level in controls.items() if pin != "preset"}
+        closed = released + EDGE
     levels = [f"vset_{pin} set_{pin} 0 {corner.vdd if level else 0}" for pin, level in controls.items()]
+    if released is not None:
+        levels.append(f"vset_preset set_preset 0 pwl(0 {corner.vdd} {released:.6e} {corner.vdd} "
+                      f"{released + EDGE:.6e} 0)")
     if closed is None:
         pump = f"vset_pump_en set_pump_en 0 {corner.vdd}"
     else:
@@ -470,7 +528,6 @@ def short_run(args, corner, kit, segments=SHORT_SEGMENTS):
 
     # pump on in the middle of a cycle, away from the compared edges
     rises, periods, stop = reference_edges(segments)
-    step_index = segments[0][1]
     closed = rises[HOLD_OPEN] + periods[HOLD_OPEN] / 2
     controls = control_pins(band, args.trim)
     place_bench(corner)
@@ -482,7 +539,7 @@ def short_run(args, corner, kit, segments=SHORT_SEGMENTS):
     print(f"core time: lock probe {probe_seconds:.0f} s, short run {short_seconds:.0f} s "
           f"for {len(rises)} cycles")
     data = read_wrdata(corner.workdir / "short.dat")
-    return band, vlock, gain, analyse_short(data, rises, periods, corner.vdd, step_index, closed)
+    return band, vlock, gain, analyse_short(data, rises, periods, corner.vdd, segments, closed)
 
 
 # Settling run of the two-run form, on the reference-cycle model with this corner's parameter
@@ -547,6 +604,32 @@ def model_short_errors(model, parameters, band, trim, segments):
     return np.array(errors[segments[0][1]:])
 
 
+def probe_band(corner, kit, theta_under, theta_over, name="band_probe"):
+    """Band that the controller's search takes from this run's own line at v_preset.
+
+    Returns the band, the delay of every band at v_preset and v_preset.
+    """
+    points = [(band, "+0") for band in range(8)]
+    results, v_preset = line.line_points(corner, kit, points, name)
+    if len(results) != len(points):
+        raise spice.SimulationError(f"band probe: {len(results)} points read, {len(points)} asked for")
+    missed = [band for band, (_, _, measured, _) in enumerate(results) if not measured]
+    if missed:
+        raise spice.SimulationError(f"band probe: no whole edge through bands {missed} at v_preset")
+    delays = [delay for _, delay, _, _ in results]
+    return bands.search_band(delays, NOMINAL_PERIOD, theta_under, theta_over), delays, v_preset
+
+
+def step_line(name, errors, record):
+    """One printed line of a step record: its errors, tail mean and fitted asymptote."""
+    return (f"{name}: errors " + " ".join(f"{e * 1e12:.1f}" for e in errors)
+            + f" ps; tail mean {record['tail'] * 1e12:.2f} ps, asymptote {record['final'] * 1e12:.2f} ps")
+
+
+def time_constant(ratio):
+    return measure.cycles_constant(ratio) if np.isfinite(ratio) else None
+
+
 def two_run(args, corner, kit):
     """Settling on the model with this corner's parameter set, then the short transistor run."""
     from . import model
@@ -555,28 +638,48 @@ def two_run(args, corner, kit):
     # measures the blocks afresh and holds that set to 10 %, and measuring them twice would
     # double the bench's time.
     started = time.monotonic()
+    spent = core_seconds()
     table = model.read_trim_table()
     parameters = model.load_parameters(corner.name)
-    band = args.band if args.band is not None else model.band_search(parameters, 1 / NOMINAL_PERIOD)
+
+    # band and trim from this run's own line, by the controller's search
+    model_band = model.band_search(parameters, 1 / NOMINAL_PERIOD)
+    probed, delays, v_preset = probe_band(corner, kit, parameters.theta_under, parameters.theta_over)
+    print(f"band probe: v_preset {v_preset:.4f} V, " + ", ".join(
+        f"band {b} {d * 1e9:.3f} ns" for b, d in enumerate(delays)))
+    print(f"band probe: band {probed}; model band search on the committed set: band {model_band}")
+    if probed != model_band:
+        print(f"band probe and model differ: probe band {probed}, model band {model_band}")
+    band = args.band if args.band is not None else probed
+    if band != probed:
+        print(f"band {band} as asked, in place of the probe's band {probed}")
     trim = table[band]
     args.band, args.trim = band, trim
     estimate = model.lock_vctrl(parameters, band, NOMINAL_PERIOD)
+    probe_seconds = core_seconds() - spent
 
-    # transistors: started at the probed lock point, one period step
+    # transistors: started at the probed lock point, a period step and the step back
     args.vstart = estimate
     segments = short_segments(model.step_time_constant(parameters, band, trim))
-    print(f"short transistor run: {segments[0][1]} cycles, then {segments[1][1]} after the step")
+    print(f"short transistor run: {segments[0][1]} cycles, then {segments[1][1]} after the step "
+          f"and {segments[2][1]} after the step back")
     band, vlock, gain, short = short_run(args, corner, kit, segments)
-    transistor_ok = (short["count_ok"] and not short["under"] and not short["over"]
+    settled = short["wander"] < measure.LOCK_WANDER_MAX
+    transistor_ok = (short["count_ok"] and not short["under"] and not short["over"] and settled
                      and short["right_share"] == 1.0 and abs(short["final"]) < measure.LOCK_ERROR_MAX)
 
     # model: the two settling runs
     runs = [settling_run(model, parameters, band, trim, late) for late in (False, True)]
     decisions = [judge_settling(*run, short["count_ok"]) for run in runs]
     # the model on the same stimulus, its errors at the same pairs, with the same fit
-    model_errors = model_short_errors(model, parameters, band, trim, segments)[:len(short["step_errors"])]
-    tau_model = measure.cycles_constant(measure.exponential_fit(model_errors)[2])
-    tau_transistor = measure.cycles_constant(short["ratio"]) if np.isfinite(short["ratio"]) else None
+    model_all = model_short_errors(model, parameters, band, trim, segments)
+    model_up = model_all[:segments[1][1]][:len(short["step_errors"])]
+    model_down = model_all[segments[1][1]:][:len(short["back_errors"])]
+    model_records = [step_figures(model_up), step_figures(model_down)]
+    tau_model = measure.cycles_constant(measure.exponential_fit(model_up)[2])
+    taus = [(time_constant(m["ratio"]), time_constant(s["ratio"]))
+            for m, s in zip(model_records, short["records"])]
+    tau_transistor = taus[0][1]
 
     for name, run_decisions in zip(["P8 early", "P8 late"], decisions):
         for segment, d in zip(["start", "step"], run_decisions):
@@ -585,28 +688,35 @@ def two_run(args, corner, kit):
     print(f"transistors: open-loop error before the pump comes on {short['hold_error'] * 1e12:.1f} ps, "
           f"vunder {int(short['hold_under'])}, vover {int(short['hold_over'])} in the hold; comparator "
           f"feedback {short['feedback_levels'][0]:.4f} V at pump on, "
-          f"{short['feedback_levels'][1]:.4f} V over the step segment")
-    print(f"transistors: errors after the step "
-          + " ".join(f"{e * 1e12:.1f}" for e in short["step_errors"]) + " ps")
-    print(f"model: errors after the step, same stimulus "
-          + " ".join(f"{e * 1e12:.1f}" for e in model_errors) + " ps")
-    print(f"transistors: final error {short['final'] * 1e12:.2f} ps, decay {short['ratio']:.3f} "
-          f"a cycle, correction of the right sign in {short['judged']} of {short['judged']} cycles"
+          f"{short['feedback_levels'][1]:.4f} V over the step segments")
+    print(step_line("transistors, +0.5 % step", short["step_errors"], short["records"][0]))
+    print(step_line("transistors, step back", short["back_errors"], short["records"][1]))
+    print(step_line("model, +0.5 % step, same stimulus", model_up, model_records[0]))
+    print(step_line("model, step back, same stimulus", model_down, model_records[1]))
+    print(f"transistors: two steps averaged over the last {JITTER_CYCLES} cycles: mean "
+          f"{short['final'] * 1e12:.2f} ps, wander {short['wander'] * 1e12:.2f} ps")
+    if not settled:
+        print(f"not locked: the averaged record wanders {short['wander'] * 1e12:.2f} ps over its last "
+              f"{JITTER_CYCLES} cycles, {measure.LOCK_WANDER_MAX * 1e12:.0f} ps at most")
+    print(f"transistors: correction of the right sign in {short['judged']} of {short['judged']} cycles"
           if short["right_share"] == 1.0 else
           f"transistors: correction of the right sign in {short['right_share'] * 100:.0f} % of "
           f"{short['judged']} cycles")
     print(f"transistors: lane edges and compared pairs complete {int(short['count_ok'])}, "
           f"vunder {int(short['under'])}, vover {int(short['over'])}")
-    print(f"time constant after the step: model {tau_model:.2f}, transistors "
-          + (f"{tau_transistor:.2f} cycles" if tau_transistor else "not fitted"))
+    for name, (model_tau, transistor_tau) in zip(["step", "step back"], taus):
+        print(f"time constant after the {name}: model "
+              + (f"{model_tau:.2f}" if model_tau else "not fitted") + ", transistors "
+              + (f"{transistor_tau:.2f} cycles" if transistor_tau else "not fitted"))
     print("runs: start_error_ps and the settling from the model on this corner's committed "
-          "parameter set; static_phase_error_ps, dj_pp_ps, power_mw, the count and the "
-          "correction from the transistor run (schematic)")
+          "parameter set; band from this run's own line probe; static_phase_error_ps, dj_pp_ps, "
+          "power_mw, the count and the correction from the transistor run (schematic)")
 
     locked = int(transistor_ok and all(d.locked for run in decisions for d in run))
     start_error = min(abs(run[0][0]) for run in runs)
     print(f"band = {band}")
     print(f"trim = {trim}")
+    print(f"model_band = {model_band}")
     print(f"vctrl_lock_v = {vlock:.4f}")
     print(f"locked = {locked}")
     print(f"start_error_ps = {start_error * 1e12:.2f}")
@@ -615,6 +725,7 @@ def two_run(args, corner, kit):
     print(f"power_mw = {short['power'] * 1e3:.3f}")
     if tau_transistor:
         print(f"tau_error_pct = {abs(tau_model - tau_transistor) / tau_transistor * 100:.1f}")
+    print(f"core minutes: band probe {probe_seconds / 60:.1f}, whole bench {(core_seconds() - spent) / 60:.1f}")
     print(f"run_minutes = {(time.monotonic() - started) / 60:.1f}")
     return 0
 
@@ -626,6 +737,9 @@ FINAL_CYCLES = 8
 LATCH_DELAY_MAX = 1e-9
 RAIL_MARGIN = 0.1
 START_CYCLES_MAX = 70
+# preset start: vctrl from 0 V, the preset closed and the pump off for 0.4 us
+PRESET_TIME = 0.4e-6
+PRESET_CYCLES_MAX = 80
 EDGE_NODES = ([f"v(xtop.xline.p{k})" for k in range(10)] + [f"v(xtop.mon{k})" for k in range(10)]
               + [f"v(tap{k})" for k in range(8)] + [f"v(xtop.pb{k})" for k in range(1, 9)]
               + ["v(ref_in)", "v(xtop.ref_buf)"])
@@ -792,13 +906,44 @@ def analyse_start(data, start, rises, periods, vdd, vstart):
     )
 
 
+def first_steady(errors, count=LOCK_CYCLES, wander=measure.LOCK_WANDER_MAX):
+    """Index of the pair that ends the first count pairs in a row whose wander is under wander, or None."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise ValueError("errors must be a one-dimensional record of numbers")
+    for last in range(count - 1, len(errors)):
+        window = errors[last - count + 1:last + 1]
+        if window.max() - window.min() < wander:
+            return last
+    return None
+
+
+def preset_band(corner, kit):
+    """Band and trim by the controller's search on this run's own line, as the loop bench takes them."""
+    from . import model
+
+    parameters = model.load_parameters(corner.name)
+    band, delays, v_preset = probe_band(corner, kit, parameters.theta_under, parameters.theta_over)
+    print(f"band probe: v_preset {v_preset:.4f} V, " + ", ".join(
+        f"band {b} {d * 1e9:.3f} ns" for b, d in enumerate(delays)))
+    return band, model.read_trim_table()[band]
+
+
 def start_run(args, corner, kit):
-    """One segment of N reference cycles from a start delay ratio or vctrl, from an empty line."""
+    """One segment of N reference cycles from an empty line: from a start delay ratio or vctrl,
+    or from vctrl at 0 V through the preset."""
+    started = time.monotonic()
+    spent = core_seconds()
+    released = None
+    if args.preset_start:
+        if args.band is None:
+            args.band, args.trim = preset_band(corner, kit)
+        args.vstart, released = 0.0, PRESET_TIME
     band = args.band if args.band is not None else 3
     cycles = args.timing or args.cycles
-    if not 0 < cycles <= START_CYCLES_MAX:
-        raise ValueError(f"{cycles} cycles: a start run takes 1 to {START_CYCLES_MAX}")
-    started = time.monotonic()
+    most = PRESET_CYCLES_MAX if args.preset_start else START_CYCLES_MAX
+    if not 0 < cycles <= most:
+        raise ValueError(f"{cycles} cycles: a start run takes 1 to {most}")
     if args.vstart is None:
         vstart, coarse, fine = start_point(corner, kit, band, args.start_ratio)
         for name, probe in [("coarse", coarse), ("fine", fine)]:
@@ -811,12 +956,12 @@ def start_run(args, corner, kit):
     controls = control_pins(band, args.trim)
     place_bench(corner)
     (corner.workdir / "stimulus.spice").write_text(
-        loop_stimulus(corner, controls, vstart, rises, periods, None, stop, args.maxstep))
-    spent = core_seconds()
+        loop_stimulus(corner, controls, vstart, rises, periods, None, stop, args.maxstep, released))
+    before = core_seconds()
     simulated = time.monotonic()
     spice.run((BENCH / "empty.sp").read_text(), corner.workdir, "empty")
     seconds = time.monotonic() - simulated
-    print(f"run: {cycles} cycles in {seconds:.0f} s wall, {core_seconds() - spent:.0f} s core, "
+    print(f"run: {cycles} cycles in {seconds:.0f} s wall, {core_seconds() - before:.0f} s core, "
           f"{seconds / cycles:.1f} s a cycle")
 
     data = read_wrdata(corner.workdir / "empty.dat")
@@ -838,6 +983,20 @@ def start_run(args, corner, kit):
         print(f"{cycle:5d}  {error}{flags}  {result['vctrl'][cycle]:.4f}")
 
     settled = settle_cycle(result["cycles"], result["errors"], cycles)
+    if released is not None:
+        closed = result["times"] > released
+        print(f"preset released and pump on at {released * 1e9:.1f} ns, in cycle "
+              f"{int(cycle_index([released], rises)[0])}")
+        if closed.any():
+            print(f"first pair with the pump on: cycle {result['cycles'][closed][0]}, "
+                  f"{result['errors'][closed][0] * 1e12:.1f} ps")
+            steady = first_steady(result["errors"][closed])
+            print("error within 5 ps wander over 16 pairs in a row: "
+                  + (f"from cycle {result['cycles'][closed][steady]} on" if steady is not None else "not reached"))
+        if closed.sum() >= LOCK_CYCLES:
+            mean, wander = final_figures(result["errors"][closed], LOCK_CYCLES)
+            print(f"lock_error_ps = {mean * 1e12:.2f}")
+            print(f"lock_wander_ps = {wander * 1e12:.2f}")
     print(f"band = {band}")
     print(f"trim = {args.trim}")
     print(f"vctrl_start_v = {vstart:.4f}")
@@ -853,6 +1012,7 @@ def start_run(args, corner, kit):
         print(f"final error: only {len(result['errors'])} compared pairs")
     print(f"lane_edges_ok = {int(result['lanes_ok'])}")
     print(f"vctrl_final_v = {result['vctrl'][-1]:.4f}")
+    print(f"core_minutes = {(core_seconds() - spent) / 60:.1f}")
     print(f"run_minutes = {(time.monotonic() - started) / 60:.1f}")
     return 0
 
@@ -873,20 +1033,26 @@ def main(argv=None):
                         help="one segment from an empty line at this D/T, vctrl from the line probe")
     parser.add_argument("--cycles", type=int, default=None,
                         help="one segment of this many reference cycles from an empty line (--timing times one)")
+    parser.add_argument("--preset-start", action="store_true",
+                        help="one segment from vctrl at 0 V through 0.4 us of preset, band and trim "
+                             "from the line probe; with --cycles or --timing")
     args = parser.parse_args(argv)
 
-    start = args.start_ratio is not None or args.cycles is not None
+    start = args.start_ratio is not None or args.cycles is not None or args.preset_start
     if start:
-        if args.start_ratio is None and args.vstart is None:
+        if args.preset_start and (args.start_ratio is not None or args.vstart is not None):
+            parser.error("a preset start begins at 0 V; it takes no --start-ratio or --vstart")
+        if not args.preset_start and args.start_ratio is None and args.vstart is None:
             parser.error("a run from an empty line needs --start-ratio or --vstart")
         if args.cycles is None and args.timing is None:
             parser.error("a run from an empty line needs --cycles or --timing")
-        bench = "loop_start_timing" if args.timing else "loop_start"
-        # a run at another step gets its own folder, so that the two can run side by side
-        if args.maxstep != parser.get_default("maxstep"):
-            bench += f"_{args.maxstep * 1e12:g}ps"
+        bench = "loop_preset" if args.preset_start else "loop_start"
+        bench += "_timing" if args.timing else ""
     else:
         bench = "loop_timing" if args.timing else ("loop_full" if args.full else "loop")
+    # a run at another step gets its own folder, so that the two can run side by side
+    if args.maxstep != parser.get_default("maxstep"):
+        bench += f"_{args.maxstep * 1e12:g}ps"
     corner = spice.corner_from_environment(bench, args.corner)
     kit = spice.kit_cells(BENCH_CELLS, corner.workdir / "kit_cells.spice")
     if start:

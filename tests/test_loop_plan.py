@@ -223,12 +223,12 @@ def square(t, edges, width, vdd):
     return v
 
 
-def short_trace(hold_error, step_errors, hold=7, vdd=1.8):
-    rises, periods, stop = reference_edges([(1.0, hold), (1.005, len(step_errors))])
+def short_trace(hold_error, step_errors, back_errors, hold=7, vdd=1.8):
+    rises, periods, stop = reference_edges([(1.0, hold), (1.005, len(step_errors)), (1.0, len(back_errors))])
     t = np.arange(0, stop, 10e-12)
     p0 = rises + 2e-9
     # the pair at P0 k closes period k - 1; stepped pairs follow the first stepped edge
-    errors = np.concatenate([[hold_error] * hold, step_errors])[:len(p0) - 1]
+    errors = np.concatenate([[hold_error] * hold, step_errors, back_errors])[:len(p0) - 1]
     p8 = p0[1:] + errors
     lanes = np.concatenate([rise + np.arange(8) * period / 8 for rise, period in zip(rises, periods)]) + 3e-9
     data = {
@@ -244,16 +244,25 @@ def short_trace(hold_error, step_errors, hold=7, vdd=1.8):
     }
     for k in range(4):
         data[f"v(lane{k})"] = square(t, lanes, 0.5e-9, vdd)
-    return data, rises, periods
+    segments = [(1.0, hold), (1.005, len(step_errors)), (1.0, len(back_errors))]
+    return data, rises, periods, segments
 
 
-def test_short_analysis_starts_at_the_first_stepped_pair():
+def test_short_analysis_reads_both_steps_and_cancels_their_tails():
+    # 3 ps of offset; each step leaves a tail of opposite sign at the end of its record
     steps = decaying(3 * PS, -60 * PS, 0.75, cycles=14)
-    data, rises, periods = short_trace(20 * PS, steps)
-    result = analyse_short(data, rises, periods, 1.8, 7, rises[4] + NOMINAL_PERIOD / 2)
+    backs = decaying(3 * PS, 66 * PS, 0.75, cycles=14)
+    data, rises, periods, segments = short_trace(20 * PS, steps, backs)
+    result = analyse_short(data, rises, periods, 1.8, segments, rises[4] + NOMINAL_PERIOD / 2)
     assert result["step_errors"][0] == pytest.approx(-60 * PS, abs=0.5 * PS)
+    assert result["back_errors"][0] == pytest.approx(66 * PS, abs=0.5 * PS)
+    assert result["step_errors"][-1] < 2.5 * PS
+    assert result["final"] == pytest.approx(3 * PS, abs=0.05 * PS)
+    assert result["wander"] < 0.1 * PS
     assert result["hold_error"] == pytest.approx(20 * PS, abs=0.5 * PS)
     assert result["ratio"] == pytest.approx(0.75, abs=0.01)
+    assert result["records"][1]["ratio"] == pytest.approx(0.75, abs=0.01)
+    assert result["records"][0]["final"] == pytest.approx(3 * PS, abs=0.1 * PS)
     assert result["right_share"] == 1.0
     assert result["count_ok"]
     assert result["power"] == pytest.approx(3.6e-3)
