@@ -48,21 +48,36 @@ def tuning_curves(out):
     figure.savefig(out)
 
 
-def lock_transient(corner, out):
-    folder = ROOT / "build" / "run" / "loop" / corner
-    data = read_wrdata(folder / "loop.dat")
-    errors = np.loadtxt(folder / "errors.csv", delimiter=",", skiprows=1)
+# preset-start runs of the whole loop, the finer step first
+LOCK_RUNS = ["loop_preset_16.5ps", "loop_preset"]
+
+
+def lock_run(corner):
+    """Folder of the preset-start run to draw, or None."""
+    for bench in LOCK_RUNS:
+        folder = ROOT / "build" / "run" / bench / corner
+        if (folder / "empty.dat").exists() and (folder / "pairs.csv").exists():
+            return folder
+    return None
+
+
+def lock_transient(corner, out, folder):
+    data = read_wrdata(folder / "empty.dat")
+    pairs = np.loadtxt(folder / "pairs.csv", delimiter=",", skiprows=1, ndmin=2)
+    step = folder.parent.name.removeprefix("loop_preset").lstrip("_") or "33ps"
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
     top.plot(data["time"] * 1e6, data["v(xtop.vctrl)"], lw=0.8)
     top.set_ylabel("vctrl (V)")
     top.grid(alpha=0.3)
-    bottom.plot(errors[:, 0] * 1e6, errors[:, 1] * 1e12, ".-", ms=3, lw=0.6)
+    bottom.plot(pairs[:, 1] * 1e6, pairs[:, 2] * 1e12, ".-", ms=3, lw=0.6)
     bottom.set_ylabel("P0-to-P8 error (ps)")
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
-    top.set_title(f"Lock from P8 early, then +0.5 % and -0.5 % period steps ({corner}, transistors)", fontsize=9)
+    top.set_title(f"Lock from vctrl at 0 V through 0.4 us of preset (schematic, {corner}, preset start, "
+                  f"{step.replace('ps', ' ps')} step)", fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
+    plt.close(figure)
 
 
 def phase_noise(corner, out):
@@ -99,8 +114,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     (ROOT / "doc").mkdir(exist_ok=True)
     done = []
-    if (ROOT / "build" / "run" / "loop" / args.corner / "loop.dat").exists():
-        lock_transient(args.corner, ROOT / "doc" / "lock_transient.png")
+    folder = lock_run(args.corner)
+    if folder is not None:
+        lock_transient(args.corner, ROOT / "doc" / "lock_transient.png", folder)
         done.append("doc/lock_transient.png")
     if any((ROOT / "build" / "run" / "line_curves" / c / "bands.csv").exists() for c in CORNERS):
         tuning_curves(ROOT / "doc" / "tuning_curves.png")
