@@ -985,8 +985,8 @@ def start_run(args, corner, kit):
     settled = settle_cycle(result["cycles"], result["errors"], cycles)
     if released is not None:
         closed = result["times"] > released
-        print(f"preset released and pump on at {released * 1e9:.1f} ns, in cycle "
-              f"{int(cycle_index([released], rises)[0])}")
+        print(f"preset released and pump on at {released * 1e9:.1f} ns, "
+              + (f"in cycle {int(cycle_index([released], rises)[0])}" if released < stop else "after the run"))
         if closed.any():
             print(f"first pair with the pump on: cycle {result['cycles'][closed][0]}, "
                   f"{result['errors'][closed][0] * 1e12:.1f} ps")
