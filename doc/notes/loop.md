@@ -309,8 +309,72 @@ a small part of the ff_cold miss, and 3.86 against 3.23 cycles is still 16 % apa
 falls from 11.1 to 7.9 ps, so part of the peak-to-peak figure at 33 ps is numerical.
 
 At 20 ps ngspice keeps about 690 points a cycle, which is set by the largest step, but it rejects
-a tenth as many points, and the Newton iterations are the same. So the finer step costs the same
-core time, about 24 core-minutes for the short run of 21 cycles at ff_cold plus 3 for the lock
-probe. We recommend 20 ps for the loop bench, because it costs nothing. It is not the end point,
-because the comparator's block run is still 6 to 12 % rms off at 20 ps (pdcp notes), so the loop
-should be run at 10 ps next. That run was not made, and its cost is not known.
+a tenth as many points, and the Newton iterations are the same. So the finer step cost the same
+core time at ff_cold, about 24 core-minutes for the short run of 21 cycles plus 3 for the lock
+probe. At tt the step check below found 16.5 ps a third dearer than 33 ps. Neither step is the end
+point, because the comparator's block run is still 6 to 12 % rms off at 20 ps (pdcp notes).
+
+## Static error after a step and a step back
+
+**Static error read on the tail of the step.** The short run used to step the period once by
++0.5 % and take the static error as the mean of the last six pair errors. At ff_cold (tau 4 to 5
+cycles, 14 cycles after the step) the step still left -3 to -9 ps there, which cancelled most of
+the comparator's +5.7 ps offset, so the row read 0.3 to 0.9 ps. The short run now steps back to
+the nominal period for as many cycles again, each step lasting the longer of 14 cycles and three
+of the model's time constants. The two records are averaged cycle by cycle, counted from each
+step, so that what is left of the two equal and opposite steps cancels, and the static error is
+the mean of that average over its last six cycles. The average must wander by under the lock
+definition's 5 ps over those cycles, or the bench reports `locked = 0` and says why. The jitter
+is read over the last six cycles of each step segment and the larger taken, and the power is the
+supply current's integral over both step segments. The time constant of the model agreement row
+is still the fit of the +0.5 % step. The bench also prints the fit of the step back, the tail mean
+and the fitted asymptote of each record, for the transistors and for the model on the same
+stimulus.
+
+**Band from the committed parameter set.** The bench used to take its band from the model's band
+search on the committed parameter set, which need not be the band that its own line gives. It now
+runs one line deck of the eight bands at v_preset first and takes the band by the controller's
+search on those delays, with the window thresholds of the committed set, and the trim from the
+trim table. It prints the model's band beside it and flags a difference (the bench does not fail
+on one yet). The model's runs of the bench use the probe's band and trim. At tt the probe read
+v_preset 0.7936 V and band 3 at 12.943 ns (band 2 11.120 ns, band 4 14.710 ns), band 3 again by
+the model, and trim 8. The deck costs about 0.6 core-minutes.
+
+### Time step of the loop bench at tt
+
+`python3 -m kuntap.loop --corner tt` and the same with `--maxstep 16.5e-12` (its own run folder,
+build/run/loop_16.5ps) were run side by side on 22 December 2026, on the netlist of commit 1b56c6e
+(schematic, the model on the committed tt parameter set). The comparator and the parameter sets
+are being changed in parallel, so these figures belong to that netlist. Both runs probed the same
+band and lock point (band 3, trim 8, 0.7859 V, K_dl 63.4 ns/V), with two to seven other
+simulations on the machine.
+
+| figure | 33 ps | 16.5 ps | change |
+|---|---|---|---|
+| static_phase_error_ps (two steps averaged) | 3.63 | 4.51 | +0.88 ps, 1.5 % of the 60 ps limit, 24 % of itself |
+| wander of the averaged record, last 6 cycles | 2.02 ps | 0.37 ps | |
+| dj_pp_ps | 14.50 | 12.11 | -16 % |
+| power_mw | 4.589 | 4.585 | -0.1 % |
+| time constant after the step (model 3.44 cycles) | 2.75 cycles | 3.01 cycles | +9.5 % |
+| time constant after the step back (model 3.23 cycles) | 2.99 cycles | 3.05 cycles | +2.0 % |
+| tau_error_pct | 24.8 | 14.1 | |
+| step: tail mean, fitted asymptote | 1.67 ps, 4.48 ps | 2.23 ps, 6.01 ps | |
+| step back: tail mean, fitted asymptote | 6.84 ps, 2.80 ps | 7.97 ps, 3.47 ps | |
+| errors after the step (ps) | -76.2 -64.3 -48.4 -26.8 -20.5 -10.5 -6.4 -3.7 -0.3 -0.0 1.0 1.6 3.9 3.8 | -74.5 -65.8 -48.2 -32.6 -21.0 -12.5 -7.1 -3.2 -0.6 1.2 2.3 3.0 3.5 3.9 | |
+| errors after the step back (ps) | 72.9 66.1 42.9 36.1 27.2 14.5 18.5 13.3 5.8 6.5 7.4 4.3 3.8 | 70.6 64.1 49.3 35.9 26.4 19.4 14.6 11.7 9.7 8.0 6.9 6.1 5.4 | |
+| locked | 1 | 1 | |
+| short run: accepted and rejected time points | 15 355, 1 396 | 28 885, 0 | |
+| core minutes: short run, whole bench | 11.1, 12.2 | 14.9, 16.0 | +31 % |
+
+Halving the step moves the static error by 0.88 ps, within 3 % of the 60 ps limit, but by 24 % of
+itself, and it moves the jitter by 16 % and the time constant after the step by 9.5 %. So the 33 ps
+figures are not converged, and the preset-start run below uses 16.5 ps. Whether 16.5 ps is
+converged was not checked (no 8.25 ps run was made). At 33 ps the step-back record jumps
+(14.5, 18.5, 13.3 ps) and the averaged record wanders by 2 ps, while at 16.5 ps both records
+fall smoothly. The tails show why the old reading was low. Over the last six cycles the +0.5 %
+record at 16.5 ps still sits about 2.3 ps under the averaged 4.5 ps and the step-back record about
+3.5 ps over it. The fitted asymptotes (6.01 and 3.47 ps) spread as far apart as the tails, so the
+fit is no better a reading of the static error. The average does not cancel the tails exactly
+where the comparator's transfer bends near zero. On the model's records of the same stimulus it
+reads 5.22 ps (wander 0.70 ps) against the 5.80 ps that the model settles to in 200 cycles.
+
