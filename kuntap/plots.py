@@ -73,6 +73,9 @@ def lock_transient(corner, out, folder):
     bottom.set_ylabel("P0-to-P8 error (ps)")
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
+    # preset released and pump on
+    for axis in (top, bottom):
+        axis.axvline(0.4, color="0.5", ls="--", lw=0.6)
     top.set_title(f"Lock from vctrl at 0 V through 0.4 us of preset (schematic, {corner}, preset start, "
                   f"{step.replace('ps', ' ps')} step)", fontsize=8)
     figure.tight_layout()
