@@ -378,3 +378,50 @@ fit is no better a reading of the static error. The average does not cancel the 
 where the comparator's transfer bends near zero. On the model's records of the same stimulus it
 reads 5.22 ps (wander 0.70 ps) against the 5.80 ps that the model settles to in 200 cycles.
 
+
+## Whole loop from a preset start at tt
+
+`python3 -m kuntap.loop --corner tt --preset-start --cycles 80 --maxstep 16.5e-12` runs kt_top in
+the empty-line deck (benches/loop/empty.sp, with the window generator's flops as a clear leaves
+them) from vctrl at 0 V by `.ic`. The preset pin is high and the pump enable low for the first
+0.4 us (30 reference cycles), then the preset opens and the pump enable rises 0.1 ns later. Band
+and trim come from the same line probe and search as the loop bench (band 3, trim 8 at tt). The
+run of 22 December 2026 (schematic, netlist of commit 1b56c6e, 16.5 ps because the step check
+above moved the 33 ps figures) passed every start check. Its length came from a 10-cycle timing
+run (`--timing 10`, 22.0 s of one core a cycle inside the preset) and from the -400 ps that the
+preset left at tt in earlier runs, and the first attempt settled within it, so no second run was
+made. It took 42.3 core-minutes (31.2 s a cycle, with up to twelve other processes busy on the
+machine), 65 738 time points and none rejected.
+
+The preset brought vctrl to 0.78 V in nine cycles (120 ns) and to v_preset (0.7936 V) by cycle
+22. vover was high in cycles 2 to 10, while the line was still slow. pwin opened in cycle 11,
+and the comparator compared pairs from cycle 12 on with the pump still off. All 68 compared pairs
+were of the right edges, with no stale half-pair, and no flag rose after cycle 10. The errors of
+every compared pair, P8 late positive, were as follows.
+
+| cycles | errors (ps) |
+|---|---|
+| 12 to 19 (pump off) | 58.5 -103.6 -206.7 -274.3 -317.7 -347.2 -366.2 -378.6 |
+| 20 to 29 (pump off) | -386.8 -392.4 -396.2 -398.7 -400.2 -401.3 -402.2 -402.6 -403.0 -403.4 |
+| 30 to 39 | -403.2 -383.9 -335.1 -278.1 -223.5 -174.0 -129.7 -92.9 -63.9 -42.3 |
+| 40 to 49 | -26.9 -16.5 -9.4 -4.7 -2.0 0.2 1.7 2.6 3.4 3.8 |
+| 50 to 59 | 4.0 4.3 4.4 4.3 4.5 4.5 4.4 4.5 4.5 4.4 |
+| 60 to 69 | 4.6 4.6 4.4 4.6 4.6 4.5 4.6 4.6 4.5 4.6 |
+| 70 to 79 | 4.6 4.5 4.6 4.6 4.5 4.6 4.9 3.8 4.9 4.9 |
+
+The preset left -403 ps. The pump came on in cycle 29 and the first pair it acted on is that of
+cycle 30. The error stayed within 10 ps from cycle 42 and first held 16 pairs in a row within
+5 ps of wander over cycles 45 to 60. Over the last sixteen pairs the mean was +4.55 ps and the
+wander 1.11 ps, most of which is the three pairs of cycles 76 to 78. vctrl settled at 0.7863 V,
+7 mV under v_preset and 0.4 mV over the loop bench's probed lock point.
+
+| static error at tt (schematic) | value |
+|---|---|
+| whole loop from a preset start, last sixteen pairs, 16.5 ps | +4.55 ps, wander 1.11 ps |
+| loop bench, two steps averaged, 16.5 ps | 4.51 ps, wander 0.37 ps |
+| loop bench, two steps averaged, 33 ps | 3.63 ps, wander 2.02 ps |
+
+At the same 16.5 ps step the loop bench's static error agrees with the whole loop's to 0.04 ps.
+The preset-start run was not repeated at 33 ps or at 8.25 ps, so its own convergence in time step
+is not shown. The figure above, doc/lock_transient.png, is drawn from this run's folder
+(build/run/loop_preset_16.5ps/tt) by `python3 -m kuntap.plots`.
