@@ -390,10 +390,10 @@ run of 22 December 2026 (schematic, netlist of commit 1b56c6e, 16.5 ps because t
 above moved the 33 ps figures) passed every start check. Its length came from a 10-cycle timing
 run (`--timing 10`, 22.0 s of one core a cycle inside the preset) and from the -400 ps that the
 preset left at tt in earlier runs, and the first attempt settled within it, so no second run was
-made. It took 42.3 core-minutes (31.2 s a cycle, with up to twelve other processes busy on the
+made. It took 42.3 core-minutes (31.2 s a cycle, at a load average of 5 to 13 on the 8-core
 machine), 65 738 time points and none rejected.
 
-The preset brought vctrl to 0.78 V in nine cycles (120 ns) and to v_preset (0.7936 V) by cycle
+The preset brought vctrl to 0.78 V by the end of cycle 9 (135 ns) and to v_preset (0.7936 V) by cycle
 22. vover was high in cycles 2 to 10, while the line was still slow. pwin opened in cycle 11,
 and the comparator compared pairs from cycle 12 on with the pump still off. All 68 compared pairs
 were of the right edges, with no stale half-pair, and no flag rose after cycle 10. The errors of
@@ -412,7 +412,7 @@ every compared pair, P8 late positive, were as follows.
 The preset left -403 ps. The pump came on in cycle 29 and the first pair it acted on is that of
 cycle 30. The error stayed within 10 ps from cycle 42 and first held 16 pairs in a row within
 5 ps of wander over cycles 45 to 60. Over the last sixteen pairs the mean was +4.55 ps and the
-wander 1.11 ps, most of which is the three pairs of cycles 76 to 78. vctrl settled at 0.7863 V,
+wander 1.11 ps, nearly all of it in cycles 76 to 79. vctrl settled at 0.7863 V,
 7 mV under v_preset and 0.4 mV over the loop bench's probed lock point.
 
 | static error at tt (schematic) | value |
