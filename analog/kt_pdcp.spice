@@ -46,8 +46,9 @@ Xoverlap pulse0_b pulse8_b overlap vdd vss kt_pdcp_nor2
 * stale half-pair: one latch set alone for about T/4 clears both and resets the integrators
 Xidle hold0 hold8 idle vdd vss kt_pdcp_nor2
 Xsingle overlap idle single vdd vss kt_pdcp_nor2
-* 6.5 um square MIM on the ramp for about 3 ns at tt
-Xramp_stale single ramp_bias stale stale_b vdd vss kt_pdcp_ramp side=6.5
+* 8.5 um square MIM: the ramp follows the bias current, so it is shortest with low resistors and
+* capacitors at 125 C, and there it must still outlast the 2.3 ns that pwin passes as a pair
+Xramp_stale single ramp_bias stale stale_b vdd vss kt_pdcp_ramp side=8.5
 
 * sequencer: reset delay, comparison window, integrator reset
 Xbusy_b overlap busy busy_b vdd vss kt_pdcp_nor2

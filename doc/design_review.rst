@@ -311,3 +311,18 @@ step and against a whole-loop run from a preset start.
      - The rows ``pdcp_saturation_hold`` (least charge beyond saturation, at least 80 % of the
        saturated charge) and ``pdcp_grows_to_saturation`` in ``signoff/kuntap.toml``; the
        crossing corners in ``doc/crossing_corners.md``.
+   * - DR-31
+     - The static error was the mean of the last six errors after one +0.5 % step, where the
+       step had not decayed (0.3 to 2.6 ps against about +6 ps from a preset start), and the
+       loop bench took its band from the committed parameter set.
+     - serious
+     - The short run steps the period by +0.5 % and back, each for at least three of the model's
+       time constants, and reads the static error on the two records averaged cycle by cycle,
+       which must wander by under 5 ps over the last six cycles or the loop is not counted
+       locked; the jitter is read on the last six cycles of each step. The bench takes its band
+       from its own line probe at v_preset by the controller's search, and runs at 16.5 ps,
+       because at 33 ps the static error at tt moved by a quarter of itself.
+     - The whole loop at tt from a preset start (``python3 -m kuntap.loop --corner tt
+       --preset-start --cycles 80 --maxstep 16.5e-12``) settled at +4.55 ps against the loop
+       bench's 4.51 ps at the same step; both recorded in ``doc/notes/loop.md`` with the 33 ps
+       figures; ``tests/test_loop_settle.py``.

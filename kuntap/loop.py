@@ -1022,7 +1022,8 @@ def main(argv=None):
     parser.add_argument("--corner", default=None)
     parser.add_argument("--band", type=int, default=None)
     parser.add_argument("--trim", type=int, default=8)
-    parser.add_argument("--maxstep", type=float, default=33e-12)
+    # At 33 ps the static error at tt moved by a quarter of itself against 16.5 ps (loop notes).
+    parser.add_argument("--maxstep", type=float, default=16.5e-12)
     parser.add_argument("--vstart", type=float, default=None,
                         help="start vctrl of the full run, or the lock estimate of the short run")
     parser.add_argument("--full", action="store_true",

@@ -48,8 +48,8 @@ def tuning_curves(out):
     figure.savefig(out)
 
 
-# preset-start runs of the whole loop, the finer step first
-LOCK_RUNS = ["loop_preset_16.5ps", "loop_preset"]
+# preset-start runs of the whole loop: the bench's default step, then the same step named
+LOCK_RUNS = ["loop_preset", "loop_preset_16.5ps"]
 
 
 def lock_run(corner):
@@ -64,7 +64,7 @@ def lock_run(corner):
 def lock_transient(corner, out, folder):
     data = read_wrdata(folder / "empty.dat")
     pairs = np.loadtxt(folder / "pairs.csv", delimiter=",", skiprows=1, ndmin=2)
-    step = folder.parent.name.removeprefix("loop_preset").lstrip("_") or "33ps"
+    step = folder.parent.name.removeprefix("loop_preset").lstrip("_") or "16.5ps"
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
     top.plot(data["time"] * 1e6, data["v(xtop.vctrl)"], lw=0.8)
     top.set_ylabel("vctrl (V)")

@@ -3,7 +3,8 @@
 The sign-off corners pair slow transistors with heat and high passives (ss_hot) and fast
 transistors with cold and low passives (ff_cold). The specification's ranges also allow the
 crossings, so we ran each block's shortest bench once at four more corners, outside CI. Every
-figure here is from the schematic, simulated with ngspice on this machine on 21 December 2026.
+figure here is from the schematic, simulated with ngspice on this machine on 21 and 22 December
+2026.
 
 | corner | transistors | resistors | capacitors | supply | temperature |
 |---|---|---|---|---|---|
@@ -15,9 +16,9 @@ figure here is from the schematic, simulated with ngspice on this machine on 21 
 The headers sit beside the sign-off ones in `benches/corners/` and load the same combined models
 of the kit.
 
-These runs were made on the comparator with the current-trim window ramp and the MIM loop
-capacitor. The RC window and the varactor loop capacitor came later the same day, so the
-comparator's figures below describe the earlier block and have not been run again.
+The bias, line, window and dead-line runs were made on 21 December on the comparator with the
+current-trim window ramp and the MIM loop capacitor. The comparator itself was run again on 22
+December, on the RC window at the converged 5 ps step, in its own table below.
 
 ## How the runs were made
 
@@ -34,7 +35,7 @@ the machine.
 | line | v_preset from `line.preset_voltage`, then one band deck of the line bench (`line.line_deck`, five periods) at v_preset and 1.2 V, read by `line.read_delays` | line bench functions |
 | window thresholds | the line bench's window sweep | `python3 -m kuntap.window thresholds --corner C` |
 | dead line | kt_top from vctrl at 0 V, loop closed, band 3, trim 8, 20 cycles | `python3 -m kuntap.window dead --corner C --vstart 0 --cycles 20` |
-| comparator | the line bench's transfer at trim 8, vctrl held at 0.79 V as in the sign-off corners | `python3 -m kuntap.pdcp transfer --corner C --trim 8 --vctrl 0.79 --workers 1` |
+| comparator | the line bench's transfer (`line.pdcp_jobs`, `line.pdcp_transfer`) at trims 1 and 8, vctrl held at 0.79 V, 5 ps step, errors out to 2000 ps | line bench functions |
 
 The two `python3 -m` commands above were called through their `main` functions with those
 arguments, because the command line refuses a corner that is not in the table.
@@ -54,10 +55,6 @@ arguments, because the command line refuses a corner that is not in the table.
 | ss_cold | kt_delay_line | band 1 D at v_preset | 27.89 ns (2.092 T) | doubtful reading (below) | line |
 | ss_cold | kt_window_gen | theta_under, theta_over | 0.8905, 1.1415 | yes | window thresholds |
 | ss_cold | kt_top | flag and vctrl slope from 0 V | vover, +2.44 mV a cycle | yes | dead line |
-| ss_cold | kt_pdcp | K_pd, offset | 39.99 uA, +4.54 ps | yes | comparator |
-| ss_cold | kt_pdcp | Qsat / K_pd, monotonic | 568 ps, no | yes, flat at saturation | comparator |
-| ss_cold | kt_pdcp | latency | 2.587 ns | no, over 1.5 ns | comparator |
-| ss_cold | kt_pdcp | charge at -2000, -1000, +1000, +2000 ps | -22.72, -22.77, +22.50, +22.70 fC | yes | comparator |
 | ff_hot | kt_bias | ib_pd | 15.47 uA | yes, off the 10 uA nominal | bias |
 | ff_hot | kt_bias | v_preset, source resistance | 0.7845 V, 1.39 kOhm | yes | bias |
 | ff_hot | kt_bias | restart after standby (ib_pd within 5 %) | 122 ns | yes, under 300 ns | bias |
@@ -69,10 +66,6 @@ arguments, because the command line refuses a corner that is not in the table.
 | ff_hot | kt_delay_line | band 7 D at v_preset | 12.84 ns (0.963 T) | accepted | line |
 | ff_hot | kt_window_gen | theta_under, theta_over | 0.8905, 1.1430 | yes | window thresholds |
 | ff_hot | kt_top | flag and vctrl slope from 0 V | vover, +6.89 mV a cycle | yes | dead line |
-| ff_hot | kt_pdcp | K_pd, offset | 27.31 uA, +16.86 ps | yes | comparator |
-| ff_hot | kt_pdcp | Qsat / K_pd, monotonic | 3 ps, no | no, charge collapses at 2 ns | comparator |
-| ff_hot | kt_pdcp | latency | 1.323 ns | yes | comparator |
-| ff_hot | kt_pdcp | charge at -2000, -1000, +1000, +2000 ps | -0.08, -8.26, +7.51, -0.17 fC | no | comparator |
 | ss_rc_low | kt_bias | ib_pd | 14.13 uA | yes, off the 10 uA nominal | bias |
 | ss_rc_low | kt_bias | v_preset, source resistance | 0.8432 V, 1.28 kOhm | yes | bias |
 | ss_rc_low | kt_bias | restart after standby (ib_pd within 5 %) | 123 ns | yes, under 300 ns | bias |
@@ -84,10 +77,6 @@ arguments, because the command line refuses a corner that is not in the table.
 | ss_rc_low | kt_delay_line | band 6 D at v_preset | 13.53 ns (1.014 T) | accepted | line |
 | ss_rc_low | kt_window_gen | theta_under, theta_over | 0.8905, 1.1430 | yes | window thresholds |
 | ss_rc_low | kt_top | flag and vctrl slope from 0 V | vover, +6.30 mV a cycle | yes | dead line |
-| ss_rc_low | kt_pdcp | K_pd, offset | 24.89 uA, +4.59 ps | yes | comparator |
-| ss_rc_low | kt_pdcp | Qsat / K_pd, monotonic | 5 ps, no | no, charge collapses at 2 ns | comparator |
-| ss_rc_low | kt_pdcp | latency | 1.540 ns | no, over 1.5 ns | comparator |
-| ss_rc_low | kt_pdcp | charge at -2000, -1000, +1000, +2000 ps | -0.11, -6.40, +6.63, -0.11 fC | no | comparator |
 | ff_rc_high | kt_bias | ib_pd | 7.78 uA | yes, off the 10 uA nominal | bias |
 | ff_rc_high | kt_bias | v_preset, source resistance | 0.7557 V, 1.81 kOhm | yes | bias |
 | ff_rc_high | kt_bias | restart after standby (ib_pd within 5 %) | 137 ns | yes, under 300 ns | bias |
@@ -99,10 +88,6 @@ arguments, because the command line refuses a corner that is not in the table.
 | ff_rc_high | kt_delay_line | band 2 D at v_preset | 14.13 ns (1.060 T) | accepted | line |
 | ff_rc_high | kt_window_gen | theta_under, theta_over | 0.8905, 1.1430 | yes | window thresholds |
 | ff_rc_high | kt_top | flag and vctrl slope from 0 V | vover, +2.81 mV a cycle | yes | dead line |
-| ff_rc_high | kt_pdcp | K_pd, offset | 40.96 uA, +7.19 ps | yes | comparator |
-| ff_rc_high | kt_pdcp | Qsat / K_pd, monotonic | 478 ps, yes | yes | comparator |
-| ff_rc_high | kt_pdcp | latency | 1.851 ns | no, over 1.5 ns | comparator |
-| ff_rc_high | kt_pdcp | charge at -2000, -1000, +1000, +2000 ps | -19.82, -18.71, +18.27, +19.57 fC | yes | comparator |
 
 For comparison, the same V-to-I deck at the sign-off corners gives a starving nmos current at
 v_preset of 269, 287 and 259 uA at tt, ss_hot and ff_cold, with v_preset at 0.7936, 0.7832 and
@@ -122,8 +107,8 @@ corners hold it within 7 % of tt.
 The line follows. Band 3 at v_preset reads from 0.65 T (ff_hot) to 1.55 T (ss_cold), against
 about 0.97 T at tt, so band search must reach further along the band code. At ff_hot only band 7,
 the last code, is accepted, and band 6 misses the lower threshold by 0.006 T. At ss_rc_low
-bands 5 and 6 are accepted, and at ff_rc_high band 2. K_pd at trim 8 moves from 24.9 uA
-(ss_rc_low) to 41.0 uA (ff_rc_high), and is lowest at the two corners with the largest ib_pd.
+bands 5 and 6 are accepted, and at ff_rc_high band 2. K_pd at trim 8 moves from 31.2 uA
+(ss_rc_low) to 64.1 uA (ss_cold), and is lowest at the two corners with the largest ib_pd.
 
 ### Band 0 and 1 at ss_cold
 
@@ -135,16 +120,42 @@ was lost in the empty line, as the line note describes at ff_cold, the same edge
 cannot tell the two readings apart, so whether band search finds a band at ss_cold is open. A
 band deck with warm-up edges or a mid-line monitor, as that note proposes, would settle it.
 
-### The comparator at low passives
+### The comparator
 
-At ff_hot and ss_rc_low, the two corners with low resistors and capacitors and a large ib_pd, the
-comparator's charge a cycle falls to about 0.1 fC at both -2000 and +2000 ps, against 6 to 8 fC
-at 1000 ps. The transfer keeps its sign up to 1000 ps, and the window generator flags errors
-beyond about -1.5 ns and +1.9 ns at 75 MHz, but where between 1000 and 2000 ps the charge falls
-was not run, so a dead zone inside the window is not ruled out. At ss_cold the transfer is flat in
-saturation (0.05 fC between -1000 and -2000 ps), which the bench counts as not monotonic. The
-latency is over 1.5 ns at three of the four corners, as it is at the sign-off corners (the
-comparator note keeps that item open). The ff_hot offset of +16.9 ps is close to the +16.7 ps that the comparator note gives at ss_hot and trim 8.
+The comparator's transfer at the crossings, 22 December 2026, schematic, 5 ps step, vctrl 0.79 V.
+Qsat is the smaller of the charges at ±2000 ps, and the least charge beyond saturation is taken
+as in the line bench (`pdcp_saturation_hold`).
+
+| corner | trim | K_pd | offset | Qsat (over K_pd) | latency | least charge beyond saturation | grows to saturation | charge at -2000, -1000, +1000, +2000 ps |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 1 | 44.5 uA | +3.0 ps | 13.60 fC (306 ps) | 2.11 ns | 100 % | yes | -13.60, -13.24, +13.46, +13.77 fC |
+| ss_cold | 8 | 64.1 uA | +1.6 ps | 22.57 fC (352 ps) | 2.33 ns | 100 % | yes | -22.57, -21.84, +23.22, +23.82 fC |
+| ff_hot | 1 | 28.6 uA | +19.7 ps | 6.30 fC (220 ps) | 1.20 ns | 98.9 % | yes | -6.97, -6.92, +6.27, +6.30 fC |
+| ff_hot | 8 | 45.7 uA | +12.2 ps | 10.87 fC (238 ps) | 1.29 ns | 98.7 % | yes | -11.02, -10.91, +10.71, +10.87 fC |
+| ss_rc_low | 1 | 24.6 uA | +7.0 ps | 6.02 fC (244 ps) | 1.46 ns | 100 % | yes | -6.02, -5.50, +5.80, +6.41 fC |
+| ss_rc_low | 8 | 31.2 uA | -0.2 ps | 7.19 fC (230 ps) | 1.47 ns | 100 % | yes | -7.19, -6.52, +7.46, +8.27 fC |
+| ff_rc_high | 1 | 40.6 uA | +9.4 ps | 15.95 fC (393 ps) | 1.50 ns | 100 % | yes | -16.14, -15.67, +15.42, +15.95 fC |
+| ff_rc_high | 8 | 57.3 uA | +6.6 ps | 23.95 fC (418 ps) | 1.64 ns | 100 % | yes | -23.95, -23.18, +23.16, +23.98 fC |
+
+The first run of the day, on the stale half-pair ramp of 6.5 um, found the charge at ff_hot
+falling to -0.36 fC at ±1500 and ±2000 ps, and at ss_rc_low to -0.2 fC at ±2000 ps, against 6 to
+11 fC at 1000 ps. The stale-pair clear, a starved ramp on the bias current, fired before the
+later edge arrived: the drop bench (`pdcp.block_drop` at +100 ps) put it 1.9 to 2.0 ns after a
+lone edge at ff_hot and 2.35 to 2.47 ns at ss_rc_low, where ib_pd is about 1.5 times that of tt,
+so every pair with a larger error was cleared as stale and gave no charge. The window generator
+flags only beyond 1.48 ns early and 1.9 ns late at 75 MHz, so this left a dead zone inside the
+window. The ramp's MIM is now 8.5 um square, which puts the clear at 2.6 to 2.7 ns after a lone edge
+at ff_hot, 4.1 to 4.2 ns at tt and 6.5 to 6.7 ns at ss_cold (drop bench, 22 December), above the
+2.3 ns of T/7 at 62.5 MHz and within the 11.4 ns period at 87.5 MHz. The ff_hot and ss_rc_low
+rows above are on that ramp. The ss_cold and ff_rc_high rows were run on the 6.5 um ramp, whose
+clear came after 4.5 ns at ss_cold and later than at tt at ff_rc_high, so no pair of their sweeps
+was cleared.
+
+The charge now grows out to 2000 ps and holds above 98 % of its saturated value at every
+crossing and both codes of the trim table. K_pd spreads from 24.6 to 64.1 uA, lowest at the two
+corners with the largest ib_pd. The ff_hot offset (+12.2 ps at trim 8, +19.7 ps at trim 1) is
+over the 10 ps that the sign-off corners hold. The latency is over 1.5 ns at ss_cold and at
+ff_rc_high with trim 8, as it is at tt and ss_hot (the comparator note keeps that item open).
 
 ### What works everywhere
 
@@ -160,15 +171,14 @@ The crossings were run once each, with the following left out.
 - The whole line bench (every band, the range and overlap rows), the model bench, the noise
   estimate and the loop bench at any crossing corner.
 - kt_input_buffer, kt_edge_combiner and kt_output_buffer.
-- The comparator at other trim codes, at the lock vctrl of each crossing, and between 1000 and
-  2000 ps of error.
+- The comparator at trim codes other than 1 and 8, and at the lock vctrl of each crossing.
 - The window generator's standby, preset-recovery and preset-time benches, and the dead-line run
   from vctrl at vdd.
 - Band decks other than band 3 and the two bands nearest one period at each corner, and any band
   at a vctrl other than v_preset and 1.2 V.
 - Mismatch at any crossing.
 
-Nothing was mended. The misses above stand as found: the bias current and the starving current at
-v_preset move with the resistor corner, the comparator's charge collapses at 2000 ps at ff_hot
-and ss_rc_low, its latency is over 1.5 ns at ss_cold, ss_rc_low and ff_rc_high, and the band
-reading at ss_cold is open.
+The stale-pair ramp was lengthened after the comparator runs. Nothing else was mended: the bias
+current and the starving current at v_preset move with the resistor corner, the comparator's
+offset at ff_hot is over 10 ps, its latency is over 1.5 ns at ss_cold and ff_rc_high, and the
+band reading at ss_cold is open.

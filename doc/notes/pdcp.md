@@ -100,11 +100,14 @@ nodes rather than P0' and P8'.
 **Stale half-pair after a lost reference pulse (DR-20).** The pulse latches used to wait for the
 second edge however late it came. A lost pulse left P8 latched, and the next P0 paired with it a
 whole period late. A NOR of the two hold nodes and of the overlap now marks one latch set alone.
-That signal starts a starved ramp (the 6.5 um square MIM on the sequencer's ramp bias), and when
+That signal starts a starved ramp (an 8.5 um square MIM on the sequencer's ramp bias), and when
 the ramp trips it clears both latches through the latch reset and resets the three integrators,
 so no window opens for the stale pair and the integrators start the next pair from zero. The
-ramp trips at about 3 ns at tt, above T/7 at 62.5 MHz (2.3 ns), the largest error that pwin
-passes as a pair.
+ramp must trip after T/7 at 62.5 MHz (2.3 ns), the largest error that pwin passes as a pair, at
+every corner. Its first MIM, 6.5 um square, tripped after about 3 ns at tt but after 1.9 ns at
+ff_hot, where low resistors raise ib_pd by half, and there every pair beyond about 1.2 ns was
+cleared as stale and gave no charge (crossing-corner notes). At 8.5 um it trips 2.6 ns after a
+lone edge at ff_hot, 4.1 ns at tt and 6.5 ns at ss_cold, inside the 11.4 ns period at 87.5 MHz.
 
 **A faster window that did not shorten the latency.** To bring the latency under 1.5 ns we tried
 a window ramp with eight sources in place of four and a 2:3 pump mirror, so that a shorter window
@@ -185,11 +188,13 @@ ff_cold after power-up, and not at ss_hot or after a standby exit, where it take
 
 The stale half-pair clear was taken on the block alone by `python3 -m kuntap.pdcp drop --corner
 CORNER --error 100`, which removes P0 at cycle 10 and P8 at cycle 11 from a steady +100 ps error.
-The clear fired once for each half-pair at every corner, 2.9 to 3.0 ns after the lone edge at tt,
-3.1 to 3.2 ns at ss_hot and 2.6 to 2.7 ns at ff_cold. No window opened for either lone edge. The
-two cycles gave -1.5 and -0.5 fC at tt (steady +4.0 fC), and the next pair gave +6.0 fC, half a
-steady charge more than usual, before the block returned to its steady charge. At ff_cold the
-clear comes 0.6 ns after the later edge of a +2000 ps pair, so it does not cut that pair's window.
+On the 6.5 um ramp (21 December, 50 ps step, vctrl 0.85 V) the clear fired once for each
+half-pair at every corner, 2.9 to 3.0 ns after the lone edge at tt, 3.1 to 3.2 ns at ss_hot and
+2.6 to 2.7 ns at ff_cold, and no window opened for either lone edge. On the 8.5 um ramp (22
+December, 5 ps step, vctrl 0.79 V, trim 8) the bench was run at tt, ff_hot and ss_cold, with two
+clears at each: 4.1 to 4.2, 2.6 to 2.7 and 6.5 to 6.7 ns after the cycle's edge. At tt the two
+cycles gave -1.6 and -0.6 fC (steady +6.4 fC), and the next pair gave +7.9 fC before the block
+returned to its steady charge in the cycle after. ss_hot and ff_cold were not run on the new ramp.
 
 The lost pulse in the whole loop is run by `python3 -m kuntap.pdcp loop_drop --corner tt --band 3
 --trim 8 --vstart 0.7865 --cycles 28 --drop 14 --maxstep 16.5`, with reference pulse 14 left out
