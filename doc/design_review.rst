@@ -306,8 +306,10 @@ step and against a whole-loop run from a preset start.
        corners the earlier comparator gave almost no charge at 2000 ps.
      - serious
      - At the converged step the charge grows with the error out to 2000 ps at every sign-off
-       corner and both codes of the trim table, so the fall at ff_cold was numerical. The line
-       bench sweeps out to 2 ns with 750 and 1500 ps added, at every code of the trim table.
+       corner and both codes of the trim table, so the fall at ff_cold was numerical. At ff_hot
+       and ss_rc_low the stale-pair clear fired before the later edge of a 1.5 to 2 ns pair; its
+       ramp is now an 8.5 um MIM, 2.6 ns after a lone edge at ff_hot. The line bench sweeps out
+       to 2 ns with 750 and 1500 ps added, at every code of the trim table.
      - The rows ``pdcp_saturation_hold`` (least charge beyond saturation, at least 80 % of the
        saturated charge) and ``pdcp_grows_to_saturation`` in ``signoff/kuntap.toml``; the
        crossing corners in ``doc/crossing_corners.md``.
