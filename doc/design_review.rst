@@ -222,7 +222,8 @@ run again at tt with other stimuli (a start below the line's working range, 87.5
        loop_drop --corner tt --band 3 --trim 8 --vstart 0.7865 --cycles 28 --drop 14
        --maxstep 16.5``),
        recorded in ``doc/notes/pdcp.md``: no flag, vctrl moved by 0.1 mV at most, and the error
-       stayed within +7.2 ps, where the netlist without the second under flop reached +234 ps;
+       stayed within +7.2 ps (+7.8 ps on the later 8.5 um stale-pair ramp), where the netlist
+       without the second under flop reached +234 ps;
        ``tests/test_model.py`` for the model's flag rule.
    * - DR-21
      - The step segments were judged against the first start error, so a loop that ignored the

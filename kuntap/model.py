@@ -6,6 +6,7 @@ import datetime
 import json
 import math
 import re
+import resource
 import sys
 import time
 from pathlib import Path
@@ -775,7 +776,9 @@ def main(argv=None):
     noise.write_densities(jitter, folder / "timing_density.csv",
                           f"python3 -m kuntap.model, {corner.name}, band {result['band']}, vctrl {vlock:.3f} V, "
                           f"a = {result['loop_factor']:.3f}, {datetime.date.today().isoformat()}")
-    log(f"model {time.monotonic() - measured:.1f} s, bench {(time.monotonic() - started) / 60:.1f} min")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"model {time.monotonic() - measured:.1f} s, bench {(time.monotonic() - started) / 60:.1f} min, "
+        f"simulator core time {(usage.ru_utime + usage.ru_stime) / 60:.1f} min")
 
     committed = load_parameters(corner.name)
     drift, where = drift_pct(data, committed.raw)

@@ -721,9 +721,8 @@ def measure_sources(corner, band, vctrl, line_gain, reference_hz=75e6, probe=Non
         spice.run(deck, work, "sources")
         return pump, text, outputs
 
-    # the line's transients on one side, the pump and the .noise runs on the other, side by side
-    # under signoff too, as the block decks of the model bench are
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # the line's transients on one side, the pump and the .noise runs on the other
+    with ThreadPoolExecutor(max_workers=min(2, spice.WORKERS)) as pool:
         line_future, noise_future = pool.submit(line_side), pool.submit(noise_side)
         pump, pump_text, outputs = noise_future.result()
         probe, isf = line_future.result()

@@ -81,15 +81,20 @@ the corner's committed parameter set: it starts with P8 650 ps early and 650 ps 
 200 cycles, steps the period by +0.5 % and -0.5 %, and judges each segment by the lock definition,
 the step segments by their change from the mean they settled to. The model bench measures every
 parameter afresh and holds the committed set to 10 % (`parameter_drift_pct`). The transistor run
-then starts the whole macro at the vctrl where a probe of the open line gives D = T, with the
-window generator's flops as a clear leaves them. The pump stays off for four cycles while the
-bias and the comparator's feedback come up, runs closed for three, and the period then steps by
-+0.5 % for the longer of 14 cycles and three of the model's time constants. The run must show every
-lane edge and compared pair, no flag after the hold, and a vctrl move of the right sign in every
-cycle away from the final error. Its static error is the mean of the last six errors, its jitter
-is taken over the same six cycles, its time constant is fitted to the step segment alone, and its
-power is the time integral of the supply current over the step segment. `make loop-full` still
-runs the whole transistor loop from a preset start and two steps, outside CI.
+takes its band from its own probe of the line at v_preset, by the controller's search, and the
+trim from the trim table. It then starts the whole macro at the vctrl where a probe of the open
+line gives D = T, with the window generator's flops as a clear leaves them. The pump stays off for
+four cycles while the bias and the comparator's feedback come up and runs closed for three. The
+period then steps by +0.5 % and back, each for the longer of 14 cycles and three of the model's
+time constants. The run must show every lane edge and compared pair, no flag after the hold, and
+a vctrl move of the right sign in every cycle away from the final error. The two step records are
+averaged cycle by cycle, so that their decaying tails cancel, and the static error is the mean of
+that average over the last six cycles, which must wander by under 5 ps there. The jitter is the
+larger of the two steps' last six cycles, the time constant is fitted to the +0.5 % step, and the
+power is the time integral of the supply current over both steps. The run steps at 16.5 ps at
+most, because at 33 ps the static error at tt moved by a quarter of itself (loop notes).
+`python3 -m kuntap.loop --preset-start --cycles 80` runs the whole transistor loop from a preset
+start, outside CI.
 
 ![Tuning curves by band](doc/tuning_curves.png)
 
@@ -165,9 +170,13 @@ bench at every corner after all other benches, which would add about 13 minutes 
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The lock transient above is the whole transistor loop at tt on the first line bias, before the
-V-to-I stage, from the CI run of 21 December 2026 that ran it (schematic): vctrl and the P0-to-P8
-error of every compared pair from a preset start and two period steps.
+The lock transient above is the whole transistor loop at tt from a preset start (schematic, 22
+December 2026, netlist of commit 1b56c6e, `python3 -m kuntap.loop --corner tt --preset-start
+--cycles 80 --maxstep 16.5e-12`): vctrl from 0 V, the preset held for 0.4 us with the pump off,
+then band 3 and trim 8 closed. The preset left -403 ps, the error stayed within 10 ps from cycle 42,
+and the last sixteen pairs averaged +4.55 ps with 1.11 ps of wander, against 4.51 ps from the loop
+bench at the same step. The stale-pair ramp of kt_pdcp grew from 6.5 to 8.5 um after this run; it
+acts only on a lone edge, and no pair of the run was stale.
 
 ![Phase noise by source at tt](doc/phase_noise.png)
 

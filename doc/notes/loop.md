@@ -349,27 +349,34 @@ are being changed in parallel, so these figures belong to that netlist. Both run
 band and lock point (band 3, trim 8, 0.7859 V, K_dl 63.4 ns/V), with two to seven other
 simulations on the machine.
 
-| figure | 33 ps | 16.5 ps | change |
-|---|---|---|---|
-| static_phase_error_ps (two steps averaged) | 3.63 | 4.51 | +0.88 ps, 1.5 % of the 60 ps limit, 24 % of itself |
-| wander of the averaged record, last 6 cycles | 2.02 ps | 0.37 ps | |
-| dj_pp_ps | 14.50 | 12.11 | -16 % |
-| power_mw | 4.589 | 4.585 | -0.1 % |
-| time constant after the step (model 3.44 cycles) | 2.75 cycles | 3.01 cycles | +9.5 % |
-| time constant after the step back (model 3.23 cycles) | 2.99 cycles | 3.05 cycles | +2.0 % |
-| tau_error_pct | 24.8 | 14.1 | |
-| step: tail mean, fitted asymptote | 1.67 ps, 4.48 ps | 2.23 ps, 6.01 ps | |
-| step back: tail mean, fitted asymptote | 6.84 ps, 2.80 ps | 7.97 ps, 3.47 ps | |
-| errors after the step (ps) | -76.2 -64.3 -48.4 -26.8 -20.5 -10.5 -6.4 -3.7 -0.3 -0.0 1.0 1.6 3.9 3.8 | -74.5 -65.8 -48.2 -32.6 -21.0 -12.5 -7.1 -3.2 -0.6 1.2 2.3 3.0 3.5 3.9 | |
-| errors after the step back (ps) | 72.9 66.1 42.9 36.1 27.2 14.5 18.5 13.3 5.8 6.5 7.4 4.3 3.8 | 70.6 64.1 49.3 35.9 26.4 19.4 14.6 11.7 9.7 8.0 6.9 6.1 5.4 | |
-| locked | 1 | 1 | |
-| short run: accepted and rejected time points | 15 355, 1 396 | 28 885, 0 | |
-| core minutes: short run, whole bench | 11.1, 12.2 | 14.9, 16.0 | +31 % |
+| figure | 33 ps | 16.5 ps | change | 8.25 ps |
+|---|---|---|---|---|
+| static_phase_error_ps (two steps averaged) | 3.63 | 4.51 | +0.88 ps, 1.5 % of the 60 ps limit, 24 % of itself | 4.44 |
+| wander of the averaged record, last 6 cycles | 2.02 ps | 0.37 ps | | 0.39 ps |
+| dj_pp_ps | 14.50 | 12.11 | -16 % | 11.92 |
+| power_mw | 4.589 | 4.585 | -0.1 % | 4.583 |
+| time constant after the step (model 3.44 cycles) | 2.75 cycles | 3.01 cycles | +9.5 % | 2.98 cycles |
+| time constant after the step back (model 3.23 cycles) | 2.99 cycles | 3.05 cycles | +2.0 % | 2.99 cycles |
+| tau_error_pct | 24.8 | 14.1 | | 3.9 (model 3.10, new sets) |
+| step: tail mean, fitted asymptote | 1.67 ps, 4.48 ps | 2.23 ps, 6.01 ps | | 2.18 ps, 5.77 ps |
+| step back: tail mean, fitted asymptote | 6.84 ps, 2.80 ps | 7.97 ps, 3.47 ps | | 7.84 ps, 3.58 ps |
+| errors after the step (ps) | -76.2 -64.3 -48.4 -26.8 -20.5 -10.5 -6.4 -3.7 -0.3 -0.0 1.0 1.6 3.9 3.8 | -74.5 -65.8 -48.2 -32.6 -21.0 -12.5 -7.1 -3.2 -0.6 1.2 2.3 3.0 3.5 3.9 | | -71.8 -63.7 -46.7 -31.4 -19.9 -11.9 -6.6 -3.0 -0.5 1.1 2.2 3.0 3.5 3.8 |
+| errors after the step back (ps) | 72.9 66.1 42.9 36.1 27.2 14.5 18.5 13.3 5.8 6.5 7.4 4.3 3.8 | 70.6 64.1 49.3 35.9 26.4 19.4 14.6 11.7 9.7 8.0 6.9 6.1 5.4 | | 70.5 63.9 49.1 35.6 25.9 19.1 14.4 11.4 9.3 7.7 6.9 6.2 5.6 |
+| locked | 1 | 1 | | 1 |
+| short run: accepted and rejected time points | 15 355, 1 396 | 28 885, 0 | | |
+| core minutes: short run, whole bench | 11.1, 12.2 | 14.9, 16.0 | +31 % | 36.7, 37.8 |
 
 Halving the step moves the static error by 0.88 ps, within 3 % of the 60 ps limit, but by 24 % of
 itself, and it moves the jitter by 16 % and the time constant after the step by 9.5 %. So the 33 ps
-figures are not converged, and the preset-start run below uses 16.5 ps. Whether 16.5 ps is
-converged was not checked (no 8.25 ps run was made). At 33 ps the step-back record jumps
+figures are not converged, and the preset-start run below uses 16.5 ps. The bench then ran once
+more at 8.25 ps (`--maxstep 8.25e-12`, the same netlist apart from the stale-pair ramp of kt_pdcp,
+which acts only on a lone edge, and the parameter sets measured again at the comparator's 5 ps
+step, which set the model's column and the segment lengths, 14 cycles either way). Against
+16.5 ps it moved the static error by 0.07 ps (1.6 %), the jitter by 1.6 %, the time constants by
+1.0 and 2.0 % and the power by 0.04 %, so 16.5 ps is converged and is now the bench's default
+step. The 8.25 ps run cost 37.8 core-minutes with up to fourteen simulations on the machine.
+
+At 33 ps the step-back record jumps
 (14.5, 18.5, 13.3 ps) and the averaged record wanders by 2 ps, while at 16.5 ps both records
 fall smoothly. The tails show why the old reading was low. Over the last six cycles the +0.5 %
 record at 16.5 ps still sits about 2.3 ps under the averaged 4.5 ps and the step-back record about

@@ -205,6 +205,9 @@ halves of the DR-20 fix in (schematic, 21 December 2026), the stale clear fired 
 closes on the lone under sample after the long period, and the window generator raised no flag.
 vctrl moved by 0.1 mV at most. The error was -1.7 ps over the four pairs before the drop and +7.2
 ps at most after it (cycle 17), so it never left 10 ps, and it settled near +4 ps.
+On the 8.5 um stale-pair ramp (22 December 2026, the same command) the clear fired in cycles 0,
+14 and 15, no window opened in cycles 14 to 16, and no flag rose. The error was -0.2 ps before
+the drop and +7.8 ps at most after it (cycle 17), and it settled near +4.4 ps.
 
 The same command on the netlist before the window generator's second under flop, the same day,
 raised vunder in cycle 15 and vctrl fell 4.6 mV. The error then reached +234 ps in cycle 17 and was
