@@ -28,12 +28,12 @@ KIT = ["sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__
 
 # Phase comparator sweep in ps, in one run. It first settles at zero error, long enough for the
 # pulse-control feedback to come up from where the operating point leaves it. Each error is then
-# held for three cycles and the third read. Up to 50 ps the first cycle after a step reads up to
-# 5 % off, the second within 0.5 % and the third within 0.1 % of the sixth. From 100 ps up the
-# charge swings by a few percent from cycle to cycle at ff_cold, and the third cycle reads within
-# 2 % of the sixth.
+# held for two cycles and the second read. Up to 50 ps the first cycle after a step reads up to
+# 5 % off and the second within 0.5 % of the sixth. From 100 ps up the charge still moves by 1 to
+# 3 % a cycle at ff_cold after a change of sign, so the second cycle reads within about 3 % of the
+# third; a third cycle would cost a quarter more of the bench's longest decks.
 PD_SETTLE_CYCLES = 10
-PD_CYCLES = 3
+PD_CYCLES = 2
 # 750 and 1500 ps check that the charge holds between the saturation points and out to 2 ns,
 # where the window generator takes over.
 PD_PARTS = [[0, 10, -10, 25, -25, 50, -50, 100, -100, 250, -250, 500, -500, 750, -750, 1000, -1000,

@@ -11,7 +11,7 @@ from .waves import read_wrdata
 TRIMS = [4, 8, 12]
 DROP_CYCLES = 24
 DROP_AT = 10
-DROP_MAXSTEP = 33e-12
+DROP_MAXSTEP = 16.5e-12
 SETTLED_ERROR = 10e-12
 START_CYCLES = 24
 PROBES = ["v(xpdcp.pulse0_b)", "v(xpdcp.pulse8_b)", "v(xpdcp.stale)", "v(xpdcp.int_up)",

@@ -32,10 +32,11 @@ Every figure names its run. "Schematic" means the hand-written transistor netlis
 simulated with junction areas and estimated wire loads; no block is drawn yet. "Model" means the
 reference-cycle model of `kuntap/model.py` on parameters measured from those netlists.
 
-The figures below come from the clean-clone CI run of 22 December 2026 (commit 85a180c, the
-present design with the wider V-to-I stage, the RC-window comparator, the varactor loop
-capacitor, the window generator's two-sample vunder and the delayed bias cut at standby entry),
-under signoff's own header, netlist and simulator settings.
+The figures below come from the clean-clone CI run of 22 December 2026 of commit a246d6a (the
+wider V-to-I stage, the RC-window comparator, the varactor loop capacitor, the window generator's
+two-sample vunder and the delayed bias cut at standby entry), under signoff's own header, netlist
+and simulator settings. Every comparator run steps at 5 ps and the transistor loop at 16.5 ps,
+the steps that the comparator and loop notes show converged.
 
 | figure | tt | ss_hot | ff_cold | limit | run |
 |---|---|---|---|---|---|
@@ -44,35 +45,35 @@ under signoff's own header, netlist and simulator settings.
 | least band overlap | 18.2 % | 20.0 % | 24.9 % | at least 10 % | line bench, schematic |
 | band and trim at 75 MHz | 3, 8 | 3, 8 | 4, 1 | | line and loop benches |
 | K_dl at the lock point | 57.2 ns/V | 38.7 ns/V | 71.0 ns/V | | line bench, schematic |
-| K_pd at the band's trim | 56.0 uA | 53.7 uA | 51.4 uA | about 40 uA (design) | line bench, schematic |
-| comparator offset | 5.6 ps | 5.6 ps | 5.7 ps | | line bench, schematic |
-| comparator latency | 1.65 ns | 2.02 ns | 1.25 ns | 1.5 ns (design) | line bench, schematic |
-| loop factor | 0.218 | 0.144 | 0.183 | 0.15 to 0.25 (design) | model bench, model |
-| bandwidth | 2.95 MHz | 1.87 MHz | 2.42 MHz | 1.5 to 4.5 MHz | model bench, model |
+| K_pd at the band's trim | 59.8 uA | 54.2 uA | 45.7 uA | about 40 uA (design) | line bench, schematic |
+| comparator offset | 4.7 ps | 6.4 ps | 7.1 ps | | line bench, schematic |
+| comparator latency | 1.60 ns | 1.97 ns | 1.20 ns | 1.5 ns (design) | line bench, schematic |
+| least charge beyond saturation, trims 1 and 8 | 100 % | 100 % | 100 % | at least 80 % (project row) | line bench, schematic |
+| loop factor | 0.249 | 0.159 | 0.208 | 0.15 to 0.25 (design) | model bench, model |
+| bandwidth | 3.44 MHz | 2.08 MHz | 2.80 MHz | 1.5 to 4.5 MHz | model bench, model |
 | overshoot | 0 % | 0 % | 0 % | none | model bench, model |
-| relock from standby | 0.92 us | 1.11 us | 1.12 us | at most 2 us | model bench, model |
+| relock from standby | 0.91 us | 1.11 us | 1.08 us | at most 2 us | model bench, model |
 | cold lock | 1.33 us | 1.36 us | 1.41 us | at most 40 us (stretch) | model bench, model |
-| random jitter | 3.65 ps | 3.09 ps | 3.62 ps | at most 8 ps rms | model bench, model estimate |
+| random jitter | 3.69 ps | 3.10 ps | 3.65 ps | at most 8 ps rms | model bench, model estimate |
 | locked (two-run form) | 1 | 1 | 1 | 1 | loop bench, model and schematic |
-| static phase error | 0.4 ps | 2.6 ps | 0.9 ps | at most 60 ps | loop bench, schematic |
-| deterministic jitter | 7.5 ps pp | 5.7 ps pp | 9.0 ps pp | at most 120 ps pp | loop bench, schematic |
-| power in lock | 4.58 mW | 4.57 mW | 5.07 mW | at most 20 mW at tt | loop bench, schematic |
-| time constant after the step, transistors against model | 2.74 against 3.41 cycles (24.5 %) | 5.19 against 5.32 cycles (2.6 %) | 4.59 against 3.23 cycles (29.7 %) | within 20 % | loop bench, schematic and model |
-| committed parameter sets against this run | 0.40 % | 0.34 % | 0.18 % | within 10 % (project row) | model bench |
+| static phase error | 4.5 ps | 4.7 ps | 6.4 ps | at most 60 ps (20 ps stretch) | loop bench, schematic |
+| deterministic jitter | 12.1 ps pp | 14.8 ps pp | 18.7 ps pp | at most 120 ps pp | loop bench, schematic |
+| power in lock | 4.59 mW | 4.57 mW | 5.07 mW | at most 20 mW at tt | loop bench, schematic |
+| time constant after the step, transistors against model | 3.04 against 3.10 cycles (1.7 %) | 5.04 against 5.34 cycles (5.8 %) | 3.41 against 3.91 cycles (14.7 %) | within 20 % | loop bench, schematic and model |
+| committed parameter sets against this run | 0.02 % | 0.03 % | 0.02 % | within 10 % (project row) | model bench |
 
-The wider V-to-I stage in `kt_vcdl_bias` took the random jitter from 9.13, 7.01 and 10.79 ps to
-the figures above (9.13, 7.01 and 10.79 ps before, in the run of commit 2c90201) and the
-deterministic jitter from 36 to 45 ps pp down to 6 to 11, for about 1.4 mW more. The time
-constants still miss at tt and ff_cold. At ff_cold the transistor figure moved from 4.04 cycles in
-the run of commit 9ccf6a2 to 4.59 here, while the only changes in the loop were the window
-generator's second under flop and the standby delay of `kt_vcdl_bias`, which is idle in lock. The loop notes and the comparator
-notes trace two causes, the share of a vctrl change that the next edge sees and a comparator
-transfer that moves with the simulator's time step, and `signoff/pending` carries the row.
-
-The model's K_pd is its own block run's fit within 30 ps (51.7, 48.9 and 39.3 uA), lower than the
-line bench's fit within 50 ps at ff_cold, because the RC window's transfer bends between 25 and
-100 ps there. The model reads the transfer at 50 ps too, where a period step starts the error.
-`signoff/pending` lists every row not met, with its reason.
+The comparator's block runs used to step at 50 ps and the loop at 33 ps, where the transfer was
+off by up to half at single errors. At the converged steps K_pd rose at tt and fell at ff_cold,
+the loop factors moved to 0.249, 0.159 and 0.208, and the time constants of the transistors and
+the model now agree within 15 % at every corner, where the last run at the coarse steps missed by
+24.5 and 29.7 % at tt and ff_cold. The static error is now read on a step and a step back
+averaged, where the error has settled, and sits near the comparator's offset at each corner
+(4.5 to 6.4 ps), where the reading on the tail of one step gave 0.4 to 2.6 ps. The jitter, read on
+settled cycles at the finer step, is 12 to 19 ps pp. At ff_cold the loop bench's probe of the
+line at v_preset chose band 4 by the controller's search, as the model bench's parameter set does,
+while the model's own cold start accepts band 3 (design review, DR-28). The model's K_pd is its own
+block run's fit within 30 ps (59.1, 53.9 and 44.8 uA), and the model reads the transfer at 50 ps
+too, where a period step starts the error.
 
 The loop bench uses the specification's two-run form, because the whole transistor loop costs
 10 to 35 s of one core a reference cycle on this machine and needs about 116 cycles to settle and
@@ -135,26 +136,28 @@ with its reason, and every part of the specification not built yet.
 
 ### Run time
 
-signoff runs the benches and corners side by side, one to a core, and under signoff each bench
-starts one ngspice at a time. Each deck holds one copy of its circuit and steps it through its
+signoff runs the benches and corners side by side, one to a core. Under signoff each bench starts
+one ngspice at a time, except the comparator transfers of the line bench and the block decks of
+the model bench, which run two at a time because at the comparator's 5 ps step they are the
+longest decks of their benches. Each deck holds one copy of its circuit and steps it through its
 operating points in one run, because a run of the kit's models spends 7 to 90 s on parsing before
-its first time point. The minutes below are each bench's own wall time in the clean-clone CI run of
-22 December 2026 (commit 85a180c) on eight cores, with up to eight benches side by side and, for
-its first ten minutes, one standby block run beside them. The whole `.ci/run` took 18 minutes. The
-clean-clone runs of 21 December (commits 9ccf6a2 to 0834de0) took 38 to 47 minutes for the same
-benches, the last with nothing else running, and up to 32 minutes for one bench. Machines of this
-kind differ in speed, so CI is planned on the slower figures.
+its first time point. The minutes below are each bench's own wall time, and its simulator core
+time, in the clean-clone CI run of 22 December 2026 (commit a246d6a) on eight cores, with nothing
+else on the machine. The whole `.ci/run` took 43 minutes. The benches took about 210
+core-minutes and the planted model fault about 60 more, over the 200 that CI is planned on.
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| line (band table, thresholds, comparator transfer) | 4.8 min | 4.5 min | 8.7 min |
-| model (block measurements, model, noise estimate) | 10.9 min | 9.9 min | 13.1 min |
-| loop (lock probe, short transistor run of 7 + 14, 7 + 19 and 7 + 14 cycles) | 9.4 min | 9.7 min | 13.5 min |
+| line (band table, thresholds, comparator transfers at trims 1 and 8) | 18.7 min, 24.4 core | 17.4 min, 21.4 core | 21.2 min, 22.6 core |
+| model (block measurements, model, noise estimate) | 17.7 min, 21.1 core | 17.3 min, 19.6 core | 14.0 min, 21.3 core |
+| loop (band probe, lock probe, short transistor run of 7 + 14 + 14, 7 + 17 + 17 and 7 + 14 + 14 cycles) | 27.9 min, 23.0 core | 29.9 min, 25.3 core | 30.9 min, 26.0 core |
 | logic (reset test and cocotb bench, no corner) | under 1 min | | |
 
-The planted loop-capacitor fault is kept out of CI (`signoff/pending`): signoff reruns the model
-bench at every corner after all other benches, which would add about 13 minutes in this run and
-32 on the slower machine.
+The planted loop-capacitor fault (`tests/faults/model_loop_cap_units.patch`) is in CI: signoff
+reruns the model bench at every corner after all other benches, 12 minutes in this run, and the rerun reads 0.49 to 0.78 MHz of bandwidth against the 1.5 MHz minimum.
+The random-jitter estimate stays in the model bench, because the locked rows name both the
+bandwidth and the random jitter as the model bench's figures, so the rerun carries it too.
+`signoff/pending` records the run time against CI's aims.
 
 ## Layout of the repository
 

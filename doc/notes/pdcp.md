@@ -249,7 +249,10 @@ the largest difference of any of the eleven charges from the run at half the ste
 | ff_cold | 1 | 0.58 % (0 ps) | 4.08 % (+25 ps) | 117 420 | 4.2 |
 | ff_cold | 8 | 0.77 % (0 ps) | 3.40 % (+25 ps) | 117 420 | 4.2 |
 
-At 5 ps every charge lies within 0.8 % of the 2.5 ps run, and trtol=1 changes nothing there. At
+At 5 ps every charge lies within 0.8 % of the 2.5 ps run, and trtol=1 changes nothing there.
+These runs held each error for three cycles; the benches now hold it for two, to keep CI's core
+time down, which moves the charges by up to 0.5 % at small errors and about 3 % beyond 100 ps
+(line bench comment) and leaves the time step's effect as it is. At
 10 ps the small errors at ff_cold, where the edges are fastest, are 3.4 to 4.6 % off, so 10 ps
 does not meet the 3 % that we ask of a converged figure. The runs took 2.5, 4.2 and 7.3 core
 minutes at 10, 5 and 2.5 ps, with up to ten simulations on the machine. The line bench's longer
