@@ -152,9 +152,9 @@ three-term least-squares fit e[k] = final + amplitude * r^k, leaving out the fir
 whose edge was already in the line when the charge for it arrived.
 
 With the comparator's block runs at 5 ps, the parameter sets measured again at that step and the
-loop at 16.5 ps, the clean-clone CI run of commit a246d6a (22 December 2026) read 3.04 against 3.10
-cycles at tt (1.7 %), 5.04 against 5.34 at ss_hot (5.8 %) and 3.41 against 3.91 at ff_cold
-(14.7 %), so the row is met at every corner. The paragraphs below were written at the coarse
+loop at 16.5 ps, the clean-clone CI run of commit 76ed1c8 (22 December 2026) read 3.04 against 3.11
+cycles at tt (2.2 %), 5.04 against 5.34 at ss_hot (5.8 %) and 3.41 against 3.92 at ff_cold
+(15.0 %), so the row is met at every corner. The paragraphs below were written at the coarse
 steps, 50 ps for the block runs and 33 ps for the loop, where the row missed by up to 40 %.
 
 **Model run on a different stimulus.** The model's figure used to come from a run of its own,
