@@ -19,26 +19,10 @@ Xwindow mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 mon8 mon9 ref_in vctrl v_preset 
 Xpdcp mon0 mon8 pwin pump_en t0 t1 t2 t3 ib_pd standby vctrl vdd vss kt_pdcp
 
 * loop capacitor
-* The loop capacitor is a thin-oxide varactor rather than a MIM. Its capacitance falls where the
-* oxide is thick (ss) and rises where it is thin (ff), as K_pd and K_dl do, where a MIM does the
-* opposite. Seventeen 10 um squares in accumulation give 13.8 pF at tt at the lock vctrl.
-Xcloop_1 vctrl vss vss sky130_fd_pr__cap_var_lvt w=10 l=10
-Xcloop_2 vctrl vss vss sky130_fd_pr__cap_var_lvt w=10 l=10
-Xcloop_3 vctrl vss vss sky130_fd_pr__cap_var_lvt w=10 l=10
-Xcloop_4 vctrl vss vss sky130_fd_pr__cap_var_lvt w=10 l=10
-Xcloop_5 vctrl vss vss sky130_fd_pr__cap_var_lvt w=10 l=10
-Xcloop_6 vctrl vss vss sky130_fd_pr__cap_var_lvt w=10 l=10
-Xcloop_7 vctrl vss vss sky130_fd_pr__cap_var_lvt w=10 l=10
-Xcloop_8 vctrl vss vss sky130_fd_pr__cap_var_lvt w=10 l=10
-Xcloop_9 vctrl vss vss sky130_fd_pr__cap_var_lvt w=10 l=10
-Xcloop_10 vctrl vss vss sky130_fd_pr__cap_var_lvt w=10 l=10
-Xcloop_11 vctrl vss vss sky130_fd_pr__cap_var_lvt w=10 l=10
-Xcloop_12 vctrl vss vss sky130_fd_pr__cap_var_lvt w=10 l=10
-Xcloop_13 vctrl vss vss sky130_fd_pr__cap_var_lvt w=10 l=10
-Xcloop_14 vctrl vss vss sky130_fd_pr__cap_var_lvt w=10 l=10
-Xcloop_15 vctrl vss vss sky130_fd_pr__cap_var_lvt w=10 l=10
-Xcloop_16 vctrl vss vss sky130_fd_pr__cap_var_lvt w=10 l=10
-Xcloop_17 vctrl vss vss sky130_fd_pr__cap_var_lvt w=10 l=10
+* One MIM of about 12.9 pF at tt (14.4 at ss_hot, 11.4 at ff_cold), sized so that the 75 MHz
+* bandwidth sits between the limits at ss_hot, where K_pd and K_dl are lowest and the MIM is
+* largest, and at tt and ff_cold.
+Xcloop vctrl vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 
 * estimated routes
 * vctrl runs past ten cells, the window generator and the pump

@@ -329,3 +329,33 @@ step and against a whole-loop run from a preset start.
        --preset-start --cycles 80 --maxstep 16.5e-12``) settled at +4.55 ps against the loop
        bench's 4.51 ps at the same step; both recorded in ``doc/notes/loop.md`` with the 33 ps
        figures; ``tests/test_loop_settle.py``.
+   * - DR-27
+     - The loop capacitor was seventeen cap_var_lvt varactors, whose capacitance moves with vctrl
+       (about 10.3 pF at 0.5 V against 12.8 pF at the lock point at ss_hot) and whose model
+       carries no gate leakage at 125 C.
+     - serious
+     - One cap_mim_m3_1 of 80 by 80 um, 12.9 pF at tt, 14.4 pF at ss_hot and 11.5 pF at
+       ff_cold. The spread of the loop factor over corners and references is left to the trim,
+       which is still a table by band (DR-28, open in ``signoff/pending``).
+     - The model, line and loop benches in CI on the MIM; the planted fault
+       ``model_loop_cap_units`` now draws the MIM at twice its side.
+   * - DR-28
+     - The trim is a table by band, so the loop factor follows whichever band the reference and
+       the corner select.
+     - serious
+     - Open. With the MIM the model gives 0.119 to 0.516 over three corners and three
+       references at the table's codes, 0.141 to 0.267 at 75 MHz. A calibration that counts the
+       cycles a small known current takes to move the locked line to the vunder threshold, which
+       gives C_loop / (K_dl I_cal) at the chip's own corner and reference, is the planned fix.
+     - ``signoff/pending`` (trim-calibration, bandwidth-references, band-agreement).
+   * - DR-32
+     - The model's relock and cold lock follow another sequence than the controller's, without
+       the comparator's start-up.
+     - moderate
+     - Open.
+     - ``signoff/pending`` (model-controller-sequence).
+   * - DR-33
+     - The model is first order, while vbp and vbn follow vctrl about a cycle behind.
+     - moderate
+     - Open.
+     - ``signoff/pending`` (model-rail-lag).

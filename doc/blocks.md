@@ -15,7 +15,7 @@ Port order is the order in the `.subckt` line. Every digital control is 1.8 V CM
 | line gain K_dl, P0 to P8 | 40 to 70 ns/V at the lock point over the corners (V-to-I stage) |
 | phase comparator gain K_pd | about 40 uA (charge per cycle = K_pd times the P0-to-P8 error) |
 | pump saturated charge | at least K_pd times 250 ps |
-| loop capacitor C_loop | about 16 pF, one sky130_fd_pr__cap_mim_m3_1 in kt_top |
+| loop capacitor C_loop | 12.9 pF at tt, one sky130_fd_pr__cap_mim_m3_1 of 80 by 80 um in kt_top |
 | loop factor a = K_pd K_dl / C_loop | 0.15 to 0.25 |
 
 Sign convention: the error e is the time of the P8 rising edge minus the time of the matching next

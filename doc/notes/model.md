@@ -75,7 +75,7 @@ capacitor's size).
 | I_leak | `leak_awake_a` | leakage into vctrl, awake | leakage deck: kt_window_gen with vctrl held at v_preset and the preset open, flags valid and clear, clocks stopped; mean over 350 to 450 ns |
 | I_leak, standby | `leak_standby_a` | leakage into vctrl in standby | the same deck, kt_window_gen and kt_pdcp with the bias, all in standby, at its operating point before the transient |
 | range trips | `range_low_v`, `range_high_v` | vctrl where the range comparators add vunder and vover | window deck, before its transient: operating points of the held vctrl with every clock low, bisected on a 10 mV grid from 0 V and vdd, the lowest grid point where each flag has turned |
-| C_loop | `c_loop_f` | loop capacitance | preset deck: the varactor units on vctrl in kt_top, with their wire capacitance, charged by 1 µA from 0.79 V |
+| C_loop | `c_loop_f` | loop capacitance | preset deck: the loop capacitor of kt_top, with its wire capacitance, charged by 1 µA from 0.79 V |
 
 The pump's idle current in the awake leakage deck (`leak_pump_idle_a`) is recorded but not used,
 because the charge of the comparator at zero error already holds it. The awake reading is a few
