@@ -33,7 +33,7 @@ simulated with junction areas and estimated wire loads; no block is drawn yet. "
 reference-cycle model of `kuntap/model.py` on parameters measured from those netlists.
 
 The figures below come from the clean-clone CI run of 22 December 2026 of commit 76ed1c8 (the
-wider V-to-I stage, the RC-window comparator, the varactor loop capacitor, the window generator's
+wider V-to-I stage, the RC-window comparator, the varactor loop capacitor since replaced by one MIM, the window generator's
 two-sample vunder and the delayed bias cut at standby entry), under signoff's own header, netlist
 and simulator settings. Every comparator run steps at 5 ps and the transistor loop at 16.5 ps,
 the steps that the comparator and loop notes show converged.

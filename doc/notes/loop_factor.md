@@ -6,11 +6,13 @@ MHz the line locks in band 3 at tt and at ss_hot and in band 4 at ff_cold, so tt
 one trim code and a must not move by more than 0.25/0.15 = 1.67 between them. With the first
 comparator and a MIM loop capacitor it moved by 2.3, so no table could serve both.
 
-We now take the corner spread out in two places. The loop capacitor is a thin-oxide varactor instead
-of a MIM, and the comparator's window is an RC time of poly and small MIMs instead of a ramp on the
-beta multiplier's current. Both grow or shrink with the corner in the direction that makes up for
-the line and the comparator, and together they bring the tt to ss_hot ratio to 1.47, with both
-corners inside the range at trim 8.
+For a while we took the corner spread out in two places: the loop capacitor was a thin-oxide
+varactor instead of a MIM, and the comparator's window is an RC time of poly and small MIMs instead
+of a ramp on the beta multiplier's current. Both move with the corner in the direction that makes
+up for the line and the comparator, and together they brought the tt to ss_hot ratio to 1.47. The
+specification names a single cap_mim_m3_1, and the varactor's capacitance moves with vctrl, so the
+loop capacitor is a MIM again (last section). The RC window stays. The sections in between record
+the varactor design and its figures.
 
 ## Where the spread came from
 
@@ -190,6 +192,35 @@ of the range. The fits are rough: the tt run has 2 to 3 ps of cycle-to-cycle jit
 the first comparator (0.15 to 0.19 from the decay against 0.130 from the blocks). One varactor unit
 more (18, 14.7 pF at tt) would put the block figures at 0.224 and 0.152 and move the loop readings
 down by the same 6 %; we kept 17 because the block figures are what the model and the rows use.
+
+## Back to one MIM
+
+kt_top now holds one cap_mim_m3_1 of 80 by 80 um. The model bench's preset deck reads 12.91 pF at
+tt, 14.42 pF at ss_hot and 11.47 pF at ff_cold with the 60 fF wire (the parameter sets of 22
+December, `python3 -m kuntap.model --write-parameters`, schematic). The side was chosen so that the
+75 MHz loop factor sits inside 0.15 to 0.25 with margin at ss_hot, where the MIM is largest. On
+those sets, at the table's codes, the model gives the following.
+
+| reference | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 62.5 MHz | band 4, trim 1: a = 0.229, 2.60 MHz | band 4, trim 1: 0.125, 1.34 MHz | band 5, trim 8: 0.516, 7.55 MHz |
+| 75 MHz | band 3, trim 8: 0.267, 3.74 MHz | band 3, trim 8: 0.141, 1.82 MHz | band 4, trim 1: 0.266, 3.73 MHz |
+| 87.5 MHz | band 3, trim 8: 0.184, 2.84 MHz | band 2, trim 8: 0.119, 1.77 MHz | band 3, trim 8: 0.315, 5.33 MHz |
+
+Every 75 MHz bandwidth is inside 1.5 to 4.5 MHz, but a spreads by 4.3 to 1 over the nine points,
+and no table by band can hold it, because ss_hot at 75 MHz and ff_cold at 87.5 MHz share band 3.
+The spread comes from three places: the period itself (a is about K_pd S T / C_loop, with S the
+line's d ln D / dvctrl at lock), the line's S at the corner (2.8 /V at ss_hot against 5.1 at
+ff_cold near D(v_preset) = T), and where the lock point sits in its band.
+
+The fix we plan is a calibration. Once the loop has locked, the controller stops the pump, lets a
+small current I_cal from the comparator's bias (about 1 uA) charge vctrl, and counts the cycles N
+until vunder. N is C_loop ln(1/theta_under) / (S I_cal T), so a N is about K_pd ln(1/theta_under) /
+I_cal, whatever the corner, band or reference. On the varactor parameter sets and a 15 pF loop
+capacitor, a count at 1 uA ran from 21 to 57 while a N stayed within 6.5 to 8.3 (a scratch run of
+the model's line curves, not a bench), so a table from count to trim would hold a within about 12 %
+of its target. The trim would then need about 2.5 to 1 of K_pd, where the window's 7 + trim units
+give 1.85, so the fixed units would drop to three or four. None of this is built yet.
 
 ## Not run
 
