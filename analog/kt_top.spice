@@ -19,7 +19,7 @@ Xwindow mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 mon8 mon9 ref_in vctrl v_preset 
 Xpdcp mon0 mon8 pwin pump_en t0 t1 t2 t3 ib_pd standby vctrl vdd vss kt_pdcp
 
 * loop capacitor
-* One MIM of about 12.9 pF at tt (14.4 at ss_hot, 11.4 at ff_cold), sized so that the 75 MHz
+* One MIM of about 12.9 pF at tt (14.4 at ss_hot, 11.5 at ff_cold), sized so that the 75 MHz
 * bandwidth sits between the limits at ss_hot, where K_pd and K_dl are lowest and the MIM is
 * largest, and at tt and ff_cold.
 Xcloop vctrl vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80
