@@ -343,8 +343,8 @@ step and against a whole-loop run from a preset start.
      - The trim is a table by band, so the loop factor follows whichever band the reference and
        the corner select.
      - serious
-     - Open. With the MIM the model gives 0.119 to 0.516 over three corners and three
-       references at the table's codes, 0.141 to 0.267 at 75 MHz. A calibration that counts the
+     - Open. With the MIM the model on the parameter sets of 22 December gives 0.119 to 0.516
+       over three corners and three references at the table's codes, 0.141 to 0.267 at 75 MHz. A calibration that counts the
        cycles a small known current takes to move the locked line to the vunder threshold, which
        gives C_loop / (K_dl I_cal) at the chip's own corner and reference, is the planned fix.
      - ``signoff/pending`` (trim-calibration, bandwidth-references, band-agreement).
