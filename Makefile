@@ -31,11 +31,11 @@ logic: setup
 
 # block measurements at one corner, then the reference-cycle model's figures
 model: setup
-	$(PYTHON) -m kuntap.model --corner $(CORNER)
+	$(PYTHON) -m kuntap.model_bench --corner $(CORNER)
 
 # measure the model's parameter sets at the three corners, one after another, into kuntap/parameters
 parameters: setup
-	$(PYTHON) -m kuntap.model --write-parameters
+	$(PYTHON) -m kuntap.model_bench --write-parameters
 
 # tuning curves at the three corners for the plot, one corner at a time: each deck holds ten
 # lines and about 4 GB

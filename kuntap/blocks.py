@@ -367,7 +367,7 @@ def measure_parameters(corner, trims, log=print, simulate=True):
     held = re.search(r"^vhold vctrl 0 (\S+)$", pdcp_deck(corner, "kit", trims[0], "probe"), flags=re.MULTILINE)
 
     parameters = {
-        "generated": "by python3 -m kuntap.model --write-parameters; measured on the schematic, do not edit",
+        "generated": "by python3 -m kuntap.model_bench --write-parameters; measured on the schematic, do not edit",
         "corner": corner.name,
         "vdd_v": corner.vdd,
         "temp_c": corner.temp,

@@ -710,19 +710,33 @@ def main(argv=None):
         print(f"band {band}: lock vctrl {lock[0]:.4f} V")
         print(f"band {band}: K_dl at lock {lock[1] * 1e9:.1f} ns/V")
 
-    # phase comparator at the trim code and lock vctrl of the band that band search takes
-    try:
-        band = bands.search_band([np.interp(v_preset, *table[b][:2]) for b in range(8)], PERIOD,
-                                 theta_under, theta_over)
-    except ValueError as failure:
-        raise spice.SimulationError(f"band search at v_preset: {failure}") from failure
-    from .model import read_trim_table
-    table = read_trim_table()
-    trim = table[band] if args.pd_trim is None else args.pd_trim
+    # The band that band search takes from this run's line must be the one that the controller's
+    # own sequence takes on the model's committed set, at every reference, and the comparator is
+    # measured at the codes that the calibration gives there.
+    from . import calibration, model
+
+    parameters = model.load_parameters(corner.name)
+    at_preset = [np.interp(v_preset, *table[b][:2]) for b in range(8)]
+    codes = {}
+    for hz in calibration.REFERENCES_HZ:
+        try:
+            own = bands.search_band(at_preset, 1 / hz, theta_under, theta_over)
+        except ValueError as failure:
+            raise spice.SimulationError(f"band search at v_preset, {hz / 1e6:g} MHz: {failure}") from failure
+        start = calibration.cold_start(parameters, hz)
+        print(f"{hz / 1e6:g} MHz: band search on this line takes band {own}; the model's cold start "
+              f"takes band {start.band}, count {start.count}, trim {start.trim}")
+        if own != start.band:
+            raise spice.SimulationError(f"at {hz / 1e6:g} MHz this line takes band {own} and the "
+                                        f"controller's sequence on the model band {start.band}")
+        codes[hz] = start.trim
+        if hz == 1 / PERIOD:
+            band = own
+    trim = codes[1 / PERIOD] if args.pd_trim is None else args.pd_trim
     vctrl = round(locks[band], 3) if args.pd_vctrl is None else args.pd_vctrl
     print(f"pd_band = {band}")
-    # every code the trim table can give, each at this band's lock vctrl
-    trims = sorted({trim, *table}) if args.pd_trim is None else [trim]
+    # every code that the calibration gives at this corner, each at the 75 MHz lock vctrl
+    trims = sorted(set(codes.values())) if args.pd_trim is None else [trim]
     jobs = [job for code in trims for job in pdcp_jobs(corner, kit, code, vctrl)]
     run_group_timed(jobs, "pdcp_trims_" + "_".join(map(str, trims)), PD_WORKERS)
     transfers = {code: pdcp_transfer(corner, code, vctrl) for code in trims}

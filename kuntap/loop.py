@@ -632,28 +632,30 @@ def time_constant(ratio):
 
 def two_run(args, corner, kit):
     """Settling on the model with this corner's parameter set, then the short transistor run."""
-    from . import model
+    from . import calibration, model
 
     # The model runs on this corner's committed parameter set: the model bench of the same run
     # measures the blocks afresh and holds that set to 10 %, and measuring them twice would
     # double the bench's time.
     started = time.monotonic()
     spent = core_seconds()
-    table = model.read_trim_table()
     parameters = model.load_parameters(corner.name)
 
-    # band and trim from this run's own line, by the controller's search
-    model_band = model.band_search(parameters, 1 / NOMINAL_PERIOD)
+    # band and trim that the controller's sequence takes on the model, and the band of this run's
+    # own line by the same search, which must agree
+    start = calibration.cold_start(parameters, 1 / NOMINAL_PERIOD)
     probed, delays, v_preset = probe_band(corner, kit, parameters.theta_under, parameters.theta_over)
     print(f"band probe: v_preset {v_preset:.4f} V, " + ", ".join(
         f"band {b} {d * 1e9:.3f} ns" for b, d in enumerate(delays)))
-    print(f"band probe: band {probed}; model band search on the committed set: band {model_band}")
-    if probed != model_band:
-        print(f"band probe and model differ: probe band {probed}, model band {model_band}")
+    print(f"band probe: band {probed}; the model's cold start: band {start.band}, count "
+          f"{start.count}, trim {start.trim}")
+    if probed != start.band:
+        raise spice.SimulationError(f"this run's line takes band {probed} and the controller's "
+                                    f"sequence on the model band {start.band}")
     band = args.band if args.band is not None else probed
     if band != probed:
         print(f"band {band} as asked, in place of the probe's band {probed}")
-    trim = table[band]
+    trim = start.trim
     args.band, args.trim = band, trim
     estimate = model.lock_vctrl(parameters, band, NOMINAL_PERIOD)
     probe_seconds = core_seconds() - spent
@@ -919,14 +921,19 @@ def first_steady(errors, count=LOCK_CYCLES, wander=measure.LOCK_WANDER_MAX):
 
 
 def preset_band(corner, kit):
-    """Band and trim by the controller's search on this run's own line, as the loop bench takes them."""
-    from . import model
+    """Band by the controller's search on this run's own line and the calibrated trim of the
+    controller's sequence on the model, as the loop bench takes them."""
+    from . import calibration, model
 
     parameters = model.load_parameters(corner.name)
     band, delays, v_preset = probe_band(corner, kit, parameters.theta_under, parameters.theta_over)
     print(f"band probe: v_preset {v_preset:.4f} V, " + ", ".join(
         f"band {b} {d * 1e9:.3f} ns" for b, d in enumerate(delays)))
-    return band, model.read_trim_table()[band]
+    start = calibration.cold_start(parameters, 1 / NOMINAL_PERIOD)
+    if band != start.band:
+        raise spice.SimulationError(f"this run's line takes band {band} and the controller's "
+                                    f"sequence on the model band {start.band}")
+    return band, start.trim
 
 
 def start_run(args, corner, kit):

@@ -1,15 +1,9 @@
 """Reference-cycle model of the kuntap loop, built from block measurements at one corner."""
 
-import argparse
 import dataclasses
-import datetime
 import json
 import math
 import re
-import resource
-import sys
-import time
-from pathlib import Path
 
 import numpy as np
 from numba import njit
@@ -17,7 +11,6 @@ from numba import njit
 from . import bands, measure, spice
 
 PARAMETERS = spice.ROOT / "kuntap" / "parameters"
-TRIM_TABLE = spice.ROOT / "rtl" / "kt_trim_table.memh"
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 NOMINAL_HZ = 75e6
 
@@ -27,20 +20,6 @@ VALID_SAMPLES = 2
 PD_SMALL = 30e-12
 STEP = 0.005
 LOCK_ERROR = 100e-12
-
-# Controller sequence, from the architecture's relock and cold-lock budgets. These are the
-# controller's counts, not measurements; they follow the RTL once it lands.
-BIAS_WAIT_S = 0.4e-6
-COLD_BIAS_WAIT_S = 1.0e-6
-PRESET_TIME_CONSTANTS = 5
-SYNC_STAGES = 2
-FLAG_FREE_SAMPLES = 2
-TRACK_CYCLES = 3000
-
-DRIFT_SKIP = {"generated", "measured_on", "corner", "measure_minutes", "measured_reference_hz",
-              "vdd_v", "temp_c", "shape_band", "measured", "trims", "p8_late_s", "vctrl_v",
-              "window_vctrl_v", "leak_pump_idle_a"}
-
 
 # parameter sets
 
@@ -56,6 +35,7 @@ class Parameters:
     leak_standby: float
     recovery_sink: float
     recovery_source: float
+    cal_current: float
     range_low: float
     range_high: float
     line_vctrl: tuple
@@ -146,6 +126,7 @@ def parameters_from_dict(data, corner=None):
             leak_standby=_number(data["leak_standby_a"], "leak_standby_a"),
             recovery_sink=_number(data["recovery_sink_a"], "recovery_sink_a", positive=True),
             recovery_source=_number(data["recovery_source_a"], "recovery_source_a", positive=True),
+            cal_current=_number(data["cal_current_a"], "cal_current_a", positive=True),
             range_low=_number(data["range_low_v"], "range_low_v"),
             range_high=_number(data["range_high_v"], "range_high_v"),
             line_vctrl=vctrl,
@@ -184,24 +165,6 @@ def load_parameters(corner):
     except (json.JSONDecodeError, UnicodeDecodeError) as garbled:
         raise ValueError(f"{path}: not JSON: {garbled}") from None
     return parameters_from_dict(data, corner)
-
-
-def read_trim_table(path=None):
-    """Trim codes of bands 0 to 7 from the table that the controller also reads."""
-    path = Path(path) if path else TRIM_TABLE
-    if not path.is_file():
-        raise ValueError(f"trim table {path} missing")
-    codes = []
-    for number, text in enumerate(path.read_text().splitlines(), start=1):
-        text = text.split("//")[0].strip()
-        if not text:
-            continue
-        if not re.fullmatch(r"[0-9a-fA-F]", text):
-            raise ValueError(f"{path}:{number}: not one hex digit: {text!r}")
-        codes.append(int(text, 16))
-    if len(codes) != 8:
-        raise ValueError(f"{path}: {len(codes)} trim codes, 8 expected")
-    return codes
 
 
 # line and comparator curves
@@ -302,7 +265,7 @@ def _charge_curve(parameters, trim):
 V, V_PREVIOUS, UNDER, OVER, VALID, ERROR, UNDER_BEFORE = range(7)
 # constants of one parameter set
 (C_DEAD, C_LOOP, C_LEAK, C_LEAK_STANDBY, C_SINK, C_SOURCE, C_PRESET, C_TAU, C_UNDER, C_OVER,
- C_RANGE_LOW, C_RANGE_HIGH, C_SHARE) = range(13)
+ C_RANGE_LOW, C_RANGE_HIGH, C_SHARE, C_CAL) = range(14)
 
 
 @njit(cache=True)
@@ -326,7 +289,7 @@ def _delay(v, xs, ys, ms, dead_below, scale):
 
 
 @njit(cache=True)
-def _cycle(state, constants, xs, ys, ms, scale, errors, charges, period, preset, pump_en, standby):
+def _cycle(state, constants, xs, ys, ms, scale, errors, charges, period, preset, pump_en, standby, cal):
     """Advance one reference cycle; returns the flags sampled in it."""
     c = constants
     if standby:
@@ -356,6 +319,8 @@ def _cycle(state, constants, xs, ys, ms, scale, errors, charges, period, preset,
     charge = c[C_LEAK] * period
     if valid and pump_en and state[UNDER] == 0 and state[OVER] == 0 and not np.isinf(delay):
         charge += np.interp(error, errors, charges)
+    if cal:
+        charge += c[C_CAL] * period
     if valid and not preset:
         if state[UNDER] != 0 and state[UNDER_BEFORE] != 0:
             charge -= c[C_SINK] * period
@@ -384,7 +349,8 @@ def _cycle(state, constants, xs, ys, ms, scale, errors, charges, period, preset,
 def _run(state, constants, xs, ys, ms, scale, errors, charges, periods, preset, pump_en):
     out = np.empty(len(periods))
     for k in range(len(periods)):
-        _cycle(state, constants, xs, ys, ms, scale, errors, charges, periods[k], preset, pump_en, False)
+        _cycle(state, constants, xs, ys, ms, scale, errors, charges, periods[k], preset, pump_en, False,
+               False)
         out[k] = state[ERROR]
     return out
 
@@ -394,7 +360,7 @@ def _constants(parameters, share):
     p = parameters
     return np.array([dead, p.c_loop, p.leak_awake, p.leak_standby, p.recovery_sink, p.recovery_source,
                      p.v_preset, p.preset_tau, p.theta_under, p.theta_over, p.range_low, p.range_high,
-                     share])
+                     share, p.cal_current])
 
 
 class Loop:
@@ -430,10 +396,11 @@ class Loop:
                                       errors, charges)
         return self._trim_curves[key][1:]
 
-    def cycle(self, band, trim, preset, pump_en, standby):
+    def cycle(self, band, trim, preset, pump_en, standby, cal=False):
         constants, x, y, m, scale, errors, charges = self._tables(int(band), int(trim))
         under, over = _cycle(self._state, constants, x, y, m, scale, errors, charges,
-                             1.0 / self.reference_hz, bool(preset), bool(pump_en), bool(standby))
+                             1.0 / self.reference_hz, bool(preset), bool(pump_en), bool(standby),
+                             bool(cal))
         return bool(under), bool(over)
 
     def run(self, band, trim, periods, preset=False, pump_en=True):
@@ -505,9 +472,10 @@ def settle(parameters, band, trim, start_vctrl, periods, share=CELL0_SHARE):
     return loop.run(band, trim, periods)
 
 
-def step_response(parameters, band, trim, share=CELL0_SHARE, before=400, after=400, step=STEP):
+def step_response(parameters, band, trim, share=CELL0_SHARE, before=400, after=400, step=STEP,
+                  reference_hz=NOMINAL_HZ):
     """Errors after a reference period step from lock; the step falls at cycle `before`."""
-    period = 1 / NOMINAL_HZ
+    period = 1 / reference_hz
     periods = np.concatenate([np.full(before, period), np.full(after, period * (1 + step))])
     return settle(parameters, band, trim, lock_vctrl(parameters, band, period), periods, share)
 
@@ -535,261 +503,3 @@ def overshoot_pct(errors, before):
     past = float((-(after - final) / excursion).max())
     # rounding in the final value alone is no overshoot
     return past * 100 if past > 1e-9 else 0.0
-
-
-class Controller:
-    """The controller's sequence in cycles, as the architecture gives it, around a Loop."""
-
-    def __init__(self, loop, trims, band=3):
-        self.loop = loop
-        self.trims = trims
-        self.band = band
-        self.flags = [(False, False)] * SYNC_STAGES
-        self.cycles = 0
-        self.errors = []
-
-    def step(self, preset, pump_en, standby=False):
-        flags = self.loop.cycle(self.band, self.trims[self.band], preset, pump_en, standby)
-        self.flags.append(flags)
-        self.cycles += 1
-        self.errors.append(self.loop.error_s)
-        return self.flags[-1 - SYNC_STAGES]
-
-    def wait(self, seconds, **pins):
-        for _ in range(math.ceil(seconds * self.loop.reference_hz)):
-            self.step(**pins)
-
-    def preset(self):
-        self.wait(PRESET_TIME_CONSTANTS * self.loop.parameters.preset_tau, preset=True, pump_en=False)
-
-    def band_search(self):
-        """With the preset held, step toward the set flag until two flag-free samples in a row.
-
-        Returns False when the end band still flags outward; the controller then tries to lock there.
-        """
-        seen = {self.band}
-        clear, settle, limit = 0, SYNC_STAGES + 1, self.cycles + 100000
-        while self.cycles < limit:
-            under, over = self.step(preset=True, pump_en=False)
-            if settle:
-                settle -= 1
-                continue
-            if under and over:
-                clear = 0
-                continue
-            if not (under or over):
-                clear += 1
-                if clear >= FLAG_FREE_SAMPLES:
-                    return True
-                continue
-            clear = 0
-            step = 1 if under else -1
-            if not 0 <= self.band + step < 8:
-                return False
-            if self.band + step in seen:
-                raise ValueError(f"band search alternates between bands {self.band} and {self.band + step}")
-            self.band += step
-            seen.add(self.band)
-            settle = SYNC_STAGES + 1
-        raise ValueError("band search: both flags never clear")
-
-    def lock_time(self, start):
-        """Seconds from cycle `start` until the error stays within LOCK_ERROR, tracking TRACK_CYCLES."""
-        first = self.cycles
-        for _ in range(TRACK_CYCLES):
-            self.step(preset=False, pump_en=True)
-        errors = np.abs(np.array(self.errors[first:]))
-        outside = np.flatnonzero(~(errors < LOCK_ERROR))
-        if len(outside) and outside[-1] >= len(errors) - TRACK_CYCLES // 4:
-            raise ValueError(f"no lock within {TRACK_CYCLES} cycles of track")
-        settled = first + (outside[-1] + 1 if len(outside) else 0)
-        return float(settled + 1 - start) / self.loop.reference_hz
-
-
-def relock_seconds(parameters, band, trim):
-    """Standby exit to lock, from the largest preset error that band search lets through."""
-    period = 1 / NOMINAL_HZ
-    # the retained band's delay at v_preset sits just inside the threshold further from T
-    if parameters.theta_over - 1 >= 1 - parameters.theta_under:
-        edge = parameters.theta_over * 0.999
-    else:
-        edge = parameters.theta_under * 1.001
-    preset = lock_vctrl(parameters, band, edge * period)
-    shifted = dataclasses.replace(parameters, v_preset=preset)
-    loop = Loop(shifted, NOMINAL_HZ, lock_vctrl(parameters, band, period))
-    trims = [trim] * 8
-    controller = Controller(loop, trims, band)
-    controller.step(preset=False, pump_en=False, standby=True)
-    start = controller.cycles
-    controller.wait(BIAS_WAIT_S, preset=False, pump_en=False)
-    controller.preset()
-    controller.band_search()
-    return controller.lock_time(start)
-
-
-def cold_lock_seconds(parameters, trims):
-    """Power-up with vctrl at 0 V: bias wait, preset, band search from the mid code, lock."""
-    loop = Loop(parameters, NOMINAL_HZ, None)
-    controller = Controller(loop, trims, band=3)
-    controller.wait(COLD_BIAS_WAIT_S, preset=False, pump_en=False)
-    controller.preset()
-    controller.band_search()
-    return controller.lock_time(0), controller.band
-
-
-def figures(parameters, trims):
-    """The model bench's figures at 75 MHz, with the band and trim that the controller picks."""
-    band = band_search(parameters)
-    trim = trims[band]
-    a = loop_factor(parameters, band, trim)
-    before = 400
-    errors = step_response(parameters, band, trim, before=before)
-    cold, cold_band = cold_lock_seconds(parameters, trims)
-    return {
-        "band": band,
-        "trim": trim,
-        "loop_factor": a,
-        "kpd_ua": parameters.kpd(trim) * 1e6,
-        "kdl_ns_per_v": line_gain(parameters, band, lock_vctrl(parameters, band)) * 1e9,
-        "step_tau_cycles": step_time_constant(parameters, band, trim),
-        "static_error_ps": float(np.mean(errors[before - 16:before])) * 1e12,
-        "cold_band": cold_band,
-        "bandwidth_mhz": bandwidth_hz(a) / 1e6,
-        "overshoot_pct": overshoot_pct(errors, before),
-        "relock_us": relock_seconds(parameters, band, trim) * 1e6,
-        "cold_lock_us": cold * 1e6,
-    }
-
-
-def drift_pct(fresh, committed):
-    """Largest relative difference between two parameter sets, and where it is.
-
-    Scalars are compared with their committed value, lists with the largest magnitude in them.
-    """
-    worst = (0.0, None)
-
-    def walk(a, b, name):
-        nonlocal worst
-        key = name.split(".")[-1]
-        if key in DRIFT_SKIP:
-            return
-        if isinstance(b, dict):
-            if not isinstance(a, dict):
-                raise ValueError(f"{name}: not an object in the fresh set")
-            for k in b:
-                if k not in a:
-                    raise ValueError(f"{name}.{k}: missing from the fresh set")
-                walk(a[k], b[k], f"{name}.{k}" if name else k)
-            return
-        if isinstance(b, list):
-            a_arr, b_arr = np.array(a, dtype=float), np.array(b, dtype=float)
-            if a_arr.shape != b_arr.shape:
-                raise ValueError(f"{name}: {a_arr.shape} values against {b_arr.shape} committed")
-            scale = np.abs(b_arr).max()
-            value = float(np.abs(a_arr - b_arr).max() / scale * 100) if scale > 0 else math.inf
-        else:
-            value = abs(float(a) - float(b)) / abs(float(b)) * 100 if b != 0 else (0.0 if a == b else math.inf)
-        if value > worst[0] or worst[1] is None:
-            worst = (value, name)
-
-    common = dict(committed)
-    # only the trim codes that both sets measured
-    trims = [t for t in committed["pdcp"]["trims"] if t in fresh["pdcp"]["trims"]]
-    if not trims:
-        raise ValueError("no trim code in common with the committed set")
-    pick = lambda data: [data["pdcp"]["charge_c"][data["pdcp"]["trims"].index(t)] for t in trims]
-    common["pdcp"] = dict(committed["pdcp"], charge_c=pick(committed))
-    fresh = dict(fresh, pdcp=dict(fresh["pdcp"], charge_c=pick(fresh)))
-    walk(fresh, common, "")
-    return worst
-
-
-def measured_trims(table):
-    """Trim codes to measure: 8, the table's codes, and 15 when that leaves only one."""
-    trims = {8, *table}
-    if len(trims) < 2:
-        trims.add(15)
-    return sorted(trims)
-
-
-def measure_corner(corner_name, log, simulate=True):
-    from . import blocks
-
-    corner = spice.corner_from_environment("model", corner_name)
-    table = read_trim_table()
-    data = blocks.measure_parameters(corner, measured_trims(table), log=log, simulate=simulate)
-    stamped = {"generated": f"by python3 -m kuntap.model --write-parameters --corner {corner.name}; "
-                            "measured on the schematic, do not edit",
-               "measured_on": datetime.date.today().isoformat()}
-    stamped.update({k: v for k, v in data.items() if k != "generated"})
-    (corner.workdir / "parameters.json").write_text(json.dumps(stamped, indent=1) + "\n")
-    return corner, stamped, table
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m kuntap.model")
-    parser.add_argument("--corner", action="append", default=None,
-                        help="corner to measure; repeat for several (--write-parameters takes all three by default)")
-    parser.add_argument("--write-parameters", action="store_true",
-                        help="measure and write kuntap/parameters/<corner>.json")
-    parser.add_argument("--reuse-runs", action="store_true",
-                        help="read the decks' results already in the run folder instead of simulating")
-    args = parser.parse_args(argv)
-    log = lambda text: print(text, file=sys.stderr, flush=True)
-
-    if args.write_parameters:
-        for name in args.corner or CORNERS:
-            started = time.monotonic()
-            corner, data, _ = measure_corner(name, log, not args.reuse_runs)
-            parameters_from_dict(data, corner.name)
-            PARAMETERS.mkdir(parents=True, exist_ok=True)
-            (PARAMETERS / f"{corner.name}.json").write_text(json.dumps(data, indent=1) + "\n")
-            log(f"{corner.name}: written in {(time.monotonic() - started) / 60:.1f} min")
-        return 0
-
-    names = args.corner or [None]
-    if len(names) != 1:
-        parser.error("the bench takes one corner")
-    started = time.monotonic()
-    corner, data, table = measure_corner(names[0], log, not args.reuse_runs)
-    parameters = parameters_from_dict(data, corner.name)
-    measured = time.monotonic()
-    result = figures(parameters, table)
-    log(f"band {result['band']} trim {result['trim']}: a = {result['loop_factor']:.3f}, "
-        f"K_pd {result['kpd_ua']:.1f} uA, K_dl {result['kdl_ns_per_v']:.1f} ns/V, "
-        f"step tau {result['step_tau_cycles']:.2f} cycles, static error {result['static_error_ps']:.1f} ps, "
-        f"cold start accepted band {result['cold_band']}")
-    for name in ["bandwidth_mhz", "overshoot_pct", "relock_us", "cold_lock_us"]:
-        print(f"{name} = {result[name]:.3f}")
-
-    # random jitter, an estimate from kick sensitivities and .noise at the lock point
-    from . import noise
-
-    folder = corner.workdir / "noise"
-    folder.mkdir(exist_ok=True)
-    vlock = lock_vctrl(parameters, result["band"])
-    jitter = noise.random_jitter(dataclasses.replace(corner, workdir=folder), result["loop_factor"],
-                                 result["band"], vlock, line_gain(parameters, result["band"], vlock))
-    log("random jitter by source (model estimate): "
-        + ", ".join(f"{key} {jitter[key]:.2f} ps" for key in ["line_ps", "pump_vctrl_ps", "combiner_buffer_ps"]))
-    print(f"rj_rms_ps = {jitter['rj_rms_ps']:.3f}")
-    noise.write_densities(jitter, folder / "timing_density.csv",
-                          f"python3 -m kuntap.model, {corner.name}, band {result['band']}, vctrl {vlock:.3f} V, "
-                          f"a = {result['loop_factor']:.3f}, {datetime.date.today().isoformat()}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log(f"model {time.monotonic() - measured:.1f} s, bench {(time.monotonic() - started) / 60:.1f} min, "
-        f"simulator core time {(usage.ru_utime + usage.ru_stime) / 60:.1f} min")
-
-    committed = load_parameters(corner.name)
-    drift, where = drift_pct(data, committed.raw)
-    log(f"largest drift from the committed set: {where}")
-    print(f"parameter_drift_pct = {drift:.2f}")
-    return 0
-
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, ValueError) as failure:
-        print(f"model bench failed: {failure}", file=sys.stderr)
-        sys.exit(1)

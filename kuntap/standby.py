@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from . import line, loop, measure, model, spice
+from . import calibration, line, loop, measure, model, spice
 from .waves import read_wrdata
 
 PERIOD = loop.NOMINAL_PERIOD
@@ -92,7 +92,7 @@ def lock_point(corner):
     path = model.PARAMETERS / f"{corner.name}.json"
     if path.is_file():
         parameters = model.load_parameters(corner.name)
-        band = model.band_search(parameters, 1 / PERIOD)
+        band = calibration.cold_start(parameters, 1 / PERIOD).band
         return band, model.lock_vctrl(parameters, band, PERIOD), "model, committed parameter set"
     band = 3
     estimate = model.lock_vctrl(model.load_parameters("tt"), band, PERIOD)
@@ -261,7 +261,9 @@ def entry(corner_name, maxstep, label, reread=False):
         print(f"corner {corner.name}: read again from {corner.workdir}")
     else:
         band, vlock, source = lock_point(corner)
-        trim = model.read_trim_table()[band]
+        # a corner with no parameter set of its own takes the trim that tt calibrates to
+        known = (model.PARAMETERS / f"{corner.name}.json").is_file()
+        trim = calibration.cold_start(model.load_parameters(corner.name if known else "tt"), 1 / PERIOD).trim
         print(f"corner {corner.name}: band {band}, trim {trim}, vctrl {vlock:.4f} V ({source}), "
               f"largest step {maxstep * 1e12:.0f} ps")
         log = run_deck(corner, stimulus(corner, band, trim, vlock, maxstep))

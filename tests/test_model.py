@@ -30,6 +30,7 @@ def synthetic(**changes):
         "leak_standby_a": 0.0,
         "recovery_sink_a": 5e-6,
         "recovery_source_a": 5e-6,
+        "cal_current_a": 0.5e-6,
         "range_low_v": 0.45,
         "range_high_v": 1.26,
         "line": {
@@ -123,7 +124,7 @@ def test_file_round_trip(tmp_path, monkeypatch):
     assert model.load_parameters("tt").c_loop == CLOOP
 
 
-@pytest.mark.parametrize("key", ["c_loop_f", "theta_over", "line", "pdcp"])
+@pytest.mark.parametrize("key", ["c_loop_f", "theta_over", "cal_current_a", "line", "pdcp"])
 def test_missing_key_fails(key):
     data = synthetic()
     del data[key]
@@ -142,18 +143,6 @@ def test_missing_key_fails(key):
 def test_garbled_value_fails(changes):
     with pytest.raises(ValueError):
         model.parameters_from_dict(synthetic(**changes))
-
-
-def test_trim_table(tmp_path):
-    path = tmp_path / "table.memh"
-    path.write_text("// band 0 first\n" + "\n".join("8 // code" if k else "f" for k in range(8)) + "\n")
-    assert model.read_trim_table(path) == [15, 8, 8, 8, 8, 8, 8, 8]
-    path.write_text("8\n" * 7)
-    with pytest.raises(ValueError):
-        model.read_trim_table(path)
-    path.write_text("8\n" * 7 + "10\n")
-    with pytest.raises(ValueError):
-        model.read_trim_table(path)
 
 
 # cycles
@@ -244,28 +233,10 @@ def test_band_search_picks_the_window(parameters):
     assert model.band_search(parameters, reference_hz=1 / (1.25 * T)) in (5, 6)
 
 
-# drift from the committed set
-
-def test_drift_of_a_set_against_itself_is_zero():
-    assert model.drift_pct(synthetic(), synthetic())[0] == 0
-
-
-def test_drift_finds_the_largest_change():
-    fresh = synthetic(c_loop_f=CLOOP * 1.05)
-    fresh["line"]["delay_at_preset_s"][2] *= 1.02
-    drift, where = model.drift_pct(fresh, synthetic())
-    assert drift == pytest.approx(5.0)
-    assert where == "c_loop_f"
-
-
-# controller sequences
-
-def test_cold_lock_searches_to_the_window(parameters):
-    seconds, band = model.cold_lock_seconds(parameters, [8] * 8)
-    assert band == 3
-    assert model.COLD_BIAS_WAIT_S + 5 * parameters.preset_tau < seconds < 5e-6
-
-
-def test_relock_counts_bias_wait_and_preset(parameters):
-    seconds = model.relock_seconds(parameters, 3, 8)
-    assert model.BIAS_WAIT_S + 5 * parameters.preset_tau < seconds < 2e-6
+def test_calibration_current_raises_vctrl(parameters):
+    start = model.lock_vctrl(parameters, 3)
+    idle, charged = model.Loop(parameters, 75e6, start), model.Loop(parameters, 75e6, start)
+    for _ in range(3):
+        idle.cycle(3, 8, False, False, False)
+        charged.cycle(3, 8, False, False, False, cal=True)
+    assert charged.vctrl - idle.vctrl == pytest.approx(3 * 0.5e-6 * T / CLOOP, rel=1e-6)
