@@ -16,6 +16,9 @@ NOMINAL_HZ = 75e6
 
 # Cell 0 shares vctrl, so the edge in flight sees about six eighths of a correction.
 CELL0_SHARE = 6 / 8
+CELL0_RESPONSE = (CELL0_SHARE, 1.0)
+# vctrl of this many cycles back can still move the compared edge
+TAPS = 6
 VALID_SAMPLES = 2
 PD_SMALL = 30e-12
 STEP = 0.005
@@ -260,12 +263,22 @@ def _charge_curve(parameters, trim):
 
 # per-cycle loop
 
-# state: vctrl, vctrl of the previous cycle, under_q, over_q, valid samples, error, and the
-# under sample before under_q
-V, V_PREVIOUS, UNDER, OVER, VALID, ERROR, UNDER_BEFORE = range(7)
-# constants of one parameter set
+# state: under_q, over_q, valid samples, error, the under sample before under_q, then vctrl
+# after each of the last TAPS cycles, newest first
+UNDER, OVER, VALID, ERROR, UNDER_BEFORE, V = range(6)
+# constants of one parameter set, then the weights of the vctrl history
 (C_DEAD, C_LOOP, C_LEAK, C_LEAK_STANDBY, C_SINK, C_SOURCE, C_PRESET, C_TAU, C_UNDER, C_OVER,
- C_RANGE_LOW, C_RANGE_HIGH, C_SHARE, C_CAL) = range(14)
+ C_RANGE_LOW, C_RANGE_HIGH, C_CAL, C_WEIGHTS) = range(14)
+
+
+def response_weights(response):
+    """Weights of D at the vctrl of each past cycle, newest first, from the share of a vctrl step's
+    final delay change that each compared edge sees (the edge in flight first)."""
+    shares = [float(h) for h in response]
+    if not shares or len(shares) >= TAPS or not all(0 <= h <= 1.5 for h in shares):
+        raise ValueError(f"rail response {response!r}: one to {TAPS - 1} shares between 0 and 1.5")
+    weights = [shares[0]] + [b - a for a, b in zip(shares, shares[1:])] + [1 - shares[-1]]
+    return weights + [0.0] * (TAPS - len(weights))
 
 
 @njit(cache=True)
@@ -294,8 +307,9 @@ def _cycle(state, constants, xs, ys, ms, scale, errors, charges, period, preset,
     c = constants
     if standby:
         # no edges, no bias: vctrl drifts by leakage and the flags are cleared
-        state[V] += c[C_LEAK_STANDBY] * period / c[C_LOOP]
-        state[V_PREVIOUS] = state[V]
+        v = state[V] + c[C_LEAK_STANDBY] * period / c[C_LOOP]
+        for j in range(TAPS):
+            state[V + j] = v
         state[UNDER] = 0.0
         state[UNDER_BEFORE] = 0.0
         state[OVER] = 0.0
@@ -303,13 +317,14 @@ def _cycle(state, constants, xs, ys, ms, scale, errors, charges, period, preset,
         state[ERROR] = np.nan
         return False, False
 
-    # edge compared in this cycle
-    now = _delay(state[V], xs, ys, ms, c[C_DEAD], scale)
-    before = _delay(state[V_PREVIOUS], xs, ys, ms, c[C_DEAD], scale)
-    if np.isinf(now) or np.isinf(before):
+    # edge compared in this cycle, moved by the rails' response to the vctrl of past cycles
+    delay = 0.0
+    for j in range(TAPS):
+        weight = c[C_WEIGHTS + j]
+        if weight != 0:
+            delay += weight * _delay(state[V + j], xs, ys, ms, c[C_DEAD], scale)
+    if not np.isfinite(delay):
         delay = np.inf
-    else:
-        delay = c[C_SHARE] * now + (1 - c[C_SHARE]) * before
     error = period - delay
     state[ERROR] = error
 
@@ -326,10 +341,11 @@ def _cycle(state, constants, xs, ys, ms, scale, errors, charges, period, preset,
             charge -= c[C_SINK] * period
         if state[OVER] != 0:
             charge += c[C_SOURCE] * period
-    state[V_PREVIOUS] = state[V]
     v = state[V] + charge / c[C_LOOP]
     if preset:
         v = c[C_PRESET] + (v - c[C_PRESET]) * np.exp(-period / c[C_TAU])
+    for j in range(TAPS - 1, 0, -1):
+        state[V + j] = state[V + j - 1]
     state[V] = v
 
     # window sample of this cycle's edge, and the range comparators
@@ -355,23 +371,23 @@ def _run(state, constants, xs, ys, ms, scale, errors, charges, periods, preset, 
     return out
 
 
-def _constants(parameters, share):
+def _constants(parameters, response):
     x, y, m, dead = _curve(parameters)
     p = parameters
     return np.array([dead, p.c_loop, p.leak_awake, p.leak_standby, p.recovery_sink, p.recovery_source,
                      p.v_preset, p.preset_tau, p.theta_under, p.theta_over, p.range_low, p.range_high,
-                     share, p.cal_current])
+                     p.cal_current, *response_weights(response)])
 
 
 class Loop:
     """The loop cycle by cycle, driven by the controller's pins."""
 
-    def __init__(self, parameters, reference_hz=NOMINAL_HZ, vctrl=None, share=CELL0_SHARE):
+    def __init__(self, parameters, reference_hz=NOMINAL_HZ, vctrl=None, response=None):
         self.parameters = parameters
         self.reference_hz = reference_hz
-        self.share = share
+        self.response = CELL0_RESPONSE if response is None else tuple(response)
         start = 0.0 if vctrl is None else float(vctrl)
-        self._state = np.array([start, start, 0.0, 0.0, 0.0, np.nan, 0.0])
+        self._state = np.array([0.0, 0.0, 0.0, np.nan, 0.0] + [start] * TAPS)
         self._trim_curves = {}
 
     @property
@@ -392,7 +408,7 @@ class Loop:
         if key not in self._trim_curves or self._trim_curves[key][0] is not p:
             x, y, m, _ = _curve(p)
             errors, charges = _charge_curve(p, trim)
-            self._trim_curves[key] = (p, _constants(p, self.share), x, y, m, _band_scale(p, band),
+            self._trim_curves[key] = (p, _constants(p, self.response), x, y, m, _band_scale(p, band),
                                       errors, charges)
         return self._trim_curves[key][1:]
 
@@ -465,22 +481,22 @@ def bandwidth_hz(a, reference_hz=NOMINAL_HZ):
     return 0.5 * (low + high)
 
 
-def settle(parameters, band, trim, start_vctrl, periods, share=CELL0_SHARE):
+def settle(parameters, band, trim, start_vctrl, periods, response=None):
     """Per-cycle errors T - D of the loop in track from start_vctrl, one reference period a cycle."""
     periods = np.asarray(periods, dtype=float)
-    loop = Loop(parameters, 1 / periods[0], start_vctrl, share=share)
+    loop = Loop(parameters, 1 / periods[0], start_vctrl, response=response)
     return loop.run(band, trim, periods)
 
 
-def step_response(parameters, band, trim, share=CELL0_SHARE, before=400, after=400, step=STEP,
+def step_response(parameters, band, trim, response=None, before=400, after=400, step=STEP,
                   reference_hz=NOMINAL_HZ):
     """Errors after a reference period step from lock; the step falls at cycle `before`."""
     period = 1 / reference_hz
     periods = np.concatenate([np.full(before, period), np.full(after, period * (1 + step))])
-    return settle(parameters, band, trim, lock_vctrl(parameters, band, period), periods, share)
+    return settle(parameters, band, trim, lock_vctrl(parameters, band, period), periods, response)
 
 
-def step_time_constant(parameters, band, trim, share=CELL0_SHARE):
+def step_time_constant(parameters, band, trim, response=None):
     """Settling time constant in reference cycles after a +0.5 % period step from lock.
 
     A log-linear fit from the peak of the decay down to its floor, over 400 cycles. The loop bench
@@ -488,7 +504,7 @@ def step_time_constant(parameters, band, trim, share=CELL0_SHARE):
     the short run's stimulus instead.
     """
     before = 400
-    errors = step_response(parameters, band, trim, share, before=before)
+    errors = step_response(parameters, band, trim, response, before=before)
     cycles = np.arange(len(errors), dtype=float)
     return measure.settle_tau(cycles, errors, before - 0.5)
 

@@ -132,6 +132,9 @@ def main(argv=None):
                         help="measure and write kuntap/parameters/<corner>.json")
     parser.add_argument("--reuse-runs", action="store_true",
                         help="read the decks' results already in the run folder instead of simulating")
+    parser.add_argument("--crossing", action="store_true",
+                        help="a crossing corner with no committed set: blocks and the controller's "
+                             "sequence only, no noise estimate and no drift")
     args = parser.parse_args(argv)
     log = lambda text: print(text, file=sys.stderr, flush=True)
 
@@ -162,6 +165,8 @@ def main(argv=None):
         f"step tau {nominal['step_tau_cycles']:.2f} cycles")
     for line in printed(result):
         print(line)
+    if args.crossing:
+        return 0
 
     # random jitter, an estimate from kick sensitivities and .noise at the lock point
     folder = corner.workdir / "noise"

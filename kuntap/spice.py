@@ -27,6 +27,14 @@ CORNERS = {
     "ff_cold": {"process": "ff", "vdd": 1.89, "temp": -40},
 }
 
+# the crossings that the specification's ranges also allow, for runs made once outside CI
+CROSSINGS = {
+    "ss_cold": {"process": "ss", "vdd": 1.71, "temp": -40},
+    "ff_hot": {"process": "ff", "vdd": 1.71, "temp": 125},
+    "ss_rc_low": {"process": "ss", "vdd": 1.8, "temp": 27},
+    "ff_rc_high": {"process": "ff", "vdd": 1.8, "temp": 27},
+}
+
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / (
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 )
@@ -77,13 +85,14 @@ def corner_from_environment(bench, corner_name=None):
         temp = float(os.environ["SIGNOFF_TEMP"])
         seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     else:
-        if name not in CORNERS:
+        known = {**CORNERS, **CROSSINGS}
+        if name not in known:
             raise SystemExit(f"unknown corner {name}")
         header = ROOT / "benches" / "corners" / f"{name}.spice"
         cells = [ROOT / "analog" / f"{leaf}.spice" for leaf in LEAVES]
         workdir = ROOT / "build" / "run" / bench / name
-        vdd = CORNERS[name]["vdd"]
-        temp = CORNERS[name]["temp"]
+        vdd = known[name]["vdd"]
+        temp = known[name]["temp"]
         seed = 1
     for path in [header, *cells]:
         if not path.is_file():

@@ -79,7 +79,7 @@ def test_loop_factor_of_synthetic_set(parameters):
 
 def test_linear_loop_decays_geometrically(parameters):
     start = model.lock_vctrl(parameters, 3) + 1e-5
-    errors = model.settle(parameters, 3, 8, start, np.full(40, T), share=1.0)
+    errors = model.settle(parameters, 3, 8, start, np.full(40, T), response=(1.0,))
     # the flags hold the pump off for the first two samples
     ratios = errors[3:20] / errors[2:19]
     assert ratios == pytest.approx(np.full(17, 0.8), rel=1e-3)
@@ -94,7 +94,7 @@ def test_cell0_share_gives_second_order_recursion(parameters):
 
 
 def test_step_time_constant_of_linear_loop(parameters):
-    tau = model.step_time_constant(parameters, 3, 8, share=1.0)
+    tau = model.step_time_constant(parameters, 3, 8, response=(1.0,))
     assert tau == pytest.approx(-1 / math.log(0.8), rel=0.05)
 
 
