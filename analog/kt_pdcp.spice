@@ -1,11 +1,14 @@
 * kt_pdcp: integrating phase comparator and current-steering charge pump
 
-.subckt kt_pdcp mon0 mon8 pwin pump_en t0 t1 t2 t3 ib_pd standby vctrl vdd vss
+.subckt kt_pdcp mon0 mon8 pwin pump_en cal t0 t1 t2 t3 ib_pd standby vctrl vdd vss
 
 * control inputs
 Xinv_standby standby standby_b vdd vss kt_pdcp_inv
 Xinv_pwin pwin pwin_b vdd vss kt_pdcp_inv
 Xinv_pump_en pump_en pump_en_b vdd vss kt_pdcp_inv
+Xinv_cal cal cal_b vdd vss kt_pdcp_inv
+Xnor_cal cal_b standby cal_on vdd vss kt_pdcp_nor2
+Xinv_cal_on cal_on cal_on_b vdd vss kt_pdcp_inv
 Xnor_enable pwin_b standby enable vdd vss kt_pdcp_nor2
 Xinv_enable enable enable_b vdd vss kt_pdcp_inv
 Xinv_t0 t0 t0_b vdd vss kt_pdcp_inv
@@ -178,6 +181,28 @@ Xsink_diode_1 sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.2
 Xsink_diode_2 sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsink_1 vctrl sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsink_2 vctrl sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* calibration current, about 0.55 uA from vdd into vctrl while cal is high
+* fifteen bias units in series, so the current follows the bias unit as K_pd does
+Xcal_1 cal_1 bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcal_2 cal_2 bias_p cal_1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcal_3 cal_3 bias_p cal_2 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcal_4 cal_4 bias_p cal_3 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcal_5 cal_5 bias_p cal_4 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcal_6 cal_6 bias_p cal_5 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcal_7 cal_7 bias_p cal_6 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcal_8 cal_8 bias_p cal_7 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcal_9 cal_9 bias_p cal_8 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcal_10 cal_10 bias_p cal_9 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcal_11 cal_11 bias_p cal_10 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcal_12 cal_12 bias_p cal_11 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcal_13 cal_13 bias_p cal_12 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcal_14 cal_14 bias_p cal_13 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcal_15 cal_src bias_p cal_14 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* minimum steering pair, as for the set current. A switch at the stack's source leaked 1.7 nA
+* into vctrl at ss_hot with cal low, and a stopped stack would dump its channel charge at turn-on.
+Xcal_on vctrl cal_on_b cal_src vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xcal_dump vss cal_on cal_src vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends kt_pdcp
 

@@ -1,5 +1,5 @@
 * kt_top: kuntap analog macro
-.subckt kt_top ref_in standby preset pump_en b0 b1 b2 t0 t1 t2 t3
+.subckt kt_top ref_in standby preset pump_en cal b0 b1 b2 t0 t1 t2 t3
 + lane0 lane1 lane2 lane3 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vunder vover vdd vss
 
 * bias and receiver
@@ -16,7 +16,7 @@ Xlanes clk600 lane0 lane1 lane2 lane3 vdd vss kt_output_buffer
 * lock detector and phase comparator
 Xwindow mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 mon8 mon9 ref_in vctrl v_preset preset ib_win standby
 + vunder vover pwin vdd vss kt_window_gen
-Xpdcp mon0 mon8 pwin pump_en t0 t1 t2 t3 ib_pd standby vctrl vdd vss kt_pdcp
+Xpdcp mon0 mon8 pwin pump_en cal t0 t1 t2 t3 ib_pd standby vctrl vdd vss kt_pdcp
 
 * loop capacitor
 * One MIM of about 12.9 pF at tt (14.4 at ss_hot, 11.5 at ff_cold), sized so that the 75 MHz

@@ -193,8 +193,19 @@ def range_trips(corner):
     return trips
 
 
+def cal_current(leak):
+    """Calibration current into the held vctrl of the leakage deck, averaged while awake."""
+    if "i(ehold_cal)" not in leak:
+        raise spice.SimulationError("leak deck: no calibration current saved")
+    current = window_average(leak["time"], leak["i(ehold_cal)"], LEAK_AWAKE)
+    if not current > 0:
+        raise spice.SimulationError(f"calibration current {current:.3e} A, none into vctrl")
+    return current
+
+
 def vctrl_parameters(corner):
-    """Range trips, loop capacitor, preset time constant and leakage, from the window, preset and leak decks."""
+    """Range trips, loop capacitor, preset time constant, leakage and calibration current, from the
+    window, preset and leak decks."""
     values = {}
 
     values.update(range_trips(corner))
@@ -243,6 +254,7 @@ def vctrl_parameters(corner):
     t = leak["time"]
     values["leak_awake_a"] = window_average(t, leak["i(ehold_w)"], LEAK_AWAKE)
     values["leak_pump_idle_a"] = window_average(t, leak["i(ehold_c)"], LEAK_AWAKE)
+    values["cal_current_a"] = cal_current(leak)
     standby = np.loadtxt(corner.workdir / "leak_standby.dat", skiprows=1, ndmin=1)
     if standby.shape != (2,) or not np.isfinite(standby).all():
         raise spice.SimulationError("leak_standby.dat: no operating point in standby")

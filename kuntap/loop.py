@@ -60,8 +60,8 @@ def reference_pwl(rises, periods, vdd):
 
 
 def control_pins(band, trim, **levels):
-    """Static pins of kt_top: standby and preset low unless given, then the band and trim codes."""
-    pins = {"standby": 0, "preset": 0, **levels}
+    """Static pins of kt_top: standby, preset and cal low unless given, then the band and trim codes."""
+    pins = {"standby": 0, "preset": 0, "cal": 0, **levels}
     pins.update({f"b{k}": (band >> k) & 1 for k in range(3)})
     pins.update({f"t{k}": (trim >> k) & 1 for k in range(4)})
     return pins
@@ -96,7 +96,7 @@ Xref_buffer ref_src 0 0 vddb vddb ref_in sky130_fd_sc_hd__clkbuf_2
 * static control pins through their source resistance
 {chr(10).join(drive)}
 
-Xtop ref_in standby preset pump_en b0 b1 b2 t0 t1 t2 t3 lane0 lane1 lane2 lane3
+Xtop ref_in standby preset pump_en cal b0 b1 b2 t0 t1 t2 t3 lane0 lane1 lane2 lane3
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vunder vover vdd 0 kt_top
 
 * lane and tap loads

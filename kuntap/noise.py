@@ -439,9 +439,9 @@ PUMP_NODES = ["window_pump", "int_up", "int_down", "feedback", "int_bias", "puls
 
 
 def pump_controls(corner, drive):
-    """pwin, pump_en and the trim bits at PUMP_TRIM, through kit buffers for a transient."""
+    """pwin, pump_en, cal and the trim bits at PUMP_TRIM, through kit buffers for a transient."""
     trim = {f"t{k}": (PUMP_TRIM >> k) & 1 for k in range(4)}
-    levels = {"pwin": 1, "pump_en": 1, **trim}
+    levels = {"pwin": 1, "pump_en": 1, "cal": 0, **trim}
     if not drive:
         return "\n".join(f"v{pin} {pin} 0 {corner.vdd * level}" for pin, level in levels.items())
     return "\n".join(
@@ -525,7 +525,7 @@ vmon8 mon8 0 0
 Xbias 0 ib_pd ib_win v_preset vdd 0 kt_bias
 Xdiode_win ib_win ib_win 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 {force("vctrl", "vctrl", vctrl)}
-Xpdcp mon0 mon8 pwin pump_en t0 t1 t2 t3 ib_pd 0 vctrl vdd 0 kt_pdcp
+Xpdcp mon0 mon8 pwin pump_en cal t0 t1 t2 t3 ib_pd 0 vctrl vdd 0 kt_pdcp
 {holds}
 {force("up", "xpdcp.int_up", pump["peak"], "ac 1")}
 {loop_capacitor()}

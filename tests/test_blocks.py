@@ -1,6 +1,7 @@
 import dataclasses
 import re
 
+import numpy as np
 import pytest
 
 from kuntap import blocks, noise, spice
@@ -84,3 +85,27 @@ def test_range_trips_fail_when_the_search_did_not_close(corner):
     write_range(corner, bisection_rows(0.45, 1.26, [0, 1.8, 0.9, 0.45, 0.22, 1.35, 1.12, 1.26]))
     with pytest.raises(spice.SimulationError):
         blocks.range_trips(corner)
+
+
+def leak_wave(current):
+    t = np.linspace(0, blocks.LEAK_STOP, 461)
+    return {"time": t, "i(ehold_cal)": current(t)}
+
+
+def test_cal_current_is_the_mean_while_awake():
+    # 0.55 uA with a 20 nA ripple that averages out, and a start-up spike before the window
+    wave = leak_wave(lambda t: 0.55e-6 + 20e-9 * np.sin(2 * np.pi * t / 10e-9) + 5e-6 * (t < 50e-9))
+    assert blocks.cal_current(wave) == pytest.approx(0.55e-6, rel=0.01)
+
+
+@pytest.mark.parametrize("current", [lambda t: -0.55e-6 + 0 * t, lambda t: 0 * t])
+def test_cal_current_fails_unless_it_flows_into_vctrl(current):
+    with pytest.raises(spice.SimulationError):
+        blocks.cal_current(leak_wave(current))
+
+
+def test_cal_current_fails_when_not_saved():
+    wave = leak_wave(lambda t: 0.55e-6 + 0 * t)
+    del wave["i(ehold_cal)"]
+    with pytest.raises(spice.SimulationError):
+        blocks.cal_current(wave)

@@ -8,6 +8,7 @@
 Vdd vdd 0 {vdd}
 Vctrl vctrl 0 0.85
 Vpump_en pump_en 0 {vdd}
+Vcal cal 0 0
 Vpwin pwin 0 pwl(0 0 6n 0 6.1n {vdd})
 Vstandby standby 0 0
 Vt3 t3 0 {vdd}
@@ -27,7 +28,7 @@ Xdrive0b ref0_b mon0 vdd bench_inverter
 Xdrive8a ref8 ref8_b vdd bench_inverter
 Xdrive8b ref8_b mon8 vdd bench_inverter
 
-Xdut mon0 mon8 pwin pump_en t0 t1 t2 t3 ib_pd standby vctrl vdd 0 kt_pdcp
+Xdut mon0 mon8 pwin pump_en cal t0 t1 t2 t3 ib_pd standby vctrl vdd 0 kt_pdcp
 
 .control
 set num_threads=1

@@ -9,6 +9,7 @@
 Vdd vdd 0 {vdd}
 Vctrl vctrl 0 {vhold}
 Vpump_en pump_en 0 {vdd}
+Vcal cal 0 0
 * pulse generator held cleared until 6 ns, so the feedback starts from its preset
 Vpwin pwin 0 pwl(0 0 6n 0 6.1n {vdd})
 Vstandby standby 0 0
@@ -30,7 +31,7 @@ Xdrive0b ref0_b mon0 vdd bench_inverter
 Xdrive8a ref8 ref8_b vdd bench_inverter
 Xdrive8b ref8_b mon8 vdd bench_inverter
 
-Xdut mon0 mon8 pwin pump_en t0 t1 t2 t3 ib_pd standby vctrl vdd 0 kt_pdcp
+Xdut mon0 mon8 pwin pump_en cal t0 t1 t2 t3 ib_pd standby vctrl vdd 0 kt_pdcp
 
 * running charge into vctrl, 1 V per pC
 Fcharge 0 charge Vctrl 1

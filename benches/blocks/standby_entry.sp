@@ -25,6 +25,8 @@ vpreset set_preset 0 0
 rpreset set_preset preset 1k
 vpump set_pump_en 0 0
 rpump set_pump_en pump_en 1k
+vcal set_cal 0 0
+rcal set_cal cal 1k
 vb0 set_b0 0 {vdd*band0}
 rb0 set_b0 b0 1k
 vb1 set_b1 0 {vdd*band1}
@@ -39,7 +41,7 @@ vt2 set_t2 0 {vdd*trim2}
 rt2 set_t2 t2 1k
 vt3 set_t3 0 {vdd*trim3}
 rt3 set_t3 t3 1k
-xtop ref_in standby preset pump_en b0 b1 b2 t0 t1 t2 t3 lane0 lane1 lane2 lane3
+xtop ref_in standby preset pump_en cal b0 b1 b2 t0 t1 t2 t3 lane0 lane1 lane2 lane3
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vunder vover vdd 0 kt_top
 
 * lane and tap loads

@@ -19,8 +19,10 @@ Xinv_b_p8 p8_mid 0 0 vddb vddb mon8 sky130_fd_sc_hd__inv_2
 * control pins through kit buffers
 vset_pwin set_pwin 0 {supply}
 vset_pump_en set_pump_en 0 {supply}
+vset_cal set_cal 0 0
 Xdrive_pwin set_pwin 0 0 vddb vddb pwin sky130_fd_sc_hd__buf_2
 Xdrive_pump_en set_pump_en 0 0 vddb vddb pump_en sky130_fd_sc_hd__buf_2
+Xdrive_cal set_cal 0 0 vddb vddb cal sky130_fd_sc_hd__buf_2
 Xdrive_t0 set_t0 0 0 vddb vddb t0 sky130_fd_sc_hd__buf_2
 Xdrive_t1 set_t1 0 0 vddb vddb t1 sky130_fd_sc_hd__buf_2
 Xdrive_t2 set_t2 0 0 vddb vddb t2 sky130_fd_sc_hd__buf_2
@@ -34,7 +36,7 @@ Xdiode_win ib_win ib_win 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=
 cload_mon0 mon0 0 3f
 cload_mon8 mon8 0 3f
 
-Xpdcp mon0 mon8 pwin pump_en t0 t1 t2 t3 ib_pd standby vctrl vdd 0 kt_pdcp
+Xpdcp mon0 mon8 pwin pump_en cal t0 t1 t2 t3 ib_pd standby vctrl vdd 0 kt_pdcp
 
 .options method=trap
 .control

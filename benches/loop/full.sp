@@ -16,6 +16,7 @@ Xref_buffer ref_src 0 0 vddb vddb ref_in sky130_fd_sc_hd__clkbuf_2
 rdrive_standby set_standby standby 1k
 rdrive_preset set_preset preset 1k
 rdrive_pump_en set_pump_en pump_en 1k
+rdrive_cal set_cal cal 1k
 rdrive_b0 set_b0 b0 1k
 rdrive_b1 set_b1 b1 1k
 rdrive_b2 set_b2 b2 1k
@@ -24,7 +25,7 @@ rdrive_t1 set_t1 t1 1k
 rdrive_t2 set_t2 t2 1k
 rdrive_t3 set_t3 t3 1k
 
-Xtop ref_in standby preset pump_en b0 b1 b2 t0 t1 t2 t3 lane0 lane1 lane2 lane3
+Xtop ref_in standby preset pump_en cal b0 b1 b2 t0 t1 t2 t3 lane0 lane1 lane2 lane3
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vunder vover vdd 0 kt_top
 
 * lane loads

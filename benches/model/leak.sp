@@ -1,4 +1,5 @@
-* kuntap leakage into a held vctrl, in standby and awake with the preset open and the pump idle
+* kuntap leakage into a held vctrl, in standby and awake with the preset open and the pump idle,
+* and the calibration current
 .include header.spice
 .include cells.spice
 .include kit_cells.spice
@@ -27,9 +28,15 @@ Xbias_l standby_lb ib_pd_l ib_win_l v_preset_l vdd 0 kt_bias
 Xwindow_l burst_mon0 burst_mon1 burst_mon2 burst_mon3 burst_mon4 burst_mon5 burst_mon6 burst_mon7
 + burst_mon8 burst_mon9 burst_ref vctrl_w v_preset_l zero ib_win_l standby_l under_l over_l pwin_l
 + vdd 0 kt_window_gen
-Xpdcp_l zero zero pwin_l vdd zero zero zero vdd ib_pd_l standby_l vctrl_c vdd 0 kt_pdcp
+Xpdcp_l zero zero pwin_l vdd zero zero zero zero vdd ib_pd_l standby_l vctrl_c vdd 0 kt_pdcp
 ehold_w vctrl_w 0 v_preset_ref 0 1
 ehold_c vctrl_c 0 v_preset_ref 0 1
+
+* calibration current: cal high, pump off, vctrl held at v_preset, awake throughout
+Xbias_cal zero ib_pd_cal ib_win_cal v_preset_cal vdd 0 kt_bias
+Xdiode_win_cal ib_win_cal ib_win_cal 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpdcp_cal zero zero zero zero vdd zero zero zero vdd ib_pd_cal zero vctrl_cal vdd 0 kt_pdcp
+ehold_cal vctrl_cal 0 v_preset_ref 0 1
 
 * Gear: with trap the current into a held node rings from step to step after every edge,
 * by microamps, and the leakage reading is lost in it.
@@ -43,9 +50,9 @@ op
 echo i(ehold_w) i(ehold_c) > leak_standby.dat
 echo $&i(ehold_w) $&i(ehold_c) >> leak_standby.dat
 destroy
-save i(ehold_w) i(ehold_c) v(xwindow_l.under_q) v(xwindow_l.over_q)
+save i(ehold_w) i(ehold_c) i(ehold_cal) v(xwindow_l.under_q) v(xwindow_l.over_q)
 tran $&tstep $&leak_stop 0 $&tstep
-wrdata leak.dat i(ehold_w) i(ehold_c) v(xwindow_l.under_q) v(xwindow_l.over_q)
+wrdata leak.dat i(ehold_w) i(ehold_c) i(ehold_cal) v(xwindow_l.under_q) v(xwindow_l.over_q)
 quit
 .endc
 .end

@@ -9,11 +9,12 @@
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 
-* pwin and pump_en high, trim 8, through kit buffers
+* pwin and pump_en high, cal low, trim 8, through kit buffers
 vset_high set_high 0 {vdd}
 vset_low set_low 0 0
 Xdrive_pwin set_high 0 0 vddb vddb pwin sky130_fd_sc_hd__buf_2
 Xdrive_pump_en set_high 0 0 vddb vddb pump_en sky130_fd_sc_hd__buf_2
+Xdrive_cal set_low 0 0 vddb vddb cal sky130_fd_sc_hd__buf_2
 Xdrive_t0 set_low 0 0 vddb vddb t0 sky130_fd_sc_hd__buf_2
 Xdrive_t1 set_low 0 0 vddb vddb t1 sky130_fd_sc_hd__buf_2
 Xdrive_t2 set_low 0 0 vddb vddb t2 sky130_fd_sc_hd__buf_2
@@ -25,7 +26,7 @@ Xdiode_win ib_win ib_win 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=
 cload_mon0 mon0 0 3f
 cload_mon8 mon8 0 3f
 vhold vctrl 0 {vctrl}
-Xpdcp mon0 mon8 pwin pump_en t0 t1 t2 t3 ib_pd 0 vctrl vdd 0 kt_pdcp
+Xpdcp mon0 mon8 pwin pump_en cal t0 t1 t2 t3 ib_pd 0 vctrl vdd 0 kt_pdcp
 
 .options method=trap
 .control
