@@ -2,11 +2,15 @@
 
 // Controller of the kuntap loop, clocked by the reference. After reset it waits for the bias,
 // holds vctrl at v_preset and searches the bands by the window flags, then releases the preset
-// and calls the loop locked after a run of flag-free cycles. In track, four flagged cycles in a
-// row raise lock_lost and restart the search at the preset. Standby keeps band and trim and comes
-// back through bias wait and preset, searching again only if the kept band no longer fits.
+// and calls the loop locked after a run of flag-free cycles. The first lock after reset or a
+// restart is followed by a calibration, which stops the pump, raises cal and counts reference
+// cycles until vunder, then sets the trim from the count and locks again. In track, four flagged
+// cycles in a row raise lock_lost and restart the search at the preset. Standby keeps band and
+// trim and comes back through bias wait and preset, searching again only if the kept band no
+// longer fits, and neither standby nor a lock loss calibrates again.
 module kt_controller #(
-    parameter TRIM_TABLE = "rtl/kt_trim_table.memh"
+    parameter CAL_TABLE = "rtl/kt_cal_table.memh",
+    parameter logic [3:0] TRIM_START = 4'd8
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -20,6 +24,7 @@ module kt_controller #(
     output logic [3:0] trim,
     output logic       preset,
     output logic       pump_en,
+    output logic       cal,
     output logic       standby,
     output logic       locked,
     output logic       lock_lost,
@@ -35,7 +40,8 @@ module kt_controller #(
         TRACK     = 4'd5,
         DRAIN     = 4'd6,
         STANDBY   = 4'd7,
-        FAILED    = 4'd8
+        FAILED    = 4'd8,
+        CAL       = 4'd9
     } state_t;
 
     // window flag samples, {vover, vunder}
@@ -51,6 +57,7 @@ module kt_controller #(
     localparam logic [7:0] LOSS_CYCLES = 8'd4;
     localparam logic [7:0] DRAIN_CYCLES = 8'd3;
     localparam logic [2:0] MID_BAND = 3'd3;
+    localparam logic [6:0] CAL_LIMIT = 7'd127;
 
     // reset synchroniser
     logic reset_gated_clk;
@@ -81,6 +88,8 @@ module kt_controller #(
     logic [7:0] lock_cycles;
     logic [7:0] lock_limit;
     logic       set_lock_lost;
+    logic       set_cal_fail;
+    logic       cal_fail;
 
     kt_controller_regs registers (
         .clk            (clk),
@@ -89,23 +98,32 @@ module kt_controller #(
         .reg_wdata      (reg_wdata),
         .reg_we         (reg_we),
         .set_lock_lost  (set_lock_lost),
+        .set_cal_fail   (set_cal_fail),
         .standby_request(standby_request),
         .restart        (restart),
         .bias_cycles    (bias_cycles),
         .preset_cycles  (preset_cycles),
         .lock_cycles    (lock_cycles),
         .lock_limit     (lock_limit),
-        .lock_lost      (lock_lost)
-    );
-
-    kt_trim_rom #(
-        .TABLE(TRIM_TABLE)
-    ) trim_table (
-        .band(band),
-        .trim(trim)
+        .lock_lost      (lock_lost),
+        .cal_fail       (cal_fail)
     );
 
     // sequencer state
+    logic [6:0] cal_count;
+    logic [6:0] cal_count_next;
+    logic [3:0] cal_trim;
+    logic [3:0] trim_next;
+    logic       calibrated;
+    logic       calibrated_next;
+
+    kt_cal_rom #(
+        .TABLE(CAL_TABLE)
+    ) cal_table (
+        .count(cal_count),
+        .trim (cal_trim)
+    );
+
     state_t     state;
     state_t     state_next;
     logic [7:0] count;
@@ -183,7 +201,11 @@ module kt_controller #(
         sample_seen_next = sample_seen;
         last_step_next = last_step;
         end_try_next = end_try;
+        cal_count_next = cal_count;
+        trim_next = trim;
+        calibrated_next = calibrated;
         set_lock_lost = 1'b0;
+        set_cal_fail = 1'b0;
 
         case (state)
             RESET: begin
@@ -246,8 +268,13 @@ module kt_controller #(
                     count_next = 8'd0;
 
                 if (sample == CLEAR && reached(count, lock_cycles)) begin
-                    state_next = TRACK;
                     count_next = 8'd0;
+                    if (calibrated) begin
+                        state_next = TRACK;
+                    end else begin
+                        state_next = CAL;
+                        cal_count_next = 7'd0;
+                    end
                 end else if ({1'b0, elapsed} + 13'd1 >= {1'b0, lock_limit, 4'd0}) begin
                     if (end_try || sample == CLEAR || sample == BOTH || at_end_band || reverses) begin
                         state_next = FAILED;
@@ -257,6 +284,24 @@ module kt_controller #(
                         band_next = toward_up ? band + 3'd1 : band - 3'd1;
                         last_step_next = toward_up ? STEP_UP : STEP_DOWN;
                     end
+                end
+            end
+
+            // The pump is off and cal pulls vctrl up, so the line shortens until vunder. The count
+            // at that sample picks the trim, and a count that runs out keeps the trim we have.
+            CAL: begin
+                if (sample == UNDER || cal_count == CAL_LIMIT) begin
+                    state_next = LOCK_WAIT;
+                    count_next = 8'd0;
+                    elapsed_next = 12'd0;
+                    end_try_next = 1'b0;
+                    calibrated_next = 1'b1;
+                    if (sample == UNDER)
+                        trim_next = cal_trim;
+                    else
+                        set_cal_fail = 1'b1;
+                end else begin
+                    cal_count_next = cal_count + 7'd1;
                 end
             end
 
@@ -311,6 +356,9 @@ module kt_controller #(
             count_next = 8'd0;
             last_step_next = STEP_NONE;
         end
+
+        if (restart)
+            calibrated_next = 1'b0;
     end
 
     always_ff @(posedge sequencer_gated_clk or negedge reset_n) begin
@@ -323,8 +371,12 @@ module kt_controller #(
             sample_seen <= 1'b0;
             last_step <= STEP_NONE;
             end_try <= 1'b0;
+            cal_count <= 7'd0;
+            trim <= TRIM_START;
+            calibrated <= 1'b0;
             preset <= 1'b1;
             pump_en <= 1'b0;
+            cal <= 1'b0;
             standby <= 1'b0;
             locked <= 1'b0;
             band_fail <= 1'b0;
@@ -337,9 +389,13 @@ module kt_controller #(
             sample_seen <= sample_seen_next;
             last_step <= last_step_next;
             end_try <= end_try_next;
+            cal_count <= cal_count_next;
+            trim <= trim_next;
+            calibrated <= calibrated_next;
             preset <= state_next == RESET || state_next == BIAS_WAIT || state_next == PRESET ||
                       state_next == SEARCH || state_next == FAILED;
             pump_en <= state_next == LOCK_WAIT || state_next == TRACK;
+            cal <= state_next == CAL;
             standby <= state_next == STANDBY;
             locked <= state_next == TRACK;
             band_fail <= state_next == FAILED;
@@ -350,13 +406,14 @@ module kt_controller #(
     always_comb begin
         case (reg_addr)
             4'h0: reg_rdata = {7'd0, standby_request};
-            4'h1: reg_rdata = {5'd0, band_fail, lock_lost, locked};
+            4'h1: reg_rdata = {4'd0, cal_fail, band_fail, lock_lost, locked};
             4'h2: reg_rdata = {trim, 1'b0, band};
             4'h3: reg_rdata = bias_cycles;
             4'h4: reg_rdata = preset_cycles;
             4'h5: reg_rdata = lock_cycles;
             4'h6: reg_rdata = lock_limit;
             4'h7: reg_rdata = {4'd0, state};
+            4'h8: reg_rdata = {1'b0, cal_count};
             default: reg_rdata = 8'd0;
         endcase
     end

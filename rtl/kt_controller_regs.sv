@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
-// Controller register block. Its clock gate opens only for a write or for a lock_lost event, so
-// its flops cost nothing between accesses.
+// Controller register block. Its clock gate opens only for a write or for a lock_lost or cal_fail
+// event, so its flops cost nothing between accesses.
 module kt_controller_regs #(
     parameter logic [7:0] BIAS_CYCLES = 8'd36,
     parameter logic [7:0] PRESET_CYCLES = 8'd28,
@@ -14,13 +14,15 @@ module kt_controller_regs #(
     input  logic [7:0] reg_wdata,
     input  logic       reg_we,
     input  logic       set_lock_lost,
+    input  logic       set_cal_fail,
     output logic       standby_request,
     output logic       restart,
     output logic [7:0] bias_cycles,
     output logic [7:0] preset_cycles,
     output logic [7:0] lock_cycles,
     output logic [7:0] lock_limit,
-    output logic       lock_lost
+    output logic       lock_lost,
+    output logic       cal_fail
 );
 
     localparam logic [3:0] ADDR_CONTROL = 4'h0;
@@ -33,10 +35,11 @@ module kt_controller_regs #(
     logic gated_clk;
     logic write_control;
     logic clear_lock_lost;
+    logic clear_cal_fail;
 
     sky130_fd_sc_hd__dlclkp_1 clock_gate (
         .CLK (clk),
-        .GATE(reg_we | set_lock_lost),
+        .GATE(reg_we | set_lock_lost | set_cal_fail),
         .GCLK(gated_clk)
     );
 
@@ -44,6 +47,7 @@ module kt_controller_regs #(
     assign write_control = reg_we && reg_addr == ADDR_CONTROL;
     assign restart = write_control && reg_wdata[1];
     assign clear_lock_lost = restart || (reg_we && reg_addr == ADDR_STATUS && reg_wdata[1]);
+    assign clear_cal_fail = restart || (reg_we && reg_addr == ADDR_STATUS && reg_wdata[3]);
 
     always_ff @(posedge gated_clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -64,7 +68,7 @@ module kt_controller_regs #(
         end
     end
 
-    // sticky until cleared, a new loss wins over a clear in the same cycle
+    // sticky until cleared, a new event wins over a clear in the same cycle
     always_ff @(posedge gated_clk or negedge reset_n) begin
         if (!reset_n)
             lock_lost <= 1'b0;
@@ -72,6 +76,15 @@ module kt_controller_regs #(
             lock_lost <= 1'b1;
         else if (clear_lock_lost)
             lock_lost <= 1'b0;
+    end
+
+    always_ff @(posedge gated_clk or negedge reset_n) begin
+        if (!reset_n)
+            cal_fail <= 1'b0;
+        else if (set_cal_fail)
+            cal_fail <= 1'b1;
+        else if (clear_cal_fail)
+            cal_fail <= 1'b0;
     end
 
 endmodule

@@ -3,7 +3,7 @@
 // Reset test: every controller output must be known from reset on
 module kt_controller_reset_tb;
 
-    parameter TRIM_TABLE = "rtl/kt_trim_table.memh";
+    parameter CAL_TABLE = "rtl/kt_cal_table.memh";
 
     logic       clk = 1'b0;
     logic       clock_on = 1'b0;
@@ -18,13 +18,14 @@ module kt_controller_reset_tb;
     logic [3:0] trim;
     logic       preset;
     logic       pump_en;
+    logic       cal;
     logic       standby;
     logic       locked;
     logic       lock_lost;
     logic       band_fail;
 
     kt_controller #(
-        .TRIM_TABLE(TRIM_TABLE)
+        .CAL_TABLE(CAL_TABLE)
     ) dut (
         .clk      (clk),
         .rst_n    (rst_n),
@@ -38,6 +39,7 @@ module kt_controller_reset_tb;
         .trim     (trim),
         .preset   (preset),
         .pump_en  (pump_en),
+        .cal      (cal),
         .standby  (standby),
         .locked   (locked),
         .lock_lost(lock_lost),
@@ -48,16 +50,16 @@ module kt_controller_reset_tb;
     always #6.667 if (clock_on) clk = ~clk;
 
     // one flag a port, set when any bit was ever unknown
-    logic [8:0] unknown = '0;
+    logic [9:0] unknown = '0;
 
     task automatic check(input string point);
-        logic [8:0] now;
+        logic [9:0] now;
         now = {$isunknown(reg_rdata), $isunknown(band), $isunknown(trim), $isunknown(preset),
-               $isunknown(pump_en), $isunknown(standby), $isunknown(locked),
+               $isunknown(pump_en), $isunknown(cal), $isunknown(standby), $isunknown(locked),
                $isunknown(lock_lost), $isunknown(band_fail)};
         if (now != 0)
-            $display("unknown outputs at %s: rdata=%b band=%b trim=%b preset=%b pump_en=%b standby=%b locked=%b lock_lost=%b band_fail=%b",
-                     point, reg_rdata, band, trim, preset, pump_en, standby, locked, lock_lost,
+            $display("unknown outputs at %s: rdata=%b band=%b trim=%b preset=%b pump_en=%b cal=%b standby=%b locked=%b lock_lost=%b band_fail=%b",
+                     point, reg_rdata, band, trim, preset, pump_en, cal, standby, locked, lock_lost,
                      band_fail);
         unknown = unknown | now;
     endtask
@@ -88,14 +90,14 @@ module kt_controller_reset_tb;
         @(negedge clk) rst_n = 1'b1;
         repeat (3) @(posedge clk);
         #1 check_reads("three cycles after release");
-        repeat (200) begin
+        repeat (400) begin
             @(posedge clk);
             #1 check("sequence");
         end
-        check_reads("200 cycles after release");
+        check_reads("400 cycles after release");
 
         count = 0;
-        for (int port = 0; port < 9; port++)
+        for (int port = 0; port < 10; port++)
             count += unknown[port];
         $display("reset test: %0d unknown outputs", count);
         $finish;

@@ -1,0 +1,17 @@
+`timescale 1ns / 1ps
+
+// Pump trim code by calibration count, read from the table that the model reads as well
+module kt_cal_rom #(
+    parameter TABLE = "rtl/kt_cal_table.memh"
+) (
+    input  logic [6:0] count,
+    output logic [3:0] trim
+);
+
+    logic [3:0] codes [0:127];
+
+    initial $readmemh(TABLE, codes);
+
+    assign trim = codes[count];
+
+endmodule
