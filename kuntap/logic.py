@@ -10,11 +10,12 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .model import CORNERS, load_parameters, read_trim_table
+from .calibration import TABLE as CAL_TABLE
+from .calibration import read_table
+from .model import CORNERS, load_parameters
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = [ROOT / "rtl" / name for name in ["kt_controller.sv", "kt_controller_regs.sv", "kt_trim_rom.sv"]]
-TRIM_TABLE = ROOT / "rtl" / "kt_trim_table.memh"
+RTL = [ROOT / "rtl" / name for name in ["kt_controller.sv", "kt_controller_regs.sv", "kt_cal_rom.sv"]]
 TB = ROOT / "tb"
 RESET_TB = TB / "kt_controller_reset_tb.sv"
 BENCH_MODULE = "test_kt_controller"
@@ -238,7 +239,7 @@ def run_reset_test(workdir):
     binary = workdir / "reset_tb.vvp"
     compile_command = [
         "iverilog", "-g2012", *DEFINES, "-o", str(binary), "-s", "kt_controller_reset_tb",
-        f"-Pkt_controller_reset_tb.TRIM_TABLE=\"{TRIM_TABLE}\"",
+        f"-Pkt_controller_reset_tb.CAL_TABLE=\"{Path(CAL_TABLE).resolve()}\"",
         str(RESET_TB), *map(str, RTL), *map(str, kit_models()),
     ]
     log = workdir / "reset_tb.log"
@@ -252,7 +253,7 @@ def run_reset_test(workdir):
     return parse_reset_log(log.read_text())
 
 
-def run_cocotb_bench(workdir, trim_codes, misses):
+def run_cocotb_bench(workdir, misses):
     from cocotb_tools.runner import get_runner
 
     build = workdir / "sim_build"
@@ -272,7 +273,7 @@ def run_cocotb_bench(workdir, trim_codes, misses):
             sources=[*RTL, *kit_models()],
             hdl_toplevel="kt_controller",
             build_args=DEFINES,
-            parameters={"TRIM_TABLE": f'"{TRIM_TABLE}"'},
+            parameters={"CAL_TABLE": f'"{Path(CAL_TABLE).resolve()}"'},
             build_dir=build,
             always=True,
             log_file=workdir / "cocotb_build.log",
@@ -284,7 +285,7 @@ def run_cocotb_bench(workdir, trim_codes, misses):
             test_dir=workdir,
             extra_env={
                 "KT_LOGIC_LOG": str(bench_log),
-                "KT_TRIM_CODES": ",".join(map(str, trim_codes)),
+                "KT_CAL_TABLE": str(Path(CAL_TABLE).resolve()),
             },
             results_xml=str(workdir / "results.xml"),
             log_file=workdir / "cocotb_run.log",
@@ -305,10 +306,10 @@ def main():
         for tool in ["iverilog", "vvp"]:
             if shutil.which(tool) is None:
                 raise BenchError(f"{tool} is not on PATH")
-        trim_codes = read_trim_table()
+        read_table(CAL_TABLE)
         misses = read_misses()
         reset_unknown_outputs = run_reset_test(workdir)
-        figures = run_cocotb_bench(workdir, trim_codes, misses)
+        figures = run_cocotb_bench(workdir, misses)
     except (BenchError, ValueError, OSError, ImportError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1

@@ -6,6 +6,7 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import RisingEdge, Timer
 
+from kuntap.calibration import COUNT_LIMIT, cold_start, read_table
 from kuntap.logic import UNREACHABLE_CASES, drift_target_hz, unreachable_hz
 from kuntap.model import Loop, load_parameters
 
@@ -18,25 +19,35 @@ PRESET_CYCLES = 0x4
 LOCK_CYCLES = 0x5
 LOCK_LIMIT = 0x6
 STATE = 0x7
+CAL_COUNT = 0x8
 
 FAILED_STATE = 8
+TRIM_START = 8
 DEFAULTS = {BIAS_CYCLES: 36, PRESET_CYCLES: 28, LOCK_CYCLES: 80, LOCK_LIMIT: 24}
 
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 COLD_LOCK_HZ = [62.5e6, 75e6, 87.5e6]
 
-# cycles allowed for a cold lock: bias, eight band trials, one timed-out lock wait, lock
-LOCK_CYCLE_LIMIT = 36 + 8 * 40 + 24 * 16 + 100 + 200
+# cycles allowed for a cold lock: bias, eight band trials, one timed-out lock wait, lock,
+# calibration and relock
+LOCK_CYCLE_LIMIT = 36 + 8 * 40 + 24 * 16 + 100 + 200 + (COUNT_LIMIT + 1) + 200
 
 # error that counts as locked on the model
 LOCKED_ERROR_S = 100e-12
 
 LOG = Path(os.environ.get("KT_LOGIC_LOG", "logic_bench.log"))
-TRIM_CODES = [int(code) for code in os.environ["KT_TRIM_CODES"].split(",")]
+CAL_CODES = read_table(os.environ["KT_CAL_TABLE"])
+
+# cal cycle, counted from 0, whose vunder the timing case raises
+FORCED_UNDER_CYCLE = 20
 
 
 def cold_case(corner, reference_hz):
     return f"cold_lock_{corner}_{reference_hz / 1e6:g}mhz"
+
+
+def calibration_case(corner, reference_hz):
+    return f"calibration_{corner}_{reference_hz / 1e6:g}mhz"
 
 
 CASES = (
@@ -50,6 +61,14 @@ CASES = (
         "both_flags_wait",
     ]
     + UNREACHABLE_CASES
+    + [calibration_case(corner, hz) for corner in CORNERS for hz in COLD_LOCK_HZ]
+    + [
+        "calibration_count_timing",
+        "calibration_runs_out",
+        "standby_keeps_calibration",
+        "lock_loss_keeps_calibration",
+        "restart_calibrates_again",
+    ]
 )
 
 
@@ -73,6 +92,9 @@ class Bench:
         self.loop = None
         self.cycle_count = 0
         self.forced_flags = None
+        self.cal_flags = None
+        self.cal_cycle = None
+        self.calibrations = []
         self.flag_history = []
         self.closed_cycles = 0
         self.closed_time_s = 0.0
@@ -98,7 +120,7 @@ class Bench:
             self.check(name, False, f"cycle {self.cycle_count}: {detail}")
 
     def finish(self):
-        for name in ["trim_from_table", "outputs_consistent", "step_toward_flag"]:
+        for name in ["trim_from_calibration", "outputs_consistent", "step_toward_flag"]:
             if name not in self.invariant_failed and self.cycle_count > 0:
                 self.check(name, True)
         record(f"case {self.case} checks={self.checks} failed={self.failed}")
@@ -111,6 +133,7 @@ class Bench:
             "trim": int(dut.trim.value),
             "preset": int(dut.preset.value),
             "pump_en": int(dut.pump_en.value),
+            "cal": int(dut.cal.value),
             "standby": int(dut.standby.value),
             "locked": int(dut.locked.value),
             "lock_lost": int(dut.lock_lost.value),
@@ -160,9 +183,11 @@ class Bench:
             self.observe(state)
             vunder, vover = self.loop.cycle(
                 state["band"], state["trim"], bool(state["preset"]), bool(state["pump_en"]),
-                bool(state["standby"]))
+                bool(state["standby"]), cal=bool(state["cal"]))
             if self.forced_flags is not None:
                 vunder, vover = self.forced_flags
+            if self.cal_flags is not None and state["cal"]:
+                vunder, vover = self.cal_flags(self.cal_cycle, vunder, vover)
             self.flag_history = (self.flag_history + [(bool(vunder), bool(vover))])[-8:]
             dut.vunder.value = int(bool(vunder))
             dut.vover.value = int(bool(vover))
@@ -175,9 +200,21 @@ class Bench:
     def observe(self, state):
         previous = getattr(self, "previous", state)
 
-        self.invariant("trim_from_table", state["trim"] == TRIM_CODES[state["band"]],
-                       f"band {state['band']} trim {state['trim']}")
+        # cal cycles counted from 0, and each calibration as (cycles with cal high, count, trim)
+        if state["cal"]:
+            self.cal_cycle = 0 if not previous["cal"] else self.cal_cycle + 1
+        elif previous["cal"]:
+            count = int(self.dut.cal_count.value)
+            self.calibrations.append((self.cal_cycle + 1, count, state["trim"]))
+            self.invariant("trim_from_calibration", state["trim"] in (previous["trim"], CAL_CODES[count]),
+                           f"trim {previous['trim']} to {state['trim']} at count {count}")
+        if state["trim"] != previous["trim"] and not (previous["cal"] and not state["cal"]):
+            self.invariant("trim_from_calibration", False,
+                           f"trim {previous['trim']} to {state['trim']} outside the end of a calibration")
+
         consistent = not (state["preset"] and state["pump_en"])
+        consistent &= not (state["cal"] and (state["preset"] or state["pump_en"] or state["standby"]
+                                             or state["locked"]))
         consistent &= not (state["standby"] and (state["pump_en"] or state["locked"]))
         consistent &= not (state["locked"] and (state["preset"] or not state["pump_en"]))
         self.invariant("outputs_consistent", consistent, str(state))
@@ -308,8 +345,9 @@ async def test_standby_keeps_codes(dut):
         codes = await bench.read(CODES)
         status = await bench.read(STATUS)
         bench.check("codes_register", codes == kept["trim"] << 4 | kept["band"], f"read {codes:#04x}")
-        bench.check("status_register", status == state["band_fail"] << 2 | state["lock_lost"] << 1 | state["locked"],
-                    f"read {status:#04x}")
+        cal_fail = int(bench.dut.registers.cal_fail.value)
+        bench.check("status_register", status == cal_fail << 3 | state["band_fail"] << 2 | state["lock_lost"] << 1
+                    | state["locked"], f"read {status:#04x}")
         bench.check("standby_clocks_gated", bench.gated_edges == 0, f"{bench.gated_edges} gated edges")
 
         bench.preset_openings = []
@@ -481,3 +519,155 @@ register_unreachable("unreachable_100mhz", "ss_hot", 100e6)
 for side in ["below", "above"]:
     for corner in CORNERS:
         register_unreachable(f"{side}_every_band_{corner}", corner, lambda side=side: unreachable_hz(side))
+
+
+# calibration
+
+async def calibrated_lock(bench):
+    """Reset, lock, calibrate and relock; False when no lock came."""
+    await bench.start()
+    if not await bench.lock():
+        return False
+    bench.check("one_calibration", len(bench.calibrations) == 1, f"calibrations {bench.calibrations}")
+    return len(bench.calibrations) == 1
+
+
+def register_calibration(corner, reference_hz):
+    name = calibration_case(corner, reference_hz)
+
+    async def body(bench):
+        expected = cold_start(bench.loop.parameters, reference_hz)
+        if not await calibrated_lock(bench):
+            return
+        state = bench.outputs()
+        count = await bench.read(CAL_COUNT)
+        status = await bench.read(STATUS)
+        bench.check("band_as_model", state["band"] == expected.band,
+                    f"band {state['band']}, model {expected.band}")
+        bench.check("count_as_model", count == expected.count, f"count {count}, model {expected.count}")
+        bench.check("trim_as_model", state["trim"] == expected.trim,
+                    f"trim {state['trim']}, model {expected.trim} (loop factor {expected.loop_factor:.3f})")
+        bench.check("no_cal_fail", not status & 0x8, f"status {status:#04x}")
+        await bench.settle_and_check("calibrated")
+
+    async def test(dut):
+        await case(dut, name, body, corner, reference_hz)
+
+    test.__name__ = f"test_{name}".replace(".", "_")
+    test.__qualname__ = test.__name__
+    globals()[test.__name__] = cocotb.test()(test)
+
+
+for corner in CORNERS:
+    for hz in COLD_LOCK_HZ:
+        register_calibration(corner, hz)
+
+
+@cocotb.test()
+async def test_calibration_count_timing(dut):
+    """vunder alone from a known cal cycle on: the count, the trim and how long cal stays high."""
+
+    async def body(bench):
+        def under_from(cycle, vunder, vover):
+            return cycle >= FORCED_UNDER_CYCLE, False
+
+        bench.cal_flags = under_from
+        if not await calibrated_lock(bench):
+            return
+        cycles, count, trim = bench.calibrations[0]
+        # two synchroniser stages, then the sample that ends the count
+        bench.check("count_two_past_flag", count == FORCED_UNDER_CYCLE + 2,
+                    f"vunder from cal cycle {FORCED_UNDER_CYCLE}, count {count}")
+        bench.check("cal_cycles", cycles == count + 1, f"cal high for {cycles} cycles, count {count}")
+        bench.check("trim_from_table", trim == CAL_CODES[count], f"trim {trim}, table {CAL_CODES[count]}")
+        bench.check("count_register", await bench.read(CAL_COUNT) == count)
+
+    await case(dut, "calibration_count_timing", body)
+
+
+@cocotb.test()
+async def test_calibration_runs_out(dut):
+    async def body(bench):
+        bench.cal_flags = lambda cycle, vunder, vover: (False, vover)
+        if not await calibrated_lock(bench):
+            return
+        bench.cal_flags = None
+        cycles, count, trim = bench.calibrations[0]
+        status = await bench.read(STATUS)
+        bench.check("count_runs_out", count == COUNT_LIMIT and cycles == COUNT_LIMIT + 1,
+                    f"count {count}, cal high for {cycles} cycles")
+        bench.check("cal_fail", status & 0x8 != 0, f"status {status:#04x}")
+        bench.check("trim_kept", trim == TRIM_START, f"trim {trim}")
+        await bench.settle_and_check("tracks")
+
+        await bench.write(STATUS, 0x08)
+        bench.check("cal_fail_cleared", await bench.read(STATUS) & 0x8 == 0)
+
+    await case(dut, "calibration_runs_out", body)
+
+
+@cocotb.test()
+async def test_standby_keeps_calibration(dut):
+    async def body(bench):
+        if not await calibrated_lock(bench):
+            return
+        await bench.run(50)
+        kept = bench.outputs()
+        count = await bench.read(CAL_COUNT)
+
+        await bench.write(CONTROL, 0x01)
+        await bench.run(100)
+        bench.check("trim_kept_in_standby", bench.outputs()["trim"] == kept["trim"], str(bench.outputs()))
+        await bench.write(CONTROL, 0x00)
+        if await bench.lock():
+            await bench.settle_and_check("wake")
+        bench.check("no_calibration_on_wake", len(bench.calibrations) == 1 and bench.outputs()["trim"] == kept["trim"]
+                    and await bench.read(CAL_COUNT) == count,
+                    f"calibrations {bench.calibrations}, trim {bench.outputs()['trim']}")
+
+    await case(dut, "standby_keeps_calibration", body)
+
+
+@cocotb.test()
+async def test_lock_loss_keeps_calibration(dut):
+    async def body(bench):
+        if not await calibrated_lock(bench):
+            return
+        await bench.run(50)
+        kept = bench.outputs()
+
+        bench.forced_flags = (False, True)
+        lost = await bench.run(12, until=lambda state: state["lock_lost"])
+        bench.forced_flags = None
+        bench.check("lock_lost", lost, f"cycle {bench.cycle_count}")
+        if await bench.lock():
+            await bench.settle_and_check("relock")
+        bench.check("no_calibration_on_relock", len(bench.calibrations) == 1
+                    and bench.outputs()["trim"] == kept["trim"],
+                    f"calibrations {bench.calibrations}, trim {bench.outputs()['trim']}")
+
+    await case(dut, "lock_loss_keeps_calibration", body)
+
+
+@cocotb.test()
+async def test_restart_calibrates_again(dut):
+    async def body(bench):
+        # the first calibration runs out, so the second must move the trim off its start
+        bench.cal_flags = lambda cycle, vunder, vover: (False, vover)
+        if not await calibrated_lock(bench):
+            return
+        bench.cal_flags = None
+        await bench.run(50)
+
+        await bench.write(CONTROL, 0x02)
+        bench.check("restart_clears_cal_fail", await bench.read(STATUS) & 0x8 == 0)
+        if await bench.lock():
+            count = await bench.read(CAL_COUNT)
+            bench.check("calibrates_again", len(bench.calibrations) == 2
+                        and bench.calibrations[1][1:] == (count, CAL_CODES[count])
+                        and bench.outputs()["trim"] == CAL_CODES[count],
+                        f"calibrations {bench.calibrations}, trim {bench.outputs()['trim']}")
+            bench.check("no_cal_fail", await bench.read(STATUS) & 0x8 == 0)
+            await bench.settle_and_check("relock")
+
+    await case(dut, "restart_calibrates_again", body)

@@ -2,9 +2,9 @@
 
 import pytest
 
-from kuntap.logic import (UNREACHABLE_CASES, band_delays, band_reach_hz, drift_target_hz, every_band_reach_hz,
-                          miss_lines, parse_bench_log, parse_reset_log, read_misses, read_trim_table,
-                          unreachable_hz)
+from kuntap.logic import (CAL_TABLE, UNREACHABLE_CASES, band_delays, band_reach_hz, drift_target_hz,
+                          every_band_reach_hz, miss_lines, parse_bench_log, parse_reset_log, read_misses,
+                          read_table, unreachable_hz)
 from kuntap.model import CORNERS, load_parameters
 
 NEW_UNREACHABLE = [case for case in UNREACHABLE_CASES if not case.startswith("unreachable_")]
@@ -15,7 +15,7 @@ BENCH_LOG = f"""\
 cases cold_lock_tt_75mhz unreachable_50mhz unreachable_100mhz {' '.join(NEW_UNREACHABLE)}
 check cold_lock_tt_75mhz locks pass after 190 cycles, band 3
 check cold_lock_tt_75mhz lock_model_error_under_100ps FAIL error 130.2 ps, vctrl 0.912 V
-check cold_lock_tt_75mhz trim_from_table pass
+check cold_lock_tt_75mhz trim_from_calibration pass
 case cold_lock_tt_75mhz checks=3 failed=1
 check unreachable_50mhz band_fail pass band 7
 check unreachable_50mhz sequencer_idle pass
@@ -101,18 +101,9 @@ def test_reset_log():
             parse_reset_log(garbled)
 
 
-def test_trim_table(tmp_path):
-    table = tmp_path / "table.memh"
-    table.write_text("// trims\n3\n4 // band 1\n5\n6\n7\n8\n9\na\n")
-    assert read_trim_table(table) == [3, 4, 5, 6, 7, 8, 9, 10]
-    for garbled in ["8\n" * 7, "8\n" * 9, "8\n" * 7 + "10\n", "8\n" * 7 + "g\n"]:
-        table.write_text(garbled)
-        with pytest.raises(ValueError):
-            read_trim_table(table)
-
-
-def test_committed_trim_table_reads():
-    assert len(read_trim_table()) == 8
+def test_committed_cal_table_reads():
+    codes = read_table(CAL_TABLE)
+    assert len(codes) == 128 and all(0 <= code <= 15 for code in codes)
 
 
 def test_misses_list(tmp_path):
