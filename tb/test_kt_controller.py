@@ -36,7 +36,7 @@ LOCK_CYCLE_LIMIT = 36 + 8 * 40 + 24 * 16 + 100 + 200 + (COUNT_LIMIT + 1) + 200
 LOCKED_ERROR_S = 100e-12
 
 LOG = Path(os.environ.get("KT_LOGIC_LOG", "logic_bench.log"))
-CAL_CODES = read_table(os.environ["KT_CAL_TABLE"])
+CAL_CODES = read_table(Path(os.environ["KT_CAL_TABLE"]))
 
 # cal cycle, counted from 0, whose vunder the timing case raises
 FORCED_UNDER_CYCLE = 20
