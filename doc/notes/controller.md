@@ -3,9 +3,12 @@
 The controller (rtl/kt_controller.sv) is clocked by the reference, taken from ref_in ahead of the
 analog input gate, so it keeps running while the macro is in standby. It brings the loop up after
 reset, picks the band by the window flags with vctrl held at v_preset, hands over to the pump, and
-watches the flags in lock. The pump trim follows the band through a table in
-rtl/kt_trim_table.memh, which the model reads as well. The table holds one hex digit a line for
-bands 0 to 7, and every entry is 8 until the loop's measurements set them.
+watches the flags in lock. After the first lock it calibrates the pump trim: it stops the pump,
+raises cal, counts reference cycles until vunder and looks the count up in rtl/kt_cal_table.memh,
+which the model reads as well. The table holds one hex digit a line for counts 0 to 127. The
+committed table is a stand-in that rises by one code every eight counts, and
+`python3 -m kuntap.calibration --write-table` replaces it once the parameter sets carry the
+measured calibration current.
 
 vunder and vover pass two-flop synchronisers, and every decision below uses the synchronised
 flags. Both flags at once mean the window generator is still recovering, so we wait: no sample is
@@ -19,14 +22,16 @@ taken in band search, and the lock and loss counts hold.
 | bias wait | 1 | 0 | 0 | bias_cycles have passed |
 | preset | 1 | 0 | 0 | preset_cycles have passed |
 | band search | 1 | 0 | 0 | two equal flag samples in a row decide (see below) |
-| lock wait | 0 | 1 | 0 | lock_cycles flag-free cycles in a row (to track), or 16 lock_limit cycles (see below) |
+| lock wait | 0 | 1 | 0 | lock_cycles flag-free cycles in a row (to track, or to calibration when not yet calibrated), or 16 lock_limit cycles (see below) |
 | track | 0 | 1 | 0 | four flagged cycles in a row set lock_lost and go back to preset |
 | drain | 0 | 0 | 0 | three cycles, then standby |
 | standby | 0 | 0 | 1 | the standby bit is written 0, then bias wait |
 | failed | 1 | 0 | 0 | a restart or standby request |
+| calibration | 0 | 0 | 0 | vunder alone, or the count at 127, then lock wait |
 
-locked is asserted in track and band_fail in failed. Band, trim and the outputs above are flops
-that change only with the state, so they are free of glitches.
+The states are numbered from 0 in the order of the table. locked is asserted in track, band_fail
+in failed and cal in calibration. Band, trim and the outputs above are flops that change only with
+the state, so they are free of glitches.
 
 ## Band search
 
@@ -44,15 +49,54 @@ steps the band toward it under the same rules, and with no flag or both flags se
 
 In the failed state the sequencer's clock gate is closed and only a register write wakes it.
 
+## Calibration
+
+The loop factor a = K_pd·K_dl/C_loop moves with the corner, the band and the reference, and the
+trim has to take that out. The calibration measures C_loop/K_dl on the chip itself. With the pump
+off, cal turns on a small current I_cal into vctrl in kt_pdcp, vctrl rises and the line
+shortens, and we count reference cycles until the window generator raises vunder. The count is
+N = C_loop·Δv/(I_cal·T), where Δv is the vctrl move from D = T to D = theta_under·T, so a·N is
+about K_pd·ln(1/theta_under)/I_cal at any corner, band or reference, and a table from N to trim
+code can hold a near its target.
+
+The controller calibrates once, on the first lock after reset or a restart. A flag `calibrated`,
+cleared by reset and by every write of the restart bit, sends lock wait to calibration rather than
+track. Entering calibration clears the 7-bit count and raises cal with pump_en and preset low. On
+each edge in calibration:
+
+1. vunder alone (the synchronised sample) loads trim from the table at the count, sets
+   calibrated, and goes to lock wait with the lock count, the lock wait timer and the end-band try
+   cleared, as band search does;
+2. otherwise, with the count at 127, cal_fail is set, the trim is kept, calibrated is set, and the
+   controller goes to lock wait the same way;
+3. otherwise the count goes up by one.
+
+cal drops on the same edge, the window generator's sink brings vctrl back into the window, and the
+loop locks again at the new trim. The trim register starts at TRIM_START (8) and changes only at
+the end of a calibration, so standby and a loss of lock keep it, and neither calibrates again. A
+standby request during calibration drains as from any state, and since that calibration never
+ended, the wake calibrates. Address 0x8 reads the count of the last calibration.
+
+The count runs two samples behind the line, and the model's sequence in kuntap.calibration must
+count the same way. We number the reference cycles by the rising edge that starts them, and the
+flags of cycle k are sampled on the edge that ends cycle k + 2 (two synchroniser flops). cal rises
+on the edge that takes the lock_cycles-th flag-free sample of lock wait, and the first cycle with
+cal high is cal cycle 0. The samples at counts 0 and 1 are the flags of the last two lock wait
+cycles, and count c (c ≥ 2) looks at the flags of cal cycle c − 2. When the flags of cal cycle j
+are the first vunder alone, the count stops at j + 2, the trim is the table's code at j + 2, and
+cal is high for j + 3 cycles. A count that runs out keeps cal high for 128 cycles, having looked
+at cal cycles up to 125.
+
 ## Standby
 
 A write of 1 to the standby bit stops the pump and opens the preset for three reference periods,
 then raises standby. The analog has a single standby pin. The receiver gates the reference on that
 edge, and kt_vcdl_bias cuts the line's bias only after an RC delay of 69 to 130 ns, so the edges
 in flight leave the line first (doc/notes/standby.md). Stopping the pump three periods ahead is the
-controller's part of the reference-first order of the design review's DR-19. Band and trim are held through standby. A write of 0 goes through bias wait and preset, and
-band search then starts from the kept band, so it accepts that band at once when it still fits and
-the loop goes straight to lock wait.
+controller's part of the reference-first order of the design review's DR-19. Band and trim are
+held through standby. A write of 0 goes through bias wait and preset, and band search then starts
+from the kept band, so it accepts that band at once when it still fits and the loop goes straight
+to lock wait and, being calibrated, to track.
 
 ## Registers
 
@@ -60,16 +104,17 @@ Reads are combinational. Writes are taken on the clock edge that follows reg_we.
 
 | address | name | bits | meaning | reset value |
 |---|---|---|---|---|
-| 0x0 | control | [0] standby, [1] restart (write only, reads 0) | standby request (held), and a restart that clears band_fail and lock_lost and goes to preset (not taken in reset, bias wait, drain or standby) | 0x00 |
-| 0x1 | status | [0] locked, [1] lock_lost, [2] band_fail | live status, and a 1 written to bit 1 clears lock_lost | 0x00 |
-| 0x2 | codes | [2:0] band, [7:4] trim | codes in use (read only) | 0x83 with the default table |
+| 0x0 | control | [0] standby, [1] restart (write only, reads 0) | standby request (held), and a restart that clears band_fail, lock_lost, cal_fail and the calibrated flag and goes to preset (the state change is not taken in reset, bias wait, drain or standby) | 0x00 |
+| 0x1 | status | [0] locked, [1] lock_lost, [2] band_fail, [3] cal_fail | live status, and a 1 written to bit 1 clears lock_lost, to bit 3 cal_fail | 0x00 |
+| 0x2 | codes | [2:0] band, [7:4] trim | codes in use (read only) | 0x83 |
 | 0x3 | bias_cycles | [7:0] | reference cycles of bias wait | 36 (0.41 us at 87.5 MHz) |
 | 0x4 | preset_cycles | [7:0] | least reference cycles with the preset closed before a sample | 28 (0.32 us at 87.5 MHz) |
 | 0x5 | lock_cycles | [7:0] | flag-free cycles in a row that count as lock | 80 |
 | 0x6 | lock_limit | [7:0] | lock wait limit in units of 16 cycles | 24 (384 cycles) |
 | 0x7 | state | [3:0] | sequencer state, numbered as in the table of states from 0 | 0 |
+| 0x8 | cal_count | [6:0] | count of the last calibration (read only) | 0 |
 
-lock_lost is sticky. A new loss in the same cycle as a clear wins.
+lock_lost and cal_fail are sticky. A new event in the same cycle as a clear wins.
 
 preset_cycles must cover five time constants of C_loop through the preset path. The design review
 gives about 45 ns at tt and 62 ns at ss_hot, so 28 cycles hold the preset for 0.32 us at the
@@ -83,11 +128,11 @@ Every flop sits behind a sky130_fd_sc_hd__dlclkp_1, because one clocked flop cos
 | gate | flops | open when |
 |---|---|---|
 | reset | reset synchroniser (2) | until the reset is released |
-| sequencer | state, counters, band, flag synchronisers, outputs | every state but standby and failed, and on any register write |
-| register block | control, counts, lock_lost | a register write or a lock_lost event |
+| sequencer | state, counters, band, trim, calibration count and flag, flag synchronisers, outputs | every state but standby and failed, and on any register write |
+| register block | control, counts, lock_lost, cal_fail | a register write or a lock_lost or cal_fail event |
 
-A generic Yosys `synth` run with read_slang (not the project's flow) keeps 77 flops and the three
-gates.
+A generic Yosys `synth` run with read_slang (not the project's flow, 22 December 2026, this
+branch's RTL with the stand-in table) keeps 92 flops and the three gates.
 
 ## Testbenches
 
@@ -97,15 +142,19 @@ functional model of the clock gate, and prints `failures`, `band_fail_flagged` a
 otherwise, and it exits non-zero when a simulation cannot run or its log is incomplete.
 
 The reset test (tb/kt_controller_reset_tb.sv) holds rst_n low with the clock stopped and then
-running, releases it, and reads every output and every register address at four points up to 200
-cycles later. Each output port that is ever unknown counts once.
+running, releases it, and reads every output and every register address at four points up to 400
+cycles later. With both flags low it reaches lock wait, calibrates until the count runs out and
+tracks within those cycles, so cal is seen high and low. Each output port that is ever unknown
+counts once, cal among them.
 
 The cocotb bench (tb/test_kt_controller.py) closes the loop around the reference-cycle model. At
-each falling edge it hands band, trim, preset, pump_en and standby to the model for one reference
-cycle and drives the model's vunder and vover back. Every case checks on every cycle that trim is
-the table's code for the band, that the preset and the pump are never on together, that standby
-and locked never come with the pump in the wrong state, and that every band step goes toward the
-flag the model raised last. Lock means locked asserted and, 150 cycles later, still asserted with
+each falling edge it hands band, trim, preset, pump_en, cal and standby to the model for one
+reference cycle and drives the model's vunder and vover back. kuntap.logic passes the table's path
+to the RTL as the CAL_TABLE parameter and to the bench in KT_CAL_TABLE. Every case checks on every
+cycle that trim changes only on the edge that ends a calibration and then to the table's code at
+the count, that the preset and the pump are never on together, that cal never comes with the
+preset, the pump, standby or locked, that standby and locked never come with the pump in the wrong
+state, and that every band step goes toward the flag the model raised last. Lock means locked asserted and, 150 cycles later, still asserted with
 the model's P0-to-P8 error under 100 ps. Every opening of the preset must follow at least five of
 the parameter set's preset time constants with the preset closed. A case that raises an exception
 is kept as a failed check.
@@ -123,6 +172,12 @@ is kept as a failed check.
 | unreachable 100 MHz | ss_hot | as for 50 MHz |
 | below every band | each corner, below every band's reach | as for 50 MHz |
 | above every band | each corner, above every band's reach | as for 50 MHz |
+| calibration | tt, ss_hot and ff_cold at 62.5, 75 and 87.5 MHz | one calibration, band, count (address 0x8) and trim equal to the model's `cold_start`, no cal_fail, lock at that trim |
+| calibration count timing | tt, 75 MHz | vunder alone forced from cal cycle 20 on: count 22, cal high for 23 cycles, trim from the table |
+| calibration runs out | tt, 75 MHz | vunder forced low while cal is high: count 127 after 128 cycles, cal_fail, trim kept at 8, lock and track, cal_fail cleared by a write |
+| standby keeps calibration | tt, 75 MHz | trim kept through standby, relock with no second calibration and the same count |
+| lock loss keeps calibration | tt, 75 MHz | vover forced in track until lock_lost, relock with no second calibration |
+| restart calibrates again | tt, 75 MHz | a first calibration run out, then a restart: cal_fail cleared, a second calibration sets the trim from the table |
 
 The 50 and 100 MHz cases were placed at the corner that moves each reference furthest from the
 bands, the fast line for the long period and the slow line for the short one. With the V-to-I line
@@ -166,40 +221,44 @@ stops the bench with an error. A case leaves the list once it passes.
 
 ## Results
 
-From one run of `python3 -m kuntap.logic` on 21 December 2026 (about 22 s), with the model's
-committed parameter sets for tt, ss_hot and ff_cold, measured on the schematic of the V-to-I line,
-and every trim at 8. The figures were failures = 0, band_fail_flagged = 1 and
-reset_unknown_outputs = 0. The three listed misses failed 3, 3 and 2 checks, which count in neither
-figure.
+The committed parameter sets carry no calibration current (cal_current_a) yet, so every case that
+builds the model stops with an error on them. `python3 -m kuntap.logic` on commit 6e04c1e of this
+branch (22 December 2026, about 11 s) gave failures = 34, band_fail_flagged = 0 and
+reset_unknown_outputs = 0, with every case failed for that reason alone.
 
-| case | band at lock | failed checks |
-|---|---|---|
-| cold lock tt 62.5 / 75 / 87.5 MHz | 4 / 3 / 3 | 0 |
-| cold lock ss_hot 62.5 / 75 / 87.5 MHz | 4 / 3 / 2 | 0 |
-| cold lock ff_cold 62.5 / 75 / 87.5 MHz | 5 / 4 / 3 | 0 |
-| standby keeps codes | 3, and 3 after the wake | 0 |
-| wake at 87.5 MHz | 3, and 3 after the wake | 0 |
-| drift out of band (listed) | 4, and 4 after the slew | 2 (no lock_lost, no new band) |
-| drift past kept band | 4, lock lost at 154.63 MHz, then 0 at 222.65 MHz | 0 |
-| lock loss count | 3 | 0 |
-| both flags wait | 3 | 0 |
-| unreachable 50 MHz (listed) | 7 (locked) | 3 (no band_fail) |
-| unreachable 100 MHz (listed) | 1 (locked) | 3 (no band_fail) |
-| below every band, 6.90 MHz, each corner | band_fail at band 7 | 0 |
-| above every band, 612.88 MHz, each corner | band_fail at band 0 | 0 |
+The figures below are from the same commit in a scratch copy whose three parameter sets gained
+cal_current_a = 1 uA, the value the loop factor notes plan for, with the stand-in table. They show
+that the RTL and the model's sequence agree, not the loop factor that a real table will give. The
+figures were failures = 0, band_fail_flagged = 1 and reset_unknown_outputs = 0, and the three
+listed misses failed 2, 3 and 3 checks, which count in neither figure.
 
-The reach read off these parameter sets runs from 8.62 MHz (band 7 at tt) to 490.3 MHz (band 0 at
-ff_cold). At tt, band 4 reaches 11.76 to 171.2 MHz by its window flags, and its lock ends near
-150 MHz, where vctrl meets the high range trip at 1.26 V.
+| case | band at lock | count, trim | failed checks |
+|---|---|---|---|
+| cold lock and calibration tt 62.5 / 75 / 87.5 MHz | 4 / 3 / 3 | 25, 3 / 31, 3 / 42, 5 | 0 |
+| cold lock and calibration ss_hot 62.5 / 75 / 87.5 MHz | 4 / 3 / 2 | 40, 5 / 50, 6 / 58, 7 | 0 |
+| cold lock and calibration ff_cold 62.5 / 75 / 87.5 MHz | 5 / 4 / 3 | 20, 2 / 25, 3 / 29, 3 | 0 |
+| calibration count timing, runs out | 3 | 22, 2 and 127, 8 | 0 |
+| standby, lock loss and restart keep or redo the calibration | 3 | 31, 3 | 0 |
+| standby keeps codes, wake at 87.5 MHz | 3, and 3 after the wake | 31, 3 | 0 |
+| drift out of band (listed) | 4, and 4 after the slew | 25, 3 | 2 (no lock_lost, no new band) |
+| drift past kept band | 4, lock lost at 153.23 MHz, then 0 at 222.55 MHz | 25, 3 | 0 |
+| lock loss count, both flags wait | 3 | 31, 3 | 0 |
+| unreachable 50 MHz (listed) | 7 (locked) | | 3 (no band_fail) |
+| unreachable 100 MHz (listed) | 1 (locked) | | 3 (no band_fail) |
+| below every band, 25.24 MHz, each corner | band_fail at band 7 | | 0 |
+| above every band, 616.10 MHz, each corner | band_fail at band 0 | | 0 |
+
+At each of the nine points the RTL's count and trim equal those of `cold_start` in
+kuntap.calibration, so the two sequences count alike.
 
 ## Planted fault
 
 tests/faults/logic_swapped_flags.patch takes the synchronised flags in swapped order, so band
-search steps away from the flag that is set. We applied it with git apply to a copy of the tree
-and ran `python3 -m kuntap.logic` there on 21 December 2026 with the same parameter sets. The
-figures were failures = 20, band_fail_flagged = 1 and reset_unknown_outputs = 0, all 20 from
-unlisted cases. The step direction check failed in every cold lock at 62.5 MHz, in cold lock
-ss_hot 87.5 MHz and ff_cold 75 MHz, in drift past kept band and in all six below and above cases. Cold lock ss_hot
-87.5 MHz and ff_cold 62.5 and 75 MHz ended in band_fail instead of lock, and drift past kept band
-ended in band_fail at band 0 with no relock. band_fail_flagged stays 1 under the fault, because a
-search that steps away from the flag also ends in band_fail.
+search steps away from the flag that is set and the calibration waits for vover instead of
+vunder. Applied with `patch -p1` to the scratch copy above, `python3 -m kuntap.logic` gave
+failures = 49, band_fail_flagged = 1 and reset_unknown_outputs = 0 (22 December 2026). The step
+direction check failed in every case whose search has to move the band, and the cold locks that
+need another band ended in band_fail. Where the mid band fits, the calibration ran out with
+cal_fail set and trim 8 in place of the model's code, and the count timing and restart cases
+failed on the count. band_fail_flagged stays 1 under the fault, because a search that steps away
+from the flag also ends in band_fail.
