@@ -5,6 +5,7 @@ import dataclasses
 import math
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -35,7 +36,7 @@ STEP_NONE, STEP_UP, STEP_DOWN = 0, 1, 2
 
 def read_table(path=None):
     """The 128 trim codes of the count-to-trim table that the controller reads."""
-    path = TABLE if path is None else path
+    path = TABLE if path is None else Path(path)
     if not path.is_file():
         raise ValueError(f"calibration table {path} missing")
     codes = []

@@ -1,30 +1,13 @@
 """Figure reading of the logic bench."""
 
-import json
-
 import pytest
-
-import kuntap.logic
 
 from kuntap.logic import (CAL_TABLE, UNREACHABLE_CASES, band_delays, band_reach_hz, drift_target_hz,
                           every_band_reach_hz, miss_lines, parse_bench_log, parse_reset_log, read_misses,
                           read_table, unreachable_hz)
-from kuntap.model import CORNERS, PARAMETERS, parameters_from_dict
+from kuntap.model import CORNERS, load_parameters
 
 
-def load_parameters(corner):
-    """A committed set, with a placeholder calibration current where the set has none yet.
-
-    The reach of the bands reads only the line curve and the window, never the current.
-    """
-    data = json.loads((PARAMETERS / f"{corner}.json").read_text())
-    data.setdefault("cal_current_a", 1e-6)
-    return parameters_from_dict(data, corner)
-
-
-@pytest.fixture(autouse=True)
-def committed_sets(monkeypatch):
-    monkeypatch.setattr(kuntap.logic, "load_parameters", load_parameters)
 
 NEW_UNREACHABLE = [case for case in UNREACHABLE_CASES if not case.startswith("unreachable_")]
 FLAGGED = "".join(f"check {case} band_fail pass\nflag {case} band_fail_idle=1\ncase {case} checks=1 failed=0\n"
