@@ -13,9 +13,10 @@ from .rails import LOCK
 from .waves import read_wrdata
 
 ERROR_PS = 100.0
-# Enough cycles for the slowest corner, ss_hot after a standby exit, to come within 5 % and then
-# leave FINAL_CYCLES settled ones to read the final charge from.
-CYCLES = 28
+# Cycles after power-up and after the standby exit: enough for the slowest corner, ss_hot, to come
+# within 5 % and then leave FINAL_CYCLES settled ones to read the final charge from. Every cycle
+# costs about 6 s of one core at the comparator's step.
+CYCLES = (18, 24)
 FINAL_CYCLES = 4
 # the final cycles must agree within this share of their mean
 FINAL_SPREAD = 0.02
@@ -35,8 +36,8 @@ def rises(cycles):
 def comparator_decks(corner, kit, trim, vctrl, error_ps, cycles=CYCLES):
     """The comparator deck of the start bench from power-up and from a standby exit, as jobs."""
     jobs = []
-    for standby in (0, STANDBY_CYCLES):
-        edges = rises(cycles + standby)
+    for standby, count in zip((0, STANDBY_CYCLES), cycles):
+        edges = rises(count + standby)
         until = edges[standby] - line.PERIOD / 2 if standby else None
         name = f"startup_t{trim}_e{error_ps:g}_s{standby}"
         text = line.pdcp_deck(corner, kit, edges, edges + error_ps * 1e-12, name, trim, vctrl,
@@ -87,9 +88,10 @@ def comparator(corner, trim=None, vctrl=None, error_ps=ERROR_PS, cycles=CYCLES, 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = dict(trim=trim, vctrl=vctrl, error_ps=error_ps, minutes=(time.monotonic() - started) / 60,
                   cpu_minutes=(after.ru_utime + after.ru_stime - used.ru_utime - used.ru_stime) / 60)
-    for (_, _, name), (key, standby) in zip(jobs, [("power_up", 0), ("standby_exit", STANDBY_CYCLES)]):
+    cases = [("power_up", 0, cycles[0]), ("standby_exit", STANDBY_CYCLES, cycles[1])]
+    for (_, _, name), (key, standby, count) in zip(jobs, cases):
         data = read_wrdata(corner.workdir / f"{name}.dat")
-        charges = cycle_charges(data["time"], data["i(vhold)"], rises(cycles + standby)[standby:])
+        charges = cycle_charges(data["time"], data["i(vhold)"], rises(count + standby)[standby:])
         shares, settled = start_shares(charges, error_ps * 1e-12)
         result[key] = dict(shares=shares, settled=settled, charges=charges)
     return result
@@ -141,7 +143,7 @@ def main(argv=None):
     parser.add_argument("--trim", type=int, default=None)
     parser.add_argument("--vctrl", type=float, default=None)
     parser.add_argument("--error", type=float, default=ERROR_PS, help="steady P0-to-P8 error in ps")
-    parser.add_argument("--cycles", type=int, default=CYCLES)
+    parser.add_argument("--cycles", type=int, nargs=2, default=CYCLES, metavar=("POWER_UP", "EXIT"))
     parser.add_argument("--report", action="store_true", help="read the last runs only")
     args = parser.parse_args(argv)
     if args.bench == "bias":
