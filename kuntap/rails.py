@@ -26,8 +26,10 @@ PULSE_CHARGE = 40e-15
 PULSE_WIDTH = 0.5e-9
 PULSE_EDGE = 50e-12
 
-# launches: 0 and 1 are not read, 2 to IN_FLIGHT - 1 give the delay before the pulse, and the last
-# FINAL_LAUNCHES of the SHARES launches from IN_FLIGHT on give the final delay
+# Launches: the first two still carry the start from the operating point, FIRST_READ to
+# IN_FLIGHT - 1 give the delay before the pulse, and the last FINAL_LAUNCHES of the SHARES launches
+# from IN_FLIGHT on give the final delay.
+FIRST_READ = 2
 IN_FLIGHT = 5
 SHARES = 9
 FINAL_LAUNCHES = 3
@@ -157,7 +159,7 @@ def read_shares(data, vdd, start, latency, period=PERIOD, in_flight=IN_FLIGHT, c
     if abs(placed - latency) > 20e-12:
         raise spice.SimulationError(f"rail deck: pulse ends {placed * 1e9:.3f} ns after P8, "
                                     f"{latency * 1e9:.3f} ns asked")
-    before = slice(2, in_flight)
+    before = slice(FIRST_READ, in_flight)
     delay = p8 - p0
     compared = p8[:-1] - p0[1:] + period
     spread = np.ptp(delay[before])
@@ -179,12 +181,23 @@ def read_shares(data, vdd, start, latency, period=PERIOD, in_flight=IN_FLIGHT, c
                 delay_spread_before=spread)
 
 
+def settings(corner, band=None, vctrl=None):
+    """Band and vctrl: the arguments, else the corner's lock point."""
+    if band is None or vctrl is None:
+        if corner.name not in LOCK:
+            raise ValueError(f"no lock point known at {corner.name}; give the band and vctrl")
+        band = LOCK[corner.name][0] if band is None else band
+        vctrl = LOCK[corner.name][1] if vctrl is None else vctrl
+    return band, vctrl
+
+
 def run(corner, band=None, vctrl=None, latency=None, maxstep=MAXSTEP, simulate=True):
     """Shares at a corner, with the deck's wall and processor minutes."""
-    default_band, default_vctrl = LOCK.get(corner.name, LOCK["tt"])
-    band = default_band if band is None else band
-    vctrl = default_vctrl if vctrl is None else vctrl
-    latency = LATENCY.get(corner.name, LATENCY["tt"]) if latency is None else latency
+    band, vctrl = settings(corner, band, vctrl)
+    if latency is None:
+        if corner.name not in LATENCY:
+            raise ValueError(f"no comparator latency known at {corner.name}; give one")
+        latency = LATENCY[corner.name]
     name = f"rails_b{band}_v{round(vctrl * 1000)}_s{maxstep * 1e12:g}"
     kit = spice.kit_cells(line.KIT, corner.workdir / "kit_cells.spice")
     text = deck(corner, kit, band, vctrl, name, latency, maxstep)

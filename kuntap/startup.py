@@ -8,8 +8,7 @@ import time
 
 import numpy as np
 
-from . import line, spice, window
-from .rails import LOCK
+from . import line, rails, spice, window
 from .waves import read_wrdata
 
 ERROR_PS = 100.0
@@ -77,8 +76,11 @@ def start_shares(charges, error, final=FINAL_CYCLES, within=WITHIN):
 
 def comparator(corner, trim=None, vctrl=None, error_ps=ERROR_PS, cycles=CYCLES, simulate=True, workers=2):
     """Shares by cycle after power-up and after a standby exit, with the settled charges and run time."""
-    band_vctrl = LOCK.get(corner.name, LOCK["tt"])[1]
-    trim, vctrl = line.pdcp_settings(corner, trim, band_vctrl if vctrl is None else vctrl)
+    if vctrl is None:
+        vctrl = rails.settings(corner)[1]
+    if trim is None and corner.name not in line.PD_TRIM:
+        raise ValueError(f"no trim code known at {corner.name}; give one")
+    trim, vctrl = line.pdcp_settings(corner, trim, vctrl)
     kit = spice.kit_cells(line.KIT, corner.workdir / "kit_cells.spice")
     jobs = comparator_decks(corner, kit, trim, vctrl, error_ps, cycles)
     started = time.monotonic()

@@ -116,3 +116,10 @@ def test_defaults_are_the_committed_lock_points():
         parameters = model.load_parameters(corner)
         assert model.band_search(parameters) == band
         assert model.lock_vctrl(parameters, band) == pytest.approx(vctrl, abs=5e-4)
+
+
+def test_an_unknown_corner_needs_its_settings():
+    corner = spice.Corner("ff_hot", 1.89, 100, None, [], None, 1)
+    with pytest.raises(ValueError, match="no lock point"):
+        rails.settings(corner)
+    assert rails.settings(corner, 5, 0.8) == (5, 0.8)
