@@ -14,11 +14,10 @@ PARAMETERS = spice.ROOT / "kuntap" / "parameters"
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 NOMINAL_HZ = 75e6
 
-# Cell 0 shares vctrl, so the edge in flight sees about six eighths of a correction.
-CELL0_SHARE = 6 / 8
-CELL0_RESPONSE = (CELL0_SHARE, 1.0)
 # vctrl of this many cycles back can still move the compared edge
 TAPS = 6
+# cycles of comparator start-up that the model carries at most
+STARTUP_CYCLES = 64
 VALID_SAMPLES = 2
 PD_SMALL = 30e-12
 STEP = 0.005
@@ -39,6 +38,10 @@ class Parameters:
     recovery_sink: float
     recovery_source: float
     cal_current: float
+    rail_response: tuple
+    pd_startup_power_up: tuple
+    pd_startup_standby: tuple
+    bias_restart: float
     range_low: float
     range_high: float
     line_vctrl: tuple
@@ -130,6 +133,10 @@ def parameters_from_dict(data, corner=None):
             recovery_sink=_number(data["recovery_sink_a"], "recovery_sink_a", positive=True),
             recovery_source=_number(data["recovery_source_a"], "recovery_source_a", positive=True),
             cal_current=_number(data["cal_current_a"], "cal_current_a", positive=True),
+            rail_response=_numbers(data["rail_response"], "rail_response"),
+            pd_startup_power_up=_numbers(data["pd_startup_power_up"], "pd_startup_power_up"),
+            pd_startup_standby=_numbers(data["pd_startup_standby"], "pd_startup_standby"),
+            bias_restart=_number(data["bias_restart_s"], "bias_restart_s"),
             range_low=_number(data["range_low_v"], "range_low_v"),
             range_high=_number(data["range_high_v"], "range_high_v"),
             line_vctrl=vctrl,
@@ -151,6 +158,12 @@ def parameters_from_dict(data, corner=None):
                          "do not bracket 1")
     if not parameters.range_low < parameters.range_high:
         raise ValueError("range trips out of order")
+    response_weights(parameters.rail_response)
+    for name in ["pd_startup_power_up", "pd_startup_standby"]:
+        if len(getattr(parameters, name)) > STARTUP_CYCLES:
+            raise ValueError(f"{name} holds more than {STARTUP_CYCLES} cycles")
+    if parameters.bias_restart < 0:
+        raise ValueError("bias_restart_s is negative")
     if corner is not None and parameters.corner != corner:
         raise ValueError(f"parameter set is for corner {parameters.corner}, not {corner}")
     return parameters
@@ -263,12 +276,16 @@ def _charge_curve(parameters, trim):
 
 # per-cycle loop
 
-# state: under_q, over_q, valid samples, error, the under sample before under_q, then vctrl
-# after each of the last TAPS cycles, newest first
-UNDER, OVER, VALID, ERROR, UNDER_BEFORE, V = range(6)
+# state: under_q, over_q, valid samples, error, the under sample before under_q, cycles since the
+# bias came back, the comparator's start-up curve (-1 settled, 0 after power-up, 1 after standby)
+# and the cycle on it, whether the comparator was held cleared, then vctrl after each of the last
+# TAPS cycles, newest first
+(UNDER, OVER, VALID, ERROR, UNDER_BEFORE, SINCE_EXIT, START_CURVE, START_CYCLE, CLEARED,
+ V) = range(10)
+SETTLED, POWER_UP, STANDBY_EXIT = -1.0, 0.0, 1.0
 # constants of one parameter set, then the weights of the vctrl history
 (C_DEAD, C_LOOP, C_LEAK, C_LEAK_STANDBY, C_SINK, C_SOURCE, C_PRESET, C_TAU, C_UNDER, C_OVER,
- C_RANGE_LOW, C_RANGE_HIGH, C_CAL, C_WEIGHTS) = range(14)
+ C_RANGE_LOW, C_RANGE_HIGH, C_CAL, C_RESTART, C_WEIGHTS) = range(15)
 
 
 def response_weights(response):
@@ -302,7 +319,22 @@ def _delay(v, xs, ys, ms, dead_below, scale):
 
 
 @njit(cache=True)
-def _cycle(state, constants, xs, ys, ms, scale, errors, charges, period, preset, pump_en, standby, cal):
+def _startup_gain(state, curve, up, exit_):
+    """The comparator's charge as a share of its settled charge in this cycle of its start-up."""
+    if curve == SETTLED:
+        return 1.0
+    shares = exit_ if curve == STANDBY_EXIT else up
+    k = int(state[START_CYCLE])
+    state[START_CYCLE] += 1
+    if k >= len(shares):
+        state[START_CURVE] = SETTLED
+        return 1.0
+    return shares[k]
+
+
+@njit(cache=True)
+def _cycle(state, constants, xs, ys, ms, scale, errors, charges, up, exit_, period, preset, pump_en,
+           standby, cal):
     """Advance one reference cycle; returns the flags sampled in it."""
     c = constants
     if standby:
@@ -315,7 +347,16 @@ def _cycle(state, constants, xs, ys, ms, scale, errors, charges, period, preset,
         state[OVER] = 0.0
         state[VALID] = 0.0
         state[ERROR] = np.nan
+        state[SINCE_EXIT] = 0.0
+        state[START_CURVE] = STANDBY_EXIT
+        state[START_CYCLE] = 0.0
+        state[CLEARED] = 0.0
         return False, False
+
+    # Until kt_bias has restarted nothing but leakage acts on vctrl and the window generator
+    # takes no sample.
+    bias_up = state[SINCE_EXIT] * period >= c[C_RESTART]
+    state[SINCE_EXIT] += 1
 
     # edge compared in this cycle, moved by the rails' response to the vctrl of past cycles
     delay = 0.0
@@ -330,11 +371,19 @@ def _cycle(state, constants, xs, ys, ms, scale, errors, charges, period, preset,
 
     # Pump and recovery follow the samples registered at the start of the cycle. pwin closes on
     # one sample out of the window, and the sink waits for two under samples in a row.
-    valid = state[VALID] >= VALID_SAMPLES
+    # The comparator runs while pwin marks a pair and is held cleared otherwise, so it starts up
+    # again from its cleared state; the standby curve runs from the exit whatever pwin does.
+    valid = state[VALID] >= VALID_SAMPLES and bias_up
+    paired = valid and state[UNDER] == 0 and state[OVER] == 0 and not np.isinf(delay)
+    if paired and state[CLEARED] != 0 and state[START_CURVE] != STANDBY_EXIT:
+        state[START_CURVE] = POWER_UP
+        state[START_CYCLE] = 0.0
+    state[CLEARED] = 0.0 if paired else 1.0
+    gain = _startup_gain(state, state[START_CURVE], up, exit_)
     charge = c[C_LEAK] * period
-    if valid and pump_en and state[UNDER] == 0 and state[OVER] == 0 and not np.isinf(delay):
-        charge += np.interp(error, errors, charges)
-    if cal:
+    if paired and pump_en:
+        charge += gain * np.interp(error, errors, charges)
+    if cal and bias_up:
         charge += c[C_CAL] * period
     if valid and not preset:
         if state[UNDER] != 0 and state[UNDER_BEFORE] != 0:
@@ -342,7 +391,7 @@ def _cycle(state, constants, xs, ys, ms, scale, errors, charges, period, preset,
         if state[OVER] != 0:
             charge += c[C_SOURCE] * period
     v = state[V] + charge / c[C_LOOP]
-    if preset:
+    if preset and bias_up:
         v = c[C_PRESET] + (v - c[C_PRESET]) * np.exp(-period / c[C_TAU])
     for j in range(TAPS - 1, 0, -1):
         state[V + j] = state[V + j - 1]
@@ -355,18 +404,19 @@ def _cycle(state, constants, xs, ys, ms, scale, errors, charges, period, preset,
     state[UNDER_BEFORE] = state[UNDER]
     state[UNDER] = 1.0 if under else 0.0
     state[OVER] = 1.0 if over else 0.0
-    state[VALID] += 1
+    if bias_up:
+        state[VALID] += 1
     if state[VALID] < VALID_SAMPLES:
         return False, False
     return under_flag or v < c[C_RANGE_LOW], over or v > c[C_RANGE_HIGH]
 
 
 @njit(cache=True)
-def _run(state, constants, xs, ys, ms, scale, errors, charges, periods, preset, pump_en):
+def _run(state, constants, xs, ys, ms, scale, errors, charges, up, exit_, periods, preset, pump_en):
     out = np.empty(len(periods))
     for k in range(len(periods)):
-        _cycle(state, constants, xs, ys, ms, scale, errors, charges, periods[k], preset, pump_en, False,
-               False)
+        _cycle(state, constants, xs, ys, ms, scale, errors, charges, up, exit_, periods[k], preset,
+               pump_en, False, False)
         out[k] = state[ERROR]
     return out
 
@@ -376,18 +426,24 @@ def _constants(parameters, response):
     p = parameters
     return np.array([dead, p.c_loop, p.leak_awake, p.leak_standby, p.recovery_sink, p.recovery_source,
                      p.v_preset, p.preset_tau, p.theta_under, p.theta_over, p.range_low, p.range_high,
-                     p.cal_current, *response_weights(response)])
+                     p.cal_current, p.bias_restart, *response_weights(response)])
 
 
 class Loop:
     """The loop cycle by cycle, driven by the controller's pins."""
 
     def __init__(self, parameters, reference_hz=NOMINAL_HZ, vctrl=None, response=None):
+        """vctrl None is power-up: vctrl at 0 V, the bias and the comparator starting as after a
+        standby exit. A given vctrl starts with both settled."""
         self.parameters = parameters
         self.reference_hz = reference_hz
-        self.response = CELL0_RESPONSE if response is None else tuple(response)
-        start = 0.0 if vctrl is None else float(vctrl)
-        self._state = np.array([0.0, 0.0, 0.0, np.nan, 0.0] + [start] * TAPS)
+        self.response = parameters.rail_response if response is None else tuple(response)
+        if vctrl is None:
+            start, since, curve = 0.0, 0.0, STANDBY_EXIT
+        else:
+            start, since, curve = float(vctrl), 1e9, SETTLED
+        self._state = np.array([0.0, 0.0, 0.0, np.nan, 0.0, since, curve, 0.0, 0.0] + [start] * TAPS)
+        self._startup = (np.array(parameters.pd_startup_power_up), np.array(parameters.pd_startup_standby))
         self._trim_curves = {}
 
     @property
@@ -414,7 +470,7 @@ class Loop:
 
     def cycle(self, band, trim, preset, pump_en, standby, cal=False):
         constants, x, y, m, scale, errors, charges = self._tables(int(band), int(trim))
-        under, over = _cycle(self._state, constants, x, y, m, scale, errors, charges,
+        under, over = _cycle(self._state, constants, x, y, m, scale, errors, charges, *self._startup,
                              1.0 / self.reference_hz, bool(preset), bool(pump_en), bool(standby),
                              bool(cal))
         return bool(under), bool(over)
@@ -422,7 +478,7 @@ class Loop:
     def run(self, band, trim, periods, preset=False, pump_en=True):
         """Many cycles at fixed pins; returns the error of each."""
         constants, x, y, m, scale, errors, charges = self._tables(int(band), int(trim))
-        return _run(self._state, constants, x, y, m, scale, errors, charges,
+        return _run(self._state, constants, x, y, m, scale, errors, charges, *self._startup,
                     np.asarray(periods, dtype=float), bool(preset), bool(pump_en))
 
 

@@ -11,7 +11,7 @@ import time
 
 import numpy as np
 
-from . import blocks, calibration, model, noise, spice
+from . import blocks, calibration, model, noise, rails, spice, startup, window
 from .model import CORNERS, NOMINAL_HZ, PARAMETERS, load_parameters, parameters_from_dict
 
 DRIFT_SKIP = {"generated", "measured_on", "corner", "measure_minutes", "measured_reference_hz",
@@ -20,6 +20,14 @@ DRIFT_SKIP = {"generated", "measured_on", "corner", "measure_minutes", "measured
 
 # comparator codes the block bench measures; the model scales the others between them
 MEASURED_TRIMS = [0, 8, 15]
+
+# The comparator's start-up is a share of its settled charge, read at the start code.
+STARTUP_TRIM = 8
+# a crossing corner takes the comparator latency of the sign-off corner of its transistors
+SIMILAR = {"ss_cold": "ss_hot", "ss_rc_low": "ss_hot", "ff_hot": "ff_cold", "ff_rc_high": "ff_cold"}
+WORKERS = blocks.WORKERS
+# compared shares the model carries: from the fourth launch on they lie within 1 % of 1
+RAIL_SHARES = 4
 
 # figure names of the two ends of the reference range
 ENDS = {62.5e6: "ref_low", 87.5e6: "ref_high"}
@@ -113,9 +121,42 @@ def drift_pct(fresh, committed):
     return worst
 
 
+def lock_point(data, reference_hz=NOMINAL_HZ):
+    """Band and lock vctrl of the controller's band search from the line entries of a set.
+
+    The rail and start-up entries do not enter either, so they stand at neutral values here.
+    """
+    neutral = dict(data, rail_response=[1.0], pd_startup_power_up=[1.0], pd_startup_standby=[1.0],
+                   bias_restart_s=0.0)
+    lines = parameters_from_dict(neutral)
+    band = model.band_search(lines, reference_hz)
+    return band, model.lock_vctrl(lines, band, 1 / reference_hz)
+
+
 def measure_corner(corner_name, log, simulate=True):
     corner = spice.corner_from_environment("model", corner_name)
     data = blocks.measure_parameters(corner, MEASURED_TRIMS, log=log, simulate=simulate)
+
+    # rails and start-up at the 75 MHz lock point
+    band, vlock = lock_point(data)
+    latency = rails.LATENCY.get(corner.name, rails.LATENCY[SIMILAR.get(corner.name, corner.name)])
+    response = rails.run(corner, band, round(vlock, 3), latency, simulate=simulate)
+    shares = [float(g) for g in response["compared_shares"][:RAIL_SHARES]]
+    log(f"rail response at band {band}, {vlock:.3f} V: " + " ".join(f"{g:.3f}" for g in shares)
+        + f" ({response['cpu_minutes']:.1f} core-min)")
+    start = startup.comparator(corner, STARTUP_TRIM, round(vlock, 3), simulate=simulate, workers=WORKERS)
+    log(f"comparator start-up: after power-up " + " ".join(f"{x:.2f}" for x in start["power_up"]["shares"])
+        + "; after standby " + " ".join(f"{x:.2f}" for x in start["standby_exit"]["shares"])
+        + f" ({start['cpu_minutes']:.1f} core-min)")
+    folder = corner.workdir / "bias_restart"
+    if simulate:
+        window.block_deck("bias", corner.name, folder)
+    restart, _ = startup.restart_figures((folder / "bias.log").read_text(errors="replace"))
+    log(f"bias restart {restart * 1e9:.1f} ns")
+    data.update(rail_response=shares,
+                pd_startup_power_up=[float(x) for x in start["power_up"]["shares"]],
+                pd_startup_standby=[float(x) for x in start["standby_exit"]["shares"]],
+                bias_restart_s=restart)
     stamped = {"generated": f"by python3 -m kuntap.model_bench --write-parameters --corner {corner.name}; "
                             "measured on the schematic, do not edit",
                "measured_on": datetime.date.today().isoformat()}

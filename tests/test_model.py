@@ -11,6 +11,8 @@ KDL = 80e-9
 KPD = 40e-6
 CLOOP = 16e-12
 V_PRESET = 0.85
+# the edge in flight sees this share of a correction, the next edge all of it
+SHARE = 0.75
 
 
 def synthetic(**changes):
@@ -31,6 +33,10 @@ def synthetic(**changes):
         "recovery_sink_a": 5e-6,
         "recovery_source_a": 5e-6,
         "cal_current_a": 0.5e-6,
+        "rail_response": [SHARE],
+        "pd_startup_power_up": [1.0],
+        "pd_startup_standby": [1.0],
+        "bias_restart_s": 0.0,
         "range_low_v": 0.45,
         "range_high_v": 1.26,
         "line": {
@@ -85,9 +91,9 @@ def test_linear_loop_decays_geometrically(parameters):
     assert ratios == pytest.approx(np.full(17, 0.8), rel=1e-3)
 
 
-def test_cell0_share_gives_second_order_recursion(parameters):
+def test_rail_share_gives_second_order_recursion(parameters):
     start = model.lock_vctrl(parameters, 3) + 1e-5
-    share, a = model.CELL0_SHARE, 0.2
+    share, a = SHARE, 0.2
     e = model.settle(parameters, 3, 8, start, np.full(40, T))
     predicted = (1 - a * share) * e[3:20] - a * (1 - share) * e[2:19]
     assert e[4:21] == pytest.approx(predicted, rel=2e-3)
@@ -240,3 +246,39 @@ def test_calibration_current_raises_vctrl(parameters):
         idle.cycle(3, 8, False, False, False)
         charged.cycle(3, 8, False, False, False, cal=True)
     assert charged.vctrl - idle.vctrl == pytest.approx(3 * 0.5e-6 * T / CLOOP, rel=1e-6)
+
+
+# start-up of the bias and the comparator
+
+def pump_moves(parameters, cycles, start_vctrl):
+    """vctrl move of each cycle with the pump on at a steady error, from a standby exit."""
+    loop = model.Loop(parameters, 75e6, start_vctrl)
+    loop.cycle(3, 8, False, False, True)
+    moves, before = [], loop.vctrl
+    for _ in range(cycles):
+        loop.cycle(3, 8, False, True, False)
+        moves.append(loop.vctrl - before)
+        before = loop.vctrl
+    return np.array(moves)
+
+
+def test_comparator_follows_its_standby_start_up():
+    start = model.lock_vctrl(model.parameters_from_dict(synthetic()), 3) + 2e-3
+    settled = pump_moves(model.parameters_from_dict(synthetic()), 8, start)
+    slow = model.parameters_from_dict(synthetic(pd_startup_standby=[0.0, 0.0, 0.0, 0.5]))
+    moves = pump_moves(slow, 8, start)
+    # The two valid samples come first, then the start-up shares. The first move of each run
+    # starts from the same vctrl and history, so only the share differs.
+    assert settled[2] != 0 and moves[2] == 0
+    assert moves[3] == pytest.approx(0.5 * settled[2], rel=1e-6)
+
+
+def test_nothing_acts_before_the_bias_restarts():
+    late = model.parameters_from_dict(synthetic(bias_restart_s=5 * T))
+    loop = model.Loop(late, 75e6, 0.5)
+    loop.cycle(3, 8, True, False, True)
+    for _ in range(5):
+        loop.cycle(3, 8, True, False, False)
+    assert loop.vctrl == pytest.approx(0.5)
+    loop.cycle(3, 8, True, False, False)
+    assert loop.vctrl > 0.5 + 0.1 * (V_PRESET - 0.5)
