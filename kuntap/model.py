@@ -232,18 +232,59 @@ def _band_scale(parameters, band):
     return parameters.delay_at_preset[band] / parameters.delay_at_preset[parameters.shape_band]
 
 
-def _window_ratio(trim):
-    # the comparison window's capacitance: seven fixed units and the trim's switched ones
-    return 7 + trim
+PDCP = spice.ROOT / "analog" / "kt_pdcp.spice"
+
+
+def trim_law(netlist=None):
+    """(fixed units, units of each window bit) of the comparison window as kt_pdcp draws it.
+
+    The window ramp's capacitance is the fixed units plus the units that each set window bit
+    switches on. A trim bit with no window units switches the pump gain instead.
+    """
+    text = (PDCP if netlist is None else netlist).read_text()
+    body = re.search(r"^\.subckt kt_pdcp_window_ramp\b(.*?)^\.ends", text, flags=re.MULTILINE | re.DOTALL)
+    if not body:
+        raise ValueError("kt_pdcp has no kt_pdcp_window_ramp")
+    fixed = len(re.findall(r"^Xfixed_\d+\s+ramp\s+vss\s", body.group(1), flags=re.MULTILINE))
+    units = [len(re.findall(rf"^Xunit{bit}_\d+\s+trim{bit}\s+vss\s", body.group(1), flags=re.MULTILINE))
+             for bit in range(4)]
+    if fixed == 0 or not any(units):
+        raise ValueError("kt_pdcp_window_ramp: no fixed or switched window units found")
+    return fixed, tuple(units)
+
+
+_LAW = {}
+
+
+def _law():
+    if "law" not in _LAW:
+        _LAW["law"] = trim_law()
+    return _LAW["law"]
+
+
+def _window_units(trim):
+    fixed, units = _law()
+    return fixed + sum(count for bit, count in enumerate(units) if trim >> bit & 1)
+
+
+def _gain_bits(trim):
+    """The trim bits that switch the pump gain, not the window."""
+    _, units = _law()
+    return sum(1 << bit for bit, count in enumerate(units) if not count and trim >> bit & 1)
 
 
 def _trim_exponent(parameters):
-    """Exponent p of K_pd against the trim's window ratio, from the measured trim codes."""
-    if len(parameters.pd_trims) < 2:
-        raise ValueError("the trim scaling needs the comparator at two trim codes or more")
-    ratios = np.log([_window_ratio(t) for t in parameters.pd_trims])
-    gains = np.log([_measured_kpd(parameters, k) for k in range(len(parameters.pd_trims))])
-    return float(np.polyfit(ratios, gains, 1)[0])
+    """Exponent p of K_pd against the window's capacitance, from measured codes that share their
+    pump gain bits."""
+    pairs = [(t, k) for k, t in enumerate(parameters.pd_trims)]
+    points = {}
+    for trim, index in pairs:
+        points.setdefault(_gain_bits(trim), []).append((_window_units(trim), _measured_kpd(parameters, index)))
+    fits = [group for group in points.values() if len({w for w, _ in group}) >= 2]
+    if not fits:
+        raise ValueError("the trim scaling needs two measured codes of one pump gain and two windows")
+    group = max(fits, key=len)
+    return float(np.polyfit(np.log([w for w, _ in group]), np.log([g for _, g in group]), 1)[0])
 
 
 def _measured_kpd(parameters, index):
@@ -259,16 +300,20 @@ def _measured_kpd(parameters, index):
 def _charge_curve(parameters, trim):
     """(errors T - D ascending, charge into vctrl) at a trim code.
 
-    An unmeasured code takes the nearest measured curve scaled by the power law that the measured
-    codes give against the window's capacitance, 7 + trim units.
+    An unmeasured code takes the nearest measured curve of the same pump gain, scaled by the power
+    law that the measured codes give against the window's capacitance.
     """
     if not 0 <= trim <= 15:
         raise ValueError(f"trim {trim} out of range")
     trims = list(parameters.pd_trims)
-    nearest = min(range(len(trims)), key=lambda k: (abs(trims[k] - trim), trims[k]))
+    same = [k for k in range(len(trims)) if _gain_bits(trims[k]) == _gain_bits(trim)]
+    if not same:
+        raise ValueError(f"no measured trim code has the pump gain of code {trim}")
+    nearest = min(same, key=lambda k: (abs(trims[k] - trim), trims[k]))
     charge = np.array(parameters.pd_charge[nearest])
     if trims[nearest] != trim:
-        charge = charge * (_window_ratio(trim) / _window_ratio(trims[nearest])) ** _trim_exponent(parameters)
+        ratio = _window_units(trim) / _window_units(trims[nearest])
+        charge = charge * ratio ** _trim_exponent(parameters)
     errors = -np.array(parameters.pd_p8_late)
     order = np.argsort(errors)
     return errors[order], charge[order]

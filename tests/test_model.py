@@ -282,3 +282,39 @@ def test_nothing_acts_before_the_bias_restarts():
     assert loop.vctrl == pytest.approx(0.5)
     loop.cycle(3, 8, True, False, False)
     assert loop.vctrl > 0.5 + 0.1 * (V_PRESET - 0.5)
+
+
+# trim law
+
+WINDOW = """* test
+.subckt kt_pdcp_window_ramp start done
+Xfixed_1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xfixed_2 ramp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xfixed_3 ramp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xunit0_1 trim0 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xunit1_1 trim1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xunit1_2 trim1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+.ends kt_pdcp_window_ramp
+"""
+
+
+def test_trim_law_counts_the_drawn_units(tmp_path):
+    path = tmp_path / "kt_pdcp.spice"
+    path.write_text(WINDOW)
+    assert model.trim_law(path) == (3, (1, 2, 0, 0))
+
+
+def test_trim_law_without_a_window_fails(tmp_path):
+    path = tmp_path / "kt_pdcp.spice"
+    path.write_text(WINDOW.replace("kt_pdcp_window_ramp", "kt_pdcp_other"))
+    with pytest.raises(ValueError):
+        model.trim_law(path)
+
+
+def test_unmeasured_code_scales_with_the_window(parameters, monkeypatch):
+    monkeypatch.setitem(model._LAW, "law", (10, (2, 4, 8, 0)))
+    # codes 8 and 15 are measured; 15 has 1.3 times the gain over 24 units against 10
+    p = math.log(1.3) / math.log(24 / 10)
+    assert parameters.kpd(12) == pytest.approx(KPD * (18 / 10) ** p, rel=1e-6)
+    with pytest.raises(ValueError):
+        parameters.kpd(3)

@@ -3,31 +3,37 @@
 The model steps the loop once a reference cycle, with every block reduced to the few numbers that
 its own bench measures at the corner. It is what the controller's cocotb bench closes around, and
 it gives the loop figures that would take hours of transistor simulation: bandwidth, overshoot,
-relock and cold lock. `python3 -m kuntap.model` measures the blocks at one corner, runs the model
-and prints the figures; `python3 -m kuntap.model --write-parameters` writes the committed sets in
-`kuntap/parameters/`.
+relock and cold lock. `python3 -m kuntap.model_bench` measures the blocks at one corner, runs the
+controller's sequence on the model at 62.5, 75 and 87.5 MHz and prints the figures;
+`python3 -m kuntap.model_bench --write-parameters` writes the committed sets in
+`kuntap/parameters/`. The loop lives in `kuntap/model.py` and the controller's sequence in
+`kuntap/calibration.py`.
 
 ## Equations
 
 Cycle k compares the edge launched at P0 with its arrival at P8. We write its error as
 
-    e[k] = T[k] - D_eff[k],    D_eff[k] = s·D(v[k], band) + (1 - s)·D(v[k-1], band)
+    e[k] = T[k] - D_eff[k]
 
-so e is positive when P8 arrives early, the opposite sign to `measure.pair_errors`. Cell 0 shares
-vctrl, so the edge in flight sees about six eighths of a correction and the next edge the rest
-(s = 6/8). With a linear line and comparator this gives
+so e is positive when P8 arrives early, the opposite sign to `measure.pair_errors`. vctrl reaches
+the cells through the V-to-I stage and the vbp and vbn rails, so an edge sees only part of the last
+corrections. With g_i the share of a vctrl step's final change of the compared interval that the
+edge compared i cycles after the step sees (the rail bench, below),
 
-    e[k+1] = (1 - a·s)·e[k] - a·(1 - s)·e[k-1],    a = K_pd·K_dl/C_loop
+    D_eff[k] = D(v[k-n]) + sum over i = 0 .. n-1 of g_i·(D(v[k-i]) - D(v[k-i-1]))
 
-whose poles stay real up to a = 0.44. The charge of the cycle then moves vctrl:
+where v[k] is vctrl after the charge of cycle k - 1. The rail bench reads g_0 of 0.29 to 0.46 and
+g_1 of 0.87 to 0.98, and the model carries g_0 to g_3. The charge of the cycle then moves vctrl:
 
-    v[k+1] = v[k] + (Q_pd(e[k]) + Q_window + I_leak·T[k]) / C_loop
+    v[k+1] = v[k] + (s_start·Q_pd(e[k]) + Q_window + Q_cal + I_leak·T[k]) / C_loop
 
 Q_pd is the measured charge a cycle, which acts only while pump_en is high and pwin marks the pair
-as true, that is, while both window flags registered at the start of the cycle are low. Q_window is
-the recovery current of the window generator times T: a sink while vunder is registered, a source
-while vover is registered, and nothing while the preset is closed. With the preset closed, vctrl
-then relaxes toward v_preset as
+as true, that is, while both window flags registered at the start of the cycle are low. s_start is
+the comparator's start-up share: after a standby exit it follows the measured list from the exit
+on, and when pwin rises after the comparator was held cleared, the list measured from power-up.
+Q_window is the recovery current of the window generator times T: a sink while vunder is
+registered, a source while vover is registered, and nothing while the preset is closed. Q_cal is
+I_cal·T while cal is high. With the preset closed, vctrl then relaxes toward v_preset as
 
     v ← v_preset + (v - v_preset)·exp(-T/τ_preset)
 
@@ -37,22 +43,36 @@ add vunder below their low trip and vover above their high trip. The flags drive
 pwin from the next cycle on, and they are held low until two samples after power-up or standby.
 
 In standby there is no bias, so no pump, no recovery and no preset. vctrl drifts by the standby
-leakage, the flags are cleared and no edge passes, so error_s reads nan. Where the line passes no
-edge at all (vctrl below the line curve's dead edge, see Parameters), error_s reads minus infinity
-and the flags read vover.
+leakage, the flags are cleared and no edge passes, so error_s reads nan. After a standby exit, and
+from power-up, nothing but leakage acts on vctrl until the measured bias restart has passed, and
+the window generator takes no sample before then. Where the line passes no edge at all (vctrl
+below the line curve's dead edge, see Parameters), error_s reads minus infinity and the flags read
+vover.
+
+## Controller sequence
+
+`calibration.Sequencer` is kt_controller cycle by cycle: the same states, counts and two-flop
+synchronisers, with its register defaults and fixed counts (bias_cycles, preset_cycles,
+lock_cycles, lock_limit, the loss and drain counts, the mid band and TRIM_START) read from the RTL
+source, and the count-to-trim table read from `rtl/kt_cal_table.memh`. The cocotb bench checks
+that the RTL takes the same band, count and trim as `calibration.cold_start` at three corners and
+three references. Each step drives the loop with the registered outputs for one cycle and then
+takes the clock edge, whose decision reads the flags of two cycles before.
 
 ## Interface
 
 | name | use |
 |---|---|
-| `load_parameters(corner)` | reads `kuntap/parameters/<corner>.json`; ValueError on a missing file, a missing key or a garbled value |
-| `Loop(parameters, reference_hz=75e6, vctrl=None)` | vctrl None starts at 0 V, the macro just powered up |
-| `Loop.cycle(band, trim, preset, pump_en, standby)` | advances one reference cycle and returns (vunder, vover) as sampled in it |
+| `model.load_parameters(corner)` | reads `kuntap/parameters/<corner>.json`; ValueError on a missing file, a missing key or a garbled value |
+| `model.Loop(parameters, reference_hz=75e6, vctrl=None)` | vctrl None is power-up: 0 V, with the bias and comparator starting as after a standby exit |
+| `Loop.cycle(band, trim, preset, pump_en, standby, cal=False)` | advances one reference cycle and returns (vunder, vover) as sampled in it |
 | `Loop.reference_hz`, `Loop.parameters` | settable between cycles |
 | `Loop.error_s`, `Loop.vctrl` | the last cycle's error T − D and vctrl |
-| `read_trim_table()` | trim codes of bands 0 to 7 from `rtl/kt_trim_table.memh` |
-| `settle(parameters, band, trim, start_vctrl, periods)` | errors of a run in track from start_vctrl, one entry of periods a cycle |
-| `step_time_constant(parameters, band, trim)` | time constant in reference cycles after a +0.5 % period step from lock, fitted by `measure.settle_tau` |
+| `model.settle(parameters, band, trim, start_vctrl, periods)` | errors of a run in track from start_vctrl, one entry of periods a cycle |
+| `model.step_time_constant(parameters, band, trim)` | time constant in reference cycles after a +0.5 % period step from lock, fitted by `measure.settle_tau` |
+| `calibration.cold_start(parameters, reference_hz)` | power-up through the controller's whole sequence: band, calibration count, trim, loop factor and lock time |
+| `calibration.relock_seconds(parameters, band, trim, reference_hz)` | standby exit to lock with the kept codes |
+| `calibration.read_table()`, `calibration.controller_defaults()` | the count-to-trim table and the controller's counts, from `rtl/` |
 
 ## Parameters
 
@@ -68,7 +88,7 @@ capacitor's size).
 |---|---|---|---|
 | v_preset | `v_preset_v` | preset voltage of kt_bias | kt_bias with its receiving diodes, in each line deck; the lines at v_preset follow it through a bench buffer |
 | D(v, band) | `line` | P0-to-P8 delay of the open line | open lines as in the line bench, third edge, four periods: band 3 at 0.5 V, v_preset ± 0.03 V, v_preset ± 0.08 V and 1.2 V, and every band at v_preset, in two decks of seven lines |
-| Q_pd(e) | `pdcp` | charge into vctrl in one cycle against the P8 lateness −e | the line bench's comparator deck with vctrl held at 0.79 V and a 50 ps maximum step: 10 cycles at zero error, then 0, ±25, ±50, ±100, ±250 and ±1000 ps for three cycles each, charge of the last; trim 8 and the trim table's codes |
+| Q_pd(e) | `pdcp` | charge into vctrl in one cycle against the P8 lateness −e | the line bench's comparator deck with vctrl held at 0.79 V and a 5 ps maximum step: 10 cycles at zero error, then 0, ±25, ±50, ±100, ±250 and ±1000 ps for two cycles each, charge of the last; trims 0, 8 and 15 |
 | θ_under, θ_over | `theta_under`, `theta_over` | window thresholds as D/T | window deck: 3 cycles at 0.8 T, 5 from 0.884 to 0.896 T, 5 from 1.137 to 1.149 T, 3 at 1.25 T (steps of 0.003 T), 200 ps maximum step |
 | I_sink, I_source | `recovery_sink_a`, `recovery_source_a` | recovery current of the window generator | the same deck, current into the held vctrl over the last cycle at 0.8 T and at 1.25 T |
 | τ_preset | `preset_tau_s` | time constant of vctrl through the preset | preset deck: kt_bias, kt_window_gen and the loop capacitor of kt_top, vctrl from 0 V, preset closed with the clocks stopped; fit of log excursion from a half to a hundredth |
@@ -76,6 +96,10 @@ capacitor's size).
 | I_leak, standby | `leak_standby_a` | leakage into vctrl in standby | the same deck, kt_window_gen and kt_pdcp with the bias, all in standby, at its operating point before the transient |
 | range trips | `range_low_v`, `range_high_v` | vctrl where the range comparators add vunder and vover | window deck, before its transient: operating points of the held vctrl with every clock low, bisected on a 10 mV grid from 0 V and vdd, the lowest grid point where each flag has turned |
 | C_loop | `c_loop_f` | loop capacitance | preset deck: the loop capacitor of kt_top, with its wire capacitance, charged by 1 µA from 0.79 V |
+| I_cal | `cal_current_a` | calibration current into vctrl | leakage deck: kt_pdcp with cal high and the pump off, vctrl held near v_preset |
+| g_0 to g_3 | `rail_response` | share of a vctrl step's final change of the compared interval that each edge sees | rail deck (`kuntap.rails`): the line with its bias on the loop capacitor at the 75 MHz lock point, a 40 fC bench pulse into vctrl where the pump delivers its charge, 25 ps step |
+| start-up shares | `pd_startup_power_up`, `pd_startup_standby` | comparator charge of each cycle as a share of its settled charge, after power-up and after a standby exit | two comparator decks (`kuntap.startup`) at +100 ps, trim 8 and the lock vctrl, 5 ps step, listed up to the cycle from which the charge stays within 5 % |
+| bias restart | `bias_restart_s` | kt_bias restart after standby, ib_pd within 5 % | the kt_bias block deck (`benches/blocks/bias.sp`) |
 
 The pump's idle current in the awake leakage deck (`leak_pump_idle_a`) is recorded but not used,
 because the charge of the comparator at zero error already holds it. The awake reading is a few
