@@ -80,8 +80,9 @@ the corner's committed parameter set: it starts with P8 650 ps early and 650 ps 
 200 cycles, steps the period by +0.5 % and -0.5 %, and judges each segment by the lock definition,
 the step segments by their change from the mean they settled to. The model bench measures every
 parameter afresh and holds the committed set to 10 % (`parameter_drift_pct`). The transistor run
-takes its band from its own probe of the line at v_preset, by the controller's search, and the
-trim from the trim table. It then starts the whole macro at the vctrl where a probe of the open
+takes its band from its own probe of the line at v_preset, by the controller's search, and fails
+unless that is the band of the controller's own sequence on the model (`kuntap.calibration`); the
+trim is the one that sequence's calibration gives. It then starts the whole macro at the vctrl where a probe of the open
 line gives D = T, with the window generator's flops as a clear leaves them. The pump stays off for
 four cycles while the bias and the comparator's feedback come up and runs closed for three. The
 period then steps by +0.5 % and back, each for the longer of 14 cycles and three of the model's
