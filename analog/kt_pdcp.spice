@@ -57,7 +57,7 @@ Xramp_stale single ramp_bias stale stale_b vdd vss kt_pdcp_ramp side=8.5
 Xbusy_b overlap busy busy_b vdd vss kt_pdcp_nor2
 Xbusy busy_clear busy_b busy vdd vss kt_pdcp_nor2
 Xramp_reset busy ramp_bias reset_done reset_done_b vdd vss kt_pdcp_ramp
-Xramp_window reset_done window_done window_done_b t0 t0_b t1 t1_b t2 t2_b t3 t3_b vdd vss kt_pdcp_window_ramp
+Xramp_window reset_done window_done window_done_b t0 t0_b t1 t1_b t2 t2_b vdd vss kt_pdcp_window_ramp
 Xramp_clear window_done ramp_bias clear_done clear_done_b vdd vss kt_pdcp_ramp
 * pwin low or standby holds everything cleared
 Xreset_pfd reset_done_b enable stale_b reset_pfd vdd vss kt_pdcp_nand3
@@ -172,10 +172,15 @@ Xdump_sink dump ib_pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd
 * Two diode units into four outputs loaded the mirror gates enough to add 165 ps of latency at ss_hot.
 Xup_diode_1 mirror_up mirror_up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xup_out_1 vctrl mirror_up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xup_out_2 vctrl mirror_up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xup_out_2 vctrl mirror_up up_half vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdown_diode_1 mirror_down mirror_down vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdown_out_1 sink_gate mirror_down vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdown_out_2 sink_gate mirror_down vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdown_out_2 sink_gate mirror_down down_half vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* t3 low turns the second output of each mirror off, so the lower eight codes run at half gain
+* and the window need not shrink to where its gate delays dominate and the offset grows.
+* wide source switches, so the switched output drops little more than the fixed one
+Xup_half up_half t3_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdown_half down_half t3_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * down sink, 1:1 (the gain of two is in the pmos mirror); l=1 so its diode sits nearer to vctrl
 Xsink_diode_1 sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsink_diode_2 sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -223,18 +228,20 @@ Xsense ramp done vdd vss kt_pdcp_inv
 Xout done done_b vdd vss kt_pdcp_inv
 .ends kt_pdcp_ramp
 
-.subckt kt_pdcp_window_ramp start done done_b t0 t0_b t1 t1_b t2 t2_b t3 t3_b vdd vss
+.subckt kt_pdcp_window_ramp start done done_b t0 t0_b t1 t1_b t2 t2_b vdd vss
 * precharge, then a discharge through a poly resistor to the inverter threshold
 * The window is an RC time of high_po and the smallest MIMs, so it lengthens at ss_hot (about 1.4
-* times tt) where the comparator's gain per unit of bias falls. The trim adds capacitance, seven
-* units fixed and 1, 2, 4 and 8 switched, so the window goes as 7 + trim plus the fixed delays.
+* times tt) where the comparator's gain per unit of bias falls. Thirteen units are fixed and t0 to
+* t2 switch 2, 4 and 8 more, so the window goes as 13 + 2 (trim mod 8) units plus the fixed delays.
+* t3 sets the pump mirror's gain instead.
 * minimum precharge switch
 Xprecharge ramp start vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the switch's own resistance is part of the RC, and adds to its spread
 Xswitch ramp start tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * about 2.1 kOhm at tt
 Xres tail vss vss sky130_fd_pr__res_high_po_1p41 l=8
-* fixed units
+* fixed units, enough that the window at t3 high and t0 to t2 low gives just over the
+* charge of the longest window at half gain
 Xfixed_1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xfixed_2 ramp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xfixed_3 ramp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
@@ -242,30 +249,34 @@ Xfixed_4 ramp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xfixed_5 ramp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xfixed_6 ramp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xfixed_7 ramp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-* trim bits, one gate for up to two units so every unit follows the ramp
+Xfixed_8 ramp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xfixed_9 ramp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xfixed_10 ramp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xfixed_11 ramp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xfixed_12 ramp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xfixed_13 ramp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* trim bits t0 to t2, two units a gate so every unit follows the ramp
 Xsel0_1 ramp trim0 t0 t0_b vdd vss kt_pdcp_tg
 Xunit0_1 trim0 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xunit0_2 trim0 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xsel1_1 ramp trim1 t1 t1_b vdd vss kt_pdcp_tg
+Xsel1_2 ramp trim1 t1 t1_b vdd vss kt_pdcp_tg
 Xunit1_1 trim1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xunit1_2 trim1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xunit1_3 trim1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xunit1_4 trim1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xsel2_1 ramp trim2 t2 t2_b vdd vss kt_pdcp_tg
 Xsel2_2 ramp trim2 t2 t2_b vdd vss kt_pdcp_tg
+Xsel2_3 ramp trim2 t2 t2_b vdd vss kt_pdcp_tg
+Xsel2_4 ramp trim2 t2 t2_b vdd vss kt_pdcp_tg
 Xunit2_1 trim2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xunit2_2 trim2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xunit2_3 trim2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xunit2_4 trim2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-Xsel3_1 ramp trim3 t3 t3_b vdd vss kt_pdcp_tg
-Xsel3_2 ramp trim3 t3 t3_b vdd vss kt_pdcp_tg
-Xsel3_3 ramp trim3 t3 t3_b vdd vss kt_pdcp_tg
-Xsel3_4 ramp trim3 t3 t3_b vdd vss kt_pdcp_tg
-Xunit3_1 trim3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-Xunit3_2 trim3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-Xunit3_3 trim3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-Xunit3_4 trim3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-Xunit3_5 trim3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-Xunit3_6 trim3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-Xunit3_7 trim3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-Xunit3_8 trim3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xunit2_5 trim2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xunit2_6 trim2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xunit2_7 trim2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+Xunit2_8 trim2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xsense ramp done vdd vss kt_pdcp_inv
 Xout done done_b vdd vss kt_pdcp_inv
 .ends kt_pdcp_window_ramp

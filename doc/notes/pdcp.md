@@ -1,4 +1,92 @@
-# kt_pdcp: design failures met and fixed
+# kt_pdcp: phase comparator and charge pump
+
+## Pump trim
+
+The trim code sets K_pd over a range of about 3.4 to 1 at every corner, so that the trim
+calibration can bring the loop factor near 0.2 wherever the corner, band and reference put it.
+Two things carry it:
+
+| bits | what they switch | effect |
+|---|---|---|
+| t0, t1, t2 | 2, 4 and 8 unit MIMs (1 um square, two to a transmission gate) onto the window ramp, beside 13 fixed units | window grows with 13 + 2 (code mod 8) units plus the gate delays |
+| t3 | the second output of each pump mirror (up_out_2, down_out_2), through a w=4 PMOS source switch | codes 8 to 15 run at the mirrors' 1:2, codes 0 to 7 at 1:1 |
+
+The charge follows the window in proportion, so within each half K_pd is close to linear in the
+window's capacitance. Code 7, the longest window at half gain, and code 8, the shortest at full
+gain, land close together, and the thirteen fixed units were chosen to put code 8 above code 7 at
+every corner, with code 0 at ff_cold no higher than about 27 uA and code 15 at ss_hot no lower than
+about 77 uA. The gain bit keeps every window at thirteen units or more, where the comparator still
+answers and its charge follows the window, which a trim in the window alone could not do (see "A
+trim that shortened the window into its gate delays" below).
+
+K_pd of every measured code, in uA, from `python3 -m kuntap.pdcp transfer --corner CORNER --trim N
+--vctrl V` (the line bench's transfer at 5 ps) on 22 December 2026, schematic, the netlist of the
+commit that carries this note (branch cal-analog), at the 75 MHz lock vctrl of each corner
+(0.787, 0.789 and 0.808 V):
+
+| code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 24.3 | 27.1 | 29.9 | 32.6 | 35.1 | 37.6 | 40.1 | 42.6 | 47.2 | 52.7 | 58.0 | 63.2 | 68.1 | 73.0 | 77.8 | 82.5 |
+| ss_hot | 22.7 |  |  |  | 33.0 |  |  | 40.1 | 43.7 |  | 53.8 | 58.7 | 63.4 |  |  | 77.2 |
+| ff_cold | 26.2 |  |  |  | 37.0 |  |  |  | 50.9 |  |  |  | 71.9 |  |  | 85.9 |
+
+Within each half K_pd is linear in the window's capacitance. Fitted as
+
+K_pd = k_t3 (F + 2 (code mod 8)),
+
+with F the fixed units plus the gate delays and parasitics expressed in units, the fit gives:
+
+| corner | F (units) | k at t3 low (uA a unit) | k at t3 high (uA a unit) | gain of t3 | rms error | worst error |
+|---|---|---|---|---|---|---|
+| tt | 18.7 | 1.310 | 2.543 | 1.94 | 0.5 % | 0.9 % |
+| ss_hot | 18.2 | 1.251 | 2.415 | 1.93 | 0.5 % | 0.6 % |
+| ff_cold | 19.9 | 1.322 | 2.554 | 1.93 | 0.6 % | 0.9 % |
+
+So a model can take 13 fixed units and about 5 to 7 more for the delays, weights of 2, 4 and 8 units
+for t0 to t2, and a factor of 1.93 to 1.94 for t3 (the switched output drops a little across its
+switch), or interpolate the measured codes by this law. Every code and corner measured grows with
+the code. The steps over 10 % are at tt: 0 to 1 (11.9 %), 1 to 2 (10.1 %), 7 to 8 (10.9 %), 8 to 9
+(11.8 %) and 9 to 10 (10.0 %). The first step of each half is 2/F of K_pd, and a larger F to shrink
+it would lift code 0 at ff_cold above 27 uA; the step from 7 to 8 is the t3 gain against the 14
+switched units. At ss_hot the step from 7 to 8 is 8.9 %.
+
+Against the loop factor's needs, code 15 at ss_hot gives 77.2 uA and code 0 at ff_cold 26.2 uA, with
+14.42 and 11.47 pF of loop capacitor. The offset is the pump's idle charge, -0.25 to -0.34 fC a
+cycle at every code, over K_pd, so it grows as K_pd falls: 10.0 ps at tt and code 0 against 3.1 ps
+at code 15, and at a K_pd near the old trim 8's it is where it was (4.9 ps at tt and 58.0 uA, 6.3 ps
+at ss_hot and 53.8 uA, against 4.7 and 6.2 ps). The latency at ss_hot at code 10, which gives 53.8 uA,
+is 1.97 ns, as before. The saturated charge falls under 250 ps of K_pd at ff_cold at codes 0, 4 and
+8 (218, 246 and 243 ps). Every point in the table under Figures holds more than 99 % of its saturated
+charge out to 2 ns and grows to saturation on both sides.
+
+## Calibration current
+
+While cal is high and standby low, the block drives I_cal, about 0.55 uA, from vdd into vctrl for
+the trim calibration. The current comes from fifteen of the comparator's PMOS bias units (w=2,
+l=1, gate on bias_p) in series, so it is a fixed fraction of the beta multiplier's current, as
+K_pd is. The stack runs whenever the block is out of standby, and a minimum PMOS steering pair
+sends it into vctrl or to vss, as the set current is steered onto the feedback capacitor. cal is
+buffered by an inverter like pump_en, and a NOR of its complement and standby drives the pair. In
+standby bias_p is pulled to vdd, so the stack carries nothing either way.
+
+I_cal was read on 22 December 2026 on the schematic of commit 5d49780, whose calibration source is
+the one above. The first column is the model bench's reading (`cal_current_a`, from the leakage
+deck of `kuntap.blocks` run alone, vctrl held at v_preset, cal high, pump off). The rest come from
+a DC deck of kt_bias and kt_pdcp with vctrl swept from 0.5 to 1.2 V in 50 mV steps, and with cal
+low against the block without the calibration source.
+
+| corner | I_cal at v_preset | I_cal at 0.5 V | I_cal at 1.2 V | spread over 0.5 to 1.2 V | added leakage into vctrl, cal low |
+|---|---|---|---|---|---|
+| tt | 0.543 uA | 0.5431 uA | 0.5424 uA | 0.12 % | +1.0 pA |
+| ss_hot | 0.586 uA | 0.5864 uA | 0.5849 uA | 0.26 % | +8.8 pA |
+| ff_cold | 0.533 uA | 0.5327 uA | 0.5322 uA | 0.09 % | +1.1 pA |
+
+The leakage deck gives the same added leakage: the idle pump with cal low reads -2.8, -9.5 and
+-2.1 pA at tt, ss_hot and ff_cold, against -3.8, -18.3 and -3.2 pA in the committed parameter sets.
+cal high with standby high gives the same current as cal low. The whole leakage deck, with its new
+kt_bias and kt_pdcp, took 43 to 51 s of one core.
+
+## Design failures met and fixed
 
 **A subcircuit parameter named `ln`.** The first netlist gave the inverter helper length parameters
 `ln` and `lp`, and every instance failed with "Expression err: ln", because `ln` is ngspice's
@@ -127,11 +215,31 @@ falls by 14 %. The comparator's g_m at its set current falls by 15 %, because th
 at 125 C and the beta multiplier's current follows 1/R. The window, a ramp on a mirror of that
 same current, grew by only 6 %. With the line's gain also low at ss_hot, no single trim code
 could serve tt and ss_hot in band 3. The window ramp now discharges small MIMs through a high_po
-resistor and its switch, and the trim switches capacitance in steps of one 1 um square MIM (seven fixed,
-up to fifteen switched). That RC time is 1.43 times longer at ss_hot than at tt, so K_pd at trim 8
-is 0.83 of its old value at tt and 1.11 at ss_hot. The window is no longer (17 + trim)/(37 - trim)
-of a nominal; its ramp goes as 7 + trim, 262 to 548 ps at tt. The loop-factor notes have the
-figures.
+resistor and its switch, and the trim switched capacitance in steps of one 1 um square MIM (then
+seven fixed, up to fifteen switched). That RC time is 1.43 times longer at ss_hot than at tt, so K_pd
+at trim 8 was 0.83 of its old value at tt and 1.11 at ss_hot. That window went as 7 + trim, 262 to
+548 ps at tt, which spanned only about 1.8 to 1 of K_pd; the pump trim above replaced it.
+
+**A calibration switch that leaked into vctrl.** The first calibration source switched the
+stack at its source with a minimum PMOS, as sub_up_on does. With cal low the stack still
+conducted, its nodes fell to vctrl's level, and the switch, with its gate at vdd and its whole
+drain-source voltage across it, leaked 1.7 nA into vctrl at ss_hot (28 pA at tt). Switches of
+l=0.5 to 4 still let 0.58 nA through, which is the junction leakage of the stack's thirty
+diffusions, all draining into vctrl while the stack conducts. The stack now runs all the time and
+a steering pair picks vctrl or vss, so only the steering device's 0.5 um drain faces vctrl. A
+stack that was stopped would also have emptied its node charge into vctrl at every turn-on, which
+the calibration would count as current.
+
+**A trim that shortened the window into its gate delays.** To widen the trim we first kept the
+trim all in the window: one or no fixed unit and bits of 2, 4, 8 and 16 units. Short sweeps
+(errors within 50 ps, 5 ps step, 22 December 2026) gave 34.9 uA (one fixed unit) and 31.8 uA (none)
+at ff_cold and code 0, above the 27 uA needed, with offsets of 9.6 and 10.6 ps, and 24.5 uA with
+13.2 ps at tt. The window's gate delays, about 130 ps at tt, set a floor under the charge, and
+near that floor the idle charge of the pump, about -0.3 fC a cycle whatever the window, is a large
+part of the signal. With four units to a gate, to cut the gates' junction capacitance on the
+ramp, the window at ff_cold and code 0 closed before the comparator gave any charge, and code 15
+at ss_hot fell to 81 uA because the units lagged the ramp. The top bit now switches the pump
+mirror's gain instead, and the window never falls below thirteen units.
 
 **A 2:4 pump mirror added latency.** To raise K_pd we first doubled the pump mirror outputs on
 two diode units. The four output gates slowed mirror_up and mirror_down, and the latency at
@@ -140,9 +248,48 @@ gate units, and the latency is 2.00 ns at ss_hot and 1.65 ns at tt.
 
 ## Figures
 
-The converged transfers below come from the line bench's sweep at 5 ps, run on 22 December 2026
-from the schematic at the lock vctrl of the last CI run's line bench (the 10 ps and 5 ps runs
-above). The latency is counted from the later edge at the block's mon8 pin to 90 % of the
+The transfer over the trim codes, from the runs of the pump trim section (22 December 2026,
+schematic, 5 ps, the same netlist), has these figures. The least charge
+beyond saturation and the growth to saturation are the line bench's pd_saturation_hold_pct and
+pd_grows_to_saturation, read on each code.
+
+| corner | trim | K_pd (uA) | offset (ps) | Qsat (fC) | Qsat / K_pd (ps) | latency (ns) | least charge beyond saturation | grows to saturation |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 24.3 | +10.0 | 6.51 | 268 | 1.53 | 99.2 % | yes |
+| tt | 1 | 27.1 | +8.9 | 7.55 | 278 | 1.57 | 99.4 % | yes |
+| tt | 2 | 29.9 | +8.0 | 8.55 | 286 | 1.60 | 99.6 % | yes |
+| tt | 3 | 32.6 | +7.3 | 9.51 | 292 | 1.63 | 99.8 % | yes |
+| tt | 4 | 35.1 | +6.7 | 10.43 | 297 | 1.66 | 99.9 % | yes |
+| tt | 5 | 37.6 | +6.2 | 11.33 | 301 | 1.68 | 100.0 % | yes |
+| tt | 6 | 40.1 | +5.8 | 12.20 | 304 | 1.71 | 100.0 % | yes |
+| tt | 7 | 42.6 | +5.5 | 13.05 | 307 | 1.74 | 100.0 % | yes |
+| tt | 8 | 47.2 | +6.3 | 13.54 | 287 | 1.53 | 99.5 % | yes |
+| tt | 9 | 52.7 | +5.6 | 15.46 | 293 | 1.57 | 99.7 % | yes |
+| tt | 10 | 58.0 | +4.9 | 17.32 | 299 | 1.61 | 99.8 % | yes |
+| tt | 11 | 63.2 | +4.4 | 19.14 | 303 | 1.64 | 100.0 % | yes |
+| tt | 12 | 68.1 | +4.0 | 20.88 | 307 | 1.67 | 100.0 % | yes |
+| tt | 13 | 73.0 | +3.7 | 22.61 | 310 | 1.70 | 100.0 % | yes |
+| tt | 14 | 77.8 | +3.4 | 24.30 | 312 | 1.73 | 100.0 % | yes |
+| tt | 15 | 82.5 | +3.1 | 25.96 | 314 | 1.76 | 100.0 % | yes |
+| ss_hot | 0 | 22.7 | +9.6 | 7.34 | 323 | 1.90 | 99.8 % | yes |
+| ss_hot | 4 | 33.0 | +8.1 | 11.65 | 353 | 2.05 | 100.0 % | yes |
+| ss_hot | 7 | 40.1 | +7.1 | 14.48 | 361 | 2.16 | 100.0 % | yes |
+| ss_hot | 8 | 43.7 | +7.8 | 14.83 | 339 | 1.89 | 100.0 % | yes |
+| ss_hot | 10 | 53.8 | +6.3 | 18.74 | 348 | 1.97 | 100.0 % | yes |
+| ss_hot | 11 | 58.7 | +5.7 | 20.63 | 352 | 2.01 | 100.0 % | yes |
+| ss_hot | 12 | 63.4 | +5.2 | 22.44 | 354 | 2.05 | 100.0 % | yes |
+| ss_hot | 15 | 77.2 | +4.1 | 27.70 | 359 | 2.17 | 100.0 % | yes |
+| ff_cold | 0 | 26.2 | +9.4 | 5.72 | 218 | 1.23 | 99.5 % | yes |
+| ff_cold | 4 | 37.0 | +6.6 | 9.11 | 246 | 1.32 | 99.8 % | yes |
+| ff_cold | 8 | 50.9 | +6.3 | 12.39 | 243 | 1.24 | 99.8 % | yes |
+| ff_cold | 12 | 71.9 | +4.3 | 18.91 | 263 | 1.33 | 100.0 % | yes |
+| ff_cold | 15 | 85.9 | +3.5 | 23.16 | 270 | 1.39 | 100.0 % | yes |
+
+The table below and the start, drop and convergence runs after it were taken on the seven-unit
+window trim before the pump trim (commit dd2619e and earlier), so their trim codes give other
+K_pd today. The converged transfers below come from the line bench's sweep at 5 ps, run on 22
+December 2026 from the schematic at the lock vctrl of the last CI run's line bench (the 10 ps and
+5 ps runs above). The latency is counted from the later edge at the block's mon8 pin to 90 % of the
 cycle's charge.
 
 | corner | trim | vctrl (V) | K_pd (uA) | offset (ps) | Qsat (fC) | Qsat / K_pd (ps) | latency (ns) | least charge beyond saturation | grows to saturation |
