@@ -38,9 +38,10 @@ PD_CYCLES = 2
 # where the window generator takes over.
 PD_PARTS = [[0, 10, -10, 25, -25, 50, -50, 100, -100, 250, -250, 500, -500, 750, -750, 1000, -1000,
              1500, -1500, 2000, -2000]]
-# Block benches' defaults: the trim table's code at each corner's 75 MHz band, and a vctrl near
-# its lock point. The line bench itself takes both from its own band table.
-PD_TRIM = {"tt": 8, "ss_hot": 8, "ff_cold": 1}
+# Block benches' defaults: the code that the calibration gives at each corner at 75 MHz on the
+# committed parameter sets, and a vctrl near the lock point. The line bench itself takes both from
+# the controller's sequence and its own band table.
+PD_TRIM = {"tt": 7, "ss_hot": 12, "ff_cold": 4}
 PD_VCTRL = {"tt": 0.79, "ss_hot": 0.79, "ff_cold": 0.79}
 # At 5 ps every charge of the model's sweep lies within 0.8 % of a 2.5 ps run at every corner; at
 # 10 ps the small errors at ff_cold are up to 4.6 % off, at 50 ps up to half (comparator notes).

@@ -4,11 +4,11 @@
 module kt_cal_rom #(
     parameter TABLE = "rtl/kt_cal_table.memh"
 ) (
-    input  logic [6:0] count,
+    input  logic [7:0] count,
     output logic [3:0] trim
 );
 
-    logic [3:0] codes [0:127];
+    logic [3:0] codes [0:255];
 
     initial $readmemh(TABLE, codes);
 

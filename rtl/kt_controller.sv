@@ -57,7 +57,7 @@ module kt_controller #(
     localparam logic [7:0] LOSS_CYCLES = 8'd4;
     localparam logic [7:0] DRAIN_CYCLES = 8'd3;
     localparam logic [2:0] MID_BAND = 3'd3;
-    localparam logic [6:0] CAL_LIMIT = 7'd127;
+    localparam logic [7:0] CAL_LIMIT = 8'd255;
 
     // reset synchroniser
     logic reset_gated_clk;
@@ -110,8 +110,8 @@ module kt_controller #(
     );
 
     // sequencer state
-    logic [6:0] cal_count;
-    logic [6:0] cal_count_next;
+    logic [7:0] cal_count;
+    logic [7:0] cal_count_next;
     logic [3:0] cal_trim;
     logic [3:0] trim_next;
     logic       calibrated;
@@ -273,7 +273,7 @@ module kt_controller #(
                         state_next = TRACK;
                     end else begin
                         state_next = CAL;
-                        cal_count_next = 7'd0;
+                        cal_count_next = 8'd0;
                     end
                 end else if ({1'b0, elapsed} + 13'd1 >= {1'b0, lock_limit, 4'd0}) begin
                     if (end_try || sample == CLEAR || sample == BOTH || at_end_band || reverses) begin
@@ -301,7 +301,7 @@ module kt_controller #(
                     else
                         set_cal_fail = 1'b1;
                 end else begin
-                    cal_count_next = cal_count + 7'd1;
+                    cal_count_next = cal_count + 8'd1;
                 end
             end
 
@@ -371,7 +371,7 @@ module kt_controller #(
             sample_seen <= 1'b0;
             last_step <= STEP_NONE;
             end_try <= 1'b0;
-            cal_count <= 7'd0;
+            cal_count <= 8'd0;
             trim <= TRIM_START;
             calibrated <= 1'b0;
             preset <= 1'b1;
@@ -413,7 +413,7 @@ module kt_controller #(
             4'h5: reg_rdata = lock_cycles;
             4'h6: reg_rdata = lock_limit;
             4'h7: reg_rdata = {4'd0, state};
-            4'h8: reg_rdata = {1'b0, cal_count};
+            4'h8: reg_rdata = cal_count;
             default: reg_rdata = 8'd0;
         endcase
     end

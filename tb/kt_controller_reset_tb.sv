@@ -90,11 +90,11 @@ module kt_controller_reset_tb;
         @(negedge clk) rst_n = 1'b1;
         repeat (3) @(posedge clk);
         #1 check_reads("three cycles after release");
-        repeat (400) begin
+        repeat (600) begin
             @(posedge clk);
             #1 check("sequence");
         end
-        check_reads("400 cycles after release");
+        check_reads("600 cycles after release");
 
         count = 0;
         for (int port = 0; port < 10; port++)

@@ -105,7 +105,7 @@ def test_reset_log():
 
 def test_committed_cal_table_reads():
     codes = read_table(CAL_TABLE)
-    assert len(codes) == 128 and all(0 <= code <= 15 for code in codes)
+    assert len(codes) == 256 and all(0 <= code <= 15 for code in codes)
 
 
 def test_misses_list(tmp_path):

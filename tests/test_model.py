@@ -49,8 +49,8 @@ def synthetic(**changes):
         "pdcp": {
             "vctrl_v": 0.85,
             "p8_late_s": late,
-            "trims": [8, 15],
-            "charge_c": [[KPD * e for e in late], [1.3 * KPD * e for e in late]],
+            "trims": [0, 8, 15],
+            "charge_c": [[0.5 * KPD * e for e in late], [KPD * e for e in late], [1.3 * KPD * e for e in late]],
         },
     }
     data.update(changes)
@@ -311,7 +311,10 @@ def test_trim_law_without_a_window_fails(tmp_path):
         model.trim_law(path)
 
 
-def test_unmeasured_code_scales_with_the_window(parameters, monkeypatch):
+def test_unmeasured_code_scales_with_the_window(monkeypatch):
+    data = synthetic()
+    data["pdcp"] = dict(data["pdcp"], trims=[8, 15], charge_c=data["pdcp"]["charge_c"][1:])
+    parameters = model.parameters_from_dict(data)
     monkeypatch.setitem(model._LAW, "law", (10, (2, 4, 8, 0)))
     # codes 8 and 15 are measured; 15 has 1.3 times the gain over 24 units against 10
     p = math.log(1.3) / math.log(24 / 10)

@@ -1,0 +1,38 @@
+import pytest
+
+from kuntap import model_bench
+
+from test_model import CLOOP, synthetic
+
+
+def test_drift_of_a_set_against_itself_is_zero():
+    assert model_bench.drift_pct(synthetic(), synthetic())[0] == 0
+
+
+def test_drift_finds_the_largest_change():
+    fresh = synthetic(c_loop_f=CLOOP * 1.05)
+    fresh["line"]["delay_at_preset_s"][2] *= 1.02
+    drift, where = model_bench.drift_pct(fresh, synthetic())
+    assert drift == pytest.approx(5.0)
+    assert where == "c_loop_f"
+
+
+def test_drift_of_a_missing_entry_fails():
+    fresh = synthetic()
+    del fresh["rail_response"]
+    with pytest.raises(ValueError):
+        model_bench.drift_pct(fresh, synthetic())
+
+
+def test_lock_point_is_the_band_search_of_the_line():
+    band, vctrl = model_bench.lock_point(synthetic())
+    assert band == 3 and vctrl == pytest.approx(0.85, abs=1e-3)
+
+
+def test_ends_are_printed_under_their_own_names():
+    at = {"bandwidth_mhz": 2.0, "overshoot_pct": 0.0, "relock_us": 1.0, "cold_lock_us": 3.0,
+          "loop_factor": 0.2}
+    lines = model_bench.printed({62.5e6: dict(at, bandwidth_mhz=1.9), 75e6: at, 87.5e6: dict(at, loop_factor=0.21)})
+    assert "bandwidth_ref_low_mhz = 1.900" in lines
+    assert "loop_factor_ref_high = 0.210" in lines
+    assert "bandwidth_mhz = 2.000" in lines
