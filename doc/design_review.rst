@@ -335,27 +335,40 @@ step and against a whole-loop run from a preset start.
        carries no gate leakage at 125 C.
      - serious
      - One cap_mim_m3_1 of 80 by 80 um, 12.9 pF at tt, 14.4 pF at ss_hot and 11.5 pF at
-       ff_cold. The spread of the loop factor over corners and references is left to the trim,
-       which is still a table by band (DR-28, open in ``signoff/pending``).
+       ff_cold. The spread of the loop factor over corners and references is left to the trim
+       calibration (DR-28).
      - The model, line and loop benches in CI on the MIM; the planted fault
        ``model_loop_cap_units`` now draws the MIM at twice its side.
    * - DR-28
      - The trim is a table by band, so the loop factor follows whichever band the reference and
        the corner select.
      - serious
-     - Open. With the MIM the model on the parameter sets of 22 December gives 0.119 to 0.516
-       over three corners and three references at the table's codes, 0.141 to 0.267 at 75 MHz. A calibration that counts the
-       cycles a small known current takes to move the locked line to the vunder threshold, which
-       gives C_loop / (K_dl I_cal) at the chip's own corner and reference, is the planned fix.
-     - ``signoff/pending`` (trim-calibration, bandwidth-references, band-agreement).
+     - The trim is a calibration. After the first lock the controller stops the pump, drives
+       about 0.55 uA into vctrl from kt_pdcp (pin cal) and counts reference cycles until vunder;
+       a N is about K_pd ln(1/theta_under)/I_cal at any corner, band or reference, and a
+       count-to-trim table read by the RTL and the model picks the code. The trim spans 3.4 to
+       1 of K_pd (window units and the pump mirror's gain bit). On the committed sets a is 0.161
+       to 0.231 at three corners by three references. The line and loop benches take band and
+       trim from the controller's sequence on the model and fail where their own line takes
+       another band.
+     - Model bench rows of the project's own: loop factor 0.15 to 0.25 and bandwidth 1.5 to
+       4.5 MHz at 62.5, 75 and 87.5 MHz; the cocotb bench's calibration cases, RTL against the
+       model at nine points; the band check in the line and loop benches.
    * - DR-32
      - The model's relock and cold lock follow another sequence than the controller's, without
        the comparator's start-up.
      - moderate
-     - Open.
-     - ``signoff/pending`` (model-controller-sequence).
+     - ``kuntap.calibration.Sequencer`` is the controller's state machine cycle by cycle, with
+       its counts read from the RTL source. The model carries the comparator's measured
+       start-up after power-up and after a standby exit, and the bias block's measured restart,
+       all three measured by the model bench at its corner.
+     - relock_us at 75 MHz and relock_ref_low_us at 62.5 MHz (row of the project's own); the
+       cocotb bench's count and trim against the model's.
    * - DR-33
      - The model is first order, while vbp and vbn follow vctrl about a cycle behind.
      - moderate
-     - Open.
-     - ``signoff/pending`` (model-rail-lag).
+     - A rail bench (``kuntap.rails``) measures the share of a vctrl step that each compared
+       edge sees, 0.29 to 0.46 for the edge in flight and 0.87 to 0.98 for the next, where the
+       model had assumed 0.75 and 1. The model weights the delay at the vctrl of the last four
+       cycles by those shares.
+     - model_agreement at every corner (loop bench).

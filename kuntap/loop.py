@@ -718,7 +718,7 @@ def two_run(args, corner, kit):
     start_error = min(abs(run[0][0]) for run in runs)
     print(f"band = {band}")
     print(f"trim = {trim}")
-    print(f"model_band = {model_band}")
+    print(f"model_band = {start.band}")
     print(f"vctrl_lock_v = {vlock:.4f}")
     print(f"locked = {locked}")
     print(f"start_error_ps = {start_error * 1e12:.2f}")

@@ -69,9 +69,7 @@ it. The loop factor rose at tt and ff_cold and fell at ss_hot, every 75 MHz band
 corner. The static error is read on a step and a step back averaged, where the error has settled,
 and sits near the comparator's offset at each corner. At ff_cold the loop bench's probe of the line
 at v_preset chose band 4 by the controller's search, as the model bench's parameter set does, while
-the model's own cold start accepts band 3 (design review, DR-28). Off 75 MHz the trim table does
-not hold the bandwidth (the loop factor notes and signoff/pending), and the trim calibration that
-should is not built yet.
+the model's own cold start accepts band 3 (design review, DR-28).
 
 The loop bench uses the specification's two-run form, because the whole transistor loop costs
 10 to 35 s of one core a reference cycle on this machine and needs about 116 cycles to settle and

@@ -154,8 +154,7 @@ and 30 fine points in steps of 0.0015 across 8/9 or 8/7. The sweep fails when a 
 outside its fine points, so a threshold is never read at the coarse step. At tt it reads 0.8905
 and 1.1430. The band decks hold three lines (80 mV under v_preset, v_preset and 1.2 V) over five
 periods, and two more points 40 mV either side of v_preset run only for the bands that band
-search would accept at 75 MHz. They give the line gain at the lock point, which the bench prints
-for the pump trim table. The bench prints the wall time of every deck.
+search would accept at 75 MHz. They give the line gain at the lock point, which the bench prints. The bench prints the wall time of every deck.
 
 This is still far from 10 minutes a corner on this machine. At tt (21 Dec 2026, two decks side
 by side, a whole-loop run and other users' simulations beside it, a load of about 10 on 8 cores)

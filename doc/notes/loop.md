@@ -340,9 +340,10 @@ stimulus.
 **Band from the committed parameter set.** The bench used to take its band from the model's band
 search on the committed parameter set, which need not be the band that its own line gives. It now
 runs one line deck of the eight bands at v_preset first and takes the band by the controller's
-search on those delays, with the window thresholds of the committed set, and the trim from the
-trim table. It prints the model's band beside it and flags a difference (the bench does not fail
-on one yet). The model's runs of the bench use the probe's band and trim. At tt the probe read
+search on those delays, with the window thresholds of the committed set. It fails unless that is
+the band of the controller's own sequence on the model (`kuntap.calibration.cold_start`), and it
+takes the trim that the sequence's calibration gives. The model's runs of the bench use the same
+band and trim. At tt the probe read
 v_preset 0.7936 V and band 3 at 12.943 ns (band 2 11.120 ns, band 4 14.710 ns), band 3 again by
 the model, and trim 8. The deck costs about 0.6 core-minutes.
 

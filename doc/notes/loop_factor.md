@@ -1,18 +1,19 @@
 # Loop factor over the corners
 
 The loop factor is a = K_pd K_dl / C_loop at the lock point, and the architecture asks for 0.15 to
-0.25 at every corner at 75 MHz, with the pump trim taken from a table indexed by band only. At 75
-MHz the line locks in band 3 at tt and at ss_hot and in band 4 at ff_cold, so tt and ss_hot share
-one trim code and a must not move by more than 0.25/0.15 = 1.67 between them. With the first
-comparator and a MIM loop capacitor it moved by 2.3, so no table could serve both.
+0.25 at every corner and at 62.5, 75 and 87.5 MHz. The loop capacitor is one cap_mim_m3_1, and the
+pump trim is set by a calibration that the controller runs on the first lock (last sections). On
+the committed parameter sets it holds a within 0.161 to 0.231 at the nine points of three corners
+by three references, where a single code gives 0.096 to 0.406.
 
-For a while we took the corner spread out in two places: the loop capacitor was a thin-oxide
-varactor instead of a MIM, and the comparator's window is an RC time of poly and small MIMs instead
-of a ramp on the beta multiplier's current. Both move with the corner in the direction that makes
-up for the line and the comparator, and together they brought the tt to ss_hot ratio to 1.47. The
-specification names a single cap_mim_m3_1, and the varactor's capacitance moves with vctrl, so the
-loop capacitor is a MIM again (last section). The RC window stays. The sections in between record
-the varactor design and its figures.
+The sections below keep the history. The first comparator and a MIM loop capacitor moved a by 2.3
+between tt and ss_hot in band 3, so no table by band could serve both. For a while we took the
+corner spread out in two places: the loop capacitor was a thin-oxide varactor instead of a MIM, and
+the comparator's window became an RC time of poly and small MIMs instead of a ramp on the beta
+multiplier's current. Both move with the corner in the direction that makes up for the line and the
+comparator, and together they brought the tt to ss_hot ratio to 1.47. The specification names a
+single cap_mim_m3_1, and the varactor's capacitance moves with vctrl, so the loop capacitor is a MIM
+again. The RC window stays.
 
 ## Where the spread came from
 
@@ -213,17 +214,50 @@ The spread comes from three places: the period itself (a is about K_pd S T / C_l
 line's d ln D / dvctrl at lock), the line's S at the corner (2.8 /V at ss_hot against 5.1 at
 ff_cold near D(v_preset) = T), and where the lock point sits in its band.
 
-The fix we plan is a calibration. Once the loop has locked, the controller stops the pump, lets a
-small current I_cal from the comparator's bias (about 1 uA) charge vctrl, and counts the cycles N
-until vunder. N is C_loop ln(1/theta_under) / (S I_cal T), so a N is about K_pd ln(1/theta_under) /
-I_cal, whatever the corner, band or reference. On the varactor parameter sets and a 15 pF loop
-capacitor, a count at 1 uA ran from 21 to 57 while a N stayed within 6.5 to 8.3 (a scratch run of
-the model's line curves, not a bench), so a table from count to trim would hold a within about 12 %
-of its target. The trim would then need about 2.5 to 1 of K_pd, where the window's 7 + trim units
-give 1.85, so the fixed units would drop to three or four. None of this is built yet.
+No table by band can hold that spread, so the trim became a calibration.
+
+## Calibration
+
+Once the loop has locked, the controller stops the pump, turns on I_cal (0.54 uA at tt, 0.59 uA
+at ss_hot, 0.53 uA at ff_cold, from fifteen of kt_pdcp's bias units in series) into vctrl, and
+counts the cycles N until vunder. N is C_loop ln(1/theta_under) / (S I_cal T), with S = d ln D /
+dvctrl, so a N is about K_pd ln(1/theta_under) / I_cal whatever the corner, band or reference.
+A table from count to trim code, `rtl/kt_cal_table.memh`, is read by both the controller and the
+model; the controller notes give the sequence and its timing.
+
+The pump trim spans 3.4 to 1 of K_pd (the comparator notes): t0 to t2 add 2, 4 and 8 unit MIMs to
+thirteen fixed units on the window ramp, and t3 turns on the second output of each pump mirror.
+The model scales the comparator curves measured at codes 0, 8 and 15 by a power law in the
+window's capacitance, with the gain bit apart, reading the units from kt_pdcp as drawn.
+
+`python3 -m kuntap.calibration --write-table` designs the table from the committed sets. It runs
+the controller's sequence on the model at every corner and at eleven references from 62.5 to 87.5
+MHz, forms a N for every code, takes the geometric mean over those 33 points, and gives each count
+the code whose a at that count lies nearest the geometric middle of 0.15 and 0.25 (0.194) in log.
+The table is a design table fixed in the ROM, so it changes only when the sets are measured anew
+and it is generated again.
+
+A count of 127 was not enough: at 82.5 MHz ss_hot locks high in band 3, where the line's gain is
+low, and the count ran out. The count is therefore eight bits, and the highest count on the
+committed sets is 98 at the sign-off references.
+
+On the committed sets of 22 December 2026 (`python3 -m kuntap.calibration`, schematic, commit
+491a00d) the controller's sequence gives:
+
+| reference | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 62.5 MHz | band 4, count 43, trim 4: a = 0.197, 2.19 MHz | band 4, 66, 9: 0.171, 1.87 MHz | band 5, 34, 1: 0.231, 2.63 MHz |
+| 75 MHz | band 3, 55, 7: 0.190, 2.52 MHz | band 3, 84, 12: 0.166, 2.18 MHz | band 4, 44, 4: 0.214, 2.88 MHz |
+| 87.5 MHz | band 3, 74, 10: 0.179, 2.75 MHz | band 2, 98, 14: 0.161, 2.46 MHz | band 3, 52, 7: 0.214, 3.36 MHz |
+
+At a single code (8) the same points give 0.096 to 0.406. What remains is the spread of K_pd /
+I_cal over the corners, from 0.84 to 1.22 of the geometric mean of a N at the nine points, and the trim's steps of 5 to 12 %.
+ss_hot sits low because its K_pd per unit of bias is lowest, and ff_cold high. The calibration
+current follows the beta multiplier, which follows 1/R, while K_pd follows the RC window, so at
+the crossings where the resistors and the temperature pull the bias apart the error grows (the
+crossing corner notes).
 
 ## Not run
 
-The whole line bench, the model bench, the loop bench and the comparator's start, drop and noise
-benches were not run on this netlist, nor the loop at ff_cold. The comparator's transfer at ff_cold
-was run only for errors up to +-100 ps, and no corner was run with mismatch.
+The comparator's start, drop and noise benches were not run on the new trim, and no corner was run
+with mismatch.

@@ -42,12 +42,12 @@ seen part of the change when launch k's P8 arrives, so its P0 edge is early by t
 
 The model's error is T - D_eff, where D_eff of cycle k is the compared interval of the edge
 launched in cycle k. The charge of cycle k - 1 lands while that edge is in flight, so g_0 is the
-model's s (CELL0_SHARE, now 6/8) and g_i for i >= 1 replaces the model's implied 1. In general
+share that edge sees, and
 
     D_eff[k] = D(v[k-n]) + sum over i = 0 .. n-1 of g_i·(D(v[k-i]) - D(v[k-i-1]))
 
-which with g_0 = s and g_1 = ... = g_(n-1) = 1 is the model's present equation. The model should
-take g, not h.
+The model takes g_0 to g_3, not h. It had assumed g_0 = 6/8 for cell 0's share of vctrl and 1
+from the next edge on.
 
 ### Figures
 
@@ -122,8 +122,7 @@ four cycles), then a kick of 1.3 to 1.9 times the settled charge. The gain then 
 its settled value at tt and 14 % at ff_cold near cycle 10 and to 76 % at ss_hot near cycle 12, and
 recovers over the next four or five cycles. After power-up ss_hot is the slow corner, at 65 to
 73 % from cycle 1 to cycle 7.
-The model, which starts the comparator at full gain, therefore relocks faster than the transistors
-would, most of all after a standby exit.
+The model bench measures both lists at its corner, and the model carries them (model notes).
 
 ## Bias restart
 
@@ -138,7 +137,8 @@ commit 84cec38:
 | ss_hot | 145.7 ns | 10.94 uA |
 | ff_cold | 113.2 ns | 9.91 uA |
 
-The model's fixed wait for the bias (0.4 us) is nearly three times the slowest of these.
+The model carries the restart measured at its corner, inside the controller's bias wait of 36
+cycles (0.41 us at 87.5 MHz).
 
 ## Run time
 
