@@ -164,6 +164,36 @@ edge at v_preset and at 1.2 V. The window thresholds read 0.8905 and 1.1415 to 1
 as at the sign-off corners. From vctrl at 0 V with no edge through the line, kt_top shows vover
 in every cycle read (the third on), and vctrl rises by 2.4 to 6.9 mV a cycle, faster where ib_win is larger.
 
+### The calibration
+
+The model bench was run once at each crossing on the netlist of commit 491a00d (22 December 2026,
+schematic, `python3 -m kuntap.model_bench --corner C --crossing`, four corners side by side with
+other benches on the machine). It measures every block that the model reads at the crossing, then
+runs the controller's sequence, calibration included, at 62.5, 75 and 87.5 MHz. A crossing has no
+comparator latency of its own in the rail bench, so it takes that of the sign-off corner with the
+same transistors (ss_hot or ff_cold).
+
+| corner | reference | band | count | trim | loop factor | bandwidth |
+|---|---|---|---|---|---|---|
+| ff_rc_high | 62.5 MHz | 3 | 60 | 8 | 0.234 | 2.66 MHz |
+| ff_rc_high | 75 MHz | 2 | 73 | 10 | 0.234 | 3.20 MHz |
+| ff_rc_high | 87.5 MHz | 1 | 82 | 12 | 0.232 | 3.70 MHz |
+| ss_rc_low | 62.5 MHz | 7 | 35 | 1 | 0.071 | 0.73 MHz |
+| ss_rc_low | 75 MHz | 5 | 42 | 3 | 0.066 | 0.82 MHz |
+| ss_rc_low | 87.5 MHz | 4 | 52 | 7 | 0.063 | 0.90 MHz |
+
+ff_rc_high holds the loop factor in range. ss_rc_low misses by a factor of about three: its bias
+current is 1.4 times that of tt, so I_cal is too, and the count reads short, while K_pd at a
+code is half that of tt (15.1 uA at code 3, 26.9 uA at code 8) because the window is an RC time of
+the low resistor. The table then takes a low code where the loop needs a high one. The relock
+there reads 2.85 us at 75 MHz, over 2 us. A calibration current that follows the window's
+resistor rather than the beta multiplier's would take this out; that is open in signoff/pending.
+
+At ff_hot the bench stopped in the comparator's start-up run: the charge after the standby exit
+had not settled within its last four cycles of 24, so no start-up list and no figures came out.
+At ss_cold it stopped in the line decks, because band 0 passed no edge at v_preset (the band 0
+and 1 readings above). Neither run gave a calibration.
+
 ## Not run
 
 The crossings were run once each, with the following left out.
