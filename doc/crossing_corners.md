@@ -184,7 +184,7 @@ same transistors (ss_hot or ff_cold).
 
 ff_rc_high holds the loop factor in range. ss_rc_low misses by a factor of about three: its bias
 current is 1.4 times that of tt, so I_cal is too, and the count reads short, while K_pd at a
-code is half that of tt (15.1 uA at code 3, 26.9 uA at code 8) because the window is an RC time of
+code is 0.57 of that at tt (26.9 against 46.8 uA at code 8) because the window is an RC time of
 the low resistor. The table then takes a low code where the loop needs a high one. The relock
 there reads 2.85 us at 75 MHz, over 2 us. A calibration current that follows the window's
 resistor rather than the beta multiplier's would take this out; that is open in signoff/pending.
