@@ -32,9 +32,9 @@ P0 rising edge. e > 0 means P8 is late, the line is too long, and the pump must 
 | kt_edge_combiner | `pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 clk600 vdd vss` |
 | kt_output_buffer | `clk600 lane0 lane1 lane2 lane3 vdd vss` |
 | kt_window_gen | `mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 mon8 mon9 ref vctrl v_preset preset ib_win standby vunder vover pwin vdd vss` |
-| kt_pdcp | `mon0 mon8 pwin pump_en t0 t1 t2 t3 ib_pd standby vctrl vdd vss` |
+| kt_pdcp | `mon0 mon8 pwin pump_en cal t0 t1 t2 t3 ib_pd standby vctrl vdd vss` |
 | kt_delay_line | `ref_buf vbn vbp b0 b1 b2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 mon8 mon9 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 vdd vss` |
-| kt_top | `ref_in standby preset pump_en b0 b1 b2 t0 t1 t2 t3 lane0 lane1 lane2 lane3 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vunder vover vdd vss` |
+| kt_top | `ref_in standby preset pump_en cal b0 b1 b2 t0 t1 t2 t3 lane0 lane1 lane2 lane3 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vunder vover vdd vss` |
 
 ## Block targets
 
@@ -84,6 +84,7 @@ identical input loads.
 
 kt_pdcp is the integrating phase comparator and charge pump. A pulse generator drives two matched
 integrators, IntU from P0 and IntD from P8, a comparator reads their peaks on NMOS gates whose
-sources sit at ground, and a current-steering pump with a 4-bit trim (t3 most significant) drives
-vctrl. pump_en low or pwin low keeps the pump off; pwin low also holds the pulse generator cleared.
-mon0 and mon8 see identical input loads.
+sources sit at ground, and a current-steering pump with a 4-bit trim drives vctrl. t0 to t2 add
+window capacitance and t3 doubles the pump mirrors' gain. pump_en low or pwin low keeps the pump
+off; pwin low also holds the pulse generator cleared. cal high drives the calibration current,
+about 0.55 uA, into vctrl. mon0 and mon8 see identical input loads.
