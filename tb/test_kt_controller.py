@@ -287,6 +287,17 @@ async def case(dut, name, body, corner="tt", reference_hz=75e6):
     bench.finish()
 
 
+def register(name, body, corner, reference_hz):
+    """A cocotb test of one case, named after it."""
+
+    async def test(dut):
+        await case(dut, name, body, corner, reference_hz)
+
+    test.__name__ = f"test_{name}".replace(".", "_")
+    test.__qualname__ = test.__name__
+    globals()[test.__name__] = cocotb.test()(test)
+
+
 def register_cold_lock(corner, reference_hz):
     name = cold_case(corner, reference_hz)
 
@@ -302,12 +313,7 @@ def register_cold_lock(corner, reference_hz):
         bench.check("no_lock_lost_or_band_fail", not state["lock_lost"] and not state["band_fail"],
                     str(state))
 
-    async def test(dut):
-        await case(dut, name, body, corner, reference_hz)
-
-    test.__name__ = f"test_{name}".replace(".", "_")
-    test.__qualname__ = test.__name__
-    globals()[test.__name__] = cocotb.test()(test)
+    register(name, body, corner, reference_hz)
 
 
 for corner in CORNERS:
@@ -503,12 +509,7 @@ def register_unreachable(name, corner, reference_hz):
         again = await bench.run(LOCK_CYCLE_LIMIT, until=lambda state: state["band_fail"])
         bench.check("fails_again", again)
 
-    async def test(dut):
-        await case(dut, name, body, corner, reference_hz)
-
-    test.__name__ = f"test_{name}"
-    test.__qualname__ = test.__name__
-    globals()[test.__name__] = cocotb.test()(test)
+    register(name, body, corner, reference_hz)
 
 
 # each at the corner that puts it furthest out of reach: the fast line for the long period
@@ -550,12 +551,7 @@ def register_calibration(corner, reference_hz):
         bench.check("no_cal_fail", not status & 0x8, f"status {status:#04x}")
         await bench.settle_and_check("calibrated")
 
-    async def test(dut):
-        await case(dut, name, body, corner, reference_hz)
-
-    test.__name__ = f"test_{name}".replace(".", "_")
-    test.__qualname__ = test.__name__
-    globals()[test.__name__] = cocotb.test()(test)
+    register(name, body, corner, reference_hz)
 
 
 for corner in CORNERS:
