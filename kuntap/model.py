@@ -323,10 +323,8 @@ def _charge_curve(parameters, trim):
 
 # state: under_q, over_q, valid samples, error, the under sample before under_q, cycles since the
 # bias came back, the comparator's start-up curve (-1 settled, 0 after power-up, 1 after standby)
-# and the cycle on it, whether the comparator was held cleared, then vctrl after each of the last
-# TAPS cycles, newest first
-(UNDER, OVER, VALID, ERROR, UNDER_BEFORE, SINCE_EXIT, START_CURVE, START_CYCLE, CLEARED,
- V) = range(10)
+# and the cycle on it, then vctrl after each of the last TAPS cycles, newest first
+(UNDER, OVER, VALID, ERROR, UNDER_BEFORE, SINCE_EXIT, START_CURVE, START_CYCLE, V) = range(9)
 SETTLED, POWER_UP, STANDBY_EXIT = -1.0, 0.0, 1.0
 # constants of one parameter set, then the weights of the vctrl history
 (C_DEAD, C_LOOP, C_LEAK, C_LEAK_STANDBY, C_SINK, C_SOURCE, C_PRESET, C_TAU, C_UNDER, C_OVER,
@@ -395,7 +393,6 @@ def _cycle(state, constants, xs, ys, ms, scale, errors, charges, up, exit_, peri
         state[SINCE_EXIT] = 0.0
         state[START_CURVE] = STANDBY_EXIT
         state[START_CYCLE] = 0.0
-        state[CLEARED] = 0.0
         return False, False
 
     # Until kt_bias has restarted nothing but leakage acts on vctrl and the window generator
@@ -416,15 +413,15 @@ def _cycle(state, constants, xs, ys, ms, scale, errors, charges, up, exit_, peri
 
     # Pump and recovery follow the samples registered at the start of the cycle. pwin closes on
     # one sample out of the window, and the sink waits for two under samples in a row.
-    # The comparator runs while pwin marks a pair and is held cleared otherwise, so it starts up
-    # again from its cleared state; the standby curve runs from the exit whatever pwin does.
+    # The comparator's start-up list runs from the standby exit, whose run holds the bias return,
+    # or from power-up once the bias is back. A pwin that rises again does not restart it: the
+    # loop bench's short transistor run starts with the window generator's flops cleared and
+    # shows the full gain by its step.
     valid = state[VALID] >= VALID_SAMPLES and bias_up
     paired = valid and state[UNDER] == 0 and state[OVER] == 0 and not np.isinf(delay)
-    if paired and state[CLEARED] != 0 and state[START_CURVE] != STANDBY_EXIT:
-        state[START_CURVE] = POWER_UP
-        state[START_CYCLE] = 0.0
-    state[CLEARED] = 0.0 if paired else 1.0
-    gain = _startup_gain(state, state[START_CURVE], up, exit_)
+    gain = 0.0
+    if bias_up or state[START_CURVE] == STANDBY_EXIT:
+        gain = _startup_gain(state, state[START_CURVE], up, exit_)
     charge = c[C_LEAK] * period
     if paired and pump_en:
         charge += gain * np.interp(error, errors, charges)
@@ -478,16 +475,16 @@ class Loop:
     """The loop cycle by cycle, driven by the controller's pins."""
 
     def __init__(self, parameters, reference_hz=NOMINAL_HZ, vctrl=None, response=None):
-        """vctrl None is power-up: vctrl at 0 V, the bias and the comparator starting as after a
-        standby exit. A given vctrl starts with both settled."""
+        """vctrl None is power-up: vctrl at 0 V, the bias restarting and the comparator following
+        its power-up start-up once the bias is back. A given vctrl starts with both settled."""
         self.parameters = parameters
         self.reference_hz = reference_hz
         self.response = parameters.rail_response if response is None else tuple(response)
         if vctrl is None:
-            start, since, curve = 0.0, 0.0, STANDBY_EXIT
+            start, since, curve = 0.0, 0.0, POWER_UP
         else:
             start, since, curve = float(vctrl), 1e9, SETTLED
-        self._state = np.array([0.0, 0.0, 0.0, np.nan, 0.0, since, curve, 0.0, 0.0] + [start] * TAPS)
+        self._state = np.array([0.0, 0.0, 0.0, np.nan, 0.0, since, curve, 0.0] + [start] * TAPS)
         self._startup = (np.array(parameters.pd_startup_power_up), np.array(parameters.pd_startup_standby))
         self._trim_curves = {}
 

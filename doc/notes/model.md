@@ -29,8 +29,13 @@ g_1 of 0.87 to 0.98, and the model carries g_0 to g_3. The charge of the cycle t
 
 Q_pd is the measured charge a cycle, which acts only while pump_en is high and pwin marks the pair
 as true, that is, while both window flags registered at the start of the cycle are low. s_start is
-the comparator's start-up share: after a standby exit it follows the measured list from the exit
-on, and when pwin rises after the comparator was held cleared, the list measured from power-up.
+the comparator's start-up share: after a standby exit it follows the list measured from the exit
+on, and after power-up the list measured from power-up, from the cycle the bias is back. A pwin
+that rises again does not restart it. A first model that restarted the power-up list there ran
+the comparator at 0.65 of its gain through the loop bench's step at ss_hot and read a time constant
+of 9.9 cycles against the transistors' 4.8 (clean-clone CI run of commit 985fb19), while the
+transistors, whose short run starts with the window generator's flops cleared, showed the full
+gain by the step.
 Q_window is the recovery current of the window generator times T: a sink while vunder is
 registered, a source while vover is registered, and nothing while the preset is closed. Q_cal is
 I_cal·T while cal is high. With the preset closed, vctrl then relaxes toward v_preset as
