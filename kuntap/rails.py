@@ -51,7 +51,7 @@ def schedule(corner, band, stop):
     return lines
 
 
-def deck(corner, kit, band, vctrl, name, latency=None, maxstep=MAXSTEP):
+def deck(corner, kit, band, vctrl, name, latency=None, maxstep=MAXSTEP, charge=PULSE_CHARGE):
     """The line bench's one-line deck with vctrl on the loop capacitor and a bench charge pulse.
 
     The deck first runs up to the P8 edge of PROBE_LAUNCH, places the pulse from it, and then
@@ -84,7 +84,7 @@ def deck(corner, kit, band, vctrl, name, latency=None, maxstep=MAXSTEP):
         raise spice.SimulationError("line deck: no single vctrl source")
     text = text.replace(driven, "bvctrl vctrl_schedule 0 v =")
 
-    amplitude = PULSE_CHARGE / PULSE_WIDTH
+    amplitude = charge / PULSE_WIDTH
     run = "tran 100p $&tstop 0 100p"
     if text.count(run) != 1:
         raise spice.SimulationError("line deck: no single transient")
@@ -191,7 +191,7 @@ def settings(corner, band=None, vctrl=None):
     return band, vctrl
 
 
-def run(corner, band=None, vctrl=None, latency=None, maxstep=MAXSTEP, simulate=True):
+def run(corner, band=None, vctrl=None, latency=None, maxstep=MAXSTEP, simulate=True, charge=PULSE_CHARGE):
     """Shares at a corner, with the deck's wall and processor minutes."""
     band, vctrl = settings(corner, band, vctrl)
     if latency is None:
@@ -200,7 +200,7 @@ def run(corner, band=None, vctrl=None, latency=None, maxstep=MAXSTEP, simulate=T
         latency = LATENCY[corner.name]
     name = f"rails_b{band}_v{round(vctrl * 1000)}_s{maxstep * 1e12:g}"
     kit = spice.kit_cells(line.KIT, corner.workdir / "kit_cells.spice")
-    text = deck(corner, kit, band, vctrl, name, latency, maxstep)
+    text = deck(corner, kit, band, vctrl, name, latency, maxstep, charge)
     started = time.monotonic()
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     if simulate:

@@ -32,9 +32,10 @@ Every figure names its run. "Schematic" means the hand-written transistor netlis
 simulated with junction areas and estimated wire loads; no block is drawn yet. "Model" means the
 reference-cycle model of `kuntap/model.py` on parameters measured from those netlists.
 
-The figures below come from the clean-clone CI run of 22 December 2026 of commit fc8a94f (the
-wider V-to-I stage, the RC-window comparator, one MIM loop capacitor of 80 by 80 um, the window
-generator's two-sample vunder and the delayed bias cut at standby entry), under signoff's own
+The figures below come from the clean-clone CI run of 22 to 23 December 2026 of commit 34d41d7
+(the wider V-to-I stage, the RC-window comparator with its 3.4 to 1 pump trim and calibration
+current, one MIM loop capacitor of 80 by 80 um, the window generator's two-sample vunder, the
+delayed bias cut at standby entry, and the controller's trim calibration), under signoff's own
 header, netlist and simulator settings. Every comparator run steps at 5 ps and the transistor loop
 at 16.5 ps, the steps that the comparator and loop notes show converged.
 
@@ -43,33 +44,36 @@ at 16.5 ps, the steps that the comparator and loop notes show converged.
 | lowest acquirable output | 355.5 MHz | 339.5 MHz | 389.6 MHz | at most 500 MHz | line bench, schematic |
 | highest acquirable output | 1198.9 MHz | 1142.9 MHz | 1287.6 MHz | at least 700 MHz | line bench, schematic |
 | least band overlap | 18.2 % | 20.0 % | 24.9 % | at least 10 % | line bench, schematic |
-| band and trim at 75 MHz | 3, 8 | 3, 8 | 4, 1 | | line and loop benches |
+| band, calibration count and trim at 75 MHz | 3, 55, 7 | 3, 84, 12 | 4, 44, 4 | | model bench; the line and loop benches' own bands agree |
 | K_dl at the lock point | 57.2 ns/V | 38.7 ns/V | 71.0 ns/V | | line bench, schematic |
-| K_pd at the band's trim | 59.7 uA | 54.1 uA | 45.7 uA | about 40 uA (design) | line bench, schematic |
-| comparator offset | 4.7 ps | 6.2 ps | 7.1 ps | | line bench, schematic |
-| comparator latency | 1.61 ns | 1.97 ns | 1.21 ns | 1.5 ns (design) | line bench, schematic |
-| least charge beyond saturation, trims 1 and 8 | 99.3 % | 99.8 % | 99.6 % | at least 80 % (project row) | line bench, schematic |
-| loop factor | 0.267 | 0.141 | 0.266 | 0.15 to 0.25 (design) | model bench, model |
-| bandwidth | 3.74 MHz | 1.82 MHz | 3.73 MHz | 1.5 to 4.5 MHz | model bench, model |
-| overshoot | 0 % | 0 % | 0 % | none | model bench, model |
-| relock from standby | 0.87 us | 1.15 us | 0.93 us | at most 2 us | model bench, model |
-| cold lock | 1.31 us | 1.36 us | 1.32 us | at most 40 us (stretch) | model bench, model |
-| random jitter | 3.71 ps | 3.08 ps | 3.71 ps | at most 8 ps rms | model bench, model estimate |
+| K_pd at the calibrated trim | 42.6 uA | 63.4 uA | 37.1 uA | | line bench, schematic |
+| comparator offset | 5.5 ps | 5.2 ps | 6.6 ps | | line bench, schematic |
+| comparator latency | 1.74 ns | 2.05 ns | 1.32 ns | 1.5 ns (design) | line bench, schematic |
+| least charge beyond saturation, the calibrated codes at three references | 99.8 % | 100.0 % | 99.7 % | at least 80 % (project row) | line bench, schematic |
+| loop factor at 62.5, 75 and 87.5 MHz | 0.197, 0.190, 0.179 | 0.171, 0.166, 0.161 | 0.231, 0.214, 0.214 | 0.15 to 0.25 (project rows) | model bench, model |
+| bandwidth at 62.5 and 87.5 MHz | 2.19, 2.75 MHz | 1.87, 2.46 MHz | 2.63, 3.36 MHz | 1.5 to 4.5 MHz (project rows) | model bench, model |
+| bandwidth | 2.52 MHz | 2.18 MHz | 2.88 MHz | 1.5 to 4.5 MHz | model bench, model |
+| overshoot, at 62.5, 75 and 87.5 MHz | 0 % | 0 % | 0 % | none | model bench, model |
+| relock from standby, 75 and 62.5 MHz | 1.28, 1.36 us | 1.28, 1.65 us | 1.35, 1.65 us | at most 2 us | model bench, model |
+| cold lock, calibration included | 3.00 us | 3.44 us | 3.28 us | at most 40 us (stretch) | model bench, model |
+| random jitter | 3.61 ps | 3.11 ps | 3.65 ps | at most 8 ps rms | model bench, model estimate |
 | locked (two-run form) | 1 | 1 | 1 | 1 | loop bench, model and schematic |
-| static phase error | 4.6 ps | 4.9 ps | 6.8 ps | at most 60 ps (20 ps stretch) | loop bench, schematic |
-| deterministic jitter | 10.7 ps pp | 13.6 ps pp | 13.3 ps pp | at most 120 ps pp | loop bench, schematic |
+| static phase error | 4.9 ps | 2.8 ps | 6.0 ps | at most 60 ps (20 ps stretch) | loop bench, schematic |
+| deterministic jitter | 18.6 ps pp | 19.8 ps pp | 18.2 ps pp | at most 120 ps pp | loop bench, schematic |
 | power in lock | 4.59 mW | 4.57 mW | 5.07 mW | at most 20 mW at tt | loop bench, schematic |
-| time constant after the step, transistors against model | 2.70 against 2.83 cycles (4.7 %) | 5.66 against 6.10 cycles (7.6 %) | 2.55 against 2.85 cycles (11.8 %) | within 20 % | loop bench, schematic and model |
+| time constant after the step, transistors against model | 4.17 against 4.13 cycles (0.8 %) | 4.83 against 5.03 cycles (4.0 %) | 3.24 against 3.52 cycles (8.5 %) | within 20 % | loop bench, schematic and model |
 | committed parameter sets against this run | 0.00 % | 0.00 % | 0.00 % | within 10 % (project row) | model bench |
 
-The loop capacitor is one cap_mim_m3_1 (12.9 pF at tt, 14.4 pF at ss_hot, 11.5 pF at ff_cold),
-where the run of 76ed1c8 had seventeen varactors. The line and comparator figures are unchanged by
-it. The loop factor rose at tt and ff_cold and fell at ss_hot, every 75 MHz bandwidth stays inside
-1.5 to 4.5 MHz, and the time constants of the transistors and the model agree within 12 % at every
-corner. The static error is read on a step and a step back averaged, where the error has settled,
-and sits near the comparator's offset at each corner. At ff_cold the loop bench's probe of the line
-at v_preset chose band 4 by the controller's search, as the model bench's parameter set does, while
-the model's own cold start accepts band 3 (design review, DR-28).
+The trim is a calibration. After the first lock the controller stops the pump, lets about 0.55 uA
+into vctrl from kt_pdcp and counts reference cycles until vunder; a table from count to trim code,
+which the RTL and the model both read, picks the code (the loop factor and controller notes). The
+model now carries the rails' lag behind vctrl, measured by a block bench at each corner, and the
+comparator's start-up and the bias restart, and it runs the controller's own sequence with the
+counts read from the RTL. The line and loop benches fail unless their own line takes the band of
+that sequence. The deterministic jitter rose from 11 to 14 ps to 18 to 20 ps against the run of
+fc8a94f; it was not traced. The calibration was also run once at the four crossing corners
+(doc/crossing_corners.md): it holds the loop factor at ff_rc_high but not at ss_rc_low, and the
+runs at ff_hot and ss_cold stopped early, which signoff/pending records.
 
 The loop bench uses the specification's two-run form, because the whole transistor loop costs
 10 to 35 s of one core a reference cycle on this machine and needs about 116 cycles to settle and
@@ -139,20 +143,23 @@ the model bench, which run two at a time because at the comparator's 5 ps step t
 longest decks of their benches. Each deck holds one copy of its circuit and steps it through its
 operating points in one run, because a run of the kit's models spends 7 to 90 s on parsing before
 its first time point. The minutes below are each bench's own wall time, and its simulator core
-time, in the clean-clone CI run of 22 December 2026 (commit fc8a94f) on eight cores, with nothing
-else on the machine. The whole `.ci/run` took 27 minutes. The benches took about 124
-core-minutes of simulator time, and the planted model fault's rerun comes on top of that.
+time, in the clean-clone CI run of 22 to 23 December 2026 (commit 34d41d7) on eight cores, with
+nothing else on the machine. signoff ran the ten jobs of the benches eight at a time, so its spec
+check took 35.5 minutes, and the planted fault's rerun of the model bench came after it. The
+benches took about 189 core-minutes of simulator time, and the fault's rerun about 74 more.
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| line (band table, thresholds, comparator transfers at trims 1 and 8) | 10.8 min, 13.1 core | 10.2 min, 12.0 core | 13.2 min, 15.4 core |
-| model (block measurements, model, noise estimate) | 10.6 min, 12.5 core | 9.7 min, 11.4 core | 9.3 min, 14.5 core |
-| loop (band probe, lock probe, short transistor run) | 16.2 min, 13.6 core | 18.2 min, 15.6 core | 18.3 min, 15.6 core |
+| line (band table, thresholds, comparator transfers at the three calibrated codes) | 19.7 min, 21.4 core | 19.4 min, 20.6 core | 22.5 min, 24.2 core |
+| model (block measurements with the rails and the comparator's start-up, model, noise estimate) | 20.6 min, 24.9 core | 19.0 min, 23.0 core | 16.4 min, 26.2 core |
+| loop (band probe, lock probe, short transistor run) | 20.5 min, 15.7 core | 19.8 min, 15.3 core | 22.7 min, 17.8 core |
 | logic (reset test and cocotb bench, no corner) | under 1 min | | |
 
 The planted loop-capacitor fault (`tests/faults/model_loop_cap_units.patch`) is in CI: signoff
-reruns the model bench at every corner after all other benches. In the run of fc8a94f, with the MIM drawn at twice its side, the rerun read 0.43 to
-0.83 MHz of bandwidth against the 1.5 MHz minimum.
+reruns the model bench at every corner after all other benches. With the MIM drawn at twice its
+side the calibration takes the top code at tt and ff_cold and runs out at ss_hot; the model on the
+committed sets with C_loop four times larger gives 1.16, 0.35 and 1.58 MHz at 75 MHz, so the row
+fails at tt and ss_hot.
 The random-jitter estimate stays in the model bench, because the locked rows name both the
 bandwidth and the random jitter as the model bench's figures, so the rerun carries it too.
 `signoff/pending` records the run time against CI's aims.
