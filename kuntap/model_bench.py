@@ -26,7 +26,7 @@ STARTUP_TRIM = 8
 # a crossing corner takes the comparator latency of the sign-off corner of its transistors
 SIMILAR = {"ss_cold": "ss_hot", "ss_rc_low": "ss_hot", "ff_hot": "ff_cold", "ff_rc_high": "ff_cold"}
 WORKERS = blocks.WORKERS
-RAIL_STEP_V = 3e-3
+RAIL_STEP_V = 2.5e-3
 # compared shares the model carries: from the fourth launch on they lie within 1 % of 1
 RAIL_SHARES = 4
 
@@ -141,8 +141,9 @@ def measure_corner(corner_name, log, simulate=True):
     # rails and start-up at the 75 MHz lock point
     band, vlock = lock_point(data)
     latency = rails.LATENCY.get(corner.name, rails.LATENCY[SIMILAR.get(corner.name, corner.name)])
-    # the bench pulse moves vctrl by the same few millivolts whatever loop capacitor is drawn
-    charge = RAIL_STEP_V * data["c_loop_f"]
+    # The bench pulse grows with a loop capacitor larger than designed, so that it still moves
+    # vctrl by a few millivolts; at the designed size it stays at the rail bench's own charge.
+    charge = max(rails.PULSE_CHARGE, RAIL_STEP_V * data["c_loop_f"])
     response = rails.run(corner, band, round(vlock, 3), latency, simulate=simulate, charge=charge)
     shares = [float(g) for g in response["compared_shares"][:RAIL_SHARES]]
     log(f"rail response at band {band}, {vlock:.3f} V: " + " ".join(f"{g:.3f}" for g in shares)
