@@ -2,10 +2,12 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CORNER ?= tt
+REFERENCE ?= 75e6
+CYCLES ?= 60
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: setup loop loop-full loop-timing line curves model parameters logic test signoff plots clean
+.PHONY: setup loop loop-reference loop-preset loop-full loop-timing line curves model parameters logic test signoff plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -13,6 +15,17 @@ setup:
 # closed loop at one corner in the two-run form: settling on the model, a short transistor run
 loop: setup
 	$(PYTHON) -m kuntap.loop --corner $(CORNER)
+
+# the two-run form at another reference, with the band and trim of the controller's sequence there:
+# make loop-reference CORNER=ff_cold REFERENCE=62.5e6 (outside CI, 40 to 60 core-minutes)
+loop-reference: setup
+	$(PYTHON) -m kuntap.loop --corner $(CORNER) --reference $(REFERENCE)
+
+# the whole transistor loop from vctrl at 0 V through the preset, band and trim from the controller's
+# sequence on the model; a crossing corner names its set: PARAMETERS=build/run/model/ff_hot/parameters.json
+loop-preset: setup
+	$(PYTHON) -m kuntap.loop --corner $(CORNER) --reference $(REFERENCE) --preset-start \
+	  --cycles $(CYCLES) $(if $(PARAMETERS),--parameters $(PARAMETERS))
 
 # the whole transistor loop from a preset start and two period steps, about an hour a corner
 loop-full: setup

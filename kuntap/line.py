@@ -7,7 +7,7 @@ import time
 
 import numpy as np
 
-from . import bands, measure, spice
+from . import bands, calibration, measure, model, spice
 from .stimulus import clock_pwl
 from .waves import read_wrdata
 
@@ -714,8 +714,6 @@ def main(argv=None):
     # The band that band search takes from this run's line must be the one that the controller's
     # own sequence takes on the model's committed set, at every reference, and the comparator is
     # measured at the codes that the calibration gives there.
-    from . import calibration, model
-
     parameters = model.load_parameters(corner.name)
     at_preset = [np.interp(v_preset, *table[b][:2]) for b in range(8)]
     codes = {}

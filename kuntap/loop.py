@@ -1,18 +1,22 @@
 """Closed-loop bench: the whole transistor loop from a preset start, then two period steps."""
 
 import argparse
+import json
 import math
 import resource
 import shutil
 import sys
 import time
+from pathlib import Path
 
 import numpy as np
 
-from . import bands, line, measure, spice
+from . import bands, calibration, line, measure, model, spice
 from .waves import read_wrdata
 
 NOMINAL_PERIOD = 1 / 75e6
+# the specification's range of the reference
+REFERENCE_HZ = (62.5e6, 87.5e6)
 STEP = 0.005
 
 # reference cycles of each segment at most: settle from the start error, +0.5 %, back by -0.5 %
@@ -33,12 +37,12 @@ BENCH_CELLS = ["sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__clkbuf_4", "sky130
                "sky130_fd_sc_hd__inv_2"]
 
 
-def reference_edges(segments, first=2e-9):
-    """Rising-edge times and periods of the stepped reference."""
+def reference_edges(segments, first=2e-9, nominal=NOMINAL_PERIOD):
+    """Rising-edge times and periods of the reference, each segment's period a scale of nominal."""
     rises, periods = [], []
     t = first
     for scale, cycles in segments:
-        period = NOMINAL_PERIOD * scale
+        period = nominal * scale
         for _ in range(cycles):
             rises.append(t)
             periods.append(period)
@@ -128,9 +132,9 @@ def settle_cycles(error, factor):
     return math.ceil(slew + decay)
 
 
-def segment_plan(factor):
+def segment_plan(factor, period=NOMINAL_PERIOD):
     """Segments no longer than SEGMENTS, each long enough to settle before its lock window."""
-    errors = [START_SETTLE_ERROR, STEP * NOMINAL_PERIOD, STEP * NOMINAL_PERIOD]
+    errors = [START_SETTLE_ERROR, STEP * period, STEP * period]
     return [(scale, min(cycles, settle_cycles(error, factor) + LOCK_CYCLES))
             for (scale, cycles), error in zip(SEGMENTS, errors)]
 
@@ -166,7 +170,7 @@ def analyse(data, rises, periods, vdd, segments):
     t = data["time"]
     p0 = measure.crossings(t, data["v(xtop.mon0)"], vdd / 2)
     p8 = measure.crossings(t, data["v(xtop.mon8)"], vdd / 2)
-    pair_times, errors = measure.pair_errors(p0, p8, NOMINAL_PERIOD)
+    pair_times, errors = measure.pair_errors(p0, p8, periods[0])
 
     # the first pair that the comparator acts on: pwin is high over it
     compared = np.interp(pair_times, t, data["v(xtop.pwin)"]) > vdd / 2
@@ -228,22 +232,22 @@ BENCH = spice.ROOT / "benches" / "loop"
 START_PROBE = [0.8, 0.9, 1.0]
 
 
-def lock_point(corner, kit, band, estimate, name="lock_probe"):
-    """vctrl where the open line's delay equals the nominal period, from a fine probe around estimate."""
+def lock_point(corner, kit, band, estimate, name="lock_probe", period=NOMINAL_PERIOD):
+    """vctrl where the open line's delay equals the period, from a fine probe around estimate."""
     voltages = [round(estimate + offset, 4) for offset in PROBE_OFFSETS]
     delays, measured = line.line_delays(corner, kit, band, voltages, name=name)
     if not measured.all():
         raise spice.SimulationError(f"lock probe: no edge through the line at {voltages}")
     if not np.all(np.diff(delays) < 0):
         raise spice.SimulationError(f"lock probe: delay not falling with vctrl: {delays}")
-    if not delays[-1] <= NOMINAL_PERIOD <= delays[0]:
+    if not delays[-1] <= period <= delays[0]:
         raise spice.SimulationError(
             f"lock probe: band {band} spans {delays[-1] * 1e9:.3f} to {delays[0] * 1e9:.3f} ns "
             f"around {estimate:.3f} V, not the period"
         )
     # log delay is close to linear in vctrl over 60 mV
-    vlock = float(np.interp(math.log(NOMINAL_PERIOD), np.log(delays[::-1]), np.array(voltages)[::-1]))
-    gain = line_gain(dict(zip(voltages, delays)), NOMINAL_PERIOD)
+    vlock = float(np.interp(math.log(period), np.log(delays[::-1]), np.array(voltages)[::-1]))
+    gain = line_gain(dict(zip(voltages, delays)), period)
     return vlock, gain
 
 
@@ -274,9 +278,9 @@ def probe_vctrl(probe, delay):
     raise ValueError(f"delay {delay * 1e9:.3f} ns outside the probe")
 
 
-def start_point(corner, kit, band, ratio):
+def start_point(corner, kit, band, ratio, period=NOMINAL_PERIOD):
     """vctrl where the open line's delay is ratio times the period: a coarse probe, then a fine one."""
-    target = ratio * NOMINAL_PERIOD
+    target = ratio * period
     coarse, measured = line.line_delays(corner, kit, band, START_PROBE, name="start_probe")
     if not measured.all():
         raise spice.SimulationError(f"start probe: no edge through the line at {START_PROBE}")
@@ -338,7 +342,7 @@ def analyse_short(data, rises, periods, vdd, segments, closed):
     t = data["time"]
     p0 = measure.crossings(t, data["v(xtop.mon0)"], vdd / 2)
     p8 = measure.crossings(t, data["v(xtop.mon8)"], vdd / 2)
-    pair_times, errors = measure.pair_errors(p0, p8, NOMINAL_PERIOD)
+    pair_times, errors = measure.pair_errors(p0, p8, periods[0])
 
     # segment bounds by reference edge
     up_index = segments[0][1]
@@ -361,7 +365,7 @@ def analyse_short(data, rises, periods, vdd, segments, closed):
     count_ok = measure.lane_edges_ok(lanes, window, 8 * (len(rises) - up_index)) and bool(compared.all())
 
     # the open loop before the pump comes on
-    held = (pair_times > closed - 2 * NOMINAL_PERIOD) & (pair_times < closed)
+    held = (pair_times > closed - 2 * periods[0]) & (pair_times < closed)
     hold_error = float(np.mean(errors[held])) if held.any() else float("nan")
     hold_under = bool((data["v(vunder)"][t < window[0]] > vdd / 2).any())
     hold_over = bool((data["v(vover)"][t < window[0]] > vdd / 2).any())
@@ -403,22 +407,23 @@ def full_run(args, corner, kit):
     """The whole transistor loop from a preset start, then two period steps (make loop-full)."""
     band = args.band if args.band is not None else 3
     started = time.monotonic()
+    period = 1 / args.reference
 
     # start with P8 early: the line short by more than the 500 ps the row asks
     segments = SEGMENTS
     if args.vstart is None:
-        vstart, probe = choose_start(corner, band, kit, NOMINAL_PERIOD - START_ERROR_TARGET)
+        vstart, probe = choose_start(corner, band, kit, period - START_ERROR_TARGET)
         for v, d in probe.items():
             print(f"line probe: band {band} vctrl {v:.2f} V delay {d*1e9:.4f} ns")
-        factor = KPD_OVER_CLOOP * line_gain(probe, NOMINAL_PERIOD)
-        segments = segment_plan(factor)
+        factor = KPD_OVER_CLOOP * line_gain(probe, period)
+        segments = segment_plan(factor, period)
         print(f"loop factor from the probe: {factor:.3f}, segments of "
               + ", ".join(str(cycles) for _, cycles in segments) + " cycles")
     else:
         vstart = args.vstart
     if args.timing:
         segments = [(1.0, args.timing)]
-    rises, periods, stop = reference_edges(segments)
+    rises, periods, stop = reference_edges(segments, nominal=period)
     controls = control_pins(band, args.trim)
     place_bench(corner)
     (corner.workdir / "stimulus.spice").write_text(
@@ -521,13 +526,15 @@ def core_seconds():
 def short_run(args, corner, kit, segments=SHORT_SEGMENTS):
     """The transistor half of the two-run form: start at the probed lock point, step the period."""
     band = args.band if args.band is not None else 3
+    period = 1 / args.reference
     spent = core_seconds()
-    vlock, gain = lock_point(corner, kit, band, args.vstart if args.vstart is not None else 0.85)
+    vlock, gain = lock_point(corner, kit, band, args.vstart if args.vstart is not None else 0.85,
+                             period=period)
     probe_seconds = core_seconds() - spent
     print(f"lock probe: band {band} vctrl {vlock:.4f} V, K_dl {gain * 1e9:.1f} ns/V")
 
     # pump on in the middle of a cycle, away from the compared edges
-    rises, periods, stop = reference_edges(segments)
+    rises, periods, stop = reference_edges(segments, nominal=period)
     closed = rises[HOLD_OPEN] + periods[HOLD_OPEN] / 2
     controls = control_pins(band, args.trim)
     place_bench(corner)
@@ -547,15 +554,15 @@ def short_run(args, corner, kit, segments=SHORT_SEGMENTS):
 MODEL_SEGMENTS = [(1.0, 200), (None, 100)]
 
 
-def settling_run(model, parameters, band, trim, late):
+def settling_run(parameters, band, trim, late, period=NOMINAL_PERIOD):
     """Errors (T - D) and flags of one model run, with the start and step segments' bounds."""
     sign = -1 if late else 1
-    start = model.lock_vctrl(parameters, band, NOMINAL_PERIOD - sign * START_ERROR_TARGET)
-    loop_model = model.Loop(parameters, 1 / NOMINAL_PERIOD, vctrl=start)
+    start = model.lock_vctrl(parameters, band, period - sign * START_ERROR_TARGET)
+    loop_model = model.Loop(parameters, 1 / period, vctrl=start)
     errors, under, over, bounds = [], [], [], []
     for scale, cycles in MODEL_SEGMENTS:
         scale = scale if scale is not None else 1 + sign * STEP
-        loop_model.reference_hz = 1 / (NOMINAL_PERIOD * scale)
+        loop_model.reference_hz = 1 / (period * scale)
         first = len(errors)
         for _ in range(cycles):
             flags = loop_model.cycle(band, trim, False, True, False)
@@ -566,7 +573,7 @@ def settling_run(model, parameters, band, trim, late):
     return np.array(errors), np.array(under), np.array(over), bounds
 
 
-def judge_settling(errors, under, over, bounds, lanes_ok):
+def judge_settling(errors, under, over, bounds, lanes_ok, period=NOMINAL_PERIOD):
     """Lock decision of each segment against its own starting error.
 
     A step segment is judged by the change of its error from the mean that the segment before it
@@ -575,28 +582,27 @@ def judge_settling(errors, under, over, bounds, lanes_ok):
     decisions = []
     reference = 0.0
     for index, (first, last) in enumerate(bounds):
-        own_start = errors[first] if index == 0 else STEP * NOMINAL_PERIOD
+        own_start = errors[first] if index == 0 else STEP * period
         window = slice(last - LOCK_CYCLES, last)
         decisions.append(measure.lock_decision(
-            np.arange(first, last)[-LOCK_CYCLES:] * NOMINAL_PERIOD, errors[window] - reference,
+            np.arange(first, last)[-LOCK_CYCLES:] * period, errors[window] - reference,
             own_start, under[window], over[window], lanes_ok, cycles=LOCK_CYCLES))
         reference = float(np.mean(errors[window]))
     return decisions
 
 
-def model_short_errors(model, parameters, band, trim, segments):
+def model_short_errors(parameters, band, trim, segments, period=NOMINAL_PERIOD):
     """Errors of the model on the short run's own stimulus, in the transistors' sign (P8 late positive).
 
     The model starts at its own lock point, holds the pump off for HOLD_OPEN cycles, runs closed
     for the rest of the hold and then sees the stepped period. Returns the errors of the stepped
     cycles, which pair one for one with the transistors' stepped pairs.
     """
-    loop_model = model.Loop(parameters, 1 / NOMINAL_PERIOD,
-                            vctrl=model.lock_vctrl(parameters, band, NOMINAL_PERIOD))
+    loop_model = model.Loop(parameters, 1 / period, vctrl=model.lock_vctrl(parameters, band, period))
     errors = []
     cycle = 0
     for scale, cycles in segments:
-        loop_model.reference_hz = 1 / (NOMINAL_PERIOD * scale)
+        loop_model.reference_hz = 1 / (period * scale)
         for _ in range(cycles):
             loop_model.cycle(band, trim, False, cycle >= HOLD_OPEN, False)
             errors.append(-loop_model.error_s)
@@ -604,7 +610,7 @@ def model_short_errors(model, parameters, band, trim, segments):
     return np.array(errors[segments[0][1]:])
 
 
-def probe_band(corner, kit, theta_under, theta_over, name="band_probe"):
+def probe_band(corner, kit, theta_under, theta_over, name="band_probe", period=NOMINAL_PERIOD):
     """Band that the controller's search takes from this run's own line at v_preset.
 
     Returns the band, the delay of every band at v_preset and v_preset.
@@ -617,7 +623,7 @@ def probe_band(corner, kit, theta_under, theta_over, name="band_probe"):
     if missed:
         raise spice.SimulationError(f"band probe: no whole edge through bands {missed} at v_preset")
     delays = [delay for _, delay, _, _ in results]
-    return bands.search_band(delays, NOMINAL_PERIOD, theta_under, theta_over), delays, v_preset
+    return bands.search_band(delays, period, theta_under, theta_over), delays, v_preset
 
 
 def step_line(name, errors, record):
@@ -630,21 +636,34 @@ def time_constant(ratio):
     return measure.cycles_constant(ratio) if np.isfinite(ratio) else None
 
 
+def model_parameters(args, corner):
+    """The model's parameter set: the corner's committed one, or the file given for a crossing."""
+    if args.parameters is None:
+        return model.load_parameters(corner.name)
+    try:
+        data = json.loads(Path(args.parameters).read_text())
+    except (OSError, json.JSONDecodeError, UnicodeDecodeError) as failure:
+        raise ValueError(f"parameter set {args.parameters}: {failure}") from None
+    if data.get("corner", corner.name) != corner.name:
+        raise ValueError(f"parameter set {args.parameters} is of corner {data['corner']}, not {corner.name}")
+    return model.parameters_from_dict(data, corner.name)
+
+
 def two_run(args, corner, kit):
     """Settling on the model with this corner's parameter set, then the short transistor run."""
-    from . import calibration, model
-
     # The model runs on this corner's committed parameter set: the model bench of the same run
     # measures the blocks afresh and holds that set to 10 %, and measuring them twice would
     # double the bench's time.
     started = time.monotonic()
     spent = core_seconds()
-    parameters = model.load_parameters(corner.name)
+    parameters = model_parameters(args, corner)
+    period = 1 / args.reference
 
     # band and trim that the controller's sequence takes on the model, and the band of this run's
     # own line by the same search, which must agree
-    start = calibration.cold_start(parameters, 1 / NOMINAL_PERIOD)
-    probed, delays, v_preset = probe_band(corner, kit, parameters.theta_under, parameters.theta_over)
+    start = calibration.cold_start(parameters, args.reference)
+    probed, delays, v_preset = probe_band(corner, kit, parameters.theta_under, parameters.theta_over,
+                                          period=period)
     print(f"band probe: v_preset {v_preset:.4f} V, " + ", ".join(
         f"band {b} {d * 1e9:.3f} ns" for b, d in enumerate(delays)))
     print(f"band probe: band {probed}; the model's cold start: band {start.band}, count "
@@ -657,12 +676,12 @@ def two_run(args, corner, kit):
         print(f"band {band} as asked, in place of the probe's band {probed}")
     trim = start.trim
     args.band, args.trim = band, trim
-    estimate = model.lock_vctrl(parameters, band, NOMINAL_PERIOD)
+    estimate = model.lock_vctrl(parameters, band, period)
     probe_seconds = core_seconds() - spent
 
     # transistors: started at the probed lock point, a period step and the step back
     args.vstart = estimate
-    segments = short_segments(model.step_time_constant(parameters, band, trim))
+    segments = short_segments(model.step_time_constant(parameters, band, trim, reference_hz=args.reference))
     print(f"short transistor run: {segments[0][1]} cycles, then {segments[1][1]} after the step "
           f"and {segments[2][1]} after the step back")
     band, vlock, gain, short = short_run(args, corner, kit, segments)
@@ -671,10 +690,10 @@ def two_run(args, corner, kit):
                      and short["right_share"] == 1.0 and abs(short["final"]) < measure.LOCK_ERROR_MAX)
 
     # model: the two settling runs
-    runs = [settling_run(model, parameters, band, trim, late) for late in (False, True)]
-    decisions = [judge_settling(*run, short["count_ok"]) for run in runs]
+    runs = [settling_run(parameters, band, trim, late, period) for late in (False, True)]
+    decisions = [judge_settling(*run, short["count_ok"], period=period) for run in runs]
     # the model on the same stimulus, its errors at the same pairs, with the same fit
-    model_all = model_short_errors(model, parameters, band, trim, segments)
+    model_all = model_short_errors(parameters, band, trim, segments, period)
     model_up = model_all[:segments[1][1]][:len(short["step_errors"])]
     model_down = model_all[segments[1][1]:][:len(short["back_errors"])]
     model_records = [step_figures(model_up), step_figures(model_down)]
@@ -716,6 +735,7 @@ def two_run(args, corner, kit):
 
     locked = int(transistor_ok and all(d.locked for run in decisions for d in run))
     start_error = min(abs(run[0][0]) for run in runs)
+    print(f"reference_mhz = {args.reference / 1e6:g}")
     print(f"band = {band}")
     print(f"trim = {trim}")
     print(f"model_band = {start.band}")
@@ -870,7 +890,7 @@ def final_figures(errors, count=FINAL_CYCLES):
 
 
 def analyse_start(data, start, rises, periods, vdd, vstart):
-    """Start checks, compared pairs and flags of a run from an empty line."""
+    """Start checks, compared pairs and flags of a run from an empty line; the first period is the nominal one."""
     t = data["time"]
     level = vdd / 2
 
@@ -892,7 +912,7 @@ def analyse_start(data, start, rises, periods, vdd, vstart):
     p8 = measure.crossings(t, data["v(xtop.mon8)"], level)
     up = latch_intervals(t, data["v(xtop.xpdcp.hold0)"], level)
     down = latch_intervals(t, data["v(xtop.xpdcp.hold8)"], level)
-    times, errors, wrong = compared_pairs(up, down, p0, p8, NOMINAL_PERIOD)
+    times, errors, wrong = compared_pairs(up, down, p0, p8, periods[0])
     cycles = cycle_index(times, rises)
     flags = {name: flags_per_cycle(t, data[node], rises, periods, level)
              for name, node in [("vunder", "v(vunder)"), ("vover", "v(vover)"), ("pwin", "v(xtop.pwin)")]}
@@ -920,16 +940,17 @@ def first_steady(errors, count=LOCK_CYCLES, wander=measure.LOCK_WANDER_MAX):
     return None
 
 
-def preset_band(corner, kit):
+def preset_band(args, corner, kit):
     """Band by the controller's search on this run's own line and the calibrated trim of the
     controller's sequence on the model, as the loop bench takes them."""
-    from . import calibration, model
-
-    parameters = model.load_parameters(corner.name)
-    band, delays, v_preset = probe_band(corner, kit, parameters.theta_under, parameters.theta_over)
+    parameters = model_parameters(args, corner)
+    band, delays, v_preset = probe_band(corner, kit, parameters.theta_under, parameters.theta_over,
+                                        period=1 / args.reference)
     print(f"band probe: v_preset {v_preset:.4f} V, " + ", ".join(
         f"band {b} {d * 1e9:.3f} ns" for b, d in enumerate(delays)))
-    start = calibration.cold_start(parameters, 1 / NOMINAL_PERIOD)
+    start = calibration.cold_start(parameters, args.reference)
+    print(f"band probe: band {band}; the model's cold start: band {start.band}, count "
+          f"{start.count}, trim {start.trim}, a = {start.loop_factor:.3f}")
     if band != start.band:
         raise spice.SimulationError(f"this run's line takes band {band} and the controller's "
                                     f"sequence on the model band {start.band}")
@@ -944,22 +965,23 @@ def start_run(args, corner, kit):
     released = None
     if args.preset_start:
         if args.band is None:
-            args.band, args.trim = preset_band(corner, kit)
+            args.band, args.trim = preset_band(args, corner, kit)
         args.vstart, released = 0.0, PRESET_TIME
     band = args.band if args.band is not None else 3
     cycles = args.timing or args.cycles
     most = PRESET_CYCLES_MAX if args.preset_start else START_CYCLES_MAX
     if not 0 < cycles <= most:
         raise ValueError(f"{cycles} cycles: a start run takes 1 to {most}")
+    period = 1 / args.reference
     if args.vstart is None:
-        vstart, coarse, fine = start_point(corner, kit, band, args.start_ratio)
+        vstart, coarse, fine = start_point(corner, kit, band, args.start_ratio, period)
         for name, probe in [("coarse", coarse), ("fine", fine)]:
             print(f"start probe, {name}: " + ", ".join(f"{v:.4f} V {d * 1e9:.4f} ns" for v, d in probe.items()))
         print(f"start: D = {args.start_ratio:.4f} T at vctrl {vstart:.4f} V (band {band})")
     else:
         vstart = args.vstart
 
-    rises, periods, stop = reference_edges([(1.0, cycles)])
+    rises, periods, stop = reference_edges([(1.0, cycles)], nominal=period)
     controls = control_pins(band, args.trim)
     place_bench(corner)
     (corner.workdir / "stimulus.spice").write_text(
@@ -1004,6 +1026,7 @@ def start_run(args, corner, kit):
             mean, wander = final_figures(result["errors"][closed], LOCK_CYCLES)
             print(f"lock_error_ps = {mean * 1e12:.2f}")
             print(f"lock_wander_ps = {wander * 1e12:.2f}")
+    print(f"reference_mhz = {args.reference / 1e6:g}")
     print(f"band = {band}")
     print(f"trim = {args.trim}")
     print(f"vctrl_start_v = {vstart:.4f}")
@@ -1041,10 +1064,17 @@ def main(argv=None):
                         help="one segment from an empty line at this D/T, vctrl from the line probe")
     parser.add_argument("--cycles", type=int, default=None,
                         help="one segment of this many reference cycles from an empty line (--timing times one)")
+    parser.add_argument("--reference", type=float, default=1 / NOMINAL_PERIOD, metavar="HZ",
+                        help="reference frequency of the run, 62.5e6 to 87.5e6 (default 75e6)")
+    parser.add_argument("--parameters", default=None, metavar="FILE",
+                        help="the model's parameter set for a crossing corner with no committed "
+                             "set, as the model bench writes it (build/run/model/CORNER/parameters.json)")
     parser.add_argument("--preset-start", action="store_true",
                         help="one segment from vctrl at 0 V through 0.4 us of preset, band and trim "
                              "from the line probe; with --cycles or --timing")
     args = parser.parse_args(argv)
+    if not REFERENCE_HZ[0] <= args.reference <= REFERENCE_HZ[1]:
+        parser.error(f"reference {args.reference:g} Hz outside 62.5 to 87.5 MHz")
 
     start = args.start_ratio is not None or args.cycles is not None or args.preset_start
     if start:
@@ -1058,9 +1088,11 @@ def main(argv=None):
         bench += "_timing" if args.timing else ""
     else:
         bench = "loop_timing" if args.timing else ("loop_full" if args.full else "loop")
-    # a run at another step gets its own folder, so that the two can run side by side
+    # a run at another step or reference gets its own folder, so that runs can go side by side
     if args.maxstep != parser.get_default("maxstep"):
         bench += f"_{args.maxstep * 1e12:g}ps"
+    if args.reference != parser.get_default("reference"):
+        bench += f"_{args.reference / 1e6:g}mhz"
     corner = spice.corner_from_environment(bench, args.corner)
     kit = spice.kit_cells(BENCH_CELLS, corner.workdir / "kit_cells.spice")
     if start:

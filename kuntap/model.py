@@ -594,7 +594,7 @@ def step_response(parameters, band, trim, response=None, before=400, after=400, 
     return settle(parameters, band, trim, lock_vctrl(parameters, band, period), periods, response)
 
 
-def step_time_constant(parameters, band, trim, response=None):
+def step_time_constant(parameters, band, trim, response=None, reference_hz=NOMINAL_HZ):
     """Settling time constant in reference cycles after a +0.5 % period step from lock.
 
     A log-linear fit from the peak of the decay down to its floor, over 400 cycles. The loop bench
@@ -602,7 +602,7 @@ def step_time_constant(parameters, band, trim, response=None):
     the short run's stimulus instead.
     """
     before = 400
-    errors = step_response(parameters, band, trim, response, before=before)
+    errors = step_response(parameters, band, trim, response, before=before, reference_hz=reference_hz)
     cycles = np.arange(len(errors), dtype=float)
     return measure.settle_tau(cycles, errors, before - 0.5)
 

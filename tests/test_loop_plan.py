@@ -277,7 +277,7 @@ from tests.test_model import synthetic  # noqa: E402
 
 def test_model_errors_start_at_the_first_stepped_cycle():
     parameters = model.parameters_from_dict(synthetic())
-    errors = model_short_errors(model, parameters, 3, 8, [(1.0, HOLD_OPEN + 3), (1.0 + STEP, 14)])
+    errors = model_short_errors(parameters, 3, 8, [(1.0, HOLD_OPEN + 3), (1.0 + STEP, 14)])
     assert len(errors) == 14
     # P8 early by the step, in the transistors' sign, before any correction
     assert errors[0] == pytest.approx(-STEP * NOMINAL_PERIOD, abs=2e-12)
@@ -287,7 +287,7 @@ def test_model_errors_start_at_the_first_stepped_cycle():
 def test_model_errors_decay_as_from_lock():
     parameters = model.parameters_from_dict(synthetic())
     segments = [(1.0, HOLD_OPEN + 3), (1.0 + STEP, 20)]
-    errors = model_short_errors(model, parameters, 3, 8, segments)
+    errors = model_short_errors(parameters, 3, 8, segments)
     locked = -np.asarray(model.step_response(parameters, 3, 8, before=200, after=20))[200:]
     assert errors == pytest.approx(locked, abs=0.5e-12)
 
