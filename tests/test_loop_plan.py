@@ -223,8 +223,9 @@ def square(t, edges, width, vdd):
     return v
 
 
-def short_trace(hold_error, step_errors, back_errors, hold=7, vdd=1.8):
-    rises, periods, stop = reference_edges([(1.0, hold), (1.005, len(step_errors)), (1.0, len(back_errors))])
+def short_trace(hold_error, step_errors, back_errors, hold=7, vdd=1.8, nominal=NOMINAL_PERIOD):
+    rises, periods, stop = reference_edges([(1.0, hold), (1.005, len(step_errors)), (1.0, len(back_errors))],
+                                           nominal=nominal)
     t = np.arange(0, stop, 10e-12)
     p0 = rises + 2e-9
     # the pair at P0 k closes period k - 1; stepped pairs follow the first stepped edge
@@ -246,6 +247,23 @@ def short_trace(hold_error, step_errors, back_errors, hold=7, vdd=1.8):
         data[f"v(lane{k})"] = square(t, lanes, 0.5e-9, vdd)
     segments = [(1.0, hold), (1.005, len(step_errors)), (1.0, len(back_errors))]
     return data, rises, periods, segments
+
+
+def test_reference_edges_at_another_reference():
+    rises, periods, stop = reference_edges([(1.0, 2), (1.005, 2)], nominal=1 / 87.5e6)
+    assert periods == pytest.approx([1 / 87.5e6] * 2 + [1.005 / 87.5e6] * 2)
+    assert stop == pytest.approx(rises[-1] + periods[-1])
+
+
+def test_short_analysis_at_the_low_end_of_the_range():
+    period = 1 / 62.5e6
+    steps = decaying(3 * PS, -80 * PS, 0.75, cycles=14)
+    backs = decaying(3 * PS, 86 * PS, 0.75, cycles=14)
+    data, rises, periods, segments = short_trace(-10 * PS, steps, backs, nominal=period)
+    result = analyse_short(data, rises, periods, 1.8, segments, rises[4] + period / 2)
+    assert result["step_errors"][0] == pytest.approx(-80 * PS, abs=0.5 * PS)
+    assert result["hold_error"] == pytest.approx(-10 * PS, abs=0.5 * PS)
+    assert result["final"] == pytest.approx(3 * PS, abs=0.05 * PS)
 
 
 def test_short_analysis_reads_both_steps_and_cancels_their_tails():
@@ -282,6 +300,14 @@ def test_model_errors_start_at_the_first_stepped_cycle():
     # P8 early by the step, in the transistors' sign, before any correction
     assert errors[0] == pytest.approx(-STEP * NOMINAL_PERIOD, abs=2e-12)
     assert abs(errors[-1]) < 0.1 * abs(errors[0])
+
+
+def test_model_errors_follow_the_reference():
+    parameters = model.parameters_from_dict(synthetic())
+    period = 1 / 62.5e6
+    errors = model_short_errors(parameters, 3, 8, [(1.0, HOLD_OPEN + 3), (1.0 + STEP, 14)], period)
+    # the step is 0.5 % of this reference's period, 80 ps, not 67
+    assert errors[0] == pytest.approx(-STEP * period, abs=2e-12)
 
 
 def test_model_errors_decay_as_from_lock():
