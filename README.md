@@ -120,6 +120,9 @@ make test
 `make loop CORNER=ss_hot` and `CORNER=ff_cold` run the other corners. `make line`, `make model`
 and `make logic` run the line bench, the model bench and the controller's bench. `make loop-full`
 runs the whole transistor loop, `make loop-timing` times ten reference cycles of it, `make
+loop-reference CORNER=ff_cold REFERENCE=62.5e6` runs the loop bench at another reference, `make
+loop-preset` starts the whole loop from vctrl at 0 V through the preset (a crossing corner names
+its model set with `PARAMETERS=`), `make
 parameters` measures the model's parameter sets at the three corners into `kuntap/parameters/`,
 `make curves` sweeps vctrl finely for the tuning plot, and `make plots` draws the plots from those
 runs. The block benches of the window generator and the comparator are `python3 -m kuntap.window`

@@ -439,3 +439,47 @@ At the same 16.5 ps step the loop bench's static error agrees with the whole loo
 The preset-start run was not repeated at 33 ps or at 8.25 ps, so its own convergence in time step
 is not shown. The figure above, doc/lock_transient.png, is drawn from this run's folder
 (build/run/loop_preset_16.5ps/tt) by `python3 -m kuntap.plots`.
+
+## The loop at the ends of the reference range
+
+Before the trim calibration the controller gave trim 8 wherever it landed, and the whole loop at
+62.5 MHz and ff_cold (band 5, a = 0.52 on the model) overshot a +0.5 % period step by 7 % and the
+step back by 10 %. At 87.5 MHz and ss_hot (band 2, a = 0.12) the error decayed by about 14 % a
+cycle. `make loop-reference CORNER=C REFERENCE=HZ` runs the loop bench's two-run form at another
+reference, with the band and trim that the controller's sequence, calibration included, gives
+there on the committed parameter set. Both ends were run side by side on 23 December 2026
+(schematic, commit 837a92e, 16.5 ps, two to eight other simulations on the machine):
+`python3 -m kuntap.loop --corner ff_cold --reference 62.5e6` and `--corner ss_hot --reference
+87.5e6`. In both the line's own probe took the model's band.
+
+| figure | 62.5 MHz, ff_cold | 87.5 MHz, ss_hot |
+|---|---|---|
+| band, count, trim | 5, 34, 1 | 2, 98, 14 |
+| loop factor (model) | 0.231 | 0.161 |
+| lock vctrl, K_dl from the lock probe | 0.7947 V, 89.1 ns/V | 0.7902 V, 34.2 ns/V |
+| open-loop error before the pump comes on | +56.0 ps | -5.9 ps (vover in the hold) |
+| errors after the +0.5 % step (ps) | -78.0 -69.9 -53.0 -35.5 -23.7 -15.3 -8.8 -3.0 -0.0 1.5 2.8 4.2 5.4 6.3 | -78.7 -73.8 -63.1 -51.4 -40.5 -31.5 -24.2 -18.4 -13.7 -10.0 -7.3 -5.0 -3.1 -1.7 -0.6 |
+| errors after the step back (ps) | 86.8 79.4 60.6 45.0 34.2 28.2 22.4 18.6 15.7 14.3 13.1 12.1 9.4 | 57.4 56.4 50.0 41.9 34.5 28.4 23.3 19.3 16.0 13.6 11.6 10.0 8.9 7.8 |
+| model on the same stimulus, after the step (ps) | -75.6 -66.0 -47.9 -32.2 -20.3 -11.9 -5.9 -1.7 1.3 3.4 4.9 6.0 6.8 7.3 | -55.8 -52.6 -44.1 -35.3 -27.7 -21.3 -16.2 -12.1 -8.8 -6.2 -4.1 -2.5 -1.1 -0.1 0.8 |
+| time constant after the step, model and transistors | 3.20, 3.34 cycles (3.9 %) | 5.15, 5.29 cycles (2.5 %) |
+| time constant after the step back, model and transistors | 2.81, 3.02 cycles | 5.29, 5.59 cycles |
+| static error (two steps averaged), wander | +7.83 ps, 0.71 ps | +2.26 ps, 1.88 ps |
+| correction of the right sign | 10 of 10 cycles | 11 of 11 cycles |
+| deterministic jitter, power | 20.0 ps pp, 4.58 mW | 14.8 ps pp, 4.82 mW |
+| flags over the steps, locked | none, 1 | none, 1 |
+| core minutes, whole bench | 18.4 | 11.8 |
+
+Neither record overshoots. Every record approaches its final value from one side, and the largest
+move past the static error is none at either end. The time constants agree with the model's within
+4 %, against the 20 % that the model agreement row asks at 75 MHz. The calibrated trim brought the
+loop factor at 62.5 MHz and ff_cold from 0.52 to 0.231, and the first closed cycles now take about
+10 % of the error where they used to overshoot. At 87.5 MHz and ss_hot the first cycle after the
+step still moves the error by only 6 % of the step on transistors, as the rails' lag gives, and
+the model carries that lag too. There the first transistor error (-78.7 ps) is larger than the
+model's (-55.8 ps), which starts from its own lock. The pairs read from the run's folder show why:
+the open loop sat at -5 to -11 ps over the hold (vover rose from 16.4 to 27.8 ns, at start-up),
+and in the two closed cycles before the step the error went from -7.4 to -11.4 and -20.7 ps, away
+from the +2.3 ps where the loop settles, so the step began 20 ps early. At ff_cold the same two
+cycles took the open loop's +55.7 ps to +33.3 and +8.6 ps. The two
+runs were not repeated at 8.25 ps, and the bench's convergence in time step stands on the tt
+figures above.
