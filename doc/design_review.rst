@@ -372,3 +372,37 @@ step and against a whole-loop run from a preset start.
        model had assumed 0.75 and 1. The model weights the delay at the vctrl of the last four
        cycles by those shares.
      - model_agreement at every corner (loop bench).
+
+Review of the loop across the reference range
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-34
+     - With trim 8 everywhere, the whole loop at 62.5 MHz and ff_cold (band 5, a = 0.52)
+       overshot a +0.5 % period step by 7 % and the step back by 10 %, and at 87.5 MHz and ss_hot
+       (band 2, a = 0.12) the error decayed by only 14 % a cycle. The overshoot row is judged at
+       75 MHz only, and the first-order model printed none.
+     - serious
+     - The trim calibration (DR-28) holds a within 0.15 to 0.25 at both ends, and the model
+       carries the rails' lag (DR-33). With the calibrated codes (trim 1 and 14) both ends settle
+       without overshoot on transistors, with time constants within 4 % of the model's.
+     - Rows of the project's own, overshoot_ref_low and overshoot_ref_high, held at none (model
+       bench); ``make loop-reference`` at 62.5 MHz ff_cold and 87.5 MHz ss_hot, recorded in
+       ``doc/notes/loop.md``.
+   * - DR-36
+     - The imports ran in a circle through line, model, blocks and noise, and the benches read
+       the trim table from the model.
+     - moderate
+     - The calibration (``kuntap.calibration``) and the parameter sets (``kuntap.model``,
+       ``kuntap/parameters/``) sit below the benches and import none of them. The benches
+       import them at the top of the file.
+     - ``tests/test_imports.py`` reads every module's imports and fails on a circle or on a
+       bench imported from the model side. CI installs Icarus Verilog where it is missing.
