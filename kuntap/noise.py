@@ -203,9 +203,10 @@ def line_delay(data, tag, vdd, cycle):
     return rise8[cycle] - rise0[cycle]
 
 
-def read_probe(corner, period, name="probe"):
+def read_probe(corner, period):
     """Delay and the kick windows of every kicked node, from one probe run."""
-    data = read_wrdata(corner.workdir / f"{name}.dat")
+    # the probe deck writes probe.dat whatever the run is named
+    data = read_wrdata(corner.workdir / "probe.dat")
     t, vdd, cycle = data["time"], corner.vdd, WARM_CYCLES - 1
     delay = line_delay(data, "_a", vdd, cycle)
 
@@ -862,7 +863,7 @@ def lock_vctrl(corner, band, reference_hz=75e6, start=0.85, tries=6, guess=60e-9
 
     def delay_at(v, name):
         spice.run(probe_deck(corner, band, v, period), corner.workdir, name)
-        return read_probe(corner, period, name)
+        return read_probe(corner, period)
 
     for attempt in range(tries):
         name = f"probe{attempt}"
@@ -938,7 +939,7 @@ def main(argv=None):
         vctrl, probe = args.vctrl, None
         period = 1 / reference_hz
         spice.run(probe_deck(corner, args.band, vctrl + PROBE_STEP_V, period), corner.workdir, "probe_step")
-        stepped = read_probe(corner, period, "probe_step")["delay"]
+        stepped = read_probe(corner, period)["delay"]
         spice.run(probe_deck(corner, args.band, vctrl, period), corner.workdir, "probe")
         probe = read_probe(corner, period)
         gain = (probe["delay"] - stepped) / PROBE_STEP_V
