@@ -87,15 +87,18 @@ def points_deck(corner, kit, points, name, periods=4):
     return line.points_text(corner, kit, points, name)
 
 
-def read_points(corner, points, name):
+def read_points(corner, kit, points, name, simulate=True):
     """(vctrl, delay, measured) of each point, and v_preset.
 
-    A point whose edge left the line after the next point's settings came in counts as unmeasured.
+    A point whose edge left the line after the next point's settings came in, or had not left it
+    when the run ended, is run again with a longer bound, as the line bench does. At ss_cold every
+    band from 3 up is slower than its bound at v_preset.
     """
     results, v_preset = line.read_schedule(corner, name)
     if len(results) != len(points):
         raise spice.SimulationError(f"{name}: {len(results)} points read, {len(points)} asked for")
-    return [(vctrl, delay, ok and not late) for vctrl, delay, ok, late in results], v_preset
+    results = line.retry_late(corner, kit, points, name, results, simulate)
+    return [(vctrl, delay, ok) for vctrl, delay, ok, _ in results], v_preset
 
 
 def pdcp_deck(corner, kit, trim, name):
@@ -352,7 +355,7 @@ def measure_parameters(corner, trims, log=print, simulate=True):
     # line
     rows, presets = [], []
     for k, points in enumerate(line_decks):
-        read, v_preset = read_points(corner, points, f"lines{k}")
+        read, v_preset = read_points(corner, kit, points, f"lines{k}", simulate)
         rows += read
         presets.append(v_preset)
     v_preset = presets[0]

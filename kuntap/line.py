@@ -225,12 +225,28 @@ def edge_through(data, start, vdd, stop):
     return times[0], times[-1]
 
 
+def cut_by_the_end(data, p0, vdd):
+    """Whether the run ended less than a period after the edge from p0 last reached a monitor.
+
+    Such an edge may still be on its way through the line, so it is neither measured nor lost.
+    """
+    t = data["time"]
+    last = p0
+    for tap in (2, 4, 6, 8):
+        rises = measure.crossings(t, data[f"v(mon{tap})"], vdd / 2)
+        later = rises[rises > last]
+        if not len(later) or later[0] - last > PERIOD:
+            break
+        last = later[0]
+    return t[-1] - last < PERIOD
+
+
 def read_schedule(corner, name):
     """(vctrl, delay, measured, late) of each point, and v_preset, from one run of the line deck.
 
-    late marks a point whose edge left the line after the next change, so that its bound was short.
-    A point whose edge did not pass whole is unmeasured, with the time it was watched as a lower
-    bound on D.
+    late marks a point whose edge left the line after the next change, or was still inside it
+    when the run ended, so that its bound was short. A point whose edge did not pass whole is
+    unmeasured, with the time it was watched as a lower bound on D.
     """
     rows = read_rows(corner, name)
     data = read_wrdata(corner.workdir / f"{name}.dat")
@@ -243,10 +259,30 @@ def read_schedule(corner, name):
             # the cells are identical, so a cell 0 this slow bounds D from below as well
             results.append((vctrl, row["next_change"] - row["launch"], False, False))
         elif p8 is None:
-            results.append((vctrl, row["next_change"] - p0, False, False))
+            results.append((vctrl, row["next_change"] - p0, False, cut_by_the_end(data, p0, corner.vdd)))
         else:
             results.append((vctrl, p8 - p0, True, p8 > row["next_change"]))
     return results, float(np.mean(data["v(v_preset)"]))
+
+
+def retry_late(corner, kit, points, name, results, simulate=True):
+    """Points whose edge was late, run again with their bound doubled, up to RETRIES times.
+
+    With simulate False the retry runs already in the run folder are read instead.
+    """
+    results = list(results)
+    for attempt in range(1, RETRIES + 1):
+        outrun = [index for index, row in enumerate(results) if row[3]]
+        if not outrun:
+            break
+        again = [(points[i][0], points[i][1], 2 ** attempt * point_bound(points[i])) for i in outrun]
+        retry = f"{name}_retry{attempt}"
+        if simulate:
+            run_timed(points_text(corner, kit, again, retry), corner.workdir, retry)
+        for index, row in zip(outrun, read_schedule(corner, retry)[0]):
+            results[index] = row
+    # still late: the edge saw the next point's settings, so only a lower bound is known
+    return [(v, d, ok and not late, False) for v, d, ok, late in results]
 
 
 def line_points(corner, kit, points, name):
@@ -254,17 +290,7 @@ def line_points(corner, kit, points, name):
     points = list(points)
     run_timed(points_text(corner, kit, points, name), corner.workdir, name)
     results, v_preset = read_schedule(corner, name)
-    for attempt in range(1, RETRIES + 1):
-        outrun = [index for index, row in enumerate(results) if row[3]]
-        if not outrun:
-            break
-        again = [(points[i][0], points[i][1], 2 ** attempt * point_bound(points[i])) for i in outrun]
-        retry = f"{name}_retry{attempt}"
-        run_timed(points_text(corner, kit, again, retry), corner.workdir, retry)
-        for index, row in zip(outrun, read_schedule(corner, retry)[0]):
-            results[index] = row
-    # still late: the edge saw the next point's settings, so only a lower bound is known
-    return [(v, d, ok and not late, False) for v, d, ok, late in results], v_preset
+    return retry_late(corner, kit, points, name, results), v_preset
 
 
 def read_delays(corner, voltages, name):

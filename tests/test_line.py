@@ -153,6 +153,67 @@ def test_a_line_too_slow_for_cell_0_reads_a_lower_bound(corner):
     assert v_preset == pytest.approx(0.8)
 
 
+
+def one_point_run(corner, name, points, delay, stop_after, lost=False):
+    """A run of one point whose read edge takes delay through the line, ending stop_after its launch."""
+    (corner.workdir / f"{name}.sp").write_text(line.points_text(corner, "kit.spice", points, name))
+    launch = line.read_rows(corner, name)[0]["launch"]
+    stop = launch + stop_after
+    launches = line.REFERENCE_START + T * np.arange(int(stop / T) + 1)
+    t = np.arange(0, stop, 10e-12)
+    columns = {"time": t}
+    for tap in (0, 2, 4, 6, 8):
+        rises = [k + 1e-9 + tap * delay / 8 for k in launches
+                 if not (lost and tap > 4 and abs(k - launch) < T / 2)]
+        columns[f"v(mon{tap})"] = square(t, rises)
+    columns["v(vctrl)"] = t * 0 + 0.8
+    columns["v(v_preset)"] = t * 0 + 0.8
+    (corner.workdir / f"{name}.dat").write_text(
+        " ".join(columns) + "\n" + "\n".join(" ".join(f"{column[i]:.12e}" for column in columns.values())
+                                             for i in range(len(t))) + "\n")
+    return launch
+
+
+def test_an_edge_still_in_the_line_at_the_end_is_late(corner):
+    one_point_run(corner, "cut", [(0, "+0")], 1.2 * T, 1e-9 + 0.9 * 1.2 * T)
+    vctrl, delay, measured, late = line.read_schedule(corner, "cut")[0][0]
+    assert late and not measured
+
+
+def test_an_edge_lost_in_the_middle_of_a_run_is_not_late(corner):
+    one_point_run(corner, "lost", [(0, "+0")], 1.2 * T, 6 * T, lost=True)
+    vctrl, delay, measured, late = line.read_schedule(corner, "lost")[0][0]
+    assert not late and not measured
+
+
+def test_a_late_point_is_run_again_with_twice_its_bound(corner, monkeypatch):
+    points = [(0, "+0")]
+    one_point_run(corner, "slow", points, 1.2 * T, 1e-9 + 0.9 * 1.2 * T)
+    results, _ = line.read_schedule(corner, "slow")
+    asked = []
+
+    def run(text, workdir, name):
+        asked.append(text)
+        retried = [(band, level, bound) for (band, level), bound in
+                   zip(points, [2 * line.point_bound(points[0])])]
+        one_point_run(corner, name, retried, 1.2 * T, 6 * T)
+
+    monkeypatch.setattr(line, "run_timed", run)
+    vctrl, delay, measured, late = line.retry_late(corner, "kit.spice", points, "slow", results)[0]
+    assert len(asked) == 1
+    assert asked[0] == line.points_text(corner, "kit.spice", [(0, "+0", 2 * line.point_bound(points[0]))],
+                                        "slow_retry1")
+    assert measured and not late
+    assert delay == pytest.approx(1.2 * T, abs=20e-12)
+
+
+def test_a_missing_retry_run_fails(corner):
+    points = [(0, "+0")]
+    one_point_run(corner, "alone", points, 1.2 * T, 1e-9 + 0.9 * 1.2 * T)
+    results, _ = line.read_schedule(corner, "alone")
+    with pytest.raises((OSError, ValueError, spice.SimulationError)):
+        line.retry_late(corner, "kit.spice", points, "alone", results, simulate=False)
+
 # window thresholds
 
 def search(corner, monkeypatch, theta_under, theta_over, pwin_gap=False):
