@@ -19,6 +19,8 @@ BENCHES = spice.ROOT / "benches"
 SHAPE_BAND = 3
 # offsets from v_preset: the lock point at any reference lies within about 0.03 V of v_preset
 SHAPE_OFFSETS = (-0.08, -0.03, 0.03, 0.08)
+# late points run again from this far under v_preset up, which holds every lock point
+RETRY_REACH = 0.035
 
 # Phase comparator: errors in ps, each held for line.PD_CYCLES after line.PD_SETTLE_CYCLES. The
 # RC window's transfer bends between 25 and 100 ps (at ff_cold it is 37 uA up to 25 ps and 68 uA
@@ -97,6 +99,10 @@ def read_points(corner, kit, points, name, simulate=True):
     results, v_preset = line.read_schedule(corner, name)
     if len(results) != len(points):
         raise spice.SimulationError(f"{name}: {len(results)} points read, {len(points)} asked for")
+    # Further down a late point stays unmeasured and marks the line's dead region, as it always
+    # has: at tt the point 80 mV under v_preset is late.
+    results = [(vctrl, delay, ok, late and vctrl > v_preset - RETRY_REACH)
+               for vctrl, delay, ok, late in results]
     results = line.retry_late(corner, kit, points, name, results, simulate)
     return [(vctrl, delay, ok) for vctrl, delay, ok, _ in results], v_preset
 

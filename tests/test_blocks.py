@@ -109,3 +109,26 @@ def test_cal_current_fails_when_not_saved():
     del wave["i(ehold_cal)"]
     with pytest.raises(spice.SimulationError):
         blocks.cal_current(wave)
+
+
+def test_late_points_run_again_only_near_and_above_v_preset(corner, monkeypatch):
+    points = [(3, "-0.080"), (3, "-0.030"), (0, "+0")]
+    read = [(0.71, 19.7e-9, True, True), (0.76, 14.8e-9, True, True), (0.79, 7.6e-9, False, True)]
+    monkeypatch.setattr(blocks.line, "read_schedule", lambda corner, name: (read, 0.79))
+    asked = []
+
+    def retry(corner, kit, points, name, results, simulate=True):
+        asked.append([late for *_, late in results])
+        return [(v, d, True, False) if late else (v, d, False, False) for v, d, ok, late in results]
+
+    monkeypatch.setattr(blocks.line, "retry_late", retry)
+    rows, v_preset = blocks.read_points(corner, "kit.spice", points, "lines0")
+    assert asked == [[False, True, True]]
+    assert [ok for *_, ok in rows] == [False, True, True]
+    assert v_preset == 0.79
+
+
+def test_a_short_line_read_fails(corner, monkeypatch):
+    monkeypatch.setattr(blocks.line, "read_schedule", lambda corner, name: ([(0.79, 7.6e-9, True, False)], 0.79))
+    with pytest.raises(spice.SimulationError):
+        blocks.read_points(corner, "kit.spice", [(0, "+0"), (1, "+0")], "lines1")
