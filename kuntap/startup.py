@@ -24,6 +24,9 @@ WITHIN = 0.05
 # sleeping block stands for a long standby.
 STANDBY_CYCLES = 1
 FIRST_EDGE = 3e-9
+# A case whose charge is still moving in its last cycles is run again with twice the cycles, up
+# to this many times. At ff_hot the feedback starts from 0.24 V and slews for about 30 cycles.
+LONGER_RUNS = 2
 
 RESTART_WITHIN = 0.05
 
@@ -32,17 +35,25 @@ def rises(cycles):
     return FIRST_EDGE + line.PERIOD * np.arange(cycles)
 
 
+def comparator_deck(corner, kit, trim, vctrl, error_ps, standby, count, name):
+    edges = rises(count + standby)
+    until = edges[standby] - line.PERIOD / 2 if standby else None
+    return line.pdcp_deck(corner, kit, edges, edges + error_ps * 1e-12, name, trim, vctrl,
+                          standby_until=until)
+
+
 def comparator_decks(corner, kit, trim, vctrl, error_ps, cycles=CYCLES):
     """The comparator deck of the start bench from power-up and from a standby exit, as jobs."""
     jobs = []
     for standby, count in zip((0, STANDBY_CYCLES), cycles):
-        edges = rises(count + standby)
-        until = edges[standby] - line.PERIOD / 2 if standby else None
         name = f"startup_t{trim}_e{error_ps:g}_s{standby}"
-        text = line.pdcp_deck(corner, kit, edges, edges + error_ps * 1e-12, name, trim, vctrl,
-                              standby_until=until)
-        jobs.append((text, corner.workdir, name))
+        jobs.append((comparator_deck(corner, kit, trim, vctrl, error_ps, standby, count, name),
+                     corner.workdir, name))
     return jobs
+
+
+class Unsettled(ValueError):
+    pass
 
 
 def cycle_charges(t, current, edges):
@@ -65,12 +76,12 @@ def start_shares(charges, error, final=FINAL_CYCLES, within=WITHIN):
     if not settled * error > 0:
         raise ValueError(f"settled charge {settled * 1e15:+.3f} fC against an error of {error * 1e12:+.1f} ps")
     if np.ptp(charges[-final:]) > FINAL_SPREAD * abs(settled):
-        raise ValueError("the charge has not settled in the last cycles")
+        raise Unsettled("the charge has not settled in the last cycles")
     share = charges / settled
     outside = np.flatnonzero(np.abs(share - 1) > within)
     first = outside[-1] + 1 if len(outside) else 0
     if first > len(charges) - final:
-        raise ValueError(f"the charge is not within {within * 100:g} % before the last cycles")
+        raise Unsettled(f"the charge is not within {within * 100:g} % before the last cycles")
     return share[:first + 1], settled
 
 
@@ -87,15 +98,27 @@ def comparator(corner, trim=None, vctrl=None, error_ps=ERROR_PS, cycles=CYCLES, 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     if simulate:
         spice.run_all(jobs, workers=workers)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = dict(trim=trim, vctrl=vctrl, error_ps=error_ps, minutes=(time.monotonic() - started) / 60,
-                  cpu_minutes=(after.ru_utime + after.ru_stime - used.ru_utime - used.ru_stime) / 60)
+    result = dict(trim=trim, vctrl=vctrl, error_ps=error_ps)
     cases = [("power_up", 0, cycles[0]), ("standby_exit", STANDBY_CYCLES, cycles[1])]
     for (_, _, name), (key, standby, count) in zip(jobs, cases):
-        data = read_wrdata(corner.workdir / f"{name}.dat")
-        charges = cycle_charges(data["time"], data["i(vhold)"], rises(count + standby)[standby:])
-        shares, settled = start_shares(charges, error_ps * 1e-12)
+        for longer in range(LONGER_RUNS + 1):
+            data = read_wrdata(corner.workdir / f"{name}.dat")
+            charges = cycle_charges(data["time"], data["i(vhold)"], rises(count + standby)[standby:])
+            try:
+                shares, settled = start_shares(charges, error_ps * 1e-12)
+                break
+            except Unsettled:
+                if longer == LONGER_RUNS:
+                    raise
+            count *= 2
+            name = f"startup_t{trim}_e{error_ps:g}_s{standby}_n{count}"
+            if simulate:
+                spice.run(comparator_deck(corner, kit, trim, vctrl, error_ps, standby, count, name),
+                          corner.workdir, name)
         result[key] = dict(shares=shares, settled=settled, charges=charges)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result.update(minutes=(time.monotonic() - started) / 60,
+                  cpu_minutes=(after.ru_utime + after.ru_stime - used.ru_utime - used.ru_stime) / 60)
     return result
 
 
