@@ -88,3 +88,82 @@ def test_a_failed_bias_measurement_fails():
                 ""]:
         with pytest.raises(ValueError):
             startup.restart_figures(log)
+
+
+# fC a cycle after power-up at ff_hot, +100 ps, trim 8: the feedback slews from 0.24 V for 30 cycles
+FF_HOT = np.array([7.964, 2.952, 3.103, 3.114, 3.113, 3.111, 3.110, 3.105, 3.100, 3.094, 3.082, 3.064,
+                   3.043, 3.013, 2.975, 2.937, 2.898, 2.854, 2.819, 2.788, 2.761, 2.742, 2.726, 2.713,
+                   2.705, 2.697, 2.692, 2.690, 2.686, 2.684, 2.684, 2.682, 2.680, 2.681, 2.679, 2.679])
+
+
+# and after the standby exit, where it follows the same course seven cycles later
+FF_HOT_EXIT = np.array([0, 0, 0, 6.392, 1.018, 1.751, 2.450, 2.836, 3.005, 3.072, 3.097, 3.107, 3.110,
+                        3.108, 3.106, 3.101, 3.092, 3.082, 3.066, 3.042, 3.014, 2.978, 2.936, 2.899])
+
+
+def drifting(cycles, standby):
+    start = np.concatenate([FF_HOT_EXIT, FF_HOT[17:]]) if standby else FF_HOT
+    return 1e-15 * np.concatenate([start, np.full(max(0, cycles - len(start)), 2.679)])[:cycles]
+
+
+def start_data(charges, standby):
+    edges = startup.rises(len(charges) + standby)[standby:]
+    t = np.arange(0, edges[-1] + line.PERIOD, 2e-12)
+    current = np.zeros_like(t)
+    for q, rise in zip(charges, edges):
+        current[(t >= rise + 1e-9) & (t < rise + 6e-9)] = q / 5e-9
+    return {"time": t, "i(vhold)": current}
+
+
+@pytest.fixture
+def start_corner(tmp_path, monkeypatch):
+    header = tmp_path / "corner.spice"
+    header.write_text("* corner\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* cells\n")
+    monkeypatch.setattr(startup.spice, "kit_cells", lambda names, destination: destination)
+    from kuntap import spice
+    return spice.Corner("ff_hot", 1.71, 125, header, [cells], tmp_path, 1)
+
+
+def test_an_unsettled_start_is_read_again_over_twice_the_cycles(start_corner, monkeypatch):
+    read = []
+
+    def wrdata(path):
+        read.append(path.name)
+        count = int(path.stem.split("_n")[1]) if "_n" in path.stem else startup.CYCLES["_s1" in path.stem]
+        standby = 1 if "_s1" in path.stem else 0
+        return start_data(drifting(count, standby), standby)
+
+    monkeypatch.setattr(startup, "read_wrdata", wrdata)
+    result = startup.comparator(start_corner, 8, 0.772, simulate=False)
+    assert read == ["startup_t8_e100_s0.dat", "startup_t8_e100_s0_n36.dat",
+                    "startup_t8_e100_s1.dat", "startup_t8_e100_s1_n48.dat"]
+    assert len(result["power_up"]["charges"]) == 36
+    assert result["power_up"]["settled"] == pytest.approx(2.680e-15, rel=0.001)
+    assert len(result["power_up"]["shares"]) == 20
+    assert result["power_up"]["shares"][3] == pytest.approx(3.114 / 2.680, rel=0.001)
+
+
+def test_a_start_that_never_settles_fails(start_corner, monkeypatch):
+    def wrdata(path):
+        count = int(path.stem.split("_n")[1]) if "_n" in path.stem else startup.CYCLES["_s1" in path.stem]
+        return start_data(SETTLED * 1.03 ** np.arange(count), 1 if "_s1" in path.stem else 0)
+
+    monkeypatch.setattr(startup, "read_wrdata", wrdata)
+    with pytest.raises(ValueError, match="not settled"):
+        startup.comparator(start_corner, 8, 0.772, simulate=False)
+
+
+def test_a_settled_start_reads_its_first_run_only(start_corner, monkeypatch):
+    read = []
+
+    def wrdata(path):
+        read.append(path.name)
+        count = startup.CYCLES["_s1" in path.stem]
+        return start_data(KNOWN[np.minimum(np.arange(count), len(KNOWN) - 1)] * SETTLED, 1 if "_s1" in path.stem else 0)
+
+    monkeypatch.setattr(startup, "read_wrdata", wrdata)
+    result = startup.comparator(start_corner, 8, 0.772, simulate=False)
+    assert read == ["startup_t8_e100_s0.dat", "startup_t8_e100_s1.dat"]
+    assert result["power_up"]["shares"] == pytest.approx(KNOWN[:5], rel=1e-3)
