@@ -257,6 +257,28 @@ minutes, and read 0.7859 V where the band table gives 0.7854 V.
 kuntap.window deck NAME --corner C` places the corner's header in build/run/blocks/NAME/C and runs
 the deck there, in place of `cd benches/blocks && ngspice -b NAME_tt.sp`.
 
+## Read edges that outran the schedule at ss_cold
+
+The schedule's bounds on D (2 T for band 7, scaled down for the faster codes) were set on the
+sign-off corners. At ss_cold, where the high resistors cut ib_pd and the starving current at
+v_preset to about 0.7 of tt, the line is 1.5 to 1.7 times slower than at tt: band 0 reads
+11.42 ns and band 7 33.29 ns at v_preset (2.5 T). In the model bench's two line decks bands 1 to 6
+and the shape band 30 mV under v_preset left cell 8 after the next point's settings came in, and
+band 0 and band 7, the last points of their decks, were still inside the line when the runs
+ended. The reader took those two as edges lost in the line, and the bench stopped with "band 0: no
+edge through the line at v_preset". Followed through mon2, mon4 and mon6 the band 0 edge took
+2.88 ns a quarter, about 11.5 ns for the line, so the line was sound and the deck too short.
+
+Two changes make the decks read such a line. An edge that has not left the line when the run
+ends, and reached its last monitor less than a period before the end, is now marked late rather
+than lost. The model bench runs late points again with the bound doubled, up to twice, as the
+line bench already did. It does so only for points from 35 mV under v_preset up, which hold every
+lock point. Further down a late point stays unmeasured and marks the line's dead region as
+before, because at tt the point 80 mV under v_preset is late (19.71 ns, 19.75 ns when run again)
+and counting it would move the committed parameter set. At tt (schematic, 23 December 2026) the
+model bench's two line decks hold that one late point and no point cut by the run's end, and the
+line bench's band table deck holds neither, so both read every point as before.
+
 ## Bias stage noise set the random jitter
 
 The first V-to-I stage ran about 51 uA at lock through one pmos diode of 10.5 um, and half of that
