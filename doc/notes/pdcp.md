@@ -333,6 +333,28 @@ its set point, and undershoots to 0.49 V before settling. A standby exit at ff_c
 The requirement that the comparator give its full charge within a few cycles is met at tt and
 ff_cold after power-up, and not at ss_hot or after a standby exit, where it takes 10 to 16 cycles.
 
+The model bench runs the same start, 18 cycles after power-up and 24 after a standby exit, at
+trim 8 and the lock vctrl at 75 MHz, and reads each cycle as a share of the mean of the last four,
+which must agree within 2 %. At ff_hot (schematic, 5 ps, vctrl 0.772 V, 23 December 2026) the
+operating point leaves the feedback at 0.24 V, and the set current raises it by about 30 mV a
+cycle to 0.645 V, which it reaches about 30 cycles after power-up. While it slews the charge
+holds 3.11 fC, 1.16 of its final 2.68 fC, and it comes within 5 % only from cycle 19, so the last
+four of the 18 cycles still spread by 4 % and the bench stopped with "the charge has not settled
+in the last cycles". A 72-cycle run showed the charge steady at 2.68 fC from cycle 32 on, so the
+circuit settles and the run was too short. A case whose charge still moves in its last cycles is
+now run again with twice the cycles, up to twice. At the sign-off corners the first runs settle,
+so their decks and shares are unchanged. At ff_hot the power-up ran 36 cycles and the standby exit
+48. After the exit the bias returns with a kick in the fourth cycle (2.39 of final), the charge
+then runs 0.38, 0.65, 0.91 and 1.06, peaks at 1.16 and comes within 5 % from cycle 26.
+
+ss_cold settles within the first runs, but its comparator is dead for several cycles. After
+power-up the shares run 1.11, -0.23, -0.05, -0.02, 0.01, 0.15, 0.73 and 1.04, and after a standby
+exit the bias returns with a kick in the fifth cycle (1.58, then 0.83), after which the charge
+stays within 2 % of zero for ten cycles before it rises through 0.06 and 0.48 to 1.01 in cycle 18.
+This looks like the ss_hot start described under "No charge for the first 22 cycles at ss_hot",
+a feedback level that leaves the integrators nearly off, but the feedback was not probed at
+ss_cold. The model carries the shares, so the relock figures at ss_cold include it.
+
 The stale half-pair clear was taken on the block alone by `python3 -m kuntap.pdcp drop --corner
 CORNER --error 100`, which removes P0 at cycle 10 and P8 at cycle 11 from a steady +100 ps error.
 On the 6.5 um ramp (21 December, 50 ps step, vctrl 0.85 V) the clear fired once for each
