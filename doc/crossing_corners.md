@@ -3,7 +3,7 @@
 The sign-off corners pair slow transistors with heat and high passives (ss_hot) and fast
 transistors with cold and low passives (ff_cold). The specification's ranges also allow the
 crossings, so we ran each block's shortest bench once at four more corners, outside CI. Every
-figure here is from the schematic, simulated with ngspice on this machine on 21 and 22 December
+figure here is from the schematic, simulated with ngspice on this machine on 21 to 23 December
 2026.
 
 | corner | transistors | resistors | capacitors | supply | temperature |
@@ -51,8 +51,8 @@ arguments, because the command line refuses a corner that is not in the table.
 | ss_cold | kt_vcdl_bias | starving nmos current at vctrl 0.7, 0.8, 0.9 V | 66, 180, 313 uA | yes | V-to-I sweep |
 | ss_cold | kt_delay_line | band 3 D at v_preset | 20.66 ns (1.549 T) | yes, every edge passed | line |
 | ss_cold | kt_delay_line | band 3 D at 1.2 V | 8.89 ns (0.667 T) | yes, every edge passed | line |
-| ss_cold | kt_delay_line | band 0 D at v_preset | 24.75 ns (1.856 T) | doubtful reading (below) | line |
-| ss_cold | kt_delay_line | band 1 D at v_preset | 27.89 ns (2.092 T) | doubtful reading (below) | line |
+| ss_cold | kt_delay_line | band 0 D at v_preset | 11.42 ns (0.856 T) | not accepted (below) | model bench |
+| ss_cold | kt_delay_line | band 1 D at v_preset | 14.67 ns (1.100 T) | accepted (below) | model bench |
 | ss_cold | kt_window_gen | theta_under, theta_over | 0.8905, 1.1415 | yes | window thresholds |
 | ss_cold | kt_top | flag and vctrl slope from 0 V | vover, +2.44 mV a cycle | yes | dead line |
 | ff_hot | kt_bias | ib_pd | 15.47 uA | yes, off the 10 uA nominal | bias |
@@ -112,13 +112,14 @@ bands 5 and 6 are accepted, and at ff_rc_high band 2. K_pd at trim 8 moves from 
 
 ### Band 0 and 1 at ss_cold
 
-The line bench's reader pairs edges by count. At ss_cold the band 0 and band 1 decks at v_preset
-let only three edges out of cell 8, the first at 28.35 and 31.21 ns, and the reader gives D = 24.75 and
-27.89 ns, longer than band 3 (20.66 ns) although those bands carry less load. If the first edge
-was lost in the empty line, as the line note describes at ff_cold, the same edges give 11.4 ns
-(0.86 T) for band 0 and 14.6 ns (1.09 T) for band 1, and band 1 would be accepted. The decks
-cannot tell the two readings apart, so whether band search finds a band at ss_cold is open. A
-band deck with warm-up edges or a mid-line monitor, as that note proposes, would settle it.
+The band decks of 21 December read band 0 and band 1 at v_preset as 24.75 and 27.89 ns, longer
+than band 3, and could not tell whether the first edge had been lost in the empty line. The
+model bench's line decks of 23 December follow each edge through mon2, mon4 and mon6 and give
+every point the time it needs (the line note, "Read edges that outran the schedule at ss_cold").
+They read 11.42 ns for band 0 and 14.67 ns for band 1 at v_preset, close to the 11.4 and 14.6 ns
+that the lost-edge reading gave, so the first edge had been lost. Every band passes every edge at
+v_preset at ss_cold, from 11.42 ns (band 0) to 33.29 ns (band 7). At 75 MHz band search takes
+band 1 (1.100 T), and at 87.5 MHz band 0 (0.999 T).
 
 ### The comparator
 
@@ -166,12 +167,14 @@ in every cycle read (the third on), and vctrl rises by 2.4 to 6.9 mV a cycle, fa
 
 ### The calibration
 
-The model bench was run once at each crossing on the netlist of commit 491a00d (22 December 2026,
-schematic, `python3 -m kuntap.model_bench --corner C --crossing`, four corners side by side with
-other benches on the machine). It measures every block that the model reads at the crossing, then
-runs the controller's sequence, calibration included, at 62.5, 75 and 87.5 MHz. A crossing has no
+The model bench was run once at each crossing (schematic, `python3 -m kuntap.model_bench --corner
+C --crossing`, with other benches on the machine): ff_rc_high and ss_rc_low on the netlist of
+commit 491a00d on 22 December 2026, ss_cold on commit d317656 and ff_hot on commit d1bb0b2 on
+23 December. It measures every block that the model reads at the crossing, then runs the
+controller's sequence, calibration included, at 62.5, 75 and 87.5 MHz. A crossing has no
 comparator latency of its own in the rail bench, so it takes that of the sign-off corner with the
-same transistors (ss_hot or ff_cold).
+same transistors (ss_hot or ff_cold). The ss_cold run was read again with `--reuse-runs` on commit
+29a5aa3 and gave the same figures.
 
 | corner | reference | band | count | trim | loop factor | bandwidth |
 |---|---|---|---|---|---|---|
@@ -181,6 +184,12 @@ same transistors (ss_hot or ff_cold).
 | ss_rc_low | 62.5 MHz | 7 | 35 | 1 | 0.071 | 0.73 MHz |
 | ss_rc_low | 75 MHz | 5 | 42 | 3 | 0.066 | 0.82 MHz |
 | ss_rc_low | 87.5 MHz | 4 | 52 | 7 | 0.063 | 0.90 MHz |
+| ff_hot | 62.5 MHz | 7 | 33 | 1 | 0.100 | 1.05 MHz |
+| ff_hot | 75 MHz | 7 | 57 | 8 | 0.113 | 1.44 MHz |
+| ff_hot | 87.5 MHz | 5 | 62 | 8 | 0.103 | 1.51 MHz |
+| ss_cold | 62.5 MHz | 2 | 64 | 9 | 0.339 | 4.17 MHz |
+| ss_cold | 75 MHz | 1 | 75 | 10 | 0.323 | 4.72 MHz |
+| ss_cold | 87.5 MHz | 0 | 79 | 11 | 0.346 | 6.00 MHz |
 
 ff_rc_high holds the loop factor in range. ss_rc_low misses by a factor of about three: its bias
 current is 1.4 times that of tt, so I_cal is too, and the count reads short, while K_pd at a
@@ -189,26 +198,42 @@ the low resistor. The table then takes a low code where the loop needs a high on
 there reads 2.85 us at 75 MHz, over 2 us. A calibration current that follows the window's
 resistor rather than the beta multiplier's would take this out; that is open in signoff/pending.
 
-At ff_hot the bench stopped in the comparator's start-up run: the charge after the standby exit
-had not settled within its last four cycles of 24, so no start-up list and no figures came out.
-At ss_cold it stopped in the line decks, because band 0 passed no edge at v_preset (the band 0
-and 1 readings above). Neither run gave a calibration.
+ff_hot and ss_cold miss the range of 0.15 to 0.25 on either side, for the same reason. I_cal
+follows ib_pd: 0.818 uA at ff_hot and 0.362 uA at ss_cold against 0.543 uA at tt. At ff_hot the
+count reads short and the table takes trim 1 to 8, which gives a = 0.100 to 0.113 and a
+bandwidth of 1.05 MHz at 62.5 MHz, under the 1.5 MHz of the project's rows. At ss_cold the count
+reads long and the table takes trim 9 to 11, while K_pd at code 8 is 51.1 uA (34.3 uA at ff_hot),
+so a reaches 0.323 to 0.346 and the bandwidth 6.00 MHz at 87.5 MHz, over 4.5 MHz. The model then
+overshoots by 1.9 to 3.2 % after the period step at ss_cold, where the sign-off corners show
+none. The relock from standby reads 1.88 and 1.84 us at 75 and 62.5 MHz at ff_hot (1.12 and
+1.38 us at ss_cold), and the cold lock 5.11 us at ff_hot and 3.95 us at ss_cold.
+
+Both runs had stopped before the fixes of 23 December. At ff_hot the comparator's start-up run
+read a charge that was still falling in its last cycles, because the pulse-control feedback
+starts from 0.24 V there and needs about 30 cycles (the comparator note). The start-up bench now
+runs such a case again over twice the cycles. At ss_cold the line decks were too short for the
+slow line, and the model bench now runs late points again with a longer bound.
 
 ## Not run
 
 The crossings were run once each, with the following left out.
 
-- The whole line bench (every band, the range and overlap rows), the model bench, the noise
-  estimate and the loop bench at any crossing corner.
+- The whole line bench (every band, the range and overlap rows) and the noise estimate at any
+  crossing corner.
+- The loop bench at any crossing other than the two preset starts below, its two-run form and
+  its period steps at any crossing, and the preset start at 75 MHz or at the other end of the
+  range at ff_hot and ss_cold.
 - kt_input_buffer, kt_edge_combiner and kt_output_buffer.
 - The comparator at trim codes other than 1 and 8, and at the lock vctrl of each crossing.
 - The window generator's standby, preset-recovery and preset-time benches, and the dead-line run
   from vctrl at vdd.
-- Band decks other than band 3 and the two bands nearest one period at each corner, and any band
-  at a vctrl other than v_preset and 1.2 V.
+- Band decks other than band 3 and the two bands nearest one period at ss_rc_low and ff_rc_high,
+  and any band other than band 3 at a vctrl other than v_preset.
 - Mismatch at any crossing.
 
-The stale-pair ramp was lengthened after the comparator runs. Nothing else was mended: the bias
-current and the starving current at v_preset move with the resistor corner, the comparator's
-offset at ff_hot is over 10 ps, its latency is over 1.5 ns at ss_cold and ff_rc_high, and the
-band reading at ss_cold is open.
+The stale-pair ramp was lengthened after the comparator runs, and two bench readings were mended
+on 23 December (the calibration above). Nothing else was mended: the bias current, the starving
+current at v_preset and the calibration current move with the resistor corner, the loop factor
+is outside 0.15 to 0.25 at ss_rc_low, ff_hot and ss_cold, the comparator's offset at ff_hot is
+over 10 ps, its latency is over 1.5 ns at ss_cold and ff_rc_high, and at ss_cold it gives no
+charge for ten cycles after a standby exit.
