@@ -351,9 +351,17 @@ ss_cold settles within the first runs, but its comparator is dead for several cy
 power-up the shares run 1.11, -0.23, -0.05, -0.02, 0.01, 0.15, 0.73 and 1.04, and after a standby
 exit the bias returns with a kick in the fifth cycle (1.58, then 0.83), after which the charge
 stays within 2 % of zero for ten cycles before it rises through 0.06 and 0.48 to 1.01 in cycle 18.
-This looks like the ss_hot start described under "No charge for the first 22 cycles at ss_hot",
-a feedback level that leaves the integrators nearly off, but the feedback was not probed at
-ss_cold. The model carries the shares, so the relock figures at ss_cold include it.
+The same decks with the feedback node saved (schematic, 5 ps, vctrl 0.829 V, 23 December 2026)
+show why. The feedback settles at 0.841 V, and the comparator gives almost no charge while the
+feedback is under about 0.75 V. After power-up the feedback starts at 0.855 V, falls to 0.58 V in
+the first cycle and climbs back at about 47 mV a cycle. After a standby exit it starts from 0 V,
+where the preset has held it, and climbs at 50 to 75 mV a cycle, so it passes 0.75 V only in
+cycle 16. This resembles the start of "No charge for the first 22 cycles at ss_hot", which the
+four bias units under the integrators took out at the sign-off corners, but at ss_cold the
+comparator still needs the feedback near its set point. Which device turns off there was not
+traced. The model carries the shares, so
+the relock figures at ss_cold include the dead cycles. Starting the feedback at its set point
+after a standby exit, in place of at ground, would remove them; that has not been tried.
 
 The stale half-pair clear was taken on the block alone by `python3 -m kuntap.pdcp drop --corner
 CORNER --error 100`, which removes P0 at cycle 10 and P8 at cycle 11 from a steady +100 ps error.
