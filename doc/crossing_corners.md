@@ -174,7 +174,7 @@ commit 491a00d on 22 December 2026, ss_cold on commit d317656 and ff_hot on comm
 controller's sequence, calibration included, at 62.5, 75 and 87.5 MHz. A crossing has no
 comparator latency of its own in the rail bench, so it takes that of the sign-off corner with the
 same transistors (ss_hot or ff_cold). The ss_cold run was read again with `--reuse-runs` on commit
-29a5aa3 and gave the same figures.
+e904c6c and gave the same figures.
 
 | corner | reference | band | count | trim | loop factor | bandwidth |
 |---|---|---|---|---|---|---|
@@ -213,6 +213,136 @@ read a charge that was still falling in its last cycles, because the pulse-contr
 starts from 0.24 V there and needs about 30 cycles (the comparator note). The start-up bench now
 runs such a case again over twice the cycles. At ss_cold the line decks were too short for the
 slow line, and the model bench now runs late points again with a longer bound.
+
+## Preset start at the ends of the reference range
+
+The design review's DR-35 asks for the whole transistor loop from a preset start at the two
+points where the crossings push the line furthest: 62.5 MHz at ff_hot, where no band is accepted
+at v_preset and the controller keeps the end band, and 87.5 MHz at ss_cold. The loop bench runs
+kt_top from vctrl at 0 V with the preset closed and the pump off for 0.4 us, then releases both,
+for 70 reference cycles at a largest step of 16.5 ps. It takes the band that band search gives on
+the run's own line at v_preset, which must agree with the controller's sequence on the model, and
+the trim of that sequence's calibration on the crossing's parameter set (the calibration above).
+Both runs were made on 23 December 2026 (schematic, KUNTAP_WORKERS=2, the two side by side with
+other benches on the machine):
+
+```
+python3 -m kuntap.loop --corner ss_cold --reference 87.5e6 --preset-start --cycles 70 --parameters build/run/model/ss_cold/parameters.json
+python3 -m kuntap.loop --corner ff_hot --reference 62.5e6 --preset-start --cycles 70 --parameters build/run/model/ff_hot/parameters.json
+```
+
+The ss_cold run was made on commit 9a0e04d and the ff_hot run on commit e904c6c.
+
+| figure | ss_cold, 87.5 MHz | ff_hot, 62.5 MHz |
+|---|---|---|
+| model's cold start: band, count, trim | 0, 79, 11 | 7, 33, 1 |
+| model's loop factor, bandwidth | 0.346, 6.00 MHz | 0.100, 1.05 MHz |
+| band of the run's own line probe | 0 | 7 |
+| v_preset, band delay there | 0.8115 V, 11.432 ns (1.000 T) | 0.7844 V, 12.862 ns (0.804 T) |
+| pump released in cycle | 34 | 24 |
+| first compared pair with the pump on | cycle 35, +176.1 ps | cycle 31, -802.3 ps |
+| locked (wander under 5 ps over 16 pairs) | yes, from cycle 59 | no |
+| lock_error_ps, lock_wander_ps (last 16 pairs) | 2.03, 0.19 | -193.25, 223.64 |
+| release to within 10 ps for good | 84 ns (7.3 cycles), cycle 42 | not reached in the 44 cycles after it |
+| vctrl at the end, model's lock vctrl | 0.8124 V, 0.8113 V | 0.7196 V, 0.7161 V |
+| run time | 22.6 core-minutes (18.2 s a cycle) | 33.1 core-minutes (28.0 s a cycle) |
+
+**ss_cold at 87.5 MHz locks.** While the preset holds, vctrl climbs from 0 V to 0.8098 V. The
+line is slower than the window up to cycle 24 (vover), pwin rises in cycle 23, and the first pair
+is compared in cycle 24 at +851 ps with the pump still off. The error falls with vctrl to
++176.1 ps in the first cycle after the release, the comparator then takes 28, 64, 53 and 29 ps
+off in four cycles, and the error swings through zero to -10.7 ps in cycle 41. From cycle 42 it
+stays within 10 ps, and it settles at +2.0 ps with 0.2 ps of wander. No flag is set after the
+release. The loop factor of the model's cold start, 0.346, is over the 0.25 of the project's
+rows. The swing to -10.7 ps is 6 % of the error at the release; the model overshoots by 3.2 %
+after its period step at 87.5 MHz.
+
+| cycle | error | vunder | vover | pwin | vctrl |
+|---|---|---|---|---|---|
+| 20 | - | 0 | 1 | 0 | 0.7948 V |
+| 21 | - | 0 | 1 | 0 | 0.7976 V |
+| 22 | - | 0 | 1 | 0 | 0.7999 V |
+| 23 | - | 0 | 1 | 1 | 0.8018 V |
+| 24 | 851.4 ps | 0 | 1 | 1 | 0.8033 V |
+| 25 | 716.2 ps | 0 | 0 | 1 | 0.8046 V |
+| 26 | 605.7 ps | 0 | 0 | 1 | 0.8057 V |
+| 27 | 516.1 ps | 0 | 0 | 1 | 0.8066 V |
+| 28 | 442.4 ps | 0 | 0 | 1 | 0.8074 V |
+| 29 | 381.2 ps | 0 | 0 | 1 | 0.8080 V |
+| 30 | 330.1 ps | 0 | 0 | 1 | 0.8085 V |
+| 31 | 288.1 ps | 0 | 0 | 1 | 0.8090 V |
+| 32 | 252.0 ps | 0 | 0 | 1 | 0.8094 V |
+| 33 | 221.8 ps | 0 | 0 | 1 | 0.8097 V |
+| 34 | 197.0 ps | 0 | 0 | 1 | 0.8098 V |
+| 35 | 176.1 ps | 0 | 0 | 1 | 0.8112 V |
+| 36 | 148.2 ps | 0 | 0 | 1 | 0.8121 V |
+| 37 | 84.0 ps | 0 | 0 | 1 | 0.8125 V |
+| 38 | 30.9 ps | 0 | 0 | 1 | 0.8126 V |
+| 39 | 1.7 ps | 0 | 0 | 1 | 0.8126 V |
+| 40 | -8.9 ps | 0 | 0 | 1 | 0.8126 V |
+| 41 | -10.7 ps | 0 | 0 | 1 | 0.8125 V |
+| 42 | -8.8 ps | 0 | 0 | 1 | 0.8125 V |
+| 43 | -5.6 ps | 0 | 0 | 1 | 0.8124 V |
+| 44 | -2.8 ps | 0 | 0 | 1 | 0.8124 V |
+| 45 | -0.9 ps | 0 | 0 | 1 | 0.8124 V |
+| 46 | 0.5 ps | 0 | 0 | 1 | 0.8124 V |
+| ... | | | | | |
+| 60 | 2.0 ps | 0 | 0 | 1 | 0.8124 V |
+| 61 | 2.0 ps | 0 | 0 | 1 | 0.8124 V |
+| 62 | 2.1 ps | 0 | 0 | 1 | 0.8124 V |
+| 63 | 2.0 ps | 0 | 0 | 1 | 0.8124 V |
+| 64 | 2.0 ps | 0 | 0 | 1 | 0.8124 V |
+| 65 | 2.1 ps | 0 | 0 | 1 | 0.8124 V |
+| 66 | 2.0 ps | 0 | 0 | 1 | 0.8124 V |
+| 67 | 2.0 ps | 0 | 0 | 1 | 0.8124 V |
+| 68 | 2.0 ps | 0 | 0 | 1 | 0.8124 V |
+| 69 | 2.1 ps | 0 | 0 | 1 | 0.8124 V |
+
+**ff_hot at 62.5 MHz does not lock within 70 cycles.** The preset brings vctrl to v_preset,
+0.7844 V, where band 7 reads 0.804 T, so vunder is set from cycle 8 (vover in cycles 2 to 7,
+while vctrl is still low). After the release the window generator's sink takes vctrl down by
+about 10 mV a cycle to 0.7301 V, where vunder clears in cycle 30, and pwin rises. The first
+compared pair, in cycle 31, reads -802.3 ps. At trim 1 the comparator's charge is saturated
+beyond about 220 ps of K_pd (the comparator table above), so the error shrinks by about 18 ps
+a cycle in cycles 33 to 45, and by 11 to 15 ps a cycle in the last ten, which reach -89.8 ps in
+cycle 69. No flag is set after cycle 30, so the loop is slewing, not stuck, but it is neither
+within 10 ps nor locked at the last pair, 44 cycles after the release. The bench does
+not run a preset start longer than 80 cycles, so the settled error and the time to lock were not
+measured. The loop factor of the model's cold start there, 0.100, is under the 0.15 of the
+project's rows. DR-35's earlier run at trim 8 slewed about 45 ps a cycle and settled about 37
+cycles after the release. Trim 1, which the calibration picks from a count of 33, slews at less
+than half that rate.
+
+| cycle | error | vunder | vover | pwin | vctrl |
+|---|---|---|---|---|---|
+| 20 | - | 1 | 0 | 0 | 0.7844 V |
+| 21 | - | 1 | 0 | 0 | 0.7844 V |
+| 22 | - | 1 | 0 | 0 | 0.7844 V |
+| 23 | - | 1 | 0 | 0 | 0.7844 V |
+| 24 | - | 1 | 0 | 0 | 0.7841 V |
+| 25 | - | 1 | 0 | 0 | 0.7739 V |
+| 26 | - | 1 | 0 | 0 | 0.7634 V |
+| 27 | - | 1 | 0 | 0 | 0.7530 V |
+| 28 | - | 1 | 0 | 0 | 0.7426 V |
+| 29 | - | 1 | 0 | 0 | 0.7322 V |
+| 30 | - | 1 | 0 | 1 | 0.7301 V |
+| 31 | -802.3 ps | 0 | 0 | 1 | 0.7303 V |
+| 32 | -702.6 ps | 0 | 0 | 1 | 0.7301 V |
+| 33 | -701.2 ps | 0 | 0 | 1 | 0.7298 V |
+| 34 | -688.1 ps | 0 | 0 | 1 | 0.7295 V |
+| 35 | -672.1 ps | 0 | 0 | 1 | 0.7292 V |
+| 36 | -654.8 ps | 0 | 0 | 1 | 0.7289 V |
+| ... | | | | | |
+| 60 | -211.4 ps | 0 | 0 | 1 | 0.7215 V |
+| 61 | -195.9 ps | 0 | 0 | 1 | 0.7212 V |
+| 62 | -180.8 ps | 0 | 0 | 1 | 0.7210 V |
+| 63 | -166.0 ps | 0 | 0 | 1 | 0.7208 V |
+| 64 | -151.7 ps | 0 | 0 | 1 | 0.7206 V |
+| 65 | -137.9 ps | 0 | 0 | 1 | 0.7204 V |
+| 66 | -124.9 ps | 0 | 0 | 1 | 0.7202 V |
+| 67 | -112.6 ps | 0 | 0 | 1 | 0.7200 V |
+| 68 | -100.9 ps | 0 | 0 | 1 | 0.7198 V |
+| 69 | -89.8 ps | 0 | 0 | 1 | 0.7196 V |
 
 ## Not run
 
