@@ -93,8 +93,8 @@ def read_points(corner, kit, points, name, simulate=True):
     """(vctrl, delay, measured) of each point, and v_preset.
 
     A point whose edge left the line after the next point's settings came in, or had not left it
-    when the run ended, is run again with a longer bound, as the line bench does. At ss_cold every
-    band from 3 up is slower than its bound at v_preset.
+    when the run ended, is run again with a longer bound, as the line bench does. At ss_cold bands
+    1 to 7 outrun their bounds at v_preset.
     """
     results, v_preset = line.read_schedule(corner, name)
     if len(results) != len(points):
