@@ -350,15 +350,15 @@ The crossings were run once each, with the following left out.
 
 - The whole line bench (every band, the range and overlap rows) and the noise estimate at any
   crossing corner.
-- The loop bench at any crossing other than the two preset starts below, its two-run form and
+- The loop bench at any crossing other than the two preset starts above, its two-run form and
   its period steps at any crossing, and the preset start at 75 MHz or at the other end of the
   range at ff_hot and ss_cold.
 - kt_input_buffer, kt_edge_combiner and kt_output_buffer.
-- The comparator at trim codes other than 1 and 8, and at the lock vctrl of each crossing.
+- The comparator's transfer out to 2000 ps at codes other than 1 and 8. The model bench reads
+  codes 0, 8 and 15 out to 1000 ps.
 - The window generator's standby, preset-recovery and preset-time benches, and the dead-line run
   from vctrl at vdd.
-- Band decks other than band 3 and the two bands nearest one period at ss_rc_low and ff_rc_high,
-  and any band other than band 3 at a vctrl other than v_preset.
+- Any band other than band 3 at a vctrl other than v_preset.
 - Mismatch at any crossing.
 
 The stale-pair ramp was lengthened after the comparator runs, and two bench readings were mended
