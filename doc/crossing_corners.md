@@ -243,7 +243,7 @@ The ss_cold run was made on commit 9a0e04d and the ff_hot run on commit e904c6c.
 | first compared pair with the pump on | cycle 35, +176.1 ps | cycle 31, -802.3 ps |
 | locked (wander under 5 ps over 16 pairs) | yes, from cycle 59 | no |
 | lock_error_ps, lock_wander_ps (last 16 pairs) | 2.03, 0.19 | -193.25, 223.64 |
-| release to within 10 ps for good | 84 ns (7.3 cycles), cycle 42 | not reached in the 44 cycles after it |
+| release to within 10 ps for good | 84 ns (7.3 cycles), cycle 42 | not reached in the 44 cycles after it (settles near +16 ps, see below) |
 | vctrl at the end, model's lock vctrl | 0.8124 V, 0.8113 V | 0.7196 V, 0.7161 V |
 | run time | 22.6 core-minutes (18.2 s a cycle) | 33.1 core-minutes (28.0 s a cycle) |
 
@@ -344,6 +344,19 @@ than half that rate.
 | 68 | -100.9 ps | 0 | 0 | 1 | 0.7198 V |
 | 69 | -89.8 ps | 0 | 0 | 1 | 0.7196 V |
 
+To see where ff_hot settles, one more run started the same loop from where the preset start
+ended: `python3 -m kuntap.loop --corner ff_hot --reference 62.5e6 --band 7 --trim 1 --vstart
+0.7196 --cycles 60` (23 December 2026, commit 1586ac1, schematic, 31.4 core-minutes). It is not a
+preset start, because the whole block, the comparator included, starts from its operating point
+with the pump on. The error read -73.6 ps in the first compared pair (cycle 2), -89.2 ps in
+cycle 4, crossed zero in cycle 21 and then rose slowly to +16.5 ps in cycle 59, still by about
+0.05 ps a cycle. Neither vunder nor vover was set. The wander over 16 pairs first fell under 5 ps
+in the pairs ending in cycle 44, and over the last 16 pairs the error averaged +16.09 ps with
+0.96 ps of wander, so the loop holds lock there with a static error of about +16 ps, under the
+60 ps limit. The bench's own settling rule (settled_cycle) was not met, because the error still
+creeps. The comparator's offset at ff_hot and trim 1 is +19.7 ps (the comparator table), close to
+that error. How long lock takes from the preset start itself was not run.
+
 ## Not run
 
 The crossings were run once each, with the following left out.
@@ -353,6 +366,8 @@ The crossings were run once each, with the following left out.
 - The loop bench at any crossing other than the two preset starts above, its two-run form and
   its period steps at any crossing, and the preset start at 75 MHz or at the other end of the
   range at ff_hot and ss_cold.
+- The preset start at ff_hot and 62.5 MHz long enough to lock (the bench stops a preset start at
+  80 cycles), so the time from release to lock there is not known.
 - kt_input_buffer, kt_edge_combiner and kt_output_buffer.
 - The comparator's transfer out to 2000 ps at codes other than 1 and 8. The model bench reads
   codes 0, 8 and 15 out to 1000 ps.
