@@ -223,8 +223,8 @@ kt_top from vctrl at 0 V with the preset closed and the pump off for 0.4 us, the
 for 70 reference cycles at a largest step of 16.5 ps. It takes the band that band search gives on
 the run's own line at v_preset, which must agree with the controller's sequence on the model, and
 the trim of that sequence's calibration on the crossing's parameter set (the calibration above).
-Both runs were made on 23 December 2026 (schematic, KUNTAP_WORKERS=2, the two side by side with
-other benches on the machine):
+Both runs were made on 23 December 2026 (schematic, KUNTAP_WORKERS=2, one after the other,
+beside other benches on the machine):
 
 ```
 python3 -m kuntap.loop --corner ss_cold --reference 87.5e6 --preset-start --cycles 70 --parameters build/run/model/ss_cold/parameters.json
