@@ -3,7 +3,7 @@
 The sign-off corners pair slow transistors with heat and high passives (ss_hot) and fast
 transistors with cold and low passives (ff_cold). The specification's ranges also allow the
 crossings, so we ran each block's shortest bench once at four more corners, outside CI. Every
-figure here is from the schematic, simulated with ngspice on this machine on 21 and 22 December
+figure here is from the schematic, simulated with ngspice on this machine on 21 to 23 December
 2026.
 
 | corner | transistors | resistors | capacitors | supply | temperature |
@@ -51,8 +51,8 @@ arguments, because the command line refuses a corner that is not in the table.
 | ss_cold | kt_vcdl_bias | starving nmos current at vctrl 0.7, 0.8, 0.9 V | 66, 180, 313 uA | yes | V-to-I sweep |
 | ss_cold | kt_delay_line | band 3 D at v_preset | 20.66 ns (1.549 T) | yes, every edge passed | line |
 | ss_cold | kt_delay_line | band 3 D at 1.2 V | 8.89 ns (0.667 T) | yes, every edge passed | line |
-| ss_cold | kt_delay_line | band 0 D at v_preset | 24.75 ns (1.856 T) | doubtful reading (below) | line |
-| ss_cold | kt_delay_line | band 1 D at v_preset | 27.89 ns (2.092 T) | doubtful reading (below) | line |
+| ss_cold | kt_delay_line | band 0 D at v_preset | 11.42 ns (0.856 T) | not accepted (below) | model bench |
+| ss_cold | kt_delay_line | band 1 D at v_preset | 14.67 ns (1.100 T) | accepted (below) | model bench |
 | ss_cold | kt_window_gen | theta_under, theta_over | 0.8905, 1.1415 | yes | window thresholds |
 | ss_cold | kt_top | flag and vctrl slope from 0 V | vover, +2.44 mV a cycle | yes | dead line |
 | ff_hot | kt_bias | ib_pd | 15.47 uA | yes, off the 10 uA nominal | bias |
@@ -112,13 +112,14 @@ bands 5 and 6 are accepted, and at ff_rc_high band 2. K_pd at trim 8 moves from 
 
 ### Band 0 and 1 at ss_cold
 
-The line bench's reader pairs edges by count. At ss_cold the band 0 and band 1 decks at v_preset
-let only three edges out of cell 8, the first at 28.35 and 31.21 ns, and the reader gives D = 24.75 and
-27.89 ns, longer than band 3 (20.66 ns) although those bands carry less load. If the first edge
-was lost in the empty line, as the line note describes at ff_cold, the same edges give 11.4 ns
-(0.86 T) for band 0 and 14.6 ns (1.09 T) for band 1, and band 1 would be accepted. The decks
-cannot tell the two readings apart, so whether band search finds a band at ss_cold is open. A
-band deck with warm-up edges or a mid-line monitor, as that note proposes, would settle it.
+The band decks of 21 December read band 0 and band 1 at v_preset as 24.75 and 27.89 ns, longer
+than band 3, and could not tell whether the first edge had been lost in the empty line. The
+model bench's line decks of 23 December follow each edge through mon2, mon4 and mon6 and give
+every point the time it needs (the line note, "Read edges that outran the schedule at ss_cold").
+They read 11.42 ns for band 0 and 14.67 ns for band 1 at v_preset, close to the 11.4 and 14.6 ns
+that the lost-edge reading gave, so the first edge had been lost. Every band passes every edge at
+v_preset at ss_cold, from 11.42 ns (band 0) to 33.29 ns (band 7). At 75 MHz band search takes
+band 1 (1.100 T), and at 87.5 MHz band 0 (0.999 T).
 
 ### The comparator
 
@@ -166,12 +167,14 @@ in every cycle read (the third on), and vctrl rises by 2.4 to 6.9 mV a cycle, fa
 
 ### The calibration
 
-The model bench was run once at each crossing on the netlist of commit 491a00d (22 December 2026,
-schematic, `python3 -m kuntap.model_bench --corner C --crossing`, four corners side by side with
-other benches on the machine). It measures every block that the model reads at the crossing, then
-runs the controller's sequence, calibration included, at 62.5, 75 and 87.5 MHz. A crossing has no
+The model bench was run once at each crossing (schematic, `python3 -m kuntap.model_bench --corner
+C --crossing`, with other benches on the machine): ff_rc_high and ss_rc_low on the netlist of
+commit 491a00d on 22 December 2026, ss_cold on commit d317656 and ff_hot on commit d1bb0b2 on
+23 December. It measures every block that the model reads at the crossing, then runs the
+controller's sequence, calibration included, at 62.5, 75 and 87.5 MHz. A crossing has no
 comparator latency of its own in the rail bench, so it takes that of the sign-off corner with the
-same transistors (ss_hot or ff_cold).
+same transistors (ss_hot or ff_cold). The ss_cold run was read again with `--reuse-runs` on commit
+e904c6c and gave the same figures.
 
 | corner | reference | band | count | trim | loop factor | bandwidth |
 |---|---|---|---|---|---|---|
@@ -181,6 +184,12 @@ same transistors (ss_hot or ff_cold).
 | ss_rc_low | 62.5 MHz | 7 | 35 | 1 | 0.071 | 0.73 MHz |
 | ss_rc_low | 75 MHz | 5 | 42 | 3 | 0.066 | 0.82 MHz |
 | ss_rc_low | 87.5 MHz | 4 | 52 | 7 | 0.063 | 0.90 MHz |
+| ff_hot | 62.5 MHz | 7 | 33 | 1 | 0.100 | 1.05 MHz |
+| ff_hot | 75 MHz | 7 | 57 | 8 | 0.113 | 1.44 MHz |
+| ff_hot | 87.5 MHz | 5 | 62 | 8 | 0.103 | 1.51 MHz |
+| ss_cold | 62.5 MHz | 2 | 64 | 9 | 0.339 | 4.17 MHz |
+| ss_cold | 75 MHz | 1 | 75 | 10 | 0.323 | 4.72 MHz |
+| ss_cold | 87.5 MHz | 0 | 79 | 11 | 0.346 | 6.00 MHz |
 
 ff_rc_high holds the loop factor in range. ss_rc_low misses by a factor of about three: its bias
 current is 1.4 times that of tt, so I_cal is too, and the count reads short, while K_pd at a
@@ -189,26 +198,187 @@ the low resistor. The table then takes a low code where the loop needs a high on
 there reads 2.85 us at 75 MHz, over 2 us. A calibration current that follows the window's
 resistor rather than the beta multiplier's would take this out; that is open in signoff/pending.
 
-At ff_hot the bench stopped in the comparator's start-up run: the charge after the standby exit
-had not settled within its last four cycles of 24, so no start-up list and no figures came out.
-At ss_cold it stopped in the line decks, because band 0 passed no edge at v_preset (the band 0
-and 1 readings above). Neither run gave a calibration.
+ff_hot and ss_cold miss the range of 0.15 to 0.25 on either side, for the same reason. I_cal
+follows ib_pd: 0.818 uA at ff_hot and 0.362 uA at ss_cold against 0.543 uA at tt. At ff_hot the
+count reads short and the table takes trim 1 to 8, which gives a = 0.100 to 0.113 and a
+bandwidth of 1.05 MHz at 62.5 MHz, under the 1.5 MHz of the project's rows. At ss_cold the count
+reads long and the table takes trim 9 to 11, while K_pd at code 8 is 51.1 uA (34.3 uA at ff_hot),
+so a reaches 0.323 to 0.346 and the bandwidth 6.00 MHz at 87.5 MHz, over 4.5 MHz. The model then
+overshoots by 1.9 to 3.2 % after the period step at ss_cold, where the sign-off corners show
+none. The relock from standby reads 1.88 and 1.84 us at 75 and 62.5 MHz at ff_hot (1.12 and
+1.38 us at ss_cold), and the cold lock 5.11 us at ff_hot and 3.95 us at ss_cold.
+
+Both runs had stopped before the fixes of 23 December. At ff_hot the comparator's start-up run
+read a charge that was still falling in its last cycles, because the pulse-control feedback
+starts from 0.24 V there and needs about 30 cycles (the comparator note). The start-up bench now
+runs such a case again over twice the cycles. At ss_cold the line decks were too short for the
+slow line, and the model bench now runs late points again with a longer bound.
+
+## Preset start at the ends of the reference range
+
+The design review's DR-35 asks for the whole transistor loop from a preset start at the two
+points where the crossings push the line furthest: 62.5 MHz at ff_hot, where no band is accepted
+at v_preset and the controller keeps the end band, and 87.5 MHz at ss_cold. The loop bench runs
+kt_top from vctrl at 0 V with the preset closed and the pump off for 0.4 us, then releases both,
+for 70 reference cycles at a largest step of 16.5 ps. It takes the band that band search gives on
+the run's own line at v_preset, which must agree with the controller's sequence on the model, and
+the trim of that sequence's calibration on the crossing's parameter set (the calibration above).
+Both runs were made on 23 December 2026 (schematic, KUNTAP_WORKERS=2, one after the other,
+beside other benches on the machine):
+
+```
+python3 -m kuntap.loop --corner ss_cold --reference 87.5e6 --preset-start --cycles 70 --parameters build/run/model/ss_cold/parameters.json
+python3 -m kuntap.loop --corner ff_hot --reference 62.5e6 --preset-start --cycles 70 --parameters build/run/model/ff_hot/parameters.json
+```
+
+The ss_cold run was made on commit 9a0e04d and the ff_hot run on commit e904c6c.
+
+| figure | ss_cold, 87.5 MHz | ff_hot, 62.5 MHz |
+|---|---|---|
+| model's cold start: band, count, trim | 0, 79, 11 | 7, 33, 1 |
+| model's loop factor, bandwidth | 0.346, 6.00 MHz | 0.100, 1.05 MHz |
+| band of the run's own line probe | 0 | 7 |
+| v_preset, band delay there | 0.8115 V, 11.432 ns (1.000 T) | 0.7844 V, 12.862 ns (0.804 T) |
+| pump released in cycle | 34 | 24 |
+| first compared pair with the pump on | cycle 35, +176.1 ps | cycle 31, -802.3 ps |
+| locked (wander under 5 ps over 16 pairs) | yes, from cycle 59 | no |
+| lock_error_ps, lock_wander_ps (last 16 pairs) | 2.03, 0.19 | -193.25, 223.64 |
+| release to within 10 ps for good | 84 ns (7.3 cycles), cycle 42 | not reached in the 44 cycles after it (settles near +16 ps, see below) |
+| vctrl at the end, model's lock vctrl | 0.8124 V, 0.8113 V | 0.7196 V, 0.7161 V |
+| run time | 22.6 core-minutes (18.2 s a cycle) | 33.1 core-minutes (28.0 s a cycle) |
+
+**ss_cold at 87.5 MHz locks.** While the preset holds, vctrl climbs from 0 V to 0.8098 V. The
+line is slower than the window up to cycle 24 (vover), pwin rises in cycle 23, and the first pair
+is compared in cycle 24 at +851 ps with the pump still off. The error falls with vctrl to
++176.1 ps in the first cycle after the release, the comparator then takes 28, 64, 53 and 29 ps
+off in four cycles, and the error swings through zero to -10.7 ps in cycle 41. From cycle 42 it
+stays within 10 ps, and it settles at +2.0 ps with 0.2 ps of wander. No flag is set after the
+release. The loop factor of the model's cold start, 0.346, is over the 0.25 of the project's
+rows. The swing to -10.7 ps is 6 % of the error at the release; the model overshoots by 3.2 %
+after its period step at 87.5 MHz.
+
+| cycle | error | vunder | vover | pwin | vctrl |
+|---|---|---|---|---|---|
+| 20 | - | 0 | 1 | 0 | 0.7948 V |
+| 21 | - | 0 | 1 | 0 | 0.7976 V |
+| 22 | - | 0 | 1 | 0 | 0.7999 V |
+| 23 | - | 0 | 1 | 1 | 0.8018 V |
+| 24 | 851.4 ps | 0 | 1 | 1 | 0.8033 V |
+| 25 | 716.2 ps | 0 | 0 | 1 | 0.8046 V |
+| 26 | 605.7 ps | 0 | 0 | 1 | 0.8057 V |
+| 27 | 516.1 ps | 0 | 0 | 1 | 0.8066 V |
+| 28 | 442.4 ps | 0 | 0 | 1 | 0.8074 V |
+| 29 | 381.2 ps | 0 | 0 | 1 | 0.8080 V |
+| 30 | 330.1 ps | 0 | 0 | 1 | 0.8085 V |
+| 31 | 288.1 ps | 0 | 0 | 1 | 0.8090 V |
+| 32 | 252.0 ps | 0 | 0 | 1 | 0.8094 V |
+| 33 | 221.8 ps | 0 | 0 | 1 | 0.8097 V |
+| 34 | 197.0 ps | 0 | 0 | 1 | 0.8098 V |
+| 35 | 176.1 ps | 0 | 0 | 1 | 0.8112 V |
+| 36 | 148.2 ps | 0 | 0 | 1 | 0.8121 V |
+| 37 | 84.0 ps | 0 | 0 | 1 | 0.8125 V |
+| 38 | 30.9 ps | 0 | 0 | 1 | 0.8126 V |
+| 39 | 1.7 ps | 0 | 0 | 1 | 0.8126 V |
+| 40 | -8.9 ps | 0 | 0 | 1 | 0.8126 V |
+| 41 | -10.7 ps | 0 | 0 | 1 | 0.8125 V |
+| 42 | -8.8 ps | 0 | 0 | 1 | 0.8125 V |
+| 43 | -5.6 ps | 0 | 0 | 1 | 0.8124 V |
+| 44 | -2.8 ps | 0 | 0 | 1 | 0.8124 V |
+| 45 | -0.9 ps | 0 | 0 | 1 | 0.8124 V |
+| 46 | 0.5 ps | 0 | 0 | 1 | 0.8124 V |
+| ... | | | | | |
+| 60 | 2.0 ps | 0 | 0 | 1 | 0.8124 V |
+| 61 | 2.0 ps | 0 | 0 | 1 | 0.8124 V |
+| 62 | 2.1 ps | 0 | 0 | 1 | 0.8124 V |
+| 63 | 2.0 ps | 0 | 0 | 1 | 0.8124 V |
+| 64 | 2.0 ps | 0 | 0 | 1 | 0.8124 V |
+| 65 | 2.1 ps | 0 | 0 | 1 | 0.8124 V |
+| 66 | 2.0 ps | 0 | 0 | 1 | 0.8124 V |
+| 67 | 2.0 ps | 0 | 0 | 1 | 0.8124 V |
+| 68 | 2.0 ps | 0 | 0 | 1 | 0.8124 V |
+| 69 | 2.1 ps | 0 | 0 | 1 | 0.8124 V |
+
+**ff_hot at 62.5 MHz does not lock within 70 cycles.** The preset brings vctrl to v_preset,
+0.7844 V, where band 7 reads 0.804 T, so vunder is set from cycle 8 (vover in cycles 2 to 7,
+while vctrl is still low). After the release the window generator's sink takes vctrl down by
+about 10 mV a cycle to 0.7301 V, where vunder clears in cycle 30, and pwin rises. The first
+compared pair, in cycle 31, reads -802.3 ps. At trim 1 the comparator's charge is saturated
+beyond about 220 ps of K_pd (the comparator table above), so the error shrinks by about 18 ps
+a cycle in cycles 33 to 45, and by 11 to 15 ps a cycle in the last ten, which reach -89.8 ps in
+cycle 69. No flag is set after cycle 30, so the loop is slewing, not stuck, but it is neither
+within 10 ps nor locked at the last pair, 44 cycles after the release. The bench does
+not run a preset start longer than 80 cycles, so the settled error and the time to lock were not
+measured. The loop factor of the model's cold start there, 0.100, is under the 0.15 of the
+project's rows. DR-35's earlier run at trim 8 slewed about 45 ps a cycle and settled about 37
+cycles after the release. Trim 1, which the calibration picks from a count of 33, slews at less
+than half that rate.
+
+| cycle | error | vunder | vover | pwin | vctrl |
+|---|---|---|---|---|---|
+| 20 | - | 1 | 0 | 0 | 0.7844 V |
+| 21 | - | 1 | 0 | 0 | 0.7844 V |
+| 22 | - | 1 | 0 | 0 | 0.7844 V |
+| 23 | - | 1 | 0 | 0 | 0.7844 V |
+| 24 | - | 1 | 0 | 0 | 0.7841 V |
+| 25 | - | 1 | 0 | 0 | 0.7739 V |
+| 26 | - | 1 | 0 | 0 | 0.7634 V |
+| 27 | - | 1 | 0 | 0 | 0.7530 V |
+| 28 | - | 1 | 0 | 0 | 0.7426 V |
+| 29 | - | 1 | 0 | 0 | 0.7322 V |
+| 30 | - | 1 | 0 | 1 | 0.7301 V |
+| 31 | -802.3 ps | 0 | 0 | 1 | 0.7303 V |
+| 32 | -702.6 ps | 0 | 0 | 1 | 0.7301 V |
+| 33 | -701.2 ps | 0 | 0 | 1 | 0.7298 V |
+| 34 | -688.1 ps | 0 | 0 | 1 | 0.7295 V |
+| 35 | -672.1 ps | 0 | 0 | 1 | 0.7292 V |
+| 36 | -654.8 ps | 0 | 0 | 1 | 0.7289 V |
+| ... | | | | | |
+| 60 | -211.4 ps | 0 | 0 | 1 | 0.7215 V |
+| 61 | -195.9 ps | 0 | 0 | 1 | 0.7212 V |
+| 62 | -180.8 ps | 0 | 0 | 1 | 0.7210 V |
+| 63 | -166.0 ps | 0 | 0 | 1 | 0.7208 V |
+| 64 | -151.7 ps | 0 | 0 | 1 | 0.7206 V |
+| 65 | -137.9 ps | 0 | 0 | 1 | 0.7204 V |
+| 66 | -124.9 ps | 0 | 0 | 1 | 0.7202 V |
+| 67 | -112.6 ps | 0 | 0 | 1 | 0.7200 V |
+| 68 | -100.9 ps | 0 | 0 | 1 | 0.7198 V |
+| 69 | -89.8 ps | 0 | 0 | 1 | 0.7196 V |
+
+To see where ff_hot settles, one more run started the same loop from where the preset start
+ended: `python3 -m kuntap.loop --corner ff_hot --reference 62.5e6 --band 7 --trim 1 --vstart
+0.7196 --cycles 60` (23 December 2026, commit 1586ac1, schematic, 31.4 core-minutes). It is not a
+preset start, because the whole block, the comparator included, starts from its operating point
+with the pump on. The error read -73.6 ps in the first compared pair (cycle 2), -89.2 ps in
+cycle 4, crossed zero in cycle 21 and then rose slowly to +16.5 ps in cycle 59, still by about
+0.05 ps a cycle. Neither vunder nor vover was set. The wander over 16 pairs first fell under 5 ps
+in the pairs ending in cycle 44, and over the last 16 pairs the error averaged +16.09 ps with
+0.96 ps of wander, so the loop holds lock there with a static error of about +16 ps, under the
+60 ps limit. The bench's own settling rule (settled_cycle) was not met, because the error still
+creeps. The comparator's offset at ff_hot and trim 1 is +19.7 ps (the comparator table), close to
+that error. How long lock takes from the preset start itself was not run.
 
 ## Not run
 
 The crossings were run once each, with the following left out.
 
-- The whole line bench (every band, the range and overlap rows), the model bench, the noise
-  estimate and the loop bench at any crossing corner.
+- The whole line bench (every band, the range and overlap rows) and the noise estimate at any
+  crossing corner.
+- The loop bench at any crossing other than the two preset starts above, its two-run form and
+  its period steps at any crossing, and the preset start at 75 MHz or at the other end of the
+  range at ff_hot and ss_cold.
+- The preset start at ff_hot and 62.5 MHz long enough to lock (the bench stops a preset start at
+  80 cycles), so the time from release to lock there is not known.
 - kt_input_buffer, kt_edge_combiner and kt_output_buffer.
-- The comparator at trim codes other than 1 and 8, and at the lock vctrl of each crossing.
+- The comparator's transfer out to 2000 ps at codes other than 1 and 8. The model bench reads
+  codes 0, 8 and 15 out to 1000 ps.
 - The window generator's standby, preset-recovery and preset-time benches, and the dead-line run
   from vctrl at vdd.
-- Band decks other than band 3 and the two bands nearest one period at each corner, and any band
-  at a vctrl other than v_preset and 1.2 V.
+- Any band other than band 3 at a vctrl other than v_preset.
 - Mismatch at any crossing.
 
-The stale-pair ramp was lengthened after the comparator runs. Nothing else was mended: the bias
-current and the starving current at v_preset move with the resistor corner, the comparator's
-offset at ff_hot is over 10 ps, its latency is over 1.5 ns at ss_cold and ff_rc_high, and the
-band reading at ss_cold is open.
+The stale-pair ramp was lengthened after the comparator runs, and two bench readings were mended
+on 23 December (the calibration above). Nothing else was mended: the bias current, the starving
+current at v_preset and the calibration current move with the resistor corner, the loop factor
+is outside 0.15 to 0.25 at ss_rc_low, ff_hot and ss_cold, the comparator's offset at ff_hot is
+over 10 ps, its latency is over 1.5 ns at ss_cold and ff_rc_high, and at ss_cold it gives no
+charge for ten cycles after a standby exit.
