@@ -62,12 +62,13 @@ charge out to 2 ns and grows to saturation on both sides.
 ## Calibration current
 
 While cal is high and standby low, the block drives I_cal, about 0.55 uA, from vdd into vctrl for
-the trim calibration. The current comes from fifteen of the comparator's PMOS bias units (w=2,
-l=1, gate on bias_p) in series, so it is a fixed fraction of the beta multiplier's current, as
-K_pd is. The stack runs whenever the block is out of standby, and a minimum PMOS steering pair
-sends it into vctrl or to vss, as the set current is steered onto the feedback capacitor. cal is
-buffered by an inverter like pump_en, and a NOR of its complement and standby drives the pair. In
-standby bias_p is pulled to vdd, so the stack carries nothing either way.
+the trim calibration. The current comes from fifteen of the comparator's PMOS bias units (w=2, l=1,
+gate on bias_p) in series, so it is a fixed fraction of the beta multiplier's current, which K_pd
+follows at the sign-off corners but not at the crossings (below). The stack runs whenever the block
+is out of standby, and a minimum PMOS steering pair sends it into vctrl or to vss, as the set
+current is steered onto the feedback capacitor. cal is buffered by an inverter like pump_en, and a
+NOR of its complement and standby drives the pair. In standby bias_p is pulled to vdd, so the stack
+carries nothing either way.
 
 I_cal was read on 22 December 2026 on the schematic of commit 5d49780, whose calibration source is
 the one above. The first column is the model bench's reading (`cal_current_a`, from the leakage
@@ -85,6 +86,76 @@ The leakage deck gives the same added leakage: the idle pump with cal low reads 
 -2.1 pA at tt, ss_hot and ff_cold, against -3.8, -18.3 and -3.2 pA in the committed parameter sets.
 cal high with standby high gives the same current as cal low. The whole leakage deck, with its new
 kt_bias and kt_pdcp, took 43 to 51 s of one core.
+
+The count picks the code whose K_pd is in proportion to N I_cal, so the loop factor lands where the
+calibration table puts it only while K_pd at a fixed code over I_cal is the same at every corner.
+The bias current hardly moves over the sign-off corners, and there the ratio lies within 0.86 to
+1.10 of tt. At the crossings the bias current follows the high_po resistor (1.40 times tt's with the
+low resistor at 27 C) and moves from 0.69 to 1.53 times tt's, while K_pd moves from 0.54 to 1.11
+times. The ratio then spreads from 0.39 at ss_rc_low to 1.66 at ss_cold, which put the loop factor
+at ss_rc_low at 0.063 to 0.071 in the crossing corners' calibration run. Two other sources were
+tried (see "A calibration current gated by the comparator window" and "A calibration current from
+the integrator bias" below), and neither is in the netlist.
+
+| corner | ib_pd | band, lock vctrl at 75 MHz | K_pd at code 8 | I_cal, bias stack | K_pd / I_cal, of tt | I_cal, window-gated | of tt | I_cal, integrator stack | of tt |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 10.11 uA | 3, 0.787 V | 47.2 uA | 0.543 uA | 1.00 | 0.541 uA | 1.00 | 0.546 uA | 1.00 |
+| ss_hot | 10.93 uA | 3, 0.789 V | 43.7 uA | 0.586 uA | 0.86 | 0.828 uA | 0.61 | 0.528 uA | 0.96 |
+| ff_cold | 9.91 uA | 4, 0.808 V | 50.9 uA | 0.533 uA | 1.10 | 0.374 uA | 1.56 | 0.568 uA | 1.04 |
+| ss_cold | 6.96 uA | 1, 0.830 V | 52.2 uA | 0.363 uA | 1.66 | 0.582 uA | 1.03 | 0.431 uA | 1.40 |
+| ff_hot | 15.47 uA | 7, 0.775 V | 33.7 uA | 0.818 uA | 0.47 | 0.570 uA | 0.68 | 0.652 uA | 0.60 |
+| ss_rc_low | 14.14 uA | 5, 0.821 V | 25.6 uA | 0.746 uA | 0.39 | 0.616 uA | 0.48 | 0.556 uA | 0.53 |
+| ff_rc_high | 7.78 uA | 2, 0.770 V | 47.6 uA | 0.423 uA | 1.30 | 0.471 uA | 1.16 | 0.576 uA | 0.96 |
+
+The ratio at tt is 86.9 uA/uA for the bias stack, 87.2 for the gated source and 86.4 for the
+integrator stack. These figures come from the schematic, simulated on 23 December 2026. K_pd at the
+sign-off corners is the pump-trim table above, and at the crossings it is `python3 -m kuntap.pdcp
+transfer --corner C --trim 8 --vctrl V` (5 ps) on the netlist of commit 837a92e. The lock vctrl of
+each crossing is where the open line's delay in its band is one 75 MHz period, from the noise
+bench's probe search (`kuntap.noise.lock_vctrl`, called from a scratch script). The bands are those
+of the crossing corners' calibration run at ss_rc_low and ff_rc_high, the only accepted band at
+ff_hot, and at ss_cold band 1, whose delay at v_preset the probes put near 1.08 T (the crossing
+notes leave that band open). ib_pd and the bias stack's I_cal come from a DC deck of kt_bias and
+kt_pdcp (cal high, pwin high, no edges, vctrl at 0.8 V). The other two sources need the comparator
+running, so their I_cal comes from the line bench's comparator deck (`line.pdcp_deck`, code 8, zero
+error) with cal high and pump_en low, 14 to 24 cycles at 5 ps, averaged over the last five.
+
+### Why K_pd falls at ss_rc_low and ff_hot
+
+A run of kt_pdcp at a steady +50 ps and -50 ps (the line bench's comparator deck, code 8, the lock
+vctrl, 5 ps, ten cycles at zero error first, more nodes saved, 23 December 2026, schematic, the
+netlist of commit 837a92e) gives the following. The currents in the window are averages over the
+time that window_pump is high, and the differential charge is the integral of the two comparator
+currents' difference over that time.
+
+| at +50 ps, code 8 | tt | ss_rc_low | ff_hot |
+|---|---|---|---|
+| ib_pd | 10.1 uA | 14.1 uA | 15.5 uA |
+| reset delay (later edge to window) | 1.058 ns | 1.106 ns | 0.866 ns |
+| window_pump high | 350 ps | 320 ps | 255 ps |
+| integrator slope | 0.93 mV/ps | 1.05 mV/ps | 1.06 mV/ps |
+| pulse-control feedback | 0.787 V | 0.349 V | 0.476 V |
+| one bias unit at the feedback level, and a fixed unit (DC, drain at 1 V) | 10.4 uA (10.3 uA) | 0.0 uA (14.3 uA) | 0.3 uA (15.7 uA) |
+| IntU, IntD when the window opens | 0.810, 0.765 V | 0.954, 0.903 V | 0.822, 0.771 V |
+| comparator current in the window, up and down | 22.7, 18.2 uA | 34.8, 32.0 uA | 28.8, 24.3 uA |
+| lowest mirror_up, lowest cmp_up | 0.43, 0.27 V | 0.24, 0.11 V | 0.47, 0.27 V |
+| differential charge of the comparators | 1.57 fC | 0.88 fC | 1.15 fC |
+| charge into vctrl at +50 and -50 ps | +2.06, -2.68 fC | +1.02, -1.51 fC | +1.19, -2.23 fC |
+| K_pd from the two | 47.4 uA | 25.3 uA | 34.2 uA |
+
+At ss_rc_low the bias current is 1.4 times tt's, but the reset delay, a ramp on that current and
+about eight gates of ss transistors, is 5 % longer rather than shorter. The feedback wants less than
+the three fixed units give, so it sits at 0.35 V with its own unit off, and the integrators peak
+about 0.14 V higher than at tt. The comparators then carry 32 to 35 uA each in the window, the pump
+mirror gates fall to 0.24 V and the comparator drains to 0.11 V, where the comparators leave
+saturation. Their differential charge is 0.56 of tt's although the window is 0.91 of it. At ff_hot
+the feedback is also at its floor, but the drains stay at 0.27 V, as at tt. There the low resistor
+and capacitor make the window 0.73 of tt's, the slope is only 1.13 times tt's, and the differential
+charge and K_pd follow the window (0.73 and 0.72). At ss_cold the window is 1.63 times tt's and K_pd
+1.11 times, while the integrator stack of the table carried 0.79 of tt's current. A source that
+followed K_pd at these corners would have to copy the window and the comparator's saturation as
+well, and keeping the feedback in its range at ss_rc_low needs a lower floor under the integrator
+current, which is part of the pump and was not changed here.
 
 ## Design failures met and fixed
 
@@ -229,6 +300,42 @@ diffusions, all draining into vctrl while the stack conducts. The stack now runs
 a steering pair picks vctrl or vss, so only the steering device's 0.5 um drain faces vctrl. A
 stack that was stopped would also have emptied its node charge into vctrl at every turn-on, which
 the calibration would count as current.
+
+**A calibration current gated by the comparator window.** We tried two bias units on bias_p, steered
+into vctrl only while cal was high and the comparison window open, so that the charge of each cycle
+would follow the RC window. It gave 0.541 uA at tt but 0.828 uA at ss_hot and 0.374 uA at ff_cold,
+so K_pd over I_cal was 0.61 and 1.56 of tt there, and 0.48 to 1.16 at the crossings (the comparator
+deck of the calibration current table, 14 to 24 cycles). The window is long at ss_hot to make up for
+the comparator's low g_m and short at ff_cold for its high g_m, so it moves by 2.3 to 1 between
+those corners while K_pd moves by 1.16 to 1. That source is not in the netlist. It would also give
+no current in a deck without reference edges.
+
+**A calibration current from the integrator bias.** We also tried nine PMOS units of w=1 and l=0.5
+in series on int_bias, the gate of the integrator current's diode, in place of the bias stack, so
+that I_cal would follow the integrator current that the pulse-control feedback sets. The integrator
+slope that scales K_pd is that current over the integrator capacitance, and at the sign-off corners
+the RC window makes up for the comparator's g_m, so K_pd over I_cal came within 0.96 to 1.04 of tt,
+and every crossing moved toward tt (table under "Calibration current"). Its current moved by 0.44 %
+at tt and 0.55 % at ss_hot from vctrl 0.5 to 1.2 V, and by +0.4 and -0.1 % at an error of -1000 ps
+(the drift toward vunder during a calibration). Its added leakage with cal low was the steering
+device's, +8.8 pA at ss_hot and 0.8 V, as with the bias stack in the same deck. It failed on the
+pump's transfer. Codes 0 and 8 at the three sign-off corners and code 15 at ff_cold stayed within
+0.8 % of the pump trim table and every offset within 0.1 ps, but code 15 fell by 1.2 % at tt (81.59
+against 82.54 uA on the old netlist the same day) and by 1.6 % at ss_hot (76.03 against 77.23 uA). A
+stack of a quarter of the gate area (four units of w=0.5 and l=0.5, 0.805 uA at tt) gave the same
+81.64 and 76.07 uA, so the load on int_bias is not the cause. With the bias stack left on bias_p and
+its current sent to vss, the integrator stack gave 82.46 and 77.17 uA and the old netlist's offsets
+(+3.12 and +4.06 ps). The shift therefore came from taking the bias stack's 30 um² of gate off
+bias_p, which also feeds the window-switched subtraction sources. That combination was run only at
+code 15 at tt and ss_hot, so it is not in the netlist either.
+
+int_bias also holds its running level only while the comparator runs. With pwin low the feedback is
+preset to the bias pin, and the integrator stack carries what four bias units set (0.548, 0.579 and
+0.549 uA at tt, ss_hot and ff_cold in the DC deck, against the running 0.546, 0.528 and 0.568 uA).
+The model bench's leakage deck holds pwin low with no edges, so it would read the preset value and
+needs the comparator running before such a source is used. Even with it, ss_cold (1.40), ff_hot
+(0.60) and ss_rc_low (0.53) stay more than 15 % from tt, for the reasons in "Why K_pd falls at
+ss_rc_low and ff_hot".
 
 **A trim that shortened the window into its gate delays.** To widen the trim we first kept the
 trim all in the window: one or no fixed unit and bits of 2, 4, 8 and 16 units. Short sweeps
