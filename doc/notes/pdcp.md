@@ -326,8 +326,10 @@ stack of a quarter of the gate area (four units of w=0.5 and l=0.5, 0.805 uA at 
 81.64 and 76.07 uA, so the load on int_bias is not the cause. With the bias stack left on bias_p and
 its current sent to vss, the integrator stack gave 82.46 and 77.17 uA and the old netlist's offsets
 (+3.12 and +4.06 ps). The shift therefore came from taking the bias stack's 30 um² of gate off
-bias_p, which also feeds the window-switched subtraction sources. That combination was run only at
-code 15 at tt and ss_hot, so it is not in the netlist either.
+bias_p, which also feeds the window-switched subtraction sources. That combination also gave 24.23
+and 22.71 uA at code 0 at tt and ss_hot and 85.79 uA at code 15 at ff_cold, within 0.3 % of the
+table and 0.05 ps of its offsets, but code 8, code 0 at ff_cold, its current at the seven corners
+and its leakage were not run, so it is not in the netlist either.
 
 int_bias also holds its running level only while the comparator runs. With pwin low the feedback is
 preset to the bias pin, and the integrator stack carries what four bias units set (0.548, 0.579 and
