@@ -95,30 +95,44 @@ low resistor at 27 C) and moves from 0.69 to 1.53 times tt's, while K_pd moves f
 times. The ratio then spreads from 0.39 at ss_rc_low to 1.66 at ss_cold, which put the loop factor
 at ss_rc_low at 0.063 to 0.071 in the crossing corners' calibration run. Two other sources were
 tried (see "A calibration current gated by the comparator window" and "A calibration current from
-the integrator bias" below), and neither is in the netlist.
+the integrator bias" below), the second also on a lower floor under the integrator current (see "A
+lower floor under the integrator current"), and none of them is in the netlist.
 
-| corner | ib_pd | band, lock vctrl at 75 MHz | K_pd at code 8 | I_cal, bias stack | K_pd / I_cal, of tt | I_cal, window-gated | of tt | I_cal, integrator stack | of tt |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 10.11 uA | 3, 0.787 V | 47.2 uA | 0.543 uA | 1.00 | 0.541 uA | 1.00 | 0.546 uA | 1.00 |
-| ss_hot | 10.93 uA | 3, 0.789 V | 43.7 uA | 0.586 uA | 0.86 | 0.828 uA | 0.61 | 0.528 uA | 0.96 |
-| ff_cold | 9.91 uA | 4, 0.808 V | 50.9 uA | 0.533 uA | 1.10 | 0.374 uA | 1.56 | 0.568 uA | 1.04 |
-| ss_cold | 6.96 uA | 1, 0.830 V | 52.2 uA | 0.363 uA | 1.66 | 0.582 uA | 1.03 | 0.431 uA | 1.40 |
-| ff_hot | 15.47 uA | 7, 0.775 V | 33.7 uA | 0.818 uA | 0.47 | 0.570 uA | 0.68 | 0.652 uA | 0.60 |
-| ss_rc_low | 14.14 uA | 5, 0.821 V | 25.6 uA | 0.746 uA | 0.39 | 0.616 uA | 0.48 | 0.556 uA | 0.53 |
-| ff_rc_high | 7.78 uA | 2, 0.770 V | 47.6 uA | 0.423 uA | 1.30 | 0.471 uA | 1.16 | 0.576 uA | 0.96 |
+| corner | ib_pd | band, lock vctrl at 75 MHz | K_pd at code 8 | K_pd at code 8, two fixed integrator units | I_cal, bias stack | I_cal, window-gated | I_cal, integrator stack | I_cal, integrator stack on two fixed units |
+|---|---|---|---|---|---|---|---|---|
+| tt | 10.11 uA | 3, 0.787 V | 47.2 uA | 47.1 uA | 0.543 uA | 0.541 uA | 0.546 uA | 0.546 uA |
+| ss_hot | 10.93 uA | 3, 0.789 V | 43.7 uA | 43.6 uA | 0.586 uA | 0.828 uA | 0.528 uA | 0.528 uA |
+| ff_cold | 9.91 uA | 4, 0.808 V | 50.9 uA | 50.9 uA | 0.533 uA | 0.374 uA | 0.568 uA | 0.569 uA |
+| ss_cold | 6.96 uA | 1, 0.830 V | 52.2 uA | 32.1 uA | 0.363 uA | 0.582 uA | 0.431 uA | 0.430 uA |
+| ff_hot | 15.47 uA | 7, 0.775 V | 33.7 uA | 33.3 uA | 0.818 uA | 0.570 uA | 0.652 uA | 0.656 uA |
+| ss_rc_low | 14.14 uA | 5, 0.821 V | 25.6 uA | 37.6 uA | 0.746 uA | 0.616 uA | 0.556 uA | 0.517 uA |
+| ff_rc_high | 7.78 uA | 2, 0.770 V | 47.6 uA | 48.0 uA | 0.423 uA | 0.471 uA | 0.576 uA | 0.578 uA |
 
-The ratio at tt is 86.9 uA/uA for the bias stack, 87.2 for the gated source and 86.4 for the
-integrator stack. These figures come from the schematic, simulated on 23 December 2026. K_pd at the
-sign-off corners is the pump-trim table above, and at the crossings it is `python3 -m kuntap.pdcp
-transfer --corner C --trim 8 --vctrl V` (5 ps) on the netlist of commit 837a92e. The lock vctrl of
-each crossing is where the open line's delay in its band is one 75 MHz period, from the noise
-bench's probe search (`kuntap.noise.lock_vctrl`, called from a scratch script). The bands are those
+K_pd at code 8 over I_cal, as a share of its value at tt:
+
+| source | tt | ss_hot | ff_cold | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|---|
+| bias stack (netlist) | 1.00 | 0.86 | 1.10 | 1.66 | 0.47 | 0.39 | 1.30 |
+| window-gated | 1.00 | 0.61 | 1.56 | 1.03 | 0.68 | 0.48 | 1.16 |
+| integrator stack | 1.00 | 0.96 | 1.04 | 1.40 | 0.60 | 0.53 | 0.96 |
+| integrator stack on two fixed units | 1.00 | 0.96 | 1.04 | 0.86 | 0.59 | 0.84 | 0.96 |
+
+The ratio at tt is 86.9 uA/uA for the bias stack, 87.2 for the gated source, 86.4 for the
+integrator stack and 86.3 for the integrator stack on two fixed units. These figures come from the
+schematic, simulated on 23 December 2026. K_pd at the sign-off corners is the pump-trim table above,
+and at the crossings it is `python3 -m kuntap.pdcp transfer --corner C --trim 8 --vctrl V` (5 ps) on
+the netlist of commit 837a92e. The columns of the two fixed units come from the same command at all
+seven corners, on the uncommitted netlist of branch caltrack described under "A lower floor under
+the integrator current" below, which also explains why their ss_cold figure is not a settled one.
+The lock vctrl of each crossing is where the open line's delay in its band is one 75 MHz period,
+from the noise bench's probe search (`kuntap.noise.lock_vctrl`, called from a scratch script). The bands are those
 of the crossing corners' calibration run at ss_rc_low and ff_rc_high, the only accepted band at
 ff_hot, and at ss_cold band 1, whose delay at v_preset the probes put near 1.08 T (the crossing
 notes leave that band open). ib_pd and the bias stack's I_cal come from a DC deck of kt_bias and
 kt_pdcp (cal high, pwin high, no edges, vctrl at 0.8 V). The other two sources need the comparator
 running, so their I_cal comes from the line bench's comparator deck (`line.pdcp_deck`, code 8, zero
-error) with cal high and pump_en low, 14 to 24 cycles at 5 ps, averaged over the last five.
+error) with cal high and pump_en low, 14 to 24 cycles at 5 ps (24 for the two fixed units), averaged
+over the last five.
 
 ### Why K_pd falls at ss_rc_low and ff_hot
 
@@ -154,8 +168,9 @@ and capacitor make the window 0.73 of tt's, the slope is only 1.13 times tt's, a
 charge and K_pd follow the window (0.73 and 0.72). At ss_cold the window is 1.63 times tt's and K_pd
 1.11 times, while the integrator stack of the table carried 0.79 of tt's current. A source that
 followed K_pd at these corners would have to copy the window and the comparator's saturation as
-well, and keeping the feedback in its range at ss_rc_low needs a lower floor under the integrator
-current, which is part of the pump and was not changed here.
+well. Keeping the feedback in its range at ss_rc_low needs a lower floor under the integrator
+current, and the one we tried brought K_pd there back to 37.6 uA but broke the comparator's start-up
+(see "A lower floor under the integrator current").
 
 ## Design failures met and fixed
 
@@ -338,6 +353,61 @@ The model bench's leakage deck holds pwin low with no edges, so it would read th
 needs the comparator running before such a source is used. Even with it, ss_cold (1.40), ff_hot
 (0.60) and ss_rc_low (0.53) stay more than 15 % from tt, for the reasons in "Why K_pd falls at
 ss_rc_low and ff_hot".
+
+**A lower floor under the integrator current.** With the integrator-bias source the feedback still
+sat at its floor at ss_rc_low, so we tried it again with two fixed bias units and two under the
+feedback, the four-unit diode kept. Where the feedback is in its range it sets the same integrator
+current whatever the split, and the source's current at tt, ss_hot and ff_cold (0.546, 0.528 and
+0.569 uA) and code 8 there (47.13, 43.62 and 50.90 uA, offsets +6.26, +8.56 and +6.32 ps) stayed
+where they were. At ss_rc_low the feedback now settles at 0.75 V, and K_pd at code 8 rose from 25.6
+to 37.6 uA, which brings that ratio from 0.53 to 0.84. ff_hot did not move (33.3 uA, 0.59), because
+its feedback was only just at its floor and its K_pd follows the short window. The worst crossing is
+then ff_hot at 0.59. The change failed for two reasons, so it is not in the netlist.
+
+The first is start-up. Half of the integrator current now hangs on the feedback's starting level,
+which the operating point puts at 0.19 V at ss_hot and a standby exit at 0 V, and the integrators
+stay under the comparator's threshold until the feedback has slewed up at about 0.1 V a cycle. With
+`python3 -m kuntap.pdcp start --corner C --error 100` (the bench's own codes, 12 at ss_hot and 7 at
+tt, and 0.79 V) the charge a cycle was:
+
+| run | netlist | charge in cycle 1, of final | cycles without charge | within 10 % from cycle |
+|---|---|---|---|---|
+| ss_hot, power-up | bias stack (netlist) | 70 % | none | 9 |
+| ss_hot, power-up | two fixed units | -18 % | 1 to 6 | 7 |
+| ss_hot, power-up | five of eight half-width units fixed | -15 % | 1 to 5 | 7 |
+| ss_hot, standby exit | two fixed units | 0 (bias restarting) | 0 to 3, 6 to 10 | 13 |
+| tt, power-up | two fixed units | -29 % | 1 to 3 | 5 |
+| tt, standby exit | two fixed units | 0 (bias restarting) | 0 to 2, 4 to 9 | 11 |
+
+At power-up cycle 0 carries the operating point's settling (175 % at ss_hot), and after a standby
+exit the cycle in which the bias returns carries its kick. The floor that ss_rc_low needs, under
+about 0.95 of tt's integrator current at 1.4 times tt's ib_pd, is below what the start at ss_hot
+needs. Five half-width units (w=1) fixed and three under the feedback, a floor of 0.63, did no
+better than two of four.
+
+The second is the feedback's own loop. Two controlled units double its gain, and at tt the feedback
+now alternates between 0.772 and 0.782 V from cycle to cycle, with the charge at +100 ps between
+99 and 102 % of its mean. At ss_cold it never settles. The start bench there (code 8, 0.830 V)
+ends in a two-cycle swing of the feedback between 0.805 and 0.829 V, with the charge at +100 ps
+alternating between 3.24 and 5.64 fC, and the source's current alternates between 0.426 and
+0.435 uA. The transfer at code 8 there is no longer monotonic, with K_pd at 32.1 uA against 52.2 uA,
+so the ss_cold ratio of 0.86 in the table is not a settled figure. The pump's transfer moved with
+it. Against the pump-trim table, code 0 at ss_hot kept its K_pd (22.63 uA) but its offset went
+from +9.6 to +14.0 ps, and code 15 at ff_cold rose from 85.9 to 89.2 uA (3.8 %) with its
+saturated charge falling from 23.16 to 18.10 fC. The other codes held within 0.8 % and 0.8 ps (tt
+24.22 and 81.87 uA at codes 0 and 15, ss_hot 76.98 uA at code 15, ff_cold 26.18 uA at code 0). The
+source's current moved by 0.44 % at tt and 0.57 % at ss_hot from vctrl 0.5 to 1.2 V, and its added leakage with cal low at ss_hot was
++8.8 pA at 0.8 V (+9.1 and +8.4 pA at 0.5 and 1.2 V) in the DC deck of the calibration current
+table with pwin low, as before. A floor this low would need the feedback to start near its set point
+after power-up and after a standby exit, and a feedback capacitor of twice the area to keep the
+loop's gain, and ff_hot would still sit at 0.59 of tt.
+
+These figures come from the schematic, simulated on 23 December 2026 at 5 ps on the uncommitted
+netlist of branch caltrack. The start-up rows of the bias stack and of the half-width units ran the
+start bench's function from a scratch script on the netlist of commit 667db53 and on that variant.
+The transfers are `python3 -m kuntap.pdcp transfer --corner C --trim N --vctrl V`, and the source's
+current comes from the comparator deck of the calibration current table, 24 cycles, averaged over
+the last five.
 
 **A trim that shortened the window into its gate delays.** To widen the trim we first kept the
 trim all in the window: one or no fixed unit and bits of 2, 4, 8 and 16 units. Short sweeps
