@@ -117,22 +117,22 @@ K_pd at code 8 over I_cal, as a share of its value at tt:
 | integrator stack | 1.00 | 0.96 | 1.04 | 1.40 | 0.60 | 0.53 | 0.96 |
 | integrator stack on two fixed units | 1.00 | 0.96 | 1.04 | 0.86 | 0.59 | 0.84 | 0.96 |
 
-The ratio at tt is 86.9 uA/uA for the bias stack, 87.2 for the gated source, 86.4 for the
-integrator stack and 86.3 for the integrator stack on two fixed units. These figures come from the
-schematic, simulated on 23 December 2026. K_pd at the sign-off corners is the pump-trim table above,
-and at the crossings it is `python3 -m kuntap.pdcp transfer --corner C --trim 8 --vctrl V` (5 ps) on
-the netlist of commit 837a92e. The columns of the two fixed units come from the same command at all
+The ratio at tt is 86.9 uA/uA for the bias stack, 87.2 for the gated source, 86.4 for the integrator
+stack and 86.3 for the integrator stack on two fixed units. These figures come from the schematic,
+simulated on 23 December 2026. K_pd at the sign-off corners is the pump-trim table above, and at the
+crossings it is `python3 -m kuntap.pdcp transfer --corner C --trim 8 --vctrl V` (5 ps) on the
+netlist of commit 837a92e. The columns of the two fixed units come from the same command at all
 seven corners, on the uncommitted netlist of branch caltrack described under "A lower floor under
 the integrator current" below, which also explains why their ss_cold figure is not a settled one.
 The lock vctrl of each crossing is where the open line's delay in its band is one 75 MHz period,
-from the noise bench's probe search (`kuntap.noise.lock_vctrl`, called from a scratch script). The bands are those
-of the crossing corners' calibration run at ss_rc_low and ff_rc_high, the only accepted band at
-ff_hot, and at ss_cold band 1, whose delay at v_preset the probes put near 1.08 T (the crossing
-notes leave that band open). ib_pd and the bias stack's I_cal come from a DC deck of kt_bias and
-kt_pdcp (cal high, pwin high, no edges, vctrl at 0.8 V). The other two sources need the comparator
-running, so their I_cal comes from the line bench's comparator deck (`line.pdcp_deck`, code 8, zero
-error) with cal high and pump_en low, 14 to 24 cycles at 5 ps (24 for the two fixed units), averaged
-over the last five.
+from the noise bench's probe search (`kuntap.noise.lock_vctrl`, called from a scratch script). The
+bands are those of the crossing corners' calibration run at ss_rc_low and ff_rc_high, the only
+accepted band at ff_hot, and at ss_cold band 1, whose delay at v_preset the probes put near 1.08 T
+(the crossing notes leave that band open). ib_pd and the bias stack's I_cal come from a DC deck of
+kt_bias and kt_pdcp (cal high, pwin high, no edges, vctrl at 0.8 V). The other two sources need the
+comparator running, so their I_cal comes from the line bench's comparator deck (`line.pdcp_deck`,
+code 8, zero error) with cal high and pump_en low, 14 to 24 cycles at 5 ps (24 for the two fixed
+units), averaged over the last five.
 
 ### Why K_pd falls at ss_rc_low and ff_hot
 
@@ -386,21 +386,21 @@ needs. Five half-width units (w=1) fixed and three under the feedback, a floor o
 better than two of four.
 
 The second is the feedback's own loop. Two controlled units double its gain, and at tt the feedback
-now alternates between 0.772 and 0.782 V from cycle to cycle, with the charge at +100 ps between
-99 and 102 % of its mean. At ss_cold it never settles. The start bench there (code 8, 0.830 V)
-ends in a two-cycle swing of the feedback between 0.805 and 0.829 V, with the charge at +100 ps
-alternating between 3.24 and 5.64 fC, and the source's current alternates between 0.426 and
-0.435 uA. The transfer at code 8 there is no longer monotonic, with K_pd at 32.1 uA against 52.2 uA,
-so the ss_cold ratio of 0.86 in the table is not a settled figure. The pump's transfer moved with
-it. Against the pump-trim table, code 0 at ss_hot kept its K_pd (22.63 uA) but its offset went
-from +9.6 to +14.0 ps, and code 15 at ff_cold rose from 85.9 to 89.2 uA (3.8 %) with its
-saturated charge falling from 23.16 to 18.10 fC. The other codes held within 0.8 % and 0.8 ps (tt
-24.22 and 81.87 uA at codes 0 and 15, ss_hot 76.98 uA at code 15, ff_cold 26.18 uA at code 0). The
-source's current moved by 0.44 % at tt and 0.57 % at ss_hot from vctrl 0.5 to 1.2 V, and its added leakage with cal low at ss_hot was
-+8.8 pA at 0.8 V (+9.1 and +8.4 pA at 0.5 and 1.2 V) in the DC deck of the calibration current
-table with pwin low, as before. A floor this low would need the feedback to start near its set point
-after power-up and after a standby exit, and a feedback capacitor of twice the area to keep the
-loop's gain, and ff_hot would still sit at 0.59 of tt.
+now alternates between 0.772 and 0.782 V from cycle to cycle, with the charge at +100 ps between 99
+and 102 % of its mean. At ss_cold it never settles. The start bench there (code 8, 0.830 V) ends in
+a two-cycle swing of the feedback between 0.805 and 0.829 V, with the charge at +100 ps alternating
+between 3.24 and 5.64 fC, and the source's current alternates between 0.426 and 0.435 uA. The
+transfer at code 8 there is no longer monotonic, with K_pd at 32.1 uA against 52.2 uA, so the
+ss_cold ratio of 0.86 in the table is not a settled figure. The pump's transfer moved with it.
+Against the pump-trim table, code 0 at ss_hot kept its K_pd (22.63 uA) but its offset went from +9.6
+to +14.0 ps, and code 15 at ff_cold rose from 85.9 to 89.2 uA (3.8 %) with its saturated charge
+falling from 23.16 to 18.10 fC. The other codes held within 0.8 % and 0.8 ps (tt 24.22 and 81.87 uA
+at codes 0 and 15, ss_hot 76.98 uA at code 15, ff_cold 26.18 uA at code 0). The source's current
+moved by 0.44 % at tt and 0.57 % at ss_hot from vctrl 0.5 to 1.2 V, and its added leakage with cal
+low at ss_hot was +8.8 pA at 0.8 V (+9.1 and +8.4 pA at 0.5 and 1.2 V) in the DC deck of the
+calibration current table with pwin low, as before. A floor this low would need the feedback to
+start near its set point after power-up and after a standby exit, and a feedback capacitor of twice
+the area to keep the loop's gain, and ff_hot would still sit at 0.59 of tt.
 
 These figures come from the schematic, simulated on 23 December 2026 at 5 ps on the uncommitted
 netlist of branch caltrack. The start-up rows of the bias stack and of the half-width units ran the
