@@ -192,11 +192,14 @@ e904c6c and gave the same figures.
 | ss_cold | 87.5 MHz | 0 | 79 | 11 | 0.346 | 6.00 MHz |
 
 ff_rc_high holds the loop factor in range. ss_rc_low misses by a factor of about three: its bias
-current is 1.4 times that of tt, so I_cal is too, and the count reads short, while K_pd at a
-code is 0.57 of that at tt (26.9 against 46.8 uA at code 8) because the window is an RC time of
-the low resistor. The table then takes a low code where the loop needs a high one. The relock
-there reads 2.85 us at 75 MHz, over 2 us. A calibration current that follows the window's
-resistor rather than the beta multiplier's would take this out; that is open in signoff/pending.
+current is 1.4 times that of tt, so I_cal is too, and the count reads short, while K_pd at code 8
+is 0.54 of that at tt (25.6 against 47.2 uA). The window there is still 0.91 of tt's. The loss
+is in the comparator: its pulse-control feedback sits at its floor, the integrators peak high and
+the comparators leave saturation in the window (comparator notes, "Calibration current"). The
+table then takes a low code where the loop needs a high one. The relock there reads 2.85 us at
+75 MHz, over 2 us. Three calibration sources were tried against this (the same notes), and none
+holds K_pd over I_cal within 15 % of tt at every crossing, so the point stays open in
+signoff/pending.
 
 ff_hot and ss_cold miss the range of 0.15 to 0.25 on either side, for the same reason. I_cal
 follows ib_pd: 0.818 uA at ff_hot and 0.362 uA at ss_cold against 0.543 uA at tt. At ff_hot the

@@ -253,9 +253,10 @@ On the committed sets of 22 December 2026 (`python3 -m kuntap.calibration`, sche
 At a single code (8) the same points give 0.096 to 0.406. What remains is the spread of K_pd /
 I_cal over the corners, from 0.84 to 1.22 of the geometric mean of a N at the nine points, and the trim's steps of 5 to 12 %.
 ss_hot sits low because its K_pd per unit of bias is lowest, and ff_cold high. The calibration
-current follows the beta multiplier, which follows 1/R, while K_pd follows the RC window, so at
-the crossings where the resistors and the temperature pull the bias apart the error grows (the
-crossing corner notes).
+current follows the beta multiplier, while K_pd falls where the comparator's pulse-control
+feedback reaches its floor (ss_rc_low) or the RC window is short (ff_hot), so at the crossings
+where the resistors and the temperature pull the bias apart the error grows to a = 0.063 to 0.346
+(crossing corner notes, and the comparator notes for the three calibration sources tried).
 
 ## Not run
 
