@@ -72,8 +72,16 @@ comparator's start-up and the bias restart, and it runs the controller's own seq
 counts read from the RTL. The line and loop benches fail unless their own line takes the band of
 that sequence. The deterministic jitter rose from 11 to 14 ps to 18 to 20 ps against the run of
 fc8a94f; it was not traced. The calibration was also run once at the four crossing corners
-(doc/crossing_corners.md): it holds the loop factor at ff_rc_high but not at ss_rc_low, and the
-runs at ff_hot and ss_cold stopped early, which signoff/pending records.
+(doc/crossing_corners.md): it holds the loop factor at ff_rc_high but not at ss_rc_low, ff_hot or
+ss_cold (0.063 to 0.346), which signoff/pending records with the three calibration sources tried.
+From a preset start on transistors the loop locks at 87.5 MHz and ss_cold, and at 62.5 MHz and
+ff_hot it was still closing in 44 cycles after release.
+
+At both ends of the reference range the loop bench's two-run form was run with the calibrated
+codes (doc/notes/loop.md, `make loop-reference`, 23 December 2026, schematic). At 62.5 MHz and
+ff_cold (band 5, trim 1) and at 87.5 MHz and ss_hot (band 2, trim 14) neither step overshoots,
+the static error is +7.8 and +2.3 ps, and the time constants agree with the model's within 4 %.
+The model bench's rows hold the overshoot at none at 62.5 and 87.5 MHz as at 75 MHz.
 
 The loop bench uses the specification's two-run form, because the whole transistor loop costs
 10 to 35 s of one core a reference cycle on this machine and needs about 116 cycles to settle and
