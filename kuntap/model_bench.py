@@ -15,7 +15,7 @@ from . import blocks, calibration, model, noise, rails, spice, startup, window
 from .model import CORNERS, NOMINAL_HZ, PARAMETERS, load_parameters, parameters_from_dict
 
 DRIFT_SKIP = {"generated", "measured_on", "corner", "measure_minutes", "measured_reference_hz",
-              "vdd_v", "temp_c", "shape_band", "measured", "trims", "p8_late_s", "vctrl_v",
+              "vdd_v", "temp_c", "shape_band", "trims", "p8_late_s", "vctrl_v",
               "window_vctrl_v", "leak_pump_idle_a"}
 
 # comparator codes the block bench measures; the model scales the others between them

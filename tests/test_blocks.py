@@ -119,7 +119,7 @@ def test_late_points_run_again_only_near_and_above_v_preset(corner, monkeypatch)
 
     def retry(corner, kit, points, name, results, simulate=True):
         asked.append([late for *_, late in results])
-        return [(v, d, True, False) if late else (v, d, False, False) for v, d, ok, late in results]
+        return [(v, d, True, False) if late else (v, d, ok, False) for v, d, ok, late in results]
 
     monkeypatch.setattr(blocks.line, "retry_late", retry)
     rows, v_preset = blocks.read_points(corner, "kit.spice", points, "lines0")

@@ -17,6 +17,15 @@ def test_drift_finds_the_largest_change():
     assert where == "c_loop_f"
 
 
+def test_a_line_point_read_otherwise_is_a_whole_drift():
+    # a point that the committed set holds as a lower bound must not turn into a measured delay
+    fresh = synthetic()
+    fresh["line"]["measured"][0] = not fresh["line"]["measured"][0]
+    drift, where = model_bench.drift_pct(fresh, synthetic())
+    assert drift == pytest.approx(100.0)
+    assert where == "line.measured"
+
+
 def test_drift_of_a_missing_entry_fails():
     fresh = synthetic()
     del fresh["rail_response"]
