@@ -174,7 +174,9 @@ commit 491a00d on 22 December 2026, ss_cold on commit d317656 and ff_hot on comm
 controller's sequence, calibration included, at 62.5, 75 and 87.5 MHz. A crossing has no
 comparator latency of its own in the rail bench, so it takes that of the sign-off corner with the
 same transistors (ss_hot or ff_cold). The ss_cold run was read again with `--reuse-runs` on commit
-e904c6c and gave the same figures.
+e904c6c and gave the same figures. Both runs were read again with `--reuse-runs` on commit
+72a8395, whose model bench keeps a late line point under the retry reach as a lower bound,
+and gave the same figures.
 
 | corner | reference | band | count | trim | loop factor | bandwidth |
 |---|---|---|---|---|---|---|
