@@ -32,11 +32,11 @@ Every figure names its run. "Schematic" means the hand-written transistor netlis
 simulated with junction areas and estimated wire loads; no block is drawn yet. "Model" means the
 reference-cycle model of `kuntap/model.py` on parameters measured from those netlists.
 
-The figures below come from the clean-clone CI run of 22 to 23 December 2026 of commit 34d41d7
-(the wider V-to-I stage, the RC-window comparator with its 3.4 to 1 pump trim and calibration
-current, one MIM loop capacitor of 80 by 80 um, the window generator's two-sample vunder, the
-delayed bias cut at standby entry, and the controller's trim calibration), under signoff's own
-header, netlist and simulator settings. Every comparator run steps at 5 ps and the transistor loop
+The figures below come from the clean-clone CI run of 23 December 2026 of commit 72a8395, which
+repeated every figure of the run of 34d41d7 (the wider V-to-I stage, the RC-window comparator with
+its 3.4 to 1 pump trim and calibration current, one MIM loop capacitor of 80 by 80 um, the window
+generator's two-sample vunder, the delayed bias cut at standby entry, and the controller's trim
+calibration), under signoff's own header, netlist and simulator settings. Every comparator run steps at 5 ps and the transistor loop
 at 16.5 ps, the steps that the comparator and loop notes show converged.
 
 | figure | tt | ss_hot | ff_cold | limit | run |
@@ -130,8 +130,7 @@ and `make logic` run the line bench, the model bench and the controller's bench.
 runs the whole transistor loop, `make loop-timing` times ten reference cycles of it, `make
 loop-reference CORNER=ff_cold REFERENCE=62.5e6` runs the loop bench at another reference, `make
 loop-preset` starts the whole loop from vctrl at 0 V through the preset (a crossing corner names
-its model set with `PARAMETERS=`), `make
-parameters` measures the model's parameter sets at the three corners into `kuntap/parameters/`,
+its model set with `PARAMETERS=`), `make parameters` measures the model's parameter sets at the three corners into `kuntap/parameters/`,
 `make curves` sweeps vctrl finely for the tuning plot, and `make plots` draws the plots from those
 runs. The block benches of the window generator and the comparator are `python3 -m kuntap.window`
 and `python3 -m kuntap.pdcp`, the four-phase standby entry of the macro is `python3 -m
@@ -154,16 +153,16 @@ the model bench, which run two at a time because at the comparator's 5 ps step t
 longest decks of their benches. Each deck holds one copy of its circuit and steps it through its
 operating points in one run, because a run of the kit's models spends 7 to 90 s on parsing before
 its first time point. The minutes below are each bench's own wall time, and its simulator core
-time, in the clean-clone CI run of 22 to 23 December 2026 (commit 34d41d7) on eight cores, with
-nothing else on the machine. signoff ran the ten jobs of the benches eight at a time, so its spec
-check took 35.5 minutes, and the planted fault's rerun of the model bench came after it. The
-benches took about 189 core-minutes of simulator time, and the fault's rerun about 74 more.
+time, in the clean-clone CI run of 23 December 2026 (commit 72a8395) on eight cores, with nothing
+else on the machine. signoff ran the ten jobs of the benches eight at a time, so its spec check
+took 38.8 minutes, and the planted fault's rerun of the model bench came after it. The benches
+took about 208 core-minutes of simulator time.
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| line (band table, thresholds, comparator transfers at the three calibrated codes) | 19.7 min, 21.4 core | 19.4 min, 20.6 core | 22.5 min, 24.2 core |
-| model (block measurements with the rails and the comparator's start-up, model, noise estimate) | 20.6 min, 24.9 core | 19.0 min, 23.0 core | 16.4 min, 26.2 core |
-| loop (band probe, lock probe, short transistor run) | 20.5 min, 15.7 core | 19.8 min, 15.3 core | 22.7 min, 17.8 core |
+| line (band table, thresholds, comparator transfers at the three calibrated codes) | 21.9 min, 23.7 core | 21.7 min, 23.2 core | 25.1 min, 26.3 core |
+| model (block measurements with the rails and the comparator's start-up, model, noise estimate) | 22.5 min, 27.4 core | 21.1 min, 25.4 core | 17.7 min, 28.0 core |
+| loop (band probe, lock probe, short transistor run) | 22.2 min, 17.3 core | 22.2 min, 17.0 core | 25.2 min, 20.2 core |
 | logic (reset test and cocotb bench, no corner) | under 1 min | | |
 
 The planted loop-capacitor fault (`tests/faults/model_loop_cap_units.patch`) is in CI: signoff
