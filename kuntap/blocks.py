@@ -101,9 +101,9 @@ def read_points(corner, kit, points, name, simulate=True):
         raise spice.SimulationError(f"{name}: {len(results)} points read, {len(points)} asked for")
     # Further down a late point stays unmeasured and marks the line's dead region, as it always
     # has: at tt the point 80 mV under v_preset is late.
-    near = [vctrl > v_preset - RETRY_REACH for vctrl, *_ in results]
-    results = [(vctrl, delay, ok and not (late and not close), late and close)
-               for (vctrl, delay, ok, late), close in zip(results, near)]
+    results = [(vctrl, delay, ok, late) if vctrl > v_preset - RETRY_REACH
+               else (vctrl, delay, ok and not late, False)
+               for vctrl, delay, ok, late in results]
     results = line.retry_late(corner, kit, points, name, results, simulate)
     return [(vctrl, delay, ok) for vctrl, delay, ok, _ in results], v_preset
 

@@ -1,13 +1,11 @@
 """Closed-loop bench: the whole transistor loop from a preset start, then two period steps."""
 
 import argparse
-import json
 import math
 import resource
 import shutil
 import sys
 import time
-from pathlib import Path
 
 import numpy as np
 
@@ -640,13 +638,7 @@ def model_parameters(args, corner):
     """The model's parameter set: the corner's committed one, or the file given for a crossing."""
     if args.parameters is None:
         return model.load_parameters(corner.name)
-    try:
-        data = json.loads(Path(args.parameters).read_text())
-    except (OSError, json.JSONDecodeError, UnicodeDecodeError) as failure:
-        raise ValueError(f"parameter set {args.parameters}: {failure}") from None
-    if data.get("corner", corner.name) != corner.name:
-        raise ValueError(f"parameter set {args.parameters} is of corner {data['corner']}, not {corner.name}")
-    return model.parameters_from_dict(data, corner.name)
+    return model.read_parameters(args.parameters, corner.name)
 
 
 def two_run(args, corner, kit):

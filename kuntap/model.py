@@ -4,6 +4,7 @@ import dataclasses
 import json
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 from numba import njit
@@ -176,10 +177,19 @@ def load_parameters(corner):
     path = PARAMETERS / f"{corner}.json"
     if not path.is_file():
         raise ValueError(f"no parameter set for corner {corner} ({path} missing)")
+    return read_parameters(path, corner)
+
+
+def read_parameters(path, corner):
+    """A parameter set from a file, which must be of the corner named."""
     try:
-        data = json.loads(path.read_text())
+        data = json.loads(Path(path).read_text())
+    except OSError as missing:
+        raise ValueError(f"{path}: {missing}") from None
     except (json.JSONDecodeError, UnicodeDecodeError) as garbled:
         raise ValueError(f"{path}: not JSON: {garbled}") from None
+    if isinstance(data, dict) and data.get("corner", corner) != corner:
+        raise ValueError(f"{path}: a set of corner {data['corner']}, not {corner}")
     return parameters_from_dict(data, corner)
 
 

@@ -321,3 +321,13 @@ def test_unmeasured_code_scales_with_the_window(monkeypatch):
     assert parameters.kpd(12) == pytest.approx(KPD * (18 / 10) ** p, rel=1e-6)
     with pytest.raises(ValueError):
         parameters.kpd(3)
+
+
+def test_a_set_of_another_corner_is_refused(tmp_path):
+    path = tmp_path / "ff_hot.json"
+    path.write_text(json.dumps(dict(synthetic(), corner="ss_cold")))
+    with pytest.raises(ValueError, match="ss_cold"):
+        model.read_parameters(path, "ff_hot")
+    assert model.read_parameters(path, "ss_cold") is not None
+    with pytest.raises(ValueError):
+        model.read_parameters(tmp_path / "missing.json", "ff_hot")
