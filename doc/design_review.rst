@@ -393,7 +393,8 @@ Review of the loop across the reference range
      - serious
      - The trim calibration (DR-28) holds a within 0.15 to 0.25 at both ends, and the model
        carries the rails' lag (DR-33). With the calibrated codes (trim 1 and 14) both ends settle
-       without overshoot on transistors, with time constants within 4 % of the model's.
+       without overshoot on transistors (schematic, loop bench at commit 837a92e, 23 December
+       2026), with time constants within 4 % of the model's.
      - Rows of the project's own, overshoot_ref_low and overshoot_ref_high, held at none (model
        bench); ``make loop-reference`` at 62.5 MHz ff_cold and 87.5 MHz ss_hot, recorded in
        ``doc/notes/loop.md``.
@@ -403,13 +404,14 @@ Review of the loop across the reference range
        preset never visits. The calibration must still hold the loop factor there.
      - moderate
      - The model bench now runs through at ff_hot and ss_cold (late line points run again with a
-       longer bound; an unsettled comparator start-up runs again over twice the cycles). The
-       calibration there gives trim 1 at ff_hot and 62.5 MHz (a = 0.100) and trim 11 at ss_cold
-       and 87.5 MHz (a = 0.346), because I_cal follows the beta multiplier's current while K_pd
+       longer bound; an unsettled comparator start-up runs again over twice the cycles). On the
+       model (model bench, 23 December 2026) the calibration there gives trim 1 at ff_hot and
+       62.5 MHz (a = 0.100) and trim 11 at ss_cold and 87.5 MHz (a = 0.346), because I_cal follows the beta multiplier's current while K_pd
        does not. Three calibration sources were tried against K_pd over I_cal at seven corners
        (comparator notes); none holds it within 15 % at every crossing, so the point stays open
        in ``signoff/pending`` (crossing-calibration).
-     - Preset starts on transistors, recorded in ``doc/crossing_corners.md``: ss_cold at 87.5 MHz
+     - Preset starts on transistors (schematic, 23 December 2026), recorded in
+       ``doc/crossing_corners.md``: ss_cold at 87.5 MHz
        locks at +2.0 ps, 7 cycles after release; ff_hot at 62.5 MHz had not locked 44 cycles
        after release (-90 ps, closing 11 to 18 ps a cycle), and from that run's last vctrl it
        holds about +16 ps.

@@ -73,9 +73,10 @@ counts read from the RTL. The line and loop benches fail unless their own line t
 that sequence. The deterministic jitter rose from 11 to 14 ps to 18 to 20 ps against the run of
 fc8a94f; it was not traced. The calibration was also run once at the four crossing corners
 (doc/crossing_corners.md): it holds the loop factor at ff_rc_high but not at ss_rc_low, ff_hot or
-ss_cold (0.063 to 0.346), which signoff/pending records with the three calibration sources tried.
-From a preset start on transistors the loop locks at 87.5 MHz and ss_cold, and at 62.5 MHz and
-ff_hot it was still closing in 44 cycles after release.
+ss_cold (0.063 to 0.346 on the model, model bench of 22 and 23 December 2026), which
+signoff/pending records with the three calibration sources tried. From a preset start on
+transistors (schematic, 23 December 2026) the loop locks at 87.5 MHz and ss_cold, and at 62.5 MHz
+and ff_hot it was still closing in 44 cycles after release.
 
 At both ends of the reference range the loop bench's two-run form was run with the calibrated
 codes (doc/notes/loop.md, `make loop-reference`, 23 December 2026, schematic). At 62.5 MHz and
