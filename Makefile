@@ -7,10 +7,26 @@ CYCLES ?= 60
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: setup loop loop-reference loop-preset loop-full loop-timing line curves model parameters logic test signoff plots clean
+.PHONY: setup layout extracted layout-png loop loop-reference loop-preset loop-full loop-timing line curves model parameters logic test signoff plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# kt_pdcp's layout from its script, then the PNG of the README
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/kt_pdcp.mag
+
+build/layout/kt_pdcp.mag: layout/kt_pdcp.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kt_pdcp.tcl </dev/null
+	test -s build/layout/kt_pdcp.mag -a -s build/layout/kt_pdcp.gds
+
+# the extraction that benches run outside signoff simulate, as signoff's own runs do
+extracted: layout
+	signoff extract signoff/kuntap.toml kt_pdcp
+
+layout-png: layout
+	klayout -zz -rd gds=build/layout/kt_pdcp.gds -rd png=doc/kt_pdcp_layout.png -r layout/render.py
 
 # closed loop at one corner in the two-run form: settling on the model, a short transistor run
 loop: setup
@@ -58,11 +74,11 @@ curves-%: setup
 	$(PYTHON) -m kuntap.line --corner $* --curves
 
 # unit tests, then every sign-off configuration whole
-test: setup
+test: setup layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
-signoff:
+signoff: layout
 	mkdir -p build
 	@status=0; \
 	for config in $(filter-out $(LIMITS),$(CONFIGS)); do \

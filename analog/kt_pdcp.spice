@@ -67,8 +67,6 @@ Xreset_int window_done_b enable stale_b reset_int_early vdd vss kt_pdcp_nand3
 Xreset_int_1 reset_int_early reset_int_b vdd vss kt_pdcp_inv
 * drives the three reset switches
 Xreset_int_2 reset_int_b reset_int vdd vss kt_pdcp_inv wn=1 wp=2
-* route to the three integrators
-cwire_reset_int reset_int vss 3f
 Xwindow reset_done_b window_done window vdd vss kt_pdcp_nor2
 Xinv_window window window_b vdd vss kt_pdcp_inv
 Xwindow_pump window_b pump_en_b window_pump vdd vss kt_pdcp_nor2
