@@ -172,6 +172,85 @@ well. Keeping the feedback in its range at ss_rc_low needs a lower floor under t
 current, and the one we tried brought K_pd there back to 37.6 uA but broke the comparator's start-up
 (see "A lower floor under the integrator current").
 
+## Offset at the lock level, and under mismatch
+
+The block's sign-off figure is its input-referred offset, the P0-to-P8 error at which a cycle
+delivers no charge, with vctrl held at the corner's lock level and the trim at the corner's
+calibrated code (`line.PD_VCTRL` and `line.PD_TRIM`). `python3 -m kuntap.pdcp_offset` measures it
+on the line bench's comparator deck (`line.pdcp_deck`) at the converged 5 ps step. The run holds
+zero error for the ten settling cycles of the transfer sweep and reads the last of them, then
+holds +25 ps for two cycles and reads the second, and stops 0.2 ns after that cycle. Both errors
+are read at the block's mon0 and mon8 pins, because under mismatch the two bench inverters on
+each input differ by up to 3.4 ps. The offset is where the line through the two charges crosses
+zero. A second error of the other sign would cost two more cycles a run for about 0.2 ps at tt.
+The run is 12 cycles and took 73 to 76 s of one core at each corner, with the three corners side
+by side on an AMD EPYC, so a corner costs about 1.25 core-minutes.
+
+Under signoff the bench runs in two configurations:
+
+| configuration | bench | cells | rows |
+|---|---|---|---|
+| signoff/pdcp.toml (kind analog) | pdcp, every corner | kt_pdcp; kt_bias is taken from its schematic as a fixture that feeds ib_pd | pdcp_offset (locked): at most 10 ps |
+| signoff/kuntap.toml (kind models) | pdcp_mismatch, twenty samples at tt | kt_bias, kt_pdcp | pdcp_offset_mismatch: each sample at most 60 ps; goal pdcp_offset_and_static_error_ps |
+
+In a sample run signoff's header sets `MC_MM_SWITCH=1` and `.option seed=N` with N the sample's
+number, and the kit then draws every device's mismatch, the bias and the bench's kit cells
+included. The goal holds the worst sample's offset plus the loop's static phase error to 60 ps.
+Benches share no results, so the sum is formed by signoff from two rows of the same run
+(`spec.pdcp_offset_mismatch + spec.static_phase_error`), which keeps it honest when either
+figure moves. The static error row's figure is the worst of its three corners, so it bounds the
+tt figure from above (4.9 ps at tt and 6.0 ps at ff_cold in the last CI run) and the goal is at
+most 1.1 ps stricter than a sum at tt alone. A tt-only static error row would have cost one more
+row for that 1.1 ps.
+
+Nominal offsets, from `signoff sim signoff/pdcp.toml pdcp` on 23 December 2026 (schematic, the
+netlist of commit 647fed1); `signoff run signoff/pdcp.toml --only spec` gave the same 5.045 to
+6.066 ps:
+
+| corner | trim | vctrl | K_pd | offset |
+|---|---|---|---|---|
+| tt | 7 | 0.79 V | 41.35 uA | +5.70 ps |
+| ss_hot | 12 | 0.79 V | 60.12 uA | +5.05 ps |
+| ff_cold | 4 | 0.79 V | 35.41 uA | +6.07 ps |
+
+These lie within 0.5 ps of the line bench's transfer (5.5, 5.2 and 6.6 ps), which fits its slope
+over ±50 ps and holds vctrl at each corner's own lock level.
+
+### Offset under mismatch
+
+Twenty samples at tt, from `signoff sim signoff/kuntap.toml pdcp_mismatch --samples 20 --corner
+tt -j 3` (23 December 2026, schematic, the same netlist), give these offsets in ps:
+
+| samples 1 to 10 | +17.3 | +62.9 | -39.3 | -13.8 | -5.1 | +82.2 | +62.6 | +15.7 | +50.8 | +1.7 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| samples 11 to 20 | -32.6 | -14.8 | +137.0 | -7.7 | +14.9 | -22.8 | -5.4 | -94.3 | -44.5 | +56.6 |
+
+The mean is +11.1 ps and the standard deviation 52.3 ps, with K_pd at 41.1 ± 2.7 uA. Every sample
+differs from the others and from the nominal +5.7 ps, and a second run of samples 1 and 2 gave
+17.32 and 62.89 ps again, so the mismatch is drawn and the seeds are fixed. The twenty runs took
+24.0 core-minutes of simulator time (67 to 75 s each), over the 20 that CI can spare for them.
+Two cycles fewer a run would bring it under 20, and only the settling cycles could give them,
+while the nominal zero-error charge at tt comes within 1 % of its final value only in the seventh
+cycle.
+
+The offsets beyond 25 ps are extrapolated along the slope between 0 and +25 ps. A sweep of the
+same samples out to 200 ps puts the zero of the charge at +133.4 ps for sample 13 (bench:
++137.0 ps) and at -101.1 ps for sample 18 (bench: -94.3 ps), so those readings are within 7 %.
+
+This fails the 10 ps that the static error budget gives the comparator and integrators by a
+factor of five in sigma, and the row and the goal are pending. The integrators and the pulse
+paths were traced on samples 13 and 18 by saving IntU, IntD and the pulse latches at zero error.
+Against the nominal run, whose IntU and IntD peaks differ by +1 mV at zero error and move by
+0.78 mV a ps, the peaks differ by -41 and +60 mV, which accounts for 53 of the 131 ps and 76 of
+the 100 ps by which these samples move. Part of that is the pulses themselves, whose widths at
+half the supply differ by 19 ps more than nominal in both samples (why by the same amount was not
+traced). The rest comes from the integrators, which run for the whole pulse of about 1.08 ns, so
+a 1 % mismatch between their currents is already about 11 ps. The remainder, 78 and 24 ps, lies
+after the integrator peaks, in the comparator devices (w=1, l=0.5), the pump mirrors and the
+subtraction sources. By area scaling, a fivefold fall in sigma needs 25 times the area of every
+matched device, and keeping twenty samples within 10 ps about a hundred times, so the fix is more
+likely an offset trim or a calibration at zero error than sizing. None is in the netlist yet.
+
 ## Design failures met and fixed
 
 **A subcircuit parameter named `ln`.** The first netlist gave the inverter helper length parameters
