@@ -182,7 +182,8 @@ zero error for the ten settling cycles of the transfer sweep and reads the last 
 holds +25 ps for two cycles and reads the second, and stops 0.2 ns after that cycle. Both errors
 are read at the block's mon0 and mon8 pins, because under mismatch the two bench inverters on
 each input differ by up to 3.4 ps. The offset is where the line through the two charges crosses
-zero. A second error of the other sign would cost two more cycles a run for about 0.2 ps at tt.
+zero. A second error of the other sign would cost two more cycles a run and moved the offset at
+tt by 0.2 ps or less.
 The run is 12 cycles and took 73 to 76 s of one core at each corner, with the three corners side
 by side on an AMD EPYC, so a corner costs about 1.25 core-minutes.
 
@@ -213,7 +214,7 @@ netlist of commit 647fed1); `signoff run signoff/pdcp.toml --only spec` gave the
 | ss_hot | 12 | 0.79 V | 60.12 uA | +5.05 ps |
 | ff_cold | 4 | 0.79 V | 35.41 uA | +6.07 ps |
 
-These lie within 0.5 ps of the line bench's transfer (5.5, 5.2 and 6.6 ps), which fits its slope
+These lie within 0.6 ps of the line bench's transfer (5.5, 5.2 and 6.6 ps), which fits its slope
 over ±50 ps and holds vctrl at each corner's own lock level.
 
 ### Offset under mismatch
@@ -221,30 +222,35 @@ over ±50 ps and holds vctrl at each corner's own lock level.
 Twenty samples at tt, from `signoff sim signoff/kuntap.toml pdcp_mismatch --samples 20 --corner
 tt -j 3` (23 December 2026, schematic, the same netlist), give these offsets in ps:
 
-| samples 1 to 10 | +17.3 | +62.9 | -39.3 | -13.8 | -5.1 | +82.2 | +62.6 | +15.7 | +50.8 | +1.7 |
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| samples 11 to 20 | -32.6 | -14.8 | +137.0 | -7.7 | +14.9 | -22.8 | -5.4 | -94.3 | -44.5 | +56.6 |
+| offset | +17.3 | +62.9 | -39.3 | -13.8 | -5.1 | +82.2 | +62.6 | +15.7 | +50.8 | +1.7 |
+
+| sample | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| offset | -32.6 | -14.8 | +137.0 | -7.7 | +14.9 | -22.8 | -5.4 | -94.3 | -44.5 | +56.6 |
 
 The mean is +11.1 ps and the standard deviation 52.3 ps, with K_pd at 41.1 ± 2.7 uA. Every sample
 differs from the others and from the nominal +5.7 ps, and a second run of samples 1 and 2 gave
 17.32 and 62.89 ps again, so the mismatch is drawn and the seeds are fixed. The twenty runs took
 24.0 core-minutes of simulator time (67 to 75 s each), over the 20 that CI can spare for them.
-Two cycles fewer a run would bring it under 20, and only the settling cycles could give them,
-while the nominal zero-error charge at tt comes within 1 % of its final value only in the seventh
-cycle.
+Reaching 20 would take two cycles fewer a run, which only the settling cycles could give, while
+the nominal zero-error charge at tt comes within 1 % of its final value only in the seventh cycle.
 
-The offsets beyond 25 ps are extrapolated along the slope between 0 and +25 ps. A sweep of the
-same samples out to 200 ps puts the zero of the charge at +133.4 ps for sample 13 (bench:
-+137.0 ps) and at -101.1 ps for sample 18 (bench: -94.3 ps), so those readings are within 7 %.
+The offsets beyond 25 ps are extrapolated along the slope between 0 and +25 ps. The same deck on
+the same samples, with errors held out to +200 ps for sample 13 and -150 ps for sample 18 (23
+December 2026, schematic), puts the zero of the charge at +133.4 ps (bench: +137.0 ps) and at
+-101.1 ps (bench: -94.3 ps), so those readings are within 7 %.
 
 This fails the 10 ps that the static error budget gives the comparator and integrators by a
 factor of five in sigma, and the row and the goal are pending. The integrators and the pulse
-paths were traced on samples 13 and 18 by saving IntU, IntD and the pulse latches at zero error.
+paths were traced on samples 13 and 18, on the bench's deck with IntU, IntD and the pulse latches
+saved.
 Against the nominal run, whose IntU and IntD peaks differ by +1 mV at zero error and move by
 0.78 mV a ps, the peaks differ by -41 and +60 mV, which accounts for 53 of the 131 ps and 76 of
 the 100 ps by which these samples move. Part of that is the pulses themselves, whose widths at
 half the supply differ by 19 ps more than nominal in both samples (why by the same amount was not
-traced). The rest comes from the integrators, which run for the whole pulse of about 1.08 ns, so
+traced). The rest of the peak difference comes from the integrators, which run for the whole pulse of about 1.08 ns, so
 a 1 % mismatch between their currents is already about 11 ps. The remainder, 78 and 24 ps, lies
 after the integrator peaks, in the comparator devices (w=1, l=0.5), the pump mirrors and the
 subtraction sources. By area scaling, a fivefold fall in sigma needs 25 times the area of every
