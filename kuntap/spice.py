@@ -22,7 +22,8 @@ LEAVES = [
 
 # Drawn leaves: outside signoff a bench simulates the same extraction that signoff does, which
 # `make extracted` writes
-DRAWN = {"kt_pdcp": ROOT / "build" / "extracted" / "kt_pdcp.spice"}
+# (KUNTAP_SCHEMATIC=1 takes the schematic instead, for sizing a drawn block before its layout follows)
+DRAWN = {} if os.environ.get("KUNTAP_SCHEMATIC") else {"kt_pdcp": ROOT / "build" / "extracted" / "kt_pdcp.spice"}
 
 # the corners of the sign-off rows, for runs outside signoff
 CORNERS = {
