@@ -21,9 +21,9 @@ build/layout/kt_pdcp.mag: layout/kt_pdcp.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kt_pdcp.tcl </dev/null
 	test -s build/layout/kt_pdcp.mag -a -s build/layout/kt_pdcp.gds
 
-# the extraction that benches run outside signoff simulate, as signoff's own runs do
+# kt_pdcp's extraction, the netlist that signoff/pdcp.toml simulates
 extracted: layout
-	signoff extract signoff/kuntap.toml kt_pdcp
+	signoff extract signoff/pdcp.toml kt_pdcp
 
 layout-png: layout
 	klayout -zz -rd gds=build/layout/kt_pdcp.gds -rd png=doc/kt_pdcp_layout.png -r layout/render.py

@@ -20,11 +20,6 @@ LEAVES = [
     "kt_pdcp",
 ]
 
-# Drawn leaves: outside signoff a bench simulates the same extraction that signoff does, which
-# `make extracted` writes
-# (KUNTAP_SCHEMATIC=1 takes the schematic instead, for sizing a drawn block before its layout follows)
-DRAWN = {} if os.environ.get("KUNTAP_SCHEMATIC") else {"kt_pdcp": ROOT / "build" / "extracted" / "kt_pdcp.spice"}
-
 # the corners of the sign-off rows, for runs outside signoff
 CORNERS = {
     "tt": {"process": "tt", "vdd": 1.8, "temp": 27},
@@ -94,7 +89,7 @@ def corner_from_environment(bench, corner_name=None):
         if name not in known:
             raise SystemExit(f"unknown corner {name}")
         header = ROOT / "benches" / "corners" / f"{name}.spice"
-        cells = [DRAWN.get(leaf, ROOT / "analog" / f"{leaf}.spice") for leaf in LEAVES]
+        cells = [ROOT / "analog" / f"{leaf}.spice" for leaf in LEAVES]
         workdir = ROOT / "build" / "run" / bench / name
         vdd = known[name]["vdd"]
         temp = known[name]["temp"]

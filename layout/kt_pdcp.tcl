@@ -8,8 +8,8 @@
 # Both plates of every MIM reach their tracks in metal4.
 
 set pitch 0.44
-# wider than the rule's 0.64, to keep the coupling between long tracks down
-set track_pitch 1.0
+set track_pitch 0.7
+set quiet {feedback int_bias clamp_gate ib_pd ramp_bias int_up int_down int_replica}
 set matched {{mon0 mon8} {mon0_b mon8_b} {ref0 ref8} {set0 set8} {pulse0_b pulse8_b} {hold0 hold8}
   {int_up int_replica int_down} {cmp_up cmp_replica cmp_down} {mirror_up mirror_down}}
 set out [file normalize build/layout]
@@ -385,21 +385,40 @@ proc draw_devices {p_top} {
   }
 }
 
-# MIM row above the PMOS row, each cap at or after the device that followed it in the list
+# MIM row above the PMOS row. Caps of one net and size form a group at or after the device that
+# followed them in the list: one metal3 sheet under the group ties the bottom plates, a metal4 strap
+# over it ties the top plates, and each takes one riser, so a unit adds no wire of its own.
 proc draw_mims {y_mim} {
-  global mims sequence order placed
+  global mims order placed
   set edge [expr {[lindex [dict get $placed [lindex $order 0]] 1] + 2.0}]
-  set first $edge
+  set groups {}
   foreach mim $mims {
     lassign $mim name side net anchor
+    if {[llength $groups] && [lindex $groups end 0] eq $net && [lindex $groups end 1] == $side} {
+      lset groups end 3 [expr {[lindex $groups end 3] + 1}]
+    } else {
+      lappend groups [list $net $side $anchor 1]
+    }
+  }
+  foreach group $groups {
+    lassign $group net side anchor count
     set anchor_x [lindex [dict get $placed [lindex $order [expr {min($anchor, [llength $order] - 1)}]]] 1]
-    # metal3 of the next plate within 1.34 um of a capm is unrelated to it (capm.11)
-    set x [expr {max($anchor_x, $edge + 1.2 + $side / 2.0 + 0.93)}]
+    # metal3 of another group within 1.34 um of a capm is unrelated to it (capm.11)
+    set first [expr {max($anchor_x, $edge + 1.2 + 0.5 + $side / 2.0 + 0.93)}]
     set y [expr {$y_mim + $side / 2.0 + 0.2}]
-    place [device_cell c $side $side] $x $y
-    pin $net [expr {$x - 0.5}] $y metal4
-    pin vss [expr {$x + $side / 2.0 + 0.67}] $y metal4
+    set top [expr {$y_mim + $side + 0.4}]
+    set strap [expr {$top + 0.5}]
+    for {set k 0} {$k < $count} {incr k} {
+      set x [expr {$first + $k * ($side + 1.86)}]
+      place [device_cell c $side $side] $x $y
+      rect metal4 [expr {$x - 0.67}] $y [expr {$x - 0.33}] [expr {$strap + 0.17}]
+    }
+    set left [expr {$first - $side / 2.0 - 0.93}]
     set edge [expr {$x + $side / 2.0 + 0.93}]
+    rect metal3 $left $y_mim $edge $top
+    rect metal4 [expr {$left - 0.67}] [expr {$strap - 0.17}] [expr {$x - 0.33}] [expr {$strap + 0.17}]
+    pin $net [expr {$left - 0.5}] $strap metal4
+    pin vss [expr {$x + $side / 2.0 + 0.67}] $y metal4
   }
   return $edge
 }
@@ -426,15 +445,36 @@ proc assign_tracks {} {
     set high [tcl::mathfunc::max {*}[lmap k $members {lindex $spans $k 2}]]
     foreach k $members net $group { lset spans $k [list $net $low $high] }
   }
+  # A quiet net keeps the tracks on either side empty over its span, because a full-swing track
+  # beside feedback, say, kicked it to its floor every window.
   set track_ends {}
+  set guard_ends {}
   set tracks [dict create]
   foreach span [lsort -real -index 1 $spans] {
     lassign $span net low high
+    set quiet [expr {$net in $::quiet}]
     set index 0
-    while {$index < [llength $track_ends] && [lindex $track_ends $index] + 0.8 > $low} { incr index }
-    if {$index == [llength $track_ends]} { lappend track_ends $high } else { lset track_ends $index $high }
+    while 1 {
+      while {[llength $track_ends] < $index + 2} { lappend track_ends -100; lappend guard_ends -100 }
+      set free [expr {[lindex $track_ends $index] + 0.8 <= $low && [lindex $guard_ends $index] <= $low}]
+      if {$quiet && $free} {
+        foreach side [list [expr {$index - 1}] [expr {$index + 1}]] {
+          if {$side >= 0 && [lindex $track_ends $side] + 0.8 > $low} { set free 0 }
+        }
+      }
+      if {$free} { break }
+      incr index
+    }
+    lset track_ends $index $high
+    if {$quiet} {
+      foreach side [list [expr {$index - 1}] [expr {$index + 1}]] {
+        if {$side >= 0} { lset guard_ends $side [expr {max([lindex $guard_ends $side], $high + 0.8)}] }
+      }
+    }
     dict set tracks $net [list $index $low $high]
   }
+  # trailing tracks that hold nothing
+  while {[lindex $track_ends end] < 0} { set track_ends [lrange $track_ends 0 end-1] }
   return $tracks
 }
 

@@ -7,6 +7,7 @@ view = pya.LayoutView()
 view.load_layout(gds, True)
 view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
 view.max_hier()
+view.set_config("text-visible", "false")
 view.zoom_fit()
 box = view.active_cellview().cell.bbox()
 width = 1800
