@@ -78,13 +78,22 @@ test: setup layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
+# The small configurations run beside the macro's, whose tail leaves most cores idle.
 signoff: layout
 	mkdir -p build
-	@status=0; \
-	for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
-	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	  code=$${PIPESTATUS[0]}; [ $$code -eq 0 ] || status=$$code; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q -E '^SIGNOFF (PASS|OPEN)' || status=1; \
+	@status=0; others="$(filter-out signoff/kuntap.toml $(LIMITS),$(CONFIGS))"; \
+	for config in $$others; do \
+	  name=$$(basename $$config .toml); \
+	  { signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.code; } & \
+	done; \
+	signoff run signoff/kuntap.toml | tee build/signoff-kuntap.log; \
+	echo $${PIPESTATUS[0]} > build/signoff-kuntap.code; \
+	wait; \
+	for config in $$others; do cat build/signoff-$$(basename $$config .toml).log; done; \
+	for config in signoff/kuntap.toml $$others; do \
+	  name=$$(basename $$config .toml); \
+	  code=$$(cat build/signoff-$$name.code); [ "$$code" = 0 ] || status=1; \
+	  tail -n 1 build/signoff-$$name.log | grep -q -E '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status

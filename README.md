@@ -175,11 +175,25 @@ The random-jitter estimate stays in the model bench, because the locked rows nam
 bandwidth and the random jitter as the model bench's figures, so the rerun carries it too.
 `signoff/pending` records the run time against CI's aims.
 
+## The drawn comparator
+
+kt_pdcp is drawn by `layout/kt_pdcp.tcl`, a Magic script (`make layout`), and signed off alone by
+`signoff/pdcp.toml`. In `signoff run signoff/pdcp.toml` of 23 December 2026 (extracted layout) it
+passes DRC in both decks, LVS and extraction: 22,179 um2 and 2,626 fF of wiring, and the planted
+missing via (`tests/faults/pdcp_missing_via.patch`) fails LVS. On the extraction the comparator's
+ramps and pulse latches run two to four times slow, so its offset row reads 577 ps at tt and 554 ps
+at ss_hot, and the macro's benches still simulate the schematic of kt_pdcp (`doc/notes/pdcp_layout.md`,
+`signoff/pending`). The mismatch bench (twenty samples at tt, schematic) gives offsets from -94 to
++137 ps against the 60 ps that the offset and static error may take together.
+
+![kt_pdcp layout](doc/kt_pdcp_layout.png)
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `analog/` | one block a file, hand-written SPICE; `kt_delay_line` and `kt_top` only instantiate |
+| `layout/` | the layout script of kt_pdcp and the PNG renderer |
 | `benches/` | corner headers, and the plain ngspice decks of each bench (`line/`, `model/`, `noise/`, `loop/`) and of the block benches (`blocks/`) |
 | `kuntap/` | the bench scripts, the measurement code and the reference-cycle model (Python); `kuntap/parameters/` holds the model's generated parameter sets |
 | `rtl/`, `tb/` | the controller in SystemVerilog, its Icarus reset test and its cocotb bench |

@@ -219,43 +219,105 @@ over ±50 ps and holds vctrl at each corner's own lock level.
 
 ### Offset under mismatch
 
-Twenty samples at tt, from `signoff sim signoff/kuntap.toml pdcp_mismatch --samples 20 --corner
-tt -j 3` (23 December 2026, schematic, the same netlist), give these offsets in ps:
+The mismatch bench runs twenty fixed-seed samples at tt on the schematic (`signoff sim
+signoff/kuntap.toml pdcp_mismatch --samples 20 --corner tt --schematic -j 4 --out DIR`). On the
+netlist of commit 9f6571c (23 December 2026) the offsets ran from -94.1 to +137.2 ps, with a mean
+of +11.0 ps, a standard deviation of 52.3 ps and five samples over 60 ps. The goal allows the worst
+sample about 55 ps once the loop's static error is added, so the spread must come down to a sigma
+near 20 ps.
+
+The offsets beyond 25 ps are extrapolated along the slope between 0 and +25 ps. The same deck with
+errors held out to +200 ps for sample 13 and -150 ps for sample 18 (23 December 2026, schematic,
+commit 647fed1) put the zero of the charge at +133.4 ps (bench +137.0 ps) and -101.1 ps (bench
+-94.3 ps), so those readings are within 7 %. Each sample costs 67 to 75 s of one core.
+
+**Where the spread comes from.** The kit draws one threshold shift per device, scaled by
+1/sqrt(l w mult), and `mult` enters nothing else in the kit's FET subcircuits. A copy of the bench's
+netlist with `mult=1e6` on one group of devices therefore keeps that group's nominal behaviour and
+takes its mismatch out, while every other device keeps its draw. The table gives the offset that
+each group adds to a sample (the sample's offset minus the run with the group's mismatch taken
+out), from `python3 -m kuntap.pdcp_offset` on the bench's own header and netlist (23 December
+2026, schematic). The pump group is the PMOS mirrors with the shared dump and the NMOS sink.
+
+| netlist | sample | offset | integrator sources | comparators | subtraction sources | pump PMOS | pump NMOS sink |
+|---|---|---|---|---|---|---|---|
+| 9f6571c | 13 | +137.2 | +59.5 | +17.8 | -1.3 | +57.4 (both) | |
+| 9f6571c | 18 | -94.1 | -58.4 | +11.4 | -1.6 | -37.8 (both) | |
+| 9f6571c | 6 | +81.8 | +47.8 | -4.8 | +0.5 | +32.1 (both) | |
+| 9f6571c | 19 | -44.5 | -33.6 | -4.0 | -1.0 | +5.1 (both) | |
+| attempt 1 | 13 | +89.7 | +15.6 | +17.1 | | +20.4 | +30.7 |
+| attempt 1 | 18 | -41.6 | -14.4 | +12.9 | | -25.7 | -1.4 |
+
+With all four groups taken out, samples 13 and 18 read +7.2 and -14.3 ps, so the rest of the
+block, the bias and the pulse paths carry little. The integrator sources (w=2, l=0.5) and the pump
+mirrors carry most of the spread, the comparator devices (w=1, l=0.5) about a third as much, and
+the subtraction sources almost none. The integrator sources weigh most because every 1 % between
+the IntU and IntD currents is about 11 ps over the 1.08 ns pulses, while the int_bias diode moves
+all three integrators together. The pump mirrors run at about a fifth of I_set at zero error, where
+a threshold difference is a large share of the common-mode current that they carry to vctrl.
+
+**Attempts.** Three sizings were run, each on the same twenty samples. The nominal figures are
+`python3 -m kuntap.pdcp transfer --corner tt --trim 7 --workers 1` on the candidate netlist (the
+line bench's sweep at 5 ps, 23 December 2026, schematic), against K_pd 42.6 uA, offset +5.5 ps,
+Qsat 13.05 fC and latency 1.74 ns in the trim table above.
+
+| attempt | change | mean | sigma | range | over 60 ps | K_pd at tt 7 | offset at tt 7 | Qsat at tt 7 | latency at tt 7 |
+|---|---|---|---|---|---|---|---|---|---|
+| none | netlist of commit 9f6571c | +11.0 | 52.3 | -94.1 to +137.2 | 5 | 42.6 uA (table) | +5.5 ps | 13.05 fC | 1.74 ns |
+| 1 | integrator sources and int_bias diode l=0.5 to l=2; pump PMOS mirrors and the dump copies w=1 l=0.5 to w=2 l=1 | +11.1 | 32.5 | -41.6 to +89.7 | 1 | 45.06 uA | +5.10 ps | 17.50 fC | 2.49 ns |
+| 2 | attempt 1, then integrator sources and int_bias diode w=4 l=4; sink w=2 l=2; comparators and knee w=2 l=1 with the integrator MIM from 2.5 to 2 um | +13.4 | 30.4 | -48.4 to +66.5 | 1 | 41.40 uA | +5.52 ps | 18.91 fC | 2.90 ns |
+| 3 | attempt 2 with the pump PMOS mirrors, dump copies and sink back at their old sizes | +13.3 | 36.8 | -67.9 to +84.9 | 3 | 41.04 uA | +6.05 ps | 13.89 fC | 1.72 ns |
+
+Figures are in ps unless marked. The offsets of each sample are below.
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| offset | +17.3 | +62.9 | -39.3 | -13.8 | -5.1 | +82.2 | +62.6 | +15.7 | +50.8 | +1.7 |
+| none | +17.3 | +62.7 | -39.3 | -13.9 | -5.4 | +81.8 | +62.6 | +15.6 | +50.8 | +1.8 |
+| 1 | +4.3 | +54.3 | -11.4 | -7.2 | +8.0 | +42.0 | +32.9 | +5.8 | +31.2 | +3.7 |
+| 2 | +21.8 | +42.8 | +2.4 | -8.1 | +13.7 | +39.5 | +20.0 | +19.2 | +38.5 | +13.2 |
+| 3 | +21.2 | +47.1 | +7.5 | -6.5 | +3.2 | +48.5 | +19.1 | +17.1 | +31.1 | -0.4 |
 
 | sample | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| offset | -32.6 | -14.8 | +137.0 | -7.7 | +14.9 | -22.8 | -5.4 | -94.3 | -44.5 | +56.6 |
+| none | -32.6 | -14.9 | +137.2 | -7.8 | +15.0 | -22.6 | -5.5 | -94.1 | -44.5 | +56.5 |
+| 1 | +12.6 | -17.0 | +89.7 | -7.5 | +2.1 | -38.9 | +20.0 | -41.6 | -15.4 | +55.0 |
+| 2 | -0.9 | -13.7 | +66.5 | +8.8 | +22.9 | -45.9 | +35.5 | -48.4 | -17.3 | +57.8 |
+| 3 | +13.8 | -22.9 | +84.9 | +6.8 | +24.7 | -67.9 | +34.8 | -56.7 | -9.3 | +69.0 |
 
-The mean is +11.1 ps and the standard deviation 52.3 ps, with K_pd at 41.1 ± 2.7 uA. Every sample
-differs from the others and from the nominal +5.7 ps, and a second run of samples 1 and 2 gave
-17.32 and 62.89 ps again, so the mismatch is drawn and the seeds are fixed. The twenty runs took
-24.0 core-minutes of simulator time (67 to 75 s each), over the 20 that CI can spare for them.
-Reaching 20 would take two cycles fewer a run, which only the settling cycles could give, while
-the nominal zero-error charge at tt comes within 1 % of its final value only in the seventh cycle.
+Larger pump mirrors cut the spread but cost latency. Four times the gate area on mirror_up and
+mirror_down (attempt 1) slowed the tail of every cycle's charge, and the latency at tt went from
+1.74 to 2.49 ns; four times the sink gate on top of that (attempt 2) gave 2.90 ns. The saturated
+charge grew with both, to 17.5 and 18.9 fC. Attempt 3 keeps only the integrator and comparator
+sizes, which leave the nominal transfer close to where it was. It is the best of the three, but it
+is not in the netlist yet: its int_bias node carries sixteen times the gate area of the present
+one, and neither the comparator's start-up after standby nor the whole loop has been run on it.
 
-The offsets beyond 25 ps are extrapolated along the slope between 0 and +25 ps. The same deck on
-the same samples, with errors held out to +200 ps for sample 13 and -150 ps for sample 18 (23
-December 2026, schematic), puts the zero of the charge at +133.4 ps (bench: +137.0 ps) and at
--101.1 ps (bench: -94.3 ps), so those readings are within 7 %.
+The nominal transfer of attempt 3's netlist at the calibrated codes (`python3 -m
+kuntap.pdcp transfer --corner C --trim N --workers 1`, 23 December 2026, schematic, 5 ps, vctrl
+0.79 V) stays close to the trim table above. At every corner the charge grows to saturation on both
+sides and holds 100 % of it out to 2000 ps.
 
-This fails the 10 ps that the static error budget gives the comparator and integrators by a
-factor of five in sigma, and the row and the goal are pending. The integrators and the pulse
-paths were traced on samples 13 and 18, on the bench's deck with IntU, IntD and the pulse latches
-saved.
-Against the nominal run, whose IntU and IntD peaks differ by +1 mV at zero error and move by
-0.78 mV a ps, the peaks differ by -41 and +60 mV, which accounts for 53 of the 131 ps and 76 of
-the 100 ps by which these samples move. Part of that is the pulses themselves, whose widths at
-half the supply differ by 19 ps more than nominal in both samples (why by the same amount was not
-traced). The rest of the peak difference comes from the integrators, which run for the whole pulse of about 1.08 ns, so
-a 1 % mismatch between their currents is already about 11 ps. The remainder, 78 and 24 ps, lies
-after the integrator peaks, in the comparator devices (w=1, l=0.5), the pump mirrors and the
-subtraction sources. By area scaling, a fivefold fall in sigma needs 25 times the area of every
-matched device, and keeping twenty samples within 10 ps about a hundred times, so the fix is more
-likely an offset trim or a calibration at zero error than sizing. None is in the netlist yet.
+| corner | trim | K_pd (uA) | offset (ps) | Qsat (fC) | Qsat / K_pd (ps) | latency (ns) | table: K_pd, offset, latency |
+|---|---|---|---|---|---|---|---|
+| tt | 7 | 41.04 | +6.05 | 13.89 | 338 | 1.72 | 42.6 uA, +5.5 ps, 1.74 ns |
+| ss_hot | 12 | 60.46 | +5.34 | 22.95 | 380 | 2.02 | 63.4 uA, +5.2 ps, 2.05 ns |
+| ff_cold | 4 | 36.57 | +6.18 | 9.84 | 269 | 1.31 | 37.0 uA, +6.6 ps, 1.32 ns |
+
+The saturated charge is 2 to 8 % higher (why was not traced). At tt and code 0 the offset went
+from +10.0 to +11.20 ps, with K_pd 23.10 uA, Qsat 6.60 fC and latency 1.51 ns, so the low codes'
+offset is now over the 10 ps that the budget gives the comparator. Code 15 at tt gives 79.48 uA,
++3.23 ps, 27.03 fC and 1.74 ns (table 82.5 uA, +3.1 ps, 25.96 fC and 1.76 ns).
+The block's own offset bench on the same netlist (`signoff sim signoff/pdcp.toml pdcp --schematic`,
+23 December 2026) reads +6.15 ps at tt, +5.34 ps at ss_hot and +6.38 ps at ff_cold, against +5.70,
++5.05 and +6.07 ps before, so the row would still be met.
+
+None of the three meets the row. Attempt 3 takes the sigma from 52.3 to 36.8 ps and the worst
+sample from 137.2 to 84.9 ps, and what is left is mostly the pump mirrors, whose share at samples
+13 and 18 was nearly as large as the integrators' before the change. In attempt 1 four times the
+PMOS mirror area cost 0.75 ns of latency at tt, and the sink still added up to 31 ps (sample 13)
+to what was left. A pump whose mirrors carry less common-mode current (a subtraction nearer
+I_set) might cut their share without the latency, and an offset trim at zero error would remove
+it altogether. Neither has been tried.
 
 ## Design failures met and fixed
 

@@ -48,12 +48,19 @@ to 3.6 uA at tt and 2.8 uA at ss_hot, and the offset bench reads 577 and 554 ps;
 charge falls with the error. The macro's benches therefore still simulate the schematic of
 kt_pdcp, and signoff/pending carries both this and the offset row.
 
-The mend is in the circuit and the layout together. Each ramp needs a capacitor of its own that
-outweighs its wiring, with its current scaled with it (the ramp bias mirror's ratio is one knob for
-the three current ramps, and the window ramp's resistor for the RC window), and a denser layout,
-with metal1 tracks in the band beside the metal3 ones and each ramp's devices grouped under its
-MIM. The trim law, the model's parameter sets and the calibration table follow from the new
-comparator, so they are measured again with it.
+A trial mend, kept out of the netlist until the whole comparator works on its extraction, gave
+the ramps four times their current (ramp_src 6 units into 1 diode), 4 um reset and clear MIMs and a
+17.2 um stale MIM, 2 um window units on a 1.25 kOhm resistor, and a layout with metal1 tracks beside
+the metal3 ones and the sequencer beside the latches (23 December 2026, the same deck). The
+extracted pulse then fell from 4.86 to 3.21 ns and the reset from 5.18 to 2.95 ns, while the
+schematic kept 1.10 and 1.64 ns, but K_pd on the extraction stayed at 0.1 to 2.9 uA. Taking one
+kind of wiring out of the first extraction showed why: without the ramps' wiring the pulse still
+lasts 3.54 ns. The rest is in the pulse latches and the sequencer, minimum gates that each drive 10
+to 70 fF of riser and track (pulse0_b and hold0 59 to 69 fF, reset_pfd 36 fF), where the schematic
+gave them a few fF of gates. The next step is those gates, sized for the load the layout gives
+them or drawn side by side and wired in metal1 below the band, with ramps whose own capacitance
+outweighs their wiring. The trim law, the model's parameter sets and the calibration table follow
+from the new comparator, so they are measured again with it.
 
 ## DRC and LVS failures met
 
@@ -72,5 +79,8 @@ comparator, so they are measured again with it.
   0.3 um inside.
 - **Stale cells.** Magic's `load` reads a cell's old file, so a second run painted over the first and
   gave overlapping devices. The script now deletes the old files first.
+- **Metal1 tracks into gate pads (LVS).** In the trial with metal1 tracks, a track ran through the
+  gate pad of the window ramp's 4 um switch and shorted reset_done to the window ramp. A metal1 track
+  must keep clear of every resistor contact and of the gate pads of devices wider than 2 um.
 - **LVS, an ideal capacitor.** The schematic's estimated 3 fF wire on reset_int is an ideal element,
   which LVS refuses. It left the schematic, since the extraction carries the wire.
