@@ -78,23 +78,36 @@ test: setup layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
-# The small configurations run beside the macro's, whose tail leaves most cores idle.
+# The small configurations run beside the macro's, whose tail leaves most cores idle. Every ngspice
+# of both takes one of CORES - 1 simulator slots (kuntap/spice.py), and the small ones run one check
+# at a time on the last core, so no more simulators and tools run at once than there are cores.
+CORES ?= $(shell nproc)
+SLOTS := $(CURDIR)/build/slots
+
 signoff: layout
 	mkdir -p build
-	@status=0; others="$(filter-out signoff/kuntap.toml $(LIMITS),$(CONFIGS))"; \
+	rm -rf $(SLOTS)
+	@export KUNTAP_SLOTS=$(SLOTS) KUNTAP_SLOT_COUNT=$$(( $(CORES) > 1 ? $(CORES) - 1 : 1 )); \
+	status=0; others="$(filter-out signoff/kuntap.toml $(LIMITS),$(CONFIGS))"; pids=""; \
+	bash .ci/simulators build/simulators.max $$$$ & sampler=$$!; \
 	for config in $$others; do \
 	  name=$$(basename $$config .toml); \
-	  { signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.code; } & \
+	  { signoff run $$config -j 1 > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.code; } & \
+	  pids="$$pids $$!"; \
 	done; \
-	signoff run signoff/kuntap.toml | tee build/signoff-kuntap.log; \
+	signoff run signoff/kuntap.toml -j $(CORES) | tee build/signoff-kuntap.log; \
 	echo $${PIPESTATUS[0]} > build/signoff-kuntap.code; \
-	wait; \
+	wait $$pids; kill $$sampler; wait $$sampler 2>/dev/null; \
 	for config in $$others; do cat build/signoff-$$(basename $$config .toml).log; done; \
 	for config in signoff/kuntap.toml $$others; do \
 	  name=$$(basename $$config .toml); \
 	  code=$$(cat build/signoff-$$name.code); [ "$$code" = 0 ] || status=1; \
 	  tail -n 1 build/signoff-$$name.log | grep -q -E '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
+	echo "Simulator time by run folder, from each bench's log:"; \
+	grep -r --include=command.log -E '^[a-z_]+: [0-9]+ ngspice runs' build/signoff \
+	  | sed -E 's|^build/signoff/||; s|/command.log:[a-z_]+:| |' | sort | sed 's/^/  /'; \
+	echo "Most simulator processes at once: $$(cat build/simulators.max)"; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 

@@ -61,9 +61,6 @@ BURST_RATIO = 1.05
 # the window generators' own flags, apart from the range comparators
 FLAG_NODES = ["v(xwindow_p.under_q)", "v(xwindow_p.over_q)", "v(xwindow_l.under_q)", "v(xwindow_l.over_q)"]
 
-# Two decks side by side even under signoff: signoff reruns this bench alone at every corner for
-# the planted loop-capacitor fault, with most of the machine idle.
-WORKERS = max(2, spice.WORKERS)
 
 
 def design_cap():
@@ -357,7 +354,7 @@ def measure_parameters(corner, trims, log=print, simulate=True):
         # tables that a deck writes from its control block must not survive from an earlier run
         for name in ["range.dat", "leak_standby.dat"]:
             (corner.workdir / name).unlink(missing_ok=True)
-        spice.run_all(jobs, workers=WORKERS)
+        spice.run_all(jobs)
 
     # line
     rows, presets = [], []

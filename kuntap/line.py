@@ -1,9 +1,7 @@
 """Line bench: band table, window thresholds, acquirable range, and the phase comparator's transfer."""
 
 import argparse
-import resource
 import sys
-import time
 
 import numpy as np
 
@@ -43,12 +41,13 @@ PD_PARTS = [[0, 10, -10, 25, -25, 50, -50, 100, -100, 250, -250, 500, -500, 750,
 # the controller's sequence and its own band table.
 PD_TRIM = {"tt": 7, "ss_hot": 12, "ff_cold": 4}
 PD_VCTRL = {"tt": 0.79, "ss_hot": 0.79, "ff_cold": 0.79}
-# At 5 ps every charge of the model's sweep lies within 0.8 % of a 2.5 ps run at every corner; at
-# 10 ps the small errors at ff_cold are up to 4.6 % off, at 50 ps up to half (comparator notes).
+# At a fixed 5 ps every charge of the model's sweep lies within 0.8 % of a 2.5 ps run at every
+# corner; at 10 ps the small errors at ff_cold are up to 4.6 % off, at 50 ps up to half. The deck
+# lets the truncation-error control (trtol 0.3 in benches/line/pdcp.sp) take up to 50 ps between
+# edges instead: every charge stays within 1.3 % of the fixed 5 ps run at every corner with a
+# fifth of its time points (comparator notes).
 PD_STEP = 5e-12
-# The transfers of the trim codes run side by side even under signoff, because at the comparator's
-# converged step each one takes longer than the rest of the bench.
-PD_WORKERS = 2
+PD_MAXSTEP = 50e-12
 # the model's window deck keeps the step it was first measured with
 WINDOW_STEP = 33e-12
 
@@ -278,7 +277,7 @@ def retry_late(corner, kit, points, name, results, simulate=True):
         again = [(points[i][0], points[i][1], 2 ** attempt * point_bound(points[i])) for i in outrun]
         retry = f"{name}_retry{attempt}"
         if simulate:
-            run_timed(points_text(corner, kit, again, retry), corner.workdir, retry)
+            spice.run(points_text(corner, kit, again, retry), corner.workdir, retry)
         for index, row in zip(outrun, read_schedule(corner, retry)[0]):
             results[index] = row
     # still late: the edge saw the next point's settings, so only a lower bound is known
@@ -288,7 +287,7 @@ def retry_late(corner, kit, points, name, results, simulate=True):
 def line_points(corner, kit, points, name):
     """Run points through the one-line deck, again with longer bounds where an edge was late."""
     points = list(points)
-    run_timed(points_text(corner, kit, points, name), corner.workdir, name)
+    spice.run(points_text(corner, kit, points, name), corner.workdir, name)
     results, v_preset = read_schedule(corner, name)
     return retry_late(corner, kit, points, name, results), v_preset
 
@@ -483,7 +482,8 @@ def pdcp_deck(corner, kit, p0_rises, p8_rises, name, trim, vctrl, probes=(), sta
     With standby_until, the block and its bias start in standby and leave it at that time.
     """
     stop = max(p0_rises[-1], p8_rises[-1]) + 1.5 * PERIOD
-    clocks = [f".param supply={corner.vdd}", f".csparam tstep={PD_STEP:.4e}", f".csparam tstop={stop:.6e}",
+    clocks = [f".param supply={corner.vdd}", f".csparam tstep={PD_STEP:.4e}", f".csparam tmax={PD_MAXSTEP:.4e}",
+              f".csparam tstop={stop:.6e}",
               f"vhold vctrl 0 {vctrl}"]
     clocks += [f"vset_t{bit} set_t{bit} 0 {corner.vdd * ((trim >> bit) & 1)}" for bit in range(4)]
     if standby_until is None:
@@ -597,31 +597,6 @@ def saturation_hold(points):
     return hold, grows
 
 
-# wall time and processor time of every ngspice run of this process, in minutes
-MINUTES = {}
-CPU_MINUTES = {}
-
-
-def run_timed(deck_text, workdir, name):
-    started = time.monotonic()
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = spice.run(deck_text, workdir, name)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    MINUTES[name] = (time.monotonic() - started) / 60
-    CPU_MINUTES[name] = (after.ru_utime + after.ru_stime - used.ru_utime - used.ru_stime) / 60
-    return text
-
-
-def run_group_timed(jobs, name, workers):
-    """Jobs side by side, timed together under one name."""
-    started = time.monotonic()
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run_all(jobs, workers=workers)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    MINUTES[name] = (time.monotonic() - started) / 60
-    CPU_MINUTES[name] = (after.ru_utime + after.ru_stime - used.ru_utime - used.ru_stime) / 60
-
-
 def level_points(bands, levels):
     return [(band, value, bound * PERIOD * band_scale(band)) for value, bound in levels for band in bands]
 
@@ -656,7 +631,6 @@ def main(argv=None):
     args = parser.parse_args(argv)
     corner = spice.corner_from_environment("line_curves" if args.curves else "line", args.corner)
     kit = spice.kit_cells(KIT, corner.workdir / "kit_cells.spice")
-    started = time.monotonic()
 
     # band table, one line stepped through every band at each level
     if args.curves:
@@ -692,16 +666,13 @@ def main(argv=None):
               f"at 1.2 V {np.interp(1.2, vctrl, delays) * 1e9:.3f} ns")
     (corner.workdir / "bands.csv").write_text("\n".join(rows) + "\n")
     if args.curves:
-        print(f"ngspice_minutes = {sum(MINUTES.values()):.2f}")
-        print(f"ngspice_cpu_minutes = {sum(CPU_MINUTES.values()):.2f}")
-        print(f"run_minutes = {(time.monotonic() - started) / 60:.1f}")
         return 0
 
     # thresholds and the range the loop can acquire
     jobs = window_jobs(corner, kit)
     while jobs:
         for job in jobs:
-            run_timed(*job)
+            spice.run(*job)
         jobs = window_refine_jobs(corner, kit)
     theta_under, theta_over = window_thresholds(corner)
     # the band table starts under v_preset, so the reach is read from its lowest point up
@@ -763,7 +734,7 @@ def main(argv=None):
     # every code that the calibration gives at this corner, each at the 75 MHz lock vctrl
     trims = sorted(set(codes.values())) if args.pd_trim is None else [trim]
     jobs = [job for code in trims for job in pdcp_jobs(corner, kit, code, vctrl)]
-    run_group_timed(jobs, "pdcp_trims_" + "_".join(map(str, trims)), PD_WORKERS)
+    spice.run_all(jobs)
     transfers = {code: pdcp_transfer(corner, code, vctrl) for code in trims}
     for code, other in transfers.items():
         print(f"pdcp trim {code}: K_pd {other['kpd'] * 1e6:.2f} uA, offset {other['offset'] * 1e12:+.2f} ps, "
@@ -784,11 +755,6 @@ def main(argv=None):
     print(f"pd_saturation_hold_pct = {min(t['hold'] for t in transfers.values()) * 100:.1f}")
     print(f"pd_grows_to_saturation = {int(all(t['grows'] for t in transfers.values()))}")
     print(f"pd_latency_ns = {pd['latency'] * 1e9:.3f}")
-    print("deck minutes, wall and processor: " + ", ".join(
-        f"{name} {value:.2f} {CPU_MINUTES[name]:.2f}" for name, value in MINUTES.items()))
-    print(f"ngspice_minutes = {sum(MINUTES.values()):.2f}")
-    print(f"ngspice_cpu_minutes = {sum(CPU_MINUTES.values()):.2f}")
-    print(f"run_minutes = {(time.monotonic() - started) / 60:.1f}")
     return 0
 
 
@@ -798,3 +764,5 @@ if __name__ == "__main__":
     except (spice.SimulationError, ValueError) as failure:
         print(f"line bench failed: {failure}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print("\n".join(spice.cost_lines("line")), file=sys.stderr)

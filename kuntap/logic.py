@@ -10,6 +10,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from . import spice
 from .calibration import TABLE as CAL_TABLE
 from .calibration import read_table
 from .model import CORNERS, load_parameters
@@ -247,7 +248,8 @@ def run_reset_test(workdir):
         compiled = subprocess.run(compile_command, stdout=output, stderr=subprocess.STDOUT)
         if compiled.returncode != 0:
             raise BenchError(f"the reset test did not compile, see {log}")
-        ran = subprocess.run(["vvp", "-n", str(binary)], stdout=output, stderr=subprocess.STDOUT)
+        with spice.simulator_slot():
+            ran = subprocess.run(["vvp", "-n", str(binary)], stdout=output, stderr=subprocess.STDOUT)
     if ran.returncode != 0:
         raise BenchError(f"the reset test stopped with code {ran.returncode}, see {log}")
     return parse_reset_log(log.read_text())
@@ -278,18 +280,19 @@ def run_cocotb_bench(workdir, misses):
             always=True,
             log_file=workdir / "cocotb_build.log",
         )
-        runner.test(
-            test_module=BENCH_MODULE,
-            hdl_toplevel="kt_controller",
-            build_dir=build,
-            test_dir=workdir,
-            extra_env={
-                "KT_LOGIC_LOG": str(bench_log),
-                "KT_CAL_TABLE": str(Path(CAL_TABLE).resolve()),
-            },
-            results_xml=str(workdir / "results.xml"),
-            log_file=workdir / "cocotb_run.log",
-        )
+        with spice.simulator_slot():
+            runner.test(
+                test_module=BENCH_MODULE,
+                hdl_toplevel="kt_controller",
+                build_dir=build,
+                test_dir=workdir,
+                extra_env={
+                    "KT_LOGIC_LOG": str(bench_log),
+                    "KT_CAL_TABLE": str(Path(CAL_TABLE).resolve()),
+                },
+                results_xml=str(workdir / "results.xml"),
+                log_file=workdir / "cocotb_run.log",
+            )
     except (RuntimeError, SystemExit, subprocess.CalledProcessError) as error:
         raise BenchError(f"the cocotb bench did not run ({error}), see {workdir}") from error
     finally:

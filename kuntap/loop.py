@@ -425,7 +425,8 @@ def full_run(args, corner, kit):
     controls = control_pins(band, args.trim)
     place_bench(corner)
     (corner.workdir / "stimulus.spice").write_text(
-        loop_stimulus(corner, controls, vstart, rises, periods, None, stop, args.maxstep))
+        loop_stimulus(corner, controls, vstart, rises, periods, None, stop, args.maxstep,
+                      trtol=args.trtol))
     simulated = time.monotonic()
     spice.run((BENCH / "full.sp").read_text(), corner.workdir, "loop")
     if args.timing:
@@ -464,11 +465,13 @@ def short_segments(tau_cycles):
     return [(hold_scale, hold), (up_scale, length), (down_scale, length)]
 
 
-def loop_stimulus(corner, controls, vstart, rises, periods, closed, stop, maxstep, released=None):
+def loop_stimulus(corner, controls, vstart, rises, periods, closed, stop, maxstep, released=None,
+                  trtol=None):
     """Stimulus table of a loop run: supply, pin levels, reference, pump enable and start.
 
     The pump enable rises at closed, or is held high from the start where closed is None. Where
     released is given, the preset pin is high until then and the pump enable rises an edge later.
+    Where trtol is given, the truncation-error control sets the step below maxstep.
     """
     if released is not None:
         if closed is not None:
@@ -483,10 +486,12 @@ def loop_stimulus(corner, controls, vstart, rises, periods, closed, stop, maxste
         pump = f"vset_pump_en set_pump_en 0 {corner.vdd}"
     else:
         pump = f"vset_pump_en set_pump_en 0 pwl(0 0 {closed:.6e} 0 {closed + EDGE:.6e} {corner.vdd})"
+    options = f".options trtol={trtol:g}" if trtol is not None else ""
     return f"""* loop run stimulus, {corner.name}
 .param vsupply={corner.vdd}
 .csparam tstop={stop:.6e}
 .csparam tmax={maxstep:.3e}
+{options}
 
 {chr(10).join(levels)}
 {pump}
@@ -537,7 +542,8 @@ def short_run(args, corner, kit, segments=SHORT_SEGMENTS):
     controls = control_pins(band, args.trim)
     place_bench(corner)
     (corner.workdir / "stimulus.spice").write_text(
-        loop_stimulus(corner, controls, vlock, rises, periods, closed, stop, args.maxstep))
+        loop_stimulus(corner, controls, vlock, rises, periods, closed, stop, args.maxstep,
+                      trtol=args.trtol))
     spent = core_seconds()
     spice.run((BENCH / "short.sp").read_text(), corner.workdir, "short")
     short_seconds = core_seconds() - spent
@@ -977,7 +983,8 @@ def start_run(args, corner, kit):
     controls = control_pins(band, args.trim)
     place_bench(corner)
     (corner.workdir / "stimulus.spice").write_text(
-        loop_stimulus(corner, controls, vstart, rises, periods, None, stop, args.maxstep, released))
+        loop_stimulus(corner, controls, vstart, rises, periods, None, stop, args.maxstep, released,
+                      args.trtol))
     before = core_seconds()
     simulated = time.monotonic()
     spice.run((BENCH / "empty.sp").read_text(), corner.workdir, "empty")
@@ -1046,6 +1053,8 @@ def main(argv=None):
     parser.add_argument("--trim", type=int, default=8)
     # At 33 ps the static error at tt moved by a quarter of itself against 16.5 ps (loop notes).
     parser.add_argument("--maxstep", type=float, default=16.5e-12)
+    parser.add_argument("--trtol", type=float, default=None,
+                        help="truncation-error control of the transient below the largest step")
     parser.add_argument("--vstart", type=float, default=None,
                         help="start vctrl of the full run, or the lock estimate of the short run")
     parser.add_argument("--full", action="store_true",
@@ -1083,6 +1092,8 @@ def main(argv=None):
     # a run at another step or reference gets its own folder, so that runs can go side by side
     if args.maxstep != parser.get_default("maxstep"):
         bench += f"_{args.maxstep * 1e12:g}ps"
+    if args.trtol != parser.get_default("trtol"):
+        bench += f"_trtol{args.trtol:g}"
     if args.reference != parser.get_default("reference"):
         bench += f"_{args.reference / 1e6:g}mhz"
     corner = spice.corner_from_environment(bench, args.corner)
@@ -1100,3 +1111,5 @@ if __name__ == "__main__":
     except (spice.SimulationError, ValueError) as failure:
         print(f"loop bench failed: {failure}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print("\n".join(spice.cost_lines("loop")), file=sys.stderr)

@@ -8,6 +8,7 @@ import math
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -25,7 +26,6 @@ MEASURED_TRIMS = [0, 8, 15]
 STARTUP_TRIM = 8
 # a crossing corner takes the comparator latency of the sign-off corner of its transistors
 SIMILAR = {"ss_cold": "ss_hot", "ss_rc_low": "ss_hot", "ff_hot": "ff_cold", "ff_rc_high": "ff_cold"}
-WORKERS = blocks.WORKERS
 RAIL_STEP_V = 2.5e-3
 # compared shares the model carries: from the fourth launch on they lie within 1 % of 1
 RAIL_SHARES = 4
@@ -144,17 +144,21 @@ def measure_corner(corner_name, log, simulate=True):
     # The bench pulse grows with a loop capacitor larger than designed, so that it still moves
     # vctrl by a few millivolts; at the designed size it stays at the rail bench's own charge.
     charge = max(rails.PULSE_CHARGE, RAIL_STEP_V * data["c_loop_f"])
-    response = rails.run(corner, band, round(vlock, 3), latency, simulate=simulate, charge=charge)
-    shares = [float(g) for g in response["compared_shares"][:RAIL_SHARES]]
-    log(f"rail response at band {band}, {vlock:.3f} V: " + " ".join(f"{g:.3f}" for g in shares)
-        + f" ({response['cpu_minutes']:.1f} core-min)")
-    start = startup.comparator(corner, STARTUP_TRIM, round(vlock, 3), simulate=simulate, workers=WORKERS)
-    log(f"comparator start-up: after power-up " + " ".join(f"{x:.2f}" for x in start["power_up"]["shares"])
-        + "; after standby " + " ".join(f"{x:.2f}" for x in start["standby_exit"]["shares"])
-        + f" ({start['cpu_minutes']:.1f} core-min)")
     folder = corner.workdir / "bias_restart"
-    if simulate:
-        window.block_deck("bias", corner.name, folder)
+
+    # the rails, the comparator's start-up and the bias restart side by side
+    with ThreadPoolExecutor(3) as pool:
+        rail_run = pool.submit(rails.run, corner, band, round(vlock, 3), latency, simulate=simulate,
+                               charge=charge)
+        start_run = pool.submit(startup.comparator, corner, STARTUP_TRIM, round(vlock, 3), simulate=simulate)
+        bias_run = pool.submit(window.block_deck, "bias", corner.name, folder) if simulate else None
+        response, start = rail_run.result(), start_run.result()
+        if bias_run:
+            bias_run.result()
+    shares = [float(g) for g in response["compared_shares"][:RAIL_SHARES]]
+    log(f"rail response at band {band}, {vlock:.3f} V: " + " ".join(f"{g:.3f}" for g in shares))
+    log("comparator start-up: after power-up " + " ".join(f"{x:.2f}" for x in start["power_up"]["shares"])
+        + "; after standby " + " ".join(f"{x:.2f}" for x in start["standby_exit"]["shares"]))
     restart, _ = startup.restart_figures((folder / "bias.log").read_text(errors="replace"))
     log(f"bias restart {restart * 1e9:.1f} ns")
     data.update(rail_response=shares,
@@ -243,3 +247,5 @@ if __name__ == "__main__":
     except (spice.SimulationError, ValueError) as failure:
         print(f"model bench failed: {failure}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print("\n".join(spice.cost_lines("model")), file=sys.stderr)

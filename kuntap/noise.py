@@ -1,6 +1,7 @@
 """Random jitter and phase noise of the lane clock, estimated from kick sensitivities and .noise."""
 
 import argparse
+import dataclasses
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -695,15 +696,19 @@ def measure_sources(corner, band, vctrl, line_gain, reference_hz=75e6, probe=Non
     line_gain is -dD/dvctrl of the open line at vctrl (s/V), from the model or from the probes.
     """
     period = 1 / reference_hz
-    kit = spice.kit_cells(KIT, corner.workdir / "kit_cells.spice")
     work = corner.workdir
+    # The pump and .noise runs have a folder of their own, because both sides write the tables
+    # and cell lists that their decks include.
+    quiet = dataclasses.replace(corner, workdir=work / "pump")
+    quiet.workdir.mkdir(exist_ok=True)
+    kit = spice.kit_cells(KIT, quiet.workdir / "kit_cells.spice")
     # outputs of an earlier run must not stand in for a run that wrote nothing
-    stale = ["kicks.dat", "pump.dat", *(path.name for path in work.glob("pump_noise_*.dat")),
-             *(path.name for path in work.glob("source_*.dat"))]
+    stale = [work / "kicks.dat", quiet.workdir / "pump.dat", *quiet.workdir.glob("pump_noise_*.dat"),
+             *quiet.workdir.glob("source_*.dat")]
     if probe is None:
-        stale.append("probe.dat")
-    for name in stale:
-        (work / name).unlink(missing_ok=True)
+        stale.append(work / "probe.dat")
+    for path in stale:
+        path.unlink(missing_ok=True)
 
     def line_side():
         found = probe
@@ -715,11 +720,11 @@ def measure_sources(corner, band, vctrl, line_gain, reference_hz=75e6, probe=Non
         return found, read_kicks(corner, kicks, "kicks")
 
     def noise_side():
-        spice.run(pump_transient_deck(corner, vctrl, period), work, "pump")
-        pump = read_pump_transient(corner, period, "pump")
-        text = spice.run(pump_noise_deck(corner, vctrl, pump, "pump_noise"), work, "pump_noise")
-        deck, outputs = line_noise_deck(corner, kit, band, vctrl, "source")
-        spice.run(deck, work, "sources")
+        spice.run(pump_transient_deck(quiet, vctrl, period), quiet.workdir, "pump")
+        pump = read_pump_transient(quiet, period, "pump")
+        text = spice.run(pump_noise_deck(quiet, vctrl, pump, "pump_noise"), quiet.workdir, "pump_noise")
+        deck, outputs = line_noise_deck(quiet, kit, band, vctrl, "source")
+        spice.run(deck, quiet.workdir, "sources")
         return pump, text, outputs
 
     # the line's transients on one side, the pump and the .noise runs on the other
@@ -736,9 +741,9 @@ def measure_sources(corner, band, vctrl, line_gain, reference_hz=75e6, probe=Non
     if not line_gain > 0:
         raise ValueError(f"line gain {line_gain} s/V is not positive")
 
-    spectra = {key: read_spectrum(work / f"source_{key}.dat") for key in outputs}
+    spectra = {key: read_spectrum(quiet.workdir / f"source_{key}.dat") for key in outputs}
     for part in ("window", "integrator", "idle"):
-        spectra[f"pump_{part}"] = read_spectrum(work / f"pump_noise_{part}.dat")
+        spectra[f"pump_{part}"] = read_spectrum(quiet.workdir / f"pump_noise_{part}.dat")
     return dict(corner=corner.name, temp=corner.temp, band=band, vctrl=vctrl,
                 reference_hz=reference_hz, probe=probe, isf=isf, line_gain=line_gain,
                 spectra=spectra, pump=pump)

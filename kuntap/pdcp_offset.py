@@ -124,7 +124,7 @@ def bench(corner, trim=None, vctrl=None):
     for k, error, charge in zip(reads, result["errors"], result["charges"]):
         print(f"cycle {k:2d}: error at the pins {error * 1e12:+7.2f} ps, Q {charge * 1e15:+7.3f} fC")
     print(f"{corner.name} seed {corner.seed} trim {trim} vctrl {vctrl:.3f} V: {len(rises)} cycles at "
-          f"{line.PD_STEP * 1e12:g} ps, {cpu:.0f} s of one core, {time.monotonic() - started:.0f} s")
+          f"{line.PD_STEP * 1e12:g} to {line.PD_MAXSTEP * 1e12:g} ps, {cpu:.0f} s of one core, {time.monotonic() - started:.0f} s")
     print(f"kpd_ua = {result['kpd'] * 1e6:.3f}")
     print(f"offset_ps = {result['offset'] * 1e12:.3f}")
     print(f"offset_abs_ps = {abs(result['offset']) * 1e12:.3f}")
@@ -148,3 +148,5 @@ if __name__ == "__main__":
     except (spice.SimulationError, ValueError, OSError) as failure:
         print(f"pdcp offset bench failed: {failure}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print("\n".join(spice.cost_lines("pdcp_offset")), file=sys.stderr)

@@ -1,8 +1,12 @@
 """Corner set-up and ngspice runs for the command benches."""
 
+import contextlib
+import fcntl
 import os
 import re
 import subprocess
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -44,12 +48,74 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / (
 # so that its figures and the committed parameter sets come from the same reading as signoff's.
 KIT_SPINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/ngspice/spinit"
 
-# Under signoff every bench and corner already runs side by side, one to a core, so a bench
-# starts one ngspice at a time there. Alone, a bench takes a third of the machine.
-if os.environ.get("SIGNOFF_DIR"):
-    WORKERS = 1
-else:
-    WORKERS = int(os.environ.get("KUNTAP_WORKERS") or max(1, (os.cpu_count() or 1) // len(CORNERS)))
+# Every simulator of every bench and configuration on the machine takes one of a fixed number of
+# slots, a lock file each, so that the runs side by side never outnumber the cores whatever signoff
+# starts at once. make signoff names the folder and the count; a bench run alone takes every core.
+SLOTS = Path(os.environ.get("KUNTAP_SLOTS") or f"/tmp/kuntap-slots-{os.getuid()}")
+SLOT_COUNT = int(os.environ.get("KUNTAP_SLOT_COUNT") or len(os.sched_getaffinity(0)))
+SLOT_POLL = 0.5
+
+# decks that one bench runs side by side; the slots bound them all together
+WORKERS = int(os.environ.get("KUNTAP_WORKERS") or 3)
+
+
+def _alive(ticket):
+    try:
+        os.kill(int(ticket.name.split("-")[1]), 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        pass
+    return True
+
+
+def _ahead(queue, ticket):
+    """How many live tickets stand before this one. A dead process's tickets are dropped."""
+    count = 0
+    for other in sorted(queue.iterdir()):
+        if other.name >= ticket.name:
+            break
+        if _alive(other):
+            count += 1
+        else:
+            other.unlink(missing_ok=True)
+    return count
+
+
+@contextlib.contextmanager
+def simulator_slot():
+    """Hold one of the machine's simulator slots while the block runs.
+
+    Waiting runs queue by ticket, and only the first SLOT_COUNT of them try for a freed slot, so
+    that a short run started late cannot be passed over until its bench times out.
+    """
+    queue = SLOTS / "queue"
+    queue.mkdir(parents=True, exist_ok=True)
+    ticket = queue / f"{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
+    ticket.touch()
+    handle = None
+    try:
+        while handle is None:
+            if _ahead(queue, ticket) < SLOT_COUNT:
+                for index in range(SLOT_COUNT):
+                    candidate = open(SLOTS / f"slot{index}", "a")
+                    try:
+                        fcntl.flock(candidate, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        candidate.close()
+                        continue
+                    handle = candidate
+                    break
+            if handle is None:
+                time.sleep(SLOT_POLL)
+    finally:
+        ticket.unlink(missing_ok=True)
+    try:
+        yield
+    finally:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
+
 
 # ngspice prints these on a run that must not count
 FATAL = re.compile(
@@ -61,6 +127,28 @@ FATAL = re.compile(
 
 class SimulationError(RuntimeError):
     pass
+
+
+# wall and processor seconds of every ngspice run of this process, by deck name
+RUNS = []
+_RUNS_LOCK = threading.Lock()
+STARTED = time.monotonic()
+
+
+def record(name, wall, cpu):
+    with _RUNS_LOCK:
+        RUNS.append((name, wall, cpu))
+
+
+def cost_lines(bench):
+    """The bench's simulator cost, deck by deck and in all, for its log."""
+    with _RUNS_LOCK:
+        runs = list(RUNS)
+    lines = [f"{bench}: deck {name} {wall / 60:.2f} min wall, {cpu / 60:.2f} core-min"
+             for name, wall, cpu in runs]
+    lines.append(f"{bench}: {len(runs)} ngspice runs, {sum(r[2] for r in runs) / 60:.1f} core-min, "
+                 f"bench {(time.monotonic() - STARTED) / 60:.1f} min wall")
+    return lines
 
 
 @dataclass
@@ -112,7 +200,10 @@ def kit_cells(names, destination):
         if not match:
             raise SimulationError(f"kit cell {name} not found")
         out.append(match.group(0))
-    destination.write_text("* kit cells used by the bench\n" + "\n\n".join(out) + "\n")
+    # Decks side by side include the same file, so it is replaced whole and never seen half written.
+    partial = destination.with_name(f".{destination.name}.{os.getpid()}.{threading.get_ident()}")
+    partial.write_text("* kit cells used by the bench\n" + "\n\n".join(out) + "\n")
+    os.replace(partial, destination)
     return destination
 
 
@@ -139,20 +230,21 @@ def run(deck_text, workdir, name):
         if not KIT_SPINIT.is_file():
             raise SimulationError(f"missing {KIT_SPINIT}")
         (workdir / ".spiceinit").write_text(KIT_SPINIT.read_text())
-    result = subprocess.run(
-        ["ngspice", "-b", "-o", str(log), str(deck)],
-        cwd=workdir,
-        stdin=subprocess.DEVNULL,
-        stdout=subprocess.PIPE,
-        stderr=subprocess.STDOUT,
-        text=True,
-    )
+    output = workdir / f"{name}.out"
+    with simulator_slot(), open(output, "w") as stream:
+        started = time.monotonic()
+        process = subprocess.Popen(["ngspice", "-b", "-o", str(log), str(deck)], cwd=workdir,
+                                   stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+        # wait4 gives this child's own processor time, which getrusage cannot split between threads
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    record(name, time.monotonic() - started, usage.ru_utime + usage.ru_stime)
     text = log.read_text(errors="replace") if log.exists() else ""
-    text += result.stdout
+    text += output.read_text(errors="replace")
     bad = fatal_lines(text)
-    if result.returncode != 0 or bad:
+    if process.returncode != 0 or bad:
         raise SimulationError(
-            f"{name}: ngspice exit {result.returncode}; " + "; ".join(bad[:5])
+            f"{name}: ngspice exit {process.returncode}; " + "; ".join(bad[:5])
         )
     return text
 

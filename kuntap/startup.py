@@ -14,7 +14,7 @@ from .waves import read_wrdata
 ERROR_PS = 100.0
 # Cycles after power-up and after the standby exit: enough for the slowest corner, ss_hot, to come
 # within 5 % and then leave FINAL_CYCLES settled ones to read the final charge from. Every cycle
-# costs about 6 s of one core at the comparator's step.
+# costs about 2.5 s of one core under the comparator's step control.
 CYCLES = (18, 24)
 FINAL_CYCLES = 4
 # the final cycles must agree within this share of their mean
@@ -85,7 +85,7 @@ def start_shares(charges, error, final=FINAL_CYCLES, within=WITHIN):
     return share[:first + 1], settled
 
 
-def comparator(corner, trim=None, vctrl=None, error_ps=ERROR_PS, cycles=CYCLES, simulate=True, workers=2):
+def comparator(corner, trim=None, vctrl=None, error_ps=ERROR_PS, cycles=CYCLES, simulate=True, workers=spice.WORKERS):
     """Shares by cycle after power-up and after a standby exit, with the settled charges and run time."""
     if vctrl is None:
         vctrl = rails.settings(corner)[1]

@@ -198,7 +198,7 @@ def test_a_late_point_is_run_again_with_twice_its_bound(corner, monkeypatch):
                    zip(points, [2 * line.point_bound(points[0])])]
         one_point_run(corner, name, retried, 1.2 * T, 6 * T)
 
-    monkeypatch.setattr(line, "run_timed", run)
+    monkeypatch.setattr(spice, "run", run)
     vctrl, delay, measured, late = line.retry_late(corner, "kit.spice", points, "slow", results)[0]
     assert len(asked) == 1
     assert asked[0] == line.points_text(corner, "kit.spice", [(0, "+0", 2 * line.point_bound(points[0]))],

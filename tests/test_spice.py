@@ -1,3 +1,8 @@
+import subprocess
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+
 from kuntap import spice
 
 
@@ -11,3 +16,45 @@ def test_errors_are_read():
            "Error: unknown subckt: x1 a b kt_nothing\n"
            "doAnalyses: TRAN:  Timestep too small; time = 1.2e-08\n")
     assert len(spice.fatal_lines(log)) == 2
+
+
+def test_runs_side_by_side_never_outnumber_the_slots(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "SLOTS", tmp_path)
+    monkeypatch.setattr(spice, "SLOT_COUNT", 2)
+    monkeypatch.setattr(spice, "SLOT_POLL", 0.01)
+    lock = threading.Lock()
+    running, most = [0], [0]
+
+    def hold(_):
+        with spice.simulator_slot():
+            with lock:
+                running[0] += 1
+                most[0] = max(most[0], running[0])
+            time.sleep(0.05)
+            with lock:
+                running[0] -= 1
+
+    with ThreadPoolExecutor(6) as pool:
+        list(pool.map(hold, range(12)))
+    assert most[0] == 2
+    assert not list((tmp_path / "queue").iterdir())
+
+
+def test_a_dead_process_ticket_does_not_hold_the_queue(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "SLOTS", tmp_path)
+    monkeypatch.setattr(spice, "SLOT_COUNT", 1)
+    monkeypatch.setattr(spice, "SLOT_POLL", 0.01)
+    dead = subprocess.Popen(["true"])
+    dead.wait()
+    (tmp_path / "queue").mkdir()
+    (tmp_path / "queue" / f"{1:020d}-{dead.pid}-1").touch()
+    with spice.simulator_slot():
+        pass
+    assert not list((tmp_path / "queue").iterdir())
+
+
+def test_the_cost_lines_name_every_run(monkeypatch):
+    monkeypatch.setattr(spice, "RUNS", [("bands", 120.0, 118.0), ("short", 600.0, 590.0)])
+    lines = spice.cost_lines("loop")
+    assert lines[0] == "loop: deck bands 2.00 min wall, 1.97 core-min"
+    assert lines[-1].startswith("loop: 2 ngspice runs, 11.8 core-min, bench ")

@@ -3,7 +3,7 @@
 .include cells.spice
 .include kit_cells.spice
 
-* clocks: supply, tstep, tstop, the held vctrl (vhold), the control levels set_t0 to set_t3 and
+* clocks: supply, tstep, tmax, tstop, the held vctrl (vhold), the control levels set_t0 to set_t3 and
 * set_standby, and the sources p0_src and p8_src
 .include clocks.spice
 
@@ -38,14 +38,15 @@ cload_mon8 mon8 0 3f
 
 Xpdcp mon0 mon8 pwin pump_en cal t0 t1 t2 t3 ib_pd standby vctrl vdd 0 kt_pdcp
 
-.options method=trap
+* trtol 0.3 keeps every charge within 1.3 % of a fixed 5 ps step; the default 7 does not
+.options method=trap trtol=0.3
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save i(vhold) v(mon0) v(mon8)
-tran $&tstep $&tstop 0 $&tstep
+tran $&tstep $&tstop 0 $&tmax
 wrdata pdcp.dat i(vhold) v(mon0) v(mon8)
 quit
 .endc

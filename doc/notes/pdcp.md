@@ -177,15 +177,16 @@ current, and the one we tried brought K_pd there back to 37.6 uA but broke the c
 The block's sign-off figure is its input-referred offset, the P0-to-P8 error at which a cycle
 delivers no charge, with vctrl held at the corner's lock level and the trim at the corner's
 calibrated code (`line.PD_VCTRL` and `line.PD_TRIM`). `python3 -m kuntap.pdcp_offset` measures it
-on the line bench's comparator deck (`line.pdcp_deck`) at the converged 5 ps step. The run holds
+on the line bench's comparator deck (`line.pdcp_deck`) under its step control (section Step
+control below). The run holds
 zero error for the ten settling cycles of the transfer sweep and reads the last of them, then
 holds +25 ps for two cycles and reads the second, and stops 0.2 ns after that cycle. Both errors
 are read at the block's mon0 and mon8 pins, because under mismatch the two bench inverters on
 each input differ by up to 3.4 ps. The offset is where the line through the two charges crosses
 zero. A second error of the other sign would cost two more cycles a run and moved the offset at
 tt by 0.2 ps or less.
-The run is 12 cycles and took 73 to 76 s of one core at each corner, with the three corners side
-by side on an AMD EPYC, so a corner costs about 1.25 core-minutes.
+The run is 12 cycles. At the fixed 5 ps step it took 73 to 76 s of one core at each corner, with
+the three corners side by side on an AMD EPYC, and under the step control 22 s at tt.
 
 Under signoff the bench runs in two configurations:
 
@@ -737,7 +738,8 @@ back in order but left it 3 to 4 % rms off, and gear was smooth but 20 % off. Th
 held charges agreed within a few percent, so the block carries little memory from one cycle to
 the next at small errors.
 
-The comparator's block runs now step at 5 ps (`line.PD_STEP`). To show that step converged, the
+The comparator's block runs stepped at a fixed 5 ps (`line.PD_STEP`) until the step control of
+the last section replaced it. To show that step converged, the
 model's block run (`blocks.pdcp_deck`, errors 0, 25, 50, 100, 250 and 1000 ps of both signs, each
 held for three cycles after ten at zero, vctrl 0.79 V) was run on 22 December 2026 from the
 schematic at 10 ps with trtol=1, at 5 ps with and without trtol=1, and at 2.5 ps. The table gives
@@ -762,3 +764,104 @@ minutes at 10, 5 and 2.5 ps, with up to ten simulations on the machine. The line
 sweep (the same errors and 10, 500, 750, 1500 and 2000 ps) was run at 10 and 5 ps at the lock
 vctrl of the last CI run. Beyond 250 ps its charges agree within 1.1 %, and the two ±10 ps points,
 at 0.1 fC, differ by up to 14 %.
+
+## Step control
+
+The comparator's decks no longer step at a fixed 5 ps. Every deck built by `line.pdcp_deck` (the
+line bench's transfer, the model bench's comparator decks, the start-up decks and the offset bench)
+starts at 5 ps (`line.PD_STEP`) and lets the truncation-error control of the trap method, at trtol
+0.3, take steps of up to 50 ps (`line.PD_MAXSTEP`). The control takes short steps at the edges and
+long ones between them. The fixed 5 ps step cost about 7 s of one core a reference cycle, and the
+new control costs 2.2 to 2.6 s.
+
+To show that the new control is converged, each deck was run at three controls. The first is the
+fixed 5 ps step (largest step 5 ps and no trtol option, the decks as they were), the second is trtol
+0.3 with 50 ps, and the third halves the tolerance to trtol 0.15 with 50 ps. The decks came from the
+benches' own functions, with only the largest step and the options line changed. These runs are of
+the schematic (the netlist of commit 697848a), simulated with ngspice 45 on 23 December 2026, one
+thread a run and three runs side by side on an AMD EPYC that other simulations shared, so the core
+times carry some spread from the load.
+
+The line bench's transfer was run at the code that the calibration gives at 75 MHz and at the lock
+vctrl of that band, the 21 errors from 0 to ±2000 ps. The lock vctrl of ss_hot and ff_cold is the
+one of the pump trim table, not a fresh line bench run.
+
+| corner, code, vctrl | control | K_pd (uA) | offset (ps) | latency (ns) | Qsat (fC) | linear range (ps) | least charge beyond saturation | grows to saturation | monotonic | time points | core s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 7, 0.787 V | fixed 5 ps | 42.66 | +5.45 | 1.738 | 13.09 | 100 | 100.0 % | yes | yes | 141 654 | 367 |
+| tt, 7, 0.787 V | trtol 0.3 | 42.90 | +5.47 | 1.741 | 13.05 | 100 | 99.7 % | yes | no | 26 686 | 135 |
+| tt, 7, 0.787 V | trtol 0.15 | 43.00 | +5.41 | 1.741 | 13.11 | 100 | 100.0 % | yes | yes | 32 072 | 133 |
+| ss_hot, 12, 0.789 V | fixed 5 ps | 63.50 | +5.19 | 2.053 | 22.49 | 250 | 100.0 % | yes | yes | 141 654 | 350 |
+| ss_hot, 12, 0.789 V | trtol 0.3 | 63.57 | +5.19 | 2.053 | 22.53 | 250 | 100.0 % | yes | yes | 24 812 | 121 |
+| ss_hot, 12, 0.789 V | trtol 0.15 | 63.92 | +5.16 | 2.055 | 22.54 | 100 | 100.0 % | yes | yes | 29 783 | 119 |
+| ff_cold, 4, 0.808 V | fixed 5 ps | 37.29 | +6.51 | 1.321 | 9.17 | 100 | 99.8 % | yes | no | 141 654 | 364 |
+| ff_cold, 4, 0.808 V | trtol 0.3 | 37.42 | +6.54 | 1.321 | 9.13 | 100 | 99.7 % | yes | no | 27 955 | 131 |
+| ff_cold, 4, 0.808 V | trtol 0.15 | 37.45 | +6.53 | 1.321 | 9.17 | 100 | 99.6 % | yes | no | 33 696 | 140 |
+
+The start-up decks (`startup.comparator` at trim 8, +100 ps, the lock vctrl) were run at tt and
+ss_hot. The shares are each cycle's charge over the settled charge, up to the cycle from which the
+charge stays within 5 %, as the model bench reads them. Every case settled in its first run.
+
+| corner, case | control | settled charge (fC) | shares by cycle | time points | core s |
+|---|---|---|---|---|---|
+| tt, power-up | fixed 5 ps | 4.891 | 1.373 0.717 0.898 0.992 | 50 274 | 164 |
+| tt, power-up | trtol 0.3 | 4.872 | 1.382 0.721 0.904 0.991 | 9 017 | 41 |
+| tt, power-up | trtol 0.15 | 4.900 | 1.373 0.718 0.898 0.991 | 10 695 | 54 |
+| tt, standby exit | fixed 5 ps | 4.894 | 0 0 0 1.606 0.982 1.124 0.747 0.520 0.406 0.345 0.314 0.310 0.350 0.471 0.682 0.890 0.988 | 69 084 | 208 |
+| tt, standby exit | trtol 0.3 | 4.886 | 0 0 0 1.612 0.984 1.133 0.747 0.520 0.406 0.343 0.313 0.308 0.351 0.470 0.681 0.891 0.985 | 12 145 | 58 |
+| tt, standby exit | trtol 0.15 | 4.902 | 0 0 0 1.606 0.981 1.123 0.749 0.517 0.402 0.345 0.312 0.311 0.347 0.469 0.681 0.887 0.985 | 14 336 | 63 |
+| ss_hot, power-up | fixed 5 ps | 4.116 | 2.169 0.600 0.634 0.646 0.648 0.651 0.662 0.688 0.738 0.815 0.899 0.961 | 50 274 | 143 |
+| ss_hot, power-up | trtol 0.3 | 4.097 | 2.182 0.604 0.638 0.651 0.648 0.656 0.668 0.689 0.747 0.817 0.899 0.960 | 8 418 | 43 |
+| ss_hot, power-up | trtol 0.15 | 4.121 | 2.169 0.600 0.632 0.645 0.645 0.649 0.663 0.689 0.736 0.813 0.898 0.959 | 10 027 | 50 |
+| ss_hot, standby exit | fixed 5 ps | 4.122 | 0 0 0 0 1.782 0.643 1.068 1.058 0.938 0.841 0.776 0.735 0.712 0.710 0.733 0.788 0.865 0.937 0.982 | 69 084 | 185 |
+| ss_hot, standby exit | trtol 0.3 | 4.113 | 0 0 0 0 1.787 0.645 1.064 1.065 0.938 0.847 0.775 0.741 0.715 0.710 0.734 0.792 0.863 0.936 0.985 | 11 225 | 53 |
+| ss_hot, standby exit | trtol 0.15 | 4.128 | 0 0 0 0 1.779 0.649 1.068 1.060 0.940 0.844 0.775 0.737 0.713 0.708 0.732 0.789 0.862 0.935 0.986 | 13 195 | 58 |
+
+The offset bench's deck (`kuntap.pdcp_offset`) at tt, code 7 and 0.79 V gave:
+
+| control | offset_ps | kpd_ua | time points | core s |
+|---|---|---|---|---|
+| fixed 5 ps | +5.688 | 41.450 | 31 475 | 86 |
+| trtol 0.3 | +5.633 | 41.115 | 5 487 | 22 |
+| trtol 0.15 | +5.758 | 41.482 | 6 547 | 29 |
+
+The largest changes of trtol 0.3 are below. A charge of the transfer is compared against the larger
+of its own size and K_pd times 25 ps, so that the points near zero error are not judged on a few
+hundredths of a femtocoulomb. A share is compared against itself, except the shares of the cycles
+before the bias returns after a standby exit, which are zero at every control.
+
+| deck | corner | against fixed 5 ps | against trtol 0.15 | time points against fixed 5 ps | core time against fixed 5 ps |
+|---|---|---|---|---|---|
+| line transfer | tt | charge 1.04 % (+50 ps), K_pd +0.57 % | charge 1.54 % (+10 ps), offset +1.1 % | 0.19 | 0.37 |
+| line transfer | ss_hot | charge 1.28 % (+25 ps), K_pd +0.12 % | charge 1.36 % (+25 ps), K_pd -0.53 % | 0.18 | 0.35 |
+| line transfer | ff_cold | charge 1.06 % (+10 ps), Qsat -0.48 % | charge 1.02 % (-25 ps), Qsat -0.47 % | 0.20 | 0.36 |
+| start-up | tt | share 0.82 % (standby exit), settled charge -0.39 % | share 1.15 % (standby exit), settled charge -0.57 % | 0.18 | 0.27 |
+| start-up | ss_hot | share 1.22 % (power-up), settled charge -0.47 % | share 1.52 % (power-up), settled charge -0.58 % | 0.16 | 0.29 |
+| offset bench | tt | offset -0.055 ps (-0.97 %), K_pd -0.81 % | offset -0.125 ps (-2.2 %), K_pd -0.88 % | 0.17 | 0.26 |
+
+Every charge, share, settled charge, K_pd, offset, latency, saturated charge and saturation hold at
+trtol 0.3 lies within 2.2 % of both the fixed 5 ps run and the trtol 0.15 run, and all but the
+offset bench's offset within 1.6 %. The latency moves by 2.5 ps at most and the saturation hold by
+0.3 points. By the 3 % rule these figures are converged at trtol 0.3 with 50 ps, with a fifth of the
+fixed step's time points and a quarter to a third of its core time. The line bench's worst charge
+against the fixed step, 1.28 % at ss_hot, is a little over the 1 % seen on the model bench's deck.
+Halving the tolerance costs about a fifth more time points.
+
+Two figures of the transfer that are decided on a bound do not hold, and by the rule the setting is
+not converged for them. At ss_hot the linear range is 250 ps at the fixed step and at trtol 0.3 but
+100 ps at trtol 0.15, because the +250 ps point lies -9.54, -9.91 and -10.19 % from the K_pd line at
+the three controls, against a bound of 10 %. At tt the transfer at trtol 0.3 is not monotonic. There
+the charge at -2000 ps (-13.265 fC) is 0.29 % smaller than at -1500 ps (-13.304 fC), while the fixed
+step puts it 0.12 % larger (-13.334 against -13.318 fC) and trtol 0.15 also keeps the transfer
+monotonic. Both charges move by under 0.6 %, and at ff_cold the transfer is not monotonic at any of
+the three controls for the same reason, a saturated charge that is flat to a few tenths of a
+percent. Neither figure is a sign-off row. The two rows on the transfer, saturation hold and growth
+to saturation, give the same verdict at every control. Whether the linear range and the monotonic
+flag should carry a margin, or the setting be tightened, is left open.
+
+The model bench's comparator decks were not run at every corner and trim under all three controls.
+Earlier checks covered only tt at trim 8 and ff_cold at trims 0 and 15, against the fixed step, with
+every charge within 1 %, and ff_cold at trim 0 against trtol 0.15. Also not run were the line
+bench's transfer at the codes that the calibration gives at the other references, the start-up decks
+at ff_cold, the offset bench at ss_hot and ff_cold and under mismatch, the crossing corners, the
+extracted layout and any run below the fixed 5 ps step.

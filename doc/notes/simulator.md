@@ -15,3 +15,23 @@ CI run of 21 December, schematic), and the lock probe's line gain 73.6 against 7
 model's committed parameter sets had been measured on their own too, so under signoff the model and
 the transistor loop it is compared with came from two different readings of the same kit. The fix
 is the start-up file above, and the parameter sets are measured again with it.
+
+## Fault: CI past its bench time-outs on a slower machine
+
+On an eight-core 2.0 GHz machine the clean-clone CI of commit 697848a ran 12 to 13 ngspice at
+once all the way through, and the line, model and loop benches passed their 60-minute time-outs.
+Two things caused it. signoff ran eight bench jobs at a time on eight cores, but the line bench
+ran its comparator transfers two at a time, the model bench its block decks two at a time, and the
+comparator configuration ran beside it with eight jobs of its own. And every comparator deck
+stepped at a fixed 5 ps for its whole length, about 7 s of one core a reference cycle, which made
+the comparator most of CI's simulator time (at tt on this machine, 18.4 of the line bench's 21.3
+core-minutes and 16.1 of the model bench's 23.8, bench runs of 23 December 2026).
+
+Every ngspice now takes one of a fixed number of slots before it starts (`kuntap.spice`, a lock
+file a slot, the waiting runs queued by ticket). `make signoff` gives the slots one less than the
+cores and runs the small configurations one check at a time on the last core, so simulators and
+the layout tools together never outnumber the cores, whatever each bench starts side by side. The
+comparator decks keep 5 ps as their first step and let the truncation-error control (trtol 0.3)
+take up to 50 ps between edges, which holds every charge within 1 % of the fixed-step run with a
+fifth of the time points (comparator notes). Each bench prints its simulator time deck by deck at
+the end of its log, and CI prints the largest number of simulators seen at once.
