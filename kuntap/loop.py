@@ -1074,6 +1074,8 @@ def main(argv=None):
                         help="one segment from vctrl at 0 V through 0.4 us of preset, band and trim "
                              "from the line probe; with --cycles or --timing")
     args = parser.parse_args(argv)
+    # the short run is the longest deck of the sign-off, so it takes a freed slot first
+    spice.AHEAD = True
     if not REFERENCE_HZ[0] <= args.reference <= REFERENCE_HZ[1]:
         parser.error(f"reference {args.reference:g} Hz outside 62.5 to 87.5 MHz")
 

@@ -58,10 +58,13 @@ SLOT_POLL = 0.5
 # decks that one bench runs side by side; the slots bound them all together
 WORKERS = int(os.environ.get("KUNTAP_WORKERS") or 3)
 
+# A bench whose one long run sets the length of the whole sign-off queues ahead of the others.
+AHEAD = False
+
 
 def _alive(ticket):
     try:
-        os.kill(int(ticket.name.split("-")[1]), 0)
+        os.kill(int(ticket.name.split("-")[2]), 0)
     except ProcessLookupError:
         return False
     except PermissionError:
@@ -87,11 +90,13 @@ def simulator_slot():
     """Hold one of the machine's simulator slots while the block runs.
 
     Waiting runs queue by ticket, and only the first SLOT_COUNT of them try for a freed slot, so
-    that a short run started late cannot be passed over until its bench times out.
+    that a short run started late cannot be passed over until its bench times out. The tickets of
+    a bench that queues AHEAD sort before all others.
     """
     queue = SLOTS / "queue"
     queue.mkdir(parents=True, exist_ok=True)
-    ticket = queue / f"{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
+    rank = 0 if AHEAD else 1
+    ticket = queue / f"{rank}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
     ticket.touch()
     handle = None
     try:

@@ -1,3 +1,4 @@
+import os
 import subprocess
 import threading
 import time
@@ -47,7 +48,7 @@ def test_a_dead_process_ticket_does_not_hold_the_queue(tmp_path, monkeypatch):
     dead = subprocess.Popen(["true"])
     dead.wait()
     (tmp_path / "queue").mkdir()
-    (tmp_path / "queue" / f"{1:020d}-{dead.pid}-1").touch()
+    (tmp_path / "queue" / f"0-{1:020d}-{dead.pid}-1").touch()
     with spice.simulator_slot():
         pass
     assert not list((tmp_path / "queue").iterdir())
@@ -58,3 +59,15 @@ def test_the_cost_lines_name_every_run(monkeypatch):
     lines = spice.cost_lines("loop")
     assert lines[0] == "loop: deck bands 2.00 min wall, 1.97 core-min"
     assert lines[-1].startswith("loop: 2 ngspice runs, 11.8 core-min, bench ")
+
+
+def test_a_bench_that_queues_ahead_goes_first(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "SLOTS", tmp_path)
+    monkeypatch.setattr(spice, "SLOT_COUNT", 1)
+    (tmp_path / "queue").mkdir()
+    # a live ticket of the ordinary rank, older than ours
+    (tmp_path / "queue" / f"1-{1:020d}-{os.getpid()}-1").touch()
+    monkeypatch.setattr(spice, "AHEAD", True)
+    with spice.simulator_slot():
+        pass
+    assert [t.name for t in (tmp_path / "queue").iterdir()] == [f"1-{1:020d}-{os.getpid()}-1"]

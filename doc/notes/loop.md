@@ -392,6 +392,76 @@ fit is no better a reading of the static error. The average does not cancel the 
 where the comparator's transfer bends near zero. On the model's records of the same stimulus it
 reads 5.22 ps (wander 0.70 ps) against the 5.80 ps that the model settles to in 200 cycles.
 
+### Truncation-error control on the short run at tt
+
+The comparator decks now let ngspice's truncation-error control (trtol 0.3) take the step up to 50
+ps between edges (Simulator settings, "Fault: CI past its bench time-outs on a slower machine").
+The same control was tried on the loop bench's short run on 23 December 2026, on the schematic
+netlist of commit 697848a, which commit b300a3b leaves as it is. The runs were `python3 -m
+kuntap.loop --corner tt` with `--maxstep 50e-12 --trtol 0.3`, `--maxstep 50e-12 --trtol 0.15`,
+`--maxstep 33e-12 --trtol 0.3`, `--maxstep 50e-12 --trtol 1.5`, `--maxstep 50e-12 --trtol 3` and
+`--maxstep 8.25e-12`, each in its own run folder (build/run/loop_50ps_trtol0.3 and so on).
+`--trtol` writes `.options trtol` into the run's stimulus and keeps method=trap. The 16.5 ps column
+is the bench's default run of the same day and netlist. Every run probed band 3, trim 7 and the
+lock point 0.7858 V. Other simulations shared the 8-core machine throughout (two to nine whenever
+it was looked at), but a Newton iteration took 7.2 to 8.3 ms of one core in every run, so the
+core-minutes compare.
+
+| figure | 16.5 ps | 8.25 ps | 50 ps, trtol 0.3 | 50 ps, trtol 0.15 | 33 ps, trtol 0.3 | 50 ps, trtol 1.5 | 50 ps, trtol 3 |
+|---|---|---|---|---|---|---|---|
+| static_phase_error_ps | 4.94 | 4.76 | 4.69 | 4.73 | 4.67 | 4.20 | 4.23 |
+| wander of the averaged record | 0.83 ps | 0.78 ps | 0.82 ps | 0.83 ps | 0.80 ps | 1.85 ps | 2.12 ps |
+| dj_pp_ps | 18.53 | 18.20 | 18.14 | 18.07 | 18.11 | 19.41 | 17.53 |
+| power_mw | 4.588 | 4.587 | 4.587 | 4.586 | 4.587 | 4.589 | 4.591 |
+| time constant after the step (model 4.13) | 4.15 | 4.11 | 4.12 | 4.12 | 4.14 | 4.18 | 4.33 |
+| time constant after the step back (model 4.02) | 4.23 | 4.22 | 4.14 | 4.22 | 4.17 | 4.11 | 3.88 |
+| tau_error_pct | 0.5 | 0.5 | 0.3 | 0.3 | 0.3 | 1.1 | 4.5 |
+| step: tail mean, asymptote (ps) | -1.43, 6.94 | -1.54, 6.64 | -1.56, 6.73 | -1.50, 6.76 | -1.64, 6.73 | -2.58, 5.95 | -2.48, 6.26 |
+| step back: tail mean, asymptote (ps) | 13.36, 4.20 | 13.10, 3.95 | 12.99, 4.08 | 13.00, 3.83 | 13.03, 4.04 | 13.09, 4.14 | 13.03, 5.23 |
+| largest move of one cycle of either record from 16.5 ps | | 0.5 ps | 1.5 ps | 1.1 ps | 1.5 ps | 2.3 ps | 4.2 ps |
+| locked, right-sign corrections | 1, 11 of 11 | 1, 10 of 10 | 1, 11 of 11 | 1, 10 of 10 | 1, 10 of 10 | 1, 10 of 10 | 1, 10 of 10 |
+| median step | 16.5 ps | 8.3 ps | 8.2 ps | 6.3 ps | 8.2 ps | 15.9 ps | 21.9 ps |
+| accepted and rejected time points | 28 885, 0 | 57 343, 0 | 50 797, 21 855 | 66 133, 28 810 | 50 824, 21 611 | 26 302, 11 459 | 19 043, 7 231 |
+| Newton iterations of the short run | 118 120 | 199 229 | 255 377 | 318 762 | 254 234 | 152 800 | 115 593 |
+| core minutes: short run, whole bench | 14.5, 15.6 | 24.0, 25.1 | 33.0, 33.9 | 41.1, 41.9 | 34.1, 35.0 | 18.4, 19.6 | 14.3, 15.6 |
+
+| run | errors after the +0.5 % step (ps) | errors after the step back (ps) |
+|---|---|---|
+| 16.5 ps | -70.9 -67.0 -53.7 -40.4 -29.6 -21.4 -14.9 -10.1 -6.7 -3.8 -1.7 0.0 1.3 2.2 | 69.4 66.3 55.5 44.1 35.3 28.4 23.2 19.1 15.9 13.5 11.9 10.5 9.3 |
+| 8.25 ps | -71.3 -67.1 -53.9 -40.6 -29.6 -21.3 -14.9 -10.3 -6.6 -3.9 -1.8 -0.1 1.1 2.0 | 69.3 66.2 55.2 44.0 35.0 28.1 22.7 18.8 15.8 13.3 11.6 10.2 9.0 |
+| 50 ps, trtol 0.3 | -72.4 -67.8 -54.0 -41.0 -29.8 -21.7 -15.1 -10.3 -6.7 -3.9 -1.8 -0.1 1.2 2.0 | 69.5 66.8 55.2 44.1 35.0 28.1 22.4 18.7 15.4 13.2 11.6 10.0 9.0 |
+| 50 ps, trtol 0.15 | -72.0 -67.5 -54.1 -40.8 -29.9 -21.4 -15.1 -10.2 -6.5 -3.8 -1.7 -0.1 1.2 2.0 | 69.5 66.2 55.4 43.9 35.0 28.1 22.7 18.7 15.5 13.2 11.5 10.1 9.0 |
+| 33 ps, trtol 0.3 | -72.4 -67.5 -53.9 -41.0 -29.9 -21.6 -15.2 -10.3 -6.9 -4.2 -1.8 -0.1 1.1 2.0 | 69.3 66.7 55.3 44.2 34.8 28.2 22.5 18.8 15.5 13.2 11.6 10.1 9.0 |
+| 50 ps, trtol 1.5 | -72.4 -69.2 -53.0 -41.8 -31.3 -22.4 -16.7 -11.0 -8.6 -4.8 -2.8 -1.3 0.4 1.7 | 69.5 67.0 55.4 42.8 35.6 26.5 22.3 19.6 15.6 15.3 9.6 10.3 8.2 |
+| 50 ps, trtol 3 | -75.1 -66.4 -53.5 -39.1 -30.8 -24.3 -16.5 -11.5 -7.7 -3.3 -3.4 -2.8 1.3 1.0 | 68.6 66.5 54.8 45.6 32.4 27.7 21.0 17.6 16.2 12.5 12.3 10.6 9.0 |
+
+The loop has no quiet stretch for the control to stride over. The line, the edge combiner and the
+lanes switch somewhere in every part of the cycle, so at trtol 0.3 the median step was 8.2 ps and
+only 3 % of the run went at steps over 33 ps, and 33 ps and 50 ps as the largest step gave the same
+run. ngspice also rejected 30 % of the points it tried, and each of those costs Newton iterations.
+trtol 0.3 therefore cost 2.3 times the fixed 16.5 ps step, and trtol 0.15 2.8 times. trtol 0.3
+holds every bench figure within 2 % of trtol 0.15, so it is converged, but it is dearer. The looser
+settings are no cheaper either. trtol 3 cost the same as 16.5 ps and trtol 1.5 a quarter more, and
+both lowered the static error by 15 % and more than doubled the wander of the averaged record.
+Their static errors agree within 1 %, but their jitter differs by 10 % and the time constant after
+the step back by 6 %, so they fail the halved-trtol check. No setting of the control tried here is
+both cheaper than the fixed 16.5 ps step and converged, and the bench keeps 16.5 ps with no trtol.
+
+The three fine runs agree with each other. 8.25 ps, trtol 0.3 and trtol 0.15 put the static error
+at 4.69 to 4.76 ps and every other bench figure within 2 % of one another. Against 8.25 ps the 16.5
+ps run reads the static error 0.18 ps (3.6 %) high, while its jitter moves by 1.8 %, its time
+constants by 1.0 and 0.2 % and its power by 0.02 %. The fitted asymptotes move by up to 9 % between
+any two of the fine runs and 16.5 ps, and they are a loose reading anyway, as above. By the 3 %
+rule the static error at 16.5 ps is thus not converged on this netlist, although the move is 0.3 %
+of the 60 ps limit. On the netlist of 22 December the same halving moved it by 1.6 % (above). The
+cheapest converged setting found is the fixed 8.25 ps step, at 24.0 core-minutes for the short run
+against 33.0 for trtol 0.3, because it needs no rejected points and fewer iterations. The default
+was not moved to 8.25 ps here, and ff_cold and ss_hot were not run again, neither with trtol nor at
+8.25 ps. The preset-start and empty-line runs take the same `--trtol` but were not tried with it.
+The bench keeps 16.5 ps for now, because 8.25 ps would take the short run from 14.5 to 24
+core-minutes a corner and the bench past half its time-out on a slower machine. The open point
+stands in `signoff/pending` (loop-step).
+
 
 ## Whole loop from a preset start at tt
 
