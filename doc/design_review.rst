@@ -424,3 +424,21 @@ Review of the loop across the reference range
        import them at the top of the file.
      - ``tests/test_imports.py`` reads every module's imports and fails on a circle or on a
        bench imported from the model side. CI installs Icarus Verilog where it is missing.
+   * - DR-44
+     - On an eight-core 2.0 GHz machine the clean-clone CI of 697848a ran 12 to 13 ngspice at once
+       throughout, and the line, model and loop benches passed their 60-minute time-outs. signoff
+       ran eight jobs at a time while the line and model benches ran two decks each and the
+       comparator's configuration ran eight of its own, and every comparator deck stepped at a
+       fixed 5 ps, most of CI's simulator time.
+     - serious
+     - Every ngspice takes one of the cores less one simulator slots, lock files with a ticket
+       queue, and the comparator's configuration runs one check at a time on the last core. The
+       comparator decks let the truncation-error control (trtol 0.3) take up to 50 ps between edges,
+       within 1.3 % of the fixed step at every corner (comparator notes). The loop bench's runs
+       queue ahead. Each bench prints its decks' wall and core minutes. The simulations fell from
+       about 310 to 220 core-minutes; the 200 of CI's aim and the loop bench's wall time on a slower
+       machine are still open in ``signoff/pending`` (ci-run-time).
+     - Clean-clone CI runs of 23 December 2026 on eight cores: e539a4d alone in 37.5 minutes and
+       b300a3b with two single-core simulations beside it in 46.6 minutes, at most seven
+       simulators at once in both; ``tests/test_spice.py`` holds the slots to their count and the
+       queue's order.

@@ -32,12 +32,14 @@ Every figure names its run. "Schematic" means the hand-written transistor netlis
 simulated with junction areas and estimated wire loads; no block is drawn yet. "Model" means the
 reference-cycle model of `kuntap/model.py` on parameters measured from those netlists.
 
-The figures below come from the clean-clone CI run of 23 December 2026 of commit 72a8395, which
-repeated every figure of the run of 34d41d7 (the wider V-to-I stage, the RC-window comparator with
-its 3.4 to 1 pump trim and calibration current, one MIM loop capacitor of 80 by 80 um, the window
-generator's two-sample vunder, the delayed bias cut at standby entry, and the controller's trim
-calibration), under signoff's own header, netlist and simulator settings. Every comparator run steps at 5 ps and the transistor loop
-at 16.5 ps, the steps that the comparator and loop notes show converged.
+The figures below come from the clean-clone CI runs of 23 December 2026 of commits b300a3b and
+e539a4d, under signoff's own header, netlist and simulator settings. The comparator decks start at
+5 ps and let the truncation-error control (trtol 0.3) take up to 50 ps between edges, which holds
+every charge within 1.3 % of a fixed 5 ps step (comparator notes); the transistor loop steps at
+16.5 ps, at which the static error at tt reads 0.18 ps (3.6 %) over an 8.25 ps run (loop notes,
+`signoff/pending` loop-step). Against the run of 72a8395, which the table showed before, no figure
+moved by more than 1.5 % of itself, and the time constants' agreement at ff_cold by 0.9 points. The committed parameter sets were measured at the fixed 5 ps step and lie within 1.1 % of
+these runs.
 
 | figure | tt | ss_hot | ff_cold | limit | run |
 |---|---|---|---|---|---|
@@ -46,23 +48,23 @@ at 16.5 ps, the steps that the comparator and loop notes show converged.
 | least band overlap | 18.2 % | 20.0 % | 24.9 % | at least 10 % | line bench, schematic |
 | band, calibration count and trim at 75 MHz | 3, 55, 7 | 3, 84, 12 | 4, 44, 4 | | model bench; the line and loop benches' own bands agree |
 | K_dl at the lock point | 57.2 ns/V | 38.7 ns/V | 71.0 ns/V | | line bench, schematic |
-| K_pd at the calibrated trim | 42.6 uA | 63.4 uA | 37.1 uA | | line bench, schematic |
-| comparator offset | 5.5 ps | 5.2 ps | 6.6 ps | | line bench, schematic |
+| K_pd at the calibrated trim | 42.9 uA | 63.6 uA | 37.4 uA | | line bench, schematic |
+| comparator offset | 5.5 ps | 5.2 ps | 6.5 ps | | line bench, schematic |
 | comparator latency | 1.74 ns | 2.05 ns | 1.32 ns | 1.5 ns (design) | line bench, schematic |
-| least charge beyond saturation, the calibrated codes at three references | 99.8 % | 100.0 % | 99.7 % | at least 80 % (project row) | line bench, schematic |
-| loop factor at 62.5, 75 and 87.5 MHz | 0.197, 0.190, 0.179 | 0.171, 0.166, 0.161 | 0.231, 0.214, 0.214 | 0.15 to 0.25 (project rows) | model bench, model |
-| bandwidth at 62.5 and 87.5 MHz | 2.19, 2.75 MHz | 1.87, 2.46 MHz | 2.63, 3.36 MHz | 1.5 to 4.5 MHz (project rows) | model bench, model |
-| bandwidth | 2.52 MHz | 2.18 MHz | 2.88 MHz | 1.5 to 4.5 MHz | model bench, model |
+| least charge beyond saturation, the calibrated codes at three references | 99.7 % | 99.9 % | 99.7 % | at least 80 % (project row) | line bench, schematic |
+| loop factor at 62.5, 75 and 87.5 MHz | 0.199, 0.192, 0.180 | 0.169, 0.165, 0.160 | 0.231, 0.213, 0.212 | 0.15 to 0.25 (project rows) | model bench, model |
+| bandwidth at 62.5 and 87.5 MHz | 2.22, 2.77 MHz | 1.85, 2.44 MHz | 2.63, 3.34 MHz | 1.5 to 4.5 MHz (project rows) | model bench, model |
+| bandwidth | 2.56 MHz | 2.16 MHz | 2.87 MHz | 1.5 to 4.5 MHz | model bench, model |
 | overshoot, at 62.5, 75 and 87.5 MHz | 0 % | 0 % | 0 % | none | model bench, model |
 | relock from standby, 75 and 62.5 MHz | 1.28, 1.36 us | 1.28, 1.65 us | 1.35, 1.65 us | at most 2 us | model bench, model |
-| cold lock, calibration included | 3.00 us | 3.44 us | 3.28 us | at most 40 us (stretch) | model bench, model |
+| cold lock, calibration included | 2.99 us | 3.44 us | 3.28 us | at most 40 us (stretch) | model bench, model |
 | random jitter | 3.61 ps | 3.11 ps | 3.65 ps | at most 8 ps rms | model bench, model estimate |
 | locked (two-run form) | 1 | 1 | 1 | 1 | loop bench, model and schematic |
-| static phase error | 4.9 ps | 2.8 ps | 6.0 ps | at most 60 ps (20 ps stretch) | loop bench, schematic |
-| deterministic jitter | 18.6 ps pp | 19.8 ps pp | 18.2 ps pp | at most 120 ps pp | loop bench, schematic |
+| static phase error | 4.9 ps | 2.8 ps | 6.1 ps | at most 60 ps (20 ps stretch) | loop bench, schematic |
+| deterministic jitter | 18.5 ps pp | 19.8 ps pp | 18.2 ps pp | at most 120 ps pp | loop bench, schematic |
 | power in lock | 4.59 mW | 4.57 mW | 5.07 mW | at most 20 mW at tt | loop bench, schematic |
-| time constant after the step, transistors against model | 4.17 against 4.13 cycles (0.8 %) | 4.83 against 5.03 cycles (4.0 %) | 3.24 against 3.52 cycles (8.5 %) | within 20 % | loop bench, schematic and model |
-| committed parameter sets against this run | 0.00 % | 0.00 % | 0.00 % | within 10 % (project row) | model bench |
+| time constant after the step, transistors against model | 4.15 against 4.13 cycles (0.5 %) | 4.83 against 5.03 cycles (4.0 %) | 3.27 against 3.52 cycles (7.6 %) | within 20 % | loop bench, schematic and model |
+| committed parameter sets against this run | 0.60 % | 0.35 % | 1.11 % | within 10 % (project row) | model bench |
 
 The trim is a calibration. After the first lock the controller stops the pump, lets about 0.55 uA
 into vctrl from kt_pdcp and counts reference cycles until vunder; a table from count to trim code,
@@ -148,22 +150,30 @@ with its reason, and every part of the specification not built yet.
 
 ### Run time
 
-signoff runs the benches and corners side by side, one to a core. Under signoff each bench starts
-one ngspice at a time, except the comparator transfers of the line bench and the block decks of
-the model bench, which run two at a time because at the comparator's 5 ps step they are the
-longest decks of their benches. Each deck holds one copy of its circuit and steps it through its
-operating points in one run, because a run of the kit's models spends 7 to 90 s on parsing before
-its first time point. The minutes below are each bench's own wall time, and its simulator core
-time, in the clean-clone CI run of 23 December 2026 (commit 72a8395) on eight cores, with nothing
-else on the machine. signoff ran the ten jobs of the benches eight at a time, so its spec check
-took 38.8 minutes, and the planted fault's rerun of the model bench came after it. The benches
-took about 208 core-minutes of simulator time.
+`make signoff` runs the macro's configuration with one signoff job a core and the comparator's
+configuration beside it, one check at a time. Every ngspice of both takes one of a fixed number of
+simulator slots first (`kuntap.spice`), one less than the cores, so the simulators and the layout
+tools never outnumber the cores, and a bench may start up to three decks side by side. The loop
+bench's decks queue ahead of the others, because its one transistor run is the longest of the
+sign-off. Each deck holds one copy of its circuit and steps it through its operating points in one
+run, because a run of the kit's models spends 7 to 90 s on parsing before its first time point.
+Each bench ends its log with its decks' wall and core minutes, and CI prints them by run folder
+with the largest number of simulators seen at once.
+
+The minutes below are each bench's own wall time and simulator core time in the clean-clone CI run
+of 23 December 2026 (commit e539a4d) on eight cores of an AMD EPYC with nothing else running. The
+run took 37.5 minutes: 27.7 for the spec check and 9.5 for the planted faults, which rerun the
+model bench at every corner. The simulations took 220 core-minutes in all, and never more than
+seven ran at once. With two single-core simulations beside it (commit b300a3b) the run took 46.6
+minutes.
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| line (band table, thresholds, comparator transfers at the three calibrated codes) | 21.9 min, 23.7 core | 21.7 min, 23.2 core | 25.1 min, 26.3 core |
-| model (block measurements with the rails and the comparator's start-up, model, noise estimate) | 22.5 min, 27.4 core | 21.1 min, 25.4 core | 17.7 min, 28.0 core |
-| loop (band probe, lock probe, short transistor run) | 22.2 min, 17.3 core | 22.2 min, 17.0 core | 25.2 min, 20.2 core |
+| line (band table, thresholds, comparator transfers at the calibrated codes) | 12.1 min, 11.0 core | 8.8 min, 9.8 core | 14.6 min, 15.5 core |
+| model (block measurements with the rails and the comparator's start-up, model, noise estimate) | 15.1 min, 16.7 core | 20.0 min, 14.8 core | 14.6 min, 20.3 core |
+| model again, for the planted loop-capacitor fault | 9.2 min, 16.2 core | 7.7 min, 15.0 core | 9.5 min, 20.9 core |
+| loop (band probe, lock probe, short transistor run) | 24.3 min, 21.8 core | 27.1 min, 21.7 core | 27.7 min, 25.0 core |
+| mismatch samples of the comparator, twenty at tt | 9.6 core in all, 1.9 min at most | | |
 | logic (reset test and cocotb bench, no corner) | under 1 min | | |
 
 The planted loop-capacitor fault (`tests/faults/model_loop_cap_units.patch`) is in CI: signoff
@@ -173,7 +183,7 @@ committed sets with C_loop four times larger gives 1.16, 0.35 and 1.58 MHz at 75
 fails at tt and ss_hot.
 The random-jitter estimate stays in the model bench, because the locked rows name both the
 bandwidth and the random jitter as the model bench's figures, so the rerun carries it too.
-`signoff/pending` records the run time against CI's aims.
+`signoff/pending` records the run time against CI's aims (ci-run-time).
 
 ## The drawn comparator
 
@@ -183,8 +193,8 @@ passes DRC in both decks, LVS and extraction: 22,179 um2 and 2,626 fF of wiring,
 missing via (`tests/faults/pdcp_missing_via.patch`) fails LVS. On the extraction the comparator's
 ramps and pulse latches run two to four times slow, so its offset row reads 577 ps at tt and 554 ps
 at ss_hot, and the macro's benches still simulate the schematic of kt_pdcp (`doc/notes/pdcp_layout.md`,
-`signoff/pending`). The mismatch bench (twenty samples at tt, schematic) gives offsets from -94 to
-+137 ps against the 60 ps that the offset and static error may take together.
+`signoff/pending`). The mismatch bench (twenty samples at tt, schematic, CI run of e539a4d) gives offsets
+from -92 to +139 ps against the 60 ps that the offset and static error may take together.
 
 ![kt_pdcp layout](doc/kt_pdcp_layout.png)
 

@@ -35,3 +35,9 @@ comparator decks keep 5 ps as their first step and let the truncation-error cont
 take up to 50 ps between edges, which holds every charge within 1 % of the fixed-step run with a
 fifth of the time points (comparator notes). Each bench prints its simulator time deck by deck at
 the end of its log, and CI prints the largest number of simulators seen at once.
+
+The clean-clone CI run of commit e539a4d (23 December 2026, eight cores, nothing else running)
+then took 37.5 minutes with at most seven simulators at once, and 220 core-minutes of simulation
+against about 310 before. The loop bench's one transistor run, 24 to 28 minutes of wall time, is
+now the longest part, and the 200 core-minutes of CI's aim are not met yet (`signoff/pending`,
+ci-run-time).
