@@ -439,6 +439,6 @@ Review of the loop across the reference range
        about 310 to 220 core-minutes; the 200 of CI's aim and the loop bench's wall time on a slower
        machine are still open in ``signoff/pending`` (ci-run-time).
      - Clean-clone CI runs of 23 December 2026 on eight cores: e539a4d alone in 37.5 minutes and
-       b300a3b with two single-core simulations beside it in 46.6 minutes, at most seven
-       simulators at once in both; ``tests/test_spice.py`` holds the slots to their count and the
+       f181b2a, the same code, with two single-core simulations beside it in 40.1 minutes, at
+       most seven simulators at once in both; ``tests/test_spice.py`` holds the slots to their count and the
        queue's order.

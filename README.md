@@ -32,8 +32,8 @@ Every figure names its run. "Schematic" means the hand-written transistor netlis
 simulated with junction areas and estimated wire loads; no block is drawn yet. "Model" means the
 reference-cycle model of `kuntap/model.py` on parameters measured from those netlists.
 
-The figures below come from the clean-clone CI runs of 23 December 2026 of commits b300a3b and
-e539a4d, under signoff's own header, netlist and simulator settings. The comparator decks start at
+The figures below come from the clean-clone CI runs of 23 December 2026 of commits b300a3b,
+e539a4d and f181b2a, which gave the same figures, under signoff's own header, netlist and simulator settings. The comparator decks start at
 5 ps and let the truncation-error control (trtol 0.3) take up to 50 ps between edges, which holds
 every charge within 1.3 % of a fixed 5 ps step (comparator notes); the transistor loop steps at
 16.5 ps, at which the static error at tt reads 0.18 ps (3.6 %) over an 8.25 ps run (loop notes,
@@ -164,8 +164,8 @@ The minutes below are each bench's own wall time and simulator core time in the 
 of 23 December 2026 (commit e539a4d) on eight cores of an AMD EPYC with nothing else running. The
 run took 37.5 minutes: 27.7 for the spec check and 9.5 for the planted faults, which rerun the
 model bench at every corner. The simulations took 220 core-minutes in all, and never more than
-seven ran at once. With two single-core simulations beside it (commit b300a3b) the run took 46.6
-minutes.
+seven ran at once. With two single-core simulations beside it (commit f181b2a, the same code) the
+run took 40.1 minutes and 218 core-minutes, with the same figures.
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
