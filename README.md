@@ -165,7 +165,8 @@ of 23 December 2026 (commit e539a4d) on eight cores of an AMD EPYC with nothing 
 run took 37.5 minutes: 27.7 for the spec check and 9.5 for the planted faults, which rerun the
 model bench at every corner. The simulations took 220 core-minutes in all, and never more than
 seven ran at once. With two single-core simulations beside it (commit f181b2a, the same code) the
-run took 40.1 minutes and 218 core-minutes, with the same figures.
+run took 40.1 minutes and 218 core-minutes, and a second run alone (commit 4412e95, the same code) 37.7
+minutes and 193 core-minutes, all with the same figures.
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
