@@ -6,6 +6,7 @@ import resource
 import shutil
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -526,31 +527,23 @@ def core_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def short_run(args, corner, kit, segments=SHORT_SEGMENTS):
+def short_run(args, corner, kit, vlock, segments=SHORT_SEGMENTS):
     """The transistor half of the two-run form: start at the probed lock point, step the period."""
-    band = args.band if args.band is not None else 3
     period = 1 / args.reference
-    spent = core_seconds()
-    vlock, gain = lock_point(corner, kit, band, args.vstart if args.vstart is not None else 0.85,
-                             period=period)
-    probe_seconds = core_seconds() - spent
-    print(f"lock probe: band {band} vctrl {vlock:.4f} V, K_dl {gain * 1e9:.1f} ns/V")
 
     # pump on in the middle of a cycle, away from the compared edges
     rises, periods, stop = reference_edges(segments, nominal=period)
     closed = rises[HOLD_OPEN] + periods[HOLD_OPEN] / 2
-    controls = control_pins(band, args.trim)
+    controls = control_pins(args.band, args.trim)
     place_bench(corner)
     (corner.workdir / "stimulus.spice").write_text(
         loop_stimulus(corner, controls, vlock, rises, periods, closed, stop, args.maxstep,
                       trtol=args.trtol))
     spent = core_seconds()
     spice.run((BENCH / "short.sp").read_text(), corner.workdir, "short")
-    short_seconds = core_seconds() - spent
-    print(f"core time: lock probe {probe_seconds:.0f} s, short run {short_seconds:.0f} s "
-          f"for {len(rises)} cycles")
+    print(f"core time: short run {core_seconds() - spent:.0f} s for {len(rises)} cycles")
     data = read_wrdata(corner.workdir / "short.dat")
-    return band, vlock, gain, analyse_short(data, rises, periods, corner.vdd, segments, closed)
+    return analyse_short(data, rises, periods, corner.vdd, segments, closed)
 
 
 # Settling run of the two-run form, on the reference-cycle model with this corner's parameter
@@ -658,10 +651,19 @@ def two_run(args, corner, kit):
     period = 1 / args.reference
 
     # band and trim that the controller's sequence takes on the model, and the band of this run's
-    # own line by the same search, which must agree
+    # own line by the same search, which must agree; the lock probe runs beside the band probe at
+    # the model's band, since a run whose bands differ stops anyway
     start = calibration.cold_start(parameters, args.reference)
-    probed, delays, v_preset = probe_band(corner, kit, parameters.theta_under, parameters.theta_over,
-                                          period=period)
+    band = args.band if args.band is not None else start.band
+    trim = start.trim
+    args.band, args.trim = band, trim
+    estimate = model.lock_vctrl(parameters, band, period)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        banding = pool.submit(probe_band, corner, kit, parameters.theta_under, parameters.theta_over,
+                              period=period)
+        locking = pool.submit(lock_point, corner, kit, band, estimate, period=period)
+        probed, delays, v_preset = banding.result()
+        vlock, gain = locking.result()
     print(f"band probe: v_preset {v_preset:.4f} V, " + ", ".join(
         f"band {b} {d * 1e9:.3f} ns" for b, d in enumerate(delays)))
     print(f"band probe: band {probed}; the model's cold start: band {start.band}, count "
@@ -669,20 +671,18 @@ def two_run(args, corner, kit):
     if probed != start.band:
         raise spice.SimulationError(f"this run's line takes band {probed} and the controller's "
                                     f"sequence on the model band {start.band}")
-    band = args.band if args.band is not None else probed
     if band != probed:
         print(f"band {band} as asked, in place of the probe's band {probed}")
-    trim = start.trim
-    args.band, args.trim = band, trim
-    estimate = model.lock_vctrl(parameters, band, period)
+    print(f"lock probe: band {band} vctrl {vlock:.4f} V, K_dl {gain * 1e9:.1f} ns/V")
     probe_seconds = core_seconds() - spent
+    if spice.HELD is not None and len(spice.HELD.kept) > 1:
+        spice.HELD.give_back(len(spice.HELD.kept) - 1)
 
     # transistors: started at the probed lock point, a period step and the step back
-    args.vstart = estimate
     segments = short_segments(model.step_time_constant(parameters, band, trim, reference_hz=args.reference))
     print(f"short transistor run: {segments[0][1]} cycles, then {segments[1][1]} after the step "
           f"and {segments[2][1]} after the step back")
-    band, vlock, gain, short = short_run(args, corner, kit, segments)
+    short = short_run(args, corner, kit, vlock, segments)
     settled = short["wander"] < measure.LOCK_WANDER_MAX
     transistor_ok = (short["count_ok"] and not short["under"] and not short["over"] and settled
                      and short["right_share"] == 1.0 and abs(short["final"]) < measure.LOCK_ERROR_MAX)
@@ -745,7 +745,7 @@ def two_run(args, corner, kit):
     print(f"power_mw = {short['power'] * 1e3:.3f}")
     if tau_transistor:
         print(f"tau_error_pct = {abs(tau_model - tau_transistor) / tau_transistor * 100:.1f}")
-    print(f"core minutes: band probe {probe_seconds / 60:.1f}, whole bench {(core_seconds() - spent) / 60:.1f}")
+    print(f"core minutes: probes {probe_seconds / 60:.1f}, whole bench {(core_seconds() - spent) / 60:.1f}")
     print(f"run_minutes = {(time.monotonic() - started) / 60:.1f}")
     return 0
 
@@ -1104,7 +1104,10 @@ def main(argv=None):
         return start_run(args, corner, kit)
     if args.full or args.timing:
         return full_run(args, corner, kit)
-    return two_run(args, corner, kit)
+    # two slots for the probes side by side, then one kept for the transistor run, so that the
+    # bench never queues again between its decks
+    with spice.held_slots(2):
+        return two_run(args, corner, kit)
 
 
 if __name__ == "__main__":

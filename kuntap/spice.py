@@ -3,6 +3,7 @@
 import contextlib
 import fcntl
 import os
+import queue
 import re
 import subprocess
 import threading
@@ -85,9 +86,8 @@ def _ahead(queue, ticket):
     return count
 
 
-@contextlib.contextmanager
-def simulator_slot():
-    """Hold one of the machine's simulator slots while the block runs.
+def _take_slot():
+    """Wait for one of the machine's simulator slots and return its locked file.
 
     Waiting runs queue by ticket, and only the first SLOT_COUNT of them try for a freed slot, so
     that a short run started late cannot be passed over until its bench times out. The tickets of
@@ -98,9 +98,8 @@ def simulator_slot():
     rank = 0 if AHEAD else 1
     ticket = queue / f"{rank}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
     ticket.touch()
-    handle = None
     try:
-        while handle is None:
+        while True:
             if _ahead(queue, ticket) < SLOT_COUNT:
                 for index in range(SLOT_COUNT):
                     candidate = open(SLOTS / f"slot{index}", "a")
@@ -109,17 +108,75 @@ def simulator_slot():
                     except BlockingIOError:
                         candidate.close()
                         continue
-                    handle = candidate
-                    break
-            if handle is None:
-                time.sleep(SLOT_POLL)
+                    return candidate
+            time.sleep(SLOT_POLL)
     finally:
         ticket.unlink(missing_ok=True)
+
+
+def _give_slot(handle):
+    fcntl.flock(handle, fcntl.LOCK_UN)
+    handle.close()
+
+
+class HeldSlots:
+    """Slots that this process keeps between its own runs."""
+
+    def __init__(self):
+        self.free = queue.Queue()
+        self.kept = []
+
+    def give_back(self, count):
+        """Return count of the kept slots to the machine once runs of this process free them."""
+        for _ in range(count):
+            handle = self.free.get()
+            self.kept.remove(handle)
+            _give_slot(handle)
+
+
+HELD = None
+
+
+@contextlib.contextmanager
+def held_slots(count):
+    """Keep count slots for this process's own runs until the block ends.
+
+    A bench whose decks follow one another then never queues again between them.
+    """
+    global HELD
+    if HELD is not None:
+        raise RuntimeError("slots are held already")
+    held = HeldSlots()
+    try:
+        for _ in range(count):
+            held.kept.append(_take_slot())
+        for handle in held.kept:
+            held.free.put(handle)
+        HELD = held
+        yield held
+    finally:
+        HELD = None
+        for handle in held.kept:
+            _give_slot(handle)
+
+
+@contextlib.contextmanager
+def simulator_slot():
+    """Hold one of the machine's simulator slots while the block runs: one of this process's
+    held slots where it keeps any, else one from the machine's queue."""
+    held = HELD
+    if held is not None:
+        handle = held.free.get()
+        try:
+            yield
+        finally:
+            held.free.put(handle)
+        return
+    handle = _take_slot()
     try:
         yield
     finally:
-        fcntl.flock(handle, fcntl.LOCK_UN)
-        handle.close()
+        _give_slot(handle)
 
 
 # ngspice prints these on a run that must not count
@@ -234,7 +291,12 @@ def run(deck_text, workdir, name):
     if not os.environ.get("SIGNOFF_DIR"):
         if not KIT_SPINIT.is_file():
             raise SimulationError(f"missing {KIT_SPINIT}")
-        (workdir / ".spiceinit").write_text(KIT_SPINIT.read_text())
+        # decks side by side in one folder must never read it half written
+        spinit = workdir / ".spiceinit"
+        if not spinit.is_file() or spinit.read_text() != KIT_SPINIT.read_text():
+            partial = workdir / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+            partial.write_text(KIT_SPINIT.read_text())
+            partial.replace(spinit)
     output = workdir / f"{name}.out"
     with simulator_slot(), open(output, "w") as stream:
         started = time.monotonic()

@@ -1,3 +1,4 @@
+import fcntl
 import os
 import subprocess
 import threading
@@ -71,3 +72,48 @@ def test_a_bench_that_queues_ahead_goes_first(tmp_path, monkeypatch):
     with spice.simulator_slot():
         pass
     assert [t.name for t in (tmp_path / "queue").iterdir()] == [f"1-{1:020d}-{os.getpid()}-1"]
+
+
+def locked_slots(folder, count):
+    """Which slot files of the folder another opener finds locked."""
+    taken = []
+    for index in range(count):
+        with open(folder / f"slot{index}", "a") as probe:
+            try:
+                fcntl.flock(probe, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                taken.append(index)
+            else:
+                fcntl.flock(probe, fcntl.LOCK_UN)
+    return taken
+
+
+def test_held_slots_serve_the_runs_of_their_process(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "SLOTS", tmp_path)
+    monkeypatch.setattr(spice, "SLOT_COUNT", 3)
+    monkeypatch.setattr(spice, "SLOT_POLL", 0.01)
+    lock = threading.Lock()
+    running, most = [0], [0]
+
+    def hold(_):
+        with spice.simulator_slot():
+            with lock:
+                running[0] += 1
+                most[0] = max(most[0], running[0])
+            time.sleep(0.05)
+            with lock:
+                running[0] -= 1
+
+    with spice.held_slots(2) as held:
+        assert len(locked_slots(tmp_path, 3)) == 2
+        with ThreadPoolExecutor(4) as pool:
+            list(pool.map(hold, range(6)))
+        assert most[0] == 2
+        held.give_back(1)
+        assert len(locked_slots(tmp_path, 3)) == 1
+        most[0] = 0
+        with ThreadPoolExecutor(4) as pool:
+            list(pool.map(hold, range(3)))
+        assert most[0] == 1
+    assert locked_slots(tmp_path, 3) == []
+    assert spice.HELD is None

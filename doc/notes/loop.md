@@ -463,6 +463,49 @@ core-minutes a corner and the bench past half its time-out on a slower machine. 
 stands in `signoff/pending` (loop-step).
 
 
+### The short run as two decks side by side
+
+The short run is the longest deck of the sign-off, 17 to 19 minutes of one core, and CI waits for
+it. It was split into two decks that run side by side: a step deck (the hold at the nominal period
+and the +0.5 % step, one cycle longer so that it reads the same fourteen errors) and a step-back
+deck (the hold at the stepped period, from that period's lock point read on the same lock probe,
+and the step back). The split is kept on the branch `split-step` (commit 2608f36) and was run once,
+`python3 -m kuntap.loop --corner tt` on 24 December 2026, on the schematic netlist of commit
+cc165f5, with the model and line benches running beside it. The column before is the clean-clone
+CI run of commit 4412e95, the same netlist.
+
+| figure | one deck (CI, 4412e95) | two decks | change |
+|---|---|---|---|
+| errors after the step | -70.9 ... 2.2 ps | the same to 0.1 ps | none |
+| errors after the step back (ps) | 69.4 66.3 55.5 44.1 35.3 28.4 23.2 19.1 15.9 13.5 11.9 10.5 9.3 | 60.4 57.5 48.2 39.1 31.1 25.5 20.8 17.1 14.5 12.6 11.0 9.9 9.0 | |
+| static_phase_error_ps | 4.94 | 4.44 | -10 % |
+| wander of the averaged record | 0.83 ps | 1.63 ps | |
+| dj_pp_ps | 18.53 | 16.65 | -10 % |
+| power_mw | 4.588 | 4.588 | 0 % |
+| time constant after the step (model 4.13) | 4.15 | 4.15 | 0 % |
+| time constant after the step back | 4.23 | 4.29 | +1.4 % |
+| bench wall time | 19.7 min | 12.9 min | -35 % |
+| core minutes | 18.3 | 24.4 | +33 % |
+
+The step-back deck starts from a different state. In one deck the step back begins where the step
+record ends, 2.2 ps, after fourteen closed cycles. In its own deck it begins three closed cycles
+after a hold whose open-loop error was 29.3 ps, and the loop sits at about -6 ps there, so the
+record starts 9 ps lower and its tail and the averaged static error move by 10 %. The two decks
+also hold twice and so simulate 43 cycles against 35. The split therefore fails both the 3 % rule
+and CI's core budget, and the bench keeps one short deck. Its wall time is cut instead by running
+the band and lock probes side by side and by keeping the bench's simulator slots between its
+decks (below).
+
+### Slots kept between the bench's decks
+
+In the clean-clone CI run of commit 4412e95 the loop bench at ff_cold spent 28.7 minutes for 21.4
+minutes of simulation. Every deck queued for a slot on its own, and the model and line benches'
+decks held all seven slots at the start and again whenever the bench came back between decks.
+The bench now takes two slots as it starts (`kuntap.spice.held_slots`), runs the band probe and the
+lock probe side by side on them (the lock probe at the band of the controller's sequence on the
+model, which the band probe must confirm or the bench stops), gives one slot back and runs the
+short deck on the other. The decks are the same as before, so every figure is the same.
+
 ## Whole loop from a preset start at tt
 
 `python3 -m kuntap.loop --corner tt --preset-start --cycles 80 --maxstep 16.5e-12` runs kt_top in
