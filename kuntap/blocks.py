@@ -28,6 +28,12 @@ RETRY_REACH = 0.035
 PD_ERRORS = [0, 25, -25, 50, -50, 100, -100, 250, -250, 1000, -1000]
 # the small-signal fit takes the points within this error
 PD_LINEAR = 30e-12
+# The codes run one after the other in one deck, so only the first waits for the pulse-control
+# feedback to come up from the operating point. After a code step the later codes hold zero error
+# for these cycles before their list starts again.
+PD_RESETTLE = 2
+# a deck that reads a cycle's charge runs this far past the end of its last read
+END_MARGIN = 0.2e-9
 
 # preset and leakage deck
 PRESET_START = 80e-9
@@ -76,6 +82,14 @@ def design_cap():
     return subckt, sum(float(w) for w in wires) * 1e-15
 
 
+def klu(text):
+    """A deck of the line bench's builders on the KLU solver, which solves the same matrices as the
+    default solver in less time. The line decks keep the default solver, because there the other
+    solver's rounding moves the time steps and the delays by up to 50 ps."""
+    title, rest = text.split("\n", 1)
+    return f"{title}\n.options klu\n{rest}"
+
+
 def points_deck(corner, kit, points, name, periods=4):
     """The line bench's one-line deck, stepped through points in the order given.
 
@@ -105,19 +119,66 @@ def read_points(corner, kit, points, name, simulate=True):
     return [(vctrl, delay, ok) for vctrl, delay, ok, _ in results], v_preset
 
 
-def pdcp_deck(corner, kit, trim, name):
-    """The line bench's comparator deck at another trim code and with the model's error list."""
-    rises, errors = line.pdcp_schedule(PD_ERRORS)
-    _, vctrl = line.pdcp_settings(corner, trim, None)
-    return line.pdcp_deck(corner, kit, rises, rises + errors, name, trim, vctrl)
+def replace_once(text, old, new, deck):
+    if text.count(old) != 1:
+        raise spice.SimulationError(f"{deck}: {old!r} not found once")
+    return text.replace(old, new)
 
 
-def pdcp_charges(corner, name):
-    """Charge of the last cycle at each error, in PD_ERRORS order."""
-    rises, _ = line.pdcp_schedule(PD_ERRORS)
+def end_at(text, stop, deck):
+    """A deck of the line bench's builders stopped at another time."""
+    found = re.findall(r"^\.csparam tstop=\S+$", text, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise spice.SimulationError(f"{deck}: no single tstop")
+    return text.replace(found[0], f".csparam tstop={stop:.6e}")
+
+
+def pdcp_schedule(trims):
+    """P0 edges, P8 errors and trim code of every cycle, and the cycle read at each error of a code.
+
+    The first code settles at zero error for line.PD_SETTLE_CYCLES, each later one for PD_RESETTLE,
+    and each error is held for line.PD_CYCLES with the last cycle read.
+    """
+    errors, codes, reads = [], [], {}
+    for index, trim in enumerate(trims):
+        errors += [0.0] * (line.PD_SETTLE_CYCLES if index == 0 else PD_RESETTLE)
+        reads[trim] = []
+        for error in PD_ERRORS:
+            errors += [error * 1e-12] * line.PD_CYCLES
+            reads[trim].append(len(errors) - 1)
+        codes += [trim] * (len(errors) - len(codes))
+    errors = np.array(errors)
+    return 3e-9 + PERIOD * np.arange(len(errors)), errors, np.array(codes), reads
+
+
+def pdcp_deck(corner, kit, trims, name, probes=()):
+    """The line bench's comparator deck stepped through the trim codes, with the model's error list."""
+    rises, errors, codes, _ = pdcp_schedule(trims)
+    _, vctrl = line.pdcp_settings(corner, trims[0], None)
+    text = line.pdcp_deck(corner, kit, rises, rises + errors, name, trims[0], vctrl, probes)
+
+    # each code from half a period before the first cycle of its part
+    for bit in range(4):
+        level = [corner.vdd * ((int(code) >> bit) & 1) for code in codes]
+        steps = [k for k in range(1, len(level)) if level[k] != level[k - 1]]
+        if not steps:
+            continue
+        points = [f"0 {level[0]}"]
+        for k in steps:
+            at = rises[k] - PERIOD / 2
+            points += [f"{at:.6e} {level[k - 1]}", f"{at + 100e-12:.6e} {level[k]}"]
+        text = replace_once(text, f"vset_t{bit} set_t{bit} 0 {level[0]}\n",
+                            f"vset_t{bit} set_t{bit} 0 pwl({' '.join(points)})\n", name)
+    return klu(end_at(text, rises[-1] + PERIOD / 2 + END_MARGIN, name))
+
+
+def pdcp_charges(corner, name, trims):
+    """Charge of the read cycle at each error, in PD_ERRORS order, for each trim code."""
+    rises, _, _, reads = pdcp_schedule(trims)
     data = read_wrdata(corner.workdir / f"{name}.dat")
     t, current = data["time"], data["i(vhold)"]
-    return [float(line.cycle_charge(t, current, rises[last])[1][-1]) for last in line.pdcp_reads(PD_ERRORS)]
+    return {trim: [float(line.cycle_charge(t, current, rises[last])[1][-1]) for last in reads[trim]]
+            for trim in trims}
 
 
 def kpd(errors, charges):
@@ -278,17 +339,22 @@ def window_schedule():
     return ratios, 2e-9 + PERIOD * np.arange(len(ratios))
 
 
-def window_tables(corner):
-    """Monitor and reference clocks of the window deck, a line whose D/T follows the schedule."""
+def window_tables(corner, trips=None):
+    """Monitor and reference clocks of the window deck, a line whose D/T follows the schedule, and
+    the grid points where the range trips' search starts (trips in volts, or none)."""
     ratios, rises = window_schedule()
     delays = ratios * PERIOD
     clocks = [driven_clock(f"tap{tap}", f"mon{tap}", rises + tap * delays / 8, PERIOD / 2, corner.vdd)
               for tap in range(10)]
     clocks.append(driven_clock("reference", "ref", rises, PERIOD / 2, corner.vdd))
-    # the last cycle read is registered half a period after the last launch
-    clocks.append(f".csparam tstop={rises[-1] + PERIOD:.4e}")
+    # The last launch only registers the cycle before it, which no reading needs, so the run ends
+    # with the long state's last read cycle.
+    clocks.append(f".csparam tstop={rises[-2] + PERIOD:.4e}")
     clocks.append(f".csparam tstep={WINDOW_STEP:.4e}")
     clocks.append(f".csparam range_grid={RANGE_GRID}")
+    for side in ["low", "high"]:
+        start = round(trips[f"range_{side}_v"] / RANGE_GRID) if trips else -1
+        clocks.append(f".csparam range_{side}_start={start}")
     return [("window_clocks.spice", "\n".join(clocks) + "\n")]
 
 
@@ -298,11 +364,12 @@ def window_parameters(corner, name):
     data = read_wrdata(corner.workdir / f"{name}.dat")
     t = data["time"]
 
-    # cycle k's snapshot is registered at the next launch, read half a period later
-    samples = rises[1:] + PERIOD / 2
+    # cycle k's snapshot is registered at the next launch, read half a period later, up to the
+    # long state's first cycle
+    samples = rises[1:-1] + PERIOD / 2
     under = np.interp(samples, t, data["v(vunder)"]) > corner.vdd / 2
     over = np.interp(samples, t, data["v(vover)"]) > corner.vdd / 2
-    ratios = ratios[:-1]
+    ratios = ratios[:-2]
     lower = slice(RECOVERY_CYCLES, RECOVERY_CYCLES + THRESHOLD_CYCLES)
     upper = slice(RECOVERY_CYCLES + THRESHOLD_CYCLES, RECOVERY_CYCLES + 2 * THRESHOLD_CYCLES)
     if not under[lower][0] or under[lower][-1] or over[lower].any():
@@ -326,10 +393,12 @@ def window_parameters(corner, name):
     return values
 
 
-def measure_parameters(corner, trims, log=print, simulate=True):
+def measure_parameters(corner, trims, log=print, simulate=True, probes=(), trips=None):
     """Every parameter of the model at this corner, as a dict ready for JSON.
 
-    With simulate False the decks' results already in the run folder are read again.
+    probes are further vectors the comparator deck saves, and trips the range trips where the
+    window deck's search starts (a committed set's). With simulate False the decks' results already
+    in the run folder are read again.
     """
     started = time.monotonic()
     kit = spice.kit_cells(line.KIT, corner.workdir / "kit_cells.spice")
@@ -341,13 +410,12 @@ def measure_parameters(corner, trims, log=print, simulate=True):
     at_preset = [(band, "+0") for band in range(8)]
     line_decks = [shape + at_preset[:1], at_preset[1:]]
 
-    # longest first, two side by side
-    jobs = [(points_deck(corner, kit, points, f"lines{k}"), corner.workdir, f"lines{k}")
-            for k, points in enumerate(line_decks)]
-    jobs += [(pdcp_deck(corner, kit, trim, f"pdcp_trim{trim}"), corner.workdir, f"pdcp_trim{trim}")
-             for trim in trims]
+    # longest first, three side by side
+    jobs = [(pdcp_deck(corner, kit, trims, "pdcp", probes), corner.workdir, "pdcp")]
+    jobs += [(points_deck(corner, kit, points, f"lines{k}"), corner.workdir, f"lines{k}")
+             for k, points in enumerate(line_decks)]
     vctrl = vctrl_tables(corner)
-    jobs += [(stage(corner, "model/window", window_tables(corner)), corner.workdir, "window"),
+    jobs += [(stage(corner, "model/window", window_tables(corner, trips)), corner.workdir, "window"),
              (stage(corner, "model/leak", vctrl), corner.workdir, "leak"),
              (stage(corner, "model/preset", vctrl), corner.workdir, "preset")]
     if simulate:
@@ -379,11 +447,11 @@ def measure_parameters(corner, trims, log=print, simulate=True):
 
     # phase comparator
     errors = np.array(PD_ERRORS) * 1e-12
-    charges = {trim: pdcp_charges(corner, f"pdcp_trim{trim}") for trim in trims}
+    charges = pdcp_charges(corner, "pdcp", trims)
     for trim in trims:
         log(f"pdcp trim {trim}: K_pd {kpd(errors, charges[trim]) * 1e6:.2f} uA, "
             f"Q at 0 ps {charges[trim][0] * 1e15:+.3f} fC")
-    held = re.search(r"^vhold vctrl 0 (\S+)$", pdcp_deck(corner, "kit", trims[0], "probe"), flags=re.MULTILINE)
+    held = re.search(r"^vhold vctrl 0 (\S+)$", (corner.workdir / "pdcp.sp").read_text(), flags=re.MULTILINE)
 
     parameters = {
         "generated": "by python3 -m kuntap.model_bench --write-parameters; measured on the schematic, do not edit",

@@ -14,6 +14,7 @@ import numpy as np
 
 from . import blocks, calibration, model, noise, rails, spice, startup, window
 from .model import CORNERS, NOMINAL_HZ, PARAMETERS, load_parameters, parameters_from_dict
+from .waves import read_wrdata
 
 DRIFT_SKIP = {"generated", "measured_on", "corner", "measure_minutes", "measured_reference_hz",
               "vdd_v", "temp_c", "shape_band", "trims", "p8_late_s", "vctrl_v",
@@ -21,6 +22,9 @@ DRIFT_SKIP = {"generated", "measured_on", "corner", "measure_minutes", "measured
 
 # comparator codes the block bench measures; the model scales the others between them
 MEASURED_TRIMS = [0, 8, 15]
+# The noise estimate reads the pump at zero error and at PUMP_ERROR_PS from the comparator deck's
+# run at its code, at the comparator's held vctrl instead of the lock vctrl.
+PUMP_ERROR_PS = 50
 
 # The comparator's start-up is a share of its settled charge, read at the start code.
 STARTUP_TRIM = 8
@@ -134,9 +138,29 @@ def lock_point(data, reference_hz=NOMINAL_HZ):
     return band, model.lock_vctrl(lines, band, 1 / reference_hz)
 
 
+def committed_set(corner_name):
+    """The committed set of a corner as a dict, or None for a corner without one."""
+    try:
+        return load_parameters(corner_name).raw
+    except ValueError:
+        return None
+
+
+def comparator_pump(corner, period=1 / NOMINAL_HZ):
+    """The noise estimate's pump figures from the comparator deck's run at noise.PUMP_TRIM."""
+    rises, _, _, reads = blocks.pdcp_schedule(sorted(MEASURED_TRIMS))
+    read = reads[noise.PUMP_TRIM]
+    zero, late = (rises[read[blocks.PD_ERRORS.index(error)]] for error in (0, PUMP_ERROR_PS))
+    return noise.pump_figures(read_wrdata(corner.workdir / "pdcp.dat"), corner.vdd, period, zero, zero, late,
+                              PUMP_ERROR_PS * 1e-12)
+
+
 def measure_corner(corner_name, log, simulate=True):
     corner = spice.corner_from_environment("model", corner_name)
-    data = blocks.measure_parameters(corner, MEASURED_TRIMS, log=log, simulate=simulate)
+    # a committed set only tells where the range search starts and how long the start-up cases run
+    committed = committed_set(corner.name)
+    data = blocks.measure_parameters(corner, MEASURED_TRIMS, log=log, simulate=simulate,
+                                     probes=[f"v(xpdcp.{node})" for node in noise.PUMP_NODES], trips=committed)
 
     # rails and start-up at the 75 MHz lock point
     band, vlock = lock_point(data)
@@ -149,8 +173,11 @@ def measure_corner(corner_name, log, simulate=True):
     # the rails, the comparator's start-up and the bias restart side by side
     with ThreadPoolExecutor(3) as pool:
         rail_run = pool.submit(rails.run, corner, band, round(vlock, 3), latency, simulate=simulate,
-                               charge=charge)
-        start_run = pool.submit(startup.comparator, corner, STARTUP_TRIM, round(vlock, 3), simulate=simulate)
+                               charge=charge, count=rails.MODEL_SHARES)
+        cycles = (startup.committed_cycles(committed["pd_startup_power_up"], committed["pd_startup_standby"])
+                  if committed else startup.CYCLES)
+        start_run = pool.submit(startup.comparator, corner, STARTUP_TRIM, round(vlock, 3), cycles=cycles,
+                                simulate=simulate)
         bias_run = pool.submit(window.block_deck, "bias", corner.name, folder) if simulate else None
         response, start = rail_run.result(), start_run.result()
         if bias_run:
@@ -223,7 +250,7 @@ def main(argv=None):
     band = nominal["band"]
     vlock = model.lock_vctrl(parameters, band)
     jitter = noise.random_jitter(dataclasses.replace(corner, workdir=folder), nominal["loop_factor"],
-                                 band, vlock, model.line_gain(parameters, band, vlock))
+                                 band, vlock, model.line_gain(parameters, band, vlock), pump=comparator_pump(corner))
     log("random jitter by source (model estimate): "
         + ", ".join(f"{key} {jitter[key]:.2f} ps" for key in ["line_ps", "pump_vctrl_ps", "combiner_buffer_ps"]))
     print(f"rj_rms_ps = {jitter['rj_rms_ps']:.3f}")

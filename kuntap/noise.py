@@ -42,6 +42,12 @@ GATE_EDGES = [2]
 SHARED_EDGES = [1, 3]
 WARM_CYCLES = 3
 STEP = 33e-12
+# The kick run ends a quarter period after the launch that follows the last kicked cycle, once that
+# cycle's last tap edge (0.7 ns after the launch at tt and ff_cold) has reached its meter. A run may
+# then end between the two copies' crossings of one edge, so an extra last crossing this close to
+# the end is dropped.
+KICK_TAIL = 0.25
+END_EDGE = 50e-12
 
 PUMP_TRIM = 8
 # The pulse-control feedback comes up from 0 V and settles within 20 cycles at ss_hot. K_pd is
@@ -285,7 +291,7 @@ def kick_deck(corner, band, vctrl, period, kicks):
     """The kicked line and an identical quiet one, each with its combiner and lanes."""
     spice.kit_cells(KIT, corner.workdir / "kit_cells.spice")
     cycles = max(kick[3] for kick in kicks) + 1
-    setup = setup_table(corner, band, vctrl, period, 1e-9 + (cycles + 1) * period)
+    setup = setup_table(corner, band, vctrl, period, 1e-9 + (cycles + KICK_TAIL) * period)
     return blocks.stage(corner, "noise/kicks", [("kicks_setup.spice", setup),
                                                 ("kicks_table.spice", kick_sources(kicks) + "\n")], LINE_CELLS)
 
@@ -308,23 +314,29 @@ def smooth_crossings(t, v, level):
     return np.array(times)
 
 
+def paired(kicked, quiet, end, node):
+    """Crossings of the kicked and the quiet copy of a node, edge for edge."""
+    count = min(len(kicked), len(quiet))
+    extra = [*kicked[count:], *quiet[count:]]
+    if len(extra) > 1 or (extra and extra[0] < end - END_EDGE):
+        raise spice.SimulationError(f"kicks: {node} has {len(kicked)} edges, its quiet copy {len(quiet)}")
+    return kicked[:count], quiet[:count]
+
+
 def read_kicks(corner, kicks, name):
     """Impulse sensitivity samples of every kicked node: {(group, node): (phases, s/C)}."""
     data = read_wrdata(corner.workdir / f"{name}.dat")
     t, vdd = data["time"], corner.vdd
 
     def rises(node):
-        return smooth_crossings(t, data[f"v(meter_{node})"], vdd / 2)
+        return paired(smooth_crossings(t, data[f"v(meter_{node}_k)"], vdd / 2),
+                      smooth_crossings(t, data[f"v(meter_{node}_r)"], vdd / 2), t[-1], node)
 
     mons = {}
     for c in sorted({c for c in KICKED_CELLS} | {c - 1 for c in KICKED_CELLS}):
-        kicked, quiet = rises(f"tap{c}_k"), rises(f"tap{c}_r")
-        if len(kicked) != len(quiet):
-            raise spice.SimulationError(f"kicks: tap{c} has {len(kicked)} edges, its quiet copy {len(quiet)}")
+        kicked, quiet = rises(f"tap{c}")
         mons[c] = kicked - quiet
-    lane_kicked, lane_quiet = rises("lane0_k"), rises("lane0_r")
-    if len(lane_kicked) != len(lane_quiet):
-        raise spice.SimulationError("kicks: lane0 edge counts differ between the two lines")
+    lane_kicked, lane_quiet = rises("lane0")
 
     samples = {}
     for group, node, place, cycle, when, edge, charge in kicks:
@@ -466,9 +478,15 @@ def pump_transient_deck(corner, vctrl, period):
 
 def read_pump_transient(corner, period, name):
     """Window length, integration time, peak and feedback levels of the last whole cycle."""
-    data = read_wrdata(corner.workdir / f"{name}.dat")
-    t, vdd = data["time"], corner.vdd
-    start = 3e-9 + period * (PUMP_CYCLES - 2)
+    rise = 3e-9 + period * np.arange(PUMP_CYCLES + PUMP_ERROR_CYCLES)
+    return pump_figures(read_wrdata(corner.workdir / f"{name}.dat"), corner.vdd, period, rise[PUMP_CYCLES - 2],
+                        rise[PUMP_CYCLES - 1], rise[-1], PUMP_ERROR)
+
+
+def pump_figures(data, vdd, period, start, zero, late, error):
+    """Window length, integration time, peak and feedback levels of the cycle from start, and K_pd
+    from the charges of the cycles whose P0 edges are zero (no error) and late (P8 error late)."""
+    t = data["time"]
 
     def pulse(node, rising):
         v = data[f"v(xpdcp.{node})"]
@@ -485,12 +503,11 @@ def read_pump_transient(corner, period, name):
                                     "at zero error, not settled")
 
     # charge into vctrl over a cycle, from half a period before its P0 edge
-    def charge(cycle):
-        rise = 3e-9 + period * cycle
+    def charge(rise):
         span = (t >= rise - period / 2) & (t < rise + period / 2)
         return integrate(data["i(vhold)"][span], t[span])
 
-    kpd = abs(charge(PUMP_CYCLES + PUMP_ERROR_CYCLES - 1) - charge(PUMP_CYCLES - 1)) / PUMP_ERROR
+    kpd = abs(charge(late) - charge(zero)) / error
     if kpd < 1e-6:
         raise spice.SimulationError(f"pump: K_pd {kpd * 1e6:.2f} uA, the comparator gives no charge")
     return dict(window=close_at - open_at, integration=high_at - low_at, peak=float(np.mean(peaks)),
@@ -690,10 +707,12 @@ def printed(text, name):
     raise spice.SimulationError(f"{name} not printed")
 
 
-def measure_sources(corner, band, vctrl, line_gain, reference_hz=75e6, probe=None):
+def measure_sources(corner, band, vctrl, line_gain, reference_hz=75e6, probe=None, pump=None):
     """Every simulation of the estimate at one corner: sensitivities, .noise spectra, loop parts.
 
     line_gain is -dD/dvctrl of the open line at vctrl (s/V), from the model or from the probes.
+    pump holds the figures of pump_figures from a comparator run at PUMP_TRIM made elsewhere, or
+    none for the pump transient of this module.
     """
     period = 1 / reference_hz
     work = corner.workdir
@@ -703,8 +722,9 @@ def measure_sources(corner, band, vctrl, line_gain, reference_hz=75e6, probe=Non
     quiet.workdir.mkdir(exist_ok=True)
     kit = spice.kit_cells(KIT, quiet.workdir / "kit_cells.spice")
     # outputs of an earlier run must not stand in for a run that wrote nothing
-    stale = [work / "kicks.dat", quiet.workdir / "pump.dat", *quiet.workdir.glob("pump_noise_*.dat"),
-             *quiet.workdir.glob("source_*.dat")]
+    stale = [work / "kicks.dat", *quiet.workdir.glob("pump_noise_*.dat"), *quiet.workdir.glob("source_*.dat")]
+    if pump is None:
+        stale.append(quiet.workdir / "pump.dat")
     if probe is None:
         stale.append(work / "probe.dat")
     for path in stale:
@@ -720,12 +740,14 @@ def measure_sources(corner, band, vctrl, line_gain, reference_hz=75e6, probe=Non
         return found, read_kicks(corner, kicks, "kicks")
 
     def noise_side():
-        spice.run(pump_transient_deck(quiet, vctrl, period), quiet.workdir, "pump")
-        pump = read_pump_transient(quiet, period, "pump")
-        text = spice.run(pump_noise_deck(quiet, vctrl, pump, "pump_noise"), quiet.workdir, "pump_noise")
+        found = pump
+        if found is None:
+            spice.run(pump_transient_deck(quiet, vctrl, period), quiet.workdir, "pump")
+            found = read_pump_transient(quiet, period, "pump")
+        text = spice.run(pump_noise_deck(quiet, vctrl, found, "pump_noise"), quiet.workdir, "pump_noise")
         deck, outputs = line_noise_deck(quiet, kit, band, vctrl, "source")
         spice.run(deck, quiet.workdir, "sources")
-        return pump, text, outputs
+        return dict(found), text, outputs
 
     # the line's transients on one side, the pump and the .noise runs on the other
     with ThreadPoolExecutor(max_workers=min(2, spice.WORKERS)) as pool:
@@ -850,9 +872,9 @@ def estimate(sources, loop_factor, reference_hz=None):
     return result
 
 
-def random_jitter(corner, loop_factor, band, vctrl, line_gain, reference_hz=75e6, probe=None):
+def random_jitter(corner, loop_factor, band, vctrl, line_gain, reference_hz=75e6, probe=None, pump=None):
     """Random jitter of the lane clock (model estimate from the schematic), rms by source."""
-    sources = measure_sources(corner, band, vctrl, line_gain, reference_hz, probe)
+    sources = measure_sources(corner, band, vctrl, line_gain, reference_hz, probe, pump)
     result = estimate(sources, loop_factor, reference_hz)
     result["sources"] = sources
     return result

@@ -32,6 +32,9 @@ PULSE_EDGE = 50e-12
 FIRST_READ = 2
 IN_FLIGHT = 5
 SHARES = 9
+# The model bench reads six shares: it carries g_0 to g_3, and from the fourth launch on the shares
+# lie within 1 % of 1, so the last three of six give the final delay as well.
+MODEL_SHARES = 6
 FINAL_LAUNCHES = 3
 # the final launches must agree within this share of the change
 FINAL_SPREAD = 0.02
@@ -51,14 +54,14 @@ def schedule(corner, band, stop):
     return lines
 
 
-def deck(corner, kit, band, vctrl, name, latency=None, maxstep=MAXSTEP, charge=PULSE_CHARGE):
+def deck(corner, kit, band, vctrl, name, latency=None, maxstep=MAXSTEP, charge=PULSE_CHARGE, count=SHARES):
     """The line bench's one-line deck with vctrl on the loop capacitor and a bench charge pulse.
 
     The deck first runs up to the P8 edge of PROBE_LAUNCH, places the pulse from it, and then
     runs the whole record from the operating point again.
     """
     latency = LATENCY[corner.name] if latency is None else latency
-    launches = IN_FLIGHT + SHARES
+    launches = IN_FLIGHT + count
     stop = line.launch(launches) + line.LAUNCH_LAG + 1.2 * PERIOD
     probe_stop = line.launch(PROBE_LAUNCH + 1) + line.LAUNCH_LAG + PERIOD / 2
     probe_from = line.launch(PROBE_LAUNCH) + line.LAUNCH_LAG + PERIOD / 2
@@ -98,8 +101,8 @@ def deck(corner, kit, band, vctrl, name, latency=None, maxstep=MAXSTEP, charge=P
         f"tran {maxstep:.3e} $&tstop 0 {maxstep:.3e}",
     ])
     text = text.replace(run, control)
-    return (f"* kuntap rail response, {corner.name}, band {band}, vctrl {vctrl} V, "
-            f"latency {latency * 1e9:.2f} ns\n" + text)
+    return blocks.klu(f"* kuntap rail response, {corner.name}, band {band}, vctrl {vctrl} V, "
+                      f"latency {latency * 1e9:.2f} ns\n" + text)
 
 
 def pulse_start(log):
@@ -191,8 +194,9 @@ def settings(corner, band=None, vctrl=None):
     return band, vctrl
 
 
-def run(corner, band=None, vctrl=None, latency=None, maxstep=MAXSTEP, simulate=True, charge=PULSE_CHARGE):
-    """Shares at a corner, with the deck's wall and processor minutes."""
+def run(corner, band=None, vctrl=None, latency=None, maxstep=MAXSTEP, simulate=True, charge=PULSE_CHARGE,
+        count=SHARES):
+    """The first count shares at a corner, with the deck's wall and processor minutes."""
     band, vctrl = settings(corner, band, vctrl)
     if latency is None:
         if corner.name not in LATENCY:
@@ -200,7 +204,7 @@ def run(corner, band=None, vctrl=None, latency=None, maxstep=MAXSTEP, simulate=T
         latency = LATENCY[corner.name]
     name = f"rails_b{band}_v{round(vctrl * 1000)}_s{maxstep * 1e12:g}"
     kit = spice.kit_cells(line.KIT, corner.workdir / "kit_cells.spice")
-    text = deck(corner, kit, band, vctrl, name, latency, maxstep, charge)
+    text = deck(corner, kit, band, vctrl, name, latency, maxstep, charge, count)
     started = time.monotonic()
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     if simulate:
@@ -208,7 +212,7 @@ def run(corner, band=None, vctrl=None, latency=None, maxstep=MAXSTEP, simulate=T
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = (corner.workdir / f"{name}.log").read_text(errors="replace")
     data = read_wrdata(corner.workdir / f"{name}.dat")
-    result = read_shares(data, corner.vdd, pulse_start(log), latency)
+    result = read_shares(data, corner.vdd, pulse_start(log), latency, count=count)
     result.update(band=band, vctrl=vctrl, latency=latency, maxstep=maxstep,
                   minutes=(time.monotonic() - started) / 60,
                   cpu_minutes=(after.ru_utime + after.ru_stime - used.ru_utime - used.ru_stime) / 60)

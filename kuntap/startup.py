@@ -8,7 +8,7 @@ import time
 
 import numpy as np
 
-from . import line, rails, spice, window
+from . import blocks, line, rails, spice, window
 from .waves import read_wrdata
 
 ERROR_PS = 100.0
@@ -17,6 +17,10 @@ ERROR_PS = 100.0
 # costs about 2.5 s of one core under the comparator's step control.
 CYCLES = (18, 24)
 FINAL_CYCLES = 4
+# Where the lists of a committed set are known, each case runs the list, the final cycles and
+# this many more (CYCLES at most). That is the CYCLES of ss_hot, and at tt and ff_cold the
+# settled charge moves by under 0.5 % against the full CYCLES.
+SPARE_CYCLES = 2
 # the final cycles must agree within this share of their mean
 FINAL_SPREAD = 0.02
 WITHIN = 0.05
@@ -38,8 +42,16 @@ def rises(cycles):
 def comparator_deck(corner, kit, trim, vctrl, error_ps, standby, count, name):
     edges = rises(count + standby)
     until = edges[standby] - line.PERIOD / 2 if standby else None
-    return line.pdcp_deck(corner, kit, edges, edges + error_ps * 1e-12, name, trim, vctrl,
+    text = line.pdcp_deck(corner, kit, edges, edges + error_ps * 1e-12, name, trim, vctrl,
                           standby_until=until)
+    # the last cycle's charge is read up to half a period after its edge
+    return blocks.klu(blocks.end_at(text, edges[-1] + line.PERIOD / 2 + blocks.END_MARGIN, name))
+
+
+def committed_cycles(power_up, standby):
+    """Cycles of both cases from the lists of a committed set."""
+    return tuple(min(full, len(shares) + FINAL_CYCLES + SPARE_CYCLES)
+                 for full, shares in zip(CYCLES, (power_up, standby)))
 
 
 def comparator_decks(corner, kit, trim, vctrl, error_ps, cycles=CYCLES):

@@ -132,3 +132,56 @@ def test_a_short_line_read_fails(corner, monkeypatch):
     monkeypatch.setattr(blocks.line, "read_schedule", lambda corner, name: ([(0.79, 7.6e-9, True, False)], 0.79))
     with pytest.raises(spice.SimulationError):
         blocks.read_points(corner, "kit.spice", [(0, "+0"), (1, "+0")], "lines1")
+
+
+def test_comparator_codes_follow_one_another_in_one_schedule():
+    rises, errors, codes, reads = blocks.pdcp_schedule([0, 8, 15])
+    part = len(blocks.PD_ERRORS) * blocks.line.PD_CYCLES
+    assert len(rises) == blocks.line.PD_SETTLE_CYCLES + part + 2 * (blocks.PD_RESETTLE + part)
+    assert list(np.flatnonzero(np.diff(codes)) + 1) == [blocks.line.PD_SETTLE_CYCLES + part,
+                                                       blocks.line.PD_SETTLE_CYCLES + blocks.PD_RESETTLE + 2 * part]
+    # the first code reads the cycles of the line bench's own schedule
+    assert reads[0] == blocks.line.pdcp_reads(blocks.PD_ERRORS)
+    for trim in (0, 8, 15):
+        assert list(codes[reads[trim]]) == [trim] * len(blocks.PD_ERRORS)
+        assert list(errors[reads[trim]]) == pytest.approx(np.array(blocks.PD_ERRORS) * 1e-12)
+        # each read follows a cycle at the same error
+        assert list(errors[np.array(reads[trim]) - 1]) == list(errors[reads[trim]])
+
+
+def test_comparator_deck_steps_the_code_and_ends_after_its_last_read(corner):
+    text = blocks.pdcp_deck(corner, "kit.spice", [0, 8, 15], "pdcp")
+    rises, _, codes, _ = blocks.pdcp_schedule([0, 8, 15])
+    assert text.splitlines()[1] == ".options klu"
+    stop = float(re.search(r"^\.csparam tstop=(\S+)$", text, flags=re.MULTILINE).group(1))
+    assert stop == pytest.approx(rises[-1] + blocks.PERIOD / 2 + blocks.END_MARGIN, rel=1e-6)
+    # bit 3 of the codes 0, 8 and 15 is low, then high from the second part on
+    step = rises[np.flatnonzero(np.diff(codes))[0] + 1] - blocks.PERIOD / 2
+    pwl = re.search(r"^vset_t3 set_t3 0 pwl\((.*)\)$", text, flags=re.MULTILINE).group(1).split()
+    assert [float(x) for x in pwl[:6]] == pytest.approx([0, 0, step, 0, step + 100e-12, 1.8])
+    assert len(pwl) == 6
+    # bit 0 rises for code 15 only
+    last = rises[np.flatnonzero(np.diff(codes))[1] + 1] - blocks.PERIOD / 2
+    pwl = re.search(r"^vset_t0 set_t0 0 pwl\((.*)\)$", text, flags=re.MULTILINE).group(1).split()
+    assert [float(x) for x in pwl] == pytest.approx([0, 0, last, 0, last + 100e-12, 1.8])
+
+
+def test_a_single_code_keeps_its_fixed_pins(corner):
+    text = blocks.pdcp_deck(corner, "kit.spice", [8], "pdcp")
+    assert "pwl" not in "".join(re.findall(r"^vset_t\d.*$", text, flags=re.MULTILINE))
+
+
+def test_a_deck_without_a_stop_time_fails():
+    with pytest.raises(spice.SimulationError):
+        blocks.end_at("* deck\n.csparam tstep=1e-12\n", 1e-9, "deck")
+
+
+@pytest.mark.parametrize("trips, starts", [(None, (-1, -1)), ({"range_low_v": 0.45, "range_high_v": 1.26}, (45, 126))])
+def test_window_deck_ends_with_the_long_state_read_and_starts_the_range_search(corner, trips, starts):
+    text = blocks.window_tables(corner, trips)[0][1]
+    _, rises = blocks.window_schedule()
+    stop = float(re.search(r"^\.csparam tstop=(\S+)$", text, flags=re.MULTILINE).group(1))
+    assert stop == pytest.approx(rises[-2] + blocks.PERIOD, rel=1e-4)
+    found = [int(re.search(rf"^\.csparam range_{key}_start=(\S+)$", text, flags=re.MULTILINE).group(1))
+             for key in ("low", "high")]
+    assert tuple(found) == starts

@@ -45,3 +45,14 @@ def test_ends_are_printed_under_their_own_names():
     assert "bandwidth_ref_low_mhz = 1.900" in lines
     assert "loop_factor_ref_high = 0.210" in lines
     assert "bandwidth_mhz = 2.000" in lines
+
+
+def test_the_comparator_deck_holds_the_pump_cycles():
+    from kuntap import blocks, noise
+    assert noise.PUMP_TRIM in model_bench.MEASURED_TRIMS
+    assert 0 in blocks.PD_ERRORS and model_bench.PUMP_ERROR_PS in blocks.PD_ERRORS
+
+
+def test_a_corner_without_a_committed_set_has_none():
+    assert model_bench.committed_set("ss_cold") is None
+    assert model_bench.committed_set("tt")["corner"] == "tt"

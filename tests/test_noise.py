@@ -161,3 +161,45 @@ def test_kick_count_and_cycles():
     slots = [(group, place, cycle) for group, node, place, cycle, *_ in kicks]
     assert len(slots) == len(set(slots))
     assert max(kick[3] for kick in kicks) < noise.WARM_CYCLES + 7
+
+
+def test_copies_pair_their_crossings_edge_for_edge():
+    kicked, quiet = np.array([1e-9, 2e-9, 3e-9]), np.array([1.01e-9, 2.01e-9, 3.01e-9])
+    a, b = noise.paired(kicked, quiet, 4e-9, "tap4")
+    assert list(a) == list(kicked) and list(b) == list(quiet)
+
+
+def test_a_run_may_end_between_the_copies_crossings_of_one_edge():
+    end = 3.005e-9
+    a, b = noise.paired(np.array([1e-9, 2e-9, 3e-9]), np.array([1.01e-9, 2.01e-9]), end, "lane0")
+    assert len(a) == len(b) == 2
+
+
+def test_an_edge_lost_before_the_end_fails():
+    with pytest.raises(SimulationError):
+        noise.paired(np.array([1e-9, 2e-9, 3e-9]), np.array([1.01e-9, 3.01e-9]), 5e-9, "tap4")
+    with pytest.raises(SimulationError):
+        noise.paired(np.array([1e-9, 2e-9, 3e-9, 3.004e-9]), np.array([1.01e-9]), 3.005e-9, "tap4")
+
+
+def test_the_pump_is_read_at_the_cycles_given():
+    period, vdd = 1 / F_REF, 1.8
+    t = np.arange(0, 5 * period, 2e-12)
+    rises = 3e-9 + period * np.arange(4)
+    data = {"time": t, "i(vhold)": np.zeros_like(t)}
+    # a window of 0.4 ns and an integration of 1.1 ns in every cycle, 0.3 fC more in the last cycle
+    window = np.zeros_like(t)
+    pulse = np.full_like(t, vdd)
+    for rise in rises:
+        window[(t >= rise + 1.5e-9) & (t < rise + 1.9e-9)] = vdd
+        pulse[(t >= rise + 0.1e-9) & (t < rise + 1.2e-9)] = 0
+    last = (t >= rises[-1] + 1e-9) & (t < rises[-1] + 2e-9)
+    data["i(vhold)"][last] = 0.3e-15 / 1e-9
+    data.update({"v(xpdcp.window_pump)": window, "v(xpdcp.pulse0_b)": pulse, "v(xpdcp.int_up)": np.full_like(t, 0.9),
+                 "v(xpdcp.int_down)": np.full_like(t, 0.9), "v(xpdcp.feedback)": np.full_like(t, 0.8),
+                 "v(xpdcp.int_bias)": np.full_like(t, 0.6)})
+    pump = noise.pump_figures(data, vdd, period, rises[1], rises[1], rises[-1], 50e-12)
+    assert pump["window"] == pytest.approx(0.4e-9, abs=5e-12)
+    assert pump["integration"] == pytest.approx(1.1e-9, abs=5e-12)
+    assert pump["kpd"] == pytest.approx(0.3e-15 / 50e-12, rel=0.01)
+    assert pump["peak"] == pytest.approx(0.9)

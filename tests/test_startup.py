@@ -167,3 +167,24 @@ def test_a_settled_start_reads_its_first_run_only(start_corner, monkeypatch):
     result = startup.comparator(start_corner, 8, 0.772, simulate=False)
     assert read == ["startup_t8_e100_s0.dat", "startup_t8_e100_s1.dat"]
     assert result["power_up"]["shares"] == pytest.approx(KNOWN[:5], rel=1e-3)
+
+
+def test_a_committed_set_sets_the_cycles_of_both_cases():
+    from kuntap import model
+    lengths = {}
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        raw = model.load_parameters(corner).raw
+        lengths[corner] = startup.committed_cycles(raw["pd_startup_power_up"], raw["pd_startup_standby"])
+    # ss_hot, the slowest corner, keeps the full cycles
+    assert lengths["ss_hot"] == startup.CYCLES
+    for cycles in lengths.values():
+        assert all(count <= full for count, full in zip(cycles, startup.CYCLES))
+    assert startup.committed_cycles([1.0] * 4, [1.0] * 17) == (10, 23)
+
+
+def test_a_start_up_deck_ends_after_its_last_read(start_corner):
+    import re
+    text = startup.comparator_deck(start_corner, "kit.spice", 8, 0.79, 100, 1, 20, "startup")
+    stop = float(re.search(r"^\.csparam tstop=(\S+)$", text, flags=re.MULTILINE).group(1))
+    assert stop == pytest.approx(startup.rises(21)[-1] + line.PERIOD / 2 + 0.2e-9, rel=1e-6)
+    assert ".options klu" in text.splitlines()[:2]

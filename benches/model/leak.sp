@@ -39,8 +39,9 @@ Xpdcp_cal zero zero zero zero vdd zero zero zero vdd ib_pd_cal zero vctrl_cal vd
 ehold_cal vctrl_cal 0 v_preset_ref 0 1
 
 * Gear: with trap the current into a held node rings from step to step after every edge,
-* by microamps, and the leakage reading is lost in it.
-.options method=gear
+* by microamps, and the leakage reading is lost in it. KLU solves the same matrices as the
+* default solver in less time.
+.options method=gear klu
 .control
 set num_threads=1
 set wr_singlescale

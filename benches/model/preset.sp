@@ -31,8 +31,8 @@ ccap_wire cap_n 0 {cap_wire}
 * keeps the operating point defined, 1 pA at 1 V
 rcap cap_n 0 1e12
 
-* Gear, as in the leakage deck
-.options method=gear
+* Gear and KLU, as in the leakage deck
+.options method=gear klu
 .ic v(vctrl_p)=0 v(cap_n)={cap_start}
 .control
 set num_threads=1

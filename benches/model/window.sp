@@ -17,7 +17,8 @@ Xwindow mon0 mon1 mon2 mon3 mon4 mon5 mon6 mon7 mon8 mon9 ref vctrl v_preset 0 i
 cload_under vunder 0 5f
 cload_over vover 0 5f
 
-.options method=trap
+* KLU solves the same matrices as the default solver in less time
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -25,9 +26,13 @@ set wr_vecnames
 option numdgt=9
 * Range trips first, with every clock low, by bisection on a 10 mV grid of the held vctrl. At
 * ff_cold every point of a DC sweep took gmin stepping, so we solve 18 points instead of 190.
+* Each search first tries the grid point of a known trip, one under it, one over it and two under
+* it, so an unchanged trip takes two points instead of eight (a start of -1 tries none).
 let held = @vhold[dc]
 let grid = range_grid
 let top = floor(vdd_v / grid + 0.5)
+* the tries as offsets plus two, since compose reads a minus sign as a subtraction
+compose tries values 2 1 3 0
 echo vctrl high low > range.dat
 
 * both ends
@@ -43,8 +48,20 @@ destroy
 * low trip, the lowest point where low has fallen
 set below = 0
 set above = "$&top"
+let start = range_low_start
+let tried = 0
 while $above - $below > 1
   let middle = floor(($below + $above) / 2)
+  while tried < length(tries)
+    let point = start + tries[tried] - 2
+    let tried = tried + 1
+    if point > $below
+      if point < $above
+        let middle = point
+        break
+      end
+    end
+  end
   alter vhold dc = middle * grid
   op
   echo $&v(vctrl) $&v(xwindow.high) $&v(xwindow.low) >> range.dat
@@ -59,8 +76,20 @@ end
 * high trip, the lowest point where high has risen
 set below = 0
 set above = "$&top"
+let start = range_high_start
+let tried = 0
 while $above - $below > 1
   let middle = floor(($below + $above) / 2)
+  while tried < length(tries)
+    let point = start + tries[tried] - 2
+    let tried = tried + 1
+    if point > $below
+      if point < $above
+        let middle = point
+        break
+      end
+    end
+  end
   alter vhold dc = middle * grid
   op
   echo $&v(vctrl) $&v(xwindow.high) $&v(xwindow.low) >> range.dat

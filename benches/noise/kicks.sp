@@ -109,7 +109,8 @@ cmeter_lane0_r meter_lane0_r 0 20f
 * charge kicks, one current source a node (ikick0 and on)
 .include kicks_table.spice
 
-.options method=trap
+* KLU solves the same matrices as the default solver in less time
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -44,7 +44,8 @@ cwire_lane2_a lane2_a 0 50f
 Xlane_load3_a lane3_a 0 0 vdd vdd lane_out3_a sky130_fd_sc_hd__clkbuf_4
 cwire_lane3_a lane3_a 0 50f
 
-.options method=trap
+* KLU solves the same matrices as the default solver in less time
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale

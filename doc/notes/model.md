@@ -93,17 +93,17 @@ capacitor's size).
 |---|---|---|---|
 | v_preset | `v_preset_v` | preset voltage of kt_bias | kt_bias with its receiving diodes, in each line deck; the lines at v_preset follow it through a bench buffer |
 | D(v, band) | `line` | P0-to-P8 delay of the open line | open lines as in the line bench, third edge, four periods: band 3 at 0.5 V, v_preset ± 0.03 V, v_preset ± 0.08 V and 1.2 V, and every band at v_preset, in two decks of seven lines |
-| Q_pd(e) | `pdcp` | charge into vctrl in one cycle against the P8 lateness −e | the line bench's comparator deck with vctrl held at 0.79 V and a 5 ps maximum step: 10 cycles at zero error, then 0, ±25, ±50, ±100, ±250 and ±1000 ps for two cycles each, charge of the last; trims 0, 8 and 15 |
-| θ_under, θ_over | `theta_under`, `theta_over` | window thresholds as D/T | window deck: 3 cycles at 0.8 T, 5 from 0.884 to 0.896 T, 5 from 1.137 to 1.149 T, 3 at 1.25 T (steps of 0.003 T), 200 ps maximum step |
+| Q_pd(e) | `pdcp` | charge into vctrl in one cycle against the P8 lateness −e | the line bench's comparator deck with vctrl held at 0.79 V, a 5 ps first step and a 50 ps largest step, trims 0, 8 and 15 one after the other in one run: 10 cycles at zero error (2 after each code step), then 0, ±25, ±50, ±100, ±250 and ±1000 ps for two cycles each, charge of the last |
+| θ_under, θ_over | `theta_under`, `theta_over` | window thresholds as D/T | window deck: 3 cycles at 0.8 T, 5 from 0.884 to 0.896 T, 5 from 1.137 to 1.149 T, 2 at 1.25 T (steps of 0.003 T), 200 ps maximum step |
 | I_sink, I_source | `recovery_sink_a`, `recovery_source_a` | recovery current of the window generator | the same deck, current into the held vctrl over the last cycle at 0.8 T and at 1.25 T |
 | τ_preset | `preset_tau_s` | time constant of vctrl through the preset | preset deck: kt_bias, kt_window_gen and the loop capacitor of kt_top, vctrl from 0 V, preset closed with the clocks stopped; fit of log excursion from a half to a hundredth |
 | I_leak | `leak_awake_a` | leakage into vctrl, awake | leakage deck: kt_window_gen with vctrl held at v_preset and the preset open, flags valid and clear, clocks stopped; mean over 350 to 450 ns |
 | I_leak, standby | `leak_standby_a` | leakage into vctrl in standby | the same deck, kt_window_gen and kt_pdcp with the bias, all in standby, at its operating point before the transient |
-| range trips | `range_low_v`, `range_high_v` | vctrl where the range comparators add vunder and vover | window deck, before its transient: operating points of the held vctrl with every clock low, bisected on a 10 mV grid from 0 V and vdd, the lowest grid point where each flag has turned |
+| range trips | `range_low_v`, `range_high_v` | vctrl where the range comparators add vunder and vover | window deck, before its transient: operating points of the held vctrl with every clock low, bisected on a 10 mV grid from 0 V and vdd after the committed set's trip and its neighbours, the lowest grid point where each flag has turned |
 | C_loop | `c_loop_f` | loop capacitance | preset deck: the loop capacitor of kt_top, with its wire capacitance, charged by 1 µA from 0.79 V |
 | I_cal | `cal_current_a` | calibration current into vctrl | leakage deck: kt_pdcp with cal high and the pump off, vctrl held near v_preset |
-| g_0 to g_3 | `rail_response` | share of a vctrl step's final change of the compared interval that each edge sees | rail deck (`kuntap.rails`): the line with its bias on the loop capacitor at the 75 MHz lock point, a 40 fC bench pulse into vctrl where the pump delivers its charge, 25 ps step |
-| start-up shares | `pd_startup_power_up`, `pd_startup_standby` | comparator charge of each cycle as a share of its settled charge, after power-up and after a standby exit | two comparator decks (`kuntap.startup`) at +100 ps, trim 8 and the lock vctrl, 5 ps step, listed up to the cycle from which the charge stays within 5 % |
+| g_0 to g_3 | `rail_response` | share of a vctrl step's final change of the compared interval that each edge sees | rail deck (`kuntap.rails`): the line with its bias on the loop capacitor at the 75 MHz lock point, a 40 fC bench pulse into vctrl where the pump delivers its charge, 25 ps step, six launches from the one in flight |
+| start-up shares | `pd_startup_power_up`, `pd_startup_standby` | comparator charge of each cycle as a share of its settled charge, after power-up and after a standby exit | two comparator decks (`kuntap.startup`) at +100 ps, trim 8 and the lock vctrl, 5 ps first step, run for the committed list's length and six cycles (18 and 24 at most), listed up to the cycle from which the charge stays within 5 % |
 | bias restart | `bias_restart_s` | kt_bias restart after standby, ib_pd within 5 % | the kt_bias block deck (`benches/blocks/bias.sp`) |
 
 The pump's idle current in the awake leakage deck (`leak_pump_idle_a`) is recorded but not used,
@@ -224,6 +224,109 @@ stepping at ff_cold, and that takes most of their 2.5 minutes.
 The kicks, the pump transient and the window deck hold 380 to 940 transistors, which cost 7 ms
 (pump) to 48 ms (kicks) a time point here, and the window generator alone has 616. The model
 itself takes under a second once numba has compiled it (about 10 s the first time, cached after).
+
+## Simulator time cut
+
+CI runs this bench at three corners, and the planted fault runs it at all three again, so its
+simulator time counts twice against CI's 200 core-minutes. The decks were made cheaper without
+dropping a figure, a tolerance or a check, and no time step is coarser than before.
+
+| deck | cut | why it holds |
+|---|---|---|
+| comparator | trims 0, 8 and 15 in one deck (`pdcp`) with the trim pins stepped half a period before each code's part; the first code settles 10 cycles from the operating point as before, each later code 2 cycles after its step (`blocks.PD_RESETTLE`); the run ends 0.2 ns after its last read cycle, half a period after the last P0 edge, instead of 1.5 periods after that edge | the pulse-control feedback is up after the first code, and trim 0 is read on the same cycles as before |
+| pump transient of the noise estimate | not run; the comparator deck saves the pump's internal nodes, and the estimate reads the window, integration time, levels and K_pd from the trim 8 part at its 0 ps and +50 ps reads | same block at the same code with a converged step control; vctrl is held at 0.79 V instead of the lock vctrl |
+| start-up, both cases | run for the committed list's length, the 4 final cycles and 2 more, 18 and 24 at most (10 and 23 at tt, 10 and 22 at ff_cold, 18 and 24 at ss_hot as before); each ends 0.2 ns after its last read | on the CI run's charges this moves every share by under 0.5 %; a start slower than the committed one is run again over twice the cycles, as before |
+| rails | six shares from the launch in flight instead of nine (`rails.MODEL_SHARES`) | g_3 to g_5 lie within 1 % of 1, so the final change is the mean of those |
+| window | the range search first tries the committed trips, one grid step under and over them and two under (6 operating points instead of 18); the transient ends after the long state's read cycle, 15 periods after the first launch instead of 16 | the trips come out the same, and the last launch only registered a cycle that nothing reads |
+| kicks | the run ends a quarter period after the launch that follows the last kicked cycle, 10.25 periods instead of 11 | the last tap edge read arrives 0.7 ns after that launch; a crossing that one copy makes and the other does not within 50 ps of the end is dropped |
+| every transient deck but the line decks | KLU solver (`.options klu`) | same matrices; the time points stayed the same or moved by one in a few thousand, and on the kicks rj_rms_ps moved by 4 ppm |
+
+The figures below come from `python3 -m kuntap.model_bench --corner tt` and `--corner ff_cold`,
+run on 24 December 2026 on the schematic, once on a copy of the working tree of commit cc165f5
+and once on the same copy with this change, the two side by side at each corner so that both saw
+the same load. The runs without the change printed the same figures as the CI run of cc165f5.
+The unit tests (`python3 -m pytest -q tests`) pass.
+
+| figure | tt before | tt after | change | ff_cold before | ff_cold after | change |
+|---|---|---|---|---|---|---|
+| `bandwidth_mhz` | 2.559 | 2.539 | -0.78 % | 2.873 | 2.894 | +0.73 % |
+| `overshoot_pct` | 0 | 0 | 0 | 0 | 0 | 0 |
+| `relock_us` | 1.280 | 1.280 | 0 | 1.347 | 1.347 | 0 |
+| `cold_lock_us` | 2.987 | 3.000 | +0.44 % | 3.280 | 3.280 | 0 |
+| `loop_factor` | 0.192 | 0.191 | -0.52 % | 0.213 | 0.214 | +0.47 % |
+| `bandwidth_ref_low_mhz` | 2.216 | 2.205 | -0.50 % | 2.629 | 2.634 | +0.19 % |
+| `overshoot_ref_low_pct` | 0 | 0 | 0 | 0 | 0 | 0 |
+| `relock_ref_low_us` | 1.360 | 1.360 | 0 | 1.648 | 1.648 | 0 |
+| `loop_factor_ref_low` | 0.199 | 0.198 | -0.50 % | 0.231 | 0.231 | 0 |
+| `bandwidth_ref_high_mhz` | 2.766 | 2.765 | -0.04 % | 3.341 | 3.379 | +1.14 % |
+| `overshoot_ref_high_pct` | 0 | 0 | 0 | 0 | 0 | 0 |
+| `relock_ref_high_us` | 1.109 | 1.109 | 0 | 1.109 | 1.097 | -1.08 % |
+| `loop_factor_ref_high` | 0.180 | 0.180 | 0 | 0.212 | 0.214 | +0.94 % |
+| `rj_rms_ps` | 3.612 | 3.609 | -0.08 % | 3.651 | 3.654 | +0.08 % |
+| `parameter_drift_pct` | 0.60 | 0.74 | +0.14 of 10 | 1.11 | 1.12 | +0.01 of 10 |
+| K_pd at trims 0, 8, 15 (log) | 24.25, 46.92, 82.20 µA | 24.25, 47.02, 81.80 µA | 0.49 % at most | 25.62, 49.88, 82.87 µA | 25.62, 49.75, 83.47 µA | 0.72 % at most |
+| Q at 0 ps at trims 0, 8, 15 (log) | -0.247, -0.306, -0.263 fC | -0.247, -0.306, -0.261 fC | 0.76 % at most | -0.223, -0.278, -0.255 fC | -0.222, -0.278, -0.252 fC | 1.18 % at most |
+| bias restart (log) | 130.2 ns | 130.2 ns | 0 | 113.2 ns | 113.2 ns | 0 |
+| K_pd at 75 MHz (log) | 42.5 µA | 42.2 µA | -0.71 % | 35.8 µA | 36.0 µA | +0.56 % |
+| K_dl at 75 MHz (log) | 58.4 ns/V | 58.4 ns/V | 0 | 68.3 ns/V | 68.3 ns/V | 0 |
+| step time constant (log) | 3.91 cycles | 3.96 cycles | +1.28 % | 3.54 cycles | 3.51 cycles | -0.85 % |
+| static error at 62.5, 75, 87.5 MHz (log) | -10.2, -10.2, -6.6 ps | -10.3, -10.3, -6.6 ps | -0.98 % at most | -8.8 ps | -8.8 ps | 0 |
+| band, count, trim at each reference (log) | | | none moved | | | none moved |
+| random jitter by source (log) | 2.10, 2.94, 0.06 ps | 2.10, 2.94, 0.06 ps | 0 | 1.96, 3.08, 0.06 ps | 1.96, 3.08, 0.06 ps | 0 |
+
+The three overshoots stay at zero, within their limit of no overshoot. parameter_drift_pct is
+compared against its limit of 10 %, of which it moved by 0.14 points at tt. The measured
+parameters moved as below. v_preset, the line points, the thresholds, the range trips, C_loop,
+τ_preset, the preset's settling time, the calibration current and the bias restart moved by
+under 0.001 %.
+
+| parameter | tt | ff_cold |
+|---|---|---|
+| comparator charges, largest change against the largest charge (as the drift) | 0.81 % | 0.95 % |
+| comparator charges, largest change of one point against itself or K_pd·25 ps | 1.19 % (trim 15, +250 ps) | 2.82 % (trim 15, -100 ps) |
+| recovery sink, source | +0.14 %, 0 | 0, 0 |
+| leakage awake, pump idle, standby | -0.001 %, 0, 0 | -0.003 %, 0, 0 |
+| rail response g_0 to g_3 | 0.20 % at most | 0.07 % at most |
+| start-up shares after power-up, after standby | 0.11 %, 0.68 % at most | 0.28 %, 0.66 % at most |
+
+The largest change, 2.82 % at ff_cold, falls on the read at -100 ps of trim 15, which comes after
++100 ps. That read is a second cycle that still moves by 15 % from the first at ff_cold, so it
+carries the history of the run more than any other.
+
+Simulator core-minutes deck by deck, from the end of each log. The CI column is the clean-clone
+CI run of cc165f5. Decks that did not change differ by up to 30 % between the two runs of a pair
+(lines1 at tt), so only the totals of a pair compare well.
+
+| deck | tt, CI | tt, before | tt, after | ff_cold, CI | ff_cold, before | ff_cold, after |
+|---|---|---|---|---|---|---|
+| lines0, lines1 | 0.88, 0.55 | 1.21, 0.84 | 1.14, 0.59 | 1.89, 1.27 | 2.16, 1.80 | 1.85, 1.34 |
+| pdcp_trim0, 8, 15 (after: pdcp) | 1.25, 1.11, 1.12 | 1.21, 1.18, 1.39 | 2.28 | 1.27, 1.32, 1.28 | 1.44, 1.06, 1.12 | 2.62 |
+| window | 1.00 | 1.14 | 0.73 | 1.93 | 1.98 | 1.15 |
+| leak | 1.13 | 0.87 | 0.67 | 1.16 | 1.28 | 0.76 |
+| preset | 0.30 | 0.32 | 0.26 | 0.50 | 0.38 | 0.44 |
+| bias | 0.01 | 0.01 | 0.02 | 0.02 | 0.02 | 0.02 |
+| start-up, power-up and standby | 0.64, 0.91 | 0.71, 0.89 | 0.33, 0.62 | 0.68, 0.95 | 0.90, 0.97 | 0.46, 0.80 |
+| rails | 0.91 | 0.80 | 0.58 | 1.14 | 1.29 | 0.93 |
+| noise probe, kicks | 0.28, 2.07 | 0.39, 2.34 | 0.21, 1.70 | 0.28, 2.45 | 0.40, 3.65 | 0.41, 2.37 |
+| noise pump, pump_noise, sources | 0.91, 0.08, 0.33 | 0.96, 0.10, 0.31 | none, 0.08, 0.30 | 0.81, 0.13, 0.97 | 1.07, 0.10, 1.41 | none, 0.12, 1.31 |
+| bench | 13.5 | 14.7 | 9.5 | 18.1 | 21.0 | 14.6 |
+
+Side by side the change took 35 % less core time at tt and 30 % less at ff_cold. An earlier pair
+of runs, whose decks gave the same results as these, took 17.2 and 12.0 core-minutes at tt and
+20.4 and 15.0 at ff_cold (30 % and 26 % less). A run at ss_hot with the change alone, not beside
+a run without it, gave every printed figure within 1.2 % of the CI run (loop_factor_ref_low
+0.171 against 0.169) and parameter_drift_pct 0.83 against 0.35, in 10.0 core-minutes against the
+CI run's 13.9. At ss_hot trims 8 and 15 now start from a settled comparator, where before they
+were read from the 11th cycle after the operating point.
+
+Some cuts were not taken. The power-up start-up case run at the head of the comparator deck, in
+place of the comparator's own settling, moved K_pd at trim 0 by +1.5 % at tt and +2.2 % at
+ff_cold in runs of that deck alone. KLU on lines0 alone at tt moved the delays by up to 53 ps
+(0.8 %), and the noise estimate follows the lock vctrl closely, so the line decks keep the default
+solver, as do the `.noise` decks, which KLU breaks. The rail deck's second run from the operating
+point could be a `stop` and `resume` of one transient, but ngspice then prints "simulation
+interrupted", which `spice.run` takes for a failure. Skipping the direct Newton iteration of the
+fourteen `.noise` operating points (`noopiter`) gave no steady gain.
 
 ## Failures met
 

@@ -145,8 +145,12 @@ minute a probe, one probe at ss_hot and three at tt and ff_cold.
 ## Estimate in the model bench
 
 The model bench runs the estimate at the band, lock vctrl and loop factor that its own figures
-give, with the line gain of its line curve. From the schematic, `python3 -m kuntap.model` with
-`KUNTAP_WORKERS=1` on 21 December 2026 (46 kicks):
+give, with the line gain of its line curve. It runs no pump transient of its own. The pump's
+window, integration time, levels and K_pd come from the trim 8 part of the bench's comparator
+deck, at its zero-error read and its +50 ps read, with vctrl held at 0.79 V rather than at the
+lock vctrl (model notes, simulator time cut). The run below is older and used the pump transient
+of this module. From the schematic, `python3 -m kuntap.model` with `KUNTAP_WORKERS=1` on
+21 December 2026 (46 kicks):
 
 | figure | tt | ss_hot |
 |---|---|---|
