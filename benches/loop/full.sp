@@ -52,7 +52,8 @@ cload_tap5 tap5 0 20f
 cload_tap6 tap6 0 20f
 cload_tap7 tap7 0 20f
 
-.options method=trap
+* KLU solves the same matrices as the default solver in two thirds of the time
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale

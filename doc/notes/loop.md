@@ -496,6 +496,30 @@ and CI's core budget, and the bench keeps one short deck. Its wall time is cut i
 the band and lock probes side by side and by keeping the bench's simulator slots between its
 decks (below).
 
+### KLU on the loop decks
+
+ngspice solves the circuit's matrix with its own sparse solver unless a deck asks for KLU. On the
+short deck, 8 367 equations, the sparse solver's factoring took a quarter of the run. The loop
+decks (short, full and empty) now set `.options klu`. The bench ran with it on 24 December 2026,
+`python3 -m kuntap.loop --corner tt` and `--corner ff_cold` side by side, on the schematic netlist
+of commit c4ec8bd with other benches running beside them. The column before is the clean-clone
+CI run of commit 4412e95, the same netlist and decks apart from the solver.
+
+| figure | tt, sparse | tt, KLU | ff_cold, sparse | ff_cold, KLU |
+|---|---|---|---|---|
+| static_phase_error_ps | 4.94 | 4.93 | 6.06 | 6.06 |
+| dj_pp_ps | 18.53 | 18.51 | 18.16 | 18.16 |
+| power_mw | 4.588 | 4.589 | 5.066 | 5.066 |
+| time constants after the step and the step back (cycles) | 4.15, 4.23 | 4.15, 4.23 | 3.27, 3.37 | 3.27, 3.37 |
+| tau_error_pct | 0.5 | 0.5 | 7.6 | 7.6 |
+| largest change of one error of either record | | 0.1 ps | | 0 |
+| core minutes of the short deck | 16.94 | 11.66 | 18.83 | 11.72 |
+| bench wall time | 19.7 min | 12.6 min | 28.7 min | 13.1 min |
+
+Every figure stays within 0.2 % of the sparse solver's, and the short deck takes 31 to 38 % less
+core time. Over the first six cycles of the tt deck the two solvers put every monitor and lane edge
+within 0.002 ps of each other.
+
 ### Slots kept between the bench's decks
 
 In the clean-clone CI run of commit 4412e95 the loop bench at ff_cold spent 28.7 minutes for 21.4
