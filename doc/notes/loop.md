@@ -492,9 +492,9 @@ record ends, 2.2 ps, after fourteen closed cycles. In its own deck it begins thr
 after a hold whose open-loop error was 29.3 ps, and the loop sits at about -6 ps there, so the
 record starts 9 ps lower and its tail and the averaged static error move by 10 %. The two decks
 also hold twice and so simulate 43 cycles against 35. The split therefore fails both the 3 % rule
-and CI's core budget, and the bench keeps one short deck. Its wall time is cut instead by running
-the band and lock probes side by side and by keeping the bench's simulator slots between its
-decks (below).
+and CI's core budget, and the bench keeps one short deck. Its wall time is cut instead by the KLU
+solver, by running the band and lock probes side by side and by keeping the bench's simulator slots
+between its decks (below).
 
 ### KLU on the loop decks
 
