@@ -119,12 +119,6 @@ def read_points(corner, kit, points, name, simulate=True):
     return [(vctrl, delay, ok) for vctrl, delay, ok, _ in results], v_preset
 
 
-def replace_once(text, old, new, deck):
-    if text.count(old) != 1:
-        raise spice.SimulationError(f"{deck}: {old!r} not found once")
-    return text.replace(old, new)
-
-
 def end_at(text, stop, deck):
     """A deck of the line bench's builders stopped at another time."""
     found = re.findall(r"^\.csparam tstop=\S+$", text, flags=re.MULTILINE)
@@ -134,41 +128,18 @@ def end_at(text, stop, deck):
 
 
 def pdcp_schedule(trims):
-    """P0 edges, P8 errors and trim code of every cycle, and the cycle read at each error of a code.
-
-    The first code settles at zero error for line.PD_SETTLE_CYCLES, each later one for PD_RESETTLE,
-    and each error is held for line.PD_CYCLES with the last cycle read.
-    """
-    errors, codes, reads = [], [], {}
-    for index, trim in enumerate(trims):
-        errors += [0.0] * (line.PD_SETTLE_CYCLES if index == 0 else PD_RESETTLE)
-        reads[trim] = []
-        for error in PD_ERRORS:
-            errors += [error * 1e-12] * line.PD_CYCLES
-            reads[trim].append(len(errors) - 1)
-        codes += [trim] * (len(errors) - len(codes))
-    errors = np.array(errors)
-    return 3e-9 + PERIOD * np.arange(len(errors)), errors, np.array(codes), reads
+    """P0 edges, P8 errors, the first cycle of each code's part, and the cycle read at each error
+    of a code, with the model's error list."""
+    rises, errors, firsts, reads = line.transfer_schedule(trims, PD_ERRORS, PD_RESETTLE)
+    return rises, errors, firsts, dict(zip(trims, reads))
 
 
 def pdcp_deck(corner, kit, trims, name, probes=()):
     """The line bench's comparator deck stepped through the trim codes, with the model's error list."""
-    rises, errors, codes, _ = pdcp_schedule(trims)
+    rises, errors, firsts, _ = pdcp_schedule(trims)
     _, vctrl = line.pdcp_settings(corner, trims[0], None)
     text = line.pdcp_deck(corner, kit, rises, rises + errors, name, trims[0], vctrl, probes)
-
-    # each code from half a period before the first cycle of its part
-    for bit in range(4):
-        level = [corner.vdd * ((int(code) >> bit) & 1) for code in codes]
-        steps = [k for k in range(1, len(level)) if level[k] != level[k - 1]]
-        if not steps:
-            continue
-        points = [f"0 {level[0]}"]
-        for k in steps:
-            at = rises[k] - PERIOD / 2
-            points += [f"{at:.6e} {level[k - 1]}", f"{at + 100e-12:.6e} {level[k]}"]
-        text = replace_once(text, f"vset_t{bit} set_t{bit} 0 {level[0]}\n",
-                            f"vset_t{bit} set_t{bit} 0 pwl({' '.join(points)})\n", name)
+    text = line.step_trims(text, corner, trims, firsts, rises, name)
     return klu(end_at(text, rises[-1] + PERIOD / 2 + END_MARGIN, name))
 
 

@@ -16,8 +16,11 @@ REFERENCE_START = 1e-9
 # not the vctrl range, end each band's interval. 80 mV under v_preset gives 1.2 times the delay
 # or more. The gain at the lock point takes two more points, run only for the bands that band
 # search would accept. A level is a vctrl (a string is an offset from v_preset) read in every band,
-# with the schedule's bound on D in periods for band 7.
-TABLE_LEVELS = [("+0", 2.0), ("-0.08", 3.2), (1.2, 1.1)]
+# with the schedule's bound on D in periods for band 7. Band 7 reads at most 1.57, 2.43 and 0.95
+# periods at the three levels over tt, ss_hot and ff_cold.
+PRESET_LEVELS = [("+0", 2.0)]
+REACH_LEVELS = [("-0.08", 2.8), (1.2, 1.1)]
+TABLE_LEVELS = PRESET_LEVELS + REACH_LEVELS
 GAIN_LEVELS = [("-0.04", 2.6), ("+0.04", 1.6)]
 # the plotted tuning curves take more points than the row needs
 CURVE_VOLTAGES = [0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3]
@@ -50,6 +53,21 @@ PD_STEP = 5e-12
 PD_MAXSTEP = 50e-12
 # the model's window deck keeps the step it was first measured with
 WINDOW_STEP = 33e-12
+# from the last P0 edge to the end of a comparator run
+PD_TAIL = 1.5 * PERIOD
+# The line bench runs every code of its transfer in one deck. The first settles from the operating
+# point as before. The trim pins step half a period before each later code's part, and that code
+# settles at zero error for PD_RESETTLE cycles only, since the pulse-control feedback is up by then.
+# After two cycles the zero-error charge still rang by 5 %, after four it lies within the spread of
+# a settled run. The run stops once its last cycle read is over.
+PD_RESETTLE = 4
+TRANSFER_TAIL = 0.6 * PERIOD
+
+# The line bench runs its decks on KLU, which solves the same matrices as ngspice's default sparse
+# solver in less time. The delays at v_preset stay on the default solver: the band overlap follows
+# their differences, and on KLU it moved by a tenth at ff_cold (line notes). Other benches build
+# their decks with the same functions and keep the default solver.
+SOLVER = "klu"
 
 BENCH = spice.ROOT / "benches" / "line"
 
@@ -77,17 +95,19 @@ def band_scale(band):
     return (1 + (BAND_SPAN - 1) / 7 * band) / BAND_SPAN
 
 
-def plain_deck(corner, deck, name, tables, kit=None, extra_cells=()):
+def plain_deck(corner, deck, name, tables, kit=None, extra_cells=(), solver=None):
     """A deck of benches/line with its includes resolved and its stimulus tables written in.
 
     The deck itself runs from a folder that holds header.spice, cells.spice, kit_cells.spice and
     its tables; here those includes point at the corner's files instead, so that the text runs
-    from any folder and writes {name}.dat.
+    from any folder and writes {name}.dat. A solver, if given, follows the header as an option.
     """
     text = (BENCH / f"{deck}.sp").read_text()
     cells = [*corner.cells, *(spice.ROOT / "analog" / cell for cell in extra_cells)]
     files = {"header.spice": f".include {corner.header}",
              "cells.spice": "\n".join(f".include {cell}" for cell in cells)}
+    if solver is not None:
+        files["header.spice"] += f"\n.options {solver}"
     if kit is not None:
         files["kit_cells.spice"] = f".include {kit}"
     files.update(tables)
@@ -199,10 +219,10 @@ def line_deck(corner, kit, band, voltages, name, periods=None):
     return points_text(corner, kit, [(band, v) for v in sorted(voltages)], name)
 
 
-def points_text(corner, kit, points, name):
+def points_text(corner, kit, points, name, solver=None):
     rows, stop = line_schedule(points)
     return plain_deck(corner, "line", name, {"schedule.spice": schedule_table(corner, rows, stop)},
-                      kit, ["kt_delay_line.spice"])
+                      kit, ["kt_delay_line.spice"], solver)
 
 
 def edge_through(data, start, vdd, stop):
@@ -264,7 +284,7 @@ def read_schedule(corner, name):
     return results, float(np.mean(data["v(v_preset)"]))
 
 
-def retry_late(corner, kit, points, name, results, simulate=True):
+def retry_late(corner, kit, points, name, results, simulate=True, solver=None):
     """Points whose edge was late, run again with their bound doubled, up to RETRIES times.
 
     With simulate False the retry runs already in the run folder are read instead.
@@ -277,19 +297,19 @@ def retry_late(corner, kit, points, name, results, simulate=True):
         again = [(points[i][0], points[i][1], 2 ** attempt * point_bound(points[i])) for i in outrun]
         retry = f"{name}_retry{attempt}"
         if simulate:
-            spice.run(points_text(corner, kit, again, retry), corner.workdir, retry)
+            spice.run(points_text(corner, kit, again, retry, solver), corner.workdir, retry)
         for index, row in zip(outrun, read_schedule(corner, retry)[0]):
             results[index] = row
     # still late: the edge saw the next point's settings, so only a lower bound is known
     return [(v, d, ok and not late, False) for v, d, ok, late in results]
 
 
-def line_points(corner, kit, points, name):
+def line_points(corner, kit, points, name, solver=None):
     """Run points through the one-line deck, again with longer bounds where an edge was late."""
     points = list(points)
-    spice.run(points_text(corner, kit, points, name), corner.workdir, name)
+    spice.run(points_text(corner, kit, points, name, solver), corner.workdir, name)
     results, v_preset = read_schedule(corner, name)
-    return retry_late(corner, kit, points, name, results), v_preset
+    return retry_late(corner, kit, points, name, results, solver=solver), v_preset
 
 
 def read_delays(corner, voltages, name):
@@ -312,14 +332,14 @@ def clock_source(name, rises, high_times, vdd):
     return f"v{name} {name}_src 0 pwl(\n+ {clock_pwl(rises, high_times, vdd)} )"
 
 
-def window_deck(corner, kit, rises, delays, name, step=WINDOW_STEP):
+def window_deck(corner, kit, rises, delays, name, step=WINDOW_STEP, solver=None):
     """kt_window_gen fed with monitor waveforms of a line whose delay steps cycle by cycle."""
     clocks = [f".param supply={corner.vdd}", f".csparam tstep={step:.4e}",
               f".csparam tstop={rises[-1] + 0.75 * PERIOD:.6e}"]
     clocks += [clock_source(f"tap{tap}", rises + tap * delays / 8, PERIOD / 2, corner.vdd)
                for tap in range(10)]
     clocks.append(clock_source("reference", rises, PERIOD / 2, corner.vdd))
-    return plain_deck(corner, "window", name, {"clocks.spice": "\n".join(clocks)}, kit)
+    return plain_deck(corner, "window", name, {"clocks.spice": "\n".join(clocks)}, kit, solver=solver)
 
 
 # Window thresholds, found by a search over a few runs. Each threshold lies on a fine grid of
@@ -349,21 +369,21 @@ def window_ratios(stage, tests=None):
     return np.concatenate([[inside[0]], inside, [inside[-1]]])
 
 
-def window_run(corner, kit, stage, tests=None):
+def window_run(corner, kit, stage, tests=None, solver=None):
     ratios = window_ratios(stage, tests)
     rises = 2e-9 + PERIOD * np.arange(len(ratios))
     name = f"window{stage}"
-    text = window_deck(corner, kit, rises, ratios * PERIOD, name, WINDOW_SEARCH_STEP)
+    text = window_deck(corner, kit, rises, ratios * PERIOD, name, WINDOW_SEARCH_STEP, solver)
     # the reader takes the ratios from this line
     text += "* ratios " + " ".join(f"{r:.4f}" for r in ratios) + "\n"
     return text, corner.workdir, name
 
 
-def window_jobs(corner, kit):
+def window_jobs(corner, kit, solver=None):
     """The first run of the threshold search. Results of an earlier search are removed first."""
     for stage in range(WINDOW_RUNS):
         (corner.workdir / f"window{stage}.dat").unlink(missing_ok=True)
-    return [window_run(corner, kit, 0)]
+    return [window_run(corner, kit, 0, solver=solver)]
 
 
 def window_flags(corner, stage):
@@ -438,7 +458,7 @@ def _window_brackets(corner):
             _bracket(ratios, over, WINDOW_GRIDS[1], "vover")], stages
 
 
-def window_refine_jobs(corner, kit):
+def window_refine_jobs(corner, kit, solver=None):
     """The next run of the search, or none once both changes lie between grid neighbours."""
     brackets, stages = _window_brackets(corner)
     tests = [_next_tests(low, high, len(WINDOW_GRIDS[0])) for low, high in brackets]
@@ -446,7 +466,7 @@ def window_refine_jobs(corner, kit):
         return []
     if stages >= WINDOW_RUNS:
         raise spice.SimulationError(f"window: threshold search not closed in {WINDOW_RUNS} runs")
-    return [window_run(corner, kit, stages, tests)]
+    return [window_run(corner, kit, stages, tests, solver)]
 
 
 def window_thresholds(corner):
@@ -476,12 +496,13 @@ def pdcp_settings(corner, trim=None, vctrl=None):
     return trim, vctrl
 
 
-def pdcp_deck(corner, kit, p0_rises, p8_rises, name, trim, vctrl, probes=(), standby_until=None):
+def pdcp_deck(corner, kit, p0_rises, p8_rises, name, trim, vctrl, probes=(), standby_until=None,
+              tail=PD_TAIL, solver=None):
     """kt_pdcp driven on mon0 and mon8 by kit inverters, its vctrl held by a source.
 
     With standby_until, the block and its bias start in standby and leave it at that time.
     """
-    stop = max(p0_rises[-1], p8_rises[-1]) + 1.5 * PERIOD
+    stop = max(p0_rises[-1], p8_rises[-1]) + tail
     clocks = [f".param supply={corner.vdd}", f".csparam tstep={PD_STEP:.4e}", f".csparam tmax={PD_MAXSTEP:.4e}",
               f".csparam tstop={stop:.6e}",
               f"vhold vctrl 0 {vctrl}"]
@@ -493,7 +514,7 @@ def pdcp_deck(corner, kit, p0_rises, p8_rises, name, trim, vctrl, probes=(), sta
                       f"{standby_until + 100e-12:.4e} 0)")
     clocks += [clock_source("p0", p0_rises, PERIOD / 2, corner.vdd),
                clock_source("p8", p8_rises, PERIOD / 2, corner.vdd)]
-    text = plain_deck(corner, "pdcp", name, {"clocks.spice": "\n".join(clocks)}, kit)
+    text = plain_deck(corner, "pdcp", name, {"clocks.spice": "\n".join(clocks)}, kit, solver=solver)
     if probes:
         saved = "i(vhold) v(mon0) v(mon8)"
         if text.count(saved) != 2:
@@ -530,11 +551,81 @@ def pdcp_jobs(corner, kit, trim=None, vctrl=None):
     return jobs
 
 
+def transfer_schedule(codes, sweep=None, resettle=PD_RESETTLE):
+    """P0 edges and P8 errors of a comparator deck that runs each code in turn through the sweep.
+
+    The sweep is in ps, every part of PD_PARTS by default. The first code settles at zero error for
+    PD_SETTLE_CYCLES, each later one for resettle cycles, and each error is held for PD_CYCLES with
+    the last cycle read. Returns those, and for each code the first cycle of its part and the cycle
+    read at each error.
+    """
+    sweep = [error for part in PD_PARTS for error in part] if sweep is None else list(sweep)
+    errors, firsts, reads = [], [], []
+    for index in range(len(codes)):
+        firsts.append(len(errors))
+        errors += [0.0] * (PD_SETTLE_CYCLES if index == 0 else resettle)
+        reads.append([])
+        for error in sweep:
+            errors += [error * 1e-12] * PD_CYCLES
+            reads[-1].append(len(errors) - 1)
+    return 3e-9 + PERIOD * np.arange(len(errors)), np.array(errors), firsts, reads
+
+
+def step_trims(text, corner, codes, firsts, rises, name):
+    """A comparator deck whose trim pins step to each code half a period before its part."""
+    for bit in range(4):
+        levels = [corner.vdd * ((code >> bit) & 1) for code in codes]
+        steps = [f"0 {levels[0]}"]
+        for before, after, first in zip(levels, levels[1:], firsts[1:]):
+            if after != before:
+                at = rises[first] - PERIOD / 2
+                steps += [f"{at:.6e} {before}", f"{at + 100e-12:.6e} {after}"]
+        old = f"vset_t{bit} set_t{bit} 0 {levels[0]}\n"
+        if len(steps) > 1:
+            if text.count(old) != 1:
+                raise spice.SimulationError(f"{name}: no single source on set_t{bit}")
+            text = text.replace(old, f"vset_t{bit} set_t{bit} 0 pwl({' '.join(steps)})\n")
+    return text
+
+
+def transfer_name(codes, vctrl):
+    return "pdcp_t" + "_t".join(str(code) for code in codes) + f"_v{round(vctrl * 1000)}"
+
+
+def transfer_deck(corner, kit, codes, vctrl, name):
+    """kt_pdcp through the sweep at each code in turn, its trim pins stepped between the codes."""
+    rises, errors, firsts, _ = transfer_schedule(codes)
+    text = pdcp_deck(corner, kit, rises, rises + errors, name, codes[0], vctrl, tail=TRANSFER_TAIL,
+                     solver=SOLVER)
+    text = step_trims(text, corner, codes, firsts, rises, name)
+    listed = ", ".join(str(code) for code in codes)
+    title = f"* kuntap phase comparator transfer, {corner.name}, codes {listed}, vctrl {vctrl} V"
+    return title + "\n" + text.split("\n", 1)[1]
+
+
 def cycle_charge(t, current, rise):
     """Charge into vctrl over one cycle, from half a period before its P0 edge, and its running sum."""
     span = (t >= rise - PERIOD / 2) & (t < rise + PERIOD / 2)
     steps = np.diff(t[span]) * 0.5 * (current[span][1:] + current[span][:-1])
     return t[span], np.concatenate([[0], np.cumsum(steps)])
+
+
+def sweep_reads(data, rises, sweep, reads, zero, vdd):
+    """Charge at each error of a sweep and the latency at +100 ps, zero being the idle cycle."""
+    t, current = data["time"], data["i(vhold)"]
+    points, latency = {}, None
+    # the last cycle of each error, once the feedback has followed it
+    for error, last in zip(sweep, reads):
+        times, running = cycle_charge(t, current, rises[last])
+        points[error] = running[-1]
+        if error == 100:
+            # latency: 90 % of the charge, counted from the later edge at the block's mon8 pin
+            idle = cycle_charge(t, current, rises[zero])[1][-1]
+            reached = times[np.argmax(np.abs(running - idle) >= 0.9 * abs(running[-1] - idle))]
+            edges = measure.crossings(t, data["v(mon8)"], vdd / 2)
+            later = edges[np.argmin(np.abs(edges - rises[last] - 100e-12))]
+            latency = reached - later
+    return points, latency
 
 
 def pdcp_transfer(corner, trim=None, vctrl=None):
@@ -544,19 +635,27 @@ def pdcp_transfer(corner, trim=None, vctrl=None):
     for index, part in enumerate(PD_PARTS):
         rises, _ = pdcp_schedule(part)
         data = read_wrdata(corner.workdir / f"{pdcp_name(index, trim, vctrl)}.dat")
-        t, current = data["time"], data["i(vhold)"]
-        # the last cycle of each error, once the feedback has followed it
-        for error, last in zip(part, pdcp_reads(part)):
-            times, running = cycle_charge(t, current, rises[last])
-            points[error] = running[-1]
-            if error == 100:
-                # latency: 90 % of the charge, counted from the later edge at the block's mon8 pin
-                zero = PD_SETTLE_CYCLES - 1
-                idle = cycle_charge(t, current, rises[zero])[1][-1]
-                reached = times[np.argmax(np.abs(running - idle) >= 0.9 * abs(running[-1] - idle))]
-                edges = measure.crossings(t, data["v(mon8)"], corner.vdd / 2)
-                later = edges[np.argmin(np.abs(edges - rises[last] - 100e-12))]
-                latency = reached - later
+        found, at_100 = sweep_reads(data, rises, part, pdcp_reads(part), PD_SETTLE_CYCLES - 1, corner.vdd)
+        points.update(found)
+        latency = at_100 if at_100 is not None else latency
+    return transfer_figures(points, latency, trim, vctrl)
+
+
+def line_transfers(corner, codes, vctrl, name):
+    """The transfer of each code from the line bench's deck, by code."""
+    rises, _, firsts, reads = transfer_schedule(codes)
+    data = read_wrdata(corner.workdir / f"{name}.dat")
+    sweep = [error for part in PD_PARTS for error in part]
+    transfers = {}
+    for code, first, read in zip(codes, firsts, reads):
+        zero = first + (PD_SETTLE_CYCLES if first == 0 else PD_RESETTLE) - 1
+        points, latency = sweep_reads(data, rises, sweep, read, zero, corner.vdd)
+        transfers[code] = transfer_figures(points, latency, code, vctrl)
+    return transfers
+
+
+def transfer_figures(points, latency, trim, vctrl):
+    """Slope, offset, linear range, saturation and the rest of one code's transfer."""
     if sorted(points) != sorted(e for part in PD_PARTS for e in part) or latency is None:
         raise spice.SimulationError("pdcp: sweep points missing")
     e = np.array(sorted(points)) * 1e-12
@@ -634,11 +733,19 @@ def main(argv=None):
 
     # band table, one line stepped through every band at each level
     if args.curves:
-        levels = [(v, CURVE_BOUND) for v in CURVE_VOLTAGES]
+        points = level_points(range(8), [(v, CURVE_BOUND) for v in CURVE_VOLTAGES])
+        results, v_preset = line_points(corner, kit, points, "bands")
     else:
-        levels = TABLE_LEVELS
-    points = level_points(range(8), levels)
-    results, v_preset = line_points(corner, kit, points, "bands")
+        # v_preset in one run, 80 mV under it and 1.2 V in another, and the first window run beside them
+        points = level_points(range(8), PRESET_LEVELS)
+        ends = level_points(range(8), REACH_LEVELS)
+        window = window_jobs(corner, kit, SOLVER)
+        spice.run_all([(points_text(corner, kit, points, "bands"), corner.workdir, "bands"),
+                       (points_text(corner, kit, ends, "reach", SOLVER), corner.workdir, "reach"), *window])
+        results, v_preset = read_schedule(corner, "bands")
+        results = retry_late(corner, kit, points, "bands", results)
+        results += retry_late(corner, kit, ends, "reach", read_schedule(corner, "reach")[0], solver=SOLVER)
+        points += ends
     v_preset = round(v_preset, 4)
     table = band_tables(results, points)
     print(f"v_preset_v = {v_preset:.4f}")
@@ -647,7 +754,7 @@ def main(argv=None):
     # gain points for the bands whose D at v_preset lies well inside any likely window
     if near:
         gain_points = level_points(near, GAIN_LEVELS)
-        gain_results, _ = line_points(corner, kit, gain_points, "gain")
+        gain_results, _ = line_points(corner, kit, gain_points, "gain", SOLVER)
         points += gain_points
         results += gain_results
         table = band_tables(results, points)
@@ -669,11 +776,11 @@ def main(argv=None):
         return 0
 
     # thresholds and the range the loop can acquire
-    jobs = window_jobs(corner, kit)
+    jobs = window_refine_jobs(corner, kit, SOLVER)
     while jobs:
         for job in jobs:
             spice.run(*job)
-        jobs = window_refine_jobs(corner, kit)
+        jobs = window_refine_jobs(corner, kit, SOLVER)
     theta_under, theta_over = window_thresholds(corner)
     # the band table starts under v_preset, so the reach is read from its lowest point up
     reach = (min(float(vctrl[0]) for vctrl, _, _ in table), VCTRL_RANGE[1])
@@ -733,9 +840,12 @@ def main(argv=None):
     print(f"pd_band = {band}")
     # every code that the calibration gives at this corner, each at the 75 MHz lock vctrl
     trims = sorted(set(codes.values())) if args.pd_trim is None else [trim]
-    jobs = [job for code in trims for job in pdcp_jobs(corner, kit, code, vctrl)]
-    spice.run_all(jobs)
-    transfers = {code: pdcp_transfer(corner, code, vctrl) for code in trims}
+    # the code read in full goes first, from the operating point
+    order = [trim, *(code for code in trims if code != trim)]
+    name = transfer_name(order, vctrl)
+    spice.run(transfer_deck(corner, kit, order, vctrl, name), corner.workdir, name)
+    found = line_transfers(corner, order, vctrl, name)
+    transfers = {code: found[code] for code in trims}
     for code, other in transfers.items():
         print(f"pdcp trim {code}: K_pd {other['kpd'] * 1e6:.2f} uA, offset {other['offset'] * 1e12:+.2f} ps, "
               f"least charge beyond saturation {other['hold'] * 100:.1f} %, grows to saturation "

@@ -135,15 +135,15 @@ def test_a_short_line_read_fails(corner, monkeypatch):
 
 
 def test_comparator_codes_follow_one_another_in_one_schedule():
-    rises, errors, codes, reads = blocks.pdcp_schedule([0, 8, 15])
+    rises, errors, firsts, reads = blocks.pdcp_schedule([0, 8, 15])
     part = len(blocks.PD_ERRORS) * blocks.line.PD_CYCLES
     assert len(rises) == blocks.line.PD_SETTLE_CYCLES + part + 2 * (blocks.PD_RESETTLE + part)
-    assert list(np.flatnonzero(np.diff(codes)) + 1) == [blocks.line.PD_SETTLE_CYCLES + part,
-                                                       blocks.line.PD_SETTLE_CYCLES + blocks.PD_RESETTLE + 2 * part]
+    assert firsts == [0, blocks.line.PD_SETTLE_CYCLES + part,
+                      blocks.line.PD_SETTLE_CYCLES + blocks.PD_RESETTLE + 2 * part]
     # the first code reads the cycles of the line bench's own schedule
     assert reads[0] == blocks.line.pdcp_reads(blocks.PD_ERRORS)
-    for trim in (0, 8, 15):
-        assert list(codes[reads[trim]]) == [trim] * len(blocks.PD_ERRORS)
+    for trim, first, end in zip((0, 8, 15), firsts, firsts[1:] + [len(rises)]):
+        assert first < reads[trim][0] and reads[trim][-1] < end
         assert list(errors[reads[trim]]) == pytest.approx(np.array(blocks.PD_ERRORS) * 1e-12)
         # each read follows a cycle at the same error
         assert list(errors[np.array(reads[trim]) - 1]) == list(errors[reads[trim]])
@@ -151,17 +151,17 @@ def test_comparator_codes_follow_one_another_in_one_schedule():
 
 def test_comparator_deck_steps_the_code_and_ends_after_its_last_read(corner):
     text = blocks.pdcp_deck(corner, "kit.spice", [0, 8, 15], "pdcp")
-    rises, _, codes, _ = blocks.pdcp_schedule([0, 8, 15])
+    rises, _, firsts, _ = blocks.pdcp_schedule([0, 8, 15])
     assert text.splitlines()[1] == ".options klu"
     stop = float(re.search(r"^\.csparam tstop=(\S+)$", text, flags=re.MULTILINE).group(1))
     assert stop == pytest.approx(rises[-1] + blocks.PERIOD / 2 + blocks.END_MARGIN, rel=1e-6)
     # bit 3 of the codes 0, 8 and 15 is low, then high from the second part on
-    step = rises[np.flatnonzero(np.diff(codes))[0] + 1] - blocks.PERIOD / 2
+    step = rises[firsts[1]] - blocks.PERIOD / 2
     pwl = re.search(r"^vset_t3 set_t3 0 pwl\((.*)\)$", text, flags=re.MULTILINE).group(1).split()
     assert [float(x) for x in pwl[:6]] == pytest.approx([0, 0, step, 0, step + 100e-12, 1.8])
     assert len(pwl) == 6
     # bit 0 rises for code 15 only
-    last = rises[np.flatnonzero(np.diff(codes))[1] + 1] - blocks.PERIOD / 2
+    last = rises[firsts[2]] - blocks.PERIOD / 2
     pwl = re.search(r"^vset_t0 set_t0 0 pwl\((.*)\)$", text, flags=re.MULTILINE).group(1).split()
     assert [float(x) for x in pwl] == pytest.approx([0, 0, last, 0, last + 100e-12, 1.8])
 

@@ -84,6 +84,12 @@ def test_plain_decks_resolve_every_include(corner, deck, tables):
     assert f"wrdata run7.dat" in text
 
 
+def test_a_solver_follows_the_header(corner):
+    text = line.points_text(corner, "kit.spice", [(3, "+0")], "reach", "klu")
+    assert f".include {corner.header}\n.options klu\n" in text
+    assert ".options klu" not in line.points_text(corner, "kit.spice", [(3, "+0")], "bands")
+
+
 def test_a_missing_include_fails(corner):
     with pytest.raises(spice.SimulationError):
         line.plain_deck(corner, "line", "x", {"nothing.spice": ""}, "kit.spice")
@@ -285,6 +291,36 @@ def test_pdcp_schedule_holds_each_error():
     assert errors[reads] == pytest.approx([10e-12, -10e-12, 250e-12])
     assert reads[-1] == len(rises) - 1
     assert errors[reads[0] + 1] != errors[reads[0]]
+
+
+def test_the_first_code_of_the_transfer_deck_keeps_its_cycles():
+    part = line.PD_PARTS[0]
+    rises, errors, firsts, reads = line.transfer_schedule([7, 4, 10])
+    old_rises, old_errors = line.pdcp_schedule(part)
+    assert reads[0] == line.pdcp_reads(part)
+    assert np.allclose(rises[:len(old_rises)], old_rises)
+    assert np.allclose(errors[:len(old_errors)], old_errors)
+    for first, read in zip(firsts[1:], reads[1:]):
+        assert np.all(errors[first:first + line.PD_RESETTLE] == 0)
+        assert errors[read] == pytest.approx(np.array(part) * 1e-12)
+    assert reads[-1][-1] == len(rises) - 1
+
+
+def test_the_transfer_deck_steps_the_trim_pins_between_codes(corner):
+    codes = [7, 4, 10]
+    rises, _, firsts, reads = line.transfer_schedule(codes)
+    text = line.transfer_deck(corner, "kit.spice", codes, 0.79, "p")
+    for bit in range(4):
+        source = next(t for t in text.splitlines() if t.startswith(f"vset_t{bit} "))
+        levels = [1.8 * ((code >> bit) & 1) for code in codes]
+        for before, after, first in zip(levels, levels[1:], firsts[1:]):
+            assert (f"{rises[first] - T / 2:.6e} {before}" in source) == (before != after)
+    stop = float(next(t for t in text.splitlines() if t.startswith(".csparam tstop=")).split("=")[1])
+    assert rises[reads[-1][-1]] + T / 2 < stop < rises[reads[-1][-1]] + T
+    assert ".options klu" in text and "\nvhold vctrl 0 0.79\n" in text
+    (default, _, _), = line.pdcp_jobs(corner, "kit.spice", 7, 0.79)
+    assert ".options klu" not in default
+    assert f".csparam tstop={line.pdcp_schedule(line.PD_PARTS[0])[0][-1] + 1.5 * T:.6e}" in default
 
 
 def test_saturation_hold_of_a_transfer_that_grows_to_the_end():

@@ -392,6 +392,223 @@ estimate with its `.noise` deck and the sensitivities of attempt B gave 3.19 ps 
 taken, because its vbn rail is a little slower than the first stage's, and neither the line bench
 nor ff_cold has been run with it.
 
+## Line bench core time
+
+CI's simulations must come to at most 200 core-minutes, and in the clean-clone CI run of commit
+cc165f5 the line bench took 9.1, 8.8 and 13.4 of them at tt, ss_hot and ff_cold. Its decks are now
+cheaper. No figure, tolerance or check was dropped, and no time step or step control changed.
+
+| deck | cut | why it holds |
+|---|---|---|
+| band table | two runs side by side in place of one: the eight delays at v_preset on the default solver, and both ends of every band (80 mV under v_preset and 1.2 V) on KLU, beside the first window run | the first run is exactly the first 21.5 periods of the old one, so the delays at v_preset, and with them every acquisition figure, come out to the last digit |
+| band ends | the bound 80 mV under v_preset is 2.8 periods for band 7 instead of 3.2, and the run takes 42.5 periods where these points took 47.0 | band 7 reads at most 2.43 periods there (ff_cold), under the 3.15 that the schedule allows; a late edge is still run again with twice its bound |
+| gain, window | KLU | same matrices; the time points and Newton iterations move by under 0.3 % |
+| comparator | the codes of all three references in one run: the 75 MHz code first, from the operating point as before, then each other code after its trim pins step half a period before its part and four cycles at zero error (`line.PD_RESETTLE`) | the 75 MHz code is read on the same cycles as before; after a step the pulse-control feedback is already up, and four cycles bring the zero-error charge within the spread of a settled run |
+| comparator | the run ends 0.6 periods after the last P0 edge instead of 1.5 | the last cycle read ends half a period after that edge |
+| comparator | KLU | as for gain and window |
+
+The delays at v_preset keep the default solver because the band overlap is the gap between
+neighbouring bands' delays at v_preset over the narrower band's span, so it moves about twenty times
+as much as those delays do. On KLU the delay of band 1 at v_preset at ff_cold moved by 0.5 %, and
+the least overlap went from 24.9 to 22.5 %. The overlap at ff_cold therefore carries a numerical
+spread of several percent, and only a run that repeats the old one's first part holds it.
+
+The figures below come from the CI run of cc165f5 (before) and from `python3 -m kuntap.line
+--corner tt` and then `--corner ff_cold` with the change (after). Every vctrl that the bench prints
+is unchanged. The largest change is +1.88 % at tt (K_dl of band 4) and -1.19 % at ff_cold (the
+offset of the 62.5 MHz code). The flag `pd_monotonic` went from 0 to 1 at tt, where the charge at
+-2000 ps is now 0.19 % larger in size than the one at -1500 ps, where it was 0.29 % smaller. It is
+not a row, and the comparator notes ("Step control") show it flipping with the step control for the
+same reason. The rows on the transfer, saturation hold and growth to saturation, keep their
+verdicts.
+
+| figure | tt before | tt after | change | ff_cold before | ff_cold after | change |
+|---|---|---|---|---|---|---|
+| v_preset (V) | 0.7936 | 0.7936 | 0 | 0.8051 | 0.8051 | 0 |
+| band 0: D 80 mV under v_preset (ns) | 11.124 | 11.127 | +0.03 % | 11.774 | 11.751 | -0.20 % |
+| band 0: D at v_preset (ns) | 7.627 | 7.627 | 0 | 7.101 | 7.101 | 0 |
+| band 0: D at 1.2 V (ns) | 4.187 | 4.201 | +0.33 % | 3.230 | 3.226 | -0.12 % |
+| band 1: D 80 mV under v_preset (ns) | 13.978 | 13.970 | -0.06 % | 14.659 | 14.621 | -0.26 % |
+| band 1: D at v_preset (ns) | 9.396 | 9.396 | 0 | 8.614 | 8.614 | 0 |
+| band 1: D at 1.2 V (ns) | 4.948 | 4.945 | -0.06 % | 3.758 | 3.731 | -0.72 % |
+| band 2: D 80 mV under v_preset (ns) | 16.873 | 16.823 | -0.30 % | 17.700 | 17.644 | -0.32 % |
+| band 2: D at v_preset (ns) | 11.120 | 11.120 | 0 | 10.228 | 10.228 | 0 |
+| band 2: D at 1.2 V (ns) | 5.872 | 5.874 | +0.03 % | 4.397 | 4.409 | +0.27 % |
+| band 3: D 80 mV under v_preset (ns) | 19.737 | 19.733 | -0.02 % | 20.560 | 20.517 | -0.21 % |
+| band 3: D at v_preset (ns) | 12.943 | 12.943 | 0 | 11.817 | 11.817 | 0 |
+| band 3: D at 1.2 V (ns) | 6.401 | 6.388 | -0.20 % | 4.817 | 4.804 | -0.27 % |
+| band 4: D 80 mV under v_preset (ns) | 22.642 | 22.662 | +0.09 % | 23.639 | 23.639 | 0 |
+| band 4: D at v_preset (ns) | 14.710 | 14.710 | 0 | 13.540 | 13.540 | 0 |
+| band 4: D at 1.2 V (ns) | 7.156 | 7.158 | +0.03 % | 5.449 | 5.429 | -0.37 % |
+| band 5: D 80 mV under v_preset (ns) | 25.524 | 25.549 | +0.10 % | 26.605 | 26.613 | +0.03 % |
+| band 5: D at v_preset (ns) | 16.517 | 16.517 | 0 | 15.120 | 15.120 | 0 |
+| band 5: D at 1.2 V (ns) | 7.901 | 7.926 | +0.32 % | 5.940 | 5.935 | -0.08 % |
+| band 6: D 80 mV under v_preset (ns) | 28.399 | 28.394 | -0.02 % | 29.613 | 29.548 | -0.22 % |
+| band 6: D at v_preset (ns) | 18.302 | 18.302 | 0 | 16.684 | 16.684 | 0 |
+| band 6: D at 1.2 V (ns) | 8.688 | 8.680 | -0.09 % | 6.496 | 6.487 | -0.14 % |
+| band 7: D 80 mV under v_preset (ns) | 31.260 | 31.214 | -0.15 % | 32.459 | 32.472 | +0.04 % |
+| band 7: D at v_preset (ns) | 20.040 | 20.040 | 0 | 18.285 | 18.285 | 0 |
+| band 7: D at 1.2 V (ns) | 9.396 | 9.410 | +0.15 % | 7.055 | 7.054 | -0.01 % |
+| band 0: D at 1.2 V over D at v_preset | 0.549 | 0.551 | +0.36 % | 0.455 | 0.454 | -0.22 % |
+| band 0: D 80 mV under v_preset over D at v_preset | 1.459 | 1.459 | 0 | 1.658 | 1.655 | -0.18 % |
+| band 1: D at 1.2 V over D at v_preset | 0.527 | 0.526 | -0.19 % | 0.436 | 0.433 | -0.69 % |
+| band 1: D 80 mV under v_preset over D at v_preset | 1.488 | 1.487 | -0.07 % | 1.702 | 1.697 | -0.29 % |
+| band 2: D at 1.2 V over D at v_preset | 0.528 | 0.528 | 0 | 0.430 | 0.431 | +0.23 % |
+| band 2: D 80 mV under v_preset over D at v_preset | 1.517 | 1.513 | -0.26 % | 1.731 | 1.725 | -0.35 % |
+| band 3: D at 1.2 V over D at v_preset | 0.495 | 0.494 | -0.20 % | 0.408 | 0.407 | -0.25 % |
+| band 3: D 80 mV under v_preset over D at v_preset | 1.525 | 1.525 | 0 | 1.740 | 1.736 | -0.23 % |
+| band 4: D at 1.2 V over D at v_preset | 0.486 | 0.487 | +0.21 % | 0.402 | 0.401 | -0.25 % |
+| band 4: D 80 mV under v_preset over D at v_preset | 1.539 | 1.541 | +0.13 % | 1.746 | 1.746 | 0 |
+| band 5: D at 1.2 V over D at v_preset | 0.478 | 0.480 | +0.42 % | 0.393 | 0.392 | -0.25 % |
+| band 5: D 80 mV under v_preset over D at v_preset | 1.545 | 1.547 | +0.13 % | 1.760 | 1.760 | 0 |
+| band 6: D at 1.2 V over D at v_preset | 0.475 | 0.474 | -0.21 % | 0.389 | 0.389 | 0 |
+| band 6: D 80 mV under v_preset over D at v_preset | 1.552 | 1.551 | -0.06 % | 1.775 | 1.771 | -0.23 % |
+| band 7: D at 1.2 V over D at v_preset | 0.469 | 0.470 | +0.21 % | 0.386 | 0.386 | 0 |
+| band 7: D 80 mV under v_preset over D at v_preset | 1.560 | 1.558 | -0.13 % | 1.775 | 1.776 | +0.06 % |
+| band 0: lowest output acquired (MHz) | 934.1 | 934.1 | 0 | 1003.2 | 1003.2 | 0 |
+| band 0: highest output acquired (MHz) | 1198.9 | 1198.9 | 0 | 1287.6 | 1287.6 | 0 |
+| band 1: lowest output acquired (MHz) | 758.2 | 758.2 | 0 | 827.0 | 827.0 | 0 |
+| band 1: highest output acquired (MHz) | 973.2 | 973.2 | 0 | 1061.5 | 1061.5 | 0 |
+| band 2: lowest output acquired (MHz) | 640.6 | 640.6 | 0 | 696.5 | 696.5 | 0 |
+| band 2: highest output acquired (MHz) | 822.3 | 822.3 | 0 | 894.0 | 894.0 | 0 |
+| band 3: lowest output acquired (MHz) | 550.4 | 550.4 | 0 | 602.8 | 602.8 | 0 |
+| band 3: highest output acquired (MHz) | 706.5 | 706.5 | 0 | 773.8 | 773.8 | 0 |
+| band 4: lowest output acquired (MHz) | 484.3 | 484.3 | 0 | 526.2 | 526.2 | 0 |
+| band 4: highest output acquired (MHz) | 621.6 | 621.6 | 0 | 675.3 | 675.3 | 0 |
+| band 5: lowest output acquired (MHz) | 431.3 | 431.3 | 0 | 471.2 | 471.2 | 0 |
+| band 5: highest output acquired (MHz) | 553.6 | 553.6 | 0 | 604.7 | 604.7 | 0 |
+| band 6: lowest output acquired (MHz) | 389.2 | 389.2 | 0 | 427.0 | 427.0 | 0 |
+| band 6: highest output acquired (MHz) | 499.6 | 499.6 | 0 | 548.1 | 548.1 | 0 |
+| band 7: lowest output acquired (MHz) | 355.5 | 355.5 | 0 | 389.6 | 389.6 | 0 |
+| band 7: highest output acquired (MHz) | 456.3 | 456.3 | 0 | 500.1 | 500.1 | 0 |
+| `theta_under` | 0.8905 | 0.8905 | 0 | 0.8905 | 0.8905 | 0 |
+| `theta_over` | 1.1430 | 1.1430 | 0 | 1.1430 | 1.1430 | 0 |
+| `fout_min_mhz` | 355.5 | 355.5 | 0 | 389.6 | 389.6 | 0 |
+| `fout_max_mhz` | 1198.9 | 1198.9 | 0 | 1287.6 | 1287.6 | 0 |
+| `band_overlap_min_pct` | 18.2 | 18.2 | 0 | 24.9 | 24.9 | 0 |
+| first band accepted at 75 MHz: lock vctrl (V) | 0.7865 | 0.7866 | +0.01 % | 0.8080 | 0.8080 | 0 |
+| first band accepted at 75 MHz: K_dl at lock (ns/V) | 57.2 | 57.8 | +1.05 % | 71.0 | 70.6 | -0.56 % |
+| second band accepted at 75 MHz: lock vctrl (V) | 0.8187 | 0.8184 | -0.04 % | 0.8298 | 0.8300 | +0.02 % |
+| second band accepted at 75 MHz: K_dl at lock (ns/V) | 47.8 | 48.7 | +1.88 % | 63.0 | 62.3 | -1.11 % |
+| band search at 62.5 MHz: band, count, code | 4, 43, 4 | 4, 43, 4 | 0 | 5, 34, 1 | 5, 34, 1 | 0 |
+| band search at 75 MHz: band, count, code | 3, 55, 7 | 3, 55, 7 | 0 | 4, 44, 4 | 4, 44, 4 | 0 |
+| band search at 87.5 MHz: band, count, code | 3, 74, 10 | 3, 74, 10 | 0 | 3, 52, 7 | 3, 52, 7 | 0 |
+| `pd_band` | 3 | 3 | 0 | 4 | 4 | 0 |
+| code at 62.5 MHz: K_pd (uA) | 35.33 | 35.23 | -0.28 % | 29.54 | 29.25 | -0.98 % |
+| code at 62.5 MHz: offset (ps) | +6.49 | +6.40 | -1.39 % | +8.39 | +8.29 | -1.19 % |
+| code at 62.5 MHz: least charge beyond saturation (%) | 99.8 | 100.0 | +0.20 % | 99.7 | 99.8 | +0.10 % |
+| code at 62.5 MHz: grows to saturation | 1 | 1 | 0 | 1 | 1 | 0 |
+| code at 62.5 MHz: charge at -2000 ps (fC) | -10.62 | -10.60 | +0.19 % | -7.20 | -7.16 | +0.56 % |
+| code at 62.5 MHz: charge at -1500 ps (fC) | -10.59 | -10.54 | +0.47 % | -7.21 | -7.18 | +0.42 % |
+| code at 62.5 MHz: charge at +1500 ps (fC) | +10.47 | +10.41 | -0.57 % | +6.66 | +6.63 | -0.45 % |
+| code at 62.5 MHz: charge at +2000 ps (fC) | +10.45 | +10.43 | -0.19 % | +6.66 | +6.62 | -0.60 % |
+| code at 75 MHz: K_pd (uA) | 42.90 | 42.95 | +0.12 % | 37.42 | 37.42 | 0 |
+| code at 75 MHz: offset (ps) | +5.47 | +5.47 | 0 | +6.54 | +6.55 | +0.15 % |
+| code at 75 MHz: least charge beyond saturation (%) | 99.7 | 100.0 | +0.30 % | 99.7 | 99.6 | -0.10 % |
+| code at 75 MHz: grows to saturation | 1 | 1 | 0 | 1 | 1 | 0 |
+| code at 75 MHz: charge at -2000 ps (fC) | -13.26 | -13.34 | -0.60 % | -9.92 | -9.91 | +0.10 % |
+| code at 75 MHz: charge at -1500 ps (fC) | -13.30 | -13.31 | -0.08 % | -9.95 | -9.95 | 0 |
+| code at 75 MHz: charge at +1500 ps (fC) | +13.04 | +13.04 | 0 | +9.14 | +9.14 | 0 |
+| code at 75 MHz: charge at +2000 ps (fC) | +13.05 | +13.07 | +0.15 % | +9.13 | +9.13 | 0 |
+| code at 87.5 MHz: K_pd (uA) | 58.21 | 58.29 | +0.14 % | 44.76 | 44.61 | -0.34 % |
+| code at 87.5 MHz: offset (ps) | +4.90 | +4.90 | 0 | +5.45 | +5.47 | +0.37 % |
+| code at 87.5 MHz: least charge beyond saturation (%) | 100.0 | 99.8 | -0.20 % | 100.0 | 100.0 | 0 |
+| code at 87.5 MHz: grows to saturation | 1 | 1 | 0 | 1 | 1 | 0 |
+| code at 87.5 MHz: charge at -2000 ps (fC) | -17.32 | -17.32 | 0 | -12.39 | -12.43 | -0.32 % |
+| code at 87.5 MHz: charge at -1500 ps (fC) | -17.32 | -17.31 | +0.06 % | -12.39 | -12.35 | +0.32 % |
+| code at 87.5 MHz: charge at +1500 ps (fC) | +17.97 | +17.99 | +0.11 % | +11.28 | +11.24 | -0.35 % |
+| code at 87.5 MHz: charge at +2000 ps (fC) | +18.00 | +17.95 | -0.28 % | +11.36 | +11.33 | -0.26 % |
+| `pd_trim` | 7 | 7 | 0 | 4 | 4 | 0 |
+| `pd_vctrl_v` | 0.787 | 0.787 | 0 | 0.808 | 0.808 | 0 |
+| pdcp: Q at -2000 ps (fC) | -13.265 | -13.338 | -0.55 % | -9.924 | -9.908 | +0.16 % |
+| pdcp: Q at -1500 ps (fC) | -13.304 | -13.313 | -0.07 % | -9.950 | -9.950 | 0 |
+| pdcp: Q at -1000 ps (fC) | -13.060 | -13.052 | +0.06 % | -9.870 | -9.870 | 0 |
+| pdcp: Q at -750 ps (fC) | -12.693 | -12.672 | +0.17 % | -9.689 | -9.693 | -0.04 % |
+| pdcp: Q at -500 ps (fC) | -11.853 | -11.868 | -0.13 % | -9.219 | -9.219 | 0 |
+| pdcp: Q at -250 ps (fC) | -9.170 | -9.174 | -0.04 % | -7.455 | -7.455 | 0 |
+| pdcp: Q at -100 ps (fC) | -4.661 | -4.646 | +0.32 % | -3.696 | -3.696 | 0 |
+| pdcp: Q at -50 ps (fC) | -2.416 | -2.418 | -0.08 % | -2.148 | -2.148 | 0 |
+| pdcp: Q at -25 ps (fC) | -1.297 | -1.301 | -0.31 % | -1.150 | -1.150 | 0 |
+| pdcp: Q at -10 ps (fC) | -0.651 | -0.651 | 0 | -0.609 | -0.609 | 0 |
+| pdcp: Q at +0 ps (fC) | -0.235 | -0.235 | 0 | -0.245 | -0.245 | 0 |
+| pdcp: Q at +10 ps (fC) | +0.183 | +0.186 | +1.64 % | +0.124 | +0.123 | -0.81 % |
+| pdcp: Q at +25 ps (fC) | +0.801 | +0.802 | +0.12 % | +0.637 | +0.637 | 0 |
+| pdcp: Q at +50 ps (fC) | +1.903 | +1.903 | 0 | +1.640 | +1.640 | 0 |
+| pdcp: Q at +100 ps (fC) | +4.515 | +4.547 | +0.71 % | +4.099 | +4.099 | 0 |
+| pdcp: Q at +250 ps (fC) | +8.971 | +8.984 | +0.14 % | +6.856 | +6.856 | 0 |
+| pdcp: Q at +500 ps (fC) | +11.616 | +11.561 | -0.47 % | +8.520 | +8.520 | 0 |
+| pdcp: Q at +750 ps (fC) | +12.500 | +12.486 | -0.11 % | +8.929 | +8.930 | +0.01 % |
+| pdcp: Q at +1000 ps (fC) | +12.809 | +12.810 | +0.01 % | +9.076 | +9.076 | 0 |
+| pdcp: Q at +1500 ps (fC) | +13.041 | +13.043 | +0.02 % | +9.139 | +9.139 | 0 |
+| pdcp: Q at +2000 ps (fC) | +13.051 | +13.069 | +0.14 % | +9.127 | +9.127 | 0 |
+| `pd_kpd_ua` | 42.90 | 42.95 | +0.12 % | 37.42 | 37.42 | 0 |
+| `pd_offset_ps` | 5.47 | 5.47 | 0 | 6.54 | 6.55 | +0.15 % |
+| `pd_linear_ps` | 100 | 100 | 0 | 100 | 100 | 0 |
+| `pd_qsat_fc` | 13.051 | 13.069 | +0.14 % | 9.127 | 9.127 | 0 |
+| `pd_qsat_over_kpd_ps` | 304 | 304 | 0 | 244 | 244 | 0 |
+| `pd_monotonic` | 0 | 1 | flag, 0 to 1 | 0 | 0 | 0 |
+| `pd_saturation_hold_pct` | 99.7 | 99.8 | +0.10 % | 99.7 | 99.6 | -0.10 % |
+| `pd_grows_to_saturation` | 1 | 1 | 0 | 1 | 1 | 0 |
+| `pd_latency_ns` | 1.741 | 1.740 | -0.06 % | 1.321 | 1.321 | 0 |
+
+The core time below is in core-minutes. The CI run shared the machine with CI's other simulations,
+so its column is not comparable with the others. For the side-by-side columns the decks that both
+benches had written were run again, those without the change one after another in one stream and
+those with it in another, two such pairs at once, so that every pair saw the same load. The two
+pairs are given as run 1 / run 2. The bench runs with the change are the runs of the figure table.
+
+| deck, tt | CI run | side by side, before | side by side, after | bench run, after |
+|---|---|---|---|---|
+| band table (after: delays at v_preset only) | 2.06 | 1.88 / 1.94 | 0.61 / 0.60 | 0.77 |
+| band ends | | | 1.03 / 1.02 | 1.14 |
+| gain | 0.39 | 0.35 / 0.34 | 0.31 / 0.32 | 0.35 |
+| window0 | 0.51 | 0.54 / 0.47 | 0.39 / 0.39 | 0.60 |
+| comparator, code 4 (62.5 MHz) | 2.06 | 1.85 / 2.00 | | |
+| comparator, code 7 (75 MHz) | 1.92 | 1.89 / 1.80 | | |
+| comparator, code 10 (87.5 MHz) | 2.16 | 1.88 / 1.99 | | |
+| comparator, codes 7, 4 and 10 | | | 4.27 / 4.20 | 3.92 |
+| all | 9.1 | 8.39 / 8.54 | 6.61 / 6.53 | 6.8 |
+
+| deck, ff_cold | CI run | side by side, before | side by side, after | bench run, after |
+|---|---|---|---|---|
+| band table (after: delays at v_preset only) | 4.70 | 3.82 / 3.90 | 1.37 / 1.28 | 1.37 |
+| band ends | | | 2.07 / 2.05 | 2.10 |
+| gain | 1.46 | 1.08 / 1.09 | 0.92 / 0.94 | 0.99 |
+| window0 | 0.88 | 0.84 / 1.03 | 0.57 / 0.63 | 0.98 |
+| comparator, code 1 (62.5 MHz) | 2.07 | 1.86 / 1.81 | | |
+| comparator, code 4 (75 MHz) | 2.14 | 1.96 / 1.89 | | |
+| comparator, code 7 (87.5 MHz) | 2.17 | 1.81 / 1.95 | | |
+| comparator, codes 4, 1 and 7 | | | 4.35 / 4.28 | 5.02 |
+| all | 13.4 | 11.37 / 11.67 | 9.28 / 9.18 | 10.5 |
+
+Side by side the change takes 21 and 23 % less core time at tt and 18 and 21 % less at ff_cold.
+The runs take 7 and 5 % fewer Newton iterations (443 407 against 475 825 at tt, 604 740 against
+639 219 at ff_cold, from ngspice's `rusage`), and KLU does the rest. Alone, the bench took 5.4 and
+8.1 minutes of wall time at tt and ff_cold with the change and 4.9 and 8.3 without it. The
+comparator codes now run one after another, while the two band table runs go side by side with the
+window run.
+
+The runs were of the schematic. They ran on 24 December 2026 on the working tree of commit c41e6f8
+with this change. The runs without it ran on a copy of commit c4ec8bd. Both hold the line bench's
+inputs of cc165f5 (the cells, benches/line, the corner headers, the parameter sets and every module
+that the bench imports), apart from the simulator slot handling in kuntap.spice. The copy printed the
+same figures as the CI run at both corners. A run with the change at ss_hot (`python3 -m kuntap.line
+--corner ss_hot`, alone) gave every figure within 0.62 % of the CI run except the offsets of the
+two codes that now follow another code's sweep, +0.24 ps (+3.5 %) at code 9 and +0.20 ps (+4.6 %)
+at code 14. Against the 10 ps limit of the comparator's offset row that is 2.4 % and 2.0 %. There
+the zero-error charge settles about 0.2 ps further from zero after a sweep than after the operating
+point, and in the CI run it wandered between -0.299 and -0.340 fC over the seven cycles up to the
+zero-error read of code 9. `python3 -m pytest -q tests` passes.
+
+Some cuts failed the 3 % test. KLU on the delays at v_preset moved the least overlap at ff_cold from
+24.9 to 22.5 %, and shorter bounds at v_preset and 80 mV under it, in one run, moved it to 23.8 %.
+Six settling cycles instead of ten at the head of the comparator run moved the offset of code 4 at
+tt by +4.2 %, and at ss_hot the comparator reaches its gain only from about the tenth cycle after
+power-up (comparator notes). Two cycles after each trim step instead of four moved the offsets of
+the later codes by up to 3.9 %. One cycle per error, in a monotonic order, read charges up to 17 %
+off. A window step of 200 or 400 ps gave the same flags at ff_cold but only 5 % fewer Newton
+iterations, so it was not taken.
+
 ## Open points
 
 At ss_hot the gain at lock is lower than at the other corners. There the switching devices in
