@@ -173,7 +173,7 @@ def measure_corner(corner_name, log, simulate=True):
     # the rails, the comparator's start-up and the bias restart side by side
     with ThreadPoolExecutor(3) as pool:
         rail_run = pool.submit(rails.run, corner, band, round(vlock, 3), latency, simulate=simulate,
-                               charge=charge, count=rails.MODEL_SHARES)
+                               charge=charge)
         cycles = (startup.committed_cycles(committed["pd_startup_power_up"], committed["pd_startup_standby"])
                   if committed else startup.CYCLES)
         start_run = pool.submit(startup.comparator, corner, STARTUP_TRIM, round(vlock, 3), cycles=cycles,

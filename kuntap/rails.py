@@ -32,9 +32,6 @@ PULSE_EDGE = 50e-12
 FIRST_READ = 2
 IN_FLIGHT = 5
 SHARES = 9
-# The model bench reads six shares: it carries g_0 to g_3, and from the fourth launch on the shares
-# lie within 1 % of 1, so the last three of six give the final delay as well.
-MODEL_SHARES = 6
 FINAL_LAUNCHES = 3
 # the final launches must agree within this share of the change
 FINAL_SPREAD = 0.02
@@ -54,14 +51,14 @@ def schedule(corner, band, stop):
     return lines
 
 
-def deck(corner, kit, band, vctrl, name, latency=None, maxstep=MAXSTEP, charge=PULSE_CHARGE, count=SHARES):
+def deck(corner, kit, band, vctrl, name, latency=None, maxstep=MAXSTEP, charge=PULSE_CHARGE):
     """The line bench's one-line deck with vctrl on the loop capacitor and a bench charge pulse.
 
     The deck first runs up to the P8 edge of PROBE_LAUNCH, places the pulse from it, and then
     runs the whole record from the operating point again.
     """
     latency = LATENCY[corner.name] if latency is None else latency
-    launches = IN_FLIGHT + count
+    launches = IN_FLIGHT + SHARES
     stop = line.launch(launches) + line.LAUNCH_LAG + 1.2 * PERIOD
     probe_stop = line.launch(PROBE_LAUNCH + 1) + line.LAUNCH_LAG + PERIOD / 2
     probe_from = line.launch(PROBE_LAUNCH) + line.LAUNCH_LAG + PERIOD / 2
@@ -194,9 +191,8 @@ def settings(corner, band=None, vctrl=None):
     return band, vctrl
 
 
-def run(corner, band=None, vctrl=None, latency=None, maxstep=MAXSTEP, simulate=True, charge=PULSE_CHARGE,
-        count=SHARES):
-    """The first count shares at a corner, with the deck's wall and processor minutes."""
+def run(corner, band=None, vctrl=None, latency=None, maxstep=MAXSTEP, simulate=True, charge=PULSE_CHARGE):
+    """Shares at a corner, with the deck's wall and processor minutes."""
     band, vctrl = settings(corner, band, vctrl)
     if latency is None:
         if corner.name not in LATENCY:
@@ -204,7 +200,7 @@ def run(corner, band=None, vctrl=None, latency=None, maxstep=MAXSTEP, simulate=T
         latency = LATENCY[corner.name]
     name = f"rails_b{band}_v{round(vctrl * 1000)}_s{maxstep * 1e12:g}"
     kit = spice.kit_cells(line.KIT, corner.workdir / "kit_cells.spice")
-    text = deck(corner, kit, band, vctrl, name, latency, maxstep, charge, count)
+    text = deck(corner, kit, band, vctrl, name, latency, maxstep, charge)
     started = time.monotonic()
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     if simulate:
@@ -212,7 +208,7 @@ def run(corner, band=None, vctrl=None, latency=None, maxstep=MAXSTEP, simulate=T
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = (corner.workdir / f"{name}.log").read_text(errors="replace")
     data = read_wrdata(corner.workdir / f"{name}.dat")
-    result = read_shares(data, corner.vdd, pulse_start(log), latency, count=count)
+    result = read_shares(data, corner.vdd, pulse_start(log), latency)
     result.update(band=band, vctrl=vctrl, latency=latency, maxstep=maxstep,
                   minutes=(time.monotonic() - started) / 60,
                   cpu_minutes=(after.ru_utime + after.ru_stime - used.ru_utime - used.ru_stime) / 60)

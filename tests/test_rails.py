@@ -123,10 +123,3 @@ def test_an_unknown_corner_needs_its_settings():
     with pytest.raises(ValueError, match="no lock point"):
         rails.settings(corner)
     assert rails.settings(corner, 5, 0.8) == (5, 0.8)
-
-
-def test_the_model_reads_fewer_shares_of_the_same_line():
-    data, start, _, _ = synthetic(shares=TRUE_SHARES[:rails.MODEL_SHARES])
-    result = rails.read_shares(data, VDD, start, LATENCY, count=rails.MODEL_SHARES)
-    assert len(result["compared_shares"]) == rails.MODEL_SHARES
-    assert result["delay_shares"] == pytest.approx(TRUE_SHARES[:rails.MODEL_SHARES], abs=2e-3)

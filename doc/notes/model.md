@@ -102,7 +102,7 @@ capacitor's size).
 | range trips | `range_low_v`, `range_high_v` | vctrl where the range comparators add vunder and vover | window deck, before its transient: operating points of the held vctrl with every clock low, bisected on a 10 mV grid from 0 V and vdd after the committed set's trip and its neighbours, the lowest grid point where each flag has turned |
 | C_loop | `c_loop_f` | loop capacitance | preset deck: the loop capacitor of kt_top, with its wire capacitance, charged by 1 µA from 0.79 V |
 | I_cal | `cal_current_a` | calibration current into vctrl | leakage deck: kt_pdcp with cal high and the pump off, vctrl held near v_preset |
-| g_0 to g_3 | `rail_response` | share of a vctrl step's final change of the compared interval that each edge sees | rail deck (`kuntap.rails`): the line with its bias on the loop capacitor at the 75 MHz lock point, a 40 fC bench pulse into vctrl where the pump delivers its charge, 25 ps step, six launches from the one in flight |
+| g_0 to g_3 | `rail_response` | share of a vctrl step's final change of the compared interval that each edge sees | rail deck (`kuntap.rails`): the line with its bias on the loop capacitor at the 75 MHz lock point, a 40 fC bench pulse into vctrl where the pump delivers its charge, 25 ps step |
 | start-up shares | `pd_startup_power_up`, `pd_startup_standby` | comparator charge of each cycle as a share of its settled charge, after power-up and after a standby exit | two comparator decks (`kuntap.startup`) at +100 ps, trim 8 and the lock vctrl, 5 ps first step, run for the committed list's length and six cycles (18 and 24 at most), listed up to the cycle from which the charge stays within 5 % |
 | bias restart | `bias_restart_s` | kt_bias restart after standby, ib_pd within 5 % | the kt_bias block deck (`benches/blocks/bias.sp`) |
 
@@ -236,7 +236,6 @@ dropping a figure, a tolerance or a check, and no time step is coarser than befo
 | comparator | trims 0, 8 and 15 in one deck (`pdcp`) with the trim pins stepped half a period before each code's part; the first code settles 10 cycles from the operating point as before, each later code 2 cycles after its step (`blocks.PD_RESETTLE`); the run ends 0.2 ns after its last read cycle, half a period after the last P0 edge, instead of 1.5 periods after that edge | the pulse-control feedback is up after the first code, and trim 0 is read on the same cycles as before |
 | pump transient of the noise estimate | not run; the comparator deck saves the pump's internal nodes, and the estimate reads the window, integration time, levels and K_pd from the trim 8 part at its 0 ps and +50 ps reads | same block at the same code with a converged step control; vctrl is held at 0.79 V instead of the lock vctrl |
 | start-up, both cases | run for the committed list's length, the 4 final cycles and 2 more, 18 and 24 at most (10 and 23 at tt, 10 and 22 at ff_cold, 18 and 24 at ss_hot as before); each ends 0.2 ns after its last read | on the CI run's charges this moves every share by under 0.5 %; a start slower than the committed one is run again over twice the cycles, as before |
-| rails | six shares from the launch in flight instead of nine (`rails.MODEL_SHARES`) | g_3 to g_5 lie within 1 % of 1, so the final change is the mean of those |
 | window | the range search first tries the committed trips, one grid step under and over them and two under (6 operating points instead of 18); the transient ends after the long state's read cycle, 15 periods after the first launch instead of 16 | the trips come out the same, and the last launch only registered a cycle that nothing reads |
 | kicks | the run ends a quarter period after the launch that follows the last kicked cycle, 10.25 periods instead of 11 | the last tap edge read arrives 0.7 ns after that launch; a crossing that one copy makes and the other does not within 50 ps of the end is dropped |
 | every transient deck but the line decks | KLU solver (`.options klu`) | same matrices; the time points stayed the same or moved by one in a few thousand, and on the kicks rj_rms_ps moved by 4 ppm |
@@ -327,6 +326,14 @@ solver, as do the `.noise` decks, which KLU breaks. The rail deck's second run f
 point could be a `stop` and `resume` of one transient, but ngspice then prints "simulation
 interrupted", which `spice.run` takes for a failure. Skipping the direct Newton iteration of the
 fourteen `.noise` operating points (`noopiter`) gave no steady gain.
+
+The rail deck first read six shares instead of nine, since g_3 to g_5 lie within 1 % of 1 on the
+design. The clean-clone CI run of commit c41e6f8 (24 December 2026) showed the cost of that. With
+the planted loop-capacitor fault, C_loop four times larger, the line's delay had not settled
+within the last three of six launches at ff_cold, the bench stopped there, and the fault was not
+caught, because signoff takes a corner without a value as an error rather than a failed row. The
+model bench reads nine shares again, so the rail figures in the tables above come from six shares
+and the rail deck costs what it did in the CI column.
 
 ## Failures met
 

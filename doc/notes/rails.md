@@ -21,8 +21,7 @@ once.
 
 The defaults are each corner's 75 MHz lock point in its committed parameter set: band 3 at
 0.787 V at tt, band 3 at 0.789 V at ss_hot and band 4 at 0.808 V at ff_cold. A unit test holds
-them to the committed sets. The model bench runs the same deck for six shares instead of nine
-(`rails.MODEL_SHARES`), so its final change is the mean of g_3 to g_5.
+them to the committed sets.
 
 ### The shares
 

@@ -41,3 +41,14 @@ then took 37.5 minutes with at most seven simulators at once, and 220 core-minut
 against about 310 before. The loop bench's one transistor run, 24 to 28 minutes of wall time, is
 now the longest part, and the 200 core-minutes of CI's aim are not met yet (`signoff/pending`,
 ci-run-time).
+
+## Solver
+
+ngspice 45 factors the circuit matrix with its own sparse solver unless a deck sets `.options
+klu`. The transient decks of the loop and model benches set it, and so do the line bench's own
+decks apart from the delays at v_preset. On the loop's short deck KLU takes 31 to 38 % less core
+time and moves no figure by more than 0.2 % (loop notes, "KLU on the loop decks"), and on the model
+bench's decks the time points stay the same or move by one in a few thousand (model notes,
+"Simulator time cut"). The line decks are the exception. There the two solvers' rounding moves the
+edge times by up to 50 ps, which the band overlap at v_preset follows, so those decks keep the
+sparse solver (line notes). The `.noise` decks keep it too, because KLU breaks `.noise`.
