@@ -20,10 +20,8 @@ def test_errors_are_read():
     assert len(spice.fatal_lines(log)) == 2
 
 
-def test_runs_side_by_side_never_outnumber_the_slots(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "SLOTS", tmp_path)
-    monkeypatch.setattr(spice, "SLOT_COUNT", 2)
-    monkeypatch.setattr(spice, "SLOT_POLL", 0.01)
+def most_at_once(runs, threads):
+    """The largest number of runs that held a slot at once, of runs started from threads."""
     lock = threading.Lock()
     running, most = [0], [0]
 
@@ -36,9 +34,16 @@ def test_runs_side_by_side_never_outnumber_the_slots(tmp_path, monkeypatch):
             with lock:
                 running[0] -= 1
 
-    with ThreadPoolExecutor(6) as pool:
-        list(pool.map(hold, range(12)))
-    assert most[0] == 2
+    with ThreadPoolExecutor(threads) as pool:
+        list(pool.map(hold, range(runs)))
+    return most[0]
+
+
+def test_runs_side_by_side_never_outnumber_the_slots(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "SLOTS", tmp_path)
+    monkeypatch.setattr(spice, "SLOT_COUNT", 2)
+    monkeypatch.setattr(spice, "SLOT_POLL", 0.01)
+    assert most_at_once(12, 6) == 2
     assert not list((tmp_path / "queue").iterdir())
 
 
@@ -92,28 +97,11 @@ def test_held_slots_serve_the_runs_of_their_process(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "SLOTS", tmp_path)
     monkeypatch.setattr(spice, "SLOT_COUNT", 3)
     monkeypatch.setattr(spice, "SLOT_POLL", 0.01)
-    lock = threading.Lock()
-    running, most = [0], [0]
-
-    def hold(_):
-        with spice.simulator_slot():
-            with lock:
-                running[0] += 1
-                most[0] = max(most[0], running[0])
-            time.sleep(0.05)
-            with lock:
-                running[0] -= 1
-
     with spice.held_slots(2) as held:
         assert len(locked_slots(tmp_path, 3)) == 2
-        with ThreadPoolExecutor(4) as pool:
-            list(pool.map(hold, range(6)))
-        assert most[0] == 2
+        assert most_at_once(6, 4) == 2
         held.give_back(1)
         assert len(locked_slots(tmp_path, 3)) == 1
-        most[0] = 0
-        with ThreadPoolExecutor(4) as pool:
-            list(pool.map(hold, range(3)))
-        assert most[0] == 1
+        assert most_at_once(3, 4) == 1
     assert locked_slots(tmp_path, 3) == []
     assert spice.HELD is None
