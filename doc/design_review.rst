@@ -434,11 +434,17 @@ Review of the loop across the reference range
      - Every ngspice takes one of the cores less one simulator slots, lock files with a ticket
        queue, and the comparator's configuration runs one check at a time on the last core. The
        comparator decks let the truncation-error control (trtol 0.3) take up to 50 ps between edges,
-       within 1.3 % of the fixed step at every corner (comparator notes). The loop bench's runs
-       queue ahead. Each bench prints its decks' wall and core minutes. The simulations fell from
-       about 310 to 220 core-minutes; the 200 of CI's aim and the loop bench's wall time on a slower
-       machine are still open in ``signoff/pending`` (ci-run-time).
+       within 1.3 % of the fixed step at every corner (comparator notes). The loop bench queues
+       ahead, keeps its slots between its decks and runs its probes side by side. The loop, model
+       and most line decks use KLU, which moves no loop figure by more than 0.2 % (loop notes), and
+       the model and line benches run their comparator codes in one deck each, every printed
+       figure within 3 % at tt and ff_cold but the comparator's monotonic flag, which sits on its
+       bound (model and line notes). Each bench prints its decks' wall and core minutes. The
+       simulations fell from about 310 to 132 core-minutes alone, and the longest bench to 14.4
+       minutes.
      - Clean-clone CI runs of 23 December 2026 on eight cores: e539a4d alone in 37.5 minutes and
-       f181b2a, the same code, with two single-core simulations beside it in 40.1 minutes, at
-       most seven simulators at once in both; ``tests/test_spice.py`` holds the slots to their count and the
-       queue's order.
+       f181b2a, the same code, with two single-core simulations beside it in 40.1 minutes. Of 24
+       December: 1b06102 alone in 22.7 minutes and 132 core-minutes, and 75883e8, the same code, with two
+       single-core simulations beside it in 37.0 minutes and 188 core-minutes. At most seven
+       simulators at once in every run; ``tests/test_spice.py`` holds the slots to their count, the
+       queue's order and a bench's kept slots.

@@ -32,14 +32,15 @@ Every figure names its run. "Schematic" means the hand-written transistor netlis
 simulated with junction areas and estimated wire loads; no block is drawn yet. "Model" means the
 reference-cycle model of `kuntap/model.py` on parameters measured from those netlists.
 
-The figures below come from the clean-clone CI runs of 23 December 2026 of commits b300a3b,
-e539a4d and f181b2a, which gave the same figures, under signoff's own header, netlist and simulator settings. The comparator decks start at
-5 ps and let the truncation-error control (trtol 0.3) take up to 50 ps between edges, which holds
-every charge within 1.3 % of a fixed 5 ps step (comparator notes); the transistor loop steps at
-16.5 ps, at which the static error at tt reads 0.18 ps (3.6 %) over an 8.25 ps run (loop notes,
-`signoff/pending` loop-step). Against the run of 72a8395, which the table showed before, no figure
-moved by more than 1.5 % of itself, and the time constants' agreement at ff_cold by 0.9 points. The committed parameter sets were measured at the fixed 5 ps step and lie within 1.1 % of
-these runs.
+The figures below come from the clean-clone CI run of 24 December 2026 of commit 1b06102, under
+signoff's own header, netlist and simulator settings. The comparator decks start at 5 ps and let
+the truncation-error control (trtol 0.3) take up to 50 ps between edges, which holds every charge
+within 1.3 % of a fixed 5 ps step (comparator notes); the transistor loop steps at 16.5 ps, at which
+the static error at tt reads 0.18 ps (3.6 %) over an 8.25 ps run (loop notes, `signoff/pending`
+loop-step). The loop, model and most line decks now use ngspice's KLU solver, and the model and
+line benches run their comparator codes in one deck each (simulator notes). Against the runs of
+23 December (commits e539a4d to 4412e95), which the table showed before, no figure moved by more
+than 1.9 % of itself (K_dl at tt), and the committed parameter sets lie within 1.2 % of this run.
 
 | figure | tt | ss_hot | ff_cold | limit | run |
 |---|---|---|---|---|---|
@@ -47,24 +48,24 @@ these runs.
 | highest acquirable output | 1198.9 MHz | 1142.9 MHz | 1287.6 MHz | at least 700 MHz | line bench, schematic |
 | least band overlap | 18.2 % | 20.0 % | 24.9 % | at least 10 % | line bench, schematic |
 | band, calibration count and trim at 75 MHz | 3, 55, 7 | 3, 84, 12 | 4, 44, 4 | | model bench; the line and loop benches' own bands agree |
-| K_dl at the lock point | 57.2 ns/V | 38.7 ns/V | 71.0 ns/V | | line bench, schematic |
+| K_dl at the lock point | 57.8 ns/V | 38.7 ns/V | 70.6 ns/V | | line bench, schematic |
 | K_pd at the calibrated trim | 42.9 uA | 63.6 uA | 37.4 uA | | line bench, schematic |
 | comparator offset | 5.5 ps | 5.2 ps | 6.5 ps | | line bench, schematic |
 | comparator latency | 1.74 ns | 2.05 ns | 1.32 ns | 1.5 ns (design) | line bench, schematic |
-| least charge beyond saturation, the calibrated codes at three references | 99.7 % | 99.9 % | 99.7 % | at least 80 % (project row) | line bench, schematic |
-| loop factor at 62.5, 75 and 87.5 MHz | 0.199, 0.192, 0.180 | 0.169, 0.165, 0.160 | 0.231, 0.213, 0.212 | 0.15 to 0.25 (project rows) | model bench, model |
-| bandwidth at 62.5 and 87.5 MHz | 2.22, 2.77 MHz | 1.85, 2.44 MHz | 2.63, 3.34 MHz | 1.5 to 4.5 MHz (project rows) | model bench, model |
-| bandwidth | 2.56 MHz | 2.16 MHz | 2.87 MHz | 1.5 to 4.5 MHz | model bench, model |
+| least charge beyond saturation, the calibrated codes at three references | 99.8 % | 100.0 % | 99.6 % | at least 80 % (project row) | line bench, schematic |
+| loop factor at 62.5, 75 and 87.5 MHz | 0.198, 0.191, 0.180 | 0.171, 0.166, 0.161 | 0.231, 0.214, 0.214 | 0.15 to 0.25 (project rows) | model bench, model |
+| bandwidth at 62.5 and 87.5 MHz | 2.21, 2.77 MHz | 1.87, 2.45 MHz | 2.63, 3.38 MHz | 1.5 to 4.5 MHz (project rows) | model bench, model |
+| bandwidth | 2.54 MHz | 2.17 MHz | 2.89 MHz | 1.5 to 4.5 MHz | model bench, model |
 | overshoot, at 62.5, 75 and 87.5 MHz | 0 % | 0 % | 0 % | none | model bench, model |
 | relock from standby, 75 and 62.5 MHz | 1.28, 1.36 us | 1.28, 1.65 us | 1.35, 1.65 us | at most 2 us | model bench, model |
-| cold lock, calibration included | 2.99 us | 3.44 us | 3.28 us | at most 40 us (stretch) | model bench, model |
+| cold lock, calibration included | 3.00 us | 3.44 us | 3.28 us | at most 40 us (stretch) | model bench, model |
 | random jitter | 3.61 ps | 3.11 ps | 3.65 ps | at most 8 ps rms | model bench, model estimate |
 | locked (two-run form) | 1 | 1 | 1 | 1 | loop bench, model and schematic |
 | static phase error | 4.9 ps | 2.8 ps | 6.1 ps | at most 60 ps (20 ps stretch) | loop bench, schematic |
 | deterministic jitter | 18.5 ps pp | 19.8 ps pp | 18.2 ps pp | at most 120 ps pp | loop bench, schematic |
 | power in lock | 4.59 mW | 4.57 mW | 5.07 mW | at most 20 mW at tt | loop bench, schematic |
 | time constant after the step, transistors against model | 4.15 against 4.13 cycles (0.5 %) | 4.83 against 5.03 cycles (4.0 %) | 3.27 against 3.52 cycles (7.6 %) | within 20 % | loop bench, schematic and model |
-| committed parameter sets against this run | 0.60 % | 0.35 % | 1.11 % | within 10 % (project row) | model bench |
+| committed parameter sets against this run | 0.74 % | 0.83 % | 1.12 % | within 10 % (project row) | model bench |
 
 The trim is a calibration. After the first lock the controller stops the pump, lets about 0.55 uA
 into vctrl from kt_pdcp and counts reference cycles until vunder; a table from count to trim code,
@@ -154,27 +155,30 @@ with its reason, and every part of the specification not built yet.
 configuration beside it, one check at a time. Every ngspice of both takes one of a fixed number of
 simulator slots first (`kuntap.spice`), one less than the cores, so the simulators and the layout
 tools never outnumber the cores, and a bench may start up to three decks side by side. The loop
-bench's decks queue ahead of the others, because its one transistor run is the longest of the
-sign-off. Each deck holds one copy of its circuit and steps it through its operating points in one
-run, because a run of the kit's models spends 7 to 90 s on parsing before its first time point.
-Each bench ends its log with its decks' wall and core minutes, and CI prints them by run folder
-with the largest number of simulators seen at once.
+bench's one transistor run is the longest of the sign-off, so the bench queues ahead of the others
+and keeps its slots from its first deck to its last, running its band and lock probes side by side.
+The loop, model and most line decks use ngspice's KLU solver, which takes a third less core time
+than the default solver for the same figures (simulator notes). Each deck holds one copy of its
+circuit and steps it through its operating points in one run, because a run of the kit's models
+spends 7 to 90 s on parsing before its first time point. Each bench ends its log with its decks'
+wall and core minutes, and CI prints them by run folder with the largest number of simulators seen
+at once.
 
 The minutes below are each bench's own wall time and simulator core time in the clean-clone CI run
-of 23 December 2026 (commit e539a4d) on eight cores of an AMD EPYC with nothing else running. The
-run took 37.5 minutes: 27.7 for the spec check and 9.5 for the planted faults, which rerun the
-model bench at every corner. The simulations took 220 core-minutes in all, and never more than
-seven ran at once. With two single-core simulations beside it (commit f181b2a, the same code) the
-run took 40.1 minutes and 218 core-minutes, and a second run alone (commit 4412e95, the same code) 37.7
-minutes and 193 core-minutes, all with the same figures.
+of 24 December 2026 (commit 1b06102) on eight cores of an AMD EPYC with nothing else running. The
+run took 22.7 minutes: 15.0 for the spec check and 7.5 for the planted faults, which rerun the
+model bench at every corner. The simulations took 132 core-minutes in all, and never more than
+seven ran at once. With two single-core simulations beside it (commit 75883e8, the same code and
+figures) the run took 37.0 minutes and 188 core-minutes, because the loaded cores ran each deck
+about 45 % slower, and the loop bench at tt waited 6.7 minutes for its slots before its first deck.
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| line (band table, thresholds, comparator transfers at the calibrated codes) | 12.1 min, 11.0 core | 8.8 min, 9.8 core | 14.6 min, 15.5 core |
-| model (block measurements with the rails and the comparator's start-up, model, noise estimate) | 15.1 min, 16.7 core | 20.0 min, 14.8 core | 14.6 min, 20.3 core |
-| model again, for the planted loop-capacitor fault | 9.2 min, 16.2 core | 7.7 min, 15.0 core | 9.5 min, 20.9 core |
-| loop (band probe, lock probe, short transistor run) | 24.3 min, 21.8 core | 27.1 min, 21.7 core | 27.7 min, 25.0 core |
-| mismatch samples of the comparator, twenty at tt | 9.6 core in all, 1.9 min at most | | |
+| line (band table, thresholds, comparator transfers at the calibrated codes) | 7.1 min, 6.4 core | 9.3 min, 6.1 core | 14.4 min, 9.4 core |
+| model (block measurements with the rails and the comparator's start-up, model, noise estimate) | 12.2 min, 8.7 core | 10.4 min, 8.0 core | 7.9 min, 12.0 core |
+| model again, for the planted loop-capacitor fault | 5.9 min, 10.4 core | 5.3 min, 9.7 core | 7.4 min, 14.4 core |
+| loop (band and lock probes, short transistor run) | 11.5 min, 12.0 core | 11.1 min, 11.1 core | 12.1 min, 13.5 core |
+| mismatch samples of the comparator, twenty at tt | 8.9 core in all, 1.1 min at most | | |
 | logic (reset test and cocotb bench, no corner) | under 1 min | | |
 
 The planted loop-capacitor fault (`tests/faults/model_loop_cap_units.patch`) is in CI: signoff
