@@ -675,8 +675,6 @@ def two_run(args, corner, kit):
         print(f"band {band} as asked, in place of the probe's band {probed}")
     print(f"lock probe: band {band} vctrl {vlock:.4f} V, K_dl {gain * 1e9:.1f} ns/V")
     probe_seconds = core_seconds() - spent
-    if spice.HELD is not None and len(spice.HELD.kept) > 1:
-        spice.HELD.give_back(len(spice.HELD.kept) - 1)
 
     # transistors: started at the probed lock point, a period step and the step back
     segments = short_segments(model.step_time_constant(parameters, band, trim, reference_hz=args.reference))
@@ -1104,9 +1102,10 @@ def main(argv=None):
         return start_run(args, corner, kit)
     if args.full or args.timing:
         return full_run(args, corner, kit)
-    # two slots for the probes side by side, then one kept for the transistor run, so that the
-    # bench never queues again between its decks
-    with spice.held_slots(2):
+    # One slot is kept from the first probe to the transistor run, so that the bench never queues
+    # again between its decks. The second probe queues on the machine beside it, where a held
+    # second slot would wait for a free core while the first stands idle.
+    with spice.held_slots(1):
         return two_run(args, corner, kit)
 
 

@@ -141,7 +141,8 @@ HELD = None
 def held_slots(count):
     """Keep count slots for this process's own runs until the block ends.
 
-    A bench whose decks follow one another then never queues again between them.
+    A bench whose decks follow one another then never queues again between them. A run that
+    finds every held slot busy queues on the machine like any other.
     """
     global HELD
     if HELD is not None:
@@ -162,16 +163,20 @@ def held_slots(count):
 
 @contextlib.contextmanager
 def simulator_slot():
-    """Hold one of the machine's simulator slots while the block runs: one of this process's
-    held slots where it keeps any, else one from the machine's queue."""
+    """Hold one of the machine's simulator slots while the block runs: a free one of this
+    process's held slots where it keeps any, else one from the machine's queue."""
     held = HELD
     if held is not None:
-        handle = held.free.get()
         try:
-            yield
-        finally:
-            held.free.put(handle)
-        return
+            handle = held.free.get_nowait()
+        except queue.Empty:
+            handle = None
+        if handle is not None:
+            try:
+                yield
+            finally:
+                held.free.put(handle)
+            return
     handle = _take_slot()
     try:
         yield

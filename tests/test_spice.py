@@ -99,9 +99,20 @@ def test_held_slots_serve_the_runs_of_their_process(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "SLOT_POLL", 0.01)
     with spice.held_slots(2) as held:
         assert len(locked_slots(tmp_path, 3)) == 2
-        assert most_at_once(6, 4) == 2
+        assert most_at_once(1, 1) == 1
+        assert len(locked_slots(tmp_path, 3)) == 2
         held.give_back(1)
         assert len(locked_slots(tmp_path, 3)) == 1
-        assert most_at_once(3, 4) == 1
     assert locked_slots(tmp_path, 3) == []
     assert spice.HELD is None
+
+
+def test_runs_past_the_held_slots_queue_on_the_machine(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "SLOTS", tmp_path)
+    monkeypatch.setattr(spice, "SLOT_COUNT", 3)
+    monkeypatch.setattr(spice, "SLOT_POLL", 0.01)
+    with spice.held_slots(1):
+        assert most_at_once(6, 4) == 3
+        assert len(locked_slots(tmp_path, 3)) == 1
+        assert not list((tmp_path / "queue").iterdir())
+    assert locked_slots(tmp_path, 3) == []
