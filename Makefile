@@ -7,7 +7,7 @@ CYCLES ?= 60
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: setup layout extracted layout-png loop loop-reference loop-preset loop-full loop-timing line curves model parameters logic test signoff plots clean
+.PHONY: setup layout extracted layout-png loop loop-reference loop-preset loop-full loop-timing power line curves model parameters logic test signoff plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -51,12 +51,21 @@ loop-full: setup
 loop-timing: setup
 	$(PYTHON) -m kuntap.loop --corner $(CORNER) --timing 10
 
+# power by block in lock at one corner, each block of the macro on its own supply (outside CI)
+power: setup
+	$(PYTHON) -m kuntap.power --corner $(CORNER)
+
 line: setup
 	$(PYTHON) -m kuntap.line --corner $(CORNER)
 
 # controller reset test and cocotb bench around the model, no corner
 logic: setup
 	$(PYTHON) -m kuntap.logic
+
+# the controller through the stock OpenROAD flow on one core, into build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py
 
 # block measurements at one corner, then the reference-cycle model's figures
 model: setup
