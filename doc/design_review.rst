@@ -39,8 +39,10 @@ First review
      - serious
      - Every flop behind a kit clock gate; the controller's standby share is 5 uA.
      - Structure of ``rtl/kt_controller.sv`` and ``rtl/kt_controller_regs.sv`` (kit clock gates
-       on the sequencer, the reset logic and the register block). The standby bench, which
-       simulates the synthesised controller with ``kt_top``, is not built yet.
+       on the sequencer, the reset logic and the register block), and the standby bench (row
+       standby_current at tt), which simulates the flow's synthesised netlist of the controller
+       with ``kt_top``: the controller draws 1.6 uA in standby with the reference running
+       (``doc/notes/standby.md``).
    * - DR-4
      - The range rows counted range that band search cannot reach (ss_hot, band 0 at 87.5 MHz).
      - serious
@@ -73,7 +75,9 @@ First review
      - moderate
      - Every cell drives its own identical tap and monitor buffers; the comparator and window
        generator read only monitors.
-     - Structure of ``kt_delay_cell`` and ``kt_delay_line``; the taps bench is not built yet.
+     - Structure of ``kt_delay_cell`` and ``kt_delay_line``, and the taps bench (row tap_spacing,
+       twenty mismatch samples at tt): 0.85 to 2.56 % of T/8 before trim (``doc/notes/taps.md``).
+       The planted fault ``line_dummy_from_p7`` feeds the dummy from P7 and reaches 7.3 %.
    * - DR-9
      - Bandwidth was quoted as a·f_ref/2π instead of the -3 dB point of the sampled loop.
      - lesser
@@ -147,7 +151,9 @@ Second review
      - serious
      - A fixed-seed mismatch bench of ``kt_pdcp`` printing its input-referred time offset, and a
        row of our own holding that offset plus the nominal static error to 60 ps.
-     - Not built yet; listed in ``signoff/pending``.
+     - The mismatch bench (``python3 -m kuntap.pdcp_offset``, row pdcp_offset_mismatch and the
+       goal pdcp_offset_and_static_error_ps, twenty samples at tt). Both are missed and stand in
+       ``signoff/pending`` with their best figures.
 
 Review of the first transistor loop
 -----------------------------------
@@ -209,8 +215,9 @@ run again at tt with other stimuli (a start below the line's working range, 87.5
      - Four-phase block bench of ``kt_top`` (``python3 -m kuntap.standby entry --corner C``,
        outside CI), recorded in ``doc/notes/standby.md``: before the change every phase left
        starved nodes mid-rail at tt, ff_cold and ss_cold (up to 56 uA more at ff_cold); after it
-       none, and every phase settles within 2 uA of the idle-line current. The standby bench with
-       the synthesised controller is not built yet.
+       none, and every phase settles within 2 uA of the idle-line current. The standby bench of
+       CI takes four copies of ``kt_top`` into standby on the synthesised controller's own edge,
+       at four phases of their references, and reads no node mid-rail at tt.
    * - DR-20
      - One reference pulse lost in lock pairs P8(k) with P0(k+2); the loop run at tt gave +407 ps
        and about 20 cycles to recover.

@@ -6,7 +6,7 @@ from pathlib import Path
 PACKAGE = Path(__file__).resolve().parent.parent / "kuntap"
 
 # modules that a bench builds on; none of them may import a bench
-BELOW = {"bands", "calibration", "measure", "model", "spice", "stimulus", "waves"}
+BELOW = {"bands", "calibration", "measure", "model", "netlist", "spice", "stimulus", "waves"}
 
 
 def imports(path):

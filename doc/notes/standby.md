@@ -132,3 +132,165 @@ current 1.2 us after entry (1.22 uA at every phase), bias cut (135.1 ns), settli
 peak period current within 0.2 % (2166.1 against 2168.9 uA at T/4), and a restart of 68.8 against
 68.7 ns, so the figures at tt are converged. The half-step run was not made at ff_cold or
 ss_cold.
+
+## CI bench with the controller
+
+`python3 -m kuntap.standby bench` is the standby bench that CI runs at tt. It gives the row's
+figure, current_ua, from the controller's own gate-level netlist simulated with kt_top, so the
+standby edge, its place in the reference period and the controller's standby current all come
+from the synthesised logic rather than from bench sources.
+
+The netlist is the stock flow's synthesis of the controller (`python3 flow/run.py --synth-only
+DIR`, run into the bench's own folder). kuntap/netlist.py turns it into a subcircuit of kit cells.
+Each cell takes its port order from its `.subckt` line in the kit's cell file, VPWR and VPB go to
+the subcircuit's vdd, VGND and VNB to its vss, and a bus bit such as band[2] becomes the node
+band_2. The converter stops on an unknown cell, an unconnected input, a net that is used but never
+driven and a constant other than 0 or 1. Only the cell types used are copied into the run folder.
+At tt the netlist held 783 instances of 81 cell types.
+
+### Decks
+
+| deck | contents | span |
+|---|---|---|
+| standby_controller | the controller and one kt_top (copy 0) on the product's connection: the controller is clocked by copy 0's ref_in, drives its band, trim, preset, pump_en, cal and standby pins, and takes its vunder and vover | reset to 300 ns after entry |
+| standby_phases, four runs | one kt_top each, its pins driven by the controller's pin voltages as the controller deck recorded them; copies 1 to 3 take the reference 1/4, 1/2 and 3/4 of a period later than copy 0 | 0 to 1.22 us after entry |
+| standby_relock | one kt_top leaving standby, its pins driven on the controller's cycle counts | 31 reference cycles |
+
+Every macro and the controller have supply sources of their own, and the reference reaches each
+macro through a kit clock buffer (sky130_fd_sc_hd__clkbuf_2) with 100 ps edges at its input, as
+in the entry bench. rst_n and the register bus are PWL sources with 100 ps edges that change a
+quarter period after a reference rise. vctrl starts at tt's lock point of band 3 (0.7868 V), the
+band that the controller leaves reset with.
+
+The controller deck runs the controller from reset. The reset synchroniser takes reference rises
+0 and 1, the write of 1 to the control register (address 0) is taken on rise 2, which opens the
+preset and stops the pump, and after three drain periods standby rises 1.25 ns after rise 5. In
+standby the bus writes 13 to bias_cycles and 8 to preset_cycles, reads both back and leaves the
+address at the state register, which must read 7 (standby) at the end. The controller's current
+is its supply's mean over eight periods from 185 ns after entry, with the reference running.
+
+Each copy deck replays the controller deck's standby, preset, pump_en, cal, band and trim
+voltages with PWL sources. With the controller clocked by the reference, its standby edge comes
+at one phase of copy 0's reference (0.095 T, 1.25 ns after the rise), so copies 1 to 3 meet the
+same edge at 0.845, 0.595 and 0.345 T of theirs. The copy decks keep the entry bench's timing:
+the reference runs until 200 ns after entry, pauses through the late scan and comes back 1.02 us
+after entry, and each copy's current is the mean over eight periods from 1.09 us after entry.
+Every starved and restore node of the ten cells (s1, s2, s1b, s2b, the output and the monitor
+output) is read 100 ns and 1 us after entry, and a copy fails on any node between 0.3 and 1.5 V
+or on a current not within 2 uA of the quietest copy's by the read.
+
+Copy 0 is simulated twice. In the controller deck it has the product's connection up to 300 ns
+after entry, and in its own deck it runs on to 1.22 us. The bench compares the two: its period
+means may differ by no more than 5 % of the peak (or 2 uA), and its nodes at the 100 ns read by no
+more than 50 mV. This shows that the replayed pins stand for the controller.
+
+We did not keep all four copies in the controller deck. Loading that deck took about 400 s of
+subcircuit expansion and 220 s of parsing and held 9.5 GB, against 42 s for the controller alone
+and about 135 s with one copy. Every kit transistor is a subcircuit of the model file, and the
+expansion grows faster than the instance count. A deck with four copies would also take the union
+of their time steps, where a copy in its own deck takes only its own.
+
+### Figures at tt
+
+| copy | phase (T) | current at 1.1 to 1.2 us (uA) | peak period (uA) | within 2 uA after | mid-rail at 100 ns, 1 us |
+|---|---|---|---|---|---|
+| 0 | 0.095 | 1.248 | 1335.7 | 133 ns | 0, 0 |
+| 1 | 0.845 | 1.153 | 1458.6 | 133 ns | 0, 0 |
+| 2 | 0.595 | 1.134 | 1768.6 | 133 ns | 0, 0 |
+| 3 | 0.345 | 1.116 | 2075.5 | 133 ns | 0, 0 |
+
+The controller draws 1.618 uA in standby with the reference running, a third of the 5 uA that
+the design review (DR-3) budgets for it, and its period means stayed between 1.616 and 1.624 uA
+over the read. It drew 44 uA over the period of the entry and 132 uA over the period that
+starts 27 ns after it, with the register writes, and was down to 1.8 uA 93 ns after entry. current_ua is the controller's 1.618 uA plus
+copy 0's 1.248 uA, the largest of the four, which gives 2.866 uA against the row's 50 uA. Copy 0
+on the product's connection read no node mid-rail at 100 or 200 ns, and its replay matched it
+within 4.87 uA in every period and within 0.1 mV at the 100 ns read.
+
+### Relock
+
+A write of 0 takes the controller from standby to bias wait, and the relock deck follows its
+counts. Its macro starts in standby from an operating point with vctrl at the lock point, as left
+by track, and holds band 3 and trim 7, the calibrated trim at tt. Standby falls and the preset closes 0.5 ns after the exit rise. The preset stays closed
+through bias wait (13 cycles) and preset (8 cycles) and the two search samples, and it opens with
+the pump enabled on the 23rd rise after the exit, when two clear samples accept the kept band.
+The deck checks both flags low at the two rises whose samples the search reads, and no flag in
+any cycle after the release. The P0-to-P8 error comes from the comparator's pulse latches (hold0
+and hold8), and each move of vctrl over the next compared pair must have the sign of the error
+before it.
+
+| figure | full step | half step |
+|---|---|---|
+| line bias (vbn) at 90 % after the exit | 66.0 ns | 65.7 ns |
+| v_preset within 1 % after the exit | 168.1 ns | 168.7 ns |
+| bias wait | 172.9 ns | 172.9 ns |
+| vctrl less v_preset at the release | 0.02 mV | 0.02 mV |
+| v_preset at the release | 0.7938 V | 0.7938 V |
+| error at the last pair before the release | -407.0 ps | -409.9 ps |
+| first and last error with the pump on | -404.9, -190.4 ps | -404.1, -187.6 ps |
+| corrections of the right sign | 6 of 6 | 6 of 6 |
+| flagged cycles after the release | 0 | 0 |
+
+P8 is early at v_preset (the line is fast), and vctrl falls by 0.5 to 0.9 mV a pair, so the
+error shrinks from -405 to -190 ps over seven pairs. The relock row itself is judged on the
+model.
+
+The bench writes a bias wait of 13 cycles and a preset of 8, against the defaults of 36 and 28,
+to keep the deck short. The line's bias is back in 66 ns, but v_preset is slower. It overshoots
+to 0.897 V 70 ns after the exit and comes within 1 % of its final level only after 168 ns, and
+the closed preset makes vctrl follow it: vctrl fell from 0.787 to 0.677 V while v_preset was still
+rising, then rose to 0.876 V and came back down with it. A bias wait of 6 cycles (80 ns) covered
+the line's bias but started the preset count 80 ns before v_preset had settled, which is why the
+bench uses 13 (173 ns) and checks both restarts inside it. The default of 36 cycles covers
+v_preset with a wide margin at any reference in range, but a shorter bias_cycles should not go
+under about 170 ns at tt.
+
+### Convergence
+
+The bench was run at its largest step of 500 ps and at 250 ps (`--maxstep 250e-12`). current_ua
+read 2.866 and 2.876 uA (0.35 %), the controller 1.618 and 1.629 uA (0.7 %) and the largest copy
+1.248 and 1.247 uA. The copies' currents moved by under 0.1 %, their peaks by under 0.2 %, and no
+node was mid-rail in either run. The relock figures in the table above moved by under 3 %, the
+largest being the last error with the pump on (1.5 %) and the error at the release (0.7 %).
+
+### Cost
+
+| deck | signoff run, 500 ps | local run, 500 ps | local run, 250 ps |
+|---|---|---|---|
+| standby_controller | 12.6 | 12.6 | 13.5 |
+| standby_relock | 6.2 | 6.8 | 6.6 |
+| standby_phases, four copies | 3.6, 3.7, 4.1, 4.2 | 3.3, 3.4, 3.5, 4.0 | 4.3, 4.4, 4.6, 4.7 |
+| total | 34.2 | 33.7 | 38.0 |
+
+The bench takes about 18 minutes of wall time (18.3 under signoff), with the controller deck
+beside the relock and then the four copy decks side by side. It costs about 34 core-minutes, not
+the 20 that CI's budget leaves for it. The controller deck dominates. Its 783 cells are about
+12 000 kit transistors, evaluated at every time point that copy 0's line needs, so its 2895 time
+points cost about 0.2 s each after a load of about 3 minutes, against about 0.02 s for each of the
+10 600 time points of a copy deck. The six reference cycles from reset to standby took 1578 of
+those 2895 points. The relock's 31 cycles of a running line cost 6 to 7 minutes. Both are set by
+what the bench has to show, the entry from reset and the exit through bias wait and preset.
+
+### Runs
+
+The bench ran end to end under `signoff sim signoff/kuntap.toml standby --corner tt` on 24
+December 2026, on the tree at commit 66ebf66 with uncommitted changes, and gave the figures
+above: current_ua 2.866 uA, the row met. The two local runs (`python3 -m kuntap.standby bench
+--label full_step` and `--maxstep 250e-12 --label half_step`, at commit 07eb9c2 with uncommitted
+changes and the same analog netlists, RTL and flow) stopped after their controller and relock
+decks on a bench error in reading the scan's entry time. Their copy decks were then run from the
+recorded controller results by the bench's own functions, and the full-step figures are the same
+as under signoff. The bench was not run at any other corner, and the entry bench was not run
+again.
+
+```
+python3 -m kuntap.standby bench --corner tt
+signoff sim signoff/kuntap.toml standby --corner tt
+```
+
+One measurement change came with this bench. The period means now integrate the current
+piecewise linearly and read the charge at the period edges by interpolation. Before, the charge
+between the last time point of a period and its edge was dropped, and with the reference running
+the clock gates' spike sits at that edge: the controller's figure read 1.25 uA that way against
+1.62 uA now. The entry bench reads its currents with the reference stopped after 300 ns, and it
+was not rerun with the change.
