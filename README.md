@@ -32,8 +32,10 @@ Every figure names its run. "Schematic" means the hand-written transistor netlis
 simulated with junction areas and estimated wire loads; no block is drawn yet. "Model" means the
 reference-cycle model of `kuntap/model.py` on parameters measured from those netlists.
 
-The figures below come from the clean-clone CI run of 24 December 2026 of commit 1b06102, under
-signoff's own header, netlist and simulator settings. The comparator decks start at 5 ps and let
+The datasheet (doc/datasheet.md) gives the pins, registers and modes, and every figure with its
+limit, corner and source. The figures below come from the clean-clone CI run of 24 December 2026
+of commit a01ca3f, under signoff's own header, netlist and simulator settings; every figure that
+the run of commit 1b06102 also gave is the same to the digit shown. The comparator decks start at 5 ps and let
 the truncation-error control (trtol 0.3) take up to 50 ps between edges, which holds every charge
 within 1.3 % of a fixed 5 ps step (comparator notes); the transistor loop steps at 16.5 ps, at which
 the static error at tt reads 0.18 ps (3.6 %) over an 8.25 ps run (loop notes, `signoff/pending`
@@ -66,6 +68,9 @@ than 1.9 % of itself (K_dl at tt), and the committed parameter sets lie within 1
 | power in lock | 4.59 mW | 4.57 mW | 5.07 mW | at most 20 mW at tt | loop bench, schematic |
 | time constant after the step, transistors against model | 4.15 against 4.13 cycles (0.5 %) | 4.83 against 5.03 cycles (4.0 %) | 3.27 against 3.52 cycles (7.6 %) | within 20 % | loop bench, schematic and model |
 | committed parameter sets against this run | 0.74 % | 0.83 % | 1.12 % | within 10 % (project row) | model bench |
+| worst adjacent tap spacing error, twenty mismatch samples | 2.56 % | | | at most 5 % of 1.67 ns | taps bench, schematic |
+| standby current, reference running | 2.87 uA (controller 1.62, macro 1.25) | | | at most 50 uA | standby bench, schematic and the controller's synthesised netlist |
+| controller setup and hold slack at 87.5 MHz, route violations | 1.203 ns, 0.109 ns, 0 | | | at least 0, 0 | flow, slow and fast corners, 5 % derate |
 
 The trim is a calibration. After the first lock the controller stops the pump, lets about 0.55 uA
 into vctrl from kt_pdcp and counts reference cycles until vunder; a table from count to trim code,
@@ -138,12 +143,16 @@ its model set with `PARAMETERS=`), `make parameters` measures the model's parame
 `make curves` sweeps vctrl finely for the tuning plot, and `make plots` draws the plots from those
 runs. The block benches of the window generator and the comparator are `python3 -m kuntap.window`
 and `python3 -m kuntap.pdcp`, the four-phase standby entry of the macro is `python3 -m
-kuntap.standby entry`, and `python3 -m kuntap.loop --full --start-ratio 0.859 --cycles 68` starts
+kuntap.standby entry`, `make flow` takes the controller through the stock OpenROAD flow,
+`python3 -m kuntap.standby bench` and `python3 -m kuntap.taps` run the standby and taps benches
+of CI at one corner (one mismatch sample for the taps; `signoff sim signoff/kuntap.toml taps
+--samples 20` runs all twenty), `make power` reads the macro's power by block in lock, and `python3 -m kuntap.loop --full --start-ratio 0.859 --cycles 68` starts
 the whole loop from an empty line 9T/64 short (see `doc/notes/`). `python3 -m kuntap.noise --plot`
 draws the phase noise by source.
 
 The project needs these tools on the machine: ngspice 45, Icarus Verilog, the sky130A kit under
-`$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt` (numba, cocotb among them), and
+`$PDK_ROOT`, OpenROAD, Yosys and KLayout with the OpenROAD flow scripts under `$FLOW_HOME` (for the
+controller's flow and the standby bench's netlist), Magic (for kt_pdcp's layout), Python 3.11 with the packages of `requirements.txt` (numba, cocotb among them), and
 `signoff`, the project's sign-off command. `make test` runs `signoff run` on each configuration in
 `signoff/`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off: `SIGNOFF OPEN`
 means that everything that failed stands in `signoff/pending`, which lists every row not met yet,
@@ -165,20 +174,24 @@ wall and core minutes, and CI prints them by run folder with the largest number 
 at once.
 
 The minutes below are each bench's own wall time and simulator core time in the clean-clone CI run
-of 24 December 2026 (commit 1b06102) on eight cores of an AMD EPYC with nothing else running. The
-run took 22.7 minutes: 15.0 for the spec check and 7.5 for the planted faults, which rerun the
-model bench at every corner. The simulations took 132 core-minutes in all, and never more than
-seven ran at once. With two single-core simulations beside it (commit 75883e8, the same code and
-figures) the run took 37.0 minutes and 188 core-minutes, because the loaded cores ran each deck
-about 45 % slower, and the loop bench at tt waited 6.7 minutes for its slots before its first deck.
+of 24 December 2026 (commit a01ca3f) on eight cores of an AMD EPYC with nothing else running. The
+run took 38 minutes: 28.4 for the spec check and 9.6 for the planted faults. The simulations took
+213.7 core-minutes in all, over the 200 that CI aims at, and never more than seven ran at once;
+the flow added 4.6 core-minutes of OpenROAD. Beside the new benches the same decks as in the run of
+1b06102 (132 core-minutes then) cost about a quarter more: seven copies of one deck side by side
+on this machine each take 24 % more core time than one alone. `signoff/pending` (ci-run-time)
+names the cuts that come next.
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| line (band table, thresholds, comparator transfers at the calibrated codes) | 7.1 min, 6.4 core | 9.3 min, 6.1 core | 14.4 min, 9.4 core |
-| model (block measurements with the rails and the comparator's start-up, model, noise estimate) | 12.2 min, 8.7 core | 10.4 min, 8.0 core | 7.9 min, 12.0 core |
-| model again, for the planted loop-capacitor fault | 5.9 min, 10.4 core | 5.3 min, 9.7 core | 7.4 min, 14.4 core |
-| loop (band and lock probes, short transistor run) | 11.5 min, 12.0 core | 11.1 min, 11.1 core | 12.1 min, 13.5 core |
-| mismatch samples of the comparator, twenty at tt | 8.9 core in all, 1.1 min at most | | |
+| line (band table, thresholds, comparator transfers at the calibrated codes) | 10.6 min, 8.9 core | 7.8 min, 8.5 core | 10.8 min, 13.5 core |
+| model (block measurements with the rails and the comparator's start-up, model, noise estimate) | 15.9 min, 11.7 core | 15.2 min, 11.3 core | 14.2 min, 16.4 core |
+| model again, for the planted loop-capacitor fault | 4.7 min, 9.5 core | 4.7 min, 9.0 core | 4.9 min, 10.8 core |
+| loop (band and lock probes, short transistor run) | 16.0 min, 15.9 core | 20.4 min, 16.7 core | 20.0 min, 20.0 core |
+| standby (the controller's netlist with kt_top, four entry phases, the exit) | 19.5 min, 35.2 core | | |
+| taps, twenty mismatch samples, and again for the planted dummy fault | 8.4 and 5.9 core in all, 2.3 min at most | | |
+| mismatch samples of the comparator, twenty at tt | 9.8 core in all | | |
+| flow (the controller through OpenROAD, one core, no corner) | 6.3 min, 4.6 core | | |
 | logic (reset test and cocotb bench, no corner) | under 1 min | | |
 
 The planted loop-capacitor fault (`tests/faults/model_loop_cap_units.patch`) is in CI: signoff
@@ -186,6 +199,8 @@ reruns the model bench at every corner after all other benches. With the MIM dra
 side the calibration takes the top code at tt and ff_cold and runs out at ss_hot; the model on the
 committed sets with C_loop four times larger gives 1.16, 0.35 and 1.58 MHz at 75 MHz, so the row
 fails at tt and ss_hot.
+The planted dummy fault (`tests/faults/line_dummy_from_p7.patch`) feeds the line's load-balance
+dummy from P7 in place of P8, and the taps bench's rerun reads up to 7.3 % against the 5 % row.
 The random-jitter estimate stays in the model bench, because the locked rows name both the
 bandwidth and the random jitter as the model bench's figures, so the rerun carries it too.
 `signoff/pending` records the run time against CI's aims (ci-run-time).
@@ -212,6 +227,7 @@ from -92 to +139 ps against the 60 ps that the offset and static error may take 
 | `benches/` | corner headers, and the plain ngspice decks of each bench (`line/`, `model/`, `noise/`, `loop/`) and of the block benches (`blocks/`) |
 | `kuntap/` | the bench scripts, the measurement code and the reference-cycle model (Python); `kuntap/parameters/` holds the model's generated parameter sets |
 | `rtl/`, `tb/` | the controller in SystemVerilog, its Icarus reset test and its cocotb bench |
+| `flow/` | the controller's script and settings for the stock OpenROAD flow |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, the model and the logic bench's reading; `tests/cases/` holds the logic bench's list of known misses, `tests/faults/` the planted faults |
 | `doc/` | block ports and targets, design review, design notes, plots |
