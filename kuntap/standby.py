@@ -395,10 +395,14 @@ CONTROLLER_READ_START = 14
 CONTROLLER_READS = (100e-9, 200e-9)
 REPLAY_TOLERANCE = 0.05
 
-# In the copy decks the references run for HOLD_SPAN after entry, pause through the late scan, and
-# come back at RESUME for the current read.
+# In the copy decks the references run on through the current read, which starts 140 ns after the
+# bias cut at tt, and the late scan follows it. A node that the cut leaves mid-rail stays there
+# for far longer (up to a millisecond cold), so reading it then rather than at 1 us saves the
+# microsecond of standby that the largest step alone would fill with 2,000 time points.
 HOLD_SPAN = 200e-9
-RESUME = 1.02e-6
+RESUME = 200e-9
+COPY_READS = (100e-9, 380e-9)
+REPLAY_STEP = 5e-3
 READ_START = 6
 READ_PERIODS = 8
 READBACK_SAMPLE = 0.9
@@ -547,13 +551,32 @@ def read_parameters(stop, vdd, maxstep, reads=READS):
 REPLAYED = ("standby", "preset", "pump_en", "cal", "b0", "b1", "b2", "t0", "t1", "t2", "t3")
 
 
-def replay(t, v, tolerance=1e-4):
-    """PWL points of a recorded waveform, leaving out the points where it stands still."""
-    moving = np.abs(np.diff(v)) > tolerance
+def replay(t, v, tolerance=REPLAY_STEP):
+    """PWL points of a recorded waveform that follow it within tolerance.
+
+    Every kept point is a breakpoint of the copy deck, so the pins' small wiggles from the macro's
+    own switching are dropped: kept as they were, they set 7,000 of a copy deck's 10,700 time
+    points. The points are chosen by splitting each span at its farthest sample from the chord.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if len(t) < 2 or len(t) != len(v):
+        raise BenchError("a replayed pin has fewer than two samples")
     keep = np.zeros(len(v), dtype=bool)
     keep[[0, -1]] = True
-    keep[1:] |= moving
-    keep[:-1] |= moving
+    spans = [(0, len(v) - 1)]
+    while spans:
+        first, last = spans.pop()
+        if last - first < 2:
+            continue
+        inside = np.arange(first + 1, last)
+        chord = v[first] + (v[last] - v[first]) * (t[inside] - t[first]) / (t[last] - t[first])
+        miss = np.abs(v[inside] - chord)
+        worst = int(np.argmax(miss))
+        if miss[worst] > tolerance:
+            middle = int(inside[worst])
+            keep[middle] = True
+            spans += [(first, middle), (middle, last)]
     return " ".join(f"{t[i]:.6e} {v[i]:.6f}" for i in np.flatnonzero(keep))
 
 
@@ -571,7 +594,7 @@ def phases_stimulus(corner, plan, recorded, index, vstart, maxstep):
             raise BenchError(f"controller deck wrote no {name}")
         points = replay(recorded["time"], recorded[name])
         lines.append(f"vreplay_{pin} {pin} 0 pwl(" + "\n+ ".join(wrap_points(points)) + " )")
-    lines += read_parameters(plan["stop"], vdd, maxstep)
+    lines += read_parameters(plan["stop"], vdd, maxstep, COPY_READS)
     lines.append(f".ic v(xp.xtop.vctrl)={vstart:.5f}")
     return "\n".join(lines) + "\n"
 
@@ -742,7 +765,7 @@ def standby_figures(controller, copies, scans):
         if settle is None:
             failures.append(f"{name}: supply current not within {SETTLE_BAND * 1e6:.0f} uA of the "
                             f"quietest copy's {quiet * 1e6:.2f} uA by the read")
-        for read_index, when in enumerate(("100ns", "1us")):
+        for read_index, when in enumerate(tuple(f"{delay * 1e9:.0f}ns" for delay in COPY_READS)):
             values = {node: pair[read_index] for node, pair in scans[index].items()}
             floating = mid_rail(values)
             figures.append(f"{name}_mid_nodes_{when} = {len(floating)}")

@@ -178,7 +178,7 @@ def test_standby_figures_fail_a_mid_rail_node_and_an_unsettled_copy():
     scans[2]["xline.xc4.s1"] = (0.0, 0.9)
     figures, _, failures = standby.standby_figures(
         controller_result(), [copy_trace(level) for level in (1e-6, 1e-6, 1e-6, 9e-6)], scans)
-    assert figure(figures, "copy2_mid_nodes_1us") == 1
+    assert figure(figures, f"copy2_mid_nodes_{standby.COPY_READS[1] * 1e9:.0f}ns") == 1
     assert figure(figures, "copy2_mid_nodes_100ns") == 0
     assert any("copy2 between" in row for row in failures)
     assert any("copy3: supply current" in row for row in failures)
