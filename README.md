@@ -69,7 +69,7 @@ than 1.9 % of itself (K_dl at tt), and the committed parameter sets lie within 1
 | time constant after the step, transistors against model | 4.15 against 4.13 cycles (0.5 %) | 4.83 against 5.03 cycles (4.0 %) | 3.27 against 3.52 cycles (7.6 %) | within 20 % | loop bench, schematic and model |
 | committed parameter sets against this run | 0.74 % | 0.83 % | 1.12 % | within 10 % (project row) | model bench |
 | worst adjacent tap spacing error, twenty mismatch samples | 2.56 % | | | at most 5 % of 1.67 ns | taps bench, schematic |
-| standby current, reference running | 2.87 uA (controller 1.62, macro 1.25) | | | at most 50 uA | standby bench, schematic and the controller's synthesised netlist |
+| standby current, reference running | 2.90 uA (controller 1.62, macro 1.28) | | | at most 50 uA | standby bench, schematic and the controller's synthesised netlist |
 | controller setup and hold slack at 87.5 MHz, route violations | 1.203 ns, 0.109 ns, 0 | | | at least 0, 0 | flow, slow and fast corners, 5 % derate |
 
 The trim is a calibration. After the first lock the controller stops the pump, lets about 0.55 uA
@@ -173,14 +173,14 @@ spends 7 to 90 s on parsing before its first time point. Each bench ends its log
 wall and core minutes, and CI prints them by run folder with the largest number of simulators seen
 at once.
 
-The minutes below are each bench's own wall time and simulator core time in the clean-clone CI run
-of 24 December 2026 (commit a01ca3f) on eight cores of an AMD EPYC with nothing else running. The
-run took 38 minutes: 28.4 for the spec check and 9.6 for the planted faults. The simulations took
-213.7 core-minutes in all, over the 200 that CI aims at, and never more than seven ran at once;
-the flow added 4.6 core-minutes of OpenROAD. Beside the new benches the same decks as in the run of
-1b06102 (132 core-minutes then) cost about a quarter more: seven copies of one deck side by side
-on this machine each take 24 % more core time than one alone. `signoff/pending` (ci-run-time)
-names the cuts that come next.
+The minutes below are from the clean-clone CI run of 24 December 2026 of commit a01ca3f on eight
+cores of an AMD EPYC with nothing else running: 38 minutes and 213.7 simulator core-minutes. The
+next run, of commit 692e872, cut the standby bench's copy decks (pins replayed within 5 mV, read
+0.28 to 0.39 us after entry) and took 33 minutes (spec check 23.0, faults 10.0) and 179.3
+core-minutes: loop 43.2, model 34.5, its fault rerun 30.3, standby 25.6, line 22.8, comparator
+samples 9.6, the taps fault rerun 6.0, taps 5.6 and the comparator configuration 1.7, never more
+than seven at once. Seven copies of one deck side by side on this machine each take 24 % more core
+time than one alone, so a bench's core time moves with what runs beside it.
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|

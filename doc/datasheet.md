@@ -87,8 +87,10 @@ accepts the kept band at once when it still fits.
 
 ## Figures
 
-Every figure below comes from the clean-clone CI run of commit a01ca3f on 24 December 2026
-(`.ci/run`, eight cores of an AMD EPYC), unless its source says otherwise. "Schematic" means the
+Every figure below comes from the clean-clone CI run of commit 692e872 on 24 December 2026
+(`.ci/run`, eight cores of an AMD EPYC), unless its source says otherwise. It repeated the run of
+a01ca3f to the digit in every figure but the standby current, whose bench then read its copies
+later (2.87 uA at a01ca3f). "Schematic" means the
 hand-written transistor netlists of analog/, simulated with junction areas and estimated wire
 loads. No block of the macro is simulated from an extracted layout yet: kt_pdcp is drawn, but its
 extraction misses its offset row (see Open items), so every bench uses its schematic. "Model" means
@@ -112,7 +114,7 @@ ff_cold (ff, 1.89 V, -40 C, low). Rows are at a 75 MHz reference unless they nam
 | deterministic jitter of the lane clock | at most 120 ps pp | 18.5 ps | 19.8 ps | 18.2 ps | loop bench, schematic |
 | random jitter, 10 kHz to 37.5 MHz | at most 8 ps rms | 3.61 ps | 3.11 ps | 3.65 ps | model bench, model estimate from .noise and simulated sensitivities |
 | power in lock, lanes and taps loaded | at most 20 mW | 4.59 mW | | | loop bench, schematic |
-| standby current with the reference running | at most 50 uA | 2.87 uA | | | standby bench, schematic macro and the controller's synthesised netlist |
+| standby current with the reference running | at most 50 uA | 2.90 uA | | | standby bench, schematic macro and the controller's synthesised netlist |
 | cold lock, band search and calibration included (stretch) | at most 40 us | 3.00 us | 3.44 us | 3.28 us | model bench, model |
 | lock on transistors | locked | 1 | 1 | 1 | loop bench, model settling and schematic short run |
 | settling time constant, model against transistors | within 20 % | 0.5 % | 4.0 % | 7.6 % | loop bench, model and schematic |
@@ -187,8 +189,8 @@ gates, so it overstates a controller whose flops are clocked only while the sequ
 | figure | value | source |
 |---|---|---|
 | controller in standby, reference running | 1.62 uA (5 uA budgeted) | standby bench, synthesised netlist |
-| macro in standby, worst of four entry phases | 1.25 uA | standby bench, schematic |
-| starved nodes left between 0.3 and 1.5 V, four phases | none at 100 ns or 1 us | standby bench, schematic |
+| macro in standby, worst of four entry phases | 1.28 uA | standby bench, schematic |
+| starved nodes left between 0.3 and 1.5 V, four phases | none at 100 ns or 380 ns after entry | standby bench, schematic |
 | line bias back after the exit | 66 ns | standby bench, schematic |
 | v_preset within 1 % after the exit | 168 ns | standby bench, schematic |
 

@@ -294,3 +294,15 @@ between the last time point of a period and its edge was dropped, and with the r
 the clock gates' spike sits at that edge: the controller's figure read 1.25 uA that way against
 1.62 uA now. The entry bench reads its currents with the reference stopped after 300 ns, and it
 was not rerun with the change.
+
+### Shorter copy decks
+
+The copy decks replayed every recorded pin sample that moved by over 0.1 mV, and each kept
+sample was a breakpoint: 7,000 of a copy deck's 10,700 time points fell before entry, against
+1,578 in the controller deck over the same span. The replay now keeps the points that follow each
+pin within 5 mV, and the copies' reference runs on through the current read, 280 to 387 ns after
+entry, with the late scan at 380 ns, 245 ns after the bias cut at tt. In the clean-clone CI run of
+commit 692e872 the copy decks took 1.5 to 1.8 core-minutes each against 3.6 to 4.2, the bench
+25.6 core-minutes, current_ua read 2.895 uA (controller 1.618, copy 0 1.277), no node was
+mid-rail at either read, and copy 0's replay stayed within the bench's tolerance of the controller
+deck (13.3 uA in the largest period). The half-step run was not repeated after this change.
