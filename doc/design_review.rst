@@ -455,3 +455,9 @@ Review of the loop across the reference range
        single-core simulations beside it in 37.0 minutes and 188 core-minutes. At most seven
        simulators at once in every run; ``tests/test_spice.py`` holds the slots to their count, the
        queue's order and a bench's kept slots.
+   * - DR-45
+     - With kt_pdcp's extraction in place of its schematic the loop does not lock at tt, ss_hot or
+       ff_cold, and every macro bench simulated the schematic.
+     - serious
+     - Not mended yet.
+     - ``signoff/pending`` (pdcp-extracted).

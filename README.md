@@ -212,7 +212,8 @@ kt_pdcp is drawn by `layout/kt_pdcp.tcl`, a Magic script (`make layout`), and si
 passes DRC in both decks, LVS and extraction: 22,179 um2 and 2,626 fF of wiring, and the planted
 missing via (`tests/faults/pdcp_missing_via.patch`) fails LVS. On the extraction the comparator's
 ramps and pulse latches run two to four times slow, so its offset row reads 577 ps at tt and 554 ps
-at ss_hot, and the macro's benches still simulate the schematic of kt_pdcp (`doc/notes/pdcp_layout.md`,
+at ss_hot, and the macro's benches still simulate the schematic of kt_pdcp. With the extraction in
+place of the schematic the loop does not lock at any of the three corners (`doc/notes/pdcp_layout.md`,
 `signoff/pending`). The mismatch bench (twenty samples at tt, schematic, CI run of e539a4d) gives offsets
 from -92 to +139 ps against the 60 ps that the offset and static error may take together.
 

@@ -92,8 +92,8 @@ Every figure below comes from the clean-clone CI run of commit 692e872 on 24 Dec
 a01ca3f to the digit in every figure but the standby current, whose bench then read its copies
 later (2.87 uA at a01ca3f). "Schematic" means the
 hand-written transistor netlists of analog/, simulated with junction areas and estimated wire
-loads. No block of the macro is simulated from an extracted layout yet: kt_pdcp is drawn, but its
-extraction misses its offset row (see Open items), so every bench uses its schematic. "Model" means
+loads. Every bench uses the schematic of each block, kt_pdcp's among them (its drawn layout is
+under Open items). "Model" means
 the reference-cycle model on parameters that the same run measured from the schematic. The
 corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and
 ff_cold (ff, 1.89 V, -40 C, low). Rows are at a 75 MHz reference unless they name another.
@@ -125,10 +125,12 @@ ff_cold (ff, 1.89 V, -40 C, low). Rows are at a 75 MHz reference unless they nam
 | hold slack of the routed controller | at least 0 | 0.109 ns | | | flow, slow and fast corners with a 5 % derate |
 | route violations | 0 | 0 | | | flow |
 
-Every row of the specification is met, the two stretch rows among them: the static error is
-under 20 ps by 14 ps at the worst corner, and cold lock takes under a tenth of its 40 us. The
-controller's slack is timed by the flow at its own slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
-1.95 V) Liberty corners, so the table gives it once.
+Every row of the specification is met with kt_pdcp's schematic. With its drawn layout in place
+the loop does not lock at tt, ss_hot or ff_cold, so the drawn block fails the lock, static phase
+error and jitter rows (see Open items). With the schematic the two stretch rows are met too. The
+static error is under 20 ps by 14 ps at the worst corner, and cold lock takes under a tenth of its
+40 us. The controller's slack is timed by the flow at its own slow (ss, 100 C, 1.60 V) and fast
+(ff, -40 C, 1.95 V) Liberty corners, so the table gives it once.
 
 ### The project's own rows
 
@@ -207,7 +209,8 @@ signoff/pending lists what is not met, with its figures. For the datasheet these
 - The comparator's offset under mismatch (above).
 - kt_pdcp's extracted layout: on its first drawing the ramps carry several times their own
   capacitance in wiring and the offset reads 577 ps at tt, so the macro's benches simulate its
-  schematic.
+  schematic. With the extraction in place of the schematic the loop does not lock at any of the
+  three corners.
 - At the crossing corners (slow and cold, fast and hot at low supply, resistors against
   transistors) the calibration holds the loop factor only at ff_rc_high (doc/crossing_corners.md).
 - The comparator delivers its charge 1.74 ns after the later edge at tt, over the 1.5 ns of its
