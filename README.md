@@ -182,6 +182,10 @@ samples 9.6, the taps fault rerun 6.0, taps 5.6 and the comparator configuration
 than seven at once. Seven copies of one deck side by side on this machine each take 24 % more core
 time than one alone, so a bench's core time moves with what runs beside it.
 
+On eight cores of a 2.0 GHz Intel Xeon the clean-clone CI run of commit 8c6f8c6, the same benches,
+took 69 minutes (spec check 43.6, faults 25.1) and 369.9 simulator core-minutes, over the 60
+minutes and 200 core-minutes that CI must stay under.
+
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | line (band table, thresholds, comparator transfers at the calibrated codes) | 10.6 min, 8.9 core | 7.8 min, 8.5 core | 10.8 min, 13.5 core |
