@@ -182,8 +182,8 @@ samples 9.6, the taps fault rerun 6.0, taps 5.6 and the comparator configuration
 than seven at once. Seven copies of one deck side by side on this machine each take 24 % more core
 time than one alone, so a bench's core time moves with what runs beside it.
 
-On eight cores of a 2.0 GHz Intel Xeon the same benches take about twice the wall time and twice
-the core-minutes, over what CI must stay under (`signoff/pending`, ci-run-time).
+On eight cores of a 2.0 GHz Intel Xeon the same benches take more than twice the wall time and the
+core-minutes, over what CI must stay under (`signoff/pending`, ci-run-time).
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
